@@ -1,0 +1,147 @@
+// Bench circuits around the blocks
+#include "fixture.hpp"
+
+#include <sstream>
+
+#include "spice.hpp"
+
+namespace pll {
+
+namespace {
+
+// Supplies: vdd feeds the IP and is measured, vddb feeds the bench's drivers
+const char* supplies =
+    "Vdd vdd 0 {vdd}\n"
+    "Vbench vddb 0 {vdd}\n";
+
+// One kit-device inverter of the bench's own, as a driver or a logic load
+std::string bench_inverter(const std::string& name, const std::string& in, const std::string& out, int nfin_n,
+                           int nfin_p) {
+    std::ostringstream text;
+    text << "Nbench_" << name << "_n " << out << " " << in << " 0 0 nmos_lvt l=20n nfin=" << nfin_n << "\n"
+         << "Nbench_" << name << "_p " << out << " " << in << " vddb vddb pmos_lvt l=20n nfin=" << nfin_p << "\n"
+         << "Cbench_" << name << " " << out << " 0 {0.15f*wire_scale}\n";
+    return text.str();
+}
+
+// A 2 fC kick into p0 at the start. The operating point holds the ring at its
+// balanced state, which converges reliably where a forced phase did not, and
+// the kick starts the oscillation at the same instant in every run.
+const char* ring_kick = "Ikick 0 p0 PWL(0 0 5p 100u 25p 100u 30p 0)\n";
+
+std::string bits(const std::string& name, int count) {
+    std::string text;
+    for (int bit = 0; bit < count; ++bit) text += " " + name + std::to_string(bit);
+    return text;
+}
+
+// The oscillator and the blocks it drives directly
+std::string oscillator_core(const Codes& codes) {
+    std::ostringstream text;
+    text << "xvi vdd 0 vctrl vref ibias_vi" << bits("gain", 8) << bits("offset", 8) << bits("band", 3)
+         << " vbn vbp vi_converter\n"
+         << "xring vdd 0 vbn vbp p0 p1 p2 ring\n"
+         << "xrestore vdd 0 p0 div_clock restore_buffer\n"
+         << "xout vdd 0 p0 tile output_buffer\n"
+         << "Ctile tile 0 20f\n"
+         << code_word("gain", 8, codes.gain) << code_word("offset", 8, codes.offset)
+         << code_word("band", 3, codes.band);
+    return text.str();
+}
+
+}  // namespace
+
+std::string oscillator_fixture(const Codes& codes, double control_offset) {
+    std::ostringstream text;
+    text << supplies << "xbias vdd 0 ibias_cp ibias_vi vref bias\n"
+         << "Vcontrol vctrl vref " << control_offset << "\n"
+         << oscillator_core(codes)
+         << "* Gate loads equal to the inputs of the divider, phase sampler and pump\n"
+         << bench_inverter("divider_load", "div_clock", "divider_load", 4, 4)
+         << bench_inverter("sampler_load0", "p0", "sampler_load0", 1, 2)
+         << bench_inverter("sampler_load1", "p1", "sampler_load1", 1, 2)
+         << bench_inverter("sampler_load2", "p2", "sampler_load2", 1, 2)
+         << "Nbench_pump_load ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=9\n"
+         << ring_kick;
+    return text.str();
+}
+
+std::string analog_fixture(const Codes& codes, double control_start) {
+    std::ostringstream text;
+    text << supplies << "xbias vdd 0 ibias_cp ibias_vi vref bias\n"
+         << "xpump vdd 0 up upb dn dnb pump_en0" << bits("icp", 8) << " ibias_cp vctrl charge_pump\n"
+         << "xfilter vctrl 0 vdd zeta0 zeta1 vc_preset0 vref loop_filter\n"
+         << oscillator_core(codes)
+         << code_word("icp", 8, codes.icp) << code_word("zeta", 2, codes.zeta) << code_word("pump_en", 1, 1)
+         << code_word("vc_preset", 1, 0);
+
+    // Hold the pump's inputs off, and stand gate loads in for the digital blocks
+    text << "Vstub_up stub_up 0 0\nRstub_up stub_up up 1k\n"
+         << "Vstub_dn stub_dn 0 0\nRstub_dn stub_dn dn 1k\n"
+         << "Vstub_upb stub_upb 0 {vdd}\nRstub_upb stub_upb upb 1k\n"
+         << "Vstub_dnb stub_dnb 0 {vdd}\nRstub_dnb stub_dnb dnb 1k\n"
+         << bench_inverter("stub_divider", "div_clock", "stub_divider", 4, 4)
+         << bench_inverter("stub_sampler0", "p0", "stub_sampler0", 1, 2)
+         << bench_inverter("stub_sampler1", "p1", "stub_sampler1", 1, 2)
+         << bench_inverter("stub_sampler2", "p2", "stub_sampler2", 1, 2)
+         << ".ic v(vctrl)=" << control_start << "\n";
+    return text.str();
+}
+
+std::string loop_fixture(const Codes& codes, double reference_start, const std::map<std::string, double>& start) {
+    std::ostringstream text;
+    text << supplies;
+
+    // Reference through a 1 kOhm source and a two-inverter buffer
+    if (reference_start >= 0)
+        text << "Vreference reference_source 0 PULSE(0 {vdd} " << reference_start << " 20p 20p 1.98n 4n)\n";
+    else
+        text << "Vreference reference_source 0 0\n";
+    text << "Rreference reference_source reference_in 1k\n"
+         << bench_inverter("reference_1", "reference_in", "reference_b", 2, 3)
+         << bench_inverter("reference_2", "reference_b", "ref", 4, 6);
+
+    // Loop blocks
+    text << "xbias vdd 0 ibias_cp ibias_vi vref bias\n"
+         << "xpfd vdd 0 ref fb up upb dn dnb pfd\n"
+         << "xunlock vdd 0 ref fb up dn slip_ref slip_fb unlock_detector\n"
+         << "xcomparator vdd 0 ref vctrl vref vc_high vc_comparator\n"
+         << "xpump vdd 0 up upb dn dnb pump_en0" << bits("icp", 8) << " ibias_cp vctrl charge_pump\n"
+         << "xfilter vctrl 0 vdd zeta0 zeta1 vc_preset0 vref loop_filter\n"
+         << "xdelay vdd 0 ref" << bits("dly", 5) << " sample_clock sample_delay\n"
+         << oscillator_core(codes)
+         << "xdiv2 vdd 0 div_clock div2_out div2_tspc\n"
+         << "xcounter vdd 0 div2_out" << bits("sel", 3) << " fb div_counter\n"
+         << "xsampler vdd 0 sample_clock p0 p1 p2 s0 s1 s2 phase_sampler\n"
+         << code_word("sel", 3, codes.sel);
+
+    // Static codes
+    text << code_word("icp", 8, codes.icp) << code_word("zeta", 2, codes.zeta) << code_word("dly", 5, codes.dly)
+         << code_word("pump_en", 1, 1) << code_word("vc_preset", 1, 0);
+
+    // Logic inputs as loads
+    for (const char* flag : {"slip_ref", "slip_fb", "vc_high", "s0", "s1", "s2"})
+        text << bench_inverter(std::string("load_") + flag, flag, std::string(flag) + "_load", 1, 2);
+
+    // Start the analog part at its operating point
+    for (const auto& [node, voltage] : start) {
+        if (node.rfind("stub_", 0) == 0 || node == "up" || node == "upb" || node == "dn" || node == "dnb") continue;
+        text << ".ic v(" << node << ")=" << voltage << "\n";
+    }
+    text << ring_kick;
+    return text.str();
+}
+
+std::string leakage_fixture(const Codes& codes) {
+    std::ostringstream text;
+    text << supplies << "xbias vdd 0 ibias_cp ibias_vi vref bias\n"
+         << "xpump vdd 0 0 vddb 0 vddb pump_en0" << bits("icp", 8) << " ibias_cp vctrl charge_pump\n"
+         << "xfilter vctrl 0 vdd zeta0 zeta1 vc_preset0 vref loop_filter\n"
+         << "Rvi_load ibias_vi 0 30k\n"
+         << "Vforce vctrl 0 0.35\n"
+         << code_word("icp", 8, 255) << code_word("zeta", 2, codes.zeta) << code_word("pump_en", 1, 0)
+         << code_word("vc_preset", 1, 0);
+    return text.str();
+}
+
+}  // namespace pll

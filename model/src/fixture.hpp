@@ -1,0 +1,42 @@
+// Bench circuits around the blocks
+#pragma once
+
+#include <map>
+#include <string>
+
+namespace pll {
+
+// Codes that a run holds static.
+struct Codes {
+    int band = 4;
+    int offset = 128;
+    int gain = 128;
+    int icp = 64;
+    int zeta = 1;
+    int dly = 16;
+    int sel = 4;  // M - 4, so N = 2M = 16
+};
+
+// The oscillator with the bias, the restore and output buffers and the tile
+// load, and gate loads equal to the divider's, phase sampler's and pump's
+// inputs, with vctrl held `control_offset` volts above vref.
+std::string oscillator_fixture(const Codes& codes, double control_offset);
+
+// The loop's analog part alone (bias, pump with up and dn low, filter,
+// V-to-I, ring and buffers, with gate loads for the digital blocks), whose
+// operating point converges where the whole loop's does not. vctrl is held
+// at `control_start` volts for the operating point.
+std::string analog_fixture(const Codes& codes, double control_start);
+
+// The whole loop on transistors, every analog block loaded by its next
+// stage. The reference's first rising edge comes at `reference_start`
+// (never, when negative). Every node of `start`, the analog part's
+// operating point, starts at its voltage there, and every other node at 0,
+// so the transient must run with uic.
+std::string loop_fixture(const Codes& codes, double reference_start, const std::map<std::string, double>& start);
+
+// The pump off and the filter's switches open, with vctrl forced by the
+// source Vforce, to measure the leakage into vctrl.
+std::string leakage_fixture(const Codes& codes);
+
+}  // namespace pll

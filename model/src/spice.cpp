@@ -1,0 +1,143 @@
+// ngspice runs
+#include "spice.hpp"
+
+#include <sys/resource.h>
+#include <sys/stat.h>
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace pll {
+
+namespace {
+
+std::string need(const char* name) {
+    const char* value = std::getenv(name);
+    if (!value || !*value) throw std::runtime_error(std::string("environment variable ") + name + " is not set");
+    return value;
+}
+
+void make_folder(const std::string& path) {
+    if (mkdir(path.c_str(), 0755) != 0 && errno != EEXIST)
+        throw std::runtime_error("cannot make folder " + path);
+}
+
+std::string quote(const std::string& text) { return "'" + text + "'"; }
+
+}  // namespace
+
+Setting setting_from_environment() {
+    Setting setting;
+    setting.dir = need("SIGNOFF_DIR");
+    setting.header = need("SIGNOFF_HEADER");
+    setting.netlist = need("SIGNOFF_NETLIST");
+    setting.corner = need("SIGNOFF_CORNER");
+    setting.vdd = std::stod(need("SIGNOFF_VDD"));
+    setting.wire_scale = std::stod(need("SIGNOFF_WIRE_SCALE"));
+    setting.osdi = need("PDK_ROOT") + "/asap7/models/osdi/bsimcmg.osdi";
+    return setting;
+}
+
+namespace {
+
+// Write a run folder, run ngspice in it and check its log
+void run_deck(const Setting& setting, const std::string& folder, const std::string& name, const std::string& circuit,
+              const std::string& control) {
+    make_folder(folder);
+    {
+        std::ofstream init(folder + "/.spiceinit");
+        init << "set num_threads=1\nset ngbehavior=hsa\nosdi " << setting.osdi << "\n";
+    }
+    {
+        std::ofstream deck(folder + "/deck.sp");
+        deck << "* " << name << "\n"
+             << ".include " << setting.header << "\n"
+             << ".include " << setting.netlist << "\n"
+             << circuit << "\n"
+             << ".control\n" << control << "\n.endc\n.end\n";
+        if (!deck) throw std::runtime_error("cannot write " + folder + "/deck.sp");
+    }
+
+    // Run ngspice on one thread
+    const std::string command = "cd " + quote(folder) + " && ngspice -b deck.sp > run.log 2>&1";
+    const int status = std::system(command.c_str());
+    if (status != 0) throw std::runtime_error("ngspice failed in " + folder + " (see run.log)");
+
+    // Check the log for errors
+    std::ifstream log(folder + "/run.log");
+    std::string line;
+    while (std::getline(log, line)) {
+        if (line.rfind("Error", 0) == 0 || line.find("aborted") != std::string::npos ||
+            line.find("Timestep too small") != std::string::npos)
+            throw std::runtime_error("ngspice reported '" + line + "' in " + folder);
+    }
+}
+
+}  // namespace
+
+std::vector<Trace> run_job(const Setting& setting, const std::string& name, const std::string& circuit,
+                           const std::string& analysis, const std::vector<std::string>& vectors, double stop) {
+    const std::string folder = setting.dir + "/" + name;
+    std::string control = "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n" + analysis + "\nwrdata table.txt";
+    for (const auto& vector : vectors) control += " " + vector;
+    run_deck(setting, folder, name, circuit, control);
+
+    // Check that the run reached its end
+    auto traces = read_table(folder + "/table.txt");
+    if (stop > 0 && traces.front().time.back() < stop * (1 - 1e-9))
+        throw std::runtime_error("the run in " + folder + " stopped at " +
+                                 std::to_string(traces.front().time.back()) + " s, before its end");
+    return traces;
+}
+
+std::map<std::string, double> run_operating_point(const Setting& setting, const std::string& name,
+                                                  const std::string& circuit) {
+    const std::string folder = setting.dir + "/" + name;
+    run_deck(setting, folder, name, circuit, "option numdgt=12\nop\nprint all > op.txt");
+
+    // Read every node voltage
+    std::ifstream file(folder + "/op.txt");
+    if (!file) throw std::runtime_error("no operating point written in " + folder);
+    std::map<std::string, double> voltages;
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string node, equals, value;
+        if (!(words >> node >> equals >> value) || equals != "=")
+            throw std::runtime_error("unreadable operating-point line '" + line + "' in " + folder);
+        if (node.find('#') != std::string::npos) continue;
+        const double number = std::strtod(value.c_str(), nullptr);
+        if (!std::isfinite(number)) throw std::runtime_error("node " + node + " has no finite voltage in " + folder);
+        voltages[node] = number;
+    }
+    if (voltages.empty()) throw std::runtime_error("empty operating point in " + folder);
+    return voltages;
+}
+
+std::string code_word(const std::string& name, int bits, int value) {
+    if (value < 0 || value >= (1 << bits))
+        throw std::runtime_error("code " + name + " = " + std::to_string(value) + " does not fit " +
+                                 std::to_string(bits) + " bits");
+    std::ostringstream text;
+    for (int bit = 0; bit < bits; ++bit) {
+        const bool high = (value >> bit) & 1;
+        text << "Vcode_" << name << bit << " " << name << bit << "_drive 0 " << (high ? "{vdd}" : "0") << "\n"
+             << "Rcode_" << name << bit << " " << name << bit << "_drive " << name << bit << " 1k\n";
+    }
+    return text.str();
+}
+
+double cpu_seconds() {
+    rusage self{}, children{};
+    getrusage(RUSAGE_SELF, &self);
+    getrusage(RUSAGE_CHILDREN, &children);
+    auto seconds = [](const timeval& value) { return value.tv_sec + value.tv_usec * 1e-6; };
+    return seconds(self.ru_utime) + seconds(self.ru_stime) + seconds(children.ru_utime) +
+           seconds(children.ru_stime);
+}
+
+}  // namespace pll

@@ -1,0 +1,48 @@
+// ngspice runs
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "trace.hpp"
+
+namespace pll {
+
+// What the sign-off command hands a command bench: its folder, the corner's
+// header (models, temperature, parameters) and the netlist of the cells.
+struct Setting {
+    std::string dir;
+    std::string header;
+    std::string netlist;
+    std::string corner;
+    std::string osdi;
+    double vdd = 0;
+    double wire_scale = 1;
+};
+
+// Reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER,
+// SIGNOFF_VDD, SIGNOFF_WIRE_SCALE and PDK_ROOT. Throws when one is missing.
+Setting setting_from_environment();
+
+// Runs one ngspice job in a folder of its own below the bench's folder: the
+// deck is the header, the netlist, the circuit text, and a control block that
+// runs `analysis` and writes `vectors` to a table. Throws when ngspice fails,
+// its log reports an error, or the table ends before `stop` (for a
+// transient; pass 0 for other analyses).
+std::vector<Trace> run_job(const Setting& setting, const std::string& name, const std::string& circuit,
+                           const std::string& analysis, const std::vector<std::string>& vectors, double stop);
+
+// Runs one operating point in a folder of its own and returns every node
+// voltage by name (device-internal nodes left out). Throws when ngspice fails,
+// reports an error, or gives a value that is not a number.
+std::map<std::string, double> run_operating_point(const Setting& setting, const std::string& name,
+                                                  const std::string& circuit);
+
+// Lines for a static code word: one source per bit, each through 1 kOhm.
+std::string code_word(const std::string& name, int bits, int value);
+
+// CPU seconds used so far by this process and the jobs it waited for.
+double cpu_seconds();
+
+}  // namespace pll

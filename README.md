@@ -1,0 +1,95 @@
+# nasturtium-clock
+
+nasturtium-clock is per-tile clock IP for a many-tile accelerator. It is an
+integer-N charge-pump PLL that makes 2.0 to 4.0 GHz from a 250 MHz reference
+(N = 8 to 16 in steps of 2), around a three-stage current-starved ring of ASAP7
+LVT FinFETs, on a 0.70 V supply. A jitter detector samples the ring's six
+phase states at each reference edge, and its reading drives a background
+search over the pump-current and ring-gain codes (S. Dosho et al., "A
+Background Optimization Method for PLL by Measuring Phase Jitter Performance",
+IEEE JSSC, 2005, sections III and V).
+
+This is a pre-layout design on the kit's predictive models. Every analog block
+is a hand-written ngspice subcircuit in `circuits/`. The logic, the C++ loop
+model, the duty corrector and the tile gate are not built yet.
+
+```
+ ref 250 MHz ─┬──────────► pfd ─up/dn─► charge_pump ─► loop_filter ─vctrl─┬─► vi_converter ─vbn/vbp─► ring ─p0 p1 p2─┐
+              │             ▲  │                                          │        ▲ gain offset band              │
+              │             │  └─► unlock_detector ─slip_ref/slip_fb      └─► vc_comparator ─vc_high              │
+              │             └── fb ◄─ div_counter (/4../8) ◄─ div2_tspc ◄─ restore_buffer ◄────────────────────── p0
+              │                                                                                                 │
+              └─► sample_delay (32 x 4 ps) ─► phase_sampler ◄─ p0 p1 p2 ──────────────────────────────────────────┤
+                                               └─ s0 s1 s2 to the logic (not built yet)                           │
+                                  tile (20 fF) ◄─ output_buffer ◄─────────────────────────────────────────────── p0
+```
+
+## Results
+
+Every figure below comes from the transistor schematics (no layout exists) and
+names the run that made it. `ring` and `loop` are the command benches of
+`signoff/pll.toml`, run by `signoff sim signoff/pll.toml BENCH --corner C`.
+
+RESULTS_TABLE
+
+Rows that are not met yet, and every block, bench and fault not built yet,
+stand in `signoff/pending` with their reasons.
+
+## Getting started
+
+You need the machine's EDA set: ngspice 45 with OSDI, the ASAP7 kit under
+`$PDK_ROOT`, g++ and make. You also need `signoff`, the project's sign-off
+command, which is installed on the machine and which the project does not
+ship. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is listed in `signoff/pending`.
+
+Two commands do all the set-up and the main jobs on a fresh machine:
+
+```
+make test     # builds the bench command and runs the measurement tests
+make lock     # builds it and runs the closed loop at the typical corner, printing its figures
+```
+
+`make lock` takes about 15 minutes of one core. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make ring CORNER=ss` | the ring's tuning range at one corner |
+| `make signoff` | the whole sign-off, as CI runs it (`.ci/run` also installs packages) |
+| `make bench-BLOCK CORNER=tt` | one block's own bench deck, e.g. `make bench-charge_pump` |
+| `make behavioural BLOCKS_ON_TRANSISTORS="ring vi_converter"` | the loop with behavioural stand-ins for the other blocks (development aid) |
+| `make plots` | `doc/tuning_tt.png` and `doc/lock_tt.png` from the last `make ring` and `make lock` |
+
+## How the benches work
+
+The loop bench (`build/bin/pllbench loop`) first finds, with vctrl held at
+vref and the gain code at 128, the band and offset codes that bring the ring
+nearest 4 GHz, by short transient runs of the oscillator on its real loads. It
+measures the oscillator gain there, presets vctrl to trim the remainder, picks
+the pump code for a loop bandwidth near 8 MHz, and starts the reference 100 ps
+before the first feedback edge. The whole transistor deck then runs for 400 ns
+at up to 5 ps a step. The loop is locked when no reference period holds a
+missing or extra feedback edge and the last 25 phase errors lie within 5 ps of
+their mean. The static phase error is the magnitude of that mean, and power is
+the supply's mean over the same 25 cycles, with the 20 fF tile load. The bench
+also prints the leakage into vctrl with the pump off and every switch open,
+and its own CPU time.
+
+The ring bench measures both ends of every band with vctrl at vref, sweeping
+only band and offset, so the range and overlap rows are what start-up can use.
+The control window at the middle band is printed apart.
+
+Codes and the reference enter through real drivers: each static code bit
+through 1 kOhm, the reference through 1 kOhm and two inverters with 20 ps
+edges. Every block is loaded by its next stage.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| `circuits/` | one block a file, SPICE subcircuits with the reason for each size beside the device |
+| `benches/` | one ngspice deck for each block bench, `dev/run_deck.sh` to run one, and `behavioural/` stand-ins |
+| `model/` | the bench command `pllbench` and the measurements it uses (C++) |
+| `tests/` | measurement tests; `cases/` holds inputs written here |
+| `signoff/` | `pll.toml`, the copied `pll.limits.toml`, and `pending` |
+| `doc/` | design review table, failure notes, plots |
