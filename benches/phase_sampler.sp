@@ -1,7 +1,8 @@
 * Phase sampler bench
-* Give tclk_ps (0 to 250, the clock position in the ring cycle) on the command line. A default here would win over the command line value.
+.param tclk_ps=0
 .param tring=250p
 .param tedge=35p
+.param thold=4n
 .param tfirst={500p+tclk_ps*1p+tring/2}
 .param tsecond={tfirst+3.5*tring}
 
@@ -20,8 +21,11 @@ Rq0 p0src q0 1k
 Rq1 p1src q1 1k
 Rq2 p2src q2 1k
 
-* Drive the clock like the delay line output, first edge half a cycle early to set the opposite state
-Vck cksrc 0 pulse({vdd} 0 {tfirst-12.5p} 25p 25p 300p {tsecond-tfirst})
+* Drive the clock like the delay line output
+* The first edge comes half a ring cycle early to set the opposite state, then the clock runs at the reference rate with equal halves.
+Vck cksrc 0 pwl(0 {vdd} {tfirst-12.5p} {vdd} {tfirst+12.5p} 0 {tfirst+287.5p} 0 {tfirst+312.5p} {vdd}
++ {tsecond-12.5p} {vdd} {tsecond+12.5p} 0 {tsecond+thold/2-12.5p} 0 {tsecond+thold/2+12.5p} {vdd}
++ {tsecond+thold-12.5p} {vdd} {tsecond+thold+12.5p} 0)
 Nmcp clk cksrc vdd vdd pmos_lvt l=20n nfin=4
 Nmcn clk cksrc 0 0 nmos_lvt l=20n nfin=4
 Cck clk 0 {0.15f*wire_scale}
@@ -37,35 +41,48 @@ Ct0 t0 0 1f
 Ct1 t1 0 1f
 Ct2 t2 0 1f
 
+.tran 0.5p {tsecond+thold+100p}
+
 .control
-tran 0.5p 2.6n
+run
 let half = 0.5*v(vdd)[0]
 meas tran tc1 when v(clk)=$&half rise=1
 meas tran tc2 when v(clk)=$&half rise=2
+meas tran tc3 when v(clk)=$&half rise=3
 
 * Read the ideal state at the clock edge and the sampled state before the next edge
 let tread1 = tc1 + 400e-12
 let tread2 = tc2 + 400e-12
+let tread3 = tc3 - 20e-12
 meas tran a0 find v(s0) at=$&tread1
 meas tran a1 find v(s1) at=$&tread1
 meas tran a2 find v(s2) at=$&tread1
 meas tran b0 find v(s0) at=$&tread2
 meas tran b1 find v(s1) at=$&tread2
 meas tran b2 find v(s2) at=$&tread2
+meas tran c0 find v(s0) at=$&tread3
+meas tran c1 find v(s1) at=$&tread3
+meas tran c2 find v(s2) at=$&tread3
 meas tran e0 find v(p0src) at=$&tc2
 meas tran e1 find v(p1src) at=$&tc2
 meas tran e2 find v(p2src) at=$&tc2
 let state = 100*(b0 gt half) + 10*(b1 gt half) + (b2 gt half)
 let ideal = 100*(e0 gt half) + 10*(e1 gt half) + (e2 gt half)
+let held = 100*(c0 gt half) + 10*(c1 gt half) + (c2 gt half)
 let flips = (a0 gt half) ne (b0 gt half)
 let flips = flips + ((a1 gt half) ne (b1 gt half)) + ((a2 gt half) ne (b2 gt half))
 
-* Check the output levels against the threshold
+* Check the output levels against the threshold, after settling and after the hold
 let margin0 = abs(b0 - half)
 let margin1 = abs(b1 - half)
 let margin2 = abs(b2 - half)
 let margin01 = (margin0 + margin1 - abs(margin0 - margin1))/2
 let level_mv = 1000*(margin01 + margin2 - abs(margin01 - margin2))/2
+let margin0 = abs(c0 - half)
+let margin1 = abs(c1 - half)
+let margin2 = abs(c2 - half)
+let margin01 = (margin0 + margin1 - abs(margin0 - margin1))/2
+let hold_mv = 1000*(margin01 + margin2 - abs(margin01 - margin2))/2
 
 * Compare clocked and quiet phases around the second edge
 let tfrom = tc2 - 50e-12
@@ -86,11 +103,18 @@ meas tran q2 when v(s2)=$&half td=$&tc2 cross=1
 let q01 = (q0 + q1 + abs(q0 - q1))/2
 let clk_to_q_ps = 1e12*((q01 + q2 + abs(q01 - q2))/2 - tc2)
 
+* Average the supply current over one reference cycle
+meas tran ivdd avg i(Vdd) from=$&tc2 to=$&tc3
+let ivdd_ua = -1e6*ivdd
+
 echo "state = $&state"
 echo "ideal_state = $&ideal"
+echo "held_state = $&held"
 echo "bits_flipped = $&flips"
 echo "level_margin_mv = $&level_mv"
+echo "hold_margin_mv = $&hold_mv"
 echo "disturb_mv = $&disturb_mv"
 echo "clk_to_q_ps = $&clk_to_q_ps"
+echo "ivdd_ua = $&ivdd_ua"
 .endc
 .end

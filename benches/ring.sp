@@ -86,7 +86,9 @@ Cdivider divider vss {0.15f*wire_scale}
 
 * Start the ring from a held phase
 .ic v(p0)=0
-.tran 1p 5n
+
+* Run 7 ns so that four periods fit after 1 ns at the foot of band 0 at ss (about 1 GHz)
+.tran 1p 7n
 
 * Measure four periods after 1 ns
 .meas tran rise_first when v(p0)={vdd/2} rise=1 td=1n

@@ -1,6 +1,6 @@
 * Sample delay bench
-* Give dly (0 to 31) on the command line. A default here would win over the command line value.
-.param tper=4n
+* Set dly (0 to 31) on the command line
+.param tper=4n dly=0
 
 * Decode the delay code
 .param b0={floor(dly/1)-2*floor(dly/2)}
@@ -11,11 +11,23 @@
 
 * Supply and code
 Vdd vdd 0 {vdd}
-Vd0 d0 0 {b0*vdd}
-Vd1 d1 0 {b1*vdd}
-Vd2 d2 0 {b2*vdd}
-Vd3 d3 0 {b3*vdd}
-Vd4 d4 0 {b4*vdd}
+Vd0 d0src 0 {(1-b0)*vdd}
+Vd1 d1src 0 {(1-b1)*vdd}
+Vd2 d2src 0 {(1-b2)*vdd}
+Vd3 d3src 0 {(1-b3)*vdd}
+Vd4 d4src 0 {(1-b4)*vdd}
+
+* Drive the code through minimum logic inverters
+Nmd0p d0 d0src vdd vdd pmos_lvt l=20n nfin=1
+Nmd0n d0 d0src 0 0 nmos_lvt l=20n nfin=1
+Nmd1p d1 d1src vdd vdd pmos_lvt l=20n nfin=1
+Nmd1n d1 d1src 0 0 nmos_lvt l=20n nfin=1
+Nmd2p d2 d2src vdd vdd pmos_lvt l=20n nfin=1
+Nmd2n d2 d2src 0 0 nmos_lvt l=20n nfin=1
+Nmd3p d3 d3src vdd vdd pmos_lvt l=20n nfin=1
+Nmd3n d3 d3src 0 0 nmos_lvt l=20n nfin=1
+Nmd4p d4 d4src vdd vdd pmos_lvt l=20n nfin=1
+Nmd4n d4 d4src 0 0 nmos_lvt l=20n nfin=1
 
 * Drive the reference through a kit inverter
 Vref refsrc 0 pulse({vdd} 0 1n 25p 25p {tper/2-25p} {tper})

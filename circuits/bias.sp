@@ -18,8 +18,12 @@ Nmn2 vbp vsense vss vss nmos_lvt l=40n nfin=4
 C9 vsense vss {1p*cap_scale}
 
 * Pull vkick up weakly, well under 1 uA, so the detector below overrides it
-Nmp4 vstart vss vdd vdd pmos_lvt l=2u nfin=1
-Nmp5 vkick vss vstart vdd pmos_lvt l=2u nfin=1
+* Four 1 um devices in series stand for 4 um of channel, because a single
+* 2 um device stalled the ff transient with steps of 2.5e-24 s.
+Nmp4 vstart vss vdd vdd pmos_lvt l=1u nfin=1
+Nmp4b vstart_b vss vstart vdd pmos_lvt l=1u nfin=1
+Nmp4c vstart_c vss vstart_b vdd pmos_lvt l=1u nfin=1
+Nmp5 vkick vss vstart_c vdd pmos_lvt l=1u nfin=1
 
 * Detect a dead core from vgate, wide so vkick sits within a few mV of vss in operation
 Nmn3 vkick vgate vss vss nmos_lvt l=40n nfin=8
@@ -45,6 +49,8 @@ C2 vbp vss {0.15f*wire_scale}
 C3 vgate vss {0.15f*wire_scale}
 C4 vsense vss {0.15f*wire_scale}
 C5 vstart vss {0.15f*wire_scale}
+C12 vstart_b vss {0.15f*wire_scale}
+C13 vstart_c vss {0.15f*wire_scale}
 C6 vkick vss {0.15f*wire_scale}
 C7 vkickb vss {0.15f*wire_scale}
 C8 ibias_cp vss {0.15f*wire_scale}

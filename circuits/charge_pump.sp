@@ -5,105 +5,109 @@
 * Bias input diode
 * 9 fins for 10 uA give 1 uA a fin in the sinks, whose drains sit lower than the diode
 Nmn_bias ibias_cp ibias_cp vss vss nmos_lvt l=40n nfin=9
-* Hold the sink gates steady while 255 fins of drain switch under them
+* Hold the sink gates steady while the sink drains switch under them
 Cbias ibias_cp vss {0.5p*cap_scale}
 
-* PMOS tail bias for the amplifiers
-* 4 uA at unit density
-Nmn_pbias pbias ibias_cp vss vss nmos_lvt l=40n nfin=4
-Nmp_pbias pbias pbias vdd vdd pmos_lvt l=40n nfin=4
-Cw_pbias pbias vss {0.15f*wire_scale}
+* Binary-weighted sources and sinks
+Xbit0 vdd vss icp0 vbp ibias_cp psum nsum charge_pump_bit fins=1 pfins=1
+Xbit1 vdd vss icp1 vbp ibias_cp psum nsum charge_pump_bit fins=2 pfins=1
+Xbit2 vdd vss icp2 vbp ibias_cp psum nsum charge_pump_bit fins=4 pfins=2
+Xbit3 vdd vss icp3 vbp ibias_cp psum nsum charge_pump_bit fins=8 pfins=4
+Xbit4 vdd vss icp4 vbp ibias_cp psum nsum charge_pump_bit fins=16 pfins=8
+Xbit5 vdd vss icp5 vbp ibias_cp psum nsum charge_pump_bit fins=32 pfins=16
+Xbit6 vdd vss icp6 vbp ibias_cp psum nsum charge_pump_bit fins=64 pfins=32
+Xbit7 vdd vss icp7 vbp ibias_cp psum nsum charge_pump_bit fins=128 pfins=64
 
-* Buffer enable
-* Minimum inverters, the enable is static
+* Steering enable
+* Minimum inverter, the enable is static
 Nmn_enb enb pump_en vss vss nmos_lvt l=20n nfin=1
 Nmp_enb enb pump_en vdd vdd pmos_lvt l=20n nfin=2
-Nmn_en en enb vss vss nmos_lvt l=20n nfin=1
-Nmp_en en enb vdd vdd pmos_lvt l=20n nfin=2
-Cw_enb enb vss {0.15f*wire_scale}
-Cw_en en vss {0.15f*wire_scale}
 
-* Decode steering gates
-* Each gate drives 255 switch fins, sized for edges near 10 ps
-Xup_out vdd vss up en pgate_out charge_pump_nand
+* Steering gate drivers
+* Each pair of switches is driven from both PFD outputs, so the current hands
+* over where the two gate edges cross and not at a threshold that moves with
+* vctrl. Stacks are twice the width of the parallel devices to balance the edges.
+Xup_out vdd vss up pump_en pgate_out charge_pump_nand
 Xup_dummy vdd vss upb enb pgate_dummy charge_pump_nor
 Xdn_out vdd vss dnb enb ngate_out charge_pump_nor
-Xdn_dummy vdd vss dn en ngate_dummy charge_pump_nand
+Xdn_dummy vdd vss dn pump_en ngate_dummy charge_pump_nand
 
-* Binary-weighted cells
-Xbit0 vdd vss icp0 en vbp ibias_cp pgate_out pgate_dummy ngate_out ngate_dummy vctrl dummy charge_pump_cell fins=1
-Xbit1 vdd vss icp1 en vbp ibias_cp pgate_out pgate_dummy ngate_out ngate_dummy vctrl dummy charge_pump_cell fins=2
-Xbit2 vdd vss icp2 en vbp ibias_cp pgate_out pgate_dummy ngate_out ngate_dummy vctrl dummy charge_pump_cell fins=4
-Xbit3 vdd vss icp3 en vbp ibias_cp pgate_out pgate_dummy ngate_out ngate_dummy vctrl dummy charge_pump_cell fins=8
-Xbit4 vdd vss icp4 en vbp ibias_cp pgate_out pgate_dummy ngate_out ngate_dummy vctrl dummy charge_pump_cell fins=16
-Xbit5 vdd vss icp5 en vbp ibias_cp pgate_out pgate_dummy ngate_out ngate_dummy vctrl dummy charge_pump_cell fins=32
-Xbit6 vdd vss icp6 en vbp ibias_cp pgate_out pgate_dummy ngate_out ngate_dummy vctrl dummy charge_pump_cell fins=64
-Xbit7 vdd vss icp7 en vbp ibias_cp pgate_out pgate_dummy ngate_out ngate_dummy vctrl dummy charge_pump_cell fins=128
+* Steering switches
+* Sized to carry 255 uA within the 0.15 V headroom at either end of the window.
+* RVT keeps the leakage into vctrl low while the pump is off.
+Nmp_out vctrl pgate_out psum vdd pmos_rvt l=20n nfin=256
+Nmp_dummy dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=256
+Nmn_out vctrl ngate_out nsum vss nmos_rvt l=20n nfin=160
+Nmn_dummy dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=160
 
-* Replica cell, always on into rep
-Xreplica vdd vss vdd vdd vbp ibias_cp vss vdd vdd vss rep dummy charge_pump_cell fins=4
+* Replica branch, always on into rep
+* Code switches and sources at the bit density, 4 uA
+Nmp_rep_code rep_psrc vss vdd vdd pmos_lvt l=20n nfin=2
+Nmp_rep_src rep_pdrain vbp rep_psrc vdd pmos_slvt l=40n nfin=4
+Nmn_rep_code rep_nsrc vdd vss vss nmos_lvt l=20n nfin=4
+Nmn_rep_sink rep_ndrain ibias_cp rep_nsrc vss nmos_lvt l=40n nfin=4
+* Steering switches at the density of the output switches near code 140
+Nmp_rep_steer rep vss rep_pdrain vdd pmos_rvt l=20n nfin=8
+Nmn_rep_steer rep vdd rep_ndrain vss nmos_rvt l=20n nfin=5
 
 * Active mirror amplifier
-Xmirror_amp vdd vss rep vctrl vbp ibias_cp pbias charge_pump_ota tail=4
+Xmirror_amp vdd vss rep vctrl vbp ibias_cp charge_pump_ota tail=4
 * Dominant pole of the mirror loop, well below the pole at rep
 Cvbp vbp vss {1p*cap_scale}
 
 * Dummy node buffer
-Xdummy_amp vdd vss vctrl dummy dummy ibias_cp pbias charge_pump_ota tail=16
+Xdummy_amp vdd vss vctrl dummy dummy ibias_cp charge_pump_ota tail=16
 * Absorbs the unbalanced current while only one of up and dn is on
 Cdummy dummy vss {1p*cap_scale}
 
 * Wire load
+Cw_enb enb vss {0.15f*wire_scale}
 Cw_pgate_out pgate_out vss {0.15f*wire_scale}
 Cw_pgate_dummy pgate_dummy vss {0.15f*wire_scale}
 Cw_ngate_out ngate_out vss {0.15f*wire_scale}
 Cw_ngate_dummy ngate_dummy vss {0.15f*wire_scale}
-Cw_vbp vbp vss {0.15f*wire_scale}
+Cw_psum psum vss {0.15f*wire_scale}
+Cw_nsum nsum vss {0.15f*wire_scale}
+Cw_rep_psrc rep_psrc vss {0.15f*wire_scale}
+Cw_rep_pdrain rep_pdrain vss {0.15f*wire_scale}
+Cw_rep_nsrc rep_nsrc vss {0.15f*wire_scale}
+Cw_rep_ndrain rep_ndrain vss {0.15f*wire_scale}
 Cw_rep rep vss {0.15f*wire_scale}
+Cw_vbp vbp vss {0.15f*wire_scale}
 Cw_dummy dummy vss {0.15f*wire_scale}
 Cw_vctrl vctrl vss {0.15f*wire_scale}
 .ends
 
-* Source and sink of one bit with their steering switches
-.subckt charge_pump_cell vdd vss code en vbp vbn pgate_out pgate_dummy ngate_out ngate_dummy out dummy fins=1
+* Source and sink of one bit with their code switches
+.subckt charge_pump_bit vdd vss code vbp vbn psum nsum fins=1 pfins=1
 
-* Decode code and enable
-* Minimum gates, the code is static
-Nmn_code1 code_b code mid vss nmos_lvt l=20n nfin=1
-Nmn_code2 mid en vss vss nmos_lvt l=20n nfin=1
-Nmp_code1 code_b code vdd vdd pmos_lvt l=20n nfin=1
-Nmp_code2 code_b en vdd vdd pmos_lvt l=20n nfin=1
-Nmn_code3 code_on code_b vss vss nmos_lvt l=20n nfin=1
-Nmp_code3 code_on code_b vdd vdd pmos_lvt l=20n nfin=1
+* Invert the code bit
+* Minimum inverter, the code is static
+Nmn_inv code_b code vss vss nmos_lvt l=20n nfin=1
+Nmp_inv code_b code vdd vdd pmos_lvt l=20n nfin=1
 
-* Source side
-* One fin a microampere in every device, so each cell copies the replica voltages.
-* LVT code switches, because RVT ones stop the ff operating point from converging.
-Nmp_code psrc code_b vdd vdd pmos_lvt l=20n nfin={fins}
-Nmp_src pdrain vbp psrc vdd pmos_lvt l=40n nfin={fins}
-* RVT switches to keep off-state leakage at vctrl low
-Nmp_out out pgate_out pdrain vdd pmos_rvt l=20n nfin={fins}
-Nmp_dummy dummy pgate_dummy pdrain vdd pmos_rvt l=20n nfin={fins}
+* Code switches
+* LVT, because RVT switches stop the operating point from converging at -40 C.
+* The PMOS switch has half the fins of its source, so a disabled bit leaks about
+* as much on the source side as on the sink side at 125 C.
+Nmp_code psrc code_b vdd vdd pmos_lvt l=20n nfin={pfins}
+Nmn_code nsrc code vss vss nmos_lvt l=20n nfin={fins}
 
-* Sink side
-Nmn_code nsrc code_on vss vss nmos_lvt l=20n nfin={fins}
-Nmn_sink ndrain vbn nsrc vss nmos_lvt l=40n nfin={fins}
-Nmn_out out ngate_out ndrain vss nmos_rvt l=20n nfin={fins}
-Nmn_dummy dummy ngate_dummy ndrain vss nmos_rvt l=20n nfin={fins}
+* Source and sink
+* One fin a microampere, so each bit copies the replica voltages. SLVT sources
+* hold vbp high enough for the mirror amplifier at the top of the window.
+Nmp_src psum vbp psrc vdd pmos_slvt l=40n nfin={fins}
+Nmn_sink nsum vbn nsrc vss nmos_lvt l=40n nfin={fins}
 
 * Wire load
 Cw_code_b code_b vss {0.15f*wire_scale}
-Cw_mid mid vss {0.15f*wire_scale}
-Cw_code_on code_on vss {0.15f*wire_scale}
 Cw_psrc psrc vss {0.15f*wire_scale}
-Cw_pdrain pdrain vss {0.15f*wire_scale}
 Cw_nsrc nsrc vss {0.15f*wire_scale}
-Cw_ndrain ndrain vss {0.15f*wire_scale}
 .ends
 
 * Steering gate drivers
 .subckt charge_pump_nand vdd vss a b y
-* Stacked pull-down twice the pull-up width to balance the edges
+* Stacked pull-down twice the pull-up width to balance the edges into the switch gates
 Nmn_a y a mid vss nmos_lvt l=20n nfin=12
 Nmn_b mid b vss vss nmos_lvt l=20n nfin=12
 Nmp_a y a vdd vdd pmos_lvt l=20n nfin=8
@@ -112,7 +116,7 @@ Cw_mid mid vss {0.15f*wire_scale}
 .ends
 
 .subckt charge_pump_nor vdd vss a b y
-* Stacked pull-up twice the pull-down width to balance the edges
+* Stacked pull-up twice the pull-down width to balance the edges into the switch gates
 Nmp_a y a mid vdd pmos_lvt l=20n nfin=16
 Nmp_b mid b vdd vdd pmos_lvt l=20n nfin=16
 Nmn_a y a vss vss nmos_lvt l=20n nfin=8
@@ -120,42 +124,17 @@ Nmn_b y b vss vss nmos_lvt l=20n nfin=8
 Cw_mid mid vss {0.15f*wire_scale}
 .ends
 
-* Rail-to-rail input amplifier
-* An NMOS pair and a PMOS pair work in parallel, so the gain holds over the
-* whole control window. Both pairs feed diodes and the output is mirrored from
-* them, so the output can reach vdd - 0.25 V with the inputs at 0.15 V.
-.subckt charge_pump_ota vdd vss inp inn out nbias pbias tail=4
-
-* NMOS pair
-* Tail at unit density
+* Five-transistor amplifier
+* The SLVT pair keeps conducting with its inputs at 0.15 V, where the tail
+* leaves saturation and the pair works pseudo-differentially.
+.subckt charge_pump_ota vdd vss inp inn out nbias tail=4
+* Tail at the bias density, pair at half of it
 Nmn_tail ntail nbias vss vss nmos_lvt l=40n nfin={tail}
-* LVT pair over SLVT loads leaves the pair in saturation at the window edge
-Nmn_inp push_diode inp ntail vss nmos_lvt l=40n nfin={tail}
-Nmn_inn cross_p inn ntail vss nmos_lvt l=40n nfin={tail}
-
-* PMOS pair
-Nmp_tail ptail pbias vdd vdd pmos_lvt l=40n nfin={tail}
-Nmp_inp pull_diode inp ptail vdd pmos_lvt l=40n nfin={tail}
-Nmp_inn cross_n inn ptail vdd pmos_lvt l=40n nfin={tail}
-
-* Fold the inn currents across
-* Long devices for gain, the offset sets the match at the window edges
-Nmp_cross_diode cross_p cross_p vdd vdd pmos_lvt l=60n nfin={tail}
-Nmp_cross pull_diode cross_p vdd vdd pmos_lvt l=60n nfin={tail}
-Nmn_cross_diode cross_n cross_n vss vss nmos_lvt l=60n nfin={tail}
-Nmn_cross push_diode cross_n vss vss nmos_lvt l=60n nfin={tail}
-
-* Output mirrors
-Nmp_push_diode push_diode push_diode vdd vdd pmos_lvt l=60n nfin={tail}
-Nmp_push out push_diode vdd vdd pmos_lvt l=60n nfin={tail}
-Nmn_pull_diode pull_diode pull_diode vss vss nmos_lvt l=60n nfin={tail}
-Nmn_pull out pull_diode vss vss nmos_lvt l=60n nfin={tail}
-
-* Wire load
+Nmn_inp diode inp ntail vss nmos_slvt l=40n nfin={tail}
+Nmn_inn out inn ntail vss nmos_slvt l=40n nfin={tail}
+* Long loads for gain
+Nmp_diode diode diode vdd vdd pmos_lvt l=60n nfin={tail}
+Nmp_out out diode vdd vdd pmos_lvt l=60n nfin={tail}
 Cw_ntail ntail vss {0.15f*wire_scale}
-Cw_ptail ptail vss {0.15f*wire_scale}
-Cw_push_diode push_diode vss {0.15f*wire_scale}
-Cw_pull_diode pull_diode vss {0.15f*wire_scale}
-Cw_cross_p cross_p vss {0.15f*wire_scale}
-Cw_cross_n cross_n vss {0.15f*wire_scale}
+Cw_diode diode vss {0.15f*wire_scale}
 .ends

@@ -13,7 +13,6 @@ Nmp_fine_source fine_bias fine_pmos vdd vdd pmos_lvt l=40n nfin=1
 Nmn_fine_diode fine_bias fine_bias vss vss nmos_lvt l=40n nfin=16
 
 * Band DAC, 13 bias fins a band step
-* The pair current alone sets the lowest band edge.
 Xband0 dac band0 ibias_vi vss vi_converter_cell13
 Xband1 dac band1 ibias_vi vss vi_converter_cell26
 Xband2 dac band2 ibias_vi vss vi_converter_cell52
@@ -61,9 +60,15 @@ Xgain6 source_ctrl source_ref gain6 vss vi_converter_degen resistance=22.32k wid
 Xgain7 source_ctrl source_ref gain7 vss vi_converter_degen resistance=11.16k width=8
 
 * Sum the DAC and pair currents into the NMOS bias diode
-* Mirrors are 1:1 in fins with the diodes they copy
-Nmp_sum_dac vbn dac vdd vdd pmos_lvt l=40n nfin=24
+* The DAC is copied at 4/3, which widens every band and step alike, so the overlap holds
+* while the top of band 7 reaches 4.4 GHz at ss.
+Nmp_sum_dac vbn dac vdd vdd pmos_lvt l=40n nfin=32
+* Pair copied 1:1, so the gain is unchanged
 Nmp_sum_pair vbn pair_ctrl vdd vdd pmos_lvt l=40n nfin=48
+* Three bias fins are taken from the sum to pull the foot of band 0 down by an eighth,
+* because the pair current alone put it near 2 GHz at ff. The gain is untouched.
+Nmn_steal vbn ibias_vi vss vss nmos_lvt l=40n nfin=3
+* Output diode at about 8 uA a fin at the top of band 7
 Nmn_out_diode vbn vbn vss vss nmos_lvt l=40n nfin=24
 
 * Copy the sum into the PMOS bias diode

@@ -9,10 +9,13 @@ namespace pll {
 
 namespace {
 
-// Supplies: vdd feeds the IP and is measured, vddb feeds the bench's drivers
+// Supplies: vdd feeds the IP and is measured, vddb feeds the bench's drivers.
+// Every node gets 1 TOhm to ground: without it the bias loop's gate node
+// stalled the ff transient at a 2e-24 s step. It adds 0.35 pA at vctrl.
 const char* supplies =
     "Vdd vdd 0 {vdd}\n"
-    "Vbench vddb 0 {vdd}\n";
+    "Vbench vddb 0 {vdd}\n"
+    ".option rshunt=1e12\n";
 
 // One kit-device inverter of the bench's own, as a driver or a logic load
 std::string bench_inverter(const std::string& name, const std::string& in, const std::string& out, int nfin_n,
@@ -24,10 +27,18 @@ std::string bench_inverter(const std::string& name, const std::string& in, const
     return text.str();
 }
 
-// A 2 fC kick into p0 at the start. The operating point holds the ring at its
-// balanced state, which converges reliably where a forced phase did not, and
-// the kick starts the oscillation at the same instant in every run.
+// A 2 fC kick into p0 at the start of an oscillator run. The operating point
+// holds the ring at its balanced state, which converges reliably where a
+// forced phase did not, and the kick starts the oscillation at the same
+// instant in every run. The loop deck starts from initial conditions instead.
 const char* ring_kick = "Ikick 0 p0 PWL(0 0 5p 100u 25p 100u 30p 0)\n";
+
+// Three inverters from the reference source to ref
+std::string reference_buffer() {
+    return bench_inverter("reference_1", "reference_in", "reference_a", 1, 2) +
+           bench_inverter("reference_2", "reference_a", "reference_b", 2, 3) +
+           bench_inverter("reference_3", "reference_b", "ref", 4, 6);
+}
 
 std::string bits(const std::string& name, int count) {
     std::string text;
@@ -84,22 +95,31 @@ std::string analog_fixture(const Codes& codes, double control_start) {
          << bench_inverter("stub_sampler0", "p0", "stub_sampler0", 1, 2)
          << bench_inverter("stub_sampler1", "p1", "stub_sampler1", 1, 2)
          << bench_inverter("stub_sampler2", "p2", "stub_sampler2", 1, 2)
-         << ".ic v(vctrl)=" << control_start << "\n";
+         << "Vhold vctrl 0 " << control_start << "\n";
     return text.str();
 }
 
 std::string loop_fixture(const Codes& codes, double reference_start, const std::map<std::string, double>& start) {
     std::ostringstream text;
+    text.precision(10);
     text << supplies;
 
-    // Reference through a 1 kOhm source and a two-inverter buffer
+    // Tighten the tolerance: at the default 1e-3 the whole loop stalled at a
+    // reference edge (no convergence after 1414 iterations) in two runs of
+    // three, and at 1e-4 it ran through, for 1.5 times the CPU time.
+    text << ".option reltol=1e-4\n";
+
+    // Reference as a 250 MHz sine squared by a three-inverter buffer. A pulse
+    // source stalled the transient at its corners (steps of 6e-24 s at a
+    // reference edge); a sine has no corners, and the buffer gives 15 to 20 ps
+    // edges. The sine starts at its maximum, so ref starts low and its first
+    // rising edge follows the sine's first falling midpoint, 1 ns after the
+    // start time.
     if (reference_start >= 0)
-        text << "Vreference reference_source 0 PULSE(0 {vdd} " << reference_start << " 20p 20p 1.98n 4n)\n";
+        text << "Vreference reference_in 0 SIN({vdd/2} {vdd/2} 250meg " << reference_start << " 0 90)\n";
     else
-        text << "Vreference reference_source 0 0\n";
-    text << "Rreference reference_source reference_in 1k\n"
-         << bench_inverter("reference_1", "reference_in", "reference_b", 2, 3)
-         << bench_inverter("reference_2", "reference_b", "ref", 4, 6);
+        text << "Vreference reference_in 0 {vdd}\n";
+    text << reference_buffer();
 
     // Loop blocks
     text << "xbias vdd 0 ibias_cp ibias_vi vref bias\n"
@@ -123,12 +143,27 @@ std::string loop_fixture(const Codes& codes, double reference_start, const std::
     for (const char* flag : {"slip_ref", "slip_fb", "vc_high", "s0", "s1", "s2"})
         text << bench_inverter(std::string("load_") + flag, flag, std::string(flag) + "_load", 1, 2);
 
-    // Start the analog part at its operating point
+    // Start the analog part at its operating point, the ring with one stage in transition
     for (const auto& [node, voltage] : start) {
-        if (node.rfind("stub_", 0) == 0 || node == "up" || node == "upb" || node == "dn" || node == "dnb") continue;
+        if (node.rfind("stub_", 0) == 0 || node == "up" || node == "upb" || node == "dn" || node == "dnb" ||
+            node == "p0" || node == "p1" || node == "p2")
+            continue;
         text << ".ic v(" << node << ")=" << voltage << "\n";
     }
-    text << ring_kick;
+    text << ".ic v(p0)=0 v(p1)={vdd} v(p2)=0\n";
+    return text.str();
+}
+
+std::string reference_fixture(const Codes& codes) {
+    std::ostringstream text;
+    text << supplies << "Vreference reference_in 0 SIN({vdd/2} {vdd/2} 250meg 0 0 90)\n" << reference_buffer()
+         << "Vfeedback fb_drive 0 0\nRfeedback fb_drive fb 1k\n"
+         << "Vreference_level vref 0 {vdd/2}\n"
+         << "xpfd vdd 0 ref fb up upb dn dnb pfd\n"
+         << "xunlock vdd 0 ref fb up dn slip_ref slip_fb unlock_detector\n"
+         << "xcomparator vdd 0 ref vref vref vc_high vc_comparator\n"
+         << "xdelay vdd 0 ref" << bits("dly", 5) << " sample_clock sample_delay\n"
+         << code_word("dly", 5, codes.dly);
     return text.str();
 }
 

@@ -24,16 +24,21 @@ std::string oscillator_fixture(const Codes& codes, double control_offset);
 
 // The loop's analog part alone (bias, pump with up and dn low, filter,
 // V-to-I, ring and buffers, with gate loads for the digital blocks), whose
-// operating point converges where the whole loop's does not. vctrl is held
-// at `control_start` volts for the operating point.
+// operating point converges where the whole loop's does not. A source holds
+// vctrl at `control_start` volts.
 std::string analog_fixture(const Codes& codes, double control_start);
 
 // The whole loop on transistors, every analog block loaded by its next
-// stage. The reference's first rising edge comes at `reference_start`
-// (never, when negative). Every node of `start`, the analog part's
+// stage. The reference sine starts at `reference_start`, and its first
+// rising edge reaches the PFD about 1 ns and a buffer delay later (never,
+// when negative). Every node of `start`, the analog part's
 // operating point, starts at its voltage there, and every other node at 0,
 // so the transient must run with uic.
 std::string loop_fixture(const Codes& codes, double reference_start, const std::map<std::string, double>& start);
+
+// The reference sine from time 0 through the loop's three-inverter buffer,
+// loaded by the blocks that ref drives in the loop, to time the buffer.
+std::string reference_fixture(const Codes& codes);
 
 // The pump off and the filter's switches open, with vctrl forced by the
 // source Vforce, to measure the leakage into vctrl.

@@ -167,6 +167,17 @@ double leakage(const Setting& setting, const Codes& codes) {
     return largest;
 }
 
+// Delay from the reference sine's falling midpoint to ref rising at the PFD
+double reference_buffer_delay(const Setting& setting) {
+    const auto traces = run_job(setting, "reference_buffer", reference_fixture(Codes{}), "tran 1p 3n 0 2p",
+                                {"v(reference_in)", "v(ref)"}, 3e-9);
+    const double level = setting.vdd / 2;
+    const auto source = crossings(find_trace(traces, "v(reference_in)"), level, 0.1 * setting.vdd, Edge::falling);
+    const auto buffered = crossings(find_trace(traces, "v(ref)"), level, 0.1 * setting.vdd, Edge::rising);
+    if (source.empty() || buffered.empty()) throw std::runtime_error("no reference edge in the buffer run");
+    return buffered.front() - source.front();
+}
+
 // Loop bench: N = 16 from preset codes, reference 100 ps early
 int loop_bench(const Setting& setting) {
     const char* res_text = std::getenv("SIGNOFF_RES_SCALE");
@@ -192,13 +203,22 @@ int loop_bench(const Setting& setting) {
                                "tran 1p 15n 0 5p uic", {"v(fb)"}, 15e-9);
     const auto first = crossings(find_trace(start, "v(fb)"), setting.vdd / 2, 0.1 * setting.vdd, Edge::rising);
     if (first.empty()) throw std::runtime_error("no feedback edge within 15 ns of start");
-    const double reference_start = std::max(0.0, first.front() - 100e-12 - 20e-12);
+
+    // Time the reference so that its first edge leads the first feedback edge by 100 ps
+    const double buffer_delay = reference_buffer_delay(setting);
+    const auto usable = first.begin();
+    const double reference_start = *usable - 100e-12 - 1e-9 - buffer_delay;
+    if (reference_start < 0)
+        throw std::runtime_error("the first feedback edge comes at " + std::to_string(*usable * 1e9) +
+                                 " ns, too early for the reference to lead it");
+    progress("first feedback edge at " + std::to_string(*usable * 1e9) + " ns, reference buffer delay " +
+             std::to_string(buffer_delay * 1e12) + " ps");
 
     // Run the closed loop
     progress("closed loop from " + std::to_string(reference_start * 1e9) + " ns");
     const double stop = 400e-9;
     const auto traces = run_job(setting, "loop", loop_fixture(preset.codes, reference_start, start_point),
-                                "save v(ref) v(fb) v(vctrl) i(Vdd)\ntran 1p 400n 0 5p uic",
+                                "save v(ref) v(fb) v(vctrl) i(Vdd)\ntran 1p 400n 0 5p uic\nrusage all",
                                 {"v(ref)", "v(fb)", "v(vctrl)", "i(Vdd)"}, stop);
     const double level = setting.vdd / 2, hysteresis = 0.1 * setting.vdd;
     const auto reference = crossings(find_trace(traces, "v(ref)"), level, hysteresis, Edge::rising);
