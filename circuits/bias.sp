@@ -17,6 +17,10 @@ Nmn2 vbp vsense vss vss nmos_lvt l=40n nfin=4
 * Make vsense the dominant pole, 1 pF keeps the loop stable at every corner
 C9 vsense vss {1p*cap_scale}
 
+* Decouple the mirror gate line to vdd. Without it the oscillator bench at ff
+* stalled at this node in every attempt at band 6, whatever the step size.
+C14 vbp vdd {50f*cap_scale}
+
 * Pull vkick up weakly, well under 1 uA, so the detector below overrides it
 * Four 1 um devices in series stand for 4 um of channel, because a single
 * 2 um device stalled the ff transient with steps of 2.5e-24 s.

@@ -58,7 +58,8 @@ Blocks
    * - ``bias``
      - Vgs-over-R reference with a long sense device and a start-up kick,
        mirrored to two 10 uA outputs. vref is vdd/2 from two 100 kOhm
-       resistors with 2 pF.
+       resistors with 2 pF. A constant-gm core was tried first and dropped
+       (its current rose with temperature and went with 1/R squared).
      - 10.02 uA at tt, 8.35 uA at ss, 12.39 uA at ff. Moves 5.7 % from -40
        to 125 C at tt. Starts in 15 to 45 ns.
    * - ``pfd``
@@ -77,9 +78,14 @@ Blocks
        kickback into vctrl a cycle. Offset about 21 mV sigma under device
        mismatch.
    * - ``charge_pump``
-     - Binary-weighted sources and sinks, current steering to a dummy node
-       held by a buffer, active mirror on a replica.
-     - PUMP_FIGURES
+     - Binary-weighted SLVT sources and LVT sinks with code switches, joined
+       into one node on each side and steered by one RVT pair to vctrl or to
+       a dummy node held by a buffer. An OTA holds a replica node at vctrl
+       (active mirror). 87 devices.
+     - 127.1 uA up and 127.1 uA down at code 128 and tt. Worst mismatch over
+       codes 32 to 255 and vctrl 0.15 V to vdd - 0.15 V: 0.49 % at tt,
+       1.09 % at ss, 0.60 % at ff. Leakage with pump_en low at most 1.10 nA
+       (ff at 125 C). 0.07 fC net a cycle for a 50 ps reset pulse at tt.
    * - ``loop_filter``
      - R, C = 17 pF and C3 = C/11, R of 3, 4, 5 or 6 kOhm by the damping
        code through transmission gates, preset switch of long RVT devices.
@@ -87,9 +93,11 @@ Blocks
        1.31 nA (ff at 125 C, vctrl 0.55 V).
    * - ``vi_converter``
      - Eight equal band steps and an offset DAC of 1.22 band steps from
-       ibias_vi, plus an SLVT pair with a switched degeneration for the gain.
-     - Kvco 2.78 GHz/V at gain code 128 (tt, band 4). A gain step at vctrl
-       = vref moves the ring less than 0.002 %.
+       ibias_vi, copied at 4/3, less a fixed sink that lowers band 0, plus an
+       SLVT pair with a switched degeneration for the gain.
+     - Kvco 2.78 GHz/V at gain code 128 (tt, window at band 4, offset 128). A
+       gain step at vctrl = vref leaves the ring unmoved to 6 digits. Ring
+       and V-to-I draw 1.03 mW at 4.02 GHz (tt).
    * - ``ring``
      - Three current-starved LVT inverters with 40 nm starving devices, a
        100 fF load on each phase and dummy loads on p1 and p2.
@@ -110,11 +118,16 @@ Blocks
      - Four inverters from the phase load size to 56/84 fins.
      - Duty 50.1 % at tt with edges under 12 ps into 20 fF. 74 uW at 4 GHz.
    * - ``sample_delay``
-     - DELAY_DESIGN
-     - DELAY_FIGURES
+     - Two RC-loaded stages, each with five binary-weighted switched
+       capacitors (NMOS switches of 1 to 16 fins). 32 devices.
+     - 65.9 ps at code 0 to 190.5 ps at code 31 at tt, steps 3.84 to
+       4.14 ps. Steps 5.8 to 6.2 ps at ss and 2.4 to 2.9 ps at ff, monotonic
+       at every corner.
    * - ``phase_sampler``
-     - SAMPLER_DESIGN
-     - SAMPLER_FIGURES
+     - Three TSPC flops with weak keepers behind the fixed isolating
+       inverters (n1/p2). 51 devices.
+     - Right state at the middle of all six states at every corner. Clock to
+       output 27 to 30 ps at tt. Kick into a ring phase 0.19 mV at tt.
 
 Range
 -----

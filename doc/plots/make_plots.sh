@@ -2,14 +2,15 @@
 # Plots for the documents
 #
 # Draws doc/tuning_tt.png from the ring bench and doc/lock_tt.png from the
-# loop bench, as left by `make ring` and `make lock` at the typical corner.
+# loop bench's settling run, as left by `make ring` and `make lock` at the
+# typical corner.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 ring=$root/build/signoff/pll.sim.ring/spec/ring/tt
 loop=$root/build/signoff/pll.sim.loop/spec/loop/tt
 
 # Check the inputs
-for file in "$ring/tuning.csv" "$loop/phase_error.csv" "$loop/loop/table.txt"; do
+for file in "$ring/tuning.csv" "$loop/phase_error.csv"; do
   [ -s "$file" ] || { echo "make_plots: missing $file (run make ring and make lock first)" >&2; exit 1; }
 done
 
@@ -32,15 +33,14 @@ echo "make_plots: doc/lock_tt.png" >&2
 gnuplot <<PLOT
 set terminal pngcairo size 720,600 font ",10"
 set output "$root/doc/lock_tt.png"
-set multiplot layout 2,1 title "Closed loop at tt, N = 16, 4 GHz (schematic, loop bench)"
+set multiplot layout 2,1 title "Loop settling at tt, N = 16, 4 GHz (schematic blocks, fitted oscillator, loop bench settling run)"
 set grid
 set datafile separator ","
 set ylabel "PFD phase error (ps)"
 unset xlabel
 plot "$loop/phase_error.csv" using 1:2 every ::1 with linespoints pointsize 0.4 notitle
-set datafile separator whitespace
 set xlabel "time (ns)"
-set ylabel "vctrl (V)"
-plot "$loop/loop/table.txt" using (\$1*1e9):4 every 20 with lines notitle
+set ylabel "vctrl, mean over the last reference period (V)"
+plot "$loop/phase_error.csv" using 1:3 every ::1 with lines notitle
 unset multiplot
 PLOT

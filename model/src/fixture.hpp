@@ -28,6 +28,20 @@ std::string oscillator_fixture(const Codes& codes, double control_offset);
 // vctrl at `control_start` volts.
 std::string analog_fixture(const Codes& codes, double control_start);
 
+// Oscillator fitted at the preset codes: frequency at a control voltage, and
+// the gain about it.
+struct OscillatorFit {
+    double frequency = 0;  // Hz
+    double control = 0;    // V
+    double gain = 0;       // Hz/V
+};
+
+// The loop's settling run: the blocks around the pump on transistors, with
+// the oscillator and dividers behavioural and fitted at the corner. fb first
+// rises near `first_feedback` seconds.
+std::string settling_fixture(const Codes& codes, double reference_start, const std::map<std::string, double>& start,
+                             const OscillatorFit& fit, double first_feedback);
+
 // The whole loop on transistors, every analog block loaded by its next
 // stage. The reference sine starts at `reference_start`, and its first
 // rising edge reaches the PFD about 1 ns and a buffer delay later (never,

@@ -5,6 +5,7 @@
 #include <cstring>
 #include <fstream>
 #include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <tuple>
@@ -46,8 +47,11 @@ Oscillation oscillate(const Setting& setting, const Codes& codes, double control
 
     const std::string name = "osc_b" + std::to_string(codes.band) + "_o" + std::to_string(codes.offset) + "_g" +
                               std::to_string(codes.gain) + tag;
-    const auto traces = run_job(setting, name, oscillator_fixture(codes, control_offset), "tran 1p 6n 0 2p",
-                                {"v(p0)", "v(vref)"}, 6e-9);
+    Transient run;
+    run.stop = 6e-9;
+    run.max_step = 2e-12;
+    const auto traces = run_transient(setting, name, oscillator_fixture(codes, control_offset), run,
+                                      {"v(p0)", "v(vref)"});
     const auto& phase = find_trace(traces, "v(p0)");
     auto edges = crossings(phase, setting.vdd / 2, 0.1 * setting.vdd, Edge::rising);
     edges.erase(edges.begin(), std::lower_bound(edges.begin(), edges.end(), 1.5e-9));
@@ -169,8 +173,11 @@ double leakage(const Setting& setting, const Codes& codes) {
 
 // Delay from the reference sine's falling midpoint to ref rising at the PFD
 double reference_buffer_delay(const Setting& setting) {
-    const auto traces = run_job(setting, "reference_buffer", reference_fixture(Codes{}), "tran 1p 3n 0 2p",
-                                {"v(reference_in)", "v(ref)"}, 3e-9);
+    Transient run;
+    run.stop = 3e-9;
+    run.max_step = 2e-12;
+    const auto traces = run_transient(setting, "reference_buffer", reference_fixture(Codes{}), run,
+                                      {"v(reference_in)", "v(ref)"});
     const double level = setting.vdd / 2;
     const auto source = crossings(find_trace(traces, "v(reference_in)"), level, 0.1 * setting.vdd, Edge::falling);
     const auto buffered = crossings(find_trace(traces, "v(ref)"), level, 0.1 * setting.vdd, Edge::rising);
@@ -178,7 +185,25 @@ double reference_buffer_delay(const Setting& setting) {
     return buffered.front() - source.front();
 }
 
-// Loop bench: N = 16 from preset codes, reference 100 ps early
+// Lock figures of one run at the PFD inputs
+struct LoopRecord {
+    std::vector<double> reference, feedback;
+    PhaseRecord phase;
+};
+
+LoopRecord record_loop(const Setting& setting, const std::vector<Trace>& traces) {
+    const double level = setting.vdd / 2, hysteresis = 0.1 * setting.vdd;
+    LoopRecord record;
+    record.reference = crossings(find_trace(traces, "v(ref)"), level, hysteresis, Edge::rising);
+    record.feedback = crossings(find_trace(traces, "v(fb)"), level, hysteresis, Edge::rising);
+    record.phase = phase_errors(record.reference, record.feedback);
+    return record;
+}
+
+// Loop bench. A whole 400 ns transistor run takes over 30 minutes a corner,
+// so it is replaced by two runs: a 400 ns settling run with the oscillator
+// and dividers behavioural and fitted here, and ten reference cycles of the
+// whole transistor deck started in lock.
 int loop_bench(const Setting& setting) {
     const char* res_text = std::getenv("SIGNOFF_RES_SCALE");
     if (!res_text) throw std::runtime_error("environment variable SIGNOFF_RES_SCALE is not set");
@@ -194,55 +219,100 @@ int loop_bench(const Setting& setting) {
     figure("kvco_ghz_per_v", preset.kvco * 1e-9);
     figure("vctrl_preset_v", preset.control);
 
-    // Take the analog part's operating point as the start
+    // Take the analog part's operating point as the start of both runs
     const auto start_point = run_operating_point(setting, "loop_operating_point",
                                                  analog_fixture(preset.codes, preset.control));
-
-    // Find the first feedback edge with the reference held low
-    const auto start = run_job(setting, "loop_start", loop_fixture(preset.codes, -1, start_point),
-                               "tran 1p 15n 0 5p uic", {"v(fb)"}, 15e-9);
-    const auto first = crossings(find_trace(start, "v(fb)"), setting.vdd / 2, 0.1 * setting.vdd, Edge::rising);
-    if (first.empty()) throw std::runtime_error("no feedback edge within 15 ns of start");
-
-    // Time the reference so that its first edge leads the first feedback edge by 100 ps
     const double buffer_delay = reference_buffer_delay(setting);
-    const auto usable = first.begin();
-    const double reference_start = *usable - 100e-12 - 1e-9 - buffer_delay;
-    if (reference_start < 0)
-        throw std::runtime_error("the first feedback edge comes at " + std::to_string(*usable * 1e9) +
-                                 " ns, too early for the reference to lead it");
-    progress("first feedback edge at " + std::to_string(*usable * 1e9) + " ns, reference buffer delay " +
-             std::to_string(buffer_delay * 1e12) + " ps");
 
-    // Run the closed loop
-    progress("closed loop from " + std::to_string(reference_start * 1e9) + " ns");
-    const double stop = 400e-9;
-    const auto traces = run_job(setting, "loop", loop_fixture(preset.codes, reference_start, start_point),
-                                "save v(ref) v(fb) v(vctrl) i(Vdd)\ntran 1p 400n 0 5p uic\nrusage all",
-                                {"v(ref)", "v(fb)", "v(vctrl)", "i(Vdd)"}, stop);
-    const double level = setting.vdd / 2, hysteresis = 0.1 * setting.vdd;
-    const auto reference = crossings(find_trace(traces, "v(ref)"), level, hysteresis, Edge::rising);
-    const auto feedback = crossings(find_trace(traces, "v(fb)"), level, hysteresis, Edge::rising);
-    const auto record = phase_errors(reference, feedback);
-    const auto lock = assess_lock(record, 25, 5e-12);
-
-    // Take supply power over the last 25 reference periods
-    if (reference.size() < 26) throw std::runtime_error("fewer than 26 reference edges");
-    const double window_start = reference[reference.size() - 26], window_stop = reference.back();
-    const double power = -setting.vdd * mean_over(find_trace(traces, "i(Vdd)"), window_start, window_stop);
-    const double frequency = mean_frequency(std::vector<double>(feedback.end() - 26, feedback.end())) * feedback_ratio;
+    // Settle from a 100 ps lead with the fitted oscillator
+    OscillatorFit fit;
+    fit.frequency = preset.frequency;
+    fit.control = preset.vref;
+    fit.gain = preset.kvco;
+    const double fit_first_edge = 2.5e-9;
+    const double settle_stop = 400e-9;
+    progress("settling run, 400 ns with the fitted oscillator");
+    Transient settle_run;
+    settle_run.stop = settle_stop;
+    settle_run.max_step = 2.5e-12;
+    settle_run.use_initial_conditions = true;
+    settle_run.before = "save v(ref) v(fb) v(vctrl)";
+    settle_run.after = "rusage all";
+    const auto settling = run_transient(
+        setting, "loop_settling",
+        settling_fixture(preset.codes, fit_first_edge - 100e-12 - 1e-9 - buffer_delay, start_point, fit, fit_first_edge),
+        settle_run, {"v(ref)", "v(fb)", "v(vctrl)"});
+    const auto settled = record_loop(setting, settling);
+    const auto lock = assess_lock(settled.phase, 25, 5e-12);
 
     // Write the phase error for the lock plot
-    std::ofstream table(setting.dir + "/phase_error.csv");
-    table << "time_ns,error_ps\n";
-    for (std::size_t k = 0; k < record.error.size(); ++k)
-        table << record.reference_time[k] * 1e9 << "," << record.error[k] * 1e12 << "\n";
-
-    figure("initial_error_ps", record.error.empty() ? NAN : record.error.front() * 1e12);
-    figure("slips", static_cast<double>(lock.slips));
-    figure("spread_ps", lock.largest_spread * 1e12);
-    figure("locked", lock.locked ? 1 : 0);
+    {
+        const auto& control = find_trace(settling, "v(vctrl)");
+        std::ofstream table(setting.dir + "/phase_error.csv");
+        table << "time_ns,error_ps,vctrl_v\n";
+        for (std::size_t k = 0; k < settled.phase.error.size(); ++k) {
+            const double time = settled.phase.reference_time[k];
+            const double start = std::max(control.time.front(), time - reference_period);
+            table << time * 1e9 << "," << settled.phase.error[k] * 1e12 << "," << mean_over(control, start, time) << "\n";
+        }
+    }
+    figure("settle_initial_error_ps", settled.phase.error.empty() ? NAN : settled.phase.error.front() * 1e12);
+    figure("settle_slips", static_cast<double>(lock.slips));
+    figure("settle_spread_ps", lock.largest_spread * 1e12);
+    figure("settle_locked", lock.locked ? 1 : 0);
     figure("spe_ps", std::fabs(lock.mean_error) * 1e12);
+
+    // Find the transistor deck's first feedback edge with the reference held low
+    Transient open_run;
+    open_run.stop = 6e-9;
+    open_run.max_step = 5e-12;
+    open_run.use_initial_conditions = true;
+    const auto opening = run_transient(setting, "loop_start", loop_fixture(preset.codes, -1, start_point), open_run,
+                                       {"v(fb)"});
+    const auto first = crossings(find_trace(opening, "v(fb)"), setting.vdd / 2, 0.1 * setting.vdd, Edge::rising);
+    if (first.empty()) throw std::runtime_error("no feedback edge within 6 ns of start");
+    const double lead = 30e-12;
+    const double reference_start = first.front() - lead - 1e-9 - buffer_delay;
+    if (reference_start < 0)
+        throw std::runtime_error("the first feedback edge comes at " + std::to_string(first.front() * 1e9) +
+                                 " ns, too early for the reference to lead it");
+
+    // Run ten reference cycles of the whole transistor deck from a 30 ps lead
+    const double check_stop = first.front() + 10.5 * reference_period;
+    progress("transistor run, ten reference cycles from " + std::to_string(reference_start * 1e9) + " ns");
+    Transient check_run;
+    check_run.stop = check_stop;
+    check_run.max_step = 5e-12;
+    check_run.use_initial_conditions = true;
+    check_run.before = "save v(ref) v(fb) v(vctrl) i(Vdd)";
+    check_run.after = "rusage all";
+    const auto checking = run_transient(setting, "loop_transistors",
+                                        loop_fixture(preset.codes, reference_start, start_point), check_run,
+                                        {"v(ref)", "v(fb)", "v(vctrl)", "i(Vdd)"});
+    const auto checked = record_loop(setting, checking);
+    if (checked.phase.error.size() < 10) throw std::runtime_error("fewer than ten paired cycles in the transistor run");
+
+    // Judge the count and the sign of the correction
+    const auto& control = find_trace(checking, "v(vctrl)");
+    const double first_error = checked.phase.error.front(), last_error = checked.phase.error.back();
+    const double control_step = mean_over(control, checked.reference.back() - reference_period, checked.reference.back()) -
+                                mean_over(control, checked.reference.front() - 0.5e-9, checked.reference.front());
+    const bool right_sign = (control_step > 0) == (first_error > 0) && std::fabs(last_error) < std::fabs(first_error);
+    figure("check_slips", static_cast<double>(checked.phase.slips));
+    figure("check_first_error_ps", first_error * 1e12);
+    figure("check_last_error_ps", last_error * 1e12);
+    figure("check_vctrl_step_mv", control_step * 1e3);
+    figure("check_right_sign", right_sign ? 1 : 0);
+    figure("locked", lock.locked && checked.phase.slips == 0 && right_sign ? 1 : 0);
+
+    // Take supply power over the transistor run's last eight reference periods
+    const std::size_t periods = 8;
+    if (checked.reference.size() < periods + 1) throw std::runtime_error("too few reference edges for power");
+    const double window_start = checked.reference[checked.reference.size() - 1 - periods];
+    const double power = -setting.vdd * mean_over(find_trace(checking, "i(Vdd)"), window_start, checked.reference.back());
+    const double frequency =
+        mean_frequency(std::vector<double>(checked.feedback.end() - static_cast<long>(periods), checked.feedback.end())) *
+        feedback_ratio;
     figure("power_mw", power * 1e3);
     figure("locked_frequency_ghz", frequency * 1e-9);
     figure("leak_vctrl_na", leakage(setting, preset.codes) * 1e9);

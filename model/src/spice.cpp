@@ -6,6 +6,7 @@
 
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -92,6 +93,27 @@ std::vector<Trace> run_job(const Setting& setting, const std::string& name, cons
         throw std::runtime_error("the run in " + folder + " stopped at " +
                                  std::to_string(traces.front().time.back()) + " s, before its end");
     return traces;
+}
+
+std::vector<Trace> run_transient(const Setting& setting, const std::string& name, const std::string& circuit,
+                                 const Transient& transient, const std::vector<std::string>& vectors) {
+    double max_step = transient.max_step;
+    for (int attempt = 0;; ++attempt) {
+        std::ostringstream analysis;
+        analysis.precision(10);
+        analysis << transient.before << (transient.before.empty() ? "" : "\n") << "tran 1p " << transient.stop
+                 << " 0 " << max_step << (transient.use_initial_conditions ? " uic" : "") << "\n"
+                 << transient.after;
+        const std::string folder = attempt == 0 ? name : name + "_retry" + std::to_string(attempt);
+        try {
+            return run_job(setting, folder, circuit, analysis.str(), vectors, transient.stop);
+        } catch (const std::runtime_error& error) {
+            if (attempt == 2) throw;
+            max_step /= 2;
+            std::fprintf(stderr, "pllbench: %s; running it again with a largest step of %g s\n", error.what(),
+                         max_step);
+        }
+    }
 }
 
 std::map<std::string, double> run_operating_point(const Setting& setting, const std::string& name,

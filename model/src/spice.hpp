@@ -33,6 +33,23 @@ Setting setting_from_environment();
 std::vector<Trace> run_job(const Setting& setting, const std::string& name, const std::string& circuit,
                            const std::string& analysis, const std::vector<std::string>& vectors, double stop);
 
+// One transient: its end, its largest step, whether it skips the operating
+// point, and lines to run before it (save) and after it (rusage).
+struct Transient {
+    double stop = 0;
+    double max_step = 0;
+    bool use_initial_conditions = false;
+    std::string before;
+    std::string after;
+};
+
+// Runs a transient with run_job. These models sometimes stall a run at a
+// step of 1e-23 s, at a time that moves with the smallest change of the
+// deck, so a run that stalls is run again with half the largest step, up to
+// twice, each attempt in a folder of its own; the third stall throws.
+std::vector<Trace> run_transient(const Setting& setting, const std::string& name, const std::string& circuit,
+                                 const Transient& transient, const std::vector<std::string>& vectors);
+
 // Runs one operating point in a folder of its own and returns every node
 // voltage by name (device-internal nodes left out). Throws when ngspice fails,
 // reports an error, or gives a value that is not a number.

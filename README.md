@@ -65,23 +65,42 @@ make lock     # builds it and runs the closed loop at the typical corner, printi
 The loop bench (`build/bin/pllbench loop`) first finds, with vctrl held at
 vref and the gain code at 128, the band and offset codes that bring the ring
 nearest 4 GHz, by short transient runs of the oscillator on its real loads. It
-measures the oscillator gain there, presets vctrl to trim the remainder, picks
-the pump code for a loop bandwidth near 8 MHz, and starts the reference 100 ps
-before the first feedback edge. The whole transistor deck then runs for 400 ns
-at up to 5 ps a step. The loop is locked when no reference period holds a
-missing or extra feedback edge and the last 25 phase errors lie within 5 ps of
-their mean. The static phase error is the magnitude of that mean, and power is
-the supply's mean over the same 25 cycles, with the 20 fF tile load. The bench
-also prints the leakage into vctrl with the pump off and every switch open,
-and its own CPU time.
+measures the oscillator gain there, presets vctrl to trim the remainder (under
+one offset step), and picks the pump code for a loop bandwidth near 8 MHz.
+
+A whole 400 ns transient of the transistor deck (about 700 devices) takes over
+30 minutes a corner, so the bench uses the two runs that the specification
+allows, and every figure says which run made it:
+
+| Run | What it holds | Figures |
+|---|---|---|
+| settling | bias, PFD, unlock detector, comparator, pump, filter and sample delay on transistors, the oscillator and dividers behavioural and fitted to the oscillator runs at that corner, 400 ns from a 100 ps reference lead | `settle_locked`, `settle_slips`, `settle_spread_ps`, `spe_ps` |
+| transistors | every analog block on transistors, ten reference cycles started in lock with a 30 ps reference lead | `check_slips`, `check_first_error_ps`, `check_last_error_ps`, `check_vctrl_step_mv`, `check_right_sign`, `power_mw`, `locked_frequency_ghz` |
+
+The settling run is locked when no window of one reference period centred on
+a reference edge holds a missing or extra feedback edge, and the last 25 phase
+errors lie within 5 ps of their mean. `spe_ps` is the magnitude of that mean.
+The transistor run shows the right count when it has no such slip, and a
+correction of the right sign when vctrl moves the way that closes the first
+phase error and the last error is smaller than the first. `locked` is 1 only
+when the settling run locked and the transistor run shows both. Power is the
+supply's mean over the transistor run's last eight reference periods, with the
+20 fF tile load. The bench also prints the leakage into vctrl with the pump
+off and every switch open (`leak_vctrl_na`), and its own CPU time (`cpu_s`).
+
+Both runs start from the operating point of the loop's analog part (the
+whole loop's own operating point does not converge, because of its dynamic
+logic), with every other node at 0 V. These models sometimes stall a
+transient at a reference edge (`doc/failures/loop-timestep-stall.md`), so a
+run that stalls is run again with half the largest step, up to twice.
 
 The ring bench measures both ends of every band with vctrl at vref, sweeping
 only band and offset, so the range and overlap rows are what start-up can use.
 The control window at the middle band is printed apart.
 
 Codes and the reference enter through real drivers: each static code bit
-through 1 kOhm, the reference through 1 kOhm and two inverters with 20 ps
-edges. Every block is loaded by its next stage.
+through 1 kOhm, the reference as a sine squared by three inverters into 15 to
+20 ps edges. Every block is loaded by its next stage.
 
 ## Layout of the repository
 
