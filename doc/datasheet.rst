@@ -43,7 +43,46 @@ Operating conditions
 Loop
 ----
 
-LOOP_TABLE
+The loop bench presets band, offset and vctrl for 4 GHz at N = 16 and runs
+the two runs described in the README (a 400 ns settling run with a fitted
+oscillator, and ten cycles of the whole transistor deck). Figures are from
+``signoff run signoff/pll.toml`` (bench ``loop``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Static phase error (ps)
+     - 1.49
+     - 0.64
+     - 1.50
+     - settling
+   * - Error 25 cycles before the end, spread about the mean (ps)
+     - 0.06
+     - 0.44
+     - 0.001
+     - settling
+   * - Power at 4 GHz with the 20 fF tile load (mW)
+     - 1.23
+     - 1.29
+     - 1.25
+     - transistors
+   * - Pump code (uA) for about 8 MHz
+     - 75
+     - 147
+     - 55
+     - oscillator runs
+   * - Oscillator gain at the preset (GHz/V)
+     - 2.93
+     - 1.24
+     - 5.01
+     - oscillator runs
+
+.. image:: lock_tt.png
 
 Blocks
 ------
@@ -132,4 +171,43 @@ Blocks
 Range
 -----
 
-RANGE_TABLE
+The ring bench measures both ends of every band with vctrl at vref and the
+gain code at 128, with the real bias block, the output buffer on the 20 fF
+tile load and gate loads for the divider, phase sampler and pump. Figures are
+from ``signoff run signoff/pll.toml`` (bench ``ring``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Lowest frequency, band 0 at offset 0 (GHz)
+     - 1.260
+     - 1.006
+     - 1.712
+     - at most 2.0
+   * - Highest frequency, band 7 at offset 255 (GHz)
+     - 6.870
+     - 4.630
+     - 10.29
+     - at least 4.0
+   * - Least overlap of adjacent bands (% of the narrower)
+     - 21.6
+     - 22.9
+     - 20.8
+     - at least 10
+   * - Same three with wire loads doubled
+     - 1.259, 6.864, 21.6
+     - 1.005, 4.627, 22.9
+     - 1.711, 10.27, 20.9
+     - printed only
+   * - Control window at band 4, offset 128, vctrl 0.15 V to vdd - 0.15 V (GHz)
+     - 4.44 to 5.55
+     - 3.36 to 3.92
+     - not measured (the operating point at vdd - 0.15 V gave NaN)
+     - none
+
+.. image:: tuning_tt.png

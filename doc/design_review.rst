@@ -80,9 +80,10 @@ Findings
      - high
      - All leakage at vctrl (pump off, damping and preset switches) stays
        under 4 nA at 125 C.
-     - The loop bench prints ``leak_vctrl_na`` at every corner (pump off,
-       every switch open, vctrl forced to 0.15, 0.35 and 0.55 V), and the
-       static_phase_error rows.
+     - The loop bench prints ``leak_vctrl_na`` at every corner, the largest
+       over vctrl forced to 0.15 V, 0.35 V and vdd - 0.15 V with the pump off
+       and every switch open (0.95 nA at tt, 1.26 nA at ff in the last
+       sign-off run), and the static_phase_error rows.
    * - R8
      - Characterising every band and gain code by transient takes about 98
        minutes a corner on one thread.

@@ -1,10 +1,8 @@
 #!/usr/bin/env bash
 # Behavioural loop runner
-#
-# Runs the project's bench command (ring or loop) at one corner on the
-# behavioural blocks, with the blocks named after it swapped for their
-# transistor circuits. Usage: run.sh ring|loop CORNER [BLOCK ...]
 set -euo pipefail
+
+# Read ring|loop CORNER [BLOCK ...], the blocks to run on transistors
 
 bench=$1
 corner=$2

@@ -1,10 +1,8 @@
 #!/usr/bin/env bash
 # Block deck runner
-#
-# Runs one plain ngspice deck at one corner of the locked corner table, with
-# every circuit of circuits/ included, in a run folder of its own.
-# Usage: benches/dev/run_deck.sh DECK [CORNER] [RUNDIR] [name=value ...]
 set -euo pipefail
+
+# Read DECK [CORNER] [RUNDIR] [name=value ...]
 
 deck=$1
 corner=${2:-tt}

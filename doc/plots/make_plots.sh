@@ -1,13 +1,11 @@
 #!/usr/bin/env bash
 # Plots for the documents
-#
-# Draws doc/tuning_tt.png from the ring bench and doc/lock_tt.png from the
-# loop bench's settling run, as left by `make ring` and `make lock` at the
-# typical corner.
 set -euo pipefail
+
+# Find the tt runs of make ring and make lock, or those named in RING_RUN and LOOP_RUN
 root=$(cd "$(dirname "$0")/../.." && pwd)
-ring=$root/build/signoff/pll.sim.ring/spec/ring/tt
-loop=$root/build/signoff/pll.sim.loop/spec/loop/tt
+ring=${RING_RUN:-$root/build/signoff/pll.sim.ring/spec/ring/tt}
+loop=${LOOP_RUN:-$root/build/signoff/pll.sim.loop/spec/loop/tt}
 
 # Check the inputs
 for file in "$ring/tuning.csv" "$loop/phase_error.csv"; do

@@ -215,15 +215,17 @@ std::string reference_fixture(const Codes& codes) {
     return text.str();
 }
 
-std::string leakage_fixture(const Codes& codes) {
+std::string leakage_fixture(const Codes& codes, double control) {
     std::ostringstream text;
     text << supplies << "xbias vdd 0 ibias_cp ibias_vi vref bias\n"
          << "xpump vdd 0 0 vddb 0 vddb pump_en0" << bits("icp", 8) << " ibias_cp vctrl charge_pump\n"
          << "xfilter vctrl 0 vdd zeta0 zeta1 vc_preset0 vref loop_filter\n"
-         << "Rvi_load ibias_vi 0 30k\n"
-         << "Vforce vctrl 0 0.35\n"
-         << code_word("icp", 8, 255) << code_word("zeta", 2, codes.zeta) << code_word("pump_en", 1, 0)
-         << code_word("vc_preset", 1, 0);
+         << "Nbench_vi_load ibias_vi ibias_vi 0 0 nmos_lvt l=40n nfin=8\n"
+         << "Vforce vctrl 0 " << control << "\n"
+         << code_word("icp", 8, 255) << code_word("zeta", 2, codes.zeta) << code_word("vc_preset", 1, 0)
+         << "* Turn the pump off after the operating point, which converges with it on\n"
+         << "Vcode_pump_en0 pump_en0_drive 0 PWL(0 {vdd} 1n {vdd} 1.02n 0)\n"
+         << "Rcode_pump_en0 pump_en0_drive pump_en0 1k\n";
     return text.str();
 }
 

@@ -54,8 +54,9 @@ std::string loop_fixture(const Codes& codes, double reference_start, const std::
 // loaded by the blocks that ref drives in the loop, to time the buffer.
 std::string reference_fixture(const Codes& codes);
 
-// The pump off and the filter's switches open, with vctrl forced by the
-// source Vforce, to measure the leakage into vctrl.
-std::string leakage_fixture(const Codes& codes);
+// The pump turned off at 1 ns and the filter's switches open, with vctrl
+// forced to `control` volts by the source Vforce, to measure the leakage
+// into vctrl.
+std::string leakage_fixture(const Codes& codes, double control);
 
 }  // namespace pll

@@ -84,17 +84,25 @@ int ring_bench(const Setting& setting) {
     figure("f_high_ghz", *std::max_element(high.begin(), high.end()) * 1e-9);
     figure("overlap_min_pct", least_band_overlap_pct(low, high));
 
-    // Sweep the control window in the middle band
+    // Sweep the control window in the middle band. These figures are no row,
+    // so a window run that fails is reported and the bench goes on.
     codes.band = 4;
     codes.offset = 128;
-    const double vref = oscillate(setting, codes, 0, "").vref;
-    const double bottom = 0.15 - vref, top = setting.vdd - 0.15 - vref;
-    const double window_low = oscillate(setting, codes, bottom, "_window_low").frequency;
-    const double window_high = oscillate(setting, codes, top, "_window_high").frequency;
-    table << "4,128," << bottom << "," << window_low * 1e-9 << "\n4,128," << top << "," << window_high * 1e-9 << "\n";
-    figure("window_low_ghz", window_low * 1e-9);
-    figure("window_high_ghz", window_high * 1e-9);
-    figure("kvco_window_ghz_per_v", (window_high - window_low) / (top - bottom) * 1e-9);
+    try {
+        const double vref = oscillate(setting, codes, 0, "").vref;
+        const double bottom = 0.15 - vref, top = setting.vdd - 0.15 - vref;
+        const double window_low = oscillate(setting, codes, bottom, "_window_low").frequency;
+        const double window_high = oscillate(setting, codes, top, "_window_high").frequency;
+        table << "4,128," << bottom << "," << window_low * 1e-9 << "\n4,128," << top << "," << window_high * 1e-9
+              << "\n";
+        figure("window_low_ghz", window_low * 1e-9);
+        figure("window_high_ghz", window_high * 1e-9);
+        figure("kvco_window_ghz_per_v", (window_high - window_low) / (top - bottom) * 1e-9);
+        figure("window_failed", 0);
+    } catch (const std::runtime_error& error) {
+        progress(std::string("control window not measured: ") + error.what());
+        figure("window_failed", 1);
+    }
     figure("cpu_s", cpu_seconds());
     return 0;
 }
@@ -161,13 +169,18 @@ int pump_code(const Setting& setting, const Preset& preset, double res_scale) {
     return std::clamp(static_cast<int>(std::lround(current / 1e-6)), 8, 255);
 }
 
-// Leakage into vctrl with the pump off and every switch open
+// Leakage into vctrl with the pump off and every switch open, largest over
+// three control voltages, averaged over the last 2 ns of an 8 ns run
 double leakage(const Setting& setting, const Codes& codes) {
-    const auto traces = run_job(setting, "leakage", leakage_fixture(codes), "dc Vforce 0.15 0.55 0.2",
-                                {"i(Vforce)"}, 0);
-    const auto& current = find_trace(traces, "i(Vforce)");
     double largest = 0;
-    for (double value : current.value) largest = std::max(largest, std::fabs(value));
+    for (const double control : {0.15, 0.35, setting.vdd - 0.15}) {
+        Transient run;
+        run.stop = 8e-9;
+        run.max_step = 20e-12;
+        const auto traces = run_transient(setting, "leakage_" + std::to_string(static_cast<int>(control * 1000)),
+                                          leakage_fixture(codes, control), run, {"i(Vforce)"});
+        largest = std::max(largest, std::fabs(mean_over(find_trace(traces, "i(Vforce)"), 6e-9, 8e-9)));
+    }
     return largest;
 }
 
@@ -269,20 +282,19 @@ int loop_bench(const Setting& setting) {
     open_run.use_initial_conditions = true;
     const auto opening = run_transient(setting, "loop_start", loop_fixture(preset.codes, -1, start_point), open_run,
                                        {"v(fb)"});
-    const auto first = crossings(find_trace(opening, "v(fb)"), setting.vdd / 2, 0.1 * setting.vdd, Edge::rising);
-    if (first.empty()) throw std::runtime_error("no feedback edge within 6 ns of start");
+    // Skip an edge in the first 1.2 ns, which the counter may give at power-up
+    const auto edges = crossings(find_trace(opening, "v(fb)"), setting.vdd / 2, 0.1 * setting.vdd, Edge::rising);
+    const auto first = std::lower_bound(edges.begin(), edges.end(), 1.2e-9);
+    if (first == edges.end()) throw std::runtime_error("no feedback edge between 1.2 and 6 ns of start");
     const double lead = 30e-12;
-    const double reference_start = first.front() - lead - 1e-9 - buffer_delay;
-    if (reference_start < 0)
-        throw std::runtime_error("the first feedback edge comes at " + std::to_string(first.front() * 1e9) +
-                                 " ns, too early for the reference to lead it");
+    const double reference_start = *first - lead - 1e-9 - buffer_delay;
 
     // Run ten reference cycles of the whole transistor deck from a 30 ps lead
-    const double check_stop = first.front() + 10.5 * reference_period;
+    const double check_stop = *first + 10.5 * reference_period;
     progress("transistor run, ten reference cycles from " + std::to_string(reference_start * 1e9) + " ns");
     Transient check_run;
     check_run.stop = check_stop;
-    check_run.max_step = 5e-12;
+    check_run.max_step = 2.5e-12;
     check_run.use_initial_conditions = true;
     check_run.before = "save v(ref) v(fb) v(vctrl) i(Vdd)";
     check_run.after = "rusage all";
@@ -292,16 +304,25 @@ int loop_bench(const Setting& setting) {
     const auto checked = record_loop(setting, checking);
     if (checked.phase.error.size() < 10) throw std::runtime_error("fewer than ten paired cycles in the transistor run");
 
-    // Judge the count and the sign of the correction
+    // Judge the count, and the sign of the pump's correction in each cycle:
+    // vctrl must step up across a cycle where fb lags and down where it leads
     const auto& control = find_trace(checking, "v(vctrl)");
-    const double first_error = checked.phase.error.front(), last_error = checked.phase.error.back();
-    const double control_step = mean_over(control, checked.reference.back() - reference_period, checked.reference.back()) -
-                                mean_over(control, checked.reference.front() - 0.5e-9, checked.reference.front());
-    const bool right_sign = (control_step > 0) == (first_error > 0) && std::fabs(last_error) < std::fabs(first_error);
+    std::size_t judged = 0, wrong = 0;
+    for (std::size_t k = 0; k < checked.phase.error.size(); ++k) {
+        const double error = checked.phase.error[k], time = checked.phase.reference_time[k];
+        if (std::fabs(error) < 3e-12 || time - 100e-12 < control.time.front() || time + 400e-12 > control.time.back())
+            continue;
+        const double step = mean_over(control, time + 250e-12, time + 350e-12) -
+                            mean_over(control, time - 100e-12, time - 50e-12);
+        ++judged;
+        if ((step > 0) != (error > 0)) ++wrong;
+    }
+    const bool right_sign = judged >= 5 && wrong == 0;
     figure("check_slips", static_cast<double>(checked.phase.slips));
-    figure("check_first_error_ps", first_error * 1e12);
-    figure("check_last_error_ps", last_error * 1e12);
-    figure("check_vctrl_step_mv", control_step * 1e3);
+    figure("check_first_error_ps", checked.phase.error.front() * 1e12);
+    figure("check_last_error_ps", checked.phase.error.back() * 1e12);
+    figure("check_cycles_judged", static_cast<double>(judged));
+    figure("check_cycles_wrong_sign", static_cast<double>(wrong));
     figure("check_right_sign", right_sign ? 1 : 0);
     figure("locked", lock.locked && checked.phase.slips == 0 && right_sign ? 1 : 0);
 
@@ -315,7 +336,13 @@ int loop_bench(const Setting& setting) {
         feedback_ratio;
     figure("power_mw", power * 1e3);
     figure("locked_frequency_ghz", frequency * 1e-9);
-    figure("leak_vctrl_na", leakage(setting, preset.codes) * 1e9);
+    try {
+        figure("leak_vctrl_na", leakage(setting, preset.codes) * 1e9);
+        figure("leak_failed", 0);
+    } catch (const std::runtime_error& error) {
+        progress(std::string("leakage into vctrl not measured: ") + error.what());
+        figure("leak_failed", 1);
+    }
     figure("cpu_s", cpu_seconds());
     return 0;
 }
