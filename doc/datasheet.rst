@@ -100,7 +100,9 @@ Blocks
        resistors with 2 pF. A constant-gm core was tried first and dropped
        (its current rose with temperature and went with 1/R squared).
      - 10.02 uA at tt, 8.35 uA at ss, 12.39 uA at ff. Moves 5.7 % from -40
-       to 125 C at tt. Starts in 15 to 45 ns.
+       to 125 C at tt. Starts in 15.6 to 34.2 ns over the corners and
+       crossings, with the 50 fF gate decoupling and the four-device start-up
+       pull-up in place.
    * - ``pfd``
      - Two dynamic flops with keepers, NOR reset through three long
        inverters, complementary outputs aligned by a pass gate.
@@ -141,7 +143,7 @@ Blocks
      - Three current-starved LVT inverters with 40 nm starving devices, a
        100 fF load on each phase and dummy loads on p1 and p2.
      - See the range rows below. Supply sensitivity 0.15 % per 10 mV (tt,
-       band 4).
+       band 4), measured before the V-to-I range change and not run since.
    * - ``restore_buffer``
      - Two inverters from the phase load size.
      - Edges 6.9 ps at tt.

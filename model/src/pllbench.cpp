@@ -198,6 +198,18 @@ double reference_buffer_delay(const Setting& setting) {
     return buffered.front() - source.front();
 }
 
+// A loop run from initial conditions that saves the vectors it reports
+Transient loop_run(double stop, double max_step, const std::vector<std::string>& vectors) {
+    Transient run;
+    run.stop = stop;
+    run.max_step = max_step;
+    run.use_initial_conditions = true;
+    run.before = "save";
+    for (const auto& vector : vectors) run.before += " " + vector;
+    run.after = "rusage all";
+    return run;
+}
+
 // Lock figures of one run at the PFD inputs
 struct LoopRecord {
     std::vector<double> reference, feedback;
@@ -245,16 +257,11 @@ int loop_bench(const Setting& setting) {
     const double fit_first_edge = 2.5e-9;
     const double settle_stop = 400e-9;
     progress("settling run, 400 ns with the fitted oscillator");
-    Transient settle_run;
-    settle_run.stop = settle_stop;
-    settle_run.max_step = 2.5e-12;
-    settle_run.use_initial_conditions = true;
-    settle_run.before = "save v(ref) v(fb) v(vctrl)";
-    settle_run.after = "rusage all";
+    const std::vector<std::string> settle_vectors = {"v(ref)", "v(fb)", "v(vctrl)"};
     const auto settling = run_transient(
         setting, "loop_settling",
         settling_fixture(preset.codes, fit_first_edge - 100e-12 - 1e-9 - buffer_delay, start_point, fit, fit_first_edge),
-        settle_run, {"v(ref)", "v(fb)", "v(vctrl)"});
+        loop_run(settle_stop, 2.5e-12, settle_vectors), settle_vectors);
     const auto settled = record_loop(setting, settling);
     const auto lock = assess_lock(settled.phase, 25, 5e-12);
 
@@ -288,19 +295,15 @@ int loop_bench(const Setting& setting) {
     if (first == edges.end()) throw std::runtime_error("no feedback edge between 1.2 and 6 ns of start");
     const double lead = 30e-12;
     const double reference_start = *first - lead - 1e-9 - buffer_delay;
+    if (reference_start < 0) throw std::runtime_error("the reference cannot lead the first feedback edge");
 
     // Run ten reference cycles of the whole transistor deck from a 30 ps lead
     const double check_stop = *first + 10.5 * reference_period;
     progress("transistor run, ten reference cycles from " + std::to_string(reference_start * 1e9) + " ns");
-    Transient check_run;
-    check_run.stop = check_stop;
-    check_run.max_step = 2.5e-12;
-    check_run.use_initial_conditions = true;
-    check_run.before = "save v(ref) v(fb) v(vctrl) i(Vdd)";
-    check_run.after = "rusage all";
+    const std::vector<std::string> check_vectors = {"v(ref)", "v(fb)", "v(vctrl)", "i(Vdd)"};
     const auto checking = run_transient(setting, "loop_transistors",
-                                        loop_fixture(preset.codes, reference_start, start_point), check_run,
-                                        {"v(ref)", "v(fb)", "v(vctrl)", "i(Vdd)"});
+                                        loop_fixture(preset.codes, reference_start, start_point),
+                                        loop_run(check_stop, 2.5e-12, check_vectors), check_vectors);
     const auto checked = record_loop(setting, checking);
     if (checked.phase.error.size() < 10) throw std::runtime_error("fewer than ten paired cycles in the transistor run");
 
