@@ -5,24 +5,36 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD := build/bin
 CORNER ?= tt
 
-MODEL_SOURCES := model/src/trace.cpp model/src/measure.cpp model/src/spice.cpp model/src/fixture.cpp
-MEASURE_SOURCES := model/src/trace.cpp model/src/measure.cpp
+BENCH_SOURCES := $(wildcard benches/src/*.cpp)
+BENCH_HEADERS := $(wildcard benches/src/*.hpp)
+MEASURE_SOURCES := benches/src/trace.cpp benches/src/measure.cpp
 BLOCKS := $(basename $(notdir $(wildcard circuits/*.sp)))
 
-.PHONY: all test lock ring signoff behavioural plots clean $(addprefix bench-,$(BLOCKS))
+# Each part adds its own targets to ALL_TARGETS and TEST_TARGETS
+ALL_TARGETS := $(BUILD)/pllbench $(BUILD)/test_measure
+TEST_TARGETS := test-measure
 
-all: $(BUILD)/pllbench $(BUILD)/test_measure
+.PHONY: all build-all test test-measure lock ring signoff behavioural plots clean $(addprefix bench-,$(BLOCKS))
 
-$(BUILD)/pllbench: model/src/pllbench.cpp $(MODEL_SOURCES) $(wildcard model/src/*.hpp)
+all: build-all
+
+-include rtl/rules.mk tb/rules.mk model/rules.mk
+
+build-all: $(ALL_TARGETS)
+
+# The bench command links the loop model's library (MODEL_LIBS, from model/rules.mk)
+$(BUILD)/pllbench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_LIBS)
 	@mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -Imodel/src -o $@ model/src/pllbench.cpp $(MODEL_SOURCES)
+	$(CXX) $(CXXFLAGS) -Ibenches/src $(MODEL_INCLUDES) -o $@ $(BENCH_SOURCES) $(MODEL_LIBS) $(MODEL_LDFLAGS)
 
-$(BUILD)/test_measure: tests/test_measure.cpp tests/check.hpp $(MEASURE_SOURCES) $(wildcard model/src/*.hpp)
+$(BUILD)/test_measure: tests/test_measure.cpp tests/check.hpp $(MEASURE_SOURCES) $(BENCH_HEADERS)
 	@mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -Imodel/src -Itests -DCASES_DIR='"tests/cases"' -o $@ tests/test_measure.cpp $(MEASURE_SOURCES)
+	$(CXX) $(CXXFLAGS) -Ibenches/src -Itests -DCASES_DIR='"tests/cases"' -o $@ tests/test_measure.cpp $(MEASURE_SOURCES)
 
-# Unit tests of the measurements
-test: $(BUILD)/test_measure
+# Unit tests of the measurements, the model and the logic
+test: $(TEST_TARGETS)
+
+test-measure: $(BUILD)/test_measure
 	$(BUILD)/test_measure
 
 # The closed loop on transistors at one corner, as sign-off runs it

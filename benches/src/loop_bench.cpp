@@ -1,111 +1,18 @@
-// Loop and ring benches
+// Loop bench
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
-#include <cstring>
+#include <cstdlib>
 #include <fstream>
-#include <map>
-#include <sstream>
 #include <stdexcept>
 #include <string>
-#include <tuple>
 #include <vector>
 
-#include "fixture.hpp"
+#include "bench.hpp"
 #include "measure.hpp"
-#include "spice.hpp"
 
-using namespace pll;
+namespace pll {
 
 namespace {
-
-const double target_frequency = 4e9;
-const int feedback_ratio = 16;
-const double reference_period = 4e-9;
-
-void figure(const char* name, double value) {
-    std::printf("%s = %.6g\n", name, value);
-    std::fflush(stdout);
-}
-
-void progress(const std::string& text) {
-    std::fprintf(stderr, "pllbench: %s\n", text.c_str());
-    std::fflush(stderr);
-}
-
-// Oscillator frequency and vref at one set of codes
-struct Oscillation {
-    double frequency = 0;
-    double vref = 0;
-};
-
-Oscillation oscillate(const Setting& setting, const Codes& codes, double control_offset, const std::string& tag) {
-    // Reuse a run already made at the same codes
-    static std::map<std::tuple<int, int, int, double>, Oscillation> made;
-    const auto key = std::make_tuple(codes.band, codes.offset, codes.gain, control_offset);
-    if (const auto found = made.find(key); found != made.end()) return found->second;
-
-    const std::string name = "osc_b" + std::to_string(codes.band) + "_o" + std::to_string(codes.offset) + "_g" +
-                              std::to_string(codes.gain) + tag;
-    Transient run;
-    run.stop = 6e-9;
-    run.max_step = 2e-12;
-    const auto traces = run_transient(setting, name, oscillator_fixture(codes, control_offset), run,
-                                      {"v(p0)", "v(vref)"});
-    const auto& phase = find_trace(traces, "v(p0)");
-    auto edges = crossings(phase, setting.vdd / 2, 0.1 * setting.vdd, Edge::rising);
-    edges.erase(edges.begin(), std::lower_bound(edges.begin(), edges.end(), 1.5e-9));
-    if (edges.size() < 4)
-        throw std::runtime_error("no steady oscillation in " + name + " (" + std::to_string(edges.size()) +
-                                 " edges after 1.5 ns)");
-    Oscillation result;
-    result.frequency = mean_frequency(edges);
-    result.vref = mean_over(find_trace(traces, "v(vref)"), 1.5e-9, 6e-9);
-    progress(name + ": " + std::to_string(result.frequency * 1e-9) + " GHz");
-    made[key] = result;
-    return result;
-}
-
-// Ring bench: band ends with vctrl at vref, then the control window
-int ring_bench(const Setting& setting) {
-    Codes codes;
-    std::vector<double> low, high;
-    std::ofstream table(setting.dir + "/tuning.csv");
-    table << "band,offset,control_offset_v,frequency_ghz\n";
-    for (int band = 0; band < 8; ++band) {
-        codes.band = band;
-        codes.offset = 0;
-        low.push_back(oscillate(setting, codes, 0, "").frequency);
-        codes.offset = 255;
-        high.push_back(oscillate(setting, codes, 0, "").frequency);
-        table << band << ",0,0," << low.back() * 1e-9 << "\n" << band << ",255,0," << high.back() * 1e-9 << "\n";
-    }
-    figure("f_low_ghz", *std::min_element(low.begin(), low.end()) * 1e-9);
-    figure("f_high_ghz", *std::max_element(high.begin(), high.end()) * 1e-9);
-    figure("overlap_min_pct", least_band_overlap_pct(low, high));
-
-    // Sweep the control window in the middle band. These figures are no row,
-    // so a window run that fails is reported and the bench goes on.
-    codes.band = 4;
-    codes.offset = 128;
-    try {
-        const double vref = oscillate(setting, codes, 0, "").vref;
-        const double bottom = 0.15 - vref, top = setting.vdd - 0.15 - vref;
-        const double window_low = oscillate(setting, codes, bottom, "_window_low").frequency;
-        const double window_high = oscillate(setting, codes, top, "_window_high").frequency;
-        table << "4,128," << bottom << "," << window_low * 1e-9 << "\n4,128," << top << "," << window_high * 1e-9
-              << "\n";
-        figure("window_low_ghz", window_low * 1e-9);
-        figure("window_high_ghz", window_high * 1e-9);
-        figure("kvco_window_ghz_per_v", (window_high - window_low) / (top - bottom) * 1e-9);
-        figure("window_failed", 0);
-    } catch (const std::runtime_error& error) {
-        progress(std::string("control window not measured: ") + error.what());
-        figure("window_failed", 1);
-    }
-    figure("cpu_s", cpu_seconds());
-    return 0;
-}
 
 // Codes and control voltage that give 4 GHz, found with vctrl at vref
 struct Preset {
@@ -350,18 +257,8 @@ int loop_bench(const Setting& setting) {
     return 0;
 }
 
+const Registration registration("loop", loop_bench);
+
 }  // namespace
 
-int main(int argc, char** argv) {
-    if (argc != 2 || (std::strcmp(argv[1], "ring") != 0 && std::strcmp(argv[1], "loop") != 0)) {
-        std::fprintf(stderr, "usage: pllbench ring|loop (run by signoff, which sets SIGNOFF_*)\n");
-        return 2;
-    }
-    try {
-        const Setting setting = setting_from_environment();
-        return std::strcmp(argv[1], "ring") == 0 ? ring_bench(setting) : loop_bench(setting);
-    } catch (const std::exception& error) {
-        std::fprintf(stderr, "pllbench: %s\n", error.what());
-        return 1;
-    }
-}
+}  // namespace pll

@@ -1,0 +1,41 @@
+// Bench command parts
+#pragma once
+
+#include <functional>
+#include <map>
+#include <string>
+
+#include "fixture.hpp"
+#include "spice.hpp"
+
+namespace pll {
+
+inline constexpr double target_frequency = 4e9;
+inline constexpr int feedback_ratio = 16;
+inline constexpr double reference_period = 4e-9;
+
+// Prints one figure as "name = value" for the sign-off command.
+void figure(const char* name, double value);
+
+// Prints a progress line on standard error.
+void progress(const std::string& text);
+
+// Benches by name. A bench file registers itself with a static Registration.
+using BenchFunction = std::function<int(const Setting&)>;
+std::map<std::string, BenchFunction>& benches();
+
+struct Registration {
+    Registration(const std::string& name, BenchFunction function) { benches()[name] = std::move(function); }
+};
+
+// Oscillator frequency and vref at one set of codes
+struct Oscillation {
+    double frequency = 0;
+    double vref = 0;
+};
+
+// Runs the oscillator fixture at the codes with vctrl `control_offset` volts
+// above vref, and reuses a run already made at the same codes.
+Oscillation oscillate(const Setting& setting, const Codes& codes, double control_offset, const std::string& tag);
+
+}  // namespace pll
