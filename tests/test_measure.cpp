@@ -57,34 +57,35 @@ TEST_CASE("ringing at the threshold counts as one edge") {
 }
 
 TEST_CASE("a lagging feedback edge gives a positive error") {
-    const auto record = phase_errors(comb(4e-9, 20, 1e-9), comb(4e-9, 20, 1e-9 + 30e-12));
+    const auto record = phase_errors(comb(4e-9, 20, 1e-9), comb(4e-9, 20, 1e-9 + 30e-12), 0, 80e-9);
     check::require(record.slips == 0, "no slip");
     check::near(record.error.back(), 30e-12, 1e-15, "error of a 30 ps lag");
 }
 
 TEST_CASE("a leading feedback edge gives a negative error") {
-    const auto record = phase_errors(comb(4e-9, 20, 1e-9), comb(4e-9, 20, 1e-9 - 20e-12));
+    const auto record = phase_errors(comb(4e-9, 20, 1e-9), comb(4e-9, 20, 1e-9 - 20e-12), 0, 80e-9);
     check::near(record.error[5], -20e-12, 1e-15, "error of a 20 ps lead");
 }
 
 TEST_CASE("an error that dithers about zero is no slip") {
     auto feedback = comb(4e-9, 20, 1e-9);
     for (std::size_t k = 0; k < feedback.size(); ++k) feedback[k] += k % 2 ? 1e-12 : -1e-12;
-    const auto record = phase_errors(comb(4e-9, 20, 1e-9), feedback);
+    const auto record = phase_errors(comb(4e-9, 20, 1e-9), feedback, 0, 80e-9);
     check::require(record.slips == 0, "no slip, got " + std::to_string(record.slips));
-    check::near(record.error[3], 1e-12, 1e-15, "error of an odd cycle");
+    // The first window reaches before the run, so error[2] is the fourth edge's
+    check::near(record.error[2], 1e-12, 1e-15, "error of an odd cycle");
 }
 
 TEST_CASE("a missing feedback edge is a slip") {
     auto feedback = comb(4e-9, 20, 1e-9 + 10e-12);
     feedback.erase(feedback.begin() + 7);
-    check::require(phase_errors(comb(4e-9, 20, 1e-9), feedback).slips == 1, "one slip");
+    check::require(phase_errors(comb(4e-9, 20, 1e-9), feedback, 0, 80e-9).slips == 1, "one slip");
 }
 
 TEST_CASE("an extra feedback edge is a slip") {
     auto feedback = comb(4e-9, 20, 1e-9 + 10e-12);
     feedback.insert(feedback.begin() + 8, 8 * 4e-9 + 1e-9 + 2e-9);
-    check::require(phase_errors(comb(4e-9, 20, 1e-9), feedback).slips == 1, "one slip");
+    check::require(phase_errors(comb(4e-9, 20, 1e-9), feedback, 0, 80e-9).slips == 1, "one slip");
 }
 
 TEST_CASE("lock holds when the last 25 errors stay within 5 ps") {
@@ -164,6 +165,165 @@ TEST_CASE("a missing or damaged table fails") {
     check::throws([] { read_table(cases_dir + "/table_backwards.txt"); }, "time backwards");
     const auto traces = read_table(cases_dir + "/table_good.txt");
     check::throws([&] { find_trace(traces, "v(fb)"); }, "absent trace");
+}
+
+TEST_CASE("a feedback that stops is a slip in every window after it") {
+    const auto feedback = comb(4e-9, 10, 1e-9 + 5e-12);
+    const auto record = phase_errors(comb(4e-9, 20, 1e-9), feedback, 0, 80e-9);
+    check::require(record.slips == 10, "ten slips, got " + std::to_string(record.slips));
+    check::require(record.windows == 19, "nineteen windows judged, got " + std::to_string(record.windows));
+}
+
+TEST_CASE("windows reaching outside the run are not judged") {
+    const auto record = phase_errors(comb(4e-9, 20, 1e-9), comb(4e-9, 20, 1e-9), 0, 40e-9);
+    check::require(record.windows == 9, "nine windows inside 40 ns, got " + std::to_string(record.windows));
+    check::throws([] { phase_errors(comb(4e-9, 20, 1e-9), {}, 5e-9, 5e-9); }, "empty run");
+}
+
+TEST_CASE("a NaN sample fails a crossing search") {
+    Trace trace{"v(x)", {0, 1, 2, 3}, {0, 0.7, NAN, 0}};
+    check::throws([&] { crossings(trace, 0.35, 0.05, Edge::rising); }, "NaN sample");
+}
+
+TEST_CASE("band ends take the lowest low and highest high, in either order") {
+    const auto forward = band_ends({1.0, 1.8, 2.5}, {2.0, 3.0, 4.0});
+    const auto backward = band_ends({2.5, 1.8, 1.0}, {4.0, 3.0, 2.0});
+    check::near(forward.low, 1.0, 0, "low, forward");
+    check::near(forward.high, 4.0, 0, "high, forward");
+    check::near(backward.low, 1.0, 0, "low, backward");
+    check::near(backward.high, 4.0, 0, "high, backward");
+    check::throws([] { band_ends({1.0, NAN}, {2.0, 3.0}); }, "NaN end");
+    check::throws([] { band_ends({}, {}); }, "no band");
+}
+
+TEST_CASE("largest magnitude keeps the sign-blind worst, in either order") {
+    check::near(largest_magnitude({0.5e-9, -1.2e-9, 0.7e-9}), 1.2e-9, 0, "negative worst");
+    check::near(largest_magnitude({1.2e-9, -0.5e-9}), 1.2e-9, 0, "positive worst first");
+    check::near(largest_magnitude({-0.5e-9, 1.2e-9}), 1.2e-9, 0, "positive worst last");
+    check::throws([] { largest_magnitude({1e-9, NAN}); }, "NaN");
+    check::throws([] { largest_magnitude({}); }, "empty");
+}
+
+TEST_CASE("oscillator gain is the slope between two runs") {
+    check::near(oscillator_gain(4.0e9, 0.35, 4.06e9, 0.37), 3e9, 1, "3 GHz/V");
+    check::near(oscillator_gain(4.06e9, 0.37, 4.0e9, 0.35), 3e9, 1, "runs in the other order");
+    check::throws([] { oscillator_gain(4.06e9, 0.35, 4.0e9, 0.37); }, "falling gain");
+    check::throws([] { oscillator_gain(4.0e9, 0.35, 4.06e9, 0.35); }, "same control");
+}
+
+TEST_CASE("supply power has the delivering sign and the supply's voltage") {
+    Trace current{"i(vdd)", {0, 1e-9, 2e-9}, {-2e-3, -2e-3, -2e-3}};
+    check::near(supply_power(current, 0.7, 0, 2e-9), 1.4e-3, 1e-12, "1.4 mW");
+    current.value = {2e-3, 2e-3, 2e-3};
+    check::near(supply_power(current, 0.7, 0, 2e-9), -1.4e-3, 1e-12, "a sinking source reads negative");
+}
+
+TEST_CASE("edge delay pairs the first source edge with the next output edge") {
+    check::near(edge_delay({1e-9, 5e-9}, {0.2e-9, 1.03e-9, 5.03e-9}), 30e-12, 1e-18, "30 ps");
+    check::throws([] { edge_delay({1e-9}, {0.5e-9}); }, "no output edge after");
+    check::throws([] { edge_delay({}, {1e-9}); }, "no source edge");
+}
+
+namespace {
+
+// A record of steady errors with one cycle changed
+PhaseRecord steady_record(double error, int changed, double changed_error) {
+    PhaseRecord record;
+    for (int k = 0; k < 13; ++k) {
+        record.reference_time.push_back(1e-9 + 4e-9 * k);
+        record.error.push_back(k == changed ? changed_error : error);
+    }
+    record.windows = 13;
+    return record;
+}
+
+}  // namespace
+
+TEST_CASE("in lock: errors near the static error and the frequency on target") {
+    const auto record = steady_record(3e-12, -1, 0);
+    const auto feedback = comb(4e-9, 13, 1e-9 + 3e-12);
+    const auto verdict = judge_in_lock(record, feedback, 12e-9, 1e-12, 10e-12, 10, 16, 4e9, 2e-4);
+    check::require(verdict.locked, "locked");
+    check::require(verdict.judged == 10, "ten judged, got " + std::to_string(verdict.judged));
+    check::near(verdict.largest_departure, 2e-12, 1e-18, "departure");
+    check::near(verdict.frequency, 4e9, 1, "4 GHz");
+}
+
+TEST_CASE("in lock fails on one error 11 ps off, early or late") {
+    for (const int changed : {4, 12}) {
+        const auto record = steady_record(1e-12, changed, 12e-12);
+        const auto verdict = judge_in_lock(record, comb(4e-9, 13, 1e-9), 12e-9, 1e-12, 10e-12, 10, 16, 4e9, 2e-4);
+        check::require(!verdict.locked, "not locked with cycle " + std::to_string(changed) + " off");
+        check::near(verdict.largest_departure, 11e-12, 1e-18, "departure");
+    }
+}
+
+TEST_CASE("in lock fails on a loop drifting 0.5 percent, and on a slip") {
+    std::vector<double> feedback;
+    for (int k = 0; k < 13; ++k) feedback.push_back(1e-9 + 4e-9 * 1.005 * k);
+    auto record = steady_record(0, -1, 0);
+    const auto drifting = judge_in_lock(record, feedback, 12e-9, 0, 1, 10, 16, 4e9, 2e-4);
+    check::require(!drifting.locked, "a drifting loop is not locked");
+    check::near(drifting.frequency_error, 1 / 1.005 - 1, 1e-9, "frequency error");
+    record.slips = 1;
+    check::require(!judge_in_lock(record, comb(4e-9, 13, 1e-9), 12e-9, 0, 10e-12, 10, 16, 4e9, 2e-4).locked,
+                   "a slip breaks lock");
+}
+
+TEST_CASE("in lock fails when the feedback stops") {
+    const auto record = phase_errors(comb(4e-9, 14, 1e-9), comb(4e-9, 6, 1e-9), 0, 56e-9);
+    const auto verdict = judge_in_lock(record, comb(4e-9, 6, 1e-9), 12e-9, 0, 10e-12, 10, 16, 4e9, 2e-4);
+    check::require(!verdict.locked, "not locked");
+    check::require(verdict.slips == 8, "eight slips, got " + std::to_string(verdict.slips));
+}
+
+namespace {
+
+// A 20 ps step at 20 ns that decays, with a control that moves `direction`
+void step_case(double step, double direction, double decay, PhaseRecord& record, Trace& control) {
+    record = PhaseRecord{};
+    control = Trace{"v(vctrl)", {}, {}};
+    for (int k = 0; k < 15; ++k) {
+        const double time = 4e-9 * k;
+        record.reference_time.push_back(time);
+        record.error.push_back(time < 20e-9 ? 1e-12 : 1e-12 + step * std::pow(decay, (time - 20e-9) / 4e-9));
+    }
+    for (int k = 0; k <= 640; ++k) {
+        const double time = 0.1e-9 * k;
+        control.time.push_back(time);
+        control.value.push_back(0.35 + (time > 20e-9 ? direction * 1e-3 * (time - 20e-9) / 44e-9 : 0));
+    }
+}
+
+}  // namespace
+
+TEST_CASE("a lagging step corrected by a rising control has the right sign") {
+    PhaseRecord record;
+    Trace control;
+    step_case(20e-12, 1, 0.7, record, control);
+    const auto response = judge_phase_step(record, control, 20e-9, 20e-12, 4e-9);
+    check::require(response.right_sign, "right sign");
+    check::near(response.error_peak, 20e-12, 1e-18, "peak");
+    check::near(response.control_move, 1e-3 * (44e-9 - 2e-9) / 44e-9, 2e-5, "control move");
+}
+
+TEST_CASE("a control moving the wrong way, or an error that grows, is caught") {
+    PhaseRecord record;
+    Trace control;
+    step_case(20e-12, -1, 0.7, record, control);
+    check::require(!judge_phase_step(record, control, 20e-9, 20e-12, 4e-9).right_sign, "control falls");
+    step_case(20e-12, 1, 1.1, record, control);
+    check::require(!judge_phase_step(record, control, 20e-9, 20e-12, 4e-9).right_sign, "error grows");
+    step_case(-20e-12, -1, 0.7, record, control);
+    check::require(judge_phase_step(record, control, 20e-9, -20e-12, 4e-9).right_sign, "leading step, falling control");
+    check::throws([&] { judge_phase_step(record, control, 20e-9, 0, 4e-9); }, "zero step");
+}
+
+TEST_CASE("largest response difference as a share of the step") {
+    check::near(largest_difference_pct({0, 10e-12, 5e-12}, {0, 12e-12, 5e-12}, 20e-12), 10, 1e-9, "2 ps of 20");
+    check::near(largest_difference_pct({0, 14e-12, 5e-12}, {0, 10e-12, 5e-12}, 20e-12), 20, 1e-9, "4 ps of 20");
+    check::throws([] { largest_difference_pct({0, 1}, {0}, 20e-12); }, "unequal lengths");
+    check::throws([] { largest_difference_pct({0}, {0}, 0); }, "zero step");
 }
 
 int main() { return check::run_all("measure"); }

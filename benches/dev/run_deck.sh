@@ -60,7 +60,13 @@ cat /dev/null "$root"/circuits/*.sp > "$rundir/cells.spice" 2>/dev/null || true
 echo "run_deck: $name at $corner in $rundir" >&2
 cd "$rundir"
 ngspice -b deck.sp > run.log 2>&1 || { tail -n 30 run.log >&2; echo "run_deck: ngspice failed" >&2; exit 1; }
-if grep -qiE "error|aborted|timestep too small" run.log; then
-  grep -iE "error|aborted|timestep too small" run.log | head -n 5 >&2
+
+# Fail on an error, an abort, a stalled step, a failed measure or a fallback operating point
+if grep -qiE "error|aborted|timestep too small|failed|transient op|= *-?nan|= *-?inf" run.log; then
+  grep -iE "error|aborted|timestep too small|failed|transient op|= *-?nan|= *-?inf" run.log | head -n 5 >&2
+  echo "run_deck: $name failed at $corner (see $rundir/run.log)" >&2
+  exit 1
 fi
-grep -E "^[A-Za-z_][A-Za-z0-9_]* += +[-+0-9.]+(e[-+]?[0-9]+)? *$" run.log || true
+figures=$(grep -E "^[A-Za-z_][A-Za-z0-9_]* += +[-+0-9.]+(e[-+]?[0-9]+)? *$" run.log || true)
+[ -n "$figures" ] || { echo "run_deck: $name printed no figure" >&2; exit 1; }
+echo "$figures"

@@ -13,6 +13,8 @@ std::vector<double> crossings(const Trace& trace, double level, double hysteresi
     const double sense = edge == Edge::rising ? 1.0 : -1.0;
 
     // Arm on the far side, fire on the crossing
+    for (const double value : trace.value)
+        if (!std::isfinite(value)) throw std::runtime_error("trace '" + trace.name + "' holds a value that is not finite");
     std::vector<double> times;
     bool armed = sense * (trace.value[0] - level) < -hysteresis;
     for (std::size_t i = 1; i < trace.time.size(); ++i) {
@@ -35,26 +37,24 @@ double mean_frequency(const std::vector<double>& edges) {
     return static_cast<double>(edges.size() - 1) / span;
 }
 
-PhaseRecord phase_errors(const std::vector<double>& reference_edges, const std::vector<double>& feedback_edges) {
+PhaseRecord phase_errors(const std::vector<double>& reference_edges, const std::vector<double>& feedback_edges,
+                         double start, double stop) {
     if (reference_edges.size() < 2) throw std::runtime_error("fewer than two reference edges");
+    if (!(stop > start)) throw std::runtime_error("the run is empty");
     PhaseRecord record;
-    if (feedback_edges.empty()) {
-        record.slips = reference_edges.size() - 1;
-        return record;
-    }
 
     // Centre a window of one reference period on each reference edge
     for (std::size_t k = 0; k < reference_edges.size(); ++k) {
         const double time = reference_edges[k];
         const double before = k > 0 ? time - reference_edges[k - 1] : reference_edges[1] - reference_edges[0];
         const double after = k + 1 < reference_edges.size() ? reference_edges[k + 1] - time : before;
-        const double start = time - before / 2, stop = time + after / 2;
-        if (stop <= feedback_edges.front()) continue;
-        if (start > feedback_edges.back()) break;
+        const double window_start = time - before / 2, window_stop = time + after / 2;
+        if (window_start < start || window_stop > stop) continue;
+        ++record.windows;
 
-        // Count its feedback edges, and pair the nearest one
-        const auto first = std::lower_bound(feedback_edges.begin(), feedback_edges.end(), start);
-        const auto last = std::lower_bound(feedback_edges.begin(), feedback_edges.end(), stop);
+        // Count its feedback edges, and pair the one edge
+        const auto first = std::lower_bound(feedback_edges.begin(), feedback_edges.end(), window_start);
+        const auto last = std::lower_bound(feedback_edges.begin(), feedback_edges.end(), window_stop);
         if (last - first != 1) {
             ++record.slips;
             continue;
@@ -127,6 +127,121 @@ double least_band_overlap_pct(const std::vector<double>& low, const std::vector<
         least = std::min(least, 100.0 * overlap / narrower);
     }
     return least;
+}
+
+BandEnds band_ends(const std::vector<double>& low, const std::vector<double>& high) {
+    if (low.empty() || low.size() != high.size()) throw std::runtime_error("band ends need both ends of every band");
+    BandEnds ends{INFINITY, -INFINITY};
+    for (std::size_t k = 0; k < low.size(); ++k) {
+        if (!std::isfinite(low[k]) || !std::isfinite(high[k]))
+            throw std::runtime_error("band " + std::to_string(k) + " has an end that is not finite");
+        ends.low = std::min(ends.low, low[k]);
+        ends.high = std::max(ends.high, high[k]);
+    }
+    return ends;
+}
+
+double largest_magnitude(const std::vector<double>& values) {
+    if (values.empty()) throw std::runtime_error("no value to take the largest of");
+    double largest = 0;
+    for (const double value : values) {
+        if (!std::isfinite(value)) throw std::runtime_error("a value that is not finite");
+        largest = std::max(largest, std::fabs(value));
+    }
+    return largest;
+}
+
+double oscillator_gain(double frequency_1, double control_1, double frequency_2, double control_2) {
+    const double gain = (frequency_2 - frequency_1) / (control_2 - control_1);
+    if (!std::isfinite(gain) || gain <= 0)
+        throw std::runtime_error("the oscillator gain is not a finite positive number");
+    return gain;
+}
+
+double supply_power(const Trace& source_current, double vdd, double start, double stop) {
+    const double power = -vdd * mean_over(source_current, start, stop);
+    if (!std::isfinite(power)) throw std::runtime_error("supply power is not finite");
+    return power;
+}
+
+double edge_delay(const std::vector<double>& source_edges, const std::vector<double>& output_edges) {
+    if (source_edges.empty()) throw std::runtime_error("no source edge");
+    const auto after = std::lower_bound(output_edges.begin(), output_edges.end(), source_edges.front());
+    if (after == output_edges.end()) throw std::runtime_error("no output edge after the source edge");
+    return *after - source_edges.front();
+}
+
+InLock judge_in_lock(const PhaseRecord& record, const std::vector<double>& feedback_edges, double from,
+                     double static_error, double tolerance, std::size_t cycles, double ratio, double target,
+                     double frequency_tolerance) {
+    InLock verdict;
+    verdict.slips = record.slips;
+
+    // Judge every error from the edge at `from` on
+    for (std::size_t k = 0; k < record.error.size(); ++k) {
+        if (record.reference_time[k] < from) continue;
+        ++verdict.judged;
+        verdict.largest_departure = std::max(verdict.largest_departure, std::fabs(record.error[k] - static_error));
+    }
+
+    // Take the fed-back frequency over the same stretch
+    const auto first = std::lower_bound(feedback_edges.begin(), feedback_edges.end(), from);
+    const std::vector<double> stretch(first, feedback_edges.end());
+    verdict.frequency = stretch.size() >= 2 ? mean_frequency(stretch) * ratio : NAN;
+    verdict.frequency_error = verdict.frequency / target - 1;
+    verdict.locked = verdict.slips == 0 && record.windows > 0 && verdict.judged >= cycles &&
+                     verdict.largest_departure <= tolerance && std::fabs(verdict.frequency_error) <= frequency_tolerance;
+    return verdict;
+}
+
+StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, double step_time, double step,
+                              double period) {
+    if (step == 0) throw std::runtime_error("a phase step of zero");
+    StepResponse response;
+
+    // Take the error before the step as the baseline
+    std::size_t before = 0, after = 0;
+    for (std::size_t k = 0; k < record.error.size(); ++k) {
+        const double error = record.error[k];
+        if (record.reference_time[k] < step_time) {
+            response.error_before += error;
+            ++before;
+        }
+    }
+    if (before == 0) throw std::runtime_error("no phase error before the step");
+    response.error_before /= static_cast<double>(before);
+
+    // Follow the departure after it
+    for (std::size_t k = 0; k < record.error.size(); ++k) {
+        if (record.reference_time[k] < step_time) continue;
+        const double departure = record.error[k] - response.error_before;
+        if (std::fabs(departure) > std::fabs(response.error_peak)) response.error_peak = departure;
+        response.error_last = departure;
+        ++after;
+    }
+    if (after < 3) throw std::runtime_error("fewer than three phase errors after the step");
+
+    // Compare the control over the period before the step with the last period
+    const double end = control.time.back();
+    response.control_move =
+        mean_over(control, end - period, end) - mean_over(control, step_time - period, step_time);
+    const bool moved_right = (response.control_move > 0) == (step > 0) && response.control_move != 0;
+    const bool caught_up = (response.error_peak > 0) == (step > 0) &&
+                           std::fabs(response.error_last) < std::fabs(response.error_peak);
+    response.right_sign = moved_right && caught_up;
+    return response;
+}
+
+double largest_difference_pct(const std::vector<double>& first, const std::vector<double>& second, double step) {
+    if (first.empty() || first.size() != second.size()) throw std::runtime_error("responses of unequal length");
+    if (step == 0 || !std::isfinite(step)) throw std::runtime_error("a phase step of zero");
+    double largest = 0;
+    for (std::size_t k = 0; k < first.size(); ++k) {
+        const double difference = std::fabs(first[k] - second[k]);
+        if (!std::isfinite(difference)) throw std::runtime_error("a response value that is not finite");
+        largest = std::max(largest, difference);
+    }
+    return 100.0 * largest / std::fabs(step);
 }
 
 }  // namespace pll

@@ -19,18 +19,21 @@ std::vector<double> crossings(const Trace& trace, double level, double hysteresi
 // Mean frequency from the first to the last of the edges, in Hz.
 double mean_frequency(const std::vector<double>& edges);
 
-// Phase error at the PFD inputs, one entry per reference edge.
+// Phase error at the PFD inputs, one entry per judged reference edge.
 struct PhaseRecord {
     std::vector<double> reference_time;  // reference edge times, s
     std::vector<double> error;           // feedback edge minus reference edge, s (positive: feedback lags)
+    std::size_t windows = 0;             // windows judged
     std::size_t slips = 0;               // windows that held no feedback edge, or more than one
 };
 
-// Centres a window of one reference period on every reference edge. A window
-// that holds exactly one feedback edge gives one phase error; any other
-// count is a slip. Windows before the first feedback edge or after the last
-// are not judged. Throws when there are fewer than two reference edges.
-PhaseRecord phase_errors(const std::vector<double>& reference_edges, const std::vector<double>& feedback_edges);
+// Centres a window of one reference period on every reference edge. Every
+// window that lies wholly inside the run [start, stop] is judged: one that
+// holds exactly one feedback edge gives one phase error, and any other count
+// is a slip, so a feedback that stops or never starts is a slip. Throws when
+// there are fewer than two reference edges or the run is empty.
+PhaseRecord phase_errors(const std::vector<double>& reference_edges, const std::vector<double>& feedback_edges,
+                         double start, double stop);
 
 // The lock decision over the last cycles of a run.
 struct LockResult {
@@ -53,5 +56,64 @@ double mean_over(const Trace& trace, double start, double stop);
 // A gap gives a negative overlap. Throws on fewer than two bands, unequal
 // lists, or a band whose high end is not above its low end.
 double least_band_overlap_pct(const std::vector<double>& low, const std::vector<double>& high);
+
+// Lowest low end and highest high end over the bands. Throws on unequal or
+// empty lists, or a value that is not finite.
+struct BandEnds {
+    double low = 0;
+    double high = 0;
+};
+BandEnds band_ends(const std::vector<double>& low, const std::vector<double>& high);
+
+// Largest magnitude in the list. Throws on an empty list or a value that is
+// not finite.
+double largest_magnitude(const std::vector<double>& values);
+
+// Oscillator gain between two runs, (f2 - f1) / (v2 - v1) in Hz/V. Throws
+// unless it is finite and positive.
+double oscillator_gain(double frequency_1, double control_1, double frequency_2, double control_2);
+
+// Power drawn from a supply source of voltage vdd, from the source's current
+// (ngspice's sign: negative while it delivers), averaged over [start, stop].
+double supply_power(const Trace& source_current, double vdd, double start, double stop);
+
+// Time from the first source edge to the first output edge after it. Throws
+// when either is missing.
+double edge_delay(const std::vector<double>& source_edges, const std::vector<double>& output_edges);
+
+// The transistor run's lock verdict from the reference edge at `from` on:
+// no slip anywhere in the record, at least `cycles` errors judged, every
+// judged error within `tolerance` of the static error, and the fed-back
+// frequency (feedback edges from `from` on, times the ratio) within
+// `frequency_tolerance` (a fraction) of the target.
+struct InLock {
+    std::size_t slips = 0;
+    std::size_t judged = 0;
+    double largest_departure = 0;  // s, from the static error
+    double frequency = 0;          // Hz, fed back and multiplied by the ratio
+    double frequency_error = 0;    // fraction of the target, signed
+    bool locked = false;
+};
+InLock judge_in_lock(const PhaseRecord& record, const std::vector<double>& feedback_edges, double from,
+                     double static_error, double tolerance, std::size_t cycles, double ratio, double target,
+                     double frequency_tolerance);
+
+// The response to a step of the phase error at `step_time` (positive: the
+// feedback lags more after it). The control must move the way the step asks
+// (up for a positive step, mean over the last reference period against the
+// period before the step), and the error must fall back from its peak.
+struct StepResponse {
+    double error_before = 0;  // s, mean of the errors before the step
+    double error_peak = 0;    // s, largest departure from error_before after the step, signed
+    double error_last = 0;    // s, last departure from error_before
+    double control_move = 0;  // V
+    bool right_sign = false;
+};
+StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, double step_time, double step,
+                              double period);
+
+// Largest difference between two phase-error responses, as a percentage of
+// the step. Throws on unequal or empty lists or a zero step.
+double largest_difference_pct(const std::vector<double>& first, const std::vector<double>& second, double step);
 
 }  // namespace pll

@@ -2,6 +2,7 @@
 #include "trace.hpp"
 
 #include <cerrno>
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -23,8 +24,8 @@ double parse_number(const std::string& word, const std::string& path, int line_n
     errno = 0;
     char* end = nullptr;
     const double value = std::strtod(word.c_str(), &end);
-    if (end == word.c_str() || *end != '\0' || errno == ERANGE)
-        throw std::runtime_error(path + ":" + std::to_string(line_number) + ": not a number: '" + word + "'");
+    if (end == word.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw std::runtime_error(path + ":" + std::to_string(line_number) + ": not a finite number: '" + word + "'");
     return value;
 }
 
