@@ -128,7 +128,8 @@ LoopRecord record_loop(const Setting& setting, const std::vector<Trace>& traces)
     LoopRecord record;
     record.reference = crossings(find_trace(traces, "v(ref)"), level, hysteresis, Edge::rising);
     record.feedback = crossings(find_trace(traces, "v(fb)"), level, hysteresis, Edge::rising);
-    record.phase = phase_errors(record.reference, record.feedback);
+    const auto& reference = find_trace(traces, "v(ref)");
+    record.phase = phase_errors(record.reference, record.feedback, reference.time.front(), reference.time.back());
     return record;
 }
 
