@@ -3,16 +3,25 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "bench.hpp"
 #include "measure.hpp"
+#include "variation.hpp"
 
 namespace pll {
 
 namespace {
+
+const int highest_band = 15;
+const double static_error_tolerance = 10e-12;
+const double frequency_tolerance = 2e-4;
+const double phase_step = 20e-12;
+const int pump_off_cycles = 3;
+const int judged_cycles = 10;
 
 // Codes and control voltage that give 4 GHz, found with vctrl at vref
 struct Preset {
@@ -28,9 +37,9 @@ Preset find_preset(const Setting& setting) {
     Codes& codes = preset.codes;
 
     // Walk the bands from the middle until 4 GHz lies inside one
-    codes.offset = 128;
+    codes.band = (highest_band + 1) / 2;
     int step = 0;
-    for (int tries = 0; tries < 8; ++tries) {
+    for (int tries = 0; tries <= highest_band; ++tries) {
         codes.offset = 0;
         const double low = oscillate(setting, codes, 0, "").frequency;
         codes.offset = 255;
@@ -38,7 +47,7 @@ Preset find_preset(const Setting& setting) {
         if (target_frequency < low && codes.band > 0 && step <= 0) {
             step = -1;
             --codes.band;
-        } else if (target_frequency > high && codes.band < 7 && step >= 0) {
+        } else if (target_frequency > high && codes.band < highest_band && step >= 0) {
             step = 1;
             ++codes.band;
         } else {
@@ -61,51 +70,72 @@ Preset find_preset(const Setting& setting) {
     const auto raised = oscillate(setting, codes, nudge, "_kvco");
     preset.frequency = centre.frequency;
     preset.vref = centre.vref;
-    preset.kvco = (raised.frequency - centre.frequency) / nudge;
-    if (preset.kvco <= 0) throw std::runtime_error("the oscillator gain is not positive at the preset codes");
+    preset.kvco = oscillator_gain(centre.frequency, 0, raised.frequency, nudge);
     preset.control = preset.vref + (target_frequency - preset.frequency) / preset.kvco;
     return preset;
 }
 
 // Pump code for a loop bandwidth near 8 MHz at the damping code in use
-int pump_code(const Setting& setting, const Preset& preset, double res_scale) {
+int pump_code(const Preset& preset, double res_scale) {
     const double resistance = (3e3 + 1e3 * preset.codes.zeta) * res_scale;
     const double bandwidth = 8e6;
     const double current = bandwidth * 2 * M_PI * feedback_ratio / (resistance * preset.kvco * 11.0 / 12.0);
-    (void)setting;
     return std::clamp(static_cast<int>(std::lround(current / 1e-6)), 8, 255);
 }
 
-// Leakage into vctrl with the pump off and every switch open, largest over
-// three control voltages, averaged over the last 2 ns of an 8 ns run
-double leakage(const Setting& setting, const Codes& codes) {
-    double largest = 0;
-    for (const double control : {0.15, 0.35, setting.vdd - 0.15}) {
-        Transient run;
-        run.stop = 8e-9;
-        run.max_step = 20e-12;
-        const auto traces = run_transient(setting, "leakage_" + std::to_string(static_cast<int>(control * 1000)),
-                                          leakage_fixture(codes, control), run, {"i(Vforce)"});
-        largest = std::max(largest, std::fabs(mean_over(find_trace(traces, "i(Vforce)"), 6e-9, 8e-9)));
+std::string deck(const char* name) { return deck_circuit(std::string("benches/") + name + ".sp"); }
+
+// Code drivers and parameters for settings.inc
+struct Settings {
+    Codes codes;
+    int comparator_trim = 16;
+    enum class Pump { on, off, rises, deck } pump = Pump::on;  // deck: the deck drives pump_en itself
+    double pump_on = 0;                                         // s, where pump_en rises
+    std::vector<std::pair<std::string, double>> parameters;
+    std::string initial_conditions;
+
+    std::string text() const {
+        std::ostringstream out;
+        out.precision(12);
+        out << "* Written by pllbench loop\n"
+            << code_word("icp", 8, codes.icp) << code_word("gain", 8, codes.gain)
+            << code_word("offset", 8, codes.offset) << code_word("band", 4, codes.band)
+            << code_word("zeta", 2, codes.zeta) << code_word("dly", 5, codes.dly) << code_word("sel", 3, codes.sel)
+            << code_word("trim", 5, comparator_trim) << code_word("vc_preset", 1, 0)
+            << code_word("fast_settle", 1, 0);
+        if (pump == Pump::off)
+            out << "Vcode_pump_en0 pump_en0_drive 0 0\n";
+        else if (pump == Pump::rises)
+            out << "Vcode_pump_en0 pump_en0_drive 0 PWL(0 0 " << pump_on << " 0 " << pump_on + 20e-12
+                << " {vdd})\n";
+        else if (pump == Pump::on)
+            out << "Vcode_pump_en0 pump_en0_drive 0 {vdd}\n";
+        if (pump != Pump::deck) out << "Rcode_pump_en0 pump_en0_drive pump_en0 1k\n";
+        for (const auto& [name, value] : parameters) out << ".param " << name << "=" << value << "\n";
+        out << initial_conditions;
+        return out.str();
     }
-    return largest;
+};
+
+// Initial conditions: the analog part's operating point, vctrl and the
+// filter's nodes at `control`, and the ring with one stage in transition
+std::string loop_start(const std::map<std::string, double>& start, double control, bool whole_loop) {
+    std::ostringstream text;
+    text.precision(10);
+    for (const auto& [node, voltage] : start) {
+        if (node.rfind("stub_", 0) == 0 || node == "up" || node == "upb" || node == "dn" || node == "dnb") continue;
+        if (node == "vctrl" || node.rfind("xfilter.node_", 0) == 0) continue;
+        if (node == "p0" || node == "p1" || node == "p2") continue;
+        const bool settling_part = node.rfind("xbias.", 0) == 0 || node.rfind("xpump.", 0) == 0 ||
+                                   node.rfind("xfilter.", 0) == 0 || node == "vref" || node == "ibias_cp";
+        if (whole_loop || settling_part) text << ".ic v(" << node << ")=" << voltage << "\n";
+    }
+    text << ".ic v(vctrl)=" << control << " v(xfilter.node_a)=" << control << " v(xfilter.node_b)=" << control
+         << " v(xfilter.node_c)=" << control << "\n";
+    if (whole_loop) text << ".ic v(p0)=0 v(p1)={vdd} v(p2)=0\n";
+    return text.str();
 }
 
-// Delay from the reference sine's falling midpoint to ref rising at the PFD
-double reference_buffer_delay(const Setting& setting) {
-    Transient run;
-    run.stop = 3e-9;
-    run.max_step = 2e-12;
-    const auto traces = run_transient(setting, "reference_buffer", reference_fixture(Codes{}), run,
-                                      {"v(reference_in)", "v(ref)"});
-    const double level = setting.vdd / 2;
-    const auto source = crossings(find_trace(traces, "v(reference_in)"), level, 0.1 * setting.vdd, Edge::falling);
-    const auto buffered = crossings(find_trace(traces, "v(ref)"), level, 0.1 * setting.vdd, Edge::rising);
-    if (source.empty() || buffered.empty()) throw std::runtime_error("no reference edge in the buffer run");
-    return buffered.front() - source.front();
-}
-
-// A loop run from initial conditions that saves the vectors it reports
 Transient loop_run(double stop, double max_step, const std::vector<std::string>& vectors) {
     Transient run;
     run.stop = stop;
@@ -117,33 +147,66 @@ Transient loop_run(double stop, double max_step, const std::vector<std::string>&
     return run;
 }
 
-// Lock figures of one run at the PFD inputs
-struct LoopRecord {
-    std::vector<double> reference, feedback;
-    PhaseRecord phase;
-};
-
-LoopRecord record_loop(const Setting& setting, const std::vector<Trace>& traces) {
-    const double level = setting.vdd / 2, hysteresis = 0.1 * setting.vdd;
-    LoopRecord record;
-    record.reference = crossings(find_trace(traces, "v(ref)"), level, hysteresis, Edge::rising);
-    record.feedback = crossings(find_trace(traces, "v(fb)"), level, hysteresis, Edge::rising);
-    const auto& reference = find_trace(traces, "v(ref)");
-    record.phase = phase_errors(record.reference, record.feedback, reference.time.front(), reference.time.back());
-    return record;
+std::vector<double> rising(const Setting& setting, const std::vector<Trace>& traces, const char* name) {
+    return crossings(find_trace(traces, name), setting.vdd / 2, 0.1 * setting.vdd, Edge::rising);
 }
 
-// Loop bench. A whole 400 ns transistor run takes over 30 minutes a corner,
-// so it is replaced by two runs: a 400 ns settling run with the oscillator
-// and dividers behavioural and fitted here, and ten reference cycles of the
-// whole transistor deck started in lock.
-int loop_bench(const Setting& setting) {
-    const char* res_text = std::getenv("SIGNOFF_RES_SCALE");
-    if (!res_text) throw std::runtime_error("environment variable SIGNOFF_RES_SCALE is not set");
-    const double res_scale = std::stod(res_text);
+// One pump-off pass of the transistor loop deck: the reference runs so that
+// the PFD, dividers and sampler are running, and the ring runs free
+struct Pass {
+    double control = 0;
+    double frequency = 0;  // ring, Hz
+    double buffer_delay = 0;
+    std::vector<double> feedback;
+};
 
+Pass pump_off_pass(const Setting& setting, const Codes& codes, const std::map<std::string, double>& start,
+                   double control, int number) {
+    Settings settings;
+    settings.codes = codes;
+    settings.pump = Settings::Pump::off;
+    settings.parameters = {{"reference_start", 0}, {"reference_step", 0}, {"step_time", 1}};
+    settings.initial_conditions = loop_start(start, control, true);
+    const double stop = 19e-9;
+    const std::vector<std::string> vectors = {"v(ref)", "v(fb)", "v(p0)"};
+    const auto traces = run_transient(setting, "loop_pump_off_" + std::to_string(number), deck("loop"),
+                                      loop_run(stop, 2.5e-12, vectors), vectors, {{"settings.inc", settings.text()}});
+    Pass pass;
+    pass.control = control;
+    auto ring_edges = rising(setting, traces, "v(p0)");
+    ring_edges.erase(ring_edges.begin(), std::lower_bound(ring_edges.begin(), ring_edges.end(), 6e-9));
+    pass.frequency = mean_frequency(ring_edges);
+    pass.buffer_delay = edge_delay({1e-9}, rising(setting, traces, "v(ref)"));
+    pass.feedback = rising(setting, traces, "v(fb)");
+    progress("pump-off pass " + std::to_string(number) + " at vctrl " + std::to_string(control) + " V: ring " +
+             std::to_string(pass.frequency * 1e-9) + " GHz");
+    return pass;
+}
+
+// Reference timing of the transistor runs, so that reference edge
+// `pump_off_cycles` meets the feedback edge at the static error
+struct Alignment {
+    double reference_start = 0;
+    double aligned_edge = 0;  // reference edge at which the loop closes
+};
+
+Alignment align(const Pass& pass, double static_error) {
+    const double earliest = 1e-9 + pass.buffer_delay + pump_off_cycles * reference_period + static_error;
+    const auto feedback = std::lower_bound(pass.feedback.begin(), pass.feedback.end(), earliest);
+    if (feedback == pass.feedback.end())
+        throw std::runtime_error("the pump-off pass has no feedback edge to align the reference with");
+    Alignment alignment;
+    alignment.aligned_edge = *feedback - static_error;
+    alignment.reference_start = alignment.aligned_edge - pass.buffer_delay - 1e-9 - pump_off_cycles * reference_period;
+    return alignment;
+}
+
+int loop_bench(const Setting& setting) {
+    const double res_scale = corner_parameter("res_scale");
+
+    // Find the codes and the control voltage for 4 GHz
     Preset preset = find_preset(setting);
-    preset.codes.icp = pump_code(setting, preset, res_scale);
+    preset.codes.icp = pump_code(preset, res_scale);
     progress("preset band " + std::to_string(preset.codes.band) + ", offset " + std::to_string(preset.codes.offset) +
              ", icp " + std::to_string(preset.codes.icp) + ", vctrl " + std::to_string(preset.control) + " V");
     figure("band", preset.codes.band);
@@ -152,103 +215,169 @@ int loop_bench(const Setting& setting) {
     figure("kvco_ghz_per_v", preset.kvco * 1e-9);
     figure("vctrl_preset_v", preset.control);
 
-    // Take the analog part's operating point as the start of both runs
-    const auto start_point = run_operating_point(setting, "loop_operating_point",
-                                                 analog_fixture(preset.codes, preset.control));
-    const double buffer_delay = reference_buffer_delay(setting);
+    // Take the analog part's operating point
+    Settings analog;
+    analog.codes = preset.codes;
+    analog.parameters = {{"vctrl_start", preset.control}};
+    const auto start_point = run_operating_point(setting, "loop_operating_point", deck("loop_analog"),
+                                                 {{"settings.inc", analog.text()}});
 
-    // Settle from a 100 ps lead with the fitted oscillator
-    OscillatorFit fit;
-    fit.frequency = preset.frequency;
-    fit.control = preset.vref;
-    fit.gain = preset.kvco;
+    // Trim vctrl on the loop deck itself with the pump off, by secant steps
+    std::vector<Pass> passes;
+    double gain = preset.kvco;
+    double control = preset.control;
+    for (int number = 1; number <= 4; ++number) {
+        passes.push_back(pump_off_pass(setting, preset.codes, start_point, control, number));
+        const Pass& last = passes.back();
+        if (passes.size() >= 2) {
+            const Pass& before = passes[passes.size() - 2];
+            if (std::fabs(last.control - before.control) > 1e-3)
+                gain = oscillator_gain(before.frequency, before.control, last.frequency, last.control);
+        }
+        if (std::fabs(last.frequency / target_frequency - 1) < 2e-5) break;
+        control = last.control + (target_frequency - last.frequency) / gain;
+    }
+    const Pass& final_pass = passes.back();
+    figure("deck_passes", static_cast<double>(passes.size()));
+    figure("deck_frequency_error_pct", 100 * (final_pass.frequency / target_frequency - 1));
+    figure("deck_kvco_ghz_per_v", gain * 1e-9);
+    figure("vctrl_lock_v", final_pass.control);
+    figure("reference_buffer_delay_ps", final_pass.buffer_delay * 1e12);
+
+    // Settle from a 100 ps lead with the oscillator fitted to the loop deck
+    Settings settling;
+    settling.codes = preset.codes;
     const double fit_first_edge = 2.5e-9;
-    const double settle_stop = 400e-9;
+    settling.parameters = {{"reference_start", fit_first_edge - 100e-12 - 1e-9 - final_pass.buffer_delay},
+                           {"reference_step", 0},
+                           {"step_time", 1},
+                           {"fit_frequency", final_pass.frequency},
+                           {"fit_gain", gain},
+                           {"fit_control", final_pass.control},
+                           {"fit_ratio", feedback_ratio},
+                           {"fit_first_feedback", fit_first_edge}};
+    settling.initial_conditions = loop_start(start_point, final_pass.control, false);
     progress("settling run, 400 ns with the fitted oscillator");
     const std::vector<std::string> settle_vectors = {"v(ref)", "v(fb)", "v(vctrl)"};
-    const auto settling = run_transient(
-        setting, "loop_settling",
-        settling_fixture(preset.codes, fit_first_edge - 100e-12 - 1e-9 - buffer_delay, start_point, fit, fit_first_edge),
-        loop_run(settle_stop, 2.5e-12, settle_vectors), settle_vectors);
-    const auto settled = record_loop(setting, settling);
-    const auto lock = assess_lock(settled.phase, 25, 5e-12);
-
-    // Write the phase error for the lock plot
+    const auto settle_traces =
+        run_transient(setting, "loop_settling", deck("loop_settling"), loop_run(400e-9, 2.5e-12, settle_vectors),
+                      settle_vectors, {{"settings.inc", settling.text()}});
+    const auto& settle_reference = find_trace(settle_traces, "v(ref)");
+    const auto settled = phase_errors(rising(setting, settle_traces, "v(ref)"),
+                                      rising(setting, settle_traces, "v(fb)"), settle_reference.time.front(),
+                                      settle_reference.time.back());
+    const auto lock = assess_lock(settled, 25, 5e-12);
     {
-        const auto& control = find_trace(settling, "v(vctrl)");
+        const auto& control_trace = find_trace(settle_traces, "v(vctrl)");
         std::ofstream table(setting.dir + "/phase_error.csv");
         table << "time_ns,error_ps,vctrl_v\n";
-        for (std::size_t k = 0; k < settled.phase.error.size(); ++k) {
-            const double time = settled.phase.reference_time[k];
-            const double start = std::max(control.time.front(), time - reference_period);
-            table << time * 1e9 << "," << settled.phase.error[k] * 1e12 << "," << mean_over(control, start, time) << "\n";
+        for (std::size_t k = 0; k < settled.error.size(); ++k) {
+            const double time = settled.reference_time[k];
+            const double from = std::max(control_trace.time.front(), time - reference_period);
+            table << time * 1e9 << "," << settled.error[k] * 1e12 << "," << mean_over(control_trace, from, time)
+                  << "\n";
         }
     }
-    figure("settle_initial_error_ps", settled.phase.error.empty() ? NAN : settled.phase.error.front() * 1e12);
+    figure("settle_initial_error_ps", settled.error.empty() ? NAN : settled.error.front() * 1e12);
     figure("settle_slips", static_cast<double>(lock.slips));
     figure("settle_spread_ps", lock.largest_spread * 1e12);
     figure("settle_locked", lock.locked ? 1 : 0);
     figure("spe_ps", std::fabs(lock.mean_error) * 1e12);
 
-    // Find the transistor deck's first feedback edge with the reference held low
-    Transient open_run;
-    open_run.stop = 6e-9;
-    open_run.max_step = 5e-12;
-    open_run.use_initial_conditions = true;
-    const auto opening = run_transient(setting, "loop_start", loop_fixture(preset.codes, -1, start_point), open_run,
-                                       {"v(fb)"});
-    // Skip an edge in the first 1.2 ns, which the counter may give at power-up
-    const auto edges = crossings(find_trace(opening, "v(fb)"), setting.vdd / 2, 0.1 * setting.vdd, Edge::rising);
-    const auto first = std::lower_bound(edges.begin(), edges.end(), 1.2e-9);
-    if (first == edges.end()) throw std::runtime_error("no feedback edge between 1.2 and 6 ns of start");
-    const double lead = 30e-12;
-    const double reference_start = *first - lead - 1e-9 - buffer_delay;
-    if (reference_start < 0) throw std::runtime_error("the reference cannot lead the first feedback edge");
-
-    // Run ten reference cycles of the whole transistor deck from a 30 ps lead
-    const double check_stop = *first + 10.5 * reference_period;
-    progress("transistor run, ten reference cycles from " + std::to_string(reference_start * 1e9) + " ns");
+    // Run the transistor deck in lock: pump off for three cycles, then ten
+    const Alignment alignment = align(final_pass, lock.mean_error);
+    Settings in_lock;
+    in_lock.codes = preset.codes;
+    in_lock.pump = Settings::Pump::rises;
+    in_lock.pump_on = alignment.aligned_edge + 300e-12;
+    in_lock.parameters = {{"reference_start", alignment.reference_start}, {"reference_step", 0}, {"step_time", 1}};
+    in_lock.initial_conditions = loop_start(start_point, final_pass.control, true);
+    const double check_stop = alignment.aligned_edge + (judged_cycles + 0.6) * reference_period;
+    progress("transistor run, pump on at " + std::to_string(in_lock.pump_on * 1e9) + " ns");
     const std::vector<std::string> check_vectors = {"v(ref)", "v(fb)", "v(vctrl)", "i(Vdd)"};
-    const auto checking = run_transient(setting, "loop_transistors",
-                                        loop_fixture(preset.codes, reference_start, start_point),
-                                        loop_run(check_stop, 2.5e-12, check_vectors), check_vectors);
-    const auto checked = record_loop(setting, checking);
-    if (checked.phase.error.size() < 10) throw std::runtime_error("fewer than ten paired cycles in the transistor run");
-
-    // Judge the count, and the sign of the pump's correction in each cycle:
-    // vctrl must step up across a cycle where fb lags and down where it leads
-    const auto& control = find_trace(checking, "v(vctrl)");
-    std::size_t judged = 0, wrong = 0;
-    for (std::size_t k = 0; k < checked.phase.error.size(); ++k) {
-        const double error = checked.phase.error[k], time = checked.phase.reference_time[k];
-        if (std::fabs(error) < 3e-12 || time - 100e-12 < control.time.front() || time + 400e-12 > control.time.back())
-            continue;
-        const double step = mean_over(control, time + 250e-12, time + 350e-12) -
-                            mean_over(control, time - 100e-12, time - 50e-12);
-        ++judged;
-        if ((step > 0) != (error > 0)) ++wrong;
+    const auto checking = run_transient(setting, "loop_transistors", deck("loop"),
+                                        loop_run(check_stop, 2.5e-12, check_vectors), check_vectors,
+                                        {{"settings.inc", in_lock.text()}});
+    const auto reference_edges = rising(setting, checking, "v(ref)");
+    const auto feedback_edges = rising(setting, checking, "v(fb)");
+    const auto& check_reference = find_trace(checking, "v(ref)");
+    const auto checked =
+        phase_errors(reference_edges, feedback_edges, check_reference.time.front(), check_reference.time.back());
+    const auto verdict = judge_in_lock(checked, feedback_edges, in_lock.pump_on, lock.mean_error,
+                                       static_error_tolerance, judged_cycles, feedback_ratio, target_frequency,
+                                       frequency_tolerance);
+    {
+        std::ofstream table(setting.dir + "/transistor_error.csv");
+        table << "time_ns,error_ps\n";
+        for (std::size_t k = 0; k < checked.error.size(); ++k)
+            table << checked.reference_time[k] * 1e9 << "," << checked.error[k] * 1e12 << "\n";
     }
-    const bool right_sign = judged >= 5 && wrong == 0;
-    figure("check_slips", static_cast<double>(checked.phase.slips));
-    figure("check_first_error_ps", checked.phase.error.front() * 1e12);
-    figure("check_last_error_ps", checked.phase.error.back() * 1e12);
-    figure("check_cycles_judged", static_cast<double>(judged));
-    figure("check_cycles_wrong_sign", static_cast<double>(wrong));
-    figure("check_right_sign", right_sign ? 1 : 0);
-    figure("locked", lock.locked && checked.phase.slips == 0 && right_sign ? 1 : 0);
+    figure("check_slips", static_cast<double>(verdict.slips));
+    figure("check_cycles_judged", static_cast<double>(verdict.judged));
+    figure("check_first_error_ps", checked.error.empty() ? NAN : checked.error.front() * 1e12);
+    figure("check_last_error_ps", checked.error.empty() ? NAN : checked.error.back() * 1e12);
+    figure("check_largest_departure_ps", verdict.largest_departure * 1e12);
+    figure("check_frequency_error_pct", verdict.frequency_error * 100);
+    figure("check_in_lock", verdict.locked ? 1 : 0);
 
-    // Take supply power over the transistor run's last eight reference periods
+    // Take supply power over the last eight reference periods
     const std::size_t periods = 8;
-    if (checked.reference.size() < periods + 1) throw std::runtime_error("too few reference edges for power");
-    const double window_start = checked.reference[checked.reference.size() - 1 - periods];
-    const double power = -setting.vdd * mean_over(find_trace(checking, "i(Vdd)"), window_start, checked.reference.back());
-    const double frequency =
-        mean_frequency(std::vector<double>(checked.feedback.end() - static_cast<long>(periods), checked.feedback.end())) *
-        feedback_ratio;
-    figure("power_mw", power * 1e3);
-    figure("locked_frequency_ghz", frequency * 1e-9);
+    if (reference_edges.size() < periods + 1) throw std::runtime_error("too few reference edges for power");
+    const double window_start = reference_edges[reference_edges.size() - 1 - periods];
+    figure("power_mw", supply_power(find_trace(checking, "i(Vdd)"), setting.vdd, window_start,
+                                    reference_edges.back()) * 1e3);
+
+    // Step the reference phase by 20 ps two cycles after the loop closes
+    Settings stepped = in_lock;
+    const double step_edge = alignment.aligned_edge + 3 * reference_period;
+    const double step_time = step_edge - 1e-9 - final_pass.buffer_delay;
+    stepped.parameters = {{"reference_start", alignment.reference_start},
+                          {"reference_step", phase_step},
+                          {"step_time", step_time}};
+    const double step_stop = step_edge + (judged_cycles + 0.6) * reference_period;
+    progress("phase-step run, 20 ps at " + std::to_string(step_edge * 1e9) + " ns");
+    const std::vector<std::string> step_vectors = {"v(ref)", "v(fb)", "v(vctrl)"};
+    const auto stepping = run_transient(setting, "loop_phase_step", deck("loop"),
+                                        loop_run(step_stop, 2.5e-12, step_vectors), step_vectors,
+                                        {{"settings.inc", stepped.text()}});
+    const auto& step_reference = find_trace(stepping, "v(ref)");
+    const auto step_record = phase_errors(rising(setting, stepping, "v(ref)"), rising(setting, stepping, "v(fb)"),
+                                          step_reference.time.front(), step_reference.time.back());
+    const auto response = judge_phase_step(step_record, find_trace(stepping, "v(vctrl)"), step_time, phase_step,
+                                           reference_period);
+    {
+        std::ofstream table(setting.dir + "/step_response.csv");
+        table << "time_ns,error_ps\n";
+        for (std::size_t k = 0; k < step_record.error.size(); ++k)
+            table << step_record.reference_time[k] * 1e9 << "," << step_record.error[k] * 1e12 << "\n";
+    }
+    figure("step_slips", static_cast<double>(step_record.slips));
+    figure("step_peak_ps", response.error_peak * 1e12);
+    figure("step_last_ps", response.error_last * 1e12);
+    figure("step_vctrl_move_mv", response.control_move * 1e3);
+    figure("step_right_sign", response.right_sign ? 1 : 0);
+
+    const bool locked = lock.locked && verdict.locked && response.right_sign && step_record.slips == 0;
+    figure("locked", locked ? 1 : 0);
+
+    // Measure leakage into vctrl with the pump off, at three control voltages
     try {
-        figure("leak_vctrl_na", leakage(setting, preset.codes) * 1e9);
+        std::vector<double> leaks;
+        for (const double forced : {0.15, setting.vdd / 2, setting.vdd - 0.15}) {
+            Settings leakage;
+            leakage.codes = preset.codes;
+            leakage.codes.icp = 255;
+            leakage.pump = Settings::Pump::deck;
+            leakage.parameters = {{"vctrl_forced", forced}};
+            Transient run;
+            run.stop = 8e-9;
+            run.max_step = 20e-12;
+            const auto traces = run_transient(setting, "leakage_" + std::to_string(std::lround(forced * 1000)),
+                                              deck("loop_leakage"), run, {"i(Vforce)"},
+                                              {{"settings.inc", leakage.text()}});
+            leaks.push_back(mean_over(find_trace(traces, "i(Vforce)"), 6e-9, 8e-9));
+        }
+        figure("leak_vctrl_na", largest_magnitude(leaks) * 1e9);
         figure("leak_failed", 0);
     } catch (const std::runtime_error& error) {
         progress(std::string("leakage into vctrl not measured: ") + error.what());

@@ -4,6 +4,7 @@
 #include <sys/resource.h>
 #include <sys/stat.h>
 
+#include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -47,8 +48,13 @@ namespace {
 
 // Write a run folder, run ngspice in it and check its log
 void run_deck(const Setting& setting, const std::string& folder, const std::string& name, const std::string& circuit,
-              const std::string& control) {
+              const std::string& control, const RunFiles& files) {
     make_folder(folder);
+    for (const auto& [file_name, text] : files) {
+        std::ofstream file(folder + "/" + file_name);
+        file << text;
+        if (!file) throw std::runtime_error("cannot write " + folder + "/" + file_name);
+    }
     {
         std::ofstream init(folder + "/.spiceinit");
         init << "set num_threads=1\nset ngbehavior=hsa\nosdi " << setting.osdi << "\n";
@@ -81,11 +87,12 @@ void run_deck(const Setting& setting, const std::string& folder, const std::stri
 }  // namespace
 
 std::vector<Trace> run_job(const Setting& setting, const std::string& name, const std::string& circuit,
-                           const std::string& analysis, const std::vector<std::string>& vectors, double stop) {
+                           const std::string& analysis, const std::vector<std::string>& vectors, double stop,
+                           const RunFiles& files) {
     const std::string folder = setting.dir + "/" + name;
     std::string control = "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n" + analysis + "\nwrdata table.txt";
     for (const auto& vector : vectors) control += " " + vector;
-    run_deck(setting, folder, name, circuit, control);
+    run_deck(setting, folder, name, circuit, control, files);
 
     // Check that the run reached its end
     auto traces = read_table(folder + "/table.txt");
@@ -96,7 +103,8 @@ std::vector<Trace> run_job(const Setting& setting, const std::string& name, cons
 }
 
 std::vector<Trace> run_transient(const Setting& setting, const std::string& name, const std::string& circuit,
-                                 const Transient& transient, const std::vector<std::string>& vectors) {
+                                 const Transient& transient, const std::vector<std::string>& vectors,
+                                 const RunFiles& files) {
     double max_step = transient.max_step;
     for (int attempt = 0;; ++attempt) {
         std::ostringstream analysis;
@@ -106,7 +114,7 @@ std::vector<Trace> run_transient(const Setting& setting, const std::string& name
                  << transient.after;
         const std::string folder = attempt == 0 ? name : name + "_retry" + std::to_string(attempt);
         try {
-            return run_job(setting, folder, circuit, analysis.str(), vectors, transient.stop);
+            return run_job(setting, folder, circuit, analysis.str(), vectors, transient.stop, files);
         } catch (const std::runtime_error& error) {
             if (attempt == 2) throw;
             max_step /= 2;
@@ -117,9 +125,9 @@ std::vector<Trace> run_transient(const Setting& setting, const std::string& name
 }
 
 std::map<std::string, double> run_operating_point(const Setting& setting, const std::string& name,
-                                                  const std::string& circuit) {
+                                                  const std::string& circuit, const RunFiles& files) {
     const std::string folder = setting.dir + "/" + name;
-    run_deck(setting, folder, name, circuit, "option numdgt=12\nop\nprint all > op.txt");
+    run_deck(setting, folder, name, circuit, "option numdgt=12\nop\nprint all > op.txt", files);
 
     // Read every node voltage
     std::ifstream file(folder + "/op.txt");
@@ -138,6 +146,31 @@ std::map<std::string, double> run_operating_point(const Setting& setting, const 
     }
     if (voltages.empty()) throw std::runtime_error("empty operating point in " + folder);
     return voltages;
+}
+
+std::string deck_circuit(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error("cannot read deck " + path);
+    std::ostringstream circuit;
+    std::string line;
+    bool title = true, control = false, any = false;
+    while (std::getline(file, line)) {
+        if (title) {
+            title = false;
+            continue;
+        }
+        std::string word;
+        std::istringstream(line) >> word;
+        for (auto& letter : word) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
+        if (word == ".control") control = true;
+        if (!control && word != ".end") {
+            circuit << line << "\n";
+            any = any || (!word.empty() && word[0] != '*');
+        }
+        if (word == ".endc") control = false;
+    }
+    if (!any) throw std::runtime_error("deck " + path + " holds no circuit");
+    return circuit.str();
 }
 
 std::string code_word(const std::string& name, int bits, int value) {

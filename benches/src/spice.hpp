@@ -30,8 +30,17 @@ Setting setting_from_environment();
 // runs `analysis` and writes `vectors` to a table. Throws when ngspice fails,
 // its log reports an error, or the table ends before `stop` (for a
 // transient; pass 0 for other analyses).
+// Files to write into the run folder beside the deck, by name
+using RunFiles = std::map<std::string, std::string>;
+
 std::vector<Trace> run_job(const Setting& setting, const std::string& name, const std::string& circuit,
-                           const std::string& analysis, const std::vector<std::string>& vectors, double stop);
+                           const std::string& analysis, const std::vector<std::string>& vectors, double stop,
+                           const RunFiles& files = {});
+
+// The circuit of a plain deck file: every line after the title, without its
+// control block and .end, for run_job and the runs below. Throws when the
+// file cannot be read or holds no circuit.
+std::string deck_circuit(const std::string& path);
 
 // One transient: its end, its largest step, whether it skips the operating
 // point, and lines to run before it (save) and after it (rusage).
@@ -48,13 +57,14 @@ struct Transient {
 // deck, so a run that stalls is run again with half the largest step, up to
 // twice, each attempt in a folder of its own; the third stall throws.
 std::vector<Trace> run_transient(const Setting& setting, const std::string& name, const std::string& circuit,
-                                 const Transient& transient, const std::vector<std::string>& vectors);
+                                 const Transient& transient, const std::vector<std::string>& vectors,
+                                 const RunFiles& files = {});
 
 // Runs one operating point in a folder of its own and returns every node
 // voltage by name (device-internal nodes left out). Throws when ngspice fails,
 // reports an error, or gives a value that is not a number.
 std::map<std::string, double> run_operating_point(const Setting& setting, const std::string& name,
-                                                  const std::string& circuit);
+                                                  const std::string& circuit, const RunFiles& files = {});
 
 // Lines for a static code word: one source per bit, each through 1 kOhm.
 std::string code_word(const std::string& name, int bits, int value);
