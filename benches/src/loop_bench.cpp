@@ -9,6 +9,8 @@
 #include <vector>
 
 #include "bench.hpp"
+#include "characterise.hpp"
+#include "loop_model.hpp"
 #include "measure.hpp"
 #include "variation.hpp"
 
@@ -22,6 +24,53 @@ const double frequency_tolerance = 2e-4;
 const double phase_step = 20e-12;
 const int pump_off_cycles = 3;
 const int judged_cycles = 10;
+
+// The loop's codes held static, as the transistor runs hold them
+class HeldCodes : public model::Controller {
+public:
+    explicit HeldCodes(const model::ControllerOutputs& codes) : codes_(codes) {}
+    void reset() override {}
+    void clock_reference(const model::ControllerInputs&) override {}
+    void clock_feedback(const model::ControllerInputs&) override {}
+    model::ControllerOutputs outputs() const override { return codes_; }
+    void write_register(int, std::uint16_t) override {}
+    std::uint16_t read_register(int) override { return 0; }
+
+private:
+    model::ControllerOutputs codes_;
+};
+
+// The model's phase error at each reference edge after a step of the
+// feedback phase, less the same run without the step, so that a small
+// frequency offset of the model at these codes drops out
+std::vector<double> model_step_response(const model::Parameters& parameters, const Codes& codes, double step,
+                                        std::size_t cycles) {
+    model::ControllerOutputs held;
+    held.icp = codes.icp;
+    held.gain = codes.gain;
+    held.offset = codes.offset;
+    held.band = codes.band;
+    held.sel = codes.sel;
+    held.zeta = codes.zeta;
+    held.dly = codes.dly;
+    held.pump_en = true;
+    std::vector<std::vector<double>> runs;
+    for (const double start_error : {step, 0.0}) {
+        HeldCodes controller(held);
+        model::RunOptions options;
+        options.noise = false;
+        options.start_phase_error_s = start_error;
+        model::LoopModel loop(parameters, controller, options);
+        loop.run_cycles(static_cast<long>(cycles) + 1);
+        if (loop.cycles().size() < cycles) throw std::runtime_error("the model ran fewer cycles than asked");
+        std::vector<double> errors;
+        for (std::size_t k = 0; k < cycles; ++k) errors.push_back(loop.cycles()[k].phase_error_s);
+        runs.push_back(errors);
+    }
+    std::vector<double> response;
+    for (std::size_t k = 0; k < cycles; ++k) response.push_back(runs[0][k] - runs[1][k]);
+    return response;
+}
 
 // Codes and control voltage that give 4 GHz, found with vctrl at vref
 struct Preset {
@@ -356,6 +405,24 @@ int loop_bench(const Setting& setting) {
     figure("step_last_ps", response.error_last * 1e12);
     figure("step_vctrl_move_mv", response.control_move * 1e3);
     figure("step_right_sign", response.right_sign ? 1 : 0);
+
+    // Compare the model's response at the same codes, from its own characterisation
+    std::vector<double> measured;
+    for (std::size_t k = 0; k < step_record.error.size(); ++k)
+        if (step_record.reference_time[k] >= step_time && measured.size() < static_cast<std::size_t>(judged_cycles))
+            measured.push_back(step_record.error[k] - response.error_before);
+    if (measured.size() < static_cast<std::size_t>(judged_cycles))
+        throw std::runtime_error("fewer than ten transistor cycles after the phase step");
+    progress("characterising the loop at its codes for the model");
+    const auto parameters = phase_step_parameters(setting, preset.codes);
+    const auto modelled = model_step_response(parameters, preset.codes, phase_step, judged_cycles);
+    {
+        std::ofstream table(setting.dir + "/step_agreement.csv");
+        table << "cycle,transistors_ps,model_ps\n";
+        for (std::size_t k = 0; k < measured.size(); ++k)
+            table << k << "," << measured[k] * 1e12 << "," << modelled[k] * 1e12 << "\n";
+    }
+    figure("step_error_pct", largest_difference_pct(modelled, measured, phase_step));
 
     const bool locked = lock.locked && verdict.locked && response.right_sign && step_record.slips == 0;
     figure("locked", locked ? 1 : 0);
