@@ -286,7 +286,10 @@ void step_case(double step, double direction, double decay, PhaseRecord& record,
     for (int k = 0; k < 15; ++k) {
         const double time = 4e-9 * k;
         record.reference_time.push_back(time);
-        record.error.push_back(time < 20e-9 ? 1e-12 : 1e-12 + step * std::pow(decay, (time - 20e-9) / 4e-9));
+        // Errors before 8 ns belong to the open loop and must not enter the baseline
+        const double open_loop = time < 8e-9 ? 50e-12 : 0;
+        record.error.push_back(time < 20e-9 ? 1e-12 + open_loop
+                                            : 1e-12 + step * std::pow(decay, (time - 20e-9) / 4e-9));
     }
     for (int k = 0; k <= 640; ++k) {
         const double time = 0.1e-9 * k;
@@ -301,7 +304,7 @@ TEST_CASE("a lagging step corrected by a rising control has the right sign") {
     PhaseRecord record;
     Trace control;
     step_case(20e-12, 1, 0.7, record, control);
-    const auto response = judge_phase_step(record, control, 20e-9, 20e-12, 4e-9);
+    const auto response = judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9);
     check::require(response.right_sign, "right sign");
     check::near(response.error_peak, 20e-12, 1e-18, "peak");
     check::near(response.control_move, 1e-3 * (44e-9 - 2e-9) / 44e-9, 2e-5, "control move");
@@ -311,12 +314,13 @@ TEST_CASE("a control moving the wrong way, or an error that grows, is caught") {
     PhaseRecord record;
     Trace control;
     step_case(20e-12, -1, 0.7, record, control);
-    check::require(!judge_phase_step(record, control, 20e-9, 20e-12, 4e-9).right_sign, "control falls");
+    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9).right_sign, "control falls");
     step_case(20e-12, 1, 1.1, record, control);
-    check::require(!judge_phase_step(record, control, 20e-9, 20e-12, 4e-9).right_sign, "error grows");
+    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9).right_sign, "error grows");
     step_case(-20e-12, -1, 0.7, record, control);
-    check::require(judge_phase_step(record, control, 20e-9, -20e-12, 4e-9).right_sign, "leading step, falling control");
-    check::throws([&] { judge_phase_step(record, control, 20e-9, 0, 4e-9); }, "zero step");
+    check::require(judge_phase_step(record, control, 8e-9, 20e-9, -20e-12, 4e-9).right_sign, "leading step, falling control");
+    check::throws([&] { judge_phase_step(record, control, 8e-9, 20e-9, 0, 4e-9); }, "zero step");
+    check::throws([&] { judge_phase_step(record, control, 20e-9, 20e-9, 20e-12, 4e-9); }, "no error before the step");
 }
 
 TEST_CASE("largest response difference as a share of the step") {

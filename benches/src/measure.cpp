@@ -194,8 +194,8 @@ InLock judge_in_lock(const PhaseRecord& record, const std::vector<double>& feedb
     return verdict;
 }
 
-StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, double step_time, double step,
-                              double period) {
+StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, double from, double step_time,
+                              double step, double period) {
     if (step == 0) throw std::runtime_error("a phase step of zero");
     StepResponse response;
 
@@ -203,12 +203,12 @@ StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, d
     std::size_t before = 0, after = 0;
     for (std::size_t k = 0; k < record.error.size(); ++k) {
         const double error = record.error[k];
-        if (record.reference_time[k] < step_time) {
+        if (record.reference_time[k] >= from && record.reference_time[k] < step_time) {
             response.error_before += error;
             ++before;
         }
     }
-    if (before == 0) throw std::runtime_error("no phase error before the step");
+    if (before == 0) throw std::runtime_error("no phase error between the loop closing and the step");
     response.error_before /= static_cast<double>(before);
 
     // Follow the departure after it

@@ -99,9 +99,11 @@ InLock judge_in_lock(const PhaseRecord& record, const std::vector<double>& feedb
                      double frequency_tolerance);
 
 // The response to a step of the phase error at `step_time` (positive: the
-// feedback lags more after it). The control must move the way the step asks
-// (up for a positive step, mean over the last reference period against the
-// period before the step), and the error must fall back from its peak.
+// feedback lags more after it), in a loop closed at `from`. The baseline is
+// the mean error from `from` to the step. The control must move the way the
+// step asks (up for a positive step, mean over the last reference period
+// against the period before the step), and the error must fall back from its
+// peak.
 struct StepResponse {
     double error_before = 0;  // s, mean of the errors before the step
     double error_peak = 0;    // s, largest departure from error_before after the step, signed
@@ -109,8 +111,8 @@ struct StepResponse {
     double control_move = 0;  // V
     bool right_sign = false;
 };
-StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, double step_time, double step,
-                              double period);
+StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, double from, double step_time,
+                              double step, double period);
 
 // Largest difference between two phase-error responses, as a percentage of
 // the step. Throws on unequal or empty lists or a zero step.
