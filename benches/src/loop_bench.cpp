@@ -222,8 +222,10 @@ Pass pump_off_pass(const Setting& setting, const Codes& codes, const std::map<st
                                       loop_run(stop, 2.5e-12, vectors), vectors, {{"settings.inc", settings.text()}});
     Pass pass;
     pass.control = control;
+    // Take the frequency over the last 6 ns, where the loop will close: the
+    // ring is still settling from its initial conditions for about 10 ns
     auto ring_edges = rising(setting, traces, "v(p0)");
-    ring_edges.erase(ring_edges.begin(), std::lower_bound(ring_edges.begin(), ring_edges.end(), 6e-9));
+    ring_edges.erase(ring_edges.begin(), std::lower_bound(ring_edges.begin(), ring_edges.end(), stop - 6e-9));
     pass.frequency = mean_frequency(ring_edges);
     pass.buffer_delay = edge_delay({1e-9}, rising(setting, traces, "v(ref)"));
     pass.feedback = rising(setting, traces, "v(fb)");
@@ -363,7 +365,10 @@ int loop_bench(const Setting& setting) {
     }
     figure("check_slips", static_cast<double>(verdict.slips));
     figure("check_cycles_judged", static_cast<double>(verdict.judged));
-    figure("check_first_error_ps", checked.error.empty() ? NAN : checked.error.front() * 1e12);
+    const auto judged_from =
+        std::lower_bound(checked.reference_time.begin(), checked.reference_time.end(), in_lock.pump_on);
+    const std::size_t first_judged = static_cast<std::size_t>(judged_from - checked.reference_time.begin());
+    figure("check_first_error_ps", first_judged < checked.error.size() ? checked.error[first_judged] * 1e12 : NAN);
     figure("check_last_error_ps", checked.error.empty() ? NAN : checked.error.back() * 1e12);
     figure("check_largest_departure_ps", verdict.largest_departure * 1e12);
     figure("check_frequency_error_pct", verdict.frequency_error * 100);
@@ -392,8 +397,8 @@ int loop_bench(const Setting& setting) {
     const auto& step_reference = find_trace(stepping, "v(ref)");
     const auto step_record = phase_errors(rising(setting, stepping, "v(ref)"), rising(setting, stepping, "v(fb)"),
                                           step_reference.time.front(), step_reference.time.back());
-    const auto response = judge_phase_step(step_record, find_trace(stepping, "v(vctrl)"), step_time, phase_step,
-                                           reference_period);
+    const auto response = judge_phase_step(step_record, find_trace(stepping, "v(vctrl)"), stepped.pump_on, step_time,
+                                           phase_step, reference_period);
     {
         std::ofstream table(setting.dir + "/step_response.csv");
         table << "time_ns,error_ps\n";
