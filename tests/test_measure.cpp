@@ -310,6 +310,25 @@ TEST_CASE("a lagging step corrected by a rising control has the right sign") {
     check::near(response.control_move, 1e-3 * (44e-9 - 2e-9) / 44e-9, 2e-5, "control move");
 }
 
+TEST_CASE("a control that rises and returns, as in a type-II loop, has the right sign") {
+    PhaseRecord record;
+    Trace control;
+    step_case(20e-12, 1, 0.7, record, control);
+
+    // Rise by 1 mV over 8 ns after the step, then fall back to where it was
+    for (std::size_t k = 0; k < control.time.size(); ++k) {
+        const double after = control.time[k] - 20e-9;
+        control.value[k] = 0.35 + (after <= 0 ? 0 : after < 8e-9 ? 1e-3 * after / 8e-9 : 1e-3 * std::exp(-(after - 8e-9) / 8e-9));
+    }
+    const auto response = judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9);
+    check::require(response.right_sign, "right sign");
+    check::require(response.control_move > 0.5e-3, "excursion up");
+
+    // The same shape downwards is the wrong sign
+    for (auto& value : control.value) value = 0.7 - value;
+    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9).right_sign, "excursion down");
+}
+
 TEST_CASE("a control moving the wrong way, or an error that grows, is caught") {
     PhaseRecord record;
     Trace control;

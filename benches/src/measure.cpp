@@ -221,10 +221,13 @@ StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, d
     }
     if (after < 3) throw std::runtime_error("fewer than three phase errors after the step");
 
-    // Compare the control over the period before the step with the last period
-    const double end = control.time.back();
-    response.control_move =
-        mean_over(control, end - period, end) - mean_over(control, step_time - period, step_time);
+    // Find the control's largest excursion, one reference period at a time
+    const double baseline = mean_over(control, step_time - period, step_time);
+    for (int k = 0; step_time + (k + 1) * period <= control.time.back() + 1e-6 * period; ++k) {
+        const double start = step_time + k * period;
+        const double move = mean_over(control, start, std::min(start + period, control.time.back())) - baseline;
+        if (std::fabs(move) > std::fabs(response.control_move)) response.control_move = move;
+    }
     const bool moved_right = (response.control_move > 0) == (step > 0) && response.control_move != 0;
     const bool caught_up = (response.error_peak > 0) == (step > 0) &&
                            std::fabs(response.error_last) < std::fabs(response.error_peak);

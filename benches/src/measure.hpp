@@ -101,14 +101,16 @@ InLock judge_in_lock(const PhaseRecord& record, const std::vector<double>& feedb
 // The response to a step of the phase error at `step_time` (positive: the
 // feedback lags more after it), in a loop closed at `from`. The baseline is
 // the mean error from `from` to the step. The control must move the way the
-// step asks (up for a positive step, mean over the last reference period
-// against the period before the step), and the error must fall back from its
-// peak.
+// step asks: its largest excursion, as a mean over one reference period
+// against the period before the step, must be up for a positive step. In a
+// type-II loop the control returns to where it was once the phase is
+// caught up, so its end value says nothing. The error must also fall back
+// from its peak.
 struct StepResponse {
     double error_before = 0;  // s, mean of the errors before the step
     double error_peak = 0;    // s, largest departure from error_before after the step, signed
     double error_last = 0;    // s, last departure from error_before
-    double control_move = 0;  // V
+    double control_move = 0;  // V, largest excursion of the period means, signed
     bool right_sign = false;
 };
 StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, double from, double step_time,
