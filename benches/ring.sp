@@ -55,9 +55,13 @@ Vcode_band1 code_band1 vss {vdd*(floor(band/pow(2,1)) - 2*floor(band/pow(2,2)))}
 Rcode_band1 code_band1 band1 1k
 Vcode_band2 code_band2 vss {vdd*(floor(band/pow(2,2)) - 2*floor(band/pow(2,3)))}
 Rcode_band2 code_band2 band2 1k
+Vcode_band3 code_band3 vss {vdd*(floor(band/pow(2,3)) - 2*floor(band/pow(2,4)))}
+Rcode_band3 code_band3 band3 1k
+Vcode_fast_settle code_fast_settle vss 0
+Rcode_fast_settle code_fast_settle fast_settle 1k
 
 * Oscillator
-Xvi vdd_vi vss vctrl vref ibias_vi gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 band0 band1 band2 vbn vbp vi_converter
+Xvi vdd_vi vss vctrl vref ibias_vi gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7 offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 band0 band1 band2 band3 fast_settle vbn vbp vi_converter
 Xring vdd_ring vss vbn vbp p0 p1 p2 ring
 Xrestore vdd vss p0 clk restore_buffer
 
@@ -87,7 +91,7 @@ Cdivider divider vss {0.15f*wire_scale}
 * Start the ring from a held phase
 .ic v(p0)=0
 
-* Run 7 ns so that four periods fit after 1 ns at the foot of band 0 at ss (about 1 GHz)
+* Run 7 ns so that four periods fit after 1 ns at the foot of band 0 (about 1.1 GHz at the slowest)
 .tran 1p 7n
 
 * Measure four periods after 1 ns

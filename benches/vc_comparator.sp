@@ -1,6 +1,6 @@
 * Control voltage comparator bench
 
-.param vin_mv=2
+.param vin_mv=2 code=16
 .param pre_mv={vin_mv >= 0 ? -20 : 20}
 .param tclk=4n
 
@@ -35,8 +35,25 @@ Fqr 0 qr Vkr 1
 Cqr qr 0 1p
 Rqr qr 0 1g
 
+* Drive the trim code through the logic's source resistance
+.param t0={floor(code/1)-2*floor(code/2)}
+.param t1={floor(code/2)-2*floor(code/4)}
+.param t2={floor(code/4)-2*floor(code/8)}
+.param t3={floor(code/8)-2*floor(code/16)}
+.param t4={floor(code/16)-2*floor(code/32)}
+Vtrim0 trim0src 0 {t0*vdd}
+Vtrim1 trim1src 0 {t1*vdd}
+Vtrim2 trim2src 0 {t2*vdd}
+Vtrim3 trim3src 0 {t3*vdd}
+Vtrim4 trim4src 0 {t4*vdd}
+Rtrim0 trim0src trim0 1k
+Rtrim1 trim1src trim1 1k
+Rtrim2 trim2src trim2 1k
+Rtrim3 trim3src trim3 1k
+Rtrim4 trim4src trim4 1k
+
 * Device under test
-Xcmp vdd 0 clk vctrl vref vc_high vc_comparator
+Xcmp vdd 0 clk vctrl vref trim0 trim1 trim2 trim3 trim4 vc_high vc_comparator
 
 * Load with a logic input
 Nmldn ld vc_high 0 0 nmos_lvt l=20n nfin=2

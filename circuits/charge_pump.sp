@@ -34,30 +34,26 @@ Xdn_dummy vdd vss dn pump_en ngate_dummy charge_pump_nand
 
 * Steering switches
 * Sized to carry 255 uA within the 0.15 V headroom at either end of the window.
-* RVT keeps the leakage into vctrl low while the pump is off.
-Nmp_out vctrl pgate_out psum vdd pmos_rvt l=20n nfin=256
-Nmp_dummy dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=256
-Nmn_out vctrl ngate_out nsum vss nmos_rvt l=20n nfin=160
-Nmn_dummy dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=160
+* RVT keeps the leakage into vctrl low while the pump is off. Each switch is
+* two devices, so that the step of psum or nsum when the current moves from
+* the dummy switch to the output switch averages two threshold draws.
+Nmp_out_a vctrl pgate_out psum vdd pmos_rvt l=20n nfin=128
+Nmp_out_b vctrl pgate_out psum vdd pmos_rvt l=20n nfin=128
+Nmp_dummy_a dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=128
+Nmp_dummy_b dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=128
+Nmn_out_a vctrl ngate_out nsum vss nmos_rvt l=20n nfin=80
+Nmn_out_b vctrl ngate_out nsum vss nmos_rvt l=20n nfin=80
+Nmn_dummy_a dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=80
+Nmn_dummy_b dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=80
 
-* Replica branch, always on into rep
-* Code switches and sources at the bit density, 4 uA
-Nmp_rep_code rep_psrc vss vdd vdd pmos_lvt l=20n nfin=2
-Nmp_rep_src rep_pdrain vbp rep_psrc vdd pmos_slvt l=40n nfin=4
-Nmn_rep_code rep_nsrc vdd vss vss nmos_lvt l=20n nfin=4
-Nmn_rep_sink rep_ndrain ibias_cp rep_nsrc vss nmos_lvt l=40n nfin=4
-* Steering switches at the density of the output switches near code 140
-Nmp_rep_steer rep vss rep_pdrain vdd pmos_rvt l=20n nfin=8
-Nmn_rep_steer rep vdd rep_ndrain vss nmos_rvt l=20n nfin=5
-
-* Active mirror amplifier
-Xmirror_amp vdd vss rep vctrl vbp ibias_cp charge_pump_ota tail=4
-* Dominant pole of the mirror loop, well below the pole at rep
-Cvbp vbp vss {1p*cap_scale}
-
-* Dummy node buffer
-Xdummy_amp vdd vss vctrl dummy dummy ibias_cp charge_pump_ota tail=16
-* Absorbs the unbalanced current while only one of up and dn is on
+* Balance amplifier
+* While both outputs are off the real source and sink currents meet at dummy.
+* The amplifier moves the source bias until dummy sits at vctrl, so the same
+* devices that later drive vctrl are matched, whatever their threshold draws.
+Xbalance_amp vdd vss dummy vctrl vbp ibias_cp charge_pump_ota
+* Dominant pole of the balance loop
+Cvbp vbp vss {2p*cap_scale}
+* Holds dummy within a few mV while one side alone drives vctrl for a reset pulse
 Cdummy dummy vss {1p*cap_scale}
 
 * Wire load
@@ -68,11 +64,6 @@ Cw_ngate_out ngate_out vss {0.15f*wire_scale}
 Cw_ngate_dummy ngate_dummy vss {0.15f*wire_scale}
 Cw_psum psum vss {0.15f*wire_scale}
 Cw_nsum nsum vss {0.15f*wire_scale}
-Cw_rep_psrc rep_psrc vss {0.15f*wire_scale}
-Cw_rep_pdrain rep_pdrain vss {0.15f*wire_scale}
-Cw_rep_nsrc rep_nsrc vss {0.15f*wire_scale}
-Cw_rep_ndrain rep_ndrain vss {0.15f*wire_scale}
-Cw_rep rep vss {0.15f*wire_scale}
 Cw_vbp vbp vss {0.15f*wire_scale}
 Cw_dummy dummy vss {0.15f*wire_scale}
 Cw_vctrl vctrl vss {0.15f*wire_scale}
@@ -94,8 +85,8 @@ Nmp_code psrc code_b vdd vdd pmos_lvt l=20n nfin={pfins}
 Nmn_code nsrc code vss vss nmos_lvt l=20n nfin={fins}
 
 * Source and sink
-* One fin a microampere, so each bit copies the replica voltages. SLVT sources
-* hold vbp high enough for the mirror amplifier at the top of the window.
+* One fin a microampere. SLVT sources hold vbp high enough for the balance
+* amplifier's output at the top of the window.
 Nmp_src psum vbp psrc vdd pmos_slvt l=40n nfin={fins}
 Nmn_sink nsum vbn nsrc vss nmos_lvt l=40n nfin={fins}
 
@@ -126,15 +117,45 @@ Cw_mid mid vss {0.15f*wire_scale}
 
 * Five-transistor amplifier
 * The SLVT pair keeps conducting with its inputs at 0.15 V, where the tail
-* leaves saturation and the pair works pseudo-differentially.
-.subckt charge_pump_ota vdd vss inp inn out nbias tail=4
-* Tail at the bias density, pair at half of it
-Nmn_tail ntail nbias vss vss nmos_lvt l=40n nfin={tail}
-Nmn_inp diode inp ntail vss nmos_slvt l=40n nfin={tail}
-Nmn_inn out inn ntail vss nmos_slvt l=40n nfin={tail}
+* leaves saturation and the pair works pseudo-differentially. Every pair and
+* load device is eight parallel devices, because the offset sets the residual
+* up/down mismatch and each device draws its own threshold.
+.subckt charge_pump_ota vdd vss inp inn out nbias
+* Tail at the bias density
+Nmn_tail ntail nbias vss vss nmos_lvt l=40n nfin=4
+Nmn_inp_a diode inp ntail vss nmos_slvt l=40n nfin=1
+Nmn_inp_b diode inp ntail vss nmos_slvt l=40n nfin=1
+Nmn_inp_c diode inp ntail vss nmos_slvt l=40n nfin=1
+Nmn_inp_d diode inp ntail vss nmos_slvt l=40n nfin=1
+Nmn_inp_e diode inp ntail vss nmos_slvt l=40n nfin=1
+Nmn_inp_f diode inp ntail vss nmos_slvt l=40n nfin=1
+Nmn_inp_g diode inp ntail vss nmos_slvt l=40n nfin=1
+Nmn_inp_h diode inp ntail vss nmos_slvt l=40n nfin=1
+Nmn_inn_a out inn ntail vss nmos_slvt l=40n nfin=1
+Nmn_inn_b out inn ntail vss nmos_slvt l=40n nfin=1
+Nmn_inn_c out inn ntail vss nmos_slvt l=40n nfin=1
+Nmn_inn_d out inn ntail vss nmos_slvt l=40n nfin=1
+Nmn_inn_e out inn ntail vss nmos_slvt l=40n nfin=1
+Nmn_inn_f out inn ntail vss nmos_slvt l=40n nfin=1
+Nmn_inn_g out inn ntail vss nmos_slvt l=40n nfin=1
+Nmn_inn_h out inn ntail vss nmos_slvt l=40n nfin=1
 * Long loads for gain
-Nmp_diode diode diode vdd vdd pmos_lvt l=60n nfin={tail}
-Nmp_out out diode vdd vdd pmos_lvt l=60n nfin={tail}
+Nmp_diode_a diode diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_diode_b diode diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_diode_c diode diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_diode_d diode diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_diode_e diode diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_diode_f diode diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_diode_g diode diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_diode_h diode diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_out_a out diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_out_b out diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_out_c out diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_out_d out diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_out_e out diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_out_f out diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_out_g out diode vdd vdd pmos_lvt l=40n nfin=1
+Nmp_out_h out diode vdd vdd pmos_lvt l=40n nfin=1
 Cw_ntail ntail vss {0.15f*wire_scale}
 Cw_diode diode vss {0.15f*wire_scale}
 .ends

@@ -64,14 +64,15 @@ Nmn1 both yup vss vss nmos_lvt l=20n nfin=2
 Nmn2 both ydn vss vss nmos_lvt l=20n nfin=2
 
 * Delay the reset
-* Three long-channel stages set the reset pulse width, so that neither output
-* has a dead zone. The 40 nm length keeps the delay steady against wire load.
-Nmp3 d1 both vdd vdd pmos_lvt l=40n nfin=1
-Nmn3 d1 both vss vss nmos_lvt l=40n nfin=1
-Nmp4 d2 d1 vdd vdd pmos_lvt l=40n nfin=1
-Nmn4 d2 d1 vss vss nmos_lvt l=40n nfin=1
-Nmp5 d3 d2 vdd vdd pmos_lvt l=40n nfin=1
-Nmn5 d3 d2 vss vss nmos_lvt l=40n nfin=1
+* Three minimum stages hold the reset pulse near 32 ps at ff, so that neither
+* output has a dead zone, and as short as that allows at ss. Gate delay spreads
+* about 1.8 to 1 from ff to ss, so the pulse cannot also stay under 50 ps there.
+Nmp3 d1 both vdd vdd pmos_lvt l=20n nfin=1
+Nmn3 d1 both vss vss nmos_lvt l=20n nfin=1
+Nmp4 d2 d1 vdd vdd pmos_lvt l=20n nfin=1
+Nmn4 d2 d1 vss vss nmos_lvt l=20n nfin=1
+Nmp5 d3 d2 vdd vdd pmos_lvt l=20n nfin=1
+Nmn5 d3 d2 vss vss nmos_lvt l=20n nfin=1
 * last stage at three fins, it drives the reset gates of both flops
 Nmp6 rst d3 vdd vdd pmos_lvt l=20n nfin=3
 Nmn6 rst d3 vss vss nmos_lvt l=20n nfin=3

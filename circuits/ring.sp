@@ -25,8 +25,13 @@ Nmn_starve bottom vbn vss vss nmos_lvt l=40n nfin=320
 Nmp_inv out in top vdd pmos_lvt l=20n nfin=240
 Nmn_inv out in bottom vss nmos_lvt l=20n nfin=192
 
-* Phase capacitor puts the ring current near 1.2 mA at 4 GHz, for low jitter
-Cphase out vss {100f*cap_scale}
+* Phase load of drain capacitance on devices held off
+* Device capacitance does not follow cap_scale. The ring current goes as 1/R, so a kit
+* capacitor here made the frequency go as 1/(R*C), 2.25 to 1 over the passives alone.
+* Drain loads spread less over the transistor corners than gate capacitors (1.25 to 1
+* against 1.44 to 1 from ss to ff at a fixed current).
+Nmn_load out vss vss vss nmos_lvt l=20n nfin=4000
+Nmp_load out vdd vdd vdd pmos_lvt l=20n nfin=4000
 
 * Wire load
 Cwire_top top vss {0.15f*wire_scale}

@@ -1,8 +1,10 @@
 * Sample delay line
 
 .subckt sample_delay vdd vss in dly0 dly1 dly2 dly3 dly4 out
-* Load unit, about 4 ps a step at tt over both loaded nodes
-.param cunit=0.25f
+* Load unit, about 4.6 ps a step at tt over both loaded nodes. At ff the
+* steps are the shortest (about 2.9 ps), and 31 of them must still span more
+* than one 83 ps state at 2 GHz.
+.param cunit=0.29f
 * Fixed parasitic on every load node (wire, hold drain), taken off each load capacitor unscaled so the bits stay binary at every corner
 .param cfix=0.154f
 * Series resistor and fixed load of each loaded stage

@@ -1,46 +1,221 @@
 * Ring V-to-I converter
 .subckt vi_converter vdd vss vctrl vref ibias_vi gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7
-+ offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 band0 band1 band2 vbn vbp
++ offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 band0 band1 band2 band3 fast_settle vbn vbp
 
 * Bias input diode, 1.25 uA a fin at 10 uA
 Nmn_bias ibias_vi ibias_vi vss vss nmos_lvt l=40n nfin=8
+* Keep about 40 nA in the tails while the bias block passes through its zero-current state.
+* Without it the operating point failed at band 14, offset 255 with fast transistors, -40 C and
+* R and C at 1.2. ibias_vi feeds only the tails, so the extra 0.4 % moves no band or offset current.
+Rkeep_bias vdd ibias_vi {10meg*res_scale}
 
-* Derive the fine offset bias at 1/16 of a bias fin
-* One bias fin, mirrored 1:1 through a PMOS pair into a 16-fin diode
-Nmn_fine_sink fine_pmos ibias_vi vss vss nmos_lvt l=40n nfin=1
-Nmp_fine_diode fine_pmos fine_pmos vdd vdd pmos_lvt l=40n nfin=1
-Nmp_fine_source fine_bias fine_pmos vdd vdd pmos_lvt l=40n nfin=1
-Nmn_fine_diode fine_bias fine_bias vss vss nmos_lvt l=40n nfin=16
+* Own supply divider, unfiltered
+* vref is filtered below 2 MHz, so it cannot carry supply ripple into the ring current.
+* Tracking vdd here cancels the ring's 1/vdd delay dependence.
+Rdivide_top vdd half {300k*res_scale}
+Rdivide_bottom half vss {300k*res_scale}
 
-* Band DAC, 13 bias fins a band step
-Xband0 dac band0 ibias_vi vss vi_converter_cell13
-Xband1 dac band1 ibias_vi vss vi_converter_cell26
-Xband2 dac band2 ibias_vi vss vi_converter_cell52
+* Fixed current, half of vdd across 60 kOhm
+* An amplifier holds the top of the resistor at half, so the current is a resistor ratio of vdd
+Xhold_fixed vdd vss half fixed_top ibias_vi fixed_gate vi_converter_amplifier
+Nmp_fixed_pass fixed_top fixed_gate vdd vdd pmos_lvt l=40n nfin=2
+Rfixed fixed_top vss {60k*res_scale}
+* Copied at four times into the band reference
+Nmp_fixed_copy band_ref fixed_gate vdd vdd pmos_lvt l=40n nfin=8
 
-* Offset DAC, low nibble from the fine bias and high nibble from the main bias
-* The 255-step span is 15.9 bias fins, which is 1.22 band steps
-Xoffset0 dac offset0 fine_bias vss vi_converter_cell1
-Xoffset1 dac offset1 fine_bias vss vi_converter_cell2
-Xoffset2 dac offset2 fine_bias vss vi_converter_cell4
-Xoffset3 dac offset3 fine_bias vss vi_converter_cell8
-Xoffset4 dac offset4 ibias_vi vss vi_converter_cell1
-Xoffset5 dac offset5 ibias_vi vss vi_converter_cell2
-Xoffset6 dac offset6 ibias_vi vss vi_converter_cell4
-Xoffset7 dac offset7 ibias_vi vss vi_converter_cell8
+* Offset current, half of vdd across switched binary conductances
+* Resistor ratios set the steps, so every step is exact and the DAC is monotonic under device mismatch.
+* Each switch is sized with its leg, so its on-resistance is the same share of every leg.
+* The 2-LSB leg is always on and keeps the amplifier in control at code 0.
+Xhold_offset vdd vss half offset_top ibias_vi offset_gate vi_converter_amplifier
+Nmp_offset_pass offset_top offset_gate vdd vdd pmos_lvt l=40n nfin=8
+Roffset_keep offset_top vss {2.92meg*res_scale}
+Xoffset0 offset_top offset0 vss vi_converter_leg resistance=5.84meg width=1
+Xoffset1 offset_top offset1 vss vi_converter_leg resistance=2.92meg width=2
+Xoffset2 offset_top offset2 vss vi_converter_leg resistance=1.46meg width=4
+Xoffset3 offset_top offset3 vss vi_converter_leg resistance=730k width=8
+Xoffset4 offset_top offset4 vss vi_converter_leg resistance=365k width=16
+Xoffset5 offset_top offset5 vss vi_converter_leg resistance=182.5k width=32
+Xoffset6 offset_top offset6 vss vi_converter_leg resistance=91.25k width=64
+Xoffset7 offset_top offset7 vss vi_converter_leg resistance=45.63k width=128
+
+* Offset pole near 1 MHz in the copy's gate
+* An offset step then reaches the ring as a ramp of about 200 ns
+Rpole offset_gate offset_filtered {1meg*res_scale}
+Cpole offset_filtered vdd {160f*cap_scale}
+* fast_settle shorts the pole while an N step loads its codes
+Nmn_settle offset_gate fast_settle offset_filtered vss nmos_lvt l=20n nfin=4
+* Copied at a quarter, so 255 steps add 16.5 % to the fixed current
+Nmp_offset_copy band_ref offset_filtered vdd vdd pmos_lvt l=40n nfin=2
+
+* Band reference diode
+Nmn_band_ref band_ref band_ref vss vss nmos_lvt l=40n nfin=56
+
+* Band cells, 10 % apart, base cell always on
+* Cell k adds round(40*1.1^k) - round(40*1.1^(k-1)) fins and is switched by band >= k,
+* decoded by its own series and parallel switches sized with the cell.
+* 10 MOhm ties each node between two series switches to dac, and each sink's drain to vss.
+* Left floating between open switches (and, while the bias is dead, an off sink), those nodes
+* stopped the operating point from converging at some band codes.
+Nmn_band0 dac band_ref vss vss nmos_lvt l=40n nfin=40
+* band 1 and up, 4 fins
+Nmn_band1 band1_sink band_ref vss vss nmos_lvt l=40n nfin=4
+Nmn_band1_s1 dac band3 band1_sink vss nmos_lvt l=20n nfin=4
+Nmn_band1_s2 dac band2 band1_sink vss nmos_lvt l=20n nfin=4
+Nmn_band1_s3 dac band1 band1_sink vss nmos_lvt l=20n nfin=4
+Nmn_band1_s4 dac band0 band1_sink vss nmos_lvt l=20n nfin=4
+Cwire_band1_sink band1_sink vss {0.15f*wire_scale}
+Rkeep_band1_sink band1_sink vss {10meg*res_scale}
+* band 2 and up, 4 fins
+Nmn_band2 band2_sink band_ref vss vss nmos_lvt l=40n nfin=4
+Nmn_band2_s1 dac band3 band2_sink vss nmos_lvt l=20n nfin=4
+Nmn_band2_s2 dac band2 band2_sink vss nmos_lvt l=20n nfin=4
+Nmn_band2_s3 dac band1 band2_sink vss nmos_lvt l=20n nfin=4
+Cwire_band2_sink band2_sink vss {0.15f*wire_scale}
+Rkeep_band2_sink band2_sink vss {10meg*res_scale}
+* band 3 and up, 5 fins
+Nmn_band3 band3_sink band_ref vss vss nmos_lvt l=40n nfin=5
+Nmn_band3_s1 dac band3 band3_sink vss nmos_lvt l=20n nfin=5
+Nmn_band3_s2 dac band2 band3_sink vss nmos_lvt l=20n nfin=5
+Cwire_band3_m3 band3_m3 vss {0.15f*wire_scale}
+Rkeep_band3_m3 band3_m3 dac {10meg*res_scale}
+Nmn_band3_s4 dac band1 band3_m3 vss nmos_lvt l=20n nfin=5
+Nmn_band3_s5 band3_m3 band0 band3_sink vss nmos_lvt l=20n nfin=5
+Cwire_band3_sink band3_sink vss {0.15f*wire_scale}
+Rkeep_band3_sink band3_sink vss {10meg*res_scale}
+* band 4 and up, 6 fins
+Nmn_band4 band4_sink band_ref vss vss nmos_lvt l=40n nfin=6
+Nmn_band4_s1 dac band3 band4_sink vss nmos_lvt l=20n nfin=6
+Nmn_band4_s2 dac band2 band4_sink vss nmos_lvt l=20n nfin=6
+Cwire_band4_sink band4_sink vss {0.15f*wire_scale}
+Rkeep_band4_sink band4_sink vss {10meg*res_scale}
+* band 5 and up, 5 fins
+Nmn_band5 band5_sink band_ref vss vss nmos_lvt l=40n nfin=5
+Nmn_band5_s1 dac band3 band5_sink vss nmos_lvt l=20n nfin=5
+Cwire_band5_m2 band5_m2 vss {0.15f*wire_scale}
+Rkeep_band5_m2 band5_m2 dac {10meg*res_scale}
+Nmn_band5_s3 dac band2 band5_m2 vss nmos_lvt l=20n nfin=5
+Nmn_band5_s4 band5_m2 band1 band5_sink vss nmos_lvt l=20n nfin=5
+Nmn_band5_s5 band5_m2 band0 band5_sink vss nmos_lvt l=20n nfin=5
+Cwire_band5_sink band5_sink vss {0.15f*wire_scale}
+Rkeep_band5_sink band5_sink vss {10meg*res_scale}
+* band 6 and up, 7 fins
+Nmn_band6 band6_sink band_ref vss vss nmos_lvt l=40n nfin=7
+Nmn_band6_s1 dac band3 band6_sink vss nmos_lvt l=20n nfin=7
+Cwire_band6_m2 band6_m2 vss {0.15f*wire_scale}
+Rkeep_band6_m2 band6_m2 dac {10meg*res_scale}
+Nmn_band6_s3 dac band2 band6_m2 vss nmos_lvt l=20n nfin=7
+Nmn_band6_s4 band6_m2 band1 band6_sink vss nmos_lvt l=20n nfin=7
+Cwire_band6_sink band6_sink vss {0.15f*wire_scale}
+Rkeep_band6_sink band6_sink vss {10meg*res_scale}
+* band 7 and up, 7 fins
+Nmn_band7 band7_sink band_ref vss vss nmos_lvt l=40n nfin=7
+Nmn_band7_s1 dac band3 band7_sink vss nmos_lvt l=20n nfin=7
+Cwire_band7_m2 band7_m2 vss {0.15f*wire_scale}
+Rkeep_band7_m2 band7_m2 dac {10meg*res_scale}
+Nmn_band7_s3 dac band2 band7_m2 vss nmos_lvt l=20n nfin=7
+Cwire_band7_m4 band7_m4 vss {0.15f*wire_scale}
+Rkeep_band7_m4 band7_m4 dac {10meg*res_scale}
+Nmn_band7_s5 band7_m2 band1 band7_m4 vss nmos_lvt l=20n nfin=7
+Nmn_band7_s6 band7_m4 band0 band7_sink vss nmos_lvt l=20n nfin=7
+Cwire_band7_sink band7_sink vss {0.15f*wire_scale}
+Rkeep_band7_sink band7_sink vss {10meg*res_scale}
+* band 8 and up, 8 fins
+Nmn_band8 band8_sink band_ref vss vss nmos_lvt l=40n nfin=8
+Nmn_band8_s1 dac band3 band8_sink vss nmos_lvt l=20n nfin=8
+Cwire_band8_sink band8_sink vss {0.15f*wire_scale}
+Rkeep_band8_sink band8_sink vss {10meg*res_scale}
+* band 9 and up, 8 fins
+Nmn_band9 band9_sink band_ref vss vss nmos_lvt l=40n nfin=8
+Cwire_band9_m1 band9_m1 vss {0.15f*wire_scale}
+Rkeep_band9_m1 band9_m1 dac {10meg*res_scale}
+Nmn_band9_s2 dac band3 band9_m1 vss nmos_lvt l=20n nfin=8
+Nmn_band9_s3 band9_m1 band2 band9_sink vss nmos_lvt l=20n nfin=8
+Nmn_band9_s4 band9_m1 band1 band9_sink vss nmos_lvt l=20n nfin=8
+Nmn_band9_s5 band9_m1 band0 band9_sink vss nmos_lvt l=20n nfin=8
+Cwire_band9_sink band9_sink vss {0.15f*wire_scale}
+Rkeep_band9_sink band9_sink vss {10meg*res_scale}
+* band 10 and up, 10 fins
+Nmn_band10 band10_sink band_ref vss vss nmos_lvt l=40n nfin=10
+Cwire_band10_m1 band10_m1 vss {0.15f*wire_scale}
+Rkeep_band10_m1 band10_m1 dac {10meg*res_scale}
+Nmn_band10_s2 dac band3 band10_m1 vss nmos_lvt l=20n nfin=10
+Nmn_band10_s3 band10_m1 band2 band10_sink vss nmos_lvt l=20n nfin=10
+Nmn_band10_s4 band10_m1 band1 band10_sink vss nmos_lvt l=20n nfin=10
+Cwire_band10_sink band10_sink vss {0.15f*wire_scale}
+Rkeep_band10_sink band10_sink vss {10meg*res_scale}
+* band 11 and up, 10 fins
+Nmn_band11 band11_sink band_ref vss vss nmos_lvt l=40n nfin=10
+Cwire_band11_m1 band11_m1 vss {0.15f*wire_scale}
+Rkeep_band11_m1 band11_m1 dac {10meg*res_scale}
+Nmn_band11_s2 dac band3 band11_m1 vss nmos_lvt l=20n nfin=10
+Nmn_band11_s3 band11_m1 band2 band11_sink vss nmos_lvt l=20n nfin=10
+Cwire_band11_m4 band11_m4 vss {0.15f*wire_scale}
+Rkeep_band11_m4 band11_m4 dac {10meg*res_scale}
+Nmn_band11_s5 band11_m1 band1 band11_m4 vss nmos_lvt l=20n nfin=10
+Nmn_band11_s6 band11_m4 band0 band11_sink vss nmos_lvt l=20n nfin=10
+Cwire_band11_sink band11_sink vss {0.15f*wire_scale}
+Rkeep_band11_sink band11_sink vss {10meg*res_scale}
+* band 12 and up, 12 fins
+Nmn_band12 band12_sink band_ref vss vss nmos_lvt l=40n nfin=12
+Cwire_band12_m1 band12_m1 vss {0.15f*wire_scale}
+Rkeep_band12_m1 band12_m1 dac {10meg*res_scale}
+Nmn_band12_s2 dac band3 band12_m1 vss nmos_lvt l=20n nfin=12
+Nmn_band12_s3 band12_m1 band2 band12_sink vss nmos_lvt l=20n nfin=12
+Cwire_band12_sink band12_sink vss {0.15f*wire_scale}
+Rkeep_band12_sink band12_sink vss {10meg*res_scale}
+* band 13 and up, 12 fins
+Nmn_band13 band13_sink band_ref vss vss nmos_lvt l=40n nfin=12
+Cwire_band13_m1 band13_m1 vss {0.15f*wire_scale}
+Rkeep_band13_m1 band13_m1 dac {10meg*res_scale}
+Nmn_band13_s2 dac band3 band13_m1 vss nmos_lvt l=20n nfin=12
+Cwire_band13_m3 band13_m3 vss {0.15f*wire_scale}
+Rkeep_band13_m3 band13_m3 dac {10meg*res_scale}
+Nmn_band13_s4 band13_m1 band2 band13_m3 vss nmos_lvt l=20n nfin=12
+Nmn_band13_s5 band13_m3 band1 band13_sink vss nmos_lvt l=20n nfin=12
+Nmn_band13_s6 band13_m3 band0 band13_sink vss nmos_lvt l=20n nfin=12
+Cwire_band13_sink band13_sink vss {0.15f*wire_scale}
+Rkeep_band13_sink band13_sink vss {10meg*res_scale}
+* band 14 and up, 14 fins
+Nmn_band14 band14_sink band_ref vss vss nmos_lvt l=40n nfin=14
+Cwire_band14_m1 band14_m1 vss {0.15f*wire_scale}
+Rkeep_band14_m1 band14_m1 dac {10meg*res_scale}
+Nmn_band14_s2 dac band3 band14_m1 vss nmos_lvt l=20n nfin=14
+Cwire_band14_m3 band14_m3 vss {0.15f*wire_scale}
+Rkeep_band14_m3 band14_m3 dac {10meg*res_scale}
+Nmn_band14_s4 band14_m1 band2 band14_m3 vss nmos_lvt l=20n nfin=14
+Nmn_band14_s5 band14_m3 band1 band14_sink vss nmos_lvt l=20n nfin=14
+Cwire_band14_sink band14_sink vss {0.15f*wire_scale}
+Rkeep_band14_sink band14_sink vss {10meg*res_scale}
+* band 15 and up, 15 fins
+Nmn_band15 band15_sink band_ref vss vss nmos_lvt l=40n nfin=15
+Cwire_band15_m1 band15_m1 vss {0.15f*wire_scale}
+Rkeep_band15_m1 band15_m1 dac {10meg*res_scale}
+Nmn_band15_s2 dac band3 band15_m1 vss nmos_lvt l=20n nfin=15
+Cwire_band15_m3 band15_m3 vss {0.15f*wire_scale}
+Rkeep_band15_m3 band15_m3 dac {10meg*res_scale}
+Nmn_band15_s4 band15_m1 band2 band15_m3 vss nmos_lvt l=20n nfin=15
+Cwire_band15_m5 band15_m5 vss {0.15f*wire_scale}
+Rkeep_band15_m5 band15_m5 dac {10meg*res_scale}
+Nmn_band15_s6 band15_m3 band1 band15_m5 vss nmos_lvt l=20n nfin=15
+Nmn_band15_s7 band15_m5 band0 band15_sink vss nmos_lvt l=20n nfin=15
+Cwire_band15_sink band15_sink vss {0.15f*wire_scale}
+Rkeep_band15_sink band15_sink vss {10meg*res_scale}
 
 * DAC current collector
-* Wide diode keeps the DAC switches and sinks in saturation
-Nmp_dac_diode dac dac vdd vdd pmos_lvt l=40n nfin=24
+* Wide diode keeps the band switches and sinks in saturation at the top band
+Nmp_dac_diode dac dac vdd vdd pmos_lvt l=40n nfin=48
 
 * Degenerated pair on vctrl and vref
 * Wide low-threshold devices hold the sources high enough to keep the tails saturated
 Nmn_pair_ctrl pair_ctrl vctrl source_ctrl vss nmos_slvt l=20n nfin=96
 Nmn_pair_ref pair_ref vref source_ref vss nmos_slvt l=20n nfin=96
 
-* Tail sinks of about 30 uA, enough for the widest gain over a 0.2 V swing
-* Long channels because tail conductance adds to the lowest gain
-Nmn_tail_ctrl source_ctrl ibias_vi vss vss nmos_lvt l=100n nfin=50
-Nmn_tail_ref source_ref ibias_vi vss vss nmos_lvt l=100n nfin=50
+* Tail sinks of about 15 uA, so a mismatch of the pair's mirrors stays well under the least band current
+* The widest gain codes clip at the ends of the control window. Long channels because tail
+* conductance adds to the lowest gain.
+Nmn_tail_ctrl source_ctrl ibias_vi vss vss nmos_lvt l=100n nfin=25
+Nmn_tail_ref source_ref ibias_vi vss vss nmos_lvt l=100n nfin=25
 
 * Matched pair loads hold both drains at the same voltage at vctrl = vref
 * Wide enough to leave the input devices saturated at vctrl = vdd - 0.15 V
@@ -48,7 +223,7 @@ Nmp_load_ctrl pair_ctrl pair_ctrl vdd vdd pmos_lvt l=40n nfin=48
 Nmp_load_ref pair_ref pair_ref vdd vdd pmos_lvt l=40n nfin=48
 
 * Degeneration conductance of 0.7 uS a gain step
-* The tails and input devices alone give the lowest gain (about 14 uA/V).
+* The tails and input devices alone give the lowest gain.
 * No current flows in it at vctrl = vref, so a gain step leaves the ring alone there
 Xgain0 source_ctrl source_ref gain0 vss vi_converter_degen resistance=1.4286meg width=1
 Xgain1 source_ctrl source_ref gain1 vss vi_converter_degen resistance=714.3k width=1
@@ -60,16 +235,19 @@ Xgain6 source_ctrl source_ref gain6 vss vi_converter_degen resistance=22.32k wid
 Xgain7 source_ctrl source_ref gain7 vss vi_converter_degen resistance=11.16k width=8
 
 * Sum the DAC and pair currents into the NMOS bias diode
-* The DAC is copied at 4/3, which widens every band and step alike, so the overlap holds
-* while the top of band 7 reaches 4.4 GHz at ss.
-Nmp_sum_dac vbn dac vdd vdd pmos_lvt l=40n nfin=32
-* Pair copied 1:1, so the gain is unchanged
+* DAC copied at 4/3
+Nmp_sum_dac vbn dac vdd vdd pmos_lvt l=40n nfin=64
+* Pair difference copied 1:1, so the gain is unchanged and the tails add nothing at vctrl = vref
 Nmp_sum_pair vbn pair_ctrl vdd vdd pmos_lvt l=40n nfin=48
-* Three bias fins are taken from the sum to pull the foot of band 0 down by an eighth,
-* because the pair current alone put it near 2 GHz at ff. The gain is untouched.
-Nmn_steal vbn ibias_vi vss vss nmos_lvt l=40n nfin=3
-* Output diode at about 8 uA a fin at the top of band 7
+Nmp_return pair_return pair_ref vdd vdd pmos_lvt l=40n nfin=48
+Nmn_return_diode pair_return pair_return vss vss nmos_lvt l=40n nfin=24
+Nmn_return_sink vbn pair_return vss vss nmos_lvt l=40n nfin=24
+* Output diode at about 8 uA a fin at the top of band 15
 Nmn_out_diode vbn vbn vss vss nmos_lvt l=40n nfin=24
+* Keep about 40 nA in the ring while the bias passes through its zero-current state. Without it
+* every ring node floated there, and the operating point failed at some codes with fast
+* transistors at -40 C. It is under 0.2 % of the least band current.
+Rkeep_vbn vdd vbn {10meg*res_scale}
 
 * Copy the sum into the PMOS bias diode
 * 24n/36p diodes set the ring ratio to 40/3 against 320n/480p starving devices
@@ -77,15 +255,54 @@ Nmn_out_mirror vbp vbn vss vss nmos_lvt l=40n nfin=24
 Nmp_out_diode vbp vbp vdd vdd pmos_lvt l=40n nfin=36
 
 * Wire load
-Cwire_fine_pmos fine_pmos vss {0.15f*wire_scale}
-Cwire_fine_bias fine_bias vss {0.15f*wire_scale}
+Cwire_half half vss {0.15f*wire_scale}
+Cwire_fixed_top fixed_top vss {0.15f*wire_scale}
+Cwire_fixed_gate fixed_gate vss {0.15f*wire_scale}
+Cwire_offset_top offset_top vss {0.15f*wire_scale}
+Cwire_offset_gate offset_gate vss {0.15f*wire_scale}
+Cwire_offset_filtered offset_filtered vss {0.15f*wire_scale}
+Cwire_band_ref band_ref vss {0.15f*wire_scale}
 Cwire_dac dac vss {0.15f*wire_scale}
 Cwire_pair_ctrl pair_ctrl vss {0.15f*wire_scale}
 Cwire_pair_ref pair_ref vss {0.15f*wire_scale}
 Cwire_source_ctrl source_ctrl vss {0.15f*wire_scale}
 Cwire_source_ref source_ref vss {0.15f*wire_scale}
+Cwire_pair_return pair_return vss {0.15f*wire_scale}
 Cwire_vbn vbn vss {0.15f*wire_scale}
 Cwire_vbp vbp vss {0.15f*wire_scale}
+.ends
+
+* Amplifier holding a resistor's top at a reference
+* Output falls when sense is below target, which opens the PMOS pass device.
+.subckt vi_converter_amplifier vdd vss target sense ibias out
+* Tail of one bias fin, 1.25 uA
+Nmn_tail tail ibias vss vss nmos_lvt l=40n nfin=1
+* Input pair, sense side drives the mirror diode
+Nmn_sense mirror sense tail vss nmos_lvt l=40n nfin=2
+Nmn_target out target tail vss nmos_lvt l=40n nfin=2
+Nmp_diode mirror mirror vdd vdd pmos_lvt l=40n nfin=1
+Nmp_load out mirror vdd vdd pmos_lvt l=40n nfin=1
+* Dominant pole at the output, well below the resistor node's
+Ccompensate out vdd {50f*cap_scale}
+* Rest the output at vdd, so the pass device is off while ibias_vi is zero. Without it the
+* output had no DC path whenever the bias passed through its zero-current state, and the
+* operating point failed at some codes. It costs under 4 nA of the output.
+Rrest out vdd {100meg*res_scale}
+
+* Wire load
+Cwire_tail tail vss {0.15f*wire_scale}
+Cwire_mirror mirror vss {0.15f*wire_scale}
+Cwire_out out vss {0.15f*wire_scale}
+.ends
+
+* Switched offset leg
+.subckt vi_converter_leg top enable vss resistance=1meg width=1
+* Switch at the bottom, so an open leg carries no current
+Rleg top middle {resistance*res_scale}
+Nmn_switch middle enable vss vss nmos_lvt l=40n nfin={width}
+
+* Wire load
+Cwire middle vss {0.15f*wire_scale}
 .ends
 
 * Switched gain conductance
@@ -95,55 +312,5 @@ Nmn_switch a enable middle vss nmos_lvt l=20n nfin={width}
 Rdegen middle b {resistance*res_scale}
 
 * Wire load
-Cwire middle vss {0.15f*wire_scale}
-.ends
-
-* Switched current sinks, sized in bias fins
-.subckt vi_converter_cell1 out enable bias vss
-* One fin of the bias it copies
-Nmn_switch out enable middle vss nmos_lvt l=20n nfin=1
-Nmn_sink middle bias vss vss nmos_lvt l=40n nfin=1
-Cwire middle vss {0.15f*wire_scale}
-.ends
-
-.subckt vi_converter_cell2 out enable bias vss
-* Two fins of the bias it copies
-Nmn_switch out enable middle vss nmos_lvt l=20n nfin=1
-Nmn_sink middle bias vss vss nmos_lvt l=40n nfin=2
-Cwire middle vss {0.15f*wire_scale}
-.ends
-
-.subckt vi_converter_cell4 out enable bias vss
-* Four fins of the bias it copies
-Nmn_switch out enable middle vss nmos_lvt l=20n nfin=2
-Nmn_sink middle bias vss vss nmos_lvt l=40n nfin=4
-Cwire middle vss {0.15f*wire_scale}
-.ends
-
-.subckt vi_converter_cell8 out enable bias vss
-* Eight fins of the bias it copies
-Nmn_switch out enable middle vss nmos_lvt l=20n nfin=2
-Nmn_sink middle bias vss vss nmos_lvt l=40n nfin=8
-Cwire middle vss {0.15f*wire_scale}
-.ends
-
-.subckt vi_converter_cell13 out enable bias vss
-* One band step, 13 bias fins
-Nmn_switch out enable middle vss nmos_lvt l=20n nfin=2
-Nmn_sink middle bias vss vss nmos_lvt l=40n nfin=13
-Cwire middle vss {0.15f*wire_scale}
-.ends
-
-.subckt vi_converter_cell26 out enable bias vss
-* Two band steps
-Nmn_switch out enable middle vss nmos_lvt l=20n nfin=4
-Nmn_sink middle bias vss vss nmos_lvt l=40n nfin=26
-Cwire middle vss {0.15f*wire_scale}
-.ends
-
-.subckt vi_converter_cell52 out enable bias vss
-* Four band steps
-Nmn_switch out enable middle vss nmos_lvt l=20n nfin=8
-Nmn_sink middle bias vss vss nmos_lvt l=40n nfin=52
 Cwire middle vss {0.15f*wire_scale}
 .ends

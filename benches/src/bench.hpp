@@ -4,6 +4,7 @@
 #include <functional>
 #include <map>
 #include <string>
+#include <vector>
 
 #include "fixture.hpp"
 #include "spice.hpp"
@@ -34,8 +35,15 @@ struct Oscillation {
     double vref = 0;
 };
 
-// Runs the oscillator fixture at the codes with vctrl `control_offset` volts
-// above vref, and reuses a run already made at the same codes.
-Oscillation oscillate(const Setting& setting, const Codes& codes, double control_offset, const std::string& tag);
+// Runs a transient of benches/oscillator.sp with `generated` (from
+// oscillator_fixture) included ahead of it.
+std::vector<Trace> run_oscillator(const Setting& setting, const std::string& name, const std::string& generated,
+                                  const Transient& transient, const std::vector<std::string>& vectors);
+
+// Runs the oscillator at the codes with vctrl `control_offset` volts above
+// vref, and reuses a run already made at the same codes. A run lasts 6 ns,
+// or about six periods past settling when `expected_frequency` (Hz) is given.
+Oscillation oscillate(const Setting& setting, const Codes& codes, double control_offset, const std::string& tag,
+                      double expected_frequency = 0);
 
 }  // namespace pll

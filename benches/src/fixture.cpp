@@ -27,12 +27,6 @@ std::string bench_inverter(const std::string& name, const std::string& in, const
     return text.str();
 }
 
-// A 2 fC kick into p0 at the start of an oscillator run. The operating point
-// holds the ring at its balanced state, which converges reliably where a
-// forced phase did not, and the kick starts the oscillation at the same
-// instant in every run. The loop deck starts from initial conditions instead.
-const char* ring_kick = "Ikick 0 p0 PWL(0 0 5p 100u 25p 100u 30p 0)\n";
-
 // Three inverters from the reference source to ref
 std::string reference_buffer() {
     return bench_inverter("reference_1", "reference_in", "reference_a", 1, 2) +
@@ -49,31 +43,26 @@ std::string bits(const std::string& name, int count) {
 // The oscillator and the blocks it drives directly
 std::string oscillator_core(const Codes& codes) {
     std::ostringstream text;
-    text << "xvi vdd 0 vctrl vref ibias_vi" << bits("gain", 8) << bits("offset", 8) << bits("band", 3)
-         << " vbn vbp vi_converter\n"
+    text << "xvi vdd 0 vctrl vref ibias_vi" << bits("gain", 8) << bits("offset", 8) << bits("band", 4)
+         << " fast_settle0 vbn vbp vi_converter\n"
          << "xring vdd 0 vbn vbp p0 p1 p2 ring\n"
          << "xrestore vdd 0 p0 div_clock restore_buffer\n"
          << "xout vdd 0 p0 tile output_buffer\n"
          << "Ctile tile 0 20f\n"
          << code_word("gain", 8, codes.gain) << code_word("offset", 8, codes.offset)
-         << code_word("band", 3, codes.band);
+         << code_word("band", 4, codes.band) << code_word("fast_settle", 1, 0);
     return text.str();
 }
 
 }  // namespace
 
-std::string oscillator_fixture(const Codes& codes, double control_offset) {
+std::string oscillator_fixture(const Codes& codes, double control_offset, double ripple, double ripple_frequency) {
     std::ostringstream text;
-    text << supplies << "xbias vdd 0 ibias_cp ibias_vi vref bias\n"
-         << "Vcontrol vctrl vref " << control_offset << "\n"
-         << oscillator_core(codes)
-         << "* Gate loads equal to the inputs of the divider, phase sampler and pump\n"
-         << bench_inverter("divider_load", "div_clock", "divider_load", 4, 4)
-         << bench_inverter("sampler_load0", "p0", "sampler_load0", 1, 2)
-         << bench_inverter("sampler_load1", "p1", "sampler_load1", 1, 2)
-         << bench_inverter("sampler_load2", "p2", "sampler_load2", 1, 2)
-         << "Nbench_pump_load ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=9\n"
-         << ring_kick;
+    text.precision(10);
+    text << ".param control_offset=" << control_offset << " ripple=" << ripple
+         << " ripple_frequency=" << ripple_frequency << "\n"
+         << code_word("gain", 8, codes.gain) << code_word("offset", 8, codes.offset)
+         << code_word("band", 4, codes.band) << code_word("fast_settle", 1, 0);
     return text.str();
 }
 

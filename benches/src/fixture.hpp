@@ -8,7 +8,7 @@ namespace pll {
 
 // Codes that a run holds static.
 struct Codes {
-    int band = 4;
+    int band = 8;  // 0 to 15
     int offset = 128;
     int gain = 128;
     int icp = 64;
@@ -17,10 +17,12 @@ struct Codes {
     int sel = 4;  // M - 4, so N = 2M = 16
 };
 
-// The oscillator with the bias, the restore and output buffers and the tile
-// load, and gate loads equal to the divider's, phase sampler's and pump's
-// inputs, with vctrl held `control_offset` volts above vref.
-std::string oscillator_fixture(const Codes& codes, double control_offset);
+// The generated setting that goes ahead of benches/oscillator.sp (the
+// oscillator with the bias, buffers, tile load and the loads of the divider,
+// phase sampler and pump): code words, vctrl `control_offset` volts above
+// vref, and a sine of `ripple` volts amplitude at `ripple_frequency` on vdd.
+std::string oscillator_fixture(const Codes& codes, double control_offset, double ripple = 0,
+                               double ripple_frequency = 10e6);
 
 // The loop's analog part alone (bias, pump with up and dn low, filter,
 // V-to-I, ring and buffers, with gate loads for the digital blocks), whose

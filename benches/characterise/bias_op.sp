@@ -1,0 +1,89 @@
+* Bias currents and vref at the corner, loaded by the V-to-I and the pump input
+
+* Corner and cells, written by the bench command
+.include settings.inc
+
+* Supplies, split to measure the ring apart
+Vdd vdd 0 {vdd}
+Vring vdd vdd_ring 0
+Vvi vdd vdd_vi 0
+.option rshunt=1e12
+
+* Bias, its outputs sensed by zero-volt sources
+Xbias vdd 0 ibias_cp_out ibias_vi_out vref bias
+Vsense_cp ibias_cp_out ibias_cp 0
+Vsense_vi ibias_vi_out ibias_vi 0
+Npump_load ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=9
+
+* Control voltage at vref
+Vcontrol vctrl vref 0
+
+* Code bits through 1 kOhm, every code at 0
+Vgain0 gain0_drive 0 0
+Rgain0 gain0_drive gain0 1k
+Vgain1 gain1_drive 0 0
+Rgain1 gain1_drive gain1 1k
+Vgain2 gain2_drive 0 0
+Rgain2 gain2_drive gain2 1k
+Vgain3 gain3_drive 0 0
+Rgain3 gain3_drive gain3 1k
+Vgain4 gain4_drive 0 0
+Rgain4 gain4_drive gain4 1k
+Vgain5 gain5_drive 0 0
+Rgain5 gain5_drive gain5 1k
+Vgain6 gain6_drive 0 0
+Rgain6 gain6_drive gain6 1k
+Vgain7 gain7_drive 0 0
+Rgain7 gain7_drive gain7 1k
+Voffset0 offset0_drive 0 0
+Roffset0 offset0_drive offset0 1k
+Voffset1 offset1_drive 0 0
+Roffset1 offset1_drive offset1 1k
+Voffset2 offset2_drive 0 0
+Roffset2 offset2_drive offset2 1k
+Voffset3 offset3_drive 0 0
+Roffset3 offset3_drive offset3 1k
+Voffset4 offset4_drive 0 0
+Roffset4 offset4_drive offset4 1k
+Voffset5 offset5_drive 0 0
+Roffset5 offset5_drive offset5 1k
+Voffset6 offset6_drive 0 0
+Roffset6 offset6_drive offset6 1k
+Voffset7 offset7_drive 0 0
+Roffset7 offset7_drive offset7 1k
+Vband0 band0_drive 0 0
+Rband0 band0_drive band0 1k
+Vband1 band1_drive 0 0
+Rband1 band1_drive band1 1k
+Vband2 band2_drive 0 0
+Rband2 band2_drive band2 1k
+Vband3 band3_drive 0 0
+Rband3 band3_drive band3 1k
+Vfast fast_drive 0 0
+Rfast fast_drive fast_settle 1k
+
+* V-to-I and its ring
+* The three phases are tied, so that every stage sits at its own trip point.
+* That is the ring's balanced state, without the three-stage loop whose gain
+* kept Newton from following a sweep.
+Xvi vdd_vi 0 vctrl vref ibias_vi gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7
++ offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 band0 band1 band2 band3 fast_settle vbn vbp vi_converter
+Xring vdd_ring 0 vbn vbp phase phase phase ring
+
+* Loads on the phases, as in the loop
+Xrestore vdd 0 phase div_clock restore_buffer
+Xout vdd 0 phase tile output_buffer
+Ctile tile 0 20f
+Ndivider_n divider div_clock 0 0 nmos_lvt l=20n nfin=4
+Ndivider_p divider div_clock vdd vdd pmos_lvt l=20n nfin=4
+Nsample_n sample phase 0 0 nmos_lvt l=20n nfin=3
+Nsample_p sample phase vdd vdd pmos_lvt l=20n nfin=6
+Cdivider divider 0 {0.15f*wire_scale}
+Csample sample 0 {0.15f*wire_scale}
+
+.control
+option numdgt=12
+op
+print i(vsense_vi) i(vsense_cp) v(vref) v(vbn) v(vbp) > bias.txt
+.endc
+.end

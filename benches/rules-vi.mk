@@ -1,0 +1,13 @@
+# V-to-I measurement tests
+
+ALL_TARGETS += $(BUILD)/test_converter_measure
+TEST_TARGETS += test-converter-measure
+
+.PHONY: test-converter-measure
+
+$(BUILD)/test_converter_measure: tests/test_converter_measure.cpp tests/check.hpp benches/src/converter_measure.cpp benches/src/converter_measure.hpp
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -Ibenches/src -Itests -o $@ tests/test_converter_measure.cpp benches/src/converter_measure.cpp
+
+test-converter-measure: $(BUILD)/test_converter_measure
+	$(BUILD)/test_converter_measure

@@ -1,0 +1,1296 @@
+// Block characterisation for the loop model
+#include "characterise.hpp"
+
+#include <sys/stat.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <limits>
+#include <numeric>
+#include <sstream>
+#include <stdexcept>
+
+#include "bench.hpp"
+#include "measure.hpp"
+
+namespace pll {
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+const double boltzmann = 1.380649e-23;
+
+[[noreturn]] void fail(const std::string& what) { throw std::runtime_error("characterise: " + what); }
+
+bool finite(double value) { return std::isfinite(value); }
+
+// Least squares by Householder QR of the column-scaled design, one row a
+// sample. The normal equations lost the filter's C3 to rounding.
+std::vector<double> least_squares(const std::vector<std::vector<double>>& design, const std::vector<double>& target) {
+    if (design.empty()) fail("least squares with no samples");
+    const std::size_t rows = design.size(), columns = design.front().size();
+    if (rows < columns) fail("least squares with fewer samples than unknowns");
+
+    // Scale each unknown's column to a largest entry of 1
+    std::vector<double> scale(columns, 0);
+    for (const auto& row : design) {
+        if (row.size() != columns) fail("least squares with rows of unequal length");
+        for (std::size_t k = 0; k < columns; ++k) scale[k] = std::max(scale[k], std::fabs(row[k]));
+    }
+    for (double& value : scale)
+        if (value == 0) value = 1;
+    std::vector<std::vector<double>> a(rows, std::vector<double>(columns));
+    for (std::size_t i = 0; i < rows; ++i)
+        for (std::size_t k = 0; k < columns; ++k) a[i][k] = design[i][k] / scale[k];
+    std::vector<double> b = target;
+
+    // Reflect each column below its diagonal onto the diagonal
+    for (std::size_t k = 0; k < columns; ++k) {
+        double norm = 0;
+        for (std::size_t i = k; i < rows; ++i) norm += a[i][k] * a[i][k];
+        norm = std::sqrt(norm);
+        if (!(norm > 0)) fail("singular least-squares system");
+        const double alpha = a[k][k] > 0 ? -norm : norm;
+        std::vector<double> v(rows, 0);
+        v[k] = a[k][k] - alpha;
+        for (std::size_t i = k + 1; i < rows; ++i) v[i] = a[i][k];
+        double vv = 0;
+        for (std::size_t i = k; i < rows; ++i) vv += v[i] * v[i];
+        if (vv == 0) continue;
+        for (std::size_t j = k; j < columns; ++j) {
+            double dot = 0;
+            for (std::size_t i = k; i < rows; ++i) dot += v[i] * a[i][j];
+            for (std::size_t i = k; i < rows; ++i) a[i][j] -= 2 * dot / vv * v[i];
+        }
+        double dot = 0;
+        for (std::size_t i = k; i < rows; ++i) dot += v[i] * b[i];
+        for (std::size_t i = k; i < rows; ++i) b[i] -= 2 * dot / vv * v[i];
+    }
+
+    // Back-substitute through the triangle
+    std::vector<double> result(columns);
+    for (std::size_t k = columns; k-- > 0;) {
+        double sum = b[k];
+        for (std::size_t j = k + 1; j < columns; ++j) sum -= a[k][j] * result[j];
+        if (!(std::fabs(a[k][k]) > 1e-300)) fail("singular least-squares system");
+        result[k] = sum / a[k][k];
+    }
+    for (std::size_t k = 0; k < columns; ++k) {
+        result[k] /= scale[k];
+        if (!finite(result[k])) fail("least-squares solution is not finite");
+    }
+    return result;
+}
+
+}  // namespace
+
+// Tables
+
+const std::vector<double>& Columns::column(const std::string& name) const {
+    for (std::size_t k = 0; k < names.size(); ++k)
+        if (names[k] == name) return values[k];
+    fail("no column '" + name + "'");
+}
+
+Columns read_columns(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) fail("cannot read " + path);
+    std::string line;
+    if (!std::getline(file, line)) fail(path + " is empty");
+    Columns table;
+    {
+        std::istringstream words(line);
+        std::string name;
+        while (words >> name) table.names.push_back(name);
+    }
+    if (table.names.empty()) fail(path + " has no column names");
+    table.values.assign(table.names.size(), {});
+
+    // Read every row, whole and finite
+    int number = 1;
+    while (std::getline(file, line)) {
+        ++number;
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        std::istringstream words(line);
+        std::string word;
+        std::size_t count = 0;
+        while (words >> word) {
+            char* end = nullptr;
+            const double value = std::strtod(word.c_str(), &end);
+            if (end == word.c_str() || *end != '\0' || !finite(value))
+                fail(path + " line " + std::to_string(number) + " holds '" + word + "'");
+            if (count >= table.names.size()) fail(path + " line " + std::to_string(number) + " is too long");
+            table.values[count++].push_back(value);
+        }
+        if (count != table.names.size()) fail(path + " line " + std::to_string(number) + " is short");
+    }
+    if (table.rows() == 0) fail(path + " has no rows");
+    return table;
+}
+
+std::map<std::string, double> read_printed(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) fail("cannot read " + path);
+    std::map<std::string, double> values;
+    std::string line;
+    while (std::getline(file, line)) {
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        std::istringstream words(line);
+        std::string name, equals, text, rest;
+        if (!(words >> name >> equals >> text) || equals != "=" || (words >> rest))
+            fail(path + " holds the line '" + line + "'");
+        char* end = nullptr;
+        const double value = std::strtod(text.c_str(), &end);
+        if (end == text.c_str() || *end != '\0' || !finite(value)) fail(path + " gives " + name + " = " + text);
+        values[name] = value;
+    }
+    if (values.empty()) fail(path + " holds no values");
+    return values;
+}
+
+// Measurements
+
+double corner_frequency(const std::vector<double>& frequency, const std::vector<double>& magnitude) {
+    if (frequency.size() != magnitude.size() || frequency.size() < 3) fail("corner frequency needs equal axes of 3 or more");
+    for (std::size_t k = 0; k < frequency.size(); ++k) {
+        if (!(frequency[k] > 0) || !(magnitude[k] > 0) || !finite(frequency[k]) || !finite(magnitude[k]))
+            fail("corner frequency needs positive finite values");
+        if (k > 0 && !(frequency[k] > frequency[k - 1])) fail("corner frequency needs ascending frequencies");
+    }
+    const double level = magnitude.front() / std::sqrt(2.0);
+    for (std::size_t k = 1; k < frequency.size(); ++k) {
+        if (magnitude[k] <= level) {
+            const double x0 = std::log(frequency[k - 1]), x1 = std::log(frequency[k]);
+            const double y0 = std::log(magnitude[k - 1]), y1 = std::log(magnitude[k]);
+            const double x = x0 + (std::log(level) - y0) * (x1 - x0) / (y1 - y0);
+            return std::exp(x);
+        }
+    }
+    fail("the response never falls 3 dB below its low-frequency value");
+}
+
+FilterValues fit_filter(const std::vector<double>& frequency, const std::vector<double>& real,
+                        const std::vector<double>& imaginary) {
+    if (frequency.size() != real.size() || frequency.size() != imaginary.size() || frequency.size() < 4)
+        fail("filter fit needs equal axes of 4 or more");
+
+    // Y + jw*a*Y = jw*b - w^2*c with a = RC, b = C + C3, c = RC*C3, each
+    // complex equation split in two and divided by |Y|
+    std::vector<std::vector<double>> design;
+    std::vector<double> target;
+    for (std::size_t k = 0; k < frequency.size(); ++k) {
+        const double w = 2 * pi * frequency[k];
+        const double zr = real[k], zi = imaginary[k];
+        const double norm = zr * zr + zi * zi;
+        if (!finite(w) || !finite(norm) || !(norm > 0)) fail("filter fit needs a finite, nonzero impedance");
+        const double yr = zr / norm, yi = -zi / norm;
+        const double weight = 1 / std::hypot(yr, yi);
+
+        // jw*a*Y = a*(-w*yi + j*w*yr), so Y = -a*(-w*yi + j*w*yr) + j*w*b - w^2*c
+        design.push_back({w * yi * weight, 0, -w * w * weight});
+        target.push_back(yr * weight);
+        design.push_back({-w * yr * weight, w * weight, 0});
+        target.push_back(yi * weight);
+    }
+    const auto solution = least_squares(design, target);
+    const double a = solution[0], b = solution[1], c = solution[2];
+    if (!(a > 0) || !(b > 0) || !(c > 0)) fail("filter fit gives a non-positive time constant or capacitance");
+    FilterValues values;
+    values.capacitance3 = c / a;
+    values.capacitance = b - values.capacitance3;
+    if (!(values.capacitance > 0)) fail("filter fit gives C3 above the total capacitance");
+    values.resistance = a / values.capacitance;
+    return values;
+}
+
+SineFit fit_sine(const std::vector<double>& time, const std::vector<double>& value, double frequency, double start) {
+    if (time.size() != value.size() || time.size() < 8) fail("sine fit needs equal axes of 8 or more");
+    if (!(frequency > 0) || (time.back() - time.front()) * frequency < 1) fail("sine fit needs one whole period");
+    std::vector<std::vector<double>> design;
+    for (double t : time) {
+        const double angle = 2 * pi * frequency * (t - start);
+        design.push_back({1, (t - start) * 1e9, std::sin(angle), std::cos(angle)});
+    }
+    for (double v : value)
+        if (!finite(v)) fail("sine fit on a non-finite value");
+    const auto solution = least_squares(design, value);
+    SineFit fit;
+    fit.mean = solution[0];
+    fit.slope = solution[1] * 1e9;
+    fit.amplitude = std::hypot(solution[2], solution[3]);
+    fit.phase = std::atan2(solution[3], solution[2]);
+    return fit;
+}
+
+NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<double>& density) {
+    if (frequency.size() != density.size() || frequency.size() < 4) fail("noise fit needs equal axes of 4 or more");
+    std::vector<std::vector<double>> design;
+    std::vector<double> target;
+    for (std::size_t k = 0; k < frequency.size(); ++k) {
+        if (!(frequency[k] > 0) || !(density[k] > 0) || !finite(density[k]) || !finite(frequency[k]))
+            fail("noise fit needs positive finite densities");
+        design.push_back({1 / density[k], 1 / (frequency[k] * density[k])});
+        target.push_back(1);
+    }
+    const auto solution = least_squares(design, target);
+    NoiseFit fit;
+    fit.white = solution[0];
+    fit.flicker = solution[1];
+    if (!(fit.white > 0)) fail("noise fit gives no white floor");
+    if (fit.flicker < 0) fit.flicker = 0;
+    return fit;
+}
+
+double step_time_constant(const std::vector<double>& time, const std::vector<double>& value, double step_time,
+                          double least_change) {
+    if (time.size() != value.size() || time.size() < 10) fail("step needs equal axes of 10 or more");
+    const auto first = std::lower_bound(time.begin(), time.end(), step_time);
+    if (first == time.begin() || first == time.end()) fail("step time lies outside the record");
+    const std::size_t start = first - time.begin();
+    const double before = value[start - 1];
+    const std::size_t tail = time.size() - std::max<std::size_t>(1, (time.size() - start) / 10);
+    double after = 0;
+    for (std::size_t k = tail; k < time.size(); ++k) after += value[k];
+    after /= time.size() - tail;
+    const double change = after - before;
+    if (!finite(change) || std::fabs(change) < least_change) fail("step changes the output too little");
+    const double level = before + (1 - std::exp(-1.0)) * change;
+    for (std::size_t k = start; k < time.size(); ++k) {
+        if ((value[k] - level) * (change > 0 ? 1 : -1) >= 0) {
+            const double t0 = time[k - 1], t1 = time[k], v0 = value[k - 1], v1 = value[k];
+            const double crossing = v1 == v0 ? t1 : t0 + (level - v0) * (t1 - t0) / (v1 - v0);
+            return std::max(crossing, step_time) - step_time;
+        }
+    }
+    fail("step never reaches 63 % of its change");
+}
+
+KickFit fit_kicks(const std::vector<double>& edges, const std::vector<double>& kick_times, double guard) {
+    if (kick_times.empty()) fail("kick fit needs a kick");
+    if (edges.size() < kick_times.size() + 4) fail("kick fit needs more edges than kicks");
+    for (std::size_t k = 1; k < kick_times.size(); ++k)
+        if (!(kick_times[k] > kick_times[k - 1])) fail("kick times are not ascending");
+    if (!(kick_times.front() > edges[1]) || !(kick_times.back() < edges[edges.size() - 2]))
+        fail("kicks must fall between the edges");
+
+    // Estimate the period from the edges before the first kick
+    std::size_t quiet = 0;
+    while (quiet + 1 < edges.size() && edges[quiet + 1] < kick_times.front()) ++quiet;
+    const double rough = quiet > 0 ? (edges[quiet] - edges[0]) / quiet : edges[1] - edges[0];
+
+    // Fit start, period and one shift a kick over the edges clear of the kicks
+    const std::size_t unknowns = 2 + kick_times.size();
+    std::vector<std::vector<double>> design;
+    std::vector<double> target;
+    for (std::size_t n = 0; n < edges.size(); ++n) {
+        std::vector<double> row(unknowns, 0);
+        row[0] = 1;
+        row[1] = static_cast<double>(n);
+        bool clear = true;
+        for (std::size_t k = 0; k < kick_times.size(); ++k) {
+            if (kick_times[k] < edges[n]) row[2 + k] = 1;
+            if (edges[n] > kick_times[k] && edges[n] < kick_times[k] + guard * rough) clear = false;
+        }
+        if (clear) {
+            design.push_back(row);
+            target.push_back(edges[n] - edges[0]);
+        }
+    }
+    const auto solution = least_squares(design, target);
+    KickFit fit;
+    fit.period = solution[1];
+    for (std::size_t k = 0; k < kick_times.size(); ++k) {
+        const auto after = std::lower_bound(edges.begin(), edges.end(), kick_times[k]);
+        if (after == edges.begin()) fail("a kick comes before the first edge");
+        KickShift shift;
+        shift.phase = (kick_times[k] - *(after - 1)) / fit.period;
+        shift.phase -= std::floor(shift.phase);
+        shift.shift = solution[2 + k];
+        fit.shifts.push_back(shift);
+    }
+    return fit;
+}
+
+RingNoise ring_noise(const KickFit& kicks, double charge, double charge_max, const std::vector<NoiseFit>& points) {
+    if (kicks.shifts.size() < 4 || points.size() < 2) fail("ring noise needs 4 kicks and 2 noise points or more");
+    if (!(charge != 0) || !(charge_max > 0) || !(kicks.period > 0)) fail("ring noise needs a charge and a period");
+
+    // Densities at a phase, linear between the evenly spread points and round the cycle
+    auto density = [&](double phase, bool white) {
+        const double position = phase * points.size();
+        const std::size_t below = static_cast<std::size_t>(std::floor(position)) % points.size();
+        const std::size_t above = (below + 1) % points.size();
+        const double fraction = position - std::floor(position);
+        const double low = white ? points[below].white : points[below].flicker;
+        const double high = white ? points[above].white : points[above].flicker;
+        return low + fraction * (high - low);
+    };
+
+    // Weight each kick by the part of the cycle it stands for
+    auto sorted = kicks.shifts;
+    std::sort(sorted.begin(), sorted.end(), [](const KickShift& a, const KickShift& b) { return a.phase < b.phase; });
+    std::vector<double> weight(sorted.size());
+    for (std::size_t k = 0; k < sorted.size(); ++k) {
+        const double previous = k == 0 ? sorted.back().phase - 1 : sorted[k - 1].phase;
+        const double next = k + 1 == sorted.size() ? sorted.front().phase + 1 : sorted[k + 1].phase;
+        weight[k] = (next - previous) / 2;
+    }
+
+    RingNoise noise;
+    for (const auto& point : points) {
+        if (!(point.white > 0) || point.flicker < 0) fail("ring noise point without a white floor");
+        noise.white += point.white / points.size();
+        noise.flicker += point.flicker / points.size();
+    }
+    double square = 0, mean = 0;
+    for (std::size_t k = 0; k < sorted.size(); ++k) {
+        const double gamma = -2 * pi / kicks.period * charge_max * sorted[k].shift / charge;
+        square += weight[k] * gamma * gamma * density(sorted[k].phase, true);
+        mean += weight[k] * gamma * std::sqrt(density(sorted[k].phase, false));
+    }
+    noise.isf_rms = std::sqrt(square / noise.white);
+    noise.isf_dc = noise.flicker > 0 ? std::fabs(mean) / std::sqrt(noise.flicker) : 0;
+    return noise;
+}
+
+StepRange relative_steps(const std::vector<double>& values) {
+    if (values.size() < 2) fail("steps need two values or more");
+    StepRange range;
+    range.largest = -std::numeric_limits<double>::infinity();
+    range.smallest = std::numeric_limits<double>::infinity();
+    for (std::size_t k = 1; k < values.size(); ++k) {
+        if (!(values[k - 1] > 0) || !finite(values[k])) fail("steps need positive finite values");
+        const double step = values[k] / values[k - 1] - 1;
+        if (step > range.largest) range.largest = step, range.largest_at = k;
+        if (step < range.smallest) range.smallest = step, range.smallest_at = k;
+    }
+    return range;
+}
+
+std::array<double, 256> superpose_bits(double zero, const std::array<double, 8>& bit_alone) {
+    std::array<double, 256> values{};
+    for (int code = 0; code < 256; ++code) {
+        double value = zero;
+        for (int bit = 0; bit < 8; ++bit)
+            if ((code >> bit) & 1) value += bit_alone[bit] - zero;
+        values[code] = value;
+    }
+    return values;
+}
+
+std::vector<std::vector<double>> read_echoed(const std::string& path, const std::string& tag, std::size_t count) {
+    std::ifstream log(path);
+    if (!log) fail("cannot read " + path);
+    std::vector<std::vector<double>> rows;
+    std::string line;
+    while (std::getline(log, line)) {
+        if (line.rfind(tag + " ", 0) != 0) continue;
+        std::istringstream words(line.substr(tag.size()));
+        std::vector<double> row;
+        std::string word;
+        while (words >> word) {
+            char* end = nullptr;
+            const double value = std::strtod(word.c_str(), &end);
+            if (end == word.c_str() || *end != '\0' || !finite(value)) fail("garbled row '" + line + "' in " + path);
+            row.push_back(value);
+        }
+        if (row.size() != count) fail("row '" + line + "' in " + path + " does not hold " + std::to_string(count) + " numbers");
+        rows.push_back(row);
+    }
+    if (rows.empty()) fail("no " + tag + " rows in " + path);
+    return rows;
+}
+
+// Runs
+
+namespace {
+
+std::string environment(const char* name) {
+    const char* value = std::getenv(name);
+    if (!value || !*value) fail(std::string("environment variable ") + name + " is not set");
+    return value;
+}
+
+double environment_number(const char* name) {
+    const std::string text = environment(name);
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str() || *end != '\0' || !finite(value)) fail(std::string(name) + " is not a number");
+    return value;
+}
+
+void make_folder(const std::string& path) {
+    if (mkdir(path.c_str(), 0755) != 0 && errno != EEXIST) fail("cannot make folder " + path);
+}
+
+std::string number(double value) {
+    std::ostringstream text;
+    text.precision(12);
+    text << value;
+    return text.str();
+}
+
+// The corner and the run folders
+struct Context {
+    Setting setting;
+    std::string root;
+    std::string folder;
+    double temperature = 0;
+    double res_scale = 1;
+    double cap_scale = 1;
+    int runs = 0;
+};
+
+// Runs one deck of benches/characterise in a folder of its own, after
+// writing its settings.inc, and returns the folder
+std::string run_deck(Context& context, const std::string& deck, const std::string& name,
+                     const std::string& settings) {
+    const std::string path = context.root + "/benches/characterise/" + deck + ".sp";
+    if (access(path.c_str(), R_OK) != 0) fail("no deck " + path);
+    const std::string folder = context.folder + "/" + name;
+    make_folder(folder);
+    {
+        std::ofstream init(folder + "/.spiceinit");
+        init << "set num_threads=1\nset ngbehavior=hsa\nosdi " << context.setting.osdi << "\n";
+        std::ofstream include(folder + "/settings.inc");
+        include << "* " << name << "\n.include " << context.setting.header << "\n.include " << context.setting.netlist
+                << "\n" << settings;
+        if (!init || !include) fail("cannot write the settings in " + folder);
+    }
+
+    // Run ngspice on one thread and check its log
+    progress("characterise: " + name);
+    const std::string command = "cd '" + folder + "' && ngspice -b '" + path + "' > run.log 2>&1";
+    if (std::system(command.c_str()) != 0) fail("ngspice failed in " + folder + " (see run.log)");
+    ++context.runs;
+    std::ifstream log(folder + "/run.log");
+    std::string line;
+    while (std::getline(log, line)) {
+        if (line.find("Error") != std::string::npos || line.find("aborted") != std::string::npos ||
+            line.find("Timestep too small") != std::string::npos || line.find("no such vector") != std::string::npos)
+            fail("ngspice reported '" + line + "' in " + folder);
+    }
+    return folder;
+}
+
+// Runs a transient deck whose settings depend on the largest step. These
+// models sometimes stall a transient at a step of 1e-23 s (at the bias
+// block's vbp, among others), so a run that stalls is run again with half
+// the largest step, up to twice, each in a folder of its own.
+template <typename Settings>
+std::string run_transient_deck(Context& context, const std::string& deck, const std::string& name, double max_step,
+                               Settings settings) {
+    for (int attempt = 0;; ++attempt) {
+        const std::string folder = attempt == 0 ? name : name + "_retry" + std::to_string(attempt);
+        try {
+            return run_deck(context, deck, folder, settings(max_step));
+        } catch (const std::runtime_error& error) {
+            if (attempt == 2) throw;
+            max_step /= 2;
+            progress(std::string(error.what()) + "; running it again with a largest step of " + number(max_step) + " s");
+        }
+    }
+}
+
+std::string code_settings(const Codes& codes) {
+    return ".param band=" + std::to_string(codes.band) + " offset=" + std::to_string(codes.offset) +
+           " gain=" + std::to_string(codes.gain) + "\n";
+}
+
+// Bias block at the corner, loaded by the V-to-I and the pump input
+struct Bias {
+    double vi = 0;
+    double pump = 0;
+    double vref = 0;
+};
+
+Bias measure_bias(Context& context) {
+    const auto folder = run_deck(context, "bias_op", "bias", "");
+    const auto values = read_printed(folder + "/bias.txt");
+    auto get = [&](const char* name) {
+        const auto found = values.find(name);
+        if (found == values.end()) fail(std::string("bias run gives no ") + name);
+        return found->second;
+    };
+    Bias bias{get("i(vsense_vi)"), get("i(vsense_cp)"), get("v(vref)")};
+    if (!(bias.vi > 0) || !(bias.pump > 0)) fail("bias currents are not positive");
+    return bias;
+}
+
+// Oscillator transient: frequency after the start, and the ring current of
+// the balanced operating point it starts from
+struct Oscillation {
+    double frequency = 0;
+    double balanced_current = 0;
+    double mean_current = 0;
+    std::vector<double> edges;
+    std::vector<double> time;
+    std::vector<double> supply;
+};
+
+struct OscillatorRun {
+    Codes codes;
+    double control = 0;
+    double supply_offset = 0;
+    double ripple_amplitude = 0;
+    double ripple_frequency = 10e6;
+    double ripple_start = 0;
+    double stop = 7e-9;
+    double max_step = 2e-12;
+    bool fast_settle = false;
+    double bias_vi = 0;
+};
+
+Oscillation oscillate(Context& context, const std::string& name, const OscillatorRun& run, double settle) {
+    if (!(run.bias_vi > 0)) fail("oscillator run " + name + " has no bias current");
+    const auto folder = run_transient_deck(context, "oscillator", name, run.max_step, [&](double max_step) {
+        std::ostringstream settings;
+        settings << code_settings(run.codes) << ".param fast_settle_code=" << (run.fast_settle ? 1 : 0)
+                 << " control=" << number(run.control) << " bias_vi=" << number(run.bias_vi)
+                 << "\n.param supply_offset=" << number(run.supply_offset)
+                 << " ripple_amplitude=" << number(run.ripple_amplitude)
+                 << " ripple_frequency=" << number(run.ripple_frequency) << " ripple_start=" << number(run.ripple_start)
+                 << "\n.csparam stop=" << number(run.stop) << "\n.csparam max_step=" << number(max_step) << "\n";
+        return settings.str();
+    });
+    const auto table = read_columns(folder + "/oscillator.txt");
+    const auto& time = table.values.front();
+    if (time.back() < run.stop * (1 - 1e-6)) fail("the run in " + folder + " stopped early");
+    Trace phase{"v(p0)", time, table.column("v(p0)")};
+    const double vdd = context.setting.vdd;
+    auto edges = crossings(phase, vdd / 2, 0.1 * vdd, Edge::rising);
+    edges.erase(edges.begin(), std::lower_bound(edges.begin(), edges.end(), settle));
+    if (edges.size() < 5) fail("no steady oscillation in " + folder);
+    Oscillation result;
+    result.frequency = mean_frequency(edges);
+    result.balanced_current = table.column("i(vring)").front();
+    result.mean_current = mean_over(Trace{"i(vring)", time, table.column("i(vring)")}, edges.front(), edges.back());
+    result.edges = edges;
+    result.time = time;
+    result.supply = table.column("v(vdd)");
+    return result;
+}
+
+// V-to-I tables
+
+struct ViTables {
+    std::array<double, 16> band_current{};
+    std::array<double, 256> offset_factor{};
+    std::array<double, 256> transconductance{};
+    std::vector<model::ControlPoint> shape;
+    double superposition_error = 0;  // middle band at offset 0, measured twice
+    double span_spread = 0;          // relative departure of band 0's and 15's offset span from the middle band's
+    double largest_offset_step = 0;  // largest relative step between adjacent offsets, middle band
+    double smallest_offset_step = 0;
+};
+
+ViTables measure_vi(Context& context, const Bias& bias, const Codes& middle, double vdd) {
+    std::ostringstream settings;
+    settings << ".param bias_vi=" << number(bias.vi) << "\n.csparam band_middle=" << middle.band
+             << "\n.csparam offset_middle=" << middle.offset << "\n.csparam gain_middle=" << middle.gain
+             << "\n.csparam slope_step=0.01\n.csparam window_low=" << number(0.15 - bias.vref)
+             << "\n.csparam window_high=" << number(vdd - 0.15 - bias.vref) << "\n";
+    const auto folder = run_deck(context, "vi_dc", "vi_dc", settings.str());
+
+    // Rows of row number, band, offset, gain, vctrl - vref, ring current and vref
+    const auto rows = read_echoed(folder + "/run.log", "code", 7);
+    if (rows.size() != 84) fail("vi_dc gives " + std::to_string(rows.size()) + " rows, not 84, in " + folder);
+    std::vector<double> current(84);
+    for (std::size_t k = 0; k < rows.size(); ++k) {
+        if (static_cast<std::size_t>(std::lround(rows[k][0])) != k) fail("vi_dc rows out of order in " + folder);
+        current[k] = rows[k][5];
+        if (!(current[k] > 0)) fail("vi_dc row " + std::to_string(k) + " has no ring current");
+    }
+
+    ViTables tables;
+    for (int band = 0; band < 16; ++band) tables.band_current[band] = current[band];
+
+    // Every 16th offset measured, the low nibble added from its bits scaled
+    // to the slope of its own sixteen codes, which keeps the step from code
+    // 15 to 16 as built while following the curve of the mirrors
+    std::array<double, 17> coarse{};
+    for (int block = 0; block < 17; ++block) coarse[block] = current[32 + block];
+    std::array<double, 4> low_bit{};
+    for (int bit = 0; bit < 4; ++bit) low_bit[bit] = current[49 + bit] - coarse[0];
+    auto segment = [&](int block) { return block < 15 ? coarse[block + 1] - coarse[block] : (coarse[16] - coarse[15]) * 16 / 15; };
+    for (int code = 0; code < 256; ++code) {
+        double low = 0;
+        for (int bit = 0; bit < 4; ++bit)
+            if ((code >> bit) & 1) low += low_bit[bit];
+        tables.offset_factor[code] = (coarse[code / 16] + low * segment(code / 16) / segment(0)) / coarse[0];
+    }
+
+    // The middle band measured twice must agree, and the other bands' spans
+    // against the middle band's show how far the proportional offset holds
+    tables.superposition_error = std::fabs(current[middle.band] / coarse[0] - 1);
+    const double middle_span = coarse[16] / coarse[0] - 1;
+    for (int band = 0; band < 16; ++band)
+        tables.span_spread =
+            std::max(tables.span_spread, std::fabs((current[16 + band] / current[band] - 1) / middle_span - 1));
+    const auto steps = relative_steps(std::vector<double>(tables.offset_factor.begin(), tables.offset_factor.end()));
+    tables.largest_offset_step = steps.largest;
+    tables.smallest_offset_step = steps.smallest;
+
+    // Slope at vref for every 32nd gain code, linear between them
+    std::vector<std::pair<int, double>> measured;
+    for (int point = 0; point < 9; ++point) {
+        const double below = current[53 + 2 * point], above = current[54 + 2 * point];
+        const double span = rows[54 + 2 * point][4] - rows[53 + 2 * point][4];
+        measured.emplace_back(std::min(255, 32 * point), (above - below) / span);
+    }
+    for (int gain = 0; gain < 256; ++gain) {
+        auto above = std::lower_bound(measured.begin(), measured.end(), gain,
+                                      [](const std::pair<int, double>& point, int code) { return point.first < code; });
+        if (above->first == gain) {
+            tables.transconductance[gain] = above->second;
+        } else {
+            const auto below = above - 1;
+            const double fraction = double(gain - below->first) / (above->first - below->first);
+            tables.transconductance[gain] = below->second + fraction * (above->second - below->second);
+        }
+    }
+
+    // Large-signal shape across the window at the middle gain, about the
+    // middle codes' current at vref
+    const double conductance = tables.transconductance[middle.gain];
+    const double base = coarse[0] * tables.offset_factor[middle.offset];
+    for (int point = 0; point <= 12; ++point) {
+        const double offset = rows[71 + point][4];
+        if (std::fabs(offset) < 1e-6) continue;
+        tables.shape.push_back({offset, (current[71 + point] - base) / (conductance * offset)});
+    }
+    return tables;
+}
+
+// Ring tuning from about ten transients at codes spread over the current range
+
+std::vector<model::TuningPoint> measure_tuning(Context& context, const Bias& bias, const std::vector<Codes>& codes,
+                                               double settle) {
+    std::vector<model::TuningPoint> points;
+    for (const auto& code : codes) {
+        OscillatorRun run;
+        run.codes = code;
+        run.control = bias.vref;
+        run.bias_vi = bias.vi;
+        const auto result = oscillate(context, "tuning_b" + std::to_string(code.band) + "_o" +
+                                                   std::to_string(code.offset) + "_g" + std::to_string(code.gain),
+                                      run, settle);
+        points.push_back({result.balanced_current, result.frequency});
+        progress("characterise: " + std::to_string(result.balanced_current * 1e3) + " mA, " +
+                 std::to_string(result.frequency * 1e-9) + " GHz");
+    }
+    std::sort(points.begin(), points.end(),
+              [](const model::TuningPoint& a, const model::TuningPoint& b) { return a.current_a < b.current_a; });
+
+    // Drop points that repeat a current, keep the rest strictly ascending
+    std::vector<model::TuningPoint> kept;
+    for (const auto& point : points) {
+        if (!kept.empty() && point.current_a < kept.back().current_a * (1 + 1e-4)) continue;
+        if (!kept.empty() && !(point.frequency_hz > kept.back().frequency_hz))
+            fail("ring frequency falls as the current rises near " + number(point.current_a) + " A");
+        kept.push_back(point);
+    }
+    if (kept.size() < 2) fail("fewer than two distinct tuning points");
+    return kept;
+}
+
+// Poles of the vctrl and offset paths
+
+double measure_vi_pole(Context& context, const Codes& codes, double bias_vi) {
+    const auto folder = run_deck(context, "vi_pole", "vi_pole", code_settings(codes) + ".param bias_vi=" + number(bias_vi) + "\n");
+    const auto table = read_columns(folder + "/pole.txt");
+    const auto& frequency = table.values.front();
+    std::vector<double> magnitude;
+    for (std::size_t row = 0; row < table.rows(); ++row)
+        magnitude.push_back(std::hypot(table.values[1][row], table.values[2][row]));
+    return corner_frequency(frequency, magnitude);
+}
+
+double measure_offset_pole(Context& context, const Codes& codes, bool fast_settle, double bias_vi) {
+    // Step the offset by half its range, where one LSB would sit below the solver's tolerance
+    Codes low = codes;
+    low.offset = 64;
+    const double step_time = 20e-9, stop = fast_settle ? 200e-9 : 2e-6;
+    const auto folder = run_transient_deck(
+        context, "vi_step", fast_settle ? "offset_step_fast" : "offset_step", stop / 2000, [&](double max_step) {
+            std::ostringstream settings;
+            settings << code_settings(low) << ".param bias_vi=" << number(bias_vi) << " fast_settle_code=" << (fast_settle ? 1 : 0)
+                     << " step_time=" << number(step_time) << " offset_after=192\n.csparam stop=" << number(stop)
+                     << "\n.csparam max_step=" << number(max_step) << "\n";
+            return settings.str();
+        });
+    const auto table = read_columns(folder + "/step.txt");
+    const auto& time = table.values.front();
+    if (time.back() < stop * (1 - 1e-6)) fail("the run in " + folder + " stopped early");
+    const auto& current = table.column("i(vring)");
+    const double tau = step_time_constant(time, current, step_time, 1e-3 * std::fabs(current.front()));
+    return 1 / (2 * pi * std::max(tau, stop / 2000));
+}
+
+// Pump currents from DC sweeps of vctrl, at vref and the window ends
+
+struct PumpTables {
+    std::array<double, 256> up{}, down{};
+    double leakage = 0;
+    double largest_mismatch = 0;       // relative, over the measured codes and window
+    double superposition_error = 0;
+    double up_low = 0, up_high = 0;    // full code at the window ends
+    double down_low = 0, down_high = 0;
+};
+
+PumpTables measure_pump(Context& context, const Bias& bias, double vdd) {
+    std::ostringstream settings;
+    settings << ".param bias_cp=" << number(bias.pump) << " icp=0\n.csparam window_low=0.15\n.csparam window_step="
+             << number((vdd - 0.3) / 2) << "\n";
+    const auto folder = run_deck(context, "pump_dc", "pump_dc", settings.str());
+
+    // Rows of code, vctrl, up, down and the held amplifier output; three vctrl points a code
+    std::map<int, std::array<double, 3>> up, down;
+    std::map<int, int> points;
+    for (const auto& row : read_echoed(folder + "/run.log", "pump", 5)) {
+        const int code = static_cast<int>(std::lround(row[0]));
+        const int step = static_cast<int>(std::lround((row[1] - 0.15) / ((vdd - 0.3) / 2)));
+        if (step < 0 || step > 2) fail("pump row at vctrl " + number(row[1]) + " in " + folder);
+        up[code][step] = row[2];
+        down[code][step] = row[3];
+        ++points[code];
+    }
+    for (int code : {0, 1, 2, 4, 8, 16, 32, 64, 128, 192, 255})
+        if (points[code] != 3) fail("pump table misses code " + std::to_string(code) + " in " + folder);
+
+    // Every code from the bits at vref, checked against the full codes measured
+    PumpTables tables;
+    for (int direction = 0; direction < 2; ++direction) {
+        const auto& measured = direction == 0 ? up : down;
+        std::array<double, 8> bit_alone{};
+        for (int bit = 0; bit < 8; ++bit) bit_alone[bit] = measured.at(1 << bit)[1];
+        auto& table = direction == 0 ? tables.up : tables.down;
+        table = superpose_bits(measured.at(0)[1], bit_alone);
+        for (auto& value : table) value = std::max(value, 0.0);
+        for (int code : {192, 255})
+            tables.superposition_error =
+                std::max(tables.superposition_error, std::fabs(table[code] / measured.at(code)[1] - 1));
+    }
+    tables.up_low = up.at(255)[0];
+    tables.up_high = up.at(255)[2];
+    tables.down_low = down.at(255)[0];
+    tables.down_high = down.at(255)[2];
+    for (const auto& [code, values] : up) {
+        if (code == 0) continue;
+        for (int step = 0; step < 3; ++step) {
+            const double source = values[step], sink = down.at(code)[step];
+            tables.largest_mismatch = std::max(tables.largest_mismatch, std::fabs(source - sink) / (0.5 * (source + sink)));
+        }
+    }
+    const auto leak = read_echoed(folder + "/run.log", "leak", 2);
+    if (leak.size() != 3) fail("leakage rows are not three in " + folder);
+    tables.leakage = leak[1][1];
+    return tables;
+}
+
+// Filter values from AC runs of its impedance at vctrl
+
+struct FilterTables {
+    std::array<double, 4> resistance{};
+    double capacitance = 0, capacitance3 = 0;
+};
+
+FilterTables measure_filter(Context& context) {
+    const auto folder = run_deck(context, "filter_ac", "filter_ac", "");
+    FilterTables tables;
+    for (int zeta = 0; zeta < 4; ++zeta) {
+        const auto table = read_columns(folder + "/zeta" + std::to_string(zeta) + ".txt");
+
+        // Fit up to 300 MHz only. Above it the open switches' capacitance in
+        // the resistor string adds poles that R, C and C3 cannot follow, and
+        // over the whole run the fit read C as 11.3 pF at damping code 2.
+        std::vector<double> frequency, real, imaginary;
+        for (std::size_t row = 0; row < table.rows() && table.values[0][row] <= 300e6; ++row) {
+            frequency.push_back(table.values[0][row]);
+            real.push_back(table.values[1][row]);
+            imaginary.push_back(table.values[2][row]);
+        }
+        const auto values = fit_filter(frequency, real, imaginary);
+        tables.resistance[zeta] = values.resistance;
+        tables.capacitance += values.capacitance / 4;
+        tables.capacitance3 += values.capacitance3 / 4;
+    }
+    return tables;
+}
+
+// Ripple response: frequency of each cycle against the supply sine
+
+struct Ripple {
+    double relative = 0;  // frequency deviation amplitude over the mean frequency
+    double lag = 0;       // rad, of the frequency deviation behind the supply sine
+};
+
+Ripple measure_ripple(Context& context, const Bias& bias, const Codes& codes, double frequency, double ring_frequency) {
+    OscillatorRun run;
+    run.codes = codes;
+    run.control = bias.vref;
+    run.bias_vi = bias.vi;
+    run.ripple_amplitude = 0.01;
+    run.ripple_frequency = frequency;
+    run.ripple_start = 3e-9;
+    run.stop = run.ripple_start + 1 / frequency + 2e-9;
+    run.max_step = std::min(1 / ring_frequency / 50, 2e-12);
+    const auto result = oscillate(context, "ripple_" + std::to_string(static_cast<int>(frequency / 1e6)) + "mhz", run,
+                                  run.ripple_start);
+    std::vector<double> time, cycle;
+    for (std::size_t k = 1; k < result.edges.size(); ++k) {
+        time.push_back(0.5 * (result.edges[k] + result.edges[k - 1]));
+        cycle.push_back(1 / (result.edges[k] - result.edges[k - 1]));
+    }
+    const auto fit = fit_sine(time, cycle, frequency, run.ripple_start);
+    Ripple ripple;
+    ripple.relative = fit.amplitude / fit.mean;
+    ripple.lag = -fit.phase;
+    return ripple;
+}
+
+// Ring noise: ISF from kicks in one transient, .noise at eight points of the cycle
+
+struct RingNoiseResult {
+    RingNoise noise;
+    double charge_max = 0;
+    double frequency = 0;
+};
+
+RingNoiseResult measure_ring_noise(Context& context, const Bias& bias, const Codes& codes, double ring_frequency) {
+    const double period = 1 / ring_frequency;
+    const int kicks = 32, spacing = 5;
+    const double charge = 1e-15, width = 10e-12, start = 3e-9;
+
+    // Triangular kicks, each one cycle and a 32nd apart in phase
+    std::vector<double> kick_times;
+    std::ostringstream source;
+    source.precision(12);
+    source << "Ikicks 0 p0 PWL(0 0";
+    for (int k = 0; k < kicks; ++k) {
+        const double centre = start + k * (spacing * period + period / kicks);
+        kick_times.push_back(centre);
+        source << " " << centre - width / 2 << " 0 " << centre << " " << 2 * charge / width << " "
+               << centre + width / 2 << " 0";
+    }
+    source << ")\n";
+    const double stop = kick_times.back() + (spacing + 1) * period;
+    const auto folder = run_transient_deck(context, "isf", "isf", period / 200, [&](double max_step) {
+        std::ostringstream settings;
+        settings << code_settings(codes) << ".param fast_settle_code=0 control=" << number(bias.vref)
+                 << " bias_vi=" << number(bias.vi) << "\n.param supply_offset=0 ripple_amplitude=0 ripple_frequency=10meg ripple_start=0\n.csparam stop="
+                 << number(stop) << "\n.csparam max_step=" << number(max_step) << "\n" << source.str();
+        return settings.str();
+    });
+    const auto table = read_columns(folder + "/isf.txt");
+    const auto& time = table.values.front();
+    if (time.back() < stop * (1 - 1e-6)) fail("the run in " + folder + " stopped early");
+    const double vdd = context.setting.vdd;
+    Trace phase{"v(p0)", time, table.column("v(p0)")};
+    auto edges = crossings(phase, vdd / 2, 0.1 * vdd, Edge::rising);
+    edges.erase(edges.begin(), std::lower_bound(edges.begin(), edges.end(), 1.5e-9));
+    const auto fit = fit_kicks(edges, kick_times, 1.5);
+
+    // Charge a stage draws from the supply each cycle stands for q_max
+    RingNoiseResult result;
+    result.frequency = 1 / fit.period;
+    const auto last_quiet = std::lower_bound(edges.begin(), edges.end(), kick_times.front()) - 1;
+    if (last_quiet - edges.begin() < 1) fail("no whole cycle before the first kick");
+    const double cycle_start = *(last_quiet - 1);
+
+    // Freeze the ring at eight points of the last quiet cycle
+    std::vector<NoiseFit> points;
+    for (int point = 0; point < 8; ++point) {
+        const double at = cycle_start + point * fit.period / 8;
+        std::ostringstream hold;
+        hold << code_settings(codes) << ".param fast_settle_code=0 control=" << number(bias.vref)
+             << " bias_vi=" << number(bias.vi) << "\n.param";
+        for (int node = 0; node < 3; ++node) {
+            const auto& values = table.values[node + 1];
+            const auto above = std::lower_bound(time.begin(), time.end(), at) - time.begin();
+            const double fraction = (at - time[above - 1]) / (time[above] - time[above - 1]);
+            hold << " hold" << node << "=" << number(values[above - 1] + fraction * (values[above] - values[above - 1]));
+        }
+        hold << "\n";
+        const auto noise_folder = run_deck(context, "ring_noise", "ring_noise_" + std::to_string(point), hold.str());
+        const auto spectrum = read_columns(noise_folder + "/noise.txt");
+        std::vector<double> frequency, density;
+        for (std::size_t row = 0; row < spectrum.rows(); ++row) {
+            if (spectrum.values[0][row] > 100e6) break;
+            frequency.push_back(spectrum.values[0][row]);
+            density.push_back(spectrum.values[1][row] * spectrum.values[1][row]);
+        }
+        points.push_back(fit_noise(frequency, density));
+    }
+
+    // Supply charge a stage takes each cycle, from the ring's own operating current
+    OscillatorRun run;
+    run.codes = codes;
+    run.control = bias.vref;
+    run.bias_vi = bias.vi;
+    const auto quiet = oscillate(context, "noise_current", run, 1.5e-9);
+    result.charge_max = quiet.mean_current / quiet.frequency / 3;
+    result.noise = ring_noise(fit, charge, result.charge_max, points);
+    return result;
+}
+
+NoiseFit measure_pump_noise(Context& context, const Bias& bias, int code) {
+    std::ostringstream settings;
+    settings << ".param bias_cp=" << number(bias.pump) << " icp=" << code << " control=" << number(bias.vref) << "\n";
+    const auto folder = run_deck(context, "pump_noise", "pump_noise", settings.str());
+    const auto spectrum = read_columns(folder + "/noise.txt");
+    std::vector<double> frequency, density;
+    for (std::size_t row = 0; row < spectrum.rows(); ++row) {
+        if (spectrum.values[0][row] > 100e6) break;
+        frequency.push_back(spectrum.values[0][row]);
+        density.push_back(spectrum.values[1][row] * spectrum.values[1][row]);
+    }
+    return fit_noise(frequency, density);
+}
+
+// Sample delay for every code, eight lines a run
+
+std::array<double, 32> measure_sample_delay(Context& context, double& buffer_delay) {
+    std::array<double, 32> delays{};
+    const double vdd = context.setting.vdd;
+    for (int group = 0; group < 4; ++group) {
+        std::ostringstream settings;
+        settings << ".param";
+        for (int line = 0; line < 8; ++line) settings << " code" << line << "=" << group * 8 + line;
+        settings << "\n";
+        const auto folder = run_deck(context, "delay", "delay_" + std::to_string(group), settings.str());
+        const auto table = read_columns(folder + "/delay.txt");
+        const auto& time = table.values.front();
+        for (int line = 0; line < 8; ++line) {
+            const auto ref = crossings(Trace{"ref", time, table.column("v(ref" + std::to_string(line) + ")")}, vdd / 2,
+                                       0.1 * vdd, Edge::rising);
+            const auto out = crossings(Trace{"out", time, table.column("v(sample_clock" + std::to_string(line) + ")")},
+                                       vdd / 2, 0.1 * vdd, Edge::rising);
+            if (ref.empty()) fail("no reference edge in " + folder);
+            const auto after = std::lower_bound(out.begin(), out.end(), ref.front());
+            if (after == out.end()) fail("no sampler clock edge after the reference in " + folder);
+            delays[group * 8 + line] = *after - ref.front();
+            if (group == 0 && line == 0) {
+                const auto source = crossings(Trace{"in", time, table.column("v(reference_in)")}, vdd / 2, 0.1 * vdd,
+                                              Edge::falling);
+                if (source.empty()) fail("no reference source edge in " + folder);
+                buffer_delay = ref.front() - source.front();
+            }
+        }
+    }
+    return delays;
+}
+
+// PFD reset pulse: width of up and dn with ref and fb together, second cycle
+
+double measure_pfd_reset(Context& context, const Bias& bias) {
+    std::ostringstream settings;
+    settings << ".param bias_cp=" << number(bias.pump) << " control=" << number(bias.vref) << "\n";
+    const auto folder = run_deck(context, "pfd_reset", "pfd_reset", settings.str());
+    const auto table = read_columns(folder + "/pfd.txt");
+    const auto& time = table.values.front();
+    const double vdd = context.setting.vdd;
+    double width = 0;
+    for (const char* output : {"v(up)", "v(dn)"}) {
+        const Trace trace{output, time, table.column(output)};
+        auto rising = crossings(trace, vdd / 2, 0.1 * vdd, Edge::rising);
+        auto falling = crossings(trace, vdd / 2, 0.1 * vdd, Edge::falling);
+        rising.erase(rising.begin(), std::lower_bound(rising.begin(), rising.end(), 4e-9));
+        if (rising.empty()) fail(std::string("no ") + output + " pulse in the second cycle in " + folder);
+        const auto end = std::lower_bound(falling.begin(), falling.end(), rising.front());
+        if (end == falling.end()) fail(std::string(output) + " never resets in " + folder);
+        width += (*end - rising.front()) / 2;
+    }
+    return width;
+}
+
+// Feedback delay: ring edge at p0 to the fb edge, within one ring period
+
+double measure_feedback_delay(Context& context, double ring_frequency) {
+    const double period = 1 / ring_frequency, stop = 2e-9 + 3 * 16 * period;
+    // The counter starts from 0 V everywhere, and steps above 1 ps stalled it
+    const auto folder = run_transient_deck(context, "feedback", "feedback", 1e-12, [&](double max_step) {
+        std::ostringstream settings;
+        settings << ".param ring_frequency=" << number(ring_frequency) << "\n.csparam stop=" << number(stop)
+                 << "\n.csparam max_step=" << number(max_step) << "\n";
+        return settings.str();
+    });
+    const auto table = read_columns(folder + "/feedback.txt");
+    const auto& time = table.values.front();
+    if (time.back() < stop * (1 - 1e-6)) fail("the run in " + folder + " stopped early");
+    const double vdd = context.setting.vdd;
+    const auto ring = crossings(Trace{"p0", time, table.column("v(p0)")}, vdd / 2, 0.1 * vdd, Edge::rising);
+    const auto feedback = crossings(Trace{"fb", time, table.column("v(fb)")}, vdd / 2, 0.1 * vdd, Edge::rising);
+    if (feedback.size() < 2) fail("fewer than two feedback edges in " + folder);
+    const auto before = std::lower_bound(ring.begin(), ring.end(), feedback.back());
+    if (before == ring.begin()) fail("no ring edge before the feedback edge in " + folder);
+    return feedback.back() - *(before - 1);
+}
+
+// Prints a figure of the characterisation, as a figure for its own bench and
+// as a progress line otherwise, so that the benches that call it print only
+// their own rows; every figure also goes to figures.txt in its folder
+void report(Context& context, const CharacteriseOptions& options, const std::string& name, double value) {
+    if (!finite(value)) fail(name + " is not finite");
+    if (options.print_figures)
+        figure(("char_" + name).c_str(), value);
+    else
+        progress("characterise: " + name + " = " + number(value));
+    std::ofstream file(context.folder + "/figures.txt", std::ios::app);
+    file << name << " = " << number(value) << "\n";
+}
+
+Context make_context(const Setting& setting) {
+    Context context;
+    context.setting = setting;
+    char path[4096];
+    if (!getcwd(path, sizeof path)) fail("cannot read the working folder");
+    context.root = path;
+    context.folder = setting.dir + "/characterise";
+    make_folder(context.folder);
+    context.temperature = environment_number("SIGNOFF_TEMP");
+    context.res_scale = environment_number("SIGNOFF_RES_SCALE");
+    context.cap_scale = environment_number("SIGNOFF_CAP_SCALE");
+    return context;
+}
+
+// Codes for the tuning transients: every other band at the middle offset,
+// and both ends of the range
+std::vector<Codes> tuning_codes(const Codes& middle) {
+    std::vector<Codes> codes;
+    Codes code = middle;
+    code.band = 0;
+    code.offset = 0;
+    codes.push_back(code);
+    for (int band = 1; band < 16; band += 2) {
+        code.band = band;
+        code.offset = 128;
+        codes.push_back(code);
+    }
+    code.band = 15;
+    code.offset = 255;
+    codes.push_back(code);
+    return codes;
+}
+
+}  // namespace
+
+model::Parameters characterise(const Setting& setting, const CharacteriseOptions& options) {
+    Context context = make_context(setting);
+    model::Parameters parameters;
+    parameters.corner = setting.corner;
+    parameters.vdd_v = setting.vdd;
+    parameters.temperature_c = context.temperature;
+    parameters.res_scale = context.res_scale;
+    parameters.cap_scale = context.cap_scale;
+    parameters.run = "characterise at " + setting.corner + " (schematic), folder " + context.folder;
+    const Codes& middle = options.codes;
+    const double settle = 2e-9;
+
+    // Bias and window
+    const Bias bias = measure_bias(context);
+    parameters.vref_v = bias.vref;
+    parameters.control_low_v = 0.15;
+    parameters.control_high_v = setting.vdd - 0.15;
+    report(context, options, "vref_v", bias.vref);
+    report(context, options, "bias_vi_ua", bias.vi * 1e6);
+    report(context, options, "bias_cp_ua", bias.pump * 1e6);
+
+    // V-to-I tables
+    double middle_frequency = 0;
+    if (options.vi_tables) {
+        const auto tables = measure_vi(context, bias, middle, setting.vdd);
+        parameters.band_current_a = tables.band_current;
+        parameters.offset_factor = tables.offset_factor;
+        parameters.gain_transconductance_a_per_v = tables.transconductance;
+        parameters.control_shape = tables.shape;
+        report(context, options, "band0_ma", tables.band_current[0] * 1e3);
+        report(context, options, "band15_ma", tables.band_current[15] * 1e3);
+        report(context, options, "offset_span_pct", (tables.offset_factor[255] - 1) * 100);
+        report(context, options, "offset_step_max_pct", tables.largest_offset_step * 100);
+        report(context, options, "offset_step_min_pct", tables.smallest_offset_step * 100);
+        report(context, options, "offset_repeat_pct", tables.superposition_error * 100);
+        report(context, options, "offset_span_spread_pct", tables.span_spread * 100);
+        report(context, options, "gm_gain0_ua_per_v", tables.transconductance[0] * 1e6);
+        report(context, options, "gm_gain128_ua_per_v", tables.transconductance[128] * 1e6);
+        report(context, options, "gm_gain255_ua_per_v", tables.transconductance[255] * 1e6);
+    }
+
+    // Ring tuning
+    if (options.tuning) {
+        std::vector<Codes> codes;
+        if (options.one_code) {
+            for (int offset : {-16, 0, 16}) {
+                Codes code = middle;
+                code.offset = std::clamp(middle.offset + offset, 0, 255);
+                codes.push_back(code);
+            }
+        } else {
+            codes = tuning_codes(middle);
+        }
+        parameters.ring_tuning = measure_tuning(context, bias, codes, settle);
+        report(context, options, "tuning_low_ghz", parameters.ring_tuning.front().frequency_hz * 1e-9);
+        report(context, options, "tuning_high_ghz", parameters.ring_tuning.back().frequency_hz * 1e-9);
+    }
+
+    // The middle codes' own frequency, for the runs that time themselves by it
+    if (options.supply || options.noise || options.delays) {
+        OscillatorRun run;
+        run.codes = middle;
+        run.control = bias.vref;
+        run.bias_vi = bias.vi;
+        const auto centre = oscillate(context, "middle", run, settle);
+        middle_frequency = centre.frequency;
+        report(context, options, "middle_ghz", middle_frequency * 1e-9);
+    }
+
+    // One code only: its band current, offset factor and transconductance
+    if (options.one_code) {
+        const auto tables = measure_vi(context, bias, middle, setting.vdd);
+        parameters.band_current_a[middle.band] = tables.band_current[middle.band];
+        parameters.offset_factor[middle.offset] = tables.offset_factor[middle.offset];
+        parameters.gain_transconductance_a_per_v[middle.gain] = tables.transconductance[middle.gain];
+        parameters.control_shape = tables.shape;
+    }
+
+    // Poles
+    if (options.poles) {
+        parameters.vi_pole_hz = measure_vi_pole(context, middle, bias.vi);
+        report(context, options, "vi_pole_mhz", parameters.vi_pole_hz * 1e-6);
+        if (!options.one_code) {
+            parameters.offset_pole_hz = measure_offset_pole(context, middle, false, bias.vi);
+            parameters.fast_settle_pole_hz = measure_offset_pole(context, middle, true, bias.vi);
+            report(context, options, "offset_pole_mhz", parameters.offset_pole_hz * 1e-6);
+            report(context, options, "fast_settle_pole_mhz", parameters.fast_settle_pole_hz * 1e-6);
+        }
+    }
+
+    // Supply: DC sensitivity at the middle codes, then the two ripple runs
+    if (options.supply) {
+        double frequency[2];
+        for (int side = 0; side < 2; ++side) {
+            OscillatorRun run;
+            run.codes = middle;
+            run.control = bias.vref;
+            run.bias_vi = bias.vi;
+            run.supply_offset = side == 0 ? -0.01 : 0.01;
+            frequency[side] = oscillate(context, side == 0 ? "supply_low" : "supply_high", run, settle).frequency;
+        }
+        report(context, options, "supply_dc_pct_per_10mv", (frequency[1] - frequency[0]) / 2 / middle_frequency * 100);
+        const auto ten = measure_ripple(context, bias, middle, 10e6, middle_frequency);
+        const auto twenty = measure_ripple(context, bias, middle, 20e6, middle_frequency);
+        parameters.supply_10mhz_per_10mv = ten.relative;
+        parameters.supply_10mhz_phase_rad = ten.lag;
+        parameters.supply_20mhz_per_10mv = twenty.relative;
+        parameters.supply_20mhz_phase_rad = twenty.lag;
+        report(context, options, "supply_10mhz_pct", ten.relative * 100);
+        report(context, options, "supply_20mhz_pct", twenty.relative * 100);
+    }
+
+    // Pump
+    if (options.pump) {
+        const auto pump = measure_pump(context, bias, setting.vdd);
+        parameters.icp_up_a = pump.up;
+        parameters.icp_down_a = pump.down;
+        parameters.vctrl_leakage_a = pump.leakage;
+        report(context, options, "icp_up255_ua", pump.up[255] * 1e6);
+        report(context, options, "icp_down255_ua", pump.down[255] * 1e6);
+        report(context, options, "icp_up1_ua", pump.up[1] * 1e6);
+        report(context, options, "icp_mismatch_max_pct", pump.largest_mismatch * 100);
+        report(context, options, "icp_superposition_pct", pump.superposition_error * 100);
+        report(context, options, "icp_up255_low_ua", pump.up_low * 1e6);
+        report(context, options, "icp_up255_high_ua", pump.up_high * 1e6);
+        report(context, options, "icp_down255_low_ua", pump.down_low * 1e6);
+        report(context, options, "icp_down255_high_ua", pump.down_high * 1e6);
+        report(context, options, "leakage_na", pump.leakage * 1e9);
+    }
+
+    // Filter
+    if (options.filter) {
+        const auto filter = measure_filter(context);
+        parameters.resistance_ohm = filter.resistance;
+        parameters.capacitance_f = filter.capacitance;
+        parameters.capacitance3_f = filter.capacitance3;
+        for (int zeta = 0; zeta < 4; ++zeta) {
+            report(context, options, "r_zeta" + std::to_string(zeta) + "_kohm", filter.resistance[zeta] * 1e-3);
+        }
+        report(context, options, "c_pf", filter.capacitance * 1e12);
+        report(context, options, "c3_pf", filter.capacitance3 * 1e12);
+    }
+
+    // Noise, as an estimate from .noise and the ISF
+    if (options.noise) {
+        const auto ring = measure_ring_noise(context, bias, middle, middle_frequency);
+        parameters.ring_white_a2_per_hz = ring.noise.white;
+        parameters.ring_flicker_a2 = ring.noise.flicker;
+        parameters.ring_isf_rms = ring.noise.isf_rms;
+        parameters.ring_isf_dc = ring.noise.isf_dc;
+        parameters.ring_charge_max_c = ring.charge_max;
+        parameters.ring_noise_frequency_hz = ring.frequency;
+        const auto pump = measure_pump_noise(context, bias, middle.icp);
+        parameters.pump_white_a2_per_hz = pump.white;
+        parameters.pump_flicker_a2 = pump.flicker;
+        report(context, options, "ring_white_pa2_per_hz", ring.noise.white * 1e24);
+        report(context, options, "ring_flicker_corner_mhz", ring.noise.flicker / ring.noise.white * 1e-6);
+        report(context, options, "ring_isf_rms", ring.noise.isf_rms);
+        report(context, options, "ring_isf_dc", ring.noise.isf_dc);
+        report(context, options, "ring_qmax_fc", ring.charge_max * 1e15);
+        report(context, options, "pump_white_pa2_per_hz", pump.white * 1e24);
+        report(context, options, "resistor_noise_pa2_per_hz",
+               4 * boltzmann * (context.temperature + 273.15) / parameters.resistance_ohm[middle.zeta] * 1e24);
+    }
+
+    // Detector timing
+    if (options.delays) {
+        double buffer_delay = 0;
+        parameters.sample_delay_s = measure_sample_delay(context, buffer_delay);
+        parameters.reference_delay_s = 0;
+        report(context, options, "sample_delay0_ps", parameters.sample_delay_s[0] * 1e12);
+        report(context, options, "sample_delay31_ps", parameters.sample_delay_s[31] * 1e12);
+        report(context, options, "reference_buffer_ps", buffer_delay * 1e12);
+        parameters.pfd_reset_s = measure_pfd_reset(context, bias);
+        report(context, options, "pfd_reset_ps", parameters.pfd_reset_s * 1e12);
+        if (middle_frequency > 0) {
+            parameters.feedback_delay_s = measure_feedback_delay(context, middle_frequency);
+            report(context, options, "feedback_delay_ps", parameters.feedback_delay_s * 1e12);
+        }
+    }
+    report(context, options, "runs", context.runs);
+    return parameters;
+}
+
+model::Parameters phase_step_parameters(const Setting& setting, const Codes& codes) {
+    CharacteriseOptions options;
+    options.codes = codes;
+    options.one_code = true;
+    options.vi_tables = false;
+    options.supply = false;
+    options.noise = false;
+    options.delays = false;
+    return characterise(setting, options);
+}
+
+namespace {
+
+// Characterisation alone, for a look at one corner while designing
+int characterise_bench(const Setting& setting) {
+    CharacteriseOptions options;
+    options.print_figures = true;
+    const auto parameters = characterise(setting, options);
+    std::ofstream file(setting.dir + "/parameters.txt");
+    file << model::to_text(parameters);
+    if (!file) fail("cannot write parameters.txt");
+    figure("cpu_s", cpu_seconds());
+    return 0;
+}
+
+const Registration registration("characterise", characterise_bench);
+
+}  // namespace
+
+}  // namespace pll

@@ -1,0 +1,151 @@
+// Block characterisation for the loop model
+#pragma once
+
+#include <array>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "fixture.hpp"
+#include "parameters.hpp"
+#include "spice.hpp"
+
+namespace pll {
+
+// What a characterisation measures. The loop bench needs only the pump, the
+// filter, the tuning near its own codes and the V-to-I pole.
+struct CharacteriseOptions {
+    bool vi_tables = true;       // band, offset and gain tables from DC sweeps
+    bool tuning = true;          // ring frequency against current, about ten transients
+    bool poles = true;           // vctrl pole (AC) and offset pole (two steps)
+    bool supply = true;          // DC supply sensitivity and the 10 and 20 MHz ripple runs
+    bool pump = true;            // pump currents and leakage
+    bool filter = true;          // R for each damping code, C and C3
+    bool noise = true;           // ring ISF and noise, pump noise
+    bool delays = true;          // sample delay, feedback delay, PFD reset pulse
+
+    // Codes that the runs centre on (middle band, offset and gain by default)
+    Codes codes{8, 128, 128, 128, 1, 16, 4};
+
+    // Only the codes above: the tuning from three transients about them and
+    // the V-to-I slope there, with every band and code table entry left zero
+    // except at these codes
+    bool one_code = false;
+
+    // Print the characterisation's own figures as figures (char_NAME) rather
+    // than as progress lines
+    bool print_figures = false;
+};
+
+// Fills the model's parameters at the corner of `setting`. Every ngspice run
+// has a folder of its own under setting.dir/characterise. Throws on an
+// ngspice error, an unparsed or non-finite value, or a run that ends early.
+model::Parameters characterise(const Setting& setting, const CharacteriseOptions& options);
+
+// The parameters of the model's phase-step response at one set of codes:
+// pump currents, filter, tuning about the codes and the V-to-I pole.
+model::Parameters phase_step_parameters(const Setting& setting, const Codes& codes);
+
+// Measurements, each tested on its own in tests/test_characterise.cpp
+
+// A table written by wrdata with wr_vecnames: named columns of numbers. The
+// first column (the sweep) may repeat, unlike read_table's time axis.
+struct Columns {
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> values;
+    const std::vector<double>& column(const std::string& name) const;
+    std::size_t rows() const { return values.empty() ? 0 : values.front().size(); }
+};
+
+// Throws on a missing file, a header with no names, a short or garbled row,
+// a non-finite value, or no rows at all.
+Columns read_columns(const std::string& path);
+
+// Reads "name = value" lines, as ngspice's print writes them. Throws on a
+// missing file, a line of another form, or a non-finite value.
+std::map<std::string, double> read_printed(const std::string& path);
+
+// Rows that a deck echoed into its log: lines that start with `tag` and a
+// space, each with `count` numbers after the tag. Throws on a missing file, a
+// short, long or garbled row, or no rows at all.
+std::vector<std::vector<double>> read_echoed(const std::string& path, const std::string& tag, std::size_t count);
+
+// The frequency where |H| first falls 3 dB below its value at the lowest
+// frequency, interpolated on log-log axes. Throws when it never falls that
+// far or the axes are unequal, unsorted or too short.
+double corner_frequency(const std::vector<double>& frequency, const std::vector<double>& magnitude);
+
+// R in series with C, both shunted by C3, fitted to the impedance at the
+// given frequencies by linear least squares on Y*(1 + jwRC) = jw(C + C3) - w^2 RC C3.
+struct FilterValues {
+    double resistance = 0;
+    double capacitance = 0;
+    double capacitance3 = 0;
+};
+FilterValues fit_filter(const std::vector<double>& frequency, const std::vector<double>& real,
+                        const std::vector<double>& imaginary);
+
+// value(t) = mean + slope*(t - start) + amplitude*sin(2*pi*frequency*(t - start) + phase),
+// fitted by least squares. Throws on fewer than 8 samples or less than one period.
+struct SineFit {
+    double mean = 0;
+    double slope = 0;
+    double amplitude = 0;
+    double phase = 0;  // rad, in (-pi, pi]
+};
+SineFit fit_sine(const std::vector<double>& time, const std::vector<double>& value, double frequency, double start);
+
+// One-sided noise density S(f) = white + flicker/f, fitted with relative
+// weights. Throws on a negative, zero or non-finite density.
+struct NoiseFit {
+    double white = 0;    // A^2/Hz
+    double flicker = 0;  // A^2
+};
+NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<double>& density);
+
+// Time constant of a first-order step that begins at `step_time`: the time
+// from the step to 63.2 % of the final change, which is taken as the mean of
+// the last tenth of the record. Throws when the change is below
+// `least_change` or never reaches 63.2 %.
+double step_time_constant(const std::vector<double>& time, const std::vector<double>& value, double step_time,
+                          double least_change);
+
+// Phase shifts from charge kicks in one transient. The edges (rising, one a
+// cycle) are fitted as start + n*period + the sum of the shifts of the kicks
+// before them, leaving out the edges within `guard` periods after a kick.
+struct KickShift {
+    double phase = 0;  // kick time after the last edge before it, in periods (0 to 1)
+    double shift = 0;  // s, positive when the edges come later
+};
+struct KickFit {
+    double period = 0;
+    std::vector<KickShift> shifts;
+};
+KickFit fit_kicks(const std::vector<double>& edges, const std::vector<double>& kick_times, double guard);
+
+// The ring's noise in the model's ISF form, from the shifts of kicks of
+// charge `charge` and the white and flicker densities at points evenly spread
+// over one cycle (phase j / count). The ISF is gamma = -2*pi*f*q_max*shift/charge
+// and the densities' cycle modulation is folded into its rms and mean.
+struct RingNoise {
+    double white = 0;    // mean over the cycle, A^2/Hz
+    double flicker = 0;  // mean over the cycle, A^2
+    double isf_rms = 0;
+    double isf_dc = 0;
+};
+RingNoise ring_noise(const KickFit& kicks, double charge, double charge_max, const std::vector<NoiseFit>& points);
+
+// Largest and smallest relative step between neighbours, value[k]/value[k-1] - 1,
+// and the index k of each. Throws on fewer than two values or a value that is
+// not positive and finite.
+struct StepRange {
+    double largest = 0, smallest = 0;
+    std::size_t largest_at = 0, smallest_at = 0;
+};
+StepRange relative_steps(const std::vector<double>& values);
+
+// Every code of a binary-weighted DAC from its value at code 0 and with each
+// bit alone: value(code) = zero + sum of (bit alone - zero) over its set bits.
+std::array<double, 256> superpose_bits(double zero, const std::array<double, 8>& bit_alone);
+
+}  // namespace pll

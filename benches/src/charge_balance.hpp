@@ -1,0 +1,63 @@
+// Pump charge balance
+#pragma once
+
+#include <functional>
+#include <vector>
+
+#include "trace.hpp"
+
+namespace pll {
+
+// Charge carried by a current trace over [start, stop], by the trapezoid
+// rule. Throws when the window is empty, reaches outside the trace, or meets
+// a value that is not finite.
+double net_charge(const Trace& current, double start, double stop);
+
+// One reference cycle: the feedback edge minus the reference edge at the PFD
+// inputs (positive: feedback lags), and the net charge into vctrl over the
+// cycle.
+struct ChargePoint {
+    double phase = 0;
+    double charge = 0;
+};
+
+// Pairs each reference edge with the one feedback edge within half a window
+// of it, and integrates the current over the window, which starts `lead`
+// before the reference edge. Throws when a reference edge has no feedback
+// edge or two, or when a window reaches outside the trace.
+std::vector<ChargePoint> cycle_charges(const Trace& current, const std::vector<double>& reference_edges,
+                                       const std::vector<double>& feedback_edges, double window, double lead);
+
+// Runs simulations at the requested phases and returns one point for each.
+using ChargeEvaluation = std::function<std::vector<ChargePoint>(const std::vector<double>& phases)>;
+
+struct ChargeZero {
+    double phase = 0;        // s, where the net charge a cycle is zero
+    int evaluations = 0;     // calls of the evaluation
+    bool bracketed = false;  // the limit was reached, and phase is the outer end of a bracket
+};
+
+// Secant search for the phase at which the net charge is zero, kept to a
+// pair of points that brackets the zero once one is found (false position).
+// The first evaluation asks for `first` and `second` together, each later
+// one for the latest estimate alone. It stops when the next step is within
+// tolerance. After `limit` evaluations it returns the end of larger
+// magnitude of a pair that brackets the zero, marked as bracketed, and
+// throws when it holds none. It throws on a flat or non-finite charge, or
+// when an evaluation returns the wrong number of points.
+ChargeZero find_charge_zero(const ChargeEvaluation& evaluate, double first, double second, double tolerance,
+                            int limit);
+
+// The entry of largest magnitude, with its sign. Throws on an empty list or
+// a value that is not finite.
+double signed_worst(const std::vector<double>& values);
+
+// Mean and sample standard deviation. Throws on fewer than two values or a
+// value that is not finite.
+struct Spread {
+    double mean = 0;
+    double sigma = 0;
+};
+Spread spread_of(const std::vector<double>& values);
+
+}  // namespace pll

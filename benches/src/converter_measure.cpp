@@ -1,0 +1,116 @@
+// V-to-I converter measurements
+#include "converter_measure.hpp"
+
+#include <cmath>
+#include <stdexcept>
+#include <string>
+
+namespace pll {
+
+namespace {
+
+void require_finite(const std::vector<double>& values, const char* what) {
+    for (const double value : values)
+        if (!std::isfinite(value)) throw std::runtime_error(std::string(what) + " holds a value that is not finite");
+}
+
+}  // namespace
+
+DacLinearity dac_linearity(const std::vector<double>& values) {
+    if (values.size() < 3) throw std::runtime_error("a DAC transfer needs at least three codes");
+    require_finite(values, "the DAC transfer");
+
+    DacLinearity result;
+    result.lsb = (values.back() - values.front()) / static_cast<double>(values.size() - 1);
+    if (!(result.lsb > 0)) throw std::runtime_error("the DAC transfer does not rise from its first to its last code");
+
+    // Walk the steps
+    result.largest_step_lsb = -INFINITY;
+    result.smallest_step_lsb = INFINITY;
+    result.worst_dnl_lsb = -1;
+    for (std::size_t code = 0; code + 1 < values.size(); ++code) {
+        const double step = (values[code + 1] - values[code]) / result.lsb;
+        if (step > result.largest_step_lsb) result.largest_step_lsb = step;
+        if (step < result.smallest_step_lsb) result.smallest_step_lsb = step;
+        if (std::fabs(step - 1) > result.worst_dnl_lsb) {
+            result.worst_dnl_lsb = std::fabs(step - 1);
+            result.worst_code = code;
+        }
+    }
+    return result;
+}
+
+std::vector<double> transfer_from_bits(double zero, const std::vector<double>& single_bits) {
+    if (single_bits.empty() || single_bits.size() > 16) throw std::runtime_error("a DAC needs 1 to 16 bits");
+    require_finite(single_bits, "the bit values");
+    require_finite({zero}, "the zero-code value");
+    std::vector<double> transfer(std::size_t(1) << single_bits.size(), zero);
+    for (std::size_t code = 0; code < transfer.size(); ++code)
+        for (std::size_t bit = 0; bit < single_bits.size(); ++bit)
+            if ((code >> bit) & 1) transfer[code] += single_bits[bit] - zero;
+    return transfer;
+}
+
+double largest_relative_step(const std::vector<double>& values) {
+    if (values.size() < 2) throw std::runtime_error("a relative step needs at least two codes");
+    require_finite(values, "the DAC transfer");
+    double largest = -INFINITY;
+    for (std::size_t code = 0; code + 1 < values.size(); ++code) {
+        if (!(values[code] > 0)) throw std::runtime_error("a relative step needs positive values");
+        largest = std::fmax(largest, (values[code + 1] - values[code]) / values[code]);
+    }
+    return largest;
+}
+
+SineFit fit_sine(const std::vector<double>& times, const std::vector<double>& values, double frequency) {
+    if (times.size() != values.size()) throw std::runtime_error("sine fit: times and values differ in length");
+    if (times.size() < 8) throw std::runtime_error("sine fit: fewer than eight points");
+    require_finite(times, "sine fit times");
+    require_finite(values, "sine fit values");
+    if (!(frequency > 0) || !std::isfinite(frequency)) throw std::runtime_error("sine fit: bad frequency");
+    if (!(times.back() - times.front() >= 0.5 / frequency))
+        throw std::runtime_error("sine fit: the samples span less than half a period");
+
+    // Solve the 3x3 normal equations for mean, sine and cosine
+    const double omega = 2 * M_PI * frequency;
+    double matrix[3][4] = {};
+    for (std::size_t point = 0; point < times.size(); ++point) {
+        const double basis[3] = {1, std::sin(omega * times[point]), std::cos(omega * times[point])};
+        for (int row = 0; row < 3; ++row) {
+            for (int column = 0; column < 3; ++column) matrix[row][column] += basis[row] * basis[column];
+            matrix[row][3] += basis[row] * values[point];
+        }
+    }
+    for (int pivot = 0; pivot < 3; ++pivot) {
+        int best = pivot;
+        for (int row = pivot + 1; row < 3; ++row)
+            if (std::fabs(matrix[row][pivot]) > std::fabs(matrix[best][pivot])) best = row;
+        for (int column = 0; column < 4; ++column) std::swap(matrix[pivot][column], matrix[best][column]);
+        if (std::fabs(matrix[pivot][pivot]) < 1e-12 * times.size())
+            throw std::runtime_error("sine fit: the samples cannot separate sine from cosine");
+        for (int row = 0; row < 3; ++row) {
+            if (row == pivot) continue;
+            const double factor = matrix[row][pivot] / matrix[pivot][pivot];
+            for (int column = pivot; column < 4; ++column) matrix[row][column] -= factor * matrix[pivot][column];
+        }
+    }
+    SineFit fit;
+    fit.mean = matrix[0][3] / matrix[0][0];
+    fit.amplitude = std::hypot(matrix[1][3] / matrix[1][1], matrix[2][3] / matrix[2][2]);
+    return fit;
+}
+
+CycleFrequencies cycle_frequencies(const std::vector<double>& edges) {
+    if (edges.size() < 2) throw std::runtime_error("cycle frequencies need at least two edges");
+    require_finite(edges, "the edge list");
+    CycleFrequencies result;
+    for (std::size_t edge = 0; edge + 1 < edges.size(); ++edge) {
+        const double period = edges[edge + 1] - edges[edge];
+        if (!(period > 0)) throw std::runtime_error("edges do not rise in time");
+        result.time.push_back(0.5 * (edges[edge] + edges[edge + 1]));
+        result.frequency.push_back(1 / period);
+    }
+    return result;
+}
+
+}  // namespace pll

@@ -1,0 +1,53 @@
+# Loop model library, bound generator and tests
+
+MODEL_SOURCES := $(filter-out model/src/verilated_controller%,$(wildcard model/src/*.cpp))
+MODEL_HEADERS := $(wildcard model/src/*.hpp)
+MODEL_OBJECTS := $(patsubst model/src/%.cpp,build/model/%.o,$(MODEL_SOURCES))
+MODEL_LIBRARY := build/model/libpllmodel.a
+
+MODEL_LIBS += $(MODEL_LIBRARY)
+MODEL_INCLUDES += -Imodel/src
+ALL_TARGETS += $(BUILD)/test_model $(BUILD)/pll_bounds $(BUILD)/pll_noise $(BUILD)/pll_model
+TEST_TARGETS += test-model
+
+.PHONY: test-model bounds phase-noise-plot
+
+build/model/%.o: model/src/%.cpp $(MODEL_HEADERS)
+	@mkdir -p build/model
+	$(CXX) $(CXXFLAGS) -Imodel/src -c -o $@ $<
+
+$(MODEL_LIBRARY): $(MODEL_OBJECTS)
+	@rm -f $@
+	ar rcs $@ $^
+
+$(BUILD)/test_model: $(wildcard model/tests/*.cpp) $(wildcard model/tests/*.hpp) tests/check.hpp $(MODEL_LIBRARY)
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -Imodel/src -Imodel/tests -Itests -DCASES_DIR='"tests/cases"' -o $@ \
+		$(wildcard model/tests/*.cpp) $(MODEL_LIBRARY)
+
+$(BUILD)/pll_bounds: model/tools/make_bounds.cpp $(MODEL_LIBRARY)
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -Imodel/src -o $@ $< $(MODEL_LIBRARY)
+
+$(BUILD)/pll_noise: model/tools/noise_table.cpp $(MODEL_LIBRARY)
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) -Imodel/src -o $@ $< $(MODEL_LIBRARY)
+
+# Rows and cases from parameter files, with the Verilated pll_ctrl
+$(BUILD)/pll_model: model/tools/run_model.cpp $(MODEL_LIBRARY) $(MODEL_LIBS)
+	@mkdir -p $(BUILD)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -o $@ $< $(MODEL_LIBS) $(MODEL_LDFLAGS)
+
+test-model: $(BUILD)/test_model
+	$(BUILD)/test_model
+
+# Regenerates the bound table from the parameters that the model bench wrote
+# at tt, ss and ff with --out build/signoff/model-CORNER (BOUND_PARAMETERS lists the files)
+BOUND_PARAMETERS ?= $(wildcard $(foreach corner,tt ss ff,build/signoff/model-$(corner)/spec/model/$(corner)/parameters.txt))
+bounds: $(BUILD)/pll_bounds
+	$(BUILD)/pll_bounds rtl/pll_bounds.svh $(BOUND_PARAMETERS)
+
+# Draws doc/phase_noise_tt.png from the tt parameters at one code (PLOT_CODE = zeta icp16 gain)
+PLOT_CODE ?= 1 64 128
+phase-noise-plot: $(BUILD)/pll_noise
+	model/tools/plot_phase_noise.sh $(PLOT_CODE)

@@ -1,0 +1,380 @@
+// Event-driven loop model
+#include "loop_model.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <deque>
+#include <limits>
+#include <random>
+#include <stdexcept>
+
+#include "analysis.hpp"
+
+namespace pll::model {
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double never = std::numeric_limits<double>::infinity();
+
+// Sampler bits s2 s1 s0 for each sixth of the ring cycle after p0 rises
+constexpr int sampler_states[6] = {0b011, 0b001, 0b101, 0b100, 0b110, 0b010};
+
+// Normal draws by Box-Muller, so that a seed gives the same run with every library
+class Normal {
+public:
+    explicit Normal(unsigned seed) : engine_(seed) {}
+    double operator()() {
+        if (spare_valid_) {
+            spare_valid_ = false;
+            return spare_;
+        }
+        double u1;
+        do u1 = uniform(); while (u1 <= 0);
+        const double u2 = uniform();
+        const double radius = std::sqrt(-2 * std::log(u1));
+        spare_ = radius * std::sin(2 * pi * u2);
+        spare_valid_ = true;
+        return radius * std::cos(2 * pi * u2);
+    }
+
+private:
+    double uniform() { return (engine_() >> 5) * (1.0 / 134217728.0); }
+    std::mt19937 engine_;
+    double spare_ = 0;
+    bool spare_valid_ = false;
+};
+
+// One Ornstein-Uhlenbeck term of the flicker frequency noise
+struct FlickerTerm {
+    double decay = 0;   // over one reference period
+    double drive = 0;   // standard deviation of the innovation
+    double value = 0;   // rad/s
+};
+
+}  // namespace
+
+struct LoopModel::State {
+    const Parameters& parameters;
+    Controller& controller;
+    RunOptions options;
+    Normal normal;
+
+    // Corner blend for the warming case
+    const Parameters* other = nullptr;
+    double weight = 0;
+
+    double time = 0;
+    double period = 0;
+
+    // Filter: vctrl on C3, and the voltage on C
+    double vctrl = 0, vseries = 0;
+
+    // Control and offset paths behind their poles
+    double control_filtered = 0;  // vctrl - vref after the V-to-I pole
+    double offset_filtered = 0;   // offset factor - 1 after the offset pole
+
+    // Ring phase in cycles and the divider
+    double theta = 0;
+    double next_feedback_theta = 0;
+    int active_ratio = 16;
+    double frequency = 0;         // at `time`
+    double fastest = 0;           // since the last record
+
+    // PFD and unlock detector
+    bool up = false, down = false;
+    double up_time = 0, down_time = 0;
+    double reset_time = never;
+    double next_reference = 0;
+    bool reference_running = true;
+    double feedback_arrival = never;
+    bool slip_ref = false, slip_fb = false;
+
+    // Sampler, retimed twice
+    std::deque<int> sampled{0, 0};
+
+    // Noise
+    double white_step_cycles = 0;
+    double reference_jitter_s = 0;
+    double pump_charge_c = 0;
+    std::vector<FlickerTerm> flicker;
+
+    ControllerOutputs codes;
+    std::vector<CycleRecord> records;
+
+    State(const Parameters& p, Controller& c, const RunOptions& o)
+        : parameters(p), controller(c), options(o), normal(o.seed) {}
+
+    int ratio_code() const { return 2 * (std::clamp(codes.sel, 0, 4) + 4); }
+
+    // Ring frequency at a filter and path state, with ripple
+    double ring_hz(double at_time, double control, double offset) const {
+        auto one = [&](const Parameters& p) {
+            const int band = std::clamp(codes.band, 0, band_codes - 1);
+            const double current = p.band_current_a[band] * (1 + offset) + control_current(p, codes.gain, control);
+            return ring_frequency(p, std::max(current, 1e-9));
+        };
+        double f = one(parameters);
+        if (other && weight > 0) f = (1 - weight) * f + weight * one(*other);
+        if (options.ripple_v > 0)
+            f *= 1 + supply_sensitivity(parameters, options.ripple_hz) * options.ripple_v / 0.01 *
+                         std::sin(2 * pi * options.ripple_hz * at_time);
+        return f;
+    }
+
+    double pump_current() const {
+        double current = parameters.vctrl_leakage_a;
+        if (codes.pump_en) {
+            const int code = std::clamp(codes.icp, 0, dac_codes - 1);
+            if (up) current += parameters.icp_up_a[code];
+            if (down) current -= parameters.icp_down_a[code];
+        }
+        return current;
+    }
+
+    double offset_target() const {
+        return parameters.offset_factor[std::clamp(codes.offset, 0, dac_codes - 1)] - 1;
+    }
+
+    // Advance every continuous state by h with the PFD fixed
+    struct Snapshot {
+        double vctrl, vseries, control, offset, theta, frequency;
+    };
+    Snapshot advance(double h) const {
+        Snapshot next{};
+        const double r = parameters.resistance_ohm[std::clamp(codes.zeta, 0, damping_codes - 1)];
+        const double c = parameters.capacitance_f, c3 = parameters.capacitance3_f;
+        double mean_vctrl = parameters.vref_v;
+        if (codes.vc_preset) {
+            next.vctrl = next.vseries = parameters.vref_v;
+        } else {
+            // Closed form: the total charge ramps and the difference across R relaxes
+            const double current = pump_current();
+            const double charge = c3 * vctrl + c * vseries;
+            const double tau = r * c * c3 / (c + c3);
+            const double settled = current * r * c / (c + c3);
+            const double start = vctrl - vseries - settled;
+            const double decay = std::exp(-h / tau);
+            const double difference = settled + start * decay;
+            next.vctrl = (charge + current * h + c * difference) / (c + c3);
+            next.vseries = next.vctrl - difference;
+            const double mean_difference = settled + (h > 0 ? start * tau * (1 - decay) / h : start);
+            mean_vctrl = (charge + 0.5 * current * h + c * mean_difference) / (c + c3);
+        }
+
+        // Pass the mean of each path's input through its pole
+        auto pole_step = [h](double value, double input, double rate, double& mean) {
+            const double decay = std::exp(-rate * h);
+            mean = input + (rate * h > 1e-12 ? (value - input) * (1 - decay) / (rate * h) : value - input);
+            return input + (value - input) * decay;
+        };
+        double control_mean = 0, offset_mean = 0;
+        next.control = pole_step(control_filtered, mean_vctrl - parameters.vref_v, 2 * pi * parameters.vi_pole_hz,
+                                 control_mean);
+        const double pole = codes.fast_settle ? parameters.fast_settle_pole_hz : parameters.offset_pole_hz;
+        next.offset = pole_step(offset_filtered, offset_target(), 2 * pi * pole, offset_mean);
+        next.frequency = ring_hz(time + h, next.control, next.offset);
+        next.theta = theta + h * ring_hz(time + 0.5 * h, control_mean, offset_mean);
+        return next;
+    }
+
+    void commit(const Snapshot& next, double h) {
+        vctrl = next.vctrl;
+        vseries = next.vseries;
+        control_filtered = next.control;
+        offset_filtered = next.offset;
+        theta = next.theta;
+        frequency = next.frequency;
+        fastest = std::max(fastest, frequency);
+        time += h;
+    }
+
+    ControllerInputs inputs() const {
+        ControllerInputs in;
+        in.state = sampled.front();
+        in.slip_ref = slip_ref;
+        in.slip_fb = slip_fb;
+        // A higher trim code lowers the comparator's trip point
+        const double trim = (codes.cmp_trim - 16) * parameters.comparator_trim_step_v;
+        in.vc_high = vctrl - parameters.vref_v + parameters.comparator_offset_v + trim > 0;
+        return in;
+    }
+
+    void apply_codes() { codes = controller.outputs(); }
+
+    // Both PFD inputs have risen: record the cycle and schedule the reset
+    void both_high() {
+        reset_time = time + parameters.pfd_reset_s;
+        if (options.noise && pump_charge_c > 0 && codes.pump_en) {
+            const double charge = pump_charge_c * normal();
+            vctrl += charge / parameters.capacitance3_f;
+        }
+        CycleRecord record;
+        record.time_s = up_time;
+        record.phase_error_s = down_time - up_time;
+        record.vctrl_v = vctrl;
+        record.frequency_hz = frequency;
+        record.shortest_half_period_s = fastest > 0 ? 0.5 / fastest : 0;
+        record.ratio = active_ratio;
+        record.state = sampled.back();
+        record.codes = codes;
+        if (options.keep_cycles) records.push_back(record);
+        fastest = frequency;
+        if (on_cycle_pending) on_cycle_pending(record);
+    }
+
+    void reference_edge() {
+        slip_ref = up;
+        if (reset_time == never) {
+            if (!up) up_time = time;
+            up = true;
+            if (down) both_high();
+        }
+
+        // Sample the ring at the delayed edge
+        const double delay = parameters.reference_delay_s +
+                             parameters.sample_delay_s[std::clamp(codes.dly, 0, delay_codes - 1)];
+        const double phase = theta + frequency * delay;
+        const int sixth = static_cast<int>(std::floor(6 * (phase - std::floor(phase)))) % 6;
+        sampled.push_back(sampler_states[sixth]);
+        const ControllerInputs in = inputs();
+        sampled.pop_front();
+
+        // Add one period of phase noise
+        if (options.noise) {
+            double drift = white_step_cycles * normal();
+            for (FlickerTerm& term : flicker) {
+                term.value = term.value * term.decay + term.drive * normal();
+                drift += term.value * period / (2 * pi);
+            }
+            theta += drift;
+        }
+
+        controller.clock_reference(in);
+        apply_codes();
+
+        next_reference = reference_running ? time + period + (options.noise ? reference_jitter_s * normal() : 0) : never;
+    }
+
+    void feedback_edge() {
+        feedback_arrival = never;
+        slip_fb = down;
+        if (reset_time == never) {
+            if (!down) down_time = time;
+            down = true;
+            if (up) both_high();
+        }
+        controller.clock_feedback(inputs());
+        apply_codes();
+    }
+
+    void reset_pfd() {
+        reset_time = never;
+        up = down = false;
+    }
+
+    // Runs the events and the continuous state up to `end`
+    void run(double end) {
+        const double largest_step = 0.5e-9;
+        while (time < end) {
+            const double next_event = std::min({end, next_reference, reset_time, feedback_arrival});
+            double h = std::min(next_event - time, largest_step);
+            if (h < 0) h = 0;
+            Snapshot next = advance(h);
+
+            // Cut the step at the ring's terminal count
+            if (next.theta >= next_feedback_theta && h > 0) {
+                // Newton on the crossing, from the mean rate over the step
+                double cut = h * (next_feedback_theta - theta) / (next.theta - theta);
+                for (int i = 0; i < 3; ++i) {
+                    next = advance(cut);
+                    cut = std::clamp(cut + (next_feedback_theta - next.theta) / next.frequency, 0.0, h);
+                }
+                const double high = cut;
+                next = advance(high);
+                next.theta = next_feedback_theta;
+                commit(next, high);
+                next_feedback_theta += active_ratio = ratio_code();
+                feedback_arrival = time + parameters.feedback_delay_s;
+                continue;
+            }
+            commit(next, h);
+
+            if (time >= feedback_arrival) feedback_edge();
+            if (time >= reset_time) reset_pfd();
+            if (time >= next_reference) reference_edge();
+        }
+    }
+
+    std::function<void(const CycleRecord&)> on_cycle_pending;
+};
+
+LoopModel::LoopModel(const Parameters& parameters, Controller& controller, const RunOptions& options)
+    : state_(std::make_unique<State>(parameters, controller, options)) {
+    validate(parameters);
+    State& s = *state_;
+    s.period = 1 / parameters.reference_hz;
+
+    // Noise sequences at the lock frequency of N = 16
+    const double ring_hz = 16 * parameters.reference_hz;
+    const double scale = ring_hz / parameters.ring_noise_frequency_hz;
+    const double q2 = parameters.ring_charge_max_c * parameters.ring_charge_max_c;
+    const double white = parameters.ring_stages * parameters.ring_isf_rms * parameters.ring_isf_rms *
+                         parameters.ring_white_a2_per_hz / (q2 * 4 * pi * pi) * scale * scale;
+    s.white_step_cycles = std::sqrt(2 * pi * pi * white * s.period) / (2 * pi);
+    const double flicker = parameters.ring_stages * parameters.ring_isf_dc * parameters.ring_isf_dc *
+                           parameters.ring_flicker_a2 / q2 * scale * scale;  // S_omega = flicker / f
+    const double ratio = 3.0;
+    for (double rate = 2 * pi * 3e3; rate < 2 * pi * 1e9; rate *= ratio) {
+        FlickerTerm term;
+        term.decay = std::exp(-rate * s.period);
+        const double variance = flicker * std::log(ratio);
+        term.drive = std::sqrt(variance * (1 - term.decay * term.decay));
+        s.flicker.push_back(term);
+    }
+    s.reference_jitter_s = std::sqrt(parameters.reference_path_s2_per_hz * parameters.reference_hz / 2);
+    s.pump_charge_c = std::sqrt(parameters.pump_white_a2_per_hz / 2 * parameters.pfd_reset_s);
+
+    // Start from reset with the filter at rest
+    controller.reset();
+    s.apply_codes();
+    s.vctrl = s.vseries = options.start_locked || options.control_start_v < 0 ? parameters.vref_v : options.control_start_v;
+    s.offset_filtered = s.offset_target();
+    s.control_filtered = s.vctrl - parameters.vref_v;
+    s.frequency = s.ring_hz(0, s.control_filtered, s.offset_filtered);
+    s.active_ratio = s.ratio_code();
+
+    // Place the first fb edge start_phase_error after the first reference edge
+    s.next_reference = s.period;
+    s.next_feedback_theta = s.active_ratio;
+    s.theta = s.next_feedback_theta -
+              s.frequency * (s.period + options.start_phase_error_s - parameters.feedback_delay_s);
+}
+
+LoopModel::~LoopModel() = default;
+
+void LoopModel::run_until(double time_s) {
+    state_->on_cycle_pending = on_cycle;
+    state_->run(time_s);
+}
+
+void LoopModel::run_cycles(long cycles) { run_until(state_->time + cycles * state_->period); }
+
+void LoopModel::set_reference_running(bool running) {
+    State& s = *state_;
+    if (running && !s.reference_running) s.next_reference = s.time + s.period;
+    if (!running) s.next_reference = never;
+    s.reference_running = running;
+}
+
+void LoopModel::blend_with(const Parameters& other, double weight) {
+    state_->other = &other;
+    state_->weight = std::clamp(weight, 0.0, 1.0);
+}
+
+double LoopModel::time_s() const { return state_->time; }
+double LoopModel::vctrl_v() const { return state_->vctrl; }
+double LoopModel::frequency_hz() const { return state_->frequency; }
+const std::vector<CycleRecord>& LoopModel::cycles() const { return state_->records; }
+
+}  // namespace pll::model

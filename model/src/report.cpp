@@ -1,0 +1,193 @@
+// Model rows and cases at one corner
+#include "report.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+#include <stdexcept>
+#include <tuple>
+
+namespace pll::model {
+
+namespace {
+
+const double ripple = 0.01;
+
+// Damping code whose grid holds the lowest jitter with ripple, among the non-empty sets
+int chosen_damping(const Parameters& parameters, const BoundTable& table) {
+    int best = -1;
+    double lowest = 1e300;
+    const int speed = speed_class(parameters);
+    for (int zeta = 0; zeta < damping_codes; ++zeta) {
+        const Bound& bound = table[zeta][speed];
+        if (bound.empty()) continue;
+        const double jitter = best_jitter_ps(parameters, zeta, bound, ripple);
+        if (jitter < lowest) lowest = jitter, best = zeta;
+    }
+    return best;
+}
+
+// The same corner with every band half a step higher, so that N = 14 picks the other band
+Parameters band_shifted(const Parameters& parameters) {
+    Parameters shifted = parameters;
+    const double half = std::sqrt(parameters.band_current_a[9] / parameters.band_current_a[8]);
+    for (double& current : shifted.band_current_a) current *= half;
+    return shifted;
+}
+
+std::string code_text(const GridCodes& code) { return std::to_string(code.icp16) + "/" + std::to_string(code.gain); }
+
+}  // namespace
+
+void report_corner(const Parameters& parameters, const BoundTable& table, Controller& controller,
+                   const FigureSink& figure, const ProgressSink& progress) {
+    const int speed = speed_class(parameters);
+    progress("band " + std::to_string(band_at_16(parameters)) + " at 4 GHz, speed class " + std::to_string(speed));
+
+    // Linearised rows over every reachable code at every N
+    CodeFigures worst;
+    double jitter = 0;
+    int reachable = 0;
+    for (int zeta = 0; zeta < damping_codes; ++zeta) {
+        const Bound& bound = table[zeta][speed];
+        if (bound.empty()) continue;
+        ++reachable;
+        const CodeFigures figures = bounded_figures(parameters, table, zeta);
+        worst.phase_margin_min_deg = std::min(worst.phase_margin_min_deg, figures.phase_margin_min_deg);
+        worst.bandwidth_min_hz = std::min(worst.bandwidth_min_hz, figures.bandwidth_min_hz);
+        worst.bandwidth_max_hz = std::max(worst.bandwidth_max_hz, figures.bandwidth_max_hz);
+        for (const GridCodes code : {weakest_code(parameters, bound), strongest_code(parameters, bound)})
+            jitter = std::max(jitter, jitter_with_ripple_ps(parameters, zeta, code.icp16, code.gain, 0));
+        progress("zeta " + std::to_string(zeta) + ": least margin " + std::to_string(figures.phase_margin_min_deg) +
+                 " deg, fc " + std::to_string(figures.bandwidth_min_hz * 1e-6) + " to " +
+                 std::to_string(figures.bandwidth_max_hz * 1e-6) + " MHz over N = 8 to 16");
+    }
+    if (reachable == 0) throw std::runtime_error("every bound set of speed class " + std::to_string(speed) + " is empty");
+    figure("pm_min_deg", worst.phase_margin_min_deg);
+    figure("bw_min_mhz", worst.bandwidth_min_hz * 1e-6);
+    figure("bw_max_mhz", worst.bandwidth_max_hz * 1e-6);
+    figure("jitter_rms_ps", jitter);
+
+    // Check the table at the four passive crossings
+    for (const auto& [r, c, name] : {std::make_tuple(0.8, 0.8, "rc_low"), std::make_tuple(1.2, 1.2, "rc_high"),
+                                     std::make_tuple(0.8, 1.2, "r_low_c_high"), std::make_tuple(1.2, 0.8, "r_high_c_low")}) {
+        const Parameters crossed = with_passives(parameters, r, c);
+        CodeFigures figures;
+        for (int zeta = 0; zeta < damping_codes; ++zeta) {
+            if (table[zeta][speed_class(crossed)].empty()) continue;
+            const CodeFigures one = bounded_figures(crossed, table, zeta);
+            figures.phase_margin_min_deg = std::min(figures.phase_margin_min_deg, one.phase_margin_min_deg);
+            figures.bandwidth_min_hz = std::min(figures.bandwidth_min_hz, one.bandwidth_min_hz);
+            figures.bandwidth_max_hz = std::max(figures.bandwidth_max_hz, one.bandwidth_max_hz);
+        }
+        const std::string stem = std::string("case_") + name;
+        figure(stem + "_pm_min_deg", figures.phase_margin_min_deg);
+        figure(stem + "_bw_min_mhz", figures.bandwidth_min_hz * 1e-6);
+        figure(stem + "_bw_max_mhz", figures.bandwidth_max_hz * 1e-6);
+    }
+
+    // Run the event-driven cases on the damping code with the best grid
+    const int zeta = chosen_damping(parameters, table);
+    const Bound& bound = table[zeta][speed];
+    progress("event-driven cases at zeta " + std::to_string(zeta) + ", icp16 " + std::to_string(bound.icp16_min) + ".." +
+             std::to_string(bound.icp16_max) + ", gain " + std::to_string(bound.gain_min) + ".." +
+             std::to_string(bound.gain_max));
+    RunOptions options;
+    options.seed = 1;
+
+    // A case that cannot run prints no figures, so its rows fail, and the others go on
+    int failed = 0;
+    auto guarded = [&](const std::string& name, const std::function<void()>& body) {
+        try {
+            body();
+        } catch (const std::exception& error) {
+            progress(name + " not run: " + error.what());
+            ++failed;
+        }
+    };
+
+    // N step 12 to 14 at the slowest code, in both band-choice outcomes
+    guarded("N step", [&] {
+        double step_error = 0, pulse = 100;
+        for (const Parameters& corner : {parameters, band_shifted(parameters)}) {
+            const StepFigures step = nstep_case(corner, controller, zeta, weakest_code(corner, bound), options, 20e-3);
+            if (!step.locked) throw std::runtime_error("the loop did not lock at N = 12 before the N step");
+            progress("N step from band " + std::to_string(step.band12) + " offset " + std::to_string(step.offset12) +
+                     " to band " + std::to_string(step.band14) + " offset " + std::to_string(step.offset14) + ": " +
+                     std::to_string(step.error_ps) + " ps after 400 ns, shortest half period " +
+                     std::to_string(step.pulse_pct) + " %");
+            step_error = std::max(step_error, step.error_ps);
+            pulse = std::min(pulse, step.pulse_pct);
+        }
+        figure("nstep_error_ps", step_error);
+        figure("nstep_pulse_pct", pulse);
+    });
+
+    // Search from the highest and then the lowest bandwidth, with ripple
+    for (const bool high : {true, false}) {
+        const char* name = high ? "search from the highest bandwidth" : "search from the lowest bandwidth";
+        guarded(name, [&] {
+            options.ripple_v = ripple;
+            const GridCodes start = high ? strongest_code(parameters, bound) : weakest_code(parameters, bound);
+            const SearchFigures search = search_case(parameters, controller, zeta, bound, start, options, 80e-3);
+            if (!search.locked || !search.finished) throw std::runtime_error("the background search did not run to its end");
+            progress("search from " + code_text(start) + " ended at " + code_text(search.end) + " after " +
+                     std::to_string(search.search_time_s * 1e3) + " ms: " + std::to_string(search.end_jitter_ps) +
+                     " ps against the grid's best " + std::to_string(search.best_jitter_ps) + " ps, largest error " +
+                     std::to_string(search.step_error_ps) + " ps");
+            figure(high ? "cal_jitter_ratio" : "case_low_start_jitter_ratio", search.jitter_ratio);
+            figure(high ? "cal_step_error_ps" : "case_low_start_step_error_ps", search.step_error_ps);
+        });
+    }
+
+    // Detector ordering from the lowest to the highest bandwidth, and one search step
+    for (const double level : {0.0, ripple}) {
+        guarded(level > 0 ? "detector case with ripple" : "detector case", [&] {
+            options.ripple_v = level;
+            std::vector<ReadingPoint> points;
+            for (const GridCodes& code : codes_across(parameters, bound, 5)) {
+                points.push_back(reading_point(parameters, controller, zeta, code, options, 4, 20e-3));
+                const ReadingPoint& point = points.back();
+                if (!point.locked || point.readings < 4) throw std::runtime_error("no lock or no readings at code " + code_text(code));
+                progress("detector at " + code_text(code) + (level > 0 ? " with ripple" : "") + ": fc " +
+                         std::to_string(point.bandwidth_hz * 1e-6) + " MHz, jitter " + std::to_string(point.jitter_ps) +
+                         " ps, mean reading " + std::to_string(point.reading_mean) + ", spread " +
+                         std::to_string(point.reading_spread));
+            }
+            const std::string suffix = level > 0 ? "_ripple" : "";
+            figure("case_detector_discordant" + suffix, discordant_pairs(points));
+
+            // One search step (8 icp16 codes) up from the lowest-bandwidth code
+            GridCodes stepped = points.front().code;
+            stepped.icp16 = std::min(stepped.icp16 + 8, 255);
+            const ReadingPoint next = reading_point(parameters, controller, zeta, stepped, options, 4, 20e-3);
+            if (!next.locked || next.readings < 4) throw std::runtime_error("no lock or no readings at code " + code_text(stepped));
+            const double spread = std::max(points.front().reading_spread, next.reading_spread);
+            figure("case_detector_step_over_spread" + suffix,
+                   std::abs(next.reading_mean - points.front().reading_mean) / std::max(spread, 1.0));
+        });
+    }
+    figure("failed_cases", failed);
+}
+
+void report_warming(const Parameters& cold, const Parameters& hot, const BoundTable& table, Controller& controller,
+                    const FigureSink& figure, const ProgressSink& progress) {
+    const int speed = speed_class(cold);
+    int zeta = 0;
+    while (zeta < damping_codes && table[zeta][speed].empty()) ++zeta;
+    if (zeta == damping_codes) throw std::runtime_error("every bound set of the cold corner's class is empty");
+    RunOptions options;
+    options.seed = 1;
+
+    // Warm over 4 ms, time for 250 offset steps at one a 4096-cycle window
+    const WarmingFigures warming = warming_case(cold, hot, controller, zeta, table[zeta][speed], options, 4e-3, 20e-3);
+    if (!warming.locked) throw std::runtime_error("no lock at the cold corner");
+    progress("warming from " + cold.corner + " to " + hot.corner + ": offset " + std::to_string(warming.offset_start) +
+             " to " + std::to_string(warming.offset_end) + (warming.lost ? ", lock lost" : ", lock held") +
+             (warming.recal_request ? ", new start-up asked" : ""));
+    figure("case_warm_lock_lost", warming.lost ? 1 : 0);
+    figure("case_warm_error_ps", warming.error_ps);
+    figure("case_warm_offset_end", warming.offset_end);
+}
+
+}  // namespace pll::model

@@ -1,0 +1,113 @@
+// Loop cases run with pll_ctrl
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "controller.hpp"
+#include "loop_model.hpp"
+
+namespace pll::model {
+
+// pll_ctrl register map, as far as the cases use it
+namespace registers {
+inline constexpr int ratio = 0x00;
+inline constexpr int threshold = 0x02;
+inline constexpr int command = 0x06;
+inline constexpr int status = 0x07;
+inline constexpr int sequencer = 0x08;
+inline constexpr int reading = 0x09;
+inline constexpr int loop = 0x0b;
+inline constexpr int ring = 0x0c;
+inline constexpr int detector = 0x0d;
+inline constexpr int bounds = 0x20;
+inline constexpr unsigned status_lock = 1u << 0;
+inline constexpr unsigned status_search = 1u << 7;
+inline constexpr unsigned status_startup_done = 1u << 8;
+inline constexpr unsigned command_search = 1u << 1;
+}  // namespace registers
+
+// Writes one bound set into the controller's bound registers
+void write_bound(Controller& controller, int zeta, int speed, const Bound& bound);
+
+// Writes a table in which only `zeta` holds `bound`, in every class
+void write_single_bound(Controller& controller, int zeta, const Bound& bound);
+
+// Runs until start-up is done and the loop reports lock, or the limit passes
+bool run_until_locked(LoopModel& model, Controller& controller, double limit_s);
+
+// Codes of the grid's extremes: the strengths at N = 16 at the bound's ends
+struct GridCodes {
+    int icp16 = 0, gain = 0;
+};
+GridCodes strongest_code(const Parameters& parameters, const Bound& bound);
+GridCodes weakest_code(const Parameters& parameters, const Bound& bound);
+
+// Integrated jitter at N = 16 with the ripple's wander added, in ps
+double jitter_with_ripple_ps(const Parameters& parameters, int zeta, int icp16, int gain, double ripple_v);
+
+// Lowest such jitter over the codes inside a bound
+double best_jitter_ps(const Parameters& parameters, int zeta, const Bound& bound, double ripple_v);
+
+// N step from 12 to 14 after lock at 12
+struct StepFigures {
+    bool locked = false;
+    double error_ps = 0;        // largest |PFD error| from 400 ns to 4 us after the step
+    double pulse_pct = 0;       // shortest ring half period in the step over the new period
+    int band12 = -1, offset12 = -1, band14 = -1, offset14 = -1;
+    double cpu_model_s = 0;
+};
+StepFigures nstep_case(const Parameters& parameters, Controller& controller, int zeta, const GridCodes& code,
+                       const RunOptions& options, double limit_s);
+
+// Background search from one code with the bound of one damping code
+struct SearchFigures {
+    bool locked = false;
+    bool finished = false;
+    GridCodes start, end;
+    int zeta = 0;
+    double step_error_ps = 0;   // largest |PFD error| over the whole search, ripple included
+    double end_jitter_ps = 0;
+    double best_jitter_ps = 0;
+    double jitter_ratio = 0;
+    double search_time_s = 0;
+};
+SearchFigures search_case(const Parameters& parameters, Controller& controller, int zeta, const Bound& bound,
+                          const GridCodes& start, const RunOptions& options, double limit_s);
+
+}  // namespace pll::model
+
+namespace pll::model {
+
+// Detector reading and integrated jitter at one code, locked on it alone
+struct ReadingPoint {
+    GridCodes code;
+    double bandwidth_hz = 0;
+    double jitter_ps = 0;         // estimate, with the ripple's wander
+    double reading_mean = 0;
+    double reading_spread = 0;    // largest less smallest of the readings
+    int readings = 0;
+    bool locked = false;
+};
+ReadingPoint reading_point(const Parameters& parameters, Controller& controller, int zeta, const GridCodes& code,
+                           const RunOptions& options, int readings, double limit_s);
+
+// Codes from the weakest to the strongest corner of a bound, evenly in strength
+std::vector<GridCodes> codes_across(const Parameters& parameters, const Bound& bound, int count);
+
+// Pairs whose readings and jitters are ordered the other way round
+int discordant_pairs(const std::vector<ReadingPoint>& points);
+
+// Warming: lock with `cold`, then move the tuning to `hot` over ramp_s
+struct WarmingFigures {
+    bool locked = false;
+    bool lost = false;            // loss_of_lock seen during the ramp
+    double error_ps = 0;          // largest |PFD error| during and after the ramp
+    int offset_start = 0, offset_end = 0;
+    bool recal_request = false;
+};
+WarmingFigures warming_case(const Parameters& cold, const Parameters& hot, Controller& controller, int zeta,
+                            const Bound& bound, const RunOptions& options, double ramp_s, double limit_s);
+
+}  // namespace pll::model

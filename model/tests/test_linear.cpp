@@ -1,0 +1,153 @@
+// Linearised loop tests
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+#include "analysis.hpp"
+#include "check.hpp"
+#include "first_cut.hpp"
+
+using namespace pll::model;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+// Type-II second-order loop, no C3, no lag, no pole: closed-form crossing and margin
+struct SecondOrder {
+    double bandwidth_hz, margin_deg;
+};
+
+SecondOrder closed_form(double icp, double kvco, double r, double c, int ratio) {
+    const double k = icp * kvco / (ratio * c);
+    const double tau = r * c;
+    const double omega2 = 0.5 * (k * k * tau * tau + std::sqrt(std::pow(k * tau, 4) + 4 * k * k));
+    const double omega = std::sqrt(omega2);
+    return {omega / (2 * pi), std::atan(omega * tau) * 180 / pi};
+}
+
+LoopShape bare() {
+    LoopShape shape;
+    shape.sampling_lag = false;
+    shape.vi_pole = false;
+    shape.third_pole = false;
+    return shape;
+}
+
+}  // namespace
+
+TEST_CASE("type-II loop without C3 or lag matches the closed form at two codes") {
+    const Parameters p = testing::first_cut();
+    for (const LoopCodes codes : {LoopCodes{16, 8, 128, 100, 40, 0}, LoopCodes{8, 8, 128, 30, 120, 3}}) {
+        const LinearLoop loop = linearise(p, codes, bare());
+        const SecondOrder expected =
+            closed_form(loop.icp_a, loop.kvco_hz_per_v, p.resistance_ohm[codes.zeta], p.capacitance_f, codes.ratio);
+        check::near(loop.bandwidth_hz, expected.bandwidth_hz, 1e-4 * expected.bandwidth_hz, "unity-gain frequency");
+        check::near(loop.phase_margin_deg, expected.margin_deg, 0.01, "phase margin");
+    }
+}
+
+TEST_CASE("Kvco at 4 GHz is df/dI times the transconductance") {
+    const Parameters p = testing::first_cut();
+    const LinearLoop loop = linearise(p, LoopCodes{16, 8, 128, 128, 64, 1});
+    check::near(loop.kvco_hz_per_v, 0.9 * 4e9 / 200e-6 * (27.8e-6 + 128 * 0.98e-6), 1e6, "Kvco");
+    check::near(loop.icp_a, 64e-6, 1e-12, "pump current");
+    check::near(loop.frequency_hz, 4e9, 1e6, "ring frequency at band 8, offset 128");
+}
+
+TEST_CASE("with C3 at b = 12 the margin peaks at 57.8 deg where fc = sqrt(12) fz") {
+    const Parameters p = testing::first_cut();
+    LoopShape shape = bare();
+    shape.third_pole = true;
+    double best = 0, best_bandwidth = 0;
+    for (int icp = 4; icp < 256; ++icp) {
+        const LinearLoop loop = linearise(p, LoopCodes{16, 8, 128, 128, icp, 1}, shape);
+        if (loop.phase_margin_deg > best) best = loop.phase_margin_deg, best_bandwidth = loop.bandwidth_hz;
+    }
+    const double zero = 1 / (2 * pi * p.resistance_ohm[1] * p.capacitance_f);
+    check::near(best, 57.8, 0.1, "peak margin");
+    check::near(best_bandwidth, std::sqrt(12.0) * zero, 0.04 * std::sqrt(12.0) * zero, "crossing at the peak");
+}
+
+TEST_CASE("the sampling lag takes pi fc / fref from the margin, 8.6 deg at 12 MHz") {
+    const Parameters p = testing::first_cut();
+    LoopShape without = bare();
+    without.third_pole = true;
+    LoopShape with = without;
+    with.sampling_lag = true;
+    // Pick the code nearest 12 MHz without lag
+    int icp = 1;
+    while (icp < 255 && linearise(p, LoopCodes{16, 8, 128, 200, icp, 0}, without).bandwidth_hz < 12e6) ++icp;
+    const LinearLoop a = linearise(p, LoopCodes{16, 8, 128, 200, icp, 0}, without);
+    const LinearLoop b = linearise(p, LoopCodes{16, 8, 128, 200, icp, 0}, with);
+    const double lag = a.phase_margin_deg - b.phase_margin_deg;
+    check::near(lag, 180 * b.bandwidth_hz / p.reference_hz, 1.0, "lag against pi fc/fref");
+    check::require(lag > 7 && lag < 10, "lag near 8.6 deg at 12 MHz, got " + check::format(lag));
+}
+
+TEST_CASE("the V-to-I pole costs atan(fc/fp) of margin") {
+    Parameters p = testing::first_cut();
+    p.vi_pole_hz = 100e6;
+    LoopShape without;
+    without.vi_pole = false;
+    const LoopCodes codes{16, 8, 128, 150, 60, 1};
+    const LinearLoop a = linearise(p, codes, without);
+    const LinearLoop b = linearise(p, codes);
+    const double expected = std::atan(b.bandwidth_hz / p.vi_pole_hz) * 180 / pi;
+    check::require(expected > 2, "the pole costs over 2 deg here");
+    check::near(a.phase_margin_deg - b.phase_margin_deg, expected, 0.5, "pole cost");
+}
+
+TEST_CASE("bandwidth falls as 1/N at a fixed pump code and follows N with icp16 scaling") {
+    const Parameters p = testing::first_cut();
+    LoopShape shape = bare();
+    const double at16 = linearise(p, LoopCodes{16, 8, 128, 128, 64, 1}, shape).bandwidth_hz;
+    const double at8 = linearise(p, LoopCodes{8, 8, 128, 128, 64, 1}, shape).bandwidth_hz;
+    const double scaled = linearise(p, LoopCodes{8, 8, 128, 128, pump_code(64, 8), 1}, shape).bandwidth_hz;
+    check::require(at8 > 1.5 * at16, "halving N raises fc");
+    // Kvco at 2 GHz is 8 % above that at 4 GHz in this tuning, so fc rises that much
+    check::near(scaled / at16, std::pow(2.0, 1 / 0.9 - 1), 0.02, "icp following N keeps fc but for Kvco");
+    check::require(pump_code(64, 14) == 56 && pump_code(25, 10) == 16, "icp16 N/16 rounded");
+}
+
+TEST_CASE("passive crossing scales R, C and every bias current") {
+    const Parameters p = testing::first_cut();
+    const Parameters q = with_passives(p, 0.8, 1.2);
+    check::near(q.resistance_ohm[2], 0.8 * 5e3, 1e-9, "R");
+    check::near(q.capacitance_f, 1.2 * 17e-12, 1e-20, "C");
+    check::near(q.icp_up_a[100], 100e-6 / 0.8, 1e-12, "pump current as 1/R");
+    check::near(q.icp_up_a[100] * q.resistance_ohm[2], p.icp_up_a[100] * p.resistance_ohm[2], 1e-9, "Icp R holds");
+}
+
+TEST_CASE("parameters survive a text round trip") {
+    const Parameters p = testing::first_cut();
+    const Parameters q = from_text(to_text(p));
+    check::require(q.ring_tuning.size() == p.ring_tuning.size(), "tuning points");
+    check::near(q.icp_down_a[77], p.icp_down_a[77], 1e-15, "pump code 77");
+    check::near(q.sample_delay_s[31], p.sample_delay_s[31], 1e-20, "delay code 31");
+    check::require(q.corner == "first_cut", "corner name");
+}
+
+TEST_CASE("garbled, missing or non-finite parameters are refused") {
+    const std::string good = to_text(testing::first_cut());
+    std::string missing = good;
+    missing.erase(missing.find("vi_pole_hz"), missing.find('\n', missing.find("vi_pole_hz")) - missing.find("vi_pole_hz") + 1);
+    check::throws([&] { from_text(missing); }, "missing vi_pole_hz");
+    std::string garbled = good;
+    garbled.replace(garbled.find("capacitance_f ") + 14, 3, "x1y");
+    check::throws([&] { from_text(garbled); }, "garbled capacitance");
+    std::string nan = good;
+    const auto at = nan.find("vref_v ") + 7;
+    nan.replace(at, nan.find('\n', at) - at, "nan");
+    check::throws([&] { from_text(nan); }, "NaN vref");
+    check::throws([&] { from_text(good + "unknown_entry 3\n"); }, "unknown entry");
+    check::throws([&] { from_text(""); }, "empty text");
+    Parameters backwards = testing::first_cut();
+    std::swap(backwards.ring_tuning[2], backwards.ring_tuning[3]);
+    check::throws([&] { validate(backwards); }, "tuning out of order");
+    std::ifstream file(std::string(CASES_DIR) + "/model_parameters_garbled.txt");
+    check::require(file.good(), "case file model_parameters_garbled.txt is present");
+    std::stringstream text;
+    text << file.rdbuf();
+    check::throws([&] { from_text(text.str()); }, "garbled case file");
+}

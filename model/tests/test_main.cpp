@@ -1,0 +1,4 @@
+// Loop model tests
+#include "check.hpp"
+
+int main() { return check::run_all("model"); }

@@ -1,0 +1,48 @@
+// Phase noise table by source
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include "analysis.hpp"
+
+using namespace pll::model;
+
+int main(int argc, char** argv) {
+    if (argc != 5) {
+        std::cerr << "usage: pll_noise PARAMETERS.txt ZETA ICP16 GAIN\n";
+        return 2;
+    }
+    try {
+        // Read the corner
+        std::ifstream file(argv[1]);
+        if (!file) throw std::runtime_error(std::string("cannot read ") + argv[1]);
+        std::stringstream text;
+        text << file.rdbuf();
+        const Parameters parameters = from_text(text.str());
+        const int zeta = std::stoi(argv[2]), icp16 = std::stoi(argv[3]), gain = std::stoi(argv[4]);
+        const LoopCodes codes{16, 0, 0, gain, pump_code(icp16, 16), zeta};
+
+        // Print L(f) = S_phi / 2 for each source at the 4 GHz output
+        const JitterEstimate jitter = estimate_jitter(parameters, codes);
+        const LinearLoop loop = linearise(parameters, codes);
+        std::printf("# corner %s, zeta %d, icp16 %d, gain %d, fc %.3f MHz, pm %.2f deg\n", parameters.corner.c_str(),
+                    zeta, icp16, gain, loop.bandwidth_hz * 1e-6, loop.phase_margin_deg);
+        std::printf("# jitter estimate 100 kHz to 125 MHz: total %.3f ps, ring %.3f, pump and R %.3f, reference %.3f\n",
+                    jitter.total_ps, jitter.ring_ps, jitter.pump_ps, jitter.reference_ps);
+        std::printf("# run %s\n", parameters.run.c_str());
+        std::printf("frequency_hz,ring_dbc,pump_dbc,resistor_dbc,reference_dbc,total_dbc,ring_open_dbc\n");
+        auto dbc = [](double s) { return 10 * std::log10(std::max(s / 2, 1e-30)); };
+        for (double f = 1e4; f <= 1.01e9; f *= std::pow(10.0, 0.05)) {
+            const NoiseDensity density = output_phase_noise(parameters, codes, f);
+            std::printf("%.6g,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f\n", f, dbc(density.ring), dbc(density.pump),
+                        dbc(density.resistor), dbc(density.reference), dbc(density.total()),
+                        dbc(ring_open_loop_noise(parameters, 16 * parameters.reference_hz, f)));
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "pll_noise: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

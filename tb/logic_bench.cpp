@@ -1,0 +1,774 @@
+// Logic bench
+#include <algorithm>
+#include <array>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "first_cut.hpp"
+#include "loop_model.hpp"
+#include "verilated_controller.hpp"
+
+using namespace pll::model;
+
+namespace {
+
+// Register map
+constexpr int address_n = 0x00;
+constexpr int address_lag = 0x01;
+constexpr int address_threshold = 0x02;
+constexpr int address_spread = 0x03;
+constexpr int address_step = 0x04;
+constexpr int address_window = 0x05;
+constexpr int address_command = 0x06;
+constexpr int address_status = 0x07;
+constexpr int address_sequencer = 0x08;
+constexpr int address_reading = 0x09;
+constexpr int address_reading_high = 0x0a;
+constexpr int address_loop = 0x0b;
+constexpr int address_ring = 0x0c;
+constexpr int address_detector = 0x0d;
+constexpr int address_trim = 0x0e;
+constexpr int address_stored = 0x10;
+constexpr int address_bounds = 0x20;
+
+constexpr int command_restart = 1 << 0;
+constexpr int command_search = 1 << 1;
+constexpr int command_clear = 1 << 2;
+
+constexpr int status_lock = 1 << 0;
+constexpr int status_cal_fail = 1 << 3;
+constexpr int status_partial = 1 << 6;
+constexpr int status_trim_fail = 1 << 5;
+constexpr int status_recentre_end = 1 << 4;
+constexpr int status_search = 1 << 7;
+constexpr int status_startup_done = 1 << 8;
+
+constexpr int mode_search = 2;
+constexpr int read_window = 32;
+constexpr int trim_sample = 2;
+constexpr int reference_hz = 250'000'000;
+
+// Bench window: 2^10 reference cycles, so that a whole start-up search fits
+// the bench's time; the 4096-cycle reset value is read back in its own check.
+constexpr int bench_window_log2 = 10;
+
+int failures = 0;
+
+void progress(const std::string& text) {
+    std::fprintf(stderr, "logic: %s\n", text.c_str());
+    std::fflush(stderr);
+}
+
+void check(bool passed, const std::string& what) {
+    if (!passed) ++failures;
+    std::fprintf(stderr, "logic:   %s %s\n", passed ? "pass" : "FAIL", what.c_str());
+    std::fflush(stderr);
+}
+
+int index_of(int ratio) { return (ratio - 8) / 2; }
+
+int scaled_icp(int icp16, int ratio) { return (icp16 * ratio + 8) / 16; }
+
+struct Bound {
+    int icp_min = 0, icp_max = 0, gain_min = 0, gain_max = 0;
+    bool inside(int icp16, int gain) const {
+        return icp16 >= icp_min && icp16 <= icp_max && gain >= gain_min && gain <= gain_max;
+    }
+};
+
+// pll_ctrl between the model and the bench: sees every edge, and can hold
+// the unlock detector's outputs stuck
+class Probe : public Controller {
+public:
+    VerilatedController design;
+    std::function<void(bool reference)> after_edge;
+    bool stuck_slip = false;
+    long reference_edges = 0, feedback_edges = 0, slips = 0;
+
+    void reset() override { design.reset(); }
+    ControllerInputs last_reference_inputs;
+
+    void clock_reference(const ControllerInputs& inputs) override {
+        last_reference_inputs = inputs;
+        ControllerInputs in = inputs;
+        if (inputs.slip_ref || inputs.slip_fb) ++slips;
+        if (stuck_slip) in.slip_ref = true;
+        design.clock_reference(in);
+        ++reference_edges;
+        if (after_edge) after_edge(true);
+    }
+    void clock_feedback(const ControllerInputs& inputs) override {
+        ControllerInputs in = inputs;
+        if (stuck_slip) in.slip_ref = true;
+        design.clock_feedback(in);
+        ++feedback_edges;
+        if (after_edge) after_edge(false);
+    }
+    ControllerOutputs outputs() const override { return design.outputs(); }
+    void write_register(int address, std::uint16_t data) override { design.write_register(address, data); }
+    std::uint16_t read_register(int address) override { return design.read_register(address); }
+};
+
+// One closed loop: the model around the Verilated pll_ctrl
+class Loop {
+public:
+    Parameters parameters = testing::first_cut();
+    Probe probe;
+    std::unique_ptr<LoopModel> model;
+    std::array<Bound, 16> bounds{};
+    bool watch_bounds = true;
+    long bound_escapes = 0;
+    long search_cycles = 0;
+    double last_phase_error = 0;
+    double worst_recent_error = 0;
+    std::function<void(bool)> extra;
+    bool trace = std::getenv("LOGIC_BENCH_TRACE") != nullptr;
+    int last_sequencer = 0;
+    std::vector<std::pair<int, std::vector<bool>>> trim_visits;
+    bool trim_new_visit = true;
+    int trim_code_at_edge = 16;
+
+    explicit Loop(unsigned seed) {
+        RunOptions options;
+        options.seed = seed;
+        options.keep_cycles = false;
+        options.start_locked = true;
+        model = std::make_unique<LoopModel>(parameters, probe, options);
+        model->on_cycle = [this](const CycleRecord& record) {
+            last_phase_error = record.phase_error_s;
+            worst_recent_error = std::max(worst_recent_error, std::abs(record.phase_error_s));
+        };
+        probe.after_edge = [this](bool reference) { watch(reference); };
+        read_bounds();
+    }
+
+    int read(int address) { return probe.read_register(address); }
+
+    void write(int address, int value) {
+        probe.write_register(address, static_cast<std::uint16_t>(value));
+        while (probe.design.write_pending()) model->run_cycles(1);
+    }
+
+    void read_bounds() {
+        for (int set = 0; set < 16; ++set) {
+            const int icp = read(address_bounds + 2 * set), gain = read(address_bounds + 2 * set + 1);
+            bounds[set] = {icp & 0xff, icp >> 8, gain & 0xff, gain >> 8};
+        }
+    }
+
+    int status() { return read(address_status); }
+
+    // Every code the loop runs on while it searches lies inside its bounds
+    void watch(bool reference) {
+        if (extra) extra(reference);
+        if (!reference) return;
+        const ControllerOutputs out = probe.outputs();
+        const int sequencer = read(address_sequencer);
+
+        // Record the compares of each trim code, in the order taken
+        const int state_at_edge = last_sequencer & 63;
+        if (state_at_edge == trim_sample) {
+            if (trim_visits.empty() || trim_visits.back().second.size() >= 8 || trim_new_visit)
+                trim_visits.push_back({trim_code_at_edge, {}});
+            trim_visits.back().second.push_back(probe.last_reference_inputs.vc_high);
+            trim_new_visit = false;
+        } else {
+            trim_new_visit = true;
+        }
+        trim_code_at_edge = out.cmp_trim;
+        if (trace && sequencer != last_sequencer) {
+            std::fprintf(stderr, "logic: trace %ld seq %d mode %d band %d offset %d icp %d gain %d zeta %d dly %d "
+                                 "pump %d preset %d vctrl %.3f f %.4g status %x\n",
+                         probe.reference_edges, sequencer & 63, sequencer >> 6, out.band, out.offset, out.icp,
+                         out.gain, out.zeta, out.dly, out.pump_en, out.vc_preset, model->vctrl_v(),
+                         model->frequency_hz(), status());
+        }
+        last_sequencer = sequencer;
+        if (out.pump_en && ((sequencer >> 6) & 3) == mode_search) ++search_cycles;
+        if (!watch_bounds || !out.pump_en || out.vc_preset) return;
+        const int detector = read(address_detector);
+        const int speed_class = (detector >> 12) & 3;
+        const int loop = read(address_loop);
+        if (!(status() & status_cal_fail) && !bounds[4 * out.zeta + speed_class].inside(loop & 0xff, loop >> 8)) {
+            if (bound_escapes == 0)
+                progress("code outside its bounds: icp16 " + std::to_string(loop & 0xff) + " gain " +
+                         std::to_string(loop >> 8) + " zeta " + std::to_string(out.zeta));
+            ++bound_escapes;
+        }
+    }
+
+    // Runs until `done` holds, checking every `every` cycles, at most `limit` cycles
+    bool run_until(const std::function<bool()>& done, long limit, long every = 64) {
+        for (long cycle = 0; cycle < limit; cycle += every) {
+            model->run_cycles(every);
+            if (done()) return true;
+        }
+        return false;
+    }
+
+    bool locked() { return (status() & (status_lock | status_startup_done)) == (status_lock | status_startup_done); }
+};
+
+// Start-up to lock at one N
+bool start_up(Loop& loop, int ratio, const std::string& name) {
+    loop.write(address_window, bench_window_log2);
+    loop.write(address_n, ratio);
+    const auto start = loop.probe.reference_edges;
+    const bool locked = loop.run_until([&] { return loop.locked() || (loop.status() & status_cal_fail); }, 4'000'000);
+    progress(name + ": start-up took " + std::to_string(loop.probe.reference_edges - start) + " reference cycles");
+    check(locked && loop.locked(), name + ": lock at N = " + std::to_string(ratio));
+    check(!(loop.status() & status_cal_fail), name + ": no calibration failure");
+    return locked && loop.locked();
+}
+
+// The comparator trim: walk from 16, keep the lowest code that reads high
+void check_trim(Loop& loop, const std::string& name) {
+    const int kept = loop.probe.outputs().cmp_trim;
+    const bool out_of_range = loop.status() & status_trim_fail;
+    std::array<int, 32> reads{};  // 0 not read, 1 low, 2 high
+    bool walk = !loop.trim_visits.empty() && loop.trim_visits.front().first == 16;
+    int step = 0;
+    for (std::size_t visit = 0; visit < loop.trim_visits.size(); ++visit) {
+        const auto& [code, compares] = loop.trim_visits[visit];
+        int highs = 0;
+        for (std::size_t i = 0; i < compares.size() && i < 7; ++i) highs += compares[i];
+        if (compares.size() < 7) walk = false;
+        reads[code] = highs >= 4 ? 2 : 1;
+        if (visit == 1) step = code - 16;
+        if (visit >= 1 && (std::abs(step) != 1 || code - loop.trim_visits[visit - 1].first != step)) walk = false;
+    }
+    check(walk, name + ": trim codes walked one at a time from 16, seven compares each");
+    bool rule;
+    if (out_of_range)
+        rule = (kept == 0 && reads[0] == 2) || (kept == 31 && reads[31] == 1);
+    else
+        rule = kept > 0 && reads[kept] == 2 && reads[kept - 1] == 1;
+    check(rule, name + ": kept trim code " + std::to_string(kept) + " is the lowest that reads high" +
+                    (out_of_range ? ", at the end of the range" : ""));
+    progress(name + ": comparator trim " + std::to_string(kept) + (out_of_range ? " (out of range)" : "") +
+             " after " + std::to_string(loop.trim_visits.size()) + " codes");
+}
+
+// Frequency and phase once the loop has settled on its code
+void check_locked_loop(Loop& loop, int ratio, const std::string& name) {
+    loop.model->run_cycles(2000);
+    loop.worst_recent_error = 0;
+    const long slips_before = loop.probe.slips;
+    loop.model->run_cycles(2000);
+    const double target = ratio * 250e6;
+    const double error = std::abs(loop.model->frequency_hz() / target - 1);
+    check(error < 2e-3, name + ": ring within 0.2 % of " + std::to_string(ratio) + " x 250 MHz (" +
+                            std::to_string(100 * error) + " %)");
+    check(loop.worst_recent_error < 100e-12,
+          name + ": phase error under 100 ps over 2000 cycles (" + std::to_string(loop.worst_recent_error * 1e12) + " ps)");
+    check(loop.probe.slips == slips_before && loop.locked(), name + ": lock held");
+
+    // Stored band and offset reach every N with vctrl at vref
+    for (int n = 8; n <= 16; n += 2) {
+        const int ring = loop.read(address_stored + 3 * index_of(n));
+        const int codes = loop.read(address_stored + 3 * index_of(n) + 1);
+        LoopCodes at{n, ring & 0xf, ring >> 8, codes >> 8, scaled_icp(codes & 0xff, n), 1};
+        const double frequency = linearise(loop.parameters, at).frequency_hz;
+        const double miss = std::abs(frequency / (n * 250e6) - 1);
+        check(miss < 0.01, name + ": stored band " + std::to_string(ring & 0xf) + " offset " +
+                               std::to_string(ring >> 8) + " within 1 % at N = " + std::to_string(n));
+    }
+    const ControllerOutputs out = loop.probe.outputs();
+    const int codes = loop.read(address_loop);
+    check(out.icp == scaled_icp(codes & 0xff, ratio), name + ": icp follows icp16 N / 16");
+    check(out.sel == ratio / 2 - 4, name + ": sel is M - 4");
+}
+
+// Known answer of the detector: the bench feeds the state sequence itself.
+// While the sequencer scans the delay, the state is static and changes at
+// the given delay codes; while it reads, the state also advances in time.
+struct DetectorCase {
+    int advance;  // states a reference edge
+    int lag;
+    int expected_per_cycle;
+    std::vector<int> boundaries;  // delay codes where the static state changes
+    int first, last;
+    bool partial;
+};
+
+void detector_known_answer() {
+    const std::vector<int> whole = {5, 15};
+    const std::vector<DetectorCase> cases = {
+        {1, 16, 2, whole, 5, 14, false},  {-1, 16, 2, whole, 5, 14, false}, {1, 1, 1, whole, 5, 14, false},
+        {2, 1, 2, whole, 5, 14, false},   {-2, 5, 2, whole, 5, 14, false},  {1, 3, 3, whole, 5, 14, false},
+        {1, 16, 2, {20}, 0, 31, true}};
+    const int states[6] = {0b100, 0b110, 0b010, 0b011, 0b001, 0b101};
+    constexpr int scan_set = 29, scan_sample = 30;
+    for (const DetectorCase& known : cases) {
+        const std::string name = "detector: advance " + std::to_string(known.advance) + " a cycle, L = " +
+                                 std::to_string(known.lag) + (known.partial ? ", no whole state" : "");
+        VerilatedController design;
+        design.reset();
+        design.write_register(address_window, 8);
+        design.write_register(address_lag, known.lag);
+        ControllerInputs in;
+        long edge = 0;
+        int readings = -1;
+        bool answered = false;
+        for (long cycle = 0; cycle < 400'000 && !answered; ++cycle) {
+            const ControllerOutputs out = design.outputs();
+            int static_state = 0;
+            for (int boundary : known.boundaries) static_state += out.dly >= boundary;
+            const int sequencer = design.read_register(address_sequencer) & 63;
+            const bool scanning = sequencer == scan_set || sequencer == scan_sample;
+            in.state = states[(((scanning ? 0 : known.advance * edge) + static_state) % 6 + 6) % 6];
+            in.vc_high = out.offset < 20;
+            in.slip_ref = in.slip_fb = false;
+            design.clock_reference(in);
+            design.clock_feedback(in);
+            ++edge;
+            const int count = design.read_register(address_reading_high) >> 8;
+            if (readings < 0) readings = count;
+            if (count == readings) continue;
+
+            // Compare the first reading with the bench's own count
+            answered = true;
+            const int detector = design.read_register(address_detector);
+            const int first = detector & 31, last = (detector >> 5) & 31;
+            const bool partial = design.read_register(address_status) & status_partial;
+            const long reading = design.read_register(address_reading) |
+                                 (static_cast<long>(design.read_register(address_reading_high) & 0xf) << 16);
+            const long expected = static_cast<long>(known.expected_per_cycle) * 256 * (known.last - known.first + 1);
+            check(first == known.first && last == known.last && partial == known.partial,
+                  name + ": delay codes " + std::to_string(first) + " to " + std::to_string(last) +
+                      (partial ? ", partial" : "") + ", expected " + std::to_string(known.first) + " to " +
+                      std::to_string(known.last));
+            check(reading == expected,
+                  name + ": reading " + std::to_string(reading) + ", expected " + std::to_string(expected));
+        }
+        if (!answered) check(false, name + ": no reading within 400000 cycles");
+    }
+}
+
+// Known answer of the trim search with a comparator that reads high from
+// one code up (codes 32 and -1 stand for every code low or high)
+void trim_known_answer() {
+    constexpr int calibrate = 3;
+    for (const auto& [threshold, expected, out_of_range] :
+         std::vector<std::tuple<int, int, bool>>{{21, 21, false}, {9, 9, false}, {17, 17, false}, {16, 16, false},
+                                                 {1, 1, false}, {-1, 0, true}, {32, 31, true}}) {
+        VerilatedController design;
+        design.reset();
+        ControllerInputs in;
+        bool done = false;
+        for (long cycle = 0; cycle < 20'000 && !done; ++cycle) {
+            in.vc_high = design.outputs().cmp_trim >= threshold;
+            design.clock_reference(in);
+            design.clock_feedback(in);
+            done = (design.read_register(address_sequencer) & 63) == calibrate;
+        }
+        const int kept = design.outputs().cmp_trim;
+        const bool flagged = design.read_register(address_status) & status_trim_fail;
+        check(done && kept == expected && flagged == out_of_range,
+              "trim: comparator high from code " + std::to_string(threshold) + ", kept " + std::to_string(kept) +
+                  (flagged ? " out of range" : "") + ", expected " + std::to_string(expected) +
+                  (out_of_range ? " out of range" : ""));
+    }
+}
+
+// Reset values of the register block
+void register_reset_values() {
+    VerilatedController design;
+    design.reset();
+    check(design.read_register(address_n) == 16, "registers: N resets to 16");
+    check(design.read_register(address_lag) == 16, "registers: L resets to 16");
+    check(design.read_register(address_window) == 12, "registers: window resets to 4096 cycles");
+    const ControllerOutputs out = design.outputs();
+    check(out.vc_preset && !out.pump_en && !out.lock, "registers: reset presets vctrl with the pump off");
+
+    // Refused writes leave N as it was
+    ControllerInputs in;
+    for (int value : {7, 9, 18, 0}) {
+        design.write_register(address_n, static_cast<std::uint16_t>(value));
+        design.clock_reference(in);
+    }
+    check(design.read_register(address_n) == 16, "registers: odd or out-of-range N refused");
+    design.write_register(address_n, 10);
+    design.clock_reference(in);
+    check(design.read_register(address_n) == 10, "registers: N = 10 accepted");
+}
+
+// Reference stopped and restarted while locked
+void reference_stop(Loop& loop) {
+    const std::string name = "reference stop";
+    long last_reference = -1, feedback_after = 0, pump_off_after = -1, pump_edges_checked = 0;
+    loop.extra = [&](bool reference) {
+        if (reference) {
+            last_reference = loop.probe.reference_edges;
+            feedback_after = 0;
+            return;
+        }
+        ++feedback_after;
+        if (pump_off_after < 0 && !loop.probe.outputs().pump_en) pump_off_after = feedback_after;
+        ++pump_edges_checked;
+    };
+    const double vctrl_before = loop.model->vctrl_v();
+    loop.model->set_reference_running(false);
+    loop.model->run_until(loop.model->time_s() + 200e-9);
+    const ControllerOutputs held = loop.probe.outputs();
+    check(pump_off_after > 0 && pump_off_after <= 3,
+          name + ": pump off within three fb edges (" + std::to_string(pump_off_after) + ")");
+    check(held.loss_of_ref && !held.pump_en && !held.lock, name + ": loss_of_ref set, pump_en and lock low");
+    check(std::abs(loop.model->vctrl_v() - vctrl_before) < 0.1, name + ": vctrl moved under 0.1 V");
+
+    // Release after 16 reference edges, then the loop closes again
+    long restarted = loop.probe.reference_edges, released = -1;
+    loop.extra = [&](bool reference) {
+        if (reference && released < 0 && !loop.probe.outputs().loss_of_ref)
+            released = loop.probe.reference_edges - restarted;
+    };
+    loop.model->set_reference_running(true);
+    const bool relocked = loop.run_until([&] { return loop.locked(); }, 200'000);
+    loop.extra = nullptr;
+    check(released >= 16 && released <= 24,
+          name + ": loss_of_ref released 16 to 24 reference edges after the restart (" + std::to_string(released) + ")");
+    check(relocked, name + ": lock again from the stored codes");
+}
+
+// A background search held inside a small bound set
+void bounded_search(Loop& loop) {
+    const std::string name = "search bounds";
+    const int detector = loop.read(address_detector);
+    const int zeta = (detector >> 10) & 3, speed_class = (detector >> 12) & 3;
+    const int codes = loop.read(address_loop);
+    const int icp16 = codes & 0xff, gain = codes >> 8;
+
+    // Narrow the set around the code, leaving the code on the lower edge
+    const int set = 4 * zeta + speed_class;
+    const Bound narrow{icp16, std::min(255, icp16 + 12), std::max(0, gain - 5), std::min(255, gain + 9)};
+    loop.write(address_bounds + 2 * set, narrow.icp_min | narrow.icp_max << 8);
+    loop.write(address_bounds + 2 * set + 1, narrow.gain_min | narrow.gain_max << 8);
+    loop.read_bounds();
+    loop.write(address_step, 8);
+    loop.write(address_spread, 0);
+    loop.write(address_threshold, 0xffff);
+    loop.write(address_command, command_search);
+    loop.bound_escapes = 0;
+
+    int zeta_changes = 0, highest_steps = 0;
+    bool started = false;
+    loop.extra = [&](bool reference) {
+        if (!reference) return;
+        const int status = loop.status();
+        if (!(status & status_search)) return;
+        started = true;
+        if (loop.probe.outputs().zeta != zeta) ++zeta_changes;
+        highest_steps = std::max(highest_steps, (loop.read(address_trim) >> 8) & 63);
+    };
+    const bool finished = loop.run_until([&] { return started && !(loop.status() & status_search); }, 3'000'000);
+    loop.extra = nullptr;
+    check(started && finished, name + ": background search started on a high reading and stopped");
+    check(loop.bound_escapes == 0, name + ": every code inside the narrowed bounds (" +
+                                       std::to_string(loop.bound_escapes) + " cycles outside)");
+    check(zeta_changes == 0, name + ": damping held");
+    check(highest_steps <= 32, name + ": at most 32 steps (" + std::to_string(highest_steps) + ")");
+    const int after = loop.read(address_loop);
+    check(narrow.inside(after & 0xff, after >> 8), name + ": final code inside the bounds");
+    check(loop.locked(), name + ": lock held after the search");
+}
+
+// N step from 12 to 14 while locked
+void n_step(Loop& loop) {
+    const std::string name = "N step";
+    const int ring14 = loop.read(address_stored + 3 * index_of(14));
+    const int codes14 = loop.read(address_stored + 3 * index_of(14) + 1);
+    const int window = 1 << bench_window_log2;
+
+    long sel_edge = -1, code_edge = -1, settle_cycles = 0, search_in_window = 0;
+    long step_reference = -1;
+    ControllerOutputs before = loop.probe.outputs();
+    loop.extra = [&](bool reference) {
+        const ControllerOutputs out = loop.probe.outputs();
+        if (!reference) {
+            if (sel_edge < 0 && out.sel != before.sel) {
+                sel_edge = loop.probe.feedback_edges;
+                before = out;
+            } else if (sel_edge > 0 && code_edge < 0 && (out.band != before.band || out.icp != before.icp)) {
+                code_edge = loop.probe.feedback_edges;
+            }
+            return;
+        }
+        if (out.fast_settle) ++settle_cycles;
+        if (step_reference >= 0 && loop.probe.reference_edges - step_reference < window &&
+            ((loop.read(address_sequencer) >> 6) & 3) == mode_search)
+            ++search_in_window;
+    };
+
+    // A search requested with the step must wait a window
+    loop.write(address_threshold, 0xffff);
+    before = loop.probe.outputs();
+    step_reference = loop.probe.reference_edges;
+    loop.write(address_n, 14);
+    loop.write(address_command, command_search);
+    const long slips_before = loop.probe.slips;
+    loop.worst_recent_error = 0;
+    loop.model->run_cycles(100);
+    loop.model->run_until(loop.model->time_s() + 400e-9 - 100 * 4e-9);
+    const double error_400ns = std::abs(loop.last_phase_error);
+    loop.model->run_cycles(2 * window);
+    loop.extra = nullptr;
+
+    const ControllerOutputs out = loop.probe.outputs();
+    check(out.sel == 3, name + ": sel moved to 3");
+    check(sel_edge > 0 && code_edge == sel_edge + 1,
+          name + ": codes loaded one fb edge after sel, at the terminal count that takes the new ratio (sel at " +
+              std::to_string(sel_edge) + ", codes at " + std::to_string(code_edge) + ")");
+    check(out.band == (ring14 & 0xf), name + ": band for N = 14 loaded");
+    check(std::abs(out.offset - (ring14 >> 8)) <= 1, name + ": offset for N = 14 loaded");
+    check(out.icp == scaled_icp(codes14 & 0xff, 14), name + ": icp = icp16 x 14 / 16");
+    check(settle_cycles >= 10 && settle_cycles <= 16,
+          name + ": fast_settle high for about 50 ns (" + std::to_string(settle_cycles) + " cycles)");
+    check(search_in_window == 0, name + ": no search in the window after the step");
+    check(loop.probe.slips == slips_before && loop.locked(), name + ": no slip, lock held");
+    progress(name + ": phase error 400 ns after the step " + std::to_string(error_400ns * 1e12) + " ps");
+}
+
+// A code that slipped while it was read is skipped by a later search
+void marked_code(Loop& loop) {
+    const std::string name = "marked code";
+    const int detector = loop.read(address_detector);
+    const int set = 4 * ((detector >> 10) & 3) + ((detector >> 12) & 3);
+    const int codes = loop.read(address_loop);
+    const int icp16 = codes & 0xff, gain = codes >> 8;
+    const int victim = (icp16 + 8) | gain << 8;
+
+    // One gain code and nine icp16 codes, so the first step reads only icp16 + 8
+    loop.write(address_bounds + 2 * set, icp16 | (icp16 + 8) << 8);
+    loop.write(address_bounds + 2 * set + 1, gain | gain << 8);
+    loop.read_bounds();
+    loop.write(address_step, 8);
+
+    int injected = 0, victim_again = 0;
+    bool started = false;
+    loop.extra = [&](bool reference) {
+        if (!reference) return;
+        if (!(loop.status() & status_search)) return;
+        started = true;
+        const int code = loop.read(address_loop);
+        const bool reading = (loop.read(address_sequencer) & 63) == read_window;
+        if (injected == 0 && code == victim && reading) {
+            injected = 1;
+            loop.probe.stuck_slip = true;
+        } else if (injected > 0 && injected < 8) {
+            loop.probe.stuck_slip = ++injected < 8;
+        } else if (injected == 8 && code == victim && loop.probe.outputs().pump_en) {
+            ++victim_again;
+        }
+    };
+    loop.write(address_command, command_search);
+    bool finished = loop.run_until([&] { return started && !(loop.status() & status_search); }, 2'000'000);
+    check(finished && injected == 8, name + ": slips injected while icp16 + 8 was read");
+
+    // Search again with the step that reaches the marked code at once
+    const int now = loop.read(address_loop) & 0xff;
+    check(now < icp16 + 8, name + ": the search did not settle on the code that slipped");
+    loop.write(address_step, std::clamp(icp16 + 8 - now, 1, 64));
+    const int victim_before = victim_again;
+    started = false;
+    loop.write(address_command, command_search);
+    finished = loop.run_until([&] { return started && !(loop.status() & status_search); }, 2'000'000);
+    loop.extra = nullptr;
+    check(finished, name + ": second search stopped");
+    check(victim_again == 0 && victim_before == 0,
+          name + ": the code that slipped was never run again (" + std::to_string(victim_again) + " cycles)");
+    check(loop.locked(), name + ": lock held");
+}
+
+// Slips in two windows in a row while locked
+void loss_of_lock(Loop& loop) {
+    const std::string name = "loss of lock";
+    const int window = 1 << bench_window_log2;
+    bool lock_dropped = false;
+    loop.extra = [&](bool reference) {
+        if (reference && !loop.probe.outputs().lock) lock_dropped = true;
+    };
+
+    // A short burst of slips inside one window is not a loss of lock
+    loop.probe.stuck_slip = true;
+    loop.model->run_cycles(4);
+    loop.probe.stuck_slip = false;
+    loop.model->run_cycles(3 * window);
+    check(!lock_dropped && !loop.probe.outputs().loss_of_lock, name + ": slips in one window keep the lock");
+
+    // Slips over three windows are
+    loop.probe.stuck_slip = true;
+    loop.model->run_cycles(3 * window);
+    const ControllerOutputs during = loop.probe.outputs();
+    loop.probe.stuck_slip = false;
+    check(during.loss_of_lock && !during.lock, name + ": loss_of_lock set and lock low after two windows with slips");
+    const bool relocked = loop.run_until([&] { return loop.locked(); }, 100'000);
+    loop.extra = nullptr;
+    check(relocked && loop.probe.outputs().loss_of_lock, name + ": lock again, loss_of_lock held until cleared");
+    loop.write(address_command, command_clear);
+    check(!loop.probe.outputs().loss_of_lock, name + ": loss_of_lock cleared by the command register");
+}
+
+// The ring drifts up by 0.4 % in lock: the offset follows one step a window
+void drift(Loop& loop, int ratio) {
+    const std::string name = "drift";
+    const int window = 1 << bench_window_log2;
+    Parameters warmer = loop.parameters;
+    for (double& current : warmer.band_current_a) current *= 1.004;
+
+    std::array<int, 5> stored_before{};
+    for (int n = 0; n < 5; ++n) stored_before[n] = loop.read(address_stored + 3 * n) >> 8;
+    const int offset_before = loop.probe.outputs().offset;
+    long last_change = -1, too_close = 0, too_large = 0;
+    int previous = offset_before;
+    loop.extra = [&](bool reference) {
+        if (!reference) return;
+        const int offset = loop.probe.outputs().offset;
+        if (offset != previous) {
+            if (std::abs(offset - previous) > 1) ++too_large;
+            if (last_change >= 0 && loop.probe.reference_edges - last_change < window) ++too_close;
+            last_change = loop.probe.reference_edges;
+            previous = offset;
+        }
+    };
+    const long slips_before = loop.probe.slips;
+    loop.model->blend_with(warmer, 1.0);
+    loop.model->run_cycles(16 * window);
+    loop.extra = nullptr;
+
+    const int moved = loop.probe.outputs().offset - offset_before;
+    check(moved <= -3 && moved >= -9,
+          name + ": offset moved down 3 to 9 steps for 0.4 % (" + std::to_string(moved) + ")");
+    check(too_large == 0 && too_close == 0, name + ": at most one step a window");
+    // Stored offsets stop at the ends of the range, which asks for a new start-up
+    bool same = true, clamped = false;
+    for (int n = 0; n < 5; ++n) {
+        const int now = loop.read(address_stored + 3 * n) >> 8;
+        const int expected = std::clamp(stored_before[n] + moved, 0, 255);
+        if (expected == 0 || expected == 255) clamped = true;
+        if (n != index_of(ratio) && now != expected) same = false;
+    }
+    check(same, name + ": the same change applied to the offset stored for every other N");
+    check(static_cast<bool>(loop.status() & status_recentre_end) == clamped,
+          name + std::string(clamped ? ": an offset at its end asks for a new start-up"
+                                     : ": no offset at its end, no new start-up asked"));
+    check(loop.probe.slips == slips_before && loop.locked(), name + ": no slip, lock held");
+}
+
+// Calibration that cannot succeed
+void calibration_fails(bool empty_bounds) {
+    const std::string name = empty_bounds ? "empty bounds" : "every code unlocked";
+    Loop loop(7);
+    if (empty_bounds)
+        for (int set = 0; set < 16; ++set) loop.write(address_bounds + 2 * set, 0x00ff);
+    else
+        loop.probe.stuck_slip = true;
+    loop.write(address_window, bench_window_log2);
+    const long start = loop.probe.reference_edges;
+    const bool flagged = loop.run_until([&] { return loop.status() & status_cal_fail; }, 3'000'000, 256);
+    progress(name + ": flagged after " + std::to_string(loop.probe.reference_edges - start) + " reference cycles");
+    check(flagged, name + ": calibration failure flagged within 3000000 cycles");
+    loop.model->run_cycles(5000);
+    const ControllerOutputs out = loop.probe.outputs();
+    check(out.vc_preset && !out.pump_en && !out.lock, name + ": safe code held, vctrl at vref with the pump off");
+    const int ring = loop.read(address_ring);
+    check(out.band == (ring & 0xf) && out.offset == (ring >> 8), name + ": counted band and offset held");
+    const int stored = loop.read(address_stored + 3 * index_of(16));
+    check((stored & 0xf) == out.band, name + ": band is the one stored for N = 16");
+    if (!empty_bounds) return;
+
+    // Restore the bounds and restart: the failure is not a dead end
+    for (int set = 0; set < 16; ++set) {
+        const Bound& bound = loop.bounds[set];
+        loop.write(address_bounds + 2 * set, bound.icp_min | bound.icp_max << 8);
+        loop.write(address_bounds + 2 * set + 1, bound.gain_min | bound.gain_max << 8);
+    }
+    loop.write(address_command, command_restart);
+    const bool locked = loop.run_until([&] { return loop.locked() || (loop.status() & status_cal_fail); }, 4'000'000);
+    check(locked && loop.locked() && !(loop.status() & status_cal_fail),
+          name + ": lock after the bounds are restored and a restart is commanded");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    const std::string only = argc > 1 ? argv[1] : "";
+    auto selected = [&](const std::string& name) { return only.empty() || only == name; };
+    const auto start = std::chrono::steady_clock::now();
+    try {
+        if (selected("registers")) {
+            progress("register reset values");
+            register_reset_values();
+        }
+
+        if (selected("trim")) {
+            progress("comparator trim known answers");
+            trim_known_answer();
+        }
+
+        if (selected("detector")) {
+            progress("detector known answers");
+            detector_known_answer();
+        }
+
+        if (selected("n16")) {
+            progress("start-up at N = 16");
+            Loop loop(1);
+            loop.extra = nullptr;
+            if (start_up(loop, 16, "N = 16")) {
+                check_trim(loop, "N = 16");
+                check_locked_loop(loop, 16, "N = 16");
+                progress("reference stopped and restarted");
+                reference_stop(loop);
+                progress("background search inside narrowed bounds");
+                bounded_search(loop);
+                progress("code marked unlocked");
+                marked_code(loop);
+                progress("loss of lock");
+                loss_of_lock(loop);
+            }
+            check(loop.bound_escapes == 0, "N = 16: every searched code inside its bounds");
+        }
+
+        if (selected("n8")) {
+            progress("start-up at N = 8");
+            Loop loop(2);
+            if (start_up(loop, 8, "N = 8")) check_locked_loop(loop, 8, "N = 8");
+            check(loop.bound_escapes == 0, "N = 8: every searched code inside its bounds");
+        }
+
+        if (selected("nstep")) {
+            progress("N step from 12 to 14");
+            Loop loop(3);
+            if (start_up(loop, 12, "N = 12")) {
+                progress("drift while locked at N = 12");
+                drift(loop, 12);
+                progress("N step from 12 to 14");
+                n_step(loop);
+            }
+        }
+
+        if (selected("empty")) {
+            progress("calibration with every bound set empty");
+            calibration_fails(true);
+        }
+        if (selected("unlocked")) {
+            progress("calibration with every code unlocked");
+            calibration_fails(false);
+        }
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic: %s\n", error.what());
+        ++failures;
+    }
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    progress("done in " + std::to_string(seconds) + " s");
+    std::printf("failures = %d\n", failures);
+    return 0;
+}

@@ -1,0 +1,318 @@
+// Characterisation measurement tests
+#include <cmath>
+#include <complex>
+#include <fstream>
+#include <string>
+#include <vector>
+
+#include "characterise.hpp"
+#include "check.hpp"
+
+using namespace pll;
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+const std::string cases_dir = CASES_DIR;
+
+std::vector<double> log_axis(double low, double high, int per_decade) {
+    std::vector<double> axis;
+    const int count = static_cast<int>(std::round(std::log10(high / low) * per_decade));
+    for (int k = 0; k <= count; ++k) axis.push_back(low * std::pow(10.0, double(k) / per_decade));
+    return axis;
+}
+
+// First-order magnitude with its pole at `pole`
+std::vector<double> first_order(const std::vector<double>& frequency, double pole, double gain) {
+    std::vector<double> magnitude;
+    for (double f : frequency) magnitude.push_back(gain / std::sqrt(1 + (f / pole) * (f / pole)));
+    return magnitude;
+}
+
+struct Impedance {
+    std::vector<double> frequency, real, imaginary;
+};
+
+// R in series with C, both across C3
+Impedance filter_impedance(double resistance, double capacitance, double capacitance3) {
+    Impedance z;
+    z.frequency = log_axis(1e4, 1e10, 20);
+    for (double f : z.frequency) {
+        const std::complex<double> s(0, 2 * pi * f);
+        const auto y = s * capacitance3 + 1.0 / (resistance + 1.0 / (s * capacitance));
+        const auto value = 1.0 / y;
+        z.real.push_back(value.real());
+        z.imaginary.push_back(value.imag());
+    }
+    return z;
+}
+
+// Edges one period apart, each later by the shifts of the kicks before it
+std::vector<double> kicked_edges(double period, int count, const std::vector<double>& kicks,
+                                 const std::vector<double>& shifts) {
+    std::vector<double> edges;
+    for (int n = 0; n < count; ++n) {
+        double edge = 1e-9 + n * period;
+        for (std::size_t k = 0; k < kicks.size(); ++k)
+            if (kicks[k] < 1e-9 + n * period) edge += shifts[k];
+        edges.push_back(edge);
+    }
+    return edges;
+}
+
+}  // namespace
+
+TEST_CASE("a table with a repeating sweep column reads whole") {
+    const auto table = read_columns(cases_dir + "/characterise_columns_good.txt");
+    check::require(table.rows() == 4, "four rows, got " + std::to_string(table.rows()));
+    check::near(table.column("i(vring)")[3], 1.5e-3, 1e-12, "last current");
+    check::near(table.values[0][2], 0, 0, "the sweep starts again");
+}
+
+TEST_CASE("a garbled, short, non-finite or missing table fails") {
+    check::throws([] { read_columns(cases_dir + "/characterise_columns_nan.txt"); }, "nan value");
+    check::throws([] { read_columns(cases_dir + "/characterise_columns_short.txt"); }, "short row");
+    check::throws([] { read_columns(cases_dir + "/characterise_columns_text.txt"); }, "text in a row");
+    check::throws([] { read_columns(cases_dir + "/no_such_table.txt"); }, "missing file");
+    check::throws([] { read_columns(cases_dir + "/characterise_columns_good.txt").column("v(nothing)"); },
+                  "missing column");
+}
+
+TEST_CASE("printed values read by name, and a garbled print fails") {
+    const auto values = read_printed(cases_dir + "/characterise_printed_good.txt");
+    check::near(values.at("i(vsense_vi)"), 1.008e-5, 1e-12, "bias current");
+    check::near(values.at("v(vref)"), 0.35, 1e-12, "vref");
+    check::throws([] { read_printed(cases_dir + "/characterise_printed_bad.txt"); }, "garbled print");
+    check::throws([] { read_printed(cases_dir + "/no_such_print.txt"); }, "missing print");
+}
+
+TEST_CASE("echoed rows read by their tag, and a short or non-finite row fails") {
+    const auto rows = read_echoed(cases_dir + "/characterise_echo_good.log", "pump", 5);
+    check::require(rows.size() == 2, "two pump rows, got " + std::to_string(rows.size()));
+    check::near(rows[1][2], 9.47512e-7, 1e-13, "up current of code 1");
+    check::near(read_echoed(cases_dir + "/characterise_echo_good.log", "leak", 2)[0][1], -4.88853e-12, 1e-17, "leakage");
+
+    // The row that lost its down current, as a failed operating point leaves it
+    check::throws([] { read_echoed(cases_dir + "/characterise_echo_short.log", "pump", 5); }, "short row");
+    check::throws([] { read_echoed(cases_dir + "/characterise_echo_nan.log", "pump", 5); }, "nan row");
+    check::throws([] { read_echoed(cases_dir + "/characterise_echo_good.log", "code", 7); }, "no rows");
+    check::throws([] { read_echoed(cases_dir + "/no_such.log", "pump", 5); }, "missing log");
+}
+
+TEST_CASE("the corner of a first-order response is its pole, and a pole twice as high reads twice as high") {
+    const auto frequency = log_axis(1e4, 1e11, 20);
+    check::near(corner_frequency(frequency, first_order(frequency, 300e6, 3e-4)), 300e6, 3e6, "300 MHz pole");
+    check::near(corner_frequency(frequency, first_order(frequency, 600e6, 3e-4)), 600e6, 6e6, "600 MHz pole");
+}
+
+TEST_CASE("a response that never falls 3 dB, or unsorted axes, fails") {
+    const auto frequency = log_axis(1e4, 1e6, 10);
+    check::throws([&] { corner_frequency(frequency, first_order(frequency, 1e9, 1)); }, "flat response");
+    auto backwards = frequency;
+    std::swap(backwards[2], backwards[3]);
+    check::throws([&] { corner_frequency(backwards, first_order(frequency, 1e5, 1)); }, "unsorted frequencies");
+}
+
+TEST_CASE("the filter fit returns R, C and C3 and tells C from C3") {
+    auto z = filter_impedance(4e3, 17e-12, 1.545e-12);
+    auto values = fit_filter(z.frequency, z.real, z.imaginary);
+    check::near(values.resistance, 4e3, 4, "R");
+    check::near(values.capacitance, 17e-12, 17e-15, "C");
+    check::near(values.capacitance3, 1.545e-12, 1.545e-15, "C3");
+
+    // The same parts with C and C3 exchanged
+    z = filter_impedance(8e3, 1.545e-12, 17e-12);
+    values = fit_filter(z.frequency, z.real, z.imaginary);
+    check::near(values.resistance, 8e3, 8, "R, exchanged");
+    check::near(values.capacitance, 1.545e-12, 1.545e-15, "C, exchanged");
+    check::near(values.capacitance3, 17e-12, 17e-15, "C3, exchanged");
+}
+
+TEST_CASE("the filter fit holds C on a simulated filter whose impedance spans six decades") {
+    // AC run of the loop filter at tt, damping code 0, 10 kHz to 10 GHz
+    const auto table = read_columns(cases_dir + "/characterise_filter_tt_zeta0.txt");
+    const auto values = fit_filter(table.values[0], table.values[1], table.values[2]);
+    check::near(values.capacitance, 17.0e-12, 0.17e-12, "C");
+    check::near(values.capacitance3, 1.545e-12, 0.015e-12, "C3");
+    check::near(values.resistance, 2985, 30, "R");
+}
+
+TEST_CASE("the filter fit up to 300 MHz holds C where the open switches add poles above it") {
+    // AC run at tt, damping code 2: the whole run to 10 GHz reads C as 11.3 pF
+    const auto table = read_columns(cases_dir + "/characterise_filter_tt_zeta2.txt");
+    std::vector<double> frequency, real, imaginary;
+    for (std::size_t row = 0; row < table.rows() && table.values[0][row] <= 300e6; ++row) {
+        frequency.push_back(table.values[0][row]);
+        real.push_back(table.values[1][row]);
+        imaginary.push_back(table.values[2][row]);
+    }
+    const auto values = fit_filter(frequency, real, imaginary);
+    check::near(values.capacitance, 17.0e-12, 0.17e-12, "C");
+    check::near(values.resistance, 4989, 50, "R");
+    const auto whole = fit_filter(table.values[0], table.values[1], table.values[2]);
+    check::require(whole.capacitance < 0.8 * values.capacitance, "the whole run reads C low");
+}
+
+TEST_CASE("the filter fit refuses a zero impedance") {
+    auto z = filter_impedance(4e3, 17e-12, 1.545e-12);
+    z.real[3] = 0;
+    z.imaginary[3] = 0;
+    check::throws([&] { fit_filter(z.frequency, z.real, z.imaginary); }, "zero impedance");
+}
+
+TEST_CASE("the sine fit finds amplitude and phase of a frequency wobble on a drift") {
+    std::vector<double> time, value;
+    for (double t = 3e-9; t < 110e-9; t += 0.25e-9) {
+        time.push_back(t);
+        value.push_back(4e9 + 1e15 * (t - 3e-9) + 4e6 * std::sin(2 * pi * 10e6 * (t - 3e-9) - 0.4));
+    }
+    const auto fit = fit_sine(time, value, 10e6, 3e-9);
+    check::near(fit.amplitude, 4e6, 4e3, "amplitude");
+    check::near(fit.phase, -0.4, 1e-3, "phase");
+    check::near(fit.mean, 4e9, 1e4, "mean");
+
+    // A wobble of the opposite sign is half a turn away
+    for (auto& v : value) v = 8e9 - v;
+    const auto opposite = fit_sine(time, value, 10e6, 3e-9);
+    check::near(opposite.phase, pi - 0.4, 1e-3, "opposite phase");
+}
+
+TEST_CASE("the sine fit refuses less than one period") {
+    std::vector<double> time, value;
+    for (int k = 0; k < 20; ++k) {
+        time.push_back(k * 1e-9);
+        value.push_back(1);
+    }
+    check::throws([&] { fit_sine(time, value, 10e6, 0); }, "short record");
+}
+
+TEST_CASE("the noise fit splits a known density into white and flicker") {
+    const auto frequency = log_axis(1e3, 1e9, 10);
+    std::vector<double> density;
+    for (double f : frequency) density.push_back(2e-23 + 4e-17 / f);
+    const auto fit = fit_noise(frequency, density);
+    check::near(fit.white, 2e-23, 2e-25, "white");
+    check::near(fit.flicker, 4e-17, 4e-19, "flicker");
+
+    // Flicker corner at 2 MHz; a factor of two in either would show
+    check::near(fit.flicker / fit.white, 2e6, 2e4, "corner");
+}
+
+TEST_CASE("the noise fit refuses a negative or non-finite density") {
+    const auto frequency = log_axis(1e3, 1e9, 10);
+    std::vector<double> density(frequency.size(), 1e-22);
+    density[4] = -1e-22;
+    check::throws([&] { fit_noise(frequency, density); }, "negative density");
+    density[4] = std::nan("");
+    check::throws([&] { fit_noise(frequency, density); }, "nan density");
+}
+
+TEST_CASE("the time constant of a rising and a falling step") {
+    std::vector<double> time, rising, falling;
+    for (double t = 0; t <= 2e-6; t += 1e-9) {
+        time.push_back(t);
+        const double part = t < 20e-9 ? 0 : 1 - std::exp(-(t - 20e-9) / 160e-9);
+        rising.push_back(1e-3 + 1e-4 * part);
+        falling.push_back(1e-3 - 2e-4 * part);
+    }
+    check::near(step_time_constant(time, rising, 20e-9, 1e-7), 160e-9, 1.6e-9, "rising step");
+    check::near(step_time_constant(time, falling, 20e-9, 1e-7), 160e-9, 1.6e-9, "falling step");
+    check::throws([&] { step_time_constant(time, rising, 20e-9, 1e-3); }, "too small a change");
+    check::throws([&] { step_time_constant(time, rising, 5e-6, 1e-7); }, "step after the record");
+}
+
+TEST_CASE("kick shifts come back with their sign and their phase in the cycle") {
+    const double period = 250e-12;
+    const std::vector<double> kicks = {1e-9 + 5 * period + 0.25 * period, 1e-9 + 11 * period + 0.75 * period};
+    const std::vector<double> shifts = {0.5e-12, -0.3e-12};
+    const auto fit = fit_kicks(kicked_edges(period, 20, kicks, shifts), kicks, 1.5);
+    check::near(fit.period, period, 1e-18, "period");
+    check::near(fit.shifts[0].shift, 0.5e-12, 1e-16, "first shift");
+    check::near(fit.shifts[1].shift, -0.3e-12, 1e-16, "second shift");
+    check::near(fit.shifts[0].phase, 0.25, 1e-3, "first phase");
+    // The second kick lands 0.5 ps nearer the edge before it, which the first kick delayed
+    check::near(fit.shifts[1].phase, 0.748, 1e-4, "second phase");
+}
+
+TEST_CASE("kicks outside the edges, or out of order, fail") {
+    const double period = 250e-12;
+    const auto edges = kicked_edges(period, 20, {}, {});
+    check::throws([&] { fit_kicks(edges, {0.5e-9}, 1.5); }, "kick before the edges");
+    check::throws([&] { fit_kicks(edges, {2.5e-9, 1.5e-9}, 1.5); }, "kicks out of order");
+    check::throws([&] { fit_kicks(edges, {}, 1.5); }, "no kick");
+}
+
+TEST_CASE("a cosine ISF on flat noise gives rms 1/sqrt(2), and an offset one its mean") {
+    const double period = 250e-12, charge = 1e-15, charge_max = 50e-15;
+    auto kicks_for = [&](double offset) {
+        KickFit fit;
+        fit.period = period;
+        for (int k = 0; k < 32; ++k) {
+            const double phase = k / 32.0;
+            const double gamma = offset + std::cos(2 * pi * phase);
+            fit.shifts.push_back({phase, -gamma * charge * period / (2 * pi * charge_max)});
+        }
+        return fit;
+    };
+    const std::vector<NoiseFit> flat(8, NoiseFit{1e-22, 1e-16});
+    auto noise = ring_noise(kicks_for(0), charge, charge_max, flat);
+    check::near(noise.isf_rms, 1 / std::sqrt(2.0), 1e-3, "rms of a cosine");
+    check::near(noise.isf_dc, 0, 1e-6, "mean of a cosine");
+    check::near(noise.white, 1e-22, 1e-28, "white");
+    noise = ring_noise(kicks_for(0.5), charge, charge_max, flat);
+    check::near(noise.isf_dc, 0.5, 1e-3, "mean with an offset");
+    check::near(noise.isf_rms, std::sqrt(0.25 + 0.5), 1e-3, "rms with an offset");
+}
+
+TEST_CASE("noise that peaks where the ISF peaks weighs more than noise that peaks where it is zero") {
+    const double period = 250e-12, charge = 1e-15, charge_max = 50e-15;
+    KickFit fit;
+    fit.period = period;
+    for (int k = 0; k < 32; ++k) {
+        const double phase = k / 32.0;
+        fit.shifts.push_back({phase, -std::cos(2 * pi * phase) * charge * period / (2 * pi * charge_max)});
+    }
+
+    // Eight points at phases j/8: noise at phase 0 (ISF 1) or at phase 1/4 (ISF 0)
+    std::vector<NoiseFit> at_peak(8, NoiseFit{1e-24, 0}), at_zero(8, NoiseFit{1e-24, 0});
+    at_peak[0].white = 1e-21;
+    at_zero[2].white = 1e-21;
+    const auto peak = ring_noise(fit, charge, charge_max, at_peak);
+    const auto zero = ring_noise(fit, charge, charge_max, at_zero);
+    check::require(peak.isf_rms > 2 * zero.isf_rms, "peak " + check::format(peak.isf_rms) + " against zero " +
+                                                         check::format(zero.isf_rms));
+    check::near(peak.white, zero.white, 1e-30, "same mean density");
+}
+
+TEST_CASE("the largest and smallest offset steps are found in either order") {
+    // A ramp of 0.06 % steps with one step of 0.2 % and one of 0.01 %, then the same reversed in place
+    std::vector<double> values = {1.0};
+    for (int k = 1; k < 256; ++k) values.push_back(values.back() * (k == 40 ? 1.002 : k == 200 ? 1.0001 : 1.0006));
+    auto range = relative_steps(values);
+    check::near(range.largest, 0.002, 1e-9, "largest step");
+    check::near(range.smallest, 0.0001, 1e-9, "smallest step");
+    check::require(range.largest_at == 40 && range.smallest_at == 200, "steps at codes 40 and 200");
+    values = {1.0};
+    for (int k = 1; k < 256; ++k) values.push_back(values.back() * (k == 200 ? 1.002 : k == 40 ? 1.0001 : 1.0006));
+    range = relative_steps(values);
+    check::require(range.largest_at == 200 && range.smallest_at == 40, "steps at codes 200 and 40");
+
+    // A falling step shows as a negative smallest step
+    values[100] = values[99] * 0.999;
+    check::require(relative_steps(values).smallest < 0, "a falling step is negative");
+    values[7] = std::nan("");
+    check::throws([&] { relative_steps(values); }, "nan value");
+}
+
+TEST_CASE("bit superposition gives every code, low bits and high bits apart") {
+    std::array<double, 8> bits{};
+    for (int bit = 0; bit < 8; ++bit) bits[bit] = 1 + 0.001 * (1 << bit);
+    const auto values = superpose_bits(1, bits);
+    check::near(values[0], 1, 1e-12, "code 0");
+    check::near(values[1], 1.001, 1e-12, "code 1");
+    check::near(values[128], 1.128, 1e-12, "code 128");
+    check::near(values[255], 1.255, 1e-12, "code 255");
+    check::near(values[127] - values[126], 0.001, 1e-12, "one step");
+}
+
+int main() { return check::run_all("test_characterise"); }
