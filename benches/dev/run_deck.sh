@@ -61,9 +61,12 @@ echo "run_deck: $name at $corner in $rundir" >&2
 cd "$rundir"
 ngspice -b deck.sp > run.log 2>&1 || { tail -n 30 run.log >&2; echo "run_deck: ngspice failed" >&2; exit 1; }
 
-# Fail on an error, an abort, a stalled step, a failed measure or a fallback operating point
-if grep -qiE "error|aborted|timestep too small|failed|transient op|= *-?nan|= *-?inf" run.log; then
-  grep -iE "error|aborted|timestep too small|failed|transient op|= *-?nan|= *-?inf" run.log | head -n 5 >&2
+# Fail on an error, an abort, a stalled step, a failed measure or a fallback
+# operating point. A gmin or source stepping note on the way to a converged
+# operating point is ngspice's normal help and does not fail.
+failure="error|aborted|timestep too small|^ *meas.* failed!|transient op|= *-?nan|= *-?inf"
+if grep -qiE "$failure" run.log; then
+  grep -iE "$failure" run.log | head -n 5 >&2
   echo "run_deck: $name failed at $corner (see $rundir/run.log)" >&2
   exit 1
 fi
