@@ -6,9 +6,9 @@
 * vdd feeds the IP and may carry a ripple, vddb feeds the bench's loads and stays clean
 Vdd vdd 0 DC {vdd} SIN({vdd} {ripple} {ripple_frequency} 0 0 0)
 Vbench vddb 0 {vdd}
-* 1 GOhm from every node to ground (under 1 nA anywhere). With 1 TOhm, operating points at
+* 10 GOhm from every node to ground (under 0.1 nA anywhere). With 1 TOhm, operating points at
 * -40 C failed at some codes, because some nodes are held by little more than leakage there.
-.option rshunt=1e9
+.option rshunt=1e10
 
 * Bias and the control voltage, held at an offset from vref
 Xbias vdd 0 ibias_cp ibias_vi vref bias

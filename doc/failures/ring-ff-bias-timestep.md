@@ -12,6 +12,7 @@ While the operating point is sought, the solver can reach the bias block's start
 
 - The floating nodes in the converter now have DC paths (failure note on the converter's decode nodes), and 10 MOhm from vdd to ibias_vi keeps about 40 nA in the converter's tails while the bias is dead. Band 14 at offset 255 still failed at its operating point with the real bias block and converged with an ideal source on ibias_vi, or with this resistor.
 - The oscillator decks start the operating-point search with `.nodeset v(xbias.vkick)=0 v(xbias.vkickb)={vdd}`, the start-up's idle state at every corner. It guides only the search and does not move the operating point that is found.
+- The oscillator deck's shunt from every node to ground is 10 GOhm instead of 1 TOhm (the V-to-I deck's is 1 GOhm). With 1 TOhm, band 6 at offset 255 with fast transistors and R and C at 1.2, and band 8 at offset 0 with slow transistors at -40 C, still failed at their operating points. With 1 GOhm the first ran and band 0 at offset 0 at slow transistors and -40 C failed instead, which 10 GOhm cleared. This is a numerical aid and leaves the fault in the bias start-up open.
 
 Two kinds of stall remain apart from these. A run can still stall part way (not at its operating point) at this crossing, and each one seen so far ran through when the bench ran it again with a largest step of 1 ps, which the bench does by itself. The start-up of the bias block could be changed so that the solver cannot stop in it (for example a weak resistor start current in place of the kick detector), but the bias block also feeds the pump and was left as it is.
 

@@ -22,6 +22,8 @@ The ring bench (`pllbench ring`, schematic, vctrl at vref) then gave these figur
 | ss | 1.288 | 4.601 | 24.8 |
 | ff | 1.569 | 6.301 | 25.9 |
 | ss, R and C at 0.8 | 1.850 | 5.698 | 24.6 |
-| ff, R and C at 1.2 | 1.073 (band 0) | not measured | not measured |
+| ff, R and C at 1.2 | 1.076 | 4.590 | 27.6 |
+| ff, 0.665 V, 125 C | 1.707 | 6.217 | 24.3 |
+| ss, -40 C | 1.159 | 4.288 | 26.4 |
 
-At ff with R and C at 1.2, bands 0 to 6 ran (band 4 at offset 255 gave 1.802 GHz) and band 6 at offset 255 failed at its operating point, so the run gave no figure there (see the failure note on ring runs at that crossing).
+The worst cases leave 7.5 % below 2.0 GHz (ss with R and C at 0.8) and 7.2 % above 4.0 GHz (ss at -40 C) on the schematic. An extracted ring runs slower than its schematic, so the bands must be centred again once the ring is drawn.
