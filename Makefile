@@ -14,7 +14,7 @@ BLOCKS := $(basename $(notdir $(wildcard circuits/*.sp)))
 ALL_TARGETS := $(BUILD)/pllbench $(BUILD)/test_measure
 TEST_TARGETS := test-measure
 
-.PHONY: all build-all test test-measure lock ring signoff behavioural plots clean $(addprefix bench-,$(BLOCKS))
+.PHONY: all build-all test test-measure lock ring signoff plots clean $(addprefix bench-,$(BLOCKS))
 
 all: build-all
 
@@ -50,10 +50,6 @@ ring: $(BUILD)/pllbench
 # The whole sign-off, as CI runs it
 signoff: all
 	signoff run signoff/pll.toml
-
-# The loop on behavioural blocks, with BLOCKS_ON_TRANSISTORS swapped in
-behavioural: $(BUILD)/pllbench
-	benches/behavioural/run.sh loop $(CORNER) $(BLOCKS_ON_TRANSISTORS)
 
 # One block bench deck at one corner
 $(addprefix bench-,$(BLOCKS)):
