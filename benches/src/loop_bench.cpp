@@ -72,6 +72,23 @@ std::vector<double> model_step_response(const model::Parameters& parameters, con
     return response;
 }
 
+// Completes a one-code characterisation for a noiseless run at held codes:
+// each table takes its measured entry at every index, because only that
+// index is read, and the offset poles and noise entries, which such a run
+// never reads, take small positive values so that the set validates
+model::Parameters for_held_codes(model::Parameters parameters, const Codes& codes) {
+    parameters.band_current_a.fill(parameters.band_current_a[codes.band]);
+    parameters.offset_factor.fill(parameters.offset_factor[codes.offset]);
+    parameters.gain_transconductance_a_per_v.fill(parameters.gain_transconductance_a_per_v[codes.gain]);
+    if (parameters.offset_pole_hz <= 0) parameters.offset_pole_hz = 1e6;
+    if (parameters.fast_settle_pole_hz <= 0) parameters.fast_settle_pole_hz = 20e6;
+    if (parameters.ring_white_a2_per_hz <= 0) parameters.ring_white_a2_per_hz = 1e-40;
+    if (parameters.ring_isf_rms <= 0) parameters.ring_isf_rms = 1;
+    if (parameters.ring_charge_max_c <= 0) parameters.ring_charge_max_c = 1e-13;
+    if (parameters.ring_noise_frequency_hz <= 0) parameters.ring_noise_frequency_hz = target_frequency;
+    return parameters;
+}
+
 // Codes and control voltage that give 4 GHz, found with vctrl at vref
 struct Preset {
     Codes codes;
@@ -418,16 +435,22 @@ int loop_bench(const Setting& setting) {
             measured.push_back(step_record.error[k] - response.error_before);
     if (measured.size() < static_cast<std::size_t>(judged_cycles))
         throw std::runtime_error("fewer than ten transistor cycles after the phase step");
-    progress("characterising the loop at its codes for the model");
-    const auto parameters = phase_step_parameters(setting, preset.codes);
-    const auto modelled = model_step_response(parameters, preset.codes, phase_step, judged_cycles);
-    {
+    // A model that cannot run prints no step_error_pct, so its row fails
+    // while the lock figures above stand
+    try {
+        progress("characterising the loop at its codes for the model");
+        const auto parameters = for_held_codes(phase_step_parameters(setting, preset.codes), preset.codes);
+        const auto modelled = model_step_response(parameters, preset.codes, phase_step, judged_cycles);
         std::ofstream table(setting.dir + "/step_agreement.csv");
         table << "cycle,transistors_ps,model_ps\n";
         for (std::size_t k = 0; k < measured.size(); ++k)
             table << k << "," << measured[k] * 1e12 << "," << modelled[k] * 1e12 << "\n";
+        figure("step_error_pct", largest_difference_pct(modelled, measured, phase_step));
+        figure("model_failed", 0);
+    } catch (const std::exception& error) {
+        progress(std::string("the model's phase-step response was not run: ") + error.what());
+        figure("model_failed", 1);
     }
-    figure("step_error_pct", largest_difference_pct(modelled, measured, phase_step));
 
     const bool locked = lock.locked && verdict.locked && response.right_sign && step_record.slips == 0;
     figure("locked", locked ? 1 : 0);
