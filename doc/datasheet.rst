@@ -4,14 +4,18 @@ nasturtium-clock datasheet
 nasturtium-clock is an integer-N charge-pump PLL for one accelerator tile. It
 makes 2.0 to 4.0 GHz in 500 MHz steps from a 250 MHz reference, on a 0.70 V
 supply (5 % either way) from -40 to 125 C, on the ASAP7 predictive kit. This
-page covers the analog blocks as built so far. The logic, the loop model, the
-duty corrector and the tile gate are not built yet, so their rows are open.
+page covers the analog blocks, the loop on transistors and the loop model as
+built so far. The duty corrector, the tile gate and the logic's OpenROAD flow
+are not built yet, so their rows are open. The controller's operation and
+register map are in ``rtl/README.md``.
 
-Every figure names the run that made it and comes from the transistor
-schematics (no block is drawn). Block figures come from each block's own
-bench deck, run with ``benches/dev/run_deck.sh benches/BLOCK.sp CORNER``
-(``make bench-BLOCK CORNER=...``). Loop and range figures come from the
-sign-off benches ``loop`` and ``ring`` (``make lock``, ``make ring``).
+Every figure names the run that made it. Block and loop figures come from the
+transistor schematics (no block is drawn), and the loop model's figures come
+from the model. Block figures come from each block's own bench deck, run with
+``benches/dev/run_deck.sh benches/BLOCK.sp CORNER`` (``make bench-BLOCK
+CORNER=...``), or from the command bench that the figure names. Loop, range
+and model figures come from the sign-off benches (``signoff sim
+signoff/pll.toml BENCH --corner C``).
 
 Operating conditions
 --------------------
@@ -43,44 +47,13 @@ Operating conditions
 Loop
 ----
 
-The loop bench presets band, offset and vctrl for 4 GHz at N = 16 and runs
-the two runs described in the README (a 400 ns settling run with a fitted
-oscillator, and ten cycles of the whole transistor deck). Figures are from
-``signoff run signoff/pll.toml`` (bench ``loop``, schematic).
+The loop bench presets band, offset and vctrl for 4 GHz at N = 16, trims vctrl
+on the whole transistor deck with the pump off, and runs the settling, the
+transistor and the phase-step runs described in the README. Figures are from
+``signoff sim signoff/pll.toml loop --corner C`` (schematic, with the
+oscillator and dividers of the settling run behavioural and fitted).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Run
-   * - Static phase error (ps)
-     - 1.49
-     - 0.64
-     - 1.50
-     - settling
-   * - Error 25 cycles before the end, spread about the mean (ps)
-     - 0.06
-     - 0.44
-     - 0.001
-     - settling
-   * - Power at 4 GHz with the 20 fF tile load (mW)
-     - 1.23
-     - 1.29
-     - 1.25
-     - transistors
-   * - Pump code (uA) for about 8 MHz
-     - 75
-     - 147
-     - 55
-     - oscillator runs
-   * - Oscillator gain at the preset (GHz/V)
-     - 2.93
-     - 1.24
-     - 5.01
-     - oscillator runs
+@LOOP_TABLE@
 
 .. image:: lock_tt.png
 
@@ -104,46 +77,61 @@ Blocks
        crossings, with the 50 fF gate decoupling and the four-device start-up
        pull-up in place.
    * - ``pfd``
-     - Two dynamic flops with keepers, NOR reset through three long
+     - Two dynamic flops with keepers, NOR reset through three 20 nm
        inverters, complementary outputs aligned by a pass gate.
-     - Reset pulse 51 ps at tt, 71 ps at ss, 39 ps at ff. Linear through
-       zero with no dead zone (1.8 ps out for 2 ps in at tt).
+     - Reset pulse 42.1 ps at tt, 57.8 ps at ss, 31.9 ps at ff, 48.9 ps at
+       ss and -40 C, 41.6 ps at ff, 0.665 V and 125 C. Over the plan's 50 ps
+       at ss, because gate delays spread 1.84 to 1 from ff to ss.
    * - ``unlock_detector``
      - Static master-slave flops sampling up at ref and dn at fb through
        two slow inverters.
      - No slip in lock within +/-100 ps at every corner, a slip on each
        missing edge.
    * - ``vc_comparator``
-     - StrongARM latch with buffered outputs into a NOR latch.
-     - Resolves 0.25 mV at every corner without mismatch. About 0.04 fC of
-       kickback into vctrl a cycle. Offset about 21 mV sigma under device
-       mismatch.
+     - StrongARM latch with an SLVT input pair (4 fins, 40 nm), buffered
+       outputs into a NOR latch, and a 5-bit offset trim of two
+       complementary binary capacitor banks on the integrating nodes (code
+       16 the middle, a higher code lowers the trip point).
+     - Trim reach about +68 to -71 mV, 4.1 mV a step near the middle (tt).
+       Resolves 2 mV after an opposite 20 mV decision at every corner and
+       crossing; slowest decision 754 ps (ss, -40 C). Under 20 seeds of
+       mismatch the offset is 16.2 to 18.0 mV sigma and the worst residual
+       after the trim search 3.85, 4.01 and 4.34 mV at tt, ss and ff
+       (comparator bench).
    * - ``charge_pump``
-     - Binary-weighted SLVT sources and LVT sinks with code switches, joined
-       into one node on each side and steered by one RVT pair to vctrl or to
-       a dummy node held by a buffer. An OTA holds a replica node at vctrl
-       (active mirror). 87 devices.
-     - 127.1 uA up and 127.1 uA down at code 128 and tt. Worst mismatch over
-       codes 32 to 255 and vctrl 0.15 V to vdd - 0.15 V: 0.49 % at tt,
-       1.09 % at ss, 0.60 % at ff. Leakage with pump_en low at most 1.10 nA
-       (ff at 125 C). 0.07 fC net a cycle for a 50 ps reset pulse at tt.
+     - Binary-weighted sources and sinks with code switches, steered to
+       vctrl or to a dummy node. While up and dn are both low the real
+       source and sink meet at the dummy node, and an amplifier with eight
+       devices a side trims the source bias until the dummy node sits at
+       vctrl, so the output devices themselves are matched (active mirror).
+     - About 1 uA a step (146 uA at code 147, tt). Worst up/down match over
+       codes 16, 55, 147 and 255 at vctrl 0.15 V, vdd/2 and vdd - 0.15 V:
+       0.41 % at tt, 1.53 % at ss, 0.89 % at ff, 0.45 to 1.45 % at the
+       crossings. Leakage with pump_en low 0.55 to 1.88 nA over the corners
+       and crossings.
    * - ``loop_filter``
      - R, C = 17 pF and C3 = C/11, R of 3, 4, 5 or 6 kOhm by the damping
        code through transmission gates, preset switch of long RVT devices.
      - R within 2 % of its code at every corner. Leakage into vctrl at most
        1.31 nA (ff at 125 C, vctrl 0.55 V).
    * - ``vi_converter``
-     - Eight equal band steps and an offset DAC of 1.22 band steps from
-       ibias_vi, copied at 4/3, less a fixed sink that lowers band 0, plus an
-       SLVT pair with a switched degeneration for the gain.
-     - Kvco 2.78 GHz/V at gain code 128 (tt, window at band 4, offset 128). A
-       gain step at vctrl = vref leaves the ring unmoved to 6 digits. Ring
-       and V-to-I draw 1.03 mW at 4.02 GHz (tt).
+     - The band current is vdd/2 over kit-type resistors, held by two small
+       amplifiers, in 16 thermometer-decoded cells 10 % apart. The offset is
+       eight binary resistor legs taking a share of the band current,
+       through a 1 MOhm and 160 fF pole that fast_settle shorts. A
+       degenerated pair adds the gain code's share of vctrl - vref.
+     - Offset step 0.043 to 0.055 % at tt, 0.037 to 0.052 % at ss and 0.045
+       to 0.055 % at ff (bands 0, 8 and 15). Under 20 seeds of mismatch the
+       offset DAC is not monotonic (worst DNL about 33 LSB). The ring moves
+       0.64 to 0.69 % for 10 mV on vdd at 10 MHz and 8.5 to 11.3 % at fixed
+       codes from -40 to 125 C (V-to-I bench, run directly under each
+       corner's header). These three miss the plan.
    * - ``ring``
-     - Three current-starved LVT inverters with 40 nm starving devices, a
-       100 fF load on each phase and dummy loads on p1 and p2.
-     - See the range rows below. Supply sensitivity 0.15 % per 10 mV (tt,
-       band 4), measured before the V-to-I range change and not run since.
+     - Three current-starved LVT inverters with 40 nm starving devices. Each
+       phase is loaded by the drain capacitance of 4000-fin devices held
+       off, so the capacitor spread does not set the frequency, and dummy
+       loads balance p1 and p2.
+     - See the range rows below.
    * - ``restore_buffer``
      - Two inverters from the phase load size.
      - Edges 6.9 ps at tt.
@@ -161,9 +149,11 @@ Blocks
    * - ``sample_delay``
      - Two RC-loaded stages, each with five binary-weighted switched
        capacitors (NMOS switches of 1 to 16 fins). 32 devices.
-     - 65.9 ps at code 0 to 190.5 ps at code 31 at tt, steps 3.84 to
-       4.14 ps. Steps 5.8 to 6.2 ps at ss and 2.4 to 2.9 ps at ff, monotonic
-       at every corner.
+     - Range 139.9 ps at tt, 206.7 ps at ss and 94.6 ps at ff, 102 to 192 ps
+       at the crossings. Steps 4.23 to 4.66 ps at tt and 2.80 to 3.19 ps at
+       ff, positive at every corner and crossing. dly must change in the
+       reference's high half, because a change in the low half can give an
+       extra sampler edge.
    * - ``phase_sampler``
      - Three TSPC flops with weak keepers behind the fixed isolating
        inverters (n1/p2). 51 devices.
@@ -173,43 +163,27 @@ Blocks
 Range
 -----
 
-The ring bench measures both ends of every band with vctrl at vref and the
+The ring bench measures both ends of all 16 bands with vctrl at vref and the
 gain code at 128, with the real bias block, the output buffer on the 20 fF
-tile load and gate loads for the divider, phase sampler and pump. Figures are
-from ``signoff run signoff/pll.toml`` (bench ``ring``, schematic).
+tile load and gate loads for the divider, phase sampler and pump. The corner
+figures are from ``signoff sim signoff/pll.toml ring --corner C``; the
+crossings were run with ``pllbench ring`` under each crossing's header
+(schematic).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Lowest frequency, band 0 at offset 0 (GHz)
-     - 1.260
-     - 1.006
-     - 1.712
-     - at most 2.0
-   * - Highest frequency, band 7 at offset 255 (GHz)
-     - 6.870
-     - 4.630
-     - 10.29
-     - at least 4.0
-   * - Least overlap of adjacent bands (% of the narrower)
-     - 21.6
-     - 22.9
-     - 20.8
-     - at least 10
-   * - Same three with wire loads doubled
-     - 1.259, 6.864, 21.6
-     - 1.005, 4.627, 22.9
-     - 1.711, 10.27, 20.9
-     - printed only
-   * - Control window at band 4, offset 128, vctrl 0.15 V to vdd - 0.15 V (GHz)
-     - 4.44 to 5.55
-     - 3.36 to 3.92
-     - not measured (the operating point at vdd - 0.15 V gave NaN)
-     - none
+@RANGE_TABLE@
 
 .. image:: tuning_tt.png
+
+Loop model
+----------
+
+The model bench characterises the blocks at the corner (``benches/characterise/``)
+and evaluates the linearised loop over every code inside the search bounds at
+N = 8 to 16, and the event-driven model around the Verilated ``pll_ctrl``.
+Figures are from ``signoff sim signoff/pll.toml model --corner C`` (model,
+from that corner's schematic characterisation). Random jitter is an estimate
+from ``.noise`` densities and the ring's impulse sensitivity function.
+
+@MODEL_TABLE@
+
+.. image:: phase_noise_tt.png

@@ -342,6 +342,31 @@ TEST_CASE("a control moving the wrong way, or an error that grows, is caught") {
     check::throws([&] { judge_phase_step(record, control, 20e-9, 20e-9, 20e-12, 4e-9); }, "no error before the step");
 }
 
+TEST_CASE("a record difference removes a shared drift and keeps the step") {
+    PhaseRecord drifting, stepped;
+    for (int k = 0; k < 12; ++k) {
+        const double time = 4e-9 * k, drift = -0.6e-12 * k;
+        drifting.reference_time.push_back(time);
+        drifting.error.push_back(drift);
+        // The stepped run's edges come 20 ps early from the step on
+        stepped.reference_time.push_back(k >= 5 ? time - 20e-12 : time);
+        stepped.error.push_back(drift + (k >= 5 ? 20e-12 * std::pow(0.8, k - 5) : 0));
+    }
+    const auto difference = record_difference(stepped, drifting, 4e-9, 4e-9);
+    check::require(difference.error.size() == 11, "eleven paired errors");
+    check::near(difference.error[0], 0, 1e-18, "no difference before the step");
+    check::near(difference.error[4], 20e-12, 1e-18, "the step itself");
+    check::near(difference.error[6], 20e-12 * 0.64, 1e-18, "two cycles on");
+
+    // Swapped runs give the opposite sign
+    check::near(record_difference(drifting, stepped, 4e-9, 4e-9).error[4], -20e-12, 1e-18, "swapped runs");
+
+    // An edge with no partner fails
+    drifting.reference_time.erase(drifting.reference_time.begin() + 7);
+    drifting.error.erase(drifting.error.begin() + 7);
+    check::throws([&] { record_difference(stepped, drifting, 4e-9, 4e-9); }, "missing partner");
+}
+
 TEST_CASE("largest response difference as a share of the step") {
     check::near(largest_difference_pct({0, 10e-12, 5e-12}, {0, 12e-12, 5e-12}, 20e-12), 10, 1e-9, "2 ps of 20");
     check::near(largest_difference_pct({0, 14e-12, 5e-12}, {0, 10e-12, 5e-12}, 20e-12), 20, 1e-9, "4 ps of 20");

@@ -95,7 +95,7 @@ foreach code 0 1 2 4 8 16 32 64 128 192 255
     op
     let current = -i(vcontrol)
     set down = "$&current"
-    echo "pump $code $control $up $down $held"
+    echo "pump $code $control $up $down $held" >> rows.txt
     let next = $step + 1
     set step = "$&next"
   end
@@ -112,7 +112,7 @@ while $step < 3
   alter vcontrol dc = $control
   op
   let current = i(vcontrol)
-  echo "leak $control $&current"
+  echo "leak $control $&current" >> rows.txt
   let next = $step + 1
   set step = "$&next"
 end

@@ -144,7 +144,9 @@ while $row < 84
   op
   let current = i(vring)
   let reference = v(vref)
-  echo "code $row $band $offset $gain $control $&current $&reference"
+  * Write rows to a file of their own, because ngspice's notes on stderr can
+  * land inside a row in the log
+  echo "code $row $band $offset $gain $control $&current $&reference" >> rows.txt
   let next = $row + 1
   set row = "$&next"
 end

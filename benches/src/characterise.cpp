@@ -598,7 +598,7 @@ ViTables measure_vi(Context& context, const Bias& bias, const Codes& middle, dou
     const auto folder = run_deck(context, "vi_dc", "vi_dc", settings.str());
 
     // Rows of row number, band, offset, gain, vctrl - vref, ring current and vref
-    const auto rows = read_echoed(folder + "/run.log", "code", 7);
+    const auto rows = read_echoed(folder + "/rows.txt", "code", 7);
     if (rows.size() != 84) fail("vi_dc gives " + std::to_string(rows.size()) + " rows, not 84, in " + folder);
     std::vector<double> current(84);
     for (std::size_t k = 0; k < rows.size(); ++k) {
@@ -752,7 +752,7 @@ PumpTables measure_pump(Context& context, const Bias& bias, double vdd) {
     // Rows of code, vctrl, up, down and the held amplifier output; three vctrl points a code
     std::map<int, std::array<double, 3>> up, down;
     std::map<int, int> points;
-    for (const auto& row : read_echoed(folder + "/run.log", "pump", 5)) {
+    for (const auto& row : read_echoed(folder + "/rows.txt", "pump", 5)) {
         const int code = static_cast<int>(std::lround(row[0]));
         const int step = static_cast<int>(std::lround((row[1] - 0.15) / ((vdd - 0.3) / 2)));
         if (step < 0 || step > 2) fail("pump row at vctrl " + number(row[1]) + " in " + folder);
@@ -787,7 +787,7 @@ PumpTables measure_pump(Context& context, const Bias& bias, double vdd) {
             tables.largest_mismatch = std::max(tables.largest_mismatch, std::fabs(source - sink) / (0.5 * (source + sink)));
         }
     }
-    const auto leak = read_echoed(folder + "/run.log", "leak", 2);
+    const auto leak = read_echoed(folder + "/rows.txt", "leak", 2);
     if (leak.size() != 3) fail("leakage rows are not three in " + folder);
     tables.leakage = leak[1][1];
     return tables;

@@ -352,26 +352,44 @@ int loop_bench(const Setting& setting) {
     figure("settle_locked", lock.locked ? 1 : 0);
     figure("spe_ps", std::fabs(lock.mean_error) * 1e12);
 
-    // Run the transistor deck in lock: pump off for three cycles, then ten
+    // Run the transistor deck in lock: pump off for three cycles, then
+    // thirteen, as long as the phase-step run below so that it is that run's
+    // baseline
     const Alignment alignment = align(final_pass, lock.mean_error);
+    const double step_edge = alignment.aligned_edge + 3 * reference_period;
+    const double step_time = step_edge - 1e-9 - final_pass.buffer_delay;
+    const double step_stop = step_edge + (judged_cycles + 0.6) * reference_period;
     Settings in_lock;
     in_lock.codes = preset.codes;
     in_lock.pump = Settings::Pump::rises;
     in_lock.pump_on = alignment.aligned_edge + 300e-12;
     in_lock.parameters = {{"reference_start", alignment.reference_start}, {"reference_step", 0}, {"step_time", 1}};
     in_lock.initial_conditions = loop_start(start_point, final_pass.control, true);
-    const double check_stop = alignment.aligned_edge + (judged_cycles + 0.6) * reference_period;
     progress("transistor run, pump on at " + std::to_string(in_lock.pump_on * 1e9) + " ns");
     const std::vector<std::string> check_vectors = {"v(ref)", "v(fb)", "v(vctrl)", "i(Vdd)"};
     const auto checking = run_transient(setting, "loop_transistors", deck("loop"),
-                                        loop_run(check_stop, 2.5e-12, check_vectors), check_vectors,
+                                        loop_run(step_stop, 2.5e-12, check_vectors), check_vectors,
                                         {{"settings.inc", in_lock.text()}});
     const auto reference_edges = rising(setting, checking, "v(ref)");
     const auto feedback_edges = rising(setting, checking, "v(fb)");
     const auto& check_reference = find_trace(checking, "v(ref)");
     const auto checked =
         phase_errors(reference_edges, feedback_edges, check_reference.time.front(), check_reference.time.back());
-    const auto verdict = judge_in_lock(checked, feedback_edges, in_lock.pump_on, lock.mean_error,
+
+    // Judge the first ten cycles after the pump turns on, the run that the
+    // verdict is defined on; slips count over the whole run
+    const double judged_until = alignment.aligned_edge + (judged_cycles + 0.5) * reference_period;
+    PhaseRecord ten_cycles = checked;
+    ten_cycles.reference_time.clear();
+    ten_cycles.error.clear();
+    for (std::size_t k = 0; k < checked.error.size(); ++k) {
+        if (checked.reference_time[k] >= judged_until) continue;
+        ten_cycles.reference_time.push_back(checked.reference_time[k]);
+        ten_cycles.error.push_back(checked.error[k]);
+    }
+    const std::vector<double> judged_feedback(
+        feedback_edges.begin(), std::lower_bound(feedback_edges.begin(), feedback_edges.end(), judged_until));
+    const auto verdict = judge_in_lock(ten_cycles, judged_feedback, in_lock.pump_on, lock.mean_error,
                                        static_error_tolerance, judged_cycles, feedback_ratio, target_frequency,
                                        frequency_tolerance);
     {
@@ -386,7 +404,7 @@ int loop_bench(const Setting& setting) {
         std::lower_bound(checked.reference_time.begin(), checked.reference_time.end(), in_lock.pump_on);
     const std::size_t first_judged = static_cast<std::size_t>(judged_from - checked.reference_time.begin());
     figure("check_first_error_ps", first_judged < checked.error.size() ? checked.error[first_judged] * 1e12 : NAN);
-    figure("check_last_error_ps", checked.error.empty() ? NAN : checked.error.back() * 1e12);
+    figure("check_last_error_ps", ten_cycles.error.empty() ? NAN : ten_cycles.error.back() * 1e12);
     figure("check_largest_departure_ps", verdict.largest_departure * 1e12);
     figure("check_frequency_error_pct", verdict.frequency_error * 100);
     figure("check_in_lock", verdict.locked ? 1 : 0);
@@ -400,12 +418,9 @@ int loop_bench(const Setting& setting) {
 
     // Step the reference phase by 20 ps two cycles after the loop closes
     Settings stepped = in_lock;
-    const double step_edge = alignment.aligned_edge + 3 * reference_period;
-    const double step_time = step_edge - 1e-9 - final_pass.buffer_delay;
     stepped.parameters = {{"reference_start", alignment.reference_start},
                           {"reference_step", phase_step},
                           {"step_time", step_time}};
-    const double step_stop = step_edge + (judged_cycles + 0.6) * reference_period;
     progress("phase-step run, 20 ps at " + std::to_string(step_edge * 1e9) + " ns");
     const std::vector<std::string> step_vectors = {"v(ref)", "v(fb)", "v(vctrl)"};
     const auto stepping = run_transient(setting, "loop_phase_step", deck("loop"),
@@ -414,13 +429,23 @@ int loop_bench(const Setting& setting) {
     const auto& step_reference = find_trace(stepping, "v(ref)");
     const auto step_record = phase_errors(rising(setting, stepping, "v(ref)"), rising(setting, stepping, "v(fb)"),
                                           step_reference.time.front(), step_reference.time.back());
-    const auto response = judge_phase_step(step_record, find_trace(stepping, "v(vctrl)"), stepped.pump_on, step_time,
-                                           phase_step, reference_period);
+
+    // Take the step's response against the run without it, which removes the
+    // drift that both carry from their start
+    const auto difference = record_difference(step_record, checked, stepped.pump_on, reference_period);
+    const auto response =
+        judge_phase_step(difference, find_trace(stepping, "v(vctrl)"), stepped.pump_on, step_time, phase_step,
+                         reference_period);
     {
         std::ofstream table(setting.dir + "/step_response.csv");
-        table << "time_ns,error_ps\n";
-        for (std::size_t k = 0; k < step_record.error.size(); ++k)
-            table << step_record.reference_time[k] * 1e9 << "," << step_record.error[k] * 1e12 << "\n";
+        table << "time_ns,error_ps,response_ps\n";
+        for (std::size_t k = 0; k < difference.error.size(); ++k) {
+            const auto edge = std::lower_bound(step_record.reference_time.begin(), step_record.reference_time.end(),
+                                               difference.reference_time[k]);
+            table << difference.reference_time[k] * 1e9 << ","
+                  << step_record.error[static_cast<std::size_t>(edge - step_record.reference_time.begin())] * 1e12
+                  << "," << difference.error[k] * 1e12 << "\n";
+        }
     }
     figure("step_slips", static_cast<double>(step_record.slips));
     figure("step_peak_ps", response.error_peak * 1e12);
@@ -430,9 +455,9 @@ int loop_bench(const Setting& setting) {
 
     // Compare the model's response at the same codes, from its own characterisation
     std::vector<double> measured;
-    for (std::size_t k = 0; k < step_record.error.size(); ++k)
-        if (step_record.reference_time[k] >= step_time && measured.size() < static_cast<std::size_t>(judged_cycles))
-            measured.push_back(step_record.error[k] - response.error_before);
+    for (std::size_t k = 0; k < difference.error.size(); ++k)
+        if (difference.reference_time[k] >= step_time && measured.size() < static_cast<std::size_t>(judged_cycles))
+            measured.push_back(difference.error[k] - response.error_before);
     if (measured.size() < static_cast<std::size_t>(judged_cycles))
         throw std::runtime_error("fewer than ten transistor cycles after the phase step");
     // A model that cannot run prints no step_error_pct, so its row fails

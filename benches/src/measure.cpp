@@ -235,6 +235,29 @@ StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, d
     return response;
 }
 
+PhaseRecord record_difference(const PhaseRecord& disturbed, const PhaseRecord& undisturbed, double from,
+                              double period) {
+    PhaseRecord difference;
+    difference.windows = disturbed.windows;
+    difference.slips = disturbed.slips + undisturbed.slips;
+    for (std::size_t k = 0; k < disturbed.error.size(); ++k) {
+        const double time = disturbed.reference_time[k];
+        if (time < from) continue;
+
+        // Pair the undisturbed edge nearest in time
+        std::size_t nearest = undisturbed.reference_time.size();
+        for (std::size_t j = 0; j < undisturbed.reference_time.size(); ++j)
+            if (std::fabs(undisturbed.reference_time[j] - time) < period / 4) nearest = j;
+        if (nearest == undisturbed.reference_time.size())
+            throw std::runtime_error("no undisturbed edge to pair with the edge at " + std::to_string(time * 1e9) +
+                                     " ns");
+        difference.reference_time.push_back(time);
+        difference.error.push_back(disturbed.error[k] - undisturbed.error[nearest]);
+    }
+    if (difference.error.empty()) throw std::runtime_error("no error to take a difference of");
+    return difference;
+}
+
 double largest_difference_pct(const std::vector<double>& first, const std::vector<double>& second, double step) {
     if (first.empty() || first.size() != second.size()) throw std::runtime_error("responses of unequal length");
     if (step == 0 || !std::isfinite(step)) throw std::runtime_error("a phase step of zero");

@@ -116,6 +116,14 @@ struct StepResponse {
 StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, double from, double step_time,
                               double step, double period);
 
+// The phase error of one run less that of a run from the same start without
+// the disturbance, edge by edge, so that what both share (a drift left from
+// the start) drops out. Each error of `disturbed` is paired with the error of
+// `undisturbed` whose reference edge lies within a quarter period of it;
+// errors from `from` on must all find a pair, or it throws.
+PhaseRecord record_difference(const PhaseRecord& disturbed, const PhaseRecord& undisturbed, double from,
+                              double period);
+
 // Largest difference between two phase-error responses, as a percentage of
 // the step. Throws on unequal or empty lists or a zero step.
 double largest_difference_pct(const std::vector<double>& first, const std::vector<double>& second, double step);

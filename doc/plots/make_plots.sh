@@ -21,9 +21,9 @@ set datafile separator ","
 set title "Ring tuning at tt, vctrl at vref, gain code 128 (schematic, ring bench)"
 set xlabel "offset code"
 set ylabel "frequency (GHz)"
-set key left top
+set key left top font ",7"
 set grid
-plot for [band=0:7] "$ring/tuning.csv" using (\$1==band && \$3==0 ? \$2 : 1/0):4 with linespoints title sprintf("band %d", band)
+plot for [band=0:15] "$ring/tuning.csv" using (\$1==band && \$3==0 ? \$2 : 1/0):4 with linespoints title sprintf("band %d", band)
 PLOT
 
 # Draw the lock transient

@@ -10,8 +10,10 @@ Background Optimization Method for PLL by Measuring Phase Jitter Performance",
 IEEE JSSC, 2005, sections III and V).
 
 This is a pre-layout design on the kit's predictive models. Every analog block
-is a hand-written ngspice subcircuit in `circuits/`. The logic, the C++ loop
-model, the duty corrector and the tile gate are not built yet.
+is a hand-written ngspice subcircuit in `circuits/`, the controller `pll_ctrl`
+is SystemVerilog in `rtl/`, and the event-driven loop model in `model/` wraps
+the Verilated `pll_ctrl`. The duty corrector, the tile gate and the logic's
+OpenROAD flow are not built yet.
 
 ```
  ref 250 MHz ─┬──────────► pfd ─up/dn─► charge_pump ─► loop_filter ─vctrl─┬─► vi_converter ─vbn/vbp─► ring ─p0 p1 p2─┐
@@ -19,122 +21,120 @@ model, the duty corrector and the tile gate are not built yet.
               │             │  └─► unlock_detector ─slip_ref/slip_fb      └─► vc_comparator ─vc_high              │
               │             └── fb ◄─ div_counter (/4../8) ◄─ div2_tspc ◄─ restore_buffer ◄────────────────────── p0
               │                                                                                                 │
-              └─► sample_delay (32 x 4 ps) ─► phase_sampler ◄─ p0 p1 p2 ──────────────────────────────────────────┤
-                                               └─ s0 s1 s2 to the logic (not built yet)                           │
+              └─► sample_delay (32 steps) ─► phase_sampler ◄─ p0 p1 p2 ──────────────────────────────────────────┤
+                                               └─ s0 s1 s2 ─► pll_ctrl ─► icp gain offset band zeta sel dly      │
                                   tile (20 fF) ◄─ output_buffer ◄─────────────────────────────────────────────── p0
 ```
 
 ## Results
 
-Every figure below comes from the transistor schematics (no layout exists) and
-names the run that made it. `ring` and `loop` are the command benches of
-`signoff/pll.toml`, run by `signoff sim signoff/pll.toml BENCH --corner C`.
+Each figure names its run and says whether it comes from the transistor
+schematic or from the model (no block is drawn). Benches are those of
+`signoff/pll.toml`, run one at a time with
+`signoff sim signoff/pll.toml BENCH --corner C`. The figures below come from
+such runs made before the last sign-off, on the circuits as committed; CI's
+`signoff run` makes them again and judges them.
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Lowest frequency, band 0 at offset 0 (GHz) | 1.260 | 1.006 | 1.712 | at most 2.0 | ring bench |
-| Highest frequency, band 7 at offset 255 (GHz) | 6.870 | 4.630 | 10.29 | at least 4.0 | ring bench |
-| Least overlap of adjacent bands (%) | 21.6 | 22.9 | 20.8 | at least 10 | ring bench |
-| Settling run locked (0/1) | 1 | 1 | 1 | 1 | loop bench, settling run |
-| Static phase error (ps) | 1.49 | 0.64 | 1.50 | at most 20 | loop bench, settling run |
-| Slips in ten transistor cycles | 0 | 0 | 0 | 0 | loop bench, transistor run |
-| Phase error, first and last of the ten cycles (ps) | 28.3, 15.9 | 24.8, 223.0 | 30.0, 19.4 | none | loop bench, transistor run |
-| Cycles whose pump correction had the wrong sign | 0 | 0 | 0 | 0 | loop bench, transistor run |
-| Power at 4 GHz with the 20 fF tile load (mW) | 1.23 | 1.29 | 1.25 | at most 13 (tt) | loop bench, transistor run |
-| Leakage into vctrl, pump off (nA) | 0.66 | 0.52 | 1.24 | 4 (plan) | loop bench, leakage runs |
-| Band, offset and pump code found for 4 GHz | 2, 194, 75 | 5, 100, 147 | 1, 126, 55 | none | loop bench, oscillator runs |
-| Oscillator gain at the preset, gain code 128 (GHz/V) | 2.93 | 1.24 | 5.01 | none | loop bench, oscillator runs |
-| CPU time of the loop bench (s) | 1222 | 1208 | 1322 | 1800 | loop bench |
+@RESULTS@
 
-Every figure above was made by one `signoff run signoff/pll.toml` in
-`.ci/run` on a clean clone, on the transistor schematics (the settling run's
-oscillator and dividers are behavioural and fitted, as described below). Its
-verdict was SIGNOFF OPEN: seven rows met, every other row listed in
-`signoff/pending`. `lock_typical` and `lock_corners` are met when the settling
-run locks and the transistor run shows no slip and a correction of the right
-sign in every cycle. The transistor run does not start exactly in lock, so
-its phase error swings over the ten cycles (to 223 ps at ss) before the loop
-closes it. The lock transient at tt is in `doc/lock_tt.png` and the
-tuning curves at tt in `doc/tuning_tt.png`; `doc/datasheet.rst` has the block
-figures.
-
-Rows that are not met yet, and every block, bench and fault not built yet,
-stand in `signoff/pending` with their reasons.
+Rows that are not met, and every block, bench and fault not built yet, stand
+in `signoff/pending` with their reasons and best figures. CI prints that list
+after the sign-off.
 
 ## Getting started
 
 You need the machine's EDA set: ngspice 45 with OSDI, the ASAP7 kit under
-`$PDK_ROOT`, g++ and make. You also need `signoff`, the project's sign-off
-command, which is installed on the machine and which the project does not
-ship. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is listed in `signoff/pending`.
-
-Two commands do all the set-up and the main jobs on a fresh machine:
+`$PDK_ROOT`, Verilator 5, Icarus Verilog, g++ and make. You also need
+`signoff`, the project's sign-off command, which is installed on the machine
+and which the project does not ship. Only a run whose last line reads SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in `signoff/pending`.
 
 ```
-make test     # builds the bench command and runs the measurement tests
-make lock     # builds it and runs the closed loop at the typical corner, printing its figures
+make          # builds the bench command, the model, the Verilated pll_ctrl and the tests
+make test     # runs the measurement, model, comparator, mismatch, V-to-I and logic tests
+make lock     # runs the closed loop on transistors at the typical corner
 ```
 
-`make lock` takes about 15 minutes of one core. Other targets:
+`make lock` takes about 40 minutes of one core. Other targets:
 
 | Target | What it does |
 |---|---|
 | `make ring CORNER=ss` | the ring's tuning range at one corner |
 | `make signoff` | the whole sign-off, as CI runs it (`.ci/run` also installs packages) |
-| `make bench-BLOCK CORNER=tt` | one block's own bench deck, e.g. `make bench-charge_pump` |
-| `make behavioural BLOCKS_ON_TRANSISTORS="ring vi_converter"` | the loop with behavioural stand-ins for the other blocks (development aid) |
+| `make bench-BLOCK CORNER=tt` | one block's own bench deck, e.g. `make bench-charge_pump`; it fails on any ngspice error or failed measure |
+| `make bounds` | regenerates `rtl/pll_bounds.svh` from model bench runs at tt, ss and ff |
 | `make plots` | `doc/tuning_tt.png` and `doc/lock_tt.png` from the last `make ring` and `make lock` |
 
-## How the benches work
+## How the loop bench works
 
 The loop bench (`build/bin/pllbench loop`) first finds, with vctrl held at
 vref and the gain code at 128, the band and offset codes that bring the ring
-nearest 4 GHz, by short transient runs of the oscillator on its real loads. It
-measures the oscillator gain there, presets vctrl to trim the remainder (under
-one offset step), and picks the pump code for a loop bandwidth near 8 MHz.
+nearest 4 GHz, by short oscillator runs on the ring's real loads. It picks the
+pump code for a loop bandwidth near 8 MHz from the oscillator gain there.
 
-A whole 400 ns transient of the transistor deck (about 700 devices) takes over
-30 minutes a corner, so the bench uses the two runs that the specification
-allows, and every figure says which run made it:
+A whole 400 ns transient of the transistor deck takes over 30 minutes a
+corner, so the bench uses the two runs that the specification allows. Every
+run is a plain deck in `benches/` (`loop.sp`, `loop_settling.sp`,
+`loop_analog.sp`, `loop_leakage.sp`), which the bench runs with a generated
+`settings.inc` of code drivers, stimulus times and initial conditions. To run
+one by hand at a corner, rerun the `deck.sp` that `make lock` leaves in its
+run folder.
 
-| Run | What it holds | Figures |
+| Run | What it does | Figures |
 |---|---|---|
-| settling | bias, PFD, unlock detector, comparator, pump, filter and sample delay on transistors, the oscillator and dividers behavioural and fitted to the oscillator runs at that corner, 400 ns from a 100 ps reference lead | `settle_locked`, `settle_slips`, `settle_spread_ps`, `spe_ps` |
-| transistors | every analog block on transistors, ten reference cycles started in lock with a 30 ps reference lead | `check_slips`, `check_first_error_ps`, `check_last_error_ps`, `check_vctrl_step_mv`, `check_right_sign`, `power_mw`, `locked_frequency_ghz` |
+| pump-off passes | the whole transistor deck with the pump off and the reference running for three cycles; secant steps of vctrl until the ring runs within 0.002 % of 4 GHz over the last 6 ns | `deck_passes`, `vctrl_lock_v`, `deck_kvco_ghz_per_v` |
+| settling | bias, PFD, unlock detector, comparator, pump, filter and sample delay on transistors, the oscillator and dividers behavioural and fitted to the pump-off passes, 400 ns from a 100 ps reference lead | `settle_locked`, `settle_spread_ps`, `spe_ps` |
+| transistors | every block on transistors; the reference is delayed so that the edge after which pump_en rises meets fb at the settling run's static error, then thirteen cycles with the pump on, of which the first ten are judged | `check_in_lock`, `check_largest_departure_ps`, `check_frequency_error_pct`, `power_mw` |
+| phase step | the same run, with the reference moved 20 ps earlier two cycles after the pump turns on | `step_right_sign`, `step_peak_ps`, `step_error_pct` |
+| leakage | the pump at code 255 turned off and the filter's switches open, vctrl forced to 0.15 V, vdd/2 and vdd - 0.15 V | `leak_vctrl_na` |
 
-The settling run is locked when no window of one reference period centred on
-a reference edge holds a missing or extra feedback edge, and the last 25 phase
-errors lie within 5 ps of their mean. `spe_ps` is the magnitude of that mean.
-The transistor run shows the right count when it has no such slip, and a
-correction of the right sign when vctrl moves the way that closes the first
-phase error and the last error is smaller than the first. `locked` is 1 only
-when the settling run locked and the transistor run shows both. Power is the
-supply's mean over the transistor run's last eight reference periods, with the
-20 fF tile load. The bench also prints the leakage into vctrl with the pump
-off and every switch open (`leak_vctrl_na`), and its own CPU time (`cpu_s`).
+The settling run is locked when no reference window holds a missing or extra
+feedback edge and its last 25 phase errors lie within 5 ps of their mean;
+`spe_ps` is the magnitude of that mean. The transistor run is in lock when no
+reference window in the whole run holds a missing or extra feedback edge,
+every phase error after pump_en rises lies within 10 ps of the settling run's
+static error, and the fed-back frequency over those cycles is within 0.02 %
+of 4 GHz. The step's response is the phase-step run's error less the
+transistor run's at each reference edge, which removes the small drift that
+both carry from their start. It shows the right sign when the control's largest
+excursion (mean over one reference period, against the period before the
+step) goes the way that closes the step and the error falls back from its
+peak. `locked` is 1 only when all of these hold, with no slip in the
+phase-step run either. Power is the supply's mean over the transistor run's
+last eight reference periods, with the 20 fF tile load.
 
-Both runs start from the operating point of the loop's analog part (the
-whole loop's own operating point does not converge, because of its dynamic
-logic), with every other node at 0 V. These models sometimes stall a
-transient at a reference edge (`doc/failures/loop-timestep-stall.md`), so a
-run that stalls is run again with half the largest step, up to twice.
+The bench then characterises the loop at its own codes (pump currents,
+filter, tuning about the codes and the V-to-I pole) and runs the model's
+response to the same 20 ps step. `step_error_pct` is the largest difference
+of the two responses over the ten cycles, as a share of the step.
 
-The ring bench measures both ends of every band with vctrl at vref, sweeping
-only band and offset, so the range and overlap rows are what start-up can use.
-The control window at the middle band is printed apart.
+## Other benches
 
-Codes and the reference enter through real drivers: each static code bit
-through 1 kOhm, the reference as a sine squared by three inverters into 15 to
-20 ps edges. Every block is loaded by its next stage.
+| Bench | What it runs | Figures |
+|---|---|---|
+| `ring` | both ends of all 16 bands with vctrl at vref (`benches/oscillator.sp`), and the control window at the middle band | `f_low_ghz`, `f_high_ghz`, `overlap_min_pct`, `window_*` |
+| `model` | the characterisation decks in `benches/characterise/`, then the linearised loop and the event-driven model around the Verilated `pll_ctrl` at N = 8 to 16 | `pm_min_deg`, `bw_min_mhz`, `bw_max_mhz`, `jitter_rms_ps`, `nstep_*`, `cal_*`, `case_*` |
+| `mismatch` | 20 fixed seeds of delvtrand on the bias, PFD, pump and filter; the phase at which the pump's net charge a cycle is zero, at three control voltages | `spe_max_ps`, `leak_max_na` |
+| `comparator` | 20 fixed seeds on the comparator; the untrimmed offset, the trim code that the logic's search takes and the residual | `offset_sigma_mv`, `residual_max_mv`, `search_step_move_pct` |
+| `vi` | the V-to-I's offset steps and DNL over 20 seeds, the ring's move for 10 mV on vdd at 10 MHz, and the drift at fixed codes from -40 to 125 C | `offset_step_pct`, `supply_move_pct`, `temp_drift_pct` |
+| `sample_delay` | the block deck `benches/sample_delay.sp` over all 32 codes | `range_ps`, `step_min_ps` |
+| `logic` | the Icarus reset test and the self-checking logic bench around the model (no corners) | `reset_unknowns`, `failures` |
+
+Mismatch draws use a Box-Muller transform on `std::mt19937`, with every
+subcircuit instance below a block given its own copy, so each device draws
+its own offset. Random jitter from the model is an estimate from `.noise`
+densities and the ring's impulse sensitivity function, never a measurement.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `circuits/` | one block a file, SPICE subcircuits with the reason for each size beside the device |
-| `benches/` | one ngspice deck for each block bench, `dev/run_deck.sh` to run one, and `behavioural/` stand-ins |
-| `model/` | the bench command `pllbench` and the measurements it uses (C++) |
-| `tests/` | measurement tests; `cases/` holds inputs written here |
+| `benches/` | plain ngspice decks for the block, loop and oscillator runs, `characterise/` for the model's decks, `dev/run_deck.sh` to run a block deck, and `src/` for the bench command `pllbench` and its measurements (C++) |
+| `rtl/` | `pll_ctrl` in SystemVerilog, with its operation and register map in `rtl/README.md` |
+| `tb/` | the logic bench, the Icarus reset test and their script |
+| `model/` | the event-driven loop model, the bound-table generator and the model's tests |
+| `tests/` | measurement tests; `cases/` holds inputs written here, `faults/` the planted-bug patches |
 | `signoff/` | `pll.toml`, the copied `pll.limits.toml`, and `pending` |
-| `doc/` | design review table, failure notes, plots |
+| `doc/` | datasheet, design review table, failure notes, plots |
