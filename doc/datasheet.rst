@@ -53,7 +53,59 @@ transistor and the phase-step runs described in the README. Figures are from
 ``signoff sim signoff/pll.toml loop --corner C`` (schematic, with the
 oscillator and dividers of the settling run behavioural and fitted).
 
-@LOOP_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Band, offset and pump code found for 4 GHz
+     - 12, 108, 42
+     - 13, 206, 49
+     - 10, 104, 40
+     - oscillator runs
+   * - Oscillator gain on the loop deck (GHz/V)
+     - 5.22
+     - 3.80
+     - 6.84
+     - pump-off passes
+   * - vctrl for 4 GHz on the loop deck (V)
+     - 0.3521
+     - 0.3351
+     - 0.3688
+     - pump-off passes
+   * - Static phase error (ps)
+     - 2.78
+     - 2.94
+     - 2.48
+     - settling
+   * - Spread of the last 25 errors about their mean (ps)
+     - 0.29
+     - 0.97
+     - 0.01
+     - settling
+   * - Largest departure from the static error, ten cycles (ps)
+     - 4.88
+     - 5.87
+     - 6.35
+     - transistors
+   * - Fed-back frequency against 4 GHz (%)
+     - 0.0129
+     - 0.0163
+     - 0.0174
+     - transistors
+   * - Power at 4 GHz with the 20 fF tile load (mW)
+     - 1.17
+     - 1.03
+     - 1.41
+     - transistors
+   * - Phase step: peak and control excursion (ps, mV)
+     - 18.6, 0.53
+     - 19.5, 0.80
+     - 19.5, 0.70
+     - phase step
 
 .. image:: lock_tt.png
 
@@ -170,7 +222,59 @@ figures are from ``signoff sim signoff/pll.toml ring --corner C``; the
 crossings were run with ``pllbench ring`` under each crossing's header
 (schematic).
 
-@RANGE_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, R and C 0.8
+     - ff, R and C 1.2
+     - ss, -40 C
+     - ff, 0.665 V, 125 C
+     - Limit
+   * - Lowest frequency, band 0 at offset 0 (GHz)
+     - 1.353
+     - 1.289
+     - 1.569
+     - 1.850 *
+     - 1.073
+     - 1.159 *
+     - 1.707 *
+     - at most 2.0
+   * - Highest frequency, band 15 at offset 255 (GHz)
+     - 5.263
+     - 4.601
+     - 6.302
+     - 5.698 *
+     - 4.578
+     - 4.288 *
+     - 6.217 *
+     - at least 4.0
+   * - Least overlap of adjacent bands (%)
+     - 25.3
+     - 24.9
+     - 26.0
+     - 24.6 *
+     - 26.1
+     - 26.4 *
+     - 24.3 *
+     - at least 10
+   * - Control window at band 8, offset 128 (GHz)
+     - 1.81 to 3.90
+     - 1.80 to 3.41
+     - 2.06 to 4.70
+     - 2.43 to 4.52 *
+     - 1.46 to 3.31
+     - 1.46 to 3.26 *
+     - 2.43 to 4.52 *
+     - none
+
+Figures marked * come from ``pllbench ring`` run directly under the
+crossing's header on an earlier netlist. With the committed netlist the
+bench stops at ss with R and C at 0.8 (band 6, offset 255, "timestep too
+small"), which ``signoff/pending`` lists.
 
 .. image:: tuning_tt.png
 
@@ -184,6 +288,57 @@ Figures are from ``signoff sim signoff/pll.toml model --corner C`` (model,
 from that corner's schematic characterisation). Random jitter is an estimate
 from ``.noise`` densities and the ring's impulse sensitivity function.
 
-@MODEL_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Least phase margin inside the bounds, N = 8 to 16 (deg)
+     - 11.3
+     - 11.8
+     - no figure
+     - at least 45
+   * - Bandwidth over the same codes (MHz)
+     - 5.1 to 27.7
+     - 4.43 to 22.5
+     - no figure
+     - 5 to 12
+   * - Integrated jitter at 4 GHz, estimate (ps rms)
+     - 23.2
+     - 28
+     - no figure
+     - at most 5
+   * - N step 12 to 14: error at 400 ns (ps), shortest pulse (%)
+     - 76.6, 48.9
+     - 106, 49.6
+     - no figure
+     - 40, 40
+   * - Calibration: jitter ratio, largest step error (ps)
+     - 1, 105
+     - 0.986, 127
+     - no figure
+     - 1.10, 40
+   * - Search from the lowest-bandwidth code: jitter ratio, step error (ps)
+     - 2.81, 181
+     - 2.58, 209
+     - no figure
+     - 1.10, 40
+   * - Detector: discordant pairs without and with ripple
+     - 5, 1
+     - 3, 2
+     - no figure
+     - 0
+   * - Detector: one search step over the reading spread, without and with ripple
+     - 1.96, 45.5
+     - 0.0231, 27.9
+     - no figure
+     - above 1
+
+The bound table is still the hand-written placeholder, and at ff the
+characterisation's pump deck does not reach an operating point, so the model
+gives no figure there.
 
 .. image:: phase_noise_tt.png
