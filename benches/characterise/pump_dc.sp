@@ -6,7 +6,10 @@
 * Supply and the bias current that the bias block gives at this corner
 Vdd vdd 0 {vdd}
 Ibias vdd ibias_cp {bias_cp}
-.option rshunt=1e12
+
+* Shunt every node with 10 GOhm. With 1 TOhm the points at ff lost their operating
+* point at ibias_cp. The shunt adds up to 60 pA to the leakage rows at the top of the window.
+.option rshunt=1e10
 
 * Pump inputs through 1 kOhm, set by the control section
 Vup up_drive 0 0
@@ -60,6 +63,12 @@ Rhold vbp_hold xpump.vbp 1e15
 
 .control
 option numdgt=12
+
+* Start every operating point with gmin stepping. A plain Newton solve from
+* the last point, after an input swings rail to rail, can step the models
+* into NaN at ff and -40 C, and gmin and source stepping then start from the
+* NaN and fail as well (code 8 at vctrl 0.15 V after code 4 at 0.585 V).
+option noopiter
 
 * Each code at the window's ends and middle
 foreach code 0 1 2 4 8 16 32 64 128 192 255

@@ -120,11 +120,18 @@ std::string static_lines(const Point& point, bool pump_on) {
 }
 
 // Initial conditions from the operating point with up and dn low and both
-// sines at their starting value. The PFD and its outputs start at 0 V and settle
-// within the first 0.2 ns.
+// sines at their starting value, with both PFD flops idle. The transient
+// solves its own operating point under these conditions, without uic. Under
+// uic the models' internal nodes, which the operating point does not list,
+// started at 0 V, and the kick pulled the dummy node 10 to 15 mV off its
+// balance before the first edge (8.1 ps in place of 2.1 ps at ss and
+// vdd - 0.15 V without mismatch).
 std::string initial_conditions(const std::map<std::string, double>& voltages) {
     std::ostringstream text;
     text.precision(12);
+    const auto supply = voltages.find("vdd");
+    if (supply == voltages.end()) throw std::runtime_error("the operating point has no vdd");
+    text << ".ic v(xpfd.yup)=" << supply->second << " v(xpfd.ydn)=" << supply->second << "\n";
     for (const auto& [node, voltage] : voltages) {
         if (node.rfind("xpfd.", 0) == 0 || node.rfind("stub_", 0) == 0 || node == "up" || node == "upb" ||
             node == "dn" || node == "dnb" || node == "leak_sense")
@@ -182,7 +189,6 @@ private:
         const double edge = source_delay + reference_period * (180 - source_phase) / 360;
         run.stop = edge + window_span - window_lead + buffer_allowance;
         run.max_step = largest_step;
-        run.use_initial_conditions = true;
         const auto traces = run_transient(drawn_, name, body_ + stimulus, run, {"i(Vhold)", "v(ref)", "v(fb)"});
 
         const double level = drawn_.vdd / 2, hysteresis = 0.2 * drawn_.vdd;
@@ -228,6 +234,10 @@ int mismatch_bench(const Setting& setting) {
                                                      {guesses(nominal_on[control])});
     }
 
+    // The last operating point found at each control voltage, another guess
+    // for the next seed
+    std::map<double, std::map<std::string, double>> last_on = nominal_on;
+
     std::vector<double> errors, leakages;
     int bracketed = 0;
     std::ofstream table(setting.dir + "/static_phase_error.csv");
@@ -248,10 +258,14 @@ int mismatch_bench(const Setting& setting) {
 
                 // Start with the pump on, then the leakage with it off. Each
                 // operating point starts from a guess, because alone they did
-                // not converge for every seed and control voltage.
-                const auto on = first_operating_point(drawn, point.tag() + "_on",
-                                                      deck.operating_point + static_lines(point, true),
-                                                      {guesses(nominal_on.at(control)), ""});
+                // not converge for every seed and control voltage (seed 14 at
+                // ff and vctrl = vdd/2 failed from the nominal guess and from
+                // none).
+                const auto on = first_operating_point(
+                    drawn, point.tag() + "_on", deck.operating_point + static_lines(point, true),
+                    {guesses(nominal_on.at(control)), "", guesses(last_on.at(control)),
+                     guesses(nominal_off.at(control))});
+                last_on[control] = on;
                 const auto off = first_operating_point(
                     drawn, point.tag() + "_off", deck.operating_point + static_lines(point, false),
                     {guesses(on), guesses(nominal_off.at(control)), ""});

@@ -7,3 +7,7 @@ The cause is where each steering switch turns on and off. With vctrl at 0.515 V 
 Wider sources (two fins a microampere) were tried on three seeds and cut the top-of-window error only from 8.7 to 6.9 ps. The fix still open is to shorten the steering gate edges of the dummy switches, or to hand over at a gate level that follows nsum and psum, so that the stretch stays under a few picoseconds over the whole window.
 
 With this pump the mismatch bench (signoff sim, schematic, code 100, 20 seeds, three control voltages) gives spe_max_ps of 22.1 at tt and 28.6 at ss. The worst seeds all sit at the top of the window, where the errors average 8.2 ps at tt and 10.8 ps at ss, against 1 to 3 ps lower in the window.
+
+## Later finding
+
+The cause given above was wrong for most of the error. The bench's uic start left the dummy node 10 to 15 mV off balance, and the balance amplifier's offset sets the rest. With a clean start the hand-over gives 2.1 ps at ss and the top of the window. See charge_pump-static-phase-error-mismatch.md, which also holds the figures of the present pump.
