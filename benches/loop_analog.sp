@@ -44,5 +44,7 @@ Nstub_sampler2_p stub_sampler2 p2 vddb vddb pmos_lvt l=20n nfin=2
 * Hold vctrl at its start
 Vhold vctrl 0 {vctrl_start}
 
-.option rshunt=1e12
+* Shunt every node with 10 GOhm, as the oscillator deck does. With 1 TOhm the
+* operating point at ff failed after the V-to-I gained its filtered fixed current.
+.option rshunt=1e10
 .end

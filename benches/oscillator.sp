@@ -14,11 +14,6 @@ Vbench vddb 0 {vdd}
 Xbias vdd 0 ibias_cp ibias_vi vref bias
 Vcontrol vctrl vref {control_offset}
 
-* Start the operating-point search with the bias start-up idle (its running state at every corner)
-* Without it the search could end in the start-up's kick state, and the operating point failed
-* at some codes with fast transistors, -40 C and R and C at 1.2, whatever the step.
-.nodeset v(xbias.vkick)=0 v(xbias.vkickb)={vdd}
-
 * Oscillator and the blocks it drives directly
 Xvi vdd 0 vctrl vref ibias_vi gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7
 + offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 band0 band1 band2 band3 fast_settle0 vbn vbp vi_converter

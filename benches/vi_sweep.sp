@@ -30,11 +30,6 @@ Roffset5 offset5_drive offset5 1k
 Roffset6 offset6_drive offset6 1k
 Roffset7 offset7_drive offset7 1k
 
-* Start the operating-point search with each bias start-up idle, as in the oscillator deck
-.nodeset v(xbias_low.vkick)=0 v(xbias_low.vkickb)={vdd}
-.nodeset v(xbias_middle.vkick)=0 v(xbias_middle.vkickb)={vdd}
-.nodeset v(xbias_high.vkick)=0 v(xbias_high.vkickb)={vdd}
-
 * Low band chain
 Xbias_low vdd 0 ibias_cp_low ibias_vi_low vref_low bias
 Nbench_pump_load_low ibias_cp_low ibias_cp_low 0 0 nmos_lvt l=40n nfin=9

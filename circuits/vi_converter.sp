@@ -6,22 +6,33 @@
 Nmn_bias ibias_vi ibias_vi vss vss nmos_lvt l=40n nfin=8
 * Keep about 40 nA in the tails while the bias block passes through its zero-current state.
 * Without it the operating point failed at band 14, offset 255 with fast transistors, -40 C and
-* R and C at 1.2. ibias_vi feeds only the tails, so the extra 0.4 % moves no band or offset current.
+* R and C at 1.2. The extra 0.4 % reaches the fixed current as well, far inside its corner spread.
 Rkeep_bias vdd ibias_vi {10meg*res_scale}
 
-* Own supply divider, unfiltered
-* vref is filtered below 2 MHz, so it cannot carry supply ripple into the ring current.
-* Tracking vdd here cancels the ring's 1/vdd delay dependence.
+* Offset reference, half of vdd
 Rdivide_top vdd half {300k*res_scale}
 Rdivide_bottom half vss {300k*res_scale}
 
-* Fixed current, half of vdd across 60 kOhm
-* An amplifier holds the top of the resistor at half, so the current is a resistor ratio of vdd
-Xhold_fixed vdd vss half fixed_top ibias_vi fixed_gate vi_converter_amplifier
-Nmp_fixed_pass fixed_top fixed_gate vdd vdd pmos_lvt l=40n nfin=2
-Rfixed fixed_top vss {60k*res_scale}
-* Copied at four times into the band reference
-Nmp_fixed_copy band_ref fixed_gate vdd vdd pmos_lvt l=40n nfin=8
+* Fixed current, a filtered copy of the bias block's Vgs/R current
+* It carries no supply ripple, and the 40 kHz filter keeps the noise and the supply ripple of
+* the bias block, the copy diode and the filter resistor out of the ring above the loop
+* bandwidth. Without it the ring moved 0.27 % for 10 mV at 10 MHz. The filter settles in about
+* 25 us after power-up. The resistor is kept low because operating points and DC sweeps under
+* mismatch went wrong or failed with 1 MOhm and more on this node.
+* 16 fins copy 20 uA from the 8-fin bias diode
+Nmn_fixed_sink fixed_gate ibias_vi vss vss nmos_lvt l=40n nfin=16
+* Long channels lower the flicker noise and gm/Id of the copy pair
+Nmp_fixed_pass fixed_gate fixed_gate vdd vdd pmos_lvt l=200n nfin=8
+Rfixed_filter fixed_gate fixed_filtered {250k*res_scale}
+Cfixed_filter fixed_filtered vdd {16p*cap_scale}
+* 33/8 of 20 uA, about 83 uA into the band reference
+Nmp_fixed_copy band_ref fixed_filtered vdd vdd pmos_lvt l=200n nfin=33
+
+* Supply tracking share, about 20 uA of the band reference current
+* A ring at fixed starving current slows as vdd rises. This resistor's share of the current
+* rises with vdd and cancels that at every ripple frequency, where the rest of the chain
+* would track vdd at 1.2 and overshoot. Sized with the ripple run (10 mV at 10 MHz).
+Rtrack vdd band_ref {21.6k*res_scale}
 
 * Offset current, half of vdd across switched binary conductances
 * Resistor ratios set the steps, so every step is exact and the DAC is monotonic under device mismatch.
@@ -40,13 +51,15 @@ Xoffset6 offset_top offset6 vss vi_converter_leg resistance=91.25k width=64
 Xoffset7 offset_top offset7 vss vi_converter_leg resistance=45.63k width=128
 
 * Offset pole near 1 MHz in the copy's gate
-* An offset step then reaches the ring as a ramp of about 200 ns
-Rpole offset_gate offset_filtered {1meg*res_scale}
-Cpole offset_filtered vdd {160f*cap_scale}
+* An offset step then reaches the ring as a ramp of about 200 ns. The low resistance keeps
+* its thermal noise under a tenth of the ring's at 1 MHz.
+Rpole offset_gate offset_filtered {125k*res_scale}
+Cpole offset_filtered vdd {1.28p*cap_scale}
 * fast_settle shorts the pole while an N step loads its codes
-Nmn_settle offset_gate fast_settle offset_filtered vss nmos_lvt l=20n nfin=4
-* Copied at a quarter, so 255 steps add 16.5 % to the fixed current
-Nmp_offset_copy band_ref offset_filtered vdd vdd pmos_lvt l=40n nfin=2
+* Wide to keep the shorted pole near 20 MHz against the large capacitor
+Nmn_settle offset_gate fast_settle offset_filtered vss nmos_lvt l=20n nfin=32
+* Copied at 9/8, so 255 steps add 16.5 % to the band reference current
+Nmp_offset_copy band_ref offset_filtered vdd vdd pmos_lvt l=40n nfin=9
 
 * Band reference diode
 Nmn_band_ref band_ref band_ref vss vss nmos_lvt l=40n nfin=56
@@ -204,7 +217,7 @@ Rkeep_band15_sink band15_sink vss {10meg*res_scale}
 
 * DAC current collector
 * Wide diode keeps the band switches and sinks in saturation at the top band
-Nmp_dac_diode dac dac vdd vdd pmos_lvt l=40n nfin=48
+Nmp_dac_diode dac dac vdd vdd pmos_lvt l=40n nfin=192
 
 * Degenerated pair on vctrl and vref
 * Wide low-threshold devices hold the sources high enough to keep the tails saturated
@@ -236,28 +249,30 @@ Xgain7 source_ctrl source_ref gain7 vss vi_converter_degen resistance=11.16k wid
 
 * Sum the DAC and pair currents into the NMOS bias diode
 * DAC copied at 4/3
-Nmp_sum_dac vbn dac vdd vdd pmos_lvt l=40n nfin=64
-* Pair difference copied 1:1, so the gain is unchanged and the tails add nothing at vctrl = vref
-Nmp_sum_pair vbn pair_ctrl vdd vdd pmos_lvt l=40n nfin=48
+Nmp_sum_dac vbn dac vdd vdd pmos_lvt l=40n nfin=256
+* Pair difference copied at 4 into the fourfold output diode, so the gain is unchanged and the
+* tails add nothing at vctrl = vref
+Nmp_sum_pair vbn pair_ctrl vdd vdd pmos_lvt l=40n nfin=192
 Nmp_return pair_return pair_ref vdd vdd pmos_lvt l=40n nfin=48
 Nmn_return_diode pair_return pair_return vss vss nmos_lvt l=40n nfin=24
-Nmn_return_sink vbn pair_return vss vss nmos_lvt l=40n nfin=24
+Nmn_return_sink vbn pair_return vss vss nmos_lvt l=40n nfin=96
 * Output diode at about 8 uA a fin at the top of band 15
-Nmn_out_diode vbn vbn vss vss nmos_lvt l=40n nfin=24
+* Four fins where the first design had one, at four times the current, for a quarter of the relative noise
+Nmn_out_diode vbn vbn vss vss nmos_lvt l=40n nfin=96
 * Keep about 40 nA in the ring while the bias passes through its zero-current state. Without it
 * every ring node floated there, and the operating point failed at some codes with fast
 * transistors at -40 C. It is under 0.2 % of the least band current.
 Rkeep_vbn vdd vbn {10meg*res_scale}
 
 * Copy the sum into the PMOS bias diode
-* 24n/36p diodes set the ring ratio to 40/3 against 320n/480p starving devices
-Nmn_out_mirror vbp vbn vss vss nmos_lvt l=40n nfin=24
-Nmp_out_diode vbp vbp vdd vdd pmos_lvt l=40n nfin=36
+* 96n/144p diodes set the ring ratio to 10/3 against 320n/480p starving devices
+Nmn_out_mirror vbp vbn vss vss nmos_lvt l=40n nfin=96
+Nmp_out_diode vbp vbp vdd vdd pmos_lvt l=40n nfin=144
 
 * Wire load
 Cwire_half half vss {0.15f*wire_scale}
-Cwire_fixed_top fixed_top vss {0.15f*wire_scale}
 Cwire_fixed_gate fixed_gate vss {0.15f*wire_scale}
+Cwire_fixed_filtered fixed_filtered vss {0.15f*wire_scale}
 Cwire_offset_top offset_top vss {0.15f*wire_scale}
 Cwire_offset_gate offset_gate vss {0.15f*wire_scale}
 Cwire_offset_filtered offset_filtered vss {0.15f*wire_scale}
