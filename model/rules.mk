@@ -42,10 +42,15 @@ test-model: $(BUILD)/test_model
 	$(BUILD)/test_model
 
 # Regenerates the bound table from the parameters that the model bench wrote
-# at tt, ss and ff with --out build/signoff/model-CORNER (BOUND_PARAMETERS lists the files)
-BOUND_PARAMETERS ?= $(wildcard $(foreach corner,tt ss ff,build/signoff/model-$(corner)/spec/model/$(corner)/parameters.txt))
+# at every corner with --out $(BOUND_OUT)-CORNER, and from any characterised
+# crossings listed in BOUND_EXTRA (BOUND_FLAGS=--as-given takes every file
+# as it stands instead of deriving its crossings). A missing file stops it
+# before rtl/pll_bounds.svh is touched.
+BOUND_CORNERS ?= tt ss ff
+BOUND_OUT ?= build/signoff/model
+BOUND_PARAMETERS ?= $(foreach corner,$(BOUND_CORNERS),$(BOUND_OUT)-$(corner)/spec/model/$(corner)/parameters.txt) $(BOUND_EXTRA)
 bounds: $(BUILD)/pll_bounds
-	$(BUILD)/pll_bounds rtl/pll_bounds.svh $(BOUND_PARAMETERS)
+	$(BUILD)/pll_bounds $(BOUND_FLAGS) rtl/pll_bounds.svh $(BOUND_PARAMETERS)
 
 # Draws doc/phase_noise_tt.png from the tt parameters at one code (PLOT_CODE = zeta icp16 gain)
 PLOT_CODE ?= 1 64 128

@@ -44,6 +44,12 @@ module pll_ctrl (
     function automatic logic [7:0] bound_gain_max(input int z, input int c);
         return BOUND_GAIN_MAX[z][c];
     endfunction
+    function automatic logic [7:0] pump_scale_reset(input int i);
+        return PUMP_SCALE[i];
+    endfunction
+    function automatic logic [7:0] search_step_reset(input int axis);
+        return axis == 0 ? SEARCH_STEP_ICP16 : SEARCH_STEP_GAIN;
+    endfunction
 `endif
 
     // Fixed counts in reference cycles
@@ -81,6 +87,7 @@ module pll_ctrl (
     localparam logic [5:0] ADDR_DETECTOR  = 6'h0d;
     localparam logic [5:0] ADDR_TRIM      = 6'h0e;
     localparam logic [5:0] ADDR_COUNT     = 6'h0f;
+    localparam logic [5:0] ADDR_PUMP      = 6'h1f;
 
     typedef enum logic [5:0] {
         S_PRESET, S_TRIM_SET, S_TRIM_SAMPLE,
@@ -106,12 +113,14 @@ module pll_ctrl (
     logic [5:0]  reg_lag;
     logic [15:0] reg_threshold;
     logic [15:0] reg_spread;
-    logic [7:0]  reg_step;
+    logic [7:0]  reg_step_icp16, reg_step_gain;
     logic [3:0]  reg_window;
     logic [7:0]  bound_icp_min [16];
     logic [7:0]  bound_icp_max [16];
     logic [7:0]  bound_gain_min_r [16];
     logic [7:0]  bound_gain_max_r [16];
+    logic [7:0]  pump_scale [4];
+    logic [1:0]  pump_index;
 
     logic command_restart, command_search, command_clear;
 
@@ -189,7 +198,7 @@ module pll_ctrl (
     logic [1:0]  best_zeta;
     logic [7:0]  current_icp16, current_gain;
     logic [19:0] current_reading;
-    logic [7:0]  search_step;
+    logic [7:0]  search_step_icp16, search_step_gain;
     logic [5:0]  search_steps_done;
     logic [1:0]  neighbour;
     logic        neighbour_found;
@@ -227,11 +236,13 @@ module pll_ctrl (
     logic [4:0] n_of_index [5];
     assign n_of_index = '{5'd8, 5'd10, 5'd12, 5'd14, 5'd16};
 
-    // Pump code for a ratio, rounded
+    // Pump code for a ratio, icp16 * scale / 128 rounded
     function automatic logic [7:0] scaled_icp(input logic [7:0] icp16, input logic [2:0] n_index);
-        logic [12:0] product;
-        product = icp16 * (13'd8 + {9'd0, n_index, 1'b0}) + 13'd8;
-        return product[11:4];
+        logic [16:0] product;
+        logic [7:0]  scale;
+        scale   = n_index < 3'd4 ? pump_scale[n_index[1:0]] : 8'd128;
+        product = icp16 * scale + 17'd64;
+        return product[16:15] != 2'd0 ? 8'd255 : product[14:7];
     endfunction
 
     // Bounds of the working damping code
@@ -280,7 +291,8 @@ module pll_ctrl (
             reg_lag       <= 6'd16;
             reg_threshold <= 16'd3000;
             reg_spread    <= 16'd64;
-            reg_step      <= 8'd8;
+            reg_step_icp16 <= search_step_reset(0);
+            reg_step_gain  <= search_step_reset(1);
             reg_window    <= 4'd12;
             for (int z = 0; z < 4; z++)
                 for (int c = 0; c < 4; c++) begin
@@ -289,6 +301,9 @@ module pll_ctrl (
                     bound_gain_min_r[4 * z + c] <= bound_gain_min(z, c);
                     bound_gain_max_r[4 * z + c] <= bound_gain_max(z, c);
                 end
+            for (int i = 0; i < 4; i++)
+                pump_scale[i] <= pump_scale_reset(i);
+            pump_index <= '0;
         end else if (reg_we) begin
             case (reg_addr)
                 ADDR_N:
@@ -299,12 +314,22 @@ module pll_ctrl (
                         reg_lag <= reg_wdata[5:0];
                 ADDR_THRESHOLD: reg_threshold <= reg_wdata;
                 ADDR_SPREAD:    reg_spread <= reg_wdata;
+                // Allow a step of 0 on one axis, never on both
                 ADDR_STEP:
-                    if (reg_wdata >= 16'd1 && reg_wdata <= 16'd64)
-                        reg_step <= reg_wdata[7:0];
+                    if (reg_wdata[7:0] <= 8'd64 && reg_wdata[15:8] <= 8'd64 && reg_wdata != '0) begin
+                        reg_step_icp16 <= reg_wdata[7:0];
+                        reg_step_gain  <= reg_wdata[15:8];
+                    end
                 ADDR_WINDOW:
                     if (reg_wdata >= 16'd4 && reg_wdata <= 16'd12)
                         reg_window <= reg_wdata[3:0];
+                // A scale of 0 only selects the entry that reads back
+                ADDR_PUMP:
+                    if (reg_wdata[15:10] == '0) begin
+                        pump_index <= reg_wdata[9:8];
+                        if (reg_wdata[7:0] != '0)
+                            pump_scale[reg_wdata[9:8]] <= reg_wdata[7:0];
+                    end
                 default:
                     if (reg_addr[5]) begin
                         if (!reg_addr[0]) begin
@@ -330,7 +355,7 @@ module pll_ctrl (
             ADDR_LAG:       reg_rdata = {10'd0, reg_lag};
             ADDR_THRESHOLD: reg_rdata = reg_threshold;
             ADDR_SPREAD:    reg_rdata = reg_spread;
-            ADDR_STEP:      reg_rdata = {8'd0, reg_step};
+            ADDR_STEP:      reg_rdata = {reg_step_gain, reg_step_icp16};
             ADDR_WINDOW:    reg_rdata = {12'd0, reg_window};
             ADDR_STATUS:    reg_rdata = {6'd0, range_fail, startup_done, search_active, partial, trim_fail,
                                          recal_request, cal_fail, loss_fb, loss_of_lock_r, lock_r};
@@ -342,6 +367,7 @@ module pll_ctrl (
             ADDR_DETECTOR:  reg_rdata = {2'd0, speed_class, zeta_r, dly_last, dly_first};
             ADDR_TRIM:      reg_rdata = {2'd0, search_steps_done, 3'd0, trim_r};
             ADDR_COUNT:     reg_rdata = {6'd0, count_value};
+            ADDR_PUMP:      reg_rdata = {6'd0, pump_index, pump_scale[pump_index]};
             default:
                 if (reg_addr[5]) begin
                     if (!reg_addr[0])
@@ -480,7 +506,8 @@ module pll_ctrl (
             current_icp16     <= '0;
             current_gain      <= '0;
             current_reading   <= '0;
-            search_step       <= '0;
+            search_step_icp16 <= '0;
+            search_step_gain  <= '0;
             search_steps_done <= '0;
             neighbour         <= '0;
             neighbour_found   <= 1'b0;
@@ -903,23 +930,6 @@ module pll_ctrl (
                         seq           <= S_TRY;
                     end
 
-                S_SEARCH_LOCKED:
-                    if (try_ok) begin
-                        startup_done <= 1'b1;
-                        restarts     <= '0;
-                        lock_r       <= 1'b1;
-                        try_ok       <= 1'b0;
-                        mode         <= MODE_LOCKED;
-                        seq          <= S_LOCKED;
-                    end else if (restarts >= RESTARTS) begin
-                        cal_fail <= 1'b1;
-                        seq      <= S_FAIL;
-                    end else begin
-                        restarts <= restarts + 4'd1;
-                        timer    <= '0;
-                        seq      <= S_PRESET;
-                    end
-
                 // Try one code: close, wait for lock, re-centre, find the state, read
                 S_TRY: begin
                     band_r      <= stored_band[n_active];
@@ -1156,7 +1166,8 @@ module pll_ctrl (
                         current_icp16     <= icp16_r;
                         current_gain      <= gain_r;
                         current_reading   <= try_reading;
-                        search_step       <= reg_step;
+                        search_step_icp16 <= reg_step_icp16;
+                        search_step_gain  <= reg_step_gain;
                         search_steps_done <= '0;
                     end else begin
                         if (try_ok && try_reading <= {4'd0, reg_threshold})
@@ -1173,7 +1184,7 @@ module pll_ctrl (
 
                 // Background search over the neighbours of (icp16, gain)
                 S_BG_STEP:
-                    if (search_steps_done >= SEARCH_STEPS || search_step == 8'd0) begin
+                    if (search_steps_done >= SEARCH_STEPS || (search_step_icp16 == 8'd0 && search_step_gain == 8'd0)) begin
                         seq <= S_BG_END;
                     end else begin
                         neighbour         <= '0;
@@ -1187,12 +1198,14 @@ module pll_ctrl (
                     icp_candidate  = {1'b0, current_icp16};
                     gain_candidate = {1'b0, current_gain};
                     case (neighbour)
-                        2'd0: icp_candidate  = {1'b0, current_icp16} + {1'b0, search_step};
-                        2'd1: icp_candidate  = {1'b0, current_icp16} - {1'b0, search_step};
-                        2'd2: gain_candidate = {1'b0, current_gain} + {1'b0, search_step};
-                        default: gain_candidate = {1'b0, current_gain} - {1'b0, search_step};
+                        2'd0: icp_candidate  = {1'b0, current_icp16} + {1'b0, search_step_icp16};
+                        2'd1: icp_candidate  = {1'b0, current_icp16} - {1'b0, search_step_icp16};
+                        2'd2: gain_candidate = {1'b0, current_gain} + {1'b0, search_step_gain};
+                        default: gain_candidate = {1'b0, current_gain} - {1'b0, search_step_gain};
                     endcase
-                    if (!icp_candidate[8] && !gain_candidate[8]
+                    // Skip an axis whose step has reached 0
+                    if ((neighbour[1] ? search_step_gain : search_step_icp16) != 8'd0
+                        && !icp_candidate[8] && !gain_candidate[8]
                         && inside_bounds(zeta_r, icp_candidate[7:0], gain_candidate[7:0])
                         && !is_marked(zeta_r, icp_candidate[7:0], gain_candidate[7:0])) begin
                         icp16_r       <= icp_candidate[7:0];
@@ -1239,7 +1252,8 @@ module pll_ctrl (
                         current_gain    <= neighbour_gain;
                         current_reading <= neighbour_reading;
                     end else begin
-                        search_step <= search_step >> 1;
+                        search_step_icp16 <= search_step_icp16 >> 1;
+                        search_step_gain  <= search_step_gain >> 1;
                     end
                     search_steps_done <= search_steps_done + 6'd1;
                     seq <= S_BG_STEP;
@@ -1343,8 +1357,13 @@ module pll_ctrl (
                     seq           <= S_TRY;
                 end
 
-                S_RELOCK_DONE:
+                // Lock on the chosen or stored code, else start up again or fail
+                S_SEARCH_LOCKED, S_RELOCK_DONE:
                     if (try_ok) begin
+                        if (seq == S_SEARCH_LOCKED) begin
+                            startup_done <= 1'b1;
+                            restarts     <= '0;
+                        end
                         lock_r <= 1'b1;
                         try_ok <= 1'b0;
                         mode   <= MODE_LOCKED;

@@ -45,6 +45,42 @@ def main():
         lines.append("            default: return 8'd0;")
         lines.append("        endcase")
         lines.append("    endfunction")
+
+    # Pump scale at N = 8, 10, 12 and 14
+    match = re.search(r"localparam\s+logic\s*\[7:0\]\s*PUMP_SCALE\s*\[4\]\s*=\s*'\{(.*?)\}\s*;", text, re.S)
+    if not match:
+        sys.exit(f"bounds_functions: PUMP_SCALE not found in {sys.argv[1]}")
+    tokens = re.findall(r"\d+'[dhbDHB][0-9a-fA-F_]+|\d+", match.group(1))
+    try:
+        values = [literal(token.lower()) for token in tokens]
+    except ValueError as error:
+        sys.exit(f"bounds_functions: PUMP_SCALE: {error}")
+    if len(values) != 4 or any(value < 1 or value > 255 for value in values):
+        sys.exit(f"bounds_functions: PUMP_SCALE has {len(values)} values, expected 4 of 1 to 255")
+    lines.append("    function automatic logic [7:0] pump_scale_reset(input int i);")
+    lines.append("        case (i)")
+    for position, value in enumerate(values):
+        lines.append(f"            {position}: return 8'd{value};")
+    lines.append("            default: return 8'd128;")
+    lines.append("        endcase")
+    lines.append("    endfunction")
+
+    # First search step of icp16 and gain
+    steps = []
+    for name in ("SEARCH_STEP_ICP16", "SEARCH_STEP_GAIN"):
+        match = re.search(r"localparam\s+logic\s*\[7:0\]\s*" + name + r"\s*=\s*([^;\s]+)\s*;", text)
+        if not match:
+            sys.exit(f"bounds_functions: {name} not found in {sys.argv[1]}")
+        try:
+            value = literal(match.group(1).lower())
+        except ValueError as error:
+            sys.exit(f"bounds_functions: {name}: {error}")
+        if value < 1 or value > 64:
+            sys.exit(f"bounds_functions: {name} is {value}, expected 1 to 64")
+        steps.append(value)
+    lines.append("    function automatic logic [7:0] search_step_reset(input int axis);")
+    lines.append(f"        return axis == 0 ? 8'd{steps[0]} : 8'd{steps[1]};")
+    lines.append("    endfunction")
     open(sys.argv[2], "w").write("\n".join(lines) + "\n")
     print(f"bounds_functions: wrote {sys.argv[2]}")
 

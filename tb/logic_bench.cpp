@@ -5,13 +5,17 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <memory>
+#include <set>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <tuple>
 #include <vector>
 
+#include "analysis.hpp"
 #include "first_cut.hpp"
 #include "loop_model.hpp"
 #include "verilated_controller.hpp"
@@ -37,6 +41,7 @@ constexpr int address_ring = 0x0c;
 constexpr int address_detector = 0x0d;
 constexpr int address_trim = 0x0e;
 constexpr int address_stored = 0x10;
+constexpr int address_pump_scale = 0x1f;
 constexpr int address_bounds = 0x20;
 
 constexpr int command_restart = 1 << 0;
@@ -75,7 +80,22 @@ void check(bool passed, const std::string& what) {
 
 int index_of(int ratio) { return (ratio - 8) / 2; }
 
-int scaled_icp(int icp16, int ratio) { return (icp16 * ratio + 8) / 16; }
+// Pump code from icp16 and the scale of its N, 128 at N = 16
+int scaled_icp(int icp16, int scale) { return std::min((icp16 * scale + 64) / 128, 255); }
+
+// The compiled bound table, for its reset values
+BoundTable compiled_table() {
+    std::ifstream file("rtl/pll_bounds.svh");
+    if (!file) throw std::runtime_error("cannot read rtl/pll_bounds.svh");
+    std::stringstream text;
+    text << file.rdbuf();
+    return parse_bounds_include(text.str());
+}
+
+PumpScale table_pump_scale() { return compiled_table().pump_scale; }
+
+// STEP holds the icp16 step in its low byte and the gain step in its high byte
+int step_word(int icp16_step, int gain_step) { return icp16_step | gain_step << 8; }
 
 struct Bound {
     int icp_min = 0, icp_max = 0, gain_min = 0, gain_max = 0;
@@ -121,6 +141,7 @@ public:
 class Loop {
 public:
     Parameters parameters = testing::first_cut();
+    Parameters blended;  // the model keeps a reference to the corner it blends toward
     Probe probe;
     std::unique_ptr<LoopModel> model;
     std::array<Bound, 16> bounds{};
@@ -165,6 +186,15 @@ public:
     }
 
     int status() { return read(address_status); }
+
+    // Selects N's entry of PUMP_SCALE with a write of scale 0, then reads it
+    int pump_scale(int ratio) {
+        if (ratio == 16) return 128;
+        write(address_pump_scale, index_of(ratio) << 8);
+        const int value = read(address_pump_scale);
+        if ((value >> 8) != index_of(ratio)) throw std::runtime_error("PUMP_SCALE did not select N = " + std::to_string(ratio));
+        return value & 0xff;
+    }
 
     // Every code the loop runs on while it searches lies inside its bounds
     void watch(bool reference) {
@@ -275,7 +305,7 @@ void check_locked_loop(Loop& loop, int ratio, const std::string& name) {
     for (int n = 8; n <= 16; n += 2) {
         const int ring = loop.read(address_stored + 3 * index_of(n));
         const int codes = loop.read(address_stored + 3 * index_of(n) + 1);
-        LoopCodes at{n, ring & 0xf, ring >> 8, codes >> 8, scaled_icp(codes & 0xff, n), 1};
+        LoopCodes at{n, ring & 0xf, ring >> 8, codes >> 8, scaled_icp(codes & 0xff, loop.pump_scale(n)), 1};
         const double frequency = linearise(loop.parameters, at).frequency_hz;
         const double miss = std::abs(frequency / (n * 250e6) - 1);
         check(miss < 0.01, name + ": stored band " + std::to_string(ring & 0xf) + " offset " +
@@ -283,7 +313,26 @@ void check_locked_loop(Loop& loop, int ratio, const std::string& name) {
     }
     const ControllerOutputs out = loop.probe.outputs();
     const int codes = loop.read(address_loop);
-    check(out.icp == scaled_icp(codes & 0xff, ratio), name + ": icp follows icp16 N / 16");
+    const int scale = loop.pump_scale(ratio);
+    check(out.icp == scaled_icp(codes & 0xff, scale),
+          name + ": icp " + std::to_string(out.icp) + " is icp16 " + std::to_string(codes & 0xff) + " x " +
+              std::to_string(scale) + " / 128");
+    check(scale == (ratio == 16 ? 128 : table_pump_scale()[index_of(ratio)]),
+          name + ": pump scale is the bound table's");
+
+    // A new scale moves the pump code at the next edge and reads back
+    if (ratio != 16) {
+        const int changed = scale > 128 ? scale - 40 : scale + 40;
+        loop.write(address_pump_scale, index_of(ratio) << 8 | changed);
+        loop.model->run_cycles(2);
+        const int icp16 = loop.read(address_loop) & 0xff;
+        check(loop.probe.outputs().icp == scaled_icp(icp16, changed) && loop.pump_scale(ratio) == changed,
+              name + ": written scale " + std::to_string(changed) + " gives icp " +
+                  std::to_string(loop.probe.outputs().icp));
+        loop.write(address_pump_scale, index_of(ratio) << 8 | scale);
+        loop.model->run_cycles(2);
+        check(loop.probe.outputs().icp == scaled_icp(icp16, scale), name + ": scale restored");
+    }
     check(out.sel == ratio / 2 - 4, name + ": sel is M - 4");
 }
 
@@ -399,6 +448,45 @@ void register_reset_values() {
     design.write_register(address_n, 10);
     design.clock_reference(in);
     check(design.read_register(address_n) == 10, "registers: N = 10 accepted");
+
+    // Pump scale: reset values from the bound table, indirect reads, refused writes
+    const PumpScale table = table_pump_scale();
+    bool resets = true;
+    for (int index = 0; index < 4; ++index) {
+        design.write_register(address_pump_scale, static_cast<std::uint16_t>(index << 8));
+        design.clock_reference(in);
+        const int value = design.read_register(address_pump_scale);
+        resets = resets && value == (index << 8 | table[index]);
+    }
+    check(resets, "registers: PUMP_SCALE resets to the bound table's scale at every N");
+    design.write_register(address_pump_scale, 2 << 8 | 77);
+    design.clock_reference(in);
+    check(design.read_register(address_pump_scale) == (2 << 8 | 77), "registers: scale 77 written at N = 12");
+    design.write_register(address_pump_scale, 0x0400 | 2 << 8 | 99);
+    design.clock_reference(in);
+    check(design.read_register(address_pump_scale) == (2 << 8 | 77), "registers: a write with bit 10 set refused");
+    design.write_register(address_pump_scale, 1 << 8);
+    design.clock_reference(in);
+    design.write_register(address_pump_scale, 2 << 8);
+    design.clock_reference(in);
+    check(design.read_register(address_pump_scale) == (2 << 8 | 77), "registers: scale 0 selects without writing");
+
+    // Search step: reset values from the bound table, one field per axis
+    const BoundTable compiled = compiled_table();
+    check(design.read_register(address_step) == step_word(compiled.icp16_step, compiled.gain_step),
+          "registers: STEP resets to the bound table's steps (" + std::to_string(compiled.icp16_step) + " icp16, " +
+              std::to_string(compiled.gain_step) + " gain)");
+    design.write_register(address_step, static_cast<std::uint16_t>(step_word(5, 0)));
+    design.clock_reference(in);
+    check(design.read_register(address_step) == step_word(5, 0), "registers: STEP 5 icp16 and 0 gain accepted");
+    design.write_register(address_step, static_cast<std::uint16_t>(step_word(0, 40)));
+    design.clock_reference(in);
+    check(design.read_register(address_step) == step_word(0, 40), "registers: STEP 0 icp16 and 40 gain accepted");
+    for (int value : {step_word(0, 0), step_word(65, 3), step_word(3, 65), step_word(3, 255)}) {
+        design.write_register(address_step, static_cast<std::uint16_t>(value));
+        design.clock_reference(in);
+    }
+    check(design.read_register(address_step) == step_word(0, 40), "registers: STEP of 0 on both axes or over 64 refused");
 }
 
 // Reference stopped and restarted while locked
@@ -452,7 +540,7 @@ void bounded_search(Loop& loop) {
     loop.write(address_bounds + 2 * set, narrow.icp_min | narrow.icp_max << 8);
     loop.write(address_bounds + 2 * set + 1, narrow.gain_min | narrow.gain_max << 8);
     loop.read_bounds();
-    loop.write(address_step, 8);
+    loop.write(address_step, step_word(8, 8));
     loop.write(address_spread, 0);
     loop.write(address_threshold, 0xffff);
     loop.write(address_command, command_search);
@@ -478,6 +566,66 @@ void bounded_search(Loop& loop) {
     const int after = loop.read(address_loop);
     check(narrow.inside(after & 0xff, after >> 8), name + ": final code inside the bounds");
     check(loop.locked(), name + ": lock held after the search");
+}
+
+// Codes inside `bound` that a search from (icp16, gain) with no better
+// neighbour tries, as offsets from its start
+std::set<std::pair<int, int>> expected_neighbours(int icp16, int gain, const Bound& bound, int icp16_step, int gain_step) {
+    std::set<std::pair<int, int>> offsets;
+    for (; icp16_step > 0 || gain_step > 0; icp16_step >>= 1, gain_step >>= 1)
+        for (int sign : {1, -1}) {
+            if (icp16_step > 0 && bound.inside(icp16 + sign * icp16_step, gain)) offsets.insert({sign * icp16_step, 0});
+            if (gain_step > 0 && bound.inside(icp16, gain + sign * gain_step)) offsets.insert({0, sign * gain_step});
+        }
+    return offsets;
+}
+
+// Each axis moves by its own step, halving until both reach 0
+void axis_steps(Loop& loop) {
+    const std::string name = "axis steps";
+    const int detector = loop.read(address_detector);
+    const int zeta = (detector >> 10) & 3, speed_class = (detector >> 12) & 3;
+    const int set = 4 * zeta + speed_class;
+    const int spread = loop.read(address_spread);
+
+    // Open the set 12 codes round the code and refuse every move
+    const int codes = loop.read(address_loop);
+    const int icp16 = codes & 0xff, gain = codes >> 8;
+    const Bound open{std::max(0, icp16 - 12), std::min(255, icp16 + 12), std::max(0, gain - 12), std::min(255, gain + 12)};
+    loop.write(address_bounds + 2 * set, open.icp_min | open.icp_max << 8);
+    loop.write(address_bounds + 2 * set + 1, open.gain_min | open.gain_max << 8);
+    loop.read_bounds();
+    progress(name + ": from icp16 " + std::to_string(icp16) + ", gain " + std::to_string(gain));
+    loop.write(address_spread, 0xffff);
+    loop.write(address_threshold, 0xffff);
+
+    // Run it with the larger step on each axis in turn
+    for (const auto& [icp16_step, gain_step] : {std::pair<int, int>{6, 10}, std::pair<int, int>{10, 6}}) {
+        const std::string steps = std::to_string(icp16_step) + " icp16, " + std::to_string(gain_step) + " gain";
+        loop.write(address_step, step_word(icp16_step, gain_step));
+        std::set<std::pair<int, int>> tried;
+        bool started = false;
+        loop.extra = [&](bool reference) {
+            if (!reference || !(loop.status() & status_search)) return;
+            started = true;
+            const int now = loop.read(address_loop);
+            if (loop.probe.outputs().pump_en && now != codes) tried.insert({(now & 0xff) - icp16, (now >> 8) - gain});
+        };
+        loop.write(address_command, command_search);
+        const bool finished = loop.run_until([&] { return started && !(loop.status() & status_search); }, 3'000'000);
+        loop.extra = nullptr;
+        check(started && finished, name + " " + steps + ": search ran and stopped");
+
+        std::string seen;
+        for (const auto& [di, dg] : tried) seen += " (" + std::to_string(di) + "," + std::to_string(dg) + ")";
+        check(tried == expected_neighbours(icp16, gain, open, icp16_step, gain_step),
+              name + " " + steps + ": neighbours tried" + seen);
+        const int taken = (loop.read(address_trim) >> 8) & 63;
+        check(taken == 4, name + " " + steps + ": four steps before both reach 0 (" + std::to_string(taken) + ")");
+        check(loop.read(address_loop) == codes, name + " " + steps + ": code unchanged when no neighbour is better");
+        check(loop.locked(), name + " " + steps + ": lock held");
+    }
+    loop.write(address_spread, spread);
 }
 
 // N step from 12 to 14 while locked
@@ -528,7 +676,7 @@ void n_step(Loop& loop) {
               std::to_string(sel_edge) + ", codes at " + std::to_string(code_edge) + ")");
     check(out.band == (ring14 & 0xf), name + ": band for N = 14 loaded");
     check(std::abs(out.offset - (ring14 >> 8)) <= 1, name + ": offset for N = 14 loaded");
-    check(out.icp == scaled_icp(codes14 & 0xff, 14), name + ": icp = icp16 x 14 / 16");
+    check(out.icp == scaled_icp(codes14 & 0xff, loop.pump_scale(14)), name + ": icp = icp16 x scale(14) / 128");
     check(settle_cycles >= 10 && settle_cycles <= 16,
           name + ": fast_settle high for about 50 ns (" + std::to_string(settle_cycles) + " cycles)");
     check(search_in_window == 0, name + ": no search in the window after the step");
@@ -549,7 +697,7 @@ void marked_code(Loop& loop) {
     loop.write(address_bounds + 2 * set, icp16 | (icp16 + 8) << 8);
     loop.write(address_bounds + 2 * set + 1, gain | gain << 8);
     loop.read_bounds();
-    loop.write(address_step, 8);
+    loop.write(address_step, step_word(8, 0));
 
     int injected = 0, victim_again = 0;
     bool started = false;
@@ -575,7 +723,7 @@ void marked_code(Loop& loop) {
     // Search again with the step that reaches the marked code at once
     const int now = loop.read(address_loop) & 0xff;
     check(now < icp16 + 8, name + ": the search did not settle on the code that slipped");
-    loop.write(address_step, std::clamp(icp16 + 8 - now, 1, 64));
+    loop.write(address_step, step_word(std::clamp(icp16 + 8 - now, 1, 64), 0));
     const int victim_before = victim_again;
     started = false;
     loop.write(address_command, command_search);
@@ -620,8 +768,8 @@ void loss_of_lock(Loop& loop) {
 void drift(Loop& loop, int ratio) {
     const std::string name = "drift";
     const int window = 1 << bench_window_log2;
-    Parameters warmer = loop.parameters;
-    for (double& current : warmer.band_current_a) current *= 1.004;
+    loop.blended = loop.parameters;
+    for (double& current : loop.blended.band_current_a) current *= 1.004;
 
     std::array<int, 5> stored_before{};
     for (int n = 0; n < 5; ++n) stored_before[n] = loop.read(address_stored + 3 * n) >> 8;
@@ -639,7 +787,7 @@ void drift(Loop& loop, int ratio) {
         }
     };
     const long slips_before = loop.probe.slips;
-    loop.model->blend_with(warmer, 1.0);
+    loop.model->blend_with(loop.blended, 1.0);
     loop.model->run_cycles(16 * window);
     loop.extra = nullptr;
 
@@ -729,6 +877,8 @@ int main(int argc, char** argv) {
                 reference_stop(loop);
                 progress("background search inside narrowed bounds");
                 bounded_search(loop);
+                progress("search step of each axis");
+                axis_steps(loop);
                 progress("code marked unlocked");
                 marked_code(loop);
                 progress("loss of lock");

@@ -140,17 +140,18 @@ TEST_CASE("the filter fit holds C on a simulated filter whose impedance spans si
 TEST_CASE("the filter fit up to 300 MHz holds C where the open switches add poles above it") {
     // AC run at tt, damping code 2: the whole run to 10 GHz reads C as 11.3 pF
     const auto table = read_columns(cases_dir + "/characterise_filter_tt_zeta2.txt");
-    std::vector<double> frequency, real, imaginary;
-    for (std::size_t row = 0; row < table.rows() && table.values[0][row] <= 300e6; ++row) {
-        frequency.push_back(table.values[0][row]);
-        real.push_back(table.values[1][row]);
-        imaginary.push_back(table.values[2][row]);
-    }
-    const auto values = fit_filter(frequency, real, imaginary);
+    const auto values = fit_filter_table(table);
     check::near(values.capacitance, 17.0e-12, 0.17e-12, "C");
     check::near(values.resistance, 4989, 50, "R");
     const auto whole = fit_filter(table.values[0], table.values[1], table.values[2]);
     check::require(whole.capacitance < 0.8 * values.capacitance, "the whole run reads C low");
+}
+
+TEST_CASE("the table fit refuses a table without its imaginary column") {
+    Columns table;
+    table.names = {"frequency", "real"};
+    table.values = {{1e6, 2e6, 3e6, 4e6}, {4e3, 4e3, 4e3, 4e3}};
+    check::throws([&] { fit_filter_table(table); }, "two columns");
 }
 
 TEST_CASE("the filter fit refuses a zero impedance") {

@@ -88,15 +88,18 @@ Csample1 sample1 0 {0.15f*wire_scale}
 Csample2 sample2 0 {0.15f*wire_scale}
 
 * Start the ring from its balanced operating point with a 2 fC kick. The
-* small kicks into p0 (Ikicks) come with the settings.
+* small kicks into p0 (Ikicks) come with the settings, or in the bias
+* sensitivity run, current steps into vbn and vbp instead.
 Ikick 0 p0 PWL(0 0 5p 100u 25p 100u 30p 0)
 
 .option method=trap
 .control
 option numdgt=12
+* Stop at the time asked, not at its first six digits
+set csnumprec=12
 set wr_singlescale
 set wr_vecnames
 tran 0.1p $&stop 0 $&max_step
-wrdata isf.txt v(p0) v(p1) v(p2)
+wrdata isf.txt v(p0) v(p1) v(p2) v(vbn) v(vbp)
 .endc
 .end

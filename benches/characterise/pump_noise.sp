@@ -3,10 +3,16 @@
 * Corner, cells and run settings, written by the bench command
 .include settings.inc
 
-* Supply and the bias current that the bias block gives at this corner
+* Supply, and the bias block itself, so that its noise reaches the pump as in
+* the loop. Vsense_bias lets the bench check its current, and the V-to-I's
+* input diode loads its other output.
 Vdd vdd 0 DC {vdd} AC 0
-Ibias vdd ibias_cp {bias_cp}
-.option rshunt=1e12
+Xbias vdd 0 ibias_out ibias_vi vref bias
+Vsense_bias ibias_out ibias_cp 0
+Nvi_load ibias_vi ibias_vi 0 0 nmos_lvt l=40n nfin=8
+* 10 GOhm from every node to ground (under 0.1 nA anywhere). With 1 TOhm the operating point
+* failed at ss and -40 C.
+.option rshunt=1e10
 
 * Pump inputs through 1 kOhm, set by the control section
 Vup up_drive 0 0
@@ -77,7 +83,7 @@ alter vupb dc = 0
 alter vdn dc = $&supply
 alter vdnb dc = 0
 op
-print i(vcontrol) v(xpump.vbp) > current.txt
+print i(vcontrol) v(xpump.vbp) i(vsense_bias) > current.txt
 noise v(sense) vdd dec 10 1k 10g
 setplot previous
 wrdata noise.txt onoise_spectrum

@@ -1,4 +1,4 @@
-* Current noise into a ring phase with the ring frozen at one point of its cycle
+* Ring noise frozen at one point of its cycle: bias frequency noise and node current noise into p0
 
 * Corner, cells, codes and run settings, written by the bench command
 .include settings.inc
@@ -6,16 +6,23 @@
 * Supply, with the ring on its own zero-volt source
 Vdd vdd 0 DC {vdd} AC 0
 Vring vdd vdd_ring 0
-.option rshunt=1e12
+* 10 GOhm from every node to ground (under 0.1 nA anywhere). With 1 TOhm and the bias block
+* in the deck, the operating point failed at ss and -40 C with p0 low and p1, p2 near the middle.
+.option rshunt=1e10
 
-* Bias current as the bias block gives it at this corner, with the bias
-* block's vref divider. The bias block itself stalled these transients at its
-* vbp node (1e-23 s steps), whatever the largest step.
-Ibias vdd ibias_vi {bias_vi}
-Cbias ibias_vi 0 {0.15f*wire_scale}
-Rref_top vdd vref {100k*res_scale}
-Rref_bottom vref 0 {100k*res_scale}
-Cref vref 0 {2p*cap_scale}
+* The bias block itself, so that its noise reaches the ring through ibias_vi
+* and vref as in the loop. The transients use a copy of its current instead,
+* because the block stalled them at its vbp node, so Vsense_bias lets the
+* bench check that both carry the same current. The pump's input diode loads
+* the block's other output.
+Xbias vdd 0 ibias_cp ibias_out vref bias
+Vsense_bias ibias_out ibias_vi 0
+Npump_load ibias_cp ibias_cp 0 0 nmos_lvt l=40n nfin=9
+
+* Start the operating-point search with the bias start-up idle. Without it the
+* search failed at ss with R and C at 0.8 at one held point. The bench checks the
+* bias current and the gate voltages it ends at against the transient's.
+.nodeset v(xbias.vkick)=0 v(xbias.vkickb)={vdd}
 
 * Control voltage held against ground, as the filter capacitors hold it
 Vcontrol vctrl 0 {control}
@@ -68,7 +75,21 @@ Rband3 band3_drive band3 1k
 * V-to-I and ring
 Xvi vdd 0 vctrl vref ibias_vi gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7
 + offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 band0 band1 band2 band3 fast_settle vbn vbp vi_converter
-Xring vdd_ring 0 vbn vbp p0 p1 p2 ring
+Xring vdd_ring 0 vbn_ring vbp_ring p0 p1 p2 ring
+
+* The ring's gates reach vbn and vbp through noiseless links. For the node
+* noise the control section moves them onto held copies of the same voltages,
+* so that the V-to-I's noise, which the frequency run counts, is left out.
+Rlink_n vbn vbn_ring 1 noisy=0
+Rlink_p vbp vbp_ring 1 noisy=0
+Vheld_n held_n 0 0
+Vheld_p held_p 0 0
+Rheld_n held_n vbn_ring 1e15 noisy=0
+Rheld_p held_p vbp_ring 1e15 noisy=0
+
+* Frequency noise of the ring from its bias, fm_vbn and fm_vbp in Hz/V
+Efm_n fm_n 0 vbn 0 {fm_vbn}
+Efm fm fm_n vbp 0 {fm_vbp}
 
 * Loads on the phases, as in the loop
 Xrestore vdd 0 p0 div_clock restore_buffer
@@ -99,7 +120,30 @@ option numdgt=12
 set wr_singlescale
 set wr_vecnames
 op
-print v(p0) v(p1) v(p2) i(vhold0) > point.txt
+print v(p0) v(p1) v(p2) i(vhold0) v(vbn) v(vbp) i(vsense_bias) > point.txt
+
+* Keep the gate voltages whole as text, not at six digits
+set csnumprec=12
+let gate_n = v(vbn)
+let gate_p = v(vbp)
+set gate_n = "$&gate_n"
+set gate_p = "$&gate_p"
+
+* Frequency noise from the bias, far enough up to see what folds down from
+* the ring's harmonics
+noise v(fm) vdd dec 10 1k 100g
+setplot previous
+wrdata fm_noise.txt onoise_spectrum
+
+* Node noise with the gates held
+alter vheld_n dc = $gate_n
+alter vheld_p dc = $gate_p
+alter rheld_n = 1
+alter rheld_p = 1
+alter rlink_n = 1e15
+alter rlink_p = 1e15
+op
+print v(p0) v(p1) v(p2) i(vhold0) > point_held.txt
 noise v(sense) vdd dec 10 1k 10g
 setplot previous
 wrdata noise.txt onoise_spectrum

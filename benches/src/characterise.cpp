@@ -15,6 +15,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "analysis.hpp"
 #include "bench.hpp"
 #include "measure.hpp"
 
@@ -208,6 +209,17 @@ FilterValues fit_filter(const std::vector<double>& frequency, const std::vector<
     return values;
 }
 
+FilterValues fit_filter_table(const Columns& table) {
+    if (table.values.size() < 3) throw std::runtime_error("filter fit: the AC table needs three columns");
+    std::vector<double> frequency, real, imaginary;
+    for (std::size_t row = 0; row < table.rows() && table.values[0][row] <= filter_fit_top_hz; ++row) {
+        frequency.push_back(table.values[0][row]);
+        real.push_back(table.values[1][row]);
+        imaginary.push_back(table.values[2][row]);
+    }
+    return fit_filter(frequency, real, imaginary);
+}
+
 SineFit fit_sine(const std::vector<double>& time, const std::vector<double>& value, double frequency, double start) {
     if (time.size() != value.size() || time.size() < 8) fail("sine fit needs equal axes of 8 or more");
     if (!(frequency > 0) || (time.back() - time.front()) * frequency < 1) fail("sine fit needs one whole period");
@@ -316,45 +328,31 @@ KickFit fit_kicks(const std::vector<double>& edges, const std::vector<double>& k
     return fit;
 }
 
-RingNoise ring_noise(const KickFit& kicks, double charge, double charge_max, const std::vector<NoiseFit>& points) {
+RingNoise ring_noise(const KickFit& kicks, double charge, double charge_max, const std::vector<NoiseFit>& points,
+                     const std::vector<int>& sides) {
     if (kicks.shifts.size() < 4 || points.size() < 2) fail("ring noise needs 4 kicks and 2 noise points or more");
     if (!(charge != 0) || !(charge_max > 0) || !(kicks.period > 0)) fail("ring noise needs a charge and a period");
+    if (!sides.empty() && sides.size() != points.size()) fail("ring noise needs one side for each noise point");
 
-    // Densities at a phase, linear between the evenly spread points and round the cycle
-    auto density = [&](double phase, bool white) {
-        const double position = phase * points.size();
-        const std::size_t below = static_cast<std::size_t>(std::floor(position)) % points.size();
-        const std::size_t above = (below + 1) % points.size();
-        const double fraction = position - std::floor(position);
-        const double low = white ? points[below].white : points[below].flicker;
-        const double high = white ? points[above].white : points[above].flicker;
-        return low + fraction * (high - low);
-    };
+    // ISF from each kick's shift
+    std::vector<model::IsfSample> isf;
+    for (const auto& kick : kicks.shifts)
+        isf.push_back({kick.phase, -2 * pi / kicks.period * charge_max * kick.shift / charge});
+    std::vector<model::NodeNoisePoint> node;
+    for (std::size_t k = 0; k < points.size(); ++k)
+        node.push_back({points[k].white, points[k].flicker, sides.empty() ? 0 : sides[k]});
 
-    // Weight each kick by the part of the cycle it stands for
-    auto sorted = kicks.shifts;
-    std::sort(sorted.begin(), sorted.end(), [](const KickShift& a, const KickShift& b) { return a.phase < b.phase; });
-    std::vector<double> weight(sorted.size());
-    for (std::size_t k = 0; k < sorted.size(); ++k) {
-        const double previous = k == 0 ? sorted.back().phase - 1 : sorted[k - 1].phase;
-        const double next = k + 1 == sorted.size() ? sorted.front().phase + 1 : sorted[k + 1].phase;
-        weight[k] = (next - previous) / 2;
+    model::NodeNoise weighed;
+    try {
+        weighed = model::weigh_node_noise(isf, node);
+    } catch (const std::invalid_argument& error) {
+        fail(std::string("ring noise: ") + error.what());
     }
-
     RingNoise noise;
-    for (const auto& point : points) {
-        if (!(point.white > 0) || point.flicker < 0) fail("ring noise point without a white floor");
-        noise.white += point.white / points.size();
-        noise.flicker += point.flicker / points.size();
-    }
-    double square = 0, mean = 0;
-    for (std::size_t k = 0; k < sorted.size(); ++k) {
-        const double gamma = -2 * pi / kicks.period * charge_max * sorted[k].shift / charge;
-        square += weight[k] * gamma * gamma * density(sorted[k].phase, true);
-        mean += weight[k] * gamma * std::sqrt(density(sorted[k].phase, false));
-    }
-    noise.isf_rms = std::sqrt(square / noise.white);
-    noise.isf_dc = noise.flicker > 0 ? std::fabs(mean) / std::sqrt(noise.flicker) : 0;
+    noise.white = weighed.white;
+    noise.flicker = weighed.flicker;
+    noise.isf_rms = weighed.isf_rms;
+    noise.isf_dc = weighed.isf_dc;
     return noise;
 }
 
@@ -455,8 +453,9 @@ std::string run_deck(Context& context, const std::string& deck, const std::strin
     const std::string folder = context.folder + "/" + name;
     make_folder(folder);
     {
+        // Give control-script numbers twelve digits, so that a deck's $&stop is not cut to six
         std::ofstream init(folder + "/.spiceinit");
-        init << "set num_threads=1\nset ngbehavior=hsa\nosdi " << context.setting.osdi << "\n";
+        init << "set num_threads=1\nset ngbehavior=hsa\nset csnumprec=12\nosdi " << context.setting.osdi << "\n";
         std::ofstream include(folder + "/settings.inc");
         include << "* " << name << "\n.include " << context.setting.header << "\n.include " << context.setting.netlist
                 << "\n" << settings;
@@ -804,18 +803,7 @@ FilterTables measure_filter(Context& context) {
     const auto folder = run_deck(context, "filter_ac", "filter_ac", "");
     FilterTables tables;
     for (int zeta = 0; zeta < 4; ++zeta) {
-        const auto table = read_columns(folder + "/zeta" + std::to_string(zeta) + ".txt");
-
-        // Fit up to 300 MHz only. Above it the open switches' capacitance in
-        // the resistor string adds poles that R, C and C3 cannot follow, and
-        // over the whole run the fit read C as 11.3 pF at damping code 2.
-        std::vector<double> frequency, real, imaginary;
-        for (std::size_t row = 0; row < table.rows() && table.values[0][row] <= 300e6; ++row) {
-            frequency.push_back(table.values[0][row]);
-            real.push_back(table.values[1][row]);
-            imaginary.push_back(table.values[2][row]);
-        }
-        const auto values = fit_filter(frequency, real, imaginary);
+        const auto values = fit_filter_table(read_columns(folder + "/zeta" + std::to_string(zeta) + ".txt"));
         tables.resistance[zeta] = values.resistance;
         tables.capacitance += values.capacitance / 4;
         tables.capacitance3 += values.capacitance3 / 4;
@@ -854,13 +842,115 @@ Ripple measure_ripple(Context& context, const Bias& bias, const Codes& codes, do
     return ripple;
 }
 
-// Ring noise: ISF from kicks in one transient, .noise at eight points of the cycle
+// Ring noise: ISF from kicks in one transient, the ring's frequency against
+// vbn and vbp from current steps in another, .noise at eight points of the cycle
 
 struct RingNoiseResult {
     RingNoise noise;
     double charge_max = 0;
     double frequency = 0;
+    model::BiasSensitivity sensitivity;
+    NoiseFit bias;  // frequency noise from vbn and vbp, Hz^2/Hz and Hz^2
+    double fold = 0;  // largest fold-down added to the bias white floor, as a share of it
+    double node_cover = 1, bias_cover = 1;  // largest factors that raised the fits to cover the densities
 };
+
+// Frequency by a straight-line fit of the rising p0 edges, and the mean bias
+// voltages over the same whole cycles
+model::BiasPlateau bias_plateau(const std::vector<double>& edges, const Trace& vbn, const Trace& vbp, double start,
+                                double stop) {
+    std::vector<double> inside;
+    for (double edge : edges)
+        if (edge >= start && edge <= stop) inside.push_back(edge);
+    if (inside.size() < 8) fail("a bias plateau holds fewer than 8 edges");
+    std::vector<std::vector<double>> design;
+    for (std::size_t n = 0; n < inside.size(); ++n) design.push_back({1, static_cast<double>(n)});
+    const double period = least_squares(design, inside)[1];
+    model::BiasPlateau plateau;
+    plateau.frequency_hz = 1 / period;
+    plateau.vbn_v = mean_over(vbn, inside.front(), inside.back());
+    plateau.vbp_v = mean_over(vbp, inside.front(), inside.back());
+    return plateau;
+}
+
+model::BiasSensitivity measure_bias_sensitivity(Context& context, const Bias& bias, const Codes& codes, double period) {
+    // Three plateaus of 24 cycles: none, 1 uA into vbn, and 1 uA more out of vbp
+    const double step = 1e-6, settle = 2e-9, length = 24 * period, quiet = 3e-9, ramp = 0.2e-9;
+    // The run goes on a little past the last plateau, because ngspice takes the stop time at six digits
+    const double step_n = quiet + length, step_p = step_n + settle + length, end = step_p + settle + length;
+    const double stop = end + 0.1e-9;
+    const auto folder = run_transient_deck(context, "isf", "bias_sensitivity", period / 200, [&](double max_step) {
+        std::ostringstream settings;
+        settings.precision(12);
+        settings << code_settings(codes) << ".param fast_settle_code=0 control=" << number(bias.vref)
+                 << " bias_vi=" << number(bias.vi)
+                 << "\n.param supply_offset=0 ripple_amplitude=0 ripple_frequency=10meg ripple_start=0\n.csparam stop="
+                 << number(stop) << "\n.csparam max_step=" << number(max_step) << "\nIkicks 0 p0 0\n"
+                 << "Istep_n 0 vbn PWL(0 0 " << step_n << " 0 " << step_n + ramp << " " << step << ")\n"
+                 << "Istep_p vbp 0 PWL(0 0 " << step_p << " 0 " << step_p + ramp << " " << step << ")\n";
+        return settings.str();
+    });
+    const auto table = read_columns(folder + "/isf.txt");
+    const auto& time = table.values.front();
+    if (time.back() < end) fail("the run in " + folder + " stopped early");
+    const double vdd = context.setting.vdd;
+    const auto edges = crossings(Trace{"v(p0)", time, table.column("v(p0)")}, vdd / 2, 0.1 * vdd, Edge::rising);
+    const Trace vbn{"v(vbn)", time, table.column("v(vbn)")}, vbp{"v(vbp)", time, table.column("v(vbp)")};
+
+    // Each plateau, and its two halves to show that it has settled
+    std::array<model::BiasPlateau, 3> plateaus;
+    const std::array<double, 3> starts = {quiet, step_n + settle, step_p + settle};
+    for (int k = 0; k < 3; ++k) {
+        plateaus[k] = bias_plateau(edges, vbn, vbp, starts[k], starts[k] + length);
+        const double first = bias_plateau(edges, vbn, vbp, starts[k], starts[k] + length / 2).frequency_hz;
+        const double second = bias_plateau(edges, vbn, vbp, starts[k] + length / 2, starts[k] + length).frequency_hz;
+        if (k > 0) {
+            const double change = std::fabs(plateaus[k].frequency_hz - plateaus[k - 1].frequency_hz);
+            if (std::fabs(second - first) > 0.1 * change)
+                fail("bias step " + std::to_string(k) + " in " + folder + " has not settled: halves " + number(first) +
+                     " and " + number(second) + " Hz against a change of " + number(change) + " Hz");
+        }
+    }
+
+    // Steps of 0.05 to 10 % in frequency keep the slopes resolved and linear
+    for (int k = 1; k < 3; ++k) {
+        const double relative = plateaus[k].frequency_hz / plateaus[k - 1].frequency_hz - 1;
+        if (!(relative > 5e-4 && relative < 0.1))
+            fail("bias step " + std::to_string(k) + " in " + folder + " moves the ring by " + number(relative * 100) +
+                 " %, outside 0.05 to 10 %");
+    }
+    try {
+        return model::bias_sensitivity(plateaus[0], plateaus[1], plateaus[2]);
+    } catch (const std::invalid_argument& error) {
+        fail(std::string(error.what()) + " in " + folder);
+    }
+}
+
+// Density fit of a .noise output up to 100 MHz, squared from V/sqrt(Hz), then
+// raised where needed to cover the density over the jitter band (100 kHz to
+// 125 MHz). A bias spectrum with a filter's pole in it is not white plus
+// flicker, and the plain fit fell below it by up to 8 % near 1 MHz.
+NoiseFit fit_spectrum(const std::string& path, double& factor) {
+    const auto spectrum = read_columns(path);
+    std::vector<double> frequency, density, all_frequency, all_density;
+    for (std::size_t row = 0; row < spectrum.rows(); ++row) {
+        const double value = spectrum.values[1][row] * spectrum.values[1][row];
+        all_frequency.push_back(spectrum.values[0][row]);
+        all_density.push_back(value);
+        if (spectrum.values[0][row] > 100e6) continue;
+        frequency.push_back(spectrum.values[0][row]);
+        density.push_back(value);
+    }
+    NoiseFit fit = fit_noise(frequency, density);
+    try {
+        factor = model::covering_factor({fit.white, fit.flicker}, all_frequency, all_density, 100e3, 126e6);
+    } catch (const std::invalid_argument& error) {
+        fail(std::string(error.what()) + " in " + path);
+    }
+    fit.white *= factor;
+    fit.flicker *= factor;
+    return fit;
+}
 
 RingNoiseResult measure_ring_noise(Context& context, const Bias& bias, const Codes& codes, double ring_frequency) {
     const double period = 1 / ring_frequency;
@@ -887,9 +977,10 @@ RingNoiseResult measure_ring_noise(Context& context, const Bias& bias, const Cod
                  << number(stop) << "\n.csparam max_step=" << number(max_step) << "\n" << source.str();
         return settings.str();
     });
+    // ngspice takes the stop time at six digits, so half a period short of it is a whole run
     const auto table = read_columns(folder + "/isf.txt");
     const auto& time = table.values.front();
-    if (time.back() < stop * (1 - 1e-6)) fail("the run in " + folder + " stopped early");
+    if (time.back() < stop - period / 2) fail("the run in " + folder + " stopped early");
     const double vdd = context.setting.vdd;
     Trace phase{"v(p0)", time, table.column("v(p0)")};
     auto edges = crossings(phase, vdd / 2, 0.1 * vdd, Edge::rising);
@@ -903,13 +994,24 @@ RingNoiseResult measure_ring_noise(Context& context, const Bias& bias, const Cod
     if (last_quiet - edges.begin() < 1) fail("no whole cycle before the first kick");
     const double cycle_start = *(last_quiet - 1);
 
-    // Freeze the ring at eight points of the last quiet cycle
+    // Frequency against the shared bias
+    result.sensitivity = measure_bias_sensitivity(context, bias, codes, fit.period);
+
+    // Gate voltages over the last quiet cycle, which the frozen points must match
+    const Trace vbn{"v(vbn)", time, table.column("v(vbn)")}, vbp{"v(vbp)", time, table.column("v(vbp)")};
+    const std::pair<double, double> gate_mean{mean_over(vbn, cycle_start, cycle_start + fit.period),
+                                              mean_over(vbp, cycle_start, cycle_start + fit.period)};
+
+    // Freeze the ring at eight points of the last quiet cycle. Each run gives
+    // the bias's frequency noise, then the node noise with the gates held.
     std::vector<NoiseFit> points;
+    std::vector<int> sides;
     for (int point = 0; point < 8; ++point) {
         const double at = cycle_start + point * fit.period / 8;
         std::ostringstream hold;
         hold << code_settings(codes) << ".param fast_settle_code=0 control=" << number(bias.vref)
-             << " bias_vi=" << number(bias.vi) << "\n.param";
+             << " bias_vi=" << number(bias.vi) << "\n.param fm_vbn=" << number(result.sensitivity.per_vbn_hz_per_v)
+             << " fm_vbp=" << number(result.sensitivity.per_vbp_hz_per_v) << "\n.param";
         for (int node = 0; node < 3; ++node) {
             const auto& values = table.values[node + 1];
             const auto above = std::lower_bound(time.begin(), time.end(), at) - time.begin();
@@ -918,14 +1020,45 @@ RingNoiseResult measure_ring_noise(Context& context, const Bias& bias, const Cod
         }
         hold << "\n";
         const auto noise_folder = run_deck(context, "ring_noise", "ring_noise_" + std::to_string(point), hold.str());
-        const auto spectrum = read_columns(noise_folder + "/noise.txt");
-        std::vector<double> frequency, density;
-        for (std::size_t row = 0; row < spectrum.rows(); ++row) {
-            if (spectrum.values[0][row] > 100e6) break;
-            frequency.push_back(spectrum.values[0][row]);
-            density.push_back(spectrum.values[1][row] * spectrum.values[1][row]);
-        }
-        points.push_back(fit_noise(frequency, density));
+
+        // The bias block must give the current that the transients used, the gates must sit
+        // within 5 mV of their mean over the cycle, and the held gates must leave the point where it was
+        const auto printed = read_printed(noise_folder + "/point.txt");
+        if (std::fabs(std::fabs(printed.at("i(vsense_bias)")) / bias.vi - 1) > 0.01)
+            fail("the bias block gives " + number(printed.at("i(vsense_bias)")) + " A against " + number(bias.vi) +
+                 " A in the transients, in " + noise_folder);
+        for (const auto& [name, mean] : {std::make_pair(std::string("v(vbn)"), gate_mean.first),
+                                         std::make_pair(std::string("v(vbp)"), gate_mean.second)})
+            if (std::fabs(printed.at(name) - mean) > 5e-3)
+                fail(name + " is " + number(printed.at(name)) + " V against a mean of " + number(mean) +
+                     " V over the transient's cycle, in " + noise_folder);
+        const double current = printed.at("i(vhold0)");
+        const double held = read_printed(noise_folder + "/point_held.txt").at("i(vhold0)");
+        if (std::fabs(held - current) > 1e-3 * std::fabs(current) + 1e-9)
+            fail("holding the gates moved the current into p0 from " + number(current) + " to " + number(held) + " A in " +
+                 noise_folder);
+        sides.push_back(current > 0 ? 1 : -1);
+        double factor = 1;
+        points.push_back(fit_spectrum(noise_folder + "/noise.txt", factor));
+        result.node_cover = std::max(result.node_cover, factor);
+
+        // Frequency noise of the bias, averaged over the points
+        const NoiseFit frequency_noise = fit_spectrum(noise_folder + "/fm_noise.txt", factor);
+        result.bias_cover = std::max(result.bias_cover, factor);
+        result.bias.white += frequency_noise.white / 8;
+        result.bias.flicker += frequency_noise.flicker / 8;
+
+        // Bias noise near the ring's harmonics folds down to the offset. Three stages put the
+        // bias's effective ISF at 3 or 6 times the ring frequency, with harmonics no larger than its
+        // mean, and both sidebands fold, so twice the density at 3 f0 is added to the white floor.
+        // That bounds the sum over the harmonics while the density falls at least as 1/f^2 above 3 f0.
+        const auto spectrum = read_columns(noise_folder + "/fm_noise.txt");
+        double harmonic = -1;
+        for (std::size_t row = 0; row < spectrum.rows() && harmonic < 0; ++row)
+            if (spectrum.values[0][row] >= 3 / fit.period) harmonic = spectrum.values[1][row] * spectrum.values[1][row];
+        if (harmonic < 0) fail("the bias noise in " + noise_folder + " stops below three times the ring frequency");
+        result.bias.white += 2 * harmonic / 8;
+        result.fold = std::max(result.fold, 2 * harmonic / frequency_noise.white);
     }
 
     // Supply charge a stage takes each cycle, from the ring's own operating current
@@ -935,7 +1068,7 @@ RingNoiseResult measure_ring_noise(Context& context, const Bias& bias, const Cod
     run.bias_vi = bias.vi;
     const auto quiet = oscillate(context, "noise_current", run, 1.5e-9);
     result.charge_max = quiet.mean_current / quiet.frequency / 3;
-    result.noise = ring_noise(fit, charge, result.charge_max, points);
+    result.noise = ring_noise(fit, charge, result.charge_max, points, sides);
     return result;
 }
 
@@ -943,14 +1076,13 @@ NoiseFit measure_pump_noise(Context& context, const Bias& bias, int code) {
     std::ostringstream settings;
     settings << ".param bias_cp=" << number(bias.pump) << " icp=" << code << " control=" << number(bias.vref) << "\n";
     const auto folder = run_deck(context, "pump_noise", "pump_noise", settings.str());
-    const auto spectrum = read_columns(folder + "/noise.txt");
-    std::vector<double> frequency, density;
-    for (std::size_t row = 0; row < spectrum.rows(); ++row) {
-        if (spectrum.values[0][row] > 100e6) break;
-        frequency.push_back(spectrum.values[0][row]);
-        density.push_back(spectrum.values[1][row] * spectrum.values[1][row]);
-    }
-    return fit_noise(frequency, density);
+
+    // The bias block in the deck must give the current that the pump runs were made with
+    const double current = read_printed(folder + "/current.txt").at("i(vsense_bias)");
+    if (std::fabs(std::fabs(current) / bias.pump - 1) > 0.01)
+        fail("the bias block gives " + number(current) + " A against " + number(bias.pump) + " A, in " + folder);
+    double factor = 1;
+    return fit_spectrum(folder + "/noise.txt", factor);
 }
 
 // Sample delay for every code, eight lines a run
@@ -1225,13 +1357,31 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
 
     // Noise, as an estimate from .noise and the ISF
     if (options.noise) {
-        const auto ring = measure_ring_noise(context, bias, middle, middle_frequency);
+        // Ring noise at the band that makes 4 GHz at N = 16, where the jitter row is taken, when
+        // the tables can tell which band that is
+        Codes noise_codes = middle;
+        double noise_frequency = middle_frequency;
+        if (options.vi_tables && options.tuning) {
+            noise_codes.band = model::band_at_16(parameters);
+            if (noise_codes.band != middle.band) {
+                OscillatorRun run;
+                run.codes = noise_codes;
+                run.control = bias.vref;
+                run.bias_vi = bias.vi;
+                noise_frequency = oscillate(context, "noise_band", run, settle).frequency;
+            }
+        }
+        report(context, options, "ring_noise_band", noise_codes.band);
+        report(context, options, "ring_noise_ghz", noise_frequency * 1e-9);
+        const auto ring = measure_ring_noise(context, bias, noise_codes, noise_frequency);
         parameters.ring_white_a2_per_hz = ring.noise.white;
         parameters.ring_flicker_a2 = ring.noise.flicker;
         parameters.ring_isf_rms = ring.noise.isf_rms;
         parameters.ring_isf_dc = ring.noise.isf_dc;
         parameters.ring_charge_max_c = ring.charge_max;
         parameters.ring_noise_frequency_hz = ring.frequency;
+        parameters.ring_fm_white_hz2_per_hz = ring.bias.white;
+        parameters.ring_fm_flicker_hz2 = ring.bias.flicker;
         const auto pump = measure_pump_noise(context, bias, middle.icp);
         parameters.pump_white_a2_per_hz = pump.white;
         parameters.pump_flicker_a2 = pump.flicker;
@@ -1240,6 +1390,13 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         report(context, options, "ring_isf_rms", ring.noise.isf_rms);
         report(context, options, "ring_isf_dc", ring.noise.isf_dc);
         report(context, options, "ring_qmax_fc", ring.charge_max * 1e15);
+        report(context, options, "ring_fm_vbn_ghz_per_v", ring.sensitivity.per_vbn_hz_per_v * 1e-9);
+        report(context, options, "ring_fm_vbp_ghz_per_v", ring.sensitivity.per_vbp_hz_per_v * 1e-9);
+        report(context, options, "ring_fm_white_rel_per_hz", ring.bias.white / (ring.frequency * ring.frequency));
+        report(context, options, "ring_fm_flicker_corner_mhz", ring.bias.flicker / ring.bias.white * 1e-6);
+        report(context, options, "ring_fm_fold_pct", ring.fold * 100);
+        report(context, options, "ring_node_cover_db", 10 * std::log10(ring.node_cover));
+        report(context, options, "ring_fm_cover_db", 10 * std::log10(ring.bias_cover));
         report(context, options, "pump_white_pa2_per_hz", pump.white * 1e24);
         report(context, options, "resistor_noise_pa2_per_hz",
                4 * boltzmann * (context.temperature + 273.15) / parameters.resistance_ohm[middle.zeta] * 1e24);

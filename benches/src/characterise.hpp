@@ -85,6 +85,13 @@ struct FilterValues {
 FilterValues fit_filter(const std::vector<double>& frequency, const std::vector<double>& real,
                         const std::vector<double>& imaginary);
 
+// The same fit on an AC table (frequency, real, imaginary) up to 300 MHz only.
+// Above it the open switches' capacitance in the resistor string adds poles
+// that R, C and C3 cannot follow, and over the whole run the fit read C as
+// 11.3 pF at damping code 2.
+inline constexpr double filter_fit_top_hz = 300e6;
+FilterValues fit_filter_table(const Columns& table);
+
 // value(t) = mean + slope*(t - start) + amplitude*sin(2*pi*frequency*(t - start) + phase),
 // fitted by least squares. Throws on fewer than 8 samples or less than one period.
 struct SineFit {
@@ -123,17 +130,20 @@ struct KickFit {
 };
 KickFit fit_kicks(const std::vector<double>& edges, const std::vector<double>& kick_times, double guard);
 
-// The ring's noise in the model's ISF form, from the shifts of kicks of
+// The ring's node noise in the model's ISF form, from the shifts of kicks of
 // charge `charge` and the white and flicker densities at points evenly spread
 // over one cycle (phase j / count). The ISF is gamma = -2*pi*f*q_max*shift/charge
-// and the densities' cycle modulation is folded into its rms and mean.
+// and the densities' cycle modulation is folded into its rms and mean
+// (model::weigh_node_noise). `sides` marks the device that conducts at each
+// point, whose flicker is coherent over its own window; empty means one side.
 struct RingNoise {
     double white = 0;    // mean over the cycle, A^2/Hz
     double flicker = 0;  // mean over the cycle, A^2
     double isf_rms = 0;
     double isf_dc = 0;
 };
-RingNoise ring_noise(const KickFit& kicks, double charge, double charge_max, const std::vector<NoiseFit>& points);
+RingNoise ring_noise(const KickFit& kicks, double charge, double charge_max, const std::vector<NoiseFit>& points,
+                     const std::vector<int>& sides = {});
 
 // Largest and smallest relative step between neighbours, value[k]/value[k-1] - 1,
 // and the index k of each. Throws on fewer than two values or a value that is

@@ -56,8 +56,9 @@ void run_deck(const Setting& setting, const std::string& folder, const std::stri
         if (!file) throw std::runtime_error("cannot write " + folder + "/" + file_name);
     }
     {
+        // Give control-script numbers twelve digits, so that a deck's $&stop is not cut to six
         std::ofstream init(folder + "/.spiceinit");
-        init << "set num_threads=1\nset ngbehavior=hsa\nosdi " << setting.osdi << "\n";
+        init << "set num_threads=1\nset ngbehavior=hsa\nset csnumprec=12\nosdi " << setting.osdi << "\n";
     }
     {
         std::ofstream deck(folder + "/deck.sp");

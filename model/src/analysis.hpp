@@ -36,6 +36,11 @@ LinearLoop linearise(const Parameters& parameters, const LoopCodes& codes, const
 // transconductance (a degeneration conductance) scale by 1/r.
 Parameters with_passives(const Parameters& parameters, double r, double c);
 
+// The corner with R at r and C at c times nominal. The characterised corner
+// already holds its own res_scale and cap_scale (1.2 at ss, 0.8 at ff), so the
+// crossing scales by r / res_scale and c / cap_scale.
+Parameters at_passives(const Parameters& parameters, double r, double c);
+
 // Phase noise at the output by source, one-sided S_phi in rad^2/Hz
 struct NoiseDensity {
     double ring = 0, pump = 0, resistor = 0, reference = 0;
@@ -46,6 +51,68 @@ NoiseDensity output_phase_noise(const Parameters& parameters, const LoopCodes& c
 // Ring phase noise of the free-running ring at its lock frequency, before
 // the loop, one-sided S_phi in rad^2/Hz
 double ring_open_loop_noise(const Parameters& parameters, double ring_hz, double frequency_hz);
+
+// The same noise as a frequency noise of the ring, one-sided
+// S_f(f) = white + flicker / f in Hz^2/Hz, so that S_phi = S_f / f^2. It holds
+// the stages' own node noise through the ISF and the shared bias noise as a
+// frequency modulation, both scaled from the characterised frequency as
+// relative noise.
+struct FrequencyNoise {
+    double white_hz2_per_hz = 0;
+    double flicker_hz2 = 0;
+    double at(double frequency_hz) const { return white_hz2_per_hz + flicker_hz2 / frequency_hz; }
+};
+FrequencyNoise ring_frequency_noise(const Parameters& parameters, double ring_hz);
+
+// Factor that raises a fit of the form white + flicker / f until it lies at or
+// above every given density between low_hz and high_hz, or 1 when it already
+// does, so that a fitted source never falls below what was simulated. Throws
+// when no density lies in the band or a value is not positive and finite.
+double covering_factor(const FrequencyNoise& fit, const std::vector<double>& frequency_hz,
+                       const std::vector<double>& density, double low_hz, double high_hz);
+FrequencyNoise ring_node_frequency_noise(const Parameters& parameters, double ring_hz);
+FrequencyNoise ring_bias_frequency_noise(const Parameters& parameters, double ring_hz);
+
+// Node noise of the ring's own devices, weighted by the ISF over one cycle.
+// The ISF comes as samples at phases 0 to 1 (any order), the noise as
+// densities at `count` points evenly spread over the cycle (phase j / count),
+// each marked with the side that conducts there (for example the sign of the
+// current into the node). White noise of every device is weighted by the ISF
+// squared where it flows. Flicker is coherent through one device's window, so
+// each side's flicker is weighted by the ISF's mean over its own window, and
+// the sides add in power because their devices are independent.
+struct IsfSample {
+    double phase = 0;
+    double isf = 0;
+};
+struct NodeNoisePoint {
+    double white = 0;    // A^2/Hz
+    double flicker = 0;  // A^2
+    int side = 0;
+};
+struct NodeNoise {
+    double white = 0;    // mean over the cycle, A^2/Hz
+    double flicker = 0;  // mean over the cycle, A^2
+    double isf_rms = 0;
+    double isf_dc = 0;
+};
+NodeNoise weigh_node_noise(const std::vector<IsfSample>& isf, const std::vector<NodeNoisePoint>& points);
+
+// Ring frequency against the bias voltages from three steady runs: before any
+// step, after a step on vbn (which vbp follows), and after a further step on
+// vbp. Solves f = f0 + per_vbn * dvbn + per_vbp * dvbp. Throws when the steps
+// move a voltage too little to solve or a value is not finite.
+struct BiasPlateau {
+    double frequency_hz = 0;
+    double vbn_v = 0;
+    double vbp_v = 0;
+};
+struct BiasSensitivity {
+    double per_vbn_hz_per_v = 0;
+    double per_vbp_hz_per_v = 0;
+};
+BiasSensitivity bias_sensitivity(const BiasPlateau& before, const BiasPlateau& after_vbn,
+                                 const BiasPlateau& after_both);
 
 // Relative frequency change for 10 mV on vdd at a ripple frequency, between
 // the 10 and 20 MHz measurements and held flat outside them
@@ -62,7 +129,25 @@ struct Bound {
     int gain_min = 255, gain_max = 0;
     bool empty() const { return icp16_min > icp16_max || gain_min > gain_max; }
 };
-using BoundTable = std::array<std::array<Bound, 4>, damping_codes>;  // [zeta][speed class]
+
+// Bound sets [zeta][speed class] and the pump scale for each N that goes with them
+struct BoundTable {
+    std::array<std::array<Bound, 4>, damping_codes> sets;
+    PumpScale pump_scale = ratio_pump_scale;
+    int icp16_step = 8, gain_step = 8;  // first background search step on each axis
+    std::array<Bound, 4>& operator[](size_t zeta) { return sets[zeta]; }
+    const std::array<Bound, 4>& operator[](size_t zeta) const { return sets[zeta]; }
+    const std::array<Bound, 4>& at(size_t zeta) const { return sets.at(zeta); }
+};
+
+// Slope of the ring's frequency against the V-to-I current at N times the reference
+double tuning_slope_at_ratio(const Parameters& parameters, int ratio);
+
+// Pump scale that holds Icp * Kvco / N at its N = 16 value: the N / 16 rule
+// times Kvco(16) / Kvco(N), the geometric mean over the corners. Kvco at a
+// fixed gain code rises with the ring frequency, so the pump must fall less
+// than N does. Throws when no corner is given.
+PumpScale kvco_pump_scale(const std::vector<Parameters>& corners);
 
 // Band found at N = 16 with vctrl at vref and the offset in the middle
 int band_at_16(const Parameters& parameters);
@@ -85,16 +170,29 @@ struct CodeFigures {
                bandwidth_max_hz <= window.bandwidth_max_hz;
     }
 };
-CodeFigures code_figures(const std::vector<Parameters>& corners, int zeta, int icp16, int gain);
+CodeFigures code_figures(const std::vector<Parameters>& corners, int zeta, int icp16, int gain,
+                         const PumpScale& scale);
 
 // Largest rectangle of codes that all meet the window over the corners
-Bound largest_bound(const std::vector<Parameters>& corners, int zeta, const Window& window);
+Bound largest_bound(const std::vector<Parameters>& corners, int zeta, const Window& window, const PumpScale& scale);
 
 // The whole table. Every corner is crossed with its passives at 0.8, 1 and
 // 1.2, and each crossing enters the class of the band it finds at N = 16. A
 // class that no crossing lands in takes the crossings of its nearest
-// classes on both sides.
-BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window);
+// classes on both sides. The pump scale is kvco_pump_scale of the corners.
+// With derive_crossings false, each corner enters as it stands, for a set
+// whose passive crossings were characterised themselves.
+BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window, bool derive_crossings = true);
+
+// First search step on each axis: the codes that move fc at N = 16 by
+// `move` (0.06 for 6 %) at the middle of each non-empty set of a corner's
+// class, from the mean slope of ln fc over those sets and corners, rounded
+// and held to 1 to 64. Throws when no corner has a non-empty set or a slope
+// is not finite.
+struct SearchSteps {
+    int icp16 = 0, gain = 0;
+};
+SearchSteps search_steps(const std::vector<Parameters>& corners, const BoundTable& table, double move = 0.06);
 
 // Figures over every code inside a class's bounds at every N, for one corner
 CodeFigures bounded_figures(const Parameters& corner, const BoundTable& table, int zeta);

@@ -146,8 +146,30 @@ double control_slope(const Parameters& parameters, int gain, double control_offs
     return parameters.gain_transconductance_a_per_v[code] * (shape + derivative * control_offset_v);
 }
 
-int pump_code(int icp16, int ratio) {
-    return std::clamp(static_cast<int>(std::lround(icp16 * ratio / 16.0)), 0, dac_codes - 1);
+int pump_code(int icp16, int ratio, const PumpScale& scale) {
+    if (ratio < 8 || ratio > 16 || ratio % 2) throw std::invalid_argument("pump_code: N out of range");
+    const int product = std::clamp(icp16, 0, dac_codes - 1) * scale[(ratio - 8) / 2] + 64;
+    return std::min(product >> 7, dac_codes - 1);
+}
+
+int pump_code(int icp16, int ratio) { return pump_code(icp16, ratio, ratio_pump_scale); }
+
+double tuning_slope_at_ratio(const Parameters& parameters, int ratio) {
+    return ring_slope_hz_per_a(parameters, ring_current(parameters, ratio * parameters.reference_hz));
+}
+
+PumpScale kvco_pump_scale(const std::vector<Parameters>& corners) {
+    if (corners.empty()) throw std::invalid_argument("kvco_pump_scale: no corner");
+    PumpScale scale{};
+    for (int ratio = 8; ratio <= 16; ratio += 2) {
+        double log_sum = 0;
+        for (const Parameters& corner : corners)
+            log_sum += std::log(tuning_slope_at_ratio(corner, 16) / tuning_slope_at_ratio(corner, ratio));
+        const double factor = ratio / 16.0 * std::exp(log_sum / corners.size());
+        scale[(ratio - 8) / 2] = std::clamp(static_cast<int>(std::lround(128 * factor)), 1, 255);
+    }
+    scale[4] = 128;
+    return scale;
 }
 
 Complex open_loop_gain(const Parameters& parameters, const LoopCodes& codes, double frequency_hz,
@@ -192,6 +214,12 @@ Parameters with_passives(const Parameters& parameters, double r, double c) {
     scaled.res_scale *= r;
     scaled.cap_scale *= c;
     return scaled;
+}
+
+Parameters at_passives(const Parameters& parameters, double r, double c) {
+    if (!(parameters.res_scale > 0 && parameters.cap_scale > 0))
+        throw std::invalid_argument("at_passives: corner " + parameters.corner + " has no res_scale or cap_scale");
+    return with_passives(parameters, r / parameters.res_scale, c / parameters.cap_scale);
 }
 
 // Strength interval of one corner, N and damping code
@@ -275,11 +303,12 @@ int band_at_16(const Parameters& parameters) {
 
 int speed_class(const Parameters& parameters) { return band_at_16(parameters) / 4; }
 
-CodeFigures code_figures(const std::vector<Parameters>& corners, int zeta, int icp16, int gain) {
+CodeFigures code_figures(const std::vector<Parameters>& corners, int zeta, int icp16, int gain,
+                         const PumpScale& scale) {
     CodeFigures figures;
     for (const Parameters& corner : corners) {
         for (int ratio = 8; ratio <= 16; ratio += 2) {
-            const LinearLoop loop = linearise(corner, LoopCodes{ratio, 0, 0, gain, pump_code(icp16, ratio), zeta});
+            const LinearLoop loop = linearise(corner, LoopCodes{ratio, 0, 0, gain, pump_code(icp16, ratio, scale), zeta});
             figures.phase_margin_min_deg = std::min(figures.phase_margin_min_deg, loop.phase_margin_deg);
             figures.bandwidth_min_hz = std::min(figures.bandwidth_min_hz, loop.bandwidth_hz);
             figures.bandwidth_max_hz = std::max(figures.bandwidth_max_hz, loop.bandwidth_hz);
@@ -288,15 +317,15 @@ CodeFigures code_figures(const std::vector<Parameters>& corners, int zeta, int i
     return figures;
 }
 
-Bound largest_bound(const std::vector<Parameters>& corners, int zeta, const Window& window) {
+Bound largest_bound(const std::vector<Parameters>& corners, int zeta, const Window& window, const PumpScale& scale) {
     // Mark every code whose strength lies inside the range at every corner and N
     std::vector<std::vector<char>> good(dac_codes, std::vector<char>(dac_codes, corners.empty() ? 0 : 1));
     for (const Parameters& corner : corners) {
         for (int ratio = 8; ratio <= 16; ratio += 2) {
             const StrengthRange range = strength_range(corner, zeta, ratio, window);
-            const double kvco_per_gm = ring_slope_hz_per_a(corner, ring_current(corner, ratio * corner.reference_hz));
+            const double kvco_per_gm = tuning_slope_at_ratio(corner, ratio);
             for (int icp16 = 0; icp16 < dac_codes; ++icp16) {
-                const double pump = mean_pump(corner, pump_code(icp16, ratio));
+                const double pump = mean_pump(corner, pump_code(icp16, ratio, scale));
                 for (int gain = 0; gain < dac_codes; ++gain) {
                     const double strength = pump * kvco_per_gm * control_slope(corner, gain, 0.0);
                     if (!(strength >= range.low && strength <= range.high)) good[icp16][gain] = 0;
@@ -326,17 +355,23 @@ Bound largest_bound(const std::vector<Parameters>& corners, int zeta, const Wind
     return best;
 }
 
-BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window) {
+BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window, bool derive_crossings) {
     // Cross every corner with its passive spread and sort it into its class
     std::array<std::vector<Parameters>, 4> classes;
-    for (const Parameters& corner : corners)
+    for (const Parameters& corner : corners) {
+        if (!derive_crossings) {
+            classes[speed_class(corner)].push_back(corner);
+            continue;
+        }
         for (double r : {0.8, 1.0, 1.2})
             for (double c : {0.8, 1.0, 1.2}) {
-                Parameters crossed = with_passives(corner, r, c);
+                Parameters crossed = at_passives(corner, r, c);
                 classes[speed_class(crossed)].push_back(crossed);
             }
+    }
 
     BoundTable table;
+    table.pump_scale = kvco_pump_scale(corners);
     for (int speed = 0; speed < 4; ++speed) {
         std::vector<Parameters> members = classes[speed];
         if (members.empty()) {
@@ -351,7 +386,7 @@ BoundTable bound_table(const std::vector<Parameters>& corners, const Window& win
                     break;
                 }
         }
-        for (int zeta = 0; zeta < damping_codes; ++zeta) table[zeta][speed] = largest_bound(members, zeta, window);
+        for (int zeta = 0; zeta < damping_codes; ++zeta) table[zeta][speed] = largest_bound(members, zeta, window, table.pump_scale);
     }
     return table;
 }
@@ -363,12 +398,12 @@ CodeFigures bounded_figures(const Parameters& corner, const BoundTable& table, i
     const LoopShape shape;
     for (int ratio = 8; ratio <= 16; ratio += 2) {
         // Phase margin peaks once in the strength, so the ends of its range carry every worst
-        const double kvco_per_gm = ring_slope_hz_per_a(corner, ring_current(corner, ratio * corner.reference_hz));
+        const double kvco_per_gm = tuning_slope_at_ratio(corner, ratio);
         double low = 1e300, high = 0;
         for (int icp16 = bound.icp16_min; icp16 <= bound.icp16_max; ++icp16)
             for (int gain = bound.gain_min; gain <= bound.gain_max; ++gain) {
                 const double strength =
-                    mean_pump(corner, pump_code(icp16, ratio)) * kvco_per_gm * control_slope(corner, gain, 0.0);
+                    mean_pump(corner, pump_code(icp16, ratio, table.pump_scale)) * kvco_per_gm * control_slope(corner, gain, 0.0);
                 low = std::min(low, strength);
                 high = std::max(high, strength);
             }

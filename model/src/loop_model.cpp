@@ -7,6 +7,7 @@
 #include <limits>
 #include <random>
 #include <stdexcept>
+#include <string>
 
 #include "analysis.hpp"
 
@@ -281,6 +282,9 @@ struct LoopModel::State {
             double h = std::min(next_event - time, largest_step);
             if (h < 0) h = 0;
             Snapshot next = advance(h);
+            if (!(next.frequency > 0 && next.frequency < 1e12))
+                throw std::runtime_error("loop model: ring frequency " + std::to_string(next.frequency) + " Hz at " +
+                                         std::to_string(time) + " s");
 
             // Cut the step at the ring's terminal count
             if (next.theta >= next_feedback_theta && h > 0) {
@@ -315,15 +319,11 @@ LoopModel::LoopModel(const Parameters& parameters, Controller& controller, const
     State& s = *state_;
     s.period = 1 / parameters.reference_hz;
 
-    // Noise sequences at the lock frequency of N = 16
-    const double ring_hz = 16 * parameters.reference_hz;
-    const double scale = ring_hz / parameters.ring_noise_frequency_hz;
-    const double q2 = parameters.ring_charge_max_c * parameters.ring_charge_max_c;
-    const double white = parameters.ring_stages * parameters.ring_isf_rms * parameters.ring_isf_rms *
-                         parameters.ring_white_a2_per_hz / (q2 * 4 * pi * pi) * scale * scale;
+    // Noise sequences at the lock frequency of N = 16, the stages' own noise and the bias's together
+    const FrequencyNoise ring_noise = ring_frequency_noise(parameters, 16 * parameters.reference_hz);
+    const double white = ring_noise.white_hz2_per_hz;
     s.white_step_cycles = std::sqrt(2 * pi * pi * white * s.period) / (2 * pi);
-    const double flicker = parameters.ring_stages * parameters.ring_isf_dc * parameters.ring_isf_dc *
-                           parameters.ring_flicker_a2 / q2 * scale * scale;  // S_omega = flicker / f
+    const double flicker = 4 * pi * pi * ring_noise.flicker_hz2;  // S_omega = flicker / f
     const double ratio = 3.0;
     for (double rate = 2 * pi * 3e3; rate < 2 * pi * 1e9; rate *= ratio) {
         FlickerTerm term;

@@ -1,6 +1,7 @@
 // Loop model
 #pragma once
 
+#include <array>
 #include <cstdint>
 #include <functional>
 #include <memory>
@@ -21,8 +22,12 @@ struct LoopCodes {
     int zeta = 1;
 };
 
-// Pump code for a ratio from the stored N = 16 code
-int pump_code(int icp16, int ratio);
+// Pump code for a ratio from the stored N = 16 code: icp = round(icp16 * scale / 128),
+// with one scale for each N = 8, 10, 12, 14 and 16 (pll_ctrl holds 128 at N = 16)
+using PumpScale = std::array<int, 5>;
+inline constexpr PumpScale ratio_pump_scale{64, 80, 96, 112, 128};  // icp16 * N / 16
+int pump_code(int icp16, int ratio, const PumpScale& scale);
+int pump_code(int icp16, int ratio);  // the N / 16 rule
 
 // Linearised loop at one set of codes, vctrl at vref
 struct LinearLoop {
@@ -60,6 +65,8 @@ struct RunOptions {
     bool start_locked = true;           // vctrl and the filter at rest at vref
     double control_start_v = -1;        // vctrl at the start when not locked, negative is vref
     bool keep_cycles = true;            // long runs watch on_cycle instead
+    PumpScale pump_scale = ratio_pump_scale;  // the cases write it into pll_ctrl before they lock
+    int search_step_icp16 = 8, search_step_gain = 8;  // written into STEP before a search
 };
 
 // One reference cycle as the model saw it

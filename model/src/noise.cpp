@@ -2,6 +2,8 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <stdexcept>
+#include <vector>
 
 #include "analysis.hpp"
 
@@ -23,13 +25,137 @@ double supply_sensitivity(const Parameters& p, double ripple_hz) {
     return (1 - weight) * p.supply_10mhz_per_10mv + weight * p.supply_20mhz_per_10mv;
 }
 
-double ring_open_loop_noise(const Parameters& p, double ring_hz, double frequency_hz) {
-    const double omega = 2 * pi * frequency_hz;
-    const double white = p.ring_isf_rms * p.ring_isf_rms * p.ring_white_a2_per_hz;
-    const double flicker = p.ring_isf_dc * p.ring_isf_dc * p.ring_flicker_a2 / frequency_hz;
+FrequencyNoise ring_node_frequency_noise(const Parameters& p, double ring_hz) {
     const double scale = ring_hz / p.ring_noise_frequency_hz;
-    return p.ring_stages * (white + flicker) / (p.ring_charge_max_c * p.ring_charge_max_c * omega * omega) * scale *
-           scale;
+    const double charge = p.ring_charge_max_c;
+    const double to_frequency = p.ring_stages * scale * scale / (4 * pi * pi * charge * charge);
+    FrequencyNoise noise;
+    noise.white_hz2_per_hz = p.ring_isf_rms * p.ring_isf_rms * p.ring_white_a2_per_hz * to_frequency;
+    noise.flicker_hz2 = p.ring_isf_dc * p.ring_isf_dc * p.ring_flicker_a2 * to_frequency;
+    return noise;
+}
+
+FrequencyNoise ring_bias_frequency_noise(const Parameters& p, double ring_hz) {
+    const double scale = ring_hz / p.ring_noise_frequency_hz;
+    FrequencyNoise noise;
+    noise.white_hz2_per_hz = p.ring_fm_white_hz2_per_hz * scale * scale;
+    noise.flicker_hz2 = p.ring_fm_flicker_hz2 * scale * scale;
+    return noise;
+}
+
+FrequencyNoise ring_frequency_noise(const Parameters& p, double ring_hz) {
+    const FrequencyNoise node = ring_node_frequency_noise(p, ring_hz);
+    const FrequencyNoise bias = ring_bias_frequency_noise(p, ring_hz);
+    return {node.white_hz2_per_hz + bias.white_hz2_per_hz, node.flicker_hz2 + bias.flicker_hz2};
+}
+
+double covering_factor(const FrequencyNoise& fit, const std::vector<double>& frequency_hz,
+                       const std::vector<double>& density, double low_hz, double high_hz) {
+    if (frequency_hz.size() != density.size()) throw std::invalid_argument("covering fit needs equal axes");
+    if (!(fit.white_hz2_per_hz > 0) || !(fit.flicker_hz2 >= 0) || !std::isfinite(fit.at(1)))
+        throw std::invalid_argument("covering fit needs a white floor and a flicker of 0 or more");
+    double factor = 1;
+    int inside = 0;
+    for (std::size_t k = 0; k < density.size(); ++k) {
+        if (!(frequency_hz[k] > 0) || !(density[k] > 0) || !std::isfinite(density[k]) ||
+            !std::isfinite(frequency_hz[k]))
+            throw std::invalid_argument("covering fit needs positive finite densities");
+        if (frequency_hz[k] < low_hz || frequency_hz[k] > high_hz) continue;
+        ++inside;
+        factor = std::max(factor, density[k] / fit.at(frequency_hz[k]));
+    }
+    if (inside == 0) throw std::invalid_argument("covering fit has no density in its band");
+    return factor;
+}
+
+double ring_open_loop_noise(const Parameters& p, double ring_hz, double frequency_hz) {
+    return ring_frequency_noise(p, ring_hz).at(frequency_hz) / (frequency_hz * frequency_hz);
+}
+
+NodeNoise weigh_node_noise(const std::vector<IsfSample>& isf, const std::vector<NodeNoisePoint>& points) {
+    if (isf.size() < 4 || points.size() < 2)
+        throw std::invalid_argument("node noise needs 4 ISF samples and 2 points or more");
+    for (const IsfSample& sample : isf)
+        if (!std::isfinite(sample.isf) || !(sample.phase >= 0 && sample.phase < 1))
+            throw std::invalid_argument("node noise: an ISF sample is not finite or lies outside the cycle");
+    for (const NodeNoisePoint& point : points)
+        if (!std::isfinite(point.white) || !std::isfinite(point.flicker) || !(point.white > 0) || point.flicker < 0)
+            throw std::invalid_argument("node noise: a point has no white floor or a negative flicker");
+
+    // Density at a phase, linear between the points and round the cycle
+    const double count = static_cast<double>(points.size());
+    auto density = [&](double phase, auto&& value) {
+        const double position = phase * count;
+        const std::size_t below = static_cast<std::size_t>(std::floor(position)) % points.size();
+        const std::size_t above = (below + 1) % points.size();
+        const double fraction = position - std::floor(position);
+        return (1 - fraction) * value(points[below]) + fraction * value(points[above]);
+    };
+
+    // Weight each sample by the part of the cycle it stands for
+    auto sorted = isf;
+    std::sort(sorted.begin(), sorted.end(), [](const IsfSample& a, const IsfSample& b) { return a.phase < b.phase; });
+    std::vector<double> weight(sorted.size());
+    for (std::size_t k = 0; k < sorted.size(); ++k) {
+        const double previous = k == 0 ? sorted.back().phase - 1 : sorted[k - 1].phase;
+        const double next = k + 1 == sorted.size() ? sorted.front().phase + 1 : sorted[k + 1].phase;
+        weight[k] = (next - previous) / 2;
+    }
+
+    NodeNoise noise;
+    for (const NodeNoisePoint& point : points) {
+        noise.white += point.white / count;
+        noise.flicker += point.flicker / count;
+    }
+
+    // White noise in power, sample by sample
+    double square = 0;
+    for (std::size_t k = 0; k < sorted.size(); ++k)
+        square += weight[k] * sorted[k].isf * sorted[k].isf * density(sorted[k].phase, [](const NodeNoisePoint& point) {
+                      return point.white;
+                  });
+    noise.isf_rms = std::sqrt(square / noise.white);
+
+    // Flicker coherent within each side, sides in power
+    std::vector<int> sides;
+    for (const NodeNoisePoint& point : points)
+        if (std::find(sides.begin(), sides.end(), point.side) == sides.end()) sides.push_back(point.side);
+    double dc_square = 0;
+    for (const int side : sides) {
+        double mean = 0;
+        for (std::size_t k = 0; k < sorted.size(); ++k)
+            mean += weight[k] * sorted[k].isf * std::sqrt(density(sorted[k].phase, [&](const NodeNoisePoint& point) {
+                        return point.side == side ? point.flicker : 0.0;
+                    }));
+        dc_square += mean * mean;
+    }
+    noise.isf_dc = noise.flicker > 0 ? std::sqrt(dc_square / noise.flicker) : 0;
+    return noise;
+}
+
+BiasSensitivity bias_sensitivity(const BiasPlateau& before, const BiasPlateau& after_vbn,
+                                 const BiasPlateau& after_both) {
+    for (const BiasPlateau& plateau : {before, after_vbn, after_both})
+        if (!std::isfinite(plateau.frequency_hz) || !std::isfinite(plateau.vbn_v) || !std::isfinite(plateau.vbp_v) ||
+            !(plateau.frequency_hz > 0))
+            throw std::invalid_argument("bias sensitivity: a plateau is not finite or has no frequency");
+
+    // Two steps, two unknowns
+    const double n1 = after_vbn.vbn_v - before.vbn_v, p1 = after_vbn.vbp_v - before.vbp_v;
+    const double n2 = after_both.vbn_v - after_vbn.vbn_v, p2 = after_both.vbp_v - after_vbn.vbp_v;
+    const double f1 = after_vbn.frequency_hz - before.frequency_hz;
+    const double f2 = after_both.frequency_hz - after_vbn.frequency_hz;
+    const double least = 1e-5;
+    if (std::fabs(n1) < least || std::fabs(p2) < least)
+        throw std::invalid_argument("bias sensitivity: a step moves its bias by less than 10 uV");
+    const double determinant = n1 * p2 - p1 * n2;
+    if (std::fabs(determinant) < 0.1 * std::fabs(n1 * p2))
+        throw std::invalid_argument(
+            "bias sensitivity: the two steps move vbn and vbp alike, so they cannot be told apart");
+    BiasSensitivity sensitivity;
+    sensitivity.per_vbn_hz_per_v = (f1 * p2 - f2 * p1) / determinant;
+    sensitivity.per_vbp_hz_per_v = (n1 * f2 - n2 * f1) / determinant;
+    return sensitivity;
 }
 
 NoiseDensity output_phase_noise(const Parameters& p, const LoopCodes& codes, double frequency_hz) {

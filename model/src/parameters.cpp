@@ -45,6 +45,8 @@ void visit(Parameters& p, Visitor&& visitor) {
     p.ring_stages = static_cast<int>(std::lround(stages));
     visitor("ring_white_a2_per_hz", p.ring_white_a2_per_hz);
     visitor("ring_flicker_a2", p.ring_flicker_a2);
+    visitor("ring_fm_white_hz2_per_hz", p.ring_fm_white_hz2_per_hz);
+    visitor("ring_fm_flicker_hz2", p.ring_fm_flicker_hz2);
     visitor("ring_isf_rms", p.ring_isf_rms);
     visitor("ring_isf_dc", p.ring_isf_dc);
     visitor("ring_charge_max_c", p.ring_charge_max_c);
@@ -108,6 +110,7 @@ void validate(const Parameters& parameters) {
     // Noise
     if (p.ring_stages < 1) refuse("ring_stages is below 1");
     if (p.ring_white_a2_per_hz <= 0 || p.ring_flicker_a2 < 0) refuse("ring noise is missing");
+    if (p.ring_fm_white_hz2_per_hz < 0 || p.ring_fm_flicker_hz2 < 0) refuse("ring bias noise is negative");
     if (p.ring_isf_rms <= 0 || p.ring_isf_dc < 0 || p.ring_charge_max_c <= 0 || p.ring_noise_frequency_hz <= 0)
         refuse("ring ISF is missing");
     if (p.pump_white_a2_per_hz < 0 || p.pump_flicker_a2 < 0 || p.reference_path_s2_per_hz < 0)

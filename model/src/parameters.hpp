@@ -74,11 +74,18 @@ struct Parameters {
     double capacitance_f = 0;       // C, in series with R
     double capacitance3_f = 0;      // C3, across R and C
 
-    // Ring noise, per stage, for the ISF formulation:
+    // Ring noise in two parts. Each stage's own devices act on its output node
+    // alone, through the ISF:
     // S_phi(f) = stages * (isf_rms^2 * white + isf_dc^2 * flicker / f) / (q_max^2 * (2 pi f)^2)
+    // Noise on the shared bias (vbn, vbp) moves every stage's current at once,
+    // so it is a frequency noise of the whole ring:
+    // S_phi(f) = (fm_white + fm_flicker / f) / f^2
+    // Both are one-sided and taken at ring_noise_frequency_hz.
     int ring_stages = 3;
     double ring_white_a2_per_hz = 0;   // one-sided current noise density at a stage output
     double ring_flicker_a2 = 0;        // flicker density times frequency (A^2/Hz at 1 Hz)
+    double ring_fm_white_hz2_per_hz = 0;  // frequency noise from the bias, white part
+    double ring_fm_flicker_hz2 = 0;       // frequency noise from the bias, density times frequency
     double ring_isf_rms = 0;
     double ring_isf_dc = 0;
     double ring_charge_max_c = 0;      // C_node * swing

@@ -71,7 +71,7 @@ void report_corner(const Parameters& parameters, const BoundTable& table, Contro
     // Check the table at the four passive crossings
     for (const auto& [r, c, name] : {std::make_tuple(0.8, 0.8, "rc_low"), std::make_tuple(1.2, 1.2, "rc_high"),
                                      std::make_tuple(0.8, 1.2, "r_low_c_high"), std::make_tuple(1.2, 0.8, "r_high_c_low")}) {
-        const Parameters crossed = with_passives(parameters, r, c);
+        const Parameters crossed = at_passives(parameters, r, c);
         CodeFigures figures;
         for (int zeta = 0; zeta < damping_codes; ++zeta) {
             if (table[zeta][speed_class(crossed)].empty()) continue;
@@ -94,6 +94,9 @@ void report_corner(const Parameters& parameters, const BoundTable& table, Contro
              std::to_string(bound.gain_max));
     RunOptions options;
     options.seed = 1;
+    options.pump_scale = table.pump_scale;
+    options.search_step_icp16 = table.icp16_step;
+    options.search_step_gain = table.gain_step;
 
     // A case that cannot run prints no figures, so its rows fail, and the others go on
     int failed = 0;
@@ -121,6 +124,17 @@ void report_corner(const Parameters& parameters, const BoundTable& table, Contro
         }
         figure("nstep_error_ps", step_error);
         figure("nstep_pulse_pct", pulse);
+
+        // Same steps without phase noise, to part the step's own error from the noise
+        RunOptions quiet = options;
+        quiet.noise = false;
+        double quiet_error = 0;
+        for (const Parameters& corner : {parameters, band_shifted(parameters)}) {
+            const StepFigures step = nstep_case(corner, controller, zeta, weakest_code(corner, bound), quiet, 20e-3);
+            if (!step.locked) throw std::runtime_error("the loop without noise did not lock at N = 12");
+            quiet_error = std::max(quiet_error, step.error_ps);
+        }
+        progress("N step without phase noise: " + std::to_string(quiet_error) + " ps after 400 ns");
     });
 
     // Search from the highest and then the lowest bandwidth, with ripple
@@ -157,14 +171,23 @@ void report_corner(const Parameters& parameters, const BoundTable& table, Contro
             const std::string suffix = level > 0 ? "_ripple" : "";
             figure("case_detector_discordant" + suffix, discordant_pairs(points));
 
-            // One search step (8 icp16 codes) up from the lowest-bandwidth code
-            GridCodes stepped = points.front().code;
-            stepped.icp16 = std::min(stepped.icp16 + 8, 255);
-            const ReadingPoint next = reading_point(parameters, controller, zeta, stepped, options, 4, 20e-3);
-            if (!next.locked || next.readings < 4) throw std::runtime_error("no lock or no readings at code " + code_text(stepped));
-            const double spread = std::max(points.front().reading_spread, next.reading_spread);
-            figure("case_detector_step_over_spread" + suffix,
-                   std::abs(next.reading_mean - points.front().reading_mean) / std::max(spread, 1.0));
+            // One first search step up from the lowest-bandwidth code on each axis, the smaller move counts
+            double least = 1e300;
+            for (const bool along_gain : {false, true}) {
+                GridCodes stepped = points.front().code;
+                if (along_gain)
+                    stepped.gain = std::min(stepped.gain + table.gain_step, 255);
+                else
+                    stepped.icp16 = std::min(stepped.icp16 + table.icp16_step, 255);
+                const ReadingPoint next = reading_point(parameters, controller, zeta, stepped, options, 4, 20e-3);
+                if (!next.locked || next.readings < 4) throw std::runtime_error("no lock or no readings at code " + code_text(stepped));
+                const double spread = std::max(points.front().reading_spread, next.reading_spread);
+                const double ratio = std::abs(next.reading_mean - points.front().reading_mean) / std::max(spread, 1.0);
+                progress(std::string("detector step along ") + (along_gain ? "gain" : "icp16") + " to " + code_text(stepped) +
+                         ": mean reading " + std::to_string(next.reading_mean) + ", step over spread " + std::to_string(ratio));
+                least = std::min(least, ratio);
+            }
+            figure("case_detector_step_over_spread" + suffix, least);
         });
     }
     figure("failed_cases", failed);
@@ -178,6 +201,7 @@ void report_warming(const Parameters& cold, const Parameters& hot, const BoundTa
     if (zeta == damping_codes) throw std::runtime_error("every bound set of the cold corner's class is empty");
     RunOptions options;
     options.seed = 1;
+    options.pump_scale = table.pump_scale;
 
     // Warm over 4 ms, time for 250 offset steps at one a 4096-cycle window
     const WarmingFigures warming = warming_case(cold, hot, controller, zeta, table[zeta][speed], options, 4e-3, 20e-3);

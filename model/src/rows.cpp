@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
 
 namespace pll::model {
 
@@ -34,6 +35,18 @@ void write_bound(Controller& controller, int zeta, int speed, const Bound& bound
 void write_single_bound(Controller& controller, int zeta, const Bound& bound) {
     for (int z = 0; z < damping_codes; ++z)
         for (int speed = 0; speed < 4; ++speed) write_bound(controller, z, speed, z == zeta ? bound : Bound{});
+}
+
+void write_pump_scale(Controller& controller, const PumpScale& scale) {
+    for (int index = 0; index < 4; ++index)
+        controller.write_register(pump_scale_register, static_cast<std::uint16_t>(index << 8 | scale[index]));
+}
+
+void write_search_step(Controller& controller, int icp16_step, int gain_step) {
+    if (icp16_step < 0 || icp16_step > 64 || gain_step < 0 || gain_step > 64 || icp16_step + gain_step == 0)
+        throw std::invalid_argument("search step " + std::to_string(icp16_step) + ", " + std::to_string(gain_step) +
+                                    " is not 0 to 64 on each axis with one above 0");
+    controller.write_register(registers::step, static_cast<std::uint16_t>(gain_step << 8 | icp16_step));
 }
 
 bool run_until_locked(LoopModel& model, Controller& controller, double limit_s) {
@@ -90,6 +103,7 @@ StepFigures nstep_case(const Parameters& parameters, Controller& controller, int
 
     // Lock at N = 12 on one code, with the background search held off
     write_single_bound(controller, zeta, Bound{code.icp16, code.icp16, code.gain, code.gain});
+    write_pump_scale(controller, options.pump_scale);
     controller.write_register(registers::threshold, 0xffff);
     controller.write_register(registers::ratio, 12);
     figures.locked = run_until_locked(model, controller, limit_s);
@@ -129,6 +143,7 @@ SearchFigures search_case(const Parameters& parameters, Controller& controller, 
 
     // Lock on the starting code alone
     write_single_bound(controller, zeta, Bound{start.icp16, start.icp16, start.gain, start.gain});
+    write_pump_scale(controller, options.pump_scale);
     controller.write_register(registers::threshold, 0xffff);
     figures.locked = run_until_locked(model, controller, limit_s);
     if (!figures.locked) return figures;
@@ -138,6 +153,7 @@ SearchFigures search_case(const Parameters& parameters, Controller& controller, 
     model.on_cycle = [&](const CycleRecord& cycle) { worst = std::max(worst, std::abs(cycle.phase_error_s)); };
     const double search_start = model.time_s();
     write_single_bound(controller, zeta, bound);
+    write_search_step(controller, options.search_step_icp16, options.search_step_gain);
     controller.write_register(registers::command, registers::command_search);
     bool started = run_while_not(model, limit_s, [&] {
         return (controller.read_register(registers::status) & registers::status_search) != 0;
@@ -171,6 +187,7 @@ ReadingPoint reading_point(const Parameters& parameters, Controller& controller,
     quiet.keep_cycles = false;
     LoopModel model(parameters, controller, quiet);
     write_single_bound(controller, zeta, Bound{code.icp16, code.icp16, code.gain, code.gain});
+    write_pump_scale(controller, options.pump_scale);
     controller.write_register(registers::threshold, 0xffff);
     point.locked = run_until_locked(model, controller, limit_s);
     if (!point.locked) return point;
@@ -230,6 +247,7 @@ WarmingFigures warming_case(const Parameters& cold, const Parameters& hot, Contr
     LoopModel model(cold, controller, quiet);
     const GridCodes code = weakest_code(cold, bound);
     write_single_bound(controller, zeta, Bound{code.icp16, code.icp16, code.gain, code.gain});
+    write_pump_scale(controller, options.pump_scale);
     controller.write_register(registers::threshold, 0xffff);
     figures.locked = run_until_locked(model, controller, limit_s);
     if (!figures.locked) return figures;

@@ -14,6 +14,7 @@ namespace pll::model {
 namespace registers {
 inline constexpr int ratio = 0x00;
 inline constexpr int threshold = 0x02;
+inline constexpr int step = 0x04;
 inline constexpr int command = 0x06;
 inline constexpr int status = 0x07;
 inline constexpr int sequencer = 0x08;
@@ -33,6 +34,13 @@ void write_bound(Controller& controller, int zeta, int speed, const Bound& bound
 
 // Writes a table in which only `zeta` holds `bound`, in every class
 void write_single_bound(Controller& controller, int zeta, const Bound& bound);
+
+// Writes the pump scale of N = 8 to 14 into PUMP_SCALE
+inline constexpr int pump_scale_register = 0x1f;
+void write_pump_scale(Controller& controller, const PumpScale& scale);
+
+// Writes the first search step of each axis into STEP, gain in the high byte
+void write_search_step(Controller& controller, int icp16_step, int gain_step);
 
 // Runs until start-up is done and the loop reports lock, or the limit passes
 bool run_until_locked(LoopModel& model, Controller& controller, double limit_s);

@@ -187,3 +187,14 @@ TEST_CASE("blending toward another corner moves the ring to that corner's tuning
     check::near(model.frequency_hz(), 0.5 * (4e9 + ring_frequency(hot, hot.band_current_a[8] * hot.offset_factor[128])),
                 1e6, "halfway");
 }
+
+TEST_CASE("a ring frequency past 1 THz stops the run instead of stalling it") {
+    const Parameters p = testing::first_cut();
+    Parameters broken = p;
+    for (TuningPoint& point : broken.ring_tuning) point.frequency_hz *= 1e20;
+    testing::FixedController controller(codes(30, 60, 1));
+    LoopModel model(p, controller, quiet(0));
+    model.run_cycles(10);
+    model.blend_with(broken, 1.0);
+    check::throws([&] { model.run_cycles(10); }, "absurd ring frequency");
+}

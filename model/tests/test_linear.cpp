@@ -119,6 +119,22 @@ TEST_CASE("passive crossing scales R, C and every bias current") {
     check::near(q.icp_up_a[100] * q.resistance_ohm[2], p.icp_up_a[100] * p.resistance_ohm[2], 1e-9, "Icp R holds");
 }
 
+TEST_CASE("a crossing sets R and C against nominal, whatever scale the corner already holds") {
+    const Parameters p = testing::first_cut();
+    const Parameters slow = with_passives(p, 1.2, 1.2);
+    check::near(slow.res_scale, 1.2, 1e-12, "the slow corner holds 1.2");
+    const Parameters low = at_passives(slow, 0.8, 1.2);
+    check::near(low.resistance_ohm[2], 0.8 * 5e3, 1e-9, "R at 0.8 of nominal, not 0.96");
+    check::near(low.capacitance_f, 1.2 * 17e-12, 1e-20, "C stays at 1.2");
+    check::near(low.icp_up_a[100], 100e-6 / 0.8, 1e-12, "pump current as 1/R of nominal");
+    check::near(low.res_scale, 0.8, 1e-12, "res_scale records the crossing");
+    const Parameters fast = at_passives(with_passives(p, 0.8, 0.8), 1.2, 0.8);
+    check::near(fast.resistance_ohm[0], at_passives(p, 1.2, 0.8).resistance_ohm[0], 1e-9, "same R from either side");
+    Parameters broken = p;
+    broken.res_scale = 0;
+    check::throws([&] { at_passives(broken, 1, 1); }, "no res_scale");
+}
+
 TEST_CASE("parameters survive a text round trip") {
     const Parameters p = testing::first_cut();
     const Parameters q = from_text(to_text(p));

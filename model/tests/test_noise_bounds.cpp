@@ -1,5 +1,7 @@
 // Noise and bound table tests
+#include <algorithm>
 #include <cmath>
+#include <sstream>
 
 #include "analysis.hpp"
 #include "check.hpp"
@@ -59,6 +61,157 @@ TEST_CASE("an open loop integrates white ring noise as A (1/f1 - 1/f2)") {
     check::near(estimate.total_ps, expected, 0.01 * expected, "total jitter");
 }
 
+TEST_CASE("bias noise is a frequency noise of the whole ring, S_f / f^2, whatever the stage count or ISF") {
+    Parameters p = silent();
+    p.ring_noise_frequency_hz = 4e9;
+    p.ring_fm_white_hz2_per_hz = 1e6;
+    const double f = 1e6;
+    check::near(ring_open_loop_noise(p, 4e9, f), 1e6 / (f * f), 1e-6 * 1e6 / (f * f), "1 Hz^2/Hz over f^2");
+    check::near(ring_open_loop_noise(p, 2e9, f), 0.25e6 / (f * f), 1e-6 * 1e6 / (f * f),
+                "relative noise at half the frequency");
+
+    // Shared gates move every stage at once, so neither the stage count nor the ISF enters
+    Parameters more = p;
+    more.ring_stages = 6;
+    more.ring_isf_rms = 3 * p.ring_isf_rms;
+    more.ring_isf_dc = 0;
+    check::near(ring_open_loop_noise(more, 4e9, f), ring_open_loop_noise(p, 4e9, f), 1e-20, "no stage or ISF weight");
+
+    // Flicker of the bias is not held back by a small ISF mean
+    p.ring_fm_white_hz2_per_hz = 0;
+    p.ring_fm_flicker_hz2 = 1e12;
+    p.ring_isf_dc = 0;
+    check::near(ring_open_loop_noise(p, 4e9, 1e5), 1e12 / 1e15, 1e-9, "flicker over f^3 with a zero ISF mean");
+    check::near(ring_open_loop_noise(p, 4e9, 1e6), 1e12 / 1e18, 1e-12, "a decade up, 30 dB down");
+}
+
+TEST_CASE("an open loop integrates bias frequency noise as A (1/f1 - 1/f2) + B (1/f1^2 - 1/f2^2) / 2") {
+    Parameters p = silent();
+    p.ring_noise_frequency_hz = 4e9;
+    p.ring_fm_white_hz2_per_hz = 2e5;
+    p.ring_fm_flicker_hz2 = 3e10;
+    const LoopCodes codes{16, 8, 128, 128, 0, 1};  // pump off, loop open
+    const double phase = 2e5 * (1 / 1e6 - 1 / 125e6) + 3e10 / 2 * (1 / 1e12 - 1 / (125e6 * 125e6));
+    const double expected = std::sqrt(phase) / (2 * pi * 4e9) * 1e12;
+    const JitterEstimate estimate = estimate_jitter(p, codes, 1e6, 125e6);
+    check::near(estimate.ring_ps, expected, 0.01 * expected, "ring jitter");
+
+    // The bias adds to the node noise in power
+    Parameters both = p;
+    both.ring_white_a2_per_hz = 1e-23;
+    const double node = estimate_jitter(both, codes, 1e6, 125e6).ring_ps;
+    both.ring_fm_white_hz2_per_hz = both.ring_fm_flicker_hz2 = 0;
+    const double node_alone = estimate_jitter(both, codes, 1e6, 125e6).ring_ps;
+    check::near(node * node, expected * expected + node_alone * node_alone, 0.01 * node * node, "sum in power");
+}
+
+TEST_CASE("a negative bias noise is refused") {
+    Parameters p = testing::first_cut();
+    p.ring_fm_white_hz2_per_hz = -1;
+    check::throws([&] { validate(p); }, "negative white");
+    p.ring_fm_white_hz2_per_hz = 0;
+    p.ring_fm_flicker_hz2 = -1;
+    check::throws([&] { validate(p); }, "negative flicker");
+}
+
+namespace {
+
+// 32 ISF samples of gamma = offset + cos(2 pi phase)
+std::vector<IsfSample> cosine_isf(double offset) {
+    std::vector<IsfSample> isf;
+    for (int k = 0; k < 32; ++k) isf.push_back({k / 32.0, offset + std::cos(2 * pi * k / 32.0)});
+    return isf;
+}
+
+}  // namespace
+
+TEST_CASE("node noise: a cosine ISF on flat white noise gives rms 1/sqrt(2), and an offset one sqrt(a^2 + 1/2)") {
+    const std::vector<NodeNoisePoint> flat(8, NodeNoisePoint{1e-22, 1e-16, 0});
+    NodeNoise noise = weigh_node_noise(cosine_isf(0), flat);
+    check::near(noise.isf_rms, 1 / std::sqrt(2.0), 1e-3, "rms of a cosine");
+    check::near(noise.isf_dc, 0, 1e-9, "mean of a cosine on one side");
+    check::near(noise.white, 1e-22, 1e-28, "mean white");
+    noise = weigh_node_noise(cosine_isf(0.5), flat);
+    check::near(noise.isf_rms, std::sqrt(0.25 + 0.5), 1e-3, "rms with an offset");
+    check::near(noise.isf_dc, 0.5, 1e-3, "mean with an offset");
+}
+
+TEST_CASE("node flicker of two devices on opposite halves adds in power, of one device it cancels") {
+    // Flicker only at phase 0 (ISF +1) and phase 1/2 (ISF -1), equal, zero elsewhere
+    std::vector<NodeNoisePoint> points(8, NodeNoisePoint{1e-22, 0, 0});
+    points[0].flicker = 1e-16;
+    const double alone = weigh_node_noise(cosine_isf(0), points).isf_dc * std::sqrt(1e-16 / 8);
+    // Samples at 0, +-1/32, +-2/32, +-3/32 of the triangle around phase 0, each of weight 1/32
+    double window = 1;
+    for (int k = 1; k <= 3; ++k) window += 2 * std::cos(2 * pi * k / 32.0) * std::sqrt(1 - k / 4.0);
+    check::near(alone, window / 32 * 1e-8, 1e-6 * alone, "one window's mean, 0.151 of the amplitude");
+    points[4].flicker = 1e-16;
+    const NodeNoise one_device = weigh_node_noise(cosine_isf(0), points);
+    check::near(one_device.isf_dc, 0, 1e-9, "one device, opposite ISF halves cancel");
+    for (const int side : {1, -1}) {
+        points[4].side = side;
+        const NodeNoise two = weigh_node_noise(cosine_isf(0), points);
+        check::near(two.isf_dc * std::sqrt(two.flicker), std::sqrt(2.0) * alone, 1e-6 * alone,
+                    "two devices, sqrt(2) times one window, side " + std::to_string(side));
+    }
+
+    // The same with the samples given in reverse order
+    auto reversed = cosine_isf(0);
+    std::reverse(reversed.begin(), reversed.end());
+    check::near(weigh_node_noise(reversed, points).isf_dc * std::sqrt(weigh_node_noise(reversed, points).flicker),
+                std::sqrt(2.0) * alone, 1e-6 * alone, "order of the samples");
+}
+
+TEST_CASE("node noise refuses too few samples, a missing white floor and a sample outside the cycle") {
+    const std::vector<NodeNoisePoint> flat(8, NodeNoisePoint{1e-22, 1e-16, 0});
+    check::throws([&] { weigh_node_noise(std::vector<IsfSample>(cosine_isf(0).begin(), cosine_isf(0).begin() + 3), flat); },
+                  "three samples");
+    auto bad = flat;
+    bad[3].white = 0;
+    check::throws([&] { weigh_node_noise(cosine_isf(0), bad); }, "no white floor");
+    bad = flat;
+    bad[2].flicker = std::nan("");
+    check::throws([&] { weigh_node_noise(cosine_isf(0), bad); }, "nan flicker");
+    auto outside = cosine_isf(0);
+    outside[5].phase = 1.2;
+    check::throws([&] { weigh_node_noise(outside, flat); }, "phase 1.2");
+}
+
+TEST_CASE("bias sensitivity solves two steps, with the sign of each gate") {
+    // f = 3 GHz + 26 GHz/V * dvbn - 21 GHz/V * dvbp; vbp follows vbn down in the first step
+    const auto frequency = [](double vbn, double vbp) { return 3e9 + 26e9 * (vbn - 0.32) - 21e9 * (vbp - 0.38); };
+    const BiasPlateau before{frequency(0.32, 0.38), 0.32, 0.38};
+    const BiasPlateau after_vbn{frequency(0.321, 0.379), 0.321, 0.379};
+    const BiasPlateau after_both{frequency(0.321, 0.378), 0.321, 0.378};
+    const BiasSensitivity sensitivity = bias_sensitivity(before, after_vbn, after_both);
+    check::near(sensitivity.per_vbn_hz_per_v, 26e9, 1e3, "vbn");
+    check::near(sensitivity.per_vbp_hz_per_v, -21e9, 1e3, "vbp");
+
+    // Steps that move nothing, or both gates alike, or a missing frequency, fail
+    check::throws([&] { bias_sensitivity(before, before, after_both); }, "no vbn step");
+    const BiasPlateau alike{frequency(0.322, 0.378), 0.322, 0.378};
+    check::throws([&] { bias_sensitivity(before, after_vbn, alike); }, "steps alike");
+    BiasPlateau missing = after_both;
+    missing.frequency_hz = std::nan("");
+    check::throws([&] { bias_sensitivity(before, after_vbn, missing); }, "nan frequency");
+}
+
+TEST_CASE("a covering fit rises to the highest density over it in the band and never falls") {
+    const FrequencyNoise fit{1e5, 1e10};  // 2e5 at 100 kHz, 1.1e5 at 1 MHz
+    const std::vector<double> frequency = {1e3, 1e5, 1e6, 1e7, 1e8, 1e9};
+    std::vector<double> density = {1e9, 2e5, 1.1e5, 1.01e5, 1e5, 1e8};
+    check::near(covering_factor(fit, frequency, density, 1e5, 1.26e8), 1, 1e-12, "already covered in the band");
+    density[2] = 1.65e5;  // a bump at 1 MHz, 1.5 times the fit
+    check::near(covering_factor(fit, frequency, density, 1e5, 1.26e8), 1.5, 1e-9, "raised by the bump");
+    density[2] = 0.5e5;
+    check::near(covering_factor(fit, frequency, density, 1e5, 1.26e8), 1, 1e-12, "a dip lowers nothing");
+    check::throws([&] { covering_factor(fit, frequency, density, 2e9, 3e9); }, "nothing in the band");
+    density[3] = std::nan("");
+    check::throws([&] { covering_factor(fit, frequency, density, 1e5, 1.26e8); }, "nan density");
+    check::throws([&] { covering_factor(FrequencyNoise{0, 1e10}, frequency, {1, 1, 1, 1, 1, 1}, 1e5, 1.26e8); },
+                  "no white floor");
+}
+
 TEST_CASE("pump noise inside the loop is N^2 (2 pi / Icp)^2 times its duty") {
     Parameters p = silent();
     p.pump_white_a2_per_hz = 1e-24;
@@ -104,12 +257,12 @@ TEST_CASE("every code inside a bound meets the window at every corner, N and pas
         ++nonempty;
         for (int icp16 : {bound.icp16_min, bound.icp16_max})
             for (int gain : {bound.gain_min, bound.gain_max})
-                check::require(code_figures(crossed, zeta, icp16, gain).meets(Window{}),
+                check::require(code_figures(crossed, zeta, icp16, gain, table.pump_scale).meets(Window{}),
                                "corner of the bound at zeta " + std::to_string(zeta) + " meets the window");
         // One code past the largest pump end fails somewhere
         if (bound.icp16_max < 255)
-            check::require(!code_figures(crossed, zeta, bound.icp16_max + 1, bound.gain_max).meets(Window{}) ||
-                               !code_figures(crossed, zeta, bound.icp16_max + 1, bound.gain_min).meets(Window{}) ||
+            check::require(!code_figures(crossed, zeta, bound.icp16_max + 1, bound.gain_max, table.pump_scale).meets(Window{}) ||
+                               !code_figures(crossed, zeta, bound.icp16_max + 1, bound.gain_min, table.pump_scale).meets(Window{}) ||
                                bound.gain_max - bound.gain_min < 255,
                            "the bound is not trivially extendable");
         const CodeFigures inside = bounded_figures(corners[1], table, zeta);
@@ -147,6 +300,86 @@ TEST_CASE("the bound include reads back and refuses a garbled table") {
     check::throws([&] { parse_bounds_include("// nothing\n"); }, "no table");
 }
 
+TEST_CASE("the include carries the pump scale and refuses a table without one or with a scale of 0") {
+    BoundTable table;
+    table.pump_scale = PumpScale{91, 105, 117, 123, 128};
+    const std::string text = bounds_include(table, "a test");
+    check::require(text.find("localparam logic [7:0] PUMP_SCALE [4] = '{8'd91, 8'd105, 8'd117, 8'd123};") != std::string::npos,
+                   "PUMP_SCALE line, got\n" + text);
+    const BoundTable back = parse_bounds_include(text);
+    check::require(back.pump_scale == table.pump_scale, "scale reads back");
+    const std::string named = bounds_include(table, "a generator from:\n  tt.txt (run a)\n  ss.txt (run b)");
+    std::istringstream lines(named);
+    for (std::string line; std::getline(lines, line);)
+        check::require(line.rfind("// ", 0) == 0 || line.rfind("localparam ", 0) == 0, "comment or declaration: " + line);
+    check::require(named.find("//   ss.txt (run b)") != std::string::npos, "each run on its own comment line");
+    std::string missing = text.substr(0, text.find("localparam logic [7:0] PUMP_SCALE"));
+    check::throws([&] { parse_bounds_include(missing); }, "no PUMP_SCALE");
+    std::string zero = text;
+    zero.replace(zero.find("8'd105"), 6, "8'd0");
+    check::throws([&] { parse_bounds_include(zero); }, "scale 0");
+    std::string three = text;
+    three.replace(three.find("8'd105, "), 8, "");
+    check::throws([&] { parse_bounds_include(three); }, "three scales");
+}
+
+TEST_CASE("the pump scale is (N/16)^(1/a) for a tuning f ~ I^a, and N/16 for a linear one") {
+    for (const double power : {1.0, 2.0}) {
+        Parameters p = testing::first_cut();
+        p.ring_tuning.clear();
+        for (double current = 50e-6; current < 800e-6; current *= 1.2)
+            p.ring_tuning.push_back({current, 4e9 * std::pow(current / 200e-6, power)});
+        const PumpScale scale = kvco_pump_scale({p});
+        for (int ratio = 8; ratio <= 16; ratio += 2) {
+            const int expected = static_cast<int>(std::lround(128 * std::pow(ratio / 16.0, 1 / power)));
+            check::require(scale[(ratio - 8) / 2] == expected, "a = " + std::to_string(power) + ", N = " +
+                                                                    std::to_string(ratio) + ": " +
+                                                                    std::to_string(scale[(ratio - 8) / 2]) +
+                                                                    " against " + std::to_string(expected));
+        }
+    }
+    check::require(kvco_pump_scale({testing::first_cut()})[0] < ratio_pump_scale[0],
+                   "the first cut's tuning (a = 0.9) has Kvco higher at 2 GHz, so the pump there falls below N / 16");
+    check::throws([&] { kvco_pump_scale({}); }, "no corner");
+}
+
+TEST_CASE("with the Kvco scale the bandwidth is the same at every N, and the geometric mean takes two corners") {
+    Parameters steep = testing::first_cut();
+    steep.ring_tuning.clear();
+    for (double current = 50e-6; current < 800e-6; current *= 1.2)
+        steep.ring_tuning.push_back({current, 4e9 * std::pow(current / 200e-6, 1.8)});
+    const PumpScale scale = kvco_pump_scale({steep});
+    const auto at = [&](const Parameters& p, int ratio, const PumpScale& s) {
+        return linearise(p, LoopCodes{ratio, 8, 128, 128, pump_code(100, ratio, s), 1}).bandwidth_hz;
+    };
+    const double at16 = at(steep, 16, scale);
+    for (int ratio = 8; ratio < 16; ratio += 2)
+        check::near(at(steep, ratio, scale) / at16, 1, 0.03, "fc at N = " + std::to_string(ratio) + " over fc at 16");
+    check::require(at(steep, 8, ratio_pump_scale) < 0.8 * at16, "the N / 16 rule loses fc at N = 8");
+
+    // Two tunings, one linear: the scale lies between their own scales, in either order
+    const Parameters linear = [] {
+        Parameters p = testing::first_cut();
+        p.ring_tuning.clear();
+        for (double current = 50e-6; current < 800e-6; current *= 1.2)
+            p.ring_tuning.push_back({current, 4e9 * current / 200e-6});
+        return p;
+    }();
+    const PumpScale both = kvco_pump_scale({steep, linear}), reversed = kvco_pump_scale({linear, steep});
+    check::require(both == reversed, "order of corners does not matter");
+    check::require(both[0] > ratio_pump_scale[0] && both[0] < scale[0], "N = 8 between the two");
+}
+
+TEST_CASE("pump code rounds icp16 * scale / 128, holds 255 and refuses an odd or out-of-range N") {
+    const PumpScale scale{91, 105, 117, 123, 128};
+    check::require(pump_code(64, 8, scale) == 46, "64 * 91 / 128 = 45.5 rounds up");
+    check::require(pump_code(100, 14, scale) == 96, "100 * 123 / 128 = 96.1");
+    check::require(pump_code(200, 16, scale) == 200, "128 is unity");
+    check::require(pump_code(255, 8, PumpScale{255, 255, 255, 255, 128}) == 255, "held at 255");
+    check::throws([&] { pump_code(64, 9, scale); }, "odd N");
+    check::throws([&] { pump_code(64, 18, scale); }, "N over 16");
+}
+
 TEST_CASE("speed class follows the band found at 4 GHz") {
     Parameters p = testing::first_cut();
     check::require(band_at_16(p) == 8, "band 8 at the first cut, got " + std::to_string(band_at_16(p)));
@@ -158,9 +391,11 @@ TEST_CASE("speed class follows the band found at 4 GHz") {
 
 TEST_CASE("code figures take the worst corner whichever order the corners come in") {
     const auto corners = three_corners();
-    const CodeFigures forward = code_figures({corners[1], corners[2]}, 1, 50, 150);
-    const CodeFigures backward = code_figures({corners[2], corners[1]}, 1, 50, 150);
-    const CodeFigures slow = code_figures({corners[1]}, 1, 50, 150), fast = code_figures({corners[2]}, 1, 50, 150);
+    const PumpScale& scale = ratio_pump_scale;
+    const CodeFigures forward = code_figures({corners[1], corners[2]}, 1, 50, 150, scale);
+    const CodeFigures backward = code_figures({corners[2], corners[1]}, 1, 50, 150, scale);
+    const CodeFigures slow = code_figures({corners[1]}, 1, 50, 150, scale);
+    const CodeFigures fast = code_figures({corners[2]}, 1, 50, 150, scale);
     check::require(slow.bandwidth_min_hz < fast.bandwidth_min_hz, "the slow corner has the lower bandwidth");
     for (const CodeFigures& both : {forward, backward}) {
         check::near(both.bandwidth_min_hz, slow.bandwidth_min_hz, 1, "least bandwidth from the slow corner");
@@ -168,4 +403,26 @@ TEST_CASE("code figures take the worst corner whichever order the corners come i
         check::near(both.phase_margin_min_deg, std::min(slow.phase_margin_min_deg, fast.phase_margin_min_deg), 1e-9,
                     "least margin");
     }
+}
+
+TEST_CASE("corners taken as they stand bound only themselves, and never narrower than with derived crossings") {
+    const auto corners = three_corners();
+    const BoundTable given = bound_table(corners, Window{}, false);
+    const BoundTable derived = bound_table(corners, Window{}, true);
+    const int speed = speed_class(corners[0]);
+    auto area = [](const Bound& bound) {
+        return bound.empty() ? 0 : (bound.icp16_max - bound.icp16_min + 1) * (bound.gain_max - bound.gain_min + 1);
+    };
+    bool wider = false;
+    for (int zeta = 0; zeta < damping_codes; ++zeta) {
+        const Bound& bound = given[zeta][speed];
+        check::require(area(bound) >= area(derived[zeta][speed]), "zeta " + std::to_string(zeta) + " no narrower");
+        if (area(bound) > area(derived[zeta][speed])) wider = true;
+        if (bound.empty()) continue;
+        for (int icp16 : {bound.icp16_min, bound.icp16_max})
+            for (int gain : {bound.gain_min, bound.gain_max})
+                check::require(code_figures(corners, zeta, icp16, gain, given.pump_scale).meets(Window{}),
+                               "corner code meets the window at the given corners");
+    }
+    check::require(wider, "dropping the derived crossings widens some set");
 }

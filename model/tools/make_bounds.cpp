@@ -2,6 +2,7 @@
 #include <fstream>
 #include <iostream>
 #include <sstream>
+#include <string>
 #include <vector>
 
 #include "analysis.hpp"
@@ -9,14 +10,23 @@
 using namespace pll::model;
 
 int main(int argc, char** argv) {
+    // Take the files as they stand when their crossings were characterised
+    bool derive = true;
+    if (argc > 1 && std::string(argv[1]) == "--as-given") {
+        derive = false;
+        --argc;
+        ++argv;
+    }
     if (argc < 3) {
-        std::cerr << "usage: pll_bounds OUTPUT.svh PARAMETERS.txt...\n";
+        std::cerr << "usage: pll_bounds [--as-given] OUTPUT.svh PARAMETERS.txt...\n"
+                     "  without --as-given, each file is crossed with R and C at 0.8, 1 and 1.2 of nominal\n";
         return 2;
     }
 
     // Read the corners
     std::vector<Parameters> corners;
-    std::string origin = "build/bin/pll_bounds (model/tools/make_bounds.cpp) from the model bench's parameters at";
+    std::string origin = std::string("build/bin/pll_bounds (model/tools/make_bounds.cpp) from these parameter files") +
+                         (derive ? ", each crossed with R and C at 0.8, 1 and 1.2 of nominal:" : ", as they stand:");
     try {
         for (int i = 2; i < argc; ++i) {
             std::ifstream file(argv[i]);
@@ -26,7 +36,7 @@ int main(int argc, char** argv) {
             corners.push_back(from_text(text.str()));
             std::cerr << "pll_bounds: " << corners.back().corner << " from " << argv[i] << ", speed class "
                       << speed_class(corners.back()) << "\n";
-            origin += " " + corners.back().corner;
+            origin += "\n  " + std::string(argv[i]) + " (" + corners.back().run + ")";
         }
     } catch (const std::exception& error) {
         std::cerr << "pll_bounds: " << error.what() << "\n";
@@ -34,7 +44,21 @@ int main(int argc, char** argv) {
     }
 
     // Build the table over every corner and passive crossing
-    const BoundTable table = bound_table(corners, Window{});
+    BoundTable table = bound_table(corners, Window{}, derive);
+
+    // Size the first search step of each axis from the corners as given
+    try {
+        const SearchSteps steps = search_steps(corners, table);
+        table.icp16_step = steps.icp16;
+        table.gain_step = steps.gain;
+    } catch (const std::exception& error) {
+        std::cerr << "pll_bounds: " << error.what() << "\n";
+        return 1;
+    }
+    std::cerr << "pll_bounds: first search step " << table.icp16_step << " icp16 codes, " << table.gain_step
+              << " gain codes\n";
+    for (int ratio = 8; ratio <= 14; ratio += 2)
+        std::cerr << "pll_bounds: pump scale at N = " << ratio << ": " << table.pump_scale[(ratio - 8) / 2] << "/128\n";
     for (int zeta = 0; zeta < damping_codes; ++zeta)
         for (int speed = 0; speed < 4; ++speed) {
             const Bound& bound = table[zeta][speed];

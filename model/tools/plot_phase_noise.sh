@@ -15,17 +15,19 @@ echo "plot_phase_noise: tabulating $parameters at zeta $1, icp16 $2, gain $3" >&
 "$root/build/bin/pll_noise" "$parameters" "$1" "$2" "$3" > "$table"
 title=$(sed -n 1p "$table" | sed 's/^# //')
 jitter=$(sed -n 2p "$table" | sed 's/^# //')
-run=$(sed -n 3p "$table" | sed 's/^# run //; s/, folder .*//')
+run=$(sed -n 3p "$table" | sed "s/^# run //; s#$root/##g; s/, noise only/\\\\nnoise only/")
+free=$(sed -n 4p "$table" | sed 's/^# //')
 
 # Draw it
 echo "plot_phase_noise: doc/phase_noise_tt.png" >&2
 gnuplot <<PLOT
-set terminal png size 720,480
+set terminal pngcairo size 800,520 font ",10"
 set output "$root/doc/phase_noise_tt.png"
 set datafile separator ","
-set title "Phase noise at 4 GHz by source, model estimate from .noise and the ISF\n{/*0.8 $title}"
-set label 1 "{/*0.8 $jitter}" at graph 0.02, graph 0.05
-set label 2 "{/*0.8 parameters from $run}" at graph 0.02, graph 0.10
+set title "Phase noise at 4 GHz by source, model estimate from .noise, the ISF and the bias sensitivity\n{/*0.8 $title}"
+set label 1 "$jitter" at graph 0.02, graph 0.05 font ",8" noenhanced
+set label 2 "parameters from $run" at graph 0.02, graph 0.13 font ",8" noenhanced
+set label 3 "$free" at graph 0.02, graph 0.18 font ",8" noenhanced
 set logscale x
 set xlabel "offset frequency (Hz)"
 set ylabel "L(f) (dBc/Hz)"
@@ -33,6 +35,8 @@ set yrange [-180:-60]
 set grid
 set key right top
 plot "$table" every ::1 using 1:7 with lines dashtype 2 title "ring, free-running", \
+     "" every ::1 using 1:9 with lines dashtype 3 title "ring, free-running, bias alone", \
+     "" every ::1 using 1:8 with lines dashtype 4 title "ring, free-running, stage nodes alone", \
      "" every ::1 using 1:2 with lines title "ring", \
      "" every ::1 using 1:3 with lines title "pump", \
      "" every ::1 using 1:4 with lines title "loop resistor", \

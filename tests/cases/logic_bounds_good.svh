@@ -6,3 +6,6 @@ localparam logic [7:0] BOUND_ICP16_MAX [4][4] = '{'{8'hf0, 8'hf1, 8'hf2, 8'hf3},
 localparam logic [7:0] BOUND_GAIN_MIN [4][4] = '{'{20, 21, 22, 23}, '{24, 25, 26, 27}, '{28, 29, 30, 31}, '{32, 33, 34, 35}};
 localparam logic [7:0] BOUND_GAIN_MAX [4][4] = '{'{8'd200, 8'd201, 8'd202, 8'd203}, '{8'd204, 8'd205, 8'd206, 8'd207},
                                                  '{8'd208, 8'd209, 8'd210, 8'd211}, '{8'd212, 8'd213, 8'd214, 8'd215}};
+localparam logic [7:0] PUMP_SCALE [4] = '{8'd130, 8'h87, 131, 8'd129};
+localparam logic [7:0] SEARCH_STEP_ICP16 = 8'd3;
+localparam logic [7:0] SEARCH_STEP_GAIN = 8'h11;

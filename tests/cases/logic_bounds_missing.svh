@@ -5,3 +5,5 @@ localparam logic [7:0] BOUND_ICP16_MAX [4][4] = '{'{8'hf0, 8'hf1, 8'hf2, 8'hf3},
                                                   '{8'hf8, 8'hf9, 8'hfa, 8'hfb}, '{8'hfc, 8'hfd, 8'hfe, 8'hff}};
 localparam logic [7:0] BOUND_GAIN_MAX [4][4] = '{'{8'd200, 8'd201, 8'd202, 8'd203}, '{8'd204, 8'd205, 8'd206, 8'd207},
                                                  '{8'd208, 8'd209, 8'd210, 8'd211}, '{8'd212, 8'd213, 8'd214, 8'd215}};
+localparam logic [7:0] SEARCH_STEP_ICP16 = 8'd3;
+localparam logic [7:0] SEARCH_STEP_GAIN = 8'h11;

@@ -10,13 +10,21 @@ G(s) = Icp · Kvco · Z(s) / (N · s) · 1 / (1 + s / ωvi) · (1 - e^(-sT)) / (
 
 where Z(s) is R in series with C, both across C3, ωvi is the V-to-I pole measured loaded by the ring, and the last factor is the pump's zero-order hold over one reference period T. Kvco is the slope of the ring's frequency against the V-to-I current at the lock frequency N · fref, times the V-to-I transconductance of the gain code, with vctrl at vref. The bandwidth is the unity-gain frequency of G, and the phase margin is taken there with every term above, so the sampling lag (about π · fc / fref) is always included.
 
-Icp is the mean of the up and down currents of the code. The pump code follows N as icp = round(icp16 · N / 16), and every row is evaluated at N = 8, 10, 12, 14 and 16.
+Icp is the mean of the up and down currents of the code. The pump code follows N as icp = round(icp16 · s(N) / 128), where s(16) = 128 and s(8) to s(14) are the pump scales that `pll_ctrl` holds in PUMP_SCALE (rtl/README.md). Every row is evaluated at N = 8, 10, 12, 14 and 16.
+
+## Pump scale
+
+The measured ring frequency goes as about the 1.8th power of the V-to-I current near 4 GHz, so Kvco at a fixed gain code is about twice as large at 4 GHz as at 2 GHz. The loop gain Icp · Kvco / N is held at its N = 16 value when
+
+s(N) = 128 · (N / 16) · Kvco(16) / Kvco(N).
+
+`kvco_pump_scale` takes the ratio of the ring's slope df/dI at 16 and at N times the reference, as the geometric mean over the characterised corners, and rounds it to the register's 1/128 step. The gain code drops out of the ratio, and so do the passives, because a crossing scales the slope equally at every N. What is left between corners is checked, because the bound table is built with the same scale at every corner and N. From the tt and ss characterisations (model bench runs build/signoff/integrator-model-tt and -ss, schematic) the scales for N = 8, 10, 12 and 14 are 130, 135, 131 and 129, against 64, 80, 96 and 112 for the plain N / 16 rule.
 
 ## Bound table
 
-`rtl/pll_bounds.svh` holds, for each damping code and speed class, the rectangle of (icp16, gain) codes whose every member lies at 5 to 12 MHz with 45 deg or more at every N, over the characterised corners crossed with R and C at 0.8, 1 and 1.2 of nominal. Each crossing falls into the class of the band it finds at 4 GHz, and a class that no crossing lands in takes the crossings of its nearest classes on both sides. Of the allowed codes, the rectangle of largest area is kept. An empty set has MIN above MAX.
+`rtl/pll_bounds.svh` holds the pump scale and, for each damping code and speed class, the rectangle of (icp16, gain) codes whose every member lies at 5 to 12 MHz with 45 deg or more at every N, over the characterised corners crossed with R and C at 0.8, 1 and 1.2 of nominal. Each crossing falls into the class of the band it finds at 4 GHz, and a class that no crossing lands in takes the crossings of its nearest classes on both sides. Of the allowed codes, the rectangle of largest area is kept. An empty set has MIN above MAX.
 
-The crossings are derived from each corner's own parameters. R scales by r, C and C3 by c, and because every bias current is a Vgs over a kit resistor, the pump currents, the band currents and the V-to-I transconductance (a degeneration conductance) scale by 1/r. This is an assumption until the bench characterises the crossings themselves.
+The crossings are derived from each corner's own parameters, with R and C set to 0.8, 1 and 1.2 of nominal. The ss and ff corners already hold R and C at 1.2 and 0.8, so their parameters are scaled by the crossing over the corner's own res_scale and cap_scale. R scales by r, C and C3 by c, and because every bias current is a Vgs over a kit resistor, the pump currents, the band currents and the V-to-I transconductance (a degeneration conductance) scale by 1/r. This is an assumption until the bench characterises the crossings themselves.
 
 To regenerate the table, run the model bench at tt, ss and ff and then `make bounds`:
 
@@ -25,15 +33,26 @@ signoff sim signoff/pll.toml model --corner tt --out build/signoff/model-tt -j 2
 signoff sim signoff/pll.toml model --corner ss --out build/signoff/model-ss -j 2
 signoff sim signoff/pll.toml model --corner ff --out build/signoff/model-ff -j 2
 make bounds
+make -j2 all
 ```
+
+`make bounds` reads `$(BOUND_OUT)-CORNER/spec/model/CORNER/parameters.txt` for each corner in `BOUND_CORNERS` (defaults `build/signoff/model` and `tt ss ff`), and stops without touching the include when a file is missing or refused. `BOUND_EXTRA` adds parameter files of characterised crossings, for example the model bench at ss with `--at res_scale=0.8 --at cap_scale=0.8`. By default every file is crossed again against nominal R and C. With `BOUND_FLAGS=--as-given` each file enters as it stands, which is the right choice once every crossing of every corner has been characterised.
+
+The derived crossings are a poor stand-in for characterised ones. The model bench at ss with R and C at 0.8 (build/model-part/model-ss-rc08, schematic, the circuits in the tree at 19:45) found band 10 at 4 GHz, where the crossing derived from the earlier ss run puts band 3, because the bias currents do not follow 1/R as the derivation assumes. That run, judged against the committed table, gave 41.7 deg at zeta 0 in class 2 (doc/failures/model-crossing-scale.md). The include names the generator and every parameter file with the run that wrote it. Because the model bench judges its rows against the include it reads at start, you must run it again after a new table to get figures for that table. For a quick look without ngspice, `build/bin/pll_model rtl/pll_bounds.svh PARAMETERS.txt` runs the same rows from a written file in about 90 s.
+
+The committed table comes from the tt and ss characterisations alone (the integrator's model bench runs, schematic), because the ff pump deck did not reach an operating point when they were made. Those parameter files predate the ring's bias-noise entries, so the generator read copies with both entries set to 0, which the table does not depend on. Every damping code has a non-empty set in every class. `pll_model` with that table gives 46.8 deg and 6.16 to 11.63 MHz over the reachable codes at every N at tt, and 45.1 deg and 5.38 to 10.09 MHz at ss. The worst of the four passive crossings is 45.0 deg and 5.00 to 12.00 MHz at tt, and 45.0 deg and 5.01 to 11.98 MHz at ss.
 
 ## Noise
 
-Each source is taken to the 4 GHz output through the linearised loop. The ring's phase noise is
+Each source is taken to the 4 GHz output through the linearised loop. The ring's phase noise has two parts. The stages' own devices act on their own output nodes through the ISF,
 
 S_φ(f) = n · (Γrms² · i²w + Γdc² · i²f / f) / (q²max · (2πf)²)
 
-for n stages, scaled with the square of the output frequency from the frequency at which it was characterised. The pump's noise is counted for the fraction of each cycle in which both sources conduct (the PFD reset pulse), the loop resistor's 4kTR is divided onto vctrl by C3, and the reference path enters as white timing noise at the PFD. `jitter_rms_ps` integrates 100 kHz to 125 MHz at the reachable code with the most jitter. `make phase-noise-plot` draws `doc/phase_noise_tt.png` from the tt parameters.
+for n stages, with Γdc taken for each conducting side and the sides added in power. Noise on the shared bias (vbn and vbp) moves every stage at once, so it is a frequency noise,
+
+S_φ(f) = (S_f,w + S_f,fl / f) / f²
+
+with no stage count or ISF weight. Both parts are scaled with the square of the output frequency from the band that makes 4 GHz at N = 16, where they were characterised. The event-driven model draws its noise sequences from the same two parts. The pump's noise is counted for the fraction of each cycle in which both sources conduct (the PFD reset pulse), the loop resistor's 4kTR is divided onto vctrl by C3, and the reference path would enter as white timing noise at the PFD, but it is not characterised yet, so its term is zero and the estimate leaves it out. `jitter_rms_ps` integrates 100 kHz to 125 MHz at the reachable code with the most jitter. `make phase-noise-plot` draws `doc/phase_noise_tt.png` from the tt parameters.
 
 ## Event-driven model
 
@@ -50,13 +69,19 @@ Phase noise is drawn from seeded sequences: white frequency noise of the ring as
 | case_rc_low_*, case_rc_high_*, case_r_low_c_high_*, case_r_high_c_low_* | least margin and bandwidth range over the bound table with R and C at 0.8 and 1.2 |
 | case_low_start_jitter_ratio, case_low_start_step_error_ps | background search from the grid's lowest-bandwidth code, with ripple |
 | case_detector_discordant, case_detector_discordant_ripple | pairs of five codes, lowest to highest bandwidth, whose mean readings are ordered against their jitter |
-| case_detector_step_over_spread, case_detector_step_over_spread_ripple | change of the mean reading for one search step (8 icp16 codes) over the larger spread of four readings |
+| case_detector_step_over_spread, case_detector_step_over_spread_ripple | change of the mean reading for one first search step along each axis (the table's icp16 and gain steps), the smaller move of the two, over the larger spread of four readings |
 | case_warm_lock_lost, case_warm_error_ps, case_warm_offset_end | lock at -40 C, tuning ramped to 125 C over 4 ms, at tt only |
 
-The N-step row locks at N = 12 on the grid's lowest-bandwidth code and steps to 14. It runs twice, the second time with every band half a step higher, so that both band-choice outcomes are covered. The calibration rows lock on the grid's highest-bandwidth code alone, then open the whole bound of the chosen damping code and command a search with 10 mV of ripple at 10 MHz. The jitter ratio compares the estimate with the ripple's wander added at the end code against the lowest such figure over the bound.
+The N-step row locks at N = 12 on the grid's lowest-bandwidth code and steps to 14. It runs twice, the second time with every band half a step higher, so that both band-choice outcomes are covered. Both steps are run again without phase noise, and the progress line gives that error, so that the step's own settling can be told apart from the loop's random phase error. The calibration rows lock on the grid's highest-bandwidth code alone, then open the whole bound of the chosen damping code and command a search with 10 mV of ripple at 10 MHz. The jitter ratio compares the estimate with the ripple's wander added at the end code against the lowest such figure over the bound.
 
 `build/bin/pll_model BOUNDS.svh PARAMETERS.txt` runs the same rows from a written parameter file, and `build/bin/pll_model BOUNDS.svh COLD.txt HOT.txt` the warming case.
 
+## Run time
+
+The model bench at ss took 763 CPU seconds in the integrator's run (build/signoff/integrator-model-ss), against the plan's 10 minutes. About 650 s of it is ngspice in the characterisation, one deck at a time. From the finishing times of its runs, the two ripple transients take about 170 s (10 MHz 106 s, 20 MHz 63 s, each one ripple period at 2 ps steps), the four sample-delay runs 127 s, the ISF run 117 s, the ten tuning transients 84 s, the V-to-I DC sweeps 62 s, the feedback delay 47 s, and the rest under 25 s each. The rows and cases after it take 77 to 110 s (`pll_model` on the same parameters), most of it in the two background searches. At tt the warming case adds the bias, V-to-I and tuning runs at -40 and 125 C, about 5 minutes more.
+
+No deck was shortened. The ripple runs need their step to resolve 0.1 % of a ring period, two tones in one run would put the supply's second-order products on both measured frequencies, and the plan asks for both. Taking the sample delays from fewer codes by superposition would trade the measured step of every code for a fit.
+
 ## Tests
 
-`make test-model` runs the model's tests: the type-II loop against its closed form, the 57.8 deg peak at b = 12 and the sampling lag, the V-to-I pole, the noise transfers against their formulas, the bound table and its include, a phase step in the event-driven model against the closed-form response, ripple wander, the sampler's six states, seeded noise, and refused parameter files.
+`make test-model` runs the model's tests: the type-II loop against its closed form, the 57.8 deg peak at b = 12 and the sampling lag, the V-to-I pole, the noise transfers against their formulas, the pump scale over N against power-law tunings, the bound table and its include with the pump scale, crossings taken against nominal R and C, a phase step in the event-driven model against the closed-form response, ripple wander, the sampler's six states, seeded noise, a ring frequency past 1 THz that must stop the run, and refused parameter files.
