@@ -62,50 +62,59 @@ oscillator and dividers of the settling run behavioural and fitted).
      - ff
      - Run
    * - Band, offset and pump code found for 4 GHz
-     - 12, 108, 42
-     - 13, 206, 49
-     - 10, 104, 40
+     - 12, 130, 43
+     - 13, 242, 49
+     - 10, 149, 40
      - oscillator runs
    * - Oscillator gain on the loop deck (GHz/V)
-     - 5.22
-     - 3.80
+     - 5.16
+     - 3.73
      - 6.84
      - pump-off passes
    * - vctrl for 4 GHz on the loop deck (V)
-     - 0.3521
-     - 0.3351
+     - 0.3511
+     - 0.3335
      - 0.3688
      - pump-off passes
    * - Static phase error (ps)
-     - 2.78
-     - 2.94
-     - 2.48
+     - 0.51
+     - 0.55
+     - 0.11
      - settling
    * - Spread of the last 25 errors about their mean (ps)
-     - 0.29
-     - 0.97
-     - 0.01
+     - 0.69
+     - 1.67
+     - 0.08
      - settling
    * - Largest departure from the static error, ten cycles (ps)
-     - 4.88
-     - 5.87
-     - 6.35
+     - 3.16
+     - 4.82
+     - 3.36
      - transistors
    * - Fed-back frequency against 4 GHz (%)
-     - 0.0129
-     - 0.0163
-     - 0.0174
+     - 0.0062
+     - 0.0133
+     - 0.0087
      - transistors
    * - Power at 4 GHz with the 20 fF tile load (mW)
-     - 1.17
-     - 1.03
-     - 1.41
+     - 1.74
+     - 1.53
+     - 2.09
      - transistors
    * - Phase step: peak and control excursion (ps, mV)
-     - 18.6, 0.53
-     - 19.5, 0.80
-     - 19.5, 0.70
+     - 20.0, 0.52
+     - 20.0, 0.82
+     - 20.0, 0.73
      - phase step
+   * - Phase step: model against transistors (%)
+     - 2.77
+     - 2.19
+     - 5.17
+     - phase step and model
+
+These come from the runs final-loop-tt, final-loop-ss and final-loop-ff, on the
+committed circuits. The plot below is from an earlier settling run at tt, made
+before the V-to-I and PFD changes of this release.
 
 .. image:: lock_tt.png
 
@@ -122,18 +131,21 @@ Blocks
    * - ``bias``
      - Vgs-over-R reference with a long sense device and a start-up kick,
        mirrored to two 10 uA outputs. vref is vdd/2 from two 100 kOhm
-       resistors with 2 pF. A constant-gm core was tried first and dropped
-       (its current rose with temperature and went with 1/R squared).
-     - 10.02 uA at tt, 8.35 uA at ss, 12.39 uA at ff. Moves 5.7 % from -40
-       to 125 C at tt. Starts in 15.6 to 34.2 ns over the corners and
-       crossings, with the 50 fF gate decoupling and the four-device start-up
-       pull-up in place.
+       resistors with 8 pF. A constant-gm core was tried first and dropped
+       (its current rose with temperature and went with 1/R squared). The
+       kick reaches the core through 1 pF, and 20 MOhm into the core keeps
+       its zero-current state from being a DC solution.
+     - 10.00 uA at tt, 8.33 uA at ss, 12.38 uA at ff. Starts in 16.1 to
+       43.9 ns over the corners and crossings (bias bench, 10 ns supply
+       ramp).
    * - ``pfd``
-     - Two dynamic flops with keepers, NOR reset through three 20 nm
-       inverters, complementary outputs aligned by a pass gate.
-     - Reset pulse 42.1 ps at tt, 57.8 ps at ss, 31.9 ps at ff, 48.9 ps at
-       ss and -40 C, 41.6 ps at ff, 0.665 V and 125 C. Over the plan's 50 ps
-       at ss, because gate delays spread 1.84 to 1 from ff to ss.
+     - Two dynamic LVT flops with keepers, an SLVT NOR reset through five
+       SLVT inverters, complementary SLVT outputs aligned by a pass gate.
+     - Reset pulse 39.6 ps at tt, 53.5 ps at ss, 31.0 ps at ff, 44.0 ps at
+       ss and -40 C, 40.2 ps at ff, 0.665 V and 125 C, 53.5 ps and 31.0 ps
+       at the R and C crossings (runs build/pump/pfd2-*). Over the plan's
+       50 ps at ss, because the reset loop's delay spreads 1.73 to 1 from ff
+       to ss and the window allows 1.67.
    * - ``unlock_detector``
      - Static master-slave flops sampling up at ref and dn at fb through
        two slow inverters.
@@ -161,23 +173,33 @@ Blocks
        0.41 % at tt, 1.53 % at ss, 0.89 % at ff, 0.45 to 1.45 % at the
        crossings. Leakage with pump_en low 0.55 to 1.88 nA over the corners
        and crossings.
+       Static phase error over 20 seeds of mismatch at code 100 and
+       three control voltages, with the PFD above (mismatch bench, runs
+       build/pump/mm4-tt and mm4-ss): at most 10.2 ps at tt and 14.7 ps at
+       ss. Not yet run at ff with this PFD.
    * - ``loop_filter``
      - R, C = 17 pF and C3 = C/11, R of 3, 4, 5 or 6 kOhm by the damping
        code through transmission gates, preset switch of long RVT devices.
      - R within 2 % of its code at every corner. Leakage into vctrl at most
        1.31 nA (ff at 125 C, vctrl 0.55 V).
    * - ``vi_converter``
-     - The band current is vdd/2 over kit-type resistors, held by two small
-       amplifiers, in 16 thermometer-decoded cells 10 % apart. The offset is
-       eight binary resistor legs taking a share of the band current,
-       through a 1 MOhm and 160 fF pole that fast_settle shorts. A
-       degenerated pair adds the gain code's share of vctrl - vref.
-     - Offset step 0.043 to 0.055 % at tt, 0.037 to 0.052 % at ss and 0.045
-       to 0.055 % at ff (bands 0, 8 and 15). Under 20 seeds of mismatch the
-       offset DAC is not monotonic (worst DNL about 33 LSB). The ring moves
-       0.64 to 0.69 % for 10 mV on vdd at 10 MHz and 8.5 to 11.3 % at fixed
-       codes from -40 to 125 C (V-to-I bench, run directly under each
-       corner's header). These three miss the plan.
+     - The band reference carries a filtered copy of the bias current
+       (250 kOhm, 16 pF to vdd, 40 kHz) on 200 nm devices and a
+       supply-tracking share through 21.6 kOhm from vdd, sized so that the
+       ring's frequency does not follow the supply. Sixteen
+       thermometer-decoded cells 10 % apart copy it. The offset is eight
+       binary resistor legs across half of vdd, held by a small amplifier,
+       through a 125 kOhm and 1.28 pF pole (1 MHz) that fast_settle shorts. A degenerated pair adds the gain
+       code's share of vctrl - vref. The output diodes set the ring's
+       starving devices at 10/3 of their current.
+     - Offset step 0.045 to 0.059 % at tt (bands 15, 8 and 0). The ring
+       moves 0.015 % for 10 mV on vdd at 10 MHz and 6.1 % at fixed codes
+       from -40 to 125 C (V-to-I bench at tt). Under 20 seeds of mismatch
+       the offset DAC's worst DNL is 62.6 LSB and seed 13 fails its DC
+       sweep, so the bench fails. Current noise into a held ring phase
+       16.5e-15 per Hz of the squared current at 1 MHz and 12.9e-15 at
+       10 MHz (tt, .noise). The drift and the DNL miss the plan. The bench
+       was not run at ss and ff on this netlist.
    * - ``ring``
      - Three current-starved LVT inverters with 40 nm starving devices. Each
        phase is loaded by the drain capacitance of 4000-fin devices held
@@ -217,10 +239,9 @@ Range
 
 The ring bench measures both ends of all 16 bands with vctrl at vref and the
 gain code at 128, with the real bias block, the output buffer on the 20 fF
-tile load and gate loads for the divider, phase sampler and pump. The corner
-figures are from ``signoff sim signoff/pll.toml ring --corner C``; the
-crossings were run with ``pllbench ring`` under each crossing's header
-(schematic).
+tile load and gate loads for the divider, phase sampler and pump. Every figure
+is from ``signoff sim signoff/pll.toml ring --corner C`` with the crossing's
+``--at`` settings (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -235,46 +256,48 @@ crossings were run with ``pllbench ring`` under each crossing's header
      - ff, 0.665 V, 125 C
      - Limit
    * - Lowest frequency, band 0 at offset 0 (GHz)
-     - 1.353
-     - 1.289
-     - 1.569
-     - 1.850 *
-     - 1.073
-     - 1.159 *
-     - 1.707 *
+     - 1.327 *
+     - 1.245 *
+     - 1.508 *
+     - stops
+     - 0.994 +
+     - 1.179 *
+     - 1.622
      - at most 2.0
    * - Highest frequency, band 15 at offset 255 (GHz)
-     - 5.263
-     - 4.601
-     - 6.302
-     - 5.698 *
-     - 4.578
-     - 4.288 *
-     - 6.217 *
+     - 5.230 *
+     - 4.551 *
+     - 6.208 *
+     - stops
+     - 4.429 +
+     - 4.353 *
+     - 6.111
      - at least 4.0
    * - Least overlap of adjacent bands (%)
-     - 25.3
-     - 24.9
-     - 26.0
-     - 24.6 *
-     - 26.1
-     - 26.4 *
-     - 24.3 *
+     - 34.4 *
+     - 31.3 *
+     - 36.5 *
+     - stops
+     - 38.9 +
+     - 32.2 *
+     - 31.4
      - at least 10
    * - Control window at band 8, offset 128 (GHz)
-     - 1.81 to 3.90
-     - 1.80 to 3.41
-     - 2.06 to 4.70
-     - 2.43 to 4.52 *
-     - 1.46 to 3.31
-     - 1.46 to 3.26 *
-     - 2.43 to 4.52 *
+     - 1.78 to 3.87 *
+     - 1.74 to 3.37 *
+     - 1.97 to 4.63 *
+     - stops
+     - 1.33 to 3.21 +
+     - not measured
+     - 2.31 to 4.43
      - none
 
-Figures marked * come from ``pllbench ring`` run directly under the
-crossing's header on an earlier netlist. With the committed netlist the
-bench stops at ss with R and C at 0.8 (band 6, offset 255, "timestep too
-small"), which ``signoff/pending`` lists.
+Figures marked * were made with the fixed-current filter at 1 MOhm and 8 pF
+and those marked + with no filter. Both netlists have the same operating
+point as the committed one (250 kOhm, 16 pF) to within the filter
+resistor's gate-leakage drop. At ss with R and C at 0.8 the bench stops at
+the operating point of one code (band 9, offset 0, on the committed
+netlist), which ``signoff/pending`` lists.
 
 .. image:: tuning_tt.png
 
@@ -284,9 +307,18 @@ Loop model
 The model bench characterises the blocks at the corner (``benches/characterise/``)
 and evaluates the linearised loop over every code inside the search bounds at
 N = 8 to 16, and the event-driven model around the Verilated ``pll_ctrl``.
-Figures are from ``signoff sim signoff/pll.toml model --corner C`` (model,
-from that corner's schematic characterisation). Random jitter is an estimate
-from ``.noise`` densities and the ring's impulse sensitivity function.
+Random jitter is an estimate from ``.noise`` densities and the ring's impulse
+sensitivity function.
+
+The pump code follows N as icp16 · PUMP_SCALE(N) / 128, where the scale
+carries the ratio of the ring's Kvco at 4 GHz to that at N times the reference
+(``rtl/README.md``). The bound table in ``rtl/pll_bounds.svh`` and the scale
+are generated by ``make bounds`` from the characterisations of the model bench
+runs model-tt, model-ss and model-ff and of the run at ss with R and C at 0.8,
+each crossed with R and C at 0.8, 1 and 1.2 of nominal. The search's first step
+is 1 icp16 code and 24 gain codes, each about 6 % of fc. The figures below are
+``build/bin/pll_model`` on that table and each corner's parameters (model,
+seed 1), as the model bench computes them after its characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -297,48 +329,147 @@ from ``.noise`` densities and the ring's impulse sensitivity function.
      - ff
      - Limit
    * - Least phase margin inside the bounds, N = 8 to 16 (deg)
-     - 11.3
-     - 11.8
-     - no figure
+     - 47.1
+     - 45.0
+     - 45.0
      - at least 45
    * - Bandwidth over the same codes (MHz)
-     - 5.1 to 27.7
-     - 4.43 to 22.5
-     - no figure
+     - 7.32 to 11.6
+     - 6.44 to 10.4
+     - 5.32 to 11.9
      - 5 to 12
    * - Integrated jitter at 4 GHz, estimate (ps rms)
-     - 23.2
-     - 28
-     - no figure
+     - 9.81
+     - 10.9
+     - 12.9
      - at most 5
    * - N step 12 to 14: error at 400 ns (ps), shortest pulse (%)
-     - 76.6, 48.9
-     - 106, 49.6
-     - no figure
+     - 29.1, 48.9
+     - 30.6, 49.5
+     - 51.2, 48.3
      - 40, 40
    * - Calibration: jitter ratio, largest step error (ps)
-     - 1, 105
-     - 0.986, 127
-     - no figure
+     - 0.970, 54.5
+     - 0.981, 50.7
+     - 0.998, 80.5
      - 1.10, 40
    * - Search from the lowest-bandwidth code: jitter ratio, step error (ps)
-     - 2.81, 181
-     - 2.58, 209
-     - no figure
+     - 1.16, 68.3
+     - 1.06, 55.9
+     - 1.00, 100
      - 1.10, 40
    * - Detector: discordant pairs without and with ripple
-     - 5, 1
-     - 3, 2
-     - no figure
+     - 1, 3
+     - 1, 2
+     - 0, 1
      - 0
    * - Detector: one search step over the reading spread, without and with ripple
-     - 1.96, 45.5
-     - 0.0231, 27.9
-     - no figure
+     - 0.070, 0.066
+     - 0.020, 0.017
+     - 0.10, 0.33
      - above 1
+   * - Passive crossings, worst: phase margin (deg), bandwidth (MHz)
+     - 45.0, 5.00 to 11.2
+     - 45.0, 5.55 to 11.99
+     - 45.0, 5.00 to 11.9
+     - 45, 5 to 12
 
-The bound table is still the hand-written placeholder, and at ff the
-characterisation's pump deck does not reach an operating point, so the model
-gives no figure there.
+The jitter, the N step at ff and the step errors are set by the ring's random
+phase, which the noise on its shared bias dominates (see Phase noise), and the
+detector cases by the reading's spread against the move of one search step.
+Each is listed in ``signoff/pending`` with its best figure. With R and C at 0.8
+at ss the same table gives 45.9 deg and 5.45 to 11.8 MHz.
+
+Phase noise
+-----------
+
+The ring's phase noise and the random jitter are estimates from simulated
+sensitivities and device noise (model, from the schematic characterisation),
+because ngspice has no periodic noise analysis and its devices are silent in
+transient. The characterisation takes the ring's noise at the band that makes
+4 GHz at N = 16, in two parts.
+
+Noise on the shared bias (vbn and vbp) moves the current of all three stages
+together, so it is a frequency noise of the whole ring. A transient with 1 uA
+steps into vbn and out of vbp gives the ring's frequency against each gate
+voltage. At eight points of one cycle, with the phases held, ``.noise`` then
+takes fm_vbn · v(vbn) + fm_vbp · v(vbp) with the bias block and the whole V-to-I
+in the deck. The model adds this part as S_φ(f) = S_f(f) / f², with no stage
+count or ISF weight.
+
+The stages' own devices act on their own output nodes. A second ``.noise`` at
+each point holds the ring's gates on noiseless copies of vbn and vbp and takes
+the current noise into p0. The impulse sensitivity function comes from 32
+kicks of 1 fC in one transient. White noise is weighted by the ISF's rms, and
+each conducting device's flicker by the ISF's mean over its own window, with
+the NMOS and PMOS sides added in power.
+
+Every fitted density is raised where needed to lie on or above the simulated
+density from 100 kHz to 125 MHz. Bias noise near three times the ring
+frequency folds down to the offset, and twice its density there is added to
+the white floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Band and frequency of the noise runs (GHz)
+     - 12, 3.99
+     - 13, 3.81
+   * - Ring frequency against vbn and vbp (GHz/V)
+     - 28.2, -23.2
+     - 20.4, -15.1
+   * - Bias frequency noise, white, as S_f / f0² (1e-15 per Hz)
+     - 6.9
+     - 6.3
+   * - Bias flicker corner (kHz)
+     - 375
+     - 369
+   * - Stage node noise, white (pA²/Hz), ISF rms, ISF mean per side
+     - 161, 1.36, 0.74
+     - 155, 1.46, 0.80
+   * - Free-running ring at 1 MHz from 4 GHz: total, bias, stage nodes (dBc/Hz)
+     - -71.1, -71.2, -88.6
+     - -71.5, -71.6, -87.2
+   * - Pump noise with both sources on, white (pA²/Hz)
+     - 1579
+     - 1600
+   * - Integrated jitter at 4 GHz, 100 kHz to 125 MHz, worst code in the bounds (ps rms)
+     - 10.2
+     - 11.5
+
+The noise figures come from the characterisation's noise runs alone, at the
+band of 4 GHz (``build/noise/run_tt_final`` and ``build/noise/run_ss_b13``). The
+jitter figures come from ``build/bin/pll_model`` with the bound table in the
+tree, on these noise parameters merged into whole characterisations: at tt the
+model bench run ``signoff sim signoff/pll.toml model --corner tt``
+(``build/noise/model-tt``, which gave 9.01 ps before the pump's bias noise was
+in its deck), and at ss the earlier ss characterisation of the model bench
+(``build/signoff/integrator-model-ss``), because the model bench stopped in its
+feedback run at ss and on a second run at tt. The dBc/Hz figures are from
+``build/bin/pll_noise`` on the same parameters. The same noise runs, at the
+middle band, also complete at ss 0.665 V and -40 C, ff 0.665 V and 125 C, ss
+with R and C at 0.8 and ff with R and C at 1.2, where the bias's white
+frequency noise is 1.1e-14 to 2.1e-14 per Hz (``build/noise/cross_*``). The V-to-I and bias changed
+while these runs were made, so the figures move with the next model bench run
+on the committed circuits.
+
+The bias gives nearly all of the ring's noise. On their own, the stages'
+devices would give about 1.3 ps at tt. Of the bias part at tt, about half comes
+from the pair's path (loads, return mirror, tails and degeneration), which the
+loop needs fast, and the rest from the band reference, DAC and output mirrors.
+At the worst code the ring gives 8.5 ps and the pump with the loop resistor
+5.6 ps at tt. The pump's noise is mostly the bias block's, through the pump's
+bias input. The reference path (PFD, dividers and buffers) is not
+characterised and enters as zero, so that part is missing from the estimate.
+The event-driven model's noise sequences do not yet hold the ring's bias part,
+so its N-step, calibration and detector cases see too little ring noise.
+
+The plot shows each source at tt at the worst code of the bounds (zeta 3,
+icp16 12, gain 166). You can
+draw it again from other parameters with ``PARAMETERS=FILE make
+phase-noise-plot PLOT_CODE="ZETA ICP16 GAIN"``.
 
 .. image:: phase_noise_tt.png

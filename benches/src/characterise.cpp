@@ -559,7 +559,8 @@ Oscillation oscillate(Context& context, const std::string& name, const Oscillato
     });
     const auto table = read_columns(folder + "/oscillator.txt");
     const auto& time = table.values.front();
-    if (time.back() < run.stop * (1 - 1e-6)) fail("the run in " + folder + " stopped early");
+    // Allow for a stop time that ngspice keeps to six digits
+    if (time.back() < run.stop * (1 - 1e-5)) fail("the run in " + folder + " stopped early");
     Trace phase{"v(p0)", time, table.column("v(p0)")};
     const double vdd = context.setting.vdd;
     auto edges = crossings(phase, vdd / 2, 0.1 * vdd, Edge::rising);
@@ -725,7 +726,8 @@ double measure_offset_pole(Context& context, const Codes& codes, bool fast_settl
         });
     const auto table = read_columns(folder + "/step.txt");
     const auto& time = table.values.front();
-    if (time.back() < stop * (1 - 1e-6)) fail("the run in " + folder + " stopped early");
+    // Allow for a stop time that ngspice keeps to six digits
+    if (time.back() < stop * (1 - 1e-5)) fail("the run in " + folder + " stopped early");
     const auto& current = table.column("i(vring)");
     const double tau = step_time_constant(time, current, step_time, 1e-3 * std::fabs(current.front()));
     return 1 / (2 * pi * std::max(tau, stop / 2000));
@@ -1154,7 +1156,8 @@ double measure_feedback_delay(Context& context, double ring_frequency) {
     });
     const auto table = read_columns(folder + "/feedback.txt");
     const auto& time = table.values.front();
-    if (time.back() < stop * (1 - 1e-6)) fail("the run in " + folder + " stopped early");
+    // Allow for a stop time that ngspice keeps to six digits
+    if (time.back() < stop * (1 - 1e-5)) fail("the run in " + folder + " stopped early");
     const double vdd = context.setting.vdd;
     const auto ring = crossings(Trace{"p0", time, table.column("v(p0)")}, vdd / 2, 0.1 * vdd, Edge::rising);
     const auto feedback = crossings(Trace{"fb", time, table.column("v(fb)")}, vdd / 2, 0.1 * vdd, Edge::rising);

@@ -37,43 +37,41 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 
 | Row | Limit | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|---|
-| range_low: lowest frequency, band 0 at offset 0 (GHz) | at most 2.0 | 1.353 | 1.289 | 1.569 | ring bench | schematic |
-| range_high: highest frequency, band 15 at offset 255 (GHz) | at least 4.0 | 5.263 | 4.601 | 6.302 | ring bench | schematic |
-| band_overlap: least overlap of adjacent bands (%) | at least 10 | 25.3 | 24.9 | 26.0 | ring bench | schematic |
+| range_low: lowest frequency, band 0 at offset 0 (GHz) | at most 2.0 | 1.327 | 1.245 | 1.508 | ring bench | schematic |
+| range_high: highest frequency, band 15 at offset 255 (GHz) | at least 4.0 | 5.230 | 4.551 | 6.208 | ring bench | schematic |
+| band_overlap: least overlap of adjacent bands (%) | at least 10 | 34.4 | 31.3 | 36.5 | ring bench | schematic |
 | lock_typical, lock_corners: settling run locked, transistor run in lock, phase step of the right sign | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | loop bench | schematic |
-| static_phase_error: settling run's static phase error (ps) | at most 20 | 2.78 | 2.94 | 2.48 | loop bench, settling run | schematic (fitted oscillator) |
-| Transistor run: largest departure from that error over ten cycles (ps) | at most 10 | 4.88 | 5.87 | 6.35 | loop bench, transistor run | schematic |
-| Transistor run: fed-back frequency against 4 GHz (%) | within 0.02 | 0.0129 | 0.0163 | 0.0174 | loop bench, transistor run | schematic |
-| power: supply power at 4 GHz with the 20 fF tile load (mW) | at most 13 (tt) | 1.17 | 1.03 | 1.41 | loop bench, transistor run | schematic |
-| model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 1.6 | 2.6 | no figure | see below | model and schematic |
-| static_phase_error_mismatch: worst of 20 seeds at three vctrl (ps) | at most 20 | 22.1 | 28.6 | no figure | mismatch bench | schematic |
-| phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 11.3 | 11.8 | no figure | model bench | model |
-| bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 5.1 to 27.7 | 4.43 to 22.5 | no figure | model bench | model |
-| jitter: 100 kHz to 125 MHz at 4 GHz, worst reachable code (ps rms, estimate) | at most 5 | 23.2 | 28 | no figure | model bench | model |
-| nstep_settle: error 400 ns after N from 12 to 14 (ps) | at most 40 | 76.6 | 106 | no figure | model bench | model |
-| nstep_pulse: shortest high or low time in the step (% of period) | at least 40 | 48.9 | 49.6 | no figure | model bench | model |
-| calibration_jitter: after the background search over the grid's best | at most 1.10 | 1 | 0.986 | no figure | model bench | model |
-| calibration_step: largest PFD error of a background step, with ripple (ps) | at most 40 | 105 | 127 | no figure | model bench | model |
+| static_phase_error: settling run's static phase error (ps) | at most 20 | 0.51 | 0.55 | 0.11 | loop bench, settling run | schematic (fitted oscillator) |
+| Transistor run: largest departure from that error over ten cycles (ps) | at most 10 | 3.16 | 4.82 | 3.36 | loop bench, transistor run | schematic |
+| Transistor run: fed-back frequency against 4 GHz (%) | within 0.02 | 0.0062 | 0.0133 | 0.0087 | loop bench, transistor run | schematic |
+| power: supply power at 4 GHz with the 20 fF tile load (mW) | at most 13 (tt) | 1.74 | 1.53 | 2.09 | loop bench, transistor run | schematic |
+| model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 2.77 | 2.19 | 5.17 | loop bench, phase step | model and schematic |
+| static_phase_error_mismatch: worst of 20 seeds at three vctrl (ps) | at most 20 | 10.2 | 14.7 | not run | mismatch bench | schematic |
+| phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 47.1 | 45.0 | 45.0 | model | model |
+| bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 7.32 to 11.6 | 6.44 to 10.4 | 5.32 to 11.9 | model | model |
+| jitter: 100 kHz to 125 MHz at 4 GHz, worst reachable code (ps rms, estimate) | at most 5 | 9.81 | 10.9 | 12.9 | model | model |
+| nstep_settle: error 400 ns after N from 12 to 14 (ps) | at most 40 | 29.1 | 30.6 | 51.2 | model | model |
+| nstep_pulse: shortest high or low time in the step (% of period) | at least 40 | 48.9 | 49.5 | 48.3 | model | model |
+| calibration_jitter: after the background search over the grid's best | at most 1.10 | 0.970 | 0.981 | 0.998 | model | model |
+| calibration_step: largest PFD error of a background step, with ripple (ps) | at most 40 | 54.5 | 50.7 | 80.5 | model | model |
 | logic_bench: failed checks of the logic bench | 0 | 0 | | | logic bench (no corners) | RTL and model |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | RTL |
 | comparator_search_step (project): ring move of one search step at the worst trimmed offset (%) | at most 0.05 | 0.029 | 0.030 | 0.033 | comparator bench | schematic |
 | sample_delay_range, sample_delay_step (project): range and least step (ps) | at least 83 and 2.7 | 139.9, 4.23 | 206.7, 6.47 | 94.6, 2.80 | sample delay deck | schematic |
-| range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | no figure (see below) | 1.073, 4.578, 26.1 | ring bench | schematic |
+| range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | no figure (see below) | 0.994, 4.429, 38.9 | ring bench | schematic |
 | duty_low, duty_high, gate_pulse, flow rows | | not built | | | | |
 
 Where the runs came from:
 
-- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0`. At ss with R and C at 0.8 the bench stops: the oscillator run at band 6, offset 255 ends in "timestep too small" after its retries (an earlier netlist, run directly with `pllbench ring`, gave 1.850 GHz, 5.698 GHz and 24.6 % there).
-- Loop bench: `signoff sim signoff/pll.toml loop --corner C` with a build of the bench made before its last two changes (the transistor run lengthened to serve as the phase step's baseline, and the model comparison guarded), which do not move the figures above. That build stopped in the model comparison, so it printed no `locked`; the three parts of the verdict are given instead.
-- Model agreement: the model's response at each corner's codes (`phase_step_parameters` and the event-driven model) against the transistors' phase-step run less their transistor run, over the first eight cycles that the earlier build ran, computed apart from the bench. At ff the characterisation's pump deck does not reach an operating point, so neither the loop bench's comparison nor the model bench gives a figure there.
-- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C`. At ff seed 14's operating point does not converge.
-- Model bench: `signoff sim signoff/pll.toml model --corner C`, on the placeholder bound table. At ff it stops in the characterisation's pump deck.
+- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0`, run while the V-to-I's fixed-current filter was 1 MOhm and 8 pF (the committed 250 kOhm and 16 pF have the same operating point). ff with R and C at 1.2 ran without the filter. At ss with R and C at 0.8 the bench stops at an oscillator run's initial point.
+- Loop bench: `signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits (runs final-loop-tt, -ss and -ff). The model agreement is the bench's own `step_error_pct`.
+- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C` (runs mm4-tt and mm4-ss). It was not run at ff, where one run takes over 20 minutes.
+- Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` (runs model-tt, model-ss and model-ff), from which `make bounds` generated `rtl/pll_bounds.svh` together with the run at ss with R and C at 0.8. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation.
 - Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`.
 
 The lock transient at tt is in `doc/lock_tt.png`, the tuning curves at tt in
 `doc/tuning_tt.png`, and the estimated phase noise by source at tt in
-`doc/phase_noise_tt.png` (model, from a characterisation made while the model
-was built). `doc/datasheet.rst` has the block figures.
+`doc/phase_noise_tt.png` (model, from the tt characterisation named in the plot). `doc/datasheet.rst` has the block figures.
 
 Rows that are not met, and every block, bench and fault not built yet, stand
 in `signoff/pending` with their reasons and best figures. CI prints that list
