@@ -8,7 +8,9 @@ Vdd vdd 0 DC {vdd} SIN({vdd} {ripple} {ripple_frequency} 0 0 0)
 Vbench vddb 0 {vdd}
 * 10 GOhm from every node to ground (under 0.1 nA anywhere). With 1 TOhm, operating points at
 * -40 C failed at some codes, because some nodes are held by little more than leakage there.
-.option rshunt=1e10
+* Start every operating point with gmin stepping. At ss, band 3 and offset 255, the plain first
+* Newton pass left the search where gmin and source stepping could not recover.
+.option rshunt=1e10 noopiter
 
 * Bias and the control voltage, held at an offset from vref
 Xbias vdd 0 ibias_cp ibias_vi vref bias

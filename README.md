@@ -46,7 +46,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | Transistor run: fed-back frequency against 4 GHz (%) | within 0.02 | 0.0062 | 0.0133 | 0.0087 | loop bench, transistor run | schematic |
 | power: supply power at 4 GHz with the 20 fF tile load (mW) | at most 13 (tt) | 1.74 | 1.53 | 2.09 | loop bench, transistor run | schematic |
 | model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 2.77 | 2.19 | 5.17 | loop bench, phase step | model and schematic |
-| static_phase_error_mismatch: worst of 20 seeds at three vctrl (ps) | at most 20 | 10.2 | 14.7 | not run | mismatch bench | schematic |
+| static_phase_error_mismatch: worst of 20 seeds at three vctrl (ps) | at most 20 | 10.2 | 14.7 | 19.995 | mismatch bench | schematic |
 | phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 47.1 | 45.0 | 45.0 | model | model |
 | bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 7.32 to 11.6 | 6.44 to 10.4 | 5.32 to 11.9 | model | model |
 | jitter: 100 kHz to 125 MHz at 4 GHz, worst reachable code (ps rms, estimate) | at most 5 | 9.81 | 10.9 | 12.9 | model | model |
@@ -65,7 +65,7 @@ Where the runs came from:
 
 - Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0`, run while the V-to-I's fixed-current filter was 1 MOhm and 8 pF (the committed 250 kOhm and 16 pF have the same operating point). ff with R and C at 1.2 ran without the filter. At ss with R and C at 0.8 the bench stops at an oscillator run's initial point.
 - Loop bench: `signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits (runs final-loop-tt, -ss and -ff). The model agreement is the bench's own `step_error_pct`.
-- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C` (runs mm4-tt and mm4-ss). It was not run at ff, where one run takes over 20 minutes.
+- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C` (runs mm4-tt and mm4-ss). The ff figure comes from the mismatch bench of a whole sign-off run at the previous commit, whose pump, PFD and mismatch bench are those committed.
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` (runs model-tt, model-ss and model-ff), from which `make bounds` generated `rtl/pll_bounds.svh` together with the run at ss with R and C at 0.8. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation.
 - Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`.
 

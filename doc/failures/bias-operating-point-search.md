@@ -35,3 +35,7 @@ The ring bench at slow transistors with R and C at 0.8 still stops on the final 
 ## Runs
 
 Operating-point sweeps of benches/oscillator.sp (schematic, build/vi/opsweep, script sweep.sh, results res_*.txt: res_finald.txt is 224 of 224 with the converter's 4 MOhm filter, res_final250_ssp8.txt and res_nf_ssp8.txt the later netlists at ss R,C 0.8), bias bench runs (build/vi/biasb), and the ring bench at ss R,C 0.8 (build/vi/ring_ssp8).
+
+## Ring bench at ss, band 3, offset 255
+
+A sign-off run on a clean clone stopped the ring bench at ss: the oscillator run at band 3, offset 255 failed its operating point ("trouble with node gain0") in every retry, so range_low, range_high and band_overlap had no ss figure. By hand the same deck converged with `noopiter`, and also with the node shunt at 1 GOhm or 100 GOhm in place of 10 GOhm, which shows how narrow the path is. `benches/oscillator.sp` now sets `noopiter`, so every operating point starts with gmin stepping, as the characterisation's pump deck does.
