@@ -106,11 +106,15 @@ std::vector<Trace> run_job(const Setting& setting, const std::string& name, cons
 std::vector<Trace> run_transient(const Setting& setting, const std::string& name, const std::string& circuit,
                                  const Transient& transient, const std::vector<std::string>& vectors,
                                  const RunFiles& files) {
+    // Give each retry another node shunt as well as a shorter step. An operating point that fails
+    // at one shunt often converges at the next, and 30 to 100 GOhm adds under 0.03 nA to any node.
+    const char* shunts[] = {"", "option rshunt=1e11\n", "option rshunt=3e10\n"};
     double max_step = transient.max_step;
     for (int attempt = 0;; ++attempt) {
         std::ostringstream analysis;
         analysis.precision(10);
-        analysis << transient.before << (transient.before.empty() ? "" : "\n") << "tran 1p " << transient.stop
+        analysis << transient.before << (transient.before.empty() ? "" : "\n") << shunts[attempt] << "tran 1p "
+                 << transient.stop
                  << " 0 " << max_step << (transient.use_initial_conditions ? " uic" : "") << "\n"
                  << transient.after;
         const std::string folder = attempt == 0 ? name : name + "_retry" + std::to_string(attempt);

@@ -38,8 +38,8 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | Row | Limit | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|---|
 | range_low: lowest frequency, band 0 at offset 0 (GHz) | at most 2.0 | 1.327 | 1.245 | 1.508 | ring bench | schematic |
-| range_high: highest frequency, band 15 at offset 255 (GHz) | at least 4.0 | 5.230 | 4.551 | 6.208 | ring bench | schematic |
-| band_overlap: least overlap of adjacent bands (%) | at least 10 | 34.4 | 31.3 | 36.5 | ring bench | schematic |
+| range_high: highest frequency, band 15 at offset 255 (GHz) | at least 4.0 | 5.232 | 4.553 | 6.206 | ring bench | schematic |
+| band_overlap: least overlap of adjacent bands (%) | at least 10 | 34.4 | 31.2 | 36.5 | ring bench | schematic |
 | lock_typical, lock_corners: settling run locked, transistor run in lock, phase step of the right sign | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | loop bench | schematic |
 | static_phase_error: settling run's static phase error (ps) | at most 20 | 0.51 | 0.55 | 0.11 | loop bench, settling run | schematic (fitted oscillator) |
 | Transistor run: largest departure from that error over ten cycles (ps) | at most 10 | 3.16 | 4.82 | 3.36 | loop bench, transistor run | schematic |
@@ -58,12 +58,12 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | RTL |
 | comparator_search_step (project): ring move of one search step at the worst trimmed offset (%) | at most 0.05 | 0.029 | 0.030 | 0.033 | comparator bench | schematic |
 | sample_delay_range, sample_delay_step (project): range and least step (ps) | at least 83 and 2.7 | 139.9, 4.23 | 206.7, 6.47 | 94.6, 2.80 | sample delay deck | schematic |
-| range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | no figure (see below) | 0.994, 4.429, 38.9 | ring bench | schematic |
+| range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | 1.697, 5.471, 34.3 | 0.993, 4.426, 38.9 | ring bench | schematic |
 | duty_low, duty_high, gate_pulse, flow rows | | not built | | | | |
 
 Where the runs came from:
 
-- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0`, run while the V-to-I's fixed-current filter was 1 MOhm and 8 pF (the committed 250 kOhm and 16 pF have the same operating point). ff with R and C at 1.2 ran without the filter. At ss with R and C at 0.8 the bench stops at an oscillator run's initial point.
+- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` on the committed circuits and bench (runs rc-tt, rc-ss, rc-ff, rc-ssp8 and rc-ffp12). At ss, band 2 and 3 at offset 255 need a retry of the operating point at another node shunt (doc/failures/bias-operating-point-search.md).
 - Loop bench: `signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits (runs final-loop-tt, -ss and -ff). The model agreement is the bench's own `step_error_pct`.
 - Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C` (runs mm4-tt and mm4-ss). The ff figure comes from the mismatch bench of a whole sign-off run at the previous commit, whose pump, PFD and mismatch bench are those committed.
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` (runs model-tt, model-ss and model-ff), from which `make bounds` generated `rtl/pll_bounds.svh` together with the run at ss with R and C at 0.8. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation.

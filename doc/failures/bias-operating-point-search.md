@@ -39,3 +39,5 @@ Operating-point sweeps of benches/oscillator.sp (schematic, build/vi/opsweep, sc
 ## Ring bench at ss, band 3, offset 255
 
 A sign-off run on a clean clone stopped the ring bench at ss: the oscillator run at band 3, offset 255 failed its operating point ("trouble with node gain0") in every retry, so range_low, range_high and band_overlap had no ss figure. By hand the same deck converged with `noopiter`, and also with the node shunt at 1 GOhm or 100 GOhm in place of 10 GOhm, which shows how narrow the path is. `benches/oscillator.sp` now sets `noopiter`, so every operating point starts with gmin stepping, as the characterisation's pump deck does.
+
+With `noopiter`, the next sign-off run on a clean clone failed the same way at ss, band 2, offset 255, where the run without it had converged. By hand, that deck converged again once the node shunt was set to 1 GOhm or 100 GOhm from the control section. Which codes fail therefore moves with any small change of the deck, and no single setting was found that converges everywhere. `run_transient` (benches/src/spice.cpp) now gives its second and third tries a node shunt of 100 GOhm and 30 GOhm, besides the shorter step, so that an operating point that fails at one shunt is tried at two others. The cause in the bias block is still open.
