@@ -1,4 +1,5 @@
 // Bound table generator
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -36,7 +37,11 @@ int main(int argc, char** argv) {
             corners.push_back(from_text(text.str()));
             std::cerr << "pll_bounds: " << corners.back().corner << " from " << argv[i] << ", speed class "
                       << speed_class(corners.back()) << "\n";
-            origin += "\n  " + std::string(argv[i]) + " (" + corners.back().run + ")";
+            // Name each run's folder from the project root, so the include holds no machine path
+            std::string run = corners.back().run;
+            const std::string root = std::filesystem::current_path().string() + "/";
+            for (auto at = run.find(root); at != std::string::npos; at = run.find(root)) run.erase(at, root.size());
+            origin += "\n  " + std::string(argv[i]) + " (" + run + ")";
         }
     } catch (const std::exception& error) {
         std::cerr << "pll_bounds: " << error.what() << "\n";
