@@ -5,11 +5,13 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <atomic>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <future>
 #include <limits>
 #include <numeric>
 #include <sstream>
@@ -441,7 +443,7 @@ struct Context {
     double temperature = 0;
     double res_scale = 1;
     double cap_scale = 1;
-    int runs = 0;
+    std::atomic<int> runs{0};
 };
 
 // Runs one deck of benches/characterise in a folder of its own, after
@@ -1180,18 +1182,16 @@ void report(Context& context, const CharacteriseOptions& options, const std::str
     file << name << " = " << number(value) << "\n";
 }
 
-Context make_context(const Setting& setting) {
-    Context context;
+void open_context(Context& context, const Setting& setting, double temperature) {
     context.setting = setting;
     char path[4096];
     if (!getcwd(path, sizeof path)) fail("cannot read the working folder");
     context.root = path;
     context.folder = setting.dir + "/characterise";
     make_folder(context.folder);
-    context.temperature = environment_number("SIGNOFF_TEMP");
+    context.temperature = std::isnan(temperature) ? environment_number("SIGNOFF_TEMP") : temperature;
     context.res_scale = environment_number("SIGNOFF_RES_SCALE");
     context.cap_scale = environment_number("SIGNOFF_CAP_SCALE");
-    return context;
 }
 
 // Codes for the tuning transients: every other band at the middle offset,
@@ -1216,7 +1216,8 @@ std::vector<Codes> tuning_codes(const Codes& middle) {
 }  // namespace
 
 model::Parameters characterise(const Setting& setting, const CharacteriseOptions& options) {
-    Context context = make_context(setting);
+    Context context;
+    open_context(context, setting, options.temperature_c);
     model::Parameters parameters;
     parameters.corner = setting.corner;
     parameters.vdd_v = setting.vdd;
@@ -1236,8 +1237,125 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
     report(context, options, "bias_vi_ua", bias.vi * 1e6);
     report(context, options, "bias_cp_ua", bias.pump * 1e6);
 
-    // V-to-I tables
+    // The middle codes' own frequency, for the runs that time themselves by it
     double middle_frequency = 0;
+    if (options.supply || options.noise || options.delays) {
+        OscillatorRun run;
+        run.codes = middle;
+        run.control = bias.vref;
+        run.bias_vi = bias.vi;
+        const auto centre = oscillate(context, "middle", run, settle);
+        middle_frequency = centre.frequency;
+        report(context, options, "middle_ghz", middle_frequency * 1e-9);
+    }
+
+    // Run the groups that need neither the tables nor the tuning beside them,
+    // each ngspice run on one thread
+    auto poles_and_filter = std::async(std::launch::async, [&] {
+        // Poles
+        if (options.poles) {
+            parameters.vi_pole_hz = measure_vi_pole(context, middle, bias.vi);
+            report(context, options, "vi_pole_mhz", parameters.vi_pole_hz * 1e-6);
+            if (!options.one_code) {
+                parameters.offset_pole_hz = measure_offset_pole(context, middle, false, bias.vi);
+                parameters.fast_settle_pole_hz = measure_offset_pole(context, middle, true, bias.vi);
+                report(context, options, "offset_pole_mhz", parameters.offset_pole_hz * 1e-6);
+                report(context, options, "fast_settle_pole_mhz", parameters.fast_settle_pole_hz * 1e-6);
+            }
+        }
+
+        // Filter
+        if (options.filter) {
+            const auto filter = measure_filter(context);
+            parameters.resistance_ohm = filter.resistance;
+            parameters.capacitance_f = filter.capacitance;
+            parameters.capacitance3_f = filter.capacitance3;
+            for (int zeta = 0; zeta < 4; ++zeta) {
+                report(context, options, "r_zeta" + std::to_string(zeta) + "_kohm", filter.resistance[zeta] * 1e-3);
+            }
+            report(context, options, "c_pf", filter.capacitance * 1e12);
+            report(context, options, "c3_pf", filter.capacitance3 * 1e12);
+        }
+    });
+    auto supply_runs = std::async(std::launch::async, [&] {
+        // Supply: DC sensitivity at the middle codes, then the two ripple runs
+        if (options.supply) {
+            double frequency[2];
+            for (int side = 0; side < 2; ++side) {
+                OscillatorRun run;
+                run.codes = middle;
+                run.control = bias.vref;
+                run.bias_vi = bias.vi;
+                run.supply_offset = side == 0 ? -0.01 : 0.01;
+                frequency[side] = oscillate(context, side == 0 ? "supply_low" : "supply_high", run, settle).frequency;
+            }
+            report(context, options, "supply_dc_pct_per_10mv", (frequency[1] - frequency[0]) / 2 / middle_frequency * 100);
+            const auto ten = measure_ripple(context, bias, middle, 10e6, middle_frequency);
+            const auto twenty = measure_ripple(context, bias, middle, 20e6, middle_frequency);
+            parameters.supply_10mhz_per_10mv = ten.relative;
+            parameters.supply_10mhz_phase_rad = ten.lag;
+            parameters.supply_20mhz_per_10mv = twenty.relative;
+            parameters.supply_20mhz_phase_rad = twenty.lag;
+            report(context, options, "supply_10mhz_pct", ten.relative * 100);
+            report(context, options, "supply_20mhz_pct", twenty.relative * 100);
+        }
+    });
+    auto pump_runs = std::async(std::launch::async, [&] {
+        // Pump
+        if (options.pump) {
+            const auto pump = measure_pump(context, bias, setting.vdd);
+            parameters.icp_up_a = pump.up;
+            parameters.icp_down_a = pump.down;
+            parameters.vctrl_leakage_a = pump.leakage;
+            report(context, options, "icp_up255_ua", pump.up[255] * 1e6);
+            report(context, options, "icp_down255_ua", pump.down[255] * 1e6);
+            report(context, options, "icp_up1_ua", pump.up[1] * 1e6);
+            report(context, options, "icp_mismatch_max_pct", pump.largest_mismatch * 100);
+            report(context, options, "icp_superposition_pct", pump.superposition_error * 100);
+            report(context, options, "icp_up255_low_ua", pump.up_low * 1e6);
+            report(context, options, "icp_up255_high_ua", pump.up_high * 1e6);
+            report(context, options, "icp_down255_low_ua", pump.down_low * 1e6);
+            report(context, options, "icp_down255_high_ua", pump.down_high * 1e6);
+            report(context, options, "leakage_na", pump.leakage * 1e9);
+        }
+    });
+    auto tuning_runs = std::async(std::launch::async, [&] {
+        // Ring tuning
+        if (options.tuning) {
+            std::vector<Codes> codes;
+            if (options.one_code) {
+                for (int offset : {-16, 0, 16}) {
+                    Codes code = middle;
+                    code.offset = std::clamp(middle.offset + offset, 0, 255);
+                    codes.push_back(code);
+                }
+            } else {
+                codes = tuning_codes(middle);
+            }
+            parameters.ring_tuning = measure_tuning(context, bias, codes, settle);
+            report(context, options, "tuning_low_ghz", parameters.ring_tuning.front().frequency_hz * 1e-9);
+            report(context, options, "tuning_high_ghz", parameters.ring_tuning.back().frequency_hz * 1e-9);
+        }
+    });
+    auto delay_runs = std::async(std::launch::async, [&] {
+        // Detector timing
+        if (options.delays) {
+            double buffer_delay = 0;
+            parameters.sample_delay_s = measure_sample_delay(context, buffer_delay);
+            parameters.reference_delay_s = 0;
+            report(context, options, "sample_delay0_ps", parameters.sample_delay_s[0] * 1e12);
+            report(context, options, "sample_delay31_ps", parameters.sample_delay_s[31] * 1e12);
+            report(context, options, "reference_buffer_ps", buffer_delay * 1e12);
+            parameters.pfd_reset_s = measure_pfd_reset(context, bias);
+            report(context, options, "pfd_reset_ps", parameters.pfd_reset_s * 1e12);
+            if (middle_frequency > 0) {
+                parameters.feedback_delay_s = measure_feedback_delay(context, middle_frequency);
+                report(context, options, "feedback_delay_ps", parameters.feedback_delay_s * 1e12);
+            }
+        }
+    });
+
+    // V-to-I tables
     if (options.vi_tables) {
         const auto tables = measure_vi(context, bias, middle, setting.vdd);
         parameters.band_current_a = tables.band_current;
@@ -1256,33 +1374,6 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         report(context, options, "gm_gain255_ua_per_v", tables.transconductance[255] * 1e6);
     }
 
-    // Ring tuning
-    if (options.tuning) {
-        std::vector<Codes> codes;
-        if (options.one_code) {
-            for (int offset : {-16, 0, 16}) {
-                Codes code = middle;
-                code.offset = std::clamp(middle.offset + offset, 0, 255);
-                codes.push_back(code);
-            }
-        } else {
-            codes = tuning_codes(middle);
-        }
-        parameters.ring_tuning = measure_tuning(context, bias, codes, settle);
-        report(context, options, "tuning_low_ghz", parameters.ring_tuning.front().frequency_hz * 1e-9);
-        report(context, options, "tuning_high_ghz", parameters.ring_tuning.back().frequency_hz * 1e-9);
-    }
-
-    // The middle codes' own frequency, for the runs that time themselves by it
-    if (options.supply || options.noise || options.delays) {
-        OscillatorRun run;
-        run.codes = middle;
-        run.control = bias.vref;
-        run.bias_vi = bias.vi;
-        const auto centre = oscillate(context, "middle", run, settle);
-        middle_frequency = centre.frequency;
-        report(context, options, "middle_ghz", middle_frequency * 1e-9);
-    }
 
     // One code only: its band current, offset factor and transconductance
     if (options.one_code) {
@@ -1293,70 +1384,8 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         parameters.control_shape = tables.shape;
     }
 
-    // Poles
-    if (options.poles) {
-        parameters.vi_pole_hz = measure_vi_pole(context, middle, bias.vi);
-        report(context, options, "vi_pole_mhz", parameters.vi_pole_hz * 1e-6);
-        if (!options.one_code) {
-            parameters.offset_pole_hz = measure_offset_pole(context, middle, false, bias.vi);
-            parameters.fast_settle_pole_hz = measure_offset_pole(context, middle, true, bias.vi);
-            report(context, options, "offset_pole_mhz", parameters.offset_pole_hz * 1e-6);
-            report(context, options, "fast_settle_pole_mhz", parameters.fast_settle_pole_hz * 1e-6);
-        }
-    }
-
-    // Supply: DC sensitivity at the middle codes, then the two ripple runs
-    if (options.supply) {
-        double frequency[2];
-        for (int side = 0; side < 2; ++side) {
-            OscillatorRun run;
-            run.codes = middle;
-            run.control = bias.vref;
-            run.bias_vi = bias.vi;
-            run.supply_offset = side == 0 ? -0.01 : 0.01;
-            frequency[side] = oscillate(context, side == 0 ? "supply_low" : "supply_high", run, settle).frequency;
-        }
-        report(context, options, "supply_dc_pct_per_10mv", (frequency[1] - frequency[0]) / 2 / middle_frequency * 100);
-        const auto ten = measure_ripple(context, bias, middle, 10e6, middle_frequency);
-        const auto twenty = measure_ripple(context, bias, middle, 20e6, middle_frequency);
-        parameters.supply_10mhz_per_10mv = ten.relative;
-        parameters.supply_10mhz_phase_rad = ten.lag;
-        parameters.supply_20mhz_per_10mv = twenty.relative;
-        parameters.supply_20mhz_phase_rad = twenty.lag;
-        report(context, options, "supply_10mhz_pct", ten.relative * 100);
-        report(context, options, "supply_20mhz_pct", twenty.relative * 100);
-    }
-
-    // Pump
-    if (options.pump) {
-        const auto pump = measure_pump(context, bias, setting.vdd);
-        parameters.icp_up_a = pump.up;
-        parameters.icp_down_a = pump.down;
-        parameters.vctrl_leakage_a = pump.leakage;
-        report(context, options, "icp_up255_ua", pump.up[255] * 1e6);
-        report(context, options, "icp_down255_ua", pump.down[255] * 1e6);
-        report(context, options, "icp_up1_ua", pump.up[1] * 1e6);
-        report(context, options, "icp_mismatch_max_pct", pump.largest_mismatch * 100);
-        report(context, options, "icp_superposition_pct", pump.superposition_error * 100);
-        report(context, options, "icp_up255_low_ua", pump.up_low * 1e6);
-        report(context, options, "icp_up255_high_ua", pump.up_high * 1e6);
-        report(context, options, "icp_down255_low_ua", pump.down_low * 1e6);
-        report(context, options, "icp_down255_high_ua", pump.down_high * 1e6);
-        report(context, options, "leakage_na", pump.leakage * 1e9);
-    }
-
-    // Filter
-    if (options.filter) {
-        const auto filter = measure_filter(context);
-        parameters.resistance_ohm = filter.resistance;
-        parameters.capacitance_f = filter.capacitance;
-        parameters.capacitance3_f = filter.capacitance3;
-        for (int zeta = 0; zeta < 4; ++zeta) {
-            report(context, options, "r_zeta" + std::to_string(zeta) + "_kohm", filter.resistance[zeta] * 1e-3);
-        }
-        report(context, options, "c_pf", filter.capacitance * 1e12);
-        report(context, options, "c3_pf", filter.capacitance3 * 1e12);
-    }
+    // Wait for the tuning, which the noise runs read
+    tuning_runs.get();
 
     // Noise, as an estimate from .noise and the ISF
     if (options.noise) {
@@ -1401,26 +1430,17 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         report(context, options, "ring_node_cover_db", 10 * std::log10(ring.node_cover));
         report(context, options, "ring_fm_cover_db", 10 * std::log10(ring.bias_cover));
         report(context, options, "pump_white_pa2_per_hz", pump.white * 1e24);
-        report(context, options, "resistor_noise_pa2_per_hz",
-               4 * boltzmann * (context.temperature + 273.15) / parameters.resistance_ohm[middle.zeta] * 1e24);
     }
 
-    // Detector timing
-    if (options.delays) {
-        double buffer_delay = 0;
-        parameters.sample_delay_s = measure_sample_delay(context, buffer_delay);
-        parameters.reference_delay_s = 0;
-        report(context, options, "sample_delay0_ps", parameters.sample_delay_s[0] * 1e12);
-        report(context, options, "sample_delay31_ps", parameters.sample_delay_s[31] * 1e12);
-        report(context, options, "reference_buffer_ps", buffer_delay * 1e12);
-        parameters.pfd_reset_s = measure_pfd_reset(context, bias);
-        report(context, options, "pfd_reset_ps", parameters.pfd_reset_s * 1e12);
-        if (middle_frequency > 0) {
-            parameters.feedback_delay_s = measure_feedback_delay(context, middle_frequency);
-            report(context, options, "feedback_delay_ps", parameters.feedback_delay_s * 1e12);
-        }
-    }
-    report(context, options, "runs", context.runs);
+    // Wait for the groups beside
+    poles_and_filter.get();
+    supply_runs.get();
+    pump_runs.get();
+    delay_runs.get();
+    if (options.noise)
+        report(context, options, "resistor_noise_pa2_per_hz",
+               4 * boltzmann * (context.temperature + 273.15) / parameters.resistance_ohm[middle.zeta] * 1e24);
+    report(context, options, "runs", context.runs.load());
     return parameters;
 }
 

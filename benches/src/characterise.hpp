@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <cmath>
 #include <map>
 #include <string>
 #include <vector>
@@ -35,6 +36,9 @@ struct CharacteriseOptions {
     // Print the characterisation's own figures as figures (char_NAME) rather
     // than as progress lines
     bool print_figures = false;
+
+    // Temperature of the header in use, C; NAN takes SIGNOFF_TEMP
+    double temperature_c = std::nan("");
 };
 
 // Fills the model's parameters at the corner of `setting`. Every ngspice run

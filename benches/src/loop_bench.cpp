@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <future>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -106,10 +107,12 @@ Preset find_preset(const Setting& setting) {
     codes.band = (highest_band + 1) / 2;
     int step = 0;
     for (int tries = 0; tries <= highest_band; ++tries) {
+        Codes top = codes;
         codes.offset = 0;
+        top.offset = 255;
+        auto upper = std::async(std::launch::async, [&setting, top] { return oscillate(setting, top, 0, "").frequency; });
         const double low = oscillate(setting, codes, 0, "").frequency;
-        codes.offset = 255;
-        const double high = oscillate(setting, codes, 0, "").frequency;
+        const double high = upper.get();
         if (target_frequency < low && codes.band > 0 && step <= 0) {
             step = -1;
             --codes.band;
@@ -131,9 +134,10 @@ Preset find_preset(const Setting& setting) {
             highest = codes.offset;
     }
     codes.offset = lowest;
-    const auto centre = oscillate(setting, codes, 0, "");
     const double nudge = 0.02;
-    const auto raised = oscillate(setting, codes, nudge, "_kvco");
+    auto nudged = std::async(std::launch::async, [&setting, codes, nudge] { return oscillate(setting, codes, nudge, "_kvco"); });
+    const auto centre = oscillate(setting, codes, 0, "");
+    const auto raised = nudged.get();
     preset.frequency = centre.frequency;
     preset.vref = centre.vref;
     preset.kvco = oscillator_gain(centre.frequency, 0, raised.frequency, nudge);
@@ -269,6 +273,26 @@ Alignment align(const Pass& pass, double static_error) {
     return alignment;
 }
 
+// Leakage into vctrl with the pump off, at three control voltages
+std::vector<double> leakage_currents(const Setting& setting, const Codes& codes) {
+    std::vector<double> leaks;
+    for (const double forced : {0.15, setting.vdd / 2, setting.vdd - 0.15}) {
+        Settings leakage;
+        leakage.codes = codes;
+        leakage.codes.icp = 255;
+        leakage.pump = Settings::Pump::deck;
+        leakage.parameters = {{"vctrl_forced", forced}};
+        Transient run;
+        run.stop = 8e-9;
+        run.max_step = 20e-12;
+        const auto traces = run_transient(setting, "leakage_" + std::to_string(std::lround(forced * 1000)),
+                                          deck("loop_leakage"), run, {"i(Vforce)"},
+                                          {{"settings.inc", leakage.text()}});
+        leaks.push_back(mean_over(find_trace(traces, "i(Vforce)"), 6e-9, 8e-9));
+    }
+    return leaks;
+}
+
 int loop_bench(const Setting& setting) {
     const double res_scale = corner_parameter("res_scale");
 
@@ -282,6 +306,15 @@ int loop_bench(const Setting& setting) {
     figure("icp", preset.codes.icp);
     figure("kvco_ghz_per_v", preset.kvco * 1e-9);
     figure("vctrl_preset_v", preset.control);
+
+    // Characterise the loop for the model and measure the leakage meanwhile,
+    // because neither needs the runs below
+    progress("characterising the loop at its codes for the model, and the leakage into vctrl");
+    auto characterised = std::async(std::launch::async, [&setting, codes = preset.codes] {
+        return for_held_codes(phase_step_parameters(setting, codes), codes);
+    });
+    auto leakage = std::async(std::launch::async,
+                              [&setting, codes = preset.codes] { return leakage_currents(setting, codes); });
 
     // Take the analog part's operating point
     Settings analog;
@@ -365,6 +398,19 @@ int loop_bench(const Setting& setting) {
     in_lock.pump_on = alignment.aligned_edge + 300e-12;
     in_lock.parameters = {{"reference_start", alignment.reference_start}, {"reference_step", 0}, {"step_time", 1}};
     in_lock.initial_conditions = loop_start(start_point, final_pass.control, true);
+
+    // Step the reference phase by 20 ps two cycles after the loop closes, in
+    // a run beside the transistor run, which is its baseline
+    Settings stepped = in_lock;
+    stepped.parameters = {{"reference_start", alignment.reference_start},
+                          {"reference_step", phase_step},
+                          {"step_time", step_time}};
+    progress("phase-step run, 20 ps at " + std::to_string(step_edge * 1e9) + " ns");
+    const std::vector<std::string> step_vectors = {"v(ref)", "v(fb)", "v(vctrl)"};
+    auto step_run = std::async(std::launch::async, [&] {
+        return run_transient(setting, "loop_phase_step", deck("loop"), loop_run(step_stop, 2.5e-12, step_vectors),
+                             step_vectors, {{"settings.inc", stepped.text()}});
+    });
     progress("transistor run, pump on at " + std::to_string(in_lock.pump_on * 1e9) + " ns");
     const std::vector<std::string> check_vectors = {"v(ref)", "v(fb)", "v(vctrl)", "i(Vdd)"};
     const auto checking = run_transient(setting, "loop_transistors", deck("loop"),
@@ -416,16 +462,8 @@ int loop_bench(const Setting& setting) {
     figure("power_mw", supply_power(find_trace(checking, "i(Vdd)"), setting.vdd, window_start,
                                     reference_edges.back()) * 1e3);
 
-    // Step the reference phase by 20 ps two cycles after the loop closes
-    Settings stepped = in_lock;
-    stepped.parameters = {{"reference_start", alignment.reference_start},
-                          {"reference_step", phase_step},
-                          {"step_time", step_time}};
-    progress("phase-step run, 20 ps at " + std::to_string(step_edge * 1e9) + " ns");
-    const std::vector<std::string> step_vectors = {"v(ref)", "v(fb)", "v(vctrl)"};
-    const auto stepping = run_transient(setting, "loop_phase_step", deck("loop"),
-                                        loop_run(step_stop, 2.5e-12, step_vectors), step_vectors,
-                                        {{"settings.inc", stepped.text()}});
+    // Take the phase-step run
+    const auto stepping = step_run.get();
     const auto& step_reference = find_trace(stepping, "v(ref)");
     const auto step_record = phase_errors(rising(setting, stepping, "v(ref)"), rising(setting, stepping, "v(fb)"),
                                           step_reference.time.front(), step_reference.time.back());
@@ -463,8 +501,7 @@ int loop_bench(const Setting& setting) {
     // A model that cannot run prints no step_error_pct, so its row fails
     // while the lock figures above stand
     try {
-        progress("characterising the loop at its codes for the model");
-        const auto parameters = for_held_codes(phase_step_parameters(setting, preset.codes), preset.codes);
+        const auto parameters = characterised.get();
         const auto modelled = model_step_response(parameters, preset.codes, phase_step, judged_cycles);
         std::ofstream table(setting.dir + "/step_agreement.csv");
         table << "cycle,transistors_ps,model_ps\n";
@@ -480,24 +517,9 @@ int loop_bench(const Setting& setting) {
     const bool locked = lock.locked && verdict.locked && response.right_sign && step_record.slips == 0;
     figure("locked", locked ? 1 : 0);
 
-    // Measure leakage into vctrl with the pump off, at three control voltages
+    // Take the leakage into vctrl
     try {
-        std::vector<double> leaks;
-        for (const double forced : {0.15, setting.vdd / 2, setting.vdd - 0.15}) {
-            Settings leakage;
-            leakage.codes = preset.codes;
-            leakage.codes.icp = 255;
-            leakage.pump = Settings::Pump::deck;
-            leakage.parameters = {{"vctrl_forced", forced}};
-            Transient run;
-            run.stop = 8e-9;
-            run.max_step = 20e-12;
-            const auto traces = run_transient(setting, "leakage_" + std::to_string(std::lround(forced * 1000)),
-                                              deck("loop_leakage"), run, {"i(Vforce)"},
-                                              {{"settings.inc", leakage.text()}});
-            leaks.push_back(mean_over(find_trace(traces, "i(Vforce)"), 6e-9, 8e-9));
-        }
-        figure("leak_vctrl_na", largest_magnitude(leaks) * 1e9);
+        figure("leak_vctrl_na", largest_magnitude(leakage.get()) * 1e9);
         figure("leak_failed", 0);
     } catch (const std::runtime_error& error) {
         progress(std::string("leakage into vctrl not measured: ") + error.what());

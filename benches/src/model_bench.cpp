@@ -2,6 +2,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <future>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -32,10 +33,9 @@ BoundTable read_bounds() {
     return parse_bounds_include(text.str());
 }
 
-// The corner's tuning at another temperature, for the warming case. The
-// header is copied with its .temp line changed, and SIGNOFF_TEMP follows it
-// for the duration of the runs because the characterisation reads it there.
-Parameters at_temperature(const Setting& setting, const Parameters& nominal, double celsius, const std::string& name) {
+// The corner's tuning at another temperature, for the warming case, from a
+// copy of the header with its .temp line changed
+Parameters tuning_at(const Setting& setting, double celsius, const std::string& name) {
     Setting shifted = setting;
     shifted.dir = setting.dir + "/" + name;
     std::filesystem::create_directories(shifted.dir);
@@ -50,20 +50,14 @@ Parameters at_temperature(const Setting& setting, const Parameters& nominal, dou
     output << std::regex_replace(text.str(), temperature_line, ".temp " + std::to_string(celsius));
     output.close();
 
-    const char* saved = std::getenv("SIGNOFF_TEMP");
-    const std::string restore = saved ? saved : "";
-    setenv("SIGNOFF_TEMP", std::to_string(celsius).c_str(), 1);
     CharacteriseOptions options;
     options.poles = options.supply = options.pump = options.filter = options.noise = options.delays = false;
-    Parameters tuning;
-    try {
-        tuning = characterise(shifted, options);
-    } catch (...) {
-        setenv("SIGNOFF_TEMP", restore.c_str(), 1);
-        throw;
-    }
-    setenv("SIGNOFF_TEMP", restore.c_str(), 1);
+    options.temperature_c = celsius;
+    return characterise(shifted, options);
+}
 
+// The nominal parameters with the tuning of another temperature
+Parameters at_temperature(const Parameters& nominal, const Parameters& tuning, double celsius, const std::string& name) {
     Parameters merged = nominal;
     merged.corner = nominal.corner + "_" + name;
     merged.temperature_c = celsius;
@@ -82,6 +76,16 @@ int model_bench(const Setting& setting) {
     (void)setting;
     throw std::runtime_error("the characterisation library (benches/src/characterise.hpp) is not built");
 #else
+    // Characterise the tuning at -40 and 125 C for the warming case beside
+    // the corner's own characterisation
+    const bool warming = setting.corner == "tt";
+    std::future<Parameters> cold_tuning, hot_tuning;
+    if (warming) {
+        progress("model: characterising the tuning at -40 and 125 C");
+        cold_tuning = std::async(std::launch::async, [&setting] { return tuning_at(setting, -40, "cold"); });
+        hot_tuning = std::async(std::launch::async, [&setting] { return tuning_at(setting, 125, "hot"); });
+    }
+
     // Characterise the blocks at this corner
     progress("model: characterising the blocks at " + setting.corner);
     const Parameters parameters = characterise(setting, CharacteriseOptions{});
@@ -98,11 +102,10 @@ int model_bench(const Setting& setting) {
         [](const std::string& text) { progress("model: " + text); });
 
     // Warm from -40 to 125 C on the typical transistors
-    if (setting.corner == "tt") {
+    if (warming) {
         try {
-            progress("model: characterising the tuning at -40 and 125 C");
-            const Parameters cold = at_temperature(setting, parameters, -40, "cold");
-            const Parameters hot = at_temperature(setting, parameters, 125, "hot");
+            const Parameters cold = at_temperature(parameters, cold_tuning.get(), -40, "cold");
+            const Parameters hot = at_temperature(parameters, hot_tuning.get(), 125, "hot");
             report_warming(
                 cold, hot, table, controller, [](const std::string& name, double value) { figure(name.c_str(), value); },
                 [](const std::string& text) { progress("model: " + text); });

@@ -92,7 +92,7 @@ make test     # runs the measurement, model, comparator, mismatch, V-to-I and lo
 make lock     # runs the closed loop on transistors at the typical corner
 ```
 
-`make lock` takes about 40 minutes of one core. Other targets:
+`make lock` takes about 26 minutes at tt, with at most three ngspice runs side by side (run build/int/loop_tt, 36 CPU minutes). Other targets:
 
 | Target | What it does |
 |---|---|
@@ -140,8 +140,10 @@ peak. `locked` is 1 only when all of these hold, with no slip in the
 phase-step run either. Power is the supply's mean over the transistor run's
 last eight reference periods, with the 20 fF tile load.
 
-The bench then characterises the loop at its own codes (pump currents,
-filter, tuning about the codes and the V-to-I pole) and runs the model's
+While the pump-off passes and the settling run go on, the bench
+characterises the loop at its own codes (pump currents, filter, tuning about
+the codes and the V-to-I pole) and measures the leakage, and it runs the
+transistor and phase-step runs side by side. It then runs the model's
 response to the same 20 ps step. `step_error_pct` is the largest difference
 of the two responses over the ten cycles, as a share of the step.
 
@@ -150,7 +152,7 @@ of the two responses over the ten cycles, as a share of the step.
 | Bench | What it runs | Figures |
 |---|---|---|
 | `ring` | both ends of all 16 bands with vctrl at vref (`benches/oscillator.sp`), and the control window at the middle band | `f_low_ghz`, `f_high_ghz`, `overlap_min_pct`, `window_*` |
-| `model` | the characterisation decks in `benches/characterise/`, then the linearised loop and the event-driven model around the Verilated `pll_ctrl` at N = 8 to 16 | `pm_min_deg`, `bw_min_mhz`, `bw_max_mhz`, `jitter_rms_ps`, `nstep_*`, `cal_*`, `case_*` |
+| `model` | the characterisation decks in `benches/characterise/` (the groups that do not depend on each other side by side, one thread each ngspice run), then the linearised loop and the event-driven model around the Verilated `pll_ctrl` at N = 8 to 16 | `pm_min_deg`, `bw_min_mhz`, `bw_max_mhz`, `jitter_rms_ps`, `nstep_*`, `cal_*`, `case_*` |
 | `mismatch` | 20 fixed seeds of delvtrand on the bias, PFD, pump and filter; the phase at which the pump's net charge a cycle is zero, at three control voltages | `spe_max_ps`, `leak_max_na` |
 | `comparator` | 20 fixed seeds on the comparator; the untrimmed offset, the trim code that the logic's search takes and the residual | `offset_sigma_mv`, `residual_max_mv`, `search_step_move_pct` |
 | `vi` | the V-to-I's offset steps and DNL over 20 seeds, the ring's move for 10 mV on vdd at 10 MHz, and the drift at fixed codes from -40 to 125 C | `offset_step_pct`, `supply_move_pct`, `temp_drift_pct` |
