@@ -18,6 +18,7 @@
 #include "analysis.hpp"
 #include "first_cut.hpp"
 #include "loop_model.hpp"
+#include "report.hpp"
 #include "verilated_controller.hpp"
 
 using namespace pll::model;
@@ -810,6 +811,34 @@ void drift(Loop& loop, int ratio) {
     check(loop.probe.slips == slips_before && loop.locked(), name + ": no slip, lock held");
 }
 
+// The warming case's verdict, on the first-cut corner: a ring that drifts
+// 0.5 % as it warms keeps lock, and one that drifts 60 %, far past what the
+// offset's span and the control window can take, loses it
+void warming_verdict() {
+    const BoundTable table = compiled_table();
+    const Parameters cold = testing::first_cut();
+    for (const double drift : {1.005, 1.6}) {
+        const std::string name = "warming by " + std::to_string(std::lround((drift - 1) * 1000) / 10.0).substr(0, 4) + " %";
+        Parameters hot = cold;
+        hot.corner = cold.corner + "_hot";
+        for (double& current : hot.band_current_a) current *= drift;
+        VerilatedController controller;
+        double lost = -1, error_ps = -1;
+        report_warming(
+            cold, hot, table, controller,
+            [&](const std::string& figure, double value) {
+                if (figure == "case_warm_lock_lost") lost = value;
+                if (figure == "case_warm_error_ps") error_ps = value;
+            },
+            [&](const std::string& text) { progress(name + ": " + text); });
+        progress(name + ": largest error " + std::to_string(error_ps) + " ps");
+        if (drift < 1.1)
+            check(lost == 0, name + ": lock held");
+        else
+            check(lost == 1, name + ": lock lost");
+    }
+}
+
 // Calibration that cannot succeed
 void calibration_fails(bool empty_bounds) {
     const std::string name = empty_bounds ? "empty bounds" : "every code unlocked";
@@ -903,6 +932,11 @@ int main(int argc, char** argv) {
                 progress("N step from 12 to 14");
                 n_step(loop);
             }
+        }
+
+        if (selected("warming")) {
+            progress("warming verdict");
+            warming_verdict();
         }
 
         if (selected("empty")) {

@@ -123,12 +123,18 @@ struct LoopModel::State {
         return f;
     }
 
-    double pump_current() const {
+    // Pump current at a control voltage. Past the characterised window each
+    // source runs out of headroom toward its rail, so vctrl stays between
+    // the rails and a loop pushed beyond its window loses lock.
+    double pump_current(double at_vctrl) const {
         double current = parameters.vctrl_leakage_a;
         if (codes.pump_en) {
             const int code = std::clamp(codes.icp, 0, dac_codes - 1);
-            if (up) current += parameters.icp_up_a[code];
-            if (down) current -= parameters.icp_down_a[code];
+            const double up_room =
+                std::clamp((parameters.vdd_v - at_vctrl) / (parameters.vdd_v - parameters.control_high_v), 0.0, 1.0);
+            const double down_room = std::clamp(at_vctrl / parameters.control_low_v, 0.0, 1.0);
+            if (up) current += parameters.icp_up_a[code] * up_room;
+            if (down) current -= parameters.icp_down_a[code] * down_room;
         }
         return current;
     }
@@ -150,7 +156,7 @@ struct LoopModel::State {
             next.vctrl = next.vseries = parameters.vref_v;
         } else {
             // Closed form: the total charge ramps and the difference across R relaxes
-            const double current = pump_current();
+            const double current = pump_current(vctrl);
             const double charge = c3 * vctrl + c * vseries;
             const double tau = r * c * c3 / (c + c3);
             const double settled = current * r * c / (c + c3);
@@ -159,6 +165,11 @@ struct LoopModel::State {
             const double difference = settled + start * decay;
             next.vctrl = (charge + current * h + c * difference) / (c + c3);
             next.vseries = next.vctrl - difference;
+
+            // Hold both nodes between the rails, which a step longer than the
+            // headroom's ramp could cross
+            next.vctrl = std::clamp(next.vctrl, 0.0, parameters.vdd_v);
+            next.vseries = std::clamp(next.vseries, 0.0, parameters.vdd_v);
             const double mean_difference = settled + (h > 0 ? start * tau * (1 - decay) / h : start);
             mean_vctrl = (charge + 0.5 * current * h + c * mean_difference) / (c + c3);
         }

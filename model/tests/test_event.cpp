@@ -198,3 +198,18 @@ TEST_CASE("a ring frequency past 1 THz stops the run instead of stalling it") {
     model.blend_with(broken, 1.0);
     check::throws([&] { model.run_cycles(10); }, "absurd ring frequency");
 }
+
+TEST_CASE("a ring the loop cannot reach drives vctrl past its window and stops it at the rail") {
+    for (const double scale : {0.3, 3.0}) {
+        Parameters p = second_order();
+        for (double& current : p.band_current_a) current *= scale;
+        testing::FixedController controller(codes(60, 60, 1));
+        LoopModel model(p, controller, quiet(0));
+        model.run_until(3e-6);
+        const double vctrl = model.vctrl_v();
+        if (scale < 1)
+            check::require(vctrl > p.control_high_v && vctrl <= p.vdd_v, "a slow ring holds vctrl between the window's top and vdd");
+        else
+            check::require(vctrl < p.control_low_v && vctrl >= 0, "a fast ring holds vctrl between 0 and the window's bottom");
+    }
+}
