@@ -1,26 +1,28 @@
-* V-to-I offset bit weights at three bands
+* V-to-I offset sweep at three bands
 * The bench command includes a generated setting ahead of this deck, with the band and gain
-* words of the three chains (low_band, middle_band, high_band, gain) and fast_settle0.
+* words of the three chains (low_band, middle_band, high_band, gain), fast_settle0 and the
+* offset drivers.
 * Each chain has its own bias and ring, and a probe device copies one NMOS starving
 * device of the ring with its drain held at half of vdd.
 
 * Supply
 Vdd vdd 0 {vdd}
-* 1 GOhm from every node to ground, as in the oscillator deck. It moves a bit weight by under 1 %
+* 1 GOhm from every node to ground, as in the oscillator deck. It moves an offset step by under 1 %
 * of an LSB.
 .option rshunt=1e9
+* Converge to 1e-4. At the default 1e-3 the point at code 255 settled up to 11 % of the
+* offset's full scale away from its solution (the 250 kOhm filter node 3 to 5 mV off), and
+* the error moved with device draws far from the offset path, such as a band switch that is
+* off. At 2e-5 and 1e-5 some seeds' sweeps failed or still kept a wrong point, so the bench
+* sweeps both ways and settles any point where the two part by a third sweep at 2e-5.
+.option reltol=1e-4
 
-* Offset word by index, swept by Vword: index 0 is code 0, index 1 to 8 is bit 0 to 7 alone,
-* and index 9 is code 255. One driver a bit is shared by the three chains.
-Vword word 0 0
-Boffset0 offset0_drive 0 V={vdd}*(u(0.5-abs(v(word)-1))+u(v(word)-8.5))
-Boffset1 offset1_drive 0 V={vdd}*(u(0.5-abs(v(word)-2))+u(v(word)-8.5))
-Boffset2 offset2_drive 0 V={vdd}*(u(0.5-abs(v(word)-3))+u(v(word)-8.5))
-Boffset3 offset3_drive 0 V={vdd}*(u(0.5-abs(v(word)-4))+u(v(word)-8.5))
-Boffset4 offset4_drive 0 V={vdd}*(u(0.5-abs(v(word)-5))+u(v(word)-8.5))
-Boffset5 offset5_drive 0 V={vdd}*(u(0.5-abs(v(word)-6))+u(v(word)-8.5))
-Boffset6 offset6_drive 0 V={vdd}*(u(0.5-abs(v(word)-7))+u(v(word)-8.5))
-Boffset7 offset7_drive 0 V={vdd}*(u(0.5-abs(v(word)-8))+u(v(word)-8.5))
+* Offset word by index. The generated setting holds one driver a bit, Boffset0 to Boffset7
+* on nodes offset0_drive to offset7_drive, shared by the three chains. Sweeping Vup walks
+* the index up, and sweeping Vdown with Vup at the last index walks it down again.
+Vup up 0 0
+Vdown down 0 0
+Bword word 0 V=v(up)-v(down)
 Roffset0 offset0_drive offset0 1k
 Roffset1 offset1_drive offset1 1k
 Roffset2 offset2_drive offset2 1k

@@ -3,7 +3,10 @@
 + offset0 offset1 offset2 offset3 offset4 offset5 offset6 offset7 band0 band1 band2 band3 fast_settle vbn vbp
 
 * Bias input diode, 1.25 uA a fin at 10 uA
-Nmn_bias ibias_vi ibias_vi vss vss nmos_lvt l=40n nfin=8
+* Every copy of it drops 50 mV in a source resistor, which halves the copy error of a
+* 15 mV threshold offset against these weak-inversion devices.
+Nmn_bias ibias_vi ibias_vi bias_source vss nmos_lvt l=40n nfin=8
+Rbias bias_source vss {5k*res_scale}
 * Keep about 40 nA in the tails while the bias block passes through its zero-current state.
 * Without it the operating point failed at band 14, offset 255 with fast transistors, -40 C and
 * R and C at 1.2. The extra 0.4 % reaches the fixed current as well, far inside its corner spread.
@@ -20,7 +23,8 @@ Rdivide_bottom half vss {300k*res_scale}
 * 25 us after power-up. The resistor is kept low because operating points and DC sweeps under
 * mismatch went wrong or failed with 1 MOhm and more on this node.
 * 16 fins copy 20 uA from the 8-fin bias diode
-Nmn_fixed_sink fixed_gate ibias_vi vss vss nmos_lvt l=40n nfin=16
+Nmn_fixed_sink fixed_gate ibias_vi fixed_source vss nmos_lvt l=40n nfin=16
+Rfixed_sink fixed_source vss {2.5k*res_scale}
 * Long channels lower the flicker noise and gm/Id of the copy pair
 Nmp_fixed_pass fixed_gate fixed_gate vdd vdd pmos_lvt l=200n nfin=8
 Rfixed_filter fixed_gate fixed_filtered {250k*res_scale}
@@ -62,7 +66,10 @@ Nmn_settle offset_gate fast_settle offset_filtered vss nmos_lvt l=20n nfin=32
 Nmp_offset_copy band_ref offset_filtered vdd vdd pmos_lvt l=40n nfin=9
 
 * Band reference diode
-Nmn_band_ref band_ref band_ref vss vss nmos_lvt l=40n nfin=56
+* The band sinks and this diode are 80 nm long, which lowers their gm/Id and with it the
+* copy error of a threshold offset. 160 nm here and in the DAC copy cost 11 % of the current
+* at band 15, offset 255.
+Nmn_band_ref band_ref band_ref vss vss nmos_lvt l=80n nfin=56
 
 * Band cells, 10 % apart, base cell always on
 * Cell k adds round(40*1.1^k) - round(40*1.1^(k-1)) fins and is switched by band >= k,
@@ -70,9 +77,9 @@ Nmn_band_ref band_ref band_ref vss vss nmos_lvt l=40n nfin=56
 * 10 MOhm ties each node between two series switches to dac, and each sink's drain to vss.
 * Left floating between open switches (and, while the bias is dead, an off sink), those nodes
 * stopped the operating point from converging at some band codes.
-Nmn_band0 dac band_ref vss vss nmos_lvt l=40n nfin=40
+Nmn_band0 dac band_ref vss vss nmos_lvt l=80n nfin=40
 * band 1 and up, 4 fins
-Nmn_band1 band1_sink band_ref vss vss nmos_lvt l=40n nfin=4
+Nmn_band1 band1_sink band_ref vss vss nmos_lvt l=80n nfin=4
 Nmn_band1_s1 dac band3 band1_sink vss nmos_lvt l=20n nfin=4
 Nmn_band1_s2 dac band2 band1_sink vss nmos_lvt l=20n nfin=4
 Nmn_band1_s3 dac band1 band1_sink vss nmos_lvt l=20n nfin=4
@@ -80,14 +87,14 @@ Nmn_band1_s4 dac band0 band1_sink vss nmos_lvt l=20n nfin=4
 Cwire_band1_sink band1_sink vss {0.15f*wire_scale}
 Rkeep_band1_sink band1_sink vss {10meg*res_scale}
 * band 2 and up, 4 fins
-Nmn_band2 band2_sink band_ref vss vss nmos_lvt l=40n nfin=4
+Nmn_band2 band2_sink band_ref vss vss nmos_lvt l=80n nfin=4
 Nmn_band2_s1 dac band3 band2_sink vss nmos_lvt l=20n nfin=4
 Nmn_band2_s2 dac band2 band2_sink vss nmos_lvt l=20n nfin=4
 Nmn_band2_s3 dac band1 band2_sink vss nmos_lvt l=20n nfin=4
 Cwire_band2_sink band2_sink vss {0.15f*wire_scale}
 Rkeep_band2_sink band2_sink vss {10meg*res_scale}
 * band 3 and up, 5 fins
-Nmn_band3 band3_sink band_ref vss vss nmos_lvt l=40n nfin=5
+Nmn_band3 band3_sink band_ref vss vss nmos_lvt l=80n nfin=5
 Nmn_band3_s1 dac band3 band3_sink vss nmos_lvt l=20n nfin=5
 Nmn_band3_s2 dac band2 band3_sink vss nmos_lvt l=20n nfin=5
 Cwire_band3_m3 band3_m3 vss {0.15f*wire_scale}
@@ -97,13 +104,13 @@ Nmn_band3_s5 band3_m3 band0 band3_sink vss nmos_lvt l=20n nfin=5
 Cwire_band3_sink band3_sink vss {0.15f*wire_scale}
 Rkeep_band3_sink band3_sink vss {10meg*res_scale}
 * band 4 and up, 6 fins
-Nmn_band4 band4_sink band_ref vss vss nmos_lvt l=40n nfin=6
+Nmn_band4 band4_sink band_ref vss vss nmos_lvt l=80n nfin=6
 Nmn_band4_s1 dac band3 band4_sink vss nmos_lvt l=20n nfin=6
 Nmn_band4_s2 dac band2 band4_sink vss nmos_lvt l=20n nfin=6
 Cwire_band4_sink band4_sink vss {0.15f*wire_scale}
 Rkeep_band4_sink band4_sink vss {10meg*res_scale}
 * band 5 and up, 5 fins
-Nmn_band5 band5_sink band_ref vss vss nmos_lvt l=40n nfin=5
+Nmn_band5 band5_sink band_ref vss vss nmos_lvt l=80n nfin=5
 Nmn_band5_s1 dac band3 band5_sink vss nmos_lvt l=20n nfin=5
 Cwire_band5_m2 band5_m2 vss {0.15f*wire_scale}
 Rkeep_band5_m2 band5_m2 dac {10meg*res_scale}
@@ -113,7 +120,7 @@ Nmn_band5_s5 band5_m2 band0 band5_sink vss nmos_lvt l=20n nfin=5
 Cwire_band5_sink band5_sink vss {0.15f*wire_scale}
 Rkeep_band5_sink band5_sink vss {10meg*res_scale}
 * band 6 and up, 7 fins
-Nmn_band6 band6_sink band_ref vss vss nmos_lvt l=40n nfin=7
+Nmn_band6 band6_sink band_ref vss vss nmos_lvt l=80n nfin=7
 Nmn_band6_s1 dac band3 band6_sink vss nmos_lvt l=20n nfin=7
 Cwire_band6_m2 band6_m2 vss {0.15f*wire_scale}
 Rkeep_band6_m2 band6_m2 dac {10meg*res_scale}
@@ -122,7 +129,7 @@ Nmn_band6_s4 band6_m2 band1 band6_sink vss nmos_lvt l=20n nfin=7
 Cwire_band6_sink band6_sink vss {0.15f*wire_scale}
 Rkeep_band6_sink band6_sink vss {10meg*res_scale}
 * band 7 and up, 7 fins
-Nmn_band7 band7_sink band_ref vss vss nmos_lvt l=40n nfin=7
+Nmn_band7 band7_sink band_ref vss vss nmos_lvt l=80n nfin=7
 Nmn_band7_s1 dac band3 band7_sink vss nmos_lvt l=20n nfin=7
 Cwire_band7_m2 band7_m2 vss {0.15f*wire_scale}
 Rkeep_band7_m2 band7_m2 dac {10meg*res_scale}
@@ -134,12 +141,12 @@ Nmn_band7_s6 band7_m4 band0 band7_sink vss nmos_lvt l=20n nfin=7
 Cwire_band7_sink band7_sink vss {0.15f*wire_scale}
 Rkeep_band7_sink band7_sink vss {10meg*res_scale}
 * band 8 and up, 8 fins
-Nmn_band8 band8_sink band_ref vss vss nmos_lvt l=40n nfin=8
+Nmn_band8 band8_sink band_ref vss vss nmos_lvt l=80n nfin=8
 Nmn_band8_s1 dac band3 band8_sink vss nmos_lvt l=20n nfin=8
 Cwire_band8_sink band8_sink vss {0.15f*wire_scale}
 Rkeep_band8_sink band8_sink vss {10meg*res_scale}
 * band 9 and up, 8 fins
-Nmn_band9 band9_sink band_ref vss vss nmos_lvt l=40n nfin=8
+Nmn_band9 band9_sink band_ref vss vss nmos_lvt l=80n nfin=8
 Cwire_band9_m1 band9_m1 vss {0.15f*wire_scale}
 Rkeep_band9_m1 band9_m1 dac {10meg*res_scale}
 Nmn_band9_s2 dac band3 band9_m1 vss nmos_lvt l=20n nfin=8
@@ -149,7 +156,7 @@ Nmn_band9_s5 band9_m1 band0 band9_sink vss nmos_lvt l=20n nfin=8
 Cwire_band9_sink band9_sink vss {0.15f*wire_scale}
 Rkeep_band9_sink band9_sink vss {10meg*res_scale}
 * band 10 and up, 10 fins
-Nmn_band10 band10_sink band_ref vss vss nmos_lvt l=40n nfin=10
+Nmn_band10 band10_sink band_ref vss vss nmos_lvt l=80n nfin=10
 Cwire_band10_m1 band10_m1 vss {0.15f*wire_scale}
 Rkeep_band10_m1 band10_m1 dac {10meg*res_scale}
 Nmn_band10_s2 dac band3 band10_m1 vss nmos_lvt l=20n nfin=10
@@ -158,7 +165,7 @@ Nmn_band10_s4 band10_m1 band1 band10_sink vss nmos_lvt l=20n nfin=10
 Cwire_band10_sink band10_sink vss {0.15f*wire_scale}
 Rkeep_band10_sink band10_sink vss {10meg*res_scale}
 * band 11 and up, 10 fins
-Nmn_band11 band11_sink band_ref vss vss nmos_lvt l=40n nfin=10
+Nmn_band11 band11_sink band_ref vss vss nmos_lvt l=80n nfin=10
 Cwire_band11_m1 band11_m1 vss {0.15f*wire_scale}
 Rkeep_band11_m1 band11_m1 dac {10meg*res_scale}
 Nmn_band11_s2 dac band3 band11_m1 vss nmos_lvt l=20n nfin=10
@@ -170,7 +177,7 @@ Nmn_band11_s6 band11_m4 band0 band11_sink vss nmos_lvt l=20n nfin=10
 Cwire_band11_sink band11_sink vss {0.15f*wire_scale}
 Rkeep_band11_sink band11_sink vss {10meg*res_scale}
 * band 12 and up, 12 fins
-Nmn_band12 band12_sink band_ref vss vss nmos_lvt l=40n nfin=12
+Nmn_band12 band12_sink band_ref vss vss nmos_lvt l=80n nfin=12
 Cwire_band12_m1 band12_m1 vss {0.15f*wire_scale}
 Rkeep_band12_m1 band12_m1 dac {10meg*res_scale}
 Nmn_band12_s2 dac band3 band12_m1 vss nmos_lvt l=20n nfin=12
@@ -178,7 +185,7 @@ Nmn_band12_s3 band12_m1 band2 band12_sink vss nmos_lvt l=20n nfin=12
 Cwire_band12_sink band12_sink vss {0.15f*wire_scale}
 Rkeep_band12_sink band12_sink vss {10meg*res_scale}
 * band 13 and up, 12 fins
-Nmn_band13 band13_sink band_ref vss vss nmos_lvt l=40n nfin=12
+Nmn_band13 band13_sink band_ref vss vss nmos_lvt l=80n nfin=12
 Cwire_band13_m1 band13_m1 vss {0.15f*wire_scale}
 Rkeep_band13_m1 band13_m1 dac {10meg*res_scale}
 Nmn_band13_s2 dac band3 band13_m1 vss nmos_lvt l=20n nfin=12
@@ -190,7 +197,7 @@ Nmn_band13_s6 band13_m3 band0 band13_sink vss nmos_lvt l=20n nfin=12
 Cwire_band13_sink band13_sink vss {0.15f*wire_scale}
 Rkeep_band13_sink band13_sink vss {10meg*res_scale}
 * band 14 and up, 14 fins
-Nmn_band14 band14_sink band_ref vss vss nmos_lvt l=40n nfin=14
+Nmn_band14 band14_sink band_ref vss vss nmos_lvt l=80n nfin=14
 Cwire_band14_m1 band14_m1 vss {0.15f*wire_scale}
 Rkeep_band14_m1 band14_m1 dac {10meg*res_scale}
 Nmn_band14_s2 dac band3 band14_m1 vss nmos_lvt l=20n nfin=14
@@ -201,7 +208,7 @@ Nmn_band14_s5 band14_m3 band1 band14_sink vss nmos_lvt l=20n nfin=14
 Cwire_band14_sink band14_sink vss {0.15f*wire_scale}
 Rkeep_band14_sink band14_sink vss {10meg*res_scale}
 * band 15 and up, 15 fins
-Nmn_band15 band15_sink band_ref vss vss nmos_lvt l=40n nfin=15
+Nmn_band15 band15_sink band_ref vss vss nmos_lvt l=80n nfin=15
 Cwire_band15_m1 band15_m1 vss {0.15f*wire_scale}
 Rkeep_band15_m1 band15_m1 dac {10meg*res_scale}
 Nmn_band15_s2 dac band3 band15_m1 vss nmos_lvt l=20n nfin=15
@@ -217,7 +224,10 @@ Rkeep_band15_sink band15_sink vss {10meg*res_scale}
 
 * DAC current collector
 * Wide diode keeps the band switches and sinks in saturation at the top band
-Nmp_dac_diode dac dac vdd vdd pmos_lvt l=40n nfin=192
+Nmp_dac_diode dac dac dac_diode_source vdd pmos_lvt l=40n nfin=192
+* Degenerate the DAC copy, 60 mV at the top of band 15 and 14 mV at band 0
+* More cost the top band its headroom.
+Rdac_diode dac_diode_source vdd {180*res_scale}
 
 * Degenerated pair on vctrl and vref
 * Wide low-threshold devices hold the sources high enough to keep the tails saturated
@@ -227,13 +237,20 @@ Nmn_pair_ref pair_ref vref source_ref vss nmos_slvt l=20n nfin=96
 * Tail sinks of about 15 uA, so a mismatch of the pair's mirrors stays well under the least band current
 * The widest gain codes clip at the ends of the control window. Long channels because tail
 * conductance adds to the lowest gain.
-Nmn_tail_ctrl source_ctrl ibias_vi vss vss nmos_lvt l=100n nfin=25
-Nmn_tail_ref source_ref ibias_vi vss vss nmos_lvt l=100n nfin=25
+Nmn_tail_ctrl source_ctrl ibias_vi tail_ctrl_source vss nmos_lvt l=100n nfin=25
+Rtail_ctrl tail_ctrl_source vss {3.33k*res_scale}
+Nmn_tail_ref source_ref ibias_vi tail_ref_source vss nmos_lvt l=100n nfin=25
+Rtail_ref tail_ref_source vss {3.33k*res_scale}
 
 * Matched pair loads hold both drains at the same voltage at vctrl = vref
 * Wide enough to leave the input devices saturated at vctrl = vdd - 0.15 V
-Nmp_load_ctrl pair_ctrl pair_ctrl vdd vdd pmos_lvt l=40n nfin=48
-Nmp_load_ref pair_ref pair_ref vdd vdd pmos_lvt l=40n nfin=48
+* Degenerated by 25 mV at 15 uA, as are their copies below, because the pair's mirrors
+* decide the ring current at vctrl = vref under mismatch. 50 mV cut the gain at the top of
+* the control window by a fifth.
+Nmp_load_ctrl pair_ctrl pair_ctrl load_ctrl_source vdd pmos_lvt l=40n nfin=48
+Rload_ctrl load_ctrl_source vdd {1.65k*res_scale}
+Nmp_load_ref pair_ref pair_ref load_ref_source vdd pmos_lvt l=40n nfin=48
+Rload_ref load_ref_source vdd {1.65k*res_scale}
 
 * Degeneration conductance of 0.7 uS a gain step
 * The tails and input devices alone give the lowest gain.
@@ -249,13 +266,18 @@ Xgain7 source_ctrl source_ref gain7 vss vi_converter_degen resistance=11.16k wid
 
 * Sum the DAC and pair currents into the NMOS bias diode
 * DAC copied at 4/3
-Nmp_sum_dac vbn dac vdd vdd pmos_lvt l=40n nfin=256
+Nmp_sum_dac vbn dac sum_dac_source vdd pmos_lvt l=40n nfin=256
+Rsum_dac sum_dac_source vdd {135*res_scale}
 * Pair difference copied at 4 into the fourfold output diode, so the gain is unchanged and the
 * tails add nothing at vctrl = vref
-Nmp_sum_pair vbn pair_ctrl vdd vdd pmos_lvt l=40n nfin=192
-Nmp_return pair_return pair_ref vdd vdd pmos_lvt l=40n nfin=48
-Nmn_return_diode pair_return pair_return vss vss nmos_lvt l=40n nfin=24
-Nmn_return_sink vbn pair_return vss vss nmos_lvt l=40n nfin=96
+Nmp_sum_pair vbn pair_ctrl sum_pair_source vdd pmos_lvt l=40n nfin=192
+Rsum_pair sum_pair_source vdd {412.5*res_scale}
+Nmp_return pair_return pair_ref return_source vdd pmos_lvt l=40n nfin=48
+Rreturn return_source vdd {1.65k*res_scale}
+Nmn_return_diode pair_return pair_return return_diode_source vss nmos_lvt l=40n nfin=24
+Rreturn_diode return_diode_source vss {1.65k*res_scale}
+Nmn_return_sink vbn pair_return return_sink_source vss nmos_lvt l=40n nfin=96
+Rreturn_sink return_sink_source vss {412.5*res_scale}
 * Output diode at about 8 uA a fin at the top of band 15
 * Four fins where the first design had one, at four times the current, for a quarter of the relative noise
 Nmn_out_diode vbn vbn vss vss nmos_lvt l=40n nfin=96
@@ -285,13 +307,26 @@ Cwire_source_ref source_ref vss {0.15f*wire_scale}
 Cwire_pair_return pair_return vss {0.15f*wire_scale}
 Cwire_vbn vbn vss {0.15f*wire_scale}
 Cwire_vbp vbp vss {0.15f*wire_scale}
+Cwire_bias_source bias_source vss {0.15f*wire_scale}
+Cwire_fixed_source fixed_source vss {0.15f*wire_scale}
+Cwire_dac_diode_source dac_diode_source vss {0.15f*wire_scale}
+Cwire_sum_dac_source sum_dac_source vss {0.15f*wire_scale}
+Cwire_tail_ctrl_source tail_ctrl_source vss {0.15f*wire_scale}
+Cwire_tail_ref_source tail_ref_source vss {0.15f*wire_scale}
+Cwire_load_ctrl_source load_ctrl_source vss {0.15f*wire_scale}
+Cwire_load_ref_source load_ref_source vss {0.15f*wire_scale}
+Cwire_sum_pair_source sum_pair_source vss {0.15f*wire_scale}
+Cwire_return_source return_source vss {0.15f*wire_scale}
+Cwire_return_diode_source return_diode_source vss {0.15f*wire_scale}
+Cwire_return_sink_source return_sink_source vss {0.15f*wire_scale}
 .ends
 
 * Amplifier holding a resistor's top at a reference
 * Output falls when sense is below target, which opens the PMOS pass device.
 .subckt vi_converter_amplifier vdd vss target sense ibias out
-* Tail of one bias fin, 1.25 uA
-Nmn_tail tail ibias vss vss nmos_lvt l=40n nfin=1
+* Tail of one bias fin, 1.25 uA, degenerated like the bias diode
+Nmn_tail tail ibias tail_source vss nmos_lvt l=40n nfin=1
+Rtail tail_source vss {40k*res_scale}
 * Input pair, sense side drives the mirror diode
 Nmn_sense mirror sense tail vss nmos_lvt l=40n nfin=2
 Nmn_target out target tail vss nmos_lvt l=40n nfin=2
@@ -306,6 +341,7 @@ Rrest out vdd {100meg*res_scale}
 
 * Wire load
 Cwire_tail tail vss {0.15f*wire_scale}
+Cwire_tail_source tail_source vss {0.15f*wire_scale}
 Cwire_mirror mirror vss {0.15f*wire_scale}
 Cwire_out out vss {0.15f*wire_scale}
 .ends
@@ -313,8 +349,10 @@ Cwire_out out vss {0.15f*wire_scale}
 * Switched offset leg
 .subckt vi_converter_leg top enable vss resistance=1meg width=1
 * Switch at the bottom, so an open leg carries no current
+* RVT, because at ss and 125 C the open LVT switches of the upper legs leaked a few LSB each,
+* and their mismatch made steps of -2.6 LSB at codes 64 and 128 in some seeds.
 Rleg top middle {resistance*res_scale}
-Nmn_switch middle enable vss vss nmos_lvt l=40n nfin={width}
+Nmn_switch middle enable vss vss nmos_rvt l=40n nfin={width}
 
 * Wire load
 Cwire middle vss {0.15f*wire_scale}

@@ -6,12 +6,12 @@
 //   build/signoff/model-ss-rc08/spec/model/ss_cap_scale_0.8_res_scale_0.8/parameters.txt (characterise at ss (schematic), folder build/signoff/model-ss-rc08/spec/model/ss_cap_scale_0.8_res_scale_0.8/characterise)
 // Regenerate it with make bounds rather than editing it.
 // Indexed [zeta][speed class]; a set with MIN > MAX is empty.
-localparam logic [7:0] BOUND_ICP16_MIN [4][4] = '{'{8'd20, 8'd20, 8'd25, 8'd26}, '{8'd12, 8'd12, 8'd15, 8'd21}, '{8'd10, 8'd10, 8'd12, 8'd16}, '{8'd8, 8'd8, 8'd10, 8'd13}};
-localparam logic [7:0] BOUND_ICP16_MAX [4][4] = '{'{8'd23, 8'd23, 8'd30, 8'd33}, '{8'd18, 8'd18, 8'd23, 8'd26}, '{8'd15, 8'd15, 8'd18, 8'd19}, '{8'd12, 8'd12, 8'd13, 8'd14}};
-localparam logic [7:0] BOUND_GAIN_MIN [4][4] = '{'{8'd183, 8'd183, 8'd181, 8'd168}, '{8'd135, 8'd135, 8'd135, 8'd164}, '{8'd136, 8'd136, 8'd143, 8'd185}, '{8'd150, 8'd150, 8'd148, 8'd198}};
-localparam logic [7:0] BOUND_GAIN_MAX [4][4] = '{'{8'd244, 8'd244, 8'd248, 8'd250}, '{8'd255, 8'd255, 8'd253, 8'd247}, '{8'd255, 8'd255, 8'd246, 8'd254}, '{8'd253, 8'd253, 8'd255, 8'd253}};
+localparam logic [7:0] BOUND_ICP16_MIN [4][4] = '{'{8'd19, 8'd19, 8'd23, 8'd25}, '{8'd12, 8'd12, 8'd14, 8'd20}, '{8'd10, 8'd10, 8'd11, 8'd15}, '{8'd9, 8'd9, 8'd10, 8'd13}};
+localparam logic [7:0] BOUND_ICP16_MAX [4][4] = '{'{8'd22, 8'd22, 8'd28, 8'd33}, '{8'd18, 8'd18, 8'd22, 8'd26}, '{8'd15, 8'd15, 8'd17, 8'd18}, '{8'd12, 8'd12, 8'd13, 8'd14}};
+localparam logic [7:0] BOUND_GAIN_MIN [4][4] = '{'{8'd199, 8'd199, 8'd192, 8'd168}, '{8'd136, 8'd136, 8'd138, 8'd163}, '{8'd137, 8'd137, 8'd150, 8'd187}, '{8'd127, 8'd127, 8'd138, 8'd183}};
+localparam logic [7:0] BOUND_GAIN_MAX [4][4] = '{'{8'd255, 8'd255, 8'd255, 8'd249}, '{8'd240, 8'd240, 8'd255, 8'd246}, '{8'd237, 8'd237, 8'd252, 8'd255}, '{8'd235, 8'd235, 8'd239, 8'd235}};
 // Pump code at N = 8, 10, 12 and 14 is icp16 * PUMP_SCALE / 128 (128 at N = 16)
-localparam logic [7:0] PUMP_SCALE [4] = '{8'd127, 8'd130, 8'd131, 8'd130};
+localparam logic [7:0] PUMP_SCALE [4] = '{8'd126, 8'd129, 8'd128, 8'd127};
 // First background search step on each axis, in codes
 localparam logic [7:0] SEARCH_STEP_ICP16 = 8'd1;
-localparam logic [7:0] SEARCH_STEP_GAIN = 8'd24;
+localparam logic [7:0] SEARCH_STEP_GAIN = 8'd23;

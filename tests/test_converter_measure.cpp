@@ -70,37 +70,104 @@ TEST_CASE("a short, falling or garbled DAC transfer is refused") {
     check::throws([] { dac_linearity({1, 2, INFINITY}); }, "infinity");
 }
 
-TEST_CASE("bit weights of an ideal DAC give the ideal ramp") {
-    const auto transfer = transfer_from_bits(100, {102, 104, 108, 116, 132, 164, 228, 356});
-    check::require(transfer.size() == 256, "256 codes");
-    check::near(transfer[0], 100, 1e-12, "code 0");
-    check::near(transfer[127], 354, 1e-12, "code 127");
-    check::near(transfer[128], 356, 1e-12, "code 128");
-    check::near(transfer[255], 610, 1e-12, "code 255");
+// Codes of the V-to-I bench: both ends, and both sides of every carry
+const std::vector<int> carry_codes = {0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 254, 255};
+
+std::vector<double> sampled(const std::vector<double>& transfer) {
+    std::vector<double> values;
+    for (const int code : carry_codes) values.push_back(transfer[code]);
+    return values;
+}
+
+TEST_CASE("an ideal ramp sampled at its carries has unit steps") {
+    const auto result = sampled_steps(carry_codes, sampled(ramp()));
+    check::near(result.linearity.lsb, 2, 1e-12, "LSB");
+    check::near(result.linearity.smallest_step_lsb, 1, 1e-12, "smallest step");
+    check::near(result.linearity.worst_dnl_lsb, 0, 1e-12, "worst DNL");
+    check::near(result.largest_relative_step, 0.02, 1e-12, "first step of 2 on 100");
 }
 
 TEST_CASE("a light MSB shows as a step down at the middle carry") {
-    // The MSB at 127.5 LSB instead of 128
-    const auto transfer = transfer_from_bits(0, {1, 2, 4, 8, 16, 32, 64, 127.5});
-    check::near(transfer[128] - transfer[127], 0.5, 1e-12, "carry step");
-    check::near(transfer[129] - transfer[128], 1, 1e-12, "next step");
-    const auto linearity = dac_linearity(transfer);
-    check::require(linearity.worst_code == 127, "worst step at the carry");
+    // Binary DAC with the MSB at 126.5 LSB in place of 128
+    std::vector<double> transfer;
+    for (int code = 0; code < 256; ++code) transfer.push_back(100 + (code & 127) + (code & 128 ? 126.5 : 0));
+    const auto result = sampled_steps(carry_codes, sampled(transfer));
+    const double lsb = (transfer[255] - transfer[0]) / 255;
+    check::near(result.linearity.smallest_step_lsb, -0.5 / lsb, 1e-9, "carry step of -0.5");
+    check::require(result.linearity.worst_code == 127, "worst step at code 127");
 }
 
-TEST_CASE("missing or garbled bit weights are refused") {
-    check::throws([] { transfer_from_bits(0, {}); }, "no bits");
-    check::throws([] { transfer_from_bits(0, {1, std::numeric_limits<double>::quiet_NaN()}); }, "NaN weight");
-    check::throws([] { transfer_from_bits(INFINITY, {1, 2}); }, "infinite zero");
+TEST_CASE("steps between samples that are not adjacent codes are not judged") {
+    // A jump of 50 between codes 32 and 63 lies between samples, not in a step
+    auto transfer = ramp();
+    for (int code = 40; code < 256; ++code) transfer[code] += 50;
+    const auto result = sampled_steps(carry_codes, sampled(transfer));
+    check::near(result.linearity.lsb, (transfer[255] - transfer[0]) / 255, 1e-12, "LSB over the whole span");
+    check::near(result.linearity.worst_dnl_lsb, 1 - 2 / result.linearity.lsb, 1e-9, "unit steps all below the LSB");
 }
 
-TEST_CASE("the largest relative step is taken against the value below it") {
-    // Steps of 10 % and 5 %, in both orders
-    check::near(largest_relative_step({10, 11, 11.55}), 0.10, 1e-12, "10 % first");
-    check::near(largest_relative_step({10, 10.5, 11.55}), 0.10, 1e-12, "10 % last");
-    check::throws([] { largest_relative_step({5}); }, "one value");
-    check::throws([] { largest_relative_step({0, 1}); }, "zero value");
-    check::throws([] { largest_relative_step({1, std::numeric_limits<double>::quiet_NaN()}); }, "NaN");
+TEST_CASE("the worst DNL and relative step are picked whichever comes first") {
+    // A 3 LSB step at code 15 and a 2 LSB one at code 127, in both orders
+    for (const bool large_first : {true, false}) {
+        auto transfer = ramp();
+        for (auto& value : transfer) value += 900;
+        const int large = large_first ? 15 : 127, small = large_first ? 127 : 15;
+        for (int code = large + 1; code < 256; ++code) transfer[code] += 4;
+        for (int code = small + 1; code < 256; ++code) transfer[code] += 2;
+        const auto result = sampled_steps(carry_codes, sampled(transfer));
+        check::require(result.linearity.worst_code == static_cast<std::size_t>(large), "worst code at the large step");
+        check::near(result.linearity.largest_step_lsb, 6 / result.linearity.lsb, 1e-9, "largest step");
+        check::near(result.largest_relative_step, 6 / transfer[large], 1e-12, "relative step at the large one");
+    }
+}
+
+TEST_CASE("a step down at the top code is caught") {
+    auto transfer = ramp();
+    transfer[255] = transfer[254] - 1;
+    const auto result = sampled_steps(carry_codes, sampled(transfer));
+    check::require(result.linearity.smallest_step_lsb < 0, "negative smallest step");
+    check::require(result.linearity.worst_code == 254, "worst code 254");
+}
+
+TEST_CASE("missing, unordered or garbled samples are refused") {
+    const auto values = sampled(ramp());
+    check::throws([&] { sampled_steps(carry_codes, {values.begin(), values.end() - 1}); }, "a sample missing");
+    check::throws([&] { sampled_steps({0, 1, 1, 255}, {1, 2, 2, 9}); }, "a code twice");
+    check::throws([&] { sampled_steps({0, 2, 4, 255}, {1, 2, 3, 9}); }, "no adjacent codes");
+    check::throws([&] { sampled_steps({0, 1, 2}, {1, 2, 1}); }, "falling ends");
+    auto garbled = values;
+    garbled[5] = std::numeric_limits<double>::quiet_NaN();
+    check::throws([&] { sampled_steps(carry_codes, garbled); }, "NaN value");
+    check::throws([] { sampled_steps({0, 1, 2}, {0, 1, 2}); }, "relative step from zero");
+}
+
+TEST_CASE("two sweeps agree within the tolerance and part beyond it, whichever is higher") {
+    check::require(sweeps_agree({1, 2, 3}, {1.0001, 2, 2.9999}, 0.001), "within the tolerance");
+    check::require(!sweeps_agree({1, 2, 3}, {1, 2.1, 3}, 0.001), "down sweep higher");
+    check::require(!sweeps_agree({1, 2.1, 3}, {1, 2, 3}, 0.001), "up sweep higher");
+    check::require(!sweeps_agree({1, 2, 3}, {1, 2, 3.002}, 0.001), "last point");
+}
+
+TEST_CASE("missing or garbled sweeps are refused") {
+    check::throws([] { sweeps_agree({1, 2, 3}, {1, 2}, 0.001); }, "a point missing");
+    check::throws([] { sweeps_agree({1, std::numeric_limits<double>::quiet_NaN()}, {1, 2}, 0.001); }, "NaN");
+    check::throws([] { sweeps_agree({1, 2}, {1, 2}, 0); }, "zero tolerance");
+}
+
+TEST_CASE("a third sweep settles a parted point towards the sweep it agrees with") {
+    // Point 1 wrong in the upward sweep, point 2 wrong in the downward one
+    const auto result = settled_sweep({1, 5, 3, 4}, {1, 2, 9, 4}, {1, 2, 3, 4}, 0.001);
+    check::near(result[1], 2, 1e-12, "downward value where the upward one was off");
+    check::near(result[2], 3, 1e-12, "upward value where the downward one was off");
+    check::near(result[3], 4, 1e-12, "agreed value kept");
+    check::require(sweeps_agree({1, 2}, {1.0005, 2}, 0.001), "agree within the tolerance");
+    check::require(!sweeps_agree({1, 2}, {1, 2.01}, 0.001), "part beyond it");
+}
+
+TEST_CASE("a point that three sweeps give three ways is refused") {
+    check::throws([] { settled_sweep({1, 5, 3}, {1, 2, 3}, {1, 7, 3}, 0.001); }, "three values");
+    check::throws([] { settled_sweep({1, 5, 3}, {1, 2, 3}, {1, 2}, 0.001); }, "short third");
+    check::throws([] { settled_sweep({1, 5, 3}, {1, 2, 3}, {1, INFINITY, 3}, 0.001); }, "infinite third");
 }
 
 TEST_CASE("a 10 MHz sine of 4 MHz on 4 GHz fits to its amplitude and mean") {

@@ -16,7 +16,7 @@ Ibias vdd ibias_vi {bias_vi}
 Cbias ibias_vi 0 {0.15f*wire_scale}
 Rref_top vdd vref {100k*res_scale}
 Rref_bottom vref 0 {100k*res_scale}
-Cref vref 0 {2p*cap_scale}
+Cref vref 0 {8p*cap_scale}
 
 * Control voltage above vref, and code bits through 1 kOhm, all set by the
 * control section

@@ -5,6 +5,8 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <map>
+#include <mutex>
 #include <stdexcept>
 #include <tuple>
 
@@ -46,10 +48,15 @@ std::vector<Trace> run_oscillator(const Setting& setting, const std::string& nam
 
 Oscillation oscillate(const Setting& setting, const Codes& codes, double control_offset, const std::string& tag,
                       double expected_frequency) {
-    // Reuse a run already made at the same codes
+    // Reuse a run already made at the same codes. Runs go side by side, so
+    // the table is locked while it is read or written.
     static std::map<std::tuple<int, int, int, double>, Oscillation> made;
+    static std::mutex made_lock;
     const auto key = std::make_tuple(codes.band, codes.offset, codes.gain, control_offset);
-    if (const auto found = made.find(key); found != made.end()) return found->second;
+    {
+        const std::lock_guard<std::mutex> hold(made_lock);
+        if (const auto found = made.find(key); found != made.end()) return found->second;
+    }
 
     const std::string name = "osc_b" + std::to_string(codes.band) + "_o" + std::to_string(codes.offset) + "_g" +
                               std::to_string(codes.gain) + tag;
@@ -86,7 +93,10 @@ Oscillation oscillate(const Setting& setting, const Codes& codes, double control
     const auto& reference = find_trace(traces, "v(vref)");
     result.vref = mean_over(reference, settle, reference.time.back());
     progress(name + ": " + std::to_string(result.frequency * 1e-9) + " GHz");
-    made[key] = result;
+    {
+        const std::lock_guard<std::mutex> hold(made_lock);
+        made[key] = result;
+    }
     return result;
 }
 

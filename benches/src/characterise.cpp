@@ -14,6 +14,7 @@
 #include <future>
 #include <limits>
 #include <numeric>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 
@@ -448,10 +449,8 @@ struct Context {
 
 // Runs one deck of benches/characterise in a folder of its own, after
 // writing its settings.inc, and returns the folder
-std::string run_deck(Context& context, const std::string& deck, const std::string& name,
-                     const std::string& settings) {
-    const std::string path = context.root + "/benches/characterise/" + deck + ".sp";
-    if (access(path.c_str(), R_OK) != 0) fail("no deck " + path);
+std::string run_deck_once(Context& context, const std::string& path, const std::string& name,
+                          const std::string& settings) {
     const std::string folder = context.folder + "/" + name;
     make_folder(folder);
     {
@@ -477,6 +476,48 @@ std::string run_deck(Context& context, const std::string& deck, const std::strin
             fail("ngspice reported '" + line + "' in " + folder);
     }
     return folder;
+}
+
+std::string run_deck(Context& context, const std::string& deck, const std::string& name,
+                     const std::string& settings) {
+    const std::string path = context.root + "/benches/characterise/" + deck + ".sp";
+    if (access(path.c_str(), R_OK) != 0) fail("no deck " + path);
+
+    // Retry a deck from a copy in the run folder, first with the operating
+    // point started by gmin stepping (noopiter), then also at another node
+    // shunt. At ss with R and C at 0.8 one held ring point converged only
+    // with noopiter; 30 GOhm adds under 0.03 nA to any node.
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    const std::regex shunt(R"(\.option rshunt=[0-9.eE+-]+)");
+    const bool has_shunt = std::regex_search(text.str(), shunt);
+    const char* retries[] = {"$& noopiter", ".option rshunt=3e10 noopiter"};
+    for (int attempt = 0;; ++attempt) {
+        if (attempt == 0) {
+            try {
+                return run_deck_once(context, path, name, settings);
+            } catch (const std::runtime_error& error) {
+                if (!has_shunt) throw;
+                progress(std::string(error.what()) + "; running it again at another node shunt");
+            }
+            continue;
+        }
+        const std::string folder_name = name + "_shunt" + std::to_string(attempt);
+        make_folder(context.folder + "/" + folder_name);
+        const std::string copy = context.folder + "/" + folder_name + "/deck.sp";
+        {
+            std::ofstream out(copy);
+            out << std::regex_replace(text.str(), shunt, retries[attempt - 1]);
+            if (!out) fail("cannot write " + copy);
+        }
+        try {
+            return run_deck_once(context, copy, folder_name, settings);
+        } catch (const std::runtime_error& error) {
+            if (attempt == 2) throw;
+            progress(std::string(error.what()) + "; running it again at another node shunt");
+        }
+    }
 }
 
 // Runs a transient deck whose settings depend on the largest step. These

@@ -2,6 +2,7 @@
 #include "converter_measure.hpp"
 
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
 #include <string>
 
@@ -40,26 +41,71 @@ DacLinearity dac_linearity(const std::vector<double>& values) {
     return result;
 }
 
-std::vector<double> transfer_from_bits(double zero, const std::vector<double>& single_bits) {
-    if (single_bits.empty() || single_bits.size() > 16) throw std::runtime_error("a DAC needs 1 to 16 bits");
-    require_finite(single_bits, "the bit values");
-    require_finite({zero}, "the zero-code value");
-    std::vector<double> transfer(std::size_t(1) << single_bits.size(), zero);
-    for (std::size_t code = 0; code < transfer.size(); ++code)
-        for (std::size_t bit = 0; bit < single_bits.size(); ++bit)
-            if ((code >> bit) & 1) transfer[code] += single_bits[bit] - zero;
-    return transfer;
+SampledSteps sampled_steps(const std::vector<int>& codes, const std::vector<double>& values) {
+    if (codes.size() != values.size()) throw std::runtime_error("sampled DAC: codes and values differ in length");
+    require_finite(values, "the sampled DAC transfer");
+    for (std::size_t index = 0; index + 1 < codes.size(); ++index)
+        if (codes[index + 1] <= codes[index]) throw std::runtime_error("sampled DAC: the codes do not rise");
+    if (codes.size() < 3) throw std::runtime_error("sampled DAC: fewer than three samples");
+
+    SampledSteps result;
+    auto& linearity = result.linearity;
+    linearity.lsb = (values.back() - values.front()) / static_cast<double>(codes.back() - codes.front());
+    if (!(linearity.lsb > 0)) throw std::runtime_error("sampled DAC: the transfer does not rise from its first to its last code");
+
+    // Judge each pair of samples on adjacent codes
+    linearity.largest_step_lsb = -INFINITY;
+    linearity.smallest_step_lsb = INFINITY;
+    linearity.worst_dnl_lsb = -1;
+    result.largest_relative_step = -INFINITY;
+    int pairs = 0;
+    for (std::size_t index = 0; index + 1 < codes.size(); ++index) {
+        if (codes[index + 1] != codes[index] + 1) continue;
+        ++pairs;
+        const double step = (values[index + 1] - values[index]) / linearity.lsb;
+        linearity.largest_step_lsb = std::fmax(linearity.largest_step_lsb, step);
+        linearity.smallest_step_lsb = std::fmin(linearity.smallest_step_lsb, step);
+        if (std::fabs(step - 1) > linearity.worst_dnl_lsb) {
+            linearity.worst_dnl_lsb = std::fabs(step - 1);
+            linearity.worst_code = static_cast<std::size_t>(codes[index]);
+        }
+        if (!(values[index] > 0)) throw std::runtime_error("sampled DAC: a relative step needs positive values");
+        result.largest_relative_step =
+            std::fmax(result.largest_relative_step, (values[index + 1] - values[index]) / values[index]);
+    }
+    if (pairs < 2) throw std::runtime_error("sampled DAC: fewer than two pairs of adjacent codes");
+    return result;
 }
 
-double largest_relative_step(const std::vector<double>& values) {
-    if (values.size() < 2) throw std::runtime_error("a relative step needs at least two codes");
-    require_finite(values, "the DAC transfer");
-    double largest = -INFINITY;
-    for (std::size_t code = 0; code + 1 < values.size(); ++code) {
-        if (!(values[code] > 0)) throw std::runtime_error("a relative step needs positive values");
-        largest = std::fmax(largest, (values[code + 1] - values[code]) / values[code]);
+bool sweeps_agree(const std::vector<double>& first, const std::vector<double>& second, double tolerance) {
+    if (first.size() != second.size()) throw std::runtime_error("the two sweeps differ in length");
+    require_finite(first, "a sweep");
+    require_finite(second, "a sweep");
+    if (!(tolerance > 0)) throw std::runtime_error("the sweep tolerance must be positive");
+    for (std::size_t point = 0; point < first.size(); ++point)
+        if (std::fabs(first[point] - second[point]) > tolerance) return false;
+    return true;
+}
+
+std::vector<double> settled_sweep(const std::vector<double>& up, const std::vector<double>& down,
+                                  const std::vector<double>& third, double tolerance) {
+    if (third.size() != up.size()) throw std::runtime_error("the third sweep differs in length");
+    sweeps_agree(up, down, tolerance);
+    require_finite(third, "the third sweep");
+    std::vector<double> result = up;
+    for (std::size_t point = 0; point < up.size(); ++point) {
+        if (std::fabs(up[point] - down[point]) <= tolerance) continue;
+        if (std::fabs(third[point] - up[point]) <= tolerance) continue;
+        if (std::fabs(third[point] - down[point]) <= tolerance) {
+            result[point] = down[point];
+            continue;
+        }
+        char text[128];
+        std::snprintf(text, sizeof text, "three sweeps disagree at point %zu (%.4g, %.4g, %.4g)", point, up[point],
+                      down[point], third[point]);
+        throw std::runtime_error(text);
     }
-    return largest;
+    return result;
 }
 
 SineFit fit_sine(const std::vector<double>& times, const std::vector<double>& values, double frequency) {

@@ -19,15 +19,32 @@ struct DacLinearity {
 // transfer whose last value is not above its first.
 DacLinearity dac_linearity(const std::vector<double>& values);
 
-// The whole transfer of a binary DAC from its value at code 0 and its value
-// with each bit alone set (bit 0 first), by superposition of the bit
-// weights. Throws on no bits, more than 16, or a value that is not finite.
-std::vector<double> transfer_from_bits(double zero, const std::vector<double>& single_bits);
+// Steps of a DAC sampled at some of its codes, judged at every pair of
+// samples on adjacent codes. The LSB is the mean step from the first sample
+// to the last.
+struct SampledSteps {
+    DacLinearity linearity;              // over the adjacent pairs only
+    double largest_relative_step = 0;    // largest adjacent step over the value below it
+};
 
-// Largest step between adjacent codes as a share of the value below it,
-// (values[k+1] - values[k]) / values[k]. Throws on fewer than two values, a
-// value that is not finite, or a value that is not positive.
-double largest_relative_step(const std::vector<double>& values);
+// Throws on unequal lengths, codes that do not rise, fewer than two adjacent
+// pairs, a value that is not finite, a transfer whose last sample is not
+// above its first, or a relative step taken from a value that is not positive.
+SampledSteps sampled_steps(const std::vector<int>& codes, const std::vector<double>& values);
+
+// Settles each point where the two sweeps part by a third run of the same
+// points: the value of whichever sweep the third agrees with. Throws as
+// agreed_sweep does, on a third of another length, or where the third agrees
+// with neither.
+std::vector<double> settled_sweep(const std::vector<double>& up, const std::vector<double>& down,
+                                  const std::vector<double>& third, double tolerance);
+
+// Whether two runs of the same DC sweep, one up and one down (given in the
+// order of the first), agree at every point within `tolerance`. The
+// operating-point search can stop short of a solution at some points, and
+// the two directions do not stop alike. Throws on unequal lengths, a value
+// that is not finite, or a tolerance that is not positive.
+bool sweeps_agree(const std::vector<double>& first, const std::vector<double>& second, double tolerance);
 
 // Least-squares fit of mean + a sin(2 pi f t) + b cos(2 pi f t) at a known
 // frequency f.

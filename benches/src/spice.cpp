@@ -131,8 +131,20 @@ std::vector<Trace> run_transient(const Setting& setting, const std::string& name
 
 std::map<std::string, double> run_operating_point(const Setting& setting, const std::string& name,
                                                   const std::string& circuit, const RunFiles& files) {
-    const std::string folder = setting.dir + "/" + name;
-    run_deck(setting, folder, name, circuit, "option numdgt=12\nop\nprint all > op.txt", files);
+    // Retry a failed operating point at the transient's other node shunts
+    const char* shunts[] = {"", "option rshunt=1e11\n", "option rshunt=3e10\n"};
+    std::string folder;
+    for (int attempt = 0;; ++attempt) {
+        folder = setting.dir + "/" + name + (attempt == 0 ? "" : "_retry" + std::to_string(attempt));
+        try {
+            run_deck(setting, folder, name, circuit,
+                     std::string("option numdgt=12\n") + shunts[attempt] + "op\nprint all > op.txt", files);
+            break;
+        } catch (const std::runtime_error& error) {
+            if (attempt == 2) throw;
+            std::fprintf(stderr, "pllbench: %s; running it again at another node shunt\n", error.what());
+        }
+    }
 
     // Read every node voltage
     std::ifstream file(folder + "/op.txt");

@@ -11,6 +11,7 @@
 #include "bench.hpp"
 #include "converter_measure.hpp"
 #include "measure.hpp"
+#include "trace.hpp"
 #include "variation.hpp"
 
 namespace pll {
@@ -27,7 +28,11 @@ const BandChain chains[] = {{"low", "low", 0}, {"middle", "mid", 8}, {"high", "h
 const int seeds = 20;
 const int codes_per_word = 256;
 const int offset_bits = 8;
-const int sweep_points = offset_bits + 2;  // code 0, each bit alone, code 255
+
+// Offset codes of the DC sweep: both ends and both sides of every carry. The
+// converter is not linear in its bit weights (the offset copy runs from weak
+// into moderate inversion), so the bench simulates each code it judges.
+const std::vector<int> sweep_codes = {0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 254, 255};
 
 std::string read_text(const std::string& path) {
     std::ifstream file(path);
@@ -35,11 +40,22 @@ std::string read_text(const std::string& path) {
     return std::string(std::istreambuf_iterator<char>(file), std::istreambuf_iterator<char>());
 }
 
-// Probe currents of the three chains over every offset code, assembled from
-// the bit weights by superposition, at one mismatch seed (0: none). The
-// largest gap between the assembled and the simulated code 255 goes to
-// `superposition_error`, as a share of the full-scale step.
-std::vector<std::vector<double>> offset_sweep(const Setting& setting, unsigned seed, double& superposition_error) {
+// Drivers of the offset word, one a bit, that set sweep_codes[index] while
+// Vword sits at index
+std::string offset_drivers() {
+    std::ostringstream text;
+    for (int bit = 0; bit < offset_bits; ++bit) {
+        text << "Boffset" << bit << " offset" << bit << "_drive 0 V={vdd}*(0";
+        for (std::size_t index = 0; index < sweep_codes.size(); ++index)
+            if ((sweep_codes[index] >> bit) & 1) text << "+u(0.5-abs(v(word)-" << index << "))";
+        text << ")\n";
+    }
+    return text.str();
+}
+
+// Probe currents of the three chains at every code of sweep_codes, at one
+// mismatch seed (0: none)
+std::vector<std::vector<double>> offset_sweep(const Setting& setting, unsigned seed) {
     const auto deck = std::filesystem::absolute("benches/vi_sweep.sp");
     if (!std::filesystem::is_regular_file(deck)) throw std::runtime_error("cannot find " + deck.string());
     const std::string name = "sweep_seed" + std::to_string(seed);
@@ -53,38 +69,88 @@ std::vector<std::vector<double>> offset_sweep(const Setting& setting, unsigned s
         if (!file) throw std::runtime_error("cannot write " + drawn.netlist);
     }
 
-    // Write the chains' static codes
+    // Write the chains' static codes and the offset drivers
     const std::string include = setting.dir + "/" + name + "_setting.sp";
     {
         std::ofstream file(include);
         for (const auto& chain : chains) file << code_word(std::string(chain.name) + "_band", 4, chain.band);
-        file << code_word("gain", 8, 128) << code_word("fast_settle", 1, 0);
+        file << code_word("gain", 8, 128) << code_word("fast_settle", 1, 0) << offset_drivers();
         if (!file) throw std::runtime_error("cannot write " + include);
     }
 
     std::vector<std::string> vectors;
     for (const auto& chain : chains) vectors.push_back(std::string("i(vprobe_") + chain.name + ")");
-    const auto traces = run_job(drawn, name, ".include " + include + "\n.include " + deck.string() + "\n",
-                                "dc Vword 0 " + std::to_string(sweep_points - 1) + " 1", vectors, 0);
+    const std::string circuit = ".include " + include + "\n.include " + deck.string() + "\n";
+    const std::string last = std::to_string(sweep_codes.size() - 1);
 
-    // Check the sweep holds every point once, then assemble each transfer
+    // Run one sweep, and give each chain's probe current in code order, or nothing if the run fails
+    const auto sweep = [&](const std::string& suffix, const std::string& analysis, bool downward) {
+        std::vector<std::vector<double>> currents;
+        std::vector<Trace> traces;
+        try {
+            traces = run_job(drawn, name + suffix, circuit, analysis, vectors, 0);
+        } catch (const std::runtime_error& error) {
+            progress(name + suffix + " failed: " + error.what());
+            return currents;
+        }
+        for (const auto& vector : vectors) {
+            const auto& trace = find_trace(traces, vector);
+            if (trace.value.size() != sweep_codes.size())
+                throw std::runtime_error(name + suffix + ": " + vector + " holds " + std::to_string(trace.value.size()) +
+                                         " points, not " + std::to_string(sweep_codes.size()));
+            for (std::size_t point = 0; point < trace.time.size(); ++point)
+                if (std::fabs(trace.time[point] - static_cast<double>(point)) > 1e-6)
+                    throw std::runtime_error(name + suffix + ": the sweep skipped point " + std::to_string(point));
+
+            // Take the current out of the probe source's positive node, which the probe device sinks
+            std::vector<double> sunk(trace.value.size());
+            for (std::size_t point = 0; point < sunk.size(); ++point)
+                sunk[downward ? sunk.size() - 1 - point : point] = -trace.value[point];
+            currents.push_back(sunk);
+        }
+        return currents;
+    };
+
+    // Sweep up, then down, and run a third sweep at a tighter tolerance only where those two part or fail
+    const auto up = sweep("", "dc Vup 0 " + last + " 1", false);
+    const auto down = sweep("_down", "alter Vup dc=" + last + "\ndc Vdown 0 " + last + " 1", true);
+    std::vector<std::vector<double>> third;
+    bool third_run = false;
     std::vector<std::vector<double>> currents;
-    for (const auto& vector : vectors) {
-        const auto& trace = find_trace(traces, vector);
-        if (trace.value.size() != sweep_points)
-            throw std::runtime_error(name + ": " + vector + " holds " + std::to_string(trace.value.size()) +
-                                     " points, not " + std::to_string(sweep_points));
-        for (std::size_t point = 0; point < trace.time.size(); ++point)
-            if (std::fabs(trace.time[point] - static_cast<double>(point)) > 1e-6)
-                throw std::runtime_error(name + ": the sweep skipped point " + std::to_string(point));
-        // Take the current out of the probe source's positive node, which the probe device sinks
-        std::vector<double> sunk;
-        for (const double value : trace.value) sunk.push_back(-value);
-        const std::vector<double> single_bits(sunk.begin() + 1, sunk.begin() + 1 + offset_bits);
-        currents.push_back(transfer_from_bits(sunk.front(), single_bits));
-        const double full_scale = sunk.back() - sunk.front();
-        if (!(full_scale > 0)) throw std::runtime_error(name + ": " + vector + " does not rise with the offset");
-        superposition_error = std::max(superposition_error, std::fabs(currents.back().back() - sunk.back()) / full_scale);
+    for (std::size_t index = 0; index < vectors.size(); ++index) {
+        // Allow a quarter of an LSB between two sweeps. At reltol 1e-4 the directions parted by
+        // up to 0.17 LSB without mismatch, and by microamperes where a point was wrong.
+        const auto tolerance = [](const std::vector<double>& values) {
+            return (values.back() - values.front()) / (codes_per_word - 1) / 4;
+        };
+        std::vector<double> agreed;
+        try {
+            if (!up.empty() && !down.empty() && sweeps_agree(up[index], down[index], tolerance(up[index]))) {
+                agreed = up[index];
+            } else {
+                if (!third_run) {
+                    progress(name + ": the sweeps part or failed, so a third one runs");
+                    third = sweep("_third", "option reltol=2e-5\ndc Vup 0 " + last + " 1", false);
+                    third_run = true;
+                }
+                std::vector<const std::vector<double>*> ran;
+                const std::vector<std::vector<double>>* results[] = {&up, &down, &third};
+                for (const auto* result : results)
+                    if (!result->empty()) ran.push_back(&(*result)[index]);
+                if (ran.size() < 2) throw std::runtime_error("fewer than two sweeps ran");
+                if (ran.size() == 3)
+                    agreed = settled_sweep(up[index], down[index], third[index], tolerance(third[index]));
+                else if (sweeps_agree(*ran[0], *ran[1], tolerance(*ran[0])))
+                    agreed = *ran[0];
+                else
+                    throw std::runtime_error("the two sweeps that ran part");
+            }
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(name + ": " + vectors[index] + ": " + error.what());
+        }
+        if (!(agreed.back() > agreed.front()))
+            throw std::runtime_error(name + ": " + vectors[index] + " does not rise with the offset");
+        currents.push_back(agreed);
     }
     return currents;
 }
@@ -106,9 +172,8 @@ double frequency_at(const Setting& setting, const Codes& codes, const std::strin
 
 int vi_bench(const Setting& setting) {
     // Nominal sweep, and the ring's frequency at both ends of each band
-    progress("offset bit weights without mismatch");
-    double superposition_error = 0;
-    const auto nominal = offset_sweep(setting, 0, superposition_error);
+    progress("offset sweep without mismatch");
+    const auto nominal = offset_sweep(setting, 0);
     std::vector<double> sensitivity;
     double largest_nominal = 0;
     for (std::size_t index = 0; index < std::size(chains); ++index) {
@@ -131,38 +196,43 @@ int vi_bench(const Setting& setting) {
     }
     figure("offset_step_pct", largest_nominal);
 
-    // Largest step and worst DNL over the seeds
+    // Largest step, worst DNL and the spread of the code-0 current over the seeds
     std::vector<double> largest_step(std::size(chains), 0), worst_dnl(std::size(chains), 0);
+    std::vector<double> lowest_current(std::size(chains), INFINITY), highest_current(std::size(chains), 0);
     double smallest_step = INFINITY;
     int failed_seeds = 0;
     for (unsigned seed = 1; seed <= seeds; ++seed) {
-        progress("offset bit weights, seed " + std::to_string(seed));
+        progress("offset sweep, seed " + std::to_string(seed));
 
         // Count a seed whose operating points fail, finish the others, and fail the bench at its end
         std::vector<std::vector<double>> currents;
         try {
-            currents = offset_sweep(setting, seed, superposition_error);
+            currents = offset_sweep(setting, seed);
         } catch (const std::runtime_error& error) {
             progress(std::string("seed ") + std::to_string(seed) + " failed: " + error.what());
             ++failed_seeds;
             continue;
         }
         for (std::size_t index = 0; index < std::size(chains); ++index) {
-            const auto linearity = dac_linearity(currents[index]);
-            largest_step[index] =
-                std::max(largest_step[index], 100 * sensitivity[index] * largest_relative_step(currents[index]));
-            worst_dnl[index] = std::max(worst_dnl[index], linearity.worst_dnl_lsb);
-            smallest_step = std::min(smallest_step, linearity.smallest_step_lsb);
+            const auto steps = sampled_steps(sweep_codes, currents[index]);
+            largest_step[index] = std::max(largest_step[index], 100 * sensitivity[index] * steps.largest_relative_step);
+            worst_dnl[index] = std::max(worst_dnl[index], steps.linearity.worst_dnl_lsb);
+            smallest_step = std::min(smallest_step, steps.linearity.smallest_step_lsb);
+            const double share = currents[index].front() / nominal[index].front();
+            lowest_current[index] = std::min(lowest_current[index], share);
+            highest_current[index] = std::max(highest_current[index], share);
         }
     }
     for (std::size_t index = 0; index < std::size(chains); ++index) {
-        figure((std::string("offset_step_max_pct_") + chains[index].label).c_str(), largest_step[index]);
-        figure((std::string("offset_dnl_lsb_") + chains[index].label).c_str(), worst_dnl[index]);
+        const std::string label = chains[index].label;
+        figure(("offset_step_max_pct_" + label).c_str(), largest_step[index]);
+        figure(("offset_dnl_lsb_" + label).c_str(), worst_dnl[index]);
+        figure(("current_low_share_" + label).c_str(), lowest_current[index]);
+        figure(("current_high_share_" + label).c_str(), highest_current[index]);
     }
     figure("offset_step_max_pct", *std::max_element(largest_step.begin(), largest_step.end()));
     figure("offset_dnl_max_lsb", *std::max_element(worst_dnl.begin(), worst_dnl.end()));
     figure("offset_step_min_lsb", smallest_step);
-    figure("superposition_error_pct", 100 * superposition_error);
     figure("offset_seeds_failed", failed_seeds);
 
     // Supply ripple of 10 mV amplitude at 10 MHz over one whole period, middle band

@@ -37,36 +37,37 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 
 | Row | Limit | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|---|
-| range_low: lowest frequency, band 0 at offset 0 (GHz) | at most 2.0 | 1.327 | 1.245 | 1.508 | ring bench | schematic |
-| range_high: highest frequency, band 15 at offset 255 (GHz) | at least 4.0 | 5.232 | 4.553 | 6.206 | ring bench | schematic |
-| band_overlap: least overlap of adjacent bands (%) | at least 10 | 34.4 | 31.2 | 36.5 | ring bench | schematic |
+| range_low: lowest frequency, band 0 at offset 0 (GHz) | at most 2.0 | 1.270 | 1.175 | 1.443 | ring bench | schematic |
+| range_high: highest frequency, band 15 at offset 255 (GHz) | at least 4.0 | 5.016 | 4.320 | 5.957 | ring bench | schematic |
+| band_overlap: least overlap of adjacent bands (%) | at least 10 | 35.0 | 32.1 | 37.2 | ring bench | schematic |
 | lock_typical, lock_corners: settling run locked, transistor run in lock, phase step of the right sign | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | loop bench | schematic |
-| static_phase_error: settling run's static phase error (ps) | at most 20 | 0.51 | 0.55 | 0.11 | loop bench, settling run | schematic (fitted oscillator) |
-| Transistor run: largest departure from that error over ten cycles (ps) | at most 10 | 3.16 | 4.82 | 3.36 | loop bench, transistor run | schematic |
-| Transistor run: fed-back frequency against 4 GHz (%) | within 0.02 | 0.0062 | 0.0133 | 0.0087 | loop bench, transistor run | schematic |
-| power: supply power at 4 GHz with the 20 fF tile load (mW) | at most 13 (tt) | 1.74 | 1.53 | 2.09 | loop bench, transistor run | schematic |
-| model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 2.77 | 2.19 | 5.17 | loop bench, phase step | model and schematic |
+| static_phase_error: settling run's static phase error (ps) | at most 20 | 0.46 | 0.66 | 0.003 | loop bench, settling run | schematic (fitted oscillator) |
+| Transistor run: largest departure from that error over ten cycles (ps) | at most 10 | 3.04 | 4.31 | 3.25 | loop bench, transistor run | schematic |
+| Transistor run: fed-back frequency against 4 GHz (%) | within 0.02 | 0.0064 | 0.0119 | 0.0084 | loop bench, transistor run | schematic |
+| power: supply power at 4 GHz with the 20 fF tile load (mW) | at most 13 (tt) | 1.75 | 1.53 | 2.10 | loop bench, transistor run | schematic |
+| model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 3.12 | 2.25 | 3.79 | loop bench, phase step | model and schematic |
 | static_phase_error_mismatch: worst of 20 seeds at three vctrl (ps) | at most 20 | 10.2 | 14.7 | 19.995 | mismatch bench | schematic |
-| phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 47.1 | 45.0 | 45.0 | model | model |
-| bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 7.32 to 11.6 | 6.44 to 10.4 | 5.32 to 11.9 | model | model |
-| jitter: 100 kHz to 125 MHz at 4 GHz, worst reachable code (ps rms, estimate) | at most 5 | 9.81 | 10.9 | 12.9 | model | model |
-| nstep_settle: error 400 ns after N from 12 to 14 (ps) | at most 40 | 29.1 | 30.6 | 51.2 | model | model |
-| nstep_pulse: shortest high or low time in the step (% of period) | at least 40 | 48.9 | 49.5 | 48.3 | model | model |
-| calibration_jitter: after the background search over the grid's best | at most 1.10 | 0.970 | 0.981 | 0.998 | model | model |
-| calibration_step: largest PFD error of a background step, with ripple (ps) | at most 40 | 54.5 | 50.7 | 80.5 | model | model |
+| phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 47.6 | 45.01 | 45.01 | model | model |
+| bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 7.00 to 11.6 | 6.39 to 10.3 | 5.32 to 11.9 | model | model |
+| jitter: 100 kHz to 125 MHz at 4 GHz, worst reachable code (ps rms, estimate) | at most 5 | 10.4 | 10.5 | 13.7 | model | model |
+| nstep_settle: error 400 ns after N from 12 to 14 (ps) | at most 40 | 38.0 | 39.95 | 58.1 | model | model |
+| nstep_pulse: shortest high or low time in the step (% of period) | at least 40 | 48.6 | 49.7 | 48.8 | model | model |
+| calibration_jitter: after the background search over the grid's best | at most 1.10 | 1.012 | 0.999 | 1.002 | model | model |
+| calibration_step: largest PFD error of a background step, with ripple (ps) | at most 40 | 39.07 | 37.3 | 70.1 | model | model |
 | logic_bench: failed checks of the logic bench | 0 | 0 | | | logic bench (no corners) | RTL and model |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | RTL |
+| case_warm_lock (project): lock lost while the tuning warms from -40 to 125 C | 0 | 0 | | | model bench at tt | model |
 | comparator_search_step (project): ring move of one search step at the worst trimmed offset (%) | at most 0.05 | 0.029 | 0.030 | 0.033 | comparator bench | schematic |
 | sample_delay_range, sample_delay_step (project): range and least step (ps) | at least 83 and 2.7 | 139.9, 4.23 | 206.7, 6.47 | 94.6, 2.80 | sample delay deck | schematic |
-| range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | 1.697, 5.471, 34.3 | 0.993, 4.426, 38.9 | ring bench | schematic |
+| range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | 1.560, 5.159, 36.8 | 0.940, 4.203, 40.1 | ring bench | schematic |
 | duty_low, duty_high, gate_pulse, flow rows | | not built | | | | |
 
 Where the runs came from:
 
-- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` on the committed circuits and bench (runs rc-tt, rc-ss, rc-ff, rc-ssp8 and rc-ffp12). At ss, band 2 and 3 at offset 255 need a retry of the operating point at another node shunt (doc/failures/bias-operating-point-search.md).
-- Loop bench: `signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits (runs final-loop-tt, -ss and -ff). The model agreement is the bench's own `step_error_pct`.
-- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C` (runs mm4-tt and mm4-ss). The ff figure comes from the mismatch bench of a whole sign-off run at the previous commit, whose pump, PFD and mismatch bench are those committed.
-- Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` (runs model-tt, model-ss and model-ff), from which `make bounds` generated `rtl/pll_bounds.svh` together with the run at ss with R and C at 0.8. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation.
+- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` (runs vi3/ring_tt, ring_ss, ring_ff and their passive crossings), on the V-to-I as committed except that the offset legs' switches were still LVT. They are RVT now, which moves one seed's full scale by about 3 % and the nominal ring very little; the sign-off runs the bench again.
+- Loop bench: `signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits (runs int/loop2_tt, loop2_ss and loop2_ff). The model agreement is the bench's own `step_error_pct`.
+- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C` in a whole sign-off on a clean clone at e307f02, whose bias, PFD, pump and filter are those committed.
+- Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs signoff/model-tt, model-ss, model-ff and model-ss-rc08, the last at ss with R and C at 0.8), from which `make bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation. The warming case comes from the model-tt run itself, on the table before this one.
 - Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`.
 
 The lock transient at tt is in `doc/lock_tt.png`, the tuning curves at tt in
@@ -99,7 +100,7 @@ make lock     # runs the closed loop on transistors at the typical corner
 | `make ring CORNER=ss` | the ring's tuning range at one corner |
 | `make signoff` | the whole sign-off, as CI runs it (`.ci/run` also installs packages) |
 | `make bench-BLOCK CORNER=tt` | one block's own bench deck, e.g. `make bench-charge_pump`; it fails on any ngspice error or failed measure |
-| `make bounds` | regenerates `rtl/pll_bounds.svh` from model bench runs at tt, ss and ff |
+| `make bounds BOUND_EXTRA=...` | regenerates `rtl/pll_bounds.svh` from model bench runs at tt, ss and ff, and the characterised crossings named in BOUND_EXTRA (the run at ss with R and C at 0.8) |
 | `make plots` | `doc/tuning_tt.png` and `doc/lock_tt.png` from the last `make ring` and `make lock` |
 
 ## How the loop bench works

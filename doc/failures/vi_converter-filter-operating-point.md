@@ -16,6 +16,8 @@ The filter is 250 kOhm and 16 pF (40 kHz). Its noise above the pole is the same 
 
 At 250 kOhm the bench still loses seed 13 to a failed DC sweep, so it fails, and the DNL is worse than the 33 LSB of the earlier converter, probably because the fixed current now passes two more mirrors that the mismatch draw reaches (in the earlier converter the fixed current was set by an amplifier subcircuit, which the bench does not perturb). In the 4 MOhm run, seeds 11, 13 and 14 left the band-0 chain with under 2 uA. Taking the filter out let every seed through but moved the ring 0.27 % for 10 mV of supply ripple at 10 MHz and raised the noise at 1 MHz from 16.5 to 57.5e-15 per Hz (tt), and the ring bench at ss with R and C at 0.8 still stopped (band 2, offset 0), so the filter stays.
 
+The 62.6 LSB and the lost seed 13 came from the bench's assembly of bit weights and its solver tolerance, not from the filter (see the note on offset DNL under mismatch read from wrong operating points). At the default tolerance the DC points still left the 250 kOhm node 3 to 5 mV off in some draws, which the bench's two-way sweep now catches.
+
 ## Runs
 
 Seed 4 of the V-to-I bench at tt with the filter resistor at 4 MOhm, 2 MOhm, 1 MOhm and 400 kOhm, and at 4 MOhm with tight tolerances (build/vi/seed4). Seeds 1 and 6 at 1 MOhm, 500 kOhm and 250 kOhm (build/vi/seed1). The bench's figures with the final filter are in the datasheet.

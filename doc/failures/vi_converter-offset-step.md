@@ -12,6 +12,8 @@ The offset copy's gate passes 1 MOhm and 160 fF (1 MHz at nominal passives, 0.7 
 
 ## Runs and what is open
 
-The V-to-I bench (`pllbench vi`, schematic) measures the offset current at bands 0, 8 and 15 by DC operating points at code 0, at each bit alone and at code 255, assembles the transfer from the bit weights, and checks the assembly against the simulated code 255. Without mismatch at tt, one step moves the ring by 0.055 %, 0.050 % and 0.043 % at bands 0, 8 and 15.
+The V-to-I bench (`pllbench vi`, schematic) first measured the offset current at bands 0, 8 and 15 by DC operating points at code 0, at each bit alone and at code 255, assembled the transfer from the bit weights, and checked the assembly against the simulated code 255. Without mismatch at tt, one step moves the ring by 0.055 %, 0.050 % and 0.043 % at bands 0, 8 and 15.
 
-Under 20 seeds of mismatch at tt the transfer is not a sum of bit weights: the assembled code 255 misses the simulated one by 5 to 24 % of full scale in most seeds, with the same sign in all three chains of a seed, so the error sits in the shared offset path. The pass device and its copy run from 0.12 uA (code 0) to about 15 uA (code 255), so a threshold offset between them gives a copy ratio that changes with the code. The worst DNL read 33 LSB and the smallest step -23 LSB, so the DAC is not monotonic under mismatch. The next step is to keep the pass current constant and steer each leg between the copy and a dump held at the same voltage, so the copy ratio no longer depends on the code. This is not done.
+Under 20 seeds of mismatch at tt the transfer is not a sum of bit weights: the assembled code 255 missed the simulated one by 5 to 24 % of full scale in most seeds, with the same sign in all three chains of a seed, so the error sits in the shared offset path. The pass device and its copy run from 0.12 uA (code 0) to about 15 uA (code 255), so a threshold offset between them gives a copy ratio that changes with the code. The bench's assembled transfer then read a worst DNL of 33 LSB and a smallest step of -23 LSB. That reading was the bench's own (see the note on offset DNL under mismatch read from wrong operating points): the copy is a rising function of the exact leg current, and simulated codes rise at every step.
+
+With the bench simulating each code it judges, the converter of the mirror changes in the note on ring current spread under device mismatch gives at tt a worst DNL of 1.14 LSB and a smallest step of 0.42 LSB over its 20 seeds (V-to-I bench, schematic, build/vi3/vi_tt5), so the DAC is monotonic. The pass-to-copy ratio still sets the size of a step in each seed: the offset's full scale at band 8 ran from 5.5 % to 31 % of the code-0 current against 15.8 % without mismatch, and the largest step reached 0.91 % of the ring frequency at the low band (seed 13, whose code-0 current is an eighth of its value without mismatch) and 0.15 % at band 8, over the 0.1 % that a background step may move the ring. Steering each leg between the copy and a dump at a constant pass current, or taking the leg current into the band reference without a copy, would hold the step. This is not done.

@@ -23,3 +23,12 @@ Ripple runs of benches/oscillator.sp (schematic, band 8, offset 128, gain 128, 1
 | ff | 0.66 % | 0.054 % (Rtrack 21.6 kOhm) |
 
 With Rtrack at 24 kOhm, tt gave 0.017 % and ff 0.097 %, so the resistor went to 21.6 kOhm. The V-to-I bench at tt on the final netlist gives 0.0148 % (supply_move_pct).
+
+## The bench's figure and the characterisation's
+
+The V-to-I bench reads 0.043 % at tt on the present converter, and the model's characterisation read 0.16 % at tt in its own run. Apart from any difference between the netlists of those runs, the two decks hold the control voltage differently. The bench's oscillator deck places its control source between vctrl and vref, so vref's ripple reaches both sides of the pair alike and the figure is the converter's and ring's own response through vdd. The characterisation holds vctrl against ground, as the loop filter does, but builds vref from its own copy of the divider with 2 pF, where the bias block now has 8 pF. Its vref then carries about 0.8 mV of the 10 mV sine at 10 MHz against about 0.2 mV in the bias block (poles at 1.6 MHz and 400 kHz), and at gain 128 (about 2.8 GHz/V) 0.8 mV is about 0.08 % of the ring frequency, which with the direct path accounts for the larger figure. Neither deck is the loop. With vctrl held against ground and the bias block's own vref, the pair adds about 0.02 % to the bench's 0.043 %, so about 0.06 % or less is expected for the present netlist at tt (an estimate from the two runs and the divider's pole, not simulated). The characterisation's vref capacitor should follow the bias block's.
+
+## What is open
+
+The mirror changes for the ring current spread moved the bench's figure to 0.043 % at tt (before the RVT leg switches), 0.048 % at ss and 0.156 % at ff (build/vi3/vi_tt5, vi_ss2 and vi_ff, schematic). At ff the plan's 0.1 % is missed again. Rtrack was not tuned again after the change.
+
