@@ -1,0 +1,15 @@
+# Sign-off over 60 minutes on 8 cores
+
+`.ci/run` must finish within 60 minutes on 8 cores. The run on a clean clone at f8c5e3c took 4064 s (68 minutes).
+
+## What takes the time
+
+The sign-off starts each bench and corner in the order of the rows, eight at a time. The loop bench is the longest, and its six runs (tt, ss and ff, each again with doubled wires) start in the first and the third group, so the doubled-wire loop runs end the sign-off. Counted in CPU time, one sign-off needs about 6 x 36 minutes of loop benches, 3 x 22 of model benches, 6 x 10 of mismatch benches, 8 x 5 of ring benches and 3 x 5 of comparator benches. With the planted circuit fault, whose check reruns the model bench at three corners after every row, that comes to about 450 CPU minutes, or 56 minutes on 8 cores with no idle core at all.
+
+## Attempt 1
+
+The loop bench runs its band ends, its oscillator gain run, its model characterisation, its leakage runs and its transistor and phase-step runs side by side, and the model bench runs its independent groups of decks side by side, each ngspice run on one thread. Alone on the machine, the loop bench at tt fell from about 40 to 25.7 minutes (run build/int/loop_tt) and the model bench from 24 to 6.8 minutes at tt and from 25 to 11.9 minutes at ff (runs build/int/model_tt and model_ff), with the same figures. A sign-off on a clean clone at e307f02, run while other benches of this stop shared the machine, took 4613 s, and its fault check alone took 21 minutes. The CPU time did not fall, so the whole run stays near the 56-minute floor plus the tail of the last loop runs.
+
+## What is open
+
+The loop bench's CPU time has to fall, for example a shorter settling run. A settling run at a 5 ps largest step in place of 2.5 ps took 6.3 in place of about 15 minutes, but its static phase error moved from -0.50 to -2.05 ps (build/int/settle5), so it was not taken.
