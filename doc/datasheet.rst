@@ -194,17 +194,17 @@ Blocks
        starving devices at 10/3 of their current.
      - Offset step 0.045 to 0.059 % at tt (bands 15, 8 and 0). Under 20
        seeds of mismatch the offset DAC is monotonic in every seed that
-       ran, with a worst DNL of 1.14 LSB at tt, 0.83 at ss and 1.52 at ff.
-       At ff one seed's sweeps do not converge, so the bench fails there.
-       The code-0 current at band 8 spans 0.29 to 2.21 of nominal at tt.
-       The ring moves 0.043, 0.048 and 0.156 % for 10 mV on vdd at 10 MHz
-       (vctrl at vref) and 3.33, 3.98 and 2.55 % at fixed codes from -40
-       to 125 C at tt, ss and ff. V-to-I bench runs vi3/vi_tt5 (before the
-       offset legs' switches became RVT), vi3/vi_ss2 and vi3/vi_ff,
-       schematic. Current noise into a held ring phase 14.9e-15 per Hz of
-       the squared current at 1 MHz and 11.6e-15 at 10 MHz (tt, .noise).
-       The spread, the drift at tt and ss and the supply move at ff miss
-       the plan.
+       converged, with a worst DNL of 1.17 LSB at tt, 0.83 at ss and 1.52
+       at ff. One seed's sweeps do not converge at tt and one at ff, so the
+       bench fails there. The code-0 current at band 8 spans 0.29 to 2.21
+       of nominal at tt. The ring moves 0.043, 0.048 and 0.156 % for 10 mV
+       on vdd at 10 MHz (vctrl at vref) and 3.19, 3.98 and 2.55 % at fixed
+       codes from -40 to 125 C at tt, ss and ff. V-to-I bench runs
+       int/vi_tt, vi3/vi_ss2 and vi3/vi_ff, schematic. Current noise into a
+       held ring phase 14.9e-15 per Hz of the squared current at 1 MHz and
+       11.6e-15 at 10 MHz (tt, .noise, before the offset legs' switches
+       became RVT). The spread, the drift at tt and ss, the supply move at
+       ff and the two seeds miss the plan.
    * - ``ring``
      - Three current-starved LVT inverters with 40 nm starving devices. Each
        phase is loaded by the drain capacitance of 4000-fin devices held

@@ -20,7 +20,7 @@ The sweep measurement and the agreement of the sweeps have tests with known answ
 
 ## What is open
 
-At ff (0.735 V, -40 C) seed 18's downward sweep and its third sweep both stopped ("timestep too small" at index 5 and 9), so only one sweep ran and the bench fails at ff. Its upward sweep converged. A fourth path for such a seed (fresh operating points at the failed indices, or another node shunt as the transient runs use) is the next step.
+At ff (0.735 V, -40 C) seed 18's downward sweep and its third sweep both stopped ("timestep too small" at index 5 and 9), so only one sweep ran and the bench fails at ff. Its upward sweep converged. On the final netlist, with the offset legs' switches RVT, the same happens at tt to seed 12: its single sweep and its third sweep stopped, so the bench fails at tt as well (run build/int/vi_tt). A fourth path for such a seed (fresh operating points at the failed indices, or another node shunt as the transient runs use) is the next step.
 
 ## Runs
 
