@@ -479,19 +479,20 @@ std::string run_deck_once(Context& context, const std::string& path, const std::
 }
 
 std::string run_deck(Context& context, const std::string& deck, const std::string& name,
-                     const std::string& settings) {
+                     const std::string& settings, bool shunt_retries = true) {
     const std::string path = context.root + "/benches/characterise/" + deck + ".sp";
     if (access(path.c_str(), R_OK) != 0) fail("no deck " + path);
 
     // Retry a deck from a copy in the run folder, first with the operating
     // point started by gmin stepping (noopiter), then also at another node
     // shunt. At ss with R and C at 0.8 one held ring point converged only
-    // with noopiter; 30 GOhm adds under 0.03 nA to any node.
+    // with noopiter; 30 GOhm adds under 0.03 nA to any node. Transients
+    // retry with a shorter step instead (run_transient_deck).
     std::ifstream file(path);
     std::stringstream text;
     text << file.rdbuf();
     const std::regex shunt(R"(\.option rshunt=[0-9.eE+-]+)");
-    const bool has_shunt = std::regex_search(text.str(), shunt);
+    const bool has_shunt = shunt_retries && std::regex_search(text.str(), shunt);
     const char* retries[] = {"$& noopiter", ".option rshunt=3e10 noopiter"};
     for (int attempt = 0;; ++attempt) {
         if (attempt == 0) {
@@ -530,7 +531,7 @@ std::string run_transient_deck(Context& context, const std::string& deck, const 
     for (int attempt = 0;; ++attempt) {
         const std::string folder = attempt == 0 ? name : name + "_retry" + std::to_string(attempt);
         try {
-            return run_deck(context, deck, folder, settings(max_step));
+            return run_deck(context, deck, folder, settings(max_step), false);
         } catch (const std::runtime_error& error) {
             if (attempt == 2) throw;
             max_step /= 2;
