@@ -5,6 +5,9 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD := build/bin
 CORNER ?= tt
 
+# ngspice runs side by side for targets run alone; the sign-off leaves it unset, so one at a time
+JOBS ?= 3
+
 BENCH_SOURCES := $(wildcard benches/src/*.cpp)
 BENCH_HEADERS := $(wildcard benches/src/*.hpp)
 MEASURE_SOURCES := benches/src/trace.cpp benches/src/measure.cpp benches/src/variation.cpp
@@ -41,11 +44,11 @@ test-measure: $(BUILD)/test_measure
 
 # The closed loop on transistors at one corner, as sign-off runs it
 lock: $(BUILD)/pllbench
-	signoff sim signoff/pll.toml loop --corner $(CORNER)
+	PLLBENCH_JOBS=$(JOBS) signoff sim signoff/pll.toml loop --corner $(CORNER)
 
 # The ring's tuning range at one corner
 ring: $(BUILD)/pllbench
-	signoff sim signoff/pll.toml ring --corner $(CORNER)
+	PLLBENCH_JOBS=$(JOBS) signoff sim signoff/pll.toml ring --corner $(CORNER)
 
 # The whole sign-off, as CI runs it
 signoff: all

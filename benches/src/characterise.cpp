@@ -453,20 +453,18 @@ std::string run_deck_once(Context& context, const std::string& path, const std::
                           const std::string& settings) {
     const std::string folder = context.folder + "/" + name;
     make_folder(folder);
+    write_spiceinit(folder, context.setting.osdi);
     {
-        // Give control-script numbers twelve digits, so that a deck's $&stop is not cut to six
-        std::ofstream init(folder + "/.spiceinit");
-        init << "set num_threads=1\nset ngbehavior=hsa\nset csnumprec=12\nosdi " << context.setting.osdi << "\n";
         std::ofstream include(folder + "/settings.inc");
         include << "* " << name << "\n.include " << context.setting.header << "\n.include " << context.setting.netlist
                 << "\n" << settings;
-        if (!init || !include) fail("cannot write the settings in " + folder);
+        if (!include) fail("cannot write the settings in " + folder);
     }
 
     // Run ngspice on one thread and check its log
     progress("characterise: " + name);
     const std::string command = "cd '" + folder + "' && ngspice -b '" + path + "' > run.log 2>&1";
-    if (std::system(command.c_str()) != 0) fail("ngspice failed in " + folder + " (see run.log)");
+    if (run_ngspice(command) != 0) fail("ngspice failed in " + folder + " (see run.log)");
     ++context.runs;
     std::ifstream log(folder + "/run.log");
     std::string line;

@@ -8,8 +8,10 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
+#include <condition_variable>
 #include <cstdlib>
 #include <fstream>
+#include <mutex>
 #include <sstream>
 #include <stdexcept>
 
@@ -31,6 +33,49 @@ void make_folder(const std::string& path) {
 std::string quote(const std::string& text) { return "'" + text + "'"; }
 
 }  // namespace
+
+int ngspice_jobs() {
+    const char* value = std::getenv("PLLBENCH_JOBS");
+    if (!value || !*value) return 1;
+    const std::string text(value);
+    std::size_t used = 0;
+    int jobs = 0;
+    try {
+        jobs = std::stoi(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || jobs < 1 || jobs > 64)
+        throw std::runtime_error("PLLBENCH_JOBS must be a whole number from 1 to 64, not '" + text + "'");
+    return jobs;
+}
+
+int run_ngspice(const std::string& command) {
+    static std::mutex guard;
+    static std::condition_variable freed;
+    static int running = 0;
+    static const int slots = ngspice_jobs();
+
+    // Wait for a free slot
+    {
+        std::unique_lock<std::mutex> lock(guard);
+        freed.wait(lock, [] { return running < slots; });
+        ++running;
+    }
+    const int status = std::system(command.c_str());
+    {
+        std::lock_guard<std::mutex> lock(guard);
+        --running;
+    }
+    freed.notify_one();
+    return status;
+}
+
+void write_spiceinit(const std::string& folder, const std::string& osdi) {
+    std::ofstream init(folder + "/.spiceinit");
+    init << "set num_threads=1\nset ngbehavior=hsa\nset csnumprec=12\nosdi " << osdi << "\n";
+    if (!init) throw std::runtime_error("cannot write " + folder + "/.spiceinit");
+}
 
 Setting setting_from_environment() {
     Setting setting;
@@ -55,11 +100,7 @@ void run_deck(const Setting& setting, const std::string& folder, const std::stri
         file << text;
         if (!file) throw std::runtime_error("cannot write " + folder + "/" + file_name);
     }
-    {
-        // Give control-script numbers twelve digits, so that a deck's $&stop is not cut to six
-        std::ofstream init(folder + "/.spiceinit");
-        init << "set num_threads=1\nset ngbehavior=hsa\nset csnumprec=12\nosdi " << setting.osdi << "\n";
-    }
+    write_spiceinit(folder, setting.osdi);
     {
         std::ofstream deck(folder + "/deck.sp");
         deck << "* " << name << "\n"
@@ -72,7 +113,7 @@ void run_deck(const Setting& setting, const std::string& folder, const std::stri
 
     // Run ngspice on one thread
     const std::string command = "cd " + quote(folder) + " && ngspice -b deck.sp > run.log 2>&1";
-    const int status = std::system(command.c_str());
+    const int status = run_ngspice(command);
     if (status != 0) throw std::runtime_error("ngspice failed in " + folder + " (see run.log)");
 
     // Check the log for errors

@@ -69,6 +69,21 @@ std::map<std::string, double> run_operating_point(const Setting& setting, const 
 // Lines for a static code word: one source per bit, each through 1 kOhm.
 std::string code_word(const std::string& name, int bits, int value);
 
+// Side-by-side ngspice runs allowed to this process: PLLBENCH_JOBS, 1 when
+// unset. Under the sign-off, which runs several benches at once, a bench
+// runs its ngspice jobs one at a time; make targets run alone set more.
+// Throws on a value that is not a whole number from 1 to 64.
+int ngspice_jobs();
+
+// Runs a shell command that starts one ngspice, after waiting for one of
+// the ngspice_jobs() slots, and returns its exit status.
+int run_ngspice(const std::string& command);
+
+// Writes the folder's .spiceinit: one thread, the kit's OSDI model, and
+// control-script numbers of twelve digits, so that a deck's $&stop is not
+// cut to six. Throws when it cannot be written.
+void write_spiceinit(const std::string& folder, const std::string& osdi);
+
 // CPU seconds used so far by this process and the jobs it waited for.
 double cpu_seconds();
 
