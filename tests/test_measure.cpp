@@ -304,7 +304,7 @@ TEST_CASE("a lagging step corrected by a rising control has the right sign") {
     PhaseRecord record;
     Trace control;
     step_case(20e-12, 1, 0.7, record, control);
-    const auto response = judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9);
+    const auto response = judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0);
     check::require(response.right_sign, "right sign");
     check::near(response.error_peak, 20e-12, 1e-18, "peak");
     check::near(response.control_move, 1e-3 * (44e-9 - 2e-9) / 44e-9, 2e-5, "control move");
@@ -320,26 +320,135 @@ TEST_CASE("a control that rises and returns, as in a type-II loop, has the right
         const double after = control.time[k] - 20e-9;
         control.value[k] = 0.35 + (after <= 0 ? 0 : after < 8e-9 ? 1e-3 * after / 8e-9 : 1e-3 * std::exp(-(after - 8e-9) / 8e-9));
     }
-    const auto response = judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9);
+    const auto response = judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0);
     check::require(response.right_sign, "right sign");
     check::require(response.control_move > 0.5e-3, "excursion up");
 
     // The same shape downwards is the wrong sign
     for (auto& value : control.value) value = 0.7 - value;
-    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9).right_sign, "excursion down");
+    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0).right_sign, "excursion down");
 }
 
 TEST_CASE("a control moving the wrong way, or an error that grows, is caught") {
     PhaseRecord record;
     Trace control;
     step_case(20e-12, -1, 0.7, record, control);
-    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9).right_sign, "control falls");
+    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0).right_sign, "control falls");
     step_case(20e-12, 1, 1.1, record, control);
-    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9).right_sign, "error grows");
+    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0).right_sign, "error grows");
     step_case(-20e-12, -1, 0.7, record, control);
-    check::require(judge_phase_step(record, control, 8e-9, 20e-9, -20e-12, 4e-9).right_sign, "leading step, falling control");
-    check::throws([&] { judge_phase_step(record, control, 8e-9, 20e-9, 0, 4e-9); }, "zero step");
-    check::throws([&] { judge_phase_step(record, control, 20e-9, 20e-9, 20e-12, 4e-9); }, "no error before the step");
+    check::require(judge_phase_step(record, control, 8e-9, 20e-9, -20e-12, 4e-9, 10, 0).right_sign, "leading step, falling control");
+    check::throws([&] { judge_phase_step(record, control, 8e-9, 20e-9, 0, 4e-9, 10, 0); }, "zero step");
+    check::throws([&] { judge_phase_step(record, control, 20e-9, 20e-9, 20e-12, 4e-9, 10, 0); }, "no error before the step");
+}
+
+namespace {
+
+// A sampled type-II loop, one step a reference period: the pump's charge
+// goes into C and through R, and the ring's frequency moves the next
+// feedback edge. `polarity` is 1 for a working pump, 0 for a dead one and -1
+// for one of the wrong sign. The reference is stepped by `step` (positive:
+// earlier, so the feedback lags more) at edge `step_edge`.
+struct SampledLoop {
+    PhaseRecord record;
+    Trace control{"v(vctrl)", {}, {}};
+};
+
+SampledLoop sampled_loop(double polarity, double start_error, int step_edge, double step, int edges) {
+    const double period = 4e-9, pump = 100e-6, resistance = 3e3, capacitance = 17e-12;
+    const double kvco = 2.5e9, target = 4e9, vref = 0.35;
+    SampledLoop loop;
+    loop.record.windows = static_cast<std::size_t>(edges);
+    double error = start_error, integral = 0;
+    for (int k = 0; k < edges; ++k) {
+        if (k == step_edge) error += step;
+        loop.record.reference_time.push_back(period * (k + 1));
+        loop.record.error.push_back(error);
+
+        // Hold the period's mean control over the next period
+        const double charge = polarity * pump * error;
+        integral += charge / capacitance;
+        const double control = vref + integral + charge * resistance / period;
+        for (int j = 0; j < 10; ++j) {
+            loop.control.time.push_back(period * (k + 1) + period * j / 10);
+            loop.control.value.push_back(control);
+        }
+        error -= period * kvco * (control - vref) / target;
+    }
+    return loop;
+}
+
+}  // namespace
+
+TEST_CASE("a sampled loop settles from a 100 ps lead inside 20 ps") {
+    const auto loop = sampled_loop(1, 100e-12, 1000, 0, 100);
+    const auto verdict = judge_settling(loop.record, 100e-12, 25, 5e-12, 20e-12);
+    check::require(verdict.locked, "settled and locked");
+    check::near(verdict.first_error, 100e-12, 1e-18, "first error is the lead");
+    check::near(verdict.lock.mean_error, 0, 0.5e-12, "mean error");
+}
+
+TEST_CASE("an open loop that holds its lead is not settled") {
+    // Dead pump, oscillator on frequency: the errors are steady, so assess_lock alone reads locked
+    const auto loop = sampled_loop(0, 100e-12, 1000, 0, 100);
+    const auto verdict = judge_settling(loop.record, 100e-12, 25, 5e-12, 20e-12);
+    check::require(verdict.lock.locked, "steady errors pass assess_lock");
+    check::require(!verdict.pulled_in && !verdict.locked, "an open loop fails");
+}
+
+TEST_CASE("a pump of the wrong sign does not settle") {
+    const auto loop = sampled_loop(-1, 100e-12, 1000, 0, 100);
+    check::require(!judge_settling(loop.record, 100e-12, 25, 5e-12, 20e-12).locked, "reversed pump");
+}
+
+TEST_CASE("a settling run that starts far from its lead, or lags the other way, is refused") {
+    // A run that starts already in lock shows no pull-in
+    const auto started = sampled_loop(1, 10e-12, 1000, 0, 100);
+    check::require(!judge_settling(started.record, 100e-12, 25, 5e-12, 20e-12).locked, "no lead applied");
+    const auto opposite = sampled_loop(1, -100e-12, 1000, 0, 100);
+    check::require(!judge_settling(opposite.record, 100e-12, 25, 5e-12, 20e-12).locked, "lead of the other sign");
+    check::require(judge_settling(opposite.record, -100e-12, 25, 5e-12, 20e-12).locked, "a leading start judged as one");
+    check::throws([&] { judge_settling(opposite.record, 0, 25, 5e-12, 20e-12); }, "zero lead");
+    check::throws([] { judge_settling(PhaseRecord{}, 100e-12, 25, 5e-12, 20e-12); }, "empty record");
+}
+
+TEST_CASE("a sampled loop closes a 20 ps step within ten cycles") {
+    const auto loop = sampled_loop(1, 0, 5, 20e-12, 20);
+    const double floor = step_control_floor(100e-6, 3e3, 20e-12, 4e-9);
+    const auto response = judge_phase_step(loop.record, loop.control, 4e-9, 22e-9, 20e-12, 4e-9, 10, floor);
+    check::require(response.closed, "closed");
+    check::require(response.cycles_to_half >= 2 && response.cycles_to_half <= 5,
+                   "under half within five cycles, got " + std::to_string(response.cycles_to_half));
+    check::require(response.control_move > floor, "control past its floor");
+}
+
+TEST_CASE("a dead pump or a pump of the wrong sign does not close the step") {
+    const double floor = step_control_floor(100e-6, 3e3, 20e-12, 4e-9);
+    const auto dead = sampled_loop(0, 0, 5, 20e-12, 20);
+    const auto held = judge_phase_step(dead.record, dead.control, 4e-9, 22e-9, 20e-12, 4e-9, 10, floor);
+    check::require(!held.closed && held.cycles_to_half == 0, "dead pump");
+    const auto reversed = sampled_loop(-1, 0, 5, 20e-12, 20);
+    check::require(!judge_phase_step(reversed.record, reversed.control, 4e-9, 22e-9, 20e-12, 4e-9, 10, floor).closed,
+                   "reversed pump");
+}
+
+TEST_CASE("a step that halves late, or a control under its floor, is not closed") {
+    const double floor = step_control_floor(100e-6, 3e3, 20e-12, 4e-9);
+    const auto loop = sampled_loop(1, 0, 5, 20e-12, 20);
+    const auto response = judge_phase_step(loop.record, loop.control, 4e-9, 22e-9, 20e-12, 4e-9, 10, floor);
+    const std::size_t late = response.cycles_to_half - 1;
+    check::require(!judge_phase_step(loop.record, loop.control, 4e-9, 22e-9, 20e-12, 4e-9, late, floor).closed,
+                   "one cycle too few");
+    check::require(!judge_phase_step(loop.record, loop.control, 4e-9, 22e-9, 20e-12, 4e-9, 10,
+                                     2 * std::fabs(response.control_move)).closed, "control under its floor");
+}
+
+TEST_CASE("control floor of a 20 ps step at 100 uA and 3 kOhm") {
+    check::near(step_control_floor(100e-6, 3e3, 20e-12, 4e-9), 0.375e-3, 1e-12, "a quarter of 1.5 mV");
+    check::near(step_control_floor(100e-6, 3e3, -20e-12, 4e-9), 0.375e-3, 1e-12, "a leading step");
+    check::near(step_control_floor(200e-6, 6e3, 20e-12, 4e-9), 1.5e-3, 1e-12, "four times the product");
+    check::throws([] { step_control_floor(0, 3e3, 20e-12, 4e-9); }, "no current");
+    check::throws([] { step_control_floor(100e-6, NAN, 20e-12, 4e-9); }, "resistance not a number");
 }
 
 TEST_CASE("a record difference removes a shared drift and keeps the step") {

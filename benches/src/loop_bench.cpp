@@ -23,6 +23,8 @@ const int highest_band = 15;
 const double static_error_tolerance = 10e-12;
 const double frequency_tolerance = 2e-4;
 const double phase_step = 20e-12;
+const double settling_lead = 100e-12;
+const double static_error_limit = 20e-12;
 const int pump_off_cycles = 3;
 const int judged_cycles = 10;
 
@@ -145,9 +147,13 @@ Preset find_preset(const Setting& setting) {
     return preset;
 }
 
+// Nominal pump step and loop resistor, without the passives' scale
+const double pump_unit_current = 1e-6;
+double filter_resistance(int zeta) { return 3e3 + 1e3 * zeta; }
+
 // Pump code for a loop bandwidth near 8 MHz at the damping code in use
 int pump_code(const Preset& preset, double res_scale) {
-    const double resistance = (3e3 + 1e3 * preset.codes.zeta) * res_scale;
+    const double resistance = filter_resistance(preset.codes.zeta) * res_scale;
     const double bandwidth = 8e6;
     const double current = bandwidth * 2 * M_PI * feedback_ratio / (resistance * preset.kvco * 11.0 / 12.0);
     return std::clamp(static_cast<int>(std::lround(current / 1e-6)), 8, 255);
@@ -308,13 +314,21 @@ int loop_bench(const Setting& setting) {
     figure("vctrl_preset_v", preset.control);
 
     // Characterise the loop for the model and measure the leakage meanwhile,
-    // because neither needs the runs below
-    progress("characterising the loop at its codes for the model, and the leakage into vctrl");
-    auto characterised = std::async(std::launch::async, [&setting, codes = preset.codes] {
-        return for_held_codes(phase_step_parameters(setting, codes), codes);
-    });
-    auto leakage = std::async(std::launch::async,
-                              [&setting, codes = preset.codes] { return leakage_currents(setting, codes); });
+    // because neither needs the runs below. The doubled-wire rerun skips
+    // both, because its rows read only the lock, the static error and power.
+    const bool whole = setting.wire_scale < 1.5;
+    std::future<model::Parameters> characterised;
+    std::future<std::vector<double>> leakage;
+    if (whole) {
+        progress("characterising the loop at its codes for the model, and the leakage into vctrl");
+        characterised = std::async(std::launch::async, [&setting, codes = preset.codes] {
+            return for_held_codes(phase_step_parameters(setting, codes), codes);
+        });
+        leakage = std::async(std::launch::async,
+                             [&setting, codes = preset.codes] { return leakage_currents(setting, codes); });
+    } else {
+        progress("doubled wire loads: the model comparison and the leakage are not run");
+    }
 
     // Take the analog part's operating point
     Settings analog;
@@ -349,7 +363,7 @@ int loop_bench(const Setting& setting) {
     Settings settling;
     settling.codes = preset.codes;
     const double fit_first_edge = 2.5e-9;
-    settling.parameters = {{"reference_start", fit_first_edge - 100e-12 - 1e-9 - final_pass.buffer_delay},
+    settling.parameters = {{"reference_start", fit_first_edge - settling_lead - 1e-9 - final_pass.buffer_delay},
                            {"reference_step", 0},
                            {"step_time", 1},
                            {"fit_frequency", final_pass.frequency},
@@ -367,7 +381,8 @@ int loop_bench(const Setting& setting) {
     const auto settled = phase_errors(rising(setting, settle_traces, "v(ref)"),
                                       rising(setting, settle_traces, "v(fb)"), settle_reference.time.front(),
                                       settle_reference.time.back());
-    const auto lock = assess_lock(settled, 25, 5e-12);
+    const auto settle = judge_settling(settled, settling_lead, 25, 5e-12, static_error_limit);
+    const auto& lock = settle.lock;
     {
         const auto& control_trace = find_trace(settle_traces, "v(vctrl)");
         std::ofstream table(setting.dir + "/phase_error.csv");
@@ -379,10 +394,11 @@ int loop_bench(const Setting& setting) {
                   << "\n";
         }
     }
-    figure("settle_initial_error_ps", settled.error.empty() ? NAN : settled.error.front() * 1e12);
+    figure("settle_initial_error_ps", settle.first_error * 1e12);
     figure("settle_slips", static_cast<double>(lock.slips));
     figure("settle_spread_ps", lock.largest_spread * 1e12);
-    figure("settle_locked", lock.locked ? 1 : 0);
+    figure("settle_pulled_in", settle.pulled_in ? 1 : 0);
+    figure("settle_locked", settle.locked ? 1 : 0);
     figure("spe_ps", std::fabs(lock.mean_error) * 1e12);
 
     // Run the transistor deck in lock: pump off for three cycles, then
@@ -471,9 +487,13 @@ int loop_bench(const Setting& setting) {
     // Take the step's response against the run without it, which removes the
     // drift that both carry from their start
     const auto difference = record_difference(step_record, checked, stepped.pump_on, reference_period);
+    // Take the control's floor from the nominal Icp * R of the codes: the pump's unit and the filter's
+    // resistor both follow the kit resistor, so the product holds over the passives' spread
+    const double floor = step_control_floor(preset.codes.icp * pump_unit_current,
+                                            filter_resistance(preset.codes.zeta), phase_step, reference_period);
     const auto response =
         judge_phase_step(difference, find_trace(stepping, "v(vctrl)"), stepped.pump_on, step_time, phase_step,
-                         reference_period);
+                         reference_period, judged_cycles, floor);
     {
         std::ofstream table(setting.dir + "/step_response.csv");
         table << "time_ns,error_ps,response_ps\n";
@@ -489,7 +509,10 @@ int loop_bench(const Setting& setting) {
     figure("step_peak_ps", response.error_peak * 1e12);
     figure("step_last_ps", response.error_last * 1e12);
     figure("step_vctrl_move_mv", response.control_move * 1e3);
+    figure("step_vctrl_floor_mv", floor * 1e3);
+    figure("step_cycles_to_half", static_cast<double>(response.cycles_to_half));
     figure("step_right_sign", response.right_sign ? 1 : 0);
+    figure("step_closed", response.closed ? 1 : 0);
 
     // Compare the model's response at the same codes, from its own characterisation
     std::vector<double> measured;
@@ -500,7 +523,7 @@ int loop_bench(const Setting& setting) {
         throw std::runtime_error("fewer than ten transistor cycles after the phase step");
     // A model that cannot run prints no step_error_pct, so its row fails
     // while the lock figures above stand
-    try {
+    if (whole) try {
         const auto parameters = characterised.get();
         const auto modelled = model_step_response(parameters, preset.codes, phase_step, judged_cycles);
         std::ofstream table(setting.dir + "/step_agreement.csv");
@@ -514,11 +537,11 @@ int loop_bench(const Setting& setting) {
         figure("model_failed", 1);
     }
 
-    const bool locked = lock.locked && verdict.locked && response.right_sign && step_record.slips == 0;
+    const bool locked = settle.locked && verdict.locked && response.closed && step_record.slips == 0;
     figure("locked", locked ? 1 : 0);
 
     // Take the leakage into vctrl
-    try {
+    if (whole) try {
         figure("leak_vctrl_na", largest_magnitude(leakage.get()) * 1e9);
         figure("leak_failed", 0);
     } catch (const std::runtime_error& error) {

@@ -84,6 +84,18 @@ LockResult assess_lock(const PhaseRecord& record, std::size_t cycles, double tol
     return result;
 }
 
+Settling judge_settling(const PhaseRecord& record, double lead, std::size_t cycles, double tolerance, double limit) {
+    if (lead == 0 || !std::isfinite(lead)) throw std::runtime_error("a settling lead of zero");
+    if (record.error.empty()) throw std::runtime_error("the settling run has no phase error");
+    Settling verdict;
+    verdict.lock = assess_lock(record, cycles, tolerance);
+    verdict.first_error = record.error.front();
+    const bool started_at_lead = std::fabs(verdict.first_error - lead) <= std::fabs(lead) / 2;
+    verdict.pulled_in = started_at_lead && std::fabs(verdict.lock.mean_error) <= limit;
+    verdict.locked = verdict.lock.locked && verdict.pulled_in;
+    return verdict;
+}
+
 double mean_over(const Trace& trace, double start, double stop) {
     if (!(stop > start)) throw std::runtime_error("empty averaging window");
     if (trace.time.empty() || start < trace.time.front() || stop > trace.time.back())
@@ -194,9 +206,16 @@ InLock judge_in_lock(const PhaseRecord& record, const std::vector<double>& feedb
     return verdict;
 }
 
+double step_control_floor(double pump_current, double resistance, double step, double period) {
+    for (const double value : {pump_current, resistance, std::fabs(step), period})
+        if (!std::isfinite(value) || value <= 0) throw std::runtime_error("a control floor from a value that is not positive");
+    return pump_current * resistance * std::fabs(step) / (4 * period);
+}
+
 StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, double from, double step_time,
-                              double step, double period) {
+                              double step, double period, std::size_t cycles, double control_floor) {
     if (step == 0) throw std::runtime_error("a phase step of zero");
+    if (cycles == 0) throw std::runtime_error("no cycles to close the step in");
     StepResponse response;
 
     // Take the error before the step as the baseline
@@ -218,6 +237,8 @@ StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, d
         if (std::fabs(departure) > std::fabs(response.error_peak)) response.error_peak = departure;
         response.error_last = departure;
         ++after;
+        if (response.cycles_to_half == 0 && after > 1 && std::fabs(departure) < std::fabs(step) / 2)
+            response.cycles_to_half = after;
     }
     if (after < 3) throw std::runtime_error("fewer than three phase errors after the step");
 
@@ -232,6 +253,8 @@ StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, d
     const bool caught_up = (response.error_peak > 0) == (step > 0) &&
                            std::fabs(response.error_last) < std::fabs(response.error_peak);
     response.right_sign = moved_right && caught_up;
+    const bool halved = response.cycles_to_half != 0 && response.cycles_to_half <= cycles;
+    response.closed = response.right_sign && halved && std::fabs(response.control_move) >= control_floor;
     return response;
 }
 

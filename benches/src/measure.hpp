@@ -47,6 +47,20 @@ struct LockResult {
 // tolerance of their mean. Throws when fewer errors than that were recorded.
 LockResult assess_lock(const PhaseRecord& record, std::size_t cycles, double tolerance);
 
+// The settling run's verdict. The run starts with the reference `lead`
+// seconds ahead of the feedback (positive: the feedback lags), so its first
+// error must lie within half the lead of it, which shows that the loop had
+// to pull in. Then assess_lock over the last `cycles` with `tolerance`, and
+// the mean of those cycles must lie inside `limit`. A loop whose pump is
+// dead holds the lead and fails on the limit. Throws on a lead of zero.
+struct Settling {
+    LockResult lock;
+    double first_error = 0;  // s
+    bool pulled_in = false;  // first error near the lead, last mean inside the limit
+    bool locked = false;
+};
+Settling judge_settling(const PhaseRecord& record, double lead, std::size_t cycles, double tolerance, double limit);
+
 // Mean of the trace over [start, stop] by the trapezoid rule. Throws when the
 // window is empty or reaches outside the trace.
 double mean_over(const Trace& trace, double start, double stop);
@@ -106,15 +120,30 @@ InLock judge_in_lock(const PhaseRecord& record, const std::vector<double>& feedb
 // type-II loop the control returns to where it was once the phase is
 // caught up, so its end value says nothing. The error must also fall back
 // from its peak.
+//
+// The loop closes the step when, besides the right sign, the departure falls
+// below half the step within the first `cycles` errors after it and the
+// control's excursion reaches `control_floor` (see step_control_floor). A
+// dead pump leaves the departure at the step and the control still; a pump
+// of the wrong sign makes the departure grow.
 struct StepResponse {
-    double error_before = 0;  // s, mean of the errors before the step
-    double error_peak = 0;    // s, largest departure from error_before after the step, signed
-    double error_last = 0;    // s, last departure from error_before
-    double control_move = 0;  // V, largest excursion of the period means, signed
+    double error_before = 0;   // s, mean of the errors before the step
+    double error_peak = 0;     // s, largest departure from error_before after the step, signed
+    double error_last = 0;     // s, last departure from error_before
+    double control_move = 0;   // V, largest excursion of the period means, signed
+    std::size_t cycles_to_half = 0;  // errors after the step until the departure is under half the step, 0 if never
     bool right_sign = false;
+    bool closed = false;       // right sign, under half within `cycles`, control past its floor
 };
 StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, double from, double step_time,
-                              double step, double period);
+                              double step, double period, std::size_t cycles, double control_floor);
+
+// Least control excursion that a closed loop shows for a phase step: a
+// quarter of Icp * R * |step| / period, the mean of the proportional path's
+// step over one period for a held error. The factor leaves room for C3,
+// which takes the first part of each pulse, and for the error's decay.
+// Throws unless every input is finite and positive (the step by magnitude).
+double step_control_floor(double pump_current, double resistance, double step, double period);
 
 // The phase error of one run less that of a run from the same start without
 // the disturbance, edge by edge, so that what both share (a drift left from
