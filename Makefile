@@ -10,7 +10,7 @@ JOBS ?= 3
 
 BENCH_SOURCES := $(wildcard benches/src/*.cpp)
 BENCH_HEADERS := $(wildcard benches/src/*.hpp)
-MEASURE_SOURCES := benches/src/trace.cpp benches/src/measure.cpp benches/src/variation.cpp
+MEASURE_SOURCES := benches/src/trace.cpp benches/src/measure.cpp benches/src/variation.cpp benches/src/bound_codes.cpp
 BLOCKS := $(basename $(notdir $(wildcard circuits/*.sp)))
 
 # Each part adds its own targets to ALL_TARGETS and TEST_TARGETS
@@ -30,11 +30,11 @@ $(BUILD)/pllbench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_LIBS)
 	@mkdir -p $(BUILD)
 	$(CXX) $(CXXFLAGS) -Ibenches/src $(MODEL_INCLUDES) -o $@ $(BENCH_SOURCES) $(MODEL_LIBS) $(MODEL_LDFLAGS)
 
-MEASURE_TESTS := tests/test_measure.cpp tests/test_variation.cpp
+MEASURE_TESTS := tests/test_measure.cpp tests/test_variation.cpp tests/test_bound_codes.cpp
 
 $(BUILD)/test_measure: $(MEASURE_TESTS) tests/check.hpp $(MEASURE_SOURCES) $(BENCH_HEADERS)
 	@mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -Ibenches/src -Itests -DCASES_DIR='"tests/cases"' -o $@ $(MEASURE_TESTS) $(MEASURE_SOURCES)
+	$(CXX) $(CXXFLAGS) -Ibenches/src -Imodel/src -Itests -DCASES_DIR='"tests/cases"' -o $@ $(MEASURE_TESTS) $(MEASURE_SOURCES)
 
 # Unit tests of the measurements, the model and the logic
 test: $(TEST_TARGETS)

@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "bench.hpp"
+#include "bound_codes.hpp"
 #include "characterise.hpp"
 #include "loop_model.hpp"
 #include "measure.hpp"
@@ -101,6 +102,15 @@ struct Preset {
     double control = 0;
 };
 
+model::BoundTable read_bound_table() {
+    const char* path = "rtl/pll_bounds.svh";
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error(std::string("cannot read the bound table ") + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return model::parse_bounds_include(text.str());
+}
+
 Preset find_preset(const Setting& setting) {
     Preset preset;
     Codes& codes = preset.codes;
@@ -136,6 +146,14 @@ Preset find_preset(const Setting& setting) {
             highest = codes.offset;
     }
     codes.offset = lowest;
+
+    // Take the pump, gain and damping codes from the bound table
+    const BoundCode bound = weakest_bound_code(read_bound_table(), codes.band);
+    codes.zeta = bound.zeta;
+    codes.icp = bound.icp16;
+    codes.gain = bound.gain;
+    progress("bound table: class " + std::to_string(bound.speed_class) + ", zeta " + std::to_string(bound.zeta) +
+             ", icp16 " + std::to_string(bound.icp16) + ", gain " + std::to_string(bound.gain));
     const double nudge = 0.02;
     auto nudged = std::async(std::launch::async, [&setting, codes, nudge] { return oscillate(setting, codes, nudge, "_kvco"); });
     const auto centre = oscillate(setting, codes, 0, "");
@@ -151,13 +169,6 @@ Preset find_preset(const Setting& setting) {
 const double pump_unit_current = 1e-6;
 double filter_resistance(int zeta) { return 3e3 + 1e3 * zeta; }
 
-// Pump code for a loop bandwidth near 8 MHz at the damping code in use
-int pump_code(const Preset& preset, double res_scale) {
-    const double resistance = filter_resistance(preset.codes.zeta) * res_scale;
-    const double bandwidth = 8e6;
-    const double current = bandwidth * 2 * M_PI * feedback_ratio / (resistance * preset.kvco * 11.0 / 12.0);
-    return std::clamp(static_cast<int>(std::lround(current / 1e-6)), 8, 255);
-}
 
 std::string deck(const char* name) { return deck_circuit(std::string("benches/") + name + ".sp"); }
 
@@ -300,11 +311,9 @@ std::vector<double> leakage_currents(const Setting& setting, const Codes& codes)
 }
 
 int loop_bench(const Setting& setting) {
-    const double res_scale = corner_parameter("res_scale");
 
     // Find the codes and the control voltage for 4 GHz
     Preset preset = find_preset(setting);
-    preset.codes.icp = pump_code(preset, res_scale);
     progress("preset band " + std::to_string(preset.codes.band) + ", offset " + std::to_string(preset.codes.offset) +
              ", icp " + std::to_string(preset.codes.icp) + ", vctrl " + std::to_string(preset.control) + " V");
     figure("band", preset.codes.band);

@@ -1,0 +1,31 @@
+// Codes of the bound table that a bench runs at
+#include "bound_codes.hpp"
+
+#include <stdexcept>
+#include <string>
+
+namespace pll {
+
+BoundCode weakest_bound_code(const model::BoundTable& table, int band) {
+    if (band < 0 || band > 15) throw std::runtime_error("band " + std::to_string(band) + " is outside 0 to 15");
+    BoundCode code;
+    code.speed_class = band / 4;
+
+    // Take the set with the least pump current
+    bool found = false;
+    for (int zeta = 0; zeta < model::damping_codes; ++zeta) {
+        const model::Bound& bound = table[static_cast<std::size_t>(zeta)][static_cast<std::size_t>(code.speed_class)];
+        if (bound.empty()) continue;
+        if (!found || bound.icp16_min < code.icp16) {
+            code.zeta = zeta;
+            code.icp16 = bound.icp16_min;
+            code.gain = bound.gain_min;
+            found = true;
+        }
+    }
+    if (!found)
+        throw std::runtime_error("every bound set of speed class " + std::to_string(code.speed_class) + " is empty");
+    return code;
+}
+
+}  // namespace pll
