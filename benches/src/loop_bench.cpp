@@ -311,7 +311,6 @@ std::vector<double> leakage_currents(const Setting& setting, const Codes& codes)
 }
 
 int loop_bench(const Setting& setting) {
-
     // Find the codes and the control voltage for 4 GHz
     Preset preset = find_preset(setting);
     progress("preset band " + std::to_string(preset.codes.band) + ", offset " + std::to_string(preset.codes.offset) +
