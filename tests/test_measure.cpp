@@ -451,29 +451,34 @@ TEST_CASE("control floor of a 20 ps step at 100 uA and 3 kOhm") {
     check::throws([] { step_control_floor(100e-6, NAN, 20e-12, 4e-9); }, "resistance not a number");
 }
 
-TEST_CASE("a record difference removes a shared drift and keeps the step") {
-    PhaseRecord drifting, stepped;
-    for (int k = 0; k < 12; ++k) {
-        const double time = 4e-9 * k, drift = -0.6e-12 * k;
-        drifting.reference_time.push_back(time);
-        drifting.error.push_back(drift);
-        // The stepped run's edges come 20 ps early from the step on
-        stepped.reference_time.push_back(k >= 5 ? time - 20e-12 : time);
-        stepped.error.push_back(drift + (k >= 5 ? 20e-12 * std::pow(0.8, k - 5) : 0));
+TEST_CASE("a fitted drift is taken away and a later step kept") {
+    PhaseRecord record;
+    for (int k = 0; k < 20; ++k) {
+        const double time = 4e-9 * (k + 1);
+        record.reference_time.push_back(time);
+        // 3 ps offset, 0.4 ps a cycle of drift, and a 20 ps step from edge 10 decaying by 0.7 a cycle
+        record.error.push_back(3e-12 + 0.4e-12 * k + (k >= 10 ? 20e-12 * std::pow(0.7, k - 10) : 0));
     }
-    const auto difference = record_difference(stepped, drifting, 4e-9, 4e-9);
-    check::require(difference.error.size() == 11, "eleven paired errors");
-    check::near(difference.error[0], 0, 1e-18, "no difference before the step");
-    check::near(difference.error[4], 20e-12, 1e-18, "the step itself");
-    check::near(difference.error[6], 20e-12 * 0.64, 1e-18, "two cycles on");
+    const auto detrended = detrend(record, 8e-9, 40e-9);
+    check::require(detrended.error.size() == 19, "errors from the second edge on");
+    check::near(detrended.error[0], 0, 1e-18, "no error before the step");
+    check::near(detrended.error[8], 0, 1e-18, "the edge before the step, past the fitted window");
+    check::near(detrended.error[9], 20e-12, 1e-18, "the step itself");
+    check::near(detrended.error[11], 20e-12 * 0.49, 1e-18, "two cycles on");
 
-    // Swapped runs give the opposite sign
-    check::near(record_difference(drifting, stepped, 4e-9, 4e-9).error[4], -20e-12, 1e-18, "swapped runs");
+    // A drift of the other sign is taken away just the same
+    for (int k = 0; k < 20; ++k) record.error[static_cast<std::size_t>(k)] -= 0.8e-12 * k;
+    check::near(detrend(record, 8e-9, 40e-9).error[9], 20e-12, 1e-18, "falling drift");
+}
 
-    // An edge with no partner fails
-    drifting.reference_time.erase(drifting.reference_time.begin() + 7);
-    drifting.error.erase(drifting.error.begin() + 7);
-    check::throws([&] { record_difference(stepped, drifting, 4e-9, 4e-9); }, "missing partner");
+TEST_CASE("a drift fit with too few errors, or a garbled error, fails") {
+    PhaseRecord record;
+    record.reference_time = {4e-9, 8e-9, 12e-9};
+    record.error = {1e-12, 2e-12, 3e-12};
+    check::throws([&] { detrend(record, 4e-9, 12e-9); }, "two errors");
+    check::near(detrend(record, 4e-9, 16e-9).error[2], 0, 1e-18, "three errors on a line");
+    record.error[1] = NAN;
+    check::throws([&] { detrend(record, 4e-9, 16e-9); }, "not a number");
 }
 
 TEST_CASE("largest response difference as a share of the step") {

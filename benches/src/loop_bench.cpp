@@ -409,45 +409,42 @@ int loop_bench(const Setting& setting) {
     figure("settle_locked", settle.locked ? 1 : 0);
     figure("spe_ps", std::fabs(lock.mean_error) * 1e12);
 
-    // Run the transistor deck in lock: pump off for three cycles, then
-    // thirteen, as long as the phase-step run below so that it is that run's
-    // baseline
+    // Run the transistor deck in lock: pump off for three cycles, ten cycles
+    // judged in lock, then a 20 ps reference step and ten cycles more. One
+    // run serves both, because a whole-deck run costs about 10 CPU-minutes
+    // at tt; the drift that the run carries from its start is fitted over
+    // the judged cycles and taken away from the step's response.
     const Alignment alignment = align(final_pass, lock.mean_error);
-    const double step_edge = alignment.aligned_edge + 3 * reference_period;
+    const double step_edge = alignment.aligned_edge + (judged_cycles + 1) * reference_period;
     const double step_time = step_edge - 1e-9 - final_pass.buffer_delay;
-    const double step_stop = step_edge + (judged_cycles + 0.6) * reference_period;
+    const double run_stop = step_edge + (judged_cycles + 0.6) * reference_period;
     Settings in_lock;
     in_lock.codes = preset.codes;
     in_lock.pump = Settings::Pump::rises;
     in_lock.pump_on = alignment.aligned_edge + 300e-12;
-    in_lock.parameters = {{"reference_start", alignment.reference_start}, {"reference_step", 0}, {"step_time", 1}};
-    in_lock.initial_conditions = loop_start(start_point, final_pass.control, true);
-
-    // Step the reference phase by 20 ps two cycles after the loop closes, in
-    // a run beside the transistor run, which is its baseline
-    Settings stepped = in_lock;
-    stepped.parameters = {{"reference_start", alignment.reference_start},
+    in_lock.parameters = {{"reference_start", alignment.reference_start},
                           {"reference_step", phase_step},
                           {"step_time", step_time}};
-    progress("phase-step run, 20 ps at " + std::to_string(step_edge * 1e9) + " ns");
-    const std::vector<std::string> step_vectors = {"v(ref)", "v(fb)", "v(vctrl)"};
-    auto step_run = std::async(std::launch::async, [&] {
-        return run_transient(setting, "loop_phase_step", deck("loop"), loop_run(step_stop, 2.5e-12, step_vectors),
-                             step_vectors, {{"settings.inc", stepped.text()}});
-    });
-    progress("transistor run, pump on at " + std::to_string(in_lock.pump_on * 1e9) + " ns");
+    in_lock.initial_conditions = loop_start(start_point, final_pass.control, true);
+    progress("transistor run, pump on at " + std::to_string(in_lock.pump_on * 1e9) + " ns, 20 ps step at " +
+             std::to_string(step_edge * 1e9) + " ns");
     const std::vector<std::string> check_vectors = {"v(ref)", "v(fb)", "v(vctrl)", "i(Vdd)"};
     const auto checking = run_transient(setting, "loop_transistors", deck("loop"),
-                                        loop_run(step_stop, 2.5e-12, check_vectors), check_vectors,
+                                        loop_run(run_stop, 2.5e-12, check_vectors), check_vectors,
                                         {{"settings.inc", in_lock.text()}});
     const auto reference_edges = rising(setting, checking, "v(ref)");
     const auto feedback_edges = rising(setting, checking, "v(fb)");
     const auto& check_reference = find_trace(checking, "v(ref)");
     const auto checked =
         phase_errors(reference_edges, feedback_edges, check_reference.time.front(), check_reference.time.back());
+    {
+        std::ofstream table(setting.dir + "/transistor_error.csv");
+        table << "time_ns,error_ps\n";
+        for (std::size_t k = 0; k < checked.error.size(); ++k)
+            table << checked.reference_time[k] * 1e9 << "," << checked.error[k] * 1e12 << "\n";
+    }
 
-    // Judge the first ten cycles after the pump turns on, the run that the
-    // verdict is defined on; slips count over the whole run
+    // Judge the ten cycles after the pump turns on; slips count over the whole run
     const double judged_until = alignment.aligned_edge + (judged_cycles + 0.5) * reference_period;
     PhaseRecord ten_cycles = checked;
     ten_cycles.reference_time.clear();
@@ -462,12 +459,6 @@ int loop_bench(const Setting& setting) {
     const auto verdict = judge_in_lock(ten_cycles, judged_feedback, in_lock.pump_on, lock.mean_error,
                                        static_error_tolerance, judged_cycles, feedback_ratio, target_frequency,
                                        frequency_tolerance);
-    {
-        std::ofstream table(setting.dir + "/transistor_error.csv");
-        table << "time_ns,error_ps\n";
-        for (std::size_t k = 0; k < checked.error.size(); ++k)
-            table << checked.reference_time[k] * 1e9 << "," << checked.error[k] * 1e12 << "\n";
-    }
     figure("check_slips", static_cast<double>(verdict.slips));
     figure("check_cycles_judged", static_cast<double>(verdict.judged));
     const auto judged_from =
@@ -479,41 +470,36 @@ int loop_bench(const Setting& setting) {
     figure("check_frequency_error_pct", verdict.frequency_error * 100);
     figure("check_in_lock", verdict.locked ? 1 : 0);
 
-    // Take supply power over the last eight reference periods
+    // Take supply power over the eight reference periods before the step
     const std::size_t periods = 8;
-    if (reference_edges.size() < periods + 1) throw std::runtime_error("too few reference edges for power");
-    const double window_start = reference_edges[reference_edges.size() - 1 - periods];
-    figure("power_mw", supply_power(find_trace(checking, "i(Vdd)"), setting.vdd, window_start,
-                                    reference_edges.back()) * 1e3);
+    const auto before_step =
+        std::lower_bound(reference_edges.begin(), reference_edges.end(), step_edge - reference_period / 2);
+    if (before_step - reference_edges.begin() < static_cast<long>(periods + 1))
+        throw std::runtime_error("too few reference edges before the step for power");
+    const double window_stop = *(before_step - 1);
+    const double window_start = *(before_step - 1 - static_cast<long>(periods));
+    figure("power_mw", supply_power(find_trace(checking, "i(Vdd)"), setting.vdd, window_start, window_stop) * 1e3);
 
-    // Take the phase-step run
-    const auto stepping = step_run.get();
-    const auto& step_reference = find_trace(stepping, "v(ref)");
-    const auto step_record = phase_errors(rising(setting, stepping, "v(ref)"), rising(setting, stepping, "v(fb)"),
-                                          step_reference.time.front(), step_reference.time.back());
+    // Take the step's response less the drift fitted over the judged cycles
+    const auto difference = detrend(checked, in_lock.pump_on, judged_until);
 
-    // Take the step's response against the run without it, which removes the
-    // drift that both carry from their start
-    const auto difference = record_difference(step_record, checked, stepped.pump_on, reference_period);
     // Take the control's floor from the nominal Icp * R of the codes: the pump's unit and the filter's
     // resistor both follow the kit resistor, so the product holds over the passives' spread
     const double floor = step_control_floor(preset.codes.icp * pump_unit_current,
                                             filter_resistance(preset.codes.zeta), phase_step, reference_period);
-    const auto response =
-        judge_phase_step(difference, find_trace(stepping, "v(vctrl)"), stepped.pump_on, step_time, phase_step,
-                         reference_period, judged_cycles, floor);
+    const auto response = judge_phase_step(difference, find_trace(checking, "v(vctrl)"), in_lock.pump_on, step_time,
+                                           phase_step, reference_period, judged_cycles, floor);
     {
         std::ofstream table(setting.dir + "/step_response.csv");
         table << "time_ns,error_ps,response_ps\n";
         for (std::size_t k = 0; k < difference.error.size(); ++k) {
-            const auto edge = std::lower_bound(step_record.reference_time.begin(), step_record.reference_time.end(),
+            const auto edge = std::lower_bound(checked.reference_time.begin(), checked.reference_time.end(),
                                                difference.reference_time[k]);
             table << difference.reference_time[k] * 1e9 << ","
-                  << step_record.error[static_cast<std::size_t>(edge - step_record.reference_time.begin())] * 1e12
-                  << "," << difference.error[k] * 1e12 << "\n";
+                  << checked.error[static_cast<std::size_t>(edge - checked.reference_time.begin())] * 1e12 << ","
+                  << difference.error[k] * 1e12 << "\n";
         }
     }
-    figure("step_slips", static_cast<double>(step_record.slips));
     figure("step_peak_ps", response.error_peak * 1e12);
     figure("step_last_ps", response.error_last * 1e12);
     figure("step_vctrl_move_mv", response.control_move * 1e3);
@@ -545,7 +531,7 @@ int loop_bench(const Setting& setting) {
         figure("model_failed", 1);
     }
 
-    const bool locked = settle.locked && verdict.locked && response.closed && step_record.slips == 0;
+    const bool locked = settle.locked && verdict.locked && response.closed && checked.slips == 0;
     figure("locked", locked ? 1 : 0);
 
     // Take the leakage into vctrl

@@ -258,27 +258,37 @@ StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, d
     return response;
 }
 
-PhaseRecord record_difference(const PhaseRecord& disturbed, const PhaseRecord& undisturbed, double from,
-                              double period) {
-    PhaseRecord difference;
-    difference.windows = disturbed.windows;
-    difference.slips = disturbed.slips + undisturbed.slips;
-    for (std::size_t k = 0; k < disturbed.error.size(); ++k) {
-        const double time = disturbed.reference_time[k];
-        if (time < from) continue;
-
-        // Pair the undisturbed edge nearest in time
-        std::size_t nearest = undisturbed.reference_time.size();
-        for (std::size_t j = 0; j < undisturbed.reference_time.size(); ++j)
-            if (std::fabs(undisturbed.reference_time[j] - time) < period / 4) nearest = j;
-        if (nearest == undisturbed.reference_time.size())
-            throw std::runtime_error("no undisturbed edge to pair with the edge at " + std::to_string(time * 1e9) +
-                                     " ns");
-        difference.reference_time.push_back(time);
-        difference.error.push_back(disturbed.error[k] - undisturbed.error[nearest]);
+PhaseRecord detrend(const PhaseRecord& record, double from, double until) {
+    // Fit the line over the window
+    double count = 0, sum_time = 0, sum_error = 0, sum_time2 = 0, sum_product = 0;
+    for (std::size_t k = 0; k < record.error.size(); ++k) {
+        const double time = record.reference_time[k], error = record.error[k];
+        if (!std::isfinite(time) || !std::isfinite(error)) throw std::runtime_error("a phase error that is not finite");
+        if (time < from || time >= until) continue;
+        const double shifted = time - from;
+        count += 1;
+        sum_time += shifted;
+        sum_error += error;
+        sum_time2 += shifted * shifted;
+        sum_product += shifted * error;
     }
-    if (difference.error.empty()) throw std::runtime_error("no error to take a difference of");
-    return difference;
+    if (count < 3) throw std::runtime_error("fewer than three errors to fit a drift to");
+    const double spread = count * sum_time2 - sum_time * sum_time;
+    if (!(spread > 0)) throw std::runtime_error("the errors to fit a drift to share one time");
+    const double slope = (count * sum_product - sum_time * sum_error) / spread;
+    const double intercept = (sum_error - slope * sum_time) / count;
+
+    // Take the line away from every error from `from` on
+    PhaseRecord detrended;
+    detrended.windows = record.windows;
+    detrended.slips = record.slips;
+    for (std::size_t k = 0; k < record.error.size(); ++k) {
+        const double time = record.reference_time[k];
+        if (time < from) continue;
+        detrended.reference_time.push_back(time);
+        detrended.error.push_back(record.error[k] - intercept - slope * (time - from));
+    }
+    return detrended;
 }
 
 double largest_difference_pct(const std::vector<double>& first, const std::vector<double>& second, double step) {

@@ -145,13 +145,11 @@ StepResponse judge_phase_step(const PhaseRecord& record, const Trace& control, d
 // Throws unless every input is finite and positive (the step by magnitude).
 double step_control_floor(double pump_current, double resistance, double step, double period);
 
-// The phase error of one run less that of a run from the same start without
-// the disturbance, edge by edge, so that what both share (a drift left from
-// the start) drops out. Each error of `disturbed` is paired with the error of
-// `undisturbed` whose reference edge lies within a quarter period of it;
-// errors from `from` on must all find a pair, or it throws.
-PhaseRecord record_difference(const PhaseRecord& disturbed, const PhaseRecord& undisturbed, double from,
-                              double period);
+// The phase error from `from` on, less the straight line fitted by least
+// squares to the errors of [from, until), so that a slow drift that a run
+// carries from its start drops out of what follows. Throws on fewer than
+// three errors to fit or an error that is not finite.
+PhaseRecord detrend(const PhaseRecord& record, double from, double until);
 
 // Largest difference between two phase-error responses, as a percentage of
 // the step. Throws on unequal or empty lists or a zero step.
