@@ -481,6 +481,35 @@ TEST_CASE("a drift fit with too few errors, or a garbled error, fails") {
     check::throws([&] { detrend(record, 4e-9, 16e-9); }, "not a number");
 }
 
+TEST_CASE("the code below a target on a power law, in few runs, as a bisection finds it") {
+    for (const double target : {3.61e9, 3.75e9, 3.91e9}) {
+        int runs = 0;
+        auto frequency = [&runs](int code) {
+            ++runs;
+            return 3.6e9 * std::pow(1 + 0.15 * code / 255.0, 0.6);
+        };
+        const int code = code_below(frequency, target, frequency(0), frequency(255));
+        const int searched = runs - 2;
+
+        // Compare with a plain bisection
+        int lowest = 0, highest = 255;
+        while (highest - lowest > 1) {
+            const int middle = (lowest + highest) / 2;
+            (frequency(middle) < target ? lowest : highest) = middle;
+        }
+        check::require(code == lowest, "code " + std::to_string(code) + " against " + std::to_string(lowest));
+        check::require(searched <= 4, "at most four runs, took " + std::to_string(searched));
+    }
+}
+
+TEST_CASE("a code search outside the band or on a falling curve fails") {
+    auto rising = [](int code) { return 3.6e9 + 1e6 * code; };
+    check::throws([&] { code_below(rising, 3.5e9, rising(0), rising(255)); }, "target below code 0");
+    check::throws([&] { code_below(rising, 3.9e9, rising(0), rising(255)); }, "target above code 255");
+    auto dented = [](int code) { return code == 127 || code == 128 ? 3.0e9 : 3.6e9 + 1e6 * code; };
+    check::throws([&] { code_below(dented, 3.7275e9, dented(0), dented(255)); }, "a frequency under code 0's");
+}
+
 TEST_CASE("largest response difference as a share of the step") {
     check::near(largest_difference_pct({0, 10e-12, 5e-12}, {0, 12e-12, 5e-12}, 20e-12), 10, 1e-9, "2 ps of 20");
     check::near(largest_difference_pct({0, 14e-12, 5e-12}, {0, 10e-12, 5e-12}, 20e-12), 20, 1e-9, "4 ps of 20");

@@ -27,6 +27,8 @@ const double phase_step = 20e-12;
 const double settling_lead = 100e-12;
 const double static_error_limit = 20e-12;
 const int pump_off_cycles = 3;
+// A pass 0.005 % off moves fb by under 1 ps over the run's first 17 ns, a tenth of the lock tolerance
+const double pass_tolerance = 5e-5;
 const int judged_cycles = 10;
 
 // The loop's codes held static, as the transistor runs hold them
@@ -115,37 +117,37 @@ Preset find_preset(const Setting& setting) {
     Preset preset;
     Codes& codes = preset.codes;
 
-    // Walk the bands from the middle until 4 GHz lies inside one
+    // Walk the bands from the middle until 4 GHz lies inside one. Adjacent
+    // bands overlap, so a walk upward stops at the first band whose top
+    // reaches 4 GHz and needs only the top ends, and a walk down the bottoms.
+    auto frequency_at = [&setting, &codes](int band, int offset) {
+        Codes at = codes;
+        at.band = band;
+        at.offset = offset;
+        return oscillate(setting, at, 0, "").frequency;
+    };
     codes.band = (highest_band + 1) / 2;
-    int step = 0;
-    for (int tries = 0; tries <= highest_band; ++tries) {
-        Codes top = codes;
-        codes.offset = 0;
-        top.offset = 255;
-        auto upper = std::async(std::launch::async, [&setting, top] { return oscillate(setting, top, 0, "").frequency; });
-        const double low = oscillate(setting, codes, 0, "").frequency;
-        const double high = upper.get();
-        if (target_frequency < low && codes.band > 0 && step <= 0) {
-            step = -1;
-            --codes.band;
-        } else if (target_frequency > high && codes.band < highest_band && step >= 0) {
-            step = 1;
-            ++codes.band;
-        } else {
-            break;
-        }
+    auto upper = std::async(std::launch::async, [&] { return frequency_at(codes.band, 255); });
+    double low = frequency_at(codes.band, 0);
+    double high = upper.get();
+    while (target_frequency > high && codes.band < highest_band) {
+        ++codes.band;
+        high = frequency_at(codes.band, 255);
+        low = 0;
     }
+    while (target_frequency <= low && codes.band > 0) {
+        --codes.band;
+        low = frequency_at(codes.band, 0);
+        high = 0;
+    }
+    if (low == 0) low = frequency_at(codes.band, 0);
+    if (high == 0) high = frequency_at(codes.band, 255);
+    if (!(low < target_frequency && target_frequency <= high))
+        throw std::runtime_error("no band reaches 4 GHz with vctrl at vref");
 
-    // Halve the offset range onto 4 GHz
-    int lowest = 0, highest = 255;
-    while (highest - lowest > 1) {
-        codes.offset = (lowest + highest) / 2;
-        if (oscillate(setting, codes, 0, "").frequency < target_frequency)
-            lowest = codes.offset;
-        else
-            highest = codes.offset;
-    }
-    codes.offset = lowest;
+    // Find the offset below 4 GHz
+    codes.offset =
+        code_below([&](int offset) { return frequency_at(codes.band, offset); }, target_frequency, low, high);
 
     // Take the pump, gain and damping codes from the bound table
     const BoundCode bound = weakest_bound_code(read_bound_table(), codes.band);
@@ -357,7 +359,7 @@ int loop_bench(const Setting& setting) {
             if (std::fabs(last.control - before.control) > 1e-3)
                 gain = oscillator_gain(before.frequency, before.control, last.frequency, last.control);
         }
-        if (std::fabs(last.frequency / target_frequency - 1) < 2e-5) break;
+        if (std::fabs(last.frequency / target_frequency - 1) < pass_tolerance) break;
         control = last.control + (target_frequency - last.frequency) / gain;
     }
     const Pass& final_pass = passes.back();

@@ -291,6 +291,31 @@ PhaseRecord detrend(const PhaseRecord& record, double from, double until) {
     return detrended;
 }
 
+int code_below(const std::function<double(int)>& frequency, double target, double low, double high) {
+    if (!(low < target && target <= high)) throw std::runtime_error("the target lies outside the codes' frequencies");
+    int lowest = 0, highest = 255;
+    double f_lowest = low, f_highest = high;
+
+    // Narrow the bracket [lowest, highest] with f(lowest) < target <= f(highest)
+    auto take = [&](int code, double value) {
+        if (!std::isfinite(value) || value <= f_lowest || value > f_highest)
+            throw std::runtime_error("the frequency does not rise with the code at code " + std::to_string(code));
+        if (value < target)
+            lowest = code, f_lowest = value;
+        else
+            highest = code, f_highest = value;
+    };
+    while (highest - lowest > 1) {
+        const double share = (target - f_lowest) / (f_highest - f_lowest);
+        const int guess = std::clamp(lowest + static_cast<int>(std::lround(share * (highest - lowest))), lowest + 1,
+                                     highest - 1);
+        take(guess, frequency(guess));
+        const int neighbour = lowest == guess ? guess + 1 : guess - 1;
+        if (neighbour > lowest && neighbour < highest) take(neighbour, frequency(neighbour));
+    }
+    return lowest;
+}
+
 double largest_difference_pct(const std::vector<double>& first, const std::vector<double>& second, double step) {
     if (first.empty() || first.size() != second.size()) throw std::runtime_error("responses of unequal length");
     if (step == 0 || !std::isfinite(step)) throw std::runtime_error("a phase step of zero");

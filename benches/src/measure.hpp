@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cstddef>
+#include <functional>
 #include <vector>
 
 #include "trace.hpp"
@@ -150,6 +151,15 @@ double step_control_floor(double pump_current, double resistance, double step, d
 // carries from its start drops out of what follows. Throws on fewer than
 // three errors to fit or an error that is not finite.
 PhaseRecord detrend(const PhaseRecord& record, double from, double until);
+
+// The largest code from 0 to 255 whose frequency lies below `target`, for a
+// frequency that rises with the code, as a bisection would find it but in
+// fewer runs: each step interpolates inside the bracket and then tries the
+// code next to it on the far side, which ends a smooth curve in one or two
+// steps. `low` and `high` are the frequencies at codes 0 and 255, already
+// measured. Throws when the target lies outside them or a frequency does not
+// rise with the code.
+int code_below(const std::function<double(int)>& frequency, double target, double low, double high);
 
 // Largest difference between two phase-error responses, as a percentage of
 // the step. Throws on unequal or empty lists or a zero step.

@@ -106,9 +106,13 @@ make lock     # runs the closed loop on transistors at the typical corner
 ## How the loop bench works
 
 The loop bench (`build/bin/pllbench loop`) first finds, with vctrl held at
-vref and the gain code at 128, the band and offset codes that bring the ring
-nearest 4 GHz, by short oscillator runs on the ring's real loads. It picks the
-pump code for a loop bandwidth near 8 MHz from the oscillator gain there.
+vref, the band and offset codes that bring the ring nearest 4 GHz, by short
+oscillator runs on the ring's real loads. It then takes its pump, gain and
+damping codes from the bound table `rtl/pll_bounds.svh`: in the speed class of
+that band (the band over 4, as `pll_ctrl` takes it), the damping set with the
+least pump current, at its lowest icp16 and gain codes. That is the reachable
+code where a fixed charge gives the largest static error and the loop is
+slowest.
 
 A whole 400 ns transient of the transistor deck takes over 30 minutes a
 corner, so the bench uses the two runs that the specification allows. Every
@@ -120,33 +124,47 @@ run folder.
 
 | Run | What it does | Figures |
 |---|---|---|
-| pump-off passes | the whole transistor deck with the pump off and the reference running for three cycles; secant steps of vctrl until the ring runs within 0.002 % of 4 GHz over the last 6 ns | `deck_passes`, `vctrl_lock_v`, `deck_kvco_ghz_per_v` |
-| settling | bias, PFD, unlock detector, comparator, pump, filter and sample delay on transistors, the oscillator and dividers behavioural and fitted to the pump-off passes, 400 ns from a 100 ps reference lead | `settle_locked`, `settle_spread_ps`, `spe_ps` |
-| transistors | every block on transistors; the reference is delayed so that the edge after which pump_en rises meets fb at the settling run's static error, then thirteen cycles with the pump on, of which the first ten are judged | `check_in_lock`, `check_largest_departure_ps`, `check_frequency_error_pct`, `power_mw` |
-| phase step | the same run, with the reference moved 20 ps earlier two cycles after the pump turns on | `step_right_sign`, `step_peak_ps`, `step_error_pct` |
+| pump-off passes | the whole transistor deck with the pump off and the reference running for three cycles; secant steps of vctrl until the ring runs within 0.005 % of 4 GHz over the last 6 ns | `deck_passes`, `vctrl_lock_v`, `deck_kvco_ghz_per_v` |
+| settling | bias, PFD, unlock detector, comparator, pump, filter and sample delay on transistors, the oscillator and dividers behavioural and fitted to the pump-off passes, 400 ns from a 100 ps reference lead | `settle_initial_error_ps`, `settle_pulled_in`, `settle_locked`, `settle_spread_ps`, `spe_ps` |
+| transistors | every block on transistors; the reference is delayed so that the edge after which pump_en rises meets fb at the settling run's static error; ten cycles judged in lock, then the reference moved 20 ps earlier and ten cycles more | `check_in_lock`, `check_largest_departure_ps`, `check_frequency_error_pct`, `power_mw`, `step_closed`, `step_cycles_to_half`, `step_vctrl_move_mv`, `step_error_pct` |
 | leakage | the pump at code 255 turned off and the filter's switches open, vctrl forced to 0.15 V, vdd/2 and vdd - 0.15 V | `leak_vctrl_na` |
 
 The settling run is locked when no reference window holds a missing or extra
-feedback edge and its last 25 phase errors lie within 5 ps of their mean;
-`spe_ps` is the magnitude of that mean. The transistor run is in lock when no
-reference window in the whole run holds a missing or extra feedback edge,
-every phase error after pump_en rises lies within 10 ps of the settling run's
-static error, and the fed-back frequency over those cycles is within 0.02 %
-of 4 GHz. The step's response is the phase-step run's error less the
-transistor run's at each reference edge, which removes the small drift that
-both carry from their start. It shows the right sign when the control's largest
-excursion (mean over one reference period, against the period before the
-step) goes the way that closes the step and the error falls back from its
-peak. `locked` is 1 only when all of these hold, with no slip in the
-phase-step run either. Power is the supply's mean over the transistor run's
-last eight reference periods, with the 20 fF tile load.
+feedback edge, its first error lies within 50 ps of the 100 ps lead, its last
+25 phase errors lie within 5 ps of their mean, and that mean lies within the
+specification's 20 ps of static phase error. `spe_ps` is the magnitude of the
+mean. A loop whose pump is dead holds its lead and fails there.
+
+The transistor run is in lock when no reference window in the whole run holds
+a missing or extra feedback edge, every phase error of the ten cycles after
+pump_en rises lies within 10 ps of the settling run's static error, and the
+fed-back frequency over those cycles is within 0.02 % of 4 GHz. The step's
+response is the run's error less the straight line fitted to those ten
+cycles, which removes the small drift that the run carries from its start.
+The loop closes the step when the control's largest excursion (mean over one
+reference period, against the period before the step) goes the way that closes
+the step, the response falls below 10 ps within ten cycles, and that excursion
+reaches a floor of Icp·R·20 ps/(4·4 ns) at the nominal pump current and
+resistor of the codes (a quarter of the proportional path's mean step for a
+held error). `locked` is 1 only when the settling run is locked, the
+transistor run is in lock and closes the step. The measurement tests hold a
+sampled type-II loop with a dead pump and with a pump of the wrong sign, both
+of which must fail. Power is the supply's mean over the eight reference
+periods before the step, with the 20 fF tile load.
 
 While the pump-off passes and the settling run go on, the bench
 characterises the loop at its own codes (pump currents, filter, tuning about
-the codes and the V-to-I pole) and measures the leakage, and it runs the
-transistor and phase-step runs side by side. It then runs the model's
-response to the same 20 ps step. `step_error_pct` is the largest difference
-of the two responses over the ten cycles, as a share of the step.
+the codes and the V-to-I pole) and measures the leakage. It then runs the
+model's response to the same 20 ps step. `step_error_pct` is the largest
+difference of the two responses over the ten cycles, as a share of the step.
+With doubled wire loads the bench skips the characterisation, the model
+comparison and the leakage, because the rows of that rerun read only the lock,
+the static error and power.
+
+Under the sign-off each bench runs its ngspice jobs one at a time, because the
+sign-off runs eight benches at once. A make target run alone (`make lock`,
+`make ring`) sets `PLLBENCH_JOBS=3` (`JOBS=N` to change it), and the bench
+then runs its independent runs side by side, one thread each.
 
 ## Other benches
 
