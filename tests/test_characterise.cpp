@@ -1,4 +1,5 @@
 // Characterisation measurement tests
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <fstream>
@@ -208,18 +209,110 @@ TEST_CASE("the noise fit refuses a negative or non-finite density") {
     check::throws([&] { fit_noise(frequency, density); }, "nan density");
 }
 
-TEST_CASE("the time constant of a rising and a falling step") {
-    std::vector<double> time, rising, falling;
-    for (double t = 0; t <= 2e-6; t += 1e-9) {
-        time.push_back(t);
-        const double part = t < 20e-9 ? 0 : 1 - std::exp(-(t - 20e-9) / 160e-9);
-        rising.push_back(1e-3 + 1e-4 * part);
-        falling.push_back(1e-3 - 2e-4 * part);
+namespace {
+
+// Two poles in series, time constants slow and fast, from 20 ns, on a
+// current of 1 mA; fast = 0 leaves one pole
+std::vector<double> two_pole_step(const std::vector<double>& time, double slow, double fast, double change) {
+    std::vector<double> value;
+    for (double t : time) {
+        const double after = t - 20e-9;
+        double part = 0;
+        if (after > 0)
+            part = fast > 0 ? 1 - (slow * std::exp(-after / slow) - fast * std::exp(-after / fast)) / (slow - fast)
+                            : 1 - std::exp(-after / slow);
+        value.push_back(1e-3 + change * part);
     }
-    check::near(step_time_constant(time, rising, 20e-9, 1e-7), 160e-9, 1.6e-9, "rising step");
-    check::near(step_time_constant(time, falling, 20e-9, 1e-7), 160e-9, 1.6e-9, "falling step");
-    check::throws([&] { step_time_constant(time, rising, 20e-9, 1e-3); }, "too small a change");
-    check::throws([&] { step_time_constant(time, rising, 5e-6, 1e-7); }, "step after the record");
+    return value;
+}
+
+}  // namespace
+
+TEST_CASE("the mean delay of a step is its time constant, and of two poles in series their sum") {
+    std::vector<double> time;
+    for (double t = 0; t <= 30e-6; t += 5e-9) time.push_back(t);
+    const double slow = 1 / (2 * pi * 40e3), fast = 1 / (2 * pi * 1e6);
+    const double one = step_mean_delay(time, two_pole_step(time, slow, 0, 1e-4), 20e-9, 1e-7);
+    const double both = step_mean_delay(time, two_pole_step(time, slow, fast, 1e-4), 20e-9, 1e-7);
+    check::near(one, slow, 0.005 * slow, "one pole of 40 kHz");
+    check::near(both - one, fast, 0.03 * fast, "a 1 MHz pole behind it, from the difference");
+    check::near(step_mean_delay(time, two_pole_step(time, slow, fast, -2e-4), 20e-9, 1e-7), both, 1e-3 * both,
+                "a falling step gives the same");
+
+    // The poles' order does not matter, and a pole twice as slow reads twice as long
+    check::near(step_mean_delay(time, two_pole_step(time, fast, slow, 1e-4), 20e-9, 1e-7), both, 1e-3 * both, "order");
+    std::vector<double> short_time;
+    for (double t = 0; t <= 2e-6; t += 0.5e-9) short_time.push_back(t);
+    check::near(step_mean_delay(short_time, two_pole_step(short_time, 2 * fast, 0, 1e-4), 20e-9, 1e-7), 2 * fast,
+                0.01 * fast, "a pole at 500 kHz");
+}
+
+TEST_CASE("a step that has not settled, changes too little or lies outside the record fails") {
+    std::vector<double> time;
+    for (double t = 0; t <= 10e-6; t += 5e-9) time.push_back(t);
+    const double slow = 1 / (2 * pi * 40e3);
+    check::throws([&] { step_mean_delay(time, two_pole_step(time, slow, 0, 1e-4), 20e-9, 1e-7); },
+                  "a 40 kHz pole in 10 us has not settled");
+    const auto settled = two_pole_step(time, slow / 10, 0, 1e-4);
+    check::throws([&] { step_mean_delay(time, settled, 20e-9, 1e-3); }, "too small a change");
+    check::throws([&] { step_mean_delay(time, settled, 20e-6, 1e-7); }, "step after the record");
+    check::throws([&] { step_mean_delay(std::vector<double>(time.begin(), time.begin() + 10), settled, 20e-9, 1e-7); },
+                  "unequal axes");
+}
+
+TEST_CASE("crossings inside a window are found for whole names and instance prefixes, with their slopes") {
+    Columns table;
+    table.names = {"time", "a", "xpfd.y", "xpfd.x1.z", "xpfdother", "n.xpfd.m1#di", "b"};
+    table.values.assign(table.names.size(), {});
+    for (int k = 0; k <= 100; ++k) {
+        const double t = k * 1e-12;
+        table.values[0].push_back(t);
+        table.values[1].push_back(std::clamp((t - 20e-12) * 0.07e12, 0.0, 0.7));       // rises through 0.35 at 25 ps
+        table.values[2].push_back(std::clamp(0.7 - (t - 40e-12) * 0.035e12, 0.0, 0.7));  // falls through it at 50 ps
+        table.values[3].push_back(std::clamp((t - 80e-12) * 0.07e12, 0.0, 0.7));       // rises at 85 ps
+        table.values[4].push_back(table.values[1].back());
+        table.values[5].push_back(table.values[1].back());
+        table.values[6].push_back(0.1);
+    }
+    const auto found = window_crossings(table, {"a", "xpfd.", "b"}, 0.35, 0, 60e-12);
+    check::require(found.size() == 2, "two crossings in the window, got " + std::to_string(found.size()));
+    check::require(found[0].node == "a" && found[1].node == "xpfd.y", "in time order, whole name and prefix");
+    check::near(found[0].time, 25e-12, 1e-15, "rising time");
+    check::near(found[0].slope, 70e9, 1e3, "rising slope");
+    check::near(found[1].time, 50e-12, 1e-15, "falling time");
+    check::near(found[1].slope, -35e9, 1e3, "falling slope, with its sign");
+    check::require(window_crossings(table, {"xpfd."}, 0.35, 0, 100e-12).size() == 2, "the prefix takes its nested node");
+    check::require(window_crossings(table, {"xpfd"}, 0.35, 0, 100e-12).empty(), "a name without its dot takes no prefix");
+    check::require(window_crossings(table, {"n.xpfd."}, 0.35, 0, 100e-12).empty(), "device-internal nodes are left out");
+}
+
+TEST_CASE("edge noise is the charge over the current, per edge and as a density at the PFD") {
+    // 4 pA/sqrt(Hz) white and its flicker corner at 1 MHz, 40 uA at a slope of 70 V/ns over 0.35 V
+    const NoiseFit noise{16e-24, 16e-18};
+    const EdgeNoise edge = edge_noise(40e-6, noise, 70e9, 0.35, 250e6);
+    const double rise = 0.35 / 70e9;
+    const double sigma = std::sqrt(16e-24 / 2 * rise) / 40e-6;
+    check::near(edge.sigma_s, sigma, 1e-6 * sigma, "rms of one edge");
+    check::near(edge.white_s2_per_hz, 2 * sigma * sigma / 250e6, 1e-6 * edge.white_s2_per_hz, "white density");
+    check::near(edge.flicker_s2, 16e-18 * rise * rise / (40e-6 * 40e-6), 1e-6 * edge.flicker_s2, "flicker");
+
+    // A falling edge and a current into the node count alike; half the current doubles the rms
+    const EdgeNoise falling = edge_noise(-40e-6, noise, -70e9, 0.35, 250e6);
+    check::near(falling.sigma_s, sigma, 1e-6 * sigma, "falling edge");
+    check::near(edge_noise(20e-6, noise, 70e9, 0.35, 250e6).sigma_s, 2 * sigma, 1e-6 * sigma, "half the current");
+    check::near(edge_noise(40e-6, noise, 35e9, 0.35, 250e6).sigma_s, std::sqrt(2.0) * sigma, 1e-6 * sigma,
+                "half the slope, sqrt(2) the rms");
+    check::throws([&] { edge_noise(0, noise, 70e9, 0.35, 250e6); }, "no current");
+    check::throws([&] { edge_noise(40e-6, noise, 0, 0.35, 250e6); }, "no slope");
+    check::throws([&] { edge_noise(40e-6, NoiseFit{0, 0}, 70e9, 0.35, 250e6); }, "no white floor");
+    check::throws([&] { edge_noise(std::nan(""), noise, 70e9, 0.35, 250e6); }, "nan current");
+}
+
+TEST_CASE("children's CPU time reads from the shell's times, and a garbled or missing file fails") {
+    check::near(children_seconds(cases_dir + "/characterise_times_good.txt"), 63.5 + 0.25, 1e-9, "user and system");
+    check::throws([&] { children_seconds(cases_dir + "/characterise_times_short.txt"); }, "one line");
+    check::throws([&] { children_seconds(cases_dir + "/characterise_times_garbled.txt"); }, "garbled");
+    check::throws([&] { children_seconds(cases_dir + "/no_such_file.txt"); }, "missing");
 }
 
 TEST_CASE("kick shifts come back with their sign and their phase in the cycle") {

@@ -5,9 +5,10 @@
 
 * Supplies, rising over 200 ps: vdd feeds the divider path, vddb the bench's
 * loads. The counter's flops float at DC, so the run starts from 0 V
-* everywhere, and a supply step at 0 stalled the run at 30 ps.
-Vdd vdd 0 PWL(0 0 200p {vdd})
-Vbench vddb 0 PWL(0 0 200p {vdd})
+* everywhere, and a supply step at 0 stalled the run at 30 ps. The DC values
+* serve the held runs that follow.
+Vdd vdd 0 DC {vdd} PWL(0 0 200p {vdd})
+Vbench vddb 0 DC {vdd} PWL(0 0 200p {vdd})
 
 * p0 from a sine at the ring's frequency, from 300 ps, squared by an inverter
 * the size of a ring phase load. A 1 kOhm source into p0 made the run stall.
@@ -37,7 +38,8 @@ Cfb_load fb_load 0 {0.15f*wire_scale}
 option numdgt=12
 set wr_singlescale
 set wr_vecnames
-tran 1p $&stop 0 $&max_step uic
-wrdata feedback.txt v(p0) v(fb)
+* Every node from start on, for the fb path's edge noise
+tran 1p $&stop $&start $&max_step uic
+wrdata feedback.txt allv
 .endc
 .end

@@ -1,4 +1,4 @@
-* Charge pump output noise with the source and sink both on, as in a reset pulse
+* Charge pump output noise with the source and sink both on, as in a reset pulse, at several codes
 
 * Corner, cells and run settings, written by the bench command
 .include settings.inc
@@ -27,8 +27,8 @@ Venable enable_drive 0 {vdd}
 Renable enable_drive pump_en 1k
 
 * Pump code as a voltage, one volt a step. The word adds bit number icp_bit
-* (1 to 8, 0 for none) to icp_base.
-Vicp_base icp_base 0 {icp}
+* (1 to 8, 0 for none) to icp_base, which the control section sets.
+Vicp_base icp_base 0 0
 Vicp_bit icp_bit 0 0
 Bicp_word icp_word 0 V=v(icp_base) + (v(icp_bit) < 0.5 ? 0 : pow(2, floor(v(icp_bit) + 0.5) - 1))
 .func word_bit(word, k) {floor(floor(min(word, 255) + 0.5) / pow(2, k)) - 2 * floor(floor(min(word, 255) + 0.5) / pow(2, k + 1))}
@@ -70,22 +70,30 @@ option numdgt=12
 set wr_singlescale
 set wr_vecnames
 
-* Idle operating point, then the amplifier output held there
-op
-let held = v(xpump.vbp)
-set held = "$&held"
-alter vhold dc = $held
-alter rhold = 1
-
-* Both on
-alter vup dc = $&supply
-alter vupb dc = 0
-alter vdn dc = $&supply
-alter vdnb dc = 0
-op
-print i(vcontrol) v(xpump.vbp) i(vsense_bias) > current.txt
-noise v(sense) vdd dec 10 1k 10g
-setplot previous
-wrdata noise.txt onoise_spectrum
+* Each code in pump_codes (from the settings): the idle operating point with
+* the amplifier output free, that output held there, then both sources on
+foreach code $pump_codes
+  alter vicp_base dc = $code
+  alter vhold dc = 0
+  alter rhold = 1e15
+  alter vup dc = 0
+  alter vupb dc = $&supply
+  alter vdn dc = 0
+  alter vdnb dc = $&supply
+  op
+  let held = v(xpump.vbp)
+  set held = "$&held"
+  alter vhold dc = $held
+  alter rhold = 1
+  alter vup dc = $&supply
+  alter vupb dc = 0
+  alter vdn dc = $&supply
+  alter vdnb dc = 0
+  op
+  print i(vcontrol) v(xpump.vbp) i(vsense_bias) > current_{$code}.txt
+  noise v(sense) vdd dec 10 1k 10g
+  setplot previous
+  wrdata noise_{$code}.txt onoise_spectrum
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-* Ring current after a step of the offset code, the ring balanced
+* Ring current after a step of the offset or band code, the ring balanced
 
 * Corner, cells, codes and run settings, written by the bench command
 .include settings.inc
@@ -22,7 +22,8 @@ Vcontrol vctrl vref 0
 Vfast fast_drive 0 {vdd*fast_settle_code}
 Rfast fast_drive fast_settle 1k
 
-* Code bits through 1 kOhm, the offset stepping to offset_after at step_time
+* Code bits through 1 kOhm, the offset stepping to offset_after and the band to
+* band_after at step_time
 .func bit(value, k) {floor(value / pow(2, k)) - 2 * floor(value / pow(2, k + 1))}
 Vgain0 gain0_drive 0 {vdd*bit(gain, 0)}
 Rgain0 gain0_drive gain0 1k
@@ -56,13 +57,13 @@ Voffset6 offset6_drive 0 PWL(0 {vdd*bit(offset, 6)} {step_time} {vdd*bit(offset,
 Roffset6 offset6_drive offset6 1k
 Voffset7 offset7_drive 0 PWL(0 {vdd*bit(offset, 7)} {step_time} {vdd*bit(offset, 7)} {step_time + 20p} {vdd*bit(offset_after, 7)})
 Roffset7 offset7_drive offset7 1k
-Vband0 band0_drive 0 {vdd*bit(band, 0)}
+Vband0 band0_drive 0 PWL(0 {vdd*bit(band, 0)} {step_time} {vdd*bit(band, 0)} {step_time + 20p} {vdd*bit(band_after, 0)})
 Rband0 band0_drive band0 1k
-Vband1 band1_drive 0 {vdd*bit(band, 1)}
+Vband1 band1_drive 0 PWL(0 {vdd*bit(band, 1)} {step_time} {vdd*bit(band, 1)} {step_time + 20p} {vdd*bit(band_after, 1)})
 Rband1 band1_drive band1 1k
-Vband2 band2_drive 0 {vdd*bit(band, 2)}
+Vband2 band2_drive 0 PWL(0 {vdd*bit(band, 2)} {step_time} {vdd*bit(band, 2)} {step_time + 20p} {vdd*bit(band_after, 2)})
 Rband2 band2_drive band2 1k
-Vband3 band3_drive 0 {vdd*bit(band, 3)}
+Vband3 band3_drive 0 PWL(0 {vdd*bit(band, 3)} {step_time} {vdd*bit(band, 3)} {step_time + 20p} {vdd*bit(band_after, 3)})
 Rband3 band3_drive band3 1k
 
 * V-to-I and ring. The three phases are tied, so that every stage sits at its

@@ -13,6 +13,7 @@
 #include <fstream>
 #include <future>
 #include <limits>
+#include <mutex>
 #include <numeric>
 #include <regex>
 #include <sstream>
@@ -261,30 +262,6 @@ NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<doubl
     return fit;
 }
 
-double step_time_constant(const std::vector<double>& time, const std::vector<double>& value, double step_time,
-                          double least_change) {
-    if (time.size() != value.size() || time.size() < 10) fail("step needs equal axes of 10 or more");
-    const auto first = std::lower_bound(time.begin(), time.end(), step_time);
-    if (first == time.begin() || first == time.end()) fail("step time lies outside the record");
-    const std::size_t start = first - time.begin();
-    const double before = value[start - 1];
-    const std::size_t tail = time.size() - std::max<std::size_t>(1, (time.size() - start) / 10);
-    double after = 0;
-    for (std::size_t k = tail; k < time.size(); ++k) after += value[k];
-    after /= time.size() - tail;
-    const double change = after - before;
-    if (!finite(change) || std::fabs(change) < least_change) fail("step changes the output too little");
-    const double level = before + (1 - std::exp(-1.0)) * change;
-    for (std::size_t k = start; k < time.size(); ++k) {
-        if ((value[k] - level) * (change > 0 ? 1 : -1) >= 0) {
-            const double t0 = time[k - 1], t1 = time[k], v0 = value[k - 1], v1 = value[k];
-            const double crossing = v1 == v0 ? t1 : t0 + (level - v0) * (t1 - t0) / (v1 - v0);
-            return std::max(crossing, step_time) - step_time;
-        }
-    }
-    fail("step never reaches 63 % of its change");
-}
-
 KickFit fit_kicks(const std::vector<double>& edges, const std::vector<double>& kick_times, double guard) {
     if (kick_times.empty()) fail("kick fit needs a kick");
     if (edges.size() < kick_times.size() + 4) fail("kick fit needs more edges than kicks");
@@ -384,6 +361,122 @@ std::array<double, 256> superpose_bits(double zero, const std::array<double, 8>&
     return values;
 }
 
+double step_mean_delay(const std::vector<double>& time, const std::vector<double>& value, double step_time,
+                       double least_change) {
+    if (time.size() != value.size() || time.size() < 20) fail("step needs equal axes of 20 or more");
+    const auto first = std::lower_bound(time.begin(), time.end(), step_time);
+    if (first == time.begin() || first == time.end()) fail("step time lies outside the record");
+    const std::size_t start = first - time.begin();
+    const double before = value[start - 1];
+
+    // Means of the last three tenths, to show that it has settled and to
+    // carry an exponential tail on past the end
+    const double span = time.back() - step_time;
+    auto mean_between = [&](double from, double to) {
+        double sum = 0, width = 0;
+        for (std::size_t k = start + 1; k < time.size(); ++k) {
+            const double low = std::max(time[k - 1], from), high = std::min(time[k], to);
+            if (high <= low) continue;
+            sum += 0.5 * (value[k - 1] + value[k]) * (high - low);
+            width += high - low;
+        }
+        if (!(width > 0)) fail("step record has no samples in its last tenths");
+        return sum / width;
+    };
+    const double third = mean_between(time.back() - 0.3 * span, time.back() - 0.2 * span);
+    const double second = mean_between(time.back() - 0.2 * span, time.back() - 0.1 * span);
+    const double last = mean_between(time.back() - 0.1 * span, time.back());
+    const double change_so_far = last - before;
+    if (!finite(change_so_far) || std::fabs(change_so_far) < least_change) fail("step changes the output too little");
+    if (std::fabs(last - second) > 0.01 * std::fabs(change_so_far))
+        fail("step has not settled by the end of its record: the last two tenths differ by " +
+             std::to_string(100 * std::fabs(last - second) / std::fabs(change_so_far)) + " % of the change");
+
+    // Final value and tail time constant where the tenths fall geometrically
+    const double ratio = (second - third) != 0 ? (last - second) / (second - third) : 0;
+    double after = last, tail = 0;
+    if (ratio > 0 && ratio < 0.95) {
+        after = last + (last - second) * ratio / (1 - ratio);
+        tail = -0.1 * span / std::log(ratio);
+    }
+    const double change = after - before;
+
+    // Area above the normalised response, from the step to the end and on
+    double area = 0;
+    double previous_time = step_time, previous_rest = 1;
+    for (std::size_t k = start; k < time.size(); ++k) {
+        const double rest = 1 - (value[k] - before) / change;
+        area += 0.5 * (previous_rest + rest) * (time[k] - previous_time);
+        previous_time = time[k];
+        previous_rest = rest;
+    }
+    return area + previous_rest * tail;
+}
+
+std::vector<Crossing> window_crossings(const Columns& table, const std::vector<std::string>& members, double level,
+                                       double start, double stop) {
+    if (table.names.empty() || table.rows() < 2) fail("crossings need a table of two rows or more");
+    const auto& time = table.values.front();
+    auto member = [&](const std::string& name) {
+        if (name.find('#') != std::string::npos) return false;
+        for (const auto& wanted : members) {
+            if (name == wanted) return true;
+            if (!wanted.empty() && wanted.back() == '.' && name.rfind(wanted, 0) == 0) return true;
+        }
+        return false;
+    };
+    std::vector<Crossing> found;
+    for (std::size_t column = 1; column < table.names.size(); ++column) {
+        if (!member(table.names[column])) continue;
+        const auto& value = table.values[column];
+        for (std::size_t k = 1; k < time.size(); ++k) {
+            const double a = value[k - 1] - level, b = value[k] - level;
+            if (!((a < 0 && b >= 0) || (a > 0 && b <= 0))) continue;
+            const double when = time[k - 1] + a / (a - b) * (time[k] - time[k - 1]);
+            if (when < start || when > stop) continue;
+            found.push_back({table.names[column], when, (value[k] - value[k - 1]) / (time[k] - time[k - 1])});
+        }
+    }
+    std::sort(found.begin(), found.end(), [](const Crossing& a, const Crossing& b) { return a.time < b.time; });
+    return found;
+}
+
+EdgeNoise edge_noise(double current, const NoiseFit& noise, double slope, double half_swing, double reference_hz) {
+    if (!(std::fabs(current) > 0) || !finite(current) || !(std::fabs(slope) > 0) || !finite(slope) || !(half_swing > 0) ||
+        !(reference_hz > 0))
+        fail("edge noise needs a current, a slope, a swing and a reference frequency");
+    if (!(noise.white > 0) || noise.flicker < 0) fail("edge noise needs a white floor and a flicker of 0 or more");
+    const double rise = half_swing / std::fabs(slope);
+    const double per_current = rise / (current * current);
+    EdgeNoise result;
+    const double variance = noise.white / 2 * per_current;
+    result.sigma_s = std::sqrt(variance);
+    result.white_s2_per_hz = 2 * variance / reference_hz;
+    result.flicker_s2 = noise.flicker * rise * per_current;
+    return result;
+}
+
+double children_seconds(const std::string& path) {
+    std::ifstream file(path);
+    std::string line;
+    if (!std::getline(file, line) || !std::getline(file, line)) fail("no CPU times in " + path);
+    double total = 0;
+    std::istringstream words(line);
+    std::string word;
+    int count = 0;
+    while (words >> word) {
+        int minutes = 0;
+        double seconds = 0;
+        char m = 0, s = 0;
+        std::istringstream field(word);
+        if (!(field >> minutes >> m >> seconds >> s) || m != 'm' || s != 's') fail("garbled CPU time '" + word + "' in " + path);
+        total += 60 * minutes + seconds;
+        ++count;
+    }
+    if (count != 2) fail("CPU times in " + path + " are not user and system");
+    return total;
+}
+
 std::vector<std::vector<double>> read_echoed(const std::string& path, const std::string& tag, std::size_t count) {
     std::ifstream log(path);
     if (!log) fail("cannot read " + path);
@@ -445,7 +538,14 @@ struct Context {
     double res_scale = 1;
     double cap_scale = 1;
     std::atomic<int> runs{0};
+
+    // CPU seconds of the ngspice runs of each group
+    std::mutex guard;
+    std::map<std::string, double> cpu;
 };
+
+// Group of runs that the calling thread works on, for the CPU account
+thread_local std::string run_group = "main";
 
 // Runs one deck of benches/characterise in a folder of its own, after
 // writing its settings.inc, and returns the folder
@@ -461,10 +561,17 @@ std::string run_deck_once(Context& context, const std::string& path, const std::
         if (!include) fail("cannot write the settings in " + folder);
     }
 
-    // Run ngspice on one thread and check its log
+    // Run ngspice on one thread, keep its CPU time, and check its log
     progress("characterise: " + name);
-    const std::string command = "cd '" + folder + "' && ngspice -b '" + path + "' > run.log 2>&1";
-    if (run_ngspice(command) != 0) fail("ngspice failed in " + folder + " (see run.log)");
+    const std::string command = "cd '" + folder + "' && { ngspice -b '" + path +
+                                "' > run.log 2>&1; status=$?; times > cpu.txt; exit $status; }";
+    const int status = run_ngspice(command);
+    {
+        const double seconds = children_seconds(folder + "/cpu.txt");
+        std::lock_guard<std::mutex> lock(context.guard);
+        context.cpu[run_group] += seconds;
+    }
+    if (status != 0) fail("ngspice failed in " + folder + " (see run.log)");
     ++context.runs;
     std::ifstream log(folder + "/run.log");
     std::string line;
@@ -753,26 +860,59 @@ double measure_vi_pole(Context& context, const Codes& codes, double bias_vi) {
     return corner_frequency(frequency, magnitude);
 }
 
-double measure_offset_pole(Context& context, const Codes& codes, bool fast_settle, double bias_vi) {
-    // Step the offset by half its range, where one LSB would sit below the solver's tolerance
-    Codes low = codes;
-    low.offset = 64;
-    const double step_time = 20e-9, stop = fast_settle ? 200e-9 : 2e-6;
-    const auto folder = run_transient_deck(
-        context, "vi_step", fast_settle ? "offset_step_fast" : "offset_step", stop / 2000, [&](double max_step) {
-            std::ostringstream settings;
-            settings << code_settings(low) << ".param bias_vi=" << number(bias_vi) << " fast_settle_code=" << (fast_settle ? 1 : 0)
-                     << " step_time=" << number(step_time) << " offset_after=192\n.csparam stop=" << number(stop)
-                     << "\n.csparam max_step=" << number(max_step) << "\n";
-            return settings.str();
-        });
+// Mean delay of the ring current after a step of the band (at offset 0,
+// through the DC path alone) or of the offset (through its own pole and
+// then the DC path)
+double vi_step_delay(Context& context, const Codes& codes, bool fast_settle, bool band_step, double bias_vi,
+                     double stop) {
+    Codes before = codes;
+    Codes after = codes;
+    if (band_step) {
+        before.offset = after.offset = 0;
+        after.band = std::min(codes.band + 1, 15);
+        if (after.band == before.band) before.band = after.band - 1;
+    } else {
+        // Half the offset's range, where one LSB would sit below the solver's tolerance
+        before.offset = 64;
+        after.offset = 192;
+    }
+    const double step_time = 20e-9;
+    const std::string name = std::string(band_step ? "band_step" : "offset_step") + (fast_settle ? "_fast" : "");
+    const auto folder = run_transient_deck(context, "vi_step", name, stop / 2000, [&](double max_step) {
+        std::ostringstream settings;
+        settings << code_settings(before) << ".param bias_vi=" << number(bias_vi)
+                 << " fast_settle_code=" << (fast_settle ? 1 : 0) << " step_time=" << number(step_time)
+                 << " offset_after=" << after.offset << " band_after=" << after.band << "\n.csparam stop=" << number(stop)
+                 << "\n.csparam max_step=" << number(max_step) << "\n";
+        return settings.str();
+    });
     const auto table = read_columns(folder + "/step.txt");
     const auto& time = table.values.front();
     // Allow for a stop time that ngspice keeps to six digits
     if (time.back() < stop * (1 - 1e-5)) fail("the run in " + folder + " stopped early");
     const auto& current = table.column("i(vring)");
-    const double tau = step_time_constant(time, current, step_time, 1e-3 * std::fabs(current.front()));
-    return 1 / (2 * pi * std::max(tau, stop / 2000));
+    return step_mean_delay(time, current, step_time, 1e-3 * std::fabs(current.front()));
+}
+
+// Poles of the offset path and of the DC path, each from the difference of
+// the mean delays (their time constants add in series). A pole faster than
+// the run resolves is held at that resolution.
+struct ViPoles {
+    double offset = 0, offset_fast = 0, dc = 0, dc_fast = 0;
+};
+
+ViPoles measure_vi_steps(Context& context, const Codes& codes, double bias_vi) {
+    ViPoles poles;
+    for (const bool fast : {false, true}) {
+        // 30 us covers seven time constants of a 40 kHz filter
+        const double stop = fast ? 1.5e-6 : 30e-6, resolution = stop / 1000;
+        const double band_delay = vi_step_delay(context, codes, fast, true, bias_vi, stop);
+        const double offset_delay = vi_step_delay(context, codes, fast, false, bias_vi, stop);
+        const double dc = std::max(band_delay, resolution), offset = std::max(offset_delay - band_delay, resolution);
+        (fast ? poles.dc_fast : poles.dc) = 1 / (2 * pi * dc);
+        (fast ? poles.offset_fast : poles.offset) = 1 / (2 * pi * offset);
+    }
+    return poles;
 }
 
 // Pump currents from DC sweeps of vctrl, at vref and the window ends
@@ -1116,17 +1256,30 @@ RingNoiseResult measure_ring_noise(Context& context, const Bias& bias, const Cod
     return result;
 }
 
-NoiseFit measure_pump_noise(Context& context, const Bias& bias, int code) {
+// Codes at which the pump's noise is characterised, from below the least
+// bound code at N = 8 to the full code
+const std::vector<int> pump_noise_codes = {8, 12, 16, 24, 32, 48, 64, 96, 128, 192, 255};
+
+std::vector<model::PumpNoisePoint> measure_pump_noise(Context& context, const Bias& bias) {
     std::ostringstream settings;
-    settings << ".param bias_cp=" << number(bias.pump) << " icp=" << code << " control=" << number(bias.vref) << "\n";
+    settings << ".param bias_cp=" << number(bias.pump) << " control=" << number(bias.vref) << "\n.control\nset pump_codes = (";
+    for (const int code : pump_noise_codes) settings << " " << code;
+    settings << " )\n.endc\n";
     const auto folder = run_deck(context, "pump_noise", "pump_noise", settings.str());
 
-    // The bias block in the deck must give the current that the pump runs were made with
-    const double current = read_printed(folder + "/current.txt").at("i(vsense_bias)");
-    if (std::fabs(std::fabs(current) / bias.pump - 1) > 0.01)
-        fail("the bias block gives " + number(current) + " A against " + number(bias.pump) + " A, in " + folder);
-    double factor = 1;
-    return fit_spectrum(folder + "/noise.txt", factor);
+    std::vector<model::PumpNoisePoint> points;
+    for (const int code : pump_noise_codes) {
+        // The bias block in the deck must give the current that the pump runs were made with
+        const std::string name = std::to_string(code);
+        const double current = read_printed(folder + "/current_" + name + ".txt").at("i(vsense_bias)");
+        if (std::fabs(std::fabs(current) / bias.pump - 1) > 0.01)
+            fail("the bias block gives " + number(current) + " A against " + number(bias.pump) + " A at code " + name +
+                 ", in " + folder);
+        double factor = 1;
+        const NoiseFit fit = fit_spectrum(folder + "/noise_" + name + ".txt", factor);
+        points.push_back({code, fit.white, fit.flicker});
+    }
+    return points;
 }
 
 // Sample delay for every code, eight lines a run
@@ -1162,51 +1315,242 @@ std::array<double, 32> measure_sample_delay(Context& context, double& buffer_del
     return delays;
 }
 
-// PFD reset pulse: width of up and dn with ref and fb together, second cycle
+// A transient whose every node was written, for holding its edges
+struct EdgeRun {
+    std::string deck;
+    std::string settings;
+    std::string folder;
+    Columns table;
+};
 
-double measure_pfd_reset(Context& context, const Bias& bias) {
+// The first crossing of mid-supply by one node after `after`
+double first_crossing(const EdgeRun& run, const std::string& node, double level, double after, double before) {
+    const auto found = window_crossings(run.table, {node}, level, after, before);
+    if (found.empty()) fail("no edge of " + node + " after " + number(after) + " s in " + run.folder);
+    return found.front().time;
+}
+
+// PFD reset pulse: width of up and dn with ref and fb together, in the second
+// cycle; the transient also gives each input's edges alone in the third
+
+double measure_pfd_edges(Context& context, const Bias& bias, EdgeRun& run) {
     std::ostringstream settings;
     settings << ".param bias_cp=" << number(bias.pump) << " control=" << number(bias.vref) << "\n";
-    const auto folder = run_deck(context, "pfd_reset", "pfd_reset", settings.str());
-    const auto table = read_columns(folder + "/pfd.txt");
-    const auto& time = table.values.front();
+    run.deck = "pfd_edges";
+    run.settings = settings.str();
+    run.folder = run_deck(context, run.deck, "pfd_edges", run.settings);
+    run.table = read_columns(run.folder + "/edges.txt");
+    const auto& time = run.table.values.front();
     const double vdd = context.setting.vdd;
     double width = 0;
-    for (const char* output : {"v(up)", "v(dn)"}) {
-        const Trace trace{output, time, table.column(output)};
+    for (const char* output : {"up", "dn"}) {
+        const Trace trace{output, time, run.table.column(output)};
         auto rising = crossings(trace, vdd / 2, 0.1 * vdd, Edge::rising);
         auto falling = crossings(trace, vdd / 2, 0.1 * vdd, Edge::falling);
-        rising.erase(rising.begin(), std::lower_bound(rising.begin(), rising.end(), 4e-9));
-        if (rising.empty()) fail(std::string("no ") + output + " pulse in the second cycle in " + folder);
+        rising.erase(rising.begin(), std::lower_bound(rising.begin(), rising.end(), 2.5e-9));
+        if (rising.empty() || rising.front() > 4e-9)
+            fail(std::string("no ") + output + " pulse in the second cycle in " + run.folder);
         const auto end = std::lower_bound(falling.begin(), falling.end(), rising.front());
-        if (end == falling.end()) fail(std::string(output) + " never resets in " + folder);
+        if (end == falling.end()) fail(std::string(output) + " never resets in " + run.folder);
         width += (*end - rising.front()) / 2;
     }
     return width;
 }
 
-// Feedback delay: ring edge at p0 to the fb edge, within one ring period
+// Feedback delay: ring edge at p0 to the fb edge, within one ring period. The
+// run writes its last 20 ring periods, which hold a whole fb edge's path.
 
-double measure_feedback_delay(Context& context, double ring_frequency) {
+double measure_feedback_delay(Context& context, double ring_frequency, EdgeRun& run) {
     const double period = 1 / ring_frequency, stop = 2e-9 + 3 * 16 * period;
     // The counter starts from 0 V everywhere, and steps above 1 ps stalled it
-    const auto folder = run_transient_deck(context, "feedback", "feedback", 1e-12, [&](double max_step) {
+    run.deck = "feedback";
+    run.folder = run_transient_deck(context, "feedback", "feedback", 1e-12, [&](double max_step) {
         std::ostringstream settings;
         settings << ".param ring_frequency=" << number(ring_frequency) << "\n.csparam stop=" << number(stop)
-                 << "\n.csparam max_step=" << number(max_step) << "\n";
-        return settings.str();
+                 << "\n.csparam start=" << number(stop - 20 * period) << "\n.csparam max_step=" << number(max_step)
+                 << "\n";
+        run.settings = settings.str();
+        return run.settings;
     });
-    const auto table = read_columns(folder + "/feedback.txt");
-    const auto& time = table.values.front();
+    run.table = read_columns(run.folder + "/feedback.txt");
+    const auto& time = run.table.values.front();
     // Allow for a stop time that ngspice keeps to six digits
-    if (time.back() < stop * (1 - 1e-5)) fail("the run in " + folder + " stopped early");
+    if (time.back() < stop * (1 - 1e-5)) fail("the run in " + run.folder + " stopped early");
     const double vdd = context.setting.vdd;
-    const auto ring = crossings(Trace{"p0", time, table.column("v(p0)")}, vdd / 2, 0.1 * vdd, Edge::rising);
-    const auto feedback = crossings(Trace{"fb", time, table.column("v(fb)")}, vdd / 2, 0.1 * vdd, Edge::rising);
-    if (feedback.size() < 2) fail("fewer than two feedback edges in " + folder);
+    const auto ring = crossings(Trace{"p0", time, run.table.column("p0")}, vdd / 2, 0.1 * vdd, Edge::rising);
+    const auto feedback = crossings(Trace{"fb", time, run.table.column("fb")}, vdd / 2, 0.1 * vdd, Edge::rising);
+    if (feedback.empty()) fail("no feedback edge in " + run.folder);
     const auto before = std::lower_bound(ring.begin(), ring.end(), feedback.back());
-    if (before == ring.begin()) fail("no ring edge before the feedback edge in " + folder);
+    if (before == ring.begin()) fail("no ring edge before the feedback edge in " + run.folder);
     return feedback.back() - *(before - 1);
+}
+
+// One edge node held at its crossing: the current it takes and its noise
+struct HeldEdge {
+    Crossing crossing;
+    double current = 0;
+    NoiseFit noise;
+};
+
+// Holds every node of a transient's circuit at its value at each crossing,
+// each node through 1 mOhm from a source and every top-level voltage source
+// altered to the voltage across it then, and takes the current and its noise
+// into the crossing node (edge_noise.sp)
+std::vector<HeldEdge> hold_edges(Context& context, const EdgeRun& run, const std::vector<Crossing>& edges,
+                                 const std::string& name) {
+    if (edges.empty()) fail("no edge to hold for " + name);
+    const std::string path = context.root + "/benches/characterise/" + run.deck + ".sp";
+
+    // The transient's circuit, without its own settings include
+    std::string circuit;
+    std::vector<std::pair<std::string, std::pair<std::string, std::string>>> sources;
+    {
+        std::istringstream lines(deck_circuit(path));
+        std::string line;
+        int depth = 0;
+        while (std::getline(lines, line)) {
+            std::string lower = line;
+            for (auto& letter : lower) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
+            std::istringstream words(lower);
+            std::string first, second, third;
+            words >> first >> second >> third;
+            if (first == ".include" && second.find("settings.inc") != std::string::npos) continue;
+            if (first == ".subckt") ++depth;
+            if (first == ".ends") --depth;
+            if (depth == 0 && !first.empty() && first[0] == 'v') sources.push_back({first, {second, third}});
+            if (depth == 0 && !first.empty() && first[0] == 'b' && lower.find("time") != std::string::npos)
+                fail("a behavioural source on time in " + path + " cannot be held");
+            circuit += line + "\n";
+        }
+    }
+
+    // Every node the transient wrote, device-internal nodes left out
+    std::vector<std::string> nodes;
+    std::map<std::string, std::size_t> column_of;
+    for (std::size_t column = 1; column < run.table.names.size(); ++column) {
+        const std::string& node = run.table.names[column];
+        if (node.find('#') != std::string::npos || node == "time") continue;
+        column_of[node] = column;
+        nodes.push_back(node);
+    }
+    const auto& time = run.table.values.front();
+    auto value_at = [&](const std::string& node, double when) {
+        if (node == "0" || node == "gnd") return 0.0;
+        const auto found = column_of.find(node);
+        if (found == column_of.end()) fail("node " + node + " is not in the table of " + run.folder);
+        const auto& value = run.table.values[found->second];
+        const auto above = std::lower_bound(time.begin(), time.end(), when) - time.begin();
+        if (above == 0 || above >= static_cast<long>(time.size())) fail("a held time lies outside " + run.folder);
+        const double fraction = (when - time[above - 1]) / (time[above] - time[above - 1]);
+        return value[above - 1] + fraction * (value[above] - value[above - 1]);
+    };
+    std::map<std::string, std::size_t> index_of;
+    for (std::size_t j = 0; j < nodes.size(); ++j) index_of[nodes[j]] = j;
+
+    std::ostringstream settings;
+    settings.precision(12);
+    settings << run.settings << circuit << "\n* Holds\n";
+    for (std::size_t j = 0; j < nodes.size(); ++j)
+        settings << "Vhold" << j << " hold" << j << " 0 DC 0\nRhold" << j << " hold" << j << " " << nodes[j]
+                 << " 1m noisy=0\n";
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        if (!index_of.count(edges[k].node)) fail("edge node " + edges[k].node + " is not held");
+        settings << "Hsense" << k << " sense" << k << " 0 Vhold" << index_of[edges[k].node] << " 1\n";
+    }
+    settings << ".control\noption numdgt=12\nset wr_singlescale\nset wr_vecnames\n";
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        settings << "* " << edges[k].node << " at " << edges[k].time << " s\n";
+        for (std::size_t j = 0; j < nodes.size(); ++j)
+            settings << "alter vhold" << j << " dc = " << value_at(nodes[j], edges[k].time) << "\n";
+        for (const auto& [source, terminals] : sources)
+            settings << "alter " << source << " dc = "
+                     << value_at(terminals.first, edges[k].time) - value_at(terminals.second, edges[k].time) << "\n";
+        settings << "op\nprint i(vhold" << index_of[edges[k].node] << ") > held" << k << ".txt\nnoise v(sense" << k
+                 << ") vnoise_in dec 10 1k 10g\nsetplot previous\nwrdata noise" << k << ".txt onoise_spectrum\n";
+    }
+    settings << ".endc\n";
+    const auto folder = run_deck(context, "edge_noise", name, settings.str(), false);
+
+    std::vector<HeldEdge> held;
+    std::ofstream summary(folder + "/edges.txt");
+    summary << "node time_s slope_v_per_s current_a white_a2_per_hz flicker_a2\n";
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        HeldEdge edge;
+        edge.crossing = edges[k];
+        const std::string key = "i(vhold" + std::to_string(index_of[edges[k].node]) + ")";
+        const auto printed = read_printed(folder + "/held" + std::to_string(k) + ".txt");
+        if (!printed.count(key)) fail("no " + key + " in " + folder);
+        edge.current = printed.at(key);
+        double factor = 1;
+        edge.noise = fit_spectrum(folder + "/noise" + std::to_string(k) + ".txt", factor);
+        summary << edge.crossing.node << " " << edge.crossing.time << " " << edge.crossing.slope << " " << edge.current << " "
+                << edge.noise.white << " " << edge.noise.flicker << "\n";
+        held.push_back(edge);
+    }
+    return held;
+}
+
+// Timing noise at the PFD of each part of the reference path
+struct ReferencePath {
+    EdgeNoise buffer, pfd, feedback;
+    int buffer_edges = 0, pfd_edges = 0, feedback_edges = 0;
+};
+
+EdgeNoise sum_edges(const std::vector<HeldEdge>& edges, double half_swing, double reference_hz) {
+    EdgeNoise sum;
+    double variance = 0;
+    for (const HeldEdge& edge : edges) {
+        const EdgeNoise one = edge_noise(edge.current, edge.noise, edge.crossing.slope, half_swing, reference_hz);
+        sum.white_s2_per_hz += one.white_s2_per_hz;
+        sum.flicker_s2 += one.flicker_s2;
+        variance += one.sigma_s * one.sigma_s;
+    }
+    sum.sigma_s = std::sqrt(variance);
+    return sum;
+}
+
+// The reference buffer from its source's edge to ref, the PFD from each
+// input's edge to its output's, and the fb path from the p0 edge to fb. A
+// node that switches inside a window but lies off the path (the PFD's keeper
+// inverters and the first stages of its reset path) is counted too, which can
+// only raise the figure.
+ReferencePath measure_reference_path(Context& context, const EdgeRun& pfd, const EdgeRun& feedback, double reference_hz) {
+    const double level = context.setting.vdd / 2;
+    const double source = first_crossing(pfd, "reference_in", level, 4.5e-9, 6.3e-9);
+    const double ref = first_crossing(pfd, "ref", level, source, 6.3e-9);
+    const double up = first_crossing(pfd, "up", level, ref, 6.3e-9);
+    const double feedback_source = first_crossing(pfd, "feedback_in", level, 5.5e-9, 6.3e-9);
+    const double fb = first_crossing(pfd, "fb", level, feedback_source, 6.3e-9);
+    const double dn = first_crossing(pfd, "dn", level, fb, 6.3e-9);
+    const auto buffer_edges = window_crossings(pfd.table, {"reference_a", "reference_b", "ref"}, level, source, ref);
+    const std::vector<std::string> detector = {"xpfd.", "up", "upb", "dn", "dnb"};
+    auto detector_edges = window_crossings(pfd.table, detector, level, ref, up);
+    const auto dn_edges = window_crossings(pfd.table, detector, level, fb, dn);
+    detector_edges.insert(detector_edges.end(), dn_edges.begin(), dn_edges.end());
+
+    // fb path: the last fb edge and the p0 edge before it
+    const auto& time = feedback.table.values.front();
+    const auto fb_edges = crossings(Trace{"fb", time, feedback.table.column("fb")}, level, 0.2 * level, Edge::rising);
+    if (fb_edges.empty()) fail("no feedback edge in " + feedback.folder);
+    const auto ring = crossings(Trace{"p0", time, feedback.table.column("p0")}, level, 0.2 * level, Edge::rising);
+    const auto before = std::lower_bound(ring.begin(), ring.end(), fb_edges.back());
+    if (before == ring.begin()) fail("no ring edge before the feedback edge in " + feedback.folder);
+    const auto path_edges = window_crossings(
+        feedback.table, {"xrestore.", "div_clock", "xdiv2.", "div2_out", "xcounter.", "fb"}, level, *(before - 1),
+        fb_edges.back());
+
+    // Hold them
+    const auto buffer_held = hold_edges(context, pfd, buffer_edges, "reference_buffer_held");
+    const auto detector_held = hold_edges(context, pfd, detector_edges, "pfd_held");
+    const auto path_held = hold_edges(context, feedback, path_edges, "feedback_held");
+    ReferencePath result;
+    result.buffer = sum_edges(buffer_held, level, reference_hz);
+    result.pfd = sum_edges(detector_held, level, reference_hz);
+    result.feedback = sum_edges(path_held, level, reference_hz);
+    result.buffer_edges = static_cast<int>(buffer_held.size());
+    result.pfd_edges = static_cast<int>(detector_held.size());
+    result.feedback_edges = static_cast<int>(path_held.size());
+    return result;
 }
 
 // Prints a figure of the characterisation, as a figure for its own bench and
@@ -1269,6 +1613,7 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
     const double settle = 2e-9;
 
     // Bias and window
+    run_group = "bias_middle";
     const Bias bias = measure_bias(context);
     parameters.vref_v = bias.vref;
     parameters.control_low_v = 0.15;
@@ -1292,15 +1637,21 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
     // Run the groups that need neither the tables nor the tuning beside them,
     // each ngspice run on one thread
     auto poles_and_filter = std::async(std::launch::async, [&] {
+        run_group = "poles_filter";
         // Poles
         if (options.poles) {
             parameters.vi_pole_hz = measure_vi_pole(context, middle, bias.vi);
             report(context, options, "vi_pole_mhz", parameters.vi_pole_hz * 1e-6);
             if (!options.one_code) {
-                parameters.offset_pole_hz = measure_offset_pole(context, middle, false, bias.vi);
-                parameters.fast_settle_pole_hz = measure_offset_pole(context, middle, true, bias.vi);
+                const ViPoles poles = measure_vi_steps(context, middle, bias.vi);
+                parameters.offset_pole_hz = poles.offset;
+                parameters.fast_settle_pole_hz = poles.offset_fast;
+                parameters.dc_path_pole_hz = poles.dc;
+                parameters.dc_path_fast_pole_hz = poles.dc_fast;
                 report(context, options, "offset_pole_mhz", parameters.offset_pole_hz * 1e-6);
                 report(context, options, "fast_settle_pole_mhz", parameters.fast_settle_pole_hz * 1e-6);
+                report(context, options, "dc_path_pole_khz", parameters.dc_path_pole_hz * 1e-3);
+                report(context, options, "dc_path_fast_pole_mhz", parameters.dc_path_fast_pole_hz * 1e-6);
             }
         }
 
@@ -1318,6 +1669,7 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         }
     });
     auto supply_runs = std::async(std::launch::async, [&] {
+        run_group = "supply";
         // Supply: DC sensitivity at the middle codes, then the two ripple runs
         if (options.supply) {
             double frequency[2];
@@ -1341,6 +1693,7 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         }
     });
     auto pump_runs = std::async(std::launch::async, [&] {
+        run_group = "pump";
         // Pump
         if (options.pump) {
             const auto pump = measure_pump(context, bias, setting.vdd);
@@ -1360,6 +1713,7 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         }
     });
     auto tuning_runs = std::async(std::launch::async, [&] {
+        run_group = "tuning";
         // Ring tuning
         if (options.tuning) {
             std::vector<Codes> codes;
@@ -1378,6 +1732,7 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         }
     });
     auto delay_runs = std::async(std::launch::async, [&] {
+        run_group = "delays_reference";
         // Detector timing
         if (options.delays) {
             double buffer_delay = 0;
@@ -1386,16 +1741,32 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
             report(context, options, "sample_delay0_ps", parameters.sample_delay_s[0] * 1e12);
             report(context, options, "sample_delay31_ps", parameters.sample_delay_s[31] * 1e12);
             report(context, options, "reference_buffer_ps", buffer_delay * 1e12);
-            parameters.pfd_reset_s = measure_pfd_reset(context, bias);
+            EdgeRun pfd, feedback;
+            parameters.pfd_reset_s = measure_pfd_edges(context, bias, pfd);
             report(context, options, "pfd_reset_ps", parameters.pfd_reset_s * 1e12);
             if (middle_frequency > 0) {
-                parameters.feedback_delay_s = measure_feedback_delay(context, middle_frequency);
+                parameters.feedback_delay_s = measure_feedback_delay(context, middle_frequency, feedback);
                 report(context, options, "feedback_delay_ps", parameters.feedback_delay_s * 1e12);
+
+                // Reference path as timing noise at the PFD, from .noise at its edges
+                const ReferencePath path = measure_reference_path(context, pfd, feedback, parameters.reference_hz);
+                parameters.reference_path_s2_per_hz =
+                    path.buffer.white_s2_per_hz + path.pfd.white_s2_per_hz + path.feedback.white_s2_per_hz;
+                parameters.reference_path_flicker_s2 = path.buffer.flicker_s2 + path.pfd.flicker_s2 + path.feedback.flicker_s2;
+                report(context, options, "reference_buffer_edges", path.buffer_edges);
+                report(context, options, "pfd_edges", path.pfd_edges);
+                report(context, options, "feedback_path_edges", path.feedback_edges);
+                report(context, options, "reference_buffer_jitter_fs", path.buffer.sigma_s * 1e15);
+                report(context, options, "pfd_jitter_fs", path.pfd.sigma_s * 1e15);
+                report(context, options, "feedback_path_jitter_fs", path.feedback.sigma_s * 1e15);
+                report(context, options, "reference_path_flicker_corner_mhz",
+                       parameters.reference_path_flicker_s2 / parameters.reference_path_s2_per_hz * 1e-6);
             }
         }
     });
 
     // V-to-I tables
+    run_group = "vi_tables";
     if (options.vi_tables) {
         const auto tables = measure_vi(context, bias, middle, setting.vdd);
         parameters.band_current_a = tables.band_current;
@@ -1428,6 +1799,7 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
     tuning_runs.get();
 
     // Noise, as an estimate from .noise and the ISF
+    run_group = "noise";
     if (options.noise) {
         // Ring noise at the band that makes 4 GHz at N = 16, where the jitter row is taken, when
         // the tables can tell which band that is
@@ -1454,9 +1826,7 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         parameters.ring_noise_frequency_hz = ring.frequency;
         parameters.ring_fm_white_hz2_per_hz = ring.bias.white;
         parameters.ring_fm_flicker_hz2 = ring.bias.flicker;
-        const auto pump = measure_pump_noise(context, bias, middle.icp);
-        parameters.pump_white_a2_per_hz = pump.white;
-        parameters.pump_flicker_a2 = pump.flicker;
+        parameters.pump_noise = measure_pump_noise(context, bias);
         report(context, options, "ring_white_pa2_per_hz", ring.noise.white * 1e24);
         report(context, options, "ring_flicker_corner_mhz", ring.noise.flicker / ring.noise.white * 1e-6);
         report(context, options, "ring_isf_rms", ring.noise.isf_rms);
@@ -1469,7 +1839,9 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         report(context, options, "ring_fm_fold_pct", ring.fold * 100);
         report(context, options, "ring_node_cover_db", 10 * std::log10(ring.node_cover));
         report(context, options, "ring_fm_cover_db", 10 * std::log10(ring.bias_cover));
-        report(context, options, "pump_white_pa2_per_hz", pump.white * 1e24);
+        for (const auto& point : parameters.pump_noise)
+            report(context, options, "pump_noise" + std::to_string(point.code) + "_pa_per_rthz",
+                   std::sqrt(point.white_a2_per_hz) * 1e12);
     }
 
     // Wait for the groups beside
@@ -1481,6 +1853,15 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         report(context, options, "resistor_noise_pa2_per_hz",
                4 * boltzmann * (context.temperature + 273.15) / parameters.resistance_ohm[middle.zeta] * 1e24);
     report(context, options, "runs", context.runs.load());
+
+    // CPU time of each group of runs
+    double total = 0;
+    for (const auto& [group, seconds] : context.cpu) {
+        report(context, options, "cpu_" + group + "_s", seconds);
+        total += seconds;
+    }
+    report(context, options, "cpu_ngspice_s", total);
+    run_group = "main";
     return parameters;
 }
 

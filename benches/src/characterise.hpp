@@ -114,13 +114,6 @@ struct NoiseFit {
 };
 NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<double>& density);
 
-// Time constant of a first-order step that begins at `step_time`: the time
-// from the step to 63.2 % of the final change, which is taken as the mean of
-// the last tenth of the record. Throws when the change is below
-// `least_change` or never reaches 63.2 %.
-double step_time_constant(const std::vector<double>& time, const std::vector<double>& value, double step_time,
-                          double least_change);
-
 // Phase shifts from charge kicks in one transient. The edges (rising, one a
 // cycle) are fitted as start + n*period + the sum of the shifts of the kicks
 // before them, leaving out the edges within `guard` periods after a kick.
@@ -148,6 +141,49 @@ struct RingNoise {
 };
 RingNoise ring_noise(const KickFit& kicks, double charge, double charge_max, const std::vector<NoiseFit>& points,
                      const std::vector<int>& sides = {});
+
+// Crossings of `level` inside [start, stop] by the nodes of a table that
+// `members` names: whole names, or prefixes that end in a dot for every node
+// of an instance. Device-internal nodes (names holding '#') are left out.
+// Each crossing has its time, interpolated, and the slope of its step.
+struct Crossing {
+    std::string node;
+    double time = 0;
+    double slope = 0;  // V/s
+};
+std::vector<Crossing> window_crossings(const Columns& table, const std::vector<std::string>& members, double level,
+                                       double start, double stop);
+
+// Timing noise at the PFD from one node's edge. With every node held where
+// the edge crosses mid-supply, the node takes `current` and a current noise
+// `noise`. Noise charge gathers on the node for the time it takes the edge
+// from its rail to mid-supply, T = half_swing / |slope|, and moves the
+// crossing by that charge over the current:
+// sigma^2 = (white / 2) T / I^2 for each edge, one a reference period, so
+// the one-sided density is 2 sigma^2 / fref; a slow current noise moves it
+// by T / I, so the flicker part is flicker T^2 / I^2. Throws on a current,
+// slope or swing that is zero or not finite.
+struct EdgeNoise {
+    double white_s2_per_hz = 0;
+    double flicker_s2 = 0;
+    double sigma_s = 0;  // rms of one edge, white part
+};
+EdgeNoise edge_noise(double current, const NoiseFit& noise, double slope, double half_swing, double reference_hz);
+
+// Children's CPU seconds from the two lines that a POSIX shell's `times`
+// prints (user and system of the shell, then of its children). Throws on a
+// missing file or a line of another form.
+double children_seconds(const std::string& path);
+
+// Mean delay of a step that begins at `step_time`: the integral of
+// 1 - y(t) from the step on, with y the change so far over the final change.
+// Where the means of the last three tenths of the record fall geometrically,
+// the final value and the area past the end come from that exponential tail,
+// and otherwise the last tenth's mean is the final value. For poles in series
+// it is the sum of their time constants. Throws when the change is below
+// `least_change` or the last two tenths differ by more than 1 % of it.
+double step_mean_delay(const std::vector<double>& time, const std::vector<double>& value, double step_time,
+                       double least_change);
 
 // Largest and smallest relative step between neighbours, value[k]/value[k-1] - 1,
 // and the index k of each. Throws on fewer than two values or a value that is

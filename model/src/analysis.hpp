@@ -21,9 +21,18 @@ double ring_slope_hz_per_a(const Parameters& parameters, double current_a);
 double control_current(const Parameters& parameters, int gain, double control_offset_v);
 double control_slope(const Parameters& parameters, int gain, double control_offset_v);
 
+// How the pump's sampling enters the linearised loop. The pump delivers its
+// charge in a pulse as long as the phase error at each reference edge, so the
+// rows take `edges`: the open-loop gain of the charge at the edges,
+// sum over k of G(s + j k 2 pi fref). `hold` spreads each cycle's charge
+// over the whole period, a zero-order hold (1 - e^(-sT)) / (sT), whose lag of
+// pi fc / fref is about 5 deg more at 8 MHz.
+enum class PumpSampling { edges, hold };
+
 // Which parts of the loop the linearised gain holds
 struct LoopShape {
-    bool sampling_lag = true;   // zero-order hold of the pump over one reference period
+    bool sampling_lag = true;   // the pump's sampling, in the form below
+    PumpSampling pump_sampling = PumpSampling::edges;
     bool vi_pole = true;
     bool third_pole = true;     // C3
 };
@@ -41,9 +50,12 @@ Parameters with_passives(const Parameters& parameters, double r, double c);
 // crossing scales by r / res_scale and c / cap_scale.
 Parameters at_passives(const Parameters& parameters, double r, double c);
 
-// Phase noise at the output by source, one-sided S_phi in rad^2/Hz
+// Phase noise at the output by source, one-sided S_phi in rad^2/Hz. The
+// ring's share from its shared bias is also given apart, inside `ring`.
+// Throws when the pump or the reference path is not characterised.
 struct NoiseDensity {
     double ring = 0, pump = 0, resistor = 0, reference = 0;
+    double ring_bias = 0;
     double total() const { return ring + pump + resistor + reference; }
 };
 NoiseDensity output_phase_noise(const Parameters& parameters, const LoopCodes& codes, double frequency_hz);

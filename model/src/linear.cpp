@@ -3,6 +3,7 @@
 #include <cmath>
 #include <complex>
 #include <stdexcept>
+#include <vector>
 
 #include "analysis.hpp"
 
@@ -47,12 +48,47 @@ struct Figures {
     double phase_margin_deg = 0;
 };
 
+// Sum over k of (A (1 + s tz) / (s^2 prod(1 - s / p_i)))(s + j k ws), the
+// open-loop gain of charge delivered at the reference edges, in closed form
+// from its partial fractions: sum 1/(x + j k ws) = (T/2) coth(x T/2) and
+// sum 1/(x + j k ws)^2 = (T/2)^2 / sinh^2(x T/2)
+Phasor charge_at_edges(double a, double zero_s, std::vector<double> poles, const Phasor& s, double period) {
+    // Part equal poles, which the residues below cannot take
+    for (size_t i = 0; i < poles.size(); ++i)
+        for (size_t j = 0; j < i; ++j)
+            if (std::fabs(poles[i] - poles[j]) < 1e-6 * std::fabs(poles[j])) poles[i] *= 1 + 1e-5;
+
+    const double half = period / 2;
+    auto coth_sum = [half](const Phasor& x) { return half / std::tanh(x * half); };
+    double linear = a * zero_s;
+    for (double pole : poles) linear += a / pole;
+    const Phasor sine = std::sinh(s * half);
+    Phasor sum = a * half * half / (sine * sine) + linear * coth_sum(s);
+    for (size_t i = 0; i < poles.size(); ++i) {
+        double product = 1;
+        for (size_t j = 0; j < poles.size(); ++j)
+            if (j != i) product *= 1 - poles[i] / poles[j];
+        const double residue = -a * (1 + poles[i] * zero_s) / (poles[i] * product);
+        sum += residue * coth_sum(s - poles[i]);
+    }
+    return sum;
+}
+
 Phasor loop_gain(const Parameters& p, int zeta, int ratio, double strength, double frequency, const LoopShape& shape) {
     const double omega = 2 * pi * frequency;
     const Phasor s(0, omega);
     const double r = p.resistance_ohm.at(zeta), c = p.capacitance_f;
     const double c3 = shape.third_pole ? p.capacitance3_f : 0.0;
     const double series = c * c3 / (c + c3);
+
+    // Charge at the edges: the aliased sum of the continuous gain
+    if (shape.sampling_lag && shape.pump_sampling == PumpSampling::edges) {
+        std::vector<double> poles;
+        if (series > 0) poles.push_back(-1 / (r * series));
+        if (shape.vi_pole) poles.push_back(-2 * pi * p.vi_pole_hz);
+        return charge_at_edges(strength / (ratio * (c + c3)), r * c, poles, s, 1 / p.reference_hz);
+    }
+
     const Phasor filter = (1.0 + s * r * c) / (s * (c + c3) * (1.0 + s * r * series));
     Phasor gain = strength * filter / (static_cast<double>(ratio) * s);
     if (shape.vi_pole) gain /= 1.0 + s / (2 * pi * p.vi_pole_hz);
@@ -70,7 +106,14 @@ double margin_deg(const Parameters& p, int zeta, double frequency, const LoopSha
     const double c3 = shape.third_pole ? p.capacitance3_f : 0.0;
     double phase = std::atan(omega * r * c) - std::atan(omega * r * c * c3 / (c + c3));
     if (shape.vi_pole) phase -= std::atan(frequency / p.vi_pole_hz);
-    if (shape.sampling_lag) phase -= omega / (2 * p.reference_hz);
+    if (shape.sampling_lag && shape.pump_sampling == PumpSampling::hold) phase -= omega / (2 * p.reference_hz);
+
+    // The aliases turn the continuous gain by a small angle, taken apart
+    if (shape.sampling_lag && shape.pump_sampling == PumpSampling::edges) {
+        LoopShape continuous = shape;
+        continuous.sampling_lag = false;
+        phase += std::arg(loop_gain(p, zeta, 16, 1.0, frequency, shape) / loop_gain(p, zeta, 16, 1.0, frequency, continuous));
+    }
     return phase * 180 / pi;
 }
 

@@ -46,12 +46,27 @@ private:
     bool spare_valid_ = false;
 };
 
-// One Ornstein-Uhlenbeck term of the flicker frequency noise
+// One Ornstein-Uhlenbeck term of a flicker noise
 struct FlickerTerm {
     double decay = 0;   // over one reference period
     double drive = 0;   // standard deviation of the innovation
-    double value = 0;   // rad/s
+    double value = 0;   // rad/s for the ring, s for the reference path
 };
+
+// Terms with corners a factor of 3 apart from 3 kHz to `top`, whose sum has a
+// one-sided density of `flicker` / f over that span
+std::vector<FlickerTerm> flicker_terms(double flicker, double period, double top_hz) {
+    std::vector<FlickerTerm> terms;
+    const double ratio = 3.0;
+    for (double rate = 2 * pi * 3e3; rate < 2 * pi * top_hz; rate *= ratio) {
+        FlickerTerm term;
+        term.decay = std::exp(-rate * period);
+        const double variance = flicker * std::log(ratio);
+        term.drive = std::sqrt(variance * (1 - term.decay * term.decay));
+        terms.push_back(term);
+    }
+    return terms;
+}
 
 }  // namespace
 
@@ -71,9 +86,12 @@ struct LoopModel::State {
     // Filter: vctrl on C3, and the voltage on C
     double vctrl = 0, vseries = 0;
 
-    // Control and offset paths behind their poles
+    // Control and offset paths behind their poles, and the DC current path
+    // (band current times the offset factor) behind its filter
     double control_filtered = 0;  // vctrl - vref after the V-to-I pole
     double offset_filtered = 0;   // offset factor - 1 after the offset pole
+    double dc_filtered = 0;       // A
+    int dc_band = -1, dc_offset = -1;
 
     // Ring phase in cycles and the divider
     double theta = 0;
@@ -94,11 +112,15 @@ struct LoopModel::State {
     // Sampler, retimed twice
     std::deque<int> sampled{0, 0};
 
-    // Noise
+    // Noise. The reference edges keep to a grid, next_grid, and each one
+    // lands off it by the reference path's timing noise.
     double white_step_cycles = 0;
     double reference_jitter_s = 0;
-    double pump_charge_c = 0;
+    double next_grid = 0;
     std::vector<FlickerTerm> flicker;
+    std::vector<FlickerTerm> reference_flicker;
+    int charge_code = -1;
+    double charge_sigma_c = 0;    // pump noise charge of one reset pulse at charge_code
 
     ControllerOutputs codes;
     std::vector<CycleRecord> records;
@@ -108,11 +130,15 @@ struct LoopModel::State {
 
     int ratio_code() const { return 2 * (std::clamp(codes.sel, 0, 4) + 4); }
 
-    // Ring frequency at a filter and path state, with ripple
-    double ring_hz(double at_time, double control, double offset) const {
+    int band_code() const { return std::clamp(codes.band, 0, band_codes - 1); }
+
+    // Ring frequency at a filter and path state, with ripple. The other
+    // corner of a blend takes the DC path's current in proportion to its own
+    // band current.
+    double ring_hz(double at_time, double control, double dc) const {
         auto one = [&](const Parameters& p) {
-            const int band = std::clamp(codes.band, 0, band_codes - 1);
-            const double current = p.band_current_a[band] * (1 + offset) + control_current(p, codes.gain, control);
+            const double scale = p.band_current_a[band_code()] / parameters.band_current_a[band_code()];
+            const double current = dc * scale + control_current(p, codes.gain, control);
             return ring_frequency(p, std::max(current, 1e-9));
         };
         double f = one(parameters);
@@ -143,9 +169,18 @@ struct LoopModel::State {
         return parameters.offset_factor[std::clamp(codes.offset, 0, dac_codes - 1)] - 1;
     }
 
+    // A set without the DC path's poles serves held codes only
+    void check_dc_path() {
+        if (parameters.dc_path_pole_hz > 0) return;
+        if (dc_band >= 0 && (codes.band != dc_band || codes.offset != dc_offset))
+            throw std::runtime_error("loop model: band or offset changed, and the DC path's pole is not characterised");
+        dc_band = codes.band;
+        dc_offset = codes.offset;
+    }
+
     // Advance every continuous state by h with the PFD fixed
     struct Snapshot {
-        double vctrl, vseries, control, offset, theta, frequency;
+        double vctrl, vseries, control, offset, dc, theta, frequency;
     };
     Snapshot advance(double h) const {
         Snapshot next{};
@@ -185,8 +220,17 @@ struct LoopModel::State {
                                  control_mean);
         const double pole = codes.fast_settle ? parameters.fast_settle_pole_hz : parameters.offset_pole_hz;
         next.offset = pole_step(offset_filtered, offset_target(), 2 * pi * pole, offset_mean);
-        next.frequency = ring_hz(time + h, next.control, next.offset);
-        next.theta = theta + h * ring_hz(time + 0.5 * h, control_mean, offset_mean);
+
+        // The DC path takes the offset path's mean over the step as its input
+        const double dc_input = parameters.band_current_a[band_code()] * (1 + offset_mean);
+        double dc_mean = dc_input;
+        next.dc = dc_input;
+        if (parameters.dc_path_pole_hz > 0) {
+            const double dc_pole = codes.fast_settle ? parameters.dc_path_fast_pole_hz : parameters.dc_path_pole_hz;
+            next.dc = pole_step(dc_filtered, dc_input, 2 * pi * dc_pole, dc_mean);
+        }
+        next.frequency = ring_hz(time + h, next.control, next.dc);
+        next.theta = theta + h * ring_hz(time + 0.5 * h, control_mean, dc_mean);
         return next;
     }
 
@@ -195,6 +239,7 @@ struct LoopModel::State {
         vseries = next.vseries;
         control_filtered = next.control;
         offset_filtered = next.offset;
+        dc_filtered = next.dc;
         theta = next.theta;
         frequency = next.frequency;
         fastest = std::max(fastest, frequency);
@@ -212,14 +257,20 @@ struct LoopModel::State {
         return in;
     }
 
-    void apply_codes() { codes = controller.outputs(); }
+    void apply_codes() {
+        codes = controller.outputs();
+        check_dc_path();
+    }
 
     // Both PFD inputs have risen: record the cycle and schedule the reset
     void both_high() {
         reset_time = time + parameters.pfd_reset_s;
-        if (options.noise && pump_charge_c > 0 && codes.pump_en) {
-            const double charge = pump_charge_c * normal();
-            vctrl += charge / parameters.capacitance3_f;
+        if (options.noise && codes.pump_en && codes.icp > 0) {
+            if (codes.icp != charge_code) {
+                charge_code = codes.icp;
+                charge_sigma_c = std::sqrt(pump_noise_at(parameters, codes.icp).white_a2_per_hz / 2 * parameters.pfd_reset_s);
+            }
+            vctrl += charge_sigma_c * normal() / parameters.capacitance3_f;
         }
         CycleRecord record;
         record.time_s = up_time;
@@ -265,7 +316,19 @@ struct LoopModel::State {
         controller.clock_reference(in);
         apply_codes();
 
-        next_reference = reference_running ? time + period + (options.noise ? reference_jitter_s * normal() : 0) : never;
+        next_grid += period;
+        next_reference = reference_running ? next_grid + reference_offset() : never;
+    }
+
+    // Timing noise of the reference path for the next edge
+    double reference_offset() {
+        if (!options.noise) return 0;
+        double offset = reference_jitter_s * normal();
+        for (FlickerTerm& term : reference_flicker) {
+            term.value = term.value * term.decay + term.drive * normal();
+            offset += term.value;
+        }
+        return offset;
     }
 
     void feedback_edge() {
@@ -334,29 +397,25 @@ LoopModel::LoopModel(const Parameters& parameters, Controller& controller, const
     const FrequencyNoise ring_noise = ring_frequency_noise(parameters, 16 * parameters.reference_hz);
     const double white = ring_noise.white_hz2_per_hz;
     s.white_step_cycles = std::sqrt(2 * pi * pi * white * s.period) / (2 * pi);
-    const double flicker = 4 * pi * pi * ring_noise.flicker_hz2;  // S_omega = flicker / f
-    const double ratio = 3.0;
-    for (double rate = 2 * pi * 3e3; rate < 2 * pi * 1e9; rate *= ratio) {
-        FlickerTerm term;
-        term.decay = std::exp(-rate * s.period);
-        const double variance = flicker * std::log(ratio);
-        term.drive = std::sqrt(variance * (1 - term.decay * term.decay));
-        s.flicker.push_back(term);
-    }
+    s.flicker = flicker_terms(4 * pi * pi * ring_noise.flicker_hz2, s.period, 1e9);  // S_omega = flicker / f
+
+    // Reference path as white timing noise at each edge and its flicker up to
+    // a fifth of the reference, above which it counts as white
     s.reference_jitter_s = std::sqrt(parameters.reference_path_s2_per_hz * parameters.reference_hz / 2);
-    s.pump_charge_c = std::sqrt(parameters.pump_white_a2_per_hz / 2 * parameters.pfd_reset_s);
+    s.reference_flicker = flicker_terms(parameters.reference_path_flicker_s2, s.period, parameters.reference_hz / 5);
 
     // Start from reset with the filter at rest
     controller.reset();
     s.apply_codes();
     s.vctrl = s.vseries = options.start_locked || options.control_start_v < 0 ? parameters.vref_v : options.control_start_v;
     s.offset_filtered = s.offset_target();
+    s.dc_filtered = parameters.band_current_a[s.band_code()] * (1 + s.offset_filtered);
     s.control_filtered = s.vctrl - parameters.vref_v;
-    s.frequency = s.ring_hz(0, s.control_filtered, s.offset_filtered);
+    s.frequency = s.ring_hz(0, s.control_filtered, s.dc_filtered);
     s.active_ratio = s.ratio_code();
 
     // Place the first fb edge start_phase_error after the first reference edge
-    s.next_reference = s.period;
+    s.next_grid = s.next_reference = s.period;
     s.next_feedback_theta = s.active_ratio;
     s.theta = s.next_feedback_theta -
               s.frequency * (s.period + options.start_phase_error_s - parameters.feedback_delay_s);
@@ -373,7 +432,7 @@ void LoopModel::run_cycles(long cycles) { run_until(state_->time + cycles * stat
 
 void LoopModel::set_reference_running(bool running) {
     State& s = *state_;
-    if (running && !s.reference_running) s.next_reference = s.time + s.period;
+    if (running && !s.reference_running) s.next_grid = s.next_reference = s.time + s.period;
     if (!running) s.next_reference = never;
     s.reference_running = running;
 }

@@ -45,11 +45,14 @@ struct Complex {
 };
 Complex open_loop_gain(const Parameters& parameters, const LoopCodes& codes, double frequency_hz);
 
-// Integrated jitter at the output, an estimate from device noise
+// Integrated jitter at the output, an estimate from device noise, in all
+// and by source (ring_bias_ps is the part of ring_ps from the shared bias)
 struct JitterEstimate {
     double total_ps = 0;
     double ring_ps = 0;
-    double pump_ps = 0;          // pump and resistor
+    double ring_bias_ps = 0;
+    double pump_ps = 0;
+    double resistor_ps = 0;
     double reference_ps = 0;
 };
 JitterEstimate estimate_jitter(const Parameters& parameters, const LoopCodes& codes, double low_hz = 100e3,

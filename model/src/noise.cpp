@@ -159,6 +159,7 @@ BiasSensitivity bias_sensitivity(const BiasPlateau& before, const BiasPlateau& a
 }
 
 NoiseDensity output_phase_noise(const Parameters& p, const LoopCodes& codes, double frequency_hz) {
+    if (!(p.reference_path_s2_per_hz > 0)) throw std::invalid_argument("the reference path's noise is not characterised");
     const double omega = 2 * pi * frequency_hz;
     const double output_hz = codes.ratio * p.reference_hz;
     const Phasor gain = phasor(open_loop_gain(p, codes, frequency_hz));
@@ -168,11 +169,15 @@ NoiseDensity output_phase_noise(const Parameters& p, const LoopCodes& codes, dou
     NoiseDensity density;
 
     // Ring, high-passed by the loop
-    density.ring = ring_open_loop_noise(p, output_hz, frequency_hz) * std::norm(error);
+    const double ring_hz = output_hz;
+    density.ring = ring_open_loop_noise(p, ring_hz, frequency_hz) * std::norm(error);
+    density.ring_bias = ring_bias_frequency_noise(p, ring_hz).at(frequency_hz) / (frequency_hz * frequency_hz) *
+                        std::norm(error);
 
-    // Pump, conducting for the reset pulse of each cycle
+    // Pump at its own code, conducting for the reset pulse of each cycle
+    const PumpNoisePoint noise = pump_noise_at(p, codes.icp);
     const double duty = p.pfd_reset_s * p.reference_hz;
-    const double pump = (p.pump_white_a2_per_hz + p.pump_flicker_a2 / frequency_hz) * duty;
+    const double pump = (noise.white_a2_per_hz + noise.flicker_a2 / frequency_hz) * duty;
     const double to_phase = 2 * pi / loop.icp_a;
     // A pump code of 0 opens the loop and carries no noise
     if (loop.icp_a > 0) density.pump = pump * to_phase * to_phase * codes.ratio * codes.ratio * std::norm(tracking);
@@ -185,7 +190,8 @@ NoiseDensity output_phase_noise(const Parameters& p, const LoopCodes& codes, dou
     density.resistor = 4 * boltzmann * kelvin * resistance * std::norm(divider * oscillator * error);
 
     // Reference path as timing noise at the PFD
-    density.reference = p.reference_path_s2_per_hz * (2 * pi * output_hz) * (2 * pi * output_hz) * std::norm(tracking);
+    const double timing = p.reference_path_s2_per_hz + p.reference_path_flicker_s2 / frequency_hz;
+    density.reference = timing * (2 * pi * output_hz) * (2 * pi * output_hz) * std::norm(tracking);
     return density;
 }
 
@@ -201,6 +207,7 @@ JitterEstimate estimate_jitter(const Parameters& parameters, const LoopCodes& co
         const NoiseDensity density = output_phase_noise(parameters, codes, next);
         const double width = 0.5 * (next - f);
         sum.ring += width * (previous.ring + density.ring);
+        sum.ring_bias += width * (previous.ring_bias + density.ring_bias);
         sum.pump += width * (previous.pump + density.pump);
         sum.resistor += width * (previous.resistor + density.resistor);
         sum.reference += width * (previous.reference + density.reference);
@@ -211,7 +218,9 @@ JitterEstimate estimate_jitter(const Parameters& parameters, const LoopCodes& co
     const double to_seconds = 1e12 / (2 * pi * codes.ratio * parameters.reference_hz);
     JitterEstimate estimate;
     estimate.ring_ps = std::sqrt(sum.ring) * to_seconds;
-    estimate.pump_ps = std::sqrt(sum.pump + sum.resistor) * to_seconds;
+    estimate.ring_bias_ps = std::sqrt(sum.ring_bias) * to_seconds;
+    estimate.pump_ps = std::sqrt(sum.pump) * to_seconds;
+    estimate.resistor_ps = std::sqrt(sum.resistor) * to_seconds;
     estimate.reference_ps = std::sqrt(sum.reference) * to_seconds;
     estimate.total_ps = std::sqrt(sum.total()) * to_seconds;
     return estimate;

@@ -29,6 +29,8 @@ void visit(Parameters& p, Visitor&& visitor) {
     visitor("vi_pole_hz", p.vi_pole_hz);
     visitor("offset_pole_hz", p.offset_pole_hz);
     visitor("fast_settle_pole_hz", p.fast_settle_pole_hz);
+    visitor("dc_path_pole_hz", p.dc_path_pole_hz);
+    visitor("dc_path_fast_pole_hz", p.dc_path_fast_pole_hz);
     visitor("supply_10mhz_per_10mv", p.supply_10mhz_per_10mv);
     visitor("supply_10mhz_phase_rad", p.supply_10mhz_phase_rad);
     visitor("supply_20mhz_per_10mv", p.supply_20mhz_per_10mv);
@@ -51,9 +53,8 @@ void visit(Parameters& p, Visitor&& visitor) {
     visitor("ring_isf_dc", p.ring_isf_dc);
     visitor("ring_charge_max_c", p.ring_charge_max_c);
     visitor("ring_noise_frequency_hz", p.ring_noise_frequency_hz);
-    visitor("pump_white_a2_per_hz", p.pump_white_a2_per_hz);
-    visitor("pump_flicker_a2", p.pump_flicker_a2);
     visitor("reference_path_s2_per_hz", p.reference_path_s2_per_hz);
+    visitor("reference_path_flicker_s2", p.reference_path_flicker_s2);
     for (int i = 0; i < delay_codes; ++i) visitor("sample_delay_s[" + std::to_string(i) + "]", p.sample_delay_s[i]);
     visitor("reference_delay_s", p.reference_delay_s);
     visitor("feedback_delay_s", p.feedback_delay_s);
@@ -102,6 +103,8 @@ void validate(const Parameters& parameters) {
     if (p.reference_hz <= 0) refuse("reference_hz is not positive");
     if (!(p.control_low_v < p.vref_v && p.vref_v < p.control_high_v)) refuse("vref_v lies outside the window");
     if (p.vi_pole_hz <= 0 || p.offset_pole_hz <= 0 || p.fast_settle_pole_hz <= 0) refuse("a pole is not positive");
+    if (p.dc_path_pole_hz < 0 || p.dc_path_fast_pole_hz < 0 || (p.dc_path_pole_hz > 0) != (p.dc_path_fast_pole_hz > 0))
+        refuse("the DC path poles are negative, or one is given without the other");
     for (int i = 0; i < damping_codes; ++i)
         if (p.resistance_ohm[i] <= 0) refuse("resistance_ohm[" + std::to_string(i) + "] is not positive");
     if (p.capacitance_f <= 0 || p.capacitance3_f <= 0) refuse("a filter capacitance is not positive");
@@ -113,13 +116,43 @@ void validate(const Parameters& parameters) {
     if (p.ring_fm_white_hz2_per_hz < 0 || p.ring_fm_flicker_hz2 < 0) refuse("ring bias noise is negative");
     if (p.ring_isf_rms <= 0 || p.ring_isf_dc < 0 || p.ring_charge_max_c <= 0 || p.ring_noise_frequency_hz <= 0)
         refuse("ring ISF is missing");
-    if (p.pump_white_a2_per_hz < 0 || p.pump_flicker_a2 < 0 || p.reference_path_s2_per_hz < 0)
-        refuse("a noise density is negative");
+    if (p.reference_path_s2_per_hz < 0 || p.reference_path_flicker_s2 < 0) refuse("a noise density is negative");
+    for (size_t i = 0; i < p.pump_noise.size(); ++i) {
+        const PumpNoisePoint& point = p.pump_noise[i];
+        const std::string name = "pump_noise[" + std::to_string(i) + "]";
+        if (point.code < 1 || point.code >= dac_codes) refuse(name + " has code " + std::to_string(point.code));
+        if (i > 0 && point.code <= p.pump_noise[i - 1].code) refuse(name + " is not ascending in code");
+        if (!std::isfinite(point.white_a2_per_hz) || !std::isfinite(point.flicker_a2) || !(point.white_a2_per_hz > 0) ||
+            point.flicker_a2 < 0)
+            refuse(name + " has no white floor or a negative flicker");
+    }
+    if (p.pump_noise.size() == 1) refuse("pump_noise needs two codes or more");
 
     // Detector timing. A delay step out of order is the sample delay bench's
     // concern, so only a negative delay is refused here.
     for (int i = 0; i < delay_codes; ++i)
         if (p.sample_delay_s[i] < 0) refuse("sample_delay_s[" + std::to_string(i) + "] is negative");
+}
+
+PumpNoisePoint pump_noise_at(const Parameters& parameters, int code) {
+    const auto& table = parameters.pump_noise;
+    if (code == 0) return PumpNoisePoint{};
+    if (table.size() < 2) throw std::invalid_argument("pump noise is not characterised");
+    if (code < table.front().code || code > table.back().code)
+        throw std::invalid_argument("pump code " + std::to_string(code) + " lies outside the characterised codes " +
+                                    std::to_string(table.front().code) + " to " + std::to_string(table.back().code));
+    size_t upper = 1;
+    while (upper + 1 < table.size() && table[upper].code < code) ++upper;
+    const PumpNoisePoint& a = table[upper - 1];
+    const PumpNoisePoint& b = table[upper];
+    const double fraction = std::log(static_cast<double>(code) / a.code) / std::log(static_cast<double>(b.code) / a.code);
+
+    // Log-log where both ends are positive, linear in log code otherwise
+    auto between = [fraction](double low, double high) {
+        if (low > 0 && high > 0) return low * std::pow(high / low, fraction);
+        return low + fraction * (high - low);
+    };
+    return PumpNoisePoint{code, between(a.white_a2_per_hz, b.white_a2_per_hz), between(a.flicker_a2, b.flicker_a2)};
 }
 
 std::string to_text(const Parameters& parameters) {
@@ -135,6 +168,9 @@ std::string to_text(const Parameters& parameters) {
     for (size_t i = 0; i < copy.control_shape.size(); ++i)
         text << "control_shape[" << i << "] " << copy.control_shape[i].control_offset_v << " "
              << copy.control_shape[i].shape << "\n";
+    for (size_t i = 0; i < copy.pump_noise.size(); ++i)
+        text << "pump_noise[" << i << "] " << copy.pump_noise[i].code << " " << copy.pump_noise[i].white_a2_per_hz << " "
+             << copy.pump_noise[i].flicker_a2 << "\n";
     return text.str();
 }
 
@@ -173,20 +209,26 @@ Parameters from_text(const std::string& text) {
     parameters.run = take("run");
     visit(parameters, [&](const std::string& name, double& value) { value = number_of(name, take(name)); });
 
-    // Reads numbered pairs until the first gap
-    auto pairs = [&](const std::string& stem, auto&& store) {
+    // Reads numbered rows of `count` numbers until the first gap
+    auto rows = [&](const std::string& stem, size_t count, auto&& store) {
         for (int i = 0;; ++i) {
             const std::string name = stem + "[" + std::to_string(i) + "]";
             if (!lines.count(name)) break;
             std::istringstream stream(take(name));
-            double first, second;
+            std::vector<double> values(count);
+            for (double& value : values)
+                if (!(stream >> value)) refuse(name + " does not hold " + std::to_string(count) + " numbers");
             std::string rest;
-            if (!(stream >> first >> second) || (stream >> rest)) refuse(name + " is not a pair of numbers");
-            store(first, second);
+            if (stream >> rest) refuse(name + " holds more than " + std::to_string(count) + " numbers");
+            store(values);
         }
     };
-    pairs("ring_tuning", [&](double a, double b) { parameters.ring_tuning.push_back({a, b}); });
-    pairs("control_shape", [&](double a, double b) { parameters.control_shape.push_back({a, b}); });
+    rows("ring_tuning", 2, [&](const std::vector<double>& v) { parameters.ring_tuning.push_back({v[0], v[1]}); });
+    rows("control_shape", 2, [&](const std::vector<double>& v) { parameters.control_shape.push_back({v[0], v[1]}); });
+    rows("pump_noise", 3, [&](const std::vector<double>& v) {
+        if (!(std::fabs(v[0]) < 1e6) || v[0] != std::round(v[0])) refuse("pump_noise code " + std::to_string(v[0]) + " is not whole");
+        parameters.pump_noise.push_back({static_cast<int>(v[0]), v[1], v[2]});
+    });
     if (!lines.empty()) refuse("unknown entry " + lines.begin()->first);
     validate(parameters);
     return parameters;

@@ -18,6 +18,13 @@ struct TuningPoint {
     double frequency_hz = 0;
 };
 
+// Pump output current noise at one code, while both sources conduct
+struct PumpNoisePoint {
+    int code = 0;
+    double white_a2_per_hz = 0;
+    double flicker_a2 = 0;      // density times frequency
+};
+
 // One point of the V-to-I's large-signal control curve. The control current
 // is transconductance(gain) * shape(dv) * dv, so shape is 1 near vref.
 struct ControlPoint {
@@ -51,10 +58,16 @@ struct Parameters {
     double control_low_v = 0;       // pump compliance, bottom of the window
     double control_high_v = 0;
 
-    // Poles between the codes and the ring
+    // Poles between the codes and the ring. The offset current passes its
+    // own pole and then, with the band current, the filter at the last copy
+    // of the DC current path. fast_settle shorts both. A DC path pole of 0
+    // was not characterised (a set for held codes), and a run that changes
+    // band or offset on it stops.
     double vi_pole_hz = 0;          // vctrl path, loaded by the ring (AC run)
     double offset_pole_hz = 0;      // offset path, about 1 MHz
     double fast_settle_pole_hz = 0; // offset path with fast_settle high
+    double dc_path_pole_hz = 0;         // band and offset current, about 40 kHz
+    double dc_path_fast_pole_hz = 0;    // the same with fast_settle high
 
     // Supply sensitivity: relative frequency change for 10 mV amplitude on
     // vdd, as amplitude and lag of the frequency against the supply
@@ -91,13 +104,17 @@ struct Parameters {
     double ring_charge_max_c = 0;      // C_node * swing
     double ring_noise_frequency_hz = 0; // ring frequency at which the noise was characterised
 
-    // Pump and filter noise
-    double pump_white_a2_per_hz = 0;   // output current noise while both sources conduct
-    double pump_flicker_a2 = 0;        // flicker density times frequency
+    // Pump noise at the characterised codes, ascending. Between them it is
+    // interpolated on log-log axes, and a code outside them is refused. Empty
+    // means not characterised (a set for held codes), which the noise refuses.
+    std::vector<PumpNoisePoint> pump_noise;
     // The resistor's thermal noise is 4kT/R from resistance_ohm and temperature_c
 
-    // Reference path: PFD, dividers, buffers, as white timing noise at the PFD
-    double reference_path_s2_per_hz = 0;   // one-sided timing noise density (s^2/Hz)
+    // Reference path (reference buffer, PFD, and the fb path from p0 through
+    // the dividers) as timing noise at the PFD, one-sided:
+    // S_t(f) = white + flicker / f. A white part of 0 was not characterised.
+    double reference_path_s2_per_hz = 0;
+    double reference_path_flicker_s2 = 0;
 
     // Jitter detector timing
     std::array<double, delay_codes> sample_delay_s{};  // reference edge to sampling instant, each code
@@ -112,6 +129,11 @@ struct Parameters {
 // Throws std::invalid_argument naming the first missing, non-finite or
 // out-of-order entry.
 void validate(const Parameters& parameters);
+
+// Pump noise at a code, log-log between the characterised codes. Code 0
+// carries none. Throws for a code outside the characterised ones or an empty
+// table.
+PumpNoisePoint pump_noise_at(const Parameters& parameters, int code);
 
 // Reads and writes the set as "name value" lines (arrays as name[i] value),
 // so that the bound table can be made from files written by the model bench.

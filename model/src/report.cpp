@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <functional>
 #include <stdexcept>
 #include <tuple>
@@ -44,10 +45,12 @@ void report_corner(const Parameters& parameters, const BoundTable& table, Contro
     const int speed = speed_class(parameters);
     progress("band " + std::to_string(band_at_16(parameters)) + " at 4 GHz, speed class " + std::to_string(speed));
 
-    // Linearised rows over every reachable code at every N
+    // Linearised rows over every reachable code at every N, with the pump's
+    // charge at the edges
     CodeFigures worst;
     double jitter = 0;
-    int reachable = 0;
+    int reachable = 0, worst_zeta = -1;
+    GridCodes worst_code;
     for (int zeta = 0; zeta < damping_codes; ++zeta) {
         const Bound& bound = table[zeta][speed];
         if (bound.empty()) continue;
@@ -56,8 +59,10 @@ void report_corner(const Parameters& parameters, const BoundTable& table, Contro
         worst.phase_margin_min_deg = std::min(worst.phase_margin_min_deg, figures.phase_margin_min_deg);
         worst.bandwidth_min_hz = std::min(worst.bandwidth_min_hz, figures.bandwidth_min_hz);
         worst.bandwidth_max_hz = std::max(worst.bandwidth_max_hz, figures.bandwidth_max_hz);
-        for (const GridCodes code : {weakest_code(parameters, bound), strongest_code(parameters, bound)})
-            jitter = std::max(jitter, jitter_with_ripple_ps(parameters, zeta, code.icp16, code.gain, 0));
+        for (const GridCodes code : {weakest_code(parameters, bound), strongest_code(parameters, bound)}) {
+            const double one = jitter_with_ripple_ps(parameters, zeta, code.icp16, code.gain, 0);
+            if (one > jitter) jitter = one, worst_zeta = zeta, worst_code = code;
+        }
         progress("zeta " + std::to_string(zeta) + ": least margin " + std::to_string(figures.phase_margin_min_deg) +
                  " deg, fc " + std::to_string(figures.bandwidth_min_hz * 1e-6) + " to " +
                  std::to_string(figures.bandwidth_max_hz * 1e-6) + " MHz over N = 8 to 16");
@@ -67,6 +72,28 @@ void report_corner(const Parameters& parameters, const BoundTable& table, Contro
     figure("bw_min_mhz", worst.bandwidth_min_hz * 1e-6);
     figure("bw_max_mhz", worst.bandwidth_max_hz * 1e-6);
     figure("jitter_rms_ps", jitter);
+
+    // Share of each source in the jitter at the worst code, in power
+    {
+        const LoopCodes codes{16, 0, 0, worst_code.gain, pump_code(worst_code.icp16, 16), worst_zeta};
+        const JitterEstimate estimate = estimate_jitter(parameters, codes);
+        const double total = estimate.total_ps * estimate.total_ps;
+        auto share = [&](const char* name, double ps) {
+            char text[160];
+            std::snprintf(text, sizeof text, "jitter source %s: %.3f ps, %.1f %% of the power", name, ps, 100 * ps * ps / total);
+            progress(text);
+        };
+        progress("jitter " + std::to_string(estimate.total_ps) + " ps at the worst code, zeta " + std::to_string(worst_zeta) +
+                 ", icp16 " + std::to_string(worst_code.icp16) + ", gain " + std::to_string(worst_code.gain) +
+                 " (pump code " + std::to_string(codes.icp) + "), fc " +
+                 std::to_string(linearise(parameters, codes).bandwidth_hz * 1e-6) + " MHz");
+        const double node = std::sqrt(std::max(0.0, estimate.ring_ps * estimate.ring_ps - estimate.ring_bias_ps * estimate.ring_bias_ps));
+        share("ring stages' own devices", node);
+        share("ring's shared bias (V-to-I and bias block)", estimate.ring_bias_ps);
+        share("pump", estimate.pump_ps);
+        share("loop resistor", estimate.resistor_ps);
+        share("reference path (reference buffer, PFD, fb path)", estimate.reference_ps);
+    }
 
     // Check the table at the four passive crossings
     for (const auto& [r, c, name] : {std::make_tuple(0.8, 0.8, "rc_low"), std::make_tuple(1.2, 1.2, "rc_high"),

@@ -35,6 +35,10 @@ inline Parameters first_cut() {
     p.vi_pole_hz = 300e6;
     p.offset_pole_hz = 1e6;
     p.fast_settle_pole_hz = 30e6;
+    // The V-to-I as first built has no filter on its DC path, so only its
+    // mirrors' own pole
+    p.dc_path_pole_hz = 20e6;
+    p.dc_path_fast_pole_hz = 30e6;
     p.supply_10mhz_per_10mv = 0.001;
     p.supply_20mhz_per_10mv = 0.001;
 
@@ -50,8 +54,7 @@ inline Parameters first_cut() {
     p.ring_isf_dc = 0.05;
     p.ring_charge_max_c = 1.4e-15;
     p.ring_noise_frequency_hz = 4e9;
-    p.pump_white_a2_per_hz = 1e-24;
-    p.pump_flicker_a2 = 1e-18;
+    p.pump_noise = {{1, 1e-24, 1e-18}, {255, 1e-24, 1e-18}};
     p.reference_path_s2_per_hz = 7.2e-34;
 
     for (int code = 0; code < delay_codes; ++code) p.sample_delay_s[code] = 10e-12 + 4e-12 * code;

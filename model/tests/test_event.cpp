@@ -1,5 +1,6 @@
 // Event-driven model tests
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
 
 #include "analysis.hpp"
@@ -21,6 +22,7 @@ Parameters second_order() {
     p.pfd_reset_s = 1e-12;
     p.reference_delay_s = 0;
     p.feedback_delay_s = 0;
+    p.dc_path_pole_hz = p.dc_path_fast_pole_hz = 1e11;
     return p;
 }
 
@@ -212,4 +214,174 @@ TEST_CASE("a ring the loop cannot reach drives vctrl past its window and stops i
         else
             check::require(vctrl < p.control_low_v && vctrl >= 0, "a fast ring holds vctrl between 0 and the window's bottom");
     }
+}
+
+namespace {
+
+// Phase errors after a step in the linear loop G(s) = a (1 + s tz) / (s^2 (1 - s / p))
+// sampled at the edges: each cycle's error acts as an impulse of charge at
+// its edge, e[n] = step - sum over m < n of T kernel((n - m) T) e[m], where
+// the kernel is the impulse response of G, or with a hold, its mean over the
+// period before
+std::vector<double> linear_step(double a, double zero_s, double pole, double period, double step, int count, bool hold) {
+    const double a1 = a * (zero_s + 1 / pole), c = -a * (1 + pole * zero_s) / pole;
+    auto impulse = [&](double t) { return a * t + a1 + c * std::exp(pole * t); };
+    auto integral = [&](double t) { return t <= 0 ? 0.0 : a * t * t / 2 + a1 * t + c / pole * (std::exp(pole * t) - 1); };
+    auto kernel = [&](double t) { return hold ? (integral(t) - integral(t - period)) / period : impulse(t); };
+    std::vector<double> error;
+    for (int n = 0; n < count; ++n) {
+        double sum = step;
+        for (int m = 0; m < n; ++m) sum -= period * kernel((n - m) * period) * error[m];
+        error.push_back(sum);
+    }
+    return error;
+}
+
+}  // namespace
+
+TEST_CASE("the event-driven step response follows charge at the edges, not the zero-order hold") {
+    // The ideal b = 9 loop with its margin peak at 8 MHz
+    Parameters p = second_order();
+    p.capacitance3_f = p.capacitance_f / 8;
+    p.resistance_ohm[1] = 3 / (2 * pi * 8e6 * p.capacitance_f);
+    p.vi_pole_hz = 1e15;
+    const LoopCodes loop_codes{16, 8, 128, 128, 64, 1};
+    LoopShape continuous;
+    continuous.sampling_lag = false;
+    continuous.vi_pole = false;
+    const Complex g = open_loop_gain(p, loop_codes, 8e6, continuous);
+    p.icp_up_a[64] /= std::hypot(g.real, g.imag);
+    p.icp_down_a[64] /= std::hypot(g.real, g.imag);
+
+    // Linear predictions from the same loop
+    const LinearLoop loop = linearise(p, loop_codes);
+    const double c = p.capacitance_f, c3 = p.capacitance3_f, r = p.resistance_ohm[1];
+    const double a = loop.icp_a * loop.kvco_hz_per_v / (16 * (c + c3));
+    const double pole = -1 / (r * c * c3 / (c + c3));
+    const double step = 20e-12;
+    const int count = 60;
+    const auto edges = linear_step(a, r * c, pole, 4e-9, step, count, false);
+    const auto hold = linear_step(a, r * c, pole, 4e-9, step, count, true);
+
+    testing::FixedController controller(codes(64, 128, 1));
+    LoopModel model(p, controller, quiet(step));
+    model.run_cycles(count + 2);
+    double from_edges = 0, from_hold = 0;
+    for (int n = 0; n < count; ++n) {
+        const double error = model.cycles().at(n).phase_error_s;
+        from_edges = std::max(from_edges, std::abs(error - edges[n]) / step);
+        from_hold = std::max(from_hold, std::abs(error - hold[n]) / step);
+    }
+    std::printf("(largest departure over %d cycles: %.2f %% from charge at the edges, %.2f %% from the hold) ", count,
+                100 * from_edges, 100 * from_hold);
+    check::require(from_edges < 0.005, "within 0.5 % of the step from the edges' prediction");
+    check::require(from_hold > 0.05, "over 5 % from the hold's");
+}
+
+namespace {
+
+// First-cut corner with the DC path's filter and no noise, loop open
+Parameters dc_filtered() {
+    Parameters p = testing::first_cut();
+    p.dc_path_pole_hz = 40e3;
+    p.dc_path_fast_pole_hz = 30e6;
+    return p;
+}
+
+// Fraction of a code change that has reached the ring `after` seconds after it
+double moved_after(const Parameters& p, int band, int offset, bool fast, double after) {
+    testing::FixedController controller(codes(0, 60, 1));
+    LoopModel model(p, controller, quiet(0));
+    model.run_until(10e-9);
+    const double before = model.frequency_hz();
+    controller.codes_.band = band;
+    controller.codes_.offset = offset;
+    controller.codes_.fast_settle = fast;
+    const double target = ring_frequency(p, p.band_current_a[band] * p.offset_factor[offset]);
+    model.run_until(10e-9 + after);
+    return (model.frequency_hz() - before) / (target - before);
+}
+
+}  // namespace
+
+TEST_CASE("a band step reaches the ring through the DC path's filter, and fast with fast_settle") {
+    const Parameters p = dc_filtered();
+    const double tau = 1 / (2 * pi * 40e3);
+    check::near(moved_after(p, 9, 128, false, tau), 1 - std::exp(-1.0), 0.01, "one time constant of 40 kHz");
+    check::near(moved_after(p, 9, 128, false, 0.1 * tau), 1 - std::exp(-0.1), 0.01, "a tenth of it");
+    check::require(moved_after(p, 9, 128, true, 200e-9) > 0.99, "settled in 200 ns with fast_settle");
+}
+
+TEST_CASE("an offset step passes its own pole and then the DC path's filter") {
+    const Parameters p = dc_filtered();
+    const double slow = 1 / (2 * pi * 40e3), fast = 1 / (2 * pi * 1e6);
+    for (const double t : {0.5e-6, 2e-6, 8e-6}) {
+        const double expected = 1 - (slow * std::exp(-t / slow) - fast * std::exp(-t / fast)) / (slow - fast);
+        check::near(moved_after(p, 8, 228, false, t), expected, 0.01, "two poles in series at " + check::format(t * 1e6) + " us");
+    }
+}
+
+TEST_CASE("a set without the DC path's poles runs held codes, and stops at a band change") {
+    Parameters p = dc_filtered();
+    p.dc_path_pole_hz = p.dc_path_fast_pole_hz = 0;
+    validate(p);
+    testing::FixedController controller(codes(30, 60, 1));
+    LoopModel model(p, controller, quiet(0));
+    model.run_until(100e-9);
+    check::near(model.frequency_hz(), 4e9, 1e6, "held codes run");
+    controller.codes_.band = 9;
+    check::throws([&] { model.run_until(200e-9); }, "a band change without the DC path's poles");
+    p.dc_path_fast_pole_hz = 1e6;
+    check::throws([&] { validate(p); }, "one DC path pole without the other");
+}
+
+TEST_CASE("reference timing noise lands each edge off a fixed grid, without wandering") {
+    Parameters p = second_order();
+    p.ring_white_a2_per_hz = 1e-60;
+    p.ring_flicker_a2 = 0;
+    p.pump_noise = {{1, 1e-60, 0}, {255, 1e-60, 0}};
+    const double sigma = 10e-12;
+    p.reference_path_s2_per_hz = 2 * sigma * sigma / p.reference_hz;
+    testing::FixedController controller(codes(0, 60, 1));  // loop open
+    RunOptions options = quiet(0);
+    options.noise = true;
+    LoopModel model(p, controller, options);
+    model.run_until(8.1e-6);
+    const auto& cycles = model.cycles();
+    check::require(cycles.size() > 1900, "about 2000 cycles");
+    double early = 0, late = 0;
+    const size_t count = 200;
+    for (size_t n = 0; n < count; ++n) {
+        const size_t last = cycles.size() - count + n;
+        early += std::pow(cycles[n].time_s - (n + 1) * 4e-9, 2) / count;
+        late += std::pow(cycles[last].time_s - (last + 1) * 4e-9, 2) / count;
+    }
+    check::near(std::sqrt(early), sigma, 0.15 * sigma, "rms off the grid, first 200 edges");
+    check::near(std::sqrt(late), sigma, 0.15 * sigma, "rms off the grid, last 200 edges");
+}
+
+TEST_CASE("the event-driven pump noise is its own code's, and a code outside the table stops the run") {
+    Parameters p = second_order();
+    p.ring_white_a2_per_hz = 1e-60;
+    p.ring_flicker_a2 = 0;
+    p.reference_path_s2_per_hz = 1e-60;
+    RunOptions options = quiet(0);
+    options.noise = true;
+    auto spread = [&](int code) {
+        testing::FixedController controller(codes(code, 60, 1));
+        LoopModel model(p, controller, options);
+        model.run_until(2e-6);
+        double sum = 0;
+        int count = 0;
+        for (const CycleRecord& cycle : model.cycles())
+            if (cycle.time_s > 0.5e-6) sum += cycle.phase_error_s * cycle.phase_error_s, ++count;
+        return std::sqrt(sum / count);
+    };
+
+    // Loud at 64 and quiet at 16 and 32, so the code in use decides
+    p.pump_noise = {{16, 1e-30, 0}, {32, 1e-30, 0}, {64, 1e-18, 0}, {255, 1e-18, 0}};
+    const double loud = spread(64), quiet_code = spread(30);
+    check::require(loud > 0.1e-12, "noise at the loud code, got " + check::format(loud));
+    check::require(quiet_code < 1e-3 * loud, "none at the quiet code, got " + check::format(quiet_code));
+    check::throws([&] { spread(8); }, "code 8 below the table");
 }

@@ -69,12 +69,13 @@ TEST_CASE("with C3 at b = 12 the margin peaks at 57.8 deg where fc = sqrt(12) fz
     check::near(best_bandwidth, std::sqrt(12.0) * zero, 0.04 * std::sqrt(12.0) * zero, "crossing at the peak");
 }
 
-TEST_CASE("the sampling lag takes pi fc / fref from the margin, 8.6 deg at 12 MHz") {
+TEST_CASE("the hold's sampling lag takes pi fc / fref from the margin, 8.6 deg at 12 MHz") {
     const Parameters p = testing::first_cut();
     LoopShape without = bare();
     without.third_pole = true;
     LoopShape with = without;
     with.sampling_lag = true;
+    with.pump_sampling = PumpSampling::hold;
     // Pick the code nearest 12 MHz without lag
     int icp = 1;
     while (icp < 255 && linearise(p, LoopCodes{16, 8, 128, 200, icp, 0}, without).bandwidth_hz < 12e6) ++icp;
@@ -166,4 +167,84 @@ TEST_CASE("garbled, missing or non-finite parameters are refused") {
     std::stringstream text;
     text << file.rdbuf();
     check::throws([&] { from_text(text.str()); }, "garbled case file");
+}
+
+namespace {
+
+// The ideal b = 9 loop with its phase margin peak at 8 MHz: fz = fc / 3, the
+// C3 pole at 3 fc, no V-to-I pole, and the pump current at code 64 set so
+// that the continuous loop crosses unity at 8 MHz
+Parameters ideal_b9() {
+    Parameters p = testing::first_cut();
+    p.capacitance3_f = p.capacitance_f / 8;
+    p.resistance_ohm[1] = 3 / (2 * pi * 8e6 * p.capacitance_f);
+    p.vi_pole_hz = 1e15;
+    LoopShape continuous;
+    continuous.sampling_lag = false;
+    continuous.vi_pole = false;
+    const LoopCodes codes{16, 8, 128, 128, 64, 1};
+    const double gain = std::hypot(open_loop_gain(p, codes, 8e6, continuous).real, open_loop_gain(p, codes, 8e6, continuous).imag);
+    p.icp_up_a[64] /= gain;
+    p.icp_down_a[64] /= gain;
+    return p;
+}
+
+LoopShape sampled(PumpSampling sampling) {
+    LoopShape shape;
+    shape.vi_pole = false;
+    shape.pump_sampling = sampling;
+    return shape;
+}
+
+}  // namespace
+
+TEST_CASE("the ideal b = 9 loop at 8 MHz has 53.1 deg continuous, 47.4 with a hold and 52.7 with charge at the edges") {
+    const Parameters p = ideal_b9();
+    const LoopCodes codes{16, 8, 128, 128, 64, 1};
+    LoopShape continuous = sampled(PumpSampling::edges);
+    continuous.sampling_lag = false;
+    const LinearLoop bare = linearise(p, codes, continuous);
+    check::near(bare.bandwidth_hz, 8e6, 1e3, "continuous crossing");
+    check::near(bare.phase_margin_deg, std::atan(8.0 / 6.0) * 180 / pi, 0.01, "continuous peak, atan((b - 1) / 2 sqrt(b))");
+    const LinearLoop hold = linearise(p, codes, sampled(PumpSampling::hold));
+    const LinearLoop edges = linearise(p, codes, sampled(PumpSampling::edges));
+    check::near(hold.phase_margin_deg, 47.4, 0.3, "zero-order hold");
+    check::near(edges.phase_margin_deg, 52.7, 0.3, "charge at the edges");
+    check::near(hold.bandwidth_hz, 7.99e6, 0.02e6, "crossing with the hold");
+    check::near(edges.bandwidth_hz, 8.04e6, 0.02e6, "crossing with the charge at the edges");
+}
+
+TEST_CASE("the rows take charge at the edges, with the V-to-I pole and C3") {
+    const Parameters p = ideal_b9();
+    const LoopCodes codes{16, 8, 128, 128, 64, 1};
+    LoopShape expected;
+    expected.pump_sampling = PumpSampling::edges;
+    check::require(LoopShape{}.sampling_lag && LoopShape{}.pump_sampling == PumpSampling::edges && LoopShape{}.vi_pole &&
+                       LoopShape{}.third_pole,
+                   "the default shape holds every part, with charge at the edges");
+    check::near(linearise(p, codes).phase_margin_deg, linearise(p, codes, expected).phase_margin_deg, 1e-12, "rows' margin");
+    LoopShape hold;
+    hold.pump_sampling = PumpSampling::hold;
+    check::require(linearise(p, codes).phase_margin_deg > linearise(p, codes, hold).phase_margin_deg + 4,
+                   "the rows' margin is not the hold's");
+}
+
+TEST_CASE("the edge-sampled gain equals the aliased sum of the continuous gain, with the V-to-I pole") {
+    Parameters p = ideal_b9();
+    p.vi_pole_hz = 400e6;
+    const LoopCodes codes{16, 8, 128, 128, 64, 1};
+    LoopShape continuous;
+    continuous.sampling_lag = false;
+    for (const double f : {1e6, 8e6, 60e6, 120e6}) {
+        Complex sum;
+        for (int k = -200000; k <= 200000; ++k) {
+            const Complex term = open_loop_gain(p, codes, f + k * p.reference_hz, continuous);
+            sum.real += term.real;
+            sum.imag += term.imag;
+        }
+        const Complex edges = open_loop_gain(p, codes, f);
+        const double size = std::hypot(edges.real, edges.imag);
+        check::near(edges.real, sum.real, 1e-4 * size, "real part at " + check::format(f * 1e-6) + " MHz");
+        check::near(edges.imag, sum.imag, 1e-4 * size, "imaginary part at " + check::format(f * 1e-6) + " MHz");
+    }
 }

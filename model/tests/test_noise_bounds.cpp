@@ -17,9 +17,8 @@ Parameters silent() {
     Parameters p = testing::first_cut();
     p.ring_white_a2_per_hz = 1e-40;
     p.ring_flicker_a2 = 0;
-    p.pump_white_a2_per_hz = 0;
-    p.pump_flicker_a2 = 0;
-    p.reference_path_s2_per_hz = 0;
+    p.pump_noise = {{1, 1e-60, 0}, {255, 1e-60, 0}};
+    p.reference_path_s2_per_hz = 1e-60;
     p.temperature_c = -273.15;  // no resistor noise
     return p;
 }
@@ -214,10 +213,108 @@ TEST_CASE("a covering fit rises to the highest density over it in the band and n
 
 TEST_CASE("pump noise inside the loop is N^2 (2 pi / Icp)^2 times its duty") {
     Parameters p = silent();
-    p.pump_white_a2_per_hz = 1e-24;
+    p.pump_noise = {{1, 1e-24, 0}, {255, 1e-24, 0}};
     const LoopCodes codes{16, 8, 128, 128, 64, 1};
     const double expected = 256 * std::pow(2 * pi / 64e-6, 2) * 1e-24 * 40e-12 * 250e6;
     check::near(output_phase_noise(p, codes, 100e3).pump, expected, 0.02 * expected, "pump noise at 100 kHz");
+}
+
+namespace {
+
+// Pump noise measured at 8, 16, 64 and 255, as the code squared, as a mirror
+// chain gives
+Parameters measured_pump() {
+    Parameters p = silent();
+    p.pump_noise.clear();
+    for (const int code : {8, 16, 64, 255}) p.pump_noise.push_back({code, 1e-28 * code * code, 1e-26 * code * code});
+    return p;
+}
+
+}  // namespace
+
+TEST_CASE("pump noise between two measured codes follows them on log-log axes, in either direction") {
+    const Parameters p = measured_pump();
+    const PumpNoisePoint twelve = pump_noise_at(p, 12);
+    check::near(twelve.white_a2_per_hz, 1e-28 * 144, 1e-6 * 1e-28 * 144, "white at 12, between 8 and 16");
+    check::near(twelve.flicker_a2, 1.44e-24, 1e-6 * 1.44e-24, "flicker at 12");
+    check::near(pump_noise_at(p, 64).white_a2_per_hz, 1e-28 * 4096, 1e-30, "a measured code as measured");
+    check::near(pump_noise_at(p, 100).white_a2_per_hz, 1e-24, 1e-6 * 1e-24, "white at 100, between 64 and 255");
+
+    // Falling with the code, as a pump dominated by a fixed source could
+    Parameters falling = p;
+    falling.pump_noise = {{8, 4e-24, 0}, {32, 1e-24, 0}};
+    check::near(pump_noise_at(falling, 16).white_a2_per_hz, 2e-24, 1e-30, "falling white at 16");
+    check::near(pump_noise_at(falling, 16).flicker_a2, 0, 1e-40, "no flicker");
+    check::near(pump_noise_at(p, 0).white_a2_per_hz, 0, 0, "code 0 carries none");
+}
+
+TEST_CASE("a pump code outside the measured codes, or a table not characterised, is refused") {
+    const Parameters p = measured_pump();
+    check::throws([&] { pump_noise_at(p, 7); }, "code 7 below the table");
+    check::throws([&] { pump_noise_at(p, 256); }, "code 256 above it");
+    check::throws([&] { output_phase_noise(p, LoopCodes{16, 8, 128, 128, 4, 1}, 1e6); }, "the estimate at code 4");
+    Parameters empty = p;
+    empty.pump_noise.clear();
+    check::throws([&] { pump_noise_at(empty, 64); }, "empty table");
+    check::throws([&] { estimate_jitter(empty, LoopCodes{16, 8, 128, 128, 64, 1}); }, "estimate without pump noise");
+    Parameters no_reference = p;
+    no_reference.reference_path_s2_per_hz = 0;
+    check::throws([&] { estimate_jitter(no_reference, LoopCodes{16, 8, 128, 128, 64, 1}); }, "estimate without the reference path");
+}
+
+TEST_CASE("a garbled, unordered or single-code pump noise table is refused") {
+    const std::string good = to_text(measured_pump());
+    check::require(from_text(good).pump_noise.size() == 4, "the table reads back");
+    check::near(from_text(good).pump_noise[2].white_a2_per_hz, 1e-28 * 4096, 1e-36, "a value reads back");
+    auto with_row = [&](const std::string& row, const std::string& replacement) {
+        std::string text = good;
+        const auto at = text.find(row);
+        text.replace(at, text.find('\n', at) - at, replacement);
+        return text;
+    };
+    check::throws([&] { from_text(with_row("pump_noise[1]", "pump_noise[1] 16 x 1e-21")); }, "a word for a number");
+    check::throws([&] { from_text(with_row("pump_noise[1]", "pump_noise[1] 16 2.56e-26")); }, "two numbers");
+    check::throws([&] { from_text(with_row("pump_noise[1]", "pump_noise[1] 16.5 2.56e-26 1e-21")); }, "a code that is not whole");
+    check::throws([&] { from_text(with_row("pump_noise[1]", "pump_noise[1] 4 2.56e-26 1e-21")); }, "codes out of order");
+    check::throws([&] { from_text(with_row("pump_noise[2]", "pump_noise[2] 64 nan 1e-21")); }, "not finite");
+    check::throws([&] { from_text(with_row("pump_noise[2]", "pump_noise[2] 64 0 1e-21")); }, "no white floor");
+    check::throws([&] { from_text(with_row("pump_noise[2]", "pump_noise[2] 64 1e-24 -1e-21")); }, "negative flicker");
+    Parameters single = measured_pump();
+    single.pump_noise.resize(1);
+    check::throws([&] { validate(single); }, "one code");
+}
+
+TEST_CASE("the estimate takes each code's own pump noise, not one code's over Icp squared") {
+    // White as the code squared gives the same pump phase noise at every code
+    const Parameters p = measured_pump();
+    const double at12 = output_phase_noise(p, LoopCodes{16, 8, 128, 128, 12, 1}, 1e6).pump;
+    const double at64 = output_phase_noise(p, LoopCodes{16, 8, 128, 128, 64, 1}, 1e6).pump;
+    const LoopCodes twelve{16, 8, 128, 128, 12, 1}, sixty_four{16, 8, 128, 128, 64, 1};
+    auto tracking = [&](const LoopCodes& codes) {
+        const Complex g = open_loop_gain(p, codes, 1e6);
+        const double gain = std::hypot(g.real, g.imag);
+        const double real = 1 + g.real;
+        return gain * gain / (real * real + g.imag * g.imag);
+    };
+    check::near(at12 / tracking(twelve), at64 / tracking(sixty_four), 0.01 * at64 / tracking(sixty_four),
+                "the same inside the loop at 12 and 64");
+    const double scaled = 256 * std::pow(2 * pi / 12e-6, 2) * 1e-28 * 4096 * 40e-12 * 250e6 * tracking(twelve);
+    check::require(scaled > 20 * at12, "code 64's noise over 12's current squared would read 28 times higher");
+}
+
+TEST_CASE("the estimate's sources add in power to the total, with the ring's bias part inside the ring") {
+    Parameters p = measured_pump();
+    p.ring_white_a2_per_hz = 1e-23;
+    p.ring_fm_white_hz2_per_hz = 2e5;
+    p.reference_path_s2_per_hz = 1e-33;
+    p.reference_path_flicker_s2 = 1e-27;
+    p.temperature_c = 25;
+    const JitterEstimate e = estimate_jitter(p, LoopCodes{16, 8, 128, 128, 64, 1});
+    const double sum = e.ring_ps * e.ring_ps + e.pump_ps * e.pump_ps + e.resistor_ps * e.resistor_ps +
+                       e.reference_ps * e.reference_ps;
+    check::near(sum, e.total_ps * e.total_ps, 1e-9 * sum, "sum in power");
+    check::require(e.ring_bias_ps > 0 && e.ring_bias_ps < e.ring_ps, "the bias part lies inside the ring's");
+    check::require(e.pump_ps > 0 && e.resistor_ps > 0 && e.reference_ps > 0, "every source counts");
 }
 
 TEST_CASE("reference timing noise reaches the output as (2 pi f_out)^2 S_t inside the loop") {
@@ -226,6 +323,10 @@ TEST_CASE("reference timing noise reaches the output as (2 pi f_out)^2 S_t insid
     const LoopCodes codes{16, 8, 128, 128, 64, 1};
     const double expected = std::pow(2 * pi * 4e9, 2) * 1e-33;
     check::near(output_phase_noise(p, codes, 100e3).reference, expected, 0.02 * expected, "reference noise");
+
+    // Its flicker adds S / f, equal to the white part at 1 MHz here
+    p.reference_path_flicker_s2 = 1e-27;
+    check::near(output_phase_noise(p, codes, 100e3).reference, 11 * expected, 0.2 * expected, "ten times the white at 100 kHz");
 }
 
 TEST_CASE("ripple wander is a / (2 pi f) open loop, 16 ps at 0.1 % and 10 MHz") {

@@ -1,4 +1,5 @@
 // Phase noise table by source
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -29,14 +30,10 @@ int main(int argc, char** argv) {
         const LinearLoop loop = linearise(parameters, codes);
         std::printf("# corner %s, zeta %d, icp16 %d, gain %d, fc %.3f MHz, pm %.2f deg\n", parameters.corner.c_str(),
                     zeta, icp16, gain, loop.bandwidth_hz * 1e-6, loop.phase_margin_deg);
-        // A reference path left at zero was not characterised, which the line must say
-        if (parameters.reference_path_s2_per_hz > 0)
-            std::printf("# jitter estimate 100 kHz to 125 MHz: total %.3f ps, ring %.3f, pump and R %.3f, reference %.3f\n",
-                        jitter.total_ps, jitter.ring_ps, jitter.pump_ps, jitter.reference_ps);
-        else
-            std::printf("# jitter estimate 100 kHz to 125 MHz: total %.3f ps, ring %.3f, pump and R %.3f, reference path "
-                        "not characterised\n",
-                        jitter.total_ps, jitter.ring_ps, jitter.pump_ps);
+        const double ring_nodes = std::sqrt(std::max(0.0, jitter.ring_ps * jitter.ring_ps - jitter.ring_bias_ps * jitter.ring_bias_ps));
+        std::printf("# jitter estimate 100 kHz to 125 MHz: total %.2f ps; ring nodes %.2f, ring bias %.2f, pump %.2f, "
+                    "resistor %.2f, reference path %.2f\n",
+                    jitter.total_ps, ring_nodes, jitter.ring_bias_ps, jitter.pump_ps, jitter.resistor_ps, jitter.reference_ps);
         std::printf("# run %s\n", parameters.run.c_str());
         auto dbc = [](double s) { return 10 * std::log10(std::max(s / 2, 1e-30)); };
 
@@ -47,13 +44,13 @@ int main(int argc, char** argv) {
         std::printf("# free-running ring at 1 MHz: %.1f dBc/Hz, stage nodes %.1f, bias %.1f\n",
                     dbc(ring_open_loop_noise(parameters, ring_hz, 1e6)), dbc(node.at(1e6) / 1e12), dbc(bias.at(1e6) / 1e12));
         std::printf("frequency_hz,ring_dbc,pump_dbc,resistor_dbc,reference_dbc,total_dbc,ring_open_dbc,ring_node_open_dbc,"
-                    "ring_bias_open_dbc\n");
+                    "ring_bias_open_dbc,ring_bias_dbc,ring_node_dbc\n");
         for (double f = 1e4; f <= 1.01e9; f *= std::pow(10.0, 0.05)) {
             const NoiseDensity density = output_phase_noise(parameters, codes, f);
-            std::printf("%.6g,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f\n", f, dbc(density.ring), dbc(density.pump),
-                        dbc(density.resistor), dbc(density.reference), dbc(density.total()),
+            std::printf("%.6g,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f,%.3f\n", f, dbc(density.ring),
+                        dbc(density.pump), dbc(density.resistor), dbc(density.reference), dbc(density.total()),
                         dbc(ring_open_loop_noise(parameters, ring_hz, f)), dbc(node.at(f) / (f * f)),
-                        dbc(bias.at(f) / (f * f)));
+                        dbc(bias.at(f) / (f * f)), dbc(density.ring_bias), dbc(density.ring - density.ring_bias));
         }
     } catch (const std::exception& error) {
         std::cerr << "pll_noise: " << error.what() << "\n";

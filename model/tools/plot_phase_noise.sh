@@ -2,7 +2,8 @@
 # Phase noise by source at tt
 set -euo pipefail
 
-# Find the parameters that the model bench wrote at tt, or those named in PARAMETERS
+# Find the parameters that the model bench wrote at tt, or those named in
+# PARAMETERS; RUN names their run in the plot
 root=$(cd "$(dirname "$0")/../.." && pwd)
 parameters=${PARAMETERS:-$root/build/signoff/model-tt/spec/model/tt/parameters.txt}
 [ -s "$parameters" ] || { echo "plot_phase_noise: missing $parameters (run the model bench at tt first)" >&2; exit 1; }
@@ -15,7 +16,7 @@ echo "plot_phase_noise: tabulating $parameters at zeta $1, icp16 $2, gain $3" >&
 "$root/build/bin/pll_noise" "$parameters" "$1" "$2" "$3" > "$table"
 title=$(sed -n 1p "$table" | sed 's/^# //')
 jitter=$(sed -n 2p "$table" | sed 's/^# //')
-run=$(sed -n 3p "$table" | sed "s/^# run //; s#$root/##g; s/, noise only/\\\\nnoise only/")
+run=${RUN:-$(sed -n 3p "$table" | sed "s/^# run //; s#$root/##g")}
 free=$(sed -n 4p "$table" | sed 's/^# //')
 
 # Draw it
@@ -35,9 +36,8 @@ set yrange [-180:-60]
 set grid
 set key right top
 plot "$table" every ::1 using 1:7 with lines dashtype 2 title "ring, free-running", \
-     "" every ::1 using 1:9 with lines dashtype 3 title "ring, free-running, bias alone", \
-     "" every ::1 using 1:8 with lines dashtype 4 title "ring, free-running, stage nodes alone", \
-     "" every ::1 using 1:2 with lines title "ring", \
+     "" every ::1 using 1:10 with lines title "ring, shared bias (V-to-I and bias block)", \
+     "" every ::1 using 1:11 with lines title "ring, stage nodes", \
      "" every ::1 using 1:3 with lines title "pump", \
      "" every ::1 using 1:4 with lines title "loop resistor", \
      "" every ::1 using 1:5 with lines title "reference path", \
