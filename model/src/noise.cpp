@@ -3,6 +3,7 @@
 #include <cmath>
 #include <complex>
 #include <stdexcept>
+#include <utility>
 #include <vector>
 
 #include "analysis.hpp"
@@ -17,6 +18,21 @@ constexpr double boltzmann = 1.380649e-23;
 using Phasor = std::complex<double>;
 
 Phasor phasor(const Complex& value) { return {value.real, value.imag}; }
+
+// Transfers of the loop sampled at the reference edges. The pump's charge at
+// the edges moves the output by the continuous gain Gc times the sampled
+// error, whose spectrum repeats with the edge-sampled gain Ge, so a noise in
+// continuous time (ring, resistor, ripple) reaches the output as 1 - Gc / (1 + Ge),
+// and a timing noise at the edges (pump, reference path) as Gc / (1 + Ge).
+// Below fref / 2 they are 1 / (1 + G) and G / (1 + G) but for the aliases.
+std::pair<Phasor, Phasor> transfers(const Parameters& p, const LoopCodes& codes, double frequency_hz) {
+    LoopShape continuous;
+    continuous.sampling_lag = false;
+    const Phasor direct = phasor(open_loop_gain(p, codes, frequency_hz, continuous));
+    const Phasor sampled = phasor(open_loop_gain(p, codes, frequency_hz));
+    const Phasor tracking = direct / (1.0 + sampled);
+    return {1.0 - tracking, tracking};
+}
 
 }  // namespace
 
@@ -162,9 +178,7 @@ NoiseDensity output_phase_noise(const Parameters& p, const LoopCodes& codes, dou
     if (!(p.reference_path_s2_per_hz > 0)) throw std::invalid_argument("the reference path's noise is not characterised");
     const double omega = 2 * pi * frequency_hz;
     const double output_hz = codes.ratio * p.reference_hz;
-    const Phasor gain = phasor(open_loop_gain(p, codes, frequency_hz));
-    const Phasor error = 1.0 / (1.0 + gain);
-    const Phasor tracking = gain / (1.0 + gain);
+    const auto [error, tracking] = transfers(p, codes, frequency_hz);
     const LinearLoop loop = linearise(p, codes);
     NoiseDensity density;
 
@@ -229,8 +243,7 @@ JitterEstimate estimate_jitter(const Parameters& parameters, const LoopCodes& co
 double ripple_wander_rms_s(const Parameters& p, const LoopCodes& codes, double ripple_v, double ripple_hz) {
     // A frequency sine of relative amplitude a gives a time wander of a / (2 pi f_ripple)
     const double relative = supply_sensitivity(p, ripple_hz) * ripple_v / 0.01;
-    const Phasor gain = phasor(open_loop_gain(p, codes, ripple_hz));
-    const double amplitude = relative / (2 * pi * ripple_hz) * std::abs(1.0 / (1.0 + gain));
+    const double amplitude = relative / (2 * pi * ripple_hz) * std::abs(transfers(p, codes, ripple_hz).first);
     return amplitude / std::sqrt(2.0);
 }
 

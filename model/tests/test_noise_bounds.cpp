@@ -527,3 +527,17 @@ TEST_CASE("corners taken as they stand bound only themselves, and never narrower
     }
     check::require(wider, "dropping the derived crossings widens some set");
 }
+
+TEST_CASE("the ring's noise near multiples of the reference is its free-running noise, without the sampled gain's poles") {
+    Parameters p = silent();
+    p.ring_white_a2_per_hz = 1e-23;
+    const LoopCodes codes{16, 8, 128, 128, 64, 1};
+    for (const double f : {249e6, 250e6 * (1 + 1e-9), 500e6 * (1 + 1e-9)}) {
+        const double open = ring_open_loop_noise(p, 4e9, f);
+        check::near(output_phase_noise(p, codes, f).ring, open, 0.05 * open, "ring at " + check::format(f * 1e-6) + " MHz");
+    }
+
+    // Inside the loop the sampled transfers are those of the continuous loop
+    const double low = output_phase_noise(p, codes, 100e3).ring;
+    check::require(low < 1e-3 * ring_open_loop_noise(p, 4e9, 100e3), "held by the loop at 100 kHz");
+}
