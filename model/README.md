@@ -4,13 +4,25 @@ The loop model holds the PLL's behaviour between the transistor runs. It takes e
 
 ## Linearised loop
 
-The open-loop gain is
+The continuous open-loop gain is
 
-G(s) = Icp · Kvco · Z(s) / (N · s) · 1 / (1 + s / ωvi) · (1 - e^(-sT)) / (sT)
+G(s) = Icp · Kvco · Z(s) / (N · s) · 1 / (1 + s / ωvi)
 
-where Z(s) is R in series with C, both across C3, ωvi is the V-to-I pole measured loaded by the ring, and the last factor is the pump's zero-order hold over one reference period T. Kvco is the slope of the ring's frequency against the V-to-I current at the lock frequency N · fref, times the V-to-I transconductance of the gain code, with vctrl at vref. The bandwidth is the unity-gain frequency of G, and the phase margin is taken there with every term above, so the sampling lag (about π · fc / fref) is always included.
+where Z(s) is R in series with C, both across C3, and ωvi is the V-to-I pole measured loaded by the ring. Kvco is the slope of the ring's frequency against the V-to-I current at the lock frequency N · fref, times the V-to-I transconductance of the gain code, with vctrl at vref. The rows take G sampled as the pump samples it (below). The bandwidth is the unity-gain frequency of the sampled gain, and the phase margin is taken there.
 
 Icp is the mean of the up and down currents of the code. The pump code follows N as icp = round(icp16 · s(N) / 128), where s(16) = 128 and s(8) to s(14) are the pump scales that `pll_ctrl` holds in PUMP_SCALE (rtl/README.md). Every row is evaluated at N = 8, 10, 12, 14 and 16.
+
+## Sampling of the pump
+
+The pump delivers its charge in one pulse a reference period, as long as the phase error plus the PFD's reset pulse, about 40 ps of the 4 ns period. The loop therefore sees an impulse of charge at each reference edge, and the phase margin and bandwidth rows take the open-loop gain of that sampled loop,
+
+Ge(jω) = Σk G(jω + j k 2π fref),
+
+which `loop_gain` (model/src/linear.cpp) sums in closed form from the partial fractions of G. A zero-order hold, G(s) · (1 - e^(-sT)) / (sT), describes a pump whose charge is spread over the whole period instead. It lags by π · fc / fref, which the charge at the edges does not. For an ideal loop with b = 9 and its margin peak at 8 MHz the hold gives 47.4 deg and the charge at the edges 52.7 deg, against 53.1 deg without sampling.
+
+The rows use the charge at the edges because the pump as built works that way, although it gives the larger margin. The event-driven model integrates the pump's pulses themselves, and after a 20 ps phase step in the same b = 9 loop its phase errors follow the discrete response of the charge at the edges within 0.04 % of the step over 60 cycles, while they depart from the hold's by up to 6.6 %. The loop bench holds the event-driven model to the transistors on a phase step (model_agreement). `LoopShape::pump_sampling` selects the hold for comparisons.
+
+The committed bound table was generated with the hold, so its rows move with the change. On the parameters of the model bench runs model-tt, model-ss and model-ff (schematic), the least margin inside the bounds rises from 47.6 to 54.0 deg at tt, from 45.0 to 50.4 deg at ss and from 45.0 to 48.6 deg at ff, and the highest bandwidth from 11.63 to 11.78 MHz, from 10.33 to 10.41 MHz and from 11.89 to 12.08 MHz. The ff figure misses the 12 MHz row until the table is generated again with the charge at the edges.
 
 ## Pump scale
 
@@ -44,7 +56,7 @@ The committed table comes from the tt and ss characterisations alone (the integr
 
 ## Noise
 
-Each source is taken to the 4 GHz output through the linearised loop. The ring's phase noise has two parts. The stages' own devices act on their own output nodes through the ISF,
+Each source is taken to the 4 GHz output through the sampled loop. The ring's phase noise has two parts. The stages' own devices act on their own output nodes through the ISF,
 
 S_φ(f) = n · (Γrms² · i²w + Γdc² · i²f / f) / (q²max · (2πf)²)
 
@@ -52,13 +64,23 @@ for n stages, with Γdc taken for each conducting side and the sides added in po
 
 S_φ(f) = (S_f,w + S_f,fl / f) / f²
 
-with no stage count or ISF weight. Both parts are scaled with the square of the output frequency from the band that makes 4 GHz at N = 16, where they were characterised. The event-driven model draws its noise sequences from the same two parts. The pump's noise is counted for the fraction of each cycle in which both sources conduct (the PFD reset pulse), the loop resistor's 4kTR is divided onto vctrl by C3, and the reference path would enter as white timing noise at the PFD, but it is not characterised yet, so its term is zero and the estimate leaves it out. `jitter_rms_ps` integrates 100 kHz to 125 MHz at the reachable code with the most jitter. `make phase-noise-plot` draws `doc/phase_noise_tt.png` from the tt parameters.
+with no stage count or ISF weight. Both parts are scaled with the square of the output frequency from the band that makes 4 GHz at N = 16, where they were characterised.
+
+The pump's noise is taken at the pump code in use, for the fraction of each cycle in which both sources conduct (the PFD reset pulse). The characterisation measures its white and flicker densities at codes 8, 12, 16, 24, 32, 48, 64, 96, 128, 192 and 255, and the model interpolates between them on log-log axes and refuses a code outside them. At tt it is 3.0 pA/√Hz at code 8, 4.3 at 12, 20.2 at 64 and 77.9 at 255 (10 MHz, model bench run model-tt), close to proportional to the current, so the pump's phase noise changes little with the code. The loop resistor's 4kTR is divided onto vctrl by C3.
+
+The reference path enters as timing noise at the PFD, S_t(f) = white + flicker / f, from the reference buffer, the PFD and the fb path (restore buffer, divide-by-2 and counter). A transient of each path (`benches/characterise/pfd_edges.sp`, with the fb edge 0.8 ns behind the reference so that each input's path switches alone, and `feedback.sp`) gives every node that crosses mid-supply between the path's input edge and its output edge, with its slope. `edge_noise.sp` then holds every node at its value at each crossing, and `.noise` gives the current I into the crossing node and its noise S_i. Noise charge gathers while the edge runs from its rail to mid-supply, T = (vdd / 2) / |slope|, so one edge moves by σ² = (S_i / 2) · T / I², and a slow current noise moves it by T / I. A node that switches in the window but lies off the path (the PFD's keeper inverters and the first stages of its reset path) is counted too, which can only raise the figure. At tt one edge's rms is 83 fs for the reference buffer, 392 fs for the PFD and 889 fs for the fb path (model-tt), where the counter's slow internal nodes set most of it.
+
+A noise in continuous time (ring, resistor, supply ripple) reaches the output as 1 - Gc / (1 + Ge), and a timing noise at the edges (pump, reference path) as Gc / (1 + Ge), where Gc is the continuous gain and Ge the edge-sampled one. Below fref / 2 these are the usual 1 / (1 + G) and G / (1 + G) but for the aliases, and above it they keep the sampled gain's poles at multiples of fref out of the plot.
+
+`jitter_rms_ps` integrates 100 kHz to 125 MHz at the reachable code with the most jitter, and the model bench prints each source's share of it there as progress lines. In the model bench run model-tt, with the rows taken again by `pll_model` on its parameters, the estimate is 8.52 ps at zeta 3, icp16 13, gain 183 (fc 7.36 MHz). Of its power the ring's shared bias takes 92.9 %, the loop resistor 4.6 %, the ring's own stage devices 1.9 %, the pump 0.4 % and the reference path 0.2 %. `doc/phase_noise_tt.png` shows the sources at that code. The estimate refuses a set whose pump or reference path is not characterised. `make phase-noise-plot` draws `doc/phase_noise_tt.png` by source. Give it the parameters in PARAMETERS, the run's name in RUN and the code in PLOT_CODE (zeta, icp16, gain).
 
 ## Event-driven model
 
-Events are reference edges, fb edges, the PFD reset and code changes from `pll_ctrl`. Between events the filter is integrated in closed form, and the ring phase advances with the exact mean of vctrl over each step, taken through the V-to-I pole. The offset path passes its own pole, which fast_settle replaces with a faster one. The divider takes a new ratio at its terminal count. Supply ripple is a sine on the ring's relative frequency, scaled from the measured response to 10 mV at 10 and 20 MHz. The sampler state is the ring phase at the reference edge plus the reference and sample delays, and reaches `pll_ctrl` two reference edges later, as the retiming flops deliver it.
+Events are reference edges, fb edges, the PFD reset and code changes from `pll_ctrl`. Between events the filter is integrated in closed form, and the ring phase advances with the exact mean of vctrl over each step, taken through the V-to-I pole. The divider takes a new ratio at its terminal count. Supply ripple is a sine on the ring's relative frequency, scaled from the measured response to 10 mV at 10 and 20 MHz. The sampler state is the ring phase at the reference edge plus the reference and sample delays, and reaches `pll_ctrl` two reference edges later, as the retiming flops deliver it.
 
-Phase noise is drawn from seeded sequences: white frequency noise of the ring as a random walk at each reference edge, its flicker as a sum of Ornstein-Uhlenbeck terms with corners a factor of 3 apart from 3 kHz to 1 GHz, pump charge noise at each reset pulse, and reference edge jitter. The loop resistor's noise is in the estimate but not in the event-driven runs. Normal draws use Box-Muller on `std::mt19937`, so a seed gives the same run with every standard library.
+The offset current passes its own pole, and then, with the band current, the pole of the V-to-I's DC current path (band reference, DAC and fixed copies). fast_settle replaces both with their faster values. The characterisation takes them from the mean delay of the ring current after a code step (`vi_step.sp`, the ring balanced). A band step at offset 0 gives the DC path's time constant, and an offset step from 64 to 192 gives the sum of both, because the time constants of poles in series add. The mean delay also sets the phase that a code change leaves on the loop, so the model carries that phase even where the response is not first order. A parameter set without the DC path's poles, such as the loop bench's set for one code, serves held codes only, and a run on it stops at a band or offset change.
+
+Phase noise is drawn from seeded sequences: white frequency noise of the ring as a random walk at each reference edge, its flicker as a sum of Ornstein-Uhlenbeck terms with corners a factor of 3 apart from 3 kHz to 1 GHz, the pump's charge noise at each reset pulse at the pump code in use, and the reference path's timing noise. The reference edges keep to a grid of reference periods, and each lands off it by the white timing noise plus its flicker (Ornstein-Uhlenbeck terms up to fref / 5). The loop resistor's noise and the pump's flicker are in the estimate but not in the event-driven runs. Normal draws use Box-Muller on `std::mt19937`, so a seed gives the same run with every standard library.
 
 ## Cases
 
@@ -78,10 +100,26 @@ The N-step row locks at N = 12 on the grid's lowest-bandwidth code and steps to 
 
 ## Run time
 
-The model bench at ss took 763 CPU seconds in the integrator's run (build/signoff/integrator-model-ss), against the plan's 10 minutes. About 650 s of it is ngspice in the characterisation, one deck at a time. From the finishing times of its runs, the two ripple transients take about 170 s (10 MHz 106 s, 20 MHz 63 s, each one ripple period at 2 ps steps), the four sample-delay runs 127 s, the ISF run 117 s, the ten tuning transients 84 s, the V-to-I DC sweeps 62 s, the feedback delay 47 s, and the rest under 25 s each. The rows and cases after it take 77 to 110 s (`pll_model` on the same parameters), most of it in the two background searches. At tt the warming case adds the bias, V-to-I and tuning runs at -40 and 125 C, about 5 minutes more.
+Under the sign-off the model bench runs its ngspice jobs one at a time, and with PLLBENCH_JOBS it runs the characterisation's groups side by side. The characterisation prints the CPU time of each group as `characterise: cpu_GROUP_s` and writes it to `figures.txt` in its folder, and the bench prints its whole as `cpu_s`. These are the CPU seconds of the model bench runs model-tt, model-ss and model-ff (schematic, PLLBENCH_JOBS=2, on a machine that other runs shared, which makes them longer than on a quiet one):
+
+| Group | Runs | tt | ss | ff |
+|---|---|---|---|---|
+| bias_middle | bias operating point, the middle codes' oscillation | 20 | 19 | 23 |
+| poles_filter | V-to-I pole (AC), band and offset steps, filter (AC) | 33 | 27 | 37 |
+| supply | two DC supply runs, the 10 and 20 MHz ripple runs | 426 | 399 | 874 |
+| pump | pump DC sweeps | 30 | 22 | 34 |
+| tuning | eleven tuning transients | 189 | 146 | 338 |
+| delays_reference | four sample delay runs, PFD edges, feedback, held edges | 287 | 289 | 294 |
+| vi_tables | V-to-I DC sweeps | 152 | 78 | 161 |
+| noise | ISF, bias sensitivity, eight ring noise points, pump noise | 307 | 352 | 413 |
+| characterisation | all of the above | 1443 | 1331 | 2173 |
+| warming case | the V-to-I and tuning runs at -40 and 125 C | 644 | | |
+| bench, `cpu_s` | with the rows and cases | 2181 | 1401 | 2289 |
+
+At ff the ripple, tuning and noise-band transients stall and run again at half the step, which doubles them (the 10 MHz ripple run alone takes 525 s there). The runs that the pump's codes, the reference path and the DC path's pole brought took 68 s at tt against 42 s for the runs they replaced, measured by hand on the same netlist: the pump noise at 11 codes 10.9 s against 1.3 s at one code, the PFD edges 20.3 s against 24.3 s for the reset pulse deck, the held edges 2.3 s, and the four band and offset steps 34.5 s against 16.4 s for the two offset steps. The bench therefore grows by about 26 s a corner.
 
 No deck was shortened. The ripple runs need their step to resolve 0.1 % of a ring period, two tones in one run would put the supply's second-order products on both measured frequencies, and the plan asks for both. Taking the sample delays from fewer codes by superposition would trade the measured step of every code for a fit.
 
 ## Tests
 
-`make test-model` runs the model's tests: the type-II loop against its closed form, the 57.8 deg peak at b = 12 and the sampling lag, the V-to-I pole, the noise transfers against their formulas, the pump scale over N against power-law tunings, the bound table and its include with the pump scale, crossings taken against nominal R and C, a phase step in the event-driven model against the closed-form response, ripple wander, the sampler's six states, seeded noise, a ring frequency past 1 THz that must stop the run, and refused parameter files.
+`make test-model` runs the model's tests: the type-II loop against its closed form, the 57.8 deg peak at b = 12, the hold's lag, the b = 9 loop at 8 MHz with the hold (47.4 deg) and with the charge at the edges (52.7 deg) and the edge-sampled gain against the aliased sum taken term by term, the V-to-I pole, the noise transfers against their formulas, the pump's noise between and outside its measured codes and a garbled pump table, each source's share adding up to the total, the pump scale over N against power-law tunings, the bound table and its include with the pump scale, crossings taken against nominal R and C, a phase step in the event-driven model against the closed-form response and against the responses of the charge at the edges and of the hold, ripple wander, the sampler's six states, seeded noise, reference edges that keep to their grid, the pump noise of the code in use, band and offset steps through the DC path's pole and the offset's, a ring frequency past 1 THz that must stop the run, and refused parameter files. `make test-characterise` runs the characterisation's measurements, among them the mean delay of one and two poles, crossings inside a window, the timing noise of one edge, and the CPU time read from the shell.

@@ -30,3 +30,7 @@ The same with the crossings taken against nominal R and C. `pll_model` gives cal
 ## Attempt 3
 
 No change in the model or logic. The model bench at ss with R and C at 0.8 on the circuits in the tree at 19:45 (build/model-part/model-ss-rc08, schematic), where the supply response is 0.51 % for 10 mV at 10 MHz and the ring's noise is lower, gives cal_step_error_ps 109.2 and cal_jitter_ratio 1.14. The detector readings follow the jitter in all 10 pairs without ripple and in 1 of 10 with it.
+
+## Attempt 4
+
+No change in the circuits or the logic, and the model as in the jitter row's Attempt 4. Model bench runs model-tt, model-ss and model-ff (schematic, rows by `pll_model` on their parameters) give cal_step_error_ps 39.2 at tt, 36.5 at ss and 65.6 at ff, and cal_jitter_ratio 0.999, 1.001 and 1.000. At ff the search from 22/255 moves one gain step, and the largest error comes from the ring's random phase (12.3 ps of integrated jitter at the grid's weakest code, 21.3 ps with the ripple's wander at its end code) and the ripple.

@@ -25,3 +25,7 @@ The same with the crossings taken against nominal R and C (model-crossing-scale.
 ## Attempt 3
 
 No change in the model or logic. The model bench at ss with R and C at 0.8 on the circuits in the tree at 19:45 (build/model-part/model-ss-rc08, schematic), whose ring and V-to-I noise is lower, gives nstep_error_ps 8.83 (1.77 ps without noise) and jitter_rms_ps 11.6. The N-step row passes there, although fast_settle in that run only raises the offset pole from 1.12 to 3.61 MHz (20 MHz in the earlier runs). The jitter row still fails, by a factor of 2.3.
+
+## Attempt 4
+
+No change in the circuits or the logic. The model now takes the pump's noise at each code, the reference path's timing noise and the DC path's pole. Model bench runs model-tt, model-ss and model-ff (schematic, rows by `pll_model` on their parameters) give nstep_error_ps 34.5 at tt, 35.4 at ss and 49.0 at ff, and 14.1, 11.9 and 4.2 ps for the same steps without phase noise. At ff the step itself leaves 4.2 ps, so the ring's random phase (12.3 ps of integrated jitter at ff) sets the row there.

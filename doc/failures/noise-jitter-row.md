@@ -15,3 +15,17 @@ The V-to-I part's changes from the noise breakdown: the fixed current became a c
 The same V-to-I with the bias start-up then in the tree (20 MOhm pull-up and start resistor), and the pump noise deck given the bias block in place of its noiseless current, which the estimate had left out. Noise characterised alone at the band of 4 GHz and merged into the tt model bench parameters above (build/noise/run_tt_final, circuits of 20:54): 10.2 ps at tt, worst code zeta 3, icp16 12, gain 166, where the ring gives 8.5 ps and the pump with the loop resistor 5.6 ps. At ss, merged into the ss characterisation of 16:46 (build/noise/run_ss_b13): 11.5 ps. The pump's noise with both sources on rose about 4.7 times near 10 MHz, mostly from the bias block's mirror (nmp2, nmp8, r1) and the pump's bias input diode.
 
 To meet the row, the bias's frequency noise must fall about 4 times in power at band 12 (from 6.9e-15 to about 1.7e-15 per Hz white, S_f/f0²) and the pump's bias noise about 3 times, or the loop must suppress them further. The stages' own devices leave room for both (about 1.3 ps).
+
+## Attempt 4
+
+No change in the circuits. The estimate now takes the pump's noise at each code rather than code 64's scaled by the current (noise-pump-code.md), adds the reference path's timing noise at the PFD (noise-reference-path.md), and takes the loop with the pump's charge at the edges. Model bench runs model-tt, model-ss and model-ff (schematic, on the committed circuits and bound table), with the rows taken again by `build/bin/pll_model` on their parameters: 8.52 ps at tt, 7.83 ps at ss and 12.30 ps at ff.
+
+| Source, share of the power at the worst code | tt (zeta 3, icp16 13, gain 183) | ss (zeta 3, 13, 183) | ff (zeta 1, 14, 138) |
+|---|---|---|---|
+| ring's shared bias (V-to-I and bias block) | 8.21 ps, 92.9 % | 7.34 ps, 87.8 % | 12.16 ps, 97.7 % |
+| loop resistor | 1.83 ps, 4.6 % | 2.15 ps, 7.6 % | 1.30 ps, 1.1 % |
+| ring's own stage devices | 1.18 ps, 1.9 % | 1.44 ps, 3.4 % | 1.22 ps, 1.0 % |
+| pump | 0.57 ps, 0.4 % | 0.72 ps, 0.8 % | 0.40 ps, 0.1 % |
+| reference path | 0.35 ps, 0.2 % | 0.46 ps, 0.3 % | 0.31 ps, 0.1 % |
+
+The pump's part falls from several ps to about 0.6 ps, and the reference path, now counted, is 0.3 to 0.5 ps. The row is missed by the ring's shared bias alone. A copy of the tt netlist with a 40 kHz filter at the last copy of the V-to-I's DC path (200 kOhm, 20 pF, shorted by a 32-fin SLVT switch on fast_settle, run vi40k) lowers the bias's white frequency noise from 1.23e5 to 8.0e4 Hz²/Hz and the estimate at the same code to 7.26 ps. The rest waits for the oscillator gain of 2 to 3 GHz/V that the plan asks for, because the pair path's noise reaches the output as Kvco squared.
