@@ -66,6 +66,8 @@ S_φ(f) = (S_f,w + S_f,fl / f) / f²
 
 with no stage count or ISF weight. Both parts are scaled with the square of the output frequency from the band that makes 4 GHz at N = 16, where they were characterised.
 
+The ring noise deck (`benches/characterise/ring_noise.sp`) holds the V-to-I whole with the bias block, and loads the ring with the restore and output buffers, the tile's 20 fF, the divider and the sampler inputs, so a filter inside the V-to-I's DC path enters the bias part as built. With a 40 kHz filter at the DAC's last copy in a copy of the tt netlist (run vi40k, schematic) the deck runs as it stands, and the bias's white frequency noise falls from 1.23e5 to 8.0e4 Hz²/Hz.
+
 The pump's noise is taken at the pump code in use, for the fraction of each cycle in which both sources conduct (the PFD reset pulse). The characterisation measures its white and flicker densities at codes 8, 12, 16, 24, 32, 48, 64, 96, 128, 192 and 255, and the model interpolates between them on log-log axes and refuses a code outside them. At tt it is 3.0 pA/√Hz at code 8, 4.3 at 12, 20.2 at 64 and 77.9 at 255 (10 MHz, model bench run model-tt), close to proportional to the current, so the pump's phase noise changes little with the code. The loop resistor's 4kTR is divided onto vctrl by C3.
 
 The reference path enters as timing noise at the PFD, S_t(f) = white + flicker / f, from the reference buffer, the PFD and the fb path (restore buffer, divide-by-2 and counter). A transient of each path (`benches/characterise/pfd_edges.sp`, with the fb edge 0.8 ns behind the reference so that each input's path switches alone, and `feedback.sp`) gives every node that crosses mid-supply between the path's input edge and its output edge, with its slope. `edge_noise.sp` then holds every node at its value at each crossing, and `.noise` gives the current I into the crossing node and its noise S_i. Noise charge gathers while the edge runs from its rail to mid-supply, T = (vdd / 2) / |slope|, so one edge moves by σ² = (S_i / 2) · T / I², and a slow current noise moves it by T / I. A node that switches in the window but lies off the path (the PFD's keeper inverters and the first stages of its reset path) is counted too, which can only raise the figure. At tt one edge's rms is 83 fs for the reference buffer, 392 fs for the PFD and 889 fs for the fb path (model-tt), where the counter's slow internal nodes set most of it.
