@@ -3,6 +3,7 @@
 #include <cmath>
 #include <complex>
 #include <stdexcept>
+#include <utility>
 #include <vector>
 
 #include "analysis.hpp"
@@ -17,6 +18,21 @@ constexpr double boltzmann = 1.380649e-23;
 using Phasor = std::complex<double>;
 
 Phasor phasor(const Complex& value) { return {value.real, value.imag}; }
+
+// Transfers of the loop sampled at the reference edges. The pump's charge at
+// the edges moves the output by the continuous gain Gc times the sampled
+// error, whose spectrum repeats with the edge-sampled gain Ge, so a noise in
+// continuous time (ring, resistor, ripple) reaches the output as 1 - Gc / (1 + Ge),
+// and a timing noise at the edges (pump, reference path) as Gc / (1 + Ge).
+// Below fref / 2 they are 1 / (1 + G) and G / (1 + G) but for the aliases.
+std::pair<Phasor, Phasor> transfers(const Parameters& p, const LoopCodes& codes, double frequency_hz) {
+    LoopShape continuous;
+    continuous.sampling_lag = false;
+    const Phasor direct = phasor(open_loop_gain(p, codes, frequency_hz, continuous));
+    const Phasor sampled = phasor(open_loop_gain(p, codes, frequency_hz));
+    const Phasor tracking = direct / (1.0 + sampled);
+    return {1.0 - tracking, tracking};
+}
 
 }  // namespace
 
@@ -159,20 +175,23 @@ BiasSensitivity bias_sensitivity(const BiasPlateau& before, const BiasPlateau& a
 }
 
 NoiseDensity output_phase_noise(const Parameters& p, const LoopCodes& codes, double frequency_hz) {
+    if (!(p.reference_path_s2_per_hz > 0)) throw std::invalid_argument("the reference path's noise is not characterised");
     const double omega = 2 * pi * frequency_hz;
     const double output_hz = codes.ratio * p.reference_hz;
-    const Phasor gain = phasor(open_loop_gain(p, codes, frequency_hz));
-    const Phasor error = 1.0 / (1.0 + gain);
-    const Phasor tracking = gain / (1.0 + gain);
+    const auto [error, tracking] = transfers(p, codes, frequency_hz);
     const LinearLoop loop = linearise(p, codes);
     NoiseDensity density;
 
     // Ring, high-passed by the loop
-    density.ring = ring_open_loop_noise(p, output_hz, frequency_hz) * std::norm(error);
+    const double ring_hz = output_hz;
+    density.ring = ring_open_loop_noise(p, ring_hz, frequency_hz) * std::norm(error);
+    density.ring_bias = ring_bias_frequency_noise(p, ring_hz).at(frequency_hz) / (frequency_hz * frequency_hz) *
+                        std::norm(error);
 
-    // Pump, conducting for the reset pulse of each cycle
+    // Pump at its own code, conducting for the reset pulse of each cycle
+    const PumpNoisePoint noise = pump_noise_at(p, codes.icp);
     const double duty = p.pfd_reset_s * p.reference_hz;
-    const double pump = (p.pump_white_a2_per_hz + p.pump_flicker_a2 / frequency_hz) * duty;
+    const double pump = (noise.white_a2_per_hz + noise.flicker_a2 / frequency_hz) * duty;
     const double to_phase = 2 * pi / loop.icp_a;
     // A pump code of 0 opens the loop and carries no noise
     if (loop.icp_a > 0) density.pump = pump * to_phase * to_phase * codes.ratio * codes.ratio * std::norm(tracking);
@@ -185,7 +204,8 @@ NoiseDensity output_phase_noise(const Parameters& p, const LoopCodes& codes, dou
     density.resistor = 4 * boltzmann * kelvin * resistance * std::norm(divider * oscillator * error);
 
     // Reference path as timing noise at the PFD
-    density.reference = p.reference_path_s2_per_hz * (2 * pi * output_hz) * (2 * pi * output_hz) * std::norm(tracking);
+    const double timing = p.reference_path_s2_per_hz + p.reference_path_flicker_s2 / frequency_hz;
+    density.reference = timing * (2 * pi * output_hz) * (2 * pi * output_hz) * std::norm(tracking);
     return density;
 }
 
@@ -201,6 +221,7 @@ JitterEstimate estimate_jitter(const Parameters& parameters, const LoopCodes& co
         const NoiseDensity density = output_phase_noise(parameters, codes, next);
         const double width = 0.5 * (next - f);
         sum.ring += width * (previous.ring + density.ring);
+        sum.ring_bias += width * (previous.ring_bias + density.ring_bias);
         sum.pump += width * (previous.pump + density.pump);
         sum.resistor += width * (previous.resistor + density.resistor);
         sum.reference += width * (previous.reference + density.reference);
@@ -211,7 +232,9 @@ JitterEstimate estimate_jitter(const Parameters& parameters, const LoopCodes& co
     const double to_seconds = 1e12 / (2 * pi * codes.ratio * parameters.reference_hz);
     JitterEstimate estimate;
     estimate.ring_ps = std::sqrt(sum.ring) * to_seconds;
-    estimate.pump_ps = std::sqrt(sum.pump + sum.resistor) * to_seconds;
+    estimate.ring_bias_ps = std::sqrt(sum.ring_bias) * to_seconds;
+    estimate.pump_ps = std::sqrt(sum.pump) * to_seconds;
+    estimate.resistor_ps = std::sqrt(sum.resistor) * to_seconds;
     estimate.reference_ps = std::sqrt(sum.reference) * to_seconds;
     estimate.total_ps = std::sqrt(sum.total()) * to_seconds;
     return estimate;
@@ -220,8 +243,7 @@ JitterEstimate estimate_jitter(const Parameters& parameters, const LoopCodes& co
 double ripple_wander_rms_s(const Parameters& p, const LoopCodes& codes, double ripple_v, double ripple_hz) {
     // A frequency sine of relative amplitude a gives a time wander of a / (2 pi f_ripple)
     const double relative = supply_sensitivity(p, ripple_hz) * ripple_v / 0.01;
-    const Phasor gain = phasor(open_loop_gain(p, codes, ripple_hz));
-    const double amplitude = relative / (2 * pi * ripple_hz) * std::abs(1.0 / (1.0 + gain));
+    const double amplitude = relative / (2 * pi * ripple_hz) * std::abs(transfers(p, codes, ripple_hz).first);
     return amplitude / std::sqrt(2.0);
 }
 
