@@ -70,6 +70,11 @@ module pll_ctrl (
     localparam int MARKS          = 16;
     localparam int RESTARTS       = 2;
 
+    // Detector reading: passes over the span (log2), and the spread of one
+    // reading in 1/65536 of it, for the reset window of 4096 edges
+    localparam int READ_PASSES_LOG2 = 4;
+    localparam int SPREAD_RESET     = 410;
+
     // Register addresses
     localparam logic [5:0] ADDR_N         = 6'h00;
     localparam logic [5:0] ADDR_LAG       = 6'h01;
@@ -103,7 +108,8 @@ module pll_ctrl (
         S_BG_STEP, S_BG_NEIGHBOUR, S_BG_NEIGHBOUR_DONE, S_BG_DECIDE, S_BG_END, S_BG_RETURN,
         S_NSTEP_REQUEST, S_NSTEP_WAIT, S_NSTEP_HOLD,
         S_REF_LOST, S_REF_RELEASE, S_RELOCK, S_RELOCK_DONE,
-        S_FAIL
+        S_FAIL,
+        S_SPAN, S_BG_CURRENT_DONE
     } sequencer_t;
 
     typedef enum logic [1:0] {MODE_STARTUP, MODE_LOCKED, MODE_SEARCH} mode_t;
@@ -115,6 +121,7 @@ module pll_ctrl (
     logic [15:0] reg_spread;
     logic [7:0]  reg_step_icp16, reg_step_gain;
     logic [3:0]  reg_window;
+    logic [2:0]  reg_passes;
     logic [7:0]  bound_icp_min [16];
     logic [7:0]  bound_icp_max [16];
     logic [7:0]  bound_gain_min_r [16];
@@ -129,6 +136,8 @@ module pll_ctrl (
     mode_t       mode;
     logic [19:0] timer;
     logic [19:0] window_length;
+    logic [6:0]  pass_count;
+    logic [5:0]  pass;
     logic [7:0]  index;
     logic [5:0]  samples;
     logic [5:0]  highs;
@@ -183,27 +192,30 @@ module pll_ctrl (
     logic        scan_phase;
     logic [4:0]  dly_first, dly_last;
     logic        partial;
-    logic [19:0] reading, last_reading;
+    logic        span_held;
+    logic [23:0] reading, last_reading;
+    logic [23:0] reading_next;
     logic [7:0]  reading_count;
 
     // Search
     logic        try_lock_only, try_ok;
-    logic [19:0] try_reading;
+    logic [23:0] try_reading;
     logic [1:0]  search_zeta;
     logic [4:0]  block_icp, block_gain;
     logic [4:0]  best_block_icp, best_block_gain;
     logic        zeta_found, any_found;
-    logic [19:0] zeta_best_reading, best_reading;
+    logic [23:0] zeta_best_reading, best_reading;
     logic [7:0]  best_icp16, best_gain;
     logic [1:0]  best_zeta;
     logic [7:0]  current_icp16, current_gain;
-    logic [19:0] current_reading;
+    logic [23:0] current_reading;
+    logic [23:0] current_spread;
     logic [7:0]  search_step_icp16, search_step_gain;
     logic [5:0]  search_steps_done;
     logic [1:0]  neighbour;
     logic        neighbour_found;
     logic [7:0]  neighbour_icp16, neighbour_gain;
-    logic [19:0] neighbour_reading;
+    logic [23:0] neighbour_reading;
     logic        search_armed;
     logic        search_request;
     logic        search_active;
@@ -279,6 +291,18 @@ module pll_ctrl (
     endfunction
 
     assign window_length = 20'd1 << reg_window;
+    assign pass_count    = 7'd1 << reg_passes;
+
+    // THRESHOLD counts one pass over the span
+    logic [23:0] threshold_reading;
+    assign threshold_reading = {8'd0, reg_threshold} << reg_passes;
+
+    // Reading plus this edge's magnitude, held at full scale
+    always_comb begin
+        logic [24:0] sum;
+        sum = {1'b0, reading} + {22'd0, magnitude_valid && !flush ? magnitude : 3'd0};
+        reading_next = sum[24] ? '1 : sum[23:0];
+    end
 
     // Register writes
     assign command_restart = reg_we && reg_addr == ADDR_COMMAND && reg_wdata[0];
@@ -290,10 +314,11 @@ module pll_ctrl (
             reg_n         <= 5'd16;
             reg_lag       <= 6'd16;
             reg_threshold <= 16'd3000;
-            reg_spread    <= 16'd64;
+            reg_spread    <= 16'(SPREAD_RESET);
             reg_step_icp16 <= search_step_reset(0);
             reg_step_gain  <= search_step_reset(1);
             reg_window    <= 4'd12;
+            reg_passes    <= 3'(READ_PASSES_LOG2);
             for (int z = 0; z < 4; z++)
                 for (int c = 0; c < 4; c++) begin
                     bound_icp_min[4 * z + c]    <= bound_icp16_min(z, c);
@@ -321,8 +346,11 @@ module pll_ctrl (
                         reg_step_gain  <= reg_wdata[15:8];
                     end
                 ADDR_WINDOW:
-                    if (reg_wdata >= 16'd4 && reg_wdata <= 16'd12)
+                    if (reg_wdata[3:0] >= 4'd4 && reg_wdata[3:0] <= 4'd12 && reg_wdata[7:4] <= 4'd6
+                        && reg_wdata[15:8] == '0) begin
                         reg_window <= reg_wdata[3:0];
+                        reg_passes <= reg_wdata[6:4];
+                    end
                 // A scale of 0 only selects the entry that reads back
                 ADDR_PUMP:
                     if (reg_wdata[15:10] == '0) begin
@@ -356,12 +384,12 @@ module pll_ctrl (
             ADDR_THRESHOLD: reg_rdata = reg_threshold;
             ADDR_SPREAD:    reg_rdata = reg_spread;
             ADDR_STEP:      reg_rdata = {reg_step_gain, reg_step_icp16};
-            ADDR_WINDOW:    reg_rdata = {12'd0, reg_window};
+            ADDR_WINDOW:    reg_rdata = {9'd0, reg_passes, reg_window};
             ADDR_STATUS:    reg_rdata = {6'd0, range_fail, startup_done, search_active, partial, trim_fail,
                                          recal_request, cal_fail, loss_fb, loss_of_lock_r, lock_r};
             ADDR_SEQUENCER: reg_rdata = {8'd0, mode, seq};
             ADDR_READING:   reg_rdata = last_reading[15:0];
-            ADDR_READING_H: reg_rdata = {reading_count, 4'd0, last_reading[19:16]};
+            ADDR_READING_H: reg_rdata = {reading_count, last_reading[23:16]};
             ADDR_LOOP:      reg_rdata = {gain_r, icp16_r};
             ADDR_RING:      reg_rdata = {offset_r, 4'd0, band_r};
             ADDR_DETECTOR:  reg_rdata = {2'd0, speed_class, zeta_r, dly_last, dly_first};
@@ -485,6 +513,8 @@ module pll_ctrl (
             dly_first         <= '0;
             dly_last          <= 5'd31;
             partial           <= 1'b1;
+            span_held         <= 1'b0;
+            pass              <= '0;
             reading           <= '0;
             last_reading      <= '0;
             reading_count     <= '0;
@@ -506,6 +536,7 @@ module pll_ctrl (
             current_icp16     <= '0;
             current_gain      <= '0;
             current_reading   <= '0;
+            current_spread    <= '0;
             search_step_icp16 <= '0;
             search_step_gain  <= '0;
             search_steps_done <= '0;
@@ -559,8 +590,8 @@ module pll_ctrl (
             end
 
             // Watch the lock while the loop runs on its chosen code
-            if (mode == MODE_LOCKED && (seq == S_LOCKED || seq == S_SCAN_SET || seq == S_SCAN_SAMPLE
-                                        || seq == S_READ_SET || seq == S_READ_WINDOW)) begin
+            if (mode == MODE_LOCKED && (seq == S_LOCKED || seq == S_SPAN || seq == S_SCAN_SET
+                                        || seq == S_SCAN_SAMPLE || seq == S_READ_SET || seq == S_READ_WINDOW)) begin
                 monitor_all_high <= monitor_all_high & vc_high;
                 monitor_all_low  <= monitor_all_low & ~vc_high;
                 monitor_slip     <= monitor_slip | slip_ref | slip_fb;
@@ -619,6 +650,7 @@ module pll_ctrl (
                 S_PRESET: begin
                     mode     <= MODE_STARTUP;
                     startup_done <= 1'b0;
+                    span_held <= 1'b0;
                     pump_r   <= 1'b0;
                     preset_r <= 1'b1;
                     settle_r <= 1'b1;
@@ -801,6 +833,7 @@ module pll_ctrl (
                     search_zeta <= '0;
                     any_found   <= 1'b0;
                     best_reading <= '1;
+                    span_held   <= 1'b0;
                     seq         <= S_SEARCH_ZETA;
                 end
 
@@ -1005,11 +1038,8 @@ module pll_ctrl (
                         first_decision <= decision;
                     if ((index != 8'd0 && decision != first_decision) || index >= RECENTRE_STEPS) begin
                         stored_offset[n_active] <= offset_r;
-                        dly_r      <= 5'd0;
-                        index      <= '0;
-                        scan_phase <= 1'b0;
-                        timer      <= '0;
-                        seq        <= S_SCAN_SET;
+                        index <= '0;
+                        seq   <= S_SPAN;
                     end else if ((index == 8'd0 ? decision : first_decision) && offset_r != 8'd255) begin
                         offset_r <= offset_r + 8'd1;
                         index    <= index + 8'd1;
@@ -1021,9 +1051,21 @@ module pll_ctrl (
                     end else begin
                         recal_request <= 1'b1;
                         stored_offset[n_active] <= offset_r;
-                        timer      <= '0;
+                        index <= '0;
+                        seq   <= S_SPAN;
+                    end
+                end
+
+                // Read on the span held for this search, or find it first
+                S_SPAN: begin
+                    timer   <= '0;
+                    pass    <= '0;
+                    reading <= '0;
+                    if (span_held) begin
+                        dly_r <= dly_first;
+                        seq   <= S_READ_SET;
+                    end else begin
                         dly_r      <= 5'd0;
-                        index      <= '0;
                         scan_phase <= 1'b0;
                         seq        <= S_SCAN_SET;
                     end
@@ -1062,6 +1104,7 @@ module pll_ctrl (
                                 dly_first <= 5'd0;
                                 dly_last  <= 5'd31;
                                 partial   <= 1'b1;
+                                span_held <= 1'b1;
                                 dly_r     <= 5'd0;
                                 seq       <= S_READ_SET;
                             end else begin
@@ -1069,15 +1112,34 @@ module pll_ctrl (
                                 seq   <= S_SCAN_SET;
                             end
                         end else if (moved && scan_phase) begin
-                            dly_last <= dly_r - 5'd1;
-                            partial  <= 1'b0;
-                            dly_r    <= dly_first;
-                            seq      <= S_READ_SET;
+                            // Centre the span on a boundary where the line allows,
+                            // so that its ends lie mid-state, where the phase
+                            // rarely crosses
+                            logic [5:0] width, half, rest;
+                            width = {1'b0, dly_r} - {1'b0, dly_first};
+                            half  = width >> 1;
+                            rest  = width - half;
+                            if ({1'b0, dly_r} + half <= 6'd32) begin
+                                dly_first <= 5'(dly_first + half);
+                                dly_last  <= 5'(dly_r + half - 6'd1);
+                                dly_r     <= 5'(dly_first + half);
+                            end else if ({1'b0, dly_first} >= rest) begin
+                                dly_first <= 5'(dly_first - rest);
+                                dly_last  <= 5'(dly_first + half - 6'd1);
+                                dly_r     <= 5'(dly_first - rest);
+                            end else begin
+                                dly_last <= dly_r - 5'd1;
+                                dly_r    <= dly_first;
+                            end
+                            partial   <= 1'b0;
+                            span_held <= 1'b1;
+                            seq       <= S_READ_SET;
                         end else if (dly_r == 5'd31) begin
                             // No whole state on the line: read every code
                             dly_first <= 5'd0;
                             dly_last  <= 5'd31;
                             partial   <= 1'b1;
+                            span_held <= 1'b1;
                             dly_r     <= 5'd0;
                             seq       <= S_READ_SET;
                         end else begin
@@ -1101,7 +1163,7 @@ module pll_ctrl (
                         end
                     end
 
-                // Sum the windows over the codes of the state
+                // Sum the windows over the codes of the state, pass after pass
                 S_READ_SET: begin
                     flush <= 1'b1;
                     if (timer >= DELAY_SETTLE) begin
@@ -1112,9 +1174,7 @@ module pll_ctrl (
                 end
 
                 S_READ_WINDOW: begin
-                    if (magnitude_valid && !flush && reading != 20'hfffff) begin
-                        reading <= reading + {17'd0, magnitude};
-                    end
+                    reading <= reading_next;
                     if (mode != MODE_LOCKED && (slip_ref || slip_fb)) begin
                         mark_valid[mark_next] <= 1'b1;
                         mark_code[mark_next]  <= {zeta_r, icp16_r, gain_r};
@@ -1124,15 +1184,19 @@ module pll_ctrl (
                     end else if (timer >= window_length - 20'd1 + 20'(reg_lag)) begin
                         timer <= '0;
                         flush <= 1'b1;
-                        if (dly_r == dly_last) begin
+                        if (dly_r == dly_last && 7'(pass) == pass_count - 7'd1) begin
                             stored_dly_first[n_active] <= dly_first;
                             stored_dly_last[n_active]  <= dly_last;
                             stored_partial[n_active]   <= partial;
-                            last_reading  <= reading + {17'd0, magnitude_valid ? magnitude : 3'd0};
-                            try_reading   <= reading + {17'd0, magnitude_valid ? magnitude : 3'd0};
+                            last_reading  <= reading_next;
+                            try_reading   <= reading_next;
                             reading_count <= reading_count + 8'd1;
                             try_ok        <= 1'b1;
                             seq           <= S_TRY_DONE;
+                        end else if (dly_r == dly_last) begin
+                            pass  <= pass + 6'd1;
+                            dly_r <= dly_first;
+                            seq   <= S_READ_SET;
                         end else begin
                             dly_r <= dly_r + 5'd1;
                             seq   <= S_READ_SET;
@@ -1157,41 +1221,57 @@ module pll_ctrl (
                         seq   <= S_PRESET;
                     end else if (reg_n != n_of_index[n_active]) begin
                         seq <= S_NSTEP_REQUEST;
-                    end else if (try_ok && (search_request || (search_armed && try_reading > {4'd0, reg_threshold}))) begin
+                    end else if (try_ok && (search_request || (search_armed && try_reading > threshold_reading))) begin
                         try_ok         <= 1'b0;
                         search_request <= 1'b0;
                         seq    <= S_BG_STEP;
                         mode   <= MODE_SEARCH;
                         search_active     <= 1'b1;
+                        span_held         <= 1'b0;
                         current_icp16     <= icp16_r;
                         current_gain      <= gain_r;
-                        current_reading   <= try_reading;
                         search_step_icp16 <= reg_step_icp16;
                         search_step_gain  <= reg_step_gain;
                         search_steps_done <= '0;
                     end else begin
-                        if (try_ok && try_reading <= {4'd0, reg_threshold})
+                        if (try_ok && try_reading <= threshold_reading)
                             search_armed <= 1'b1;
                         try_ok        <= 1'b0;
                         try_lock_only <= 1'b0;
                         try_return    <= S_LOCKED;
-                        dly_r         <= 5'd0;
-                        scan_phase    <= 1'b0;
-                        timer         <= '0;
-                        seq           <= S_SCAN_SET;
+                        seq           <= S_SPAN;
                     end
                 end
 
-                // Background search over the neighbours of (icp16, gain)
+                // Background search: read the current code again, then its neighbours
                 S_BG_STEP:
                     if (search_steps_done >= SEARCH_STEPS || (search_step_icp16 == 8'd0 && search_step_gain == 8'd0)) begin
                         seq <= S_BG_END;
                     end else begin
-                        neighbour         <= '0;
-                        neighbour_found   <= 1'b0;
-                        neighbour_reading <= '1;
-                        seq               <= S_BG_NEIGHBOUR;
+                        icp16_r       <= current_icp16;
+                        gain_r        <= current_gain;
+                        try_lock_only <= 1'b0;
+                        try_return    <= S_BG_CURRENT_DONE;
+                        seq           <= S_TRY;
                     end
+
+                // A current code that slipped loses to any neighbour read
+                S_BG_CURRENT_DONE: begin
+                    current_reading   <= try_ok ? try_reading : '1;
+                    current_spread    <= 24'(({16'd0, try_reading} * {24'd0, reg_spread}) >> 16);
+                    try_ok            <= 1'b0;
+                    neighbour         <= '0;
+                    neighbour_found   <= 1'b0;
+                    neighbour_reading <= '1;
+                    if (loss_sync)
+                        seq <= S_REF_LOST;
+                    else if (reg_n != n_of_index[n_active]) begin
+                        search_active <= 1'b0;
+                        mode          <= MODE_LOCKED;
+                        seq           <= S_NSTEP_REQUEST;
+                    end else
+                        seq <= S_BG_NEIGHBOUR;
+                end
 
                 S_BG_NEIGHBOUR: begin
                     logic [8:0] icp_candidate, gain_candidate;
@@ -1246,11 +1326,10 @@ module pll_ctrl (
 
                 // Move only when the best neighbour is lower by more than the spread
                 S_BG_DECIDE: begin
-                    if (neighbour_found && {4'd0, reg_spread} < current_reading
-                        && neighbour_reading < current_reading - {4'd0, reg_spread}) begin
-                        current_icp16   <= neighbour_icp16;
-                        current_gain    <= neighbour_gain;
-                        current_reading <= neighbour_reading;
+                    if (neighbour_found && current_spread < current_reading
+                        && neighbour_reading < current_reading - current_spread) begin
+                        current_icp16 <= neighbour_icp16;
+                        current_gain  <= neighbour_gain;
                     end else begin
                         search_step_icp16 <= search_step_icp16 >> 1;
                         search_step_gain  <= search_step_gain >> 1;
@@ -1286,6 +1365,7 @@ module pll_ctrl (
                 S_NSTEP_REQUEST: begin
                     logic [2:0] n_next;
                     n_next = 3'((reg_n - 5'd8) >> 1);
+                    span_held  <= 1'b0;
                     next_sel   <= n_next;
                     next_codes <= {stored_band[n_next], stored_offset[n_next],
                                    scaled_icp(stored_icp16[n_next], n_next), stored_gain[n_next],
@@ -1404,10 +1484,11 @@ module pll_ctrl (
 
             // A new N or a restart cuts a reading or a search short
             if ((mode == MODE_LOCKED || mode == MODE_SEARCH)
-                && (seq == S_LOCKED || seq == S_SCAN_SET || seq == S_SCAN_SAMPLE || seq == S_READ_SET
-                    || seq == S_READ_WINDOW || seq == S_TRY || seq == S_LOCK_WAIT || seq == S_RECENTRE_WAIT
-                    || seq == S_RECENTRE_DECIDE || seq == S_BG_STEP || seq == S_BG_NEIGHBOUR
-                    || seq == S_BG_NEIGHBOUR_DONE || seq == S_BG_DECIDE)) begin
+                && (seq == S_LOCKED || seq == S_SPAN || seq == S_SCAN_SET || seq == S_SCAN_SAMPLE
+                    || seq == S_READ_SET || seq == S_READ_WINDOW || seq == S_TRY || seq == S_LOCK_WAIT
+                    || seq == S_RECENTRE_WAIT || seq == S_RECENTRE_DECIDE || seq == S_BG_STEP
+                    || seq == S_BG_CURRENT_DONE || seq == S_BG_NEIGHBOUR || seq == S_BG_NEIGHBOUR_DONE
+                    || seq == S_BG_DECIDE)) begin
                 if (command_restart) begin
                     timer <= '0;
                     seq   <= S_PRESET;

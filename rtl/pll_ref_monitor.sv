@@ -10,36 +10,38 @@ module pll_ref_monitor (
     output logic loss_of_ref
 );
 
-    logic ref_meta, ref_sync;
+    logic ref_sync, ref_last;
     logic armed_sync;
     logic release_sync, release_last;
+    logic slip_last;
     logic reference_seen;
 
+    pll_sync reference_synchroniser (.clk(fb_clk), .rst_n(rst_n), .d(ref_toggle), .q(ref_sync));
     pll_sync armed_synchroniser (.clk(fb_clk), .rst_n(rst_n), .d(armed), .q(armed_sync));
     pll_sync release_synchroniser (.clk(fb_clk), .rst_n(rst_n), .d(release_toggle), .q(release_sync));
 
-    // Reference edge in the last fb period. This reads the first synchroniser
-    // stage on purpose, to clear the pump within three fb edges. It can only
-    // matter when slip_fb is high, that is when fb is already a whole cycle
-    // ahead, and a wrong flag is released after 16 reference edges.
-    assign reference_seen = ref_meta != ref_sync;
+    // A reference edge in the fb period two to three edges back, after both
+    // synchroniser stages. Two slips in a row cover the last two periods and
+    // this one the period before, so a running reference sets no flag unless
+    // fb runs at three times its rate.
+    assign reference_seen = ref_sync != ref_last;
 
-    // A slip_fb with no reference edge behind it means two fb edges in a row
-    // with the reference gone. The flag acts on the same fb edge, so the pump
-    // is off within three fb edges of the first missing reference edge.
+    // The flag acts on the second slip's own edge, the fourth fb edge after
+    // the last reference edge, or the fifth when that reference edge met the
+    // first stage in its aperture.
     always_ff @(posedge fb_clk or negedge rst_n) begin
         if (!rst_n) begin
-            ref_meta     <= 1'b0;
-            ref_sync     <= 1'b0;
+            ref_last     <= 1'b0;
+            slip_last    <= 1'b0;
             release_last <= 1'b0;
             loss_of_ref  <= 1'b0;
         end else begin
-            ref_meta     <= ref_toggle;
-            ref_sync     <= ref_meta;
+            ref_last     <= ref_sync;
+            slip_last    <= slip_fb;
             release_last <= release_sync;
             if (release_sync != release_last)
                 loss_of_ref <= 1'b0;
-            else if (armed_sync && slip_fb && !reference_seen)
+            else if (armed_sync && slip_fb && slip_last && !reference_seen)
                 loss_of_ref <= 1'b1;
         end
     end

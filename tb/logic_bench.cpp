@@ -58,9 +58,15 @@ constexpr int status_search = 1 << 7;
 constexpr int status_startup_done = 1 << 8;
 
 constexpr int mode_search = 2;
+constexpr int scan_set = 29;
+constexpr int scan_sample = 30;
 constexpr int read_window = 32;
 constexpr int trim_sample = 2;
 constexpr int reference_hz = 250'000'000;
+
+// Reset values of the reading: passes over the span (log2) and SPREAD
+constexpr int reset_passes_log2 = 4;
+constexpr int reset_spread = 410;
 
 // Bench window: 2^10 reference cycles, so that a whole start-up search fits
 // the bench's time; the 4096-cycle reset value is read back in its own check.
@@ -115,7 +121,7 @@ public:
     long reference_edges = 0, feedback_edges = 0, slips = 0;
 
     void reset() override { design.reset(); }
-    ControllerInputs last_reference_inputs;
+    ControllerInputs last_reference_inputs, last_feedback_inputs;
 
     void clock_reference(const ControllerInputs& inputs) override {
         last_reference_inputs = inputs;
@@ -127,6 +133,7 @@ public:
         if (after_edge) after_edge(true);
     }
     void clock_feedback(const ControllerInputs& inputs) override {
+        last_feedback_inputs = inputs;
         ControllerInputs in = inputs;
         if (stuck_slip) in.slip_ref = true;
         design.clock_feedback(in);
@@ -347,22 +354,27 @@ struct DetectorCase {
     std::vector<int> boundaries;  // delay codes where the static state changes
     int first, last;
     bool partial;
+    int passes_log2 = 0;
 };
 
 void detector_known_answer() {
+    // A state from code 5 to 14 is read from 10 to 19, centred on the second
+    // boundary; one from 14 to 27 from 7 to 20, centred on the first; one from
+    // 2 to 23 as found, since neither centred span fits the line
     const std::vector<int> whole = {5, 15};
     const std::vector<DetectorCase> cases = {
-        {1, 16, 2, whole, 5, 14, false},  {-1, 16, 2, whole, 5, 14, false}, {1, 1, 1, whole, 5, 14, false},
-        {2, 1, 2, whole, 5, 14, false},   {-2, 5, 2, whole, 5, 14, false},  {1, 3, 3, whole, 5, 14, false},
-        {1, 16, 2, {20}, 0, 31, true}};
+        {1, 16, 2, whole, 10, 19, false},      {-1, 16, 2, whole, 10, 19, false},   {1, 1, 1, whole, 10, 19, false},
+        {2, 1, 2, whole, 10, 19, false},       {-2, 5, 2, whole, 10, 19, false},    {1, 3, 3, whole, 10, 19, false},
+        {1, 16, 2, {20}, 0, 31, true},         {2, 1, 2, whole, 10, 19, false, 2},  {1, 3, 3, whole, 10, 19, false, 1},
+        {1, 16, 2, {14, 28}, 7, 20, false},    {1, 16, 2, {2, 24}, 2, 23, false}};
     const int states[6] = {0b100, 0b110, 0b010, 0b011, 0b001, 0b101};
-    constexpr int scan_set = 29, scan_sample = 30;
     for (const DetectorCase& known : cases) {
         const std::string name = "detector: advance " + std::to_string(known.advance) + " a cycle, L = " +
-                                 std::to_string(known.lag) + (known.partial ? ", no whole state" : "");
+                                 std::to_string(known.lag) + (known.partial ? ", no whole state" : "") +
+                                 (known.passes_log2 ? ", " + std::to_string(1 << known.passes_log2) + " passes" : "");
         VerilatedController design;
         design.reset();
-        design.write_register(address_window, 8);
+        design.write_register(address_window, 8 | known.passes_log2 << 4);
         design.write_register(address_lag, known.lag);
         ControllerInputs in;
         long edge = 0;
@@ -390,8 +402,9 @@ void detector_known_answer() {
             const int first = detector & 31, last = (detector >> 5) & 31;
             const bool partial = design.read_register(address_status) & status_partial;
             const long reading = design.read_register(address_reading) |
-                                 (static_cast<long>(design.read_register(address_reading_high) & 0xf) << 16);
-            const long expected = static_cast<long>(known.expected_per_cycle) * 256 * (known.last - known.first + 1);
+                                 (static_cast<long>(design.read_register(address_reading_high) & 0xff) << 16);
+            const long expected = static_cast<long>(known.expected_per_cycle) * 256 * (known.last - known.first + 1)
+                                  << known.passes_log2;
             check(first == known.first && last == known.last && partial == known.partial,
                   name + ": delay codes " + std::to_string(first) + " to " + std::to_string(last) +
                       (partial ? ", partial" : "") + ", expected " + std::to_string(known.first) + " to " +
@@ -400,6 +413,123 @@ void detector_known_answer() {
                   name + ": reading " + std::to_string(reading) + ", expected " + std::to_string(expected));
         }
         if (!answered) check(false, name + ": no reading within 400000 cycles");
+    }
+}
+
+// Known answer of the background search. The bench feeds the sampler state
+// itself and advances it at a fixed rate for each icp16 code, so a reading at
+// L = 1 over a window of 256 edges and 10 delay codes is exactly 160 times the
+// rate in sixteenths of a state an edge. SPREAD is in 1/65536 of the current
+// code's reading: 9830 is 192 counts of 1280, and 6000 is 117 of 1280 and 146
+// of 1600.
+struct SearchCase {
+    std::string name;
+    int lower_side;         // the neighbour 4 codes up (+1) or down (-1) reads lower
+    int spread;
+    bool worse_in_search;   // the start code reads higher once the search runs
+    int expected_move;
+};
+
+void search_known_answer() {
+    const std::vector<SearchCase> cases = {
+        {"neighbour lower by 160 of 1280, spread 192", 1, 9830, false, 0},
+        {"neighbour lower by 160 of 1280, spread 117", 1, 6000, false, 4},
+        {"lower neighbour below, spread 117", -1, 6000, false, -4},
+        {"start code reads 1600 once the search runs, neighbour 1440", 1, 6000, true, 4}};
+    const int states[6] = {0b100, 0b110, 0b010, 0b011, 0b001, 0b101};
+    const std::vector<int> boundaries = {5, 15};
+    const int start = 40, gain = 150, step = 4, codes = 10;
+    for (const SearchCase& known : cases) {
+        const std::string name = "search known answer, " + known.name;
+        auto rate = [&](int icp16, bool searching) {
+            const int offset = icp16 - start;
+            if (offset == step * known.lower_side) return known.worse_in_search ? 9 : 7;
+            if (offset == -step * known.lower_side) return 12;
+            return searching && known.worse_in_search ? 10 : 8;
+        };
+
+        // Lock on the start code alone
+        VerilatedController design;
+        design.reset();
+        design.write_register(address_window, 8);
+        design.write_register(address_lag, 1);
+        design.write_register(address_threshold, 0xffff);
+        for (int set = 0; set < 16; ++set) {
+            design.write_register(address_bounds + 2 * set, start | start << 8);
+            design.write_register(address_bounds + 2 * set + 1, gain | gain << 8);
+        }
+        ControllerInputs in;
+        long advanced = 0;
+        bool searching = false, searched = false, commanded = false;
+        int scans = 0, last_sequencer = 0, readings_seen = -1;
+        struct Reading {
+            int icp16, value, span, steps;
+        };
+        std::vector<Reading> readings;
+        for (long cycle = 0; cycle < 600'000 && !(searched && !searching); ++cycle) {
+            const ControllerOutputs out = design.outputs();
+            const int sequencer = design.read_register(address_sequencer) & 63;
+            const bool scanning = sequencer == scan_set || sequencer == scan_sample;
+            const int icp16 = design.read_register(address_loop) & 0xff;
+            if (!scanning) advanced += rate(icp16, searching);
+            int static_state = 0;
+            for (int boundary : boundaries) static_state += out.dly >= boundary;
+            in.state = states[(advanced / 16 + static_state) % 6];
+            in.vc_high = out.offset < 20;
+            design.clock_reference(in);
+            design.clock_feedback(in);
+
+            // Open the bounds and command a search once locked
+            const int status = design.read_register(address_status);
+            if (!commanded && (status & status_lock) && (status & status_startup_done)) {
+                commanded = true;
+                for (int set = 0; set < 16; ++set)
+                    design.write_register(address_bounds + 2 * set, (start - step) | (start + step) << 8);
+                design.write_register(address_step, static_cast<std::uint16_t>(step_word(step, 0)));
+                design.write_register(address_spread, static_cast<std::uint16_t>(known.spread));
+                design.write_register(address_command, command_search);
+            }
+            searching = status & status_search;
+            searched = searched || searching;
+
+            // Count the scans and keep every reading of the search
+            const int now = design.read_register(address_sequencer) & 63;
+            if (searching && now == scan_set && last_sequencer != scan_set && last_sequencer != scan_sample) ++scans;
+            last_sequencer = now;
+            const int count = design.read_register(address_reading_high) >> 8;
+            if (readings_seen < 0) readings_seen = count;
+            if (count == readings_seen) continue;
+            readings_seen = count;
+            if (!searching) continue;
+            const int value = design.read_register(address_reading) | (design.read_register(address_reading_high) & 0xff) << 16;
+            readings.push_back({icp16, value, design.read_register(address_detector) & 0x3ff,
+                                (design.read_register(address_trim) >> 8) & 63});
+        }
+        const int end = design.read_register(address_loop) & 0xff;
+        check(searched && !searching, name + ": search ran and stopped");
+        check(end == start + known.expected_move,
+              name + ": ended at icp16 " + std::to_string(end) + ", expected " + std::to_string(start + known.expected_move));
+
+        // Exact readings on one held span
+        bool exact = !readings.empty(), same_span = !readings.empty();
+        for (const Reading& reading : readings) {
+            exact = exact && reading.value == rate(reading.icp16, true) * 16 * codes;
+            same_span = same_span && reading.span == readings.front().span;
+        }
+        check(exact, name + ": every reading is its code's rate x 160 (" + std::to_string(readings.size()) + " readings)");
+        check(scans == 1 && same_span && (readings.empty() || readings.front().span == (10 | 19 << 5)),
+              name + ": one scan, every reading on delay codes 10 to 19 (" + std::to_string(scans) + " scans)");
+
+        // Each step reads its current code first
+        bool current_first = !readings.empty();
+        for (std::size_t i = 0; i < readings.size(); ++i) {
+            if (i > 0 && readings[i].steps == readings[i - 1].steps) continue;
+            const int current = readings[i].steps == 0 ? start : start + known.expected_move;
+            current_first = current_first && readings[i].icp16 == current;
+        }
+        const int steps = readings.empty() ? 0 : readings.back().steps + 1;
+        check(current_first && steps >= 3,
+              name + ": each of " + std::to_string(steps) + " steps read its current code first");
     }
 }
 
@@ -435,7 +565,10 @@ void register_reset_values() {
     design.reset();
     check(design.read_register(address_n) == 16, "registers: N resets to 16");
     check(design.read_register(address_lag) == 16, "registers: L resets to 16");
-    check(design.read_register(address_window) == 12, "registers: window resets to 4096 cycles");
+    check(design.read_register(address_window) == (12 | reset_passes_log2 << 4),
+          "registers: window resets to 4096 cycles and " + std::to_string(1 << reset_passes_log2) + " passes");
+    check(design.read_register(address_spread) == reset_spread,
+          "registers: SPREAD resets to " + std::to_string(reset_spread));
     const ControllerOutputs out = design.outputs();
     check(out.vc_preset && !out.pump_en && !out.lock, "registers: reset presets vctrl with the pump off");
 
@@ -488,28 +621,43 @@ void register_reset_values() {
         design.clock_reference(in);
     }
     check(design.read_register(address_step) == step_word(0, 40), "registers: STEP of 0 on both axes or over 64 refused");
+
+    // Window and passes: both fields checked, a refused write changes neither
+    design.write_register(address_window, 9 | 6 << 4);
+    design.clock_reference(in);
+    check(design.read_register(address_window) == (9 | 6 << 4), "registers: window 512 and 64 passes accepted");
+    for (int value : {10 | 7 << 4, 3 | 2 << 4, 13, 10 | 1 << 8}) {
+        design.write_register(address_window, static_cast<std::uint16_t>(value));
+        design.clock_reference(in);
+    }
+    check(design.read_register(address_window) == (9 | 6 << 4),
+          "registers: window under 16 or over 4096, or passes over 64, refused");
 }
 
 // Reference stopped and restarted while locked
 void reference_stop(Loop& loop) {
     const std::string name = "reference stop";
-    long last_reference = -1, feedback_after = 0, pump_off_after = -1, pump_edges_checked = 0;
+    long last_reference = -1, feedback_after = 0, pump_off_after = -1;
+    double vctrl_before = 0;
+
+    // Stop the reference right after its next edge, and count fb edges from it
     loop.extra = [&](bool reference) {
         if (reference) {
+            if (last_reference < 0) {
+                vctrl_before = loop.model->vctrl_v();
+                loop.model->set_reference_running(false);
+            }
             last_reference = loop.probe.reference_edges;
             feedback_after = 0;
             return;
         }
         ++feedback_after;
         if (pump_off_after < 0 && !loop.probe.outputs().pump_en) pump_off_after = feedback_after;
-        ++pump_edges_checked;
     };
-    const double vctrl_before = loop.model->vctrl_v();
-    loop.model->set_reference_running(false);
     loop.model->run_until(loop.model->time_s() + 200e-9);
     const ControllerOutputs held = loop.probe.outputs();
-    check(pump_off_after > 0 && pump_off_after <= 3,
-          name + ": pump off within three fb edges (" + std::to_string(pump_off_after) + ")");
+    check(pump_off_after == 4,
+          name + ": pump off at the fourth fb edge after the last reference edge (" + std::to_string(pump_off_after) + ")");
     check(held.loss_of_ref && !held.pump_en && !held.lock, name + ": loss_of_ref set, pump_en and lock low");
     check(std::abs(loop.model->vctrl_v() - vctrl_before) < 0.1, name + ": vctrl moved under 0.1 V");
 
@@ -547,19 +695,40 @@ void bounded_search(Loop& loop) {
     loop.write(address_command, command_search);
     loop.bound_escapes = 0;
 
-    int zeta_changes = 0, highest_steps = 0;
+    int zeta_changes = 0, highest_steps = 0, scans = 0, last_sequencer = 0;
+    int readings_seen = loop.read(address_reading_high) >> 8;
+    std::set<int> spans;
+    long readings = 0;
     bool started = false;
     loop.extra = [&](bool reference) {
         if (!reference) return;
         const int status = loop.status();
+        const int sequencer = loop.read(address_sequencer) & 63;
+        const int count = loop.read(address_reading_high) >> 8;
+        const bool new_reading = count != readings_seen;
+        readings_seen = count;
+        const bool scan_start = sequencer == scan_set && last_sequencer != scan_set && last_sequencer != scan_sample;
+        last_sequencer = sequencer;
         if (!(status & status_search)) return;
         started = true;
         if (loop.probe.outputs().zeta != zeta) ++zeta_changes;
         highest_steps = std::max(highest_steps, (loop.read(address_trim) >> 8) & 63);
+
+        // The span found at the start holds for every reading of the search
+        if (scan_start) ++scans;
+        if (new_reading) {
+            ++readings;
+            spans.insert(loop.read(address_detector) & 0x3ff);
+        }
     };
     const bool finished = loop.run_until([&] { return started && !(loop.status() & status_search); }, 3'000'000);
     loop.extra = nullptr;
     check(started && finished, name + ": background search started on a high reading and stopped");
+    const int span = spans.empty() ? 0 : *spans.begin();
+    check(scans == 1 && spans.size() == 1 && readings >= 5,
+          name + ": one scan and the same " + std::to_string(((span >> 5) & 31) - (span & 31) + 1) +
+              " delay codes for all " + std::to_string(readings) + " readings (" + std::to_string(scans) + " scans, " +
+              std::to_string(spans.size()) + " spans)");
     check(loop.bound_escapes == 0, name + ": every code inside the narrowed bounds (" +
                                        std::to_string(loop.bound_escapes) + " cycles outside)");
     check(zeta_changes == 0, name + ": damping held");
@@ -606,11 +775,17 @@ void axis_steps(Loop& loop) {
         loop.write(address_step, step_word(icp16_step, gain_step));
         std::set<std::pair<int, int>> tried;
         bool started = false;
+        int readings_seen = loop.read(address_reading_high) >> 8, current_readings = 0;
         loop.extra = [&](bool reference) {
-            if (!reference || !(loop.status() & status_search)) return;
+            if (!reference) return;
+            const int count = loop.read(address_reading_high) >> 8;
+            const bool new_reading = count != readings_seen;
+            readings_seen = count;
+            if (!(loop.status() & status_search)) return;
             started = true;
             const int now = loop.read(address_loop);
             if (loop.probe.outputs().pump_en && now != codes) tried.insert({(now & 0xff) - icp16, (now >> 8) - gain});
+            if (new_reading && now == codes) ++current_readings;
         };
         loop.write(address_command, command_search);
         const bool finished = loop.run_until([&] { return started && !(loop.status() & status_search); }, 3'000'000);
@@ -623,6 +798,8 @@ void axis_steps(Loop& loop) {
               name + " " + steps + ": neighbours tried" + seen);
         const int taken = (loop.read(address_trim) >> 8) & 63;
         check(taken == 4, name + " " + steps + ": four steps before both reach 0 (" + std::to_string(taken) + ")");
+        check(current_readings == taken,
+              name + " " + steps + ": the current code read again at every step (" + std::to_string(current_readings) + " readings)");
         check(loop.read(address_loop) == codes, name + " " + steps + ": code unchanged when no neighbour is better");
         check(loop.locked(), name + " " + steps + ": lock held");
     }
@@ -765,6 +942,48 @@ void loss_of_lock(Loop& loop) {
     check(!loop.probe.outputs().loss_of_lock, name + ": loss_of_lock cleared by the command register");
 }
 
+// fb well above the reference while the loop pulls in, with the pump armed:
+// single fb-side slips at 1.5 times the reference rate, and slips in a row at
+// 2.7 times. The reference runs throughout, so neither may set loss_of_ref.
+void fast_feedback(Loop& loop) {
+    for (const double ratio : {1.5, 2.7}) {
+        const std::string name = "fast fb at " + std::to_string(ratio).substr(0, 3) + " x the reference";
+        loop.blended = loop.parameters;
+        // The first-cut ring goes as its current to the 0.9
+        for (double& current : loop.blended.band_current_a) current *= std::pow(ratio, 1 / 0.9);
+        long armed_slips = 0, slips_in_a_row = 0, flagged = 0;
+        bool last_slip = false;
+        loop.extra = [&](bool reference) {
+            if (reference) return;
+            const ControllerOutputs out = loop.probe.outputs();
+            const bool slip = loop.probe.last_feedback_inputs.slip_fb;
+            if (out.pump_en && slip) {
+                ++armed_slips;
+                if (last_slip) ++slips_in_a_row;
+            }
+            last_slip = slip;
+            if (out.loss_of_ref) ++flagged;
+        };
+
+        // Jump the ring, let the loop lose lock and pull in again, then restore it
+        loop.model->blend_with(loop.blended, 1.0);
+        loop.model->run_cycles(6000);
+        loop.model->blend_with(loop.blended, 0.0);
+        const bool relocked = loop.run_until([&] { return loop.locked(); }, 100'000);
+        loop.extra = nullptr;
+        progress(name + ": " + std::to_string(armed_slips) + " fb-side slips with the pump on, " +
+                 std::to_string(slips_in_a_row) + " of them in a row");
+        check(armed_slips >= 100, name + ": at least 100 fb-side slips with the pump on");
+        if (ratio < 2)
+            check(slips_in_a_row == 0, name + ": single slips only");
+        else
+            check(slips_in_a_row >= 10, name + ": at least 10 slips in a row with the reference running");
+        check(flagged == 0, name + ": loss_of_ref stayed low");
+        check(relocked, name + ": lock again once the ring is restored");
+        loop.write(address_command, command_clear);
+    }
+}
+
 // The ring drifts up by 0.4 % in lock: the offset follows one step a window
 void drift(Loop& loop, int ratio) {
     const std::string name = "drift";
@@ -814,6 +1033,21 @@ void drift(Loop& loop, int ratio) {
 // The warming case's verdict, on the first-cut corner: a ring that drifts
 // 0.5 % as it warms keeps lock, and one that drifts 60 %, far past what the
 // offset's span and the control window can take, loses it
+// pll_ctrl reading in one pass from reset, as the rest of the bench does
+class OnePass final : public Controller {
+public:
+    VerilatedController design;
+    void reset() override {
+        design.reset();
+        design.write_register(address_window, 12);
+    }
+    void clock_reference(const ControllerInputs& inputs) override { design.clock_reference(inputs); }
+    void clock_feedback(const ControllerInputs& inputs) override { design.clock_feedback(inputs); }
+    ControllerOutputs outputs() const override { return design.outputs(); }
+    void write_register(int address, std::uint16_t data) override { design.write_register(address, data); }
+    std::uint16_t read_register(int address) override { return design.read_register(address); }
+};
+
 void warming_verdict() {
     const BoundTable table = compiled_table();
     const Parameters cold = testing::first_cut();
@@ -822,7 +1056,8 @@ void warming_verdict() {
         Parameters hot = cold;
         hot.corner = cold.corner + "_hot";
         for (double& current : hot.band_current_a) current *= drift;
-        VerilatedController controller;
+        // The verdict does not depend on the passes, and one pass shortens the lock before the ramp
+        OnePass controller;
         double lost = -1, error_ps = -1;
         report_warming(
             cold, hot, table, controller,
@@ -895,6 +1130,11 @@ int main(int argc, char** argv) {
             detector_known_answer();
         }
 
+        if (selected("search")) {
+            progress("background search known answers");
+            search_known_answer();
+        }
+
         if (selected("n16")) {
             progress("start-up at N = 16");
             Loop loop(1);
@@ -912,6 +1152,8 @@ int main(int argc, char** argv) {
                 marked_code(loop);
                 progress("loss of lock");
                 loss_of_lock(loop);
+                progress("fast fb during acquisition");
+                fast_feedback(loop);
             }
             check(loop.bound_escapes == 0, "N = 16: every searched code inside its bounds");
         }

@@ -13,6 +13,12 @@ namespace {
 
 const double ripple = 0.01;
 
+// Readings at each code of the detector case, and the model time allowed for
+// them and for a search, which can take 32 steps of five readings
+const int detector_readings = 8;
+const double detector_limit_s = 0.5;
+const double search_limit_s = 0.5;
+
 // Damping code whose grid holds the lowest jitter with ripple, among the non-empty sets
 int chosen_damping(const Parameters& parameters, const BoundTable& table) {
     int best = -1;
@@ -143,7 +149,7 @@ void report_corner(const Parameters& parameters, const BoundTable& table, Contro
         guarded(name, [&] {
             options.ripple_v = ripple;
             const GridCodes start = high ? strongest_code(parameters, bound) : weakest_code(parameters, bound);
-            const SearchFigures search = search_case(parameters, controller, zeta, bound, start, options, 80e-3);
+            const SearchFigures search = search_case(parameters, controller, zeta, bound, start, options, search_limit_s);
             if (!search.locked || !search.finished) throw std::runtime_error("the background search did not run to its end");
             progress("search from " + code_text(start) + " ended at " + code_text(search.end) + " after " +
                      std::to_string(search.search_time_s * 1e3) + " ms: " + std::to_string(search.end_jitter_ps) +
@@ -154,40 +160,44 @@ void report_corner(const Parameters& parameters, const BoundTable& table, Contro
         });
     }
 
-    // Detector ordering from the lowest to the highest bandwidth, and one search step
+    // Detector ordering from the lowest to the highest bandwidth, and one
+    // search step up from the lowest along each axis, all on one held span
     for (const double level : {0.0, ripple}) {
         guarded(level > 0 ? "detector case with ripple" : "detector case", [&] {
             options.ripple_v = level;
-            std::vector<ReadingPoint> points;
-            for (const GridCodes& code : codes_across(parameters, bound, 5)) {
-                points.push_back(reading_point(parameters, controller, zeta, code, options, 4, 20e-3));
-                const ReadingPoint& point = points.back();
-                if (!point.locked || point.readings < 4) throw std::runtime_error("no lock or no readings at code " + code_text(code));
-                progress("detector at " + code_text(code) + (level > 0 ? " with ripple" : "") + ": fc " +
-                         std::to_string(point.bandwidth_hz * 1e-6) + " MHz, jitter " + std::to_string(point.jitter_ps) +
-                         " ps, mean reading " + std::to_string(point.reading_mean) + ", spread " +
-                         std::to_string(point.reading_spread));
-            }
             const std::string suffix = level > 0 ? "_ripple" : "";
-            figure("case_detector_discordant" + suffix, discordant_pairs(points));
+            const std::string with = level > 0 ? " with ripple" : "";
+            const std::vector<GridCodes> across = codes_across(parameters, bound, 5);
+            const GridCodes low = across.front();
+            std::vector<GridCodes> codes = {low, {std::min(low.icp16 + table.icp16_step, 255), low.gain},
+                                            {low.icp16, std::min(low.gain + table.gain_step, 255)}};
+            codes.insert(codes.end(), across.begin() + 1, across.end());
+            const std::vector<ReadingPoint> points =
+                reading_session(parameters, controller, zeta, codes, options, detector_readings, detector_limit_s);
 
-            // One first search step up from the lowest-bandwidth code on each axis, the smaller move counts
-            double least = 1e300;
-            for (const bool along_gain : {false, true}) {
-                GridCodes stepped = points.front().code;
-                if (along_gain)
-                    stepped.gain = std::min(stepped.gain + table.gain_step, 255);
-                else
-                    stepped.icp16 = std::min(stepped.icp16 + table.icp16_step, 255);
-                const ReadingPoint next = reading_point(parameters, controller, zeta, stepped, options, 4, 20e-3);
-                if (!next.locked || next.readings < 4) throw std::runtime_error("no lock or no readings at code " + code_text(stepped));
-                const double spread = std::max(points.front().reading_spread, next.reading_spread);
-                const double ratio = std::abs(next.reading_mean - points.front().reading_mean) / std::max(spread, 1.0);
-                progress(std::string("detector step along ") + (along_gain ? "gain" : "icp16") + " to " + code_text(stepped) +
-                         ": mean reading " + std::to_string(next.reading_mean) + ", step over spread " + std::to_string(ratio));
-                least = std::min(least, ratio);
+            for (const ReadingPoint& point : points) {
+                if (!point.locked || point.readings < detector_readings)
+                    throw std::runtime_error("no lock or too few readings at code " + code_text(point.code));
+                progress("detector at " + code_text(point.code) + with + ": fc " +
+                         std::to_string(point.bandwidth_hz * 1e-6) + " MHz, jitter " + std::to_string(point.jitter_ps) +
+                         " ps, " + std::to_string(point.span_codes) + " delay codes, mean reading " +
+                         std::to_string(point.reading_mean) + ", sigma " + std::to_string(point.reading_sigma));
             }
-            figure("case_detector_step_over_spread" + suffix, least);
+            std::vector<ReadingPoint> ordered = {points[0]};
+            ordered.insert(ordered.end(), points.begin() + 3, points.end());
+            figure("case_detector_discordant" + suffix, discordant_pairs(ordered));
+
+            // One reading's sigma, pooled over the session's codes; the smaller move of the two steps counts
+            const double sigma = pooled_sigma(points, false), relative = pooled_sigma(points, true);
+            const double icp16_ratio = step_over_spread(points[0], points[1], sigma);
+            const double gain_ratio = step_over_spread(points[0], points[2], sigma);
+            progress("detector" + with + ": one reading's sigma " + std::to_string(sigma) + " counts, " +
+                     std::to_string(100 * relative) + " % of its mean; step along icp16 to " + code_text(points[1].code) +
+                     " " + std::to_string(icp16_ratio) + " of it, along gain to " + code_text(points[2].code) + " " +
+                     std::to_string(gain_ratio));
+            figure("case_detector_step_over_spread" + suffix, std::min(icp16_ratio, gain_ratio));
+            figure("case_detector_sigma" + suffix, sigma);
+            figure("case_detector_sigma_pct" + suffix, 100 * relative);
         });
     }
     figure("failed_cases", failed);

@@ -177,46 +177,99 @@ SearchFigures search_case(const Parameters& parameters, Controller& controller, 
 
 namespace pll::model {
 
-ReadingPoint reading_point(const Parameters& parameters, Controller& controller, int zeta, const GridCodes& code,
-                           const RunOptions& options, int readings, double limit_s) {
-    ReadingPoint point;
-    point.code = code;
-    point.bandwidth_hz = linearise(parameters, LoopCodes{16, 0, 0, code.gain, pump_code(code.icp16, 16), zeta}).bandwidth_hz;
-    point.jitter_ps = jitter_with_ripple_ps(parameters, zeta, code.icp16, code.gain, options.ripple_v);
+namespace {
+
+// pll_ctrl with its loop codes replaced at N = 16, so that the loop runs on
+// another (icp16, gain) while the controller goes on reading as before
+class CodeOverride final : public Controller {
+public:
+    explicit CodeOverride(Controller& inner) : inner_(inner) {}
+    GridCodes code;
+    bool active = false;
+
+    void reset() override { inner_.reset(); }
+    void clock_reference(const ControllerInputs& inputs) override { inner_.clock_reference(inputs); }
+    void clock_feedback(const ControllerInputs& inputs) override { inner_.clock_feedback(inputs); }
+    ControllerOutputs outputs() const override {
+        ControllerOutputs out = inner_.outputs();
+        if (active) {
+            out.icp = pump_code(code.icp16, 16);
+            out.gain = code.gain;
+        }
+        return out;
+    }
+    void write_register(int address, std::uint16_t data) override { inner_.write_register(address, data); }
+    std::uint16_t read_register(int address) override { return inner_.read_register(address); }
+
+private:
+    Controller& inner_;
+};
+
+}  // namespace
+
+std::vector<ReadingPoint> reading_session(const Parameters& parameters, Controller& controller, int zeta,
+                                          const std::vector<GridCodes>& codes, const RunOptions& options, int readings,
+                                          double limit_s) {
+    if (codes.empty()) throw std::invalid_argument("a reading session needs at least one code");
+    std::vector<ReadingPoint> points;
     RunOptions quiet = options;
     quiet.keep_cycles = false;
-    LoopModel model(parameters, controller, quiet);
-    write_single_bound(controller, zeta, Bound{code.icp16, code.icp16, code.gain, code.gain});
+    CodeOverride fixture(controller);
+    LoopModel model(parameters, fixture, quiet);
+    const GridCodes first = codes.front();
+    write_single_bound(controller, zeta, Bound{first.icp16, first.icp16, first.gain, first.gain});
     write_pump_scale(controller, options.pump_scale);
     controller.write_register(registers::threshold, 0xffff);
-    point.locked = run_until_locked(model, controller, limit_s);
-    if (!point.locked) return point;
+    const bool locked = run_until_locked(model, controller, limit_s);
+    if (locked && controller.outputs().sel != 4) throw std::runtime_error("a reading session runs at N = 16");
 
-    // Skip the reading in progress, then collect whole ones
     auto count = [&] { return static_cast<unsigned>(controller.read_register(registers::reading + 1) >> 8); };
-    unsigned last = count();
-    bool first = true;
-    double low = 1e300, high = -1e300, sum = 0;
-    while (point.readings < readings && model.time_s() < limit_s) {
-        model.run_until(model.time_s() + 5e-6);
-        if (count() == last) continue;
-        last = count();
-        if (first) {
-            first = false;
-            continue;
+    for (const GridCodes& code : codes) {
+        ReadingPoint point;
+        point.code = code;
+        const LoopCodes loop{16, 0, 0, code.gain, pump_code(code.icp16, 16), zeta};
+        point.bandwidth_hz = linearise(parameters, loop).bandwidth_hz;
+        point.jitter_ps = jitter_with_ripple_ps(parameters, zeta, code.icp16, code.gain, options.ripple_v);
+        point.locked = locked;
+        fixture.code = code;
+        fixture.active = true;
+
+        // Skip the reading in progress, then collect whole ones
+        unsigned last = count();
+        bool started = false;
+        while (locked && static_cast<int>(point.values.size()) < readings && model.time_s() < limit_s) {
+            model.run_until(model.time_s() + 5e-6);
+            if (count() == last) continue;
+            last = count();
+            if (!started) {
+                started = true;
+                continue;
+            }
+            point.values.push_back(controller.read_register(registers::reading) +
+                                   65536.0 * (controller.read_register(registers::reading + 1) & 0xff));
+            const unsigned span = controller.read_register(registers::detector);
+            point.span_codes = static_cast<int>((span >> 5 & 31) - (span & 31) + 1);
         }
-        const double value = controller.read_register(registers::reading) +
-                             65536.0 * (controller.read_register(registers::reading + 1) & 0xf);
-        low = std::min(low, value);
-        high = std::max(high, value);
-        sum += value;
-        ++point.readings;
+        point.readings = static_cast<int>(point.values.size());
+        point.reading_mean = mean_of(point.values);
+        point.reading_sigma = sigma_of(point.values);
+        points.push_back(point);
     }
-    if (point.readings > 0) {
-        point.reading_mean = sum / point.readings;
-        point.reading_spread = high - low;
-    }
-    return point;
+    return points;
+}
+
+double mean_of(const std::vector<double>& values) {
+    double sum = 0;
+    for (double value : values) sum += value;
+    return values.empty() ? 0 : sum / values.size();
+}
+
+double sigma_of(const std::vector<double>& values) {
+    if (values.size() < 2) return 0;
+    const double mean = mean_of(values);
+    double squares = 0;
+    for (double value : values) squares += (value - mean) * (value - mean);
+    return std::sqrt(squares / (values.size() - 1));
 }
 
 std::vector<GridCodes> codes_across(const Parameters& parameters, const Bound& bound, int count) {
@@ -228,6 +281,27 @@ std::vector<GridCodes> codes_across(const Parameters& parameters, const Bound& b
                                   static_cast<int>(std::lround(low.gain + t * (high.gain - low.gain)))});
     }
     return codes;
+}
+
+double pooled_sigma(const std::vector<ReadingPoint>& points, bool relative) {
+    double squares = 0;
+    int freedom = 0;
+    for (const ReadingPoint& point : points) {
+        if (point.values.size() < 2) throw std::invalid_argument("a pooled sigma needs two readings or more at each code");
+        const double scale = relative ? point.reading_mean : 1;
+        if (!(scale > 0)) throw std::invalid_argument("a relative sigma needs a positive mean reading");
+        const int n = static_cast<int>(point.values.size()) - 1;
+        squares += n * (point.reading_sigma / scale) * (point.reading_sigma / scale);
+        freedom += n;
+    }
+    if (freedom == 0) throw std::invalid_argument("a pooled sigma needs at least one code");
+    return std::sqrt(squares / freedom);
+}
+
+double step_over_spread(const ReadingPoint& from, const ReadingPoint& to, double sigma) {
+    if (from.values.size() < 2 || to.values.size() < 2)
+        throw std::invalid_argument("a step over the spread needs two readings or more at each code");
+    return std::abs(to.reading_mean - from.reading_mean) / std::max(sigma, 1.0);
 }
 
 int discordant_pairs(const std::vector<ReadingPoint>& points) {

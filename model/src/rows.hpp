@@ -88,21 +88,43 @@ SearchFigures search_case(const Parameters& parameters, Controller& controller, 
 
 namespace pll::model {
 
-// Detector reading and integrated jitter at one code, locked on it alone
+// Detector readings and integrated jitter at one code
 struct ReadingPoint {
     GridCodes code;
     double bandwidth_hz = 0;
     double jitter_ps = 0;         // estimate, with the ripple's wander
+    std::vector<double> values;   // whole readings after the first
     double reading_mean = 0;
-    double reading_spread = 0;    // largest less smallest of the readings
+    double reading_sigma = 0;     // standard deviation of one reading
     int readings = 0;
+    int span_codes = 0;           // delay codes summed, from the last reading
     bool locked = false;
 };
-ReadingPoint reading_point(const Parameters& parameters, Controller& controller, int zeta, const GridCodes& code,
-                           const RunOptions& options, int readings, double limit_s);
+
+// Readings at several codes of one zeta on a single held delay span. The
+// loop locks on the first code alone, where pll_ctrl finds its span, and then
+// runs on each code in turn while the controller, still on the first code,
+// reads on that span as a search would. Each code skips the reading in
+// progress and keeps `readings` whole ones, within limit_s of model time.
+std::vector<ReadingPoint> reading_session(const Parameters& parameters, Controller& controller, int zeta,
+                                          const std::vector<GridCodes>& codes, const RunOptions& options, int readings,
+                                          double limit_s);
+
+// Mean and sample standard deviation
+double mean_of(const std::vector<double>& values);
+double sigma_of(const std::vector<double>& values);
 
 // Codes from the weakest to the strongest corner of a bound, evenly in strength
 std::vector<GridCodes> codes_across(const Parameters& parameters, const Bound& bound, int count);
+
+// Standard deviation of one reading pooled over the codes of a session, each
+// code's readings taken about their own mean; relative gives it as a fraction
+// of each code's mean reading
+double pooled_sigma(const std::vector<ReadingPoint>& points, bool relative);
+
+// Move of the mean reading from one code to another over `sigma`, the
+// standard deviation of one reading, taken as at least one count
+double step_over_spread(const ReadingPoint& from, const ReadingPoint& to, double sigma);
 
 // Pairs whose readings and jitters are ordered the other way round
 int discordant_pairs(const std::vector<ReadingPoint>& points);

@@ -3,6 +3,9 @@
 #include "first_cut.hpp"
 #include "rows.hpp"
 
+#include <cmath>
+#include <stdexcept>
+
 using namespace pll::model;
 
 TEST_CASE("strongest and weakest codes are the bound's ends in loop strength") {
@@ -45,4 +48,48 @@ TEST_CASE("the grid's best jitter lies at or below the jitter of every corner co
         check::require(best <= jitter_with_ripple_ps(p, 1, code.icp16, code.gain, 0.01) + 1e-9, "best is a minimum");
     check::require(jitter_with_ripple_ps(p, 1, 50, 150, 0.01) > jitter_with_ripple_ps(p, 1, 50, 150, 0),
                    "ripple adds to the jitter");
+}
+
+TEST_CASE("the sigma of one reading is the sample standard deviation") {
+    check::near(sigma_of({2, 4, 4, 4, 5, 5, 7, 9}), std::sqrt(32.0 / 7), 1e-12, "eight readings");
+    check::near(mean_of({2, 4, 4, 4, 5, 5, 7, 9}), 5, 1e-12, "their mean");
+    check::require(sigma_of({7}) == 0 && sigma_of({}) == 0, "fewer than two readings give no sigma");
+}
+
+TEST_CASE("a step over the spread divides the move of the mean by the sigma given, in either order") {
+    auto point = [](std::vector<double> values) {
+        ReadingPoint p;
+        p.values = values;
+        p.readings = static_cast<int>(values.size());
+        p.reading_mean = mean_of(values);
+        p.reading_sigma = sigma_of(values);
+        return p;
+    };
+    const ReadingPoint low = point({90, 100, 110}), high = point({120, 130, 140}), wide = point({460, 500, 540});
+    check::near(step_over_spread(low, high, 10), 3, 1e-12, "30 counts over a sigma of 10");
+    check::near(step_over_spread(high, low, 10), 3, 1e-12, "the same step downward");
+    check::near(step_over_spread(low, high, 0.25), 30, 1e-12, "a sigma under one count is taken as one");
+
+    // Pooled over codes with unequal sigmas, in both orders
+    check::near(pooled_sigma({low, wide}, false), std::sqrt((100.0 + 1600.0) / 2), 1e-9, "10 and 40 counts pool");
+    check::near(pooled_sigma({wide, low}, false), std::sqrt((100.0 + 1600.0) / 2), 1e-9, "in either order");
+    check::near(pooled_sigma({low, wide}, true), std::sqrt((0.01 + 0.0064) / 2), 1e-12, "10 % and 8 % of the mean pool");
+    const ReadingPoint four = point({100, 110, 90, 100});
+    check::near(pooled_sigma({four, low}, false), std::sqrt((3 * 200.0 / 3 + 2 * 100.0) / 5), 1e-9,
+                "weighted by each code's readings");
+
+    bool refused = false;
+    try {
+        step_over_spread(point({100}), high, 10);
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    check::require(refused, "a code with one reading is refused");
+    refused = false;
+    try {
+        pooled_sigma({low, point({100})}, false);
+    } catch (const std::invalid_argument&) {
+        refused = true;
+    }
+    check::require(refused, "a pooled sigma with a one-reading code is refused");
 }
