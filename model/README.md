@@ -69,8 +69,11 @@ Phase noise is drawn from seeded sequences: white frequency noise of the ring as
 | case_rc_low_*, case_rc_high_*, case_r_low_c_high_*, case_r_high_c_low_* | least margin and bandwidth range over the bound table with R and C at 0.8 and 1.2 |
 | case_low_start_jitter_ratio, case_low_start_step_error_ps | background search from the grid's lowest-bandwidth code, with ripple |
 | case_detector_discordant, case_detector_discordant_ripple | pairs of five codes, lowest to highest bandwidth, whose mean readings are ordered against their jitter |
-| case_detector_step_over_spread, case_detector_step_over_spread_ripple | change of the mean reading for one first search step along each axis (the table's icp16 and gain steps), the smaller move of the two, over the larger spread of four readings |
+| case_detector_step_over_spread, case_detector_step_over_spread_ripple | change of the mean reading for one first search step along each axis (the table's icp16 and gain steps), the smaller move of the two, over the sigma of one reading |
+| case_detector_sigma, case_detector_sigma_pct (and _ripple) | sigma of one reading, pooled over the seven codes of the detector case, in counts and in % of each code's mean |
 | case_warm_lock_lost, case_warm_error_ps, case_warm_offset_end | lock at -40 C, tuning ramped to 125 C over 4 ms, at tt only |
+
+The detector cases read eight whole readings at each of seven codes on one held delay span, as a search would: the loop locks on the lowest-bandwidth code alone, where pll_ctrl finds its span, and then runs on each code in turn behind the controller, which goes on reading in lock at the reset `WINDOW`, passes and `L`. The codes are the lowest-bandwidth one, one first search step from it along icp16 and along gain, and four more evenly up to the highest-bandwidth code.
 
 The N-step row locks at N = 12 on the grid's lowest-bandwidth code and steps to 14. It runs twice, the second time with every band half a step higher, so that both band-choice outcomes are covered. Both steps are run again without phase noise, and the progress line gives that error, so that the step's own settling can be told apart from the loop's random phase error. The calibration rows lock on the grid's highest-bandwidth code alone, then open the whole bound of the chosen damping code and command a search with 10 mV of ripple at 10 MHz. The jitter ratio compares the estimate with the ripple's wander added at the end code against the lowest such figure over the bound.
 

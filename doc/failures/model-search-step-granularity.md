@@ -22,3 +22,5 @@ The two steps above. All figures are from `build/bin/pll_model` (model, seed 1) 
 calibration_jitter (1.10 at most) still reads 1.23 at tt. The step no longer sets it. Under 10 mV of ripple at 10 MHz the detector readings rank opposite to the jitter in all 10 pairs at tt, so the search from the highest bandwidth walks down to 18/154 with either step (model-calibration-ripple.md). With the supply response at the plan's 0.1 % (`build/model-part/params/tt_supply01.txt`), the readings rank opposite in only 2 pairs, and the new steps bring the ratio from 1.146 to 1.026.
 
 At tt the search from the lowest bandwidth ends on or next to its starting code 18/152 in every run, and case_low_start_jitter stays at 1.23 to 1.24. One 6 % step moves the mean reading by only 0.1 to 0.4 of its spread over four readings, against the 1 that case_detector_step asks for, so a single reading of each neighbour cannot tell the better code apart. The old figure of 0.43 came from a step of 30 %. This row waits for a detector whose reading resolves one search step, and it is open.
+
+A reading now makes 16 passes over a span held for the whole search, and one step moves it by more than its sigma at tt, ss and ff (model-detector-reading-spread.md).
