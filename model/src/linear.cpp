@@ -15,16 +15,44 @@ constexpr double pi = 3.14159265358979323846;
 
 using Phasor = std::complex<double>;
 
-// Log-log interpolation along a table of ascending x and y
+// Log-log interpolation along a table of ascending x and y. The event-driven
+// model calls this twice a step, so the logs of the last segments used are
+// kept, each checked against the table's own entries before reuse.
 double log_interpolate(const std::vector<TuningPoint>& table, double current, double* slope_log) {
+    struct Segment {
+        TuningPoint low{}, high{};
+        double x0 = 0, y0 = 0, slope = 0;
+        bool filled = false;
+    };
+    thread_local Segment kept[2];
+    thread_local int next_slot = 0;
+
     const double x = std::log(current);
     size_t upper = 1;
     while (upper + 1 < table.size() && table[upper].current_a < current) ++upper;
-    const double x0 = std::log(table[upper - 1].current_a), x1 = std::log(table[upper].current_a);
-    const double y0 = std::log(table[upper - 1].frequency_hz), y1 = std::log(table[upper].frequency_hz);
-    const double slope = (y1 - y0) / (x1 - x0);
-    if (slope_log) *slope_log = slope;
-    return std::exp(y0 + slope * (x - x0));
+    const TuningPoint& low = table[upper - 1];
+    const TuningPoint& high = table[upper];
+
+    // Reuse a kept segment with the same ends
+    const Segment* found = nullptr;
+    for (const Segment& segment : kept)
+        if (segment.filled && segment.low.current_a == low.current_a && segment.low.frequency_hz == low.frequency_hz &&
+            segment.high.current_a == high.current_a && segment.high.frequency_hz == high.frequency_hz)
+            found = &segment;
+    if (!found) {
+        Segment& segment = kept[next_slot];
+        next_slot = 1 - next_slot;
+        const double x1 = std::log(high.current_a), y1 = std::log(high.frequency_hz);
+        segment.low = low;
+        segment.high = high;
+        segment.x0 = std::log(low.current_a);
+        segment.y0 = std::log(low.frequency_hz);
+        segment.slope = (y1 - segment.y0) / (x1 - segment.x0);
+        segment.filled = true;
+        found = &segment;
+    }
+    if (slope_log) *slope_log = found->slope;
+    return std::exp(found->y0 + found->slope * (x - found->x0));
 }
 
 double shape_at(const Parameters& p, double dv, double* derivative) {
