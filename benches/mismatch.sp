@@ -1,7 +1,9 @@
 * Static phase error under device mismatch
 * The bench command adds the drawn netlist of the bias, PFD, pump and
 * filter for each seed, and lines that set vcontrol, the pump code and the
-* sources ref_source, fb_source and pump_en_source.
+* sources ref_source, fb_source and pump_en_source. Its charge runs leave
+* the filter out, because with vctrl held the filter only leaks, and the
+* operating points measure that.
 .option method=trap
 
 * Supplies
@@ -40,8 +42,8 @@ Cbench_fb_b fb_b 0 {0.15f*wire_scale}
 Cbench_fb fb 0 {0.15f*wire_scale}
 
 * Blocks
-* The operating-point pass replaces the PFD line by sources that hold up and
-* dn low, because the PFD's dynamic state has no operating point of its own.
+* The operating points replace the PFD line by sources that hold up and dn
+* low, because the PFD's dynamic state has no operating point of its own.
 xbias vdd 0 ibias_cp ibias_vi vref bias
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb pump_en icp0 icp1 icp2 icp3 icp4 icp5 icp6 icp7 ibias_cp vctrl charge_pump

@@ -1,6 +1,9 @@
 // Charge balance tests
 #include <cmath>
 #include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -58,6 +61,20 @@ struct Known {
         return result;
     }
 };
+
+std::string read_case(const std::string& name) {
+    std::ifstream file(std::string(CASES_DIR) + "/" + name);
+    if (!file) throw std::runtime_error("cannot read case " + name);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+std::string listed(const std::vector<int>& codes) {
+    std::string text;
+    for (const int code : codes) text += (text.empty() ? "" : " ") + std::to_string(code);
+    return text;
+}
 
 }  // namespace
 
@@ -130,21 +147,23 @@ TEST_CASE("a reference edge without its feedback edge, or with two, fails") {
 
 TEST_CASE("the search finds the zero of a rising line in two runs") {
     Known known{[](double phase) { return pump * (phase - 3e-12); }};
-    const auto zero = find_charge_zero(std::ref(known), -8e-12, 8e-12, 0.1e-12, 5);
+    const auto zero = find_charge_zero(std::ref(known), -8e-12, 0.5 * pump, 0.25e-12, 5, 40e-12);
     check::near(zero.phase, 3e-12, 1e-15, "zero of the rising line");
-    check::require(zero.evaluations == 2, "two runs, got " + std::to_string(zero.evaluations));
+    check::near(zero.slope, pump, 1e-9, "slope of the rising line");
+    check::require(zero.evaluations == 3 || zero.evaluations == 2, "two or three runs, got " + std::to_string(zero.evaluations));
+    check::require(known.points == zero.evaluations, "one point a run");
 }
 
 TEST_CASE("the search finds the zero of a falling line too") {
     Known known{[](double phase) { return -pump * (phase + 5e-12); }};
-    const auto zero = find_charge_zero(std::ref(known), -8e-12, 8e-12, 0.1e-12, 5);
+    const auto zero = find_charge_zero(std::ref(known), 8e-12, -2 * pump, 0.25e-12, 5, 40e-12);
     check::near(zero.phase, -5e-12, 1e-15, "zero of the falling line");
 }
 
-TEST_CASE("the search finds a zero outside the first two phases") {
+TEST_CASE("a slope guess of the wrong sign still finds the zero, inside the step limit") {
     Known known{[](double phase) { return pump * (phase - 30e-12); }};
-    const auto zero = find_charge_zero(std::ref(known), -8e-12, 8e-12, 0.1e-12, 5);
-    check::near(zero.phase, 30e-12, 1e-15, "zero beyond the probes");
+    const auto zero = find_charge_zero(std::ref(known), 0, -pump, 0.25e-12, 6, 10e-12);
+    check::near(zero.phase, 30e-12, 1e-15, "zero beyond the first step");
 }
 
 TEST_CASE("the search converges on a charge that is steeper near its zero") {
@@ -152,23 +171,26 @@ TEST_CASE("the search converges on a charge that is steeper near its zero") {
         const double x = (phase - 2e-12) / 1e-12;
         return pump * 1e-12 * (x + 2 * std::tanh(x));
     }};
-    const auto zero = find_charge_zero(std::ref(known), -8e-12, 8e-12, 0.05e-12, 8);
+    const auto zero = find_charge_zero(std::ref(known), -8e-12, pump, 0.05e-12, 8, 40e-12);
     check::near(zero.phase, 2e-12, 0.1e-12, "zero of the curved charge");
 }
 
 TEST_CASE("a charge with no zero, a flat one or one that is not a number fails") {
     Known none{[](double phase) { return pump * 1e-12 * (1 + (phase / 1e-12) * (phase / 1e-12)); }};
-    check::throws([&] { find_charge_zero(std::ref(none), -8e-12, 8e-12, 0.1e-12, 5); }, "no zero");
-    check::require(none.points <= 6, "the run limit holds");
+    check::throws([&] { find_charge_zero(std::ref(none), -8e-12, pump, 0.25e-12, 5, 40e-12); }, "no zero");
+    check::require(none.points <= 5, "the run limit holds");
     Known flat{[](double) { return 1e-15; }};
-    check::throws([&] { find_charge_zero(std::ref(flat), -8e-12, 8e-12, 0.1e-12, 5); }, "flat charge");
+    check::throws([&] { find_charge_zero(std::ref(flat), -8e-12, pump, 0.25e-12, 5, 40e-12); }, "flat charge");
     Known broken{[](double) { return NAN; }};
-    check::throws([&] { find_charge_zero(std::ref(broken), -8e-12, 8e-12, 0.1e-12, 5); }, "NaN charge");
-    auto short_answer = [](const std::vector<double>&) { return std::vector<ChargePoint>{{0, 0}}; };
-    check::throws([&] { find_charge_zero(short_answer, -8e-12, 8e-12, 0.1e-12, 5); }, "one point for two");
+    check::throws([&] { find_charge_zero(std::ref(broken), -8e-12, pump, 0.25e-12, 5, 40e-12); }, "NaN charge");
+    auto two_answers = [](const std::vector<double>&) { return std::vector<ChargePoint>{{0, 0}, {1e-12, 1e-16}}; };
+    check::throws([&] { find_charge_zero(two_answers, -8e-12, pump, 0.25e-12, 5, 40e-12); }, "two points for one");
+    Known line{[](double phase) { return pump * phase; }};
+    check::throws([&] { find_charge_zero(std::ref(line), 0, 0, 0.25e-12, 5, 40e-12); }, "no slope to start");
+    check::throws([&] { find_charge_zero(std::ref(line), 0, pump, 0, 5, 40e-12); }, "no tolerance");
 }
 
-TEST_CASE("a noisy charge that exhausts the runs gives the bracket's outer end") {
+TEST_CASE("a noisy charge that exhausts the runs within a bracket fails, and gives no figure") {
     int calls = 0;
     auto noisy = [&](const std::vector<double>& phases) {
         std::vector<ChargePoint> result;
@@ -179,10 +201,21 @@ TEST_CASE("a noisy charge that exhausts the runs gives the bracket's outer end")
         }
         return result;
     };
-    const auto zero = find_charge_zero(noisy, -3e-12, 3e-12, 0.01e-12, 3);
-    check::require(zero.bracketed, "marked as bracketed");
-    check::require(zero.phase > 14e-12 && zero.phase < 17e-12,
-                   "outer end near the zero, got " + check::format(zero.phase * 1e12) + " ps");
+    check::throws([&] { find_charge_zero(noisy, -3e-12, pump, 0.01e-12, 4, 40e-12); }, "bracketed end");
+    check::require(calls == 4, "four runs before it gives up, got " + std::to_string(calls));
+}
+
+TEST_CASE("the code list holds the ends of every non-empty set and the lowest at N = 8, once each") {
+    const auto table = model::parse_bounds_include(read_case("mismatch_bounds_small.svh"));
+    const auto codes = bound_pump_codes(table);
+    const std::vector<int> expected = {88, 100, 109, 124, 200, 240};
+    check::require(codes == expected, "codes " + listed(codes) + ", expected " + listed(expected));
+}
+
+TEST_CASE("a table whose sets are all empty, or one that cannot be read, fails") {
+    const auto table = model::parse_bounds_include(read_case("mismatch_bounds_empty.svh"));
+    check::throws([&] { bound_pump_codes(table); }, "every set empty");
+    check::throws([] { model::parse_bounds_include(read_case("mismatch_bounds_short.svh")); }, "short table");
 }
 
 TEST_CASE("the worst pick keeps the sign of the largest magnitude in either order") {

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstddef>
+#include <set>
 #include <stdexcept>
 #include <string>
 
@@ -69,26 +70,30 @@ std::vector<ChargePoint> cycle_charges(const Trace& current, const std::vector<d
     return points;
 }
 
-ChargeZero find_charge_zero(const ChargeEvaluation& evaluate, double first, double second, double tolerance,
-                            int limit) {
-    need_finite(first, "the first phase");
-    need_finite(second, "the second phase");
-    if (!(tolerance > 0) || limit < 2) throw std::runtime_error("the search needs a positive tolerance and two runs");
-
-    // Two points to start from
-    auto points = evaluate({first, second});
-    if (points.size() != 2) throw std::runtime_error("the first evaluation did not return two points");
-    ChargePoint older = points[0], newer = points[1];
+ChargeZero find_charge_zero(const ChargeEvaluation& evaluate, double start, double slope_guess, double tolerance,
+                            int limit, double largest_step) {
+    need_finite(start, "the first phase");
+    if (!std::isfinite(slope_guess) || slope_guess == 0) throw std::runtime_error("the search needs a slope to start from");
+    if (!(tolerance > 0) || !(largest_step > tolerance) || limit < 2)
+        throw std::runtime_error("the search needs a positive tolerance, a larger first step and two runs");
     ChargeZero result;
-    result.evaluations = 1;
+    auto run = [&](double phase) {
+        const auto points = evaluate({phase});
+        ++result.evaluations;
+        if (points.size() != 1) throw std::runtime_error("an evaluation did not return one point");
+        need_finite(points[0].phase, "a phase");
+        need_finite(points[0].charge, "a charge");
+        return points[0];
+    };
+
+    // First run, then one step along the guessed slope
+    ChargePoint older = run(start);
+    const double step = std::clamp(-older.charge / slope_guess, -largest_step, largest_step);
+    ChargePoint newer = run(older.phase + step);
     bool kept = false;
 
     // Step to the zero of the line through the pair
     for (;;) {
-        need_finite(older.phase, "a phase");
-        need_finite(older.charge, "a charge");
-        need_finite(newer.phase, "a phase");
-        need_finite(newer.charge, "a charge");
         const double slope = (newer.charge - older.charge) / (newer.phase - older.phase);
         if (!std::isfinite(slope) || slope == 0)
             throw std::runtime_error("the net charge does not change with phase, so it has no zero to find");
@@ -96,34 +101,27 @@ ChargeZero find_charge_zero(const ChargeEvaluation& evaluate, double first, doub
         need_finite(estimate, "the phase estimate");
         if (std::fabs(estimate - newer.phase) <= tolerance) {
             result.phase = estimate;
+            result.slope = slope;
             return result;
         }
-        if (result.evaluations >= limit) {
-            // Settle for the bracket's end of larger magnitude, which bounds the zero
-            if (older.charge * newer.charge < 0) {
-                result.phase = std::fabs(older.phase) > std::fabs(newer.phase) ? older.phase : newer.phase;
-                result.bracketed = true;
-                return result;
-            }
-            throw std::runtime_error("no zero of the net charge within " + std::to_string(limit) +
-                                     " runs (last step " + std::to_string((estimate - newer.phase) * 1e12) + " ps)");
-        }
-        const auto next = evaluate({estimate});
-        ++result.evaluations;
-        if (next.size() != 1) throw std::runtime_error("an evaluation did not return one point");
+        if (result.evaluations >= limit)
+            throw std::runtime_error("the search did not converge to " + std::to_string(tolerance * 1e12) +
+                                     " ps within " + std::to_string(limit) + " runs (last step " +
+                                     std::to_string((estimate - newer.phase) * 1e12) + " ps)");
+        const ChargePoint next = run(estimate);
 
         // Keep a pair that brackets the zero where there is one, because two
         // close points turn the simulator's charge noise into a wild slope.
         // An end kept twice in a row has its charge halved (Illinois), so
         // that a curved charge does not hold the search at one end.
-        if (next[0].charge * newer.charge < 0 || next[0].charge * older.charge >= 0) {
+        if (next.charge * newer.charge < 0 || next.charge * older.charge >= 0) {
             older = newer;
             kept = false;
         } else {
             if (kept) older.charge /= 2;
             kept = true;
         }
-        newer = next[0];
+        newer = next;
     }
 }
 
@@ -149,6 +147,19 @@ Spread spread_of(const std::vector<double>& values) {
     for (const double value : values) sum += (value - result.mean) * (value - result.mean);
     result.sigma = std::sqrt(sum / (values.size() - 1));
     return result;
+}
+
+std::vector<int> bound_pump_codes(const model::BoundTable& table) {
+    std::set<int> codes;
+    for (int zeta = 0; zeta < model::damping_codes; ++zeta)
+        for (const model::Bound& bound : table.at(zeta)) {
+            if (bound.empty()) continue;
+            codes.insert(model::pump_code(bound.icp16_min, 16, table.pump_scale));
+            codes.insert(model::pump_code(bound.icp16_max, 16, table.pump_scale));
+            codes.insert(model::pump_code(bound.icp16_min, 8, table.pump_scale));
+        }
+    if (codes.empty()) throw std::runtime_error("the bound table has no non-empty set, so the loop reaches no pump code");
+    return {codes.begin(), codes.end()};
 }
 
 }  // namespace pll

@@ -4,6 +4,7 @@
 #include <functional>
 #include <vector>
 
+#include "analysis.hpp"
 #include "trace.hpp"
 
 namespace pll {
@@ -32,21 +33,21 @@ std::vector<ChargePoint> cycle_charges(const Trace& current, const std::vector<d
 using ChargeEvaluation = std::function<std::vector<ChargePoint>(const std::vector<double>& phases)>;
 
 struct ChargeZero {
-    double phase = 0;        // s, where the net charge a cycle is zero
-    int evaluations = 0;     // calls of the evaluation
-    bool bracketed = false;  // the limit was reached, and phase is the outer end of a bracket
+    double phase = 0;     // s, where the net charge a cycle is zero
+    double slope = 0;     // C/s, the net charge's slope in phase over the last pair of runs
+    int evaluations = 0;  // calls of the evaluation
 };
 
 // Secant search for the phase at which the net charge is zero, kept to a
 // pair of points that brackets the zero once one is found (false position).
-// The first evaluation asks for `first` and `second` together, each later
-// one for the latest estimate alone. It stops when the next step is within
-// tolerance. After `limit` evaluations it returns the end of larger
-// magnitude of a pair that brackets the zero, marked as bracketed, and
-// throws when it holds none. It throws on a flat or non-finite charge, or
-// when an evaluation returns the wrong number of points.
-ChargeZero find_charge_zero(const ChargeEvaluation& evaluate, double first, double second, double tolerance,
-                            int limit);
+// It runs at `start`, then one step along `slope_guess` (held to
+// `largest_step`), then at each secant estimate. It stops when the next
+// step is within `tolerance`. It throws when `limit` evaluations pass
+// without that, on a flat or non-finite charge, and when an evaluation
+// returns the wrong number of points, so an unconverged bracket is never
+// taken as the answer.
+ChargeZero find_charge_zero(const ChargeEvaluation& evaluate, double start, double slope_guess, double tolerance,
+                            int limit, double largest_step);
 
 // The entry of largest magnitude, with its sign. Throws on an empty list or
 // a value that is not finite.
@@ -59,5 +60,11 @@ struct Spread {
     double sigma = 0;
 };
 Spread spread_of(const std::vector<double>& values);
+
+// Pump codes at the edges of the bound table, ascending and each once: the
+// lowest and highest icp16 of every non-empty set, which is the code at
+// N = 16, and the lowest taken to N = 8 through the table's pump scale.
+// Throws when every set is empty.
+std::vector<int> bound_pump_codes(const model::BoundTable& table);
 
 }  // namespace pll

@@ -9,6 +9,7 @@
 #include <string>
 #include <vector>
 
+#include "analysis.hpp"
 #include "bench.hpp"
 #include "charge_balance.hpp"
 #include "measure.hpp"
@@ -19,25 +20,32 @@ namespace pll {
 namespace {
 
 const char* const deck_path = "benches/mismatch.sp";
+const char* const bounds_path = "rtl/pll_bounds.svh";
 const std::vector<std::string> drawn_blocks = {"bias", "pfd", "charge_pump", "loop_filter"};
-const std::vector<int> pump_codes = {100};
 constexpr unsigned first_seed = 1;
 constexpr unsigned last_seed = 20;
 
-// Stimulus timing. The charge window holds the pump's whole activity around
-// the edges; the rest of the cycle carries only the off-state leakage, which
-// is measured on its own (a few nA over 2 ns is under 0.01 fC).
-constexpr double source_delay = 0.2e-9;
-constexpr double source_phase = 135;  // deg, first falling midpoint 0.5 ns after the delay
-constexpr double window_lead = 0.4e-9;
-constexpr double window_span = 2e-9;
-constexpr double buffer_allowance = 0.15e-9;
-constexpr double largest_step = 5e-12;
+// Stimulus timing. The sine starts 4 deg before its falling midpoint, so
+// the reference edge reaches the PFD about 70 ps into the run, and the run
+// stops 150 ps after it. The charge window holds the pump's whole activity
+// around that edge; the rest of the cycle carries only the off-state
+// leakage, which is measured on its own (a few nA over 4 ns is under
+// 0.02 fC). The buffers took 28 ps at tt, so 80 ps leaves room at ss.
+constexpr double source_delay = 0;
+constexpr double source_phase = 176;  // deg
+constexpr double window_lead = 0.05e-9;
+constexpr double window_span = 0.2e-9;
+constexpr double buffer_allowance = 0.08e-9;
 
-// Secant search
-constexpr double probe_phase = 3e-12;
-constexpr double phase_tolerance = 1e-12;
+// A largest step of 5 ps left about 0.1 fC of charge noise a run. At 2 ps
+// the charge lies within 0.01 fC of a 0.5 ps run.
+constexpr double largest_step = 2e-12;
+
+// Phase search
+constexpr double phase_tolerance = 0.25e-12;
+constexpr double first_step_limit = 40e-12;
 constexpr int run_limit = 6;
+constexpr double slope_per_code = 2e-6;  // C/s a code, the net charge's slope at tt for a first guess
 
 std::string read_text(const std::string& path) {
     std::ifstream file(path);
@@ -54,43 +62,56 @@ std::string first_word(const std::string& line) {
     return word;
 }
 
-// The deck without its title line and .end, and its copy for the
-// operating point, where sources hold up and dn low in place of the PFD
+double source_start(double vdd) { return vdd / 2 * (1 + std::sin(source_phase * M_PI / 180)); }
+
+// The deck without its title line and .end, in two forms. The operating
+// point holds sources that keep up and dn low in place of the PFD, because
+// the PFD's dynamic state has no operating point of its own. The charge run
+// leaves the filter out: with vctrl held, it only leaks, and the leakage is
+// measured in the operating points.
 struct DeckText {
     std::string transient;
     std::string operating_point;
 };
 
-DeckText deck_text() {
+DeckText deck_text(double vdd) {
     std::istringstream deck(read_text(deck_path));
     std::string line;
     DeckText text;
     std::getline(deck, line);
-    bool replaced = false;
+    bool pfd = false, filter = false;
     while (std::getline(deck, line)) {
         const std::string word = first_word(line);
         if (word == ".end") break;
-        text.transient += line + "\n";
         if (word == "xpfd") {
             text.operating_point +=
                 "Vstub_up stub_up 0 0\nRstub_up stub_up up 1k\nVstub_dn stub_dn 0 0\nRstub_dn stub_dn dn 1k\n"
                 "Vstub_upb stub_upb 0 {vdd}\nRstub_upb stub_upb upb 1k\n"
                 "Vstub_dnb stub_dnb 0 {vdd}\nRstub_dnb stub_dnb dnb 1k\n";
-            replaced = true;
+            text.transient += line + "\n";
+            pfd = true;
+        } else if (word == "xfilter") {
+            text.operating_point += line + "\n";
+            filter = true;
         } else {
+            text.transient += line + "\n";
             text.operating_point += line + "\n";
         }
     }
-    text.operating_point += "Vref_source ref_source 0 {vdd*0.853553}\nVfb_source fb_source 0 {vdd*0.853553}\n";
-    if (!replaced || text.transient.find("Vhold") == std::string::npos ||
+    std::ostringstream sources;
+    sources.precision(12);
+    sources << "Vref_source ref_source 0 " << source_start(vdd) << "\nVfb_source fb_source 0 " << source_start(vdd)
+            << "\n";
+    text.operating_point += sources.str();
+    if (!pfd || !filter || text.transient.find("Vhold") == std::string::npos ||
         text.transient.find("leak_sense") == std::string::npos)
-        throw std::runtime_error(std::string(deck_path) + " lacks the PFD, Vhold or the leakage sense");
+        throw std::runtime_error(std::string(deck_path) + " lacks the PFD, the filter, Vhold or the leakage sense");
     return text;
 }
 
-// The reference sine after `delay`, whose first falling midpoint, and the
-// rising edge after the buffer, come 0.5 ns later. A sine has no corners,
-// where a PWL source stalled these models, and each run holds one edge.
+// The reference sine after `delay`, whose falling midpoint, and the rising
+// edge after the buffer, come 4 deg later. A sine has no corners, where a
+// PWL source stalled these models.
 std::string sine_source(const std::string& name, double delay) {
     if (delay < 0) throw std::runtime_error("phase " + std::to_string(delay * 1e12) + " ps is out of reach");
     std::ostringstream text;
@@ -124,8 +145,7 @@ std::string static_lines(const Point& point, bool pump_on) {
 // solves its own operating point under these conditions, without uic. Under
 // uic the models' internal nodes, which the operating point does not list,
 // started at 0 V, and the kick pulled the dummy node 10 to 15 mV off its
-// balance before the first edge (8.1 ps in place of 2.1 ps at ss and
-// vdd - 0.15 V without mismatch).
+// balance before the first edge.
 std::string initial_conditions(const std::map<std::string, double>& voltages) {
     std::ostringstream text;
     text.precision(12);
@@ -133,8 +153,8 @@ std::string initial_conditions(const std::map<std::string, double>& voltages) {
     if (supply == voltages.end()) throw std::runtime_error("the operating point has no vdd");
     text << ".ic v(xpfd.yup)=" << supply->second << " v(xpfd.ydn)=" << supply->second << "\n";
     for (const auto& [node, voltage] : voltages) {
-        if (node.rfind("xpfd.", 0) == 0 || node.rfind("stub_", 0) == 0 || node == "up" || node == "upb" ||
-            node == "dn" || node == "dnb" || node == "leak_sense")
+        if (node.rfind("xpfd.", 0) == 0 || node.rfind("xfilter.", 0) == 0 || node.rfind("stub_", 0) == 0 ||
+            node == "up" || node == "upb" || node == "dn" || node == "dnb" || node == "leak_sense")
             continue;
         text << ".ic v(" << node << ")=" << voltage << "\n";
     }
@@ -164,7 +184,7 @@ std::map<std::string, double> first_operating_point(const Setting& setting, cons
     }
 }
 
-// Net charge a cycle at each requested phase, from one transient
+// Net charge a cycle at each requested phase, one transient each
 class ChargeRun {
 public:
     ChargeRun(const Setting& drawn, const std::string& body, const Point& point, const std::string& start)
@@ -176,6 +196,8 @@ public:
         return points;
     }
 
+    int runs() const { return runs_; }
+
 private:
     // One reference cycle in a run of its own, so that every point starts alike
     ChargePoint cycle(double phase) {
@@ -183,12 +205,14 @@ private:
 
         // Shift fb by the drivers' skew seen in the last run, about 0.5 ps
         const double shift = phase + skew_;
-        const std::string stimulus = static_lines(point_, true) + sine_source("ref_source", source_delay) +
-                                     sine_source("fb_source", source_delay + shift) + start_;
+        const double lead = std::max(0.0, -shift);
+        const std::string stimulus = static_lines(point_, true) + sine_source("ref_source", source_delay + lead) +
+                                     sine_source("fb_source", source_delay + lead + shift) + start_;
         Transient run;
-        const double edge = source_delay + reference_period * (180 - source_phase) / 360;
-        run.stop = edge + window_span - window_lead + buffer_allowance;
+        const double crossing = source_delay + lead + reference_period * (180 - source_phase) / 360;
+        run.stop = crossing + window_span - window_lead + buffer_allowance;
         run.max_step = largest_step;
+        run.before = "option noopiter";
         const auto traces = run_transient(drawn_, name, body_ + stimulus, run, {"i(Vhold)", "v(ref)", "v(fb)"});
 
         const double level = drawn_.vdd / 2, hysteresis = 0.2 * drawn_.vdd;
@@ -204,10 +228,6 @@ private:
         return points[0];
     }
 
-public:
-    int runs() const { return runs_; }
-
-private:
     const Setting& drawn_;
     const std::string& body_;
     Point point_;
@@ -216,32 +236,55 @@ private:
     double skew_ = 0;
 };
 
-// Static phase error over the seeds, control voltages and pump codes
+// Static phase error over the seeds, control voltages and the pump codes at
+// the bound table's edges
 int mismatch_bench(const Setting& setting) {
     const double sigma = corner_parameter("vth_sigma");
     const std::string netlist = read_text(setting.netlist);
-    const DeckText deck = deck_text();
+    const DeckText deck = deck_text(setting.vdd);
     const std::vector<double> controls = {0.15, setting.vdd / 2, setting.vdd - 0.15};
 
-    // Operating points without mismatch, as starting guesses for the drawn ones
-    std::map<double, std::map<std::string, double>> nominal_on, nominal_off;
+    // Codes the loop reaches
+    const std::vector<int> codes = bound_pump_codes(model::parse_bounds_include(read_text(bounds_path)));
+    std::string listed;
+    for (const int code : codes) listed += " " + std::to_string(code);
+    progress("pump codes at the bounds of " + std::string(bounds_path) + ":" + listed);
+
+    // Leakage has its row only at wire_scale 1
+    const bool leakage_runs = std::fabs(setting.wire_scale - 2) > 1e-9;
+
+    // Each point without mismatch: its operating points as starting guesses
+    // for the drawn ones, and its zero and slope as the search's start
+    struct Nominal {
+        std::map<std::string, double> on, off;
+        ChargeZero zero;
+    };
+    std::map<std::pair<double, int>, Nominal> nominal;
+    std::vector<double> nominal_errors;
     for (const double control : controls) {
-        const Point point{0, pump_codes.front(), control};
-        nominal_on[control] = run_operating_point(setting, point.tag() + "_nominal_on",
-                                                  deck.operating_point + static_lines(point, true));
-        nominal_off[control] = first_operating_point(setting, point.tag() + "_nominal_off",
-                                                     deck.operating_point + static_lines(point, false),
-                                                     {guesses(nominal_on[control])});
+        for (const int code : codes) {
+            const Point point{0, code, control};
+            Nominal& entry = nominal[{control, code}];
+            entry.on = run_operating_point(setting, point.tag() + "_nominal_on",
+                                           deck.operating_point + static_lines(point, true));
+            if (leakage_runs)
+                entry.off = first_operating_point(setting, point.tag() + "_nominal_off",
+                                                  deck.operating_point + static_lines(point, false),
+                                                  {guesses(entry.on), ""});
+            ChargeRun run(setting, deck.transient, point, initial_conditions(entry.on));
+            entry.zero = find_charge_zero(std::ref(run), 0, slope_per_code * code, phase_tolerance, run_limit,
+                                          first_step_limit);
+            nominal_errors.push_back(entry.zero.phase);
+            progress(point.tag() + ": static phase error without mismatch " + std::to_string(entry.zero.phase * 1e12) +
+                     " ps after " + std::to_string(run.runs()) + " runs");
+        }
     }
 
-    // The last operating point found at each control voltage, another guess
-    // for the next seed
-    std::map<double, std::map<std::string, double>> last_on = nominal_on;
-
     std::vector<double> errors, leakages;
-    int bracketed = 0;
+    std::vector<Point> points;
+    int runs = 0;
     std::ofstream table(setting.dir + "/static_phase_error.csv");
-    table << "seed,icp,vctrl_v,spe_ps,runs,bracketed,leak_na\n";
+    table << "seed,icp,vctrl_v,spe_ps,slope_ua,runs,leak_na\n";
     for (unsigned seed = first_seed; seed <= last_seed; ++seed) {
         // Draw this seed's netlist
         Setting drawn = setting;
@@ -252,50 +295,77 @@ int mismatch_bench(const Setting& setting) {
             if (!file) throw std::runtime_error("cannot write " + drawn.netlist);
         }
 
-        for (const int code : pump_codes) {
-            for (const double control : controls) {
+        for (const double control : controls) {
+            // The codes in turn, each starting from the last one's charge
+            // offset, because the offset is mostly a fixed charge
+            std::map<std::string, double> last_on;
+            const Nominal* previous = nullptr;
+            ChargeZero previous_zero;
+            for (const int code : codes) {
                 const Point point{seed, code, control};
+                const Nominal& reference = nominal.at({control, code});
 
-                // Start with the pump on, then the leakage with it off. Each
-                // operating point starts from a guess, because alone they did
-                // not converge for every seed and control voltage (seed 14 at
-                // ff and vctrl = vdd/2 failed from the nominal guess and from
-                // none).
-                const auto on = first_operating_point(
-                    drawn, point.tag() + "_on", deck.operating_point + static_lines(point, true),
-                    {guesses(nominal_on.at(control)), "", guesses(last_on.at(control)),
-                     guesses(nominal_off.at(control))});
-                last_on[control] = on;
-                const auto off = first_operating_point(
-                    drawn, point.tag() + "_off", deck.operating_point + static_lines(point, false),
-                    {guesses(on), guesses(nominal_off.at(control)), ""});
-                const auto found = off.find("leak_sense");
-                if (found == off.end()) throw std::runtime_error("no leakage sense in " + point.tag() + "_off");
-                const double leakage = found->second * 1e-6;
-                leakages.push_back(leakage);
+                // Each operating point starts from a guess, because alone they
+                // did not converge for every seed and control voltage
+                std::vector<std::string> guess_sets = {guesses(reference.on)};
+                if (!last_on.empty()) guess_sets.push_back(guesses(last_on));
+                guess_sets.push_back("");
+                const auto on = first_operating_point(drawn, point.tag() + "_on",
+                                                      deck.operating_point + static_lines(point, true), guess_sets);
+                last_on = on;
+                double leakage = 0;
+                if (leakage_runs) {
+                    const auto off = first_operating_point(drawn, point.tag() + "_off",
+                                                           deck.operating_point + static_lines(point, false),
+                                                           {guesses(on), guesses(reference.off), ""});
+                    const auto found = off.find("leak_sense");
+                    if (found == off.end()) throw std::runtime_error("no leakage sense in " + point.tag() + "_off");
+                    leakage = found->second * 1e-6;
+                    leakages.push_back(leakage);
+                }
 
                 // Search the phase of zero net charge
+                double start = reference.zero.phase, slope = reference.zero.slope;
+                if (previous) {
+                    slope = reference.zero.slope * previous_zero.slope / previous->zero.slope;
+                    start += (previous_zero.phase - previous->zero.phase) * previous_zero.slope / slope;
+                }
                 ChargeRun run(drawn, deck.transient, point, initial_conditions(on));
-                const auto zero =
-                    find_charge_zero(std::ref(run), -probe_phase, probe_phase, phase_tolerance, run_limit);
+                const ChargeZero zero =
+                    find_charge_zero(std::ref(run), start, slope, phase_tolerance, run_limit, first_step_limit);
+                previous = &reference;
+                previous_zero = zero;
+                runs += run.runs();
+
                 errors.push_back(zero.phase);
-                if (zero.bracketed) ++bracketed;
-                table << seed << "," << code << "," << control << "," << zero.phase * 1e12 << "," << run.runs() << ","
-                      << zero.bracketed << "," << leakage * 1e9 << "\n";
+                points.push_back(point);
+                table << seed << "," << code << "," << control << "," << zero.phase * 1e12 << "," << zero.slope * 1e6
+                      << "," << run.runs() << "," << leakage * 1e9 << "\n";
                 table.flush();
                 progress(point.tag() + ": static phase error " + std::to_string(zero.phase * 1e12) + " ps after " +
-                         std::to_string(run.runs()) + " runs" + (zero.bracketed ? " (bracket end)" : "") + ", leakage " + std::to_string(leakage * 1e9) +
-                         " nA, " + std::to_string(cpu_seconds()) + " CPU s so far");
+                         std::to_string(run.runs()) + " runs" +
+                         (leakage_runs ? ", leakage " + std::to_string(leakage * 1e9) + " nA" : "") + ", " +
+                         std::to_string(cpu_seconds()) + " CPU s so far");
             }
         }
     }
 
+    // The worst point, with its sign
+    std::size_t worst = 0;
+    for (std::size_t index = 0; index < errors.size(); ++index)
+        if (std::fabs(errors[index]) > std::fabs(errors[worst])) worst = index;
+    if (signed_worst(errors) != errors[worst]) throw std::runtime_error("the worst point was not found");
     const Spread spread = spread_of(errors);
-    figure("spe_max_ps", std::fabs(signed_worst(errors)) * 1e12);
+    figure("spe_max_ps", std::fabs(errors[worst]) * 1e12);
+    figure("spe_worst_code", points[worst].code);
+    figure("spe_worst_seed", points[worst].seed);
+    figure("spe_worst_vctrl_v", points[worst].control);
     figure("spe_mean_ps", spread.mean * 1e12);
     figure("spe_sigma_ps", spread.sigma * 1e12);
-    figure("spe_bracketed", bracketed);
-    figure("leak_max_na", std::fabs(signed_worst(leakages)) * 1e9);
+    figure("spe_nominal_max_ps", std::fabs(signed_worst(nominal_errors)) * 1e12);
+    figure("pump_codes", codes.size());
+    figure("charge_runs", runs);
+    if (leakage_runs) figure("leak_max_na", std::fabs(signed_worst(leakages)) * 1e9);
     figure("cpu_s", cpu_seconds());
     return 0;
 }
