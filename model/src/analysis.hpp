@@ -173,16 +173,57 @@ struct CodeFigures {
 CodeFigures code_figures(const std::vector<Parameters>& corners, int zeta, int icp16, int gain,
                          const PumpScale& scale);
 
-// Largest rectangle of codes that all meet the window over the corners
-Bound largest_bound(const std::vector<Parameters>& corners, int zeta, const Window& window, const PumpScale& scale);
+// Codes [icp16][gain] whose strength lies inside the window at every corner
+// and N, and the log of each code's strength at N = 16, the mean over the
+// corners, which goes as the log of its bandwidth
+struct CodeMap {
+    std::vector<std::vector<char>> allowed;
+    std::vector<std::vector<double>> log_strength;
+};
+CodeMap code_map(const std::vector<Parameters>& corners, int zeta, const Window& window, const PumpScale& scale);
+
+// The set kept among the allowed codes. It must leave the search the
+// bandwidth span of the widest allowed rectangle, less one search step
+// (`move`, 0.06 for 6 %). Of the rectangles that do, it takes the one with
+// the most pump current at its lowest code, then the least gain at its
+// highest, then the most pump current at its highest and the least gain at
+// its lowest. Empty when no code is allowed.
+Bound chosen_bound(const CodeMap& map, double move = 0.06);
+
+// A guard band inside the window, for the characterisation's own spread
+struct GuardBand {
+    double margin_deg = 0.5;
+    double bandwidth_fraction = 0.02;
+};
+Window guarded(const Window& limits, const GuardBand& guard);
+
+// Largest difference of phase margin (deg) and of bandwidth (as a fraction)
+// between two characterisations of one corner, over the corner codes of
+// every non-empty set of the first one's class at every N. Throws when that
+// class has no non-empty set or a figure is not finite.
+GuardBand figure_spread(const Parameters& first, const Parameters& second, const BoundTable& table);
+
+// Twice the largest spread on each axis, and never under `floor`. Throws on
+// a negative or non-finite spread.
+GuardBand guard_from_spread(const std::vector<GuardBand>& spreads, const GuardBand& floor = GuardBand{});
+
+// One icp16 code that every set with allowed codes can share: the highest
+// at which each still leaves its widest span, less one search step, on the
+// gain axis alone. -1 when no code serves every set.
+int shared_pump_code(const std::vector<CodeMap>& maps, double move = 0.06);
 
 // The whole table. Every corner is crossed with its passives at 0.8, 1 and
 // 1.2, and each crossing enters the class of the band it finds at N = 16. A
 // class that no crossing lands in takes the crossings of its nearest
 // classes on both sides. The pump scale is kvco_pump_scale of the corners.
 // With derive_crossings false, each corner enters as it stands, for a set
-// whose passive crossings were characterised themselves.
-BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window, bool derive_crossings = true);
+// whose passive crossings were characterised themselves. Every set takes
+// the shared pump code where there is one, with the run of gains that
+// leaves its span at the least gain, so the loop runs at one pump current
+// and its search moves the oscillator gain; otherwise each set is its
+// chosen_bound.
+BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window, bool derive_crossings = true,
+                       double move = 0.06);
 
 // First search step on each axis: the codes that move fc at N = 16 by
 // `move` (0.06 for 6 %) at the middle of each non-empty set of a corner's

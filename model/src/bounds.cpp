@@ -24,6 +24,225 @@ int& entry(Bound& bound, int which) {
 
 }  // namespace
 
+namespace {
+
+// Every rectangle of allowed codes, as the maximal runs of icp16 codes that
+// are allowed at every gain from gain_low to gain_high. The visit gets each
+// run with the gains, and judges its sub-runs itself.
+template <typename Visit>
+void visit_runs(const CodeMap& map, const Visit& visit) {
+    const int codes = static_cast<int>(map.allowed.size());
+    std::vector<char> row(codes);
+    for (int gain_low = 0; gain_low < codes; ++gain_low) {
+        for (int icp16 = 0; icp16 < codes; ++icp16) row[icp16] = map.allowed[icp16][gain_low];
+        for (int gain_high = gain_low; gain_high < codes; ++gain_high) {
+            bool any = false;
+            for (int icp16 = 0; icp16 < codes; ++icp16) {
+                row[icp16] = row[icp16] && map.allowed[icp16][gain_high];
+                any = any || row[icp16];
+            }
+            if (!any) break;
+            for (int start = 0; start < codes;) {
+                if (!row[start]) {
+                    ++start;
+                    continue;
+                }
+                int end = start;
+                while (end + 1 < codes && row[end + 1]) ++end;
+                visit(start, end, gain_low, gain_high);
+                start = end + 1;
+            }
+        }
+    }
+}
+
+double span(const CodeMap& map, int icp16_low, int icp16_high, int gain_low, int gain_high) {
+    return map.log_strength[icp16_high][gain_high] - map.log_strength[icp16_low][gain_low];
+}
+
+void check_map(const CodeMap& map) {
+    if (map.allowed.empty() || map.log_strength.size() != map.allowed.size())
+        throw std::invalid_argument("bounds: the code map is empty or its tables differ in size");
+    for (std::size_t icp16 = 0; icp16 < map.allowed.size(); ++icp16)
+        if (map.allowed[icp16].size() != map.allowed.size() || map.log_strength[icp16].size() != map.allowed.size())
+            throw std::invalid_argument("bounds: the code map is not square");
+}
+
+// Widest span of any allowed rectangle in log strength, or -1 when no code is allowed
+double widest_span(const CodeMap& map) {
+    double widest = -1;
+    visit_runs(map, [&](int start, int end, int gain_low, int gain_high) {
+        widest = std::max(widest, span(map, start, end, gain_low, gain_high));
+    });
+    return widest;
+}
+
+// At one icp16 code, the run of allowed gains that spans at least `needed`
+// with the least highest gain, from the lowest allowed gain of its run
+Bound column_bound(const CodeMap& map, int icp16, double needed) {
+    const int codes = static_cast<int>(map.allowed.size());
+    for (int start = 0; start < codes;) {
+        if (!map.allowed[icp16][start]) {
+            ++start;
+            continue;
+        }
+        int end = start;
+        while (end + 1 < codes && map.allowed[icp16][end + 1]) ++end;
+        for (int high = start; high <= end; ++high)
+            if (span(map, icp16, icp16, start, high) >= needed) return Bound{icp16, icp16, start, high};
+        start = end + 1;
+    }
+    return Bound{};
+}
+
+}  // namespace
+
+Bound chosen_bound(const CodeMap& map, double move) {
+    check_map(map);
+    if (!(move >= 0)) throw std::invalid_argument("chosen_bound: the search move must not be negative");
+    const double widest = widest_span(map);
+    if (widest < 0) return Bound{};
+    const double needed = widest - std::log(1 + move);
+
+    // Most pump current, then least gain, among the rectangles that leave that span
+    Bound best;
+    auto better = [](const Bound& a, const Bound& b) {
+        if (a.icp16_min != b.icp16_min) return a.icp16_min > b.icp16_min;
+        if (a.gain_max != b.gain_max) return a.gain_max < b.gain_max;
+        if (a.icp16_max != b.icp16_max) return a.icp16_max > b.icp16_max;
+        return a.gain_min < b.gain_min;
+    };
+    visit_runs(map, [&](int start, int end, int gain_low, int gain_high) {
+        for (int low = end; low >= start; --low) {
+            if (span(map, low, end, gain_low, gain_high) < needed) continue;
+            const Bound candidate{low, end, gain_low, gain_high};
+            if (best.empty() || better(candidate, best)) best = candidate;
+            break;
+        }
+    });
+    return best;
+}
+
+int shared_pump_code(const std::vector<CodeMap>& maps, double move) {
+    std::vector<double> needed;
+    for (const CodeMap& map : maps) {
+        check_map(map);
+        const double widest = widest_span(map);
+        if (widest >= 0) needed.push_back(widest - std::log(1 + move));
+        else needed.push_back(-1);
+    }
+    for (int icp16 = static_cast<int>(dac_codes) - 1; icp16 >= 0; --icp16) {
+        bool every = true;
+        for (std::size_t index = 0; index < maps.size() && every; ++index)
+            if (needed[index] >= 0 && (icp16 >= static_cast<int>(maps[index].allowed.size()) ||
+                                        column_bound(maps[index], icp16, needed[index]).empty()))
+                every = false;
+        if (every) return icp16;
+    }
+    return -1;
+}
+
+BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window, bool derive_crossings,
+                       double move) {
+    // Cross every corner with its passive spread and sort it into its class
+    std::array<std::vector<Parameters>, 4> classes;
+    for (const Parameters& corner : corners) {
+        if (!derive_crossings) {
+            classes[speed_class(corner)].push_back(corner);
+            continue;
+        }
+        for (double r : {0.8, 1.0, 1.2})
+            for (double c : {0.8, 1.0, 1.2}) {
+                Parameters crossed = at_passives(corner, r, c);
+                classes[speed_class(crossed)].push_back(crossed);
+            }
+    }
+
+    // Map the codes of every set
+    BoundTable table;
+    table.pump_scale = kvco_pump_scale(corners);
+    std::vector<CodeMap> maps;
+    for (int speed = 0; speed < 4; ++speed) {
+        std::vector<Parameters> members = classes[speed];
+        if (members.empty()) {
+            for (int below = speed - 1; below >= 0; --below)
+                if (!classes[below].empty()) {
+                    members.insert(members.end(), classes[below].begin(), classes[below].end());
+                    break;
+                }
+            for (int above = speed + 1; above < 4; ++above)
+                if (!classes[above].empty()) {
+                    members.insert(members.end(), classes[above].begin(), classes[above].end());
+                    break;
+                }
+        }
+        for (int zeta = 0; zeta < damping_codes; ++zeta) maps.push_back(code_map(members, zeta, window, table.pump_scale));
+    }
+
+    // One pump code for every set where one serves, else each set its own
+    const int shared = shared_pump_code(maps, move);
+    for (int speed = 0; speed < 4; ++speed)
+        for (int zeta = 0; zeta < damping_codes; ++zeta) {
+            const CodeMap& map = maps[speed * damping_codes + zeta];
+            const double widest = widest_span(map);
+            if (widest < 0) continue;
+            table[zeta][speed] = shared >= 0 ? column_bound(map, shared, widest - std::log(1 + move)) : chosen_bound(map, move);
+        }
+    return table;
+}
+
+Window guarded(const Window& limits, const GuardBand& guard) {
+    if (!(guard.margin_deg >= 0) || !(guard.bandwidth_fraction >= 0) || !(guard.bandwidth_fraction < 0.5))
+        throw std::invalid_argument("guarded: the guard band must be at least 0 and under half the bandwidth");
+    Window window = limits;
+    window.phase_margin_min_deg += guard.margin_deg;
+    window.bandwidth_min_hz *= 1 + guard.bandwidth_fraction;
+    window.bandwidth_max_hz *= 1 - guard.bandwidth_fraction;
+    return window;
+}
+
+GuardBand figure_spread(const Parameters& first, const Parameters& second, const BoundTable& table) {
+    GuardBand spread{0, 0};
+    bool any = false;
+    const int speed = speed_class(first);
+    for (int zeta = 0; zeta < damping_codes; ++zeta) {
+        const Bound& bound = table[zeta][speed];
+        if (bound.empty()) continue;
+        any = true;
+        for (int icp16 : {bound.icp16_min, bound.icp16_max})
+            for (int gain : {bound.gain_min, bound.gain_max})
+                for (int ratio = 8; ratio <= 16; ratio += 2) {
+                    const LoopCodes codes{ratio, 0, 0, gain, pump_code(icp16, ratio, table.pump_scale), zeta};
+                    const LinearLoop one = linearise(first, codes, LoopShape{});
+                    const LinearLoop other = linearise(second, codes, LoopShape{});
+                    const double margin = std::abs(one.phase_margin_deg - other.phase_margin_deg);
+                    const double bandwidth = std::abs(one.bandwidth_hz / other.bandwidth_hz - 1);
+                    if (!std::isfinite(margin) || !std::isfinite(bandwidth))
+                        throw std::runtime_error("figure_spread: a figure is not finite at zeta " +
+                                                 std::to_string(zeta) + ", icp16 " + std::to_string(icp16) +
+                                                 ", gain " + std::to_string(gain) + ", N " + std::to_string(ratio));
+                    spread.margin_deg = std::max(spread.margin_deg, margin);
+                    spread.bandwidth_fraction = std::max(spread.bandwidth_fraction, bandwidth);
+                }
+    }
+    if (!any)
+        throw std::runtime_error("figure_spread: class " + std::to_string(speed) + " of corner " + first.corner +
+                                 " has no non-empty set to compare");
+    return spread;
+}
+
+GuardBand guard_from_spread(const std::vector<GuardBand>& spreads, const GuardBand& floor) {
+    GuardBand guard = floor;
+    for (const GuardBand& spread : spreads) {
+        if (!(spread.margin_deg >= 0) || !(spread.bandwidth_fraction >= 0) || !std::isfinite(spread.margin_deg) ||
+            !std::isfinite(spread.bandwidth_fraction))
+            throw std::invalid_argument("guard_from_spread: a spread is negative or not finite");
+        guard.margin_deg = std::max(guard.margin_deg, 2 * spread.margin_deg);
+        guard.bandwidth_fraction = std::max(guard.bandwidth_fraction, 2 * spread.bandwidth_fraction);
+    }
+    return guard;
+}
+
 SearchSteps search_steps(const std::vector<Parameters>& corners, const BoundTable& table, double move) {
     // Slope of ln fc per code at the middle of every reachable set
     double icp16_slope = 0, gain_slope = 0;

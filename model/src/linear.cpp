@@ -317,9 +317,11 @@ CodeFigures code_figures(const std::vector<Parameters>& corners, int zeta, int i
     return figures;
 }
 
-Bound largest_bound(const std::vector<Parameters>& corners, int zeta, const Window& window, const PumpScale& scale) {
+CodeMap code_map(const std::vector<Parameters>& corners, int zeta, const Window& window, const PumpScale& scale) {
     // Mark every code whose strength lies inside the range at every corner and N
-    std::vector<std::vector<char>> good(dac_codes, std::vector<char>(dac_codes, corners.empty() ? 0 : 1));
+    CodeMap map;
+    map.allowed.assign(dac_codes, std::vector<char>(dac_codes, corners.empty() ? 0 : 1));
+    map.log_strength.assign(dac_codes, std::vector<double>(dac_codes, 0.0));
     for (const Parameters& corner : corners) {
         for (int ratio = 8; ratio <= 16; ratio += 2) {
             const StrengthRange range = strength_range(corner, zeta, ratio, window);
@@ -328,67 +330,13 @@ Bound largest_bound(const std::vector<Parameters>& corners, int zeta, const Wind
                 const double pump = mean_pump(corner, pump_code(icp16, ratio, scale));
                 for (int gain = 0; gain < dac_codes; ++gain) {
                     const double strength = pump * kvco_per_gm * control_slope(corner, gain, 0.0);
-                    if (!(strength >= range.low && strength <= range.high)) good[icp16][gain] = 0;
+                    if (!(strength >= range.low && strength <= range.high)) map.allowed[icp16][gain] = 0;
+                    if (ratio == 16) map.log_strength[icp16][gain] += std::log(std::max(strength, 1e-300)) / corners.size();
                 }
             }
         }
     }
-
-    // Take the largest rectangle of marked codes, by histogram along gain
-    Bound best;
-    long best_area = 0;
-    std::vector<int> height(dac_codes, 0);
-    for (int icp16 = 0; icp16 < dac_codes; ++icp16) {
-        for (int gain = 0; gain < dac_codes; ++gain) height[gain] = good[icp16][gain] ? height[gain] + 1 : 0;
-        for (int left = 0; left < dac_codes; ++left) {
-            int least = height[left];
-            for (int right = left; right < dac_codes && least > 0; ++right) {
-                least = std::min(least, height[right]);
-                const long area = static_cast<long>(least) * (right - left + 1);
-                if (area > best_area) {
-                    best_area = area;
-                    best = Bound{icp16 - least + 1, icp16, left, right};
-                }
-            }
-        }
-    }
-    return best;
-}
-
-BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window, bool derive_crossings) {
-    // Cross every corner with its passive spread and sort it into its class
-    std::array<std::vector<Parameters>, 4> classes;
-    for (const Parameters& corner : corners) {
-        if (!derive_crossings) {
-            classes[speed_class(corner)].push_back(corner);
-            continue;
-        }
-        for (double r : {0.8, 1.0, 1.2})
-            for (double c : {0.8, 1.0, 1.2}) {
-                Parameters crossed = at_passives(corner, r, c);
-                classes[speed_class(crossed)].push_back(crossed);
-            }
-    }
-
-    BoundTable table;
-    table.pump_scale = kvco_pump_scale(corners);
-    for (int speed = 0; speed < 4; ++speed) {
-        std::vector<Parameters> members = classes[speed];
-        if (members.empty()) {
-            for (int below = speed - 1; below >= 0; --below)
-                if (!classes[below].empty()) {
-                    members.insert(members.end(), classes[below].begin(), classes[below].end());
-                    break;
-                }
-            for (int above = speed + 1; above < 4; ++above)
-                if (!classes[above].empty()) {
-                    members.insert(members.end(), classes[above].begin(), classes[above].end());
-                    break;
-                }
-        }
-        for (int zeta = 0; zeta < damping_codes; ++zeta) table[zeta][speed] = largest_bound(members, zeta, window, table.pump_scale);
-    }
-    return table;
+    return map;
 }
 
 CodeFigures bounded_figures(const Parameters& corner, const BoundTable& table, int zeta) {

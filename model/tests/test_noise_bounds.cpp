@@ -426,3 +426,146 @@ TEST_CASE("corners taken as they stand bound only themselves, and never narrower
     }
     check::require(wider, "dropping the derived crossings widens some set");
 }
+
+namespace {
+
+// Allowed codes where icp16 * gain lies in [low, high], the log strength their product
+CodeMap product_band(double low, double high, int least_gain = 1, int least_icp16 = 1) {
+    CodeMap map;
+    map.allowed.assign(dac_codes, std::vector<char>(dac_codes, 0));
+    map.log_strength.assign(dac_codes, std::vector<double>(dac_codes, -1e300));
+    for (int icp16 = 1; icp16 < dac_codes; ++icp16)
+        for (int gain = 1; gain < dac_codes; ++gain) {
+            const double product = static_cast<double>(icp16) * gain;
+            map.log_strength[icp16][gain] = std::log(product);
+            map.allowed[icp16][gain] = product >= low && product <= high && gain >= least_gain && icp16 >= least_icp16;
+        }
+    return map;
+}
+
+// A code of the first-cut corner at zeta 1 whose least bandwidth over N lies
+// just above 5 MHz, with margin to spare
+struct EdgeCode {
+    int icp16 = -1, gain = -1;
+};
+
+EdgeCode code_near_low_bandwidth(const Parameters& corner) {
+    for (int icp16 = 20; icp16 < dac_codes; ++icp16)
+        for (int gain = 0; gain < dac_codes; ++gain) {
+            const CodeFigures figures = code_figures({corner}, 1, icp16, gain, ratio_pump_scale);
+            if (figures.bandwidth_min_hz >= 5.0e6 && figures.bandwidth_min_hz < 5.05e6 &&
+                figures.phase_margin_min_deg > 46 && figures.bandwidth_max_hz < 11e6)
+                return {icp16, gain};
+        }
+    return {};
+}
+
+}  // namespace
+
+TEST_CASE("the kept set has the most pump current, then the least gain, and the widest span less one step") {
+    // Codes with 4000 <= icp16 * gain <= 10000: the widest span is 2.5, and
+    // 255 * 16 = 4080 to 255 * 38 = 9690 keeps 2.375 of it, over 2.5 / 1.06
+    const Bound bound = chosen_bound(product_band(4000, 10000));
+    check::require(bound.icp16_min == 255 && bound.icp16_max == 255 && bound.gain_min == 16 && bound.gain_max == 38,
+                   "icp16 " + std::to_string(bound.icp16_min) + ".." + std::to_string(bound.icp16_max) + ", gain " +
+                       std::to_string(bound.gain_min) + ".." + std::to_string(bound.gain_max) +
+                       ", expected 255..255 and 16..38");
+}
+
+TEST_CASE("with the low gains taken away the kept set spans the pump codes instead") {
+    // Gains from 100 only: 42 * 100 = 4200 to 100 * 100 = 10000 spans 2.38,
+    // and 43 * 100 would leave 2.33, under 2.5 / 1.06
+    const Bound bound = chosen_bound(product_band(4000, 10000, 100));
+    check::require(bound.icp16_min == 42 && bound.icp16_max == 100 && bound.gain_min == 100 && bound.gain_max == 100,
+                   "icp16 " + std::to_string(bound.icp16_min) + ".." + std::to_string(bound.icp16_max) + ", gain " +
+                       std::to_string(bound.gain_min) + ".." + std::to_string(bound.gain_max) +
+                       ", expected 42..100 and 100..100");
+    check::require(chosen_bound(product_band(20000, 10000)).empty(), "no allowed code gives an empty set");
+}
+
+TEST_CASE("the shared pump code is the highest at which every set keeps its span on the gain axis") {
+    // Alone, the full band shares 255 (gains 16 to 38). With gains from 100
+    // only, a column at icp16 c spans 10000 / c / 100, which stays above
+    // 2.5 / 1.06 up to 42
+    check::require(shared_pump_code({product_band(4000, 10000)}) == 255, "one set alone shares 255");
+    const int shared = shared_pump_code({product_band(4000, 10000), product_band(4000, 10000, 100)});
+    check::require(shared == 42, "two sets share 42, got " + std::to_string(shared));
+    const int reversed = shared_pump_code({product_band(4000, 10000, 100), product_band(4000, 10000)});
+    check::require(reversed == 42, "in either order, got " + std::to_string(reversed));
+    check::require(shared_pump_code({product_band(4000, 10000, 100), product_band(4000, 10000, 1, 200)}) == -1,
+                   "sets with no code in common share none");
+    check::require(shared_pump_code({product_band(20000, 10000), product_band(4000, 10000)}) == 255,
+                   "a set with no allowed code does not hold the others back");
+}
+
+TEST_CASE("every set of a table takes the shared pump code, and its corners meet the guarded window") {
+    const auto corners = three_corners();
+    const Window window = guarded(Window{}, GuardBand{});
+    const BoundTable table = bound_table(corners, window, false);
+    const int speed = speed_class(corners[0]);
+    int shared = -1, nonempty = 0;
+    for (int zeta = 0; zeta < damping_codes; ++zeta) {
+        const Bound& bound = table[zeta][speed];
+        if (bound.empty()) continue;
+        ++nonempty;
+        check::require(bound.icp16_min == bound.icp16_max, "one pump code in the set");
+        if (shared < 0) shared = bound.icp16_min;
+        check::require(bound.icp16_min == shared, "the same pump code in every set");
+        for (int gain : {bound.gain_min, bound.gain_max})
+            check::require(code_figures(corners, zeta, shared, gain, table.pump_scale).meets(window),
+                           "gain end " + std::to_string(gain) + " at zeta " + std::to_string(zeta));
+    }
+    check::require(nonempty >= 2, "two damping codes or more hold codes");
+}
+
+TEST_CASE("the guard band cuts a code that lies just inside the bandwidth limit") {
+    const Parameters corner = testing::first_cut();
+    const EdgeCode code = code_near_low_bandwidth(corner);
+    check::require(code.icp16 >= 0, "a code just above 5 MHz exists");
+    const CodeMap plain = code_map({corner}, 1, Window{}, ratio_pump_scale);
+    const CodeMap guard = code_map({corner}, 1, guarded(Window{}, GuardBand{}), ratio_pump_scale);
+    check::require(plain.allowed[code.icp16][code.gain], "allowed without a guard band");
+    check::require(!guard.allowed[code.icp16][code.gain], "cut by 2 % of fc");
+    const Window window = guarded(Window{}, GuardBand{0.5, 0.02});
+    check::near(window.phase_margin_min_deg, 45.5, 1e-12, "margin limit");
+    check::near(window.bandwidth_min_hz, 5.1e6, 1e-3, "low bandwidth limit");
+    check::near(window.bandwidth_max_hz, 11.76e6, 1e-3, "high bandwidth limit");
+}
+
+TEST_CASE("the guard band is twice the largest spread on each axis, never under its floor") {
+    const GuardBand wide = guard_from_spread({{0.1, 0.005}, {0.4, 0.015}});
+    check::near(wide.margin_deg, 0.8, 1e-12, "margin from the second pair");
+    check::near(wide.bandwidth_fraction, 0.03, 1e-12, "bandwidth from the second pair");
+    const GuardBand wide_reversed = guard_from_spread({{0.4, 0.015}, {0.1, 0.005}});
+    check::near(wide_reversed.margin_deg, 0.8, 1e-12, "margin, pairs reversed");
+    check::near(wide_reversed.bandwidth_fraction, 0.03, 1e-12, "bandwidth, pairs reversed");
+    const GuardBand floor = guard_from_spread({{0.1, 0.003}});
+    check::near(floor.margin_deg, 0.5, 1e-12, "margin floor");
+    check::near(floor.bandwidth_fraction, 0.02, 1e-12, "bandwidth floor");
+}
+
+TEST_CASE("a characterisation with 3 % more oscillator gain spreads the bandwidth by about 3 %") {
+    const Parameters corner = testing::first_cut();
+    Parameters faster = corner;
+    for (auto& conductance : faster.gain_transconductance_a_per_v) conductance *= 1.03;
+    const BoundTable table = bound_table({corner}, guarded(Window{}, GuardBand{}), false);
+    const GuardBand spread = figure_spread(corner, faster, table);
+    check::require(spread.bandwidth_fraction > 0.02 && spread.bandwidth_fraction < 0.04,
+                   "bandwidth spread " + check::format(spread.bandwidth_fraction));
+    const GuardBand same = figure_spread(corner, corner, table);
+    check::near(same.margin_deg, 0, 1e-12, "no spread in margin against itself");
+    check::near(same.bandwidth_fraction, 0, 1e-12, "no spread in bandwidth against itself");
+}
+
+TEST_CASE("refused inputs: a negative or garbled guard, a spread with nothing to compare, a broken code map") {
+    check::throws([] { guarded(Window{}, GuardBand{-0.1, 0.02}); }, "negative margin guard");
+    check::throws([] { guarded(Window{}, GuardBand{0.5, 0.6}); }, "guard over half the bandwidth");
+    check::throws([] { guard_from_spread({{NAN, 0.01}}); }, "spread that is not a number");
+    check::throws([] { guard_from_spread({{0.1, -0.01}}); }, "negative spread");
+    const Parameters corner = testing::first_cut();
+    check::throws([&] { figure_spread(corner, corner, BoundTable{}); }, "a table with every set empty");
+    check::throws([] { chosen_bound(CodeMap{}); }, "empty code map");
+    CodeMap uneven = product_band(4000, 10000);
+    uneven.log_strength.pop_back();
+    check::throws([&] { chosen_bound(uneven); }, "tables of unequal size");
+}
