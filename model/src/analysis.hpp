@@ -207,10 +207,14 @@ GuardBand figure_spread(const Parameters& first, const Parameters& second, const
 // a negative or non-finite spread.
 GuardBand guard_from_spread(const std::vector<GuardBand>& spreads, const GuardBand& floor = GuardBand{});
 
-// One icp16 code that every set with allowed codes can share: the highest
-// at which each still leaves its widest span, less one search step, on the
-// gain axis alone. -1 when no code serves every set.
-int shared_pump_code(const std::vector<CodeMap>& maps, double move = 0.06);
+// One range of icp16 codes that every set with allowed codes can share with
+// a run of gains of its own, so that each still leaves its widest span less
+// one search step: the range with the highest lowest code, then the highest
+// highest code. Both ends are -1 when no range serves every set.
+struct PumpRange {
+    int low = -1, high = -1;
+};
+PumpRange shared_pump_range(const std::vector<CodeMap>& maps, double move = 0.06);
 
 // The whole table. Every corner is crossed with its passives at 0.8, 1 and
 // 1.2, and each crossing enters the class of the band it finds at N = 16. A
@@ -218,10 +222,9 @@ int shared_pump_code(const std::vector<CodeMap>& maps, double move = 0.06);
 // classes on both sides. The pump scale is kvco_pump_scale of the corners.
 // With derive_crossings false, each corner enters as it stands, for a set
 // whose passive crossings were characterised themselves. Every set takes
-// the shared pump code where there is one, with the run of gains that
-// leaves its span at the least gain, so the loop runs at one pump current
-// and its search moves the oscillator gain; otherwise each set is its
-// chosen_bound.
+// the shared pump range where there is one, with the run of gains that
+// leaves its span at the least gain, so the loop reaches few pump codes;
+// otherwise each set is its chosen_bound.
 BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window, bool derive_crossings = true,
                        double move = 0.06);
 

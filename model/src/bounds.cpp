@@ -77,19 +77,32 @@ double widest_span(const CodeMap& map) {
     return widest;
 }
 
-// At one icp16 code, the run of allowed gains that spans at least `needed`
-// with the least highest gain, from the lowest allowed gain of its run
-Bound column_bound(const CodeMap& map, int icp16, double needed) {
+// Prefix counts of allowed icp16 codes along each gain, so that a range of
+// icp16 codes can be checked at one gain at once
+std::vector<std::vector<int>> allowed_counts(const CodeMap& map) {
     const int codes = static_cast<int>(map.allowed.size());
+    std::vector<std::vector<int>> counts(codes, std::vector<int>(codes + 1, 0));
+    for (int gain = 0; gain < codes; ++gain)
+        for (int icp16 = 0; icp16 < codes; ++icp16)
+            counts[gain][icp16 + 1] = counts[gain][icp16] + (map.allowed[icp16][gain] ? 1 : 0);
+    return counts;
+}
+
+// For the icp16 codes from low to high, the run of gains allowed at every one
+// of them that spans at least `needed` with the least highest gain, from the
+// lowest gain of its run
+Bound range_bound(const CodeMap& map, const std::vector<std::vector<int>>& counts, int low, int high, double needed) {
+    const int codes = static_cast<int>(map.allowed.size());
+    auto whole = [&](int gain) { return counts[gain][high + 1] - counts[gain][low] == high - low + 1; };
     for (int start = 0; start < codes;) {
-        if (!map.allowed[icp16][start]) {
+        if (!whole(start)) {
             ++start;
             continue;
         }
         int end = start;
-        while (end + 1 < codes && map.allowed[icp16][end + 1]) ++end;
-        for (int high = start; high <= end; ++high)
-            if (span(map, icp16, icp16, start, high) >= needed) return Bound{icp16, icp16, start, high};
+        while (end + 1 < codes && whole(end + 1)) ++end;
+        for (int top = start; top <= end; ++top)
+            if (span(map, low, high, start, top) >= needed) return Bound{low, high, start, top};
         start = end + 1;
     }
     return Bound{};
@@ -123,23 +136,26 @@ Bound chosen_bound(const CodeMap& map, double move) {
     return best;
 }
 
-int shared_pump_code(const std::vector<CodeMap>& maps, double move) {
+PumpRange shared_pump_range(const std::vector<CodeMap>& maps, double move) {
     std::vector<double> needed;
+    std::vector<std::vector<std::vector<int>>> counts;
     for (const CodeMap& map : maps) {
         check_map(map);
+        if (map.allowed.size() != static_cast<std::size_t>(dac_codes))
+            throw std::invalid_argument("shared_pump_range: a code map does not hold every code");
         const double widest = widest_span(map);
-        if (widest >= 0) needed.push_back(widest - std::log(1 + move));
-        else needed.push_back(-1);
+        needed.push_back(widest >= 0 ? widest - std::log(1 + move) : -1);
+        counts.push_back(widest >= 0 ? allowed_counts(map) : std::vector<std::vector<int>>{});
     }
-    for (int icp16 = static_cast<int>(dac_codes) - 1; icp16 >= 0; --icp16) {
-        bool every = true;
-        for (std::size_t index = 0; index < maps.size() && every; ++index)
-            if (needed[index] >= 0 && (icp16 >= static_cast<int>(maps[index].allowed.size()) ||
-                                        column_bound(maps[index], icp16, needed[index]).empty()))
-                every = false;
-        if (every) return icp16;
-    }
-    return -1;
+    for (int low = dac_codes - 1; low >= 0; --low)
+        for (int high = dac_codes - 1; high >= low; --high) {
+            bool every = true;
+            for (std::size_t index = 0; index < maps.size() && every; ++index)
+                if (needed[index] >= 0 && range_bound(maps[index], counts[index], low, high, needed[index]).empty())
+                    every = false;
+            if (every) return PumpRange{low, high};
+        }
+    return PumpRange{};
 }
 
 BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window, bool derive_crossings,
@@ -179,14 +195,16 @@ BoundTable bound_table(const std::vector<Parameters>& corners, const Window& win
         for (int zeta = 0; zeta < damping_codes; ++zeta) maps.push_back(code_map(members, zeta, window, table.pump_scale));
     }
 
-    // One pump code for every set where one serves, else each set its own
-    const int shared = shared_pump_code(maps, move);
+    // One range of pump codes for every set where one serves, else each set its own
+    const PumpRange shared = shared_pump_range(maps, move);
     for (int speed = 0; speed < 4; ++speed)
         for (int zeta = 0; zeta < damping_codes; ++zeta) {
             const CodeMap& map = maps[speed * damping_codes + zeta];
             const double widest = widest_span(map);
             if (widest < 0) continue;
-            table[zeta][speed] = shared >= 0 ? column_bound(map, shared, widest - std::log(1 + move)) : chosen_bound(map, move);
+            table[zeta][speed] = shared.low >= 0 ? range_bound(map, allowed_counts(map), shared.low, shared.high,
+                                                               widest - std::log(1 + move))
+                                                 : chosen_bound(map, move);
         }
     return table;
 }

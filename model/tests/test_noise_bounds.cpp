@@ -483,37 +483,41 @@ TEST_CASE("with the low gains taken away the kept set spans the pump codes inste
     check::require(chosen_bound(product_band(20000, 10000)).empty(), "no allowed code gives an empty set");
 }
 
-TEST_CASE("the shared pump code is the highest at which every set keeps its span on the gain axis") {
+TEST_CASE("the shared pump range has the highest lowest code at which every set keeps its span") {
     // Alone, the full band shares 255 (gains 16 to 38). With gains from 100
-    // only, a column at icp16 c spans 10000 / c / 100, which stays above
-    // 2.5 / 1.06 up to 42
-    check::require(shared_pump_code({product_band(4000, 10000)}) == 255, "one set alone shares 255");
-    const int shared = shared_pump_code({product_band(4000, 10000), product_band(4000, 10000, 100)});
-    check::require(shared == 42, "two sets share 42, got " + std::to_string(shared));
-    const int reversed = shared_pump_code({product_band(4000, 10000, 100), product_band(4000, 10000)});
-    check::require(reversed == 42, "in either order, got " + std::to_string(reversed));
-    check::require(shared_pump_code({product_band(4000, 10000, 100), product_band(4000, 10000, 1, 200)}) == -1,
-                   "sets with no code in common share none");
-    check::require(shared_pump_code({product_band(20000, 10000), product_band(4000, 10000)}) == 255,
-                   "a set with no allowed code does not hold the others back");
+    // only, 42 * 100 = 4200 to 100 * 100 = 10000 spans 2.38, over 2.5 / 1.06,
+    // and the full band fits 42 to 100 at gain 96
+    const PumpRange alone = shared_pump_range({product_band(4000, 10000)});
+    check::require(alone.low == 255 && alone.high == 255, "one set alone shares 255");
+    for (const auto& maps : {std::vector<CodeMap>{product_band(4000, 10000), product_band(4000, 10000, 100)},
+                             std::vector<CodeMap>{product_band(4000, 10000, 100), product_band(4000, 10000)}}) {
+        const PumpRange shared = shared_pump_range(maps);
+        check::require(shared.low == 42 && shared.high == 100,
+                       "two sets share 42 to 100, got " + std::to_string(shared.low) + " to " + std::to_string(shared.high));
+    }
+    const PumpRange none = shared_pump_range({product_band(4000, 10000, 100), product_band(4000, 10000, 1, 200)});
+    check::require(none.low == -1 && none.high == -1, "sets with no code in common share none");
+    const PumpRange skip = shared_pump_range({product_band(20000, 10000), product_band(4000, 10000)});
+    check::require(skip.low == 255, "a set with no allowed code does not hold the others back");
 }
 
-TEST_CASE("every set of a table takes the shared pump code, and its corners meet the guarded window") {
+TEST_CASE("every set of a table takes the shared pump range, and its corners meet the guarded window") {
     const auto corners = three_corners();
     const Window window = guarded(Window{}, GuardBand{});
     const BoundTable table = bound_table(corners, window, false);
     const int speed = speed_class(corners[0]);
-    int shared = -1, nonempty = 0;
+    int low = -1, high = -1, nonempty = 0;
     for (int zeta = 0; zeta < damping_codes; ++zeta) {
         const Bound& bound = table[zeta][speed];
         if (bound.empty()) continue;
         ++nonempty;
-        check::require(bound.icp16_min == bound.icp16_max, "one pump code in the set");
-        if (shared < 0) shared = bound.icp16_min;
-        check::require(bound.icp16_min == shared, "the same pump code in every set");
-        for (int gain : {bound.gain_min, bound.gain_max})
-            check::require(code_figures(corners, zeta, shared, gain, table.pump_scale).meets(window),
-                           "gain end " + std::to_string(gain) + " at zeta " + std::to_string(zeta));
+        if (low < 0) low = bound.icp16_min, high = bound.icp16_max;
+        check::require(bound.icp16_min == low && bound.icp16_max == high, "the same pump codes in every set");
+        for (int icp16 : {low, high})
+            for (int gain : {bound.gain_min, bound.gain_max})
+                check::require(code_figures(corners, zeta, icp16, gain, table.pump_scale).meets(window),
+                               "corner code " + std::to_string(icp16) + ", " + std::to_string(gain) + " at zeta " +
+                                   std::to_string(zeta));
     }
     check::require(nonempty >= 2, "two damping codes or more hold codes");
 }
