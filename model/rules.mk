@@ -44,13 +44,16 @@ test-model: $(BUILD)/test_model
 # Regenerates the bound table from the parameters that the model bench wrote
 # at every corner with --out $(BOUND_OUT)-CORNER, and from any characterised
 # crossings listed in BOUND_EXTRA (BOUND_FLAGS=--as-given takes every file
-# as it stands instead of deriving its crossings). A missing file stops it
+# as it stands instead of deriving its crossings). BOUND_GUARD lists pairs
+# A:B of parameter files of one corner that differ only in simulator
+# accuracy, from which the guard band is sized. A missing file stops it
 # before rtl/pll_bounds.svh is touched.
 BOUND_CORNERS ?= tt ss ff
 BOUND_OUT ?= build/signoff/model
 BOUND_PARAMETERS ?= $(foreach corner,$(BOUND_CORNERS),$(BOUND_OUT)-$(corner)/spec/model/$(corner)/parameters.txt) $(BOUND_EXTRA)
+BOUND_GUARD ?=
 bounds: $(BUILD)/pll_bounds
-	$(BUILD)/pll_bounds $(BOUND_FLAGS) rtl/pll_bounds.svh $(BOUND_PARAMETERS)
+	$(BUILD)/pll_bounds $(BOUND_FLAGS) $(foreach pair,$(BOUND_GUARD),--guard $(subst :, ,$(pair))) rtl/pll_bounds.svh $(BOUND_PARAMETERS)
 
 # Draws doc/phase_noise_tt.png from the tt parameters at one code (PLOT_CODE = zeta icp16 gain)
 PLOT_CODE ?= 1 64 128

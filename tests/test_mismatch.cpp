@@ -147,7 +147,7 @@ TEST_CASE("a reference edge without its feedback edge, or with two, fails") {
 
 TEST_CASE("the search finds the zero of a rising line in two runs") {
     Known known{[](double phase) { return pump * (phase - 3e-12); }};
-    const auto zero = find_charge_zero(std::ref(known), -8e-12, 0.5 * pump, 0.25e-12, 5, 40e-12);
+    const auto zero = find_charge_zero(std::ref(known), -8e-12, 0.5 * pump, 0.25e-12, 5, 2e-12, 40e-12);
     check::near(zero.phase, 3e-12, 1e-15, "zero of the rising line");
     check::near(zero.slope, pump, 1e-9, "slope of the rising line");
     check::require(zero.evaluations == 3 || zero.evaluations == 2, "two or three runs, got " + std::to_string(zero.evaluations));
@@ -156,13 +156,13 @@ TEST_CASE("the search finds the zero of a rising line in two runs") {
 
 TEST_CASE("the search finds the zero of a falling line too") {
     Known known{[](double phase) { return -pump * (phase + 5e-12); }};
-    const auto zero = find_charge_zero(std::ref(known), 8e-12, -2 * pump, 0.25e-12, 5, 40e-12);
+    const auto zero = find_charge_zero(std::ref(known), 8e-12, -2 * pump, 0.25e-12, 5, 2e-12, 40e-12);
     check::near(zero.phase, -5e-12, 1e-15, "zero of the falling line");
 }
 
 TEST_CASE("a slope guess of the wrong sign still finds the zero, inside the step limit") {
     Known known{[](double phase) { return pump * (phase - 30e-12); }};
-    const auto zero = find_charge_zero(std::ref(known), 0, -pump, 0.25e-12, 6, 10e-12);
+    const auto zero = find_charge_zero(std::ref(known), 0, -pump, 0.25e-12, 6, 2e-12, 10e-12);
     check::near(zero.phase, 30e-12, 1e-15, "zero beyond the first step");
 }
 
@@ -171,23 +171,39 @@ TEST_CASE("the search converges on a charge that is steeper near its zero") {
         const double x = (phase - 2e-12) / 1e-12;
         return pump * 1e-12 * (x + 2 * std::tanh(x));
     }};
-    const auto zero = find_charge_zero(std::ref(known), -8e-12, pump, 0.05e-12, 8, 40e-12);
+    const auto zero = find_charge_zero(std::ref(known), -8e-12, pump, 0.05e-12, 8, 2e-12, 40e-12);
     check::near(zero.phase, 2e-12, 0.1e-12, "zero of the curved charge");
+}
+
+TEST_CASE("a first step shorter than the least is lengthened, so that noise cannot set the slope") {
+    std::vector<double> asked;
+    auto recorder = [&](const std::vector<double>& phases) {
+        std::vector<ChargePoint> result;
+        for (const double phase : phases) {
+            asked.push_back(phase);
+            result.push_back({phase, pump * (phase - 0.1e-12)});
+        }
+        return result;
+    };
+    const auto zero = find_charge_zero(recorder, 0, pump, 0.25e-12, 5, 2e-12, 40e-12);
+    check::require(asked.size() >= 2, "two runs");
+    check::near(asked[1], 2e-12, 1e-18, "second phase at the least step, on the side of the zero");
+    check::near(zero.phase, 0.1e-12, 1e-15, "zero of the line");
 }
 
 TEST_CASE("a charge with no zero, a flat one or one that is not a number fails") {
     Known none{[](double phase) { return pump * 1e-12 * (1 + (phase / 1e-12) * (phase / 1e-12)); }};
-    check::throws([&] { find_charge_zero(std::ref(none), -8e-12, pump, 0.25e-12, 5, 40e-12); }, "no zero");
+    check::throws([&] { find_charge_zero(std::ref(none), -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12); }, "no zero");
     check::require(none.points <= 5, "the run limit holds");
     Known flat{[](double) { return 1e-15; }};
-    check::throws([&] { find_charge_zero(std::ref(flat), -8e-12, pump, 0.25e-12, 5, 40e-12); }, "flat charge");
+    check::throws([&] { find_charge_zero(std::ref(flat), -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12); }, "flat charge");
     Known broken{[](double) { return NAN; }};
-    check::throws([&] { find_charge_zero(std::ref(broken), -8e-12, pump, 0.25e-12, 5, 40e-12); }, "NaN charge");
+    check::throws([&] { find_charge_zero(std::ref(broken), -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12); }, "NaN charge");
     auto two_answers = [](const std::vector<double>&) { return std::vector<ChargePoint>{{0, 0}, {1e-12, 1e-16}}; };
-    check::throws([&] { find_charge_zero(two_answers, -8e-12, pump, 0.25e-12, 5, 40e-12); }, "two points for one");
+    check::throws([&] { find_charge_zero(two_answers, -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12); }, "two points for one");
     Known line{[](double phase) { return pump * phase; }};
-    check::throws([&] { find_charge_zero(std::ref(line), 0, 0, 0.25e-12, 5, 40e-12); }, "no slope to start");
-    check::throws([&] { find_charge_zero(std::ref(line), 0, pump, 0, 5, 40e-12); }, "no tolerance");
+    check::throws([&] { find_charge_zero(std::ref(line), 0, 0, 0.25e-12, 5, 2e-12, 40e-12); }, "no slope to start");
+    check::throws([&] { find_charge_zero(std::ref(line), 0, pump, 0, 5, 2e-12, 40e-12); }, "no tolerance");
 }
 
 TEST_CASE("a noisy charge that exhausts the runs within a bracket fails, and gives no figure") {
@@ -201,7 +217,7 @@ TEST_CASE("a noisy charge that exhausts the runs within a bracket fails, and giv
         }
         return result;
     };
-    check::throws([&] { find_charge_zero(noisy, -3e-12, pump, 0.01e-12, 4, 40e-12); }, "bracketed end");
+    check::throws([&] { find_charge_zero(noisy, -3e-12, pump, 0.01e-12, 4, 2e-12, 40e-12); }, "bracketed end");
     check::require(calls == 4, "four runs before it gives up, got " + std::to_string(calls));
 }
 

@@ -71,11 +71,11 @@ std::vector<ChargePoint> cycle_charges(const Trace& current, const std::vector<d
 }
 
 ChargeZero find_charge_zero(const ChargeEvaluation& evaluate, double start, double slope_guess, double tolerance,
-                            int limit, double largest_step) {
+                            int limit, double least_step, double largest_step) {
     need_finite(start, "the first phase");
     if (!std::isfinite(slope_guess) || slope_guess == 0) throw std::runtime_error("the search needs a slope to start from");
-    if (!(tolerance > 0) || !(largest_step > tolerance) || limit < 2)
-        throw std::runtime_error("the search needs a positive tolerance, a larger first step and two runs");
+    if (!(tolerance > 0) || !(least_step > 0) || !(largest_step >= least_step) || limit < 2)
+        throw std::runtime_error("the search needs a positive tolerance, a first step range and two runs");
     ChargeZero result;
     auto run = [&](double phase) {
         const auto points = evaluate({phase});
@@ -88,7 +88,8 @@ ChargeZero find_charge_zero(const ChargeEvaluation& evaluate, double start, doub
 
     // First run, then one step along the guessed slope
     ChargePoint older = run(start);
-    const double step = std::clamp(-older.charge / slope_guess, -largest_step, largest_step);
+    const double guess = -older.charge / slope_guess;
+    const double step = std::copysign(std::clamp(std::fabs(guess), least_step, largest_step), guess);
     ChargePoint newer = run(older.phase + step);
     bool kept = false;
 

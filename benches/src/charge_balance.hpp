@@ -40,14 +40,15 @@ struct ChargeZero {
 
 // Secant search for the phase at which the net charge is zero, kept to a
 // pair of points that brackets the zero once one is found (false position).
-// It runs at `start`, then one step along `slope_guess` (held to
-// `largest_step`), then at each secant estimate. It stops when the next
+// It runs at `start`, then one step along `slope_guess`, held between
+// `least_step` and `largest_step` so that the first pair is far enough apart
+// for the simulator's charge noise, then at each secant estimate. It stops when the next
 // step is within `tolerance`. It throws when `limit` evaluations pass
 // without that, on a flat or non-finite charge, and when an evaluation
 // returns the wrong number of points, so an unconverged bracket is never
 // taken as the answer.
 ChargeZero find_charge_zero(const ChargeEvaluation& evaluate, double start, double slope_guess, double tolerance,
-                            int limit, double largest_step);
+                            int limit, double least_step, double largest_step);
 
 // The entry of largest magnitude, with its sign. Throws on an empty list or
 // a value that is not finite.

@@ -25,17 +25,18 @@ const std::vector<std::string> drawn_blocks = {"bias", "pfd", "charge_pump", "lo
 constexpr unsigned first_seed = 1;
 constexpr unsigned last_seed = 20;
 
-// Stimulus timing. The sine starts 4 deg before its falling midpoint, so
-// the reference edge reaches the PFD about 70 ps into the run, and the run
-// stops 150 ps after it. The charge window holds the pump's whole activity
-// around that edge; the rest of the cycle carries only the off-state
-// leakage, which is measured on its own (a few nA over 4 ns is under
-// 0.02 fC). The buffers took 28 ps at tt, so 80 ps leaves room at ss.
+// Stimulus timing. The sine starts 8 deg before its falling midpoint, so
+// the reference edge reaches the PFD about 120 ps into the run, and the run
+// stops 150 ps after it. At 4 deg the sine already sat below the first
+// inverter's threshold at ss. The charge window holds the pump's whole
+// activity around that edge; the rest of the cycle carries only the
+// off-state leakage, which is measured on its own (a few nA over 4 ns is
+// under 0.02 fC). The buffers took 28 ps at tt, so 100 ps leaves room at ss.
 constexpr double source_delay = 0;
-constexpr double source_phase = 176;  // deg
+constexpr double source_phase = 172;  // deg
 constexpr double window_lead = 0.05e-9;
 constexpr double window_span = 0.2e-9;
-constexpr double buffer_allowance = 0.08e-9;
+constexpr double buffer_allowance = 0.1e-9;
 
 // A largest step of 5 ps left about 0.1 fC of charge noise a run. At 2 ps
 // the charge lies within 0.01 fC of a 0.5 ps run.
@@ -43,8 +44,9 @@ constexpr double largest_step = 2e-12;
 
 // Phase search
 constexpr double phase_tolerance = 0.25e-12;
+constexpr double first_step_least = 2e-12;
 constexpr double first_step_limit = 40e-12;
-constexpr int run_limit = 6;
+constexpr int run_limit = 8;
 constexpr double slope_per_code = 2e-6;  // C/s a code, the net charge's slope at tt for a first guess
 
 std::string read_text(const std::string& path) {
@@ -110,7 +112,7 @@ DeckText deck_text(double vdd) {
 }
 
 // The reference sine after `delay`, whose falling midpoint, and the rising
-// edge after the buffer, come 4 deg later. A sine has no corners, where a
+// edge after the buffer, come 8 deg later. A sine has no corners, where a
 // PWL source stalled these models.
 std::string sine_source(const std::string& name, double delay) {
     if (delay < 0) throw std::runtime_error("phase " + std::to_string(delay * 1e12) + " ps is out of reach");
@@ -273,7 +275,7 @@ int mismatch_bench(const Setting& setting) {
                                                   {guesses(entry.on), ""});
             ChargeRun run(setting, deck.transient, point, initial_conditions(entry.on));
             entry.zero = find_charge_zero(std::ref(run), 0, slope_per_code * code, phase_tolerance, run_limit,
-                                          first_step_limit);
+                                          first_step_least, first_step_limit);
             nominal_errors.push_back(entry.zero.phase);
             progress(point.tag() + ": static phase error without mismatch " + std::to_string(entry.zero.phase * 1e12) +
                      " ps after " + std::to_string(run.runs()) + " runs");
@@ -332,7 +334,8 @@ int mismatch_bench(const Setting& setting) {
                 }
                 ChargeRun run(drawn, deck.transient, point, initial_conditions(on));
                 const ChargeZero zero =
-                    find_charge_zero(std::ref(run), start, slope, phase_tolerance, run_limit, first_step_limit);
+                    find_charge_zero(std::ref(run), start, slope, phase_tolerance, run_limit, first_step_least,
+                                     first_step_limit);
                 previous = &reference;
                 previous_zero = zero;
                 runs += run.runs();
