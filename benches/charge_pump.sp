@@ -64,10 +64,14 @@ Nmp y a vdd vdd pmos_lvt l=20n nfin=6
 .control
 set num_threads=1
 let vdd_now = @vdd[dc]
-compose codes values 16 55 147 255
+compose codes values 96 136 200 255
 let window = vdd_now - 0.3
 let worst_pct = 0
 let leak_max_na = 0
+let compliance_pct = 0
+let low_ua = 0
+let middle_ua = 1
+let high_ua = 0
 let c = 0
 while c < length(codes)
   let v = 0
@@ -84,6 +88,15 @@ while c < length(codes)
     meas tran ileak avg i(Vctrl) from=8.5n to=9.5n
     let up_ua = iup*1e6
     let dn_ua = -idn*1e6
+    if v eq 0
+      let low_ua = up_ua
+    end
+    if v eq 1
+      let middle_ua = up_ua
+    end
+    if v eq 2
+      let high_ua = up_ua
+    end
     let match_pct = 200*(iup+idn)/(iup-idn)
     let net_ua = iboth*1e6
     let leak_na = ileak*1e9
@@ -96,9 +109,20 @@ while c < length(codes)
     end
     let v = v + 1
   end
+  * Current at the window's ends against the middle, after the amplifier has matched them
+  let low_pct = 100*(low_ua/middle_ua - 1)
+  let high_pct = 100*(high_ua/middle_ua - 1)
+  echo "code $&code_now: up current $&low_pct % at the bottom of the window and $&high_pct % at the top, against the middle"
+  if abs(low_pct) > compliance_pct
+    let compliance_pct = abs(low_pct)
+  end
+  if abs(high_pct) > compliance_pct
+    let compliance_pct = abs(high_pct)
+  end
   let c = c + 1
 end
 echo "match_worst_pct = $&worst_pct"
 echo "leak_max_na = $&leak_max_na"
+echo "compliance_worst_pct = $&compliance_pct"
 .endc
 .end

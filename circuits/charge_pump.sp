@@ -33,18 +33,45 @@ Xdn_out vdd vss dnb enb ngate_out charge_pump_nor
 Xdn_dummy vdd vss dn pump_en ngate_dummy charge_pump_nand
 
 * Steering switches
-* Sized to carry 255 uA within the 0.15 V headroom at either end of the window.
-* RVT keeps the leakage into vctrl low while the pump is off. Each switch is
-* two devices, so that the step of psum or nsum when the current moves from
-* the dummy switch to the output switch averages two threshold draws.
-Nmp_out_a vctrl pgate_out psum vdd pmos_rvt l=20n nfin=128
-Nmp_out_b vctrl pgate_out psum vdd pmos_rvt l=20n nfin=128
-Nmp_dummy_a dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=128
-Nmp_dummy_b dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=128
-Nmn_out_a vctrl ngate_out nsum vss nmos_rvt l=20n nfin=80
-Nmn_out_b vctrl ngate_out nsum vss nmos_rvt l=20n nfin=80
-Nmn_dummy_a dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=80
-Nmn_dummy_b dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=80
+* RVT keeps the leakage into vctrl low while the pump is off: LVT switches
+* leaked 4.7 nA and SLVT ones 13 nA at ss and 125 C. Each switch is 64 PMOS
+* or 40 NMOS fins, a quarter of the first cut, so that it runs near moderate
+* inversion at the window's ends rather than deep in weak inversion, where
+* psum and nsum moved slowly and their capacitance swapped charge with vctrl.
+* Each is eight devices, so the step of psum or nsum when the current moves
+* from the dummy switch to the output switch averages eight threshold draws.
+Nmp_out_a vctrl pgate_out psum vdd pmos_rvt l=20n nfin=8
+Nmp_out_b vctrl pgate_out psum vdd pmos_rvt l=20n nfin=8
+Nmp_out_c vctrl pgate_out psum vdd pmos_rvt l=20n nfin=8
+Nmp_out_d vctrl pgate_out psum vdd pmos_rvt l=20n nfin=8
+Nmp_out_e vctrl pgate_out psum vdd pmos_rvt l=20n nfin=8
+Nmp_out_f vctrl pgate_out psum vdd pmos_rvt l=20n nfin=8
+Nmp_out_g vctrl pgate_out psum vdd pmos_rvt l=20n nfin=8
+Nmp_out_h vctrl pgate_out psum vdd pmos_rvt l=20n nfin=8
+Nmp_dummy_a dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=8
+Nmp_dummy_b dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=8
+Nmp_dummy_c dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=8
+Nmp_dummy_d dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=8
+Nmp_dummy_e dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=8
+Nmp_dummy_f dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=8
+Nmp_dummy_g dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=8
+Nmp_dummy_h dummy pgate_dummy psum vdd pmos_rvt l=20n nfin=8
+Nmn_out_a vctrl ngate_out nsum vss nmos_rvt l=20n nfin=5
+Nmn_out_b vctrl ngate_out nsum vss nmos_rvt l=20n nfin=5
+Nmn_out_c vctrl ngate_out nsum vss nmos_rvt l=20n nfin=5
+Nmn_out_d vctrl ngate_out nsum vss nmos_rvt l=20n nfin=5
+Nmn_out_e vctrl ngate_out nsum vss nmos_rvt l=20n nfin=5
+Nmn_out_f vctrl ngate_out nsum vss nmos_rvt l=20n nfin=5
+Nmn_out_g vctrl ngate_out nsum vss nmos_rvt l=20n nfin=5
+Nmn_out_h vctrl ngate_out nsum vss nmos_rvt l=20n nfin=5
+Nmn_dummy_a dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=5
+Nmn_dummy_b dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=5
+Nmn_dummy_c dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=5
+Nmn_dummy_d dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=5
+Nmn_dummy_e dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=5
+Nmn_dummy_f dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=5
+Nmn_dummy_g dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=5
+Nmn_dummy_h dummy ngate_dummy nsum vss nmos_rvt l=20n nfin=5
 
 * Balance amplifier
 * While both outputs are off the real source and sink currents meet at dummy.
