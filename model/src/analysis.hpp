@@ -207,14 +207,15 @@ GuardBand figure_spread(const Parameters& first, const Parameters& second, const
 // a negative or non-finite spread.
 GuardBand guard_from_spread(const std::vector<GuardBand>& spreads, const GuardBand& floor = GuardBand{});
 
-// One range of icp16 codes that every set with allowed codes can share with
-// a run of gains of its own, so that each still leaves its widest span less
-// one search step: the range with the highest lowest code, then the highest
-// highest code. Both ends are -1 when no range serves every set.
+// One range of icp16 codes that every set whose widest rectangle spans
+// `least_room` or more in bandwidth can share, each with the run of gains
+// allowed over the whole range, so that each run still spans `least_room`:
+// the range with the highest lowest code, then the highest highest code.
+// Both ends are -1 when no range serves every such set.
 struct PumpRange {
     int low = -1, high = -1;
 };
-PumpRange shared_pump_range(const std::vector<CodeMap>& maps, double move = 0.06);
+PumpRange shared_pump_range(const std::vector<CodeMap>& maps, double least_room = 1.5);
 
 // The whole table. Every corner is crossed with its passives at 0.8, 1 and
 // 1.2, and each crossing enters the class of the band it finds at N = 16. A
@@ -222,11 +223,14 @@ PumpRange shared_pump_range(const std::vector<CodeMap>& maps, double move = 0.06
 // classes on both sides. The pump scale is kvco_pump_scale of the corners.
 // With derive_crossings false, each corner enters as it stands, for a set
 // whose passive crossings were characterised themselves. Every set takes
-// the shared pump range where there is one, with the run of gains that
-// leaves its span at the least gain, so the loop reaches few pump codes;
-// otherwise each set is its chosen_bound.
+// the shared pump range where there is one, with the widest run of gains
+// allowed over it, so the loop reaches few pump codes and each set gets the
+// most pump current that leaves every set its room; otherwise each set is
+// its chosen_bound. A set whose widest rectangle spans less than
+// `least_room` in bandwidth is left empty, because it would give the
+// search almost no room and pin the shared range.
 BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window, bool derive_crossings = true,
-                       double move = 0.06);
+                       double move = 0.06, double least_room = 1.5);
 
 // First search step on each axis: the codes that move fc at N = 16 by
 // `move` (0.06 for 6 %) at the middle of each non-empty set of a corner's

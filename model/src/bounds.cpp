@@ -68,6 +68,9 @@ void check_map(const CodeMap& map) {
             throw std::invalid_argument("bounds: the code map is not square");
 }
 
+// Span a set must leave the search, in log strength
+double needed_span(double widest, double move) { return widest - std::log(1 + move); }
+
 // Widest span of any allowed rectangle in log strength, or -1 when no code is allowed
 double widest_span(const CodeMap& map) {
     double widest = -1;
@@ -89,11 +92,12 @@ std::vector<std::vector<int>> allowed_counts(const CodeMap& map) {
 }
 
 // For the icp16 codes from low to high, the run of gains allowed at every one
-// of them that spans at least `needed` with the least highest gain, from the
-// lowest gain of its run
-Bound range_bound(const CodeMap& map, const std::vector<std::vector<int>>& counts, int low, int high, double needed) {
+// of them with the widest span, the lowest gains first among equals
+Bound widest_run(const CodeMap& map, const std::vector<std::vector<int>>& counts, int low, int high) {
     const int codes = static_cast<int>(map.allowed.size());
     auto whole = [&](int gain) { return counts[gain][high + 1] - counts[gain][low] == high - low + 1; };
+    Bound best;
+    double best_span = -1;
     for (int start = 0; start < codes;) {
         if (!whole(start)) {
             ++start;
@@ -101,11 +105,13 @@ Bound range_bound(const CodeMap& map, const std::vector<std::vector<int>>& count
         }
         int end = start;
         while (end + 1 < codes && whole(end + 1)) ++end;
-        for (int top = start; top <= end; ++top)
-            if (span(map, low, high, start, top) >= needed) return Bound{low, high, start, top};
+        if (span(map, low, high, start, end) > best_span) {
+            best_span = span(map, low, high, start, end);
+            best = Bound{low, high, start, end};
+        }
         start = end + 1;
     }
-    return Bound{};
+    return best;
 }
 
 }  // namespace
@@ -115,7 +121,7 @@ Bound chosen_bound(const CodeMap& map, double move) {
     if (!(move >= 0)) throw std::invalid_argument("chosen_bound: the search move must not be negative");
     const double widest = widest_span(map);
     if (widest < 0) return Bound{};
-    const double needed = widest - std::log(1 + move);
+    const double needed = needed_span(widest, move);
 
     // Most pump current, then least gain, among the rectangles that leave that span
     Bound best;
@@ -136,30 +142,34 @@ Bound chosen_bound(const CodeMap& map, double move) {
     return best;
 }
 
-PumpRange shared_pump_range(const std::vector<CodeMap>& maps, double move) {
-    std::vector<double> needed;
+PumpRange shared_pump_range(const std::vector<CodeMap>& maps, double least_room) {
+    if (!(least_room >= 1)) throw std::invalid_argument("shared_pump_range: the least room must be a ratio of 1 or more");
+    const double needed = std::log(least_room);
     std::vector<std::vector<std::vector<int>>> counts;
+    std::vector<char> taking;
     for (const CodeMap& map : maps) {
         check_map(map);
         if (map.allowed.size() != static_cast<std::size_t>(dac_codes))
             throw std::invalid_argument("shared_pump_range: a code map does not hold every code");
-        const double widest = widest_span(map);
-        needed.push_back(widest >= 0 ? widest - std::log(1 + move) : -1);
-        counts.push_back(widest >= 0 ? allowed_counts(map) : std::vector<std::vector<int>>{});
+        taking.push_back(widest_span(map) >= needed);
+        counts.push_back(taking.back() ? allowed_counts(map) : std::vector<std::vector<int>>{});
     }
     for (int low = dac_codes - 1; low >= 0; --low)
         for (int high = dac_codes - 1; high >= low; --high) {
             bool every = true;
-            for (std::size_t index = 0; index < maps.size() && every; ++index)
-                if (needed[index] >= 0 && range_bound(maps[index], counts[index], low, high, needed[index]).empty())
-                    every = false;
+            for (std::size_t index = 0; index < maps.size() && every; ++index) {
+                if (!taking[index]) continue;
+                const Bound run = widest_run(maps[index], counts[index], low, high);
+                every = !run.empty() && span(maps[index], low, high, run.gain_min, run.gain_max) >= needed;
+            }
             if (every) return PumpRange{low, high};
         }
     return PumpRange{};
 }
 
 BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window, bool derive_crossings,
-                       double move) {
+                       double move, double least_room) {
+    if (!(least_room >= 1)) throw std::invalid_argument("bound_table: the least room must be a ratio of 1 or more");
     // Cross every corner with its passive spread and sort it into its class
     std::array<std::vector<Parameters>, 4> classes;
     for (const Parameters& corner : corners) {
@@ -195,15 +205,18 @@ BoundTable bound_table(const std::vector<Parameters>& corners, const Window& win
         for (int zeta = 0; zeta < damping_codes; ++zeta) maps.push_back(code_map(members, zeta, window, table.pump_scale));
     }
 
+    // Leave a set empty when even its widest rectangle gives the search too little room
+    for (CodeMap& map : maps)
+        if (widest_span(map) < std::log(least_room))
+            for (auto& row : map.allowed) std::fill(row.begin(), row.end(), 0);
+
     // One range of pump codes for every set where one serves, else each set its own
-    const PumpRange shared = shared_pump_range(maps, move);
+    const PumpRange shared = shared_pump_range(maps, least_room);
     for (int speed = 0; speed < 4; ++speed)
         for (int zeta = 0; zeta < damping_codes; ++zeta) {
             const CodeMap& map = maps[speed * damping_codes + zeta];
-            const double widest = widest_span(map);
-            if (widest < 0) continue;
-            table[zeta][speed] = shared.low >= 0 ? range_bound(map, allowed_counts(map), shared.low, shared.high,
-                                                               widest - std::log(1 + move))
+            if (widest_span(map) < 0) continue;
+            table[zeta][speed] = shared.low >= 0 ? widest_run(map, allowed_counts(map), shared.low, shared.high)
                                                  : chosen_bound(map, move);
         }
     return table;

@@ -405,26 +405,37 @@ TEST_CASE("code figures take the worst corner whichever order the corners come i
     }
 }
 
-TEST_CASE("corners taken as they stand bound only themselves, and never narrower than with derived crossings") {
+TEST_CASE("corners taken as they stand bound only themselves, and allow every code that derived crossings allow") {
     const auto corners = three_corners();
     const BoundTable given = bound_table(corners, Window{}, false);
-    const BoundTable derived = bound_table(corners, Window{}, true);
     const int speed = speed_class(corners[0]);
-    auto area = [](const Bound& bound) {
-        return bound.empty() ? 0 : (bound.icp16_max - bound.icp16_min + 1) * (bound.gain_max - bound.gain_min + 1);
-    };
-    bool wider = false;
     for (int zeta = 0; zeta < damping_codes; ++zeta) {
         const Bound& bound = given[zeta][speed];
-        check::require(area(bound) >= area(derived[zeta][speed]), "zeta " + std::to_string(zeta) + " no narrower");
-        if (area(bound) > area(derived[zeta][speed])) wider = true;
         if (bound.empty()) continue;
         for (int icp16 : {bound.icp16_min, bound.icp16_max})
             for (int gain : {bound.gain_min, bound.gain_max})
                 check::require(code_figures(corners, zeta, icp16, gain, given.pump_scale).meets(Window{}),
                                "corner code meets the window at the given corners");
     }
-    check::require(wider, "dropping the derived crossings widens some set");
+
+    // The derived crossings add members, so they can only take codes away
+    std::vector<Parameters> derived;
+    for (const auto& corner : corners)
+        for (double r : {0.8, 1.0, 1.2})
+            for (double c : {0.8, 1.0, 1.2}) {
+                Parameters member = at_passives(corner, r, c);
+                if (speed_class(member) == speed) derived.push_back(member);
+            }
+    const CodeMap as_given = code_map(corners, 1, Window{}, given.pump_scale);
+    const CodeMap crossed = code_map(derived, 1, Window{}, given.pump_scale);
+    int only_given = 0;
+    for (int icp16 = 0; icp16 < dac_codes; ++icp16)
+        for (int gain = 0; gain < dac_codes; ++gain) {
+            check::require(!crossed.allowed[icp16][gain] || as_given.allowed[icp16][gain],
+                           "a code allowed with the crossings is allowed without them");
+            if (as_given.allowed[icp16][gain] && !crossed.allowed[icp16][gain]) ++only_given;
+        }
+    check::require(only_given > 0, "dropping the derived crossings allows more codes");
 }
 
 namespace {
@@ -483,22 +494,24 @@ TEST_CASE("with the low gains taken away the kept set spans the pump codes inste
     check::require(chosen_bound(product_band(20000, 10000)).empty(), "no allowed code gives an empty set");
 }
 
-TEST_CASE("the shared pump range has the highest lowest code at which every set keeps its span") {
-    // Alone, the full band shares 255 (gains 16 to 38). With gains from 100
-    // only, 42 * 100 = 4200 to 100 * 100 = 10000 spans 2.38, over 2.5 / 1.06,
-    // and the full band fits 42 to 100 at gain 96
+TEST_CASE("the shared pump range has the highest lowest code at which every set keeps the least room") {
+    // Alone, the full band shares 255 with gains 16 to 39. With gains from
+    // 100 only, a run over icp16 66 to 100 spans 100 * 100 / (66 * 100) =
+    // 1.52, while 67 leaves 1.49, under 1.5; the full band then runs 61 to
+    // 100 over it
     const PumpRange alone = shared_pump_range({product_band(4000, 10000)});
     check::require(alone.low == 255 && alone.high == 255, "one set alone shares 255");
     for (const auto& maps : {std::vector<CodeMap>{product_band(4000, 10000), product_band(4000, 10000, 100)},
                              std::vector<CodeMap>{product_band(4000, 10000, 100), product_band(4000, 10000)}}) {
         const PumpRange shared = shared_pump_range(maps);
-        check::require(shared.low == 42 && shared.high == 100,
-                       "two sets share 42 to 100, got " + std::to_string(shared.low) + " to " + std::to_string(shared.high));
+        check::require(shared.low == 66 && shared.high == 100,
+                       "two sets share 66 to 100, got " + std::to_string(shared.low) + " to " + std::to_string(shared.high));
     }
     const PumpRange none = shared_pump_range({product_band(4000, 10000, 100), product_band(4000, 10000, 1, 200)});
     check::require(none.low == -1 && none.high == -1, "sets with no code in common share none");
-    const PumpRange skip = shared_pump_range({product_band(20000, 10000), product_band(4000, 10000)});
-    check::require(skip.low == 255, "a set with no allowed code does not hold the others back");
+    const PumpRange skip = shared_pump_range({product_band(20000, 10000), product_band(9000, 10000), product_band(4000, 10000)});
+    check::require(skip.low == 255, "a set with no code or too little room does not hold the others back");
+    check::throws([] { shared_pump_range({product_band(4000, 10000)}, 0.5); }, "a least room under 1");
 }
 
 TEST_CASE("every set of a table takes the shared pump range, and its corners meet the guarded window") {
