@@ -175,6 +175,13 @@ TEST_CASE("the search converges on a charge that is steeper near its zero") {
     check::near(zero.phase, 2e-12, 0.1e-12, "zero of the curved charge");
 }
 
+TEST_CASE("a start within the tolerance of the zero ends after two runs") {
+    Known known{[](double phase) { return pump * (phase - 5.1e-12); }};
+    const auto zero = find_charge_zero(std::ref(known), 5e-12, 0.8 * pump, 0.25e-12, 5, 2e-12, 40e-12);
+    check::near(zero.phase, 5.1e-12, 1e-15, "zero near the start");
+    check::require(zero.evaluations == 2, "two runs, got " + std::to_string(zero.evaluations));
+}
+
 TEST_CASE("a first step shorter than the least is lengthened, so that noise cannot set the slope") {
     std::vector<double> asked;
     auto recorder = [&](const std::vector<double>& phases) {

@@ -100,7 +100,7 @@ ChargeZero find_charge_zero(const ChargeEvaluation& evaluate, double start, doub
             throw std::runtime_error("the net charge does not change with phase, so it has no zero to find");
         const double estimate = newer.phase - newer.charge / slope;
         need_finite(estimate, "the phase estimate");
-        if (std::fabs(estimate - newer.phase) <= tolerance) {
+        if (std::fabs(estimate - newer.phase) <= tolerance || std::fabs(estimate - older.phase) <= tolerance) {
             result.phase = estimate;
             result.slope = slope;
             return result;

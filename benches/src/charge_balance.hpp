@@ -42,11 +42,11 @@ struct ChargeZero {
 // pair of points that brackets the zero once one is found (false position).
 // It runs at `start`, then one step along `slope_guess`, held between
 // `least_step` and `largest_step` so that the first pair is far enough apart
-// for the simulator's charge noise, then at each secant estimate. It stops when the next
-// step is within `tolerance`. It throws when `limit` evaluations pass
-// without that, on a flat or non-finite charge, and when an evaluation
-// returns the wrong number of points, so an unconverged bracket is never
-// taken as the answer.
+// for the simulator's charge noise, then at each secant estimate. It stops
+// when the estimate lies within `tolerance` of either phase of the pair. It
+// throws when `limit` evaluations pass without that, on a flat or
+// non-finite charge, and when an evaluation returns the wrong number of
+// points, so an unconverged bracket is never taken as the answer.
 ChargeZero find_charge_zero(const ChargeEvaluation& evaluate, double start, double slope_guess, double tolerance,
                             int limit, double least_step, double largest_step);
 
