@@ -171,14 +171,31 @@ std::string guesses(const std::map<std::string, double>& voltages) {
     return text.str();
 }
 
-// The first operating point that converges, trying each set of guesses in turn
+// The first operating point that converges, trying each set of guesses in
+// turn. With the pump on, a point also has to be balanced: the amplifier
+// must hold the dummy node within `balance_limit` of vctrl. At ss seed 13's
+// guesses from the nominal point and from none ended in a second DC
+// solution, with the bias core at several times its current and the
+// amplifier at its rail 190 mV off balance. Starting the dummy node at vctrl
+// and the source bias at vdd/2 found the balanced one.
+constexpr double balance_limit = 0.05;
+
 std::map<std::string, double> first_operating_point(const Setting& setting, const std::string& name,
                                                     const std::string& circuit,
-                                                    const std::vector<std::string>& guess_sets) {
+                                                    const std::vector<std::string>& guess_sets,
+                                                    double control = -1) {
     for (std::size_t attempt = 0;; ++attempt) {
         const std::string folder = attempt == 0 ? name : name + "_try" + std::to_string(attempt + 1);
         try {
-            return run_operating_point(setting, folder, circuit + guess_sets[attempt]);
+            auto voltages = run_operating_point(setting, folder, circuit + guess_sets[attempt]);
+            if (control >= 0) {
+                const auto dummy = voltages.find("xpump.dummy");
+                if (dummy == voltages.end()) throw std::runtime_error("no dummy node in " + folder);
+                if (std::fabs(dummy->second - control) > balance_limit)
+                    throw std::runtime_error("the operating point in " + folder + " holds the dummy node " +
+                                             std::to_string((dummy->second - control) * 1e3) + " mV off vctrl");
+            }
+            return voltages;
         } catch (const std::runtime_error& error) {
             if (attempt + 1 == guess_sets.size()) throw;
             progress(std::string(error.what()) + "; trying other starting guesses");
@@ -267,8 +284,8 @@ int mismatch_bench(const Setting& setting) {
         for (const int code : codes) {
             const Point point{0, code, control};
             Nominal& entry = nominal[{control, code}];
-            entry.on = run_operating_point(setting, point.tag() + "_nominal_on",
-                                           deck.operating_point + static_lines(point, true));
+            entry.on = first_operating_point(setting, point.tag() + "_nominal_on",
+                                             deck.operating_point + static_lines(point, true), {""}, control);
             if (leakage_runs)
                 entry.off = first_operating_point(setting, point.tag() + "_nominal_off",
                                                   deck.operating_point + static_lines(point, false),
@@ -309,11 +326,16 @@ int mismatch_bench(const Setting& setting) {
 
                 // Each operating point starts from a guess, because alone they
                 // did not converge for every seed and control voltage
+                auto balanced = reference.on;
+                balanced["xpump.dummy"] = control;
+                balanced["xpump.vbp"] = setting.vdd / 2;
                 std::vector<std::string> guess_sets = {guesses(reference.on)};
                 if (!last_on.empty()) guess_sets.push_back(guesses(last_on));
+                guess_sets.push_back(guesses(balanced));
                 guess_sets.push_back("");
                 const auto on = first_operating_point(drawn, point.tag() + "_on",
-                                                      deck.operating_point + static_lines(point, true), guess_sets);
+                                                      deck.operating_point + static_lines(point, true), guess_sets,
+                                                      control);
                 last_on = on;
                 double leakage = 0;
                 if (leakage_runs) {
