@@ -22,25 +22,30 @@ s(N) = 128 · (N / 16) · Kvco(16) / Kvco(N).
 
 ## Bound table
 
-`rtl/pll_bounds.svh` holds the pump scale and, for each damping code and speed class, the rectangle of (icp16, gain) codes whose every member lies at 5 to 12 MHz with 45 deg or more at every N, over the characterised corners crossed with R and C at 0.8, 1 and 1.2 of nominal. Each crossing falls into the class of the band it finds at 4 GHz, and a class that no crossing lands in takes the crossings of its nearest classes on both sides. Of the allowed codes, the rectangle of largest area is kept. An empty set has MIN above MAX.
+`rtl/pll_bounds.svh` holds the pump scale and, for each damping code and speed class, a set of (icp16, gain) codes whose every member lies inside the rows' limits less a guard band at every N, over the characterised corners crossed with R and C at 0.8, 1 and 1.2 of nominal. Each crossing falls into the class of the band it finds at 4 GHz, and a class that no crossing lands in takes the crossings of its nearest classes on both sides. An empty set has MIN above MAX.
+
+Of the allowed codes, the generator keeps those with the most pump current and the least oscillator gain, because a fixed charge error goes as 1/Icp and the V-to-I's and the resistor's noise reach the output as Kvco squared. At a given bandwidth the two go together. Every set shares one range of icp16 codes, the range with the highest lowest code over which each set still has a run of allowed gains that spans at least 1.5 in bandwidth (about seven search steps of 6 %), and each set takes the widest such run. The loop then reaches only a few pump codes, which the mismatch bench measures. A set whose widest rectangle spans less than 1.5 is left empty, because it would give the search little room and pin the shared range. Where no range serves every set, each set keeps its own rectangle (`chosen_bound`): the most pump current at its lowest code, then the least gain, among the rectangles that leave its widest span less one search step. doc/failures/model-bound-code-choice.md has the rules that were tried first.
+
+The guard band keeps every code at least 0.5 deg above 45 deg and 2 % of fc inside 5 to 12 MHz, and more where the characterisation itself moves the figures by more. It is sized from pairs of model bench runs of one corner that differ only in simulator accuracy (reltol tightened from 1e-3 to 3e-4): over the corner codes of the table's sets at every N, the generator takes the largest difference of phase margin and of fc between the runs of each pair, doubles it, and widens the band until it covers that figure. The include's header gives the band and the runs it came from.
 
 The crossings are derived from each corner's own parameters, with R and C set to 0.8, 1 and 1.2 of nominal. The ss and ff corners already hold R and C at 1.2 and 0.8, so their parameters are scaled by the crossing over the corner's own res_scale and cap_scale. R scales by r, C and C3 by c, and because every bias current is a Vgs over a kit resistor, the pump currents, the band currents and the V-to-I transconductance (a degeneration conductance) scale by 1/r. This is an assumption until the bench characterises the crossings themselves.
 
-To regenerate the table, run the model bench at tt, ss and ff and then `make bounds`:
+To regenerate the table, run the model bench at tt, ss and ff, and ss again with reltol tightened (a copy of `signoff/pll.toml` with `[spice] options = "reltol=3e-4"` and the model bench's minutes raised to 120), then `make bounds`:
 
 ```
-signoff sim signoff/pll.toml model --corner tt --out build/signoff/model-tt -j 2
-signoff sim signoff/pll.toml model --corner ss --out build/signoff/model-ss -j 2
-signoff sim signoff/pll.toml model --corner ff --out build/signoff/model-ff -j 2
-make bounds
+signoff sim signoff/pll.toml model --corner tt --out build/signoff/model-tt -j 1
+signoff sim signoff/pll.toml model --corner ss --out build/signoff/model-ss -j 1
+signoff sim signoff/pll.toml model --corner ff --out build/signoff/model-ff -j 1
+signoff sim build/pll-reltol.toml model --corner ss --out build/signoff/model-ss-reltol -j 1
+make bounds BOUND_GUARD=build/signoff/model-ss/spec/model/ss/parameters.txt:build/signoff/model-ss-reltol/spec/model/ss/parameters.txt
 make -j2 all
 ```
 
-`make bounds` reads `$(BOUND_OUT)-CORNER/spec/model/CORNER/parameters.txt` for each corner in `BOUND_CORNERS` (defaults `build/signoff/model` and `tt ss ff`), and stops without touching the include when a file is missing or refused. `BOUND_EXTRA` adds parameter files of characterised crossings, for example the model bench at ss with `--at res_scale=0.8 --at cap_scale=0.8`. By default every file is crossed again against nominal R and C. With `BOUND_FLAGS=--as-given` each file enters as it stands, which is the right choice once every crossing of every corner has been characterised.
+`make bounds` reads `$(BOUND_OUT)-CORNER/spec/model/CORNER/parameters.txt` for each corner in `BOUND_CORNERS` (defaults `build/signoff/model` and `tt ss ff`), and stops without touching the include when a file is missing or refused. `BOUND_EXTRA` adds parameter files of characterised crossings, for example the model bench at ss with `--at res_scale=0.8 --at cap_scale=0.8`. `BOUND_GUARD` lists the accuracy pairs as `A:B`. By default every file is crossed again against nominal R and C. With `BOUND_FLAGS=--as-given` each file enters as it stands, which is the right choice once every crossing of every corner has been characterised.
 
-The derived crossings are a poor stand-in for characterised ones. The model bench at ss with R and C at 0.8 (build/model-part/model-ss-rc08, schematic, the circuits in the tree at 19:45) found band 10 at 4 GHz, where the crossing derived from the earlier ss run puts band 3, because the bias currents do not follow 1/R as the derivation assumes. That run, judged against the committed table, gave 41.7 deg at zeta 0 in class 2 (doc/failures/model-crossing-scale.md). The include names the generator and every parameter file with the run that wrote it. Because the model bench judges its rows against the include it reads at start, you must run it again after a new table to get figures for that table. For a quick look without ngspice, `build/bin/pll_model rtl/pll_bounds.svh PARAMETERS.txt` runs the same rows from a written file in about 90 s.
+The derived crossings are a poor stand-in for characterised ones. The model bench at ss with R and C at 0.8 (build/model-part/model-ss-rc08, schematic) found band 10 at 4 GHz, where the crossing derived from the earlier ss run puts band 3, because the bias currents do not follow 1/R as the derivation assumes (doc/failures/model-crossing-scale.md). The include names the generator and every parameter file with the run that wrote it. Because the model bench judges its rows against the include it reads at start, you must run it again after a new table to get figures for that table. For a quick look without ngspice, `build/bin/pll_model rtl/pll_bounds.svh PARAMETERS.txt` runs the same rows from a written file in about 90 s.
 
-The committed table comes from the tt and ss characterisations alone (the integrator's model bench runs, schematic), because the ff pump deck did not reach an operating point when they were made. Those parameter files predate the ring's bias-noise entries, so the generator read copies with both entries set to 0, which the table does not depend on. Every damping code has a non-empty set in every class. `pll_model` with that table gives 46.8 deg and 6.16 to 11.63 MHz over the reachable codes at every N at tt, and 45.1 deg and 5.38 to 10.09 MHz at ss. The worst of the four passive crossings is 45.0 deg and 5.00 to 12.00 MHz at tt, and 45.0 deg and 5.01 to 11.98 MHz at ss.
+The committed table comes from the model bench at tt, ss and ff (runs /work/runs/pump/model-tt, model-ss and model-ff, schematic characterisation), each crossed with R and C at 0.8, 1 and 1.2. tt and ff characterised the pump before its switches were cut to a quarter (doc/failures/charge_pump-static-phase-error-mismatch.md), ss after it. Every non-empty set holds icp16 92 to 110: 92 to 111 uA at tt, 78 to 93 uA at ss and 113 to 135 uA at ff at N = 16, with 1.05 to 3.82 GHz/V over the corners. Zeta 0 is empty in classes 0 to 2 and zeta 2 and 3 in class 3, where the widest rectangle spans less than 1.5. The guard band is the least allowed, 0.5 deg and 2 % of fc: the model bench at ss with reltol at 3e-4 (run /work/runs/pump/model-ss-reltol3) moved the phase margin by at most 0.031 deg and fc by at most 0.19 % against the plain ss run over the table's corner codes at every N, so twice that stays under the floor. The run at ss with R and C at 0.8 was not made for this table. The accuracy runs with reltol at 1e-4 did not finish: at tt the bench passed its minutes in the warming case (run /work/runs/pump/model-tt-reltol), and at ff the V-to-I's DC sweep reached no operating point at any node shunt (/work/runs/pump/model-ff-reltol). This table is generated from today's circuits so that the mismatch bench has bound codes to read. Generate it again once the V-to-I's gain code has been rescaled, because the shared range is set by the coarse gain steps near gain 0.
 
 ## Noise
 
@@ -84,4 +89,4 @@ No deck was shortened. The ripple runs need their step to resolve 0.1 % of a rin
 
 ## Tests
 
-`make test-model` runs the model's tests: the type-II loop against its closed form, the 57.8 deg peak at b = 12 and the sampling lag, the V-to-I pole, the noise transfers against their formulas, the pump scale over N against power-law tunings, the bound table and its include with the pump scale, crossings taken against nominal R and C, a phase step in the event-driven model against the closed-form response, ripple wander, the sampler's six states, seeded noise, a ring frequency past 1 THz that must stop the run, and refused parameter files.
+`make test-model` runs the model's tests: the type-II loop against its closed form, the 57.8 deg peak at b = 12 and the sampling lag, the V-to-I pole, the noise transfers against their formulas, the pump scale over N against power-law tunings, the bound table and its include with the pump scale, the kept set and the shared pump range on tables with a known answer, the guard band cutting a code just inside the bandwidth limit and its size from two runs, refused guard bands and code maps, crossings taken against nominal R and C, a phase step in the event-driven model against the closed-form response, ripple wander, the sampler's six states, seeded noise, a ring frequency past 1 THz that must stop the run, and refused parameter files.
