@@ -164,19 +164,32 @@ Blocks
        (comparator bench).
    * - ``charge_pump``
      - Binary-weighted sources and sinks with code switches, steered to
-       vctrl or to a dummy node. While up and dn are both low the real
-       source and sink meet at the dummy node, and an amplifier with eight
-       devices a side trims the source bias until the dummy node sits at
-       vctrl, so the output devices themselves are matched (active mirror).
-     - About 1 uA a step (146 uA at code 147, tt). Worst up/down match over
-       codes 16, 55, 147 and 255 at vctrl 0.15 V, vdd/2 and vdd - 0.15 V:
-       0.41 % at tt, 1.53 % at ss, 0.89 % at ff, 0.45 to 1.45 % at the
-       crossings. Leakage with pump_en low 0.55 to 1.88 nA over the corners
-       and crossings.
-       Static phase error over 20 seeds of mismatch at code 100 and
-       three control voltages, with the PFD above (mismatch bench, runs
-       build/pump/mm4-tt and mm4-ss): at most 10.2 ps at tt and 14.7 ps at
-       ss. Not yet run at ff with this PFD.
+       vctrl or to a dummy node by RVT switches of 64 PMOS and 40 NMOS fins,
+       eight devices each. While up and dn are both low the real source and
+       sink meet at the dummy node, and an amplifier with eight devices a
+       side trims the source bias until the dummy node sits at vctrl, so the
+       output devices themselves are matched (active mirror).
+     - About 1 uA a step from a 10 uA bias (133.7 uA at code 136, tt; 131.2
+       at ss, 136.1 at ff). Worst up/down match over codes 96, 136, 200 and
+       255 at vctrl 0.15 V, vdd/2 and vdd - 0.15 V: 0.37 % at tt, 4.52 % at
+       ss (0.515 V, code 255; 2.36 % at code 136), 0.89 % at ff, 0.36 % at
+       ss and -40 C, 0.78 % at ff, 0.665 V and 125 C, 0.50 % at ff with R
+       and C at 1.2. The current falls 8 to 15 % at the bottom of the window
+       against its middle (worst at ss, code 255). Leakage with pump_en low
+       at most 2.14 nA (ss, code 255, 0.515 V). Block deck runs
+       /work/runs/pump/cp-tt, cp-ss, cp-ff, cp-ss-cold, cp-ff-hot and
+       cp-ff-rc12. At ss with R and C at 0.8 one transient (code 136, 0.515 V)
+       stalled in the pump-off window in both attempts (runs cp-ss-rc08 and
+       cp-ss-rc08b, the second with 21 ps edges), so the deck fails there;
+       its other points give 4.47 % and 2.16 nA.
+       Static phase error over 20 seeds of mismatch at the bound table's
+       pump codes (90, 92 and 110) and three control voltages, with the PFD
+       above (mismatch bench): at most 6.09 ps at tt (seed 16, code 90, 0.55 V,
+       run /work/runs/pump/mm-tt) and 10.46 ps at ss (seed 4, code 90,
+       0.515 V, run mm-ss2). At ff the bench passed its 30 minutes after 11
+       of 20 seeds, whose worst point was 5.51 ps (seed 7, code 90, 0.585 V,
+       run mm-ff). Leakage with the pump off at most 0.59 nA at tt and
+       1.13 nA at ss over the seeds.
    * - ``loop_filter``
      - R, C = 17 pF and C3 = C/11, R of 3, 4, 5 or 6 kOhm by the damping
        code through transmission gates, preset switch of long RVT devices.

@@ -46,7 +46,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | Transistor run: fed-back frequency against 4 GHz (%) | within 0.02 | 0.0064 | 0.0119 | 0.0084 | loop bench, transistor run | schematic |
 | power: supply power at 4 GHz with the 20 fF tile load (mW) | at most 13 (tt) | 1.75 | 1.53 | 2.10 | loop bench, transistor run | schematic |
 | model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 3.12 | 2.25 | 3.79 | loop bench, phase step | model and schematic |
-| static_phase_error_mismatch: worst of 20 seeds at three vctrl (ps) | at most 20 | 10.2 | 14.7 | 19.995 | mismatch bench | schematic |
+| static_phase_error_mismatch: worst of 20 seeds at three vctrl and the bound pump codes (ps) | at most 20 | 6.09 | 10.46 | none (5.51 over 11 of 20 seeds, time-out) | mismatch bench | schematic |
 | phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 47.6 | 45.01 | 45.01 | model | model |
 | bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 7.00 to 11.6 | 6.39 to 10.3 | 5.32 to 11.9 | model | model |
 | jitter: 100 kHz to 125 MHz at 4 GHz, worst reachable code (ps rms, estimate) | at most 5 | 10.4 | 10.5 | 13.7 | model | model |
@@ -66,7 +66,7 @@ Where the runs came from:
 
 - Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` (runs vi3/ring_tt, ring_ss, ring_ff and their passive crossings), on the V-to-I as committed except that the offset legs' switches were still LVT. They are RVT now, which moves one seed's full scale by about 3 % and the nominal ring very little; the sign-off runs the bench again.
 - Loop bench: `signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits (runs int/loop2_tt, loop2_ss and loop2_ff). The model agreement is the bench's own `step_error_pct`.
-- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C` in a whole sign-off on a clean clone at e307f02, whose bias, PFD, pump and filter are those committed.
+- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs /work/runs/pump/mm-tt, mm-ss2 and mm-ff), at pump codes 90, 92 and 110. The model rows above were evaluated on the table before this one.
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs signoff/model-tt, model-ss, model-ff and model-ss-rc08, the last at ss with R and C at 0.8), from which `make bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation. The warming case comes from the model-tt run itself, on the table before this one.
 - Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`.
 
@@ -154,7 +154,7 @@ of the two responses over the ten cycles, as a share of the step.
 |---|---|---|
 | `ring` | both ends of all 16 bands with vctrl at vref (`benches/oscillator.sp`), and the control window at the middle band | `f_low_ghz`, `f_high_ghz`, `overlap_min_pct`, `window_*` |
 | `model` | the characterisation decks in `benches/characterise/` (the groups that do not depend on each other side by side, one thread each ngspice run), then the linearised loop and the event-driven model around the Verilated `pll_ctrl` at N = 8 to 16 | `pm_min_deg`, `bw_min_mhz`, `bw_max_mhz`, `jitter_rms_ps`, `nstep_*`, `cal_*`, `case_*` |
-| `mismatch` | 20 fixed seeds of delvtrand on the bias, PFD, pump and filter; the phase at which the pump's net charge a cycle is zero, at three control voltages | `spe_max_ps`, `leak_max_na` |
+| `mismatch` | 20 fixed seeds of delvtrand on the bias, PFD, pump and filter; the phase at which the pump's net charge a cycle is zero, at three control voltages and at every pump code at the edges of `rtl/pll_bounds.svh` (the lowest and highest of each set at N = 16, the lowest at N = 8); a search that does not settle to 0.25 ps fails | `spe_max_ps` with the code, seed and vctrl that gave it, `leak_max_na` (not at wire_scale 2), `cpu_s` |
 | `comparator` | 20 fixed seeds on the comparator; the untrimmed offset, the trim code that the logic's search takes and the residual | `offset_sigma_mv`, `residual_max_mv`, `search_step_move_pct` |
 | `vi` | the V-to-I's offset steps and DNL over 20 seeds, the ring's move for 10 mV on vdd at 10 MHz, and the drift at fixed codes from -40 to 125 C | `offset_step_pct`, `supply_move_pct`, `temp_drift_pct` |
 | `sample_delay` | the block deck `benches/sample_delay.sp` over all 32 codes | `range_ps`, `step_min_ps` |
