@@ -46,6 +46,7 @@ With this pump and the bound table from the tt, ss and ff characterisations (pum
 | Corner | spe_max_ps | Worst point | Mean (ps) | Sigma (ps) | leak_max_na | cpu_s | Run |
 |---|---|---|---|---|---|---|---|
 | tt | 6.09 | seed 16, code 90, 0.55 V | 0.48 | 2.02 | 0.59 | 1191 | /work/runs/pump/mm-tt |
+| tt, wire_scale 2 | 6.71 | seed 16, code 90, 0.55 V | | | not run | 1011 | /work/runs/pump/mm-tt-w2 |
 | ss | 10.46 | seed 4, code 90, 0.515 V | 1.13 | 2.95 | 1.13 | 1194 | /work/runs/pump/mm-ss2 |
 | ff | none, 5.51 over 11 seeds | seed 7, code 90, 0.585 V | 0.15 | 1.75 | 1.52 | 1665 at the time-out | /work/runs/pump/mm-ff |
 
