@@ -506,26 +506,186 @@ TEST_CASE("code figures take the worst corner whichever order the corners come i
     }
 }
 
-TEST_CASE("corners taken as they stand bound only themselves, and never narrower than with derived crossings") {
+TEST_CASE("corners taken as they stand bound only themselves, and allow every code that derived crossings allow") {
     const auto corners = three_corners();
     const BoundTable given = bound_table(corners, Window{}, false);
-    const BoundTable derived = bound_table(corners, Window{}, true);
     const int speed = speed_class(corners[0]);
-    auto area = [](const Bound& bound) {
-        return bound.empty() ? 0 : (bound.icp16_max - bound.icp16_min + 1) * (bound.gain_max - bound.gain_min + 1);
-    };
-    bool wider = false;
     for (int zeta = 0; zeta < damping_codes; ++zeta) {
         const Bound& bound = given[zeta][speed];
-        check::require(area(bound) >= area(derived[zeta][speed]), "zeta " + std::to_string(zeta) + " no narrower");
-        if (area(bound) > area(derived[zeta][speed])) wider = true;
         if (bound.empty()) continue;
         for (int icp16 : {bound.icp16_min, bound.icp16_max})
             for (int gain : {bound.gain_min, bound.gain_max})
                 check::require(code_figures(corners, zeta, icp16, gain, given.pump_scale).meets(Window{}),
                                "corner code meets the window at the given corners");
     }
-    check::require(wider, "dropping the derived crossings widens some set");
+
+    // The derived crossings add members, so they can only take codes away
+    std::vector<Parameters> derived;
+    for (const auto& corner : corners)
+        for (double r : {0.8, 1.0, 1.2})
+            for (double c : {0.8, 1.0, 1.2}) {
+                Parameters member = at_passives(corner, r, c);
+                if (speed_class(member) == speed) derived.push_back(member);
+            }
+    const CodeMap as_given = code_map(corners, 1, Window{}, given.pump_scale);
+    const CodeMap crossed = code_map(derived, 1, Window{}, given.pump_scale);
+    int only_given = 0;
+    for (int icp16 = 0; icp16 < dac_codes; ++icp16)
+        for (int gain = 0; gain < dac_codes; ++gain) {
+            check::require(!crossed.allowed[icp16][gain] || as_given.allowed[icp16][gain],
+                           "a code allowed with the crossings is allowed without them");
+            if (as_given.allowed[icp16][gain] && !crossed.allowed[icp16][gain]) ++only_given;
+        }
+    check::require(only_given > 0, "dropping the derived crossings allows more codes");
+}
+
+namespace {
+
+// Allowed codes where icp16 * gain lies in [low, high], the log strength their product
+CodeMap product_band(double low, double high, int least_gain = 1, int least_icp16 = 1) {
+    CodeMap map;
+    map.allowed.assign(dac_codes, std::vector<char>(dac_codes, 0));
+    map.log_strength.assign(dac_codes, std::vector<double>(dac_codes, -1e300));
+    for (int icp16 = 1; icp16 < dac_codes; ++icp16)
+        for (int gain = 1; gain < dac_codes; ++gain) {
+            const double product = static_cast<double>(icp16) * gain;
+            map.log_strength[icp16][gain] = std::log(product);
+            map.allowed[icp16][gain] = product >= low && product <= high && gain >= least_gain && icp16 >= least_icp16;
+        }
+    return map;
+}
+
+// A code of the first-cut corner at zeta 1 whose least bandwidth over N lies
+// just above 5 MHz, with margin to spare
+struct EdgeCode {
+    int icp16 = -1, gain = -1;
+};
+
+EdgeCode code_near_low_bandwidth(const Parameters& corner) {
+    for (int icp16 = 20; icp16 < dac_codes; ++icp16)
+        for (int gain = 0; gain < dac_codes; ++gain) {
+            const CodeFigures figures = code_figures({corner}, 1, icp16, gain, ratio_pump_scale);
+            if (figures.bandwidth_min_hz >= 5.0e6 && figures.bandwidth_min_hz < 5.05e6 &&
+                figures.phase_margin_min_deg > 46 && figures.bandwidth_max_hz < 11e6)
+                return {icp16, gain};
+        }
+    return {};
+}
+
+}  // namespace
+
+TEST_CASE("the kept set has the most pump current, then the least gain, and the widest span less one step") {
+    // Codes with 4000 <= icp16 * gain <= 10000: the widest span is 2.5, and
+    // 255 * 16 = 4080 to 255 * 38 = 9690 keeps 2.375 of it, over 2.5 / 1.06
+    const Bound bound = chosen_bound(product_band(4000, 10000));
+    check::require(bound.icp16_min == 255 && bound.icp16_max == 255 && bound.gain_min == 16 && bound.gain_max == 38,
+                   "icp16 " + std::to_string(bound.icp16_min) + ".." + std::to_string(bound.icp16_max) + ", gain " +
+                       std::to_string(bound.gain_min) + ".." + std::to_string(bound.gain_max) +
+                       ", expected 255..255 and 16..38");
+}
+
+TEST_CASE("with the low gains taken away the kept set spans the pump codes instead") {
+    // Gains from 100 only: 42 * 100 = 4200 to 100 * 100 = 10000 spans 2.38,
+    // and 43 * 100 would leave 2.33, under 2.5 / 1.06
+    const Bound bound = chosen_bound(product_band(4000, 10000, 100));
+    check::require(bound.icp16_min == 42 && bound.icp16_max == 100 && bound.gain_min == 100 && bound.gain_max == 100,
+                   "icp16 " + std::to_string(bound.icp16_min) + ".." + std::to_string(bound.icp16_max) + ", gain " +
+                       std::to_string(bound.gain_min) + ".." + std::to_string(bound.gain_max) +
+                       ", expected 42..100 and 100..100");
+    check::require(chosen_bound(product_band(20000, 10000)).empty(), "no allowed code gives an empty set");
+}
+
+TEST_CASE("the shared pump range has the highest lowest code at which every set keeps the least room") {
+    // Alone, the full band shares 255 with gains 16 to 39. With gains from
+    // 100 only, a run over icp16 66 to 100 spans 100 * 100 / (66 * 100) =
+    // 1.52, while 67 leaves 1.49, under 1.5; the full band then runs 61 to
+    // 100 over it
+    const PumpRange alone = shared_pump_range({product_band(4000, 10000)});
+    check::require(alone.low == 255 && alone.high == 255, "one set alone shares 255");
+    for (const auto& maps : {std::vector<CodeMap>{product_band(4000, 10000), product_band(4000, 10000, 100)},
+                             std::vector<CodeMap>{product_band(4000, 10000, 100), product_band(4000, 10000)}}) {
+        const PumpRange shared = shared_pump_range(maps);
+        check::require(shared.low == 66 && shared.high == 100,
+                       "two sets share 66 to 100, got " + std::to_string(shared.low) + " to " + std::to_string(shared.high));
+    }
+    const PumpRange none = shared_pump_range({product_band(4000, 10000, 100), product_band(4000, 10000, 1, 200)});
+    check::require(none.low == -1 && none.high == -1, "sets with no code in common share none");
+    const PumpRange skip = shared_pump_range({product_band(20000, 10000), product_band(9000, 10000), product_band(4000, 10000)});
+    check::require(skip.low == 255, "a set with no code or too little room does not hold the others back");
+    check::throws([] { shared_pump_range({product_band(4000, 10000)}, 0.5); }, "a least room under 1");
+}
+
+TEST_CASE("every set of a table takes the shared pump range, and its corners meet the guarded window") {
+    const auto corners = three_corners();
+    const Window window = guarded(Window{}, GuardBand{});
+    const BoundTable table = bound_table(corners, window, false);
+    const int speed = speed_class(corners[0]);
+    int low = -1, high = -1, nonempty = 0;
+    for (int zeta = 0; zeta < damping_codes; ++zeta) {
+        const Bound& bound = table[zeta][speed];
+        if (bound.empty()) continue;
+        ++nonempty;
+        if (low < 0) low = bound.icp16_min, high = bound.icp16_max;
+        check::require(bound.icp16_min == low && bound.icp16_max == high, "the same pump codes in every set");
+        for (int icp16 : {low, high})
+            for (int gain : {bound.gain_min, bound.gain_max})
+                check::require(code_figures(corners, zeta, icp16, gain, table.pump_scale).meets(window),
+                               "corner code " + std::to_string(icp16) + ", " + std::to_string(gain) + " at zeta " +
+                                   std::to_string(zeta));
+    }
+    check::require(nonempty >= 2, "two damping codes or more hold codes");
+}
+
+TEST_CASE("the guard band cuts a code that lies just inside the bandwidth limit") {
+    const Parameters corner = testing::first_cut();
+    const EdgeCode code = code_near_low_bandwidth(corner);
+    check::require(code.icp16 >= 0, "a code just above 5 MHz exists");
+    const CodeMap plain = code_map({corner}, 1, Window{}, ratio_pump_scale);
+    const CodeMap guard = code_map({corner}, 1, guarded(Window{}, GuardBand{}), ratio_pump_scale);
+    check::require(plain.allowed[code.icp16][code.gain], "allowed without a guard band");
+    check::require(!guard.allowed[code.icp16][code.gain], "cut by 2 % of fc");
+    const Window window = guarded(Window{}, GuardBand{0.5, 0.02});
+    check::near(window.phase_margin_min_deg, 45.5, 1e-12, "margin limit");
+    check::near(window.bandwidth_min_hz, 5.1e6, 1e-3, "low bandwidth limit");
+    check::near(window.bandwidth_max_hz, 11.76e6, 1e-3, "high bandwidth limit");
+}
+
+TEST_CASE("the guard band is twice the largest spread on each axis, never under its floor") {
+    const GuardBand wide = guard_from_spread({{0.1, 0.005}, {0.4, 0.015}});
+    check::near(wide.margin_deg, 0.8, 1e-12, "margin from the second pair");
+    check::near(wide.bandwidth_fraction, 0.03, 1e-12, "bandwidth from the second pair");
+    const GuardBand wide_reversed = guard_from_spread({{0.4, 0.015}, {0.1, 0.005}});
+    check::near(wide_reversed.margin_deg, 0.8, 1e-12, "margin, pairs reversed");
+    check::near(wide_reversed.bandwidth_fraction, 0.03, 1e-12, "bandwidth, pairs reversed");
+    const GuardBand floor = guard_from_spread({{0.1, 0.003}});
+    check::near(floor.margin_deg, 0.5, 1e-12, "margin floor");
+    check::near(floor.bandwidth_fraction, 0.02, 1e-12, "bandwidth floor");
+}
+
+TEST_CASE("a characterisation with 3 % more oscillator gain spreads the bandwidth by about 3 %") {
+    const Parameters corner = testing::first_cut();
+    Parameters faster = corner;
+    for (auto& conductance : faster.gain_transconductance_a_per_v) conductance *= 1.03;
+    const BoundTable table = bound_table({corner}, guarded(Window{}, GuardBand{}), false);
+    const GuardBand spread = figure_spread(corner, faster, table);
+    check::require(spread.bandwidth_fraction > 0.02 && spread.bandwidth_fraction < 0.04,
+                   "bandwidth spread " + check::format(spread.bandwidth_fraction));
+    const GuardBand same = figure_spread(corner, corner, table);
+    check::near(same.margin_deg, 0, 1e-12, "no spread in margin against itself");
+    check::near(same.bandwidth_fraction, 0, 1e-12, "no spread in bandwidth against itself");
+}
+
+TEST_CASE("refused inputs: a negative or garbled guard, a spread with nothing to compare, a broken code map") {
+    check::throws([] { guarded(Window{}, GuardBand{-0.1, 0.02}); }, "negative margin guard");
+    check::throws([] { guarded(Window{}, GuardBand{0.5, 0.6}); }, "guard over half the bandwidth");
+    check::throws([] { guard_from_spread({{NAN, 0.01}}); }, "spread that is not a number");
+    check::throws([] { guard_from_spread({{0.1, -0.01}}); }, "negative spread");
+    const Parameters corner = testing::first_cut();
+    check::throws([&] { figure_spread(corner, corner, BoundTable{}); }, "a table with every set empty");
+    check::throws([] { chosen_bound(CodeMap{}); }, "empty code map");
+    CodeMap uneven = product_band(4000, 10000);
+    uneven.log_strength.pop_back();
+    check::throws([&] { chosen_bound(uneven); }, "tables of unequal size");
 }
 
 TEST_CASE("the ring's noise near multiples of the reference is its free-running noise, without the sampled gain's poles") {
