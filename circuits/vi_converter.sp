@@ -252,17 +252,20 @@ Rload_ctrl load_ctrl_source vdd {1.65k*res_scale}
 Nmp_load_ref pair_ref pair_ref load_ref_source vdd pmos_lvt l=40n nfin=48
 Rload_ref load_ref_source vdd {1.65k*res_scale}
 
-* Degeneration conductance of 0.7 uS a gain step
+* Degeneration conductance of 0.175 uS a gain step
+* A quarter of the first design's 0.7 uS, so that the gains the search bounds keep (2 to 3 GHz/V)
+* sit in the middle of the 8-bit code rather than at codes 7 to 47. The switches keep their
+* first widths, so their on-resistance is now under 2 % of each resistor.
 * The tails and input devices alone give the lowest gain.
 * No current flows in it at vctrl = vref, so a gain step leaves the ring alone there
-Xgain0 source_ctrl source_ref gain0 vss vi_converter_degen resistance=1.4286meg width=1
-Xgain1 source_ctrl source_ref gain1 vss vi_converter_degen resistance=714.3k width=1
-Xgain2 source_ctrl source_ref gain2 vss vi_converter_degen resistance=357.1k width=1
-Xgain3 source_ctrl source_ref gain3 vss vi_converter_degen resistance=178.6k width=1
-Xgain4 source_ctrl source_ref gain4 vss vi_converter_degen resistance=89.29k width=1
-Xgain5 source_ctrl source_ref gain5 vss vi_converter_degen resistance=44.64k width=2
-Xgain6 source_ctrl source_ref gain6 vss vi_converter_degen resistance=22.32k width=4
-Xgain7 source_ctrl source_ref gain7 vss vi_converter_degen resistance=11.16k width=8
+Xgain0 source_ctrl source_ref gain0 vss vi_converter_degen resistance=5.714meg width=1
+Xgain1 source_ctrl source_ref gain1 vss vi_converter_degen resistance=2.857meg width=1
+Xgain2 source_ctrl source_ref gain2 vss vi_converter_degen resistance=1.4286meg width=1
+Xgain3 source_ctrl source_ref gain3 vss vi_converter_degen resistance=714.3k width=1
+Xgain4 source_ctrl source_ref gain4 vss vi_converter_degen resistance=357.1k width=1
+Xgain5 source_ctrl source_ref gain5 vss vi_converter_degen resistance=178.6k width=2
+Xgain6 source_ctrl source_ref gain6 vss vi_converter_degen resistance=89.29k width=4
+Xgain7 source_ctrl source_ref gain7 vss vi_converter_degen resistance=44.64k width=8
 
 * Sum the DAC and pair currents into the NMOS bias diode
 * DAC copied at 4/3
@@ -360,7 +363,7 @@ Cwire middle vss {0.15f*wire_scale}
 
 * Switched gain conductance
 .subckt vi_converter_degen a b enable vss resistance=100k width=1
-* Switch width keeps its on-resistance near 5 % of the resistor
+* Switch width kept its on-resistance near 5 % of the first design's resistors, a quarter of these
 Nmn_switch a enable middle vss nmos_lvt l=20n nfin={width}
 Rdegen middle b {resistance*res_scale}
 

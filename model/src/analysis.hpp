@@ -227,7 +227,11 @@ GuardBand guard_from_spread(const std::vector<GuardBand>& spreads, const GuardBa
 struct PumpRange {
     int low = -1, high = -1;
 };
-PumpRange shared_pump_range(const std::vector<CodeMap>& maps, double least_room = 1.5);
+// Least room a set leaves the search, as a ratio of bandwidth: about six and
+// a half search steps of 6 %. At 1.5 the sets of the rescaled V-to-I shared
+// no pump range (doc/failures/model-bound-shared-range.md).
+constexpr double search_room = 1.45;
+PumpRange shared_pump_range(const std::vector<CodeMap>& maps, double least_room = search_room);
 
 // The whole table. Every corner is crossed with its passives at 0.8, 1 and
 // 1.2, and each crossing enters the class of the band it finds at N = 16. A
@@ -242,7 +246,7 @@ PumpRange shared_pump_range(const std::vector<CodeMap>& maps, double least_room 
 // `least_room` in bandwidth is left empty, because it would give the
 // search almost no room and pin the shared range.
 BoundTable bound_table(const std::vector<Parameters>& corners, const Window& window, bool derive_crossings = true,
-                       double move = 0.06, double least_room = 1.5);
+                       double move = 0.06, double least_room = search_room);
 
 // First search step on each axis: the codes that move fc at N = 16 by
 // `move` (0.06 for 6 %) at the middle of each non-empty set of a corner's

@@ -598,15 +598,20 @@ TEST_CASE("with the low gains taken away the kept set spans the pump codes inste
 TEST_CASE("the shared pump range has the highest lowest code at which every set keeps the least room") {
     // Alone, the full band shares 255 with gains 16 to 39. With gains from
     // 100 only, a run over icp16 66 to 100 spans 100 * 100 / (66 * 100) =
-    // 1.52, while 67 leaves 1.49, under 1.5; the full band then runs 61 to
-    // 100 over it
+    // 1.52, while 67 leaves 1.49, under a room of 1.5; the full band then
+    // runs 61 to 100 over it
     const PumpRange alone = shared_pump_range({product_band(4000, 10000)});
     check::require(alone.low == 255 && alone.high == 255, "one set alone shares 255");
     for (const auto& maps : {std::vector<CodeMap>{product_band(4000, 10000), product_band(4000, 10000, 100)},
                              std::vector<CodeMap>{product_band(4000, 10000, 100), product_band(4000, 10000)}}) {
-        const PumpRange shared = shared_pump_range(maps);
+        const PumpRange shared = shared_pump_range(maps, 1.5);
         check::require(shared.low == 66 && shared.high == 100,
                        "two sets share 66 to 100, got " + std::to_string(shared.low) + " to " + std::to_string(shared.high));
+        // Check the default room of 1.45: 68 spans 1.47, 69 leaves 1.449
+        const PumpRange by_default = shared_pump_range(maps);
+        check::require(by_default.low == 68 && by_default.high == 100, "with the default room two sets share 68 to 100, got " +
+                                                                            std::to_string(by_default.low) + " to " +
+                                                                            std::to_string(by_default.high));
     }
     const PumpRange none = shared_pump_range({product_band(4000, 10000, 100), product_band(4000, 10000, 1, 200)});
     check::require(none.low == -1 && none.high == -1, "sets with no code in common share none");

@@ -36,7 +36,7 @@ s(N) = 128 · (N / 16) · Kvco(16) / Kvco(N).
 
 `rtl/pll_bounds.svh` holds the pump scale and, for each damping code and speed class, a set of (icp16, gain) codes whose every member lies inside the rows' limits less a guard band at every N, over the characterised corners crossed with R and C at 0.8, 1 and 1.2 of nominal. Each crossing falls into the class of the band it finds at 4 GHz, and a class that no crossing lands in takes the crossings of its nearest classes on both sides. An empty set has MIN above MAX.
 
-Of the allowed codes, the generator keeps those with the most pump current and the least oscillator gain, because a fixed charge error goes as 1/Icp and the V-to-I's and the resistor's noise reach the output as Kvco squared. At a given bandwidth the two go together. Every set shares one range of icp16 codes, the range with the highest lowest code over which each set still has a run of allowed gains that spans at least 1.5 in bandwidth (about seven search steps of 6 %), and each set takes the widest such run. The loop then reaches only a few pump codes, which the mismatch bench measures. A set whose widest rectangle spans less than 1.5 is left empty, because it would give the search little room and pin the shared range. Where no range serves every set, each set keeps its own rectangle (`chosen_bound`): the most pump current at its lowest code, then the least gain, among the rectangles that leave its widest span less one search step. doc/failures/model-bound-code-choice.md has the rules that were tried first.
+Of the allowed codes, the generator keeps those with the most pump current and the least oscillator gain, because a fixed charge error goes as 1/Icp and the V-to-I's and the resistor's noise reach the output as Kvco squared. At a given bandwidth the two go together. Every set shares one range of icp16 codes, the range with the highest lowest code over which each set still has a run of allowed gains that spans at least 1.45 in bandwidth (`search_room`, about six and a half search steps of 6 %), and each set takes the widest such run. The loop then reaches only a few pump codes, which the mismatch bench measures. A set whose widest rectangle spans less than that room is left empty, because it would give the search little room and pin the shared range. Where no range serves every set, each set keeps its own rectangle (`chosen_bound`): the most pump current at its lowest code, then the least gain, among the rectangles that leave its widest span less one search step. doc/failures/model-bound-code-choice.md has the rules that were tried first.
 
 The guard band keeps every code at least 0.5 deg above 45 deg and 2 % of fc inside 5 to 12 MHz, and more where the characterisation itself moves the figures by more. It is sized from pairs of model bench runs of one corner that differ only in simulator accuracy (reltol tightened from 1e-3 to 3e-4): over the corner codes of the table's sets at every N, the generator takes the largest difference of phase margin and of fc between the runs of each pair, doubles it, and widens the band until it covers that figure. The include's header gives the band and the runs it came from.
 
@@ -57,7 +57,7 @@ make -j2 all
 
 The derived crossings are a poor stand-in for characterised ones. The model bench at ss with R and C at 0.8 (build/model-part/model-ss-rc08, schematic) found band 10 at 4 GHz, where the crossing derived from the earlier ss run puts band 3, because the bias currents do not follow 1/R as the derivation assumes (doc/failures/model-crossing-scale.md). The include names the generator and every parameter file with the run that wrote it. Because the model bench judges its rows against the include it reads at start, you must run it again after a new table to get figures for that table. For a quick look without ngspice, `build/bin/pll_model rtl/pll_bounds.svh PARAMETERS.txt` runs the same rows from a written file in about 90 s.
 
-The committed table comes from the model bench at tt, ss and ff (runs /work/runs/pump/model-tt, model-ss and model-ff, schematic characterisation), each crossed with R and C at 0.8, 1 and 1.2. tt and ff characterised the pump before its switches were cut to a quarter (doc/failures/charge_pump-static-phase-error-mismatch.md), ss after it. Every non-empty set holds icp16 92 to 110: 92 to 111 uA at tt, 78 to 93 uA at ss and 113 to 135 uA at ff at N = 16, with 1.05 to 3.82 GHz/V over the corners. Zeta 0 is empty in classes 0 to 2 and zeta 2 and 3 in class 3, where the widest rectangle spans less than 1.5. The guard band is the least allowed, 0.5 deg and 2 % of fc: the model bench at ss with reltol at 3e-4 (run /work/runs/pump/model-ss-reltol3) moved the phase margin by at most 0.031 deg and fc by at most 0.19 % against the plain ss run over the table's corner codes at every N, so twice that stays under the floor. The run at ss with R and C at 0.8 was not made for this table. The accuracy runs with reltol at 1e-4 did not finish: at tt the bench passed its minutes in the warming case (run /work/runs/pump/model-tt-reltol), and at ff the V-to-I's DC sweep reached no operating point at any node shunt (/work/runs/pump/model-ff-reltol). This table is generated from today's circuits so that the mismatch bench has bound codes to read. Generate it again once the V-to-I's gain code has been rescaled, because the shared range is set by the coarse gain steps near gain 0.
+The committed table comes from the model bench at tt, ss and ff and at ss with R and C at 0.8 (runs /work/runs/model-tt, model-ss, model-ff and model-ss-rc08, schematic characterisation, on the V-to-I with its gain step cut to a quarter), the first three each crossed with R and C at 0.8, 1 and 1.2. Every set holds icp16 80 to 103: 80 to 103 uA at tt, 67 to 87 uA at ss and 98 to 126 uA at ff at N = 16, with gains 30 to 189 and 1.2 to 4.0 GHz/V over the corners (the generator's own lines, which give each corner's set). At a search room of 1.5 no range served every set (doc/failures/model-bound-shared-range.md). The guard band is the least allowed, 0.5 deg and 2 % of fc; the pair of runs that sizes it is named in the table's header.
 
 ## Noise
 
@@ -79,7 +79,7 @@ The reference path enters as timing noise at the PFD, S_t(f) = white + flicker /
 
 A noise in continuous time (ring, resistor, supply ripple) reaches the output as 1 - Gc / (1 + Ge), and a timing noise at the edges (pump, reference path) as Gc / (1 + Ge), where Gc is the continuous gain and Ge the edge-sampled one. Below fref / 2 these are the usual 1 / (1 + G) and G / (1 + G) but for the aliases, and above it they keep the sampled gain's poles at multiples of fref out of the plot.
 
-`jitter_rms_ps` integrates 100 kHz to 125 MHz at the reachable code with the most jitter, and the model bench prints each source's share of it there as progress lines. In the model bench run model-tt, with the rows taken again by `pll_model` on its parameters, the estimate is 8.52 ps at zeta 3, icp16 13, gain 183 (fc 7.36 MHz). Of its power the ring's shared bias takes 92.9 %, the loop resistor 4.6 %, the ring's own stage devices 1.9 %, the pump 0.4 % and the reference path 0.2 %. `doc/phase_noise_tt.png` shows the sources at that code. The estimate refuses a set whose pump or reference path is not characterised. `make phase-noise-plot` draws `doc/phase_noise_tt.png` by source. Give it the parameters in PARAMETERS, the run's name in RUN and the code in PLOT_CODE (zeta, icp16, gain).
+`jitter_rms_ps` integrates 100 kHz to 125 MHz at the reachable code with the most jitter, and the model bench prints each source's share of it there as progress lines. On the characterisation of the model bench run /work/runs/model-tt, with the rows taken by `pll_model` on the committed table, the estimate is 7.78 ps at zeta 3, icp16 80, gain 78 (fc 8.04 MHz). Of its power the ring's shared bias takes 97.0 %, the ring's own stage devices 2.1 %, the pump 0.5 %, the loop resistor 0.2 % and the reference path 0.2 %. `doc/phase_noise_tt.png` shows the sources at that code. The estimate refuses a set whose pump or reference path is not characterised. `make phase-noise-plot` draws `doc/phase_noise_tt.png` by source. Give it the parameters in PARAMETERS, the run's name in RUN and the code in PLOT_CODE (zeta, icp16, gain).
 
 ## Event-driven model
 
