@@ -61,60 +61,65 @@ oscillator and dividers of the settling run behavioural and fitted).
      - ss
      - ff
      - Run
-   * - Band, offset and pump code found for 4 GHz
-     - 12, 220, 44
-     - 14, 210, 51
-     - 10, 229, 42
-     - oscillator runs
+   * - Band and offset found for 4 GHz; zeta, icp16 and gain from the bound table
+     - 12, 220; 0, 80, 152
+     - 14, 210; 0, 80, 152
+     - 10, 229; 0, 80, 105
+     - oscillator runs, bound table
    * - Oscillator gain on the loop deck (GHz/V)
-     - 4.97
-     - 3.55
-     - 6.58
+     - 2.02
+     - 1.54
+     - 1.85
      - pump-off passes
    * - vctrl for 4 GHz on the loop deck (V)
-     - 0.3512
-     - 0.3336
-     - 0.3689
+     - 0.3523
+     - 0.3345
+     - 0.3709
      - pump-off passes
    * - Static phase error (ps)
-     - 0.46
-     - 0.66
-     - 0.003
+     - 1.25
+     - 3.70
+     - 0.74
      - settling
    * - Spread of the last 25 errors about their mean (ps)
-     - 0.62
-     - 1.49
-     - 0.08
+     - 1.60
+     - 0.87
+     - 1.05
      - settling
    * - Largest departure from the static error, ten cycles (ps)
-     - 3.04
-     - 4.31
-     - 3.25
+     - 2.04
+     - 3.16
+     - 0.22
      - transistors
    * - Fed-back frequency against 4 GHz (%)
-     - 0.0064
-     - 0.0119
-     - 0.0084
+     - 0.0056
+     - 0.0087
+     - 0.0002
      - transistors
    * - Power at 4 GHz with the 20 fF tile load (mW)
-     - 1.75
-     - 1.53
-     - 2.10
+     - 1.77
+     - 1.55
+     - 2.13
      - transistors
-   * - Phase step: peak and control excursion (ps, mV)
-     - 20.0, 0.53
-     - 20.0, 0.87
-     - 20.0, 0.77
+   * - Phase step of 20 ps: peak (ps), cycles to half, vctrl move (mV, floor 0.3)
+     - 19.86, 7, 1.01
+     - 20.01, 10, 0.96
+     - 19.95, 6, 1.16
      - phase step
    * - Phase step: model against transistors (%)
-     - 3.12
-     - 2.25
-     - 3.79
+     - 3.42
+     - 8.61
+     - 1.36
      - phase step and model
 
-These come from the runs int/loop2_tt, loop2_ss and loop2_ff, on the
-committed circuits. The plot below is from an earlier settling run at tt, made
-before the V-to-I and PFD changes of this release.
+These come from the loop bench runs /work/runs/loop-tt, loop-ss and loop-ff
+(``signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0``, on the
+committed circuits and bound table). The bench takes the weakest code of the
+bound table's set for its band: the least pump current, then the least gain.
+At ss the step needs all ten of its cycles to halve, because the oscillator
+gain there is about half what the model's characterisation gives
+(``doc/failures/model-kvco-against-deck.md``). The plot below is the settling
+run of loop-tt.
 
 .. image:: lock_tt.png
 
@@ -183,13 +188,12 @@ Blocks
        cp-ss-rc08b, the second with 21 ps edges), so the deck fails there;
        its other points give 4.47 % and 2.16 nA.
        Static phase error over 20 seeds of mismatch at the bound table's
-       pump codes (90, 92 and 110) and three control voltages, with the PFD
-       above (mismatch bench): at most 6.09 ps at tt (seed 16, code 90, 0.55 V,
-       run /work/runs/pump/mm-tt) and 10.46 ps at ss (seed 4, code 90,
-       0.515 V, run mm-ss2). At ff the bench passed its 30 minutes after 11
-       of 20 seeds, whose worst point was 5.51 ps (seed 7, code 90, 0.585 V,
-       run mm-ff). Leakage with the pump off at most 0.59 nA at tt and
-       1.13 nA at ss over the seeds.
+       pump codes (79 at N = 8, 80 and 103 at N = 16) and three control
+       voltages, with the PFD above (mismatch bench, runs /work/runs/mm2-tt,
+       mm2-ss and mm2-ff): at most 6.65 ps at tt (seed 16, code 79, 0.55 V),
+       11.18 ps at ss (seed 4, code 80, 0.515 V) and 7.74 ps at ff (seed 7,
+       code 79, 0.585 V). Leakage with the pump off at most 0.58, 1.05 and
+       1.11 nA over the seeds.
    * - ``loop_filter``
      - R, C = 17 pF and C3 = C/11, R of 3, 4, 5 or 6 kOhm by the damping
        code through transmission gates, preset switch of long RVT devices.
@@ -202,22 +206,23 @@ Blocks
        ring's frequency does not follow the supply. Sixteen
        thermometer-decoded cells 10 % apart copy it. The offset is eight
        binary resistor legs across half of vdd, held by a small amplifier,
-       through a 125 kOhm and 1.28 pF pole (1 MHz) that fast_settle shorts. A degenerated pair adds the gain
-       code's share of vctrl - vref. The output diodes set the ring's
-       starving devices at 10/3 of their current.
-     - Offset step 0.045 to 0.059 % at tt (bands 15, 8 and 0). Under 20
-       seeds of mismatch the offset DAC is monotonic in every seed that
-       converged, with a worst DNL of 1.17 LSB at tt, 0.83 at ss and 1.52
-       at ff. One seed's sweeps do not converge at tt and one at ff, so the
-       bench fails there. The code-0 current at band 8 spans 0.29 to 2.21
-       of nominal at tt. The ring moves 0.043, 0.048 and 0.156 % for 10 mV
-       on vdd at 10 MHz (vctrl at vref) and 3.19, 3.98 and 2.55 % at fixed
-       codes from -40 to 125 C at tt, ss and ff. V-to-I bench runs
-       int/vi_tt, vi3/vi_ss2 and vi3/vi_ff, schematic. Current noise into a
-       held ring phase 14.9e-15 per Hz of the squared current at 1 MHz and
-       11.6e-15 at 10 MHz (tt, .noise, before the offset legs' switches
-       became RVT). The spread, the drift at tt and ss, the supply move at
-       ff and the two seeds miss the plan.
+       through a 125 kOhm and 1.28 pF pole (1 MHz) that fast_settle shorts.
+       A degenerated pair adds the gain code's share of vctrl - vref, at
+       0.175 uS of degeneration a code. The output diodes set the ring's
+       starving devices at 10/3 of their current. The plan's filter at the
+       last copy of the DC path is not built.
+     - Offset step 0.045 to 0.061 % over bands 15, 8 and 0 at the three
+       corners. Under 20 seeds of mismatch the worst DNL is 1.17 LSB at tt,
+       0.83 at ss and 5.67 at ff, and one seed's sweeps fail at tt and one
+       at ff, so the bench fails there. The code-0 current spreads from 0.31
+       to 2.23 of nominal at band 8 at tt, and at the low band one seed
+       keeps under 1 % of it at tt and ff, where the largest offset step
+       reaches 2.0 and 2.7 % of the ring frequency. The ring moves 0.043,
+       0.048 and 0.156 % for 10 mV on vdd at 10 MHz (vctrl at vref) and
+       3.19, 3.98 and 2.55 % at fixed codes from -40 to 125 C at tt, ss and
+       ff. V-to-I bench runs /work/runs/vi-tt, vi-ss and vi-ff, schematic.
+       The spread, the steps, the drift at tt and ss and the supply move at
+       ff miss the project's rows and stand in ``signoff/pending``.
    * - ``ring``
      - Three current-starved LVT inverters with 40 nm starving devices. Each
        phase is loaded by the drain capacitance of 4000-fin devices held
@@ -258,8 +263,11 @@ Range
 The ring bench measures both ends of all 16 bands with vctrl at vref and the
 gain code at 128, with the real bias block, the output buffer on the 20 fF
 tile load and gate loads for the divider, phase sampler and pump. Every figure
-is from ``signoff sim signoff/pll.toml ring --corner C`` with the crossing's
-``--at`` settings (schematic).
+is from ``signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0``
+with the crossing's ``--at`` settings (schematic, runs /work/runs/ring-tt,
+ring-ss, ring-ff, ring-x-ss-rc08, ring-x-ff-rc12, ring-x-ss-cold and
+ring-x-ff-hot). The corners carry their own passives (R and C at 1.2 at ss
+and 0.8 at ff), and so do the supply and temperature crossings.
 
 .. list-table::
    :header-rows: 1
@@ -270,52 +278,59 @@ is from ``signoff sim signoff/pll.toml ring --corner C`` with the crossing's
      - ff
      - ss, R and C 0.8
      - ff, R and C 1.2
-     - ss, -40 C
+     - ss, 0.665 V, -40 C
      - ff, 0.665 V, 125 C
      - Limit
    * - Lowest frequency, band 0 at offset 0 (GHz)
-     - 1.327 *
-     - 1.245 *
-     - 1.508 *
-     - stops
-     - 0.994 +
-     - 1.179 *
-     - 1.622
+     - 1.270
+     - 1.173
+     - 1.443
+     - 1.557
+     - 0.940
+     - 1.148
+     - 1.525
      - at most 2.0
    * - Highest frequency, band 15 at offset 255 (GHz)
-     - 5.230 *
-     - 4.551 *
-     - 6.208 *
-     - stops
-     - 4.429 +
-     - 4.353 *
-     - 6.111
+     - 5.016
+     - 4.320
+     - 5.957
+     - 5.158
+     - 4.203
+     - 4.226
+     - 5.791
      - at least 4.0
    * - Least overlap of adjacent bands (%)
-     - 34.4 *
-     - 31.3 *
-     - 36.5 *
-     - stops
-     - 38.9 +
-     - 32.2 *
-     - 31.4
+     - 35.0
+     - 33.2
+     - 37.2
+     - 37.5
+     - 40.1
+     - 32.0
+     - 34.3
      - at least 10
    * - Control window at band 8, offset 128 (GHz)
-     - 1.78 to 3.87 *
-     - 1.74 to 3.37 *
-     - 1.97 to 4.63 *
-     - stops
-     - 1.33 to 3.21 +
-     - not measured
-     - 2.31 to 4.43
+     - 2.15 to 3.13
+     - 2.06 to 2.78
+     - 2.34 to 3.65
+     - 2.45 to 3.55
+     - 1.60 to 2.47
+     - 1.74 to 2.70
+     - 2.76 to 3.64
+     - none
+   * - Oscillator gain over that window at gain 128 (GHz/V)
+     - 2.45
+     - 1.95
+     - 3.00
+     - 3.00
+     - 2.01
+     - 2.62
+     - 2.41
      - none
 
-Figures marked * were made with the fixed-current filter at 1 MOhm and 8 pF
-and those marked + with no filter. Both netlists have the same operating
-point as the committed one (250 kOhm, 16 pF) to within the filter
-resistor's gate-leakage drop. At ss with R and C at 0.8 the bench stops at
-the operating point of one code (band 9, offset 0, on the committed
-netlist), which ``signoff/pending`` lists.
+The gain code now moves 0.175 uS of degeneration a step, a quarter of the
+first design's, so the window at gain 128 is narrower than in earlier
+releases; the range rows sit at vctrl = vref, where the gain code carries no
+current.
 
 .. image:: tuning_tt.png
 
@@ -326,18 +341,25 @@ The model bench characterises the blocks at the corner (``benches/characterise/`
 and evaluates the linearised loop over every code inside the search bounds at
 N = 8 to 16, and the event-driven model around the Verilated ``pll_ctrl``.
 Random jitter is an estimate from ``.noise`` densities and the ring's impulse
-sensitivity function.
+sensitivity function. The linearised loop takes the pump's charge at the
+reference edges, as the event-driven model delivers it (for an ideal b = 9
+loop at 8 MHz a zero-order hold would give 47.4 deg and the edges 52.7 deg).
 
 The pump code follows N as icp16 · PUMP_SCALE(N) / 128, where the scale
 carries the ratio of the ring's Kvco at 4 GHz to that at N times the reference
 (``rtl/README.md``). The bound table in ``rtl/pll_bounds.svh`` and the scale
 are generated by ``make bounds`` from the characterisations of the model bench
-runs signoff/model-tt, model-ss and model-ff and of the run model-ss-rc08 at ss
-with R and C at 0.8,
-each crossed with R and C at 0.8, 1 and 1.2 of nominal. The search's first step
-is 1 icp16 code and 24 gain codes, each about 6 % of fc. The figures below are
-``build/bin/pll_model`` on that table and each corner's parameters (model,
-seed 1), as the model bench computes them after its characterisation.
+runs /work/runs/model-tt, model-ss and model-ff, each crossed with R and C at
+0.8, 1 and 1.2 of nominal, and of the run model-ss-rc08 at ss with R and C at
+0.8. Every set holds icp16 80 to 103: 80 to 103 uA at tt, 67 to 87 uA at ss
+and 98 to 126 uA at ff at N = 16, with gain codes 30 to 189 (1.2 to 4.0 GHz/V
+over the corners). The guard band is 0.5 deg and 2 % of fc, the least allowed;
+the ss characterisation run again at reltol 3e-4 (run model-ss-reltol3) moved
+the phase margin by at most 0.041 deg and fc by 0.23 % over the bound codes.
+The search's first step is 6 icp16 codes and 8 gain codes, each about 6 % of
+fc. The figures below are ``build/bin/pll_model`` on that table and each
+corner's parameters (model, seed 1), as the model bench computes them after
+its characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -348,57 +370,61 @@ seed 1), as the model bench computes them after its characterisation.
      - ff
      - Limit
    * - Least phase margin inside the bounds, N = 8 to 16 (deg)
-     - 47.6
-     - 45.01
-     - 45.01
+     - 50.85
+     - 45.51
+     - 45.54
      - at least 45
    * - Bandwidth over the same codes (MHz)
-     - 7.00 to 11.6
-     - 6.39 to 10.3
-     - 5.32 to 11.9
+     - 7.46 to 11.34
+     - 7.20 to 10.77
+     - 5.49 to 9.69
      - 5 to 12
    * - Integrated jitter at 4 GHz, estimate (ps rms)
-     - 10.4
-     - 10.5
-     - 13.7
+     - 7.78
+     - 6.92
+     - 11.86
      - at most 5
    * - N step 12 to 14: error at 400 ns (ps), shortest pulse (%)
-     - 38.0, 48.6
-     - 39.95, 49.7
-     - 58.1, 48.8
+     - 32.2, 48.7
+     - 25.7, 49.4
+     - 49.6, 48.9
      - 40, 40
    * - Calibration: jitter ratio, largest step error (ps)
-     - 1.012, 39.07
-     - 0.999, 37.3
-     - 1.002, 70.1
+     - 0.983, 40.06
+     - 0.987, 42.3
+     - 0.986, 77.2
      - 1.10, 40
    * - Search from the lowest-bandwidth code: jitter ratio, step error (ps)
-     - 1.18, 51.6
-     - 1.12, 42.7
-     - 1.20, 89.8
+     - 0.990, 46.1
+     - 0.996, 43.8
+     - 1.103, 97.1
      - 1.10, 40
    * - Detector: discordant pairs without and with ripple
      - 0, 0
-     - 3, 2
-     - 1, 3
+     - 0, 0
+     - 0, 0
      - 0
    * - Detector: one search step over the reading spread, without and with ripple
-     - 0.12, 0.027
-     - 0.029, 0.27
-     - 0.020, 0.14
+     - 6.52, 5.40
+     - 3.17, 3.24
+     - 10.5, 0.20
      - above 1
+   * - Detector: one reading's sigma (% of its mean)
+     - 0.33
+     - 0.52
+     - 0.25
+     -
    * - Passive crossings, worst: phase margin (deg), bandwidth (MHz)
-     - 45.02, 5.00 to 10.8
-     - 45.01, 5.75 to 11.997
-     - 45.01, 5.00 to 11.9
+     - 45.62, 5.11 to 9.90
+     - 45.51, 6.23 to 11.75
+     - 45.54, 5.10 to 9.69
      - 45, 5 to 12
 
-The jitter, the N step and the calibration step at ff and the low-start
-step errors are set by the ring's random
-phase, which the noise on its shared bias dominates (see Phase noise), and the
-detector cases by the reading's spread against the move of one search step.
-Each is listed in ``signoff/pending`` with its best figure. With R and C at 0.8
-at ss the same table gives 45.8 deg and 5.47 to 11.9 MHz.
+The jitter, the calibration step, the N step at ff and the low-start step
+errors are set by the ring's random phase, which the noise on its shared bias
+dominates (see Phase noise), and at ff the detector's ripple case by the
+wander that ripple at 10 MHz leaves in the lag-16 difference. Each is listed
+in ``signoff/pending`` with its best figure.
 
 Phase noise
 -----------
@@ -424,10 +450,10 @@ kicks of 1 fC in one transient. White noise is weighted by the ISF's rms, and
 each conducting device's flicker by the ISF's mean over its own window, with
 the NMOS and PMOS sides added in power.
 
-Every fitted density is raised where needed to lie on or above the simulated
-density from 100 kHz to 125 MHz. Bias noise near three times the ring
-frequency folds down to the offset, and twice its density there is added to
-the white floor.
+The pump's noise is characterised at 11 codes and interpolated, and the
+reference path (reference buffer, PFD and fb edges) is characterised as timing
+noise at the PFD. Every fitted density is raised where needed to lie on or
+above the simulated density from 100 kHz to 125 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -436,59 +462,44 @@ the white floor.
      - tt
      - ss
    * - Band and frequency of the noise runs (GHz)
-     - 12, 3.99
-     - 13, 3.81
+     - 12, 3.83
+     - 14, 3.87
    * - Ring frequency against vbn and vbp (GHz/V)
-     - 28.2, -23.2
+     - 28.0, -22.9
      - 20.4, -15.1
    * - Bias frequency noise, white, as S_f / f0² (1e-15 per Hz)
-     - 6.9
-     - 6.3
+     - 7.9
+     - 5.3
    * - Bias flicker corner (kHz)
-     - 375
-     - 369
-   * - Stage node noise, white (pA²/Hz), ISF rms, ISF mean per side
-     - 161, 1.36, 0.74
-     - 155, 1.46, 0.80
+     - 245
+     - 208
+   * - Stage node noise, white (pA²/Hz), ISF rms, ISF mean
+     - 158, 1.36, 0.74
+     - 156, 1.45, 0.80
    * - Free-running ring at 1 MHz from 4 GHz: total, bias, stage nodes (dBc/Hz)
-     - -71.1, -71.2, -88.6
-     - -71.5, -71.6, -87.2
-   * - Pump noise with both sources on, white (pA²/Hz)
-     - 1579
-     - 1600
+     - -71.0, -71.0, -88.3
+     - -72.8, -72.9, -87.3
    * - Integrated jitter at 4 GHz, 100 kHz to 125 MHz, worst code in the bounds (ps rms)
-     - 10.2
-     - 11.5
+     - 7.78
+     - 6.92
+   * - Its parts: shared bias, stage devices, pump, loop resistor, reference path (ps)
+     - 7.66, 1.13, 0.53, 0.32, 0.36
+     - 6.71, 1.36, 0.71, 0.39, 0.50
 
-The noise figures come from the characterisation's noise runs alone, at the
-band of 4 GHz (``build/noise/run_tt_final`` and ``build/noise/run_ss_b13``). The
-jitter figures come from ``build/bin/pll_model`` with the bound table in the
-tree, on these noise parameters merged into whole characterisations: at tt the
-model bench run ``signoff sim signoff/pll.toml model --corner tt``
-(``build/noise/model-tt``, which gave 9.01 ps before the pump's bias noise was
-in its deck), and at ss the earlier ss characterisation of the model bench
-(``build/signoff/integrator-model-ss``), because the model bench stopped in its
-feedback run at ss and on a second run at tt. The dBc/Hz figures are from
-``build/bin/pll_noise`` on the same parameters. The same noise runs, at the
-middle band, also complete at ss 0.665 V and -40 C, ff 0.665 V and 125 C, ss
-with R and C at 0.8 and ff with R and C at 1.2, where the bias's white
-frequency noise is 1.1e-14 to 2.1e-14 per Hz (``build/noise/cross_*``). The V-to-I and bias changed
-while these runs were made, so the figures move with the next model bench run
-on the committed circuits.
+The figures come from the characterisations of the model bench runs
+/work/runs/model-tt and model-ss (schematic) and from ``build/bin/pll_model``
+and ``build/bin/pll_noise`` on their parameters and the committed bound table.
+The worst code is zeta 3, icp16 80, gain 78 at both corners (fc 8.04 and 7.43
+MHz); at ff it is zeta 1, icp16 80, gain 66, with 11.86 ps, of which the
+shared bias gives 11.79.
 
-The bias gives nearly all of the ring's noise. On their own, the stages'
-devices would give about 1.3 ps at tt. Of the bias part at tt, about half comes
-from the pair's path (loads, return mirror, tails and degeneration), which the
-loop needs fast, and the rest from the band reference, DAC and output mirrors.
-At the worst code the ring gives 8.5 ps and the pump with the loop resistor
-5.6 ps at tt. The pump's noise is mostly the bias block's, through the pump's
-bias input. The reference path (PFD, dividers and buffers) is not
-characterised and enters as zero, so that part is missing from the estimate.
-The event-driven model's noise sequences do not yet hold the ring's bias part,
-so its N-step, calibration and detector cases see too little ring noise.
+The bias gives nearly all of the ring's noise; on their own, the stages'
+devices would give about 1.1 to 1.4 ps. The V-to-I's filter at the last copy
+of its DC current path, which the plan asks for, is not built
+(``doc/failures/vi_converter-dc-path-last-copy.md``), and the jitter row stays
+missed (``doc/failures/noise-jitter-row.md``).
 
-The plot shows each source at tt at the worst code of the bounds (zeta 3,
-icp16 12, gain 166). You can
+The plot shows each source at tt at the worst code of the bounds. You can
 draw it again from other parameters with ``PARAMETERS=FILE make
 phase-noise-plot PLOT_CODE="ZETA ICP16 GAIN"``.
 

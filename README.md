@@ -37,38 +37,47 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 
 | Row | Limit | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|---|
-| range_low: lowest frequency, band 0 at offset 0 (GHz) | at most 2.0 | 1.270 | 1.175 | 1.443 | ring bench | schematic |
+| range_low: lowest frequency, band 0 at offset 0 (GHz) | at most 2.0 | 1.270 | 1.173 | 1.443 | ring bench | schematic |
 | range_high: highest frequency, band 15 at offset 255 (GHz) | at least 4.0 | 5.016 | 4.320 | 5.957 | ring bench | schematic |
-| band_overlap: least overlap of adjacent bands (%) | at least 10 | 35.0 | 32.1 | 37.2 | ring bench | schematic |
-| lock_typical, lock_corners: settling run locked, transistor run in lock, phase step of the right sign | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | loop bench | schematic |
-| static_phase_error: settling run's static phase error (ps) | at most 20 | 0.46 | 0.66 | 0.003 | loop bench, settling run | schematic (fitted oscillator) |
-| Transistor run: largest departure from that error over ten cycles (ps) | at most 10 | 3.04 | 4.31 | 3.25 | loop bench, transistor run | schematic |
-| Transistor run: fed-back frequency against 4 GHz (%) | within 0.02 | 0.0064 | 0.0119 | 0.0084 | loop bench, transistor run | schematic |
-| power: supply power at 4 GHz with the 20 fF tile load (mW) | at most 13 (tt) | 1.75 | 1.53 | 2.10 | loop bench, transistor run | schematic |
-| model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 3.12 | 2.25 | 3.79 | loop bench, phase step | model and schematic |
-| static_phase_error_mismatch: worst of 20 seeds at three vctrl and the bound pump codes (ps) | at most 20 | 6.09 | 10.46 | none (5.51 over 11 of 20 seeds, time-out) | mismatch bench | schematic |
-| phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 47.6 | 45.01 | 45.01 | model | model |
-| bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 7.00 to 11.6 | 6.39 to 10.3 | 5.32 to 11.9 | model | model |
-| jitter: 100 kHz to 125 MHz at 4 GHz, worst reachable code (ps rms, estimate) | at most 5 | 10.4 | 10.5 | 13.7 | model | model |
-| nstep_settle: error 400 ns after N from 12 to 14 (ps) | at most 40 | 38.0 | 39.95 | 58.1 | model | model |
-| nstep_pulse: shortest high or low time in the step (% of period) | at least 40 | 48.6 | 49.7 | 48.8 | model | model |
-| calibration_jitter: after the background search over the grid's best | at most 1.10 | 1.012 | 0.999 | 1.002 | model | model |
-| calibration_step: largest PFD error of a background step, with ripple (ps) | at most 40 | 39.07 | 37.3 | 70.1 | model | model |
+| band_overlap: least overlap of adjacent bands (%) | at least 10 | 35.0 | 33.2 | 37.2 | ring bench | schematic |
+| lock_typical, lock_corners: settling run locked, transistor run in lock, phase step closed | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | loop bench | schematic |
+| static_phase_error: settling run's static phase error (ps) | at most 20 | 1.25 | 3.70 | 0.74 | loop bench, settling run | schematic (fitted oscillator) |
+| Transistor run: largest departure from that error over ten cycles (ps) | at most 10 | 2.04 | 3.16 | 0.22 | loop bench, transistor run | schematic |
+| Transistor run: fed-back frequency against 4 GHz (%) | within 0.02 | 0.0056 | 0.0087 | 0.0002 | loop bench, transistor run | schematic |
+| Phase step: cycles for the error to fall below half of 20 ps | at most 10 | 7 | 10 | 6 | loop bench, transistor run | schematic |
+| power: supply power at 4 GHz with the 20 fF tile load (mW) | at most 13 (tt) | 1.77 | 1.55 | 2.13 | loop bench, transistor run | schematic |
+| model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 3.42 | 8.61 | 1.36 | loop bench, phase step | model and schematic |
+| static_phase_error_mismatch: worst of 20 seeds at three vctrl and the bound pump codes 79, 80 and 103 (ps) | at most 20 | 6.65 | 11.18 | 7.74 | mismatch bench | schematic |
+| phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 50.85 | 45.51 | 45.54 | model | model |
+| bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 7.46 to 11.34 | 7.20 to 10.77 | 5.49 to 9.69 | model | model |
+| jitter: 100 kHz to 125 MHz at 4 GHz, worst reachable code (ps rms, estimate) | at most 5 | 7.78 | 6.92 | 11.86 | model | model |
+| nstep_settle: error 400 ns after N from 12 to 14 (ps) | at most 40 | 32.2 | 25.7 | 49.6 | model | model |
+| nstep_pulse: shortest high or low time in the step (% of period) | at least 40 | 48.7 | 49.4 | 48.9 | model | model |
+| calibration_jitter: after the background search over the grid's best | at most 1.10 | 0.983 | 0.987 | 0.986 | model | model |
+| calibration_step: largest PFD error of a background step, with ripple (ps) | at most 40 | 40.06 | 42.3 | 77.2 | model | model |
+| case_low_start_jitter, case_low_start_step (project): search from the lowest-bandwidth code | 1.10, 40 ps | 0.990, 46.1 | 0.996, 43.8 | 1.103, 97.1 | model | model |
+| case_detector_step, _ripple (project): one search step over the reading's spread | above 1 | 6.52, 5.40 | 3.17, 3.24 | 10.5, 0.20 | model | model |
+| case_detector_order, _ripple (project): discordant pairs | 0 | 0, 0 | 0, 0 | 0, 0 | model | model |
 | logic_bench: failed checks of the logic bench | 0 | 0 | | | logic bench (no corners) | RTL and model |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | RTL |
-| case_warm_lock (project): lock lost while the tuning warms from -40 to 125 C | 0 | 0 | | | model bench at tt | model |
+| case_warm_lock (project): lock lost while the tuning warms from -40 to 125 C | 0 | in the sign-off | | | model bench at tt | model |
+| vi_offset_step, vi_offset_dnl (project): largest ring move of one offset step (%), worst DNL (LSB), 20 seeds | 0.1, 1 | 2.02, 1.17 | 0.53, 0.83 | 2.74, 5.67 | V-to-I bench | schematic |
+| vi_supply, vi_temperature (project): ring move for 10 mV at 10 MHz, drift -40 to 125 C (%) | 0.1, 3 | 0.043, 3.19 | 0.048, 3.98 | 0.156, 2.55 | V-to-I bench | schematic |
+| vi_current_low, vi_current_high (project): code-0 current over 20 seeds, share of nominal | 0.9 to 1.1 | 0.0076 to 2.71 | 0.149 to 2.30 | 0.0001 to 3.11 | V-to-I bench | schematic |
+| pfd_reset_pulse (project): PFD reset pulse (ps) | 30 to 50 | 39.6 | 53.5 | 31.0 | pfd deck | schematic |
 | comparator_search_step (project): ring move of one search step at the worst trimmed offset (%) | at most 0.05 | 0.029 | 0.030 | 0.033 | comparator bench | schematic |
 | sample_delay_range, sample_delay_step (project): range and least step (ps) | at least 83 and 2.7 | 139.9, 4.23 | 206.7, 6.47 | 94.6, 2.80 | sample delay deck | schematic |
-| range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | 1.560, 5.159, 36.8 | 0.940, 4.203, 40.1 | ring bench | schematic |
+| range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | 1.557, 5.158, 37.5 | 0.940, 4.203, 40.1 | ring bench | schematic |
 | duty_low, duty_high, gate_pulse, flow rows | | not built | | | | |
 
 Where the runs came from:
 
-- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` (runs vi3/ring_tt, ring_ss, ring_ff and their passive crossings), on the V-to-I as committed except that the offset legs' switches were still LVT. They are RVT now, which moves one seed's full scale by about 3 % and the nominal ring very little; the sign-off runs the bench again.
-- Loop bench: `signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits (runs int/loop2_tt, loop2_ss and loop2_ff). The model agreement is the bench's own `step_error_pct`.
-- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs /work/runs/pump/mm-tt, mm-ss2 and mm-ff), at pump codes 90, 92 and 110. The model rows above were evaluated on the table before this one.
-- Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs signoff/model-tt, model-ss, model-ff and model-ss-rc08, the last at ss with R and C at 0.8), from which `make bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation. The warming case comes from the model-tt run itself, on the table before this one.
-- Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`.
+- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` on the committed circuits (runs /work/runs/ring-tt, ring-ss, ring-ff and the crossings ring-x-ss-rc08, ring-x-ff-rc12, ring-x-ss-cold and ring-x-ff-hot).
+- Loop bench: `PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs /work/runs/loop-tt, loop-ss and loop-ff). The model agreement is the bench's own `step_error_pct`.
+- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs /work/runs/mm2-tt, mm2-ss and mm2-ff).
+- V-to-I bench: `signoff sim signoff/pll.toml vi --corner C` (runs /work/runs/vi-tt, vi-ss and vi-ff). One seed's sweeps fail at tt and at ff, so the bench fails there as a whole.
+- Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs /work/runs/model-tt, model-ss, model-ff and model-ss-rc08, the last at ss with R and C at 0.8), from which `make bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 1.3 to 2.1 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
+- PFD: the pfd deck's runs pfd2-tt, pfd2-ss and pfd2-ff named in the datasheet's block table. Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`. These blocks did not change.
 
 The lock transient at tt is in `doc/lock_tt.png`, the tuning curves at tt in
 `doc/tuning_tt.png`, and the estimated phase noise by source at tt in

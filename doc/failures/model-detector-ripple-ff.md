@@ -16,3 +16,7 @@ Every single step along one axis from 14/138 raises the jitter with ripple, by 0
 The detector agrees with the jitter. With ripple its readings at 15/138 and 14/161 are 0.15 % and 0.2 % above the reading at 14/138 (8 passes), and the five codes from the lowest to the highest bandwidth read in the order of their jitter (case_detector_discordant_ripple 0). The lag of 16 edges passes the ripple's wander with a gain of 2 sin(π · 10 MHz · 64 ns), about 1.8, so with ripple a reading at ff is about 2.5 times the reading without it, and the wander sets both the reading and its move. A move of 0.15 % is about one sigma of one reading (0.137 % at 16 passes), so case_detector_step_over_spread_ripple reads 1.07, and the move it measures is toward a worse code. It is a quarter of `SPREAD` (0.626 %), so the search takes such a step only by chance, as it did here.
 
 case_low_start_jitter stays open at ff. It follows from the ring's supply response at ff and from the search's single-axis steps, not from the reading.
+
+## On the rescaled V-to-I and the shared pump range
+
+With the V-to-I's gain step cut to a quarter and every set at icp16 80 to 103 (model bench characterisation /work/runs/model-ff, rows by `build/bin/pll_model` on the committed table, model), the ff search from the lowest-bandwidth code again stops short: case_low_start_jitter reads 1.103. With ripple the jitter at the lowest-bandwidth corner of the zeta 1 set falls only from 24.81 ps at 80/66 (5.56 MHz) to 24.61 ps one gain step up, and its reading moves from 780328 to 780546 counts, 0.20 of one reading's sigma (1064 counts, 0.139 %), so case_detector_step_over_spread_ripple reads 0.20 at ff against 10.5 without ripple. The wander that the lag-16 difference passes still sets both the reading and its move, while one search step moves the jitter with ripple by under 1 %. Both rows stay listed at ff.
