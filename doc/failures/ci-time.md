@@ -17,3 +17,5 @@ The loop bench's CPU time has to fall, for example a shorter settling run. A set
 ## Attempt 2
 
 A clean-clone sign-off of 24d7fce took 6592 s and failed, with the model bench at tt out of its 45 minutes, the mismatch bench at ff out of its 30 and the V-to-I bench at tt out of its 25, while about 20 ngspice runs shared 8 cores. Under the sign-off each bench now runs its ngspice jobs one at a time (`.ci/run` unsets `PLLBENCH_JOBS`; `make lock` and `make ring` set it for side-by-side runs alone). Each bench's minutes are now at least twice its CPU time measured alone on this machine: model 120 (about 24 to 35 CPU minutes), loop 150 (about 36 to 39), mismatch 120 (13 to 26 for the three pump codes of the shared pump range), V-to-I 90 (10 to 24), ring 30 (about 5). The planted circuit fault reruns only the filter deck. The doubled-wire loop rerun skips the model characterisation, the comparison and the leakage, and the doubled-wire mismatch rerun skips the leakage. The benches still need about 640 CPU minutes in one sign-off, so the sign-off cannot fall under about 80 minutes on 8 cores; `.ci/run` prints each bench's CPU and wall time, and the row stays listed.
+
+The clean-clone sign-off at 66eb538 ended in SIGNOFF OPEN after 4942 s (82 minutes) with every bench inside its minutes. Its command benches printed 538 CPU minutes: the six loop runs 37 to 43 each (243 in all), the three model runs 25 to 36, the six mismatch runs 9 to 28, the three V-to-I runs 12 to 27, the eight ring runs 5 to 7 and the three comparator runs 5. The longest bench wall time was 43.5 minutes (loop at ff), under a third of its 150. The plan's 60 minutes would need the loop's settling and transistor runs shorter, or fewer of them; this stays open.
