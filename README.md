@@ -72,11 +72,11 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 
 Where the runs came from:
 
-- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` on the committed circuits (runs /work/runs/ring-tt, ring-ss, ring-ff and the crossings ring-x-ss-rc08, ring-x-ff-rc12, ring-x-ss-cold and ring-x-ff-hot).
-- Loop bench: `PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs /work/runs/loop-tt, loop-ss and loop-ff). The model agreement is the bench's own `step_error_pct`.
-- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs /work/runs/mm2-tt, mm2-ss and mm2-ff).
-- V-to-I bench: `signoff sim signoff/pll.toml vi --corner C` (runs /work/runs/vi-tt, vi-ss and vi-ff). One seed's sweeps fail at tt and at ff, so the bench fails there as a whole.
-- Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs /work/runs/model-tt, model-ss, model-ff and model-ss-rc08, the last at ss with R and C at 0.8), from which `make bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 1.3 to 2.1 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
+- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` on the committed circuits (runs ring-tt, ring-ss, ring-ff and the crossings ring-x-ss-rc08, ring-x-ff-rc12, ring-x-ss-cold and ring-x-ff-hot).
+- Loop bench: `PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs loop-tt, loop-ss and loop-ff). The model agreement is the bench's own `step_error_pct`.
+- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs mm2-tt, mm2-ss and mm2-ff).
+- V-to-I bench: `signoff sim signoff/pll.toml vi --corner C` (runs vi-tt, vi-ss and vi-ff). One seed's sweeps fail at tt and at ff, so the bench fails there as a whole.
+- Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs model-tt, model-ss, model-ff and model-ss-rc08, the last at ss with R and C at 0.8), from which `make bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 1.3 to 2.1 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
 - PFD: the pfd deck's runs pfd2-tt, pfd2-ss and pfd2-ff named in the datasheet's block table. Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`. These blocks did not change.
 
 The lock transient at tt is in `doc/lock_tt.png`, the tuning curves at tt in

@@ -57,7 +57,7 @@ make -j2 all
 
 The derived crossings are a poor stand-in for characterised ones. The model bench at ss with R and C at 0.8 (build/model-part/model-ss-rc08, schematic) found band 10 at 4 GHz, where the crossing derived from the earlier ss run puts band 3, because the bias currents do not follow 1/R as the derivation assumes (doc/failures/model-crossing-scale.md). The include names the generator and every parameter file with the run that wrote it. Because the model bench judges its rows against the include it reads at start, you must run it again after a new table to get figures for that table. For a quick look without ngspice, `build/bin/pll_model rtl/pll_bounds.svh PARAMETERS.txt` runs the same rows from a written file in about 90 s.
 
-The committed table comes from the model bench at tt, ss and ff and at ss with R and C at 0.8 (runs /work/runs/model-tt, model-ss, model-ff and model-ss-rc08, schematic characterisation, on the V-to-I with its gain step cut to a quarter), the first three each crossed with R and C at 0.8, 1 and 1.2. Every set holds icp16 80 to 103: 80 to 103 uA at tt, 67 to 87 uA at ss and 98 to 126 uA at ff at N = 16, with gains 30 to 189 and 1.2 to 4.0 GHz/V over the corners (the generator's own lines, which give each corner's set). At a search room of 1.5 no range served every set (doc/failures/model-bound-shared-range.md). The guard band is the least allowed, 0.5 deg and 2 % of fc; the pair of runs that sizes it is named in the table's header.
+The committed table comes from the model bench at tt, ss and ff and at ss with R and C at 0.8 (runs model-tt, model-ss, model-ff and model-ss-rc08, schematic characterisation, on the V-to-I with its gain step cut to a quarter), the first three each crossed with R and C at 0.8, 1 and 1.2. Every set holds icp16 80 to 103: 80 to 103 uA at tt, 67 to 87 uA at ss and 98 to 126 uA at ff at N = 16, with gains 30 to 189 and 1.2 to 4.0 GHz/V over the corners (the generator's own lines, which give each corner's set). At a search room of 1.5 no range served every set (doc/failures/model-bound-shared-range.md). The guard band is the least allowed, 0.5 deg and 2 % of fc; the pair of runs that sizes it is named in the table's header.
 
 ## Noise
 
@@ -79,7 +79,7 @@ The reference path enters as timing noise at the PFD, S_t(f) = white + flicker /
 
 A noise in continuous time (ring, resistor, supply ripple) reaches the output as 1 - Gc / (1 + Ge), and a timing noise at the edges (pump, reference path) as Gc / (1 + Ge), where Gc is the continuous gain and Ge the edge-sampled one. Below fref / 2 these are the usual 1 / (1 + G) and G / (1 + G) but for the aliases, and above it they keep the sampled gain's poles at multiples of fref out of the plot.
 
-`jitter_rms_ps` integrates 100 kHz to 125 MHz at the reachable code with the most jitter, and the model bench prints each source's share of it there as progress lines. On the characterisation of the model bench run /work/runs/model-tt, with the rows taken by `pll_model` on the committed table, the estimate is 7.78 ps at zeta 3, icp16 80, gain 78 (fc 8.04 MHz). Of its power the ring's shared bias takes 97.0 %, the ring's own stage devices 2.1 %, the pump 0.5 %, the loop resistor 0.2 % and the reference path 0.2 %. `doc/phase_noise_tt.png` shows the sources at that code. The estimate refuses a set whose pump or reference path is not characterised. `make phase-noise-plot` draws `doc/phase_noise_tt.png` by source. Give it the parameters in PARAMETERS, the run's name in RUN and the code in PLOT_CODE (zeta, icp16, gain).
+`jitter_rms_ps` integrates 100 kHz to 125 MHz at the reachable code with the most jitter, and the model bench prints each source's share of it there as progress lines. On the characterisation of the model bench run model-tt, with the rows taken by `pll_model` on the committed table, the estimate is 7.78 ps at zeta 3, icp16 80, gain 78 (fc 8.04 MHz). Of its power the ring's shared bias takes 97.0 %, the ring's own stage devices 2.1 %, the pump 0.5 %, the loop resistor 0.2 % and the reference path 0.2 %. `doc/phase_noise_tt.png` shows the sources at that code. The estimate refuses a set whose pump or reference path is not characterised. `make phase-noise-plot` draws `doc/phase_noise_tt.png` by source. Give it the parameters in PARAMETERS, the run's name in RUN and the code in PLOT_CODE (zeta, icp16, gain).
 
 ## Event-driven model
 

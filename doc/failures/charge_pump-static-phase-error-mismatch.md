@@ -37,23 +37,23 @@ The bench used to measure at code 100, which the bounds of that time never reach
 
 Two things made the charge noisy. A largest step of 5 ps left 0.1 to 0.25 fC of noise a run, because these models get no step control from ngspice's truncation error: every run took exactly its largest step. At 1 ps the charge of seed 1 at vctrl 0.15 V (wire_scale 2, code 100) lay on a line through four phases within 0.005 fC, and 2 ps stays within 0.01 fC of it. A run now starts about 120 ps before its edge and stops 150 ps after it, since no charge flows past that, so it takes under 200 steps. A first secant step of a fraction of a picosecond turned the remaining noise into a slope a tenth of the true one, so the first step is now at least 2 ps.
 
-The cause of the large errors is the steering switches at the window's ends. With vctrl at 0.15 V the PMOS output switch sees only psum as its gate drive (its gate goes to 0 V), and the first-cut switch of 256 RVT fins carried 1 uA a fin with psum at 0.21 to 0.33 V, deep in weak inversion. The NMOS switch sits the same way at the top of the window. psum then moved slowly and far between the dummy and the output switch, and its capacitance swapped charge with vctrl by the switches' threshold difference and the amplifier's offset. The bias block's output spread makes it worse: in seed 9 ibias_cp sits at 0.238 V against 0.327 V, and the slope of the net charge against phase fell from 96 to 43 uA at code 100. Taking the bench's draws of seed 9 at tt, code 136 and vctrl 0.15 V one group at a time (run folder /work/runs/pump/dev/g), the error was 26.2 ps with every draw, 12.3 ps without the switches' draws, 10.0 ps without the bias block's and 23.7 ps without the amplifier's.
+The cause of the large errors is the steering switches at the window's ends. With vctrl at 0.15 V the PMOS output switch sees only psum as its gate drive (its gate goes to 0 V), and the first-cut switch of 256 RVT fins carried 1 uA a fin with psum at 0.21 to 0.33 V, deep in weak inversion. The NMOS switch sits the same way at the top of the window. psum then moved slowly and far between the dummy and the output switch, and its capacitance swapped charge with vctrl by the switches' threshold difference and the amplifier's offset. The bias block's output spread makes it worse: in seed 9 ibias_cp sits at 0.238 V against 0.327 V, and the slope of the net charge against phase fell from 96 to 43 uA at code 100. Taking the bench's draws of seed 9 at tt, code 136 and vctrl 0.15 V one group at a time (run folder pump/dev/g), the error was 26.2 ps with every draw, 12.3 ps without the switches' draws, 10.0 ps without the bias block's and 23.7 ps without the amplifier's.
 
-Attempt 5. SLVT switches of 64 fins ran faster, but leaked up to 13 nA into vctrl at ss and 125 C with the pump off, and LVT ones 4.7 nA at code 255 (nominal operating points, /work/runs/pump/dev/leak), both over the 4 nA budget. The switches stay RVT. Each is now 64 PMOS or 40 NMOS fins, a quarter of the first cut, as eight devices. On the bench's draws of the bias block and PFD for seeds 2, 5, 7, 9 and 10 at tt (four of them with the weakest bias current), with the pump's own draws paired between designs, the worst of ten points at code 136 fell from 6.99 ps to 3.73 ps and the rms from 3.48 to 2.0 ps (/work/runs/pump/dev/pair_*). Leakage with the pump off stays at 1.42 nA or less at ss (nominal, code 255).
+Attempt 5. SLVT switches of 64 fins ran faster, but leaked up to 13 nA into vctrl at ss and 125 C with the pump off, and LVT ones 4.7 nA at code 255 (nominal operating points, pump/dev/leak), both over the 4 nA budget. The switches stay RVT. Each is now 64 PMOS or 40 NMOS fins, a quarter of the first cut, as eight devices. On the bench's draws of the bias block and PFD for seeds 2, 5, 7, 9 and 10 at tt (four of them with the weakest bias current), with the pump's own draws paired between designs, the worst of ten points at code 136 fell from 6.99 ps to 3.73 ps and the rms from 3.48 to 2.0 ps (pump/dev/pair_*). Leakage with the pump off stays at 1.42 nA or less at ss (nominal, code 255).
 
 With this pump and the bound table from the tt, ss and ff characterisations (pump codes 90, 92 and 110), the mismatch bench gave:
 
 | Corner | spe_max_ps | Worst point | Mean (ps) | Sigma (ps) | leak_max_na | cpu_s | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 6.09 | seed 16, code 90, 0.55 V | 0.48 | 2.02 | 0.59 | 1191 | /work/runs/pump/mm-tt |
-| tt, wire_scale 2 | 6.71 | seed 16, code 90, 0.55 V | | | not run | 1011 | /work/runs/pump/mm-tt-w2 |
-| ss | 10.46 | seed 4, code 90, 0.515 V | 1.13 | 2.95 | 1.13 | 1194 | /work/runs/pump/mm-ss2 |
-| ff | none, 5.51 over 11 seeds | seed 7, code 90, 0.585 V | 0.15 | 1.75 | 1.52 | 1665 at the time-out | /work/runs/pump/mm-ff |
+| tt | 6.09 | seed 16, code 90, 0.55 V | 0.48 | 2.02 | 0.59 | 1191 | pump/mm-tt |
+| tt, wire_scale 2 | 6.71 | seed 16, code 90, 0.55 V | | | not run | 1011 | pump/mm-tt-w2 |
+| ss | 10.46 | seed 4, code 90, 0.515 V | 1.13 | 2.95 | 1.13 | 1194 | pump/mm-ss2 |
+| ff | none, 5.51 over 11 seeds | seed 7, code 90, 0.585 V | 0.15 | 1.75 | 1.52 | 1665 at the time-out | pump/mm-ff |
 
 At ff the bench passed its 30 minutes after 11 of 20 seeds: its charge runs take about 6 s there against 2.7 s at tt.
 
-The first ss run (/work/runs/pump/mm-ss) read 41.6 ps at seed 13, code 90 and 0.515 V. Its operating point there was a second DC solution: the bias core at several times its current (its vbp at 0.142 V against 0.374 V), ibias_cp at 0.408 V, the balance amplifier at its rail and the dummy node 192 mV below vctrl. The guesses from the nominal point and from none both ended there, and a guess with the dummy node at vctrl and the source bias at vdd/2 found the balanced solution of the same netlist (ibias_cp 0.267 V, dummy node 5 mV off). The bench now refuses an operating point whose dummy node sits more than 50 mV off vctrl and tries that guess. Whether the bias core can settle in that state from a supply ramp is for the bias block's start-up bench to show.
+The first ss run (pump/mm-ss) read 41.6 ps at seed 13, code 90 and 0.515 V. Its operating point there was a second DC solution: the bias core at several times its current (its vbp at 0.142 V against 0.374 V), ibias_cp at 0.408 V, the balance amplifier at its rail and the dummy node 192 mV below vctrl. The guesses from the nominal point and from none both ended there, and a guess with the dummy node at vctrl and the source bias at vdd/2 found the balanced solution of the same netlist (ibias_cp 0.267 V, dummy node 5 mV off). The bench now refuses an operating point whose dummy node sits more than 50 mV off vctrl and tries that guess. Whether the bias core can settle in that state from a supply ramp is for the bias block's start-up bench to show.
 
 The bench takes about 20 CPU-minutes a corner at tt and ss with three pump codes, twice the plan's 10, and about 45 at ff by the seeds it finished: a charge run of about 200 steps at 2 ps and its operating point take 2 to 6 s, and a point needs two or three runs.
 
-The pump's block deck at ss with R and C at 0.8 stalled in one transient, code 136 at 0.515 V, during the pump-off window, at 6.98 ns in the first attempt and at 8.09 ns with the drivers' edges at 21 ps in place of 20 ps (runs /work/runs/pump/cp-ss-rc08 and cp-ss-rc08b, "Timestep too small" at the bench's PWL source). The deck therefore fails at that crossing; its other eleven points were read.
+The pump's block deck at ss with R and C at 0.8 stalled in one transient, code 136 at 0.515 V, during the pump-off window, at 6.98 ns in the first attempt and at 8.09 ns with the drivers' edges at 21 ps in place of 20 ps (runs pump/cp-ss-rc08 and cp-ss-rc08b, "Timestep too small" at the bench's PWL source). The deck therefore fails at that crossing; its other eleven points were read.

@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With the V-to-I's gain step cut to a quarter (0.175 uS a code), `make bounds` on the model bench's characterisations at tt, ss, ff and ss with R and C at 0.8 (runs /work/runs/model-tt, model-ss, model-ff and model-ss-rc08, schematic) found no range of icp16 codes that every set could share with a search room of 1.5 in bandwidth. Each set then kept its own rectangle: icp16 39 to 253 over the sets, about 40 distinct pump codes at N = 16 and 8. The mismatch bench measures every one of them over 20 seeds at three control voltages, which at about 4 CPU-minutes a code at tt would have cost well over an hour a corner.
+With the V-to-I's gain step cut to a quarter (0.175 uS a code), `make bounds` on the model bench's characterisations at tt, ss, ff and ss with R and C at 0.8 (runs model-tt, model-ss, model-ff and model-ss-rc08, schematic) found no range of icp16 codes that every set could share with a search room of 1.5 in bandwidth. Each set then kept its own rectangle: icp16 39 to 253 over the sets, about 40 distinct pump codes at N = 16 and 8. The mismatch bench measures every one of them over 20 seeds at three control voltages, which at about 4 CPU-minutes a code at tt would have cost well over an hour a corner.
 
 ## Cause
 

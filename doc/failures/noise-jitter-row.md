@@ -30,5 +30,5 @@ No change in the circuits. The estimate now takes the pump's noise at each code 
 
 The pump's part falls from several ps to about 0.6 ps, and the reference path, now counted, is 0.3 to 0.5 ps. The row is missed by the ring's shared bias alone. A copy of the tt netlist with a 40 kHz filter at the last copy of the V-to-I's DC path (200 kOhm, 20 pF, shorted by a 32-fin SLVT switch on fast_settle, run vi40k) lowers the bias's white frequency noise from 1.23e5 to 8.0e4 Hz²/Hz and the estimate at the same code to 7.26 ps. The rest waits for the oscillator gain of 2 to 3 GHz/V that the plan asks for, because the pair path's noise reaches the output as Kvco squared.
 
-On the new operating point (the V-to-I's gain step cut to a quarter, and the bound table regenerated with every set at icp16 80 to 103, 67 to 143 uA and 1.2 to 4.0 GHz/V; doc/failures/model-bound-shared-range.md), the model bench's characterisations model-tt, model-ss and model-ff (runs /work/runs/model-*, schematic), with the rows taken by `build/bin/pll_model` on the committed table, give 7.78 ps at tt (zeta 3, icp16 80, gain 78, fc 8.04 MHz), 6.92 ps at ss and 11.86 ps at ff. At tt the ring's shared bias is 7.66 ps (97.0 % of the power), the ring's own stage devices 1.13 ps, the reference path 0.36 ps, the pump 0.53 ps and the loop resistor 0.32 ps. The lower gain took the loop resistor from 1.83 to 0.32 ps. The split inside the shared bias was not run on this point; at the earlier point the DC current path gave 48 %, the pair path 41 % and the output stage 10 % of it (design review, E5), and the pair path's part falls with the gain, so the filter at the last copy of the DC path is the next step (doc/failures/vi_converter-dc-path-last-copy.md, not built). The row stays missed.
+On the new operating point (the V-to-I's gain step cut to a quarter, and the bound table regenerated with every set at icp16 80 to 103, 67 to 143 uA and 1.2 to 4.0 GHz/V; doc/failures/model-bound-shared-range.md), the model bench's characterisations model-tt, model-ss and model-ff (runs model-*, schematic), with the rows taken by `build/bin/pll_model` on the committed table, give 7.78 ps at tt (zeta 3, icp16 80, gain 78, fc 8.04 MHz), 6.92 ps at ss and 11.86 ps at ff. At tt the ring's shared bias is 7.66 ps (97.0 % of the power), the ring's own stage devices 1.13 ps, the reference path 0.36 ps, the pump 0.53 ps and the loop resistor 0.32 ps. The lower gain took the loop resistor from 1.83 to 0.32 ps. The split inside the shared bias was not run on this point; at the earlier point the DC current path gave 48 %, the pair path 41 % and the output stage 10 % of it (design review, E5), and the pair path's part falls with the gain, so the filter at the last copy of the DC path is the next step (doc/failures/vi_converter-dc-path-last-copy.md, not built). The row stays missed.
 

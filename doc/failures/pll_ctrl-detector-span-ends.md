@@ -2,7 +2,7 @@
 
 With the span held for a whole search, a reading still depended on how many codes the span held and where it sat. The scan takes the span from the first boundary to the code before the second, so both ends lie on a boundary, which is where the sampled phase crosses most often. At tt one state is 41.7 ps at 4 GHz and a delay step about 4.3 ps, so a span holds 9 or 10 codes depending on the static phase. A span of 9 codes misses most of one code's counts at the boundary, and one of 10 counts part of a code twice.
 
-The model locked pll_ctrl on each of five codes of the tt table alone, one pass of 4096 edges, 12 readings a code (tt parameters of the model bench run /work/runs/logic/model-tt, scratch runs in /work/runs/logic/scratch, model). The scan found 10 codes at every code but 29/209, where it found 9.
+The model locked pll_ctrl on each of five codes of the tt table alone, one pass of 4096 edges, 12 readings a code (tt parameters of the model bench run logic/model-tt, scratch runs in logic/scratch, model). The scan found 10 codes at every code but 29/209, where it found 9.
 
 | Code | Jitter (ps) | Codes | Mean reading, span from the boundary | Mean reading, span centred on a boundary |
 |---|---|---|---|---|
