@@ -254,8 +254,7 @@ Rload_ref load_ref_source vdd {1.65k*res_scale}
 
 * Degeneration conductance of 0.175 uS a gain step
 * A quarter of the first design's 0.7 uS, so that the gains the search bounds keep (2 to 3 GHz/V)
-* sit in the middle of the 8-bit code rather than at codes 7 to 47. The switches keep their
-* first widths, so their on-resistance is now under 2 % of each resistor.
+* sit in the middle of the 8-bit code rather than at codes 7 to 47.
 * The tails and input devices alone give the lowest gain.
 * No current flows in it at vctrl = vref, so a gain step leaves the ring alone there
 Xgain0 source_ctrl source_ref gain0 vss vi_converter_degen resistance=5.714meg width=1
@@ -363,7 +362,8 @@ Cwire middle vss {0.15f*wire_scale}
 
 * Switched gain conductance
 .subckt vi_converter_degen a b enable vss resistance=100k width=1
-* Switch width kept its on-resistance near 5 % of the first design's resistors, a quarter of these
+* Switch width set for about 5 % of the first design's resistors, four times lower; kept, so the
+* switch is about 1.3 % of these
 Nmn_switch a enable middle vss nmos_lvt l=20n nfin={width}
 Rdegen middle b {resistance*res_scale}
 

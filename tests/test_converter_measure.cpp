@@ -213,4 +213,22 @@ TEST_CASE("cycle frequencies come from the periods between edges") {
     check::throws([] { cycle_frequencies({2e-9, 1e-9}); }, "edges backwards");
 }
 
+TEST_CASE("the share range takes the least low and the largest high share, in either order") {
+    const ShareRange forward = share_range({0.5, 0.9, 0.8}, {1.2, 1.1, 2.0});
+    check::near(forward.low, 0.5, 1e-12, "least low share, first chain");
+    check::near(forward.high, 2.0, 1e-12, "largest high share, last chain");
+    const ShareRange backward = share_range({0.8, 0.9, 0.5}, {2.0, 1.1, 1.2});
+    check::near(backward.low, 0.5, 1e-12, "least low share, last chain");
+    check::near(backward.high, 2.0, 1e-12, "largest high share, first chain");
+}
+
+TEST_CASE("a share range with no chains, a chain no seed reached or a garbled share fails") {
+    check::throws([] { share_range({}, {}); }, "no chains");
+    check::throws([] { share_range({0.5}, {1.2, 1.1}); }, "unequal lists");
+    check::throws([] { share_range({INFINITY}, {0}); }, "a chain that no seed reached");
+    check::throws([] { share_range({NAN}, {1.1}); }, "a share that is not a number");
+    check::throws([] { share_range({1.2}, {0.9}); }, "lowest above highest");
+    check::throws([] { share_range({0}, {1.1}); }, "a share of zero");
+}
+
 int main() { return check::run_all("test_converter_measure"); }

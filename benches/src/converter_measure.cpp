@@ -159,4 +159,19 @@ CycleFrequencies cycle_frequencies(const std::vector<double>& edges) {
     return result;
 }
 
+ShareRange share_range(const std::vector<double>& lowest, const std::vector<double>& highest) {
+    if (lowest.empty() || lowest.size() != highest.size())
+        throw std::runtime_error("share range needs one lowest and one highest share a chain");
+    ShareRange range{lowest.front(), highest.front()};
+    for (std::size_t chain = 0; chain < lowest.size(); ++chain) {
+        // Refuse a chain that no seed reached, or a garbled share
+        if (!(std::isfinite(lowest[chain]) && std::isfinite(highest[chain]) && lowest[chain] > 0 &&
+              lowest[chain] <= highest[chain]))
+            throw std::runtime_error("chain " + std::to_string(chain) + " has no valid share range");
+        range.low = std::min(range.low, lowest[chain]);
+        range.high = std::max(range.high, highest[chain]);
+    }
+    return range;
+}
+
 }  // namespace pll

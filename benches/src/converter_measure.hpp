@@ -66,4 +66,14 @@ struct CycleFrequencies {
 // Throws on fewer than two edges or edges that do not rise in time.
 CycleFrequencies cycle_frequencies(const std::vector<double>& edges);
 
+// Least and largest share of a current against its value without mismatch.
+struct ShareRange {
+    double low = 0, high = 0;
+};
+
+// The least of `lowest` and the largest of `highest`, one entry a chain.
+// Throws on empty or unequal lists, a share that is not a positive finite
+// number, or a chain whose lowest lies above its highest.
+ShareRange share_range(const std::vector<double>& lowest, const std::vector<double>& highest);
+
 }  // namespace pll

@@ -232,8 +232,9 @@ int vi_bench(const Setting& setting) {
     }
     figure("offset_step_max_pct", *std::max_element(largest_step.begin(), largest_step.end()));
     // Give the code-0 current's least and largest share of its value without mismatch over every chain
-    figure("current_low_share", *std::min_element(lowest_current.begin(), lowest_current.end()));
-    figure("current_high_share", *std::max_element(highest_current.begin(), highest_current.end()));
+    const ShareRange shares = share_range(lowest_current, highest_current);
+    figure("current_low_share", shares.low);
+    figure("current_high_share", shares.high);
     figure("offset_dnl_max_lsb", *std::max_element(worst_dnl.begin(), worst_dnl.end()));
     figure("offset_step_min_lsb", smallest_step);
     figure("offset_seeds_failed", failed_seeds);
