@@ -92,10 +92,13 @@ option numdgt=12
 * 255. Rows 32 to 48: every 16th offset and 255 at the middle band. Rows 49
 * to 52: offsets 1, 2, 4 and 8. Rows 53 to 70: every 32nd gain and 255, 10 mV
 * either side of vref. Rows 71 to 83: the control window at the middle gain.
+* Rows 84 to 115: bands 0 to 15 at the middle codes, 10 mV either side of
+* vref, because the ring's copy of the control current compresses as the
+* band current rises.
 * DC sweeps and a transient staircase of these codes did not converge at
 * some code changes, and operating points from scratch do.
 set row = 0
-while $row < 84
+while $row < 116
   let index = $row
   let band = band_middle
   let offset = offset_middle
@@ -115,7 +118,12 @@ while $row < 84
           let gain = min(255, 32 * floor((index - 53) / 2))
           let control = slope_step * (2 * (index - 53 - 2 * floor((index - 53) / 2)) - 1)
         else
-          let control = window_low + (window_high - window_low) * (index - 71) / 12
+          if index < 84
+            let control = window_low + (window_high - window_low) * (index - 71) / 12
+          else
+            let band = floor((index - 84) / 2)
+            let control = slope_step * (2 * (index - 84 - 2 * floor((index - 84) / 2)) - 1)
+          end
         end
       end
     end

@@ -732,6 +732,7 @@ struct ViTables {
     std::array<double, 256> offset_factor{};
     std::array<double, 256> transconductance{};
     std::vector<model::ControlPoint> shape;
+    std::vector<model::CopyPoint> copy;   // control slope at each band over the middle band's
     double superposition_error = 0;  // middle band at offset 0, measured twice
     double span_spread = 0;          // relative departure of band 0's and 15's offset span from the middle band's
     double largest_offset_step = 0;  // largest relative step between adjacent offsets, middle band
@@ -748,8 +749,8 @@ ViTables measure_vi(Context& context, const Bias& bias, const Codes& middle, dou
 
     // Rows of row number, band, offset, gain, vctrl - vref, ring current and vref
     const auto rows = read_echoed(folder + "/rows.txt", "code", 7);
-    if (rows.size() != 84) fail("vi_dc gives " + std::to_string(rows.size()) + " rows, not 84, in " + folder);
-    std::vector<double> current(84);
+    if (rows.size() != 116) fail("vi_dc gives " + std::to_string(rows.size()) + " rows, not 116, in " + folder);
+    std::vector<double> current(116);
     for (std::size_t k = 0; k < rows.size(); ++k) {
         if (static_cast<std::size_t>(std::lround(rows[k][0])) != k) fail("vi_dc rows out of order in " + folder);
         current[k] = rows[k][5];
@@ -802,6 +803,21 @@ ViTables measure_vi(Context& context, const Bias& bias, const Codes& middle, dou
             const double fraction = double(gain - below->first) / (above->first - below->first);
             tables.transconductance[gain] = below->second + fraction * (above->second - below->second);
         }
+    }
+
+    // Control slope at every band and the middle codes, over the middle
+    // band's, against the static ring current between the two points
+    std::array<double, 16> band_slope{}, band_static{};
+    for (int band = 0; band < 16; ++band) {
+        const int below = 84 + 2 * band, above = below + 1;
+        band_slope[band] = (current[above] - current[below]) / (rows[above][4] - rows[below][4]);
+        band_static[band] = 0.5 * (current[above] + current[below]);
+        if (!(band_slope[band] > 0)) fail("vi_dc gives no control slope at band " + std::to_string(band) + " in " + folder);
+    }
+    for (int band = 0; band < 16; ++band) {
+        if (band > 0 && !(band_static[band] > band_static[band - 1]))
+            fail("vi_dc ring current does not rise from band " + std::to_string(band - 1) + " in " + folder);
+        tables.copy.push_back({band_static[band], band_slope[band] / band_slope[middle.band]});
     }
 
     // Large-signal shape across the window at the middle gain, about the
@@ -1773,6 +1789,7 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         parameters.offset_factor = tables.offset_factor;
         parameters.gain_transconductance_a_per_v = tables.transconductance;
         parameters.control_shape = tables.shape;
+        parameters.control_copy = tables.copy;
         report(context, options, "band0_ma", tables.band_current[0] * 1e3);
         report(context, options, "band15_ma", tables.band_current[15] * 1e3);
         report(context, options, "offset_span_pct", (tables.offset_factor[255] - 1) * 100);
@@ -1783,6 +1800,8 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         report(context, options, "gm_gain0_ua_per_v", tables.transconductance[0] * 1e6);
         report(context, options, "gm_gain128_ua_per_v", tables.transconductance[128] * 1e6);
         report(context, options, "gm_gain255_ua_per_v", tables.transconductance[255] * 1e6);
+        report(context, options, "copy_band0", tables.copy.front().factor);
+        report(context, options, "copy_band15", tables.copy.back().factor);
     }
 
 
@@ -1793,6 +1812,7 @@ model::Parameters characterise(const Setting& setting, const CharacteriseOptions
         parameters.offset_factor[middle.offset] = tables.offset_factor[middle.offset];
         parameters.gain_transconductance_a_per_v[middle.gain] = tables.transconductance[middle.gain];
         parameters.control_shape = tables.shape;
+        parameters.control_copy = tables.copy;
     }
 
     // Wait for the tuning, which the noise runs read

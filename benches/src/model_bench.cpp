@@ -66,6 +66,7 @@ Parameters at_temperature(const Parameters& nominal, const Parameters& tuning, d
     merged.offset_factor = tuning.offset_factor;
     merged.gain_transconductance_a_per_v = tuning.gain_transconductance_a_per_v;
     merged.control_shape = tuning.control_shape;
+    merged.control_copy = tuning.control_copy;
     validate(merged);
     return merged;
 }

@@ -17,9 +17,13 @@ double ring_frequency(const Parameters& parameters, double current_a);
 double ring_current(const Parameters& parameters, double frequency_hz);
 double ring_slope_hz_per_a(const Parameters& parameters, double current_a);
 
-// Control current gain * shape(dv) * dv and its slope in dv
+// Control current gain * shape(dv) * dv and its slope in dv, at the middle band
 double control_current(const Parameters& parameters, int gain, double control_offset_v);
 double control_slope(const Parameters& parameters, int gain, double control_offset_v);
+
+// The copy of the control current at a static ring current against the
+// middle band's, linear between the measured bands and held past the ends
+double copy_factor(const Parameters& parameters, double current_a);
 
 // How the pump's sampling enters the linearised loop. The pump delivers its
 // charge in a pulse as long as the phase error at each reference edge, so the
@@ -42,7 +46,10 @@ LinearLoop linearise(const Parameters& parameters, const LoopCodes& codes, const
 
 // The corner with R scaled by r and C, C3 by c. Because every bias current
 // goes as 1/R, the pump current, the band currents and the V-to-I
-// transconductance (a degeneration conductance) scale by 1/r.
+// transconductance (a degeneration conductance) scale by 1/r. The ring's
+// tuning and its copy of the control current are the ring's own and keep
+// their currents: characterised crossings put the copy's slope within 15 %
+// of that rule and 40 % from one that moves the copy with the band currents.
 Parameters with_passives(const Parameters& parameters, double r, double c);
 
 // The corner with R at r and C at c times nominal. The characterised corner
@@ -152,8 +159,9 @@ struct BoundTable {
     const std::array<Bound, 4>& at(size_t zeta) const { return sets.at(zeta); }
 };
 
-// Slope of the ring's frequency against the V-to-I current at N times the reference
-double tuning_slope_at_ratio(const Parameters& parameters, int ratio);
+// Oscillator gain per unit of middle-band transconductance at N times the
+// reference: the ring's tuning slope times the copy factor there
+double kvco_per_transconductance(const Parameters& parameters, int ratio);
 
 // Pump scale that holds Icp * Kvco / N at its N = 16 value: the N / 16 rule
 // times Kvco(16) / Kvco(N), the geometric mean over the corners. Kvco at a

@@ -181,8 +181,7 @@ double mean_pump(const Parameters& p, int icp) {
 }
 
 double kvco_at_lock(const Parameters& p, int ratio, int gain) {
-    const double current = ring_current(p, ratio * p.reference_hz);
-    return ring_slope_hz_per_a(p, current) * control_slope(p, gain, 0.0);
+    return kvco_per_transconductance(p, ratio) * control_slope(p, gain, 0.0);
 }
 
 }  // namespace
@@ -217,6 +216,18 @@ double control_slope(const Parameters& parameters, int gain, double control_offs
     return parameters.gain_transconductance_a_per_v[code] * (shape + derivative * control_offset_v);
 }
 
+double copy_factor(const Parameters& parameters, double current_a) {
+    const auto& table = parameters.control_copy;
+    if (table.empty()) return 1.0;
+    if (current_a <= table.front().current_a) return table.front().factor;
+    if (current_a >= table.back().current_a) return table.back().factor;
+    size_t upper = 1;
+    while (table[upper].current_a < current_a) ++upper;
+    const auto& a = table[upper - 1];
+    const auto& b = table[upper];
+    return a.factor + (b.factor - a.factor) * (current_a - a.current_a) / (b.current_a - a.current_a);
+}
+
 int pump_code(int icp16, int ratio, const PumpScale& scale) {
     if (ratio < 8 || ratio > 16 || ratio % 2) throw std::invalid_argument("pump_code: N out of range");
     const int product = std::clamp(icp16, 0, dac_codes - 1) * scale[(ratio - 8) / 2] + 64;
@@ -225,8 +236,9 @@ int pump_code(int icp16, int ratio, const PumpScale& scale) {
 
 int pump_code(int icp16, int ratio) { return pump_code(icp16, ratio, ratio_pump_scale); }
 
-double tuning_slope_at_ratio(const Parameters& parameters, int ratio) {
-    return ring_slope_hz_per_a(parameters, ring_current(parameters, ratio * parameters.reference_hz));
+double kvco_per_transconductance(const Parameters& parameters, int ratio) {
+    const double current = ring_current(parameters, ratio * parameters.reference_hz);
+    return ring_slope_hz_per_a(parameters, current) * copy_factor(parameters, current);
 }
 
 PumpScale kvco_pump_scale(const std::vector<Parameters>& corners) {
@@ -235,7 +247,7 @@ PumpScale kvco_pump_scale(const std::vector<Parameters>& corners) {
     for (int ratio = 8; ratio <= 16; ratio += 2) {
         double log_sum = 0;
         for (const Parameters& corner : corners)
-            log_sum += std::log(tuning_slope_at_ratio(corner, 16) / tuning_slope_at_ratio(corner, ratio));
+            log_sum += std::log(kvco_per_transconductance(corner, 16) / kvco_per_transconductance(corner, ratio));
         const double factor = ratio / 16.0 * std::exp(log_sum / corners.size());
         scale[(ratio - 8) / 2] = std::clamp(static_cast<int>(std::lround(128 * factor)), 1, 255);
     }
@@ -396,7 +408,7 @@ CodeMap code_map(const std::vector<Parameters>& corners, int zeta, const Window&
     for (const Parameters& corner : corners) {
         for (int ratio = 8; ratio <= 16; ratio += 2) {
             const StrengthRange range = strength_range(corner, zeta, ratio, window);
-            const double kvco_per_gm = tuning_slope_at_ratio(corner, ratio);
+            const double kvco_per_gm = kvco_per_transconductance(corner, ratio);
             for (int icp16 = 0; icp16 < dac_codes; ++icp16) {
                 const double pump = mean_pump(corner, pump_code(icp16, ratio, scale));
                 for (int gain = 0; gain < dac_codes; ++gain) {
@@ -417,7 +429,7 @@ CodeFigures bounded_figures(const Parameters& corner, const BoundTable& table, i
     const LoopShape shape;
     for (int ratio = 8; ratio <= 16; ratio += 2) {
         // Phase margin peaks once in the strength, so the ends of its range carry every worst
-        const double kvco_per_gm = tuning_slope_at_ratio(corner, ratio);
+        const double kvco_per_gm = kvco_per_transconductance(corner, ratio);
         double low = 1e300, high = 0;
         for (int icp16 = bound.icp16_min; icp16 <= bound.icp16_max; ++icp16)
             for (int gain = bound.gain_min; gain <= bound.gain_max; ++gain) {

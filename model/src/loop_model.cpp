@@ -138,7 +138,7 @@ struct LoopModel::State {
     double ring_hz(double at_time, double control, double dc) const {
         auto one = [&](const Parameters& p) {
             const double scale = p.band_current_a[band_code()] / parameters.band_current_a[band_code()];
-            const double current = dc * scale + control_current(p, codes.gain, control);
+            const double current = dc * scale + copy_factor(p, dc * scale) * control_current(p, codes.gain, control);
             return ring_frequency(p, std::max(current, 1e-9));
         };
         double f = one(parameters);

@@ -89,6 +89,12 @@ void validate(const Parameters& parameters) {
             refuse("control_shape is not ascending at point " + std::to_string(i));
     for (const ControlPoint& point : p.control_shape)
         if (!std::isfinite(point.shape) || !std::isfinite(point.control_offset_v)) refuse("control_shape not finite");
+    for (size_t i = 1; i < p.control_copy.size(); ++i)
+        if (!(p.control_copy[i].current_a > p.control_copy[i - 1].current_a))
+            refuse("control_copy is not ascending at point " + std::to_string(i));
+    for (const CopyPoint& point : p.control_copy)
+        if (!(point.current_a > 0) || !(point.factor > 0) || !std::isfinite(point.current_a) || !std::isfinite(point.factor))
+            refuse("control_copy holds a point that is not positive and finite");
     for (int i = 0; i < band_codes; ++i)
         if (p.band_current_a[i] <= 0) refuse("band_current_a[" + std::to_string(i) + "] is not positive");
     for (int i = 0; i < dac_codes; ++i) {
@@ -168,6 +174,9 @@ std::string to_text(const Parameters& parameters) {
     for (size_t i = 0; i < copy.control_shape.size(); ++i)
         text << "control_shape[" << i << "] " << copy.control_shape[i].control_offset_v << " "
              << copy.control_shape[i].shape << "\n";
+    for (size_t i = 0; i < copy.control_copy.size(); ++i)
+        text << "control_copy[" << i << "] " << copy.control_copy[i].current_a << " " << copy.control_copy[i].factor
+             << "\n";
     for (size_t i = 0; i < copy.pump_noise.size(); ++i)
         text << "pump_noise[" << i << "] " << copy.pump_noise[i].code << " " << copy.pump_noise[i].white_a2_per_hz << " "
              << copy.pump_noise[i].flicker_a2 << "\n";
@@ -225,6 +234,7 @@ Parameters from_text(const std::string& text) {
     };
     rows("ring_tuning", 2, [&](const std::vector<double>& v) { parameters.ring_tuning.push_back({v[0], v[1]}); });
     rows("control_shape", 2, [&](const std::vector<double>& v) { parameters.control_shape.push_back({v[0], v[1]}); });
+    rows("control_copy", 2, [&](const std::vector<double>& v) { parameters.control_copy.push_back({v[0], v[1]}); });
     rows("pump_noise", 3, [&](const std::vector<double>& v) {
         if (!(std::fabs(v[0]) < 1e6) || v[0] != std::round(v[0])) refuse("pump_noise code " + std::to_string(v[0]) + " is not whole");
         parameters.pump_noise.push_back({static_cast<int>(v[0]), v[1], v[2]});

@@ -32,6 +32,14 @@ struct ControlPoint {
     double shape = 1;
 };
 
+// One point of the ring's copy of the control current: the slope of the
+// ring current against vctrl at a static ring current, over that slope at
+// the middle band. The copy compresses as the band current rises.
+struct CopyPoint {
+    double current_a = 0;
+    double factor = 1;
+};
+
 // Everything the model needs at one corner. The characterisation fills it
 // from ngspice runs; validate() refuses a set with a missing or non-finite
 // entry.
@@ -49,11 +57,13 @@ struct Parameters {
     std::vector<TuningPoint> ring_tuning;
 
     // V-to-I output current:
-    // I = band_current_a[band] * offset_factor[offset] + gain_transconductance_a_per_v[gain] * shape(dv) * dv
+    // I = I0 + copy(I0) * gain_transconductance_a_per_v[gain] * shape(dv) * dv,
+    // I0 = band_current_a[band] * offset_factor[offset], transconductance at the middle band
     std::array<double, band_codes> band_current_a{};             // offset 0, vctrl at vref
     std::array<double, dac_codes> offset_factor{};               // 1 at offset 0, about 1.15 at 255
     std::array<double, dac_codes> gain_transconductance_a_per_v{};
     std::vector<ControlPoint> control_shape;                     // ascending dv, empty means linear
+    std::vector<CopyPoint> control_copy;                         // ascending current, empty means 1
     double vref_v = 0;
     double control_low_v = 0;       // pump compliance, bottom of the window
     double control_high_v = 0;

@@ -248,3 +248,38 @@ TEST_CASE("the edge-sampled gain equals the aliased sum of the continuous gain, 
         check::near(edges.imag, sum.imag, 1e-4 * size, "imaginary part at " + check::format(f * 1e-6) + " MHz");
     }
 }
+
+TEST_CASE("the ring's copy factor at the lock current scales Kvco, linear between bands and held past the ends") {
+    Parameters p = testing::first_cut();
+    const LoopCodes codes{16, 8, 128, 128, 64, 1};
+    const double flat = linearise(p, codes).kvco_hz_per_v;
+    const double lock = ring_current(p, 4e9);
+
+    // Place the lock current halfway between a factor of 1 and one of 0.001
+    p.control_copy = {{0.7 * lock, 1.0}, {1.3 * lock, 0.0 + 1e-3}};
+    const double factor = 1.0 + (1e-3 - 1.0) * 0.5;
+    check::near(copy_factor(p, lock), factor, 1e-9, "factor halfway");
+    check::near(linearise(p, codes).kvco_hz_per_v, factor * flat, 1e-6 * flat, "Kvco scaled by the factor");
+    check::near(copy_factor(p, 0.1 * lock), 1.0, 1e-12, "held below the first band");
+    check::near(copy_factor(p, 3 * lock), 1e-3, 1e-12, "held above the last band");
+
+    // Keep the ring's copy where it is when the resistors move
+    const Parameters doubled = with_passives(p, 2.0, 1.0);
+    check::near(copy_factor(doubled, lock), factor, 1e-9, "factor at the same current with R doubled");
+}
+
+TEST_CASE("the copy table survives its text form, and a falling or non-positive table is refused") {
+    Parameters p = testing::first_cut();
+    p.control_copy = {{1e-3, 1.25}, {1.5e-3, 1.0}, {2e-3, 0.6}};
+    const Parameters back = from_text(to_text(p));
+    check::require(back.control_copy.size() == 3, "three points back");
+    check::near(back.control_copy[2].factor, 0.6, 1e-12, "last factor back");
+    check::near(back.control_copy[1].current_a, 1.5e-3, 1e-15, "middle current back");
+
+    Parameters falling = p;
+    std::swap(falling.control_copy[0], falling.control_copy[1]);
+    check::throws([&] { validate(falling); }, "a falling current is refused");
+    Parameters negative = p;
+    negative.control_copy[1].factor = -0.2;
+    check::throws([&] { validate(negative); }, "a negative factor is refused");
+}
