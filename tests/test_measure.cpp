@@ -517,4 +517,74 @@ TEST_CASE("largest response difference as a share of the step") {
     check::throws([] { largest_difference_pct({0}, {0}, 0); }, "zero step");
 }
 
+namespace {
+
+// A control voltage at 0.35 V with a drift of 0.2 mV/ns and a ripple of
+// `amplitude` at `frequency`, on ngspice-like uneven steps of 1 and 7 ps
+Trace rippled_control(double amplitude, double frequency, double phase, double stop) {
+    Trace trace{"v(vctrl)", {}, {}};
+    double time = 0;
+    for (int k = 0; time <= stop; ++k) {
+        trace.time.push_back(time);
+        trace.value.push_back(0.35 + 0.2e6 * time + amplitude * std::sin(2 * pi * frequency * time + phase));
+        time += k % 2 == 0 ? 1e-12 : 7e-12;
+    }
+    return trace;
+}
+
+}  // namespace
+
+TEST_CASE("a 1 mV ripple at 250 MHz with 2 GHz/V gives -48.0 dBc, the drift taken away") {
+    const auto spur = reference_spur(rippled_control(1e-3, 250e6, 0.3, 45e-9), 3e-9, 43e-9, 250e6, 2e9);
+    check::require(spur.periods == 10, "ten whole periods, got " + std::to_string(spur.periods));
+    check::near(spur.amplitude_v, 1e-3, 1e-6, "ripple amplitude");
+    check::near(spur.index, 8e-3, 1e-5, "FM index");
+    check::near(spur.dbc, 20 * std::log10(4e-3), 0.5, "sideband");
+    check::near(spur.dbc, -47.96, 0.05, "sideband, tight");
+}
+
+TEST_CASE("twice the ripple or twice the gain gives 6 dB more, at any phase") {
+    const auto base = reference_spur(rippled_control(1e-3, 250e6, 0.3, 45e-9), 3e-9, 43e-9, 250e6, 2e9);
+    const auto doubled = reference_spur(rippled_control(2e-3, 250e6, 1.9, 45e-9), 3e-9, 43e-9, 250e6, 2e9);
+    const auto steeper = reference_spur(rippled_control(1e-3, 250e6, -2.2, 45e-9), 3e-9, 43e-9, 250e6, 4e9);
+    check::near(doubled.dbc - base.dbc, 6.02, 0.05, "twice the ripple");
+    check::near(steeper.dbc - base.dbc, 6.02, 0.05, "twice the gain");
+    const auto halved = reference_spur(rippled_control(0.5e-3, 250e6, 0.3, 45e-9), 3e-9, 43e-9, 250e6, 2e9);
+    check::near(halved.dbc - base.dbc, -6.02, 0.05, "half the ripple");
+}
+
+TEST_CASE("a ripple at 500 MHz gives far less than the same at 250 MHz") {
+    const auto fundamental = reference_spur(rippled_control(1e-3, 250e6, 0.3, 45e-9), 3e-9, 43e-9, 250e6, 2e9);
+    const auto harmonic = reference_spur(rippled_control(1e-3, 500e6, 0.3, 45e-9), 3e-9, 43e-9, 250e6, 2e9);
+    check::require(harmonic.dbc < fundamental.dbc - 40,
+                   "500 MHz at " + check::format(harmonic.dbc) + " dBc against " + check::format(fundamental.dbc));
+}
+
+TEST_CASE("the spur is taken over the last whole periods, so a ripple that ends before them is not seen") {
+    auto trace = rippled_control(0.1e-3, 250e6, 0.3, 45e-9);
+    for (std::size_t k = 0; k < trace.time.size(); ++k)
+        if (trace.time[k] < 5e-9) trace.value[k] += 5e-3 * std::sin(2 * pi * 250e6 * trace.time[k]);
+    const auto spur = reference_spur(trace, 4e-9, 43e-9, 250e6, 2e9);
+    check::require(spur.periods == 9, "nine whole periods of 9.75, got " + std::to_string(spur.periods));
+    check::near(spur.amplitude_v, 0.1e-3, 1e-6, "the last periods' ripple alone");
+}
+
+TEST_CASE("a spur window under one period, outside the trace, or on a missing or garbled trace fails") {
+    const auto trace = rippled_control(1e-3, 250e6, 0.3, 45e-9);
+    check::throws([&] { reference_spur(trace, 3e-9, 6.9e-9, 250e6, 2e9); }, "3.9 ns window");
+    check::throws([&] { reference_spur(trace, 3e-9, 3e-9, 250e6, 2e9); }, "empty window");
+    check::throws([&] { reference_spur(trace, 3e-9, 46e-9, 250e6, 2e9); }, "window past the trace's end");
+    check::throws([&] { reference_spur(trace, -2e-9, 2.5e-9, 250e6, 2e9); }, "window before the trace's start");
+    check::throws([&] { reference_spur(trace, 3e-9, 43e-9, 250e6, 0); }, "no oscillator gain");
+    check::throws([&] { reference_spur(trace, 3e-9, 43e-9, 0, 2e9); }, "no reference frequency");
+    check::throws([] { reference_spur(Trace{"v(vctrl)", {}, {}}, 3e-9, 43e-9, 250e6, 2e9); }, "empty trace");
+    auto garbled = trace;
+    garbled.value[garbled.value.size() / 2] = NAN;
+    check::throws([&] { reference_spur(garbled, 3e-9, 43e-9, 250e6, 2e9); }, "a value that is not a number");
+    Trace flat{"v(vctrl)", {0, 20e-9, 45e-9}, {0.35, 0.35, 0.35}};
+    check::throws([&] { reference_spur(flat, 3e-9, 43e-9, 250e6, 2e9); }, "no ripple at all");
+    const auto table = read_table(cases_dir + "/table_good.txt");
+    check::throws([&] { find_trace(table, "v(vctrl)"); }, "a table without v(vctrl)");
+}
+
 int main() { return check::run_all("measure"); }

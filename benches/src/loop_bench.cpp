@@ -4,10 +4,13 @@
 #include <cstdlib>
 #include <fstream>
 #include <future>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
+
+#include <unistd.h>
 
 #include "bench.hpp"
 #include "bound_codes.hpp"
@@ -25,6 +28,8 @@ const double static_error_tolerance = 10e-12;
 const double frequency_tolerance = 2e-4;
 const double phase_step = 20e-12;
 const double settling_lead = 100e-12;
+const double settling_time = 400e-9;
+const int model_timing_repeats = 100;
 const double static_error_limit = 20e-12;
 const int pump_off_cycles = 3;
 // A pass 0.005 % off moves fb by under 1 ps over the run's first 17 ns, a tenth of the lock tolerance
@@ -46,11 +51,7 @@ private:
     model::ControllerOutputs codes_;
 };
 
-// The model's phase error at each reference edge after a step of the
-// feedback phase, less the same run without the step, so that a small
-// frequency offset of the model at these codes drops out
-std::vector<double> model_step_response(const model::Parameters& parameters, const Codes& codes, double step,
-                                        std::size_t cycles) {
+model::ControllerOutputs held_outputs(const Codes& codes) {
     model::ControllerOutputs held;
     held.icp = codes.icp;
     held.gain = codes.gain;
@@ -60,6 +61,15 @@ std::vector<double> model_step_response(const model::Parameters& parameters, con
     held.zeta = codes.zeta;
     held.dly = codes.dly;
     held.pump_en = true;
+    return held;
+}
+
+// The model's phase error at each reference edge after a step of the
+// feedback phase, less the same run without the step, so that a small
+// frequency offset of the model at these codes drops out
+std::vector<double> model_step_response(const model::Parameters& parameters, const Codes& codes, double step,
+                                        std::size_t cycles) {
+    const auto held = held_outputs(codes);
     std::vector<std::vector<double>> runs;
     for (const double start_error : {step, 0.0}) {
         HeldCodes controller(held);
@@ -76,6 +86,40 @@ std::vector<double> model_step_response(const model::Parameters& parameters, con
     std::vector<double> response;
     for (std::size_t k = 0; k < cycles; ++k) response.push_back(runs[0][k] - runs[1][k]);
     return response;
+}
+
+// CPU seconds of one model run of the settling case, noiseless at the held
+// codes with the feedback `lead` late at the start, for `cycles` reference
+// cycles. One run takes milliseconds, so the mean of `repeats` runs is taken.
+double model_settling_cpu(const model::Parameters& parameters, const Codes& codes, double lead, long cycles,
+                          int repeats) {
+    const auto held = held_outputs(codes);
+    model::RunOptions options;
+    options.noise = false;
+    options.start_phase_error_s = lead;
+    const double start = thread_cpu_seconds();
+    for (int run = 0; run < repeats; ++run) {
+        HeldCodes controller(held);
+        model::LoopModel loop(parameters, controller, options);
+        loop.run_cycles(cycles);
+        if (loop.cycles().size() < static_cast<std::size_t>(cycles))
+            throw std::runtime_error("the model's settling run ran fewer cycles than asked");
+    }
+    const double seconds = (thread_cpu_seconds() - start) / repeats;
+    if (!(seconds > 0)) throw std::runtime_error("the model's settling run took no measurable CPU time");
+    return seconds;
+}
+
+// CPU seconds of a transient's ngspice runs, its retries included, from the
+// cpu.txt in each attempt's folder
+double transient_cpu(const Setting& setting, const std::string& name) {
+    double seconds = children_seconds(setting.dir + "/" + name + "/cpu.txt");
+    for (const char* retry : {"_retry1", "_retry2"}) {
+        const std::string path = setting.dir + "/" + name + retry + "/cpu.txt";
+        if (access(path.c_str(), F_OK) == 0) seconds += children_seconds(path);
+    }
+    if (!(seconds > 0)) throw std::runtime_error("no CPU time recorded for the run " + name);
+    return seconds;
 }
 
 // Completes a one-code characterisation for a noiseless run at held codes:
@@ -325,7 +369,8 @@ int loop_bench(const Setting& setting) {
 
     // Characterise the loop for the model and measure the leakage meanwhile,
     // because neither needs the runs below. The doubled-wire rerun skips
-    // both, because its rows read only the lock, the static error and power.
+    // both, because its rows read only the lock, the static error, power and
+    // the spur.
     const bool whole = setting.wire_scale < 1.5;
     std::future<model::Parameters> characterised;
     std::future<std::vector<double>> leakage;
@@ -385,7 +430,7 @@ int loop_bench(const Setting& setting) {
     progress("settling run, 400 ns with the fitted oscillator");
     const std::vector<std::string> settle_vectors = {"v(ref)", "v(fb)", "v(vctrl)"};
     const auto settle_traces =
-        run_transient(setting, "loop_settling", deck("loop_settling"), loop_run(400e-9, 2.5e-12, settle_vectors),
+        run_transient(setting, "loop_settling", deck("loop_settling"), loop_run(settling_time, 2.5e-12, settle_vectors),
                       settle_vectors, {{"settings.inc", settling.text()}});
     const auto& settle_reference = find_trace(settle_traces, "v(ref)");
     const auto settled = phase_errors(rising(setting, settle_traces, "v(ref)"),
@@ -472,6 +517,16 @@ int loop_bench(const Setting& setting) {
     figure("check_frequency_error_pct", verdict.frequency_error * 100);
     figure("check_in_lock", verdict.locked ? 1 : 0);
 
+    // Take the reference spur from the control's ripple over the judged cycles
+    try {
+        const auto spur = reference_spur(find_trace(checking, "v(vctrl)"), in_lock.pump_on, judged_until,
+                                         1 / reference_period, preset.kvco);
+        figure("spur_vctrl_uv", spur.amplitude_v * 1e6);
+        figure("spur_dbc", spur.dbc);
+    } catch (const std::runtime_error& error) {
+        progress(std::string("reference spur not measured: ") + error.what());
+    }
+
     // Take supply power over the eight reference periods before the step
     const std::size_t periods = 8;
     const auto before_step =
@@ -519,9 +574,10 @@ int loop_bench(const Setting& setting) {
         throw std::runtime_error("fewer than ten transistor cycles after the phase step");
     // A model that cannot run prints no step_error_pct, so its row fails
     // while the lock figures above stand
+    std::optional<model::Parameters> characterisation;
     if (whole) try {
-        const auto parameters = characterised.get();
-        const auto modelled = model_step_response(parameters, preset.codes, phase_step, judged_cycles);
+        characterisation = characterised.get();
+        const auto modelled = model_step_response(*characterisation, preset.codes, phase_step, judged_cycles);
         std::ofstream table(setting.dir + "/step_agreement.csv");
         table << "cycle,transistors_ps,model_ps\n";
         for (std::size_t k = 0; k < measured.size(); ++k)
@@ -531,6 +587,21 @@ int loop_bench(const Setting& setting) {
     } catch (const std::exception& error) {
         progress(std::string("the model's phase-step response was not run: ") + error.what());
         figure("model_failed", 1);
+    }
+
+    // Time the model's run of the settling case against the transistors'
+    try {
+        const double transistor_cpu = transient_cpu(setting, "loop_settling");
+        figure("transistor_settle_cpu_s", transistor_cpu);
+        if (characterisation) {
+            const double model_cpu = model_settling_cpu(*characterisation, preset.codes, settling_lead,
+                                                        std::lround(settling_time / reference_period),
+                                                        model_timing_repeats);
+            figure("model_settle_cpu_s", model_cpu);
+            figure("model_speedup", transistor_cpu / model_cpu);
+        }
+    } catch (const std::exception& error) {
+        progress(std::string("the settling runs were not timed: ") + error.what());
     }
 
     const bool locked = settle.locked && verdict.locked && response.closed && checked.slips == 0;

@@ -4,8 +4,24 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
+#include <utility>
 
 namespace pll {
+
+namespace {
+
+// Interpolate a trace linearly at a time inside it
+double interpolate(const Trace& trace, double time) {
+    const auto upper = std::lower_bound(trace.time.begin(), trace.time.end(), time);
+    const std::size_t i = static_cast<std::size_t>(upper - trace.time.begin());
+    if (i == 0) return trace.value.front();
+    const double t0 = trace.time[i - 1], t1 = trace.time[i];
+    if (t1 == t0) return trace.value[i];
+    return trace.value[i - 1] + (time - t0) / (t1 - t0) * (trace.value[i] - trace.value[i - 1]);
+}
+
+}  // namespace
 
 std::vector<double> crossings(const Trace& trace, double level, double hysteresis, Edge edge) {
     if (trace.time.size() != trace.value.size() || trace.time.size() < 2)
@@ -101,20 +117,10 @@ double mean_over(const Trace& trace, double start, double stop) {
     if (trace.time.empty() || start < trace.time.front() || stop > trace.time.back())
         throw std::runtime_error("averaging window reaches outside trace '" + trace.name + "'");
 
-    // Interpolate the trace at a time
-    auto value_at = [&](double time) {
-        const auto upper = std::lower_bound(trace.time.begin(), trace.time.end(), time);
-        const std::size_t i = static_cast<std::size_t>(upper - trace.time.begin());
-        if (i == 0) return trace.value.front();
-        const double t0 = trace.time[i - 1], t1 = trace.time[i];
-        if (t1 == t0) return trace.value[i];
-        return trace.value[i - 1] + (time - t0) / (t1 - t0) * (trace.value[i] - trace.value[i - 1]);
-    };
-
     // Integrate by trapezoids between the window's ends
     double area = 0;
     double last_time = start;
-    double last_value = value_at(start);
+    double last_value = interpolate(trace, start);
     for (std::size_t i = 0; i < trace.time.size(); ++i) {
         if (trace.time[i] <= start) continue;
         if (trace.time[i] >= stop) break;
@@ -122,7 +128,7 @@ double mean_over(const Trace& trace, double start, double stop) {
         last_time = trace.time[i];
         last_value = trace.value[i];
     }
-    area += 0.5 * (last_value + value_at(stop)) * (stop - last_time);
+    area += 0.5 * (last_value + interpolate(trace, stop)) * (stop - last_time);
     return area / (stop - start);
 }
 
@@ -326,6 +332,80 @@ double largest_difference_pct(const std::vector<double>& first, const std::vecto
         largest = std::max(largest, difference);
     }
     return 100.0 * largest / std::fabs(step);
+}
+
+ReferenceSpur reference_spur(const Trace& control, double start, double stop, double reference_hz,
+                             double kvco_hz_per_v) {
+    if (!(reference_hz > 0) || !std::isfinite(reference_hz))
+        throw std::runtime_error("a reference frequency that is not positive");
+    if (!(kvco_hz_per_v > 0) || !std::isfinite(kvco_hz_per_v))
+        throw std::runtime_error("an oscillator gain that is not positive");
+    if (control.time.size() < 2 || control.time.size() != control.value.size())
+        throw std::runtime_error("trace '" + control.name + "' has too few points");
+    for (const double value : control.value)
+        if (!std::isfinite(value))
+            throw std::runtime_error("trace '" + control.name + "' holds a value that is not finite");
+
+    // Take the last whole periods of the window
+    ReferenceSpur spur;
+    const double span = (stop - start) * reference_hz;
+    if (!std::isfinite(span) || span < 1 - 1e-6)
+        throw std::runtime_error("the spur window holds less than one whole reference period");
+    spur.periods = static_cast<std::size_t>(std::floor(span + 1e-6));
+    const double first = stop - static_cast<double>(spur.periods) / reference_hz;
+    if (first < control.time.front() || stop > control.time.back())
+        throw std::runtime_error("the spur window reaches outside trace '" + control.name + "'");
+
+    // Gather the window's samples, its ends interpolated
+    std::vector<double> times{first}, values{interpolate(control, first)};
+    for (std::size_t i = 0; i < control.time.size(); ++i) {
+        if (control.time[i] <= first || control.time[i] >= stop) continue;
+        times.push_back(control.time[i]);
+        values.push_back(control.value[i]);
+    }
+    times.push_back(stop);
+    values.push_back(interpolate(control, stop));
+
+    // Fit a mean, a line and the reference component, each sample weighted by the trapezoid rule
+    const double pi = 3.14159265358979323846;
+    const double periods = static_cast<double>(spur.periods);
+    double normal[4][5] = {};
+    for (std::size_t i = 0; i < times.size(); ++i) {
+        const double left = i > 0 ? times[i] - times[i - 1] : 0;
+        const double right = i + 1 < times.size() ? times[i + 1] - times[i] : 0;
+        const double weight = 0.5 * (left + right) * reference_hz;
+        const double cycles = (times[i] - first) * reference_hz;
+        const double basis[4] = {1, cycles / periods - 0.5, std::cos(2 * pi * cycles), std::sin(2 * pi * cycles)};
+        for (int row = 0; row < 4; ++row) {
+            for (int column = 0; column < 4; ++column) normal[row][column] += weight * basis[row] * basis[column];
+            normal[row][4] += weight * basis[row] * values[i];
+        }
+    }
+
+    // Solve the normal equations by elimination with partial pivoting
+    for (int pivot = 0; pivot < 4; ++pivot) {
+        int best = pivot;
+        for (int row = pivot + 1; row < 4; ++row)
+            if (std::fabs(normal[row][pivot]) > std::fabs(normal[best][pivot])) best = row;
+        if (!(std::fabs(normal[best][pivot]) > 1e-12 * periods))
+            throw std::runtime_error("the spur window's samples cannot separate the reference component");
+        for (int column = 0; column < 5; ++column) std::swap(normal[pivot][column], normal[best][column]);
+        for (int row = 0; row < 4; ++row) {
+            if (row == pivot) continue;
+            const double factor = normal[row][pivot] / normal[pivot][pivot];
+            for (int column = pivot; column < 5; ++column) normal[row][column] -= factor * normal[pivot][column];
+        }
+    }
+    const double cosine = normal[2][4] / normal[2][2];
+    const double sine = normal[3][4] / normal[3][3];
+
+    // Turn the ripple into sidebands
+    spur.amplitude_v = std::hypot(cosine, sine);
+    if (!(spur.amplitude_v > 0) || !std::isfinite(spur.amplitude_v))
+        throw std::runtime_error("no ripple at the reference frequency in trace '" + control.name + "'");
+    spur.index = kvco_hz_per_v * spur.amplitude_v / reference_hz;
+    spur.dbc = 20 * std::log10(spur.index / 2);
+    return spur;
 }
 
 }  // namespace pll

@@ -165,4 +165,23 @@ int code_below(const std::function<double(int)>& frequency, double target, doubl
 // the step. Throws on unequal or empty lists or a zero step.
 double largest_difference_pct(const std::vector<double>& first, const std::vector<double>& second, double step);
 
+// The reference spur that ripple on the control voltage puts beside the
+// carrier. A mean, a straight line and the component at `reference_hz` are
+// fitted together by least squares over the last whole reference periods of
+// [start, stop], so that the window ends at `stop`. Each sample is weighted
+// by its share of the time, because ngspice steps unevenly. With a ripple of
+// amplitude A the oscillator's narrowband FM index is
+// beta = kvco * A / reference_hz, and each sideband lies at 20 log10(beta / 2)
+// dBc. Throws when the window holds less than one whole period or reaches
+// outside the trace, the trace is empty or holds a value that is not finite,
+// the frequency or the gain is not positive, or no ripple at all is found.
+struct ReferenceSpur {
+    double amplitude_v = 0;
+    double index = 0;         // beta
+    double dbc = 0;           // each sideband against the carrier
+    std::size_t periods = 0;  // whole reference periods fitted
+};
+ReferenceSpur reference_spur(const Trace& control, double start, double stop, double reference_hz,
+                             double kvco_hz_per_v);
+
 }  // namespace pll

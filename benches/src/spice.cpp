@@ -3,6 +3,7 @@
 
 #include <sys/resource.h>
 #include <sys/stat.h>
+#include <time.h>
 
 #include <cctype>
 #include <cerrno>
@@ -111,8 +112,9 @@ void run_deck(const Setting& setting, const std::string& folder, const std::stri
         if (!deck) throw std::runtime_error("cannot write " + folder + "/deck.sp");
     }
 
-    // Run ngspice on one thread
-    const std::string command = "cd " + quote(folder) + " && ngspice -b deck.sp > run.log 2>&1";
+    // Run ngspice on one thread and keep its CPU time
+    const std::string command = "cd " + quote(folder) +
+                                " && { ngspice -b deck.sp > run.log 2>&1; status=$?; times > cpu.txt; exit $status; }";
     const int status = run_ngspice(command);
     if (status != 0) throw std::runtime_error("ngspice failed in " + folder + " (see run.log)");
 
@@ -151,6 +153,10 @@ std::vector<Trace> run_transient(const Setting& setting, const std::string& name
     // at one shunt often converges at the next, and 30 to 100 GOhm adds under 0.03 nA to any node.
     const char* shunts[] = {"", "option rshunt=1e11\n", "option rshunt=3e10\n"};
     double max_step = transient.max_step;
+
+    // Clear the CPU times of retries left by an earlier run in the same folder
+    for (const char* retry : {"_retry1", "_retry2"})
+        std::remove((setting.dir + "/" + name + retry + "/cpu.txt").c_str());
     for (int attempt = 0;; ++attempt) {
         std::ostringstream analysis;
         analysis.precision(10);
@@ -251,6 +257,12 @@ double cpu_seconds() {
     auto seconds = [](const timeval& value) { return value.tv_sec + value.tv_usec * 1e-6; };
     return seconds(self.ru_utime) + seconds(self.ru_stime) + seconds(children.ru_utime) +
            seconds(children.ru_stime);
+}
+
+double thread_cpu_seconds() {
+    timespec now{};
+    if (clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now) != 0) throw std::runtime_error("no CPU clock for this thread");
+    return static_cast<double>(now.tv_sec) + static_cast<double>(now.tv_nsec) * 1e-9;
 }
 
 }  // namespace pll

@@ -27,9 +27,11 @@ Setting setting_from_environment();
 
 // Runs one ngspice job in a folder of its own below the bench's folder: the
 // deck is the header, the netlist, the circuit text, and a control block that
-// runs `analysis` and writes `vectors` to a table. Throws when ngspice fails,
-// its log reports an error, or the table ends before `stop` (for a
-// transient; pass 0 for other analyses).
+// runs `analysis` and writes `vectors` to a table. The shell's `times` after
+// the run goes to cpu.txt in the folder, so that the run's CPU time can be
+// read back (children_seconds). Throws when ngspice fails, its log reports
+// an error, or the table ends before `stop` (for a transient; pass 0 for
+// other analyses).
 // Files to write into the run folder beside the deck, by name
 using RunFiles = std::map<std::string, std::string>;
 
@@ -55,7 +57,8 @@ struct Transient {
 // Runs a transient with run_job. These models sometimes stall a run at a
 // step of 1e-23 s, at a time that moves with the smallest change of the
 // deck, so a run that stalls is run again with half the largest step, up to
-// twice, each attempt in a folder of its own; the third stall throws.
+// twice, each attempt in a folder of its own; the third stall throws. Only
+// the attempts made leave a cpu.txt in their folders.
 std::vector<Trace> run_transient(const Setting& setting, const std::string& name, const std::string& circuit,
                                  const Transient& transient, const std::vector<std::string>& vectors,
                                  const RunFiles& files = {});
@@ -86,5 +89,9 @@ void write_spiceinit(const std::string& folder, const std::string& osdi);
 
 // CPU seconds used so far by this process and the jobs it waited for.
 double cpu_seconds();
+
+// CPU seconds used so far by the calling thread alone, for timing work in
+// one thread while other threads wait on ngspice.
+double thread_cpu_seconds();
 
 }  // namespace pll

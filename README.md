@@ -47,6 +47,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | Phase step: cycles for the error to fall below half of 20 ps | at most 10 | 7 | 10 | 6 | loop bench, transistor run | schematic |
 | power: supply power at 4 GHz with the 20 fF tile load (mW) | at most 13 (tt) | 1.77 | 1.55 | 2.13 | loop bench, transistor run | schematic |
 | model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 3.42 | 8.61 | 1.36 | loop bench, phase step | model and schematic |
+| reference_spur (stretch): sideband at 250 MHz from vctrl's ripple over the ten judged cycles (dBc) | at most -35 | -91.8 | -81.9 | -75.9 | loop bench, transistor run (tables of loop-tt, loop-ss and loop-ff, measured after the runs) | schematic |
 | static_phase_error_mismatch: worst of 20 seeds at three vctrl and the bound pump codes 79, 80 and 103 (ps) | at most 20 | 6.65 | 11.18 | 7.74 | mismatch bench | schematic |
 | phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 50.85 | 45.51 | 45.54 | model | model |
 | bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 7.46 to 11.34 | 7.20 to 10.77 | 5.49 to 9.69 | model | model |
@@ -73,7 +74,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 Where the runs came from:
 
 - Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` on the committed circuits (runs ring-tt, ring-ss, ring-ff and the crossings ring-x-ss-rc08, ring-x-ff-rc12, ring-x-ss-cold and ring-x-ff-hot).
-- Loop bench: `PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs loop-tt, loop-ss and loop-ff). The model agreement is the bench's own `step_error_pct`.
+- Loop bench: `PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs loop-tt, loop-ss and loop-ff). The model agreement is the bench's own `step_error_pct`. Those runs came before the spur measurement, so the reference spur was taken afterwards from their `loop_transistors` tables by the bench's own `reference_spur`, over the same window and with each run's `kvco_ghz_per_v`. The ripple amplitudes were 6.4, 26.6 and 43.9 uV.
 - Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs mm2-tt, mm2-ss and mm2-ff).
 - V-to-I bench: `signoff sim signoff/pll.toml vi --corner C` (runs vi-tt, vi-ss and vi-ff). One seed's sweeps fail at tt and at ff, so the bench fails there as a whole.
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs model-tt, model-ss, model-ff and model-ss-rc08, the last at ss with R and C at 0.8), from which `make bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 1.3 to 2.1 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
@@ -134,8 +135,8 @@ run folder.
 | Run | What it does | Figures |
 |---|---|---|
 | pump-off passes | the whole transistor deck with the pump off and the reference running for three cycles; secant steps of vctrl until the ring runs within 0.005 % of 4 GHz over the last 6 ns | `deck_passes`, `vctrl_lock_v`, `deck_kvco_ghz_per_v` |
-| settling | bias, PFD, unlock detector, comparator, pump, filter and sample delay on transistors, the oscillator and dividers behavioural and fitted to the pump-off passes, 400 ns from a 100 ps reference lead | `settle_initial_error_ps`, `settle_pulled_in`, `settle_locked`, `settle_spread_ps`, `spe_ps` |
-| transistors | every block on transistors; the reference is delayed so that the edge after which pump_en rises meets fb at the settling run's static error; ten cycles judged in lock, then the reference moved 20 ps earlier and ten cycles more | `check_in_lock`, `check_largest_departure_ps`, `check_frequency_error_pct`, `power_mw`, `step_closed`, `step_cycles_to_half`, `step_vctrl_move_mv`, `step_error_pct` |
+| settling | bias, PFD, unlock detector, comparator, pump, filter and sample delay on transistors, the oscillator and dividers behavioural and fitted to the pump-off passes, 400 ns from a 100 ps reference lead | `settle_initial_error_ps`, `settle_pulled_in`, `settle_locked`, `settle_spread_ps`, `spe_ps`, `transistor_settle_cpu_s` |
+| transistors | every block on transistors; the reference is delayed so that the edge after which pump_en rises meets fb at the settling run's static error; ten cycles judged in lock, then the reference moved 20 ps earlier and ten cycles more | `check_in_lock`, `check_largest_departure_ps`, `check_frequency_error_pct`, `spur_vctrl_uv`, `spur_dbc`, `power_mw`, `step_closed`, `step_cycles_to_half`, `step_vctrl_move_mv`, `step_error_pct` |
 | leakage | the pump at code 255 turned off and the filter's switches open, vctrl forced to 0.15 V, vdd/2 and vdd - 0.15 V | `leak_vctrl_na` |
 
 The settling run is locked when no reference window holds a missing or extra
@@ -161,6 +162,16 @@ sampled type-II loop with a dead pump and with a pump of the wrong sign, both
 of which must fail. Power is the supply's mean over the eight reference
 periods before the step, with the 20 fF tile load.
 
+The reference spur is taken from vctrl over the ten whole reference periods
+that end half a period before the step, which are the ten judged cycles. A
+mean, a straight line and the 250 MHz component are fitted together to the
+trace, each sample weighted by its time step. With a ripple of amplitude A
+(`spur_vctrl_uv`) and the oscillator gain `kvco_ghz_per_v`, the narrowband FM
+index is beta = Kvco·A/250 MHz, and `spur_dbc` is 20·log10(beta/2), the level
+of each sideband. The gain is the one measured at vref on the oscillator's
+loads, which lay within 1.1 % of the pump-off passes' `deck_kvco_ghz_per_v`
+in runs loop-tt, loop-ss and loop-ff.
+
 While the pump-off passes and the settling run go on, the bench
 characterises the loop at its own codes (pump currents, filter, tuning about
 the codes and the V-to-I pole) and measures the leakage. It then runs the
@@ -168,7 +179,21 @@ model's response to the same 20 ps step. `step_error_pct` is the largest
 difference of the two responses over the ten cycles, as a share of the step.
 With doubled wire loads the bench skips the characterisation, the model
 comparison and the leakage, because the rows of that rerun read only the lock,
-the static error and power.
+the static error, power and the spur.
+
+The bench also runs the model on the settling run's case (the same codes, a
+100 ps lead, 100 reference cycles, no noise) 100 times, and prints the mean
+CPU time of one run (`model_settle_cpu_s`), the CPU time of the transistor
+settling run with any retries (`transistor_settle_cpu_s`) and their ratio
+`model_speedup`. The transistor figure is the shell's `times` after ngspice,
+which every run folder keeps in `cpu.txt`. The model's figure is the CPU time
+of its own thread, so the ngspice runs of other threads do not count. No row
+judges these figures. Runs loop-tt, loop-ss and loop-ff came before them.
+Their settling runs report 1103, 1057 and 956 s of analysis time in ngspice's
+own log, and the model's run of the same case took 0.26, 0.40 and 0.26 ms
+when timed afterwards on the parameters of the model bench runs model-tt,
+model-ss and model-ff at the loop's codes, a ratio of about 2.6 to 4.3
+million.
 
 Under the sign-off each bench runs its ngspice jobs one at a time, because the
 sign-off runs eight benches at once. A make target run alone (`make lock`,
