@@ -13,6 +13,11 @@ BENCH_HEADERS := $(wildcard benches/src/*.hpp)
 MEASURE_SOURCES := benches/src/trace.cpp benches/src/measure.cpp benches/src/variation.cpp benches/src/bound_codes.cpp
 BLOCKS := $(basename $(notdir $(wildcard circuits/*.sp)))
 
+# The unit tests run on GoogleTest (Debian's libgtest-dev), whose main runs every case;
+# drop the variables that would make it run only some of them
+GTEST_LIBS ?= -lgtest_main -lgtest -pthread
+unexport GTEST_FILTER GTEST_TOTAL_SHARDS GTEST_SHARD_INDEX GTEST_FLAGFILE GTEST_FAIL_FAST
+
 # Each part adds its own targets to ALL_TARGETS and TEST_TARGETS
 ALL_TARGETS := $(BUILD)/pllbench $(BUILD)/test_measure
 TEST_TARGETS := test-measure
@@ -32,9 +37,10 @@ $(BUILD)/pllbench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_LIBS)
 
 MEASURE_TESTS := tests/test_measure.cpp tests/test_variation.cpp tests/test_bound_codes.cpp
 
-$(BUILD)/test_measure: $(MEASURE_TESTS) tests/check.hpp $(MEASURE_SOURCES) $(BENCH_HEADERS)
+$(BUILD)/test_measure: $(MEASURE_TESTS) $(MEASURE_SOURCES) $(BENCH_HEADERS)
 	@mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -Ibenches/src -Imodel/src -Itests -DCASES_DIR='"tests/cases"' -o $@ $(MEASURE_TESTS) $(MEASURE_SOURCES)
+	$(CXX) $(CXXFLAGS) -Ibenches/src -Imodel/src -DCASES_DIR='"tests/cases"' -o $@ $(MEASURE_TESTS) $(MEASURE_SOURCES) \
+		$(GTEST_LIBS)
 
 # Unit tests of the measurements, the model and the logic
 test: $(TEST_TARGETS)

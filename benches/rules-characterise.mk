@@ -8,10 +8,10 @@ TEST_TARGETS += test-characterise
 CHARACTERISE_SOURCES := benches/src/characterise.cpp benches/src/bench.cpp benches/src/spice.cpp \
 	benches/src/fixture.cpp $(MEASURE_SOURCES)
 
-$(BUILD)/test_characterise: tests/test_characterise.cpp tests/check.hpp $(CHARACTERISE_SOURCES) $(BENCH_HEADERS) $(MODEL_LIBS)
+$(BUILD)/test_characterise: tests/test_characterise.cpp $(CHARACTERISE_SOURCES) $(BENCH_HEADERS) $(MODEL_LIBS)
 	@mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -Ibenches/src -Itests $(MODEL_INCLUDES) -DCASES_DIR='"tests/cases"' -o $@ \
-		tests/test_characterise.cpp $(CHARACTERISE_SOURCES) $(MODEL_LIBS)
+	$(CXX) $(CXXFLAGS) -Ibenches/src $(MODEL_INCLUDES) -DCASES_DIR='"tests/cases"' -o $@ \
+		tests/test_characterise.cpp $(CHARACTERISE_SOURCES) $(MODEL_LIBS) $(GTEST_LIBS)
 
 test-characterise: $(BUILD)/test_characterise
 	$(BUILD)/test_characterise

@@ -5,9 +5,9 @@ TEST_TARGETS += test-comparator
 
 .PHONY: test-comparator
 
-$(BUILD)/test_comparator: tests/test_comparator.cpp tests/check.hpp benches/src/comparator_trim.cpp benches/src/comparator_trim.hpp
+$(BUILD)/test_comparator: tests/test_comparator.cpp benches/src/comparator_trim.cpp benches/src/comparator_trim.hpp
 	@mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -Ibenches/src -Itests -o $@ tests/test_comparator.cpp benches/src/comparator_trim.cpp
+	$(CXX) $(CXXFLAGS) -Ibenches/src -o $@ tests/test_comparator.cpp benches/src/comparator_trim.cpp $(GTEST_LIBS)
 
 test-comparator: $(BUILD)/test_comparator
 	$(BUILD)/test_comparator

@@ -5,9 +5,10 @@ TEST_TARGETS += test-converter-measure
 
 .PHONY: test-converter-measure
 
-$(BUILD)/test_converter_measure: tests/test_converter_measure.cpp tests/check.hpp benches/src/converter_measure.cpp benches/src/converter_measure.hpp
+$(BUILD)/test_converter_measure: tests/test_converter_measure.cpp benches/src/converter_measure.cpp benches/src/converter_measure.hpp
 	@mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -Ibenches/src -Itests -o $@ tests/test_converter_measure.cpp benches/src/converter_measure.cpp
+	$(CXX) $(CXXFLAGS) -Ibenches/src -o $@ tests/test_converter_measure.cpp benches/src/converter_measure.cpp \
+		$(GTEST_LIBS)
 
 test-converter-measure: $(BUILD)/test_converter_measure
 	$(BUILD)/test_converter_measure

@@ -20,10 +20,10 @@ $(MODEL_LIBRARY): $(MODEL_OBJECTS)
 	@rm -f $@
 	ar rcs $@ $^
 
-$(BUILD)/test_model: $(wildcard model/tests/*.cpp) $(wildcard model/tests/*.hpp) tests/check.hpp $(MODEL_LIBRARY)
+$(BUILD)/test_model: $(wildcard model/tests/*.cpp) $(wildcard model/tests/*.hpp) $(MODEL_LIBRARY)
 	@mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -Imodel/src -Imodel/tests -Itests -DCASES_DIR='"tests/cases"' -o $@ \
-		$(wildcard model/tests/*.cpp) $(MODEL_LIBRARY)
+	$(CXX) $(CXXFLAGS) -Imodel/src -Imodel/tests -DCASES_DIR='"tests/cases"' -o $@ \
+		$(wildcard model/tests/*.cpp) $(MODEL_LIBRARY) $(GTEST_LIBS)
 
 $(BUILD)/pll_bounds: model/tools/make_bounds.cpp $(MODEL_LIBRARY)
 	@mkdir -p $(BUILD)

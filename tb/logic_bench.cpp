@@ -148,7 +148,7 @@ public:
 // One closed loop: the model around the Verilated pll_ctrl
 class Loop {
 public:
-    Parameters parameters = testing::first_cut();
+    Parameters parameters = fixtures::first_cut();
     Parameters blended;  // the model keeps a reference to the corner it blends toward
     Probe probe;
     std::unique_ptr<LoopModel> model;
@@ -1050,7 +1050,7 @@ public:
 
 void warming_verdict() {
     const BoundTable table = compiled_table();
-    const Parameters cold = testing::first_cut();
+    const Parameters cold = fixtures::first_cut();
     for (const double drift : {1.005, 1.6}) {
         const std::string name = "warming by " + std::to_string(std::lround((drift - 1) * 1000) / 10.0).substr(0, 4) + " %";
         Parameters hot = cold;

@@ -1,8 +1,9 @@
 // Bound code tests
 #include <string>
 
+#include <gtest/gtest.h>
+
 #include "bound_codes.hpp"
-#include "check.hpp"
 
 using namespace pll;
 
@@ -21,41 +22,41 @@ void set_bound(model::BoundTable& table, int zeta, int speed, int icp16_min, int
 
 }  // namespace
 
-TEST_CASE("the loop runs at the lowest pump current of its class") {
+TEST(BoundCodes, TheLoopRunsAtTheLowestPumpCurrentOfItsClass) {
     auto table = empty_table();
     set_bound(table, 0, 2, 140, 200, 100, 150);
     set_bound(table, 1, 2, 110, 180, 90, 160);
     set_bound(table, 3, 2, 120, 150, 70, 120);
     set_bound(table, 2, 1, 60, 80, 10, 20);
     const auto code = weakest_bound_code(table, 9);
-    check::require(code.speed_class == 2, "band 9 is class 2");
-    check::require(code.zeta == 1 && code.icp16 == 110 && code.gain == 90,
-                   "zeta 1 at 110/90, got zeta " + std::to_string(code.zeta) + " at " + std::to_string(code.icp16) +
-                       "/" + std::to_string(code.gain));
+    ASSERT_TRUE(code.speed_class == 2) << "band 9 is class 2";
+    ASSERT_TRUE(code.zeta == 1 && code.icp16 == 110 && code.gain == 90)
+        << "zeta 1 at 110/90, got zeta " + std::to_string(code.zeta) + " at " + std::to_string(code.icp16) + "/" +
+               std::to_string(code.gain);
 
     // The same sets in the other order of damping codes
     auto swapped = empty_table();
     set_bound(swapped, 3, 2, 140, 200, 100, 150);
     set_bound(swapped, 2, 2, 110, 180, 90, 160);
     set_bound(swapped, 0, 2, 120, 150, 70, 120);
-    check::require(weakest_bound_code(swapped, 8).zeta == 2, "zeta 2 holds the least current");
+    ASSERT_TRUE(weakest_bound_code(swapped, 8).zeta == 2) << "zeta 2 holds the least current";
 }
 
-TEST_CASE("a tie keeps the lower damping code, and a band takes its class") {
+TEST(BoundCodes, ATieKeepsTheLowerDampingCodeAndABandTakesItsClass) {
     auto table = empty_table();
     set_bound(table, 2, 0, 100, 120, 50, 60);
     set_bound(table, 1, 0, 100, 130, 40, 70);
-    check::require(weakest_bound_code(table, 3).zeta == 1, "tie to zeta 1");
-    check::require(weakest_bound_code(table, 0).speed_class == 0, "band 0 in class 0");
+    ASSERT_TRUE(weakest_bound_code(table, 3).zeta == 1) << "tie to zeta 1";
+    ASSERT_TRUE(weakest_bound_code(table, 0).speed_class == 0) << "band 0 in class 0";
     set_bound(table, 0, 3, 150, 160, 80, 90);
-    check::require(weakest_bound_code(table, 15).speed_class == 3 && weakest_bound_code(table, 15).icp16 == 150,
-                   "band 15 in class 3");
+    ASSERT_TRUE(weakest_bound_code(table, 15).speed_class == 3 && weakest_bound_code(table, 15).icp16 == 150)
+        << "band 15 in class 3";
 }
 
-TEST_CASE("an empty class or a band out of range fails") {
+TEST(BoundCodes, AnEmptyClassOrABandOutOfRangeFails) {
     auto table = empty_table();
     set_bound(table, 0, 1, 100, 120, 50, 60);
-    check::throws([&] { weakest_bound_code(table, 0); }, "class 0 is empty");
-    check::throws([&] { weakest_bound_code(table, 16); }, "band 16");
-    check::throws([&] { weakest_bound_code(table, -1); }, "band -1");
+    ASSERT_THROW(weakest_bound_code(table, 0), std::exception) << "class 0 is empty";
+    ASSERT_THROW(weakest_bound_code(table, 16), std::exception) << "band 16";
+    ASSERT_THROW(weakest_bound_code(table, -1), std::exception) << "band -1";
 }

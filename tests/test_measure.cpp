@@ -3,7 +3,8 @@
 #include <string>
 #include <vector>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "measure.hpp"
 #include "trace.hpp"
 
@@ -31,197 +32,197 @@ std::vector<double> comb(double period, int count, double shift) {
 
 }  // namespace
 
-TEST_CASE("rising crossings of a 1 GHz sine fall a quarter period into each cycle") {
+TEST(Measure, RisingCrossingsOfA1GHzSineFallAQuarterPeriodIntoEachCycle) {
     const auto edges = crossings(sine(1e9, 1e-12, 5e-9, -pi / 2), 0.35, 0.05, Edge::rising);
-    check::require(edges.size() >= 4, "four rising edges");
-    check::near(edges[0], 0.25e-9, 0.05e-12, "first rising edge");
-    check::near(edges[3], 3.25e-9, 0.05e-12, "fourth rising edge");
+    ASSERT_TRUE(edges.size() >= 4) << "four rising edges";
+    ASSERT_NEAR(edges[0], 0.25e-9, 0.05e-12) << "first rising edge";
+    ASSERT_NEAR(edges[3], 3.25e-9, 0.05e-12) << "fourth rising edge";
 }
 
-TEST_CASE("falling crossings sit half a period after rising ones") {
+TEST(Measure, FallingCrossingsSitHalfAPeriodAfterRisingOnes) {
     const auto falling = crossings(sine(1e9, 1e-12, 5e-9, -pi / 2), 0.35, 0.05, Edge::falling);
-    check::near(falling[0], 0.75e-9, 0.05e-12, "first falling edge");
+    ASSERT_NEAR(falling[0], 0.75e-9, 0.05e-12) << "first falling edge";
 }
 
-TEST_CASE("mean frequency tells 1 GHz from 2 GHz") {
+TEST(Measure, MeanFrequencyTells1GHzFrom2GHz) {
     const auto slow = crossings(sine(1e9, 1e-12, 10e-9), 0.35, 0.05, Edge::rising);
     const auto fast = crossings(sine(2e9, 1e-12, 10e-9), 0.35, 0.05, Edge::rising);
-    check::near(mean_frequency(slow), 1e9, 1e5, "1 GHz");
-    check::near(mean_frequency(fast), 2e9, 2e5, "2 GHz");
+    ASSERT_NEAR(mean_frequency(slow), 1e9, 1e5) << "1 GHz";
+    ASSERT_NEAR(mean_frequency(fast), 2e9, 2e5) << "2 GHz";
 }
 
-TEST_CASE("ringing at the threshold counts as one edge") {
+TEST(Measure, RingingAtTheThresholdCountsAsOneEdge) {
     Trace trace{"v(x)", {0, 1, 2, 3, 4, 5, 6}, {0, 0.36, 0.34, 0.37, 0.7, 0.7, 0.0}};
     const auto edges = crossings(trace, 0.35, 0.1, Edge::rising);
-    check::require(edges.size() == 1, "one rising edge, got " + std::to_string(edges.size()));
+    ASSERT_TRUE(edges.size() == 1) << "one rising edge, got " + std::to_string(edges.size());
 }
 
-TEST_CASE("a lagging feedback edge gives a positive error") {
+TEST(Measure, ALaggingFeedbackEdgeGivesAPositiveError) {
     const auto record = phase_errors(comb(4e-9, 20, 1e-9), comb(4e-9, 20, 1e-9 + 30e-12), 0, 80e-9);
-    check::require(record.slips == 0, "no slip");
-    check::near(record.error.back(), 30e-12, 1e-15, "error of a 30 ps lag");
+    ASSERT_TRUE(record.slips == 0) << "no slip";
+    ASSERT_NEAR(record.error.back(), 30e-12, 1e-15) << "error of a 30 ps lag";
 }
 
-TEST_CASE("a leading feedback edge gives a negative error") {
+TEST(Measure, ALeadingFeedbackEdgeGivesANegativeError) {
     const auto record = phase_errors(comb(4e-9, 20, 1e-9), comb(4e-9, 20, 1e-9 - 20e-12), 0, 80e-9);
-    check::near(record.error[5], -20e-12, 1e-15, "error of a 20 ps lead");
+    ASSERT_NEAR(record.error[5], -20e-12, 1e-15) << "error of a 20 ps lead";
 }
 
-TEST_CASE("an error that dithers about zero is no slip") {
+TEST(Measure, AnErrorThatDithersAboutZeroIsNoSlip) {
     auto feedback = comb(4e-9, 20, 1e-9);
     for (std::size_t k = 0; k < feedback.size(); ++k) feedback[k] += k % 2 ? 1e-12 : -1e-12;
     const auto record = phase_errors(comb(4e-9, 20, 1e-9), feedback, 0, 80e-9);
-    check::require(record.slips == 0, "no slip, got " + std::to_string(record.slips));
+    ASSERT_TRUE(record.slips == 0) << "no slip, got " + std::to_string(record.slips);
     // The first window reaches before the run, so error[2] is the fourth edge's
-    check::near(record.error[2], 1e-12, 1e-15, "error of an odd cycle");
+    ASSERT_NEAR(record.error[2], 1e-12, 1e-15) << "error of an odd cycle";
 }
 
-TEST_CASE("a missing feedback edge is a slip") {
+TEST(Measure, AMissingFeedbackEdgeIsASlip) {
     auto feedback = comb(4e-9, 20, 1e-9 + 10e-12);
     feedback.erase(feedback.begin() + 7);
-    check::require(phase_errors(comb(4e-9, 20, 1e-9), feedback, 0, 80e-9).slips == 1, "one slip");
+    ASSERT_TRUE(phase_errors(comb(4e-9, 20, 1e-9), feedback, 0, 80e-9).slips == 1) << "one slip";
 }
 
-TEST_CASE("an extra feedback edge is a slip") {
+TEST(Measure, AnExtraFeedbackEdgeIsASlip) {
     auto feedback = comb(4e-9, 20, 1e-9 + 10e-12);
     feedback.insert(feedback.begin() + 8, 8 * 4e-9 + 1e-9 + 2e-9);
-    check::require(phase_errors(comb(4e-9, 20, 1e-9), feedback, 0, 80e-9).slips == 1, "one slip");
+    ASSERT_TRUE(phase_errors(comb(4e-9, 20, 1e-9), feedback, 0, 80e-9).slips == 1) << "one slip";
 }
 
-TEST_CASE("lock holds when the last 25 errors stay within 5 ps") {
+TEST(Measure, LockHoldsWhenTheLast25ErrorsStayWithin5Ps) {
     PhaseRecord record;
     for (int k = 0; k < 40; ++k) record.error.push_back(k < 15 ? 80e-12 : 10e-12 + (k % 2 ? 4e-12 : -4e-12));
     const auto lock = assess_lock(record, 25, 5e-12);
-    check::require(lock.locked, "locked");
-    check::near(lock.mean_error, 10e-12 + 4e-12 / 25, 1e-15, "mean error");
+    ASSERT_TRUE(lock.locked) << "locked";
+    ASSERT_NEAR(lock.mean_error, 10e-12 + 4e-12 / 25, 1e-15) << "mean error";
 }
 
-TEST_CASE("one error 6 ps off the mean breaks lock, in either order") {
+TEST(Measure, OneError6PsOffTheMeanBreaksLockInEitherOrder) {
     for (int order = 0; order < 2; ++order) {
         PhaseRecord record;
         for (int k = 0; k < 25; ++k) record.error.push_back(0);
         record.error[10] = order ? 6e-12 : -3e-12;
         record.error[20] = order ? -3e-12 : 6e-12;
         const auto lock = assess_lock(record, 25, 5e-12);
-        check::require(!lock.locked, "not locked");
-        check::near(lock.largest_spread, 6e-12 - 3e-12 / 25, 1e-15, "largest spread");
+        ASSERT_FALSE(lock.locked) << "not locked";
+        ASSERT_NEAR(lock.largest_spread, 6e-12 - 3e-12 / 25, 1e-15) << "largest spread";
     }
 }
 
-TEST_CASE("a slip breaks lock however quiet the error") {
+TEST(Measure, ASlipBreaksLockHoweverQuietTheError) {
     PhaseRecord record;
     record.error.assign(30, 1e-12);
     record.slips = 1;
-    check::require(!assess_lock(record, 25, 5e-12).locked, "not locked");
+    ASSERT_FALSE(assess_lock(record, 25, 5e-12).locked) << "not locked";
 }
 
-TEST_CASE("lock needs the whole window") {
+TEST(Measure, LockNeedsTheWholeWindow) {
     PhaseRecord record;
     record.error.assign(10, 0);
-    check::throws([&] { assess_lock(record, 25, 5e-12); }, "short record");
+    ASSERT_THROW(assess_lock(record, 25, 5e-12), std::exception) << "short record";
 }
 
-TEST_CASE("mean of a constant and of a ramp") {
+TEST(Measure, MeanOfAConstantAndOfARamp) {
     Trace constant{"i(vdd)", {0, 1e-9, 2e-9, 3e-9}, {2e-3, 2e-3, 2e-3, 2e-3}};
-    check::near(mean_over(constant, 0.5e-9, 2.5e-9), 2e-3, 1e-12, "constant");
+    ASSERT_NEAR(mean_over(constant, 0.5e-9, 2.5e-9), 2e-3, 1e-12) << "constant";
     Trace ramp{"v(x)", {0, 0.25, 1.0}, {0, 0.25, 1.0}};
-    check::near(mean_over(ramp, 0, 1), 0.5, 1e-12, "ramp");
-    check::near(mean_over(ramp, 0.5, 1), 0.75, 1e-12, "half ramp");
+    ASSERT_NEAR(mean_over(ramp, 0, 1), 0.5, 1e-12) << "ramp";
+    ASSERT_NEAR(mean_over(ramp, 0.5, 1), 0.75, 1e-12) << "half ramp";
 }
 
-TEST_CASE("a window outside the trace fails") {
+TEST(Measure, AWindowOutsideTheTraceFails) {
     Trace ramp{"v(x)", {0, 1}, {0, 1}};
-    check::throws([&] { mean_over(ramp, 0.5, 2); }, "window past the end");
-    check::throws([&] { mean_over(ramp, 0.5, 0.5); }, "empty window");
+    ASSERT_THROW(mean_over(ramp, 0.5, 2), std::exception) << "window past the end";
+    ASSERT_THROW(mean_over(ramp, 0.5, 0.5), std::exception) << "empty window";
 }
 
-TEST_CASE("least band overlap picks the worst pair, first or last") {
-    check::near(least_band_overlap_pct({1, 1.8, 2.5}, {2, 3, 4}), 20.0, 1e-9, "worst pair first");
-    check::near(least_band_overlap_pct({1, 1.5, 2.9}, {2, 3, 4}), 100.0 * 0.1 / 1.1, 1e-9, "worst pair last");
+TEST(Measure, LeastBandOverlapPicksTheWorstPairFirstOrLast) {
+    ASSERT_NEAR(least_band_overlap_pct({1, 1.8, 2.5}, {2, 3, 4}), 20.0, 1e-9) << "worst pair first";
+    ASSERT_NEAR(least_band_overlap_pct({1, 1.5, 2.9}, {2, 3, 4}), 100.0 * 0.1 / 1.1, 1e-9) << "worst pair last";
 }
 
-TEST_CASE("a gap between bands is a negative overlap") {
-    check::near(least_band_overlap_pct({1, 2.2}, {2, 3}), -25.0, 1e-9, "gap of a quarter band");
+TEST(Measure, AGapBetweenBandsIsANegativeOverlap) {
+    ASSERT_NEAR(least_band_overlap_pct({1, 2.2}, {2, 3}), -25.0, 1e-9) << "gap of a quarter band";
 }
 
-TEST_CASE("band overlap refuses bad input") {
-    check::throws([] { least_band_overlap_pct({1, 2}, {2}); }, "unequal lists");
-    check::throws([] { least_band_overlap_pct({1}, {2}); }, "one band");
-    check::throws([] { least_band_overlap_pct({1, 3}, {2, 2.5}); }, "band with no width");
+TEST(Measure, BandOverlapRefusesBadInput) {
+    ASSERT_THROW(least_band_overlap_pct({1, 2}, {2}), std::exception) << "unequal lists";
+    ASSERT_THROW(least_band_overlap_pct({1}, {2}), std::exception) << "one band";
+    ASSERT_THROW(least_band_overlap_pct({1, 3}, {2, 2.5}), std::exception) << "band with no width";
 }
 
-TEST_CASE("a good simulation table reads") {
+TEST(Measure, AGoodSimulationTableReads) {
     const auto traces = read_table(cases_dir + "/table_good.txt");
-    check::require(traces.size() == 2, "two traces");
+    ASSERT_TRUE(traces.size() == 2) << "two traces";
     const auto& current = find_trace(traces, "i(vdd)");
-    check::near(current.value[2], -3e-3, 1e-15, "last current");
-    check::near(current.time[1], 1e-12, 1e-24, "second time");
+    ASSERT_NEAR(current.value[2], -3e-3, 1e-15) << "last current";
+    ASSERT_NEAR(current.time[1], 1e-12, 1e-24) << "second time";
 }
 
-TEST_CASE("a missing or damaged table fails") {
-    check::throws([] { read_table(cases_dir + "/no_such_table.txt"); }, "missing file");
-    check::throws([] { read_table(cases_dir + "/table_garbled.txt"); }, "garbled number");
-    check::throws([] { read_table(cases_dir + "/table_short.txt"); }, "short row");
-    check::throws([] { read_table(cases_dir + "/table_backwards.txt"); }, "time backwards");
+TEST(Measure, AMissingOrDamagedTableFails) {
+    ASSERT_THROW(read_table(cases_dir + "/no_such_table.txt"), std::exception) << "missing file";
+    ASSERT_THROW(read_table(cases_dir + "/table_garbled.txt"), std::exception) << "garbled number";
+    ASSERT_THROW(read_table(cases_dir + "/table_short.txt"), std::exception) << "short row";
+    ASSERT_THROW(read_table(cases_dir + "/table_backwards.txt"), std::exception) << "time backwards";
     const auto traces = read_table(cases_dir + "/table_good.txt");
-    check::throws([&] { find_trace(traces, "v(fb)"); }, "absent trace");
+    ASSERT_THROW(find_trace(traces, "v(fb)"), std::exception) << "absent trace";
 }
 
-TEST_CASE("a feedback that stops is a slip in every window after it") {
+TEST(Measure, AFeedbackThatStopsIsASlipInEveryWindowAfterIt) {
     const auto feedback = comb(4e-9, 10, 1e-9 + 5e-12);
     const auto record = phase_errors(comb(4e-9, 20, 1e-9), feedback, 0, 80e-9);
-    check::require(record.slips == 10, "ten slips, got " + std::to_string(record.slips));
-    check::require(record.windows == 19, "nineteen windows judged, got " + std::to_string(record.windows));
+    ASSERT_TRUE(record.slips == 10) << "ten slips, got " + std::to_string(record.slips);
+    ASSERT_TRUE(record.windows == 19) << "nineteen windows judged, got " + std::to_string(record.windows);
 }
 
-TEST_CASE("windows reaching outside the run are not judged") {
+TEST(Measure, WindowsReachingOutsideTheRunAreNotJudged) {
     const auto record = phase_errors(comb(4e-9, 20, 1e-9), comb(4e-9, 20, 1e-9), 0, 40e-9);
-    check::require(record.windows == 9, "nine windows inside 40 ns, got " + std::to_string(record.windows));
-    check::throws([] { phase_errors(comb(4e-9, 20, 1e-9), {}, 5e-9, 5e-9); }, "empty run");
+    ASSERT_TRUE(record.windows == 9) << "nine windows inside 40 ns, got " + std::to_string(record.windows);
+    ASSERT_THROW(phase_errors(comb(4e-9, 20, 1e-9), {}, 5e-9, 5e-9), std::exception) << "empty run";
 }
 
-TEST_CASE("a NaN sample fails a crossing search") {
+TEST(Measure, ANaNSampleFailsACrossingSearch) {
     Trace trace{"v(x)", {0, 1, 2, 3}, {0, 0.7, NAN, 0}};
-    check::throws([&] { crossings(trace, 0.35, 0.05, Edge::rising); }, "NaN sample");
+    ASSERT_THROW(crossings(trace, 0.35, 0.05, Edge::rising), std::exception) << "NaN sample";
 }
 
-TEST_CASE("band ends take the lowest low and highest high, in either order") {
+TEST(Measure, BandEndsTakeTheLowestLowAndHighestHighInEitherOrder) {
     const auto forward = band_ends({1.0, 1.8, 2.5}, {2.0, 3.0, 4.0});
     const auto backward = band_ends({2.5, 1.8, 1.0}, {4.0, 3.0, 2.0});
-    check::near(forward.low, 1.0, 0, "low, forward");
-    check::near(forward.high, 4.0, 0, "high, forward");
-    check::near(backward.low, 1.0, 0, "low, backward");
-    check::near(backward.high, 4.0, 0, "high, backward");
-    check::throws([] { band_ends({1.0, NAN}, {2.0, 3.0}); }, "NaN end");
-    check::throws([] { band_ends({}, {}); }, "no band");
+    ASSERT_NEAR(forward.low, 1.0, 0) << "low, forward";
+    ASSERT_NEAR(forward.high, 4.0, 0) << "high, forward";
+    ASSERT_NEAR(backward.low, 1.0, 0) << "low, backward";
+    ASSERT_NEAR(backward.high, 4.0, 0) << "high, backward";
+    ASSERT_THROW(band_ends({1.0, NAN}, {2.0, 3.0}), std::exception) << "NaN end";
+    ASSERT_THROW(band_ends({}, {}), std::exception) << "no band";
 }
 
-TEST_CASE("largest magnitude keeps the sign-blind worst, in either order") {
-    check::near(largest_magnitude({0.5e-9, -1.2e-9, 0.7e-9}), 1.2e-9, 0, "negative worst");
-    check::near(largest_magnitude({1.2e-9, -0.5e-9}), 1.2e-9, 0, "positive worst first");
-    check::near(largest_magnitude({-0.5e-9, 1.2e-9}), 1.2e-9, 0, "positive worst last");
-    check::throws([] { largest_magnitude({1e-9, NAN}); }, "NaN");
-    check::throws([] { largest_magnitude({}); }, "empty");
+TEST(Measure, LargestMagnitudeKeepsTheSignBlindWorstInEitherOrder) {
+    ASSERT_NEAR(largest_magnitude({0.5e-9, -1.2e-9, 0.7e-9}), 1.2e-9, 0) << "negative worst";
+    ASSERT_NEAR(largest_magnitude({1.2e-9, -0.5e-9}), 1.2e-9, 0) << "positive worst first";
+    ASSERT_NEAR(largest_magnitude({-0.5e-9, 1.2e-9}), 1.2e-9, 0) << "positive worst last";
+    ASSERT_THROW(largest_magnitude({1e-9, NAN}), std::exception) << "NaN";
+    ASSERT_THROW(largest_magnitude({}), std::exception) << "empty";
 }
 
-TEST_CASE("oscillator gain is the slope between two runs") {
-    check::near(oscillator_gain(4.0e9, 0.35, 4.06e9, 0.37), 3e9, 1, "3 GHz/V");
-    check::near(oscillator_gain(4.06e9, 0.37, 4.0e9, 0.35), 3e9, 1, "runs in the other order");
-    check::throws([] { oscillator_gain(4.06e9, 0.35, 4.0e9, 0.37); }, "falling gain");
-    check::throws([] { oscillator_gain(4.0e9, 0.35, 4.06e9, 0.35); }, "same control");
+TEST(Measure, OscillatorGainIsTheSlopeBetweenTwoRuns) {
+    ASSERT_NEAR(oscillator_gain(4.0e9, 0.35, 4.06e9, 0.37), 3e9, 1) << "3 GHz/V";
+    ASSERT_NEAR(oscillator_gain(4.06e9, 0.37, 4.0e9, 0.35), 3e9, 1) << "runs in the other order";
+    ASSERT_THROW(oscillator_gain(4.06e9, 0.35, 4.0e9, 0.37), std::exception) << "falling gain";
+    ASSERT_THROW(oscillator_gain(4.0e9, 0.35, 4.06e9, 0.35), std::exception) << "same control";
 }
 
-TEST_CASE("supply power has the delivering sign and the supply's voltage") {
+TEST(Measure, SupplyPowerHasTheDeliveringSignAndTheSupplysVoltage) {
     Trace current{"i(vdd)", {0, 1e-9, 2e-9}, {-2e-3, -2e-3, -2e-3}};
-    check::near(supply_power(current, 0.7, 0, 2e-9), 1.4e-3, 1e-12, "1.4 mW");
+    ASSERT_NEAR(supply_power(current, 0.7, 0, 2e-9), 1.4e-3, 1e-12) << "1.4 mW";
     current.value = {2e-3, 2e-3, 2e-3};
-    check::near(supply_power(current, 0.7, 0, 2e-9), -1.4e-3, 1e-12, "a sinking source reads negative");
+    ASSERT_NEAR(supply_power(current, 0.7, 0, 2e-9), -1.4e-3, 1e-12) << "a sinking source reads negative";
 }
 
-TEST_CASE("edge delay pairs the first source edge with the next output edge") {
-    check::near(edge_delay({1e-9, 5e-9}, {0.2e-9, 1.03e-9, 5.03e-9}), 30e-12, 1e-18, "30 ps");
-    check::throws([] { edge_delay({1e-9}, {0.5e-9}); }, "no output edge after");
-    check::throws([] { edge_delay({}, {1e-9}); }, "no source edge");
+TEST(Measure, EdgeDelayPairsTheFirstSourceEdgeWithTheNextOutputEdge) {
+    ASSERT_NEAR(edge_delay({1e-9, 5e-9}, {0.2e-9, 1.03e-9, 5.03e-9}), 30e-12, 1e-18) << "30 ps";
+    ASSERT_THROW(edge_delay({1e-9}, {0.5e-9}), std::exception) << "no output edge after";
+    ASSERT_THROW(edge_delay({}, {1e-9}), std::exception) << "no source edge";
 }
 
 namespace {
@@ -239,42 +240,42 @@ PhaseRecord steady_record(double error, int changed, double changed_error) {
 
 }  // namespace
 
-TEST_CASE("in lock: errors near the static error and the frequency on target") {
+TEST(Measure, InLockErrorsNearTheStaticErrorAndTheFrequencyOnTarget) {
     const auto record = steady_record(3e-12, -1, 0);
     const auto feedback = comb(4e-9, 13, 1e-9 + 3e-12);
     const auto verdict = judge_in_lock(record, feedback, 12e-9, 1e-12, 10e-12, 10, 16, 4e9, 2e-4);
-    check::require(verdict.locked, "locked");
-    check::require(verdict.judged == 10, "ten judged, got " + std::to_string(verdict.judged));
-    check::near(verdict.largest_departure, 2e-12, 1e-18, "departure");
-    check::near(verdict.frequency, 4e9, 1, "4 GHz");
+    ASSERT_TRUE(verdict.locked) << "locked";
+    ASSERT_TRUE(verdict.judged == 10) << "ten judged, got " + std::to_string(verdict.judged);
+    ASSERT_NEAR(verdict.largest_departure, 2e-12, 1e-18) << "departure";
+    ASSERT_NEAR(verdict.frequency, 4e9, 1) << "4 GHz";
 }
 
-TEST_CASE("in lock fails on one error 11 ps off, early or late") {
+TEST(Measure, InLockFailsOnOneError11PsOffEarlyOrLate) {
     for (const int changed : {4, 12}) {
         const auto record = steady_record(1e-12, changed, 12e-12);
         const auto verdict = judge_in_lock(record, comb(4e-9, 13, 1e-9), 12e-9, 1e-12, 10e-12, 10, 16, 4e9, 2e-4);
-        check::require(!verdict.locked, "not locked with cycle " + std::to_string(changed) + " off");
-        check::near(verdict.largest_departure, 11e-12, 1e-18, "departure");
+        ASSERT_FALSE(verdict.locked) << "not locked with cycle " + std::to_string(changed) + " off";
+        ASSERT_NEAR(verdict.largest_departure, 11e-12, 1e-18) << "departure";
     }
 }
 
-TEST_CASE("in lock fails on a loop drifting 0.5 percent, and on a slip") {
+TEST(Measure, InLockFailsOnALoopDrifting0p5PercentAndOnASlip) {
     std::vector<double> feedback;
     for (int k = 0; k < 13; ++k) feedback.push_back(1e-9 + 4e-9 * 1.005 * k);
     auto record = steady_record(0, -1, 0);
     const auto drifting = judge_in_lock(record, feedback, 12e-9, 0, 1, 10, 16, 4e9, 2e-4);
-    check::require(!drifting.locked, "a drifting loop is not locked");
-    check::near(drifting.frequency_error, 1 / 1.005 - 1, 1e-9, "frequency error");
+    ASSERT_FALSE(drifting.locked) << "a drifting loop is not locked";
+    ASSERT_NEAR(drifting.frequency_error, 1 / 1.005 - 1, 1e-9) << "frequency error";
     record.slips = 1;
-    check::require(!judge_in_lock(record, comb(4e-9, 13, 1e-9), 12e-9, 0, 10e-12, 10, 16, 4e9, 2e-4).locked,
-                   "a slip breaks lock");
+    ASSERT_FALSE(judge_in_lock(record, comb(4e-9, 13, 1e-9), 12e-9, 0, 10e-12, 10, 16, 4e9, 2e-4).locked)
+        << "a slip breaks lock";
 }
 
-TEST_CASE("in lock fails when the feedback stops") {
+TEST(Measure, InLockFailsWhenTheFeedbackStops) {
     const auto record = phase_errors(comb(4e-9, 14, 1e-9), comb(4e-9, 6, 1e-9), 0, 56e-9);
     const auto verdict = judge_in_lock(record, comb(4e-9, 6, 1e-9), 12e-9, 0, 10e-12, 10, 16, 4e9, 2e-4);
-    check::require(!verdict.locked, "not locked");
-    check::require(verdict.slips == 8, "eight slips, got " + std::to_string(verdict.slips));
+    ASSERT_FALSE(verdict.locked) << "not locked";
+    ASSERT_TRUE(verdict.slips == 8) << "eight slips, got " + std::to_string(verdict.slips);
 }
 
 namespace {
@@ -300,17 +301,17 @@ void step_case(double step, double direction, double decay, PhaseRecord& record,
 
 }  // namespace
 
-TEST_CASE("a lagging step corrected by a rising control has the right sign") {
+TEST(Measure, ALaggingStepCorrectedByARisingControlHasTheRightSign) {
     PhaseRecord record;
     Trace control;
     step_case(20e-12, 1, 0.7, record, control);
     const auto response = judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0);
-    check::require(response.right_sign, "right sign");
-    check::near(response.error_peak, 20e-12, 1e-18, "peak");
-    check::near(response.control_move, 1e-3 * (44e-9 - 2e-9) / 44e-9, 2e-5, "control move");
+    ASSERT_TRUE(response.right_sign) << "right sign";
+    ASSERT_NEAR(response.error_peak, 20e-12, 1e-18) << "peak";
+    ASSERT_NEAR(response.control_move, 1e-3 * (44e-9 - 2e-9) / 44e-9, 2e-5) << "control move";
 }
 
-TEST_CASE("a control that rises and returns, as in a type-II loop, has the right sign") {
+TEST(Measure, AControlThatRisesAndReturnsAsInATypeIILoopHasTheRightSign) {
     PhaseRecord record;
     Trace control;
     step_case(20e-12, 1, 0.7, record, control);
@@ -321,25 +322,27 @@ TEST_CASE("a control that rises and returns, as in a type-II loop, has the right
         control.value[k] = 0.35 + (after <= 0 ? 0 : after < 8e-9 ? 1e-3 * after / 8e-9 : 1e-3 * std::exp(-(after - 8e-9) / 8e-9));
     }
     const auto response = judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0);
-    check::require(response.right_sign, "right sign");
-    check::require(response.control_move > 0.5e-3, "excursion up");
+    ASSERT_TRUE(response.right_sign) << "right sign";
+    ASSERT_TRUE(response.control_move > 0.5e-3) << "excursion up";
 
     // The same shape downwards is the wrong sign
     for (auto& value : control.value) value = 0.7 - value;
-    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0).right_sign, "excursion down");
+    ASSERT_FALSE(judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0).right_sign) << "excursion down";
 }
 
-TEST_CASE("a control moving the wrong way, or an error that grows, is caught") {
+TEST(Measure, AControlMovingTheWrongWayOrAnErrorThatGrowsIsCaught) {
     PhaseRecord record;
     Trace control;
     step_case(20e-12, -1, 0.7, record, control);
-    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0).right_sign, "control falls");
+    ASSERT_FALSE(judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0).right_sign) << "control falls";
     step_case(20e-12, 1, 1.1, record, control);
-    check::require(!judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0).right_sign, "error grows");
+    ASSERT_FALSE(judge_phase_step(record, control, 8e-9, 20e-9, 20e-12, 4e-9, 10, 0).right_sign) << "error grows";
     step_case(-20e-12, -1, 0.7, record, control);
-    check::require(judge_phase_step(record, control, 8e-9, 20e-9, -20e-12, 4e-9, 10, 0).right_sign, "leading step, falling control");
-    check::throws([&] { judge_phase_step(record, control, 8e-9, 20e-9, 0, 4e-9, 10, 0); }, "zero step");
-    check::throws([&] { judge_phase_step(record, control, 20e-9, 20e-9, 20e-12, 4e-9, 10, 0); }, "no error before the step");
+    ASSERT_TRUE(judge_phase_step(record, control, 8e-9, 20e-9, -20e-12, 4e-9, 10, 0).right_sign)
+        << "leading step, falling control";
+    ASSERT_THROW(judge_phase_step(record, control, 8e-9, 20e-9, 0, 4e-9, 10, 0), std::exception) << "zero step";
+    ASSERT_THROW(judge_phase_step(record, control, 20e-9, 20e-9, 20e-12, 4e-9, 10, 0), std::exception)
+        << "no error before the step";
 }
 
 namespace {
@@ -380,78 +383,80 @@ SampledLoop sampled_loop(double polarity, double start_error, int step_edge, dou
 
 }  // namespace
 
-TEST_CASE("a sampled loop settles from a 100 ps lead inside 20 ps") {
+TEST(Measure, ASampledLoopSettlesFromA100PsLeadInside20Ps) {
     const auto loop = sampled_loop(1, 100e-12, 1000, 0, 100);
     const auto verdict = judge_settling(loop.record, 100e-12, 25, 5e-12, 20e-12);
-    check::require(verdict.locked, "settled and locked");
-    check::near(verdict.first_error, 100e-12, 1e-18, "first error is the lead");
-    check::near(verdict.lock.mean_error, 0, 0.5e-12, "mean error");
+    ASSERT_TRUE(verdict.locked) << "settled and locked";
+    ASSERT_NEAR(verdict.first_error, 100e-12, 1e-18) << "first error is the lead";
+    ASSERT_NEAR(verdict.lock.mean_error, 0, 0.5e-12) << "mean error";
 }
 
-TEST_CASE("an open loop that holds its lead is not settled") {
+TEST(Measure, AnOpenLoopThatHoldsItsLeadIsNotSettled) {
     // Dead pump, oscillator on frequency: the errors are steady, so assess_lock alone reads locked
     const auto loop = sampled_loop(0, 100e-12, 1000, 0, 100);
     const auto verdict = judge_settling(loop.record, 100e-12, 25, 5e-12, 20e-12);
-    check::require(verdict.lock.locked, "steady errors pass assess_lock");
-    check::require(!verdict.pulled_in && !verdict.locked, "an open loop fails");
+    ASSERT_TRUE(verdict.lock.locked) << "steady errors pass assess_lock";
+    ASSERT_TRUE(!verdict.pulled_in && !verdict.locked) << "an open loop fails";
 }
 
-TEST_CASE("a pump of the wrong sign does not settle") {
+TEST(Measure, APumpOfTheWrongSignDoesNotSettle) {
     const auto loop = sampled_loop(-1, 100e-12, 1000, 0, 100);
-    check::require(!judge_settling(loop.record, 100e-12, 25, 5e-12, 20e-12).locked, "reversed pump");
+    ASSERT_FALSE(judge_settling(loop.record, 100e-12, 25, 5e-12, 20e-12).locked) << "reversed pump";
 }
 
-TEST_CASE("a settling run that starts far from its lead, or lags the other way, is refused") {
+TEST(Measure, ASettlingRunThatStartsFarFromItsLeadOrLagsTheOtherWayIsRefused) {
     // A run that starts already in lock shows no pull-in
     const auto started = sampled_loop(1, 10e-12, 1000, 0, 100);
-    check::require(!judge_settling(started.record, 100e-12, 25, 5e-12, 20e-12).locked, "no lead applied");
+    ASSERT_FALSE(judge_settling(started.record, 100e-12, 25, 5e-12, 20e-12).locked) << "no lead applied";
     const auto opposite = sampled_loop(1, -100e-12, 1000, 0, 100);
-    check::require(!judge_settling(opposite.record, 100e-12, 25, 5e-12, 20e-12).locked, "lead of the other sign");
-    check::require(judge_settling(opposite.record, -100e-12, 25, 5e-12, 20e-12).locked, "a leading start judged as one");
-    check::throws([&] { judge_settling(opposite.record, 0, 25, 5e-12, 20e-12); }, "zero lead");
-    check::throws([] { judge_settling(PhaseRecord{}, 100e-12, 25, 5e-12, 20e-12); }, "empty record");
+    ASSERT_FALSE(judge_settling(opposite.record, 100e-12, 25, 5e-12, 20e-12).locked) << "lead of the other sign";
+    ASSERT_TRUE(judge_settling(opposite.record, -100e-12, 25, 5e-12, 20e-12).locked) << "a leading start judged as one";
+    ASSERT_THROW(judge_settling(opposite.record, 0, 25, 5e-12, 20e-12), std::exception) << "zero lead";
+    ASSERT_THROW(judge_settling(PhaseRecord{}, 100e-12, 25, 5e-12, 20e-12), std::exception) << "empty record";
 }
 
-TEST_CASE("a sampled loop closes a 20 ps step within ten cycles") {
+TEST(Measure, ASampledLoopClosesA20PsStepWithinTenCycles) {
     const auto loop = sampled_loop(1, 0, 5, 20e-12, 20);
     const double floor = step_control_floor(100e-6, 3e3, 20e-12, 4e-9);
     const auto response = judge_phase_step(loop.record, loop.control, 4e-9, 22e-9, 20e-12, 4e-9, 10, floor);
-    check::require(response.closed, "closed");
-    check::require(response.cycles_to_half >= 2 && response.cycles_to_half <= 5,
-                   "under half within five cycles, got " + std::to_string(response.cycles_to_half));
-    check::require(response.control_move > floor, "control past its floor");
+    ASSERT_TRUE(response.closed) << "closed";
+    ASSERT_TRUE(response.cycles_to_half >= 2 && response.cycles_to_half <= 5)
+        << "under half within five cycles, got " + std::to_string(response.cycles_to_half);
+    ASSERT_TRUE(response.control_move > floor) << "control past its floor";
 }
 
-TEST_CASE("a dead pump or a pump of the wrong sign does not close the step") {
+TEST(Measure, ADeadPumpOrAPumpOfTheWrongSignDoesNotCloseTheStep) {
     const double floor = step_control_floor(100e-6, 3e3, 20e-12, 4e-9);
     const auto dead = sampled_loop(0, 0, 5, 20e-12, 20);
     const auto held = judge_phase_step(dead.record, dead.control, 4e-9, 22e-9, 20e-12, 4e-9, 10, floor);
-    check::require(!held.closed && held.cycles_to_half == 0, "dead pump");
+    ASSERT_TRUE(!held.closed && held.cycles_to_half == 0) << "dead pump";
     const auto reversed = sampled_loop(-1, 0, 5, 20e-12, 20);
-    check::require(!judge_phase_step(reversed.record, reversed.control, 4e-9, 22e-9, 20e-12, 4e-9, 10, floor).closed,
-                   "reversed pump");
+    ASSERT_FALSE(judge_phase_step(reversed.record, reversed.control, 4e-9, 22e-9, 20e-12, 4e-9, 10, floor).closed)
+        << "reversed pump";
 }
 
-TEST_CASE("a step that halves late, or a control under its floor, is not closed") {
+TEST(Measure, AStepThatHalvesLateOrAControlUnderItsFloorIsNotClosed) {
     const double floor = step_control_floor(100e-6, 3e3, 20e-12, 4e-9);
     const auto loop = sampled_loop(1, 0, 5, 20e-12, 20);
     const auto response = judge_phase_step(loop.record, loop.control, 4e-9, 22e-9, 20e-12, 4e-9, 10, floor);
     const std::size_t late = response.cycles_to_half - 1;
-    check::require(!judge_phase_step(loop.record, loop.control, 4e-9, 22e-9, 20e-12, 4e-9, late, floor).closed,
-                   "one cycle too few");
-    check::require(!judge_phase_step(loop.record, loop.control, 4e-9, 22e-9, 20e-12, 4e-9, 10,
-                                     2 * std::fabs(response.control_move)).closed, "control under its floor");
+    ASSERT_FALSE(judge_phase_step(loop.record, loop.control, 4e-9, 22e-9, 20e-12, 4e-9, late, floor).closed)
+        << "one cycle too few";
+    ASSERT_TRUE(!judge_phase_step(loop.record, loop.control, 4e-9, 22e-9, 20e-12, 4e-9, 10,
+                                  2 * std::fabs(response.control_move))
+                     .closed)
+        << "control under its floor";
 }
 
-TEST_CASE("control floor of a 20 ps step at 100 uA and 3 kOhm") {
-    check::near(step_control_floor(100e-6, 3e3, 20e-12, 4e-9), 0.375e-3, 1e-12, "a quarter of 1.5 mV");
-    check::near(step_control_floor(100e-6, 3e3, -20e-12, 4e-9), 0.375e-3, 1e-12, "a leading step");
-    check::near(step_control_floor(200e-6, 6e3, 20e-12, 4e-9), 1.5e-3, 1e-12, "four times the product");
-    check::throws([] { step_control_floor(0, 3e3, 20e-12, 4e-9); }, "no current");
-    check::throws([] { step_control_floor(100e-6, NAN, 20e-12, 4e-9); }, "resistance not a number");
+TEST(Measure, ControlFloorOfA20PsStepAt100UAAnd3KOhm) {
+    ASSERT_NEAR(step_control_floor(100e-6, 3e3, 20e-12, 4e-9), 0.375e-3, 1e-12) << "a quarter of 1.5 mV";
+    ASSERT_NEAR(step_control_floor(100e-6, 3e3, -20e-12, 4e-9), 0.375e-3, 1e-12) << "a leading step";
+    ASSERT_NEAR(step_control_floor(200e-6, 6e3, 20e-12, 4e-9), 1.5e-3, 1e-12) << "four times the product";
+    ASSERT_THROW(step_control_floor(0, 3e3, 20e-12, 4e-9), std::exception) << "no current";
+    ASSERT_THROW(step_control_floor(100e-6, NAN, 20e-12, 4e-9), std::exception) << "resistance not a number";
 }
 
-TEST_CASE("a fitted drift is taken away and a later step kept") {
+TEST(Measure, AFittedDriftIsTakenAwayAndALaterStepKept) {
     PhaseRecord record;
     for (int k = 0; k < 20; ++k) {
         const double time = 4e-9 * (k + 1);
@@ -460,28 +465,28 @@ TEST_CASE("a fitted drift is taken away and a later step kept") {
         record.error.push_back(3e-12 + 0.4e-12 * k + (k >= 10 ? 20e-12 * std::pow(0.7, k - 10) : 0));
     }
     const auto detrended = detrend(record, 8e-9, 40e-9);
-    check::require(detrended.error.size() == 19, "errors from the second edge on");
-    check::near(detrended.error[0], 0, 1e-18, "no error before the step");
-    check::near(detrended.error[8], 0, 1e-18, "the edge before the step, past the fitted window");
-    check::near(detrended.error[9], 20e-12, 1e-18, "the step itself");
-    check::near(detrended.error[11], 20e-12 * 0.49, 1e-18, "two cycles on");
+    ASSERT_TRUE(detrended.error.size() == 19) << "errors from the second edge on";
+    ASSERT_NEAR(detrended.error[0], 0, 1e-18) << "no error before the step";
+    ASSERT_NEAR(detrended.error[8], 0, 1e-18) << "the edge before the step, past the fitted window";
+    ASSERT_NEAR(detrended.error[9], 20e-12, 1e-18) << "the step itself";
+    ASSERT_NEAR(detrended.error[11], 20e-12 * 0.49, 1e-18) << "two cycles on";
 
     // A drift of the other sign is taken away just the same
     for (int k = 0; k < 20; ++k) record.error[static_cast<std::size_t>(k)] -= 0.8e-12 * k;
-    check::near(detrend(record, 8e-9, 40e-9).error[9], 20e-12, 1e-18, "falling drift");
+    ASSERT_NEAR(detrend(record, 8e-9, 40e-9).error[9], 20e-12, 1e-18) << "falling drift";
 }
 
-TEST_CASE("a drift fit with too few errors, or a garbled error, fails") {
+TEST(Measure, ADriftFitWithTooFewErrorsOrAGarbledErrorFails) {
     PhaseRecord record;
     record.reference_time = {4e-9, 8e-9, 12e-9};
     record.error = {1e-12, 2e-12, 3e-12};
-    check::throws([&] { detrend(record, 4e-9, 12e-9); }, "two errors");
-    check::near(detrend(record, 4e-9, 16e-9).error[2], 0, 1e-18, "three errors on a line");
+    ASSERT_THROW(detrend(record, 4e-9, 12e-9), std::exception) << "two errors";
+    ASSERT_NEAR(detrend(record, 4e-9, 16e-9).error[2], 0, 1e-18) << "three errors on a line";
     record.error[1] = NAN;
-    check::throws([&] { detrend(record, 4e-9, 16e-9); }, "not a number");
+    ASSERT_THROW(detrend(record, 4e-9, 16e-9), std::exception) << "not a number";
 }
 
-TEST_CASE("the code below a target on a power law, in few runs, as a bisection finds it") {
+TEST(Measure, TheCodeBelowATargetOnAPowerLawInFewRunsAsABisectionFindsIt) {
     for (const double target : {3.61e9, 3.75e9, 3.91e9}) {
         int runs = 0;
         auto frequency = [&runs](int code) {
@@ -497,24 +502,22 @@ TEST_CASE("the code below a target on a power law, in few runs, as a bisection f
             const int middle = (lowest + highest) / 2;
             (frequency(middle) < target ? lowest : highest) = middle;
         }
-        check::require(code == lowest, "code " + std::to_string(code) + " against " + std::to_string(lowest));
-        check::require(searched <= 4, "at most four runs, took " + std::to_string(searched));
+        ASSERT_TRUE(code == lowest) << "code " + std::to_string(code) + " against " + std::to_string(lowest);
+        ASSERT_TRUE(searched <= 4) << "at most four runs, took " + std::to_string(searched);
     }
 }
 
-TEST_CASE("a code search outside the band or on a falling curve fails") {
+TEST(Measure, ACodeSearchOutsideTheBandOrOnAFallingCurveFails) {
     auto rising = [](int code) { return 3.6e9 + 1e6 * code; };
-    check::throws([&] { code_below(rising, 3.5e9, rising(0), rising(255)); }, "target below code 0");
-    check::throws([&] { code_below(rising, 3.9e9, rising(0), rising(255)); }, "target above code 255");
+    ASSERT_THROW(code_below(rising, 3.5e9, rising(0), rising(255)), std::exception) << "target below code 0";
+    ASSERT_THROW(code_below(rising, 3.9e9, rising(0), rising(255)), std::exception) << "target above code 255";
     auto dented = [](int code) { return code == 127 || code == 128 ? 3.0e9 : 3.6e9 + 1e6 * code; };
-    check::throws([&] { code_below(dented, 3.7275e9, dented(0), dented(255)); }, "a frequency under code 0's");
+    ASSERT_THROW(code_below(dented, 3.7275e9, dented(0), dented(255)), std::exception) << "a frequency under code 0's";
 }
 
-TEST_CASE("largest response difference as a share of the step") {
-    check::near(largest_difference_pct({0, 10e-12, 5e-12}, {0, 12e-12, 5e-12}, 20e-12), 10, 1e-9, "2 ps of 20");
-    check::near(largest_difference_pct({0, 14e-12, 5e-12}, {0, 10e-12, 5e-12}, 20e-12), 20, 1e-9, "4 ps of 20");
-    check::throws([] { largest_difference_pct({0, 1}, {0}, 20e-12); }, "unequal lengths");
-    check::throws([] { largest_difference_pct({0}, {0}, 0); }, "zero step");
+TEST(Measure, LargestResponseDifferenceAsAShareOfTheStep) {
+    ASSERT_NEAR(largest_difference_pct({0, 10e-12, 5e-12}, {0, 12e-12, 5e-12}, 20e-12), 10, 1e-9) << "2 ps of 20";
+    ASSERT_NEAR(largest_difference_pct({0, 14e-12, 5e-12}, {0, 10e-12, 5e-12}, 20e-12), 20, 1e-9) << "4 ps of 20";
+    ASSERT_THROW(largest_difference_pct({0, 1}, {0}, 20e-12), std::exception) << "unequal lengths";
+    ASSERT_THROW(largest_difference_pct({0}, {0}, 0), std::exception) << "zero step";
 }
-
-int main() { return check::run_all("measure"); }

@@ -2,13 +2,15 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <functional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
+#include <gtest/gtest.h>
+
 #include "charge_balance.hpp"
-#include "check.hpp"
 #include "trace.hpp"
 
 using namespace pll;
@@ -78,111 +80,113 @@ std::string listed(const std::vector<int>& codes) {
 
 }  // namespace
 
-TEST_CASE("a steady 100 uA over 1 ns carries 100 fC") {
+TEST(Mismatch, ASteady100UAOver1NsCarries100FC) {
     Trace trace{"i", {0, 1e-9, 2e-9}, {100e-6, 100e-6, 100e-6}};
-    check::near(net_charge(trace, 0, 1e-9), 100e-15, 1e-20, "whole intervals");
-    check::near(net_charge(trace, 0.25e-9, 1.75e-9), 150e-15, 1e-20, "cut intervals");
+    ASSERT_NEAR(net_charge(trace, 0, 1e-9), 100e-15, 1e-20) << "whole intervals";
+    ASSERT_NEAR(net_charge(trace, 0.25e-9, 1.75e-9), 150e-15, 1e-20) << "cut intervals";
 }
 
-TEST_CASE("a ramp's charge is its mean times the window") {
+TEST(Mismatch, ARampsChargeIsItsMeanTimesTheWindow) {
     Trace trace{"i", {0, 2e-9}, {0, 200e-6}};
-    check::near(net_charge(trace, 0, 1e-9), 50e-15, 1e-20, "first half of the ramp");
-    check::near(net_charge(trace, 1e-9, 2e-9), 150e-15, 1e-20, "second half of the ramp");
+    ASSERT_NEAR(net_charge(trace, 0, 1e-9), 50e-15, 1e-20) << "first half of the ramp";
+    ASSERT_NEAR(net_charge(trace, 1e-9, 2e-9), 150e-15, 1e-20) << "second half of the ramp";
 }
 
-TEST_CASE("a charge window that is empty or reaches outside the trace fails") {
+TEST(Mismatch, AChargeWindowThatIsEmptyOrReachesOutsideTheTraceFails) {
     Trace trace{"i", {0, 1e-9}, {1e-6, 1e-6}};
-    check::throws([&] { net_charge(trace, 0.5e-9, 0.5e-9); }, "empty window");
-    check::throws([&] { net_charge(trace, 0.5e-9, 0.2e-9); }, "reversed window");
-    check::throws([&] { net_charge(trace, -1e-9, 0.5e-9); }, "window before the trace");
-    check::throws([&] { net_charge(trace, 0.5e-9, 2e-9); }, "window after the trace");
+    ASSERT_THROW(net_charge(trace, 0.5e-9, 0.5e-9), std::exception) << "empty window";
+    ASSERT_THROW(net_charge(trace, 0.5e-9, 0.2e-9), std::exception) << "reversed window";
+    ASSERT_THROW(net_charge(trace, -1e-9, 0.5e-9), std::exception) << "window before the trace";
+    ASSERT_THROW(net_charge(trace, 0.5e-9, 2e-9), std::exception) << "window after the trace";
     Trace empty{"i", {}, {}};
-    check::throws([&] { net_charge(empty, 0, 1e-9); }, "empty trace");
+    ASSERT_THROW(net_charge(empty, 0, 1e-9), std::exception) << "empty trace";
 }
 
-TEST_CASE("a charge over a sample that is not a number fails") {
+TEST(Mismatch, AChargeOverASampleThatIsNotANumberFails) {
     Trace trace{"i", {0, 1e-9, 2e-9}, {1e-6, NAN, 1e-6}};
-    check::throws([&] { net_charge(trace, 0, 2e-9); }, "NaN sample");
+    ASSERT_THROW(net_charge(trace, 0, 2e-9), std::exception) << "NaN sample";
     trace.value[1] = INFINITY;
-    check::throws([&] { net_charge(trace, 0, 2e-9); }, "infinite sample");
+    ASSERT_THROW(net_charge(trace, 0, 2e-9), std::exception) << "infinite sample";
 }
 
-TEST_CASE("a lagging feedback edge gives positive net charge, equal to the pump current times the lag") {
+TEST(Mismatch, ALaggingFeedbackEdgeGivesPositiveNetChargeEqualToThePumpCurrentTimesTheLag) {
     const std::vector<double> phases = {10e-12, -6e-12};
     const auto points = cycle_charges(pump_current(phases), edges(phases, false), edges(phases, true), period, 1e-9);
-    check::require(points.size() == 2, "two cycles");
-    check::near(points[0].phase, 10e-12, 1e-15, "phase of the lagging cycle");
-    check::near(points[0].charge, pump * 10e-12, 0.1 * pump * 1e-12, "charge of the lagging cycle");
-    check::near(points[1].phase, -6e-12, 1e-15, "phase of the leading cycle");
-    check::near(points[1].charge, -pump * 6e-12, 0.1 * pump * 1e-12, "charge of the leading cycle");
+    ASSERT_TRUE(points.size() == 2) << "two cycles";
+    ASSERT_NEAR(points[0].phase, 10e-12, 1e-15) << "phase of the lagging cycle";
+    ASSERT_NEAR(points[0].charge, pump * 10e-12, 0.1 * pump * 1e-12) << "charge of the lagging cycle";
+    ASSERT_NEAR(points[1].phase, -6e-12, 1e-15) << "phase of the leading cycle";
+    ASSERT_NEAR(points[1].charge, -pump * 6e-12, 0.1 * pump * 1e-12) << "charge of the leading cycle";
 }
 
-TEST_CASE("swapped edge lists flip the phase and leave the pump's charge") {
+TEST(Mismatch, SwappedEdgeListsFlipThePhaseAndLeaveThePumpsCharge) {
     const std::vector<double> phases = {10e-12};
     const auto points = cycle_charges(pump_current(phases), edges(phases, true), edges(phases, false), period, 1e-9);
-    check::near(points[0].phase, -10e-12, 1e-15, "phase with the edges swapped");
-    check::near(points[0].charge, pump * 10e-12, 0.1 * pump * 1e-12, "charge with the edges swapped");
+    ASSERT_NEAR(points[0].phase, -10e-12, 1e-15) << "phase with the edges swapped";
+    ASSERT_NEAR(points[0].charge, pump * 10e-12, 0.1 * pump * 1e-12) << "charge with the edges swapped";
 }
 
-TEST_CASE("a 10 % stronger up current shifts the balance by the reset pulse over ten") {
+TEST(Mismatch, A10PctStrongerUpCurrentShiftsTheBalanceByTheResetPulseOverTen) {
     const std::vector<double> phases = {0, -4e-12};
     const auto points =
         cycle_charges(pump_current(phases, 1.1), edges(phases, false), edges(phases, true), period, 1e-9);
-    check::near(points[0].charge, 0.1 * pump * reset, 0.1 * pump * 1e-12, "charge at zero phase");
-    check::near(points[1].charge, pump * (0.1 * reset - 4e-12), 0.1 * pump * 1e-12, "charge at -4 ps");
+    ASSERT_NEAR(points[0].charge, 0.1 * pump * reset, 0.1 * pump * 1e-12) << "charge at zero phase";
+    ASSERT_NEAR(points[1].charge, pump * (0.1 * reset - 4e-12), 0.1 * pump * 1e-12) << "charge at -4 ps";
 }
 
-TEST_CASE("a reference edge without its feedback edge, or with two, fails") {
+TEST(Mismatch, AReferenceEdgeWithoutItsFeedbackEdgeOrWithTwoFails) {
     const std::vector<double> phases = {5e-12, 5e-12};
     const auto current = pump_current(phases);
     auto feedback = edges(phases, true);
     feedback.pop_back();
-    check::throws([&] { cycle_charges(current, edges(phases, false), feedback, period, 1e-9); }, "missing edge");
+    ASSERT_THROW(cycle_charges(current, edges(phases, false), feedback, period, 1e-9), std::exception)
+        << "missing edge";
     feedback = edges(phases, true);
     feedback.push_back(feedback.back() + 0.1e-9);
-    check::throws([&] { cycle_charges(current, edges(phases, false), feedback, period, 1e-9); }, "extra edge");
-    check::throws([&] { cycle_charges(current, edges(phases, false), edges(phases, true), period, 4e-9); },
-                  "lead of a whole period");
+    ASSERT_THROW(cycle_charges(current, edges(phases, false), feedback, period, 1e-9), std::exception) << "extra edge";
+    ASSERT_THROW(cycle_charges(current, edges(phases, false), edges(phases, true), period, 4e-9), std::exception)
+        << "lead of a whole period";
 }
 
-TEST_CASE("the search finds the zero of a rising line in two runs") {
+TEST(Mismatch, TheSearchFindsTheZeroOfARisingLineInTwoRuns) {
     Known known{[](double phase) { return pump * (phase - 3e-12); }};
     const auto zero = find_charge_zero(std::ref(known), -8e-12, 0.5 * pump, 0.25e-12, 5, 2e-12, 40e-12);
-    check::near(zero.phase, 3e-12, 1e-15, "zero of the rising line");
-    check::near(zero.slope, pump, 1e-9, "slope of the rising line");
-    check::require(zero.evaluations == 3 || zero.evaluations == 2, "two or three runs, got " + std::to_string(zero.evaluations));
-    check::require(known.points == zero.evaluations, "one point a run");
+    ASSERT_NEAR(zero.phase, 3e-12, 1e-15) << "zero of the rising line";
+    ASSERT_NEAR(zero.slope, pump, 1e-9) << "slope of the rising line";
+    ASSERT_TRUE(zero.evaluations == 3 || zero.evaluations == 2)
+        << "two or three runs, got " + std::to_string(zero.evaluations);
+    ASSERT_TRUE(known.points == zero.evaluations) << "one point a run";
 }
 
-TEST_CASE("the search finds the zero of a falling line too") {
+TEST(Mismatch, TheSearchFindsTheZeroOfAFallingLineToo) {
     Known known{[](double phase) { return -pump * (phase + 5e-12); }};
     const auto zero = find_charge_zero(std::ref(known), 8e-12, -2 * pump, 0.25e-12, 5, 2e-12, 40e-12);
-    check::near(zero.phase, -5e-12, 1e-15, "zero of the falling line");
+    ASSERT_NEAR(zero.phase, -5e-12, 1e-15) << "zero of the falling line";
 }
 
-TEST_CASE("a slope guess of the wrong sign still finds the zero, inside the step limit") {
+TEST(Mismatch, ASlopeGuessOfTheWrongSignStillFindsTheZeroInsideTheStepLimit) {
     Known known{[](double phase) { return pump * (phase - 30e-12); }};
     const auto zero = find_charge_zero(std::ref(known), 0, -pump, 0.25e-12, 6, 2e-12, 10e-12);
-    check::near(zero.phase, 30e-12, 1e-15, "zero beyond the first step");
+    ASSERT_NEAR(zero.phase, 30e-12, 1e-15) << "zero beyond the first step";
 }
 
-TEST_CASE("the search converges on a charge that is steeper near its zero") {
+TEST(Mismatch, TheSearchConvergesOnAChargeThatIsSteeperNearItsZero) {
     Known known{[](double phase) {
         const double x = (phase - 2e-12) / 1e-12;
         return pump * 1e-12 * (x + 2 * std::tanh(x));
     }};
     const auto zero = find_charge_zero(std::ref(known), -8e-12, pump, 0.05e-12, 8, 2e-12, 40e-12);
-    check::near(zero.phase, 2e-12, 0.1e-12, "zero of the curved charge");
+    ASSERT_NEAR(zero.phase, 2e-12, 0.1e-12) << "zero of the curved charge";
 }
 
-TEST_CASE("a start within the tolerance of the zero ends after two runs") {
+TEST(Mismatch, AStartWithinTheToleranceOfTheZeroEndsAfterTwoRuns) {
     Known known{[](double phase) { return pump * (phase - 5.1e-12); }};
     const auto zero = find_charge_zero(std::ref(known), 5e-12, 0.8 * pump, 0.25e-12, 5, 2e-12, 40e-12);
-    check::near(zero.phase, 5.1e-12, 1e-15, "zero near the start");
-    check::require(zero.evaluations == 2, "two runs, got " + std::to_string(zero.evaluations));
+    ASSERT_NEAR(zero.phase, 5.1e-12, 1e-15) << "zero near the start";
+    ASSERT_TRUE(zero.evaluations == 2) << "two runs, got " + std::to_string(zero.evaluations);
 }
 
-TEST_CASE("a first step shorter than the least is lengthened, so that noise cannot set the slope") {
+TEST(Mismatch, AFirstStepShorterThanTheLeastIsLengthenedSoThatNoiseCannotSetTheSlope) {
     std::vector<double> asked;
     auto recorder = [&](const std::vector<double>& phases) {
         std::vector<ChargePoint> result;
@@ -193,27 +197,32 @@ TEST_CASE("a first step shorter than the least is lengthened, so that noise cann
         return result;
     };
     const auto zero = find_charge_zero(recorder, 0, pump, 0.25e-12, 5, 2e-12, 40e-12);
-    check::require(asked.size() >= 2, "two runs");
-    check::near(asked[1], 2e-12, 1e-18, "second phase at the least step, on the side of the zero");
-    check::near(zero.phase, 0.1e-12, 1e-15, "zero of the line");
+    ASSERT_TRUE(asked.size() >= 2) << "two runs";
+    ASSERT_NEAR(asked[1], 2e-12, 1e-18) << "second phase at the least step, on the side of the zero";
+    ASSERT_NEAR(zero.phase, 0.1e-12, 1e-15) << "zero of the line";
 }
 
-TEST_CASE("a charge with no zero, a flat one or one that is not a number fails") {
+TEST(Mismatch, AChargeWithNoZeroAFlatOneOrOneThatIsNotANumberFails) {
     Known none{[](double phase) { return pump * 1e-12 * (1 + (phase / 1e-12) * (phase / 1e-12)); }};
-    check::throws([&] { find_charge_zero(std::ref(none), -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12); }, "no zero");
-    check::require(none.points <= 5, "the run limit holds");
+    ASSERT_THROW(find_charge_zero(std::ref(none), -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12), std::exception)
+        << "no zero";
+    ASSERT_TRUE(none.points <= 5) << "the run limit holds";
     Known flat{[](double) { return 1e-15; }};
-    check::throws([&] { find_charge_zero(std::ref(flat), -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12); }, "flat charge");
+    ASSERT_THROW(find_charge_zero(std::ref(flat), -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12), std::exception)
+        << "flat charge";
     Known broken{[](double) { return NAN; }};
-    check::throws([&] { find_charge_zero(std::ref(broken), -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12); }, "NaN charge");
+    ASSERT_THROW(find_charge_zero(std::ref(broken), -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12), std::exception)
+        << "NaN charge";
     auto two_answers = [](const std::vector<double>&) { return std::vector<ChargePoint>{{0, 0}, {1e-12, 1e-16}}; };
-    check::throws([&] { find_charge_zero(two_answers, -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12); }, "two points for one");
+    ASSERT_THROW(find_charge_zero(two_answers, -8e-12, pump, 0.25e-12, 5, 2e-12, 40e-12), std::exception)
+        << "two points for one";
     Known line{[](double phase) { return pump * phase; }};
-    check::throws([&] { find_charge_zero(std::ref(line), 0, 0, 0.25e-12, 5, 2e-12, 40e-12); }, "no slope to start");
-    check::throws([&] { find_charge_zero(std::ref(line), 0, pump, 0, 5, 2e-12, 40e-12); }, "no tolerance");
+    ASSERT_THROW(find_charge_zero(std::ref(line), 0, 0, 0.25e-12, 5, 2e-12, 40e-12), std::exception)
+        << "no slope to start";
+    ASSERT_THROW(find_charge_zero(std::ref(line), 0, pump, 0, 5, 2e-12, 40e-12), std::exception) << "no tolerance";
 }
 
-TEST_CASE("a noisy charge that exhausts the runs within a bracket fails, and gives no figure") {
+TEST(Mismatch, ANoisyChargeThatExhaustsTheRunsWithinABracketFailsAndGivesNoFigure) {
     int calls = 0;
     auto noisy = [&](const std::vector<double>& phases) {
         std::vector<ChargePoint> result;
@@ -224,41 +233,43 @@ TEST_CASE("a noisy charge that exhausts the runs within a bracket fails, and giv
         }
         return result;
     };
-    check::throws([&] { find_charge_zero(noisy, -3e-12, pump, 0.01e-12, 4, 2e-12, 40e-12); }, "bracketed end");
-    check::require(calls == 4, "four runs before it gives up, got " + std::to_string(calls));
+    ASSERT_THROW(find_charge_zero(noisy, -3e-12, pump, 0.01e-12, 4, 2e-12, 40e-12), std::exception) << "bracketed end";
+    ASSERT_TRUE(calls == 4) << "four runs before it gives up, got " + std::to_string(calls);
 }
 
-TEST_CASE("the code list holds the ends of every non-empty set and the lowest at N = 8, once each") {
+TEST(Mismatch, TheCodeListHoldsTheEndsOfEveryNonEmptySetAndTheLowestAtN8OnceEach) {
     const auto table = model::parse_bounds_include(read_case("mismatch_bounds_small.svh"));
     const auto codes = bound_pump_codes(table);
     const std::vector<int> expected = {88, 100, 109, 124, 200, 240};
-    check::require(codes == expected, "codes " + listed(codes) + ", expected " + listed(expected));
+    ASSERT_TRUE(codes == expected) << "codes " + listed(codes) + ", expected " + listed(expected);
 }
 
-TEST_CASE("a table whose sets are all empty, or one that cannot be read, fails") {
+TEST(Mismatch, ATableWhoseSetsAreAllEmptyOrOneThatCannotBeReadFails) {
     const auto table = model::parse_bounds_include(read_case("mismatch_bounds_empty.svh"));
-    check::throws([&] { bound_pump_codes(table); }, "every set empty");
-    check::throws([] { model::parse_bounds_include(read_case("mismatch_bounds_short.svh")); }, "short table");
+    ASSERT_THROW(bound_pump_codes(table), std::exception) << "every set empty";
+    ASSERT_THROW(model::parse_bounds_include(read_case("mismatch_bounds_short.svh")), std::exception) << "short table";
 }
 
-TEST_CASE("the worst pick keeps the sign of the largest magnitude in either order") {
-    check::near(signed_worst({3e-12, -7e-12}), -7e-12, 1e-18, "negative last");
-    check::near(signed_worst({-7e-12, 3e-12}), -7e-12, 1e-18, "negative first");
-    check::near(signed_worst({2e-12, 9e-12}), 9e-12, 1e-18, "positive last");
-    check::near(signed_worst({9e-12, -2e-12}), 9e-12, 1e-18, "positive first");
-    check::throws([] { signed_worst({}); }, "empty list");
-    check::throws([] { signed_worst({1.0, NAN}); }, "NaN entry");
+TEST(Mismatch, TheWorstPickKeepsTheSignOfTheLargestMagnitudeInEitherOrder) {
+    ASSERT_NEAR(signed_worst({3e-12, -7e-12}), -7e-12, 1e-18) << "negative last";
+    ASSERT_NEAR(signed_worst({-7e-12, 3e-12}), -7e-12, 1e-18) << "negative first";
+    ASSERT_NEAR(signed_worst({2e-12, 9e-12}), 9e-12, 1e-18) << "positive last";
+    ASSERT_NEAR(signed_worst({9e-12, -2e-12}), 9e-12, 1e-18) << "positive first";
+    ASSERT_THROW(signed_worst({}), std::exception) << "empty list";
+    ASSERT_THROW(signed_worst({1.0, NAN}), std::exception) << "NaN entry";
 }
 
-TEST_CASE("spread gives the mean and sample sigma") {
+TEST(Mismatch, SpreadGivesTheMeanAndSampleSigma) {
     const auto result = spread_of({1, 2, 3, 4});
-    check::near(result.mean, 2.5, 1e-12, "mean");
-    check::near(result.sigma, std::sqrt(5.0 / 3.0), 1e-12, "sample sigma");
-    check::throws([] { spread_of({1}); }, "one value");
-    check::throws([] { spread_of({1, INFINITY}); }, "infinite value");
+    ASSERT_NEAR(result.mean, 2.5, 1e-12) << "mean";
+    ASSERT_NEAR(result.sigma, std::sqrt(5.0 / 3.0), 1e-12) << "sample sigma";
+    ASSERT_THROW(spread_of({1}), std::exception) << "one value";
+    ASSERT_THROW(spread_of({1, INFINITY}), std::exception) << "infinite value";
 }
 
-int main() {
+// Print the binary's heading, then run every case
+int main(int argc, char** argv) {
     std::printf("test_mismatch: charge balance measurements\n");
-    return check::run_all("test_mismatch");
+    testing::InitGoogleTest(&argc, argv);
+    return RUN_ALL_TESTS();
 }

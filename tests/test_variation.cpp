@@ -5,7 +5,8 @@
 #include <string>
 #include <vector>
 
-#include "check.hpp"
+#include <gtest/gtest.h>
+
 #include "variation.hpp"
 
 using namespace pll;
@@ -38,7 +39,7 @@ const std::string two_stage =
 
 }  // namespace
 
-TEST_CASE("normal draws have zero mean and unit sigma") {
+TEST(Variation, NormalDrawsHaveZeroMeanAndUnitSigma) {
     Normal normal(7);
     double sum = 0, squares = 0;
     const int count = 20000;
@@ -48,28 +49,28 @@ TEST_CASE("normal draws have zero mean and unit sigma") {
         squares += value * value;
     }
     const double mean = sum / count;
-    check::near(mean, 0, 0.03, "mean");
-    check::near(std::sqrt(squares / count - mean * mean), 1.0, 0.03, "sigma");
+    ASSERT_NEAR(mean, 0, 0.03) << "mean";
+    ASSERT_NEAR(std::sqrt(squares / count - mean * mean), 1.0, 0.03) << "sigma";
 }
 
-TEST_CASE("a seed repeats its draws and another seed does not") {
+TEST(Variation, ASeedRepeatsItsDrawsAndAnotherSeedDoesNot) {
     Normal first(3), again(3), other(4);
     const double value = first.draw();
-    check::near(again.draw(), value, 0, "same seed");
-    check::require(std::fabs(other.draw() - value) > 1e-9, "another seed gives another draw");
+    ASSERT_NEAR(again.draw(), value, 0) << "same seed";
+    ASSERT_TRUE(std::fabs(other.draw() - value) > 1e-9) << "another seed gives another draw";
 }
 
-TEST_CASE("each instance below a block draws its own offsets") {
+TEST(Variation, EachInstanceBelowABlockDrawsItsOwnOffsets) {
     const auto drawn = with_mismatch(two_stage, {"pair"}, 1, 0.015);
     const auto values = draws_in(drawn);
-    check::require(values.size() == 4, "four devices drawn, got " + std::to_string(values.size()));
-    check::require(values[0] != values[2] && values[1] != values[3], "the two stages differ");
-    check::require(drawn.find("Nq a a vss vss nmos_lvt l=20n nfin=1\n") != std::string::npos,
-                   "a device outside the block is untouched");
-    check::require(drawn.find(".subckt pair ") != std::string::npos, "the block keeps its name");
+    ASSERT_TRUE(values.size() == 4) << "four devices drawn, got " + std::to_string(values.size());
+    ASSERT_TRUE(values[0] != values[2] && values[1] != values[3]) << "the two stages differ";
+    ASSERT_TRUE(drawn.find("Nq a a vss vss nmos_lvt l=20n nfin=1\n") != std::string::npos)
+        << "a device outside the block is untouched";
+    ASSERT_TRUE(drawn.find(".subckt pair ") != std::string::npos) << "the block keeps its name";
 }
 
-TEST_CASE("draws scale with sigma") {
+TEST(Variation, DrawsScaleWithSigma) {
     std::string wide = ".subckt wide a b\n";
     for (int k = 0; k < 400; ++k) wide += "Nm" + std::to_string(k) + " a b a a nmos_lvt l=20n nfin=1\n";
     wide += ".ends\n";
@@ -77,23 +78,23 @@ TEST_CASE("draws scale with sigma") {
         const auto values = draws_in(with_mismatch(wide, {"wide"}, 11, sigma));
         double squares = 0;
         for (const double value : values) squares += value * value;
-        check::near(std::sqrt(squares / values.size()), sigma, 0.12 * sigma, "sigma of the draws");
+        ASSERT_NEAR(std::sqrt(squares / values.size()), sigma, 0.12 * sigma) << "sigma of the draws";
     }
 }
 
-TEST_CASE("a missing block, a bad sigma or a broken netlist fails") {
-    check::throws([] { with_mismatch(two_stage, {"nothing"}, 1, 0.015); }, "missing block");
-    check::throws([] { with_mismatch(two_stage, {"pair"}, 1, NAN); }, "NaN sigma");
-    check::throws([] { with_mismatch(".subckt a x\nNn x x 0 0 nmos_lvt\n", {"a"}, 1, 0.015); }, "no .ends");
+TEST(Variation, AMissingBlockABadSigmaOrABrokenNetlistFails) {
+    ASSERT_THROW(with_mismatch(two_stage, {"nothing"}, 1, 0.015), std::exception) << "missing block";
+    ASSERT_THROW(with_mismatch(two_stage, {"pair"}, 1, NAN), std::exception) << "NaN sigma";
+    ASSERT_THROW(with_mismatch(".subckt a x\nNn x x 0 0 nmos_lvt\n", {"a"}, 1, 0.015), std::exception) << "no .ends";
 }
 
-TEST_CASE("a corner parameter must be a number") {
+TEST(Variation, ACornerParameterMustBeANumber) {
     setenv("SIGNOFF_VTH_SIGMA", "0.015", 1);
-    check::near(corner_parameter("vth_sigma"), 0.015, 1e-15, "vth_sigma");
+    ASSERT_NEAR(corner_parameter("vth_sigma"), 0.015, 1e-15) << "vth_sigma";
     setenv("SIGNOFF_VTH_SIGMA", "0.015x", 1);
-    check::throws([] { corner_parameter("vth_sigma"); }, "garbled");
+    ASSERT_THROW(corner_parameter("vth_sigma"), std::exception) << "garbled";
     setenv("SIGNOFF_VTH_SIGMA", "nan", 1);
-    check::throws([] { corner_parameter("vth_sigma"); }, "not finite");
+    ASSERT_THROW(corner_parameter("vth_sigma"), std::exception) << "not finite";
     unsetenv("SIGNOFF_VTH_SIGMA");
-    check::throws([] { corner_parameter("vth_sigma"); }, "missing");
+    ASSERT_THROW(corner_parameter("vth_sigma"), std::exception) << "missing";
 }

@@ -5,7 +5,7 @@
 
 #include "parameters.hpp"
 
-namespace pll::model::testing {
+namespace pll::model::fixtures {
 
 // A smooth corner whose figures follow the plan's first-cut values, for tests
 // that need a whole parameter set and no ngspice run
@@ -65,4 +65,4 @@ inline Parameters first_cut() {
     return p;
 }
 
-}  // namespace pll::model::testing
+}  // namespace pll::model::fixtures

@@ -3,7 +3,7 @@
 
 #include "controller.hpp"
 
-namespace pll::model::testing {
+namespace pll::model::fixtures {
 
 // Holds its codes with the pump on; counts its edges. For model tests only.
 class FixedController : public Controller {
@@ -27,4 +27,4 @@ public:
     long reference_edges = 0, feedback_edges = 0;
 };
 
-}  // namespace pll::model::testing
+}  // namespace pll::model::fixtures

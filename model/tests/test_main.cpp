@@ -1,4 +1,0 @@
-// Loop model tests
-#include "check.hpp"
-
-int main() { return check::run_all("model"); }

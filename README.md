@@ -90,7 +90,8 @@ after the sign-off.
 ## Getting started
 
 You need the machine's EDA set: ngspice 45 with OSDI, the ASAP7 kit under
-`$PDK_ROOT`, Verilator 5, Icarus Verilog, g++ and make. You also need
+`$PDK_ROOT`, Verilator 5, Icarus Verilog, g++ and make, and GoogleTest
+(Debian's `libgtest-dev`) for the unit tests. You also need
 `signoff`, the project's sign-off command, which is installed on the machine
 and which the project does not ship. Only a run whose last line reads SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
@@ -101,6 +102,12 @@ make          # builds the bench command, the model, the Verilated pll_ctrl and 
 make test     # runs the measurement, model, comparator, mismatch, V-to-I and logic tests
 make lock     # runs the closed loop on transistors at the typical corner
 ```
+
+The C++ unit tests run on GoogleTest: each test binary prints a line as each
+case starts and as it passes or fails, and `make test` stops at the first
+binary with a failed case. To run some cases of one binary, give it a filter,
+e.g. `build/bin/test_model --gtest_filter='Event.*'`; `make test` always runs
+every case.
 
 `make lock` takes about 26 minutes at tt, with at most three ngspice runs side by side (run build/int/loop_tt, 36 CPU minutes). Other targets:
 

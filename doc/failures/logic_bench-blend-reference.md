@@ -4,4 +4,4 @@ With the pump scale added, `build/bin/logic_bench nstep` stopped advancing right
 
 The drift case blended the model toward a warmer copy of the parameters that was a local of the drift function. The model keeps a reference to the corner it blends toward, so after the function returned the N-step case ran on freed stack, and whatever the new code left there became the ring's tuning. The warmer corner is now a member of the bench's loop and lives as long as the model.
 
-The loop model now stops with an error when the ring frequency leaves 0 to 1 THz, so that a corrupt tuning fails the run instead of stalling it (test "a ring frequency past 1 THz stops the run instead of stalling it").
+The loop model now stops with an error when the ring frequency leaves 0 to 1 THz, so that a corrupt tuning fails the run instead of stalling it (model test `Event.ARingFrequencyPast1THzStopsTheRunInsteadOfStallingIt`).
