@@ -29,6 +29,7 @@ Nref3n ref reference_b 0 0 nmos_lvt l=20n nfin=4
 Nref3p ref reference_b vddb vddb pmos_lvt l=20n nfin=6
 Cref_a reference_a 0 {0.15f*wire_scale}
 Cref_b reference_b 0 {0.15f*wire_scale}
+Cref ref 0 {0.15f*wire_scale}
 
 * Bias, phase detection and pump
 xbias vdd 0 ibias_cp ibias_vi vref bias

@@ -40,6 +40,10 @@ Nstub_sampler1_n stub_sampler1 p1 0 0 nmos_lvt l=20n nfin=1
 Nstub_sampler1_p stub_sampler1 p1 vddb vddb pmos_lvt l=20n nfin=2
 Nstub_sampler2_n stub_sampler2 p2 0 0 nmos_lvt l=20n nfin=1
 Nstub_sampler2_p stub_sampler2 p2 vddb vddb pmos_lvt l=20n nfin=2
+Cstub_divider stub_divider 0 {0.15f*wire_scale}
+Cstub_sampler0 stub_sampler0 0 {0.15f*wire_scale}
+Cstub_sampler1 stub_sampler1 0 {0.15f*wire_scale}
+Cstub_sampler2 stub_sampler2 0 {0.15f*wire_scale}
 
 * Hold vctrl at its start
 Vhold vctrl 0 {vctrl_start}

@@ -23,6 +23,7 @@ Nref3n ref reference_b 0 0 nmos_lvt l=20n nfin=4
 Nref3p ref reference_b vddb vddb pmos_lvt l=20n nfin=6
 Cref_a reference_a 0 {0.15f*wire_scale}
 Cref_b reference_b 0 {0.15f*wire_scale}
+Cref ref 0 {0.15f*wire_scale}
 
 * Bias, phase detection and pump
 xbias vdd 0 ibias_cp ibias_vi vref bias
@@ -46,6 +47,7 @@ Nfit1p fit_feedback_b fit_divided vddb vddb pmos_lvt l=20n nfin=3
 Nfit2n fb fit_feedback_b 0 0 nmos_lvt l=20n nfin=4
 Nfit2p fb fit_feedback_b vddb vddb pmos_lvt l=20n nfin=6
 Cfit_feedback_b fit_feedback_b 0 {0.15f*wire_scale}
+Cfit_feedback fb 0 {0.15f*wire_scale}
 
 * Loads on the sampling clock and the logic inputs
 Nload_sample_n sample_clock_load sample_clock 0 0 nmos_lvt l=20n nfin=2

@@ -64,8 +64,3 @@ Xvi_high vdd 0 vctrl_high vref_high ibias_vi_high gain0 gain1 gain2 gain3 gain4 
 Xring_high vdd 0 vbn_high vbp_high p0_high p1_high p2_high ring
 Nbench_probe_high probe_high vbn_high 0 0 nmos_lvt l=40n nfin=320
 Vprobe_high probe_high 0 {vdd/2}
-
-* Wire loads of the bench's nets
-Cbench_pump_load_low ibias_cp_low 0 {0.15f*wire_scale}
-Cbench_pump_load_middle ibias_cp_middle 0 {0.15f*wire_scale}
-Cbench_pump_load_high ibias_cp_high 0 {0.15f*wire_scale}

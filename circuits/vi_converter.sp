@@ -298,7 +298,6 @@ Cwire_half half vss {0.15f*wire_scale}
 Cwire_fixed_gate fixed_gate vss {0.15f*wire_scale}
 Cwire_fixed_filtered fixed_filtered vss {0.15f*wire_scale}
 Cwire_offset_top offset_top vss {0.15f*wire_scale}
-Cwire_offset_gate offset_gate vss {0.15f*wire_scale}
 Cwire_offset_filtered offset_filtered vss {0.15f*wire_scale}
 Cwire_band_ref band_ref vss {0.15f*wire_scale}
 Cwire_dac dac vss {0.15f*wire_scale}

@@ -24,6 +24,9 @@ Lhold hold vctrl 1meg
 * AC current into vctrl, so v(vctrl) is the impedance
 Iprobe 0 vctrl DC 0 AC 1
 
+* Wire load of vctrl, which the pump carries in the loop
+Cwire_vctrl vctrl 0 {0.15f*wire_scale}
+
 Xfilter vctrl 0 vdd zeta0 zeta1 vc_preset vref loop_filter
 
 * Supply level for the code bits

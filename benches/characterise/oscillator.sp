@@ -16,6 +16,7 @@ Cbias ibias_vi 0 {0.15f*wire_scale}
 Rref_top vdd vref {100k*res_scale}
 Rref_bottom vref 0 {100k*res_scale}
 Cref vref 0 {8p*cap_scale}
+Cwire_vref vref 0 {0.15f*wire_scale}
 
 * Control voltage held against ground, as the filter capacitors hold it
 Vcontrol vctrl 0 {control}

@@ -41,6 +41,7 @@ Cfb fb 0 {0.15f*wire_scale}
 Xpfd vdd 0 ref fb up upb dn dnb pfd
 Xunlock vdd 0 ref fb up dn slip_ref slip_fb unlock_detector
 Ibias vdd ibias_cp DC {bias_cp}
+Cbias ibias_cp 0 {0.15f*wire_scale}
 Vcontrol vctrl 0 DC {control}
 Venable enable_drive 0 DC {vdd}
 Renable enable_drive pump_en 1k

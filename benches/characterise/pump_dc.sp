@@ -6,6 +6,7 @@
 * Supply and the bias current that the bias block gives at this corner
 Vdd vdd 0 {vdd}
 Ibias vdd ibias_cp {bias_cp}
+Cbias ibias_cp 0 {0.15f*wire_scale}
 
 * Shunt every node with 10 GOhm. With 1 TOhm the points at ff lost their operating
 * point at ibias_cp. The shunt adds up to 60 pA to the leakage rows at the top of the window.
