@@ -334,6 +334,94 @@ current.
 
 .. image:: tuning_tt.png
 
+Wire loads
+----------
+
+No analog block is drawn on ASAP7, so every local net carries a wire load of
+0.15 fF times ``wire_scale`` to ground, and the ``*_wires2x`` rows rerun each
+transistor row at ``wire_scale = 2``. A net inside a block is loaded by that
+block. A net between blocks is loaded once, in the output port of the block
+that drives it, or in the deck where a bench source or bench buffer drives it.
+Supply and ground nets, and nets set by an ideal bench source directly or
+through a resistor without ``res_scale`` (the code drivers), carry no load.
+
+You can list the nets that break this rule with
+``benches/dev/wire_loads.py NETLIST``. It reads a deck as the sign-off writes
+it (``deck.sp`` in a run folder, with its includes) or a block's file alone,
+and reports each net with no load or with more than one, by subcircuit and for
+the deck's top level. ``make test`` runs its tests.
+
+The check was run on every block, on the loop, ring, mismatch and V-to-I decks
+from runs loop-tt, ring-tt, mm2-tt and vi-tt, and on the characterisation
+decks. These nets were changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck or block
+     - Net
+     - Change
+   * - Loop transistor deck and its pump-off passes
+     - ``ref``
+     - load added, driven by the bench's reference buffer
+   * - Loop settling deck
+     - ``ref``, ``fb``
+     - loads added, driven by the bench's reference and fitted divider
+   * - Loop operating-point deck
+     - ``stub_divider``, ``stub_sampler0`` to ``stub_sampler2``
+     - loads added on the gate-load outputs
+   * - Characterisation decks (isf, oscillator)
+     - ``vref``
+     - load added on the bench's divider, which stands for the bias block
+   * - Characterisation decks (pfd_edges, pump_dc)
+     - ``ibias_cp``
+     - load added on the bench's current source
+   * - Characterisation deck filter_ac
+     - ``vctrl``
+     - load added, the pump carries it in the loop
+   * - V-to-I converter
+     - ``offset_gate``
+     - second load removed, the hold amplifier's output port carries it
+   * - V-to-I sweep deck
+     - ``ibias_cp_low``, ``ibias_cp_middle``, ``ibias_cp_high``
+     - second load removed, the bias block carries it
+
+The DC decks that tie the three ring phases to one node (bias_op, vi_dc,
+vi_pole, vi_step) still show three loads on that node, which is expected.
+
+Only the V-to-I change reaches the ring bench. The schematic ring figures at
+tt, run on the design before the change (wires-ring-base-tt) and after it
+(wires-ring-tt), both with ``--at wire_scale=1.0``, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Lowest frequency, tt (GHz)
+     - 1.27031
+     - 1.27031
+   * - Highest frequency, tt (GHz)
+     - 5.01586
+     - 5.01586
+   * - Least overlap, tt (%)
+     - 35.0051
+     - 35.0051
+   * - Least overlap, R and C 0.8 (%)
+     - 33.5273
+     - 34.0282
+   * - Least overlap, R and C 1.2 (%)
+     - 36.4281
+     - 36.4281
+
+Note that the 0.5 point move at R and C 0.8 is not a load effect. Most band
+ends moved by a few ppm, but band 2 and band 4 at offset 0 fell by 0.6 %
+(1.8810 to 1.8696 GHz and 2.2683 to 2.2550 GHz), and band 11 at offset 255
+with R and C 1.2 rose by 0.05 %. A 0.15 fF change on a node that holds a DC
+level cannot move a frequency that far, so these band ends most likely depend on where the
+operating point settles, at the solver's default tolerance.
+
 Loop model
 ----------
 
