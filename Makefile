@@ -22,7 +22,7 @@ unexport GTEST_FILTER GTEST_TOTAL_SHARDS GTEST_SHARD_INDEX GTEST_FLAGFILE GTEST_
 ALL_TARGETS := $(BUILD)/pllbench $(BUILD)/test_measure
 TEST_TARGETS := test-measure
 
-.PHONY: all build-all test test-measure lock ring signoff plots clean $(addprefix bench-,$(BLOCKS))
+.PHONY: all build-all test test-measure lock ring crossings tuning-curves signoff plots clean $(addprefix bench-,$(BLOCKS))
 
 all: build-all
 
@@ -56,6 +56,11 @@ lock: $(BUILD)/pllbench
 ring: $(BUILD)/pllbench
 	PLLBENCH_JOBS=$(JOBS) signoff sim signoff/pll.toml ring --corner $(CORNER)
 
+# Each block's shortest bench at the four corner crossings, two runs at a time (not in CI)
+CROSSINGS_OUT ?= build/crossings
+crossings: $(BUILD)/pllbench
+	benches/dev/crossings.sh $(CROSSINGS_OUT) 2
+
 # The whole sign-off, as CI runs it
 signoff: all
 	signoff run signoff/pll.toml
@@ -64,7 +69,12 @@ signoff: all
 $(addprefix bench-,$(BLOCKS)):
 	benches/dev/run_deck.sh benches/$(patsubst bench-%,%,$@).sp $(CORNER)
 
-# Plots for doc/ from the last ring and lock runs
+# Ring frequency at five offsets in every band, redrawing doc/tuning_$(CORNER).png (not in CI)
+TUNING_OUT ?= build/tuning-$(CORNER)
+tuning-curves: $(BUILD)/pllbench
+	benches/dev/tuning_curves.sh $(CORNER) $(TUNING_OUT) 2
+
+# The lock plot for doc/ from the last lock run
 plots:
 	doc/plots/make_plots.sh
 

@@ -13,3 +13,11 @@ wire-margins:
 
 test-wire-margins:
 	python3 tests/test_wire_margins.py
+
+# Tuning table check tests
+TEST_TARGETS += test-plot-tuning
+
+.PHONY: test-plot-tuning
+
+test-plot-tuning:
+	tests/test_plot_tuning.sh

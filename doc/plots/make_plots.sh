@@ -2,29 +2,12 @@
 # Plots for the documents
 set -euo pipefail
 
-# Find the tt runs of make ring and make lock, or those named in RING_RUN and LOOP_RUN
+# Find the tt run of make lock, or the one named in LOOP_RUN
 root=$(cd "$(dirname "$0")/../.." && pwd)
-ring=${RING_RUN:-$root/build/signoff/pll.sim.ring/spec/ring/tt}
 loop=${LOOP_RUN:-$root/build/signoff/pll.sim.loop/spec/loop/tt}
 
-# Check the inputs
-for file in "$ring/tuning.csv" "$loop/phase_error.csv"; do
-  [ -s "$file" ] || { echo "make_plots: missing $file (run make ring and make lock first)" >&2; exit 1; }
-done
-
-# Draw the tuning curves
-echo "make_plots: doc/tuning_tt.png" >&2
-gnuplot <<PLOT
-set terminal pngcairo size 720,480 font ",10"
-set output "$root/doc/tuning_tt.png"
-set datafile separator ","
-set title "Ring tuning at tt, vctrl at vref, gain code 128 (schematic, ring bench)"
-set xlabel "offset code"
-set ylabel "frequency (GHz)"
-set key left top font ",7"
-set grid
-plot for [band=0:15] "$ring/tuning.csv" using (\$1==band && \$3==0 ? \$2 : 1/0):4 with linespoints title sprintf("band %d", band)
-PLOT
+# Check the input
+[ -s "$loop/phase_error.csv" ] || { echo "make_plots: missing $loop/phase_error.csv (run make lock first)" >&2; exit 1; }
 
 # Draw the lock transient
 echo "make_plots: doc/lock_tt.png" >&2

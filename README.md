@@ -92,7 +92,8 @@ after the sign-off.
 
 You need the machine's EDA set: ngspice 45 with OSDI, the ASAP7 kit under
 `$PDK_ROOT`, Verilator 5, Icarus Verilog, g++ and make, and GoogleTest
-(Debian's `libgtest-dev`) for the unit tests. You also need
+(Debian's `libgtest-dev`) for the unit tests. The plots need gnuplot with
+its PNG terminal (Debian's `gnuplot-nox`), which CI does not use. You also need
 `signoff`, the project's sign-off command, which is installed on the machine
 and which the project does not ship. Only a run whose last line reads SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
@@ -118,7 +119,9 @@ every case.
 | `make signoff` | the whole sign-off, as CI runs it (`.ci/run` also installs packages) |
 | `make bench-BLOCK CORNER=tt` | one block's own bench deck, e.g. `make bench-charge_pump`; it fails on any ngspice error or failed measure |
 | `make bounds BOUND_EXTRA=...` | regenerates `rtl/pll_bounds.svh` from model bench runs at tt, ss and ff, and the characterised crossings named in BOUND_EXTRA (the run at ss with R and C at 0.8) |
-| `make plots` | `doc/tuning_tt.png` and `doc/lock_tt.png` from the last `make ring` and `make lock` |
+| `make plots` | `doc/lock_tt.png` from the last `make lock` |
+| `make tuning-curves CORNER=tt` | the ring at offsets 0, 64, 128, 192 and 255 of all 16 bands (vctrl at vref, gain code 128), two ngspice runs at a time, into `build/tuning-CORNER` or `TUNING_OUT`; it redraws `doc/tuning_CORNER.png` |
+| `make crossings` | each block's shortest bench at the four corner crossings, two runs at a time, into `build/crossings` or `CROSSINGS_OUT` (see the corner crossings section of the datasheet) |
 
 ## How the loop bench works
 
