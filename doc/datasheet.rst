@@ -332,7 +332,32 @@ first design's, so the window at gain 128 is narrower than in earlier
 releases; the range rows sit at vctrl = vref, where the gain code carries no
 current.
 
+The tuning curves below are the ring at offsets 0, 64, 128, 192 and 255 of
+every band, with vctrl at vref and the gain code at 128 (``make
+tuning-curves CORNER=tt``, schematic, run xings-tuning-tt). Each band is
+straight within 0.17 % of the line between its ends (band 7 at offset 64),
+and the band ends agree with run ring-tt within 0.03 %.
+
 .. image:: tuning_tt.png
+
+Corner crossings
+----------------
+
+The supply, temperature and passive ranges also allow slow transistors at
+0.665 V and -40 C, fast transistors at 0.665 V and 125 C, and each corner's
+transistors with the other corner's R and C. ``make crossings`` runs every
+block's shortest bench at these four crossings, and `Corner crossing
+results`_ gives every figure with its run (schematic). Every project row
+that ran is met there, except that at ss and -40 C the ring bench printed a
+band overlap of -10.5 %. Two of its oscillator runs started from ngspice's
+transient operating point, and the same runs from a DC operating point give
+an overlap of 32.0 %. At that crossing the comparator bench also fails on a
+decision that is still settling 1 ns after the clock, and the unlock
+detector deck finds no operating point. The charge pump deck still stalls at
+ss with R and C at 0.8. The loop, model, mismatch and V-to-I benches were not
+run at the crossings.
+
+.. _Corner crossing results: crossings.rst
 
 Wire loads
 ----------

@@ -1,0 +1,466 @@
+Corner crossing results
+=======================
+
+The three sign-off corners pair slow transistors with a hot die, a low supply
+and high R and C, and fast transistors with a cold die, a high supply and low
+R and C. The specification's ranges (0.665 to 0.735 V, -40 to 125 C, R and C
+20 % either way) also allow the four crossings below, where the usual
+pairing is broken. Every block's shortest bench is run at each of them. All
+figures on this page come from the transistor schematics (no block is drawn),
+with wire_scale at 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Models
+     - Supply
+     - Temperature
+     - R and C scale
+   * - ss-cold
+     - slow
+     - 0.665 V
+     - -40 C
+     - 1.2
+   * - ff-hot
+     - fast
+     - 0.665 V
+     - 125 C
+     - 0.8
+   * - ss-rc08
+     - slow
+     - 0.665 V
+     - 125 C
+     - 0.8
+   * - ff-rc12
+     - fast
+     - 0.735 V
+     - -40 C
+     - 1.2
+
+Running the crossings
+---------------------
+
+Run ``make crossings`` after ``make all``. It makes every run in its own
+folder ``xing-BENCH-CROSSING`` under ``build/crossings`` (or under
+``CROSSINGS_OUT``), with a log and an exit status beside each folder, and
+runs two of them at a time with one ngspice each. It lists every run at the
+end and exits non-zero when any run failed. To repeat some runs, name them:
+``benches/dev/crossings.sh OUTPUT 2 ring-ss-cold pfd-ff-hot``. The target is
+not part of CI.
+
+The sign-off benches run as ``signoff sim signoff/pll.toml BENCH --corner C``
+with the crossing's ``--at`` settings:
+
+* The ring and comparator benches get ``--at wire_scale=1.0``, so that the
+  doubled-wire variant does not run. At ss-cold and ff-hot they also get the
+  corner's own R and C scale, because the passive rows' own settings would
+  otherwise add two more ring runs.
+* The pfd, filter and sample delay decks get only the settings that each
+  deck names, because the sign-off refuses an ``--at`` setting that a deck
+  never uses. The pfd and its deck hold no resistor or capacitor, so the
+  passive crossings do not apply to it. The sample delay deck names neither
+  ``res_scale`` nor ``cap_scale``, although its circuit does, so its passive
+  crossings run through ``benches/dev/run_deck.sh``.
+
+The charge pump, unlock detector, dividers and phase sampler appear only in
+the loop, mismatch and model benches, so their own block decks run through
+``benches/dev/run_deck.sh`` with the crossing's settings. The divide-by-2
+runs at a 4 GHz input, and the counter at a 4 GHz ring with sel stepping from
+3 to 4 (M from 7 to 8). The phase sampler deck's default clock falls on an
+edge of p0, so it runs at the middle of each of the six phase states
+(``tclk_ps`` of 21, 63, 104, 146, 188 and 229).
+
+The loop, model, mismatch and V-to-I benches were not run at the crossings.
+Each takes 12 to 43 CPU minutes a run, and the model bench's passive cases
+already cover R and C at 0.8 and 1.2 on the model.
+
+The figures below are from one ``make crossings`` run and its reruns on this
+branch (run folders ``xing-*``). Rows marked as project rows hold at every
+corner in the sign-off. Figures without a row are compared with the same
+deck at the corners in the datasheet.
+
+ss-cold: slow, 0.665 V, -40 C
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 18 14 18
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - ring
+     - Lowest frequency, band 0 at offset 0
+     - 1.148 GHz
+     - at most 2.0
+     - met
+   * - ring
+     - Highest frequency, band 15 at offset 255
+     - 4.226 GHz
+     - at least 4.0
+     - met
+   * - ring
+     - Least overlap of adjacent bands
+     - -10.53 %
+     - at least 10
+     - missed as printed, see below
+   * - ring
+     - Control window at band 8, offset 128, and its gain
+     - 1.74 to 2.70 GHz, 2.62 GHz/V
+     - none
+     -
+   * - comparator
+     - Ring move of one search step at the worst trimmed offset
+     - none
+     - at most 0.05 %
+     - failed to run, see below
+   * - filter
+     - Pole-to-zero ratio over the four damping codes
+     - 11.998 to 12.011
+     - 11.4 to 12.6
+     - met
+   * - filter
+     - Largest leakage into vctrl
+     - 0.58 nA
+     - at most 4
+     - met
+   * - sample_delay
+     - Range, least step
+     - 191.7 ps, 5.90 ps
+     - at least 83, 2.7
+     - met
+   * - pfd
+     - Reset pulse
+     - 43.97 ps
+     - 30 to 50
+     - met
+   * - charge_pump
+     - Worst up/down match, leakage off, current fall at the window's ends
+     - 0.36 %, 0.24 nA, 8.1 %
+     - none
+     -
+   * - unlock_detector
+     - Slips in lock and on missing edges
+     - none
+     - none
+     - failed to run, see below
+   * - div2_tspc
+     - Division ratio at 4 GHz in, output edges
+     - 2.000, 6.2 ps
+     - none
+     -
+   * - div_counter
+     - Ratio before and after the sel step, shortest and longest cycle in clocks, clock to fb
+     - 7 then 8, 7.00 to 8.00, clock to fb 27.6 ps
+     - none
+     -
+   * - phase_sampler
+     - State at the middle of all six phase states, slowest clock to output
+     - all right, 33.5 ps
+     - none
+     -
+
+Run folders: xing-ring-ss-cold, xing-comparator-ss-cold, xing-filter-ss-cold,
+xing-sample_delay-ss-cold, xing-pfd-ss-cold, xing-charge_pump-ss-cold,
+xing-unlock_detector-ss-cold, xing-div2_tspc-ss-cold,
+xing-div_counter-ss-cold and xing-phase_sampler-ss-cold-t21 to -t229.
+
+The ring bench's overlap is a measurement fault, not a gap between bands.
+Two of its oscillator runs (band 5 and band 8, both at offset 255) found no
+DC operating point, and ngspice fell back to its transient operating point.
+That start leaves the V-to-I's slow nodes (the 40 kHz band reference filter
+among them) away from their DC values, so the two runs read 1.901 and 2.435
+GHz. The same decks rerun by hand with node sets from the neighbouring
+band's operating point converged in gmin stepping and read 1.996 and 2.552
+GHz (hand runs in folder xings-opcheck), as the ring bench read them before
+the V-to-I's last change. With those two values the least overlap is 32.0 %
+(bands 3 and 4). The ring bench accepts a run that starts from the transient
+operating point, and earlier ring runs at ss, ss-rc08 and ff-hot hold such
+runs too, where they happened to read right.
+
+The comparator bench stopped at seed 2 while it measured the residual
+offset at the searched trim code. At 0.59 mV from the trip point the latch
+had resolved 1 ns after the clock, but vc_high had not yet followed it, and
+the bench refuses such a decision rather than misread it. The bench gives no
+figure at this crossing.
+
+The unlock detector deck found no operating point: gmin stepping, source
+stepping and the transient operating point all failed, so it gives no figure
+at this crossing.
+
+ff-hot: fast, 0.665 V, 125 C
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 18 14 18
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - ring
+     - Lowest frequency, band 0 at offset 0
+     - 1.525 GHz
+     - at most 2.0
+     - met
+   * - ring
+     - Highest frequency, band 15 at offset 255
+     - 5.793 GHz
+     - at least 4.0
+     - met
+   * - ring
+     - Least overlap of adjacent bands
+     - 34.3 %
+     - at least 10
+     - met
+   * - ring
+     - Control window at band 8, offset 128, and its gain
+     - 2.76 to 3.64 GHz, 2.41 GHz/V
+     - none
+     -
+   * - comparator
+     - Ring move of one search step at the worst trimmed offset
+     - 0.0387 %
+     - at most 0.05
+     - met
+   * - comparator
+     - Offset sigma, worst offset, worst residual over 20 seeds
+     - 17.7 mV, 41.0 mV, 5.16 mV
+     - none
+     -
+   * - filter
+     - Pole-to-zero ratio over the four damping codes
+     - 11.993 to 12.018
+     - 11.4 to 12.6
+     - met
+   * - filter
+     - Largest leakage into vctrl
+     - 1.31 nA
+     - at most 4
+     - met
+   * - sample_delay
+     - Range, least step
+     - 102.2 ps, 3.09 ps
+     - at least 83, 2.7
+     - met
+   * - pfd
+     - Reset pulse
+     - 40.18 ps
+     - 30 to 50
+     - met
+   * - charge_pump
+     - Worst up/down match, leakage off, current fall at the window's ends
+     - 0.78 %, 1.80 nA, 11.5 %
+     - none
+     -
+   * - unlock_detector
+     - Slips in lock within 100 ps, slip on each missing edge
+     - none, one each
+     - none
+     -
+   * - div2_tspc
+     - Division ratio at 4 GHz in, output edges
+     - 2.000, 6.6 ps
+     - none
+     -
+   * - div_counter
+     - Ratio before and after the sel step, shortest and longest cycle in clocks, clock to fb
+     - 7 then 8, 7.00 to 8.00, clock to fb 24.5 ps
+     - none
+     -
+   * - phase_sampler
+     - State at the middle of all six phase states, slowest clock to output
+     - all right, 29.1 ps
+     - none
+     -
+
+Run folders: the ``xing-*-ff-hot`` folders of the same benches.
+
+ss-rc08: slow, R and C at 0.8
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 18 14 18
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - ring
+     - Lowest frequency, band 0 at offset 0
+     - 1.557 GHz
+     - at most 2.0
+     - met
+   * - ring
+     - Highest frequency, band 15 at offset 255
+     - 5.158 GHz
+     - at least 4.0
+     - met
+   * - ring
+     - Least overlap of adjacent bands
+     - 37.5 %
+     - at least 10
+     - met
+   * - ring
+     - Control window at band 8, offset 128, and its gain
+     - 2.46 to 3.55 GHz, 3.00 GHz/V
+     - none
+     -
+   * - comparator
+     - Ring move of one search step at the worst trimmed offset
+     - 0.0362 %
+     - at most 0.05
+     - met
+   * - comparator
+     - Offset sigma, worst offset, worst residual over 20 seeds
+     - 17.4 mV, 41.0 mV, 4.83 mV
+     - none
+     -
+   * - filter
+     - Pole-to-zero ratio over the four damping codes
+     - 11.995 to 12.014
+     - 11.4 to 12.6
+     - met
+   * - filter
+     - Largest leakage into vctrl
+     - 0.72 nA
+     - at most 4
+     - met
+   * - sample_delay
+     - Range, least step (run_deck.sh)
+     - 117.6 ps, 3.59 ps
+     - at least 83, 2.7
+     - met
+   * - pfd
+     - Reset pulse
+     - not run
+     - 30 to 50
+     - does not apply
+   * - charge_pump
+     - Worst up/down match, leakage off, current fall at the window's ends
+     - none
+     - none
+     - failed to run, see below
+   * - unlock_detector
+     - Slips in lock within 100 ps, slip on each missing edge
+     - none, one each
+     - none
+     -
+   * - div2_tspc
+     - Division ratio at 4 GHz in, output edges
+     - 2.000, 8.5 ps
+     - none
+     -
+   * - div_counter
+     - Ratio before and after the sel step, shortest and longest cycle in clocks, clock to fb
+     - 7 then 8, 7.00 to 8.00, clock to fb 29.1 ps
+     - none
+     -
+   * - phase_sampler
+     - State at the middle of all six phase states, slowest clock to output
+     - all right, 38.5 ps
+     - none
+     -
+
+Run folders: the ``xing-*-ss-rc08`` folders of the same benches.
+
+The charge pump deck stalled at 6.98 ns (timestep too small at the vdn_p
+source) in one transient, as it did in the datasheet's earlier runs at this
+crossing, so it gives no figure here.
+
+ff-rc12: fast, R and C at 1.2
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 18 14 18
+
+   * - Bench
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - ring
+     - Lowest frequency, band 0 at offset 0
+     - 0.940 GHz
+     - at most 2.0
+     - met
+   * - ring
+     - Highest frequency, band 15 at offset 255
+     - 4.203 GHz
+     - at least 4.0
+     - met
+   * - ring
+     - Least overlap of adjacent bands
+     - 40.1 %
+     - at least 10
+     - met
+   * - ring
+     - Control window at band 8, offset 128, and its gain
+     - 1.60 to 2.47 GHz, 2.01 GHz/V
+     - none
+     -
+   * - comparator
+     - Ring move of one search step at the worst trimmed offset
+     - 0.0325 %
+     - at most 0.05
+     - met
+   * - comparator
+     - Offset sigma, worst offset, worst residual over 20 seeds
+     - 16.6 mV, 38.7 mV, 4.34 mV
+     - none
+     -
+   * - filter
+     - Pole-to-zero ratio over the four damping codes
+     - 11.996 to 12.014
+     - 11.4 to 12.6
+     - met
+   * - filter
+     - Largest leakage into vctrl
+     - 1.14 nA
+     - at most 4
+     - met
+   * - sample_delay
+     - Range, least step (run_deck.sh)
+     - 176.3 ps, 5.35 ps
+     - at least 83, 2.7
+     - met
+   * - pfd
+     - Reset pulse
+     - not run
+     - 30 to 50
+     - does not apply
+   * - charge_pump
+     - Worst up/down match, leakage off, current fall at the window's ends
+     - 0.50 %, 0.75 nA, 8.5 %
+     - none
+     -
+   * - unlock_detector
+     - Slips in lock within 100 ps, slip on each missing edge
+     - none, one each
+     - none
+     -
+   * - div2_tspc
+     - Division ratio at 4 GHz in, output edges
+     - 2.000, 4.8 ps
+     - none
+     -
+   * - div_counter
+     - Ratio before and after the sel step, shortest and longest cycle in clocks, clock to fb
+     - 7 then 8, 7.00 to 8.00, clock to fb 22.5 ps
+     - none
+     -
+   * - phase_sampler
+     - State at the middle of all six phase states, slowest clock to output
+     - all right, 23.9 ps
+     - none
+     -
+
+Run folders: the ``xing-*-ff-rc12`` folders of the same benches.
