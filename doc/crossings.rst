@@ -75,10 +75,11 @@ The loop, model, mismatch and V-to-I benches were not run at the crossings.
 Each takes 12 to 43 CPU minutes a run, and the model bench's passive cases
 already cover R and C at 0.8 and 1.2 on the model.
 
-The figures below are from one ``make crossings`` run and its reruns on this
-branch (run folders ``xing-*``). Rows marked as project rows hold at every
-corner in the sign-off. Figures without a row are compared with the same
-deck at the corners in the datasheet.
+The figures below are from one ``make crossings`` run and its reruns of
+single benches (run folders ``xing-*``). The limits are those of the range
+rows in the specification and of the project's own rows for the comparator,
+filter, sample delay and PFD. A figure without a limit has no row, and the
+datasheet gives the same deck's figures at the corners.
 
 ss-cold: slow, 0.665 V, -40 C
 -----------------------------
