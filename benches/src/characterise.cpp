@@ -591,14 +591,16 @@ std::string run_deck(Context& context, const std::string& deck, const std::strin
     // Retry a deck from a copy in the run folder, first with the operating
     // point started by gmin stepping (noopiter), then also at another node
     // shunt. At ss with R and C at 0.8 one held ring point converged only
-    // with noopiter; 30 GOhm adds under 0.03 nA to any node. Transients
-    // retry with a shorter step instead (run_transient_deck).
+    // with noopiter; 30 GOhm adds under 0.03 nA to any node. At ff one held
+    // ring point's noise analysis found no operating point at 10 and 30 GOhm
+    // and did at 3 GOhm, which adds under 0.3 nA. Transients retry with a
+    // shorter step instead (run_transient_deck).
     std::ifstream file(path);
     std::stringstream text;
     text << file.rdbuf();
     const std::regex shunt(R"(\.option rshunt=[0-9.eE+-]+)");
     const bool has_shunt = shunt_retries && std::regex_search(text.str(), shunt);
-    const char* retries[] = {"$& noopiter", ".option rshunt=3e10 noopiter"};
+    const char* retries[] = {"$& noopiter", ".option rshunt=3e10 noopiter", ".option rshunt=3e9 noopiter"};
     for (int attempt = 0;; ++attempt) {
         if (attempt == 0) {
             try {
@@ -620,7 +622,7 @@ std::string run_deck(Context& context, const std::string& deck, const std::strin
         try {
             return run_deck_once(context, copy, folder_name, settings);
         } catch (const std::runtime_error& error) {
-            if (attempt == 2) throw;
+            if (attempt == 3) throw;
             progress(std::string(error.what()) + "; running it again at another node shunt");
         }
     }

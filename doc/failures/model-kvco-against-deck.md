@@ -2,20 +2,27 @@
 
 ## What was seen
 
-At the code that the loop bench takes from the bound table (the weakest set of the corner's class: zeta 0, icp16 80, gain 152 at tt and ss, gain 105 at ff), the model bench's characterisation gives an oscillator gain at 4 GHz well above what the transistor loop deck measures with the same codes:
+At the code that the loop bench takes from the bound table (zeta 0, icp16 80, gain 152 at tt and ss, gain 105 at ff), the model bench's characterisation gave an oscillator gain at 4 GHz well above what the transistor loop deck measures with the same codes:
 
-| Corner | Model, `kvco_at_lock` on the model bench's parameters (GHz/V) | Loop deck, 20 mV nudge of vctrl (GHz/V) | Ratio |
+| Corner | Model, `kvco_at_lock` (GHz/V) | Loop deck, 20 mV nudge of vctrl (GHz/V) | Ratio |
 |---|---|---|---|
 | tt, gain 152 | 3.37 | 2.00 | 1.68 |
 | ss, gain 152 | 3.24 | 1.52 | 2.13 |
 | ff, gain 105 | 2.40 | 1.84 | 1.30 |
 
-Model figures from the parameters of the model bench runs model-tt, model-ss and model-ff; deck figures are the loop bench's `kvco_ghz_per_v` in runs loop-tt, loop-ss and loop-ff, whose pump-off passes give the same slope by secant (2.02, 1.54 and 1.85 GHz/V). All schematic.
+Model figures from the parameters of the model bench runs model-tt, model-ss and model-ff; deck figures are the loop bench's `kvco_ghz_per_v` in runs loop-tt, loop-ss and loop-ff. All schematic.
 
-## What was checked
+## Cause
 
-The ring's tuning slope is not the cause. At tt the model bench's tuning table gives a log slope of 2.34 (frequency against ring current) at 4 GHz, and the loop bench's own tuning points at band 12, offsets 204, 220 and 236 give 2.34 too (1.6357 mA, 3.9691 GHz to 1.6459 mA, 4.0274 GHz). What is left is the transconductance table that the V-to-I's DC sweep gives (607 uA/V at gain 152 at tt). The sweep (characterisation deck `vi_dc`, rows 53 to 70 of run model-tt) measures it as the ring's balanced supply current at the middle band, band 8 (1.38 mA), while the loop runs at band 12 (1.64 mA). Both the tuning table and the transconductance are in units of that balanced current, which is a copy of the V-to-I's output current through the ring's starving devices. If that copy compresses at the higher current (which would also explain why the frequency rises as the 2.34th power of the balanced current near 4 GHz but as about the 1.4th near 1.3 GHz), a volt of vctrl moves the balanced current less at band 12 than at band 8, and the product of a band-8 transconductance and a band-12 tuning slope overstates the gain. A run confirms it: the same `vi_dc` deck at band 12, offset 220 (run kv-b12, tt, schematic, the characterisation's settings with the middle codes changed) gives 307 uA/V at gain 128 and 369 uA/V at gain 160, against 529.5 uA/V at gain 128 at band 8, so about 354 uA/V at gain 152. With the tuning slope of 5.7e12 Hz/A that is 2.02 GHz/V, the deck's figure. The fix is to take the transconductance at the band of each N's frequency (or to scale it by the copy's slope there) in the characterisation and the model, then to generate the bound table again; this is not done.
+The model's current is the ring's balanced supply current, and both the tuning table (frequency against that current) and the transconductance (that current against vctrl) are taken in it. The transconductance was taken at the middle band only. The ring's copy of the V-to-I's output falls steeply as the band current rises: with vctrl moved 10 mV either side of vref, the V-to-I's own supply current moves by the same 5 uA at band 0 and band 15, while the ring's current moves by 21 uA at band 0 and 4.6 uA at band 15 (operating points at tt, gain 128, offset 128, run kvdiag). The slope of the ring's current against vctrl at band 12 is therefore 0.63 of that at band 8, which the tuning table alone cannot show, and the model overstated the gain at 4 GHz by the ratios above. The vi_dc deck rerun at band 12, offset 220 (run kv-b12) gave 354 rather than 607 uA/V at gain 152, that is 2.02 GHz/V, the deck's figure.
 
-## What it means
+## Fix
 
-The model's phase margin and bandwidth rows are evaluated at an oscillator gain 1.3 to 2.1 times the transistors', so the loop's bandwidth at the weakest bound code is likely lower than the model's 7.5 MHz at tt and 7.2 MHz at ss. The transistor loop still locks at every corner, and its 20 ps phase step halves within 7, 10 and 6 cycles at tt, ss and ff. This is open and listed in `signoff/pending` (`model_kvco_agreement`); the bound table must be generated again once the model's gain agrees with the deck.
+The characterisation's `vi_dc` deck now also takes the slope at every band at the middle codes, and the model keeps it as a table of the ring's copy factor against the static ring current (`control_copy`, 1 at the middle band). The oscillator gain at each N is the tuning slope times the transconductance times the copy factor at that N's current. The factor runs from 2.0 at band 0 to 0.44 at band 15 at every corner (model bench runs mk-tt, mk-ss and mk-ff).
+
+The copy is the ring's own, so the passive crossings that the bound generator derives from a corner keep the copy's currents where they are, as they keep the ring's tuning. Against the characterised crossing (ss with R and C at 0.8, run mk-ss-rc08), that rule puts the copy's slope at the lock current within 15 %, where a copy that moved with the band currents was 40 % off, and the derived gain at 4 GHz within 12 % rather than 2.9 times.
+
+## What it changed
+
+- The gain at a fixed code now falls with N instead of rising: at tt it is 1.26 times higher at 2 GHz than at 4 GHz, where the old model had it at 0.49 times. The pump scale that holds Icp·Kvco/N across N fell from about 126/128 to 48/128 at N = 8. With the old pump scale the N = 8 loop ran about 2.5 times stronger than the N = 16 loop: the committed bound table under the corrected model gave bandwidths up to 15.7 MHz at tt and 13.7 MHz at ss and a least margin of 40.8 deg at ss (model bench runs mk-tt and mk-ss, on the old table).
+- The bound table was generated again from the model bench runs mk-tt, mk-ss, mk-ff and mk-ss-rc08, with its guard band from the pair mk-ss and mk-ss-reltol3.
