@@ -14,13 +14,13 @@
 #include "characterise.hpp"
 #include "loop_model.hpp"
 #include "measure.hpp"
+#include "preset.hpp"
 #include "variation.hpp"
 
 namespace pll {
 
 namespace {
 
-const int highest_band = 15;
 const double static_error_tolerance = 10e-12;
 const double frequency_tolerance = 2e-4;
 const double phase_step = 20e-12;
@@ -95,76 +95,14 @@ model::Parameters for_held_codes(model::Parameters parameters, const Codes& code
     return parameters;
 }
 
-// Codes and control voltage that give 4 GHz, found with vctrl at vref
-struct Preset {
-    Codes codes;
-    double frequency = 0;
-    double vref = 0;
-    double kvco = 0;
-    double control = 0;
-};
-
-model::BoundTable read_bound_table() {
-    const char* path = "rtl/pll_bounds.svh";
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error(std::string("cannot read the bound table ") + path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return model::parse_bounds_include(text.str());
-}
-
+// Codes and control voltage for 4 GHz, with the pump, gain and damping
+// codes of the bound table
 Preset find_preset(const Setting& setting) {
-    Preset preset;
-    Codes& codes = preset.codes;
-
-    // Walk the bands from the middle until 4 GHz lies inside one. Adjacent
-    // bands overlap, so a walk upward stops at the first band whose top
-    // reaches 4 GHz and needs only the top ends, and a walk down the bottoms.
-    auto frequency_at = [&setting, &codes](int band, int offset) {
-        Codes at = codes;
-        at.band = band;
-        at.offset = offset;
-        return oscillate(setting, at, 0, "").frequency;
-    };
-    codes.band = (highest_band + 1) / 2;
-    auto upper = std::async(std::launch::async, [&] { return frequency_at(codes.band, 255); });
-    double low = frequency_at(codes.band, 0);
-    double high = upper.get();
-    while (target_frequency > high && codes.band < highest_band) {
-        ++codes.band;
-        high = frequency_at(codes.band, 255);
-        low = 0;
-    }
-    while (target_frequency <= low && codes.band > 0) {
-        --codes.band;
-        low = frequency_at(codes.band, 0);
-        high = 0;
-    }
-    if (low == 0) low = frequency_at(codes.band, 0);
-    if (high == 0) high = frequency_at(codes.band, 255);
-    if (!(low < target_frequency && target_frequency <= high))
-        throw std::runtime_error("no band reaches 4 GHz with vctrl at vref");
-
-    // Find the offset below 4 GHz
-    codes.offset =
-        code_below([&](int offset) { return frequency_at(codes.band, offset); }, target_frequency, low, high);
-
-    // Take the pump, gain and damping codes from the bound table
-    const BoundCode bound = weakest_bound_code(read_bound_table(), codes.band);
-    codes.zeta = bound.zeta;
-    codes.icp = bound.icp16;
-    codes.gain = bound.gain;
+    const Codes found = band_and_offset(setting, target_frequency);
+    const BoundCode bound = weakest_bound_code(read_bound_table(), found.band);
     progress("bound table: class " + std::to_string(bound.speed_class) + ", zeta " + std::to_string(bound.zeta) +
              ", icp16 " + std::to_string(bound.icp16) + ", gain " + std::to_string(bound.gain));
-    const double nudge = 0.02;
-    auto nudged = std::async(std::launch::async, [&setting, codes, nudge] { return oscillate(setting, codes, nudge, "_kvco"); });
-    const auto centre = oscillate(setting, codes, 0, "");
-    const auto raised = nudged.get();
-    preset.frequency = centre.frequency;
-    preset.vref = centre.vref;
-    preset.kvco = oscillator_gain(centre.frequency, 0, raised.frequency, nudge);
-    preset.control = preset.vref + (target_frequency - preset.frequency) / preset.kvco;
-    return preset;
+    return preset_for(setting, found, bound, target_frequency);
 }
 
 // Nominal pump step and loop resistor, without the passives' scale

@@ -328,4 +328,36 @@ double largest_difference_pct(const std::vector<double>& first, const std::vecto
     return 100.0 * largest / std::fabs(step);
 }
 
+PeriodSpread period_spread(const Trace& trace, double level, double hysteresis, double start, double stop,
+                           std::size_t least) {
+    if (!(stop > start)) throw std::runtime_error("empty period window");
+    if (trace.time.empty() || start < trace.time.front() || stop > trace.time.back())
+        throw std::runtime_error("period window reaches outside trace '" + trace.name + "'");
+    if (least == 0) throw std::runtime_error("a period count of zero");
+
+    // Take the rising edges inside the window
+    auto edges = crossings(trace, level, hysteresis, Edge::rising);
+    edges.erase(edges.begin(), std::lower_bound(edges.begin(), edges.end(), start));
+    edges.erase(std::upper_bound(edges.begin(), edges.end(), stop), edges.end());
+    if (edges.size() < least + 1)
+        throw std::runtime_error("trace '" + trace.name + "' holds " + std::to_string(edges.size()) +
+                                 " rising edges in its window, too few for " + std::to_string(least) + " periods");
+
+    // Take each period and its extremes
+    PeriodSpread spread;
+    for (std::size_t k = 1; k < edges.size(); ++k) {
+        spread.start.push_back(edges[k - 1]);
+        spread.period.push_back(edges[k] - edges[k - 1]);
+    }
+    spread.mean = (edges.back() - edges.front()) / static_cast<double>(spread.period.size());
+    spread.shortest = *std::min_element(spread.period.begin(), spread.period.end());
+    spread.longest = *std::max_element(spread.period.begin(), spread.period.end());
+    spread.peak_to_peak = spread.longest - spread.shortest;
+
+    // Refuse a clock that starts late or stops early
+    if (edges.front() - start > 2 * spread.mean || stop - edges.back() > 2 * spread.mean)
+        throw std::runtime_error("trace '" + trace.name + "' has no edges near an end of its window");
+    return spread;
+}
+
 }  // namespace pll

@@ -165,4 +165,23 @@ int code_below(const std::function<double(int)>& frequency, double target, doubl
 // the step. Throws on unequal or empty lists or a zero step.
 double largest_difference_pct(const std::vector<double>& first, const std::vector<double>& second, double step);
 
+// Periods between successive rising edges of a clock, over a window.
+struct PeriodSpread {
+    std::vector<double> start;   // s, first edge of each period
+    std::vector<double> period;  // s
+    double mean = 0;             // s
+    double shortest = 0;         // s
+    double longest = 0;          // s
+    double peak_to_peak = 0;     // s, longest less shortest
+};
+
+// Every whole period whose two edges lie inside [start, stop] counts. The
+// edges are the trace's rising crossings of `level` (see crossings). Throws
+// on an empty window, a window outside the trace, fewer than `least` periods,
+// or a clock whose first edge comes more than two mean periods after the
+// window opens or whose last edge comes more than two before it closes,
+// which is how a ring that starts late or stalls shows.
+PeriodSpread period_spread(const Trace& trace, double level, double hysteresis, double start, double stop,
+                           std::size_t least);
+
 }  // namespace pll
