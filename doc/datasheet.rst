@@ -334,6 +334,95 @@ current.
 
 .. image:: tuning_tt.png
 
+Supply ripple
+-------------
+
+The ripple bench (``build/bin/pllbench ripple``) puts a 10 mV sine at 20 MHz
+on vdd and measures the peak-to-peak period of the tile output. Its figures are
+open-loop. The pump is off, and vctrl starts at its lock value on the
+transistor loop filter, which then holds it, while the bias, V-to-I, ring,
+restore buffer and output buffer run on transistors with the gate loads of the
+divider and phase sampler. A closed loop on transistors cannot run for two
+ripple periods within the bench's time. Because 20 MHz lies above the loop's 5
+to 12 MHz bandwidth, the loop removes little of the ripple's effect. Its error
+transfer there is a little above one, so you should expect the closed loop to
+show these figures or somewhat more.
+
+The bench finds the band and offset for 4.0 GHz (N = 16) and for 2.0 GHz
+(N = 8) with vctrl at vref, as the loop bench does. Both runs take the damping
+and gain codes of the bound table's weakest set for the 4 GHz band's speed
+class, because the logic keeps that class at every N, and vctrl comes from the
+oscillator gain measured at those codes. Each run lasts 100 ns (two ripple
+periods) with the trapezoidal method and a largest step of 1/200 of the ring
+period. A period runs from one rising edge of the tile output (20 fF) to the
+next, at crossings of a fixed vdd/2 interpolated between time points, over
+every whole period after the first 10 ns. A threshold that followed the supply
+would move an edge by under 0.01 ps, because the supply moves by under 0.4 mV
+in one period. The bench writes each run's periods to ``periods_4g.csv`` and
+``periods_2g.csv``.
+
+Every figure below is from ``signoff sim signoff/pll.toml ripple --corner C``
+(schematic, open loop, runs ripple-tt, ripple-ss and ripple-ff), which runs
+the corner at wire_scale 1 and 2. A pair of values gives wire_scale 1, then 2.
+The stretch rows period_jitter_ripple and period_jitter_ripple_wires2x take
+the worse of the two frequencies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Band and offset at 4 GHz, then at 2 GHz, wire_scale 1
+     - 12, 220 and 5, 12
+     - 14, 210 and 6, 16
+     - 10, 229 and 3, 80
+     - none
+   * - Gain and damping codes from the bound table
+     - 152, 0
+     - 152, 0
+     - 105, 0
+     - none
+   * - Period peak to peak at 4 GHz (ps)
+     - 1.59, 1.60
+     - 3.24, 3.25
+     - 0.18, 0.19
+     - none
+   * - Period peak to peak at 2 GHz (ps)
+     - 3.01, 3.02
+     - 1.53, 1.54
+     - 4.83, 4.88
+     - none
+   * - Worse of the two, ``period_pp_ps`` (ps)
+     - 3.01, 3.02
+     - 3.24, 3.25
+     - 4.83, 4.88
+     - at most 15 (stretch)
+   * - Mean period at 4 GHz, then at 2 GHz, wire_scale 1 (ps)
+     - 250.06, 500.06
+     - 250.11, 500.09
+     - 250.01, 499.99
+     - none
+   * - CPU time of the bench (s)
+     - 635, 598
+     - 617, 636
+     - 838, 665
+     - none
+
+Both stretch rows are met at every corner and at both wire loads. The worst
+figure is 4.88 ps, at ff and 2 GHz with wire_scale 2. The period follows the supply as a
+20 MHz sine, but its sign depends on the band. At tt and ss, 4 GHz, the period
+is shortest near the supply's peak, and at 2 GHz it is longest there. At ff and
+4 GHz, the response nearly cancels and leaves 0.18 ps. The mean periods show
+that the preset vctrl put each run within 0.05 % of its target.
+
+Two hand runs check the bench itself. With the ripple set to zero, 20 ns of
+the tt deck at 4 GHz (run ripple-dev-probe0) held the period within 0.003 ps,
+which is the measurement's floor. The ss deck at 4 GHz rerun with 400 steps a
+cycle (run ripple-dev-ss-step400) gave 3.23 ps against the bench's 3.24 ps.
+
 Loop model
 ----------
 

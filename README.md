@@ -68,6 +68,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | comparator_search_step (project): ring move of one search step at the worst trimmed offset (%) | at most 0.05 | 0.029 | 0.030 | 0.033 | comparator bench | schematic |
 | sample_delay_range, sample_delay_step (project): range and least step (ps) | at least 83 and 2.7 | 139.9, 4.23 | 206.7, 6.47 | 94.6, 2.80 | sample delay deck | schematic |
 | range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | 1.557, 5.158, 37.5 | 0.940, 4.203, 40.1 | ring bench | schematic |
+| period_jitter_ripple (stretch): period peak to peak with 10 mV at 20 MHz on vdd, worse of 4 and 2 GHz, loop open (ps) | at most 15 | 3.01 | 3.24 | 4.83 | ripple bench | schematic, open loop |
 | duty_low, duty_high, gate_pulse, flow rows | | not built | | | | |
 
 Where the runs came from:
@@ -77,6 +78,7 @@ Where the runs came from:
 - Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs mm2-tt, mm2-ss and mm2-ff).
 - V-to-I bench: `signoff sim signoff/pll.toml vi --corner C` (runs vi-tt, vi-ss and vi-ff). One seed's sweeps fail at tt and at ff, so the bench fails there as a whole.
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs model-tt, model-ss, model-ff and model-ss-rc08, the last at ss with R and C at 0.8), from which `make bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 1.3 to 2.1 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
+- Ripple bench: `signoff sim signoff/pll.toml ripple --corner C` on the committed circuits and bound table (runs ripple-tt, ripple-ss and ripple-ff, each also at wire_scale 2, where the worst figure moved by under 0.05 ps). The loop is open in this bench, and the datasheet gives the reason.
 - PFD: the pfd deck's runs pfd2-tt, pfd2-ss and pfd2-ff named in the datasheet's block table. Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`. These blocks did not change.
 
 The lock transient at tt is in `doc/lock_tt.png`, the tuning curves at tt in
@@ -185,6 +187,7 @@ then runs its independent runs side by side, one thread each.
 | `comparator` | 20 fixed seeds on the comparator; the untrimmed offset, the trim code that the logic's search takes and the residual | `offset_sigma_mv`, `residual_max_mv`, `search_step_move_pct` |
 | `vi` | the V-to-I's offset steps and DNL over 20 seeds, the ring's move for 10 mV on vdd at 10 MHz, and the drift at fixed codes from -40 to 125 C | `offset_step_pct`, `supply_move_pct`, `temp_drift_pct` |
 | `sample_delay` | the block deck `benches/sample_delay.sp` over all 32 codes | `range_ps`, `step_min_ps` |
+| `ripple` | 100 ns of the open ring (`benches/ripple.sp`) with 10 mV at 20 MHz on vdd, the pump off and vctrl held on the loop filter, at the codes for 4 GHz and for 2 GHz | `period_pp_ps` (the worse of `period_pp_4g_ps` and `period_pp_2g_ps`), `period_mean_*_ps`, `cpu_s` |
 | `logic` | the Icarus reset test and the self-checking logic bench around the model (no corners) | `reset_unknowns`, `failures` |
 
 Mismatch draws use a Box-Muller transform on `std::mt19937`, with every
