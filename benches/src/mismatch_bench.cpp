@@ -46,7 +46,14 @@ constexpr double largest_step = 2e-12;
 constexpr double phase_tolerance = 0.25e-12;
 constexpr double first_step_least = 2e-12;
 constexpr double first_step_limit = 40e-12;
-constexpr int run_limit = 8;
+constexpr int run_limit = 10;
+
+// A weaker pump turns the same charge noise into more phase: at 32 uA and a
+// 2 ps step the zero wandered by about 0.6 ps and the search did not settle
+// in 8 runs. Below 64 uA the runs take half the step, and the search stops at
+// the charge that 0.25 ps holds at 64 uA.
+double largest_step_at(int code) { return code < 64 ? largest_step / 2 : largest_step; }
+double phase_tolerance_at(int code) { return phase_tolerance * std::max(1.0, 64.0 / std::max(code, 1)); }
 constexpr double slope_per_code = 2e-6;  // C/s a code, the net charge's slope at tt for a first guess
 
 std::string read_text(const std::string& path) {
@@ -230,7 +237,7 @@ private:
         Transient run;
         const double crossing = source_delay + lead + reference_period * (180 - source_phase) / 360;
         run.stop = crossing + window_span - window_lead + buffer_allowance;
-        run.max_step = largest_step;
+        run.max_step = largest_step_at(point_.code);
         run.before = "option noopiter";
         const auto traces = run_transient(drawn_, name, body_ + stimulus, run, {"i(Vhold)", "v(ref)", "v(fb)"});
 
@@ -291,7 +298,7 @@ int mismatch_bench(const Setting& setting) {
                                                   deck.operating_point + static_lines(point, false),
                                                   {guesses(entry.on), ""});
             ChargeRun run(setting, deck.transient, point, initial_conditions(entry.on));
-            entry.zero = find_charge_zero(std::ref(run), 0, slope_per_code * code, phase_tolerance, run_limit,
+            entry.zero = find_charge_zero(std::ref(run), 0, slope_per_code * code, phase_tolerance_at(code), run_limit,
                                           first_step_least, first_step_limit);
             nominal_errors.push_back(entry.zero.phase);
             progress(point.tag() + ": static phase error without mismatch " + std::to_string(entry.zero.phase * 1e12) +
@@ -356,7 +363,7 @@ int mismatch_bench(const Setting& setting) {
                 }
                 ChargeRun run(drawn, deck.transient, point, initial_conditions(on));
                 const ChargeZero zero =
-                    find_charge_zero(std::ref(run), start, slope, phase_tolerance, run_limit, first_step_least,
+                    find_charge_zero(std::ref(run), start, slope, phase_tolerance_at(code), run_limit, first_step_least,
                                      first_step_limit);
                 previous = &reference;
                 previous_zero = zero;
