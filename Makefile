@@ -10,7 +10,8 @@ JOBS ?= 3
 
 BENCH_SOURCES := $(wildcard benches/src/*.cpp)
 BENCH_HEADERS := $(wildcard benches/src/*.hpp)
-MEASURE_SOURCES := benches/src/trace.cpp benches/src/measure.cpp benches/src/variation.cpp benches/src/bound_codes.cpp
+MEASURE_SOURCES := benches/src/trace.cpp benches/src/measure.cpp benches/src/variation.cpp benches/src/bound_codes.cpp \
+	benches/src/ngspice_log.cpp
 BLOCKS := $(basename $(notdir $(wildcard circuits/*.sp)))
 
 # The unit tests run on GoogleTest (Debian's libgtest-dev), whose main runs every case;
@@ -35,7 +36,7 @@ $(BUILD)/pllbench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_LIBS)
 	@mkdir -p $(BUILD)
 	$(CXX) $(CXXFLAGS) -Ibenches/src $(MODEL_INCLUDES) -o $@ $(BENCH_SOURCES) $(MODEL_LIBS) $(MODEL_LDFLAGS)
 
-MEASURE_TESTS := tests/test_measure.cpp tests/test_variation.cpp tests/test_bound_codes.cpp
+MEASURE_TESTS := tests/test_measure.cpp tests/test_variation.cpp tests/test_bound_codes.cpp tests/test_ngspice_log.cpp
 
 $(BUILD)/test_measure: $(MEASURE_TESTS) $(MEASURE_SOURCES) $(BENCH_HEADERS)
 	@mkdir -p $(BUILD)

@@ -76,7 +76,8 @@ Each takes 12 to 43 CPU minutes a run, and the model bench's passive cases
 already cover R and C at 0.8 and 1.2 on the model.
 
 The figures below are from one ``make crossings`` run and its reruns of
-single benches (run folders ``xing-*``). The limits are those of the range
+single benches (run folders ``xing-*``), except the ring at ss-cold (run
+folder ringop-ss-cold). The limits are those of the range
 rows in the specification and of the project's own rows for the comparator,
 filter, sample delay and PFD. A figure without a limit has no row, and the
 datasheet gives the same deck's figures at the corners.
@@ -105,9 +106,9 @@ ss-cold: slow, 0.665 V, -40 C
      - met
    * - ring
      - Least overlap of adjacent bands
-     - -10.53 %
+     - 32.01 %
      - at least 10
-     - missed as printed, see below
+     - met, see below
    * - ring
      - Control window at band 8, offset 128, and its gain
      - 1.74 to 2.70 GHz, 2.62 GHz/V
@@ -164,23 +165,26 @@ ss-cold: slow, 0.665 V, -40 C
      - none
      -
 
-Run folders: xing-ring-ss-cold, xing-comparator-ss-cold, xing-filter-ss-cold,
+Run folders: ringop-ss-cold (ring), xing-comparator-ss-cold, xing-filter-ss-cold,
 xing-sample_delay-ss-cold, xing-pfd-ss-cold, xing-charge_pump-ss-cold,
 xing-unlock_detector-ss-cold, xing-div2_tspc-ss-cold,
 xing-div_counter-ss-cold and xing-phase_sampler-ss-cold-t21 to -t229.
 
-The ring bench's overlap is a measurement fault, not a gap between bands.
-Two of its oscillator runs (band 5 and band 8, both at offset 255) found no
-DC operating point, and ngspice fell back to its transient operating point.
-That start leaves the V-to-I's slow nodes (the 40 kHz band reference filter
-among them) away from their DC values, so the two runs read 1.901 and 2.435
-GHz. The same decks rerun by hand with node sets from the neighbouring
-band's operating point converged in gmin stepping and read 1.996 and 2.552
-GHz (hand runs in folder xings-opcheck), as the ring bench read them before
-the V-to-I's last change. With those two values the least overlap is 32.0 %
-(bands 3 and 4). The ring bench accepts a run that starts from the transient
-operating point, and earlier ring runs at ss, ss-rc08 and ff-hot hold such
-runs too, where they happened to read right.
+The ring figures come from run ringop-ss-cold, made with a ring bench that
+refuses an oscillator run that starts from ngspice's transient operating
+point. In the first run at this crossing (xing-ring-ss-cold), two
+oscillator runs (band 5 and band 8, both at offset 255) found no DC operating
+point and started from that fallback, which leaves the V-to-I's slow nodes
+(the 40 kHz band reference filter among them) away from their DC values. They
+read 1.901 and 2.435 GHz, and the bench printed a least overlap of -10.53 %.
+The bench now runs such a run again with node sets from the nearest
+converged codes. Both runs converged at the first retry and read 1.996 and
+2.551 GHz, against 1.996 and 2.552 GHz in the hand runs with node sets
+(folder xings-opcheck). The
+least overlap is 32.01 % (bands 3 and 4), and the other ring figures did not
+change. The ring runs at the other three crossings were not repeated with
+this bench, and those at ss-rc08 and ff-hot also hold runs that started from
+the transient operating point.
 
 The comparator bench stopped at seed 2 while it measured the residual
 offset at the searched trim code. At 0.59 mV from the trip point the latch

@@ -348,10 +348,11 @@ The supply, temperature and passive ranges also allow slow transistors at
 transistors with the other corner's R and C. ``make crossings`` runs every
 block's shortest bench at these four crossings, and `Corner crossing
 results`_ gives every figure with its run (schematic). Every project row
-that ran is met there, except that at ss and -40 C the ring bench printed a
-band overlap of -10.5 %. Two of its oscillator runs started from ngspice's
-transient operating point, and the same runs from a DC operating point give
-an overlap of 32.0 %. At that crossing the comparator bench also fails on a
+that ran is met there. At ss and -40 C the ring bench first printed a band
+overlap of -10.5 %, because two of its oscillator runs started from ngspice's
+transient operating point. The bench now refuses such a run and runs it again
+from a DC operating point, and the overlap there is 32.0 % (run
+ringop-ss-cold). At that crossing the comparator bench fails on a
 decision that is still settling 1 ns after the clock, and the unlock
 detector deck finds no operating point. The charge pump deck still stalls at
 ss with R and C at 0.8. The loop, model, mismatch and V-to-I benches were not

@@ -2,15 +2,19 @@
 #include "bench.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <map>
 #include <mutex>
+#include <regex>
+#include <sstream>
 #include <stdexcept>
 #include <tuple>
 
 #include "measure.hpp"
+#include "ngspice_log.hpp"
 
 namespace pll {
 
@@ -30,7 +34,8 @@ std::map<std::string, BenchFunction>& benches() {
 }
 
 std::vector<Trace> run_oscillator(const Setting& setting, const std::string& name, const std::string& generated,
-                                  const Transient& transient, const std::vector<std::string>& vectors) {
+                                  const Transient& transient, const std::vector<std::string>& vectors,
+                                  std::string* run_folder) {
     // Find the deck from the project's root, where the bench starts
     const auto deck = std::filesystem::absolute("benches/oscillator.sp");
     if (!std::filesystem::is_regular_file(deck)) throw std::runtime_error("cannot find " + deck.string());
@@ -43,8 +48,116 @@ std::vector<Trace> run_oscillator(const Setting& setting, const std::string& nam
         if (!file) throw std::runtime_error("cannot write " + include);
     }
     return run_transient(setting, name, ".include " + include + "\n.include " + deck.string() + "\n", transient,
-                         vectors);
+                         vectors, {}, run_folder);
 }
+
+namespace {
+
+// Oscillator runs that found their DC operating point, by codes, with the
+// log of each
+using CodeKey = std::tuple<int, int, int, double>;
+std::map<CodeKey, std::string> converged_logs;
+std::mutex converged_lock;
+
+// Thrown when every retry of a run started from the transient operating point
+class NoOperatingPoint : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+// Logs of up to `count` converged runs nearest the codes, the band counting
+// most, then the offset and gain, then the control voltage
+std::vector<std::string> nearest_converged(const CodeKey& key, std::size_t count) {
+    std::vector<std::pair<double, std::string>> ranked;
+    {
+        const std::lock_guard<std::mutex> hold(converged_lock);
+        for (const auto& [codes, log] : converged_logs) {
+            const double distance = std::abs(std::get<0>(codes) - std::get<0>(key)) +
+                                    std::abs(std::get<1>(codes) - std::get<1>(key)) / 256.0 +
+                                    std::abs(std::get<2>(codes) - std::get<2>(key)) / 256.0 +
+                                    (std::get<3>(codes) == std::get<3>(key) ? 0 : 1);
+            ranked.emplace_back(distance, log);
+        }
+    }
+    std::sort(ranked.begin(), ranked.end());
+    std::vector<std::string> logs;
+    for (std::size_t k = 0; k < ranked.size() && k < count; ++k) logs.push_back(ranked[k].second);
+    return logs;
+}
+
+// Node sets from a converged run's initial solution. The code-word nodes
+// are left out, because their sources set them at these codes.
+std::string node_sets(const std::string& log_path) {
+    static const std::regex code_node("(gain|offset|band|fast_settle)[0-9]+(_drive)?");
+    std::ostringstream text;
+    text.precision(10);
+    text << "* Node sets from the operating point in " << log_path << "\n";
+    for (const auto& [node, voltage] : initial_transient_solution(log_path))
+        if (!std::regex_match(node, code_node)) text << ".nodeset v(" << node << ")=" << voltage << "\n";
+    return text.str();
+}
+
+// Runs one stop time of the oscillator from its DC operating point. A run
+// that started from the transient operating point reads a frequency off
+// nodes that never settled (the V-to-I's band reference filter among them),
+// so it is run again, each time in a folder of its own: with node sets from
+// the two nearest converged codes, then with node shunts of 30 and 3 GOhm,
+// which add under 0.25 nA to any node. The aids belong to the bench alone.
+std::vector<Trace> run_from_operating_point(const Setting& setting, const std::string& folder, const CodeKey& key,
+                                            const std::string& fixture, Transient run,
+                                            const std::vector<std::string>& vectors) {
+    run.refuse_transient_operating_point = true;
+    std::string run_folder;
+    std::vector<Trace> traces;
+    bool converged = false;
+    try {
+        traces = run_oscillator(setting, folder, fixture, run, vectors, &run_folder);
+        converged = true;
+    } catch (const OperatingPointFallback& fallback) {
+        progress(std::string(fallback.what()) + "; running it again with bench aids");
+    }
+
+    // Seed the operating point from the nearest converged codes
+    int retry = 0;
+    for (const auto& log : nearest_converged(key, 2)) {
+        if (converged) break;
+        const std::string retry_folder = folder + "_nodeset" + std::to_string(++retry);
+        try {
+            traces = run_oscillator(setting, retry_folder, fixture + node_sets(log), run, vectors, &run_folder);
+            converged = true;
+        } catch (const OperatingPointFallback& fallback) {
+            progress(fallback.what());
+        }
+    }
+
+    // Try other node shunts
+    retry = 0;
+    for (const char* shunt : {"option rshunt=3e10", "option rshunt=3e9"}) {
+        if (converged) break;
+        Transient shunted = run;
+        shunted.before += (shunted.before.empty() ? "" : "\n") + std::string(shunt);
+        const std::string retry_folder = folder + "_shunt" + std::to_string(++retry);
+        try {
+            traces = run_oscillator(setting, retry_folder, fixture, shunted, vectors, &run_folder);
+            converged = true;
+        } catch (const OperatingPointFallback& fallback) {
+            progress(fallback.what());
+        }
+    }
+    if (!converged)
+        throw NoOperatingPoint("the oscillator run " + folder +
+                               " found no DC operating point, with node sets or at other node shunts; "
+                               "it gives no frequency");
+
+    // Keep the run as a seed for its neighbours
+    {
+        const std::lock_guard<std::mutex> hold(converged_lock);
+        converged_logs[key] = run_folder + "/run.log";
+    }
+    return traces;
+}
+
+}  // namespace
 
 Oscillation oscillate(const Setting& setting, const Codes& codes, double control_offset, const std::string& tag,
                       double expected_frequency) {
@@ -75,7 +188,10 @@ Oscillation oscillate(const Setting& setting, const Codes& codes, double control
         run.stop = stops[attempt];
         const std::string folder = name + (run.stop < longest ? "_short" : run.stop > longest ? "_longer" : "");
         try {
-            traces = run_oscillator(setting, folder, oscillator_fixture(codes, control_offset), run, {"v(p0)", "v(vref)"});
+            traces = run_from_operating_point(setting, folder, key, oscillator_fixture(codes, control_offset), run,
+                                              {"v(p0)", "v(vref)"});
+        } catch (const NoOperatingPoint&) {
+            throw;
         } catch (const std::runtime_error& error) {
             if (attempt + 1 == stops.size()) throw;
             progress(std::string(error.what()) + "; running it with another stop time");

@@ -36,13 +36,18 @@ struct Oscillation {
 };
 
 // Runs a transient of benches/oscillator.sp with `generated` (from
-// oscillator_fixture) included ahead of it.
+// oscillator_fixture) included ahead of it. The folder of the run that
+// succeeded goes to `run_folder` when it is given.
 std::vector<Trace> run_oscillator(const Setting& setting, const std::string& name, const std::string& generated,
-                                  const Transient& transient, const std::vector<std::string>& vectors);
+                                  const Transient& transient, const std::vector<std::string>& vectors,
+                                  std::string* run_folder = nullptr);
 
 // Runs the oscillator at the codes with vctrl `control_offset` volts above
 // vref, and reuses a run already made at the same codes. A run lasts 6 ns,
 // or about six periods past settling when `expected_frequency` (Hz) is given.
+// A run that starts from ngspice's transient operating point is refused and
+// run again with bench aids (node sets from the nearest converged codes,
+// then other node shunts). Throws when every retry falls back too.
 Oscillation oscillate(const Setting& setting, const Codes& codes, double control_offset, const std::string& tag,
                       double expected_frequency = 0);
 

@@ -22,6 +22,7 @@
 #include "analysis.hpp"
 #include "bench.hpp"
 #include "measure.hpp"
+#include "ngspice_log.hpp"
 
 namespace pll {
 
@@ -708,6 +709,11 @@ Oscillation oscillate(Context& context, const std::string& name, const Oscillato
                  << "\n.csparam stop=" << number(run.stop) << "\n.csparam max_step=" << number(max_step) << "\n";
         return settings.str();
     });
+
+    // Refuse a start from the transient operating point, whose balanced current and frequency need not hold
+    if (started_from_transient_operating_point(folder + "/run.log"))
+        fail("the oscillator run in " + folder +
+             " found no DC operating point and started from ngspice's transient operating point");
     const auto table = read_columns(folder + "/oscillator.txt");
     const auto& time = table.values.front();
     // Allow for a stop time that ngspice keeps to six digits

@@ -16,6 +16,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "ngspice_log.hpp"
+
 namespace pll {
 
 namespace {
@@ -148,7 +150,7 @@ std::vector<Trace> run_job(const Setting& setting, const std::string& name, cons
 
 std::vector<Trace> run_transient(const Setting& setting, const std::string& name, const std::string& circuit,
                                  const Transient& transient, const std::vector<std::string>& vectors,
-                                 const RunFiles& files) {
+                                 const RunFiles& files, std::string* run_folder) {
     // Give each retry another node shunt as well as a shorter step. An operating point that fails
     // at one shunt often converges at the next, and 30 to 100 GOhm adds under 0.03 nA to any node.
     const char* shunts[] = {"", "option rshunt=1e11\n", "option rshunt=3e10\n"};
@@ -166,7 +168,16 @@ std::vector<Trace> run_transient(const Setting& setting, const std::string& name
                  << transient.after;
         const std::string folder = attempt == 0 ? name : name + "_retry" + std::to_string(attempt);
         try {
-            return run_job(setting, folder, circuit, analysis.str(), vectors, transient.stop, files);
+            auto traces = run_job(setting, folder, circuit, analysis.str(), vectors, transient.stop, files);
+
+            // Refuse a start from the transient operating point, which a shorter step does not cure
+            const std::string path = setting.dir + "/" + folder;
+            if (transient.refuse_transient_operating_point && started_from_transient_operating_point(path + "/run.log"))
+                throw OperatingPointFallback(path);
+            if (run_folder) *run_folder = path;
+            return traces;
+        } catch (const OperatingPointFallback&) {
+            throw;
         } catch (const std::runtime_error& error) {
             if (attempt == 2) throw;
             max_step /= 2;

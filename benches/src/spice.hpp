@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -45,23 +46,42 @@ std::vector<Trace> run_job(const Setting& setting, const std::string& name, cons
 std::string deck_circuit(const std::string& path);
 
 // One transient: its end, its largest step, whether it skips the operating
-// point, and lines to run before it (save) and after it (rusage).
+// point, lines to run before it (save) and after it (rusage), and whether a
+// run that started from ngspice's transient operating point is refused.
 struct Transient {
     double stop = 0;
     double max_step = 0;
     bool use_initial_conditions = false;
     std::string before;
     std::string after;
+    bool refuse_transient_operating_point = false;
+};
+
+// Thrown for a run that found no DC operating point and started from
+// ngspice's transient operating point. It names the run's folder.
+class OperatingPointFallback : public std::runtime_error {
+public:
+    explicit OperatingPointFallback(const std::string& folder)
+        : std::runtime_error("the run in " + folder +
+                             " found no DC operating point and started from ngspice's transient operating point"),
+          folder_(folder) {}
+    const std::string& folder() const { return folder_; }
+
+private:
+    std::string folder_;
 };
 
 // Runs a transient with run_job. These models sometimes stall a run at a
 // step of 1e-23 s, at a time that moves with the smallest change of the
 // deck, so a run that stalls is run again with half the largest step, up to
 // twice, each attempt in a folder of its own; the third stall throws. Only
-// the attempts made leave a cpu.txt in their folders.
+// the attempts made leave a cpu.txt in their folders. With
+// refuse_transient_operating_point, an attempt that started from the
+// transient operating point throws OperatingPointFallback at once. The folder
+// of the attempt that succeeded goes to `run_folder` when it is given.
 std::vector<Trace> run_transient(const Setting& setting, const std::string& name, const std::string& circuit,
                                  const Transient& transient, const std::vector<std::string>& vectors,
-                                 const RunFiles& files = {});
+                                 const RunFiles& files = {}, std::string* run_folder = nullptr);
 
 // Runs one operating point in a folder of its own and returns every node
 // voltage by name (device-internal nodes left out). Throws when ngspice fails,
