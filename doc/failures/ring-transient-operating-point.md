@@ -17,4 +17,4 @@ When ngspice finds no DC operating point, it runs a short transient from zero an
 
 ## Runs
 
-Run ringop-ss-cold repeats the crossing (schematic). Both runs fell back again and converged at their first retry, seeded from band 5 at offset 0 and band 8 at offset 0, and read 1.996 and 2.551 GHz. The least overlap is 32.01 % (bands 3 and 4), and the range ends (1.148 and 4.226 GHz) did not move. Runs ringop-tt, ringop-ss and ringop-ff repeat the sign-off corners with wire_scale at 1.
+Run ringop-ss-cold repeats the crossing (schematic). Both runs fell back again and converged at their first retry, seeded from band 5 at offset 0 and band 8 at offset 0, and read 1.996 and 2.551 GHz. The least overlap is 32.01 % (bands 3 and 4), and the range ends (1.148 and 4.226 GHz) did not move. Runs ringop-tt, ringop-ss and ringop-ff repeat the sign-off corners with wire_scale at 1, each with R and C at the corner's value, 0.8 and 1.2 (schematic). Every ring row is met at every one of them, and the figures equal those of runs ring-tt, ring-ss and ring-ff, except the least overlap at ss with R and C at 0.8 (37.46 % against 37.463 %). Two runs at tt with R and C at 0.8, band 2 and band 4 at offset 0, fell back and converged at their first retry. They read 1.881 and 2.268 GHz, where the same runs from the transient operating point had read 1.870 and 2.255 GHz (run wires-ring-tt), so the error was about 0.6 % and did not reach a band end or the least overlap there. At ss with R and C at 0.8, band 8 at offset 0 fell back in a run that also stalled, and its stall retry converged.
