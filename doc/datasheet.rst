@@ -62,64 +62,72 @@ oscillator and dividers of the settling run behavioural and fitted).
      - ff
      - Run
    * - Band and offset found for 4 GHz; zeta, icp16 and gain from the bound table
-     - 12, 220; 0, 80, 152
-     - 14, 210; 0, 80, 152
-     - 10, 229; 0, 80, 105
+     - 12, 220; 1, 84, 182
+     - 14, 210; 1, 84, 182
+     - 10, 229; 0, 84, 168
      - oscillator runs, bound table
    * - Oscillator gain on the loop deck (GHz/V)
-     - 2.02
-     - 1.54
-     - 1.85
+     - 2.34
+     - 1.75
+     - 2.75
      - pump-off passes
    * - vctrl for 4 GHz on the loop deck (V)
-     - 0.3523
-     - 0.3345
-     - 0.3709
+     - 0.3520
+     - 0.3342
+     - 0.3700
      - pump-off passes
    * - Static phase error (ps)
-     - 1.25
-     - 3.70
-     - 0.74
+     - 0.92
+     - 1.09
+     - 0.35
      - settling
    * - Spread of the last 25 errors about their mean (ps)
-     - 1.60
-     - 0.87
-     - 1.05
+     - 0.09
+     - 0.44
+     - 0.24
      - settling
    * - Largest departure from the static error, ten cycles (ps)
-     - 2.04
-     - 3.16
-     - 0.22
+     - 1.95
+     - 1.52
+     - 1.14
      - transistors
    * - Fed-back frequency against 4 GHz (%)
-     - 0.0056
-     - 0.0087
-     - 0.0002
+     - 0.0053
+     - 0.0041
+     - 0.0033
      - transistors
    * - Power at 4 GHz with the 20 fF tile load (mW)
      - 1.77
      - 1.55
      - 2.13
      - transistors
+   * - Reference spur from vctrl's ripple over the ten judged cycles (dBc)
+     - -86.0
+     - -94.7
+     - -75.5
+     - transistors
    * - Phase step of 20 ps: peak (ps), cycles to half, vctrl move (mV, floor 0.3)
-     - 19.86, 7, 1.01
-     - 20.01, 10, 0.96
-     - 19.95, 6, 1.16
+     - 19.94, 6, 1.20
+     - 20.05, 7, 1.19
+     - 19.89, 5, 1.12
      - phase step
    * - Phase step: model against transistors (%)
-     - 3.42
-     - 8.61
-     - 1.36
+     - 6.80
+     - 7.52
+     - 1.63
      - phase step and model
 
-These come from the loop bench runs loop-tt, loop-ss and loop-ff
-(``signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0``, on the
+These come from the loop bench runs lp-tt, lp-ss and lp-ff
+(``PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C``, on the
 committed circuits and bound table). The bench takes the weakest code of the
 bound table's set for its band: the least pump current, then the least gain.
-At ss the step needs all ten of its cycles to halve, because the oscillator
-gain there is about half what the model's characterisation gives
-(``doc/failures/model-kvco-against-deck.md``). The plot below is the settling
-run of loop-tt.
+The same runs at wire_scale 2 locked at every corner, with static errors of
+0.85, 1.25 and 0.53 ps, steps halved in 6, 8 and 5 cycles, 1.78 mW at tt and
+spurs of -90.2, -91.3 and -76.7 dBc. The loop bench of lp-ss also timed the
+model's run of its own settling case at 0.27 ms of CPU against 617 s for the
+transistor settling run (``model_speedup`` 2.3 million); at tt and ff the
+timing stopped because the model recorded one cycle fewer than it ran, which
+is mended in the bench since. The plot below is the settling run of lp-tt.
 
 .. image:: lock_tt.png
 
@@ -476,7 +484,7 @@ in one period. The bench writes each run's periods to ``periods_4g.csv`` and
 ``periods_2g.csv``.
 
 Every figure below is from ``signoff sim signoff/pll.toml ripple --corner C``
-(schematic, open loop, runs ripple-tt, ripple-ss and ripple-ff), which runs
+(schematic, open loop, runs rp-tt, rp-ss and rp-ff), which runs
 the corner at wire_scale 1 and 2. A pair of values gives wire_scale 1, then 2.
 The stretch rows period_jitter_ripple and period_jitter_ripple_wires2x take
 the worse of the two frequencies.
@@ -495,41 +503,41 @@ the worse of the two frequencies.
      - 10, 229 and 3, 80
      - none
    * - Gain and damping codes from the bound table
-     - 152, 0
-     - 152, 0
-     - 105, 0
+     - 182, 1
+     - 182, 1
+     - 168, 0
      - none
    * - Period peak to peak at 4 GHz (ps)
      - 1.59, 1.60
      - 3.24, 3.25
-     - 0.18, 0.19
+     - 0.19, 0.20
      - none
    * - Period peak to peak at 2 GHz (ps)
-     - 3.01, 3.02
-     - 1.53, 1.54
-     - 4.83, 4.88
+     - 3.00, 3.01
+     - 1.54, 1.54
+     - 4.85, 4.87
      - none
    * - Worse of the two, ``period_pp_ps`` (ps)
-     - 3.01, 3.02
+     - 3.00, 3.01
      - 3.24, 3.25
-     - 4.83, 4.88
+     - 4.85, 4.87
      - at most 15 (stretch)
    * - Mean period at 4 GHz, then at 2 GHz, wire_scale 1 (ps)
-     - 250.06, 500.06
-     - 250.11, 500.09
-     - 250.01, 499.99
+     - 250.06, 500.07
+     - 250.11, 500.10
+     - 250.02, 500.03
      - none
    * - CPU time of the bench (s)
-     - 635, 598
-     - 617, 636
-     - 838, 665
+     - 643, 609
+     - 645, 616
+     - 871, 629
      - none
 
 Both stretch rows are met at every corner and at both wire loads. The worst
-figure is 4.88 ps, at ff and 2 GHz with wire_scale 2. The period follows the supply as a
+figure is 4.87 ps, at ff and 2 GHz with wire_scale 2. The period follows the supply as a
 20 MHz sine, but its sign depends on the band. At tt and ss, 4 GHz, the period
 is shortest near the supply's peak, and at 2 GHz it is longest there. At ff and
-4 GHz, the response nearly cancels and leaves 0.18 ps. The mean periods show
+4 GHz, the response nearly cancels and leaves 0.19 ps. The mean periods show
 that the preset vctrl put each run within 0.05 % of its target.
 
 Two hand runs check the bench itself. With the ripple set to zero, 20 ns of
@@ -548,19 +556,28 @@ sensitivity function. The linearised loop takes the pump's charge at the
 reference edges, as the event-driven model delivers it (for an ideal b = 9
 loop at 8 MHz a zero-order hold would give 47.4 deg and the edges 52.7 deg).
 
-The pump code follows N as icp16 · PUMP_SCALE(N) / 128, where the scale
-carries the ratio of the ring's Kvco at 4 GHz to that at N times the reference
-(``rtl/README.md``). The bound table in ``rtl/pll_bounds.svh`` and the scale
+The oscillator gain is the ring's tuning slope times the V-to-I's
+transconductance times the ring's copy of the control current, which the
+characterisation takes at every band: the copy falls from 2.0 times its
+middle-band value at band 0 to 0.44 times at band 15, so Kvco at a fixed gain
+code is 1.15 to 1.54 times higher at 2 GHz than at 4 GHz
+(``doc/failures/model-kvco-against-deck.md``). At the loop bench's codes the
+model's Kvco is 0.93 to 1.00 times the transistor deck's.
+
+The pump code follows N as icp16 · PUMP_SCALE(N) / 128, where the scale holds
+Icp·Kvco/N at its N = 16 value (``rtl/README.md``): 48, 64, 81 and 100 at
+N = 8, 10, 12 and 14. The bound table in ``rtl/pll_bounds.svh`` and the scale
 are generated by ``make bounds`` from the characterisations of the model bench
-runs model-tt, model-ss and model-ff, each crossed with R and C at
-0.8, 1 and 1.2 of nominal, and of the run model-ss-rc08 at ss with R and C at
-0.8. Every set holds icp16 80 to 103: 80 to 103 uA at tt, 67 to 87 uA at ss
-and 98 to 126 uA at ff at N = 16, with gain codes 30 to 189 (1.2 to 4.0 GHz/V
-over the corners). The guard band is 0.5 deg and 2 % of fc, the least allowed;
-the ss characterisation run again at reltol 3e-4 (run model-ss-reltol3) moved
-the phase margin by at most 0.041 deg and fc by 0.23 % over the bound codes.
-The search's first step is 6 icp16 codes and 8 gain codes, each about 6 % of
-fc. The figures below are ``build/bin/pll_model`` on that table and each
+runs mk-tt, mk-ss and mk-ff, each crossed with R and C at 0.8, 1 and 1.2 of
+nominal, and of the run mk-ss-rc08 at ss with R and C at 0.8. Every non-empty
+set holds icp16 84 to 97 (84 to 97 uA at tt, 71 to 82 uA at ss and 103 to
+119 uA at ff at N = 16, 32 to 36 uA at tt at N = 8), with gain codes 61 to 255
+(1.3 to 3.4 GHz/V over the corners). The set of damping code 0 is empty for
+the slowest class, which holds tt and ss. The guard band is 0.5 deg and 2 % of
+fc, the least allowed; the ss characterisation run again at reltol 3e-4 (run
+mk-ss-reltol3) moved the phase margin by at most 0.153 deg and fc by 0.91 %
+over the bound codes. The search's first step is 6 icp16 codes and 13 gain
+codes, each about 6 % of fc. The figures below are ``build/bin/pll_model`` on that table and each
 corner's parameters (model, seed 1), as the model bench computes them after
 its characterisation.
 
@@ -573,34 +590,34 @@ its characterisation.
      - ff
      - Limit
    * - Least phase margin inside the bounds, N = 8 to 16 (deg)
-     - 50.85
-     - 45.51
-     - 45.54
+     - 52.54
+     - 49.86
+     - 46.01
      - at least 45
    * - Bandwidth over the same codes (MHz)
-     - 7.46 to 11.34
-     - 7.20 to 10.77
-     - 5.49 to 9.69
+     - 6.72 to 10.07
+     - 5.47 to 8.35
+     - 6.19 to 10.10
      - 5 to 12
    * - Integrated jitter at 4 GHz, estimate (ps rms)
-     - 7.78
-     - 6.92
-     - 11.86
+     - 8.15
+     - 7.80
+     - 10.59
      - at most 5
    * - N step 12 to 14: error at 400 ns (ps), shortest pulse (%)
-     - 32.2, 48.7
-     - 25.7, 49.4
-     - 49.6, 48.9
+     - 37.0, 48.7
+     - 32.1, 49.5
+     - 41.0, 48.9
      - 40, 40
    * - Calibration: jitter ratio, largest step error (ps)
-     - 0.983, 40.06
-     - 0.987, 42.3
-     - 0.986, 77.2
+     - 0.995, 43.4
+     - 0.997, 47.2
+     - 0.995, 79.2
      - 1.10, 40
    * - Search from the lowest-bandwidth code: jitter ratio, step error (ps)
-     - 0.990, 46.1
-     - 0.996, 43.8
-     - 1.103, 97.1
+     - 1.013, 53.0
+     - 1.027, 48.3
+     - 1.000, 90.7
      - 1.10, 40
    * - Detector: discordant pairs without and with ripple
      - 0, 0
@@ -608,26 +625,28 @@ its characterisation.
      - 0, 0
      - 0
    * - Detector: one search step over the reading spread, without and with ripple
-     - 6.52, 5.40
-     - 3.17, 3.24
-     - 10.5, 0.20
+     - 8.28, 6.43
+     - 2.92, 0.69
+     - 11.2, 6.58
      - above 1
    * - Detector: one reading's sigma (% of its mean)
      - 0.33
-     - 0.52
-     - 0.25
+     - 0.64
+     - 0.27
      -
    * - Passive crossings, worst: phase margin (deg), bandwidth (MHz)
-     - 45.62, 5.11 to 9.90
-     - 45.51, 6.23 to 11.75
-     - 45.54, 5.10 to 9.69
+     - 45.58, 5.11 to 11.39
+     - 45.98, 5.21 to 11.76
+     - 46.01, 5.11 to 10.10
      - 45, 5 to 12
 
 The jitter, the calibration step, the N step at ff and the low-start step
 errors are set by the ring's random phase, which the noise on its shared bias
-dominates (see Phase noise), and at ff the detector's ripple case by the
+dominates (see Phase noise), and at ss the detector's ripple case by the
 wander that ripple at 10 MHz leaves in the lag-16 difference. Each is listed
-in ``signoff/pending`` with its best figure.
+in ``signoff/pending`` with its best figure. The figures come from
+``build/bin/pll_model rtl/pll_bounds.svh`` on the parameters of runs mk-tt,
+mk-ss and mk-ff (model).
 
 Phase noise
 -----------
@@ -683,18 +702,18 @@ above the simulated density from 100 kHz to 125 MHz.
      - -71.0, -71.0, -88.3
      - -72.8, -72.9, -87.3
    * - Integrated jitter at 4 GHz, 100 kHz to 125 MHz, worst code in the bounds (ps rms)
-     - 7.78
-     - 6.92
+     - 8.15
+     - 7.80
    * - Its parts: shared bias, stage devices, pump, loop resistor, reference path (ps)
-     - 7.66, 1.13, 0.53, 0.32, 0.36
-     - 6.71, 1.36, 0.71, 0.39, 0.50
+     - 8.03, 1.19, 0.50, 0.28, 0.35
+     - 7.60, 1.54, 0.60, 0.31, 0.42
 
 The figures come from the characterisations of the model bench runs
-model-tt and model-ss (schematic) and from ``build/bin/pll_model``
+mk-tt and mk-ss (schematic) and from ``build/bin/pll_model``
 and ``build/bin/pll_noise`` on their parameters and the committed bound table.
-The worst code is zeta 3, icp16 80, gain 78 at both corners (fc 8.04 and 7.43
-MHz); at ff it is zeta 1, icp16 80, gain 66, with 11.86 ps, of which the
-shared bias gives 11.79.
+The worst code is zeta 3, icp16 84, gain 121 at both corners (fc 7.22 and 5.53
+MHz); at ff it is zeta 3, icp16 84, gain 83, with 10.59 ps, of which the
+shared bias gives 10.52.
 
 The bias gives nearly all of the ring's noise; on their own, the stages'
 devices would give about 1.1 to 1.4 ps. The V-to-I's filter at the last copy

@@ -101,7 +101,9 @@ double model_settling_cpu(const model::Parameters& parameters, const Codes& code
     for (int run = 0; run < repeats; ++run) {
         HeldCodes controller(held);
         model::LoopModel loop(parameters, controller, options);
-        loop.run_cycles(cycles);
+        // Run one cycle more, as the step response does, because the model can
+        // record one edge fewer than the cycles it runs
+        loop.run_cycles(cycles + 1);
         if (loop.cycles().size() < static_cast<std::size_t>(cycles))
             throw std::runtime_error("the model's settling run ran fewer cycles than asked");
     }

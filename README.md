@@ -41,23 +41,23 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | range_high: highest frequency, band 15 at offset 255 (GHz) | at least 4.0 | 5.016 | 4.320 | 5.957 | ring bench | schematic |
 | band_overlap: least overlap of adjacent bands (%) | at least 10 | 35.0 | 33.2 | 37.2 | ring bench | schematic |
 | lock_typical, lock_corners: settling run locked, transistor run in lock, phase step closed | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | loop bench | schematic |
-| static_phase_error: settling run's static phase error (ps) | at most 20 | 1.25 | 3.70 | 0.74 | loop bench, settling run | schematic (fitted oscillator) |
-| Transistor run: largest departure from that error over ten cycles (ps) | at most 10 | 2.04 | 3.16 | 0.22 | loop bench, transistor run | schematic |
-| Transistor run: fed-back frequency against 4 GHz (%) | within 0.02 | 0.0056 | 0.0087 | 0.0002 | loop bench, transistor run | schematic |
-| Phase step: cycles for the error to fall below half of 20 ps | at most 10 | 7 | 10 | 6 | loop bench, transistor run | schematic |
+| static_phase_error: settling run's static phase error (ps) | at most 20 | 0.92 | 1.09 | 0.35 | loop bench, settling run | schematic (fitted oscillator) |
+| Transistor run: largest departure from that error over ten cycles (ps) | at most 10 | 1.95 | 1.52 | 1.14 | loop bench, transistor run | schematic |
+| Transistor run: fed-back frequency against 4 GHz (%) | within 0.02 | 0.0053 | 0.0041 | 0.0033 | loop bench, transistor run | schematic |
+| Phase step: cycles for the error to fall below half of 20 ps | at most 10 | 6 | 7 | 5 | loop bench, transistor run | schematic |
 | power: supply power at 4 GHz with the 20 fF tile load (mW) | at most 13 (tt) | 1.77 | 1.55 | 2.13 | loop bench, transistor run | schematic |
-| model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 3.42 | 8.61 | 1.36 | loop bench, phase step | model and schematic |
-| reference_spur (stretch): sideband at 250 MHz from vctrl's ripple over the ten judged cycles (dBc) | at most -35 | -91.8 | -81.9 | -75.9 | loop bench, transistor run (tables of loop-tt, loop-ss and loop-ff, measured after the runs) | schematic |
+| model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 6.80 | 7.52 | 1.63 | loop bench, phase step | model and schematic |
+| reference_spur (stretch): sideband at 250 MHz from vctrl's ripple over the ten judged cycles (dBc) | at most -35 | -86.0 | -94.7 | -75.5 | loop bench, transistor run | schematic |
 | static_phase_error_mismatch: worst of 20 seeds at three vctrl and the bound pump codes 79, 80 and 103 (ps) | at most 20 | 6.65 | 11.18 | 7.74 | mismatch bench | schematic |
-| phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 50.85 | 45.51 | 45.54 | model | model |
-| bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 7.46 to 11.34 | 7.20 to 10.77 | 5.49 to 9.69 | model | model |
-| jitter: 100 kHz to 125 MHz at 4 GHz, worst reachable code (ps rms, estimate) | at most 5 | 7.78 | 6.92 | 11.86 | model | model |
-| nstep_settle: error 400 ns after N from 12 to 14 (ps) | at most 40 | 32.2 | 25.7 | 49.6 | model | model |
-| nstep_pulse: shortest high or low time in the step (% of period) | at least 40 | 48.7 | 49.4 | 48.9 | model | model |
-| calibration_jitter: after the background search over the grid's best | at most 1.10 | 0.983 | 0.987 | 0.986 | model | model |
-| calibration_step: largest PFD error of a background step, with ripple (ps) | at most 40 | 40.06 | 42.3 | 77.2 | model | model |
-| case_low_start_jitter, case_low_start_step (project): search from the lowest-bandwidth code | 1.10, 40 ps | 0.990, 46.1 | 0.996, 43.8 | 1.103, 97.1 | model | model |
-| case_detector_step, _ripple (project): one search step over the reading's spread | above 1 | 6.52, 5.40 | 3.17, 3.24 | 10.5, 0.20 | model | model |
+| phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 52.54 | 49.86 | 46.01 | model | model |
+| bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 6.72 to 10.07 | 5.47 to 8.35 | 6.19 to 10.10 | model | model |
+| jitter: 100 kHz to 125 MHz at 4 GHz, worst reachable code (ps rms, estimate) | at most 5 | 8.15 | 7.80 | 10.59 | model | model |
+| nstep_settle: error 400 ns after N from 12 to 14 (ps) | at most 40 | 37.0 | 32.1 | 41.0 | model | model |
+| nstep_pulse: shortest high or low time in the step (% of period) | at least 40 | 48.7 | 49.5 | 48.9 | model | model |
+| calibration_jitter: after the background search over the grid's best | at most 1.10 | 0.995 | 0.997 | 0.995 | model | model |
+| calibration_step: largest PFD error of a background step, with ripple (ps) | at most 40 | 43.4 | 47.2 | 79.2 | model | model |
+| case_low_start_jitter, case_low_start_step (project): search from the lowest-bandwidth code | 1.10, 40 ps | 1.013, 53.0 | 1.027, 48.3 | 1.000, 90.7 | model | model |
+| case_detector_step, _ripple (project): one search step over the reading's spread | above 1 | 8.28, 6.43 | 2.92, 0.69 | 11.2, 6.58 | model | model |
 | case_detector_order, _ripple (project): discordant pairs | 0 | 0, 0 | 0, 0 | 0, 0 | model | model |
 | logic_bench: failed checks of the logic bench | 0 | 0 | | | logic bench (no corners) | RTL and model |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test | RTL |
@@ -69,17 +69,17 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | comparator_search_step (project): ring move of one search step at the worst trimmed offset (%) | at most 0.05 | 0.029 | 0.030 | 0.033 | comparator bench | schematic |
 | sample_delay_range, sample_delay_step (project): range and least step (ps) | at least 83 and 2.7 | 139.9, 4.23 | 206.7, 6.47 | 94.6, 2.80 | sample delay deck | schematic |
 | range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | 1.557, 5.158, 37.5 | 0.940, 4.203, 40.1 | ring bench | schematic |
-| period_jitter_ripple (stretch): period peak to peak with 10 mV at 20 MHz on vdd, worse of 4 and 2 GHz, loop open (ps) | at most 15 | 3.01 | 3.24 | 4.83 | ripple bench | schematic, open loop |
+| period_jitter_ripple (stretch): period peak to peak with 10 mV at 20 MHz on vdd, worse of 4 and 2 GHz, loop open (ps) | at most 15 | 3.00 | 3.24 | 4.85 | ripple bench | schematic, open loop |
 | duty_low, duty_high, gate_pulse, flow rows | | not built | | | | |
 
 Where the runs came from:
 
-- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` on the committed circuits (runs ring-tt, ring-ss, ring-ff and the crossings ring-x-ss-rc08, ring-x-ff-rc12, ring-x-ss-cold and ring-x-ff-hot).
-- Loop bench: `PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs loop-tt, loop-ss and loop-ff). The model agreement is the bench's own `step_error_pct`. Those runs came before the spur measurement, so the reference spur was taken afterwards from their `loop_transistors` tables by the bench's own `reference_spur`, over the same window and with each run's `kvco_ghz_per_v`. The ripple amplitudes were 6.4, 26.6 and 43.9 uV.
+- Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` on the committed circuits (runs ring-tt, ring-ss, ring-ff and the crossings ring-x-ss-rc08 and ring-x-ff-rc12; runs ringop-tt, ringop-ss and ringop-ff on the current bench, which refuses an oscillator run started from ngspice's transient operating point, gave the same figures). The other crossings are in `doc/crossings.rst`.
+- Loop bench: `PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C` on the committed circuits and bound table (runs lp-tt, lp-ss and lp-ff, with the wire_scale 2 twins). The model agreement is the bench's own `step_error_pct`, and the spur its `spur_dbc` (vctrl ripple 10.8, 5.3 and 30.3 uV).
 - Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs mm2-tt, mm2-ss and mm2-ff).
 - V-to-I bench: `signoff sim signoff/pll.toml vi --corner C` (runs vi-tt, vi-ss and vi-ff). One seed's sweeps fail at tt and at ff, so the bench fails there as a whole.
-- Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs model-tt, model-ss, model-ff and model-ss-rc08, the last at ss with R and C at 0.8), from which `make bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 1.3 to 2.1 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
-- Ripple bench: `signoff sim signoff/pll.toml ripple --corner C` on the committed circuits and bound table (runs ripple-tt, ripple-ss and ripple-ff, each also at wire_scale 2, where the worst figure moved by under 0.05 ps). The loop is open in this bench, and the datasheet gives the reason.
+- Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs mk-tt, mk-ss, mk-ff and mk-ss-rc08, the last at ss with R and C at 0.8, and mk-ss-reltol3 for the guard band), from which `pll_bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 0.93 to 1.00 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
+- Ripple bench: `signoff sim signoff/pll.toml ripple --corner C` on the committed circuits and bound table (runs rp-tt, rp-ss and rp-ff, each also at wire_scale 2, where the worst figure moved by under 0.02 ps). The loop is open in this bench, and the datasheet gives the reason.
 - PFD: the pfd deck's runs pfd2-tt, pfd2-ss and pfd2-ff named in the datasheet's block table. Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`. These blocks did not change.
 
 The lock transient at tt is in `doc/lock_tt.png`, the tuning curves at tt in
