@@ -196,12 +196,13 @@ Blocks
        cp-ss-rc08b, the second with 21 ps edges), so the deck fails there;
        its other points give 4.47 % and 2.16 nA.
        Static phase error over 20 seeds of mismatch at the bound table's
-       pump codes (79 at N = 8, 80 and 103 at N = 16) and three control
-       voltages, with the PFD above (mismatch bench, runs mm2-tt,
-       mm2-ss and mm2-ff): at most 6.65 ps at tt (seed 16, code 79, 0.55 V),
-       11.18 ps at ss (seed 4, code 80, 0.515 V) and 7.74 ps at ff (seed 7,
-       code 79, 0.585 V). Leakage with the pump off at most 0.58, 1.05 and
-       1.11 nA over the seeds.
+       pump codes (32 at N = 8, 84 and 97 at N = 16) and three control
+       voltages, with the PFD above (mismatch bench, runs mm4-tt,
+       mm4-ss and mm4-ff): at most 12.86 ps at tt (seed 16, code 32, 0.55 V),
+       17.76 ps at ss (seed 4, code 32, 0.515 V) and 18.24 ps at ff (seed 16,
+       code 32, 0.585 V); with doubled wire loads 12.85, 19.80 and 17.41 ps.
+       Leakage with the pump off at most 0.58, 1.11 and 1.52 nA over the
+       seeds.
    * - ``loop_filter``
      - R, C = 17 pF and C3 = C/11, R of 3, 4, 5 or 6 kOhm by the damping
        code through transmission gates, preset switch of long RVT devices.

@@ -48,7 +48,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | power: supply power at 4 GHz with the 20 fF tile load (mW) | at most 13 (tt) | 1.77 | 1.55 | 2.13 | loop bench, transistor run | schematic |
 | model_agreement: model against transistors on a 20 ps phase step (%) | at most 20 | 6.80 | 7.52 | 1.63 | loop bench, phase step | model and schematic |
 | reference_spur (stretch): sideband at 250 MHz from vctrl's ripple over the ten judged cycles (dBc) | at most -35 | -86.0 | -94.7 | -75.5 | loop bench, transistor run | schematic |
-| static_phase_error_mismatch: worst of 20 seeds at three vctrl and the bound pump codes 79, 80 and 103 (ps) | at most 20 | 6.65 | 11.18 | 7.74 | mismatch bench | schematic |
+| static_phase_error_mismatch: worst of 20 seeds at three vctrl and the bound pump codes 32, 84 and 97 (ps) | at most 20 | 12.86 | 17.76 | 18.24 | mismatch bench | schematic |
 | phase_margin: least over the codes inside the bounds, N = 8 to 16 (deg) | at least 45 | 52.54 | 49.86 | 46.01 | model | model |
 | bandwidth_low, bandwidth_high: over the same codes (MHz) | 5 to 12 | 6.72 to 10.07 | 5.47 to 8.35 | 6.19 to 10.10 | model | model |
 | jitter: 100 kHz to 125 MHz at 4 GHz, worst reachable code (ps rms, estimate) | at most 5 | 8.15 | 7.80 | 10.59 | model | model |
@@ -76,7 +76,7 @@ Where the runs came from:
 
 - Ring bench: `signoff sim signoff/pll.toml ring --corner C --at wire_scale=1.0` on the committed circuits (runs ring-tt, ring-ss, ring-ff and the crossings ring-x-ss-rc08 and ring-x-ff-rc12; runs ringop-tt, ringop-ss and ringop-ff on the current bench, which refuses an oscillator run started from ngspice's transient operating point, gave the same figures). The other crossings are in `doc/crossings.rst`.
 - Loop bench: `PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C` on the committed circuits and bound table (runs lp-tt, lp-ss and lp-ff, with the wire_scale 2 twins). The model agreement is the bench's own `step_error_pct`, and the spur its `spur_dbc` (vctrl ripple 10.8, 5.3 and 30.3 uV).
-- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C --at wire_scale=1.0` on the committed circuits and bound table (runs mm2-tt, mm2-ss and mm2-ff).
+- Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C` on the committed circuits and bound table (runs mm4-tt, mm4-ss and mm4-ff; with doubled wire loads 12.85, 19.80 and 17.41 ps).
 - V-to-I bench: `signoff sim signoff/pll.toml vi --corner C` (runs vi-tt, vi-ss and vi-ff). One seed's sweeps fail at tt and at ff, so the bench fails there as a whole.
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs mk-tt, mk-ss, mk-ff and mk-ss-rc08, the last at ss with R and C at 0.8, and mk-ss-reltol3 for the guard band), from which `pll_bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 0.93 to 1.00 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
 - Ripple bench: `signoff sim signoff/pll.toml ripple --corner C` on the committed circuits and bound table (runs rp-tt, rp-ss and rp-ff, each also at wire_scale 2, where the worst figure moved by under 0.02 ps). The loop is open in this bench, and the datasheet gives the reason.

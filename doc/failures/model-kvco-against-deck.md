@@ -27,4 +27,4 @@ The copy is the ring's own, so the passive crossings that the bound generator de
 - The gain at a fixed code now falls with N instead of rising: at tt it is 1.26 times higher at 2 GHz than at 4 GHz, where the old model had it at 0.49 times. The pump scale that holds Icp·Kvco/N across N fell from about 126/128 to 48/128 at N = 8. With the old pump scale the N = 8 loop ran about 2.5 times stronger than the N = 16 loop: the committed bound table under the corrected model gave bandwidths up to 15.7 MHz at tt and 13.7 MHz at ss and a least margin of 40.8 deg at ss (model bench runs mk-tt and mk-ss, on the old table).
 - The bound table was generated again from the model bench runs mk-tt, mk-ss, mk-ff and mk-ss-rc08, with its guard band from the pair mk-ss and mk-ss-reltol3.
 - At the loop bench's new codes (zeta 1, icp16 84, gain 182 at tt and ss; zeta 0, icp16 84, gain 168 at ff) the model gives 2.29, 1.75 and 2.57 GHz/V (`kvco_at_lock` on the parameters of mk-tt, mk-ss and mk-ff) and the loop deck 2.32, 1.75 and 2.76 GHz/V (`kvco_ghz_per_v`, loop bench runs lp-tt, lp-ss and lp-ff): ratios 0.99, 1.00 and 0.93. At the old codes the corrected model gives 1.98, 1.52 and 1.73 GHz/V against the deck's 2.00, 1.52 and 1.84.
-- The pump at N = 8 now runs at 48/128 of icp16, so the least bound pump current is 32 uA at N = 8. The mismatch bench's worst code moved there: 12.06, 17.82 and (ff) ps against 20 ps (runs mm3-tt, mm3-ss and mm3-ff), with 19.85 ps at ss with doubled wire loads. The plan's 100 uA floor on the pump holds at no N = 8 code. A gain code that also follows N would let the pump stay higher at N = 8; it is not built.
+- The pump at N = 8 now runs at 48/128 of icp16, so the least bound pump code is 32 at N = 8 (27 to 44 uA over the corners). The mismatch bench's worst code moved there, and at 2 ps steps its search did not settle at ff (run mm3-ff), because a run's charge noise moves the zero further at a weaker pump. Below 64 uA the bench now takes half the step and stops at the charge that 0.25 ps holds at 64 uA: 12.86, 17.76 and 18.24 ps against 20 ps at tt, ss and ff, and 12.85, 19.80 and 17.41 ps with doubled wire loads, each at code 32 (runs mm4-tt, mm4-ss and mm4-ff). The plan's 100 uA floor on the pump holds at no N = 8 code. A gain code that also follows N would let the pump stay higher at N = 8; it is not built.
