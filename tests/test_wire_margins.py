@@ -87,6 +87,15 @@ for first, second in ((small, large), (large, small)):
 fails("a garbled settling spread", wire_margins.settle_spread, CASES / "wire_margins_loop_garbled.log")
 fails("a log without a settling spread", wire_margins.settle_spread, CASES / "wire_margins_loop_short.log")
 
+# Check the mismatch tolerance at the worst pump code, which doubles at code 32
+check(wire_margins.mismatch_tolerance(CASES / "wire_margins_mismatch_code32.log") == 0.5,
+      "code 32 widens the search tolerance to 0.5 ps")
+check(wire_margins.mismatch_tolerance(CASES / "wire_margins_mismatch_code79.log") == 0.25,
+      "code 79 keeps the search tolerance at 0.25 ps")
+fails("a garbled worst code", wire_margins.mismatch_tolerance, CASES / "wire_margins_mismatch_garbled.log")
+fails("a log without a worst code", wire_margins.mismatch_tolerance, CASES / "wire_margins_loop_small.log")
+fails("a missing mismatch log", wire_margins.mismatch_tolerance, CASES / "no_such_mismatch.log")
+
 # Check the printed resolution rule
 check(wire_margins.printed_resolution(4.31975) == 1e-5 and wire_margins.printed_resolution(35.0051) == 1e-4,
       "six printed digits give 1e-5 GHz at 4.3 GHz and 1e-4 % at 35 %")

@@ -17,8 +17,10 @@ END_MARKER = ".. wire-margins end"
 # The ring bench takes its frequency after this settling time (benches/src/bench.cpp)
 RING_SETTLE_S = 1.5e-9
 
-# The mismatch bench's charge-zero search stops within this phase (benches/src/mismatch_bench.cpp)
+# The mismatch bench's charge-zero search stops within this phase, and below
+# a pump code of 64 at the charge that it holds at 64 (benches/src/mismatch_bench.cpp)
 MISMATCH_TOLERANCE_PS = 0.25
+MISMATCH_TOLERANCE_CODE = 64
 
 # values.csv carries six significant digits
 PRINTED_DIGITS = 6
@@ -321,6 +323,25 @@ def settle_spread(log):
     return spread
 
 
+def mismatch_tolerance(log):
+    if not Path(log).is_file():
+        raise MarginError(f"no mismatch log {log}")
+    found = re.findall(r"^spe_worst_code = (\S+)$", Path(log).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise MarginError(f"{log} prints spe_worst_code {len(found)} times")
+    try:
+        code = float(found[0])
+    except ValueError:
+        raise MarginError(f"{log}: spe_worst_code '{found[0]}' is not a number") from None
+    if not code >= 1:
+        raise MarginError(f"{log}: spe_worst_code '{found[0]}' is no pump code")
+    return MISMATCH_TOLERANCE_PS * max(1.0, MISMATCH_TOLERANCE_CODE / code)
+
+
+def mismatch_noise(context):
+    return max(mismatch_tolerance(folder / "command.log") for folder, _, _ in context["runs"])
+
+
 def loop_spread_noise(context):
     return max(settle_spread(folder / "command.log") for folder, _, _ in context["runs"])
 
@@ -331,7 +352,7 @@ NOISE_RULES = {
     "ring.overlap_min_pct": ("cycle spread", ring_overlap_noise),
     "loop.spe_ps": ("settling spread", loop_spread_noise),
     "loop.locked": ("exact", lambda context: 0.0),
-    "mismatch.spe_max_ps": ("search tolerance", lambda context: MISMATCH_TOLERANCE_PS),
+    "mismatch.spe_max_ps": ("search tolerance", mismatch_noise),
 }
 
 
