@@ -308,33 +308,29 @@ def ring_overlap_noise(context):
     return noise
 
 
-def settle_spread(log):
+def logged_number(log, name, what):
     if not Path(log).is_file():
-        raise MarginError(f"no loop log {log}")
-    found = re.findall(r"^settle_spread_ps = (\S+)$", Path(log).read_text(), re.MULTILINE)
+        raise MarginError(f"no {what} log {log}")
+    found = re.findall(rf"^{name} = (\S+)$", Path(log).read_text(), re.MULTILINE)
     if len(found) != 1:
-        raise MarginError(f"{log} prints settle_spread_ps {len(found)} times")
+        raise MarginError(f"{log} prints {name} {len(found)} times")
     try:
-        spread = float(found[0])
+        return float(found[0]), found[0]
     except ValueError:
-        raise MarginError(f"{log}: settle_spread_ps '{found[0]}' is not a number") from None
+        raise MarginError(f"{log}: {name} '{found[0]}' is not a number") from None
+
+
+def settle_spread(log):
+    spread, text = logged_number(log, "settle_spread_ps", "loop")
     if not math.isfinite(spread) or spread < 0:
-        raise MarginError(f"{log}: settle_spread_ps '{found[0]}' is no spread")
+        raise MarginError(f"{log}: settle_spread_ps '{text}' is no spread")
     return spread
 
 
 def mismatch_tolerance(log):
-    if not Path(log).is_file():
-        raise MarginError(f"no mismatch log {log}")
-    found = re.findall(r"^spe_worst_code = (\S+)$", Path(log).read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise MarginError(f"{log} prints spe_worst_code {len(found)} times")
-    try:
-        code = float(found[0])
-    except ValueError:
-        raise MarginError(f"{log}: spe_worst_code '{found[0]}' is not a number") from None
+    code, text = logged_number(log, "spe_worst_code", "mismatch")
     if not code >= 1:
-        raise MarginError(f"{log}: spe_worst_code '{found[0]}' is no pump code")
+        raise MarginError(f"{log}: spe_worst_code '{text}' is no pump code")
     return MISMATCH_TOLERANCE_PS * max(1.0, MISMATCH_TOLERANCE_CODE / code)
 
 
