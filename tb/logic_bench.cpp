@@ -1075,6 +1075,29 @@ void warming_verdict() {
 }
 
 // Calibration that cannot succeed
+// The model's start-up case, whose lock time the datasheet gives
+void startup_time() {
+    const Parameters parameters = fixtures::first_cut();
+    const BoundTable table = compiled_table();
+    VerilatedController design;
+    RunOptions options;
+    options.seed = 5;
+    const StartupFigures figures = startup_case(parameters, design, table, options, bench_window_log2, 0.2);
+    check(figures.locked, "start-up case: lock from reset within 200 ms");
+
+    // The trim and the band counts alone take 1024 + 5 * 16 * 2 * 256 reference cycles
+    const double least_s = (1024.0 + 5 * 16 * 2 * 256) / 250e6;
+    check(figures.lock_time_s > least_s && figures.lock_time_s < 0.2,
+          "start-up case: lock time " + std::to_string(figures.lock_time_s * 1e3) + " ms after the counts' " +
+              std::to_string(least_s * 1e3) + " ms");
+    const pll::model::Bound& bound = table[std::clamp(figures.zeta, 0, damping_codes - 1)][speed_class(parameters)];
+    check(!bound.empty() && figures.code.icp16 >= bound.icp16_min && figures.code.icp16 <= bound.icp16_max &&
+              figures.code.gain >= bound.gain_min && figures.code.gain <= bound.gain_max,
+          "start-up case: the code it reports lies in the bound set of its damping code");
+    progress("start-up case: lock after " + std::to_string(figures.lock_time_s * 1e3) + " ms at " +
+             std::to_string(figures.code.icp16) + "/" + std::to_string(figures.code.gain));
+}
+
 void calibration_fails(bool empty_bounds) {
     const std::string name = empty_bounds ? "empty bounds" : "every code unlocked";
     Loop loop(7);
@@ -1174,6 +1197,11 @@ int main(int argc, char** argv) {
                 progress("N step from 12 to 14");
                 n_step(loop);
             }
+        }
+
+        if (selected("startup")) {
+            progress("model start-up case");
+            startup_time();
         }
 
         if (selected("warming")) {

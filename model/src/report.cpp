@@ -230,6 +230,18 @@ void report_corner(const Parameters& parameters, const BoundTable& table, Contro
     figure("failed_cases", failed);
 }
 
+void report_startup(const Parameters& parameters, const BoundTable& table, Controller& controller,
+                    const FigureSink& figure, const ProgressSink& progress) {
+    RunOptions options;
+    options.seed = 1;
+    const StartupFigures startup = startup_case(parameters, controller, table, options, 0, 2.0);
+    if (!startup.locked) throw std::runtime_error("no lock within 2 s of model time after reset");
+    progress("start-up locked at zeta " + std::to_string(startup.zeta) + ", icp16/gain " + code_text(startup.code) +
+             ", band " + std::to_string(startup.band) + " offset " + std::to_string(startup.offset) + " after " +
+             std::to_string(startup.lock_time_s * 1e3) + " ms");
+    figure("startup_lock_ms", startup.lock_time_s * 1e3);
+}
+
 void report_warming(const Parameters& cold, const Parameters& hot, const BoundTable& table, Controller& controller,
                     const FigureSink& figure, const ProgressSink& progress) {
     const int speed = speed_class(cold);

@@ -17,6 +17,10 @@ using ProgressSink = std::function<void(const std::string& text)>;
 void report_corner(const Parameters& parameters, const BoundTable& table, Controller& controller,
                    const FigureSink& figure, const ProgressSink& progress);
 
+// Start-up from reset on the whole table, and the time it takes to lock
+void report_startup(const Parameters& parameters, const BoundTable& table, Controller& controller,
+                    const FigureSink& figure, const ProgressSink& progress);
+
 // The warming case: lock with the cold tuning, ramp to the hot tuning
 void report_warming(const Parameters& cold, const Parameters& hot, const BoundTable& table, Controller& controller,
                     const FigureSink& figure, const ProgressSink& progress);

@@ -313,6 +313,32 @@ int discordant_pairs(const std::vector<ReadingPoint>& points) {
     return discordant;
 }
 
+StartupFigures startup_case(const Parameters& parameters, Controller& controller, const BoundTable& table,
+                            const RunOptions& options, int window_register, double limit_s) {
+    StartupFigures figures;
+    RunOptions quiet = options;
+    quiet.keep_cycles = false;
+    LoopModel model(parameters, controller, quiet);
+
+    // Load the table as the reset values would, and keep the background search off
+    for (int zeta = 0; zeta < damping_codes; ++zeta)
+        for (int speed = 0; speed < 4; ++speed) write_bound(controller, zeta, speed, table[zeta][speed]);
+    write_pump_scale(controller, table.pump_scale);
+    write_search_step(controller, table.icp16_step, table.gain_step);
+    controller.write_register(registers::threshold, 0xffff);
+    if (window_register != 0) controller.write_register(registers::window, static_cast<std::uint16_t>(window_register));
+
+    figures.locked = run_until_locked(model, controller, limit_s);
+    figures.lock_time_s = model.time_s();
+    const unsigned loop = controller.read_register(registers::loop);
+    const unsigned ring = controller.read_register(registers::ring);
+    figures.code = GridCodes{static_cast<int>(loop & 0xff), static_cast<int>(loop >> 8)};
+    figures.band = static_cast<int>(ring & 0xf);
+    figures.offset = static_cast<int>(ring >> 8);
+    figures.zeta = static_cast<int>((controller.read_register(registers::detector) >> 10) & 3);
+    return figures;
+}
+
 WarmingFigures warming_case(const Parameters& cold, const Parameters& hot, Controller& controller, int zeta,
                             const Bound& bound, const RunOptions& options, double ramp_s, double limit_s) {
     WarmingFigures figures;

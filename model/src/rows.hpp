@@ -15,6 +15,7 @@ namespace registers {
 inline constexpr int ratio = 0x00;
 inline constexpr int threshold = 0x02;
 inline constexpr int step = 0x04;
+inline constexpr int window = 0x05;
 inline constexpr int command = 0x06;
 inline constexpr int status = 0x07;
 inline constexpr int sequencer = 0x08;
@@ -128,6 +129,18 @@ double step_over_spread(const ReadingPoint& from, const ReadingPoint& to, double
 
 // Pairs whose readings and jitters are ordered the other way round
 int discordant_pairs(const std::vector<ReadingPoint>& points);
+
+// Start-up from reset on a whole bound table: the comparator trim, the band
+// and offset counts and the start-up search, until the loop reports lock.
+// A window register value of 0 keeps the reset window and passes.
+struct StartupFigures {
+    bool locked = false;
+    double lock_time_s = 0;       // reset to lock after the start-up search
+    int zeta = -1, band = -1, offset = -1;
+    GridCodes code;
+};
+StartupFigures startup_case(const Parameters& parameters, Controller& controller, const BoundTable& table,
+                            const RunOptions& options, int window_register, double limit_s);
 
 // Warming: lock with `cold`, then move the tuning to `hot` over ramp_s
 struct WarmingFigures {

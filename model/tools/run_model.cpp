@@ -4,6 +4,7 @@
 #include <fstream>
 #include <iostream>
 #include <sstream>
+#include <string>
 
 #include "report.hpp"
 #include "verilated_controller.hpp"
@@ -23,9 +24,12 @@ std::string read_text(const std::string& path) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 3 && argc != 4) {
-        std::cerr << "usage: pll_model BOUNDS.svh PARAMETERS.txt [HOT_PARAMETERS.txt]\n"
-                     "  with one file, every row and case of that corner; with two, the warming case\n";
+    const bool startup = argc == 4 && std::string(argv[1]) == "--startup";
+    if (startup) --argc, ++argv;
+    if (argc != 3 && (argc != 4 || startup)) {
+        std::cerr << "usage: pll_model [--startup] BOUNDS.svh PARAMETERS.txt [HOT_PARAMETERS.txt]\n"
+                     "  with one file, every row and case of that corner; with two, the warming case;\n"
+                     "  with --startup, the start-up from reset alone\n";
         return 2;
     }
     try {
@@ -37,7 +41,9 @@ int main(int argc, char** argv) {
         VerilatedController controller;
 
         // Run the corner, or warm from the first to the second
-        if (argc == 3) {
+        if (startup) {
+            report_startup(first, table, controller, figure, progress);
+        } else if (argc == 3) {
             report_corner(first, table, controller, figure, progress);
         } else {
             const Parameters hot = from_text(read_text(argv[3]));

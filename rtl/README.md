@@ -97,7 +97,7 @@ A bound set whose minimum exceeds its maximum is empty, and the search skips tha
 
 ## Tests
 
-`tb/run_logic.sh` runs the Icarus reset test and the logic bench and prints `reset_unknowns` and `failures` for the `logic` bench of `signoff/pll.toml`. You can run one case of the bench with `build/bin/logic_bench CASE` (registers, trim, detector, search, n16, n8, nstep, warming, empty, unlocked), and set `LOGIC_BENCH_TRACE=1` to print every sequencer state change. The bench closes the loop around the loop model with the first-cut parameters of the model's tests (`model/tests/first_cut.hpp`) and a window of 1024 edges in one pass, to keep its run time short. Icarus cannot read array parameters, so the reset test reads the bound table, the pump scale and the search steps through functions that `tb/bounds_functions.py` writes from `pll_bounds.svh`.
+`tb/run_logic.sh` runs the Icarus reset test and the logic bench and prints `reset_unknowns` and `failures` for the `logic` bench of `signoff/pll.toml`. You can run one case of the bench with `build/bin/logic_bench CASE` (registers, trim, detector, search, n16, n8, nstep, startup, warming, empty, unlocked), and set `LOGIC_BENCH_TRACE=1` to print every sequencer state change. The bench closes the loop around the loop model with the first-cut parameters of the model's tests (`model/tests/first_cut.hpp`) and a window of 1024 edges in one pass, to keep its run time short. Icarus cannot read array parameters, so the reset test reads the bound table, the pump scale and the search steps through functions that `tb/bounds_functions.py` writes from `pll_bounds.svh`.
 
 The detector and search cases feed the sampler state themselves, so every reading has a known answer. The detector case checks the span and the reading for states found at several places on the line, in one pass and in several. The search case advances the state at a rate set for each icp16 code and checks that a neighbour that reads lower than the current code by less than `SPREAD` is not taken, that one lower by more is taken on either side, and that the current code is read again at every step, so that a current code which reads higher once the search runs loses to a neighbour that reads higher than its reading in lock. It also checks that each search finds its span once and reads every code on it.
 
