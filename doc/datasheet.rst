@@ -3,19 +3,217 @@ nasturtium-clock datasheet
 
 nasturtium-clock is an integer-N charge-pump PLL for one accelerator tile. It
 makes 2.0 to 4.0 GHz in 500 MHz steps from a 250 MHz reference, on a 0.70 V
-supply (5 % either way) from -40 to 125 C, on the ASAP7 predictive kit. This
-page covers the analog blocks, the loop on transistors and the loop model as
-built so far. The duty corrector, the tile gate and the logic's OpenROAD flow
-are not built yet, so their rows are open. The controller's operation and
-register map are in ``rtl/README.md``.
+supply (5 % either way) from -40 to 125 C, on the ASAP7 predictive kit. A
+three-stage current-starved ring of LVT FinFETs is the oscillator. At every
+reference edge a jitter detector samples the ring's six phase states, and its
+reading drives a background search over the pump-current and ring-gain codes
+(S. Dosho et al., "A Background Optimization Method for PLL by Measuring Phase
+Jitter Performance", IEEE JSSC, 2005, sections III and V). The tile clock
+passes a continuous duty-cycle corrector and a glitch-free gate that holds it
+low until lock.
 
 Every figure names the run that made it. Block and loop figures come from the
-transistor schematics (no block is drawn), and the loop model's figures come
-from the model. Block figures come from each block's own bench deck, run with
+transistor schematics (no analog block is drawn on ASAP7, so wire loads are
+estimated and doubled instead), and the loop model's figures come from the
+model. Block figures come from each block's own bench deck, run with
 ``benches/dev/run_deck.sh benches/BLOCK.sp CORNER`` (``make bench-BLOCK
 CORNER=...``), or from the command bench that the figure names. Loop, range
 and model figures come from the sign-off benches (``signoff sim
-signoff/pll.toml BENCH --corner C``).
+signoff/pll.toml BENCH --corner C``). Only a sign-off whose last line reads
+SIGNOFF PASS is signed off.
+
+Block diagram
+-------------
+
+::
+
+   ref 250 MHz --+--------> pfd --up/dn--> charge_pump --> loop_filter --vctrl--+--> vi_converter --vbn/vbp--> ring --p0 p1 p2--+
+                 |           ^  |                                               |         ^ gain offset band                  |
+                 |           |  +--> unlock_detector --slip_ref/slip_fb         +--> vc_comparator --vc_high                  |
+                 |           +-- fb <-- div_counter (/4../8) <-- div2_tspc <-- restore_buffer <------------------------------ p0
+                 |                                                                                                            |
+                 +--> sample_delay (32 steps) --> phase_sampler <-- p0 p1 p2 --------------------------------------------------+
+                                                   +-- s0 s1 s2 --> pll_ctrl --> icp gain offset band zeta sel dly lock   |
+                                                                                                                          |
+            tile (20 fF) <-- tile_gate (en = lock) <-- duty_corrector <-- output_buffer <--------------------------------- p0
+
+Each analog block is one ngspice subcircuit in ``circuits/``. The controller
+``pll_ctrl`` is synthesisable SystemVerilog in ``rtl/``, clocked by the
+reference, with the divided ring clock fb as its second clock.
+
+Ports
+-----
+
+The IP is delivered as the blocks of the diagram, connected as shown. These
+are the pins that the tile and the chip see.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 68
+
+   * - Pin
+     - Direction
+     - Width
+     - Meaning
+   * - vdd, vss
+     - supply
+     - 1 each
+     - 0.70 V supply and ground of every analog block and of the logic
+   * - ref
+     - in
+     - 1
+     - 250 MHz reference clock, also ``pll_ctrl``'s clk_ref
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset of ``pll_ctrl``, active low
+   * - tile
+     - out
+     - 1
+     - tile clock, 2.0 to 4.0 GHz into 20 fF, held low until lock
+   * - lock, loss_of_lock, loss_of_ref
+     - out
+     - 1 each
+     - flags of ``pll_ctrl``; lock also opens the tile gate
+   * - reg_addr, reg_wdata, reg_we
+     - in
+     - 6, 16, 1
+     - register port, written on a reference edge with reg_we high
+   * - reg_rdata
+     - out
+     - 16
+     - register read data, read without a clock
+
+Registers
+---------
+
+The register port is written on a reference edge with reg_we high and read
+without a clock. Writes of values outside the listed range are ignored, and a
+WINDOW write with either field out of range, or with bits 15:7 set, changes
+neither field. A bound set whose minimum exceeds its maximum is empty, and the
+search skips that damping code. A PUMP_SCALE write with any of bits 15:10 set
+is ignored. The controller's operation (start-up, search, detector, N steps
+and loss of reference) is described in ``rtl/README.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 8 50 14
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0x00
+     - N
+     - R/W
+     - [4:0] ratio, 8 to 16, even
+     - 16
+   * - 0x01
+     - L
+     - R/W
+     - [5:0] detector lag, 1 to 32 edges
+     - 16
+   * - 0x02
+     - THRESHOLD
+     - R/W
+     - [15:0] reading of one pass that starts a background search, compared with the reading over 2^PASSES
+     - 3000
+   * - 0x03
+     - SPREAD
+     - R/W
+     - [15:0] least lead of the current code's reading over a neighbour's before the search moves, in 1/65536 of the current code's reading
+     - 410 (0.626 %)
+   * - 0x04
+     - STEP
+     - R/W
+     - [7:0] first icp16 step, [15:8] first gain step, each 0 to 64 codes and not both 0
+     - ``pll_bounds.svh``
+   * - 0x05
+     - WINDOW
+     - R/W
+     - [3:0] log2 of the window, 4 to 12; [6:4] PASSES, log2 of the passes over the span, 0 to 6
+     - 12 (4096 edges), 4 (16 passes)
+   * - 0x06
+     - COMMAND
+     - W
+     - bit 0 restart start-up, bit 1 run a background search, bit 2 clear loss_of_lock, recal_request and range_fail
+     -
+   * - 0x07
+     - STATUS
+     - R
+     - bit 0 lock, 1 loss_of_lock, 2 loss_of_ref, 3 cal_fail, 4 recal_request, 5 trim_fail, 6 partial, 7 search_active, 8 startup_done, 9 range_fail
+     - 0x040
+   * - 0x08
+     - SEQUENCER
+     - R
+     - [5:0] sequencer state, [7:6] mode (0 start-up, 1 locked, 2 search)
+     - 0
+   * - 0x09
+     - READING
+     - R
+     - [15:0] last reading, low bits
+     - 0
+   * - 0x0A
+     - READING_H
+     - R
+     - [7:0] last reading, bits 23:16, [15:8] readings taken (wraps)
+     - 0
+   * - 0x0B
+     - LOOP
+     - R
+     - [7:0] icp16, [15:8] gain
+     - 64, 128
+   * - 0x0C
+     - RING
+     - R
+     - [3:0] band, [15:8] offset
+     - 8, 128
+   * - 0x0D
+     - DETECTOR
+     - R
+     - [4:0] first delay code, [9:5] last delay code, [11:10] zeta, [13:12] speed class
+     -
+   * - 0x0E
+     - TRIM
+     - R
+     - [4:0] cmp_trim, [13:8] background steps taken
+     - 16
+   * - 0x0F
+     - COUNT
+     - R
+     - [9:0] last fb count over 256 reference cycles
+     - 0
+   * - 0x10 + 3i
+     - STORED_RING
+     - R
+     - codes stored for N = 8 + 2i: [3:0] band, [15:8] offset
+     - 8, 128
+   * - 0x11 + 3i
+     - STORED_LOOP
+     - R
+     - [7:0] icp16, [15:8] gain
+     - 64, 128
+   * - 0x12 + 3i
+     - STORED_DETECTOR
+     - R
+     - [1:0] zeta, [7:3] first delay code, [12:8] last delay code, [13] partial
+     -
+   * - 0x1F
+     - PUMP_SCALE
+     - R/W
+     - [9:8] index i of N = 8 + 2i, [7:0] scale of that N in 1/128. A write with scale 0 only selects i. A read returns i and its scale.
+     - i = 0, scales from ``pll_bounds.svh``
+   * - 0x20 + 2k
+     - BOUND_ICP16
+     - R/W
+     - set k = 4 · zeta + speed class: [7:0] icp16 minimum, [15:8] maximum
+     - ``pll_bounds.svh``
+   * - 0x21 + 2k
+     - BOUND_GAIN
+     - R/W
+     - [7:0] gain minimum, [15:8] maximum
+     - ``pll_bounds.svh``
 
 Operating conditions
 --------------------
@@ -43,6 +241,625 @@ Operating conditions
      - 0.735 V
      - -40 C
      - 0.8
+
+Specification
+-------------
+
+The table gives every row of the specification and of ``signoff/pll.toml``
+at each corner, with the run that made it. The rows at doubled wire loads and
+the stretch rows are printed but gate nothing. A value marked missed stands in
+``signoff/pending`` with its reason. The table is generated by
+``make spec-table SPEC_RUNS="NAME=values.csv ..."`` (``doc/tools/spec_table.py``)
+from the ``spec/values.csv`` of each named run, a later run replacing an
+earlier one's values, so do not edit it by hand.
+
+.. spec-table begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+     - From
+   * - range_low
+     - at most 2 GHz
+     - 1.27
+     - 1.173
+     - 1.443
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - range_high
+     - at least 4 GHz
+     - 5.016
+     - 4.32
+     - 5.957
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - band_overlap
+     - at least 10 %
+     - 35.01
+     - 33.23
+     - 37.24
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - phase_margin
+     - at least 45 deg
+     - 52.54
+     - 49.86
+     - 46.01
+     - clean-clone sign-off at ea258ce
+     - model
+   * - bandwidth_low
+     - at least 5 MHz
+     - 6.724
+     - 5.468
+     - 6.192
+     - clean-clone sign-off at ea258ce
+     - model
+   * - bandwidth_high
+     - at most 12 MHz
+     - 10.07
+     - 8.35
+     - 10.1
+     - clean-clone sign-off at ea258ce
+     - model
+   * - jitter
+     - at most 5 ps
+     - 8.15 (missed)
+     - 7.798 (missed)
+     - 10.59 (missed)
+     - clean-clone sign-off at ea258ce
+     - model
+   * - nstep_settle
+     - at most 40 ps
+     - 37.03
+     - 32.09
+     - 41.01 (missed)
+     - clean-clone sign-off at ea258ce
+     - model
+   * - nstep_pulse
+     - at least 40 %
+     - 48.71
+     - 49.54
+     - 48.88
+     - clean-clone sign-off at ea258ce
+     - model
+   * - calibration_jitter
+     - at most 1.1 x
+     - 0.9954
+     - 0.9975
+     - 0.9952
+     - clean-clone sign-off at ea258ce
+     - model
+   * - calibration_step
+     - at most 40 ps
+     - 43.38 (missed)
+     - 47.25 (missed)
+     - 79.15 (missed)
+     - clean-clone sign-off at ea258ce
+     - model
+   * - lock_typical
+     - at least 1 0/1
+     - 1
+     - 
+     - 
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - lock_corners
+     - at least 1 0/1
+     - 1
+     - 1
+     - 1
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - static_phase_error
+     - at most 20 ps
+     - 0.9185
+     - 1.089
+     - 0.3508
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - static_phase_error_mismatch
+     - at most 20 ps
+     - 12.86
+     - 17.76
+     - 18.24
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - power
+     - at most 13 mW
+     - 1.772
+     - 
+     - 
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - model_agreement
+     - at most 20 %
+     - 6.799
+     - 7.521
+     - 1.626
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - duty_low
+     - at least 48 %
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - duty_high
+     - at most 52 %
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - gate_pulse
+     - at least 40 %
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - logic_bench
+     - at most 0 count
+     - 0
+     - 
+     - 
+     - clean-clone sign-off at ea258ce
+     - RTL
+   * - logic_reset
+     - at most 0 count
+     - 0
+     - 
+     - 
+     - clean-clone sign-off at ea258ce
+     - RTL
+   * - flow_violations
+     - at most 0 count
+     - no figure
+     - 
+     - 
+     - 
+     - routed logic
+   * - flow_setup_slow
+     - at least 0 ns
+     - no figure
+     - 
+     - 
+     - 
+     - routed logic
+   * - flow_hold_slow
+     - at least 0 ns
+     - no figure
+     - 
+     - 
+     - 
+     - routed logic
+   * - flow_setup_fast
+     - at least 0 ns
+     - no figure
+     - 
+     - 
+     - 
+     - routed logic
+   * - flow_hold_fast
+     - at least 0 ns
+     - no figure
+     - 
+     - 
+     - 
+     - routed logic
+   * - period_jitter_ripple (stretch)
+     - at most 15 ps
+     - 3.002
+     - 3.242
+     - 4.853
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - reference_spur (stretch)
+     - at most -35 dBc
+     - -86.03
+     - -94.7
+     - -75.53
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - range_low_wires2x (stretch), wire_scale 2.0
+     - at most 2 GHz
+     - 1.27
+     - 1.172
+     - 1.443
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - range_high_wires2x (stretch), wire_scale 2.0
+     - at least 4 GHz
+     - 5.013
+     - 4.316
+     - 5.954
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - band_overlap_wires2x (stretch), wire_scale 2.0
+     - at least 10 %
+     - 35.01
+     - 33.23
+     - 37.25
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - lock_corners_wires2x (stretch), wire_scale 2.0
+     - at least 1 0/1
+     - 1
+     - 1
+     - 1
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - static_phase_error_wires2x (stretch), wire_scale 2.0
+     - at most 20 ps
+     - 0.8546
+     - 1.254
+     - 0.5263
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - static_phase_error_mismatch_wires2x (stretch), wire_scale 2.0
+     - at most 20 ps
+     - 12.85
+     - 19.8
+     - 17.41
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - power_wires2x (stretch), wire_scale 2.0
+     - at most 13 mW
+     - 1.782
+     - 
+     - 
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - duty_low_wires2x (stretch), wire_scale 2.0
+     - at least 48 %
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - duty_high_wires2x (stretch), wire_scale 2.0
+     - at most 52 %
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - gate_pulse_wires2x (stretch), wire_scale 2.0
+     - at least 40 %
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - period_jitter_ripple_wires2x (stretch), wire_scale 2.0
+     - at most 15 ps
+     - 3.013
+     - 3.252
+     - 4.869
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - reference_spur_wires2x (stretch), wire_scale 2.0
+     - at most -35 dBc
+     - -90.17
+     - -91.32
+     - -76.71
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - range_low_passive_low, cap_scale 0.8, res_scale 0.8
+     - at most 2 GHz
+     - 
+     - 1.557
+     - 
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - range_high_passive_low, cap_scale 0.8, res_scale 0.8
+     - at least 4 GHz
+     - 
+     - 5.158
+     - 
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - band_overlap_passive_low, cap_scale 0.8, res_scale 0.8
+     - at least 10 %
+     - 
+     - 37.46
+     - 
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - range_low_passive_high, cap_scale 1.2, res_scale 1.2
+     - at most 2 GHz
+     - 
+     - 
+     - 0.9402
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - range_high_passive_high, cap_scale 1.2, res_scale 1.2
+     - at least 4 GHz
+     - 
+     - 
+     - 4.203
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - band_overlap_passive_high, cap_scale 1.2, res_scale 1.2
+     - at least 10 %
+     - 
+     - 
+     - 40.05
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - vi_offset_step
+     - at most 0.1 %
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - vi_offset_dnl
+     - at most 1 LSB
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - vi_supply
+     - at most 0.1 %
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - vi_temperature
+     - at most 3 %
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - vi_current_low
+     - at least 0.9 x
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - vi_current_high
+     - at most 1.1 x
+     - no figure
+     - no figure
+     - no figure
+     - 
+     - schematic
+   * - pfd_reset_pulse
+     - 30 to 50 ps
+     - 39.62
+     - 53.53 (missed)
+     - 31.02
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - filter_pole_zero_ratio
+     - 11.4 to 12.6 x
+     - 12
+     - 12
+     - 12
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - filter_leakage
+     - at most 4 nA
+     - 0.8351
+     - 0.7248
+     - 1.144
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - sample_delay_range
+     - at least 83 ps
+     - 139.9
+     - 206.7
+     - 94.56
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - sample_delay_step
+     - at least 2.7 ps
+     - 4.225
+     - 6.477
+     - 2.797
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - comparator_search_step
+     - at most 0.05 %
+     - 0.02886
+     - 0.03009
+     - 0.03255
+     - clean-clone sign-off at ea258ce
+     - schematic
+   * - case_low_start_jitter
+     - at most 1.1 x
+     - 1.013
+     - 1.027
+     - 1
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_low_start_step
+     - at most 40 ps
+     - 52.96 (missed)
+     - 48.28 (missed)
+     - 90.73 (missed)
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_detector_order
+     - at most 0 pairs
+     - 0
+     - 0
+     - 0
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_detector_order_ripple
+     - at most 0 pairs
+     - 0
+     - 0
+     - 0
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_detector_step
+     - at least 1 x
+     - 8.286
+     - 2.923
+     - 11.24
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_detector_step_ripple
+     - at least 1 x
+     - 6.426
+     - 0.6896 (missed)
+     - 6.576
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_rc_low_pm
+     - at least 45 deg
+     - 45.58
+     - 45.98
+     - 46.01
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_rc_low_bw_low
+     - at least 5 MHz
+     - 5.453
+     - 5.557
+     - 6.192
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_rc_low_bw_high
+     - at most 12 MHz
+     - 11.39
+     - 11.76
+     - 10.1
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_rc_high_pm
+     - at least 45 deg
+     - 50.45
+     - 49.86
+     - 50.66
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_rc_high_bw_low
+     - at least 5 MHz
+     - 5.457
+     - 5.468
+     - 5.108
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_rc_high_bw_high
+     - at most 12 MHz
+     - 8.148
+     - 8.35
+     - 8.007
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_r_low_c_high_pm
+     - at least 45 deg
+     - 51.56
+     - 51.53
+     - 51.92
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_r_low_c_high_bw_low
+     - at least 5 MHz
+     - 5.115
+     - 5.211
+     - 5.835
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_r_low_c_high_bw_high
+     - at most 12 MHz
+     - 10.74
+     - 11.08
+     - 9.505
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_r_high_c_low_pm
+     - at least 45 deg
+     - 54.96
+     - 54.55
+     - 54.86
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_r_high_c_low_bw_low
+     - at least 5 MHz
+     - 5.789
+     - 5.8
+     - 5.407
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_r_high_c_low_bw_high
+     - at most 12 MHz
+     - 8.645
+     - 8.872
+     - 8.512
+     - clean-clone sign-off at ea258ce
+     - model
+   * - case_warm_lock
+     - at most 0 flag
+     - 0
+     - 
+     - 
+     - clean-clone sign-off at ea258ce
+     - model
+
+.. spec-table end
+
+What is not met
+~~~~~~~~~~~~~~~
+
+NOT-MET-PLACEHOLDER
+
+Start-up and calibration time
+-----------------------------
+
+After reset the controller trims the comparator, counts the band and offset
+for every N, and runs its start-up search over the bound table, and then
+reports lock. The model's start-up case runs this from reset on the committed
+table with the reset registers, a 4096-cycle window and 16 passes (``pll_model
+--startup rtl/pll_bounds.svh PARAMETERS``, run startup on the parameters of
+the model bench runs mk-tt, mk-ss and mk-ff, model). The background search
+times are those of the calibration cases of the same model runs, from the
+grid's highest and lowest bandwidth code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Reset to lock, start-up search included (ms)
+     - 43.1
+     - 28.8
+     - 82.7
+   * - Code found at start-up: zeta, icp16, gain
+     - 1, 92, 246
+     - 1, 92, 246
+     - 2, 94, 134
+   * - Background search from the highest bandwidth code (ms)
+     - 25.6
+     - 19.3
+     - 41.2
+   * - Background search from the lowest bandwidth code (ms)
+     - 99.9
+     - 65.1
+     - 181.6
+
+A reading at 16 passes takes about 2.6 ms at 4 GHz, so the start-up search,
+which reads one code in each 16 by 16 block and then 16 codes of the best
+block, sets most of the start-up time. An N step needs no search, because it
+loads the codes stored for the new N (its error 400 ns after the step is the
+nstep_settle row).
 
 Loop
 ----

@@ -21,3 +21,16 @@ TEST_TARGETS += test-plot-tuning
 
 test-plot-tuning:
 	tests/test_plot_tuning.sh
+
+# Specification table of the datasheet, from one or more sign-off values files
+TEST_TARGETS += test-spec-table
+
+.PHONY: spec-table test-spec-table
+
+# Name each run, for example SPEC_RUNS="sign-off-at-abc1234=build/signoff/pll/spec/values.csv"
+spec-table:
+	$(if $(SPEC_RUNS),,$(error list the runs with SPEC_RUNS="NAME=values.csv ..."))
+	python3 doc/tools/spec_table.py $(SPEC_RUNS)
+
+test-spec-table:
+	python3 tests/test_spec_table.py

@@ -236,7 +236,7 @@ densities and the ring's impulse sensitivity function, never a measurement.
 |---|---|
 | `circuits/` | one block a file, SPICE subcircuits with the reason for each size beside the device |
 | `benches/` | plain ngspice decks for the block, loop and oscillator runs, `characterise/` for the model's decks, `dev/run_deck.sh` to run a block deck, and `src/` for the bench command `pllbench` and its measurements (C++) |
-| `rtl/` | `pll_ctrl` in SystemVerilog, with its operation and register map in `rtl/README.md` |
+| `rtl/` | `pll_ctrl` in SystemVerilog, with its operation in `rtl/README.md` (register map in the datasheet) |
 | `tb/` | the logic bench, the Icarus reset test and their script |
 | `model/` | the event-driven loop model, the bound-table generator and the model's tests |
 | `tests/` | measurement tests; `cases/` holds inputs written here, `faults/` the planted-bug patches |

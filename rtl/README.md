@@ -66,34 +66,7 @@ So the reset is 16 passes and `SPREAD` 410, which is 0.626 % of the reading. Aga
 
 ## Registers
 
-The register port is written on a clk_ref edge with reg_we high and read without a clock. Writes of values outside the listed range are ignored, and a WINDOW write with either field out of range, or with bits 15:7 set, changes neither field.
-
-| Address | Name | Access | Bits | Reset |
-|---|---|---|---|---|
-| 0x00 | N | R/W | [4:0] ratio, 8 to 16, even | 16 |
-| 0x01 | L | R/W | [5:0] detector lag, 1 to 32 edges | 16 |
-| 0x02 | THRESHOLD | R/W | [15:0] reading of one pass that starts a background search, compared with the reading over 2^PASSES | 3000 |
-| 0x03 | SPREAD | R/W | [15:0] least lead of the current code's reading over a neighbour's before the search moves, in 1/65536 of the current code's reading | 410 (0.626 %) |
-| 0x04 | STEP | R/W | [7:0] first icp16 step, [15:8] first gain step, each 0 to 64 codes and not both 0 | `pll_bounds.svh` |
-| 0x05 | WINDOW | R/W | [3:0] log2 of the window, 4 to 12; [6:4] PASSES, log2 of the passes over the span, 0 to 6 | 12 (4096 edges), 4 (16 passes) |
-| 0x06 | COMMAND | W | bit 0 restart start-up, bit 1 run a background search, bit 2 clear loss_of_lock, recal_request and range_fail | |
-| 0x07 | STATUS | R | bit 0 lock, 1 loss_of_lock, 2 loss_of_ref, 3 cal_fail, 4 recal_request, 5 trim_fail, 6 partial, 7 search_active, 8 startup_done, 9 range_fail | 0x040 |
-| 0x08 | SEQUENCER | R | [5:0] sequencer state, [7:6] mode (0 start-up, 1 locked, 2 search) | 0 |
-| 0x09 | READING | R | [15:0] last reading, low bits | 0 |
-| 0x0A | READING_H | R | [7:0] last reading, bits 23:16, [15:8] readings taken (wraps) | 0 |
-| 0x0B | LOOP | R | [7:0] icp16, [15:8] gain | 64, 128 |
-| 0x0C | RING | R | [3:0] band, [15:8] offset | 8, 128 |
-| 0x0D | DETECTOR | R | [4:0] first delay code, [9:5] last delay code, [11:10] zeta, [13:12] speed class | |
-| 0x0E | TRIM | R | [4:0] cmp_trim, [13:8] background steps taken | 16 |
-| 0x0F | COUNT | R | [9:0] last fb count over 256 reference cycles | 0 |
-| 0x10 + 3i | STORED_RING | R | codes stored for N = 8 + 2i: [3:0] band, [15:8] offset | 8, 128 |
-| 0x11 + 3i | STORED_LOOP | R | [7:0] icp16, [15:8] gain | 64, 128 |
-| 0x12 + 3i | STORED_DETECTOR | R | [1:0] zeta, [7:3] first delay code, [12:8] last delay code, [13] partial | |
-| 0x1F | PUMP_SCALE | R/W | [9:8] index i of N = 8 + 2i, [7:0] scale of that N in 1/128. A write with scale 0 only selects i. A read returns i and its scale. | i = 0, scales from `pll_bounds.svh` |
-| 0x20 + 2k | BOUND_ICP16 | R/W | set k = 4 · zeta + speed class: [7:0] icp16 minimum, [15:8] maximum | `pll_bounds.svh` |
-| 0x21 + 2k | BOUND_GAIN | R/W | [7:0] gain minimum, [15:8] maximum | `pll_bounds.svh` |
-
-A bound set whose minimum exceeds its maximum is empty, and the search skips that damping code. A PUMP_SCALE write with any of bits 15:10 set is ignored.
+The register map, with each field's range and reset value, is in the datasheet's Registers section (`doc/datasheet.rst`). The reset values of the bounds, the pump scale and the search steps come from `pll_bounds.svh`.
 
 ## Tests
 
