@@ -65,7 +65,7 @@ X5 vdd vdd vss ref5 fb5 slip_ref5 slip_fb5 ud_case
 
 * Give every node a weak DC path, or the operating point fails with five
 * PFD copies and their dynamic nodes
-.option method=trap rshunt=1e12
+.option method=trap rshunt=1e9
 .tran 0.5p 14.5n 0 1p
 
 .control

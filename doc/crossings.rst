@@ -116,9 +116,9 @@ ss-cold: slow, 0.665 V, -40 C
      -
    * - comparator
      - Ring move of one search step at the worst trimmed offset
-     - none
+     - 0.026 %
      - at most 0.05 %
-     - failed to run, see below
+     - met, see below
    * - filter
      - Pole-to-zero ratio over the four damping codes
      - 11.998 to 12.011
@@ -145,10 +145,10 @@ ss-cold: slow, 0.665 V, -40 C
      - none
      -
    * - unlock_detector
-     - Slips in lock and on missing edges
+     - Slips in lock within 100 ps, slip on each missing edge
+     - none, one each
      - none
-     - none
-     - failed to run, see below
+     - see below
    * - div2_tspc
      - Division ratio at 4 GHz in, output edges
      - 2.000, 6.2 ps
@@ -186,15 +186,24 @@ change. The ring runs at the other three crossings were not repeated with
 this bench, and those at ss-rc08 and ff-hot also hold runs that started from
 the transient operating point.
 
-The comparator bench stopped at seed 2 while it measured the residual
-offset at the searched trim code. At 0.59 mV from the trip point the latch
-had resolved 1 ns after the clock, but vc_high had not yet followed it, and
-the bench refuses such a decision rather than misread it. The bench gives no
-figure at this crossing.
+In the first run at this crossing the comparator bench stopped at seed 2
+while it measured the residual offset at the searched trim code. At 0.59 mV
+from the trip point the latch had resolved 1 ns after the clock, but vc_high
+had not yet followed it, and the bench refuses such a decision rather than
+misread it. The set-reset latch holds vc_high from the end of the clock's
+high phase until the logic's next reference edge, so the bench now runs a
+decision that has not reached the output at 1 ns again to 2.2 ns, just before
+the clock falls, and judges it there. In run me-cmp-sscold seven decisions
+took the longer run, and the bench gives 0.026 % with offsets of 16.4 mV
+sigma and a largest residual of 3.5 mV.
 
-The unlock detector deck found no operating point: gmin stepping, source
-stepping and the transient operating point all failed, so it gives no figure
-at this crossing.
+The unlock detector deck found no operating point in the first run: gmin
+stepping, source stepping and the transient operating point all failed. With
+the circuits as committed it failed in the same way at tt (run folder
+me-ud-tt-old). The deck's node shunts are now 1 GOhm in place of 1 TOhm, about
+0.7 nA a node, which the flops' 250 MHz nodes do not notice. The deck then runs
+at every corner and crossing with no slip in lock and one slip on each missing
+edge (me-ud-tt-new, me-ud-ss, me-ud-ff, and me-xings for the four crossings).
 
 ff-hot: fast, 0.665 V, 125 C
 ----------------------------

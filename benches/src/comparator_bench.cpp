@@ -32,6 +32,11 @@ constexpr int residual_bisections = 6;
 // by latched_decision rather than misread.
 constexpr double decision_stop = 1.3e-9;
 
+// A decision that has not reached the output by then runs again to just
+// before the clock falls at 2.3 ns. The set-reset latch holds vc_high from
+// there to the logic's next reference edge, so that is the time that counts.
+constexpr double late_decision_stop = 2.2e-9;
+
 // One comparator decision from reset, clocked by a kit inverter, with vctrl
 // on the filter capacitance and vref from the bias divider, and the trim
 // code through the logic's source resistance.
@@ -82,8 +87,18 @@ public:
     }
 
     bool decide(int code, double input) {
+        try {
+            return decide_by(code, input, decision_stop);
+        } catch (const std::runtime_error& early) {
+            progress("decision at trim " + std::to_string(code) + ", " + std::to_string(input * 1e3) +
+                     " mV not settled at 1 ns (" + early.what() + "), run to the clock's fall");
+            return decide_by(code, input, late_decision_stop);
+        }
+    }
+
+    bool decide_by(int code, double input, double stop) {
         Transient run;
-        run.stop = decision_stop;
+        run.stop = stop;
         run.max_step = 3e-12;
         const auto traces = run_transient(setting_, "run" + std::to_string(runs_++),
                                           decision_circuit(code, input, guess_), run,
