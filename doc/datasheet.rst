@@ -1178,10 +1178,12 @@ that ran is met there. At ss and -40 C the ring bench first printed a band
 overlap of -10.5 %, because two of its oscillator runs started from ngspice's
 transient operating point. The bench now refuses such a run and runs it again
 from a DC operating point, and the overlap there is 32.0 % (run
-ringop-ss-cold). At that crossing the comparator bench fails on a
-decision that is still settling 1 ns after the clock, and the unlock
-detector deck finds no operating point. The charge pump deck still stalls at
-ss with R and C at 0.8. The loop, model, mismatch and V-to-I benches were not
+ringop-ss-cold). At that crossing the comparator bench first failed on a decision that
+was still settling 1 ns after the clock, and now judges such a decision just
+before the clock falls (0.026 %, run me-cmp-sscold). The unlock detector deck
+first found no operating point, and runs at every crossing with 1 GOhm node
+shunts (run folder me-xings). The charge pump deck still stalls at ss with R
+and C at 0.8 (``doc/failures/charge_pump-deck-rc08-stall.md``). The loop, model, mismatch and V-to-I benches were not
 run at the crossings.
 
 .. _Corner crossing results: crossings.rst
