@@ -27,7 +27,7 @@ TEST_TARGETS := test-measure
 
 all: build-all
 
--include rtl/rules.mk tb/rules.mk model/rules.mk doc/rules.mk $(wildcard benches/rules*.mk)
+-include rtl/rules.mk tb/rules.mk model/rules.mk doc/rules.mk flow/rules.mk $(wildcard benches/rules*.mk)
 
 build-all: $(ALL_TARGETS)
 

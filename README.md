@@ -94,7 +94,8 @@ after the sign-off.
 
 You need the machine's EDA set: ngspice 45 with OSDI, the ASAP7 kit under
 `$PDK_ROOT`, Verilator 5, Icarus Verilog, g++ and make, and GoogleTest
-(Debian's `libgtest-dev`) for the unit tests. The plots need gnuplot with
+(Debian's `libgtest-dev`) for the unit tests. The logic's flow needs Yosys,
+OpenROAD and OpenROAD-flow-scripts (platform asap7) under `$FLOW_HOME`. The plots need gnuplot with
 its PNG terminal (Debian's `gnuplot-nox`), which CI does not use. You also need
 `signoff`, the project's sign-off command, which is installed on the machine
 and which the project does not ship. Only a run whose last line reads SIGNOFF
@@ -103,8 +104,9 @@ in `signoff/pending`.
 
 ```
 make          # builds the bench command, the model, the Verilated pll_ctrl and the tests
-make test     # runs the measurement, model, comparator, mismatch, V-to-I and logic tests
+make test     # runs the measurement, model, comparator, mismatch, V-to-I, logic and flow tests
 make lock     # runs the closed loop on transistors at the typical corner
+make flow     # runs pll_ctrl through the stock OpenROAD flow in build/flow
 ```
 
 The C++ unit tests run on GoogleTest: each test binary prints a line as each
@@ -238,6 +240,7 @@ densities and the ring's impulse sensitivity function, never a measurement.
 | `benches/` | plain ngspice decks for the block, loop and oscillator runs, `characterise/` for the model's decks, `dev/run_deck.sh` to run a block deck, and `src/` for the bench command `pllbench` and its measurements (C++) |
 | `rtl/` | `pll_ctrl` in SystemVerilog, with its operation and register map in `rtl/README.md` |
 | `tb/` | the logic bench, the Icarus reset test and their script |
+| `flow/` | the stock OpenROAD flow's configuration and SDC for `pll_ctrl`, the script `run.sh` that runs it and times the routed design, and the reader of its figures |
 | `model/` | the event-driven loop model, the bound-table generator and the model's tests |
 | `tests/` | measurement tests; `cases/` holds inputs written here, `faults/` the planted-bug patches |
 | `signoff/` | `pll.toml`, the copied `pll.limits.toml`, and `pending` |
