@@ -51,8 +51,9 @@ done
 python3 flow/flow_figures.py --route-log "$logs/5_2_route.log" \
     --timing "slow=$work/timing_slow.log" --timing "fast=$work/timing_fast.log" || fail "figures missing"
 
-# Add the CPU time of every step
-times | awk 'NR == 2 {
+# Add the CPU time of every step; times must run in this shell, not in a pipe
+times >"$work/times.txt" || fail "cannot read the CPU time"
+awk 'NR == 2 {
     for (i = 1; i <= 2; i++) {
         if (!match($i, /^[0-9]+m[0-9.]+s$/)) exit 1
         split($i, part, "m")
@@ -63,4 +64,4 @@ times | awk 'NR == 2 {
 END {
     if (!read) exit 1
     printf "cpu_s = %.1f\n", total
-}' || fail "cannot read the CPU time"
+}' "$work/times.txt" || fail "cannot read the CPU time"

@@ -95,8 +95,9 @@ after the sign-off.
 You need the machine's EDA set: ngspice 45 with OSDI, the ASAP7 kit under
 `$PDK_ROOT`, Verilator 5, Icarus Verilog, g++ and make, and GoogleTest
 (Debian's `libgtest-dev`) for the unit tests. The logic's flow needs Yosys,
-OpenROAD and OpenROAD-flow-scripts (platform asap7) under `$FLOW_HOME`. The plots need gnuplot with
-its PNG terminal (Debian's `gnuplot-nox`), which CI does not use. You also need
+OpenROAD and OpenROAD-flow-scripts (platform asap7) under `$FLOW_HOME`. The
+plots need gnuplot with its PNG terminal (Debian's `gnuplot-nox`), which CI
+does not use. You also need
 `signoff`, the project's sign-off command, which is installed on the machine
 and which the project does not ship. Only a run whose last line reads SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
