@@ -12,6 +12,9 @@ set ::clock_tree_built 1
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
+# Read the parasitics again, because OpenSTA times a load set after them wrongly until then
+read_spef $::env(FLOW_RESULTS)/6_final.spef
+
 # Derate cells and nets by 5 %
 set_timing_derate -early 0.95 -cell_delay
 set_timing_derate -early 0.95 -net_delay
