@@ -40,8 +40,7 @@ set_false_path -hold -from [get_ports rst_n]
 # The crossings go through pll_sync pairs, and the handshake data (next_sel, next_codes, fb_count)
 # is held from its toggle until at least two destination edges after the first stage. Bound each
 # crossing to one fb period, so that the data settle before the toggle is seen, and leave out hold.
-# Note that slip_fb also reaches clk_ref registers (lock monitor, lock wait, marks) with no
-# synchroniser. The bound limits its delay but does not make that crossing safe.
+# slip_fb reaches the reference domain through a pll_sync pair of its own.
 set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fb_clk] 1250
 set_max_delay -ignore_clock_latency -from [get_clocks fb_clk] -to [get_clocks clk_ref] 1250
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fb_clk]

@@ -21,7 +21,7 @@ mkdir -p "$work" || fail "cannot make $work"
 work=$(cd "$work" && pwd)
 rm -rf "$work/orfs"
 flow_make() {
-    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work/orfs" NUM_CORES=2 "$@"
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work/orfs" NUM_CORES="${FLOW_CORES:-$(nproc)}" "$@"
 }
 results="$work/orfs/results/asap7/pll_ctrl/base"
 logs="$work/orfs/logs/asap7/pll_ctrl/base"

@@ -435,6 +435,11 @@ module pll_ctrl (
     pll_sync loss_synchroniser (.clk(clk_ref), .rst_n(rst_n), .d(loss_fb), .q(loss_sync));
     pll_sync acknowledge_synchroniser (.clk(clk_ref), .rst_n(rst_n), .d(loader_ack), .q(loader_ack_sync));
 
+    // The unlock detector's fb-side flop launches slip_fb on fb edges, which
+    // sit on the reference edges in lock, so it passes two stages too
+    logic slip_fb_sync;
+    pll_sync slip_synchroniser (.clk(clk_ref), .rst_n(rst_n), .d(slip_fb), .q(slip_fb_sync));
+
     pll_detector detector (
         .clk(clk_ref), .rst_n(rst_n), .state(state), .lag(reg_lag), .flush(flush),
         .magnitude(magnitude), .valid(magnitude_valid), .decoded(decoded)
@@ -594,14 +599,14 @@ module pll_ctrl (
                                         || seq == S_SCAN_SAMPLE || seq == S_READ_SET || seq == S_READ_WINDOW)) begin
                 monitor_all_high <= monitor_all_high & vc_high;
                 monitor_all_low  <= monitor_all_low & ~vc_high;
-                monitor_slip     <= monitor_slip | slip_ref | slip_fb;
+                monitor_slip     <= monitor_slip | slip_ref | slip_fb_sync;
                 monitor_timer    <= monitor_timer + 20'd1;
                 if (monitor_timer + 20'd1 >= window_length) begin
                     monitor_timer     <= '0;
                     monitor_all_high  <= 1'b1;
                     monitor_all_low   <= 1'b1;
                     monitor_slip      <= 1'b0;
-                    monitor_slip_last <= monitor_slip | slip_ref | slip_fb;
+                    monitor_slip_last <= monitor_slip | slip_ref | slip_fb_sync;
 
                     // Move the offset toward vref, the same step at every N
                     if ((monitor_all_high & vc_high) && offset_r != 8'd255) begin
@@ -627,7 +632,7 @@ module pll_ctrl (
                     end
 
                     // Two windows in a row with a slip is a loss of lock
-                    if (monitor_slip_last && (monitor_slip | slip_ref | slip_fb)) begin
+                    if (monitor_slip_last && (monitor_slip | slip_ref | slip_fb_sync)) begin
                         loss_of_lock_r    <= 1'b1;
                         lock_r            <= 1'b0;
                         monitor_slip_last <= 1'b0;
@@ -994,7 +999,7 @@ module pll_ctrl (
 
                 // Lock is LOCK_CYCLES in a row with no slip
                 S_LOCK_WAIT:
-                    if (!(slip_ref || slip_fb) && quiet_count >= 11'(LOCK_CYCLES - 1)) begin
+                    if (!(slip_ref || slip_fb_sync) && quiet_count >= 11'(LOCK_CYCLES - 1)) begin
                         quiet_count <= '0;
                         if (try_lock_only) begin
                             try_ok <= 1'b1;
@@ -1014,7 +1019,7 @@ module pll_ctrl (
                         mark_next             <= mark_next + 4'd1;
                         seq                   <= S_TRY_DONE;
                     end else begin
-                        quiet_count <= (slip_ref || slip_fb) ? 11'd0 : quiet_count + 11'd1;
+                        quiet_count <= (slip_ref || slip_fb_sync) ? 11'd0 : quiet_count + 11'd1;
                     end
 
                 // Step the offset toward vref until vc_high flips
@@ -1175,7 +1180,7 @@ module pll_ctrl (
 
                 S_READ_WINDOW: begin
                     reading <= reading_next;
-                    if (mode != MODE_LOCKED && (slip_ref || slip_fb)) begin
+                    if (mode != MODE_LOCKED && (slip_ref || slip_fb_sync)) begin
                         mark_valid[mark_next] <= 1'b1;
                         mark_code[mark_next]  <= {zeta_r, icp16_r, gain_r};
                         mark_next             <= mark_next + 4'd1;
