@@ -31,6 +31,9 @@ Rc1 c avg_c1 {20k*res_scale}
 Cc1 avg_c1 vss {25f*cap_scale}
 Rc2 avg_c1 avg_c {20k*res_scale}
 Cc2 avg_c vss {25f*cap_scale}
+* Pull avg_c down by 1.8 %, so the loop settles 0.45 % below 50 % at out. The tile gate behind
+* it adds about 1 ps of rise-fall skew, 0.4 % at 4 GHz, and this keeps the tile centred.
+Rtrim avg_c vss {2.2meg*res_scale}
 
 * Sense amplifier
 * Each side is 32 separate devices, because one device carries the whole 15 mV threshold spread

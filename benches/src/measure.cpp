@@ -441,3 +441,83 @@ PeriodSpread period_spread(const Trace& trace, double level, double hysteresis, 
 }
 
 }  // namespace pll
+
+namespace pll {
+
+DutyCycle duty_cycle(const Trace& trace, double level, double hysteresis, double start, double stop,
+                     std::size_t least) {
+    if (!(stop > start)) throw std::runtime_error("empty duty window");
+    if (trace.time.empty() || start < trace.time.front() || stop > trace.time.back())
+        throw std::runtime_error("duty window reaches outside trace '" + trace.name + "'");
+    if (least == 0) throw std::runtime_error("a period count of zero");
+
+    // Take the edges inside the window
+    auto inside = [&](std::vector<double> edges) {
+        edges.erase(edges.begin(), std::lower_bound(edges.begin(), edges.end(), start));
+        edges.erase(std::upper_bound(edges.begin(), edges.end(), stop), edges.end());
+        return edges;
+    };
+    const auto rising = inside(crossings(trace, level, hysteresis, Edge::rising));
+    const auto falling = inside(crossings(trace, level, hysteresis, Edge::falling));
+
+    // Read a clock held on one side of the level over the whole window as 0 or 100 %
+    if (rising.empty() && falling.empty()) {
+        const auto first = std::lower_bound(trace.time.begin(), trace.time.end(), start) - trace.time.begin();
+        const auto last = std::upper_bound(trace.time.begin(), trace.time.end(), stop) - trace.time.begin();
+        bool high = false, low = false;
+        for (auto i = first; i < last; ++i) {
+            if (!std::isfinite(trace.value[i]))
+                throw std::runtime_error("trace '" + trace.name + "' holds a value that is not finite");
+            (trace.value[i] > level ? high : low) = true;
+        }
+        if (high != low) {
+            DutyCycle held;
+            held.mean_pct = held.shortest_pct = held.longest_pct = high ? 100 : 0;
+            return held;
+        }
+    }
+    if (rising.size() < least + 1)
+        throw std::runtime_error("trace '" + trace.name + "' holds " + std::to_string(rising.size()) +
+                                 " rising edges in its duty window, too few for " + std::to_string(least) +
+                                 " periods");
+
+    // Pair each period with its falling edge
+    DutyCycle duty;
+    double high_total = 0;
+    duty.shortest_pct = 100;
+    duty.longest_pct = 0;
+    for (std::size_t k = 1; k < rising.size(); ++k) {
+        const auto first = std::upper_bound(falling.begin(), falling.end(), rising[k - 1]);
+        const auto last = std::lower_bound(falling.begin(), falling.end(), rising[k]);
+        if (last - first != 1)
+            throw std::runtime_error("trace '" + trace.name + "' has " + std::to_string(last - first) +
+                                     " falling edges in the period from " + std::to_string(rising[k - 1]) + " s");
+        const double period = rising[k] - rising[k - 1];
+        const double high = *first - rising[k - 1];
+        high_total += high;
+        duty.shortest_pct = std::min(duty.shortest_pct, 100 * high / period);
+        duty.longest_pct = std::max(duty.longest_pct, 100 * high / period);
+    }
+    duty.periods = rising.size() - 1;
+    const double span = rising.back() - rising.front();
+    duty.mean_pct = 100 * high_total / span;
+
+    // Refuse a clock that starts late or stops early
+    const double mean_period = span / static_cast<double>(duty.periods);
+    if (rising.front() - start > 2 * mean_period || stop - rising.back() > 2 * mean_period)
+        throw std::runtime_error("trace '" + trace.name + "' has no edges near an end of its duty window");
+    return duty;
+}
+
+Extremes extremes(const std::vector<double>& values) {
+    if (values.empty()) throw std::runtime_error("no values to take the extremes of");
+    Extremes found{values.front(), values.front()};
+    for (const double value : values) {
+        if (!std::isfinite(value)) throw std::runtime_error("a value that is not finite");
+        found.least = std::min(found.least, value);
+        found.greatest = std::max(found.greatest, value);
+    }
+    return found;
+}
+
+}  // namespace pll

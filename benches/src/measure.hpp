@@ -204,3 +204,35 @@ PeriodSpread period_spread(const Trace& trace, double level, double hysteresis, 
                            std::size_t least);
 
 }  // namespace pll
+
+namespace pll {
+
+// Duty cycle of a clock over a window. Each whole period from one rising
+// crossing of `level` to the next counts, and its high time runs to the one
+// falling crossing between them (see crossings for the hysteresis).
+struct DutyCycle {
+    double mean_pct = 0;      // total high time over total time of the periods
+    double shortest_pct = 0;  // least of one period
+    double longest_pct = 0;   // greatest of one period
+    std::size_t periods = 0;
+};
+
+// A clock held on one side of the level over the whole window reads 0 or
+// 100 % with no periods, because a stuck tile clock is a result, not a fault
+// of the run. Otherwise throws on an empty window, a window outside the
+// trace, fewer than `least` periods, a period without exactly one falling
+// crossing, or a clock whose first or last rising edge lies more than two
+// mean periods from an end of the window, which is how a clock that stops or
+// starts late shows.
+DutyCycle duty_cycle(const Trace& trace, double level, double hysteresis, double start, double stop,
+                     std::size_t least);
+
+// Least and greatest of a list. Throws on an empty list or a value that is
+// not finite.
+struct Extremes {
+    double least = 0;
+    double greatest = 0;
+};
+Extremes extremes(const std::vector<double>& values);
+
+}  // namespace pll
