@@ -24,8 +24,8 @@ constexpr unsigned first_seed = 1;
 constexpr unsigned last_seed = 20;
 
 // The nominal run starts the loop from vc at 0.4 V of 0.7 and shows it
-// settle; each seed then starts from the nominal run's last state, so that
-// only the shift that its mismatch asks for is left to settle.
+// settle; each seed then starts its loop from the nominal run's last state,
+// so that only the shift that its mismatch asks for is left to settle.
 constexpr double start_control_share = 0.4 / 0.7;
 constexpr double nominal_stop = 48e-9;
 constexpr double seed_stop = 20e-9;
@@ -101,6 +101,11 @@ RunResult run_path_pair(const Setting& setting, const std::string& name, const R
     Transient run;
     run.stop = stop;
     run.max_step = rate.max_step;
+
+    // Start from a power-up with the loop's nodes set. With some seeds the
+    // tile gates' keepers left ngspice without a DC operating point by any
+    // stepping, and the transient operating point stalled too.
+    run.use_initial_conditions = true;
     run.before = "set num_threads=1\nsave";
     for (const auto& vector : vectors) run.before += " " + vector;
     run.after = "rusage all";
