@@ -646,16 +646,16 @@ are over 20 seeds, both rates and both inputs.
    * - ff
      - 49.89, 49.90
      - 49.61, 49.62
-     - 49.34
+     - 49.04
      - 50.67
-     - 0.06
+     - 0.07
      - not finished
      - duty-ff
 
 The loop is slowest at ss and 2 GHz. There, in several seeds the duty still
 moved by 0.35 to 0.55 % between the last two spans (seed 9 at 2 GHz read
 48.90 then 49.45 % from 45 % in), so the ss extremes carry that much
-uncertainty. The ff run was stopped after 8 of its 20 seeds, and
+uncertainty. The ff run was stopped after 12 of its 20 seeds, and
 its columns are over those seeds. The corner crossings, the doubled wire
 loads and a complete run of the planted fault have not been run. The fault
 (reversed averaging networks) read 0 % from the 45 % input and 100 % from

@@ -69,7 +69,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | sample_delay_range, sample_delay_step (project): range and least step (ps) | at least 83 and 2.7 | 139.9, 4.23 | 206.7, 6.47 | 94.6, 2.80 | sample delay deck | schematic |
 | range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | 1.557, 5.158, 37.5 | 0.940, 4.203, 40.1 | ring bench | schematic |
 | period_jitter_ripple (stretch): period peak to peak with 10 mV at 20 MHz on vdd, worse of 4 and 2 GHz, loop open (ps) | at most 15 | 3.00 | 3.24 | 4.85 | ripple bench | schematic, open loop |
-| duty_low, duty_high: least and greatest tile duty over 20 seeds, 4 and 2 GHz, 45 % and 55 % in (%) | 48 to 52 | 48.96, 50.93 | 48.76, 51.15 | 49.34, 50.67 (8 seeds) | duty bench | schematic |
+| duty_low, duty_high: least and greatest tile duty over 20 seeds, 4 and 2 GHz, 45 % and 55 % in (%) | 48 to 52 | 48.96, 50.93 | 48.76, 51.15 | 49.04, 50.67 (12 seeds) | duty bench | schematic |
 | gate_pulse, flow rows | | not built | | | | |
 
 Where the runs came from:
@@ -78,7 +78,7 @@ Where the runs came from:
 - Loop bench: `PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C` on the committed circuits and bound table (runs lp-tt, lp-ss and lp-ff, with the wire_scale 2 twins). The model agreement is the bench's own `step_error_pct`, and the spur its `spur_dbc` (vctrl ripple 10.8, 5.3 and 30.3 uV).
 - Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C` on the committed circuits and bound table (runs mm4-tt, mm4-ss and mm4-ff; with doubled wire loads 12.85, 19.80 and 17.41 ps).
 - V-to-I bench: `signoff sim signoff/pll.toml vi --corner C` (runs vi-tt, vi-ss and vi-ff). One seed's sweeps fail at tt and at ff, so the bench fails there as a whole.
-- Duty bench: `signoff sim signoff/pll.toml duty --corner C --at wire_scale=1.0` (runs duty-tt and duty-ss, and duty-ff, which was stopped after 8 of its 20 seeds). The crossings and the doubled wire loads of this bench have not been run.
+- Duty bench: `signoff sim signoff/pll.toml duty --corner C --at wire_scale=1.0` (runs duty-tt and duty-ss, and duty-ff, which was stopped after 12 of its 20 seeds). The crossings and the doubled wire loads of this bench have not been run.
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs mk-tt, mk-ss, mk-ff and mk-ss-rc08, the last at ss with R and C at 0.8, and mk-ss-reltol3 for the guard band), from which `pll_bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 0.93 to 1.00 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
 - Ripple bench: `signoff sim signoff/pll.toml ripple --corner C` on the committed circuits and bound table (runs rp-tt, rp-ss and rp-ff, each also at wire_scale 2, where the worst figure moved by under 0.02 ps). The loop is open in this bench, and the datasheet gives the reason.
 - PFD: the pfd deck's runs pfd2-tt, pfd2-ss and pfd2-ff named in the datasheet's block table. Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`. These blocks did not change.
