@@ -37,7 +37,7 @@ $(BUILD)/pllbench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_LIBS)
 	$(CXX) $(CXXFLAGS) -Ibenches/src $(MODEL_INCLUDES) -o $@ $(BENCH_SOURCES) $(MODEL_LIBS) $(MODEL_LDFLAGS)
 
 MEASURE_TESTS := tests/test_measure.cpp tests/test_variation.cpp tests/test_bound_codes.cpp tests/test_period.cpp \
-                 tests/test_ngspice_log.cpp
+                 tests/test_ngspice_log.cpp tests/test_pulse.cpp
 
 $(BUILD)/test_measure: $(MEASURE_TESTS) $(MEASURE_SOURCES) $(BENCH_HEADERS)
 	@mkdir -p $(BUILD)

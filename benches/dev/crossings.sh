@@ -42,12 +42,13 @@ deck_file[filter]=loop_filter; deck_file[sample_delay]=sample_delay; deck_file[p
 # Block decks of the blocks that only the loop, mismatch and model benches
 # hold, with the settings each deck needs. The counter steps sel from 3 to 4,
 # so that its ratio steps from 7 to 8 at the top ring frequency.
-blocks=(charge_pump unlock_detector div2_tspc div_counter phase_sampler)
+blocks=(charge_pump unlock_detector div2_tspc div_counter phase_sampler tile_gate)
 declare -A block_settings
 block_settings[charge_pump]=""
 block_settings[unlock_detector]=""
 block_settings[div2_tspc]="fin_ghz=4"
 block_settings[div_counter]="sel=3 fin_ghz=4"
+block_settings[tile_gate]=""
 
 # The phase sampler deck's default clock sits on a p0 edge, so it runs at the
 # middle of each of the six phase states (clock delay in ps)

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -438,6 +439,59 @@ PeriodSpread period_spread(const Trace& trace, double level, double hysteresis, 
     if (edges.front() - start > 2 * spread.mean || stop - edges.back() > 2 * spread.mean)
         throw std::runtime_error("trace '" + trace.name + "' has no edges near an end of its window");
     return spread;
+}
+
+PulseWidths pulse_widths(const Trace& trace, double level, double start, double stop) {
+    if (!(stop > start)) throw std::runtime_error("empty pulse window");
+    if (trace.time.size() != trace.value.size() || trace.time.size() < 2)
+        throw std::runtime_error("trace '" + trace.name + "' has too few points");
+    if (start < trace.time.front() || stop > trace.time.back())
+        throw std::runtime_error("pulse window reaches outside trace '" + trace.name + "'");
+    for (const double value : trace.value)
+        if (!std::isfinite(value)) throw std::runtime_error("trace '" + trace.name + "' holds a value that is not finite");
+
+    // Collect every crossing inside the window, each with its direction
+    std::vector<double> times;
+    std::vector<bool> rising;
+    for (std::size_t i = 1; i < trace.time.size(); ++i) {
+        const double before = trace.value[i - 1] - level;
+        const double after = trace.value[i] - level;
+        const bool up = before < 0 && after >= 0;
+        const bool down = before >= 0 && after < 0;
+        if (!up && !down) continue;
+        const double time = trace.time[i - 1] + before / (before - after) * (trace.time[i] - trace.time[i - 1]);
+        if (time < start || time > stop) continue;
+        times.push_back(time);
+        rising.push_back(up);
+    }
+
+    // Open at the first rise
+    std::size_t first = 0;
+    while (first < times.size() && !rising[first]) ++first;
+    if (first == times.size()) throw std::runtime_error("trace '" + trace.name + "' never rises in its pulse window");
+
+    // Take each time between neighbouring crossings
+    PulseWidths widths;
+    widths.opening = times[first];
+    widths.shortest_high = widths.shortest_low = std::numeric_limits<double>::infinity();
+    for (std::size_t k = first + 1; k < times.size(); ++k) {
+        const double width = times[k] - times[k - 1];
+        if (rising[k - 1]) {
+            ++widths.highs;
+            if (width < widths.shortest_high) widths.shortest_high = width;
+        } else {
+            ++widths.lows;
+            if (width < widths.shortest_low) widths.shortest_low = width;
+        }
+        if (k == first + 1 || width < widths.shortest) {
+            widths.shortest = width;
+            widths.shortest_is_high = rising[k - 1];
+            widths.shortest_at = times[k - 1];
+        }
+    }
+    if (widths.highs == 0 || widths.lows == 0)
+        throw std::runtime_error("trace '" + trace.name + "' holds no whole high and low time in its pulse window");
+    return widths;
 }
 
 }  // namespace pll

@@ -203,4 +203,25 @@ struct PeriodSpread {
 PeriodSpread period_spread(const Trace& trace, double level, double hysteresis, double start, double stop,
                            std::size_t least);
 
+// High and low times of a clock between its crossings of `level`.
+struct PulseWidths {
+    double opening = 0;         // s, first rising crossing at or after the window opens
+    double shortest_high = 0;   // s
+    double shortest_low = 0;    // s
+    double shortest = 0;        // s, the lesser of the two
+    bool shortest_is_high = false;
+    double shortest_at = 0;     // s, crossing that begins the shortest
+    std::size_t highs = 0;
+    std::size_t lows = 0;
+};
+
+// Every crossing of `level` counts, without hysteresis, so that a runt that
+// reaches the level is found. Times are taken from the first rising crossing
+// at or after `start` on, and every high or low time whose two crossings lie
+// inside [start, stop] counts. The time before the first rise and the part
+// pulse at the end do not. Throws on an empty window, a window outside the
+// trace, a value that is not finite, or a window without at least one whole
+// high and one whole low time.
+PulseWidths pulse_widths(const Trace& trace, double level, double start, double stop);
+
 }  // namespace pll
