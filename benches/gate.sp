@@ -26,7 +26,8 @@ xvi vdd 0 vctrl vref ibias_vi gain0 gain1 gain2 gain3 gain4 gain5 gain6 gain7
 + vbn vbp vi_converter
 xring vdd 0 vbn vbp p0 p1 p2 ring
 xrestore vdd 0 p0 div_clock restore_buffer
-xout vdd 0 p0 clk output_buffer
+xout vdd 0 p0 buffered output_buffer
+xduty vdd 0 buffered clk duty_corrector
 
 * PFD outputs held idle
 Rstub_up up 0 1k

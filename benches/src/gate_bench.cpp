@@ -32,12 +32,19 @@ const double phase_run_stop = 5e-9;
 const std::vector<double> falling_offsets = {-2e-12, 2e-12, 8e-12};
 const std::vector<double> rising_offsets = {-2e-12, 2e-12};
 
+// The duty corrector's integrator settles from a rail in about 40 ns at tt, and
+// has settled when it moves under 2 mV in the last 5 ns of its run
+const double corrector_run_stop = 60e-9;
+const double corrector_window = 5e-9;
+const double corrector_tolerance = 2e-3;
+
 // pll_ctrl raises fast_settle for 13 reference cycles with the codes of the new N
 const double step_time = 5.5e-9;
 const double fast_settle_length = 52e-9;
 const double run_stop = 80e-9;
 const double source_edge = 20e-12;
-const int steps_per_cycle = 50;
+// 100 steps a cycle, because at 50 every tt run stalled at 1.58 ns
+const int steps_per_cycle = 100;
 
 // The ring has settled when its mean period over the last 10 ns lies within
 // 2 % of its target and within 0.5 % of the 10 ns before
@@ -72,8 +79,20 @@ std::string stepped_word(const std::string& name, int bits, int before, int afte
     return text;
 }
 
+// Settings of one run. The corrector run has no N step and starts the duty
+// corrector from its operating point, and the later runs start its
+// integrator where the corrector run left it.
+struct RunSettings {
+    const Preset* before = nullptr;
+    const Preset* after = nullptr;
+    bool step = true;
+    double corrector_start = -1;  // V, below zero for none
+};
+
 // Codes, filter start, and every gate with its lock driver and tile load
-std::string settings_text(const Preset& before, const Preset& after, const std::vector<Gate>& gates) {
+std::string settings_text(const RunSettings& settings, const std::vector<Gate>& gates) {
+    const Preset& before = *settings.before;
+    const Preset& after = *settings.after;
     std::ostringstream out;
     out.precision(12);
     out << "* Written by pllbench gate\n"
@@ -85,15 +104,23 @@ std::string settings_text(const Preset& before, const Preset& after, const std::
 
     // Raise fast_settle with the new codes
     const double settle_end = step_time + fast_settle_length;
-    out << "Vdrive_fast_settle0 fast_settle0_source 0 PWL(0 {vdd} " << step_time << " {vdd} "
-        << step_time + source_edge << " 0 " << settle_end << " 0 " << settle_end + source_edge << " {vdd})\n"
-        << "Nbench_fast_settle0_n fast_settle0 fast_settle0_source 0 0 nmos_lvt l=20n nfin=2\n"
+    out << "Vdrive_fast_settle0 fast_settle0_source 0 ";
+    if (settings.step)
+        out << "PWL(0 {vdd} " << step_time << " {vdd} " << step_time + source_edge << " 0 " << settle_end << " 0 "
+            << settle_end + source_edge << " {vdd})\n";
+    else
+        out << "{vdd}\n";
+    out << "Nbench_fast_settle0_n fast_settle0 fast_settle0_source 0 0 nmos_lvt l=20n nfin=2\n"
         << "Nbench_fast_settle0_p fast_settle0 fast_settle0_source vddb vddb pmos_lvt l=20n nfin=3\n"
         << "Cbench_fast_settle0 fast_settle0 0 {0.15f*wire_scale}\n";
 
     // Hold vctrl and the filter's nodes at the lock value through the operating point
     out << ".ic v(vctrl)=" << before.control << " v(xfilter.node_a)=" << before.control
         << " v(xfilter.node_b)=" << before.control << " v(xfilter.node_c)=" << before.control << "\n";
+
+    // Start the corrector's integrator settled. From its operating point on a
+    // held clock it starts at a rail and holds clk high for tens of ns.
+    if (settings.corrector_start >= 0) out << ".ic v(xduty.vc)=" << settings.corrector_start << "\n";
 
     // Drive each lock through an inverter from a source of its own
     for (const Gate& gate : gates) {
@@ -115,7 +142,7 @@ std::string settings_text(const Preset& before, const Preset& after, const std::
 }
 
 std::vector<std::string> saved_vectors(const std::vector<Gate>& gates) {
-    std::vector<std::string> vectors = {"v(clk)", "v(vctrl)"};
+    std::vector<std::string> vectors = {"v(clk)", "v(vctrl)", "v(xduty.vc)"};
     for (const Gate& gate : gates) {
         vectors.push_back("v(en_" + gate.name + ")");
         vectors.push_back("v(tile_" + gate.name + ")");
@@ -123,9 +150,8 @@ std::vector<std::string> saved_vectors(const std::vector<Gate>& gates) {
     return vectors;
 }
 
-std::vector<Trace> run_gates(const Setting& setting, const std::string& name, const Preset& before,
-                             const Preset& after, const std::vector<Gate>& gates, double stop, double max_step,
-                             std::string* folder) {
+std::vector<Trace> run_gates(const Setting& setting, const std::string& name, const RunSettings& settings,
+                             const std::vector<Gate>& gates, double stop, double max_step, std::string* folder) {
     Transient run;
     run.stop = stop;
     run.max_step = max_step;
@@ -136,7 +162,7 @@ std::vector<Trace> run_gates(const Setting& setting, const std::string& name, co
     run.before = saves;
     run.after = "rusage all";
     return run_transient(setting, name, deck_circuit("benches/gate.sp"), run, vectors,
-                         {{"settings.inc", settings_text(before, after, gates)}}, folder);
+                         {{"settings.inc", settings_text(settings, gates)}}, folder);
 }
 
 double first_after(const std::vector<double>& edges, double time, const std::string& what) {
@@ -198,13 +224,32 @@ int gate_bench(const Setting& setting) {
     for (std::size_t k = 0; k < falling_offsets.size(); ++k) gates.push_back({"fall" + std::to_string(k), 0});
     for (std::size_t k = 0; k < rising_offsets.size(); ++k) gates.push_back({"rise" + std::to_string(k), 0});
 
+    // Let the duty corrector settle with every gate held closed
+    const double vdd = setting.vdd;
+    double max_step = 1 / (after_target * steps_per_cycle);
+    progress("corrector run: " + std::to_string(gates.size()) + " closed gates to " +
+             std::to_string(corrector_run_stop * 1e9) + " ns");
+    const auto settling =
+        run_gates(setting, "gate_corrector", RunSettings{&before, &before, false}, gates, corrector_run_stop, max_step,
+                  nullptr);
+    const Trace& integrator = find_trace(settling, "v(xduty.vc)");
+    const double corrector_start = integrator.value.back();
+    const double corrector_move =
+        corrector_start - integrator.value[std::lower_bound(integrator.time.begin(), integrator.time.end(),
+                                                            corrector_run_stop - corrector_window) -
+                                           integrator.time.begin()];
+    progress("corrector run: vc " + std::to_string(corrector_start) + " V, moved " +
+             std::to_string(corrector_move * 1e3) + " mV in the last 5 ns");
+    figure("corrector_vc_v", corrector_start);
+    if (std::fabs(corrector_move) > corrector_tolerance)
+        throw std::runtime_error("the duty corrector has not settled by the end of its run");
+
     // Find clk's edges and the lock driver's delay in a short run
     progress("phase run: " + std::to_string(gates.size()) + " gates to " + std::to_string(phase_run_stop * 1e9) +
              " ns");
-    const double vdd = setting.vdd;
     std::string phase_folder;
-    double max_step = 1 / (after_target * steps_per_cycle);
-    const auto first = run_gates(setting, "gate_phase", before, before, gates, phase_run_stop, max_step, &phase_folder);
+    const RunSettings lock_only{&before, &before, true, corrector_start};
+    const auto first = run_gates(setting, "gate_phase", lock_only, gates, phase_run_stop, max_step, &phase_folder);
 
     // Start the long run at the step that the phase run needed. Both decks
     // are the same up to the edge gates, so a stall in the one recurs in the other.
@@ -241,7 +286,8 @@ int gate_bench(const Setting& setting) {
              " ns with fast_settle for " + std::to_string(fast_settle_length * 1e9) + " ns, to " +
              std::to_string(run_stop * 1e9) + " ns");
     const double started = cpu_seconds();
-    const auto traces = run_gates(setting, "gate_step", before, after, gates, run_stop, max_step, nullptr);
+    const RunSettings with_step{&before, &after, true, corrector_start};
+    const auto traces = run_gates(setting, "gate_step", with_step, gates, run_stop, max_step, nullptr);
     progress("gate run took " + std::to_string(cpu_seconds() - started) + " CPU s");
 
     // Check both frequencies
@@ -259,9 +305,10 @@ int gate_bench(const Setting& setting) {
     // Measure every tile
     const auto clock_rising = crossings(clock, vdd / 2, 0.1 * vdd, Edge::rising);
     std::ofstream table(setting.dir + "/gates.csv");
-    table << "gate,lock_ns,lock_phase_pct,held_peak_pct,opening_ns,cycles_to_open,shortest_high_ps,shortest_low_ps,"
-             "shortest_at_ns\n";
-    double least = 1e9, least_high = 1e9, least_low = 1e9, held_peak = 0, worst_phase = 0, slowest_opening = 0;
+    table << "gate,lock_ns,lock_phase_pct,held_peak_pct,opening_ns,cycles_to_open,first_high_ps,shortest_high_ps,"
+             "shortest_low_ps,shortest_at_ns\n";
+    double least = 1e9, least_high = 1e9, least_low = 1e9, least_first = 1e9, held_peak = 0, worst_phase = 0;
+    double slowest_opening = 0;
     bool early = false;
     for (const Gate& gate : gates) {
         const Trace& tile = find_trace(traces, "v(tile_" + gate.name + ")");
@@ -280,20 +327,24 @@ int gate_bench(const Setting& setting) {
             progress(gate.name + ": the tile reached " + std::to_string(peak) + " % of vdd before lock");
         }
 
+        // Take the first high time alone, then every time to the end
         const auto widths = pulse_widths(tile, vdd / 2, lock, run_stop);
+        const double first_high =
+            pulse_widths(tile, vdd / 2, lock, widths.opening + 1.5 * before_period).shortest_high;
         const double cycles = (widths.opening - lock) / before_period;
         slowest_opening = std::max(slowest_opening, cycles);
         table << gate.name << "," << lock * 1e9 << "," << phase << "," << peak << "," << widths.opening * 1e9 << ","
-              << cycles << "," << widths.shortest_high * 1e12 << "," << widths.shortest_low * 1e12 << ","
-              << widths.shortest_at * 1e9 << "\n";
+              << cycles << "," << first_high * 1e12 << "," << widths.shortest_high * 1e12 << ","
+              << widths.shortest_low * 1e12 << "," << widths.shortest_at * 1e9 << "\n";
         progress(gate.name + ": lock at " + std::to_string(phase) + " % of the clk period after a rising edge, open " +
-                 std::to_string(cycles) + " periods later, shortest high " +
-                 std::to_string(widths.shortest_high * 1e12) + " ps, low " + std::to_string(widths.shortest_low * 1e12) +
-                 " ps");
+                 std::to_string(cycles) + " periods later, first high " + std::to_string(first_high * 1e12) +
+                 " ps, shortest high " + std::to_string(widths.shortest_high * 1e12) + " ps, low " +
+                 std::to_string(widths.shortest_low * 1e12) + " ps");
         least_high = std::min(least_high, widths.shortest_high);
         least_low = std::min(least_low, widths.shortest_low);
-        if (widths.shortest < least) {
-            least = widths.shortest;
+        least = std::min(least, widths.shortest);
+        if (first_high < least_first) {
+            least_first = first_high;
             worst_phase = phase;
         }
     }
@@ -302,6 +353,7 @@ int gate_bench(const Setting& setting) {
     figure("held_peak_pct", held_peak);
     figure("min_high_pct", least_high / new_period * 100);
     figure("min_low_pct", least_low / new_period * 100);
+    figure("first_high_min_pct", least_first / before_period * 100);
     figure("worst_phase_pct", worst_phase);
     figure("open_periods_max", slowest_opening);
     figure("min_pulse_pct", early ? 0 : least / new_period * 100);
