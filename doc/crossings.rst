@@ -64,12 +64,15 @@ with the crossing's ``--at`` settings:
   crossings run through ``benches/dev/run_deck.sh``.
 
 The charge pump, unlock detector, dividers and phase sampler appear only in
-the loop, mismatch and model benches, so their own block decks run through
+the loop, mismatch and model benches, and the tile gate's own bench takes
+about half an hour a run, so their own block decks run through
 ``benches/dev/run_deck.sh`` with the crossing's settings. The divide-by-2
 runs at a 4 GHz input, and the counter at a 4 GHz ring with sel stepping from
 3 to 4 (M from 7 to 8). The phase sampler deck's default clock falls on an
 edge of p0, so it runs at the middle of each of the six phase states
-(``tclk_ps`` of 21, 63, 104, 146, 188 and 229).
+(``tclk_ps`` of 21, 63, 104, 146, 188 and 229). The tile gate deck holds no
+resistor or capacitor that scales, so its passive crossings give the
+corners' own figures.
 
 The loop, model, mismatch and V-to-I benches were not run at the crossings.
 Each takes 12 to 43 CPU minutes a run, and the model bench's passive cases
@@ -164,11 +167,17 @@ ss-cold: slow, 0.665 V, -40 C
      - all right, 33.5 ps
      - none
      -
+   * - tile_gate
+     - Shortest first high time at four lock phases (share of the period), duty shift, output edges (4 GHz clean clock)
+     - 50.31 %, 1.09 ps, 11.0 and 12.3 ps
+     - none
+     -
 
 Run folders: ringop-ss-cold (ring), xing-comparator-ss-cold, xing-filter-ss-cold,
 xing-sample_delay-ss-cold, xing-pfd-ss-cold, xing-charge_pump-ss-cold,
 xing-unlock_detector-ss-cold, xing-div2_tspc-ss-cold,
-xing-div_counter-ss-cold and xing-phase_sampler-ss-cold-t21 to -t229.
+xing-div_counter-ss-cold, xing-phase_sampler-ss-cold-t21 to -t229 and
+xing-tile_gate-ss-cold.
 
 The ring figures come from run ringop-ss-cold, made with a ring bench that
 refuses an oscillator run that starts from ngspice's transient operating
@@ -283,6 +292,11 @@ ff-hot: fast, 0.665 V, 125 C
      - all right, 29.1 ps
      - none
      -
+   * - tile_gate
+     - Shortest first high time at four lock phases (share of the period), duty shift, output edges (4 GHz clean clock)
+     - 50.08 %, 0.68 ps, 9.4 and 10.1 ps
+     - none
+     -
 
 Run folders: the ``xing-*-ff-hot`` folders of the same benches.
 
@@ -371,6 +385,11 @@ ss-rc08: slow, R and C at 0.8
    * - phase_sampler
      - State at the middle of all six phase states, slowest clock to output
      - all right, 38.5 ps
+     - none
+     -
+   * - tile_gate
+     - Shortest first high time at four lock phases (share of the period), duty shift, output edges (4 GHz clean clock)
+     - 50.34 %, 1.20 ps, 14.3 and 14.8 ps
      - none
      -
 
@@ -465,6 +484,11 @@ ff-rc12: fast, R and C at 1.2
    * - phase_sampler
      - State at the middle of all six phase states, slowest clock to output
      - all right, 23.9 ps
+     - none
+     -
+   * - tile_gate
+     - Shortest first high time at four lock phases (share of the period), duty shift, output edges (4 GHz clean clock)
+     - 50.31 %, 0.64 ps, 6.8 and 7.7 ps
      - none
      -
 

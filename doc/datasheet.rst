@@ -1082,6 +1082,13 @@ Blocks
        inverters (n1/p2). 51 devices.
      - Right state at the middle of all six states at every corner. Clock to
        output 27 to 30 ps at tt. Kick into a ring phase 0.19 mV at tt.
+   * - ``tile_gate``
+     - Two falling-edge flops synchronise lock into the clk domain, a latch
+       open while clk is low passes it on, and a NAND with clk drives the
+       20 fF tile load through three inverters (40/60 fins last). 64 devices.
+     - Whole first high pulse at every lock phase, corner and crossing.
+       Opens 1.6 to 2.6 clk periods after lock. Duty 0.6 to 1.2 ps longer
+       than its input at 4 GHz, edges 6.8 to 14.8 ps (see `Tile gate`_).
 
 Range
 -----
@@ -1362,6 +1369,157 @@ Two hand runs check the bench itself. With the ripple set to zero, 20 ns of
 the tt deck at 4 GHz (run ripple-dev-probe0) held the period within 0.003 ps,
 which is the measurement's floor. The ss deck at 4 GHz rerun with 400 steps a
 cycle (run ripple-dev-ss-step400) gave 3.23 ps against the bench's 3.24 ps.
+
+Tile gate
+---------
+
+The tile gate (``circuits/tile_gate.sp``) holds the tile clock low until
+``pll_ctrl`` raises lock, and then passes clk from the duty corrector with
+its first high pulse whole. lock comes from the 250 MHz reference domain and
+is asynchronous to clk. Two flops clocked on the falling edge of clk carry it
+into the clk domain. A latch that is open while clk is low passes the second
+flop's output to a NAND with clk, and three inverters drive the 20 fF tile
+load. The enable can change only just after a falling edge, so it is settled
+a whole low phase before clk rises into the NAND, and the gate opens and
+closes only in a low phase. lock stays high through an N step, so the gate
+stays open while the ring moves to its new frequency.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Meaning
+   * - vdd, vss
+     - supply
+     - 0.70 V supply and ground
+   * - clk
+     - in
+     - ring clock from ``duty_corrector``, about 12 fins of gate load
+   * - en
+     - in
+     - lock from ``pll_ctrl``, asynchronous to clk, active high
+   * - out
+     - out
+     - tile clock into 20 fF, low while en is low
+
+The first flop has its data tied high and is cleared while en is low, so it
+is also the first stage of the synchroniser. The second flop is cleared only
+while en and clk are both low. Its slave is open then, so a falling en
+reaches the latch in a low phase and never cuts a high pulse short. No bench
+drives en low yet, so this closing path has not been simulated. After en
+rises, the first tile edge follows 1.5 to 2.6 clk periods later, depending on
+where in the period en rose.
+
+Block deck
+~~~~~~~~~~
+
+``make bench-tile_gate CORNER=C`` runs ``benches/tile_gate.sp``. A clean
+4 GHz clock through two bench inverters drives four gates, whose en rises a
+quarter period apart, each into 20 fF. The deck prints the tile's highest
+level before en, the shortest first high pulse of the four gates as a share
+of the period, the longest delay from en to the first tile edge, and the duty,
+duty shift, edges and supply power of one open gate. The duty shift is the
+tile's high time less clk's. The passive crossings give the corners' own
+figures, because the gate holds no resistor or capacitor that scales.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Setting
+     - First high (% of period)
+     - en to first edge (ns)
+     - Duty shift (ps)
+     - Rise, fall (ps)
+     - Power (uW)
+   * - gate-deck-tt
+     - tt
+     - 50.23
+     - 0.601
+     - 0.88
+     - 9.6, 10.5
+     - 69.8
+   * - gate-deck-ss
+     - ss
+     - 50.34
+     - 0.611
+     - 1.20
+     - 14.3, 14.8
+     - 61.3
+   * - gate-deck-ff
+     - ff
+     - 50.31
+     - 0.657
+     - 0.64
+     - 6.8, 7.7
+     - 81.5
+   * - gate-deck-tt-wires2
+     - tt, wire_scale 2
+     - 50.33
+     - 0.666
+     - 0.90
+     - 9.7, 10.6
+     - 71.5
+   * - xing-tile_gate-ss-cold
+     - ss, 0.665 V, -40 C
+     - 50.31
+     - 0.606
+     - 1.09
+     - 11.0, 12.3
+     - 59.5
+   * - xing-tile_gate-ff-hot
+     - ff, 0.665 V, 125 C
+     - 50.08
+     - 0.601
+     - 0.68
+     - 9.4, 10.1
+     - 68.3
+
+The tile stayed under 0.015 % of vdd before en in every run. In a hand check
+at tt, one gate of the deck was given a threshold shift on every device,
+drawn with sigma 15 mV (eight seeds of Python's ``random.gauss``, run
+gate-dev-mm, not a committed bench). Its duty shift ranged from -0.54 to
+1.42 ps.
+
+Gate bench
+~~~~~~~~~~
+
+The gate bench (``build/bin/pllbench gate``) gives the ``gate_pulse`` row. It
+runs the tile path on transistors: bias, V-to-I, ring, restore buffer, output
+buffer and duty corrector, with nine tile gates on the same clk, each with
+its own 20 fF. The loop is open, as in the ripple bench. The pump is off and
+vctrl starts on the transistor loop filter at its lock value for N = 12,
+which the filter then holds. The bench finds the band and offset for
+3.0 GHz (N = 12) and for 3.5 GHz (N = 14) with vctrl at vref, with the gain
+code of the bound table's weakest set for the 4 GHz band's speed class.
+
+Every code bit, fast_settle and each gate's en are driven by bench
+inverters from their own sources. The bench makes three runs:
+
+#. A 40 ns run with every gate closed starts the duty corrector's
+   integrator at 0.57 of vdd and lets it settle. It must move less than
+   2 mV in the last 5 ns, and the next two runs start it at its last value.
+#. A 5 ns phase run finds the edges of clk and the delay of the en driver.
+   In it, en rises at four phases a quarter of the 3.0 GHz period apart.
+#. The long run repeats the phase run and adds five edge gates, whose en
+   crosses vdd/2 2 ps before, 2 ps after and 8 ps after a falling clk edge,
+   and 2 ps before and after the next rising one. The falling edge is where
+   the first flop samples en, and the rising edge is where the latch
+   closes. At 5.5 ns, with every gate open, the N = 14 codes load and
+   fast_settle rises for 52 ns. The run ends at 80 ns.
+
+Between runs the ring must run within 2 % of 3.0 GHz before the step and of
+3.5 GHz over the last 10 ns. Its mean period over the last 10 ns must also
+lie within 0.5 % of the 10 ns before. The figure ``min_pulse_pct`` is the
+shortest high or low time of any tile, between vdd/2 crossings from its first
+rise to the end, as a share of the N = 14 period (285.7 ps). A tile that
+rises above 20 % of vdd before its en prints ``min_pulse_pct = 0``, so the
+row fails. ``gates.csv`` in the run folder gives each gate's en phase,
+opening, first high time and shortest times.
+
+GATE_RESULTS
 
 Loop model
 ----------

@@ -32,9 +32,10 @@ const double phase_run_stop = 5e-9;
 const std::vector<double> falling_offsets = {-2e-12, 2e-12, 8e-12};
 const std::vector<double> rising_offsets = {-2e-12, 2e-12};
 
-// The duty corrector's integrator settles from a rail in about 40 ns at tt, and
-// has settled when it moves under 2 mV in the last 5 ns of its run
-const double corrector_run_stop = 60e-9;
+// The duty corrector's integrator starts near its settled value (0.39 to
+// 0.42 V at tt), and has settled when it moves under 2 mV in the last 5 ns
+const double corrector_guess = 0.57;  // of vdd
+const double corrector_run_stop = 40e-9;
 const double corrector_window = 5e-9;
 const double corrector_tolerance = 2e-3;
 
@@ -118,8 +119,9 @@ std::string settings_text(const RunSettings& settings, const std::vector<Gate>& 
     out << ".ic v(vctrl)=" << before.control << " v(xfilter.node_a)=" << before.control
         << " v(xfilter.node_b)=" << before.control << " v(xfilter.node_c)=" << before.control << "\n";
 
-    // Start the corrector's integrator settled. From its operating point on a
-    // held clock it starts at a rail and holds clk high for tens of ns.
+    // Start the corrector's integrator near or at its settled value. From an
+    // operating point on a held clock it starts at a rail, where clk stays
+    // high for tens of ns, or at ss no operating point is found at all.
     if (settings.corrector_start >= 0) out << ".ic v(xduty.vc)=" << settings.corrector_start << "\n";
 
     // Drive each lock through an inverter from a source of its own
@@ -230,8 +232,8 @@ int gate_bench(const Setting& setting) {
     progress("corrector run: " + std::to_string(gates.size()) + " closed gates to " +
              std::to_string(corrector_run_stop * 1e9) + " ns");
     const auto settling =
-        run_gates(setting, "gate_corrector", RunSettings{&before, &before, false}, gates, corrector_run_stop, max_step,
-                  nullptr);
+        run_gates(setting, "gate_corrector", RunSettings{&before, &before, false, corrector_guess * vdd}, gates,
+                  corrector_run_stop, max_step, nullptr);
     const Trace& integrator = find_trace(settling, "v(xduty.vc)");
     const double corrector_start = integrator.value.back();
     const double corrector_move =
