@@ -11,9 +11,14 @@
 .include settings.inc
 
 * Supplies
-* vdd feeds the IP, vddb feeds the bench's drivers and loads
+* vdd feeds the IP, vddb feeds the bench's drivers and loads, vdd_tile the tile gates
 Vdd vdd 0 {vdd}
 Vbench vddb 0 {vdd}
+
+* Tile gate supply, ramped over the first ns
+* With the gates powered, no operating point was found at ss, so they power up
+* in the transient with their en held low, as a tile would.
+Vtile vdd_tile 0 PWL(0 0 1n {vdd})
 
 * Bias, pump held off, and the filter that holds vctrl
 xbias vdd 0 ibias_cp ibias_vi vref bias

@@ -22,10 +22,10 @@ const int ratio_before = 12;
 const int ratio_after = 14;
 
 // Lock rises at four phases over one period from here, once the ring runs steadily
-const double phase_start = 3e-9;
+const double phase_start = 6e-9;
 const int phases = 4;
 // The edge gates wait a period after the last phase gate, and the phase run ends after them
-const double phase_run_stop = 5e-9;
+const double phase_run_stop = 8e-9;
 // Offsets of the edge gates' lock from a falling and a rising clk edge. The
 // first synchroniser stage samples at the falling edge through two clock
 // inverters, so the falling side gets a third point after the edge.
@@ -40,9 +40,9 @@ const double corrector_window = 5e-9;
 const double corrector_tolerance = 2e-3;
 
 // pll_ctrl raises fast_settle for 13 reference cycles with the codes of the new N
-const double step_time = 5.5e-9;
+const double step_time = 8.5e-9;
 const double fast_settle_length = 52e-9;
-const double run_stop = 80e-9;
+const double run_stop = 83e-9;
 const double source_edge = 20e-12;
 // 100 steps a cycle, because at 50 every tt run stalled at 1.58 ns
 const int steps_per_cycle = 100;
@@ -88,7 +88,10 @@ struct RunSettings {
     const Preset* after = nullptr;
     bool step = true;
     double corrector_start = -1;  // V, below zero for none
+    std::vector<std::pair<std::string, double>> averages;  // the corrector's averaging nodes, V
 };
+
+const std::vector<std::string> corrector_averages = {"avg_out1", "avg_out", "avg_c1", "avg_c"};
 
 // Codes, filter start, and every gate with its lock driver and tile load
 std::string settings_text(const RunSettings& settings, const std::vector<Gate>& gates) {
@@ -123,6 +126,7 @@ std::string settings_text(const RunSettings& settings, const std::vector<Gate>& 
     // operating point on a held clock it starts at a rail, where clk stays
     // high for tens of ns, or at ss no operating point is found at all.
     if (settings.corrector_start >= 0) out << ".ic v(xduty.vc)=" << settings.corrector_start << "\n";
+    for (const auto& [node, value] : settings.averages) out << ".ic v(xduty." << node << ")=" << value << "\n";
 
     // Drive each lock through an inverter from a source of its own
     for (const Gate& gate : gates) {
@@ -137,7 +141,7 @@ std::string settings_text(const RunSettings& settings, const std::vector<Gate>& 
             << "Nbench_lock_" << name << "_p en_" << name << " lock_source_" << name
             << " vddb vddb pmos_lvt l=20n nfin=3\n"
             << "Cbench_en_" << name << " en_" << name << " 0 {0.15f*wire_scale}\n"
-            << "xgate_" << name << " vdd 0 clk en_" << name << " tile_" << name << " tile_gate\n"
+            << "xgate_" << name << " vdd_tile 0 clk en_" << name << " tile_" << name << " tile_gate\n"
             << "Ctile_" << name << " tile_" << name << " 0 20f\n";
     }
     return out.str();
@@ -145,6 +149,7 @@ std::string settings_text(const RunSettings& settings, const std::vector<Gate>& 
 
 std::vector<std::string> saved_vectors(const std::vector<Gate>& gates) {
     std::vector<std::string> vectors = {"v(clk)", "v(vctrl)", "v(xduty.vc)"};
+    for (const auto& node : corrector_averages) vectors.push_back("v(xduty." + node + ")");
     for (const Gate& gate : gates) {
         vectors.push_back("v(en_" + gate.name + ")");
         vectors.push_back("v(tile_" + gate.name + ")");
@@ -246,11 +251,19 @@ int gate_bench(const Setting& setting) {
     if (std::fabs(corrector_move) > corrector_tolerance)
         throw std::runtime_error("the duty corrector has not settled by the end of its run");
 
+    // Start the averages at their means over the last 2 ns too. On their own
+    // they start at the rails, and the integrator then swings clk to 55 % for
+    // several ns (tt, run gate-tt).
+    std::vector<std::pair<std::string, double>> averages;
+    for (const auto& node : corrector_averages)
+        averages.push_back({node, mean_over(find_trace(settling, "v(xduty." + node + ")"),
+                                            corrector_run_stop - 2e-9, corrector_run_stop)});
+
     // Find clk's edges and the lock driver's delay in a short run
     progress("phase run: " + std::to_string(gates.size()) + " gates to " + std::to_string(phase_run_stop * 1e9) +
              " ns");
     std::string phase_folder;
-    const RunSettings lock_only{&before, &before, true, corrector_start};
+    const RunSettings lock_only{&before, &before, true, corrector_start, averages};
     const auto first = run_gates(setting, "gate_phase", lock_only, gates, phase_run_stop, max_step, &phase_folder);
 
     // Start the long run at the step that the phase run needed. Both decks
@@ -288,7 +301,7 @@ int gate_bench(const Setting& setting) {
              " ns with fast_settle for " + std::to_string(fast_settle_length * 1e9) + " ns, to " +
              std::to_string(run_stop * 1e9) + " ns");
     const double started = cpu_seconds();
-    const RunSettings with_step{&before, &after, true, corrector_start};
+    const RunSettings with_step{&before, &after, true, corrector_start, averages};
     const auto traces = run_gates(setting, "gate_step", with_step, gates, run_stop, max_step, nullptr);
     progress("gate run took " + std::to_string(cpu_seconds() - started) + " CPU s");
 
