@@ -15,10 +15,11 @@
 Vdd vdd 0 {vdd}
 Vbench vddb 0 {vdd}
 
-* Tile gate supply, ramped over the first ns
+* Tile gate supply, rising with a 0.2 ns time constant
 * With the gates powered, no operating point was found at ss, so they power up
-* in the transient with their en held low, as a tile would.
-Vtile vdd_tile 0 PWL(0 0 1n {vdd})
+* in the transient with their en held low, as a tile would. A PWL ramp
+* stalled the run at its corner.
+Btile vdd_tile 0 V={vdd*(1-exp(-time/0.2n))}
 
 * Bias, pump held off, and the filter that holds vctrl
 xbias vdd 0 ibias_cp ibias_vi vref bias

@@ -1496,19 +1496,26 @@ which the filter then holds. The bench finds the band and offset for
 code of the bound table's weakest set for the 4 GHz band's speed class.
 
 Every code bit, fast_settle and each gate's en are driven by bench
-inverters from their own sources. The bench makes three runs:
+inverters from their own sources. The gates run from a bench supply that
+rises from 0 to vdd with a time constant of 0.2 ns, with en held low,
+because no operating point was found at ss with the gates powered. The
+code words are held by bench inverters too, because the 1 kOhm code drivers
+of the other benches left the stiff nodes where these runs stalled. The bench makes
+three runs:
 
 #. A 40 ns run with every gate closed starts the duty corrector's
    integrator at 0.57 of vdd and lets it settle. It must move less than
-   2 mV in the last 5 ns, and the next two runs start it at its last value.
-#. A 5 ns phase run finds the edges of clk and the delay of the en driver.
-   In it, en rises at four phases a quarter of the 3.0 GHz period apart.
+   2 mV in the last 5 ns. The next two runs start it at its last value, and
+   the corrector's averaging nodes at their means over the last 2 ns.
+#. An 8 ns phase run finds the edges of clk and the delay of the en
+   driver. In it, en rises from 6 ns at four phases a quarter of the
+   3.0 GHz period apart.
 #. The long run repeats the phase run and adds five edge gates, whose en
    crosses vdd/2 2 ps before, 2 ps after and 8 ps after a falling clk edge,
    and 2 ps before and after the next rising one. The falling edge is where
    the first flop samples en, and the rising edge is where the latch
-   closes. At 5.5 ns, with every gate open, the N = 14 codes load and
-   fast_settle rises for 52 ns. The run ends at 80 ns.
+   closes. At 8.5 ns, with every gate open, the N = 14 codes load and
+   fast_settle rises for 52 ns. The run ends at 83 ns.
 
 Between runs the ring must run within 2 % of 3.0 GHz before the step and of
 3.5 GHz over the last 10 ns. Its mean period over the last 10 ns must also

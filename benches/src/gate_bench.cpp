@@ -11,6 +11,7 @@
 #include "bench.hpp"
 #include "bound_codes.hpp"
 #include "measure.hpp"
+#include "ngspice_log.hpp"
 #include "preset.hpp"
 
 namespace pll {
@@ -100,8 +101,9 @@ std::string settings_text(const RunSettings& settings, const std::vector<Gate>& 
     std::ostringstream out;
     out.precision(12);
     out << "* Written by pllbench gate\n"
-        << code_word("icp", 8, before.codes.icp) << code_word("zeta", 2, before.codes.zeta)
-        << code_word("vc_preset", 1, 0) << code_word("pump_en", 1, 0)
+        << stepped_word("icp", 8, before.codes.icp, before.codes.icp)
+        << stepped_word("zeta", 2, before.codes.zeta, before.codes.zeta) << stepped_word("vc_preset", 1, 0, 0)
+        << stepped_word("pump_en", 1, 0, 0)
         << stepped_word("gain", 8, before.codes.gain, after.codes.gain)
         << stepped_word("offset", 8, before.codes.offset, after.codes.offset)
         << stepped_word("band", 4, before.codes.band, after.codes.band);
@@ -157,19 +159,36 @@ std::vector<std::string> saved_vectors(const std::vector<Gate>& gates) {
     return vectors;
 }
 
+// Runs the deck, and runs a stalled run again with half the largest step, up
+// to twice. Unlike run_transient it keeps the deck's node shunt, because
+// this deck finds no operating point at ss and ff with the weaker ones.
 std::vector<Trace> run_gates(const Setting& setting, const std::string& name, const RunSettings& settings,
                              const std::vector<Gate>& gates, double stop, double max_step, std::string* folder) {
-    Transient run;
-    run.stop = stop;
-    run.max_step = max_step;
-    run.refuse_transient_operating_point = true;
     const auto vectors = saved_vectors(gates);
     std::string saves = "set num_threads=1\nsave";
     for (const auto& vector : vectors) saves += " " + vector;
-    run.before = saves;
-    run.after = "rusage all";
-    return run_transient(setting, name, deck_circuit("benches/gate.sp"), run, vectors,
-                         {{"settings.inc", settings_text(settings, gates)}}, folder);
+    const RunFiles files = {{"settings.inc", settings_text(settings, gates)}};
+    const std::string circuit = deck_circuit("benches/gate.sp");
+    for (int attempt = 0;; ++attempt) {
+        std::ostringstream analysis;
+        analysis.precision(10);
+        analysis << saves << "\ntran 1p " << stop << " 0 " << max_step << "\nrusage all";
+        const std::string run_name = attempt == 0 ? name : name + "_retry" + std::to_string(attempt);
+        try {
+            auto traces = run_job(setting, run_name, circuit, analysis.str(), vectors, stop, files);
+            const std::string path = setting.dir + "/" + run_name;
+            if (started_from_transient_operating_point(path + "/run.log")) throw OperatingPointFallback(path);
+            if (folder) *folder = path;
+            return traces;
+        } catch (const OperatingPointFallback&) {
+            throw;
+        } catch (const std::runtime_error& error) {
+            if (attempt == 2) throw;
+            max_step /= 2;
+            progress(std::string(error.what()) + "; running it again with a largest step of " +
+                     std::to_string(max_step * 1e12) + " ps");
+        }
+    }
 }
 
 double first_after(const std::vector<double>& edges, double time, const std::string& what) {
