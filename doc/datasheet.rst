@@ -1526,7 +1526,63 @@ rises above 20 % of vdd before its en prints ``min_pulse_pct = 0``, so the
 row fails. ``gates.csv`` in the run folder gives each gate's en phase,
 opening, first high time and shortest times.
 
-GATE_RESULTS
+The table gives every gate bench run. The first two were made with earlier
+versions of the bench, as their notes say. Shares of the new period use
+285.7 ps, and the first high time is a share of the N = 12 period
+(333.3 ps). The worst phase is where en crossed vdd/2 in the clk period,
+counted from a rising edge, at the gate whose first high time was shortest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Setting
+     - min_pulse_pct
+     - Shortest high, low (%)
+     - First high (%)
+     - Worst phase (%)
+     - Periods to open
+     - CPU (s)
+   * - gate-tt2
+     - tt, no corrector (1)
+     - 49.51
+     - 49.51, 49.79
+     - not printed
+     - not printed
+     - 1.58 to 2.56
+     - 1437
+   * - gate-tt, tt_wire_scale_2.0
+     - tt, wire_scale 2 (2)
+     - 43.45
+     - 50.32, 43.45
+     - 54.36
+     - 85.5
+     - 1.55 to 2.53
+     - 2035
+SS_ROW
+FF_ROW
+
+(1) The output buffer drove the gates directly, before the duty corrector
+was merged, and the gates ran from vdd. Lock rose from 3 ns and N stepped
+at 5.5 ns.
+
+(2) The duty corrector was in the path, but its averaging nodes started at
+the rails. Its integrator then moved clk to 55 % duty in the first 5 ns, and
+the N step at 5.5 ns came before it had recovered, so the first low times
+at 3.5 GHz were 124 ps. Once the corrector had settled, the tile ran at 147.7
+ps high and 138.0 ps low (51.7 %). The figure is therefore lower than the
+current bench would give.
+
+In every run the tile stayed under 0.004 % of vdd before its en. A gate whose
+en crossed just before the falling clk edge opened one period earlier than
+one whose en crossed just after it, as the synchroniser should, and every
+first high pulse was whole. The shortest times of every run came right after
+the N step. The ring's mean period over the last 10 ns moved less than
+DRIFT_MAX % from the 10 ns before.
+
+The bench has not been run at tt with wire_scale 1 in its final form, nor at
+the corner crossings. The crossings were run on the block deck only
+(``doc/crossings.rst``). No run drives en low after lock.
 
 Loop model
 ----------
