@@ -1498,28 +1498,24 @@ code of the bound table's weakest set for the 4 GHz band's speed class.
 Every code bit, fast_settle and each gate's en are driven by bench
 inverters from their own sources. The gates run from a bench supply that
 rises from 0 to vdd with a time constant of 0.2 ns, with en held low,
-because no operating point was found at ss with the gates powered. The
-code words are held by bench inverters too, because the 1 kOhm code drivers
-of the other benches left the stiff nodes where these runs stalled. The bench makes
-three runs:
+because no operating point was found at ss with the gates powered. The bench
+makes two runs:
 
-#. A 40 ns run with every gate closed starts the duty corrector's
-   integrator at 0.57 of vdd and lets it settle. It must move less than
-   2 mV in the last 5 ns. The next two runs start it at its last value, and
-   the corrector's averaging nodes at their means over the last 2 ns.
-#. An 8 ns phase run finds the edges of clk and the delay of the en
-   driver. In it, en rises from 6 ns at four phases a quarter of the
+#. A 13 ns phase run finds the edges of clk and the delay of the en
+   driver. The duty corrector's integrator starts at 0.57 of vdd, near its
+   settled value, and must move less than 2 mV over the 5 ns before the
+   first en. en then rises from 11 ns at four phases a quarter of the
    3.0 GHz period apart.
 #. The long run repeats the phase run and adds five edge gates, whose en
    crosses vdd/2 2 ps before, 2 ps after and 8 ps after a falling clk edge,
    and 2 ps before and after the next rising one. The falling edge is where
    the first flop samples en, and the rising edge is where the latch
-   closes. At 8.5 ns, with every gate open, the N = 14 codes load and
-   fast_settle rises for 52 ns. The run ends at 83 ns.
+   closes. At 13.5 ns, with every gate open, the N = 14 codes load and
+   fast_settle rises for 52 ns. The run ends at 77.5 ns.
 
-Between runs the ring must run within 2 % of 3.0 GHz before the step and of
-3.5 GHz over the last 10 ns. Its mean period over the last 10 ns must also
-lie within 0.5 % of the 10 ns before. The figure ``min_pulse_pct`` is the
+The ring must run within 2 % of 3.0 GHz before the step and of 3.5 GHz over
+the last 5 ns. Its mean period over the last 5 ns must also lie within
+0.5 % of the 5 ns before. The figure ``min_pulse_pct`` is the
 shortest high or low time of any tile, between vdd/2 crossings from its first
 rise to the end, as a share of the N = 14 period (285.7 ps). A tile that
 rises above 20 % of vdd before its en prints ``min_pulse_pct = 0``, so the
@@ -1577,8 +1573,7 @@ In every run the tile stayed under 0.004 % of vdd before its en. A gate whose
 en crossed just before the falling clk edge opened one period earlier than
 one whose en crossed just after it, as the synchroniser should, and every
 first high pulse was whole. The shortest times of every run came right after
-the N step. The ring's mean period over the last 10 ns moved less than
-DRIFT_MAX % from the 10 ns before.
+the N step.
 
 The bench has not been run at tt with wire_scale 1 in its final form, nor at
 the corner crossings. The crossings were run on the block deck only

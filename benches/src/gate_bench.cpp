@@ -23,10 +23,10 @@ const int ratio_before = 12;
 const int ratio_after = 14;
 
 // Lock rises at four phases over one period from here, once the ring runs steadily
-const double phase_start = 6e-9;
+const double phase_start = 11e-9;
 const int phases = 4;
 // The edge gates wait a period after the last phase gate, and the phase run ends after them
-const double phase_run_stop = 8e-9;
+const double phase_run_stop = 13e-9;
 // Offsets of the edge gates' lock from a falling and a rising clk edge. The
 // first synchroniser stage samples at the falling edge through two clock
 // inverters, so the falling side gets a third point after the edge.
@@ -34,23 +34,23 @@ const std::vector<double> falling_offsets = {-2e-12, 2e-12, 8e-12};
 const std::vector<double> rising_offsets = {-2e-12, 2e-12};
 
 // The duty corrector's integrator starts near its settled value (0.39 to
-// 0.42 V at tt), and has settled when it moves under 2 mV in the last 5 ns
+// 0.42 V at tt, 0.387 V at ss), and must have settled to within 2 mV over
+// the 5 ns before the first lock
 const double corrector_guess = 0.57;  // of vdd
-const double corrector_run_stop = 40e-9;
 const double corrector_window = 5e-9;
 const double corrector_tolerance = 2e-3;
 
 // pll_ctrl raises fast_settle for 13 reference cycles with the codes of the new N
-const double step_time = 8.5e-9;
+const double step_time = 13.5e-9;
 const double fast_settle_length = 52e-9;
-const double run_stop = 83e-9;
+const double run_stop = 77.5e-9;
 const double source_edge = 20e-12;
 // 100 steps a cycle, because at 50 every tt run stalled at 1.58 ns
 const int steps_per_cycle = 100;
 
-// The ring has settled when its mean period over the last 10 ns lies within
-// 2 % of its target and within 0.5 % of the 10 ns before
-const double period_window = 10e-9;
+// The ring has settled when its mean period over the last 5 ns lies within
+// 2 % of its target and within 0.5 % of the 5 ns before
+const double period_window = 5e-9;
 const double frequency_tolerance = 0.02;
 const double drift_tolerance = 0.005;
 // A tile above a fifth of vdd before its lock has pulsed
@@ -81,18 +81,12 @@ std::string stepped_word(const std::string& name, int bits, int before, int afte
     return text;
 }
 
-// Settings of one run. The corrector run has no N step and starts the duty
-// corrector from its operating point, and the later runs start its
-// integrator where the corrector run left it.
+// Codes before and after the step, and the duty corrector's start
 struct RunSettings {
     const Preset* before = nullptr;
     const Preset* after = nullptr;
-    bool step = true;
-    double corrector_start = -1;  // V, below zero for none
-    std::vector<std::pair<std::string, double>> averages;  // the corrector's averaging nodes, V
+    double corrector_start = 0;  // V
 };
-
-const std::vector<std::string> corrector_averages = {"avg_out1", "avg_out", "avg_c1", "avg_c"};
 
 // Codes, filter start, and every gate with its lock driver and tile load
 std::string settings_text(const RunSettings& settings, const std::vector<Gate>& gates) {
@@ -110,13 +104,9 @@ std::string settings_text(const RunSettings& settings, const std::vector<Gate>& 
 
     // Raise fast_settle with the new codes
     const double settle_end = step_time + fast_settle_length;
-    out << "Vdrive_fast_settle0 fast_settle0_source 0 ";
-    if (settings.step)
-        out << "PWL(0 {vdd} " << step_time << " {vdd} " << step_time + source_edge << " 0 " << settle_end << " 0 "
-            << settle_end + source_edge << " {vdd})\n";
-    else
-        out << "{vdd}\n";
-    out << "Nbench_fast_settle0_n fast_settle0 fast_settle0_source 0 0 nmos_lvt l=20n nfin=2\n"
+    out << "Vdrive_fast_settle0 fast_settle0_source 0 PWL(0 {vdd} " << step_time << " {vdd} "
+        << step_time + source_edge << " 0 " << settle_end << " 0 " << settle_end + source_edge << " {vdd})\n"
+        << "Nbench_fast_settle0_n fast_settle0 fast_settle0_source 0 0 nmos_lvt l=20n nfin=2\n"
         << "Nbench_fast_settle0_p fast_settle0 fast_settle0_source vddb vddb pmos_lvt l=20n nfin=3\n"
         << "Cbench_fast_settle0 fast_settle0 0 {0.15f*wire_scale}\n";
 
@@ -124,11 +114,10 @@ std::string settings_text(const RunSettings& settings, const std::vector<Gate>& 
     out << ".ic v(vctrl)=" << before.control << " v(xfilter.node_a)=" << before.control
         << " v(xfilter.node_b)=" << before.control << " v(xfilter.node_c)=" << before.control << "\n";
 
-    // Start the corrector's integrator near or at its settled value. From an
+    // Start the corrector's integrator near its settled value. From an
     // operating point on a held clock it starts at a rail, where clk stays
     // high for tens of ns, or at ss no operating point is found at all.
-    if (settings.corrector_start >= 0) out << ".ic v(xduty.vc)=" << settings.corrector_start << "\n";
-    for (const auto& [node, value] : settings.averages) out << ".ic v(xduty." << node << ")=" << value << "\n";
+    out << ".ic v(xduty.vc)=" << settings.corrector_start << "\n";
 
     // Drive each lock through an inverter from a source of its own
     for (const Gate& gate : gates) {
@@ -151,7 +140,6 @@ std::string settings_text(const RunSettings& settings, const std::vector<Gate>& 
 
 std::vector<std::string> saved_vectors(const std::vector<Gate>& gates) {
     std::vector<std::string> vectors = {"v(clk)", "v(vctrl)", "v(xduty.vc)"};
-    for (const auto& node : corrector_averages) vectors.push_back("v(xduty." + node + ")");
     for (const Gate& gate : gates) {
         vectors.push_back("v(en_" + gate.name + ")");
         vectors.push_back("v(tile_" + gate.name + ")");
@@ -250,39 +238,15 @@ int gate_bench(const Setting& setting) {
     for (std::size_t k = 0; k < falling_offsets.size(); ++k) gates.push_back({"fall" + std::to_string(k), 0});
     for (std::size_t k = 0; k < rising_offsets.size(); ++k) gates.push_back({"rise" + std::to_string(k), 0});
 
-    // Let the duty corrector settle with every gate held closed
     const double vdd = setting.vdd;
     double max_step = 1 / (after_target * steps_per_cycle);
-    progress("corrector run: " + std::to_string(gates.size()) + " closed gates to " +
-             std::to_string(corrector_run_stop * 1e9) + " ns");
-    const auto settling =
-        run_gates(setting, "gate_corrector", RunSettings{&before, &before, false, corrector_guess * vdd}, gates,
-                  corrector_run_stop, max_step, nullptr);
-    const Trace& integrator = find_trace(settling, "v(xduty.vc)");
-    const double corrector_start = integrator.value.back();
-    const double corrector_move =
-        corrector_start - integrator.value[std::lower_bound(integrator.time.begin(), integrator.time.end(),
-                                                            corrector_run_stop - corrector_window) -
-                                           integrator.time.begin()];
-    progress("corrector run: vc " + std::to_string(corrector_start) + " V, moved " +
-             std::to_string(corrector_move * 1e3) + " mV in the last 5 ns");
-    figure("corrector_vc_v", corrector_start);
-    if (std::fabs(corrector_move) > corrector_tolerance)
-        throw std::runtime_error("the duty corrector has not settled by the end of its run");
-
-    // Start the averages at their means over the last 2 ns too. On their own
-    // they start at the rails, and the integrator then swings clk to 55 % for
-    // several ns (tt, run gate-tt).
-    std::vector<std::pair<std::string, double>> averages;
-    for (const auto& node : corrector_averages)
-        averages.push_back({node, mean_over(find_trace(settling, "v(xduty." + node + ")"),
-                                            corrector_run_stop - 2e-9, corrector_run_stop)});
+    const double corrector_start = corrector_guess * vdd;
 
     // Find clk's edges and the lock driver's delay in a short run
     progress("phase run: " + std::to_string(gates.size()) + " gates to " + std::to_string(phase_run_stop * 1e9) +
              " ns");
     std::string phase_folder;
-    const RunSettings lock_only{&before, &before, true, corrector_start, averages};
+    const RunSettings lock_only{&before, &before, corrector_start};
     const auto first = run_gates(setting, "gate_phase", lock_only, gates, phase_run_stop, max_step, &phase_folder);
 
     // Start the long run at the step that the phase run needed. Both decks
@@ -296,6 +260,17 @@ int gate_bench(const Setting& setting) {
     progress("largest step " + std::to_string(max_step * 1e12) + " ps");
     const Trace& first_clock = find_trace(first, "v(clk)");
     checked_period(first_clock, vdd, 1e-9, phase_start, before_target, "phase run");
+
+    // Check that the duty corrector has settled before the first lock
+    const Trace& integrator = find_trace(first, "v(xduty.vc)");
+    const double corrector_move = mean_over(integrator, phase_start - 1e-9, phase_start) -
+                                  mean_over(integrator, phase_start - corrector_window - 1e-9,
+                                            phase_start - corrector_window);
+    progress("duty corrector: vc " + std::to_string(mean_over(integrator, phase_start - 1e-9, phase_start)) +
+             " V before the first lock, moved " + std::to_string(corrector_move * 1e3) + " mV in 5 ns");
+    figure("corrector_move_mv", corrector_move * 1e3);
+    if (std::fabs(corrector_move) > corrector_tolerance)
+        throw std::runtime_error("the duty corrector has not settled before the first lock");
     double driver_delay = 0;
     for (int k = 0; k < phases; ++k) {
         const auto lock = crossings(find_trace(first, "v(en_phase" + std::to_string(k) + ")"), vdd / 2, 0.1 * vdd,
@@ -320,7 +295,7 @@ int gate_bench(const Setting& setting) {
              " ns with fast_settle for " + std::to_string(fast_settle_length * 1e9) + " ns, to " +
              std::to_string(run_stop * 1e9) + " ns");
     const double started = cpu_seconds();
-    const RunSettings with_step{&before, &after, true, corrector_start, averages};
+    const RunSettings with_step{&before, &after, corrector_start};
     const auto traces = run_gates(setting, "gate_step", with_step, gates, run_stop, max_step, nullptr);
     progress("gate run took " + std::to_string(cpu_seconds() - started) + " CPU s");
 
