@@ -1501,17 +1501,17 @@ rises from 0 to vdd with a time constant of 0.2 ns, with en held low,
 because no operating point was found at ss with the gates powered. The bench
 makes two runs:
 
-#. A 13 ns phase run finds the edges of clk and the delay of the en
+#. A 32 ns phase run finds the edges of clk and the delay of the en
    driver. The duty corrector's integrator starts at 0.57 of vdd, near its
    settled value, and must move less than 2 mV over the 5 ns before the
-   first en. en then rises from 11 ns at four phases a quarter of the
+   first en. en then rises from 30 ns at four phases a quarter of the
    3.0 GHz period apart.
 #. The long run repeats the phase run and adds five edge gates, whose en
    crosses vdd/2 2 ps before, 2 ps after and 8 ps after a falling clk edge,
    and 2 ps before and after the next rising one. The falling edge is where
    the first flop samples en, and the rising edge is where the latch
-   closes. At 13.5 ns, with every gate open, the N = 14 codes load and
-   fast_settle rises for 52 ns. The run ends at 77.5 ns.
+   closes. At 32.5 ns, with every gate open, the N = 14 codes load and
+   fast_settle rises for 52 ns. The run ends at 96.5 ns.
 
 The ring must run within 2 % of 3.0 GHz before the step and of 3.5 GHz over
 the last 5 ns. Its mean period over the last 5 ns must also lie within
@@ -1522,8 +1522,8 @@ rises above 20 % of vdd before its en prints ``min_pulse_pct = 0``, so the
 row fails. ``gates.csv`` in the run folder gives each gate's en phase,
 opening, first high time and shortest times.
 
-The table gives every gate bench run. The first two were made with earlier
-versions of the bench, as their notes say. Shares of the new period use
+The table gives the gate bench runs that reached their end. Both were made
+with earlier versions of the bench, as their notes say. Shares of the new period use
 285.7 ps, and the first high time is a share of the N = 12 period
 (333.3 ps). The worst phase is where en crossed vdd/2 in the clk period,
 counted from a rising edge, at the gate whose first high time was shortest.
@@ -1555,8 +1555,6 @@ counted from a rising edge, at the gate whose first high time was shortest.
      - 85.5
      - 1.55 to 2.53
      - 2035
-SS_ROW
-FF_ROW
 
 (1) The output buffer drove the gates directly, before the duty corrector
 was merged, and the gates ran from vdd. Lock rose from 3 ns and N stepped
@@ -1575,9 +1573,13 @@ one whose en crossed just after it, as the synchroniser should, and every
 first high pulse was whole. The shortest times of every run came right after
 the N step.
 
-The bench has not been run at tt with wire_scale 1 in its final form, nor at
-the corner crossings. The crossings were run on the block deck only
-(``doc/crossings.rst``). No run drives en low after lock.
+The bench in its final form has not been run to its end at any corner, so
+``gate_pulse`` has no figure at ss or ff, and none at tt with the duty
+corrector at wire_scale 1. Runs at ss and ff with lock from 11 ns stopped
+on the corrector check (run gate-ss-lock11, where vc still moved 4.4 mV in
+the 5 ns before lock), and the runs with lock from 30 ns (gate-ss, gate-ff)
+were stopped before their end. The crossings were run on the block deck
+only (``doc/crossings.rst``). No run drives en low after lock.
 
 Loop model
 ----------

@@ -23,10 +23,10 @@ const int ratio_before = 12;
 const int ratio_after = 14;
 
 // Lock rises at four phases over one period from here, once the ring runs steadily
-const double phase_start = 11e-9;
+const double phase_start = 30e-9;
 const int phases = 4;
 // The edge gates wait a period after the last phase gate, and the phase run ends after them
-const double phase_run_stop = 13e-9;
+const double phase_run_stop = 32e-9;
 // Offsets of the edge gates' lock from a falling and a rising clk edge. The
 // first synchroniser stage samples at the falling edge through two clock
 // inverters, so the falling side gets a third point after the edge.
@@ -35,15 +35,17 @@ const std::vector<double> rising_offsets = {-2e-12, 2e-12};
 
 // The duty corrector's integrator starts near its settled value (0.39 to
 // 0.42 V at tt, 0.387 V at ss), and must have settled to within 2 mV over
-// the 5 ns before the first lock
+// the 5 ns before the first lock. Its averages start at the rails, which
+// pushes vc about 20 mV away in the first 9 ns, and at ss it still moved
+// 4.4 mV in the 5 ns before 11 ns, so lock waits until 30 ns.
 const double corrector_guess = 0.57;  // of vdd
 const double corrector_window = 5e-9;
 const double corrector_tolerance = 2e-3;
 
 // pll_ctrl raises fast_settle for 13 reference cycles with the codes of the new N
-const double step_time = 13.5e-9;
+const double step_time = 32.5e-9;
 const double fast_settle_length = 52e-9;
-const double run_stop = 77.5e-9;
+const double run_stop = 96.5e-9;
 const double source_edge = 20e-12;
 // 100 steps a cycle, because at 50 every tt run stalled at 1.58 ns
 const int steps_per_cycle = 100;

@@ -6,4 +6,4 @@ In a tile the corrector settles long before lock, so the bench starts it near it
 
 That was not enough. At tt with doubled wires (run gate-tt, folder tt_wire_scale_2.0) the corrector's averaging nodes still started at the rails, and in the first 5 ns vc moved from 0.389 to 0.411 V, which took clk from 51.6 % to 55 % duty. The N step at 5.5 ns arrived before vc had come back, so the first low times at 3.5 GHz were 124 ps (43.5 % of the new period), against 140 ps once the corrector had settled.
 
-Starting the averaging nodes through `.ic` as well left ss without an operating point, and at ss the first run found none either while vc was free. The bench now has no separate corrector run. vc starts at 0.57 of vdd (the corrector settled at 0.389 to 0.421 V at tt and 0.387 V at ss), lock rises from 11 ns, and the bench fails unless vc moved less than 2 mV over the 5 ns before it. N steps at 13.5 ns.
+Starting the averaging nodes through `.ic` as well left ss without an operating point, and at ss the first run found none either while vc was free. The bench now has no separate corrector run. vc starts at 0.57 of vdd (the corrector settled at 0.389 to 0.421 V at tt and 0.387 V at ss), and the bench fails unless vc moved less than 2 mV over the 5 ns before the first lock. With lock from 11 ns the run at ss failed that check (run gate-ss-lock11): the averages starting at the rails pushed vc from 0.381 to 0.403 V by 9 ns, and it fell back by only 1 to 2 mV a ns, 4.4 mV in the 5 ns before lock. Lock now rises from 30 ns and N steps at 32.5 ns.
