@@ -1404,8 +1404,8 @@ stays open while the ring moves to its new frequency.
      - out
      - tile clock into 20 fF, low while en is low
 
-The first flop has its data tied high and is cleared while en is low, so it
-is also the first stage of the synchroniser. The second flop is cleared only
+The first flop has its data tied high and is held clear while en is low, so
+a falling en clears it at once. The second flop is cleared only
 while en and clk are both low. Its slave is open then, so a falling en
 reaches the latch in a low phase and never cuts a high pulse short. No bench
 drives en low yet, so this closing path has not been simulated. After en
@@ -1430,7 +1430,7 @@ figures, because the gate holds no resistor or capacitor that scales.
    * - Run
      - Setting
      - First high (% of period)
-     - en to first edge (ns)
+     - Longest en to first edge (ns)
      - Duty shift (ps)
      - Rise, fall (ps)
      - Power (uW)
@@ -1579,7 +1579,7 @@ corrector at wire_scale 1. Runs at ss and ff with lock from 11 ns stopped
 on the corrector check (run gate-ss-lock11, where vc still moved 4.4 mV in
 the 5 ns before lock), and the runs with lock from 30 ns (gate-ss, gate-ff)
 were stopped before their end. The crossings were run on the block deck
-only (``doc/crossings.rst``). No run drives en low after lock.
+only (``doc/crossings.rst``).
 
 Loop model
 ----------
