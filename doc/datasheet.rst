@@ -1577,8 +1577,9 @@ The bench in its final form has not been run to its end at any corner, so
 ``gate_pulse`` has no figure at ss or ff, and none at tt with the duty
 corrector at wire_scale 1. Runs at ss and ff with lock from 11 ns stopped
 on the corrector check (run gate-ss-lock11, where vc still moved 4.4 mV in
-the 5 ns before lock), and the runs with lock from 30 ns (gate-ss, gate-ff)
-were stopped before their end. The crossings were run on the block deck
+the 5 ns before lock). The runs with lock from 30 ns (gate-ss, gate-ff) had
+not reached their end when this page was written. At ss their phase run
+passed that check, with vc at 0.3876 V and a move of 0.10 mV. The crossings were run on the block deck
 only (``doc/crossings.rst``).
 
 Loop model
