@@ -1522,8 +1522,8 @@ rises above 20 % of vdd before its en prints ``min_pulse_pct = 0``, so the
 row fails. ``gates.csv`` in the run folder gives each gate's en phase,
 opening, first high time and shortest times.
 
-The table gives the gate bench runs that reached their end. Both were made
-with earlier versions of the bench, as their notes say. Shares of the new period use
+The table gives the gate bench runs that reached their end. The first two
+were made with earlier versions of the bench, as their notes say. Shares of the new period use
 285.7 ps, and the first high time is a share of the N = 12 period
 (333.3 ps). The worst phase is where en crossed vdd/2 in the clk period,
 counted from a rising edge, at the gate whose first high time was shortest.
@@ -1555,6 +1555,14 @@ counted from a rising edge, at the gate whose first high time was shortest.
      - 85.5
      - 1.55 to 2.53
      - 2035
+   * - gate-ss
+     - ss
+     - 48.45
+     - 51.74, 48.45
+     - 50.79
+     - 46.8
+     - 1.60 to 2.59
+     - 1292
 
 (1) The output buffer drove the gates directly, before the duty corrector
 was merged, and the gates ran from vdd. Lock rose from 3 ns and N stepped
@@ -1567,19 +1575,22 @@ at 3.5 GHz were 124 ps. Once the corrector had settled, the tile ran at 147.7
 ps high and 138.0 ps low (51.7 %). The figure is therefore lower than the
 current bench would give.
 
-In every run the tile stayed under 0.004 % of vdd before its en. A gate whose
+Before its en the tile stayed under 0.004 % of vdd in the first two runs.
+At ss it reached 5.0 % of vdd, while the gates' supply rose. A gate whose
 en crossed just before the falling clk edge opened one period earlier than
 one whose en crossed just after it, as the synchroniser should, and every
 first high pulse was whole. The shortest times of every run came right after
 the N step.
 
-The bench in its final form has not been run to its end at any corner, so
-``gate_pulse`` has no figure at ss or ff, and none at tt with the duty
-corrector at wire_scale 1. Runs at ss and ff with lock from 11 ns stopped
+The bench in its final form has run to its end at ss only (run gate-ss,
+21.5 CPU minutes, 22 minutes of wall time). ``gate_pulse`` has no figure
+from it at ff, and none at tt with the duty corrector at wire_scale 1. Runs at ss and ff with lock from 11 ns stopped
 on the corrector check (run gate-ss-lock11, where vc still moved 4.4 mV in
-the 5 ns before lock). The runs with lock from 30 ns (gate-ss, gate-ff) had
-not reached their end when this page was written. At ss their phase run
-passed that check, with vc at 0.3876 V and a move of 0.10 mV. The crossings were run on the block deck
+the 5 ns before lock). With lock from 30 ns the check passed at ss (vc 0.3876 V, a move of
+0.10 mV) and at ff (0.3966 V, 0.03 mV), and the ff run (gate-ff) had not
+reached its end when this page was written. At ss the ring's mean period
+over the last 5 ns moved 0.005 % from the 5 ns before and ran 0.23 % below
+3.5 GHz. The crossings were run on the block deck
 only (``doc/crossings.rst``).
 
 Loop model

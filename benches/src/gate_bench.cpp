@@ -306,7 +306,7 @@ int gate_bench(const Setting& setting) {
     checked_period(clock, vdd, 1e-9, step_time, before_target, "before the step");
     const double end_period = checked_period(clock, vdd, run_stop - period_window, run_stop, after_target, "end");
     const double earlier_period =
-        checked_period(clock, vdd, run_stop - 2 * period_window, run_stop - period_window, after_target, "10 ns earlier");
+        checked_period(clock, vdd, run_stop - 2 * period_window, run_stop - period_window, after_target, "5 ns earlier");
     figure("period_end_ps", end_period * 1e12);
     const double drift = earlier_period / end_period - 1;
     figure("period_drift_pct", drift * 100);

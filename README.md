@@ -69,7 +69,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | sample_delay_range, sample_delay_step (project): range and least step (ps) | at least 83 and 2.7 | 139.9, 4.23 | 206.7, 6.47 | 94.6, 2.80 | sample delay deck | schematic |
 | range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | 1.557, 5.158, 37.5 | 0.940, 4.203, 40.1 | ring bench | schematic |
 | period_jitter_ripple (stretch): period peak to peak with 10 mV at 20 MHz on vdd, worse of 4 and 2 GHz, loop open (ps) | at most 15 | 3.00 | 3.24 | 4.85 | ripple bench | schematic, open loop |
-| gate_pulse: shortest high or low time at the tile through gate opening and an N step from 12 to 14 (% of the new period) | at least 40 | 49.51 without the corrector, 43.45 with it at wire_scale 2 | not run to the end | not run to the end | gate bench | schematic, open loop |
+| gate_pulse: shortest high or low time at the tile through gate opening and an N step from 12 to 14 (% of the new period) | at least 40 | 49.51 without the corrector, 43.45 with it at wire_scale 2 | 48.45 | not run to the end | gate bench | schematic, open loop |
 | duty_low, duty_high, flow rows | | not built | | | | |
 
 Where the runs came from:
@@ -80,7 +80,7 @@ Where the runs came from:
 - V-to-I bench: `signoff sim signoff/pll.toml vi --corner C` (runs vi-tt, vi-ss and vi-ff). One seed's sweeps fail at tt and at ff, so the bench fails there as a whole.
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs mk-tt, mk-ss, mk-ff and mk-ss-rc08, the last at ss with R and C at 0.8, and mk-ss-reltol3 for the guard band), from which `pll_bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 0.93 to 1.00 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
 - Ripple bench: `signoff sim signoff/pll.toml ripple --corner C` on the committed circuits and bound table (runs rp-tt, rp-ss and rp-ff, each also at wire_scale 2, where the worst figure moved by under 0.02 ps). The loop is open in this bench, and the datasheet gives the reason.
-- Gate bench: `signoff sim signoff/pll.toml gate --corner C --at wire_scale=1.0` (runs gate-tt2, with the output buffer driving the gates before the duty corrector was merged, and gate-tt at wire_scale 2, with the corrector but an earlier start of it). The final bench has not been run to its end. The loop is open, and the datasheet's tile gate section gives the bench and its runs.
+- Gate bench: `signoff sim signoff/pll.toml gate --corner C --at wire_scale=1.0` (run gate-ss; at tt, runs gate-tt2, with the output buffer driving the gates before the duty corrector was merged, and gate-tt at wire_scale 2, with the corrector but an earlier start of it). The final bench has not been run to its end at tt or ff. The loop is open, and the datasheet's tile gate section gives the bench and its runs.
 - PFD: the pfd deck's runs pfd2-tt, pfd2-ss and pfd2-ff named in the datasheet's block table. Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`. These blocks did not change.
 
 The lock transient at tt is in `doc/lock_tt.png`, the tuning curves at tt in
