@@ -1086,6 +1086,13 @@ Blocks
        inverters (n1/p2). 51 devices.
      - Right state at the middle of all six states at every corner. Clock to
        output 27 to 30 ps at tt. Kick into a ring phase 0.19 mV at tt.
+   * - ``tile_gate``
+     - Two falling-edge flops synchronise lock into the clk domain, a latch
+       open while clk is low passes it on, and a NAND with clk drives the
+       20 fF tile load through three inverters (40/60 fins last). 64 devices.
+     - Whole first high pulse at every lock phase, corner and crossing.
+       Opens 1.6 to 2.6 clk periods after lock. Duty 0.6 to 1.2 ps longer
+       than its input at 4 GHz, edges 6.8 to 14.8 ps (see `Tile gate`_).
 
 Range
 -----
@@ -1488,6 +1495,229 @@ its run folder. Seed 1 at tt and 4 GHz rerun at a 2.5 ps step read 50.76 and
 50.69 % against the bench's 50.54 and 50.61 % (run duty-finer), so the step
 is worth about 0.2 % of duty. The corrector alone without the gate was
 0.05 % apart between 5 ps and 0.5 ps (development runs).
+
+Tile gate
+---------
+
+The tile gate (``circuits/tile_gate.sp``) holds the tile clock low until
+``pll_ctrl`` raises lock, and then passes clk from the duty corrector with
+its first high pulse whole. lock comes from the 250 MHz reference domain and
+is asynchronous to clk. Two flops clocked on the falling edge of clk carry it
+into the clk domain. A latch that is open while clk is low passes the second
+flop's output to a NAND with clk, and three inverters drive the 20 fF tile
+load. The enable can change only just after a falling edge, so it is settled
+a whole low phase before clk rises into the NAND, and the gate opens and
+closes only in a low phase. lock stays high through an N step, so the gate
+stays open while the ring moves to its new frequency.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Meaning
+   * - vdd, vss
+     - supply
+     - 0.70 V supply and ground
+   * - clk
+     - in
+     - ring clock from ``duty_corrector``, about 12 fins of gate load
+   * - en
+     - in
+     - lock from ``pll_ctrl``, asynchronous to clk, active high
+   * - out
+     - out
+     - tile clock into 20 fF, low while en is low
+
+The first flop has its data tied high and is held clear while en is low, so
+a falling en clears it at once. The second flop is cleared only
+while en and clk are both low. Its slave is open then, so a falling en
+reaches the latch in a low phase and never cuts a high pulse short. No bench
+drives en low yet, so this closing path has not been simulated. After en
+rises, the first tile edge follows 1.5 to 2.6 clk periods later, depending on
+where in the period en rose.
+
+Block deck
+~~~~~~~~~~
+
+``make bench-tile_gate CORNER=C`` runs ``benches/tile_gate.sp``. A clean
+4 GHz clock through two bench inverters drives four gates, whose en rises a
+quarter period apart, each into 20 fF. The deck prints the tile's highest
+level before en, the shortest first high pulse of the four gates as a share
+of the period, the longest delay from en to the first tile edge, and the duty,
+duty shift, edges and supply power of one open gate. The duty shift is the
+tile's high time less clk's. The passive crossings give the corners' own
+figures, because the gate holds no resistor or capacitor that scales.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Setting
+     - First high (% of period)
+     - Longest en to first edge (ns)
+     - Duty shift (ps)
+     - Rise, fall (ps)
+     - Power (uW)
+   * - gate-deck-tt
+     - tt
+     - 50.23
+     - 0.601
+     - 0.88
+     - 9.6, 10.5
+     - 69.8
+   * - gate-deck-ss
+     - ss
+     - 50.34
+     - 0.611
+     - 1.20
+     - 14.3, 14.8
+     - 61.3
+   * - gate-deck-ff
+     - ff
+     - 50.31
+     - 0.657
+     - 0.64
+     - 6.8, 7.7
+     - 81.5
+   * - gate-deck-tt-wires2
+     - tt, wire_scale 2
+     - 50.33
+     - 0.666
+     - 0.90
+     - 9.7, 10.6
+     - 71.5
+   * - xing-tile_gate-ss-cold
+     - ss, 0.665 V, -40 C
+     - 50.31
+     - 0.606
+     - 1.09
+     - 11.0, 12.3
+     - 59.5
+   * - xing-tile_gate-ff-hot
+     - ff, 0.665 V, 125 C
+     - 50.08
+     - 0.601
+     - 0.68
+     - 9.4, 10.1
+     - 68.3
+
+The tile stayed under 0.015 % of vdd before en in every run. In a hand check
+at tt, one gate of the deck was given a threshold shift on every device,
+drawn with sigma 15 mV (eight seeds of Python's ``random.gauss``, run
+gate-dev-mm, not a committed bench). Its duty shift ranged from -0.54 to
+1.42 ps.
+
+Gate bench
+~~~~~~~~~~
+
+The gate bench (``build/bin/pllbench gate``) gives the ``gate_pulse`` row. It
+runs the tile path on transistors: bias, V-to-I, ring, restore buffer, output
+buffer and duty corrector, with nine tile gates on the same clk, each with
+its own 20 fF. The loop is open, as in the ripple bench. The pump is off and
+vctrl starts on the transistor loop filter at its lock value for N = 12,
+which the filter then holds. The bench finds the band and offset for
+3.0 GHz (N = 12) and for 3.5 GHz (N = 14) with vctrl at vref, with the gain
+code of the bound table's weakest set for the 4 GHz band's speed class.
+
+Every code bit, fast_settle and each gate's en are driven by bench
+inverters from their own sources. The gates run from a bench supply that
+rises from 0 to vdd with a time constant of 0.2 ns, with en held low,
+because no operating point was found at ss with the gates powered. The bench
+makes two runs:
+
+#. A 32 ns phase run finds the edges of clk and the delay of the en
+   driver. The duty corrector's integrator starts at 0.57 of vdd, near its
+   settled value, and must move less than 2 mV over the 5 ns before the
+   first en. en then rises from 30 ns at four phases a quarter of the
+   3.0 GHz period apart.
+#. The long run repeats the phase run and adds five edge gates, whose en
+   crosses vdd/2 2 ps before, 2 ps after and 8 ps after a falling clk edge,
+   and 2 ps before and after the next rising one. The falling edge is where
+   the first flop samples en, and the rising edge is where the latch
+   closes. At 32.5 ns, with every gate open, the N = 14 codes load and
+   fast_settle rises for 52 ns. The run ends at 96.5 ns.
+
+The ring must run within 2 % of 3.0 GHz before the step and of 3.5 GHz over
+the last 5 ns. Its mean period over the last 5 ns must also lie within
+0.5 % of the 5 ns before. The figure ``min_pulse_pct`` is the
+shortest high or low time of any tile, between vdd/2 crossings from its first
+rise to the end, as a share of the N = 14 period (285.7 ps). A tile that
+rises above 20 % of vdd before its en prints ``min_pulse_pct = 0``, so the
+row fails. ``gates.csv`` in the run folder gives each gate's en phase,
+opening, first high time and shortest times.
+
+The table gives the gate bench runs that reached their end. The first two
+were made with earlier versions of the bench, as their notes say. Shares of the new period use
+285.7 ps, and the first high time is a share of the N = 12 period
+(333.3 ps). The worst phase is where en crossed vdd/2 in the clk period,
+counted from a rising edge, at the gate whose first high time was shortest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Setting
+     - min_pulse_pct
+     - Shortest high, low (%)
+     - First high (%)
+     - Worst phase (%)
+     - Periods to open
+     - CPU (s)
+   * - gate-tt2
+     - tt, no corrector (1)
+     - 49.51
+     - 49.51, 49.79
+     - not printed
+     - not printed
+     - 1.58 to 2.56
+     - 1437
+   * - gate-tt, tt_wire_scale_2.0
+     - tt, wire_scale 2 (2)
+     - 43.45
+     - 50.32, 43.45
+     - 54.36
+     - 85.5
+     - 1.55 to 2.53
+     - 2035
+   * - gate-ss
+     - ss
+     - 48.45
+     - 51.74, 48.45
+     - 50.79
+     - 46.8
+     - 1.60 to 2.59
+     - 1292
+
+(1) The output buffer drove the gates directly, before the duty corrector
+was merged, and the gates ran from vdd. Lock rose from 3 ns and N stepped
+at 5.5 ns.
+
+(2) The duty corrector was in the path, but its averaging nodes started at
+the rails. Its integrator then moved clk to 55 % duty in the first 5 ns, and
+the N step at 5.5 ns came before it had recovered, so the first low times
+at 3.5 GHz were 124 ps. Once the corrector had settled, the tile ran at 147.7
+ps high and 138.0 ps low (51.7 %). The figure is therefore lower than the
+current bench would give.
+
+Before its en the tile stayed under 0.004 % of vdd in the first two runs.
+At ss it reached 5.0 % of vdd, while the gates' supply rose. A gate whose
+en crossed just before the falling clk edge opened one period earlier than
+one whose en crossed just after it, as the synchroniser should, and every
+first high pulse was whole. The shortest times of every run came right after
+the N step.
+
+The bench in its final form has run to its end at ss only (run gate-ss,
+21.5 CPU minutes, 22 minutes of wall time). ``gate_pulse`` has no figure
+from it at ff, and none at tt with the duty corrector at wire_scale 1. Runs at ss and ff with lock from 11 ns stopped
+on the corrector check (run gate-ss-lock11, where vc still moved 4.4 mV in
+the 5 ns before lock). With lock from 30 ns the check passed at ss (vc 0.3876 V, a move of
+0.10 mV) and at ff (0.3966 V, 0.03 mV), and the ff run (gate-ff) had not
+reached its end when this page was written. At ss the ring's mean period
+over the last 5 ns moved 0.005 % from the 5 ns before and ran 0.23 % below
+3.5 GHz. The crossings were run on the block deck
+only (``doc/crossings.rst``).
 
 Loop model
 ----------
