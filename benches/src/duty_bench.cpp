@@ -29,6 +29,13 @@ constexpr unsigned last_seed = 20;
 constexpr double start_control_share = 0.4 / 0.7;
 constexpr double nominal_stop = 48e-9;
 constexpr double seed_stop = 20e-9;
+
+// A path outside this band is a corrector that does not correct, and no
+// later seed can bring the extremes back inside the rows, so the bench stops
+// there and prints the extremes so far. Each skipped seed saves about two
+// CPU minutes.
+constexpr double broken_low_pct = 40;
+constexpr double broken_high_pct = 60;
 constexpr double span = 4e-9;
 constexpr std::size_t least_periods = 6;
 
@@ -169,6 +176,7 @@ int duty_bench(const Setting& setting) {
 
     // Settle each rate without mismatch from the common start
     std::vector<LoopState> nominal_end;
+    std::vector<double> nominal_duties;
     double change_max = 0;
     for (const auto& rate : rates) {
         LoopState start;
@@ -188,7 +196,23 @@ int duty_bench(const Setting& setting) {
         }
         figure(("corrector_power_" + rate.tag + "_uw").c_str(), result.power_uw);
         nominal_end.push_back(result.end);
+        for (const auto& duty : result.paths) nominal_duties.push_back(duty.last_pct);
     }
+
+    // Print the extremes so far and stop when a path is far off 50 %
+    auto broken = [&](const std::vector<double>& duties, const std::string& where) {
+        const Extremes range = extremes(duties);
+        if (range.least >= broken_low_pct && range.greatest <= broken_high_pct) return false;
+        progress(where + " left a path at " + std::to_string(range.least) + " to " + std::to_string(range.greatest) +
+                 " %, outside " + std::to_string(broken_low_pct) + " to " + std::to_string(broken_high_pct) +
+                 " %, so the corrector does not correct and the bench stops here");
+        figure("duty_min_pct", range.least);
+        figure("duty_max_pct", range.greatest);
+        figure("settle_change_max_pct", change_max);
+        figure("cpu_s", cpu_seconds());
+        return true;
+    };
+    if (broken(nominal_duties, "the run without mismatch")) return 0;
 
     // Run every seed at both rates
     std::vector<double> duties;
@@ -213,6 +237,7 @@ int duty_bench(const Setting& setting) {
                 change_max = std::max(change_max, duty.change());
             }
         }
+        if (broken(duties, std::string(name))) return 0;
     }
 
     const Extremes range = extremes(duties);
