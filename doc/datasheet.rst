@@ -1719,6 +1719,55 @@ over the last 5 ns moved 0.005 % from the 5 ns before and ran 0.23 % below
 3.5 GHz. The crossings were run on the block deck
 only (``doc/crossings.rst``).
 
+Logic flow
+----------
+
+``pll_ctrl`` goes through the kit's stock OpenROAD flow on the asap7
+platform by one script (``flow/run.sh``, ``make flow``), with the
+configuration in ``flow/config.mk`` and the constraints in
+``flow/pll_ctrl.sdc``. The flow repairs timing at the slow and fast corners
+(``CORNERS = slow fast``), and the script then times the routed database with
+the flow's extracted parasitics at each corner alone, with the cell and net
+delays derated by 5 % either way. clk_ref is the 250 MHz reference. fb_clk is
+constrained at 800 MHz, because the ring reaches 5.957 GHz at ff (ring bench),
+which N = 8 divides to 745 MHz. Every crossing between the two clocks passes
+a two-flop synchroniser, and the handshake data is held from its toggle until
+the destination has seen it, so each crossing is bounded to one fb period and
+has no hold check. slip_fb, which the unlock detector launches on fb edges,
+passes a synchroniser of its own into the reference domain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Route violations
+     - 0
+     - 0
+   * - Setup, hold slack at the slow corner (ns)
+     - 0.047, 0.040
+     - at least 0
+   * - Setup, hold slack at the fast corner (ns)
+     - 0.278, 0.010
+     - at least 0
+   * - Instances without fillers, flip-flops
+     - 20,651, 1,873
+     -
+   * - Cell area in the core (um2), utilisation
+     - 2,444 in 5,736, 43 %
+     -
+   * - Wall time, CPU time on two cores (min)
+     - 59, 90
+     -
+
+These are from run flow-1 (``signoff sim signoff/pll.toml flow``, routed
+layout of ``pll_ctrl``), made before slip_fb had its own synchroniser. The
+detailed router takes 38 of its 59 minutes, so the bench is far over the
+plan's 15 minutes (``flow_bench_time`` in ``signoff/pending``). The flow
+also placed 1,873 tie cells, one for each flip-flop, which the script has not
+looked into.
+
 Loop model
 ----------
 
