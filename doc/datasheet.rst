@@ -817,7 +817,61 @@ earlier one's values, so do not edit it by hand.
 What is not met
 ~~~~~~~~~~~~~~~
 
-NOT-MET-PLACEHOLDER
+Every missed row below stands in ``signoff/pending`` with its best figure and
+reason. The rows with three or more recorded attempts are jitter, nstep_settle,
+calibration_step and pfd_reset_pulse. The others have fewer, so none of them
+is claimed out of reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Row or item
+     - Best figure
+     - Reason, with its record
+   * - jitter (model)
+     - 8.15 ps at tt, 7.80 at ss, 10.59 at ff, against 5
+     - The noise on the ring's shared bias (V-to-I and bias block) sets 97 %
+       of the power. Attempts 1 to 4 in
+       ``doc/failures/noise-jitter-row.md``.
+   * - nstep_settle (model)
+     - 41.0 ps at ff, against 40 (met at tt and ss)
+     - The offset path's pole with fast_settle raised and the ring's random
+       phase. Attempts 1 to 4 in ``doc/failures/model-nstep-ring-noise.md``.
+   * - calibration_step, case_low_start_step (model)
+     - 43.4, 47.2 and 79.2 ps, and 53.0, 48.3 and 90.7 ps, against 40
+     - The ring's random phase and its supply response with 10 mV of
+       ripple. Attempts 1 to 4 in ``doc/failures/model-calibration-ripple.md``.
+   * - case_detector_step_ripple (model)
+     - 0.69 at ss, against 1 (met at tt and ff)
+     - Ripple at 10 MHz passes the lag-16 difference
+       (``doc/failures/model-detector-ripple-ff.md``).
+   * - pfd_reset_pulse
+     - 53.5 ps at ss, against 30 to 50
+     - No gate delay of the kit spreads less than the 1.67 that the window
+       allows. Attempts 1 to 3 in ``doc/failures/pfd-reset-pulse-spread.md``.
+   * - vi_offset_step, vi_offset_dnl, vi_supply, vi_temperature,
+       vi_current_low, vi_current_high
+     - See ``signoff/pending``; the V-to-I bench also fails as a whole at
+       every corner because one mismatch seed's sweeps fail
+     - The weak-inversion mirrors of the band chain under mismatch, the
+       supply tracking share, and the drift over temperature
+       (``doc/failures/vi_converter-*.md``).
+   * - gate_pulse
+     - GATE-PULSE-FIGURES
+     - GATE-PULSE-REASON
+   * - Bench and CI times
+     - Model bench 25 to 36 CPU minutes a corner, flow bench 59 minutes,
+       the last clean-clone sign-off 3870 s
+     - Against the plan's 10, 15 and 60 minutes. The duty and gate benches
+       add about 35 and 25 CPU minutes a corner.
+   * - Not built
+     - The V-to-I's DC path filter, and moving the V-to-I's keep resistors
+       into the benches (design review E11)
+     - ``signoff/pending``
+
+The charge pump's block deck also still stalls at ss with R and C at 0.8
+(``doc/failures/charge_pump-deck-rc08-stall.md``).
 
 Start-up and calibration time
 -----------------------------

@@ -149,9 +149,13 @@ std::vector<std::string> saved_vectors(const std::vector<Gate>& gates) {
     return vectors;
 }
 
-// Runs the deck, and runs a stalled run again with half the largest step, up
-// to twice. Unlike run_transient it keeps the deck's node shunt, because
-// this deck finds no operating point at ss and ff with the weaker ones.
+// Runs the deck, and runs a failed run again up to twice: first with 1 GOhm
+// node shunts and a charge tolerance of 1e-16, then also at half the largest
+// step. At tt the first run found no operating point with the gates' supply
+// at 0 V, and with the stronger shunts it stalled on a code bit until the
+// charge tolerance was tightened (folder gate-optest). Unlike run_transient
+// it keeps node shunts, because this deck finds no operating point at ss and
+// ff with weaker ones.
 std::vector<Trace> run_gates(const Setting& setting, const std::string& name, const RunSettings& settings,
                              const std::vector<Gate>& gates, double stop, double max_step, std::string* folder) {
     const auto vectors = saved_vectors(gates);
@@ -159,13 +163,20 @@ std::vector<Trace> run_gates(const Setting& setting, const std::string& name, co
     for (const auto& vector : vectors) saves += " " + vector;
     const RunFiles files = {{"settings.inc", settings_text(settings, gates)}};
     const std::string circuit = deck_circuit("benches/gate.sp");
+    const std::string shunt = "rshunt=1e10", stronger_shunt = "rshunt=1e9";
+    const auto shunt_at = circuit.find(shunt);
+    if (shunt_at == std::string::npos) throw std::runtime_error("benches/gate.sp sets no " + shunt);
+    std::string retry_circuit = circuit;
+    retry_circuit.replace(shunt_at, shunt.size(), stronger_shunt);
     for (int attempt = 0;; ++attempt) {
         std::ostringstream analysis;
         analysis.precision(10);
-        analysis << saves << "\ntran 1p " << stop << " 0 " << max_step << "\nrusage all";
+        analysis << saves << (attempt > 0 ? "\noption chgtol=1e-16" : "") << "\ntran 1p " << stop << " 0 " << max_step
+                 << "\nrusage all";
         const std::string run_name = attempt == 0 ? name : name + "_retry" + std::to_string(attempt);
         try {
-            auto traces = run_job(setting, run_name, circuit, analysis.str(), vectors, stop, files);
+            auto traces = run_job(setting, run_name, attempt > 0 ? retry_circuit : circuit, analysis.str(), vectors, stop,
+                                  files);
             const std::string path = setting.dir + "/" + run_name;
             if (started_from_transient_operating_point(path + "/run.log")) throw OperatingPointFallback(path);
             if (folder) *folder = path;
@@ -174,9 +185,9 @@ std::vector<Trace> run_gates(const Setting& setting, const std::string& name, co
             throw;
         } catch (const std::runtime_error& error) {
             if (attempt == 2) throw;
-            max_step /= 2;
-            progress(std::string(error.what()) + "; running it again with a largest step of " +
-                     std::to_string(max_step * 1e12) + " ps");
+            if (attempt == 1) max_step /= 2;
+            progress(std::string(error.what()) + "; running it again with 1 GOhm node shunts, chgtol 1e-16 and a " +
+                     "largest step of " + std::to_string(max_step * 1e12) + " ps");
         }
     }
 }
@@ -257,8 +268,7 @@ int gate_bench(const Setting& setting) {
         return phase_folder.size() > suffix.size() &&
                phase_folder.compare(phase_folder.size() - suffix.size(), suffix.size(), suffix) == 0;
     };
-    if (retried("_retry1")) max_step /= 2;
-    if (retried("_retry2")) max_step /= 4;
+    if (retried("_retry2")) max_step /= 2;
     progress("largest step " + std::to_string(max_step * 1e12) + " ps");
     const Trace& first_clock = find_trace(first, "v(clk)");
     checked_period(first_clock, vdd, 1e-9, phase_start, before_target, "phase run");
