@@ -121,6 +121,31 @@ TEST(Duty, AGlitchInAPeriodFails) {
     EXPECT_THROW(measure(trace, 1e-9, 5e-9), std::runtime_error);
 }
 
+TEST(Duty, ATileClockWithItsPeriodsReadsAsTheDutyCycle) {
+    // A 30 % clock at 250 ps has 16 periods in the window, so both measures agree
+    const auto trace = clock(250e-12, {0.3 * 250e-12}, 1.25e-12, 5e-9);
+    EXPECT_NEAR(tile_duty(trace, vdd / 2, 0.1 * vdd, 1e-9, 5e-9, 6).mean_pct, 30, 0.2);
+    EXPECT_NEAR(tile_duty(trace, vdd / 2, 0.1 * vdd, 1e-9, 5e-9, 6).mean_pct, measure(trace, 1e-9, 5e-9).mean_pct, 1e-9);
+}
+
+TEST(Duty, ATileClockThatDropsPulsesReadsAsStuckOnTheSideItSpendsMoreTimeOn) {
+    // A half-rate clock high 54 % of the window holds 7 periods where the rate asks for 14; it
+    // must not pass as 50 %, and a 30 % and a 70 % one read 0 and 100
+    const auto half = clock(500e-12, {0.5 * 500e-12 + 20e-12}, 1.25e-12, 5e-9);
+    EXPECT_DOUBLE_EQ(tile_duty(half, vdd / 2, 0.1 * vdd, 1e-9, 4.5e-9, 13).mean_pct, 100);
+    const auto low = clock(500e-12, {0.3 * 500e-12}, 1.25e-12, 5e-9);
+    const auto high = clock(500e-12, {0.7 * 500e-12}, 1.25e-12, 5e-9);
+    EXPECT_DOUBLE_EQ(tile_duty(low, vdd / 2, 0.1 * vdd, 1e-9, 5e-9, 15).mean_pct, 0);
+    EXPECT_DOUBLE_EQ(tile_duty(high, vdd / 2, 0.1 * vdd, 1e-9, 5e-9, 15).mean_pct, 100);
+    EXPECT_EQ(tile_duty(high, vdd / 2, 0.1 * vdd, 1e-9, 5e-9, 15).periods, 0u);
+
+    // A value that is not finite or a window outside the trace still fails
+    auto broken = low;
+    broken.value[broken.value.size() / 2] = std::stod("nan");
+    EXPECT_THROW(tile_duty(broken, vdd / 2, 0.1 * vdd, 1e-9, 5e-9, 15), std::runtime_error);
+    EXPECT_THROW(tile_duty(low, vdd / 2, 0.1 * vdd, 1e-9, 6e-9, 15), std::runtime_error);
+}
+
 TEST(Duty, AWindowOutsideTheTraceOrAValueNotFiniteFails) {
     auto trace = clock(250e-12, {0.5 * 250e-12}, 1.25e-12, 5e-9);
     EXPECT_THROW(measure(trace, 1e-9, 6e-9), std::runtime_error);

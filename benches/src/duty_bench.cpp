@@ -127,8 +127,8 @@ RunResult run_path_pair(const Setting& setting, const std::string& name, const R
         const Trace& tile = find_trace(traces, path.tile);
         PathDuty duty;
         duty.first_pct =
-            duty_cycle(tile, setting.vdd / 2, 0.1 * setting.vdd, stop - 2 * span, stop - span, least_periods).mean_pct;
-        duty.last_pct = duty_cycle(tile, setting.vdd / 2, 0.1 * setting.vdd, stop - span, stop, least_periods).mean_pct;
+            tile_duty(tile, setting.vdd / 2, 0.1 * setting.vdd, stop - 2 * span, stop - span, least_periods).mean_pct;
+        duty.last_pct = tile_duty(tile, setting.vdd / 2, 0.1 * setting.vdd, stop - span, stop, least_periods).mean_pct;
         duty.control = find_trace(traces, node(path, "vc")).value.back();
         result.paths.push_back(duty);
         for (const auto& loop_node : loop_nodes)

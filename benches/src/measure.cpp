@@ -563,6 +563,34 @@ DutyCycle duty_cycle(const Trace& trace, double level, double hysteresis, double
     return duty;
 }
 
+DutyCycle tile_duty(const Trace& trace, double level, double hysteresis, double start, double stop,
+                    std::size_t least) {
+    if (!(stop > start)) throw std::runtime_error("empty duty window");
+    if (trace.time.size() != trace.value.size() || trace.time.size() < 2 || start < trace.time.front() ||
+        stop > trace.time.back())
+        throw std::runtime_error("duty window reaches outside trace '" + trace.name + "'");
+    for (const double value : trace.value)
+        if (!std::isfinite(value)) throw std::runtime_error("trace '" + trace.name + "' holds a value that is not finite");
+
+    // Count the whole periods
+    auto rising = crossings(trace, level, hysteresis, Edge::rising);
+    rising.erase(rising.begin(), std::lower_bound(rising.begin(), rising.end(), start));
+    rising.erase(std::upper_bound(rising.begin(), rising.end(), stop), rising.end());
+    if (least == 0) throw std::runtime_error("a period count of zero");
+    if (rising.size() >= least + 1) return duty_cycle(trace, level, hysteresis, start, stop, least);
+
+    // Weigh the time above the level, each sample interval by its midpoint
+    double high = 0;
+    for (std::size_t i = 1; i < trace.time.size(); ++i) {
+        const double from = std::max(start, trace.time[i - 1]), to = std::min(stop, trace.time[i]);
+        if (to <= from) continue;
+        if (0.5 * (trace.value[i - 1] + trace.value[i]) > level) high += to - from;
+    }
+    DutyCycle stuck;
+    stuck.mean_pct = stuck.shortest_pct = stuck.longest_pct = high > 0.5 * (stop - start) ? 100 : 0;
+    return stuck;
+}
+
 Extremes extremes(const std::vector<double>& values) {
     if (values.empty()) throw std::runtime_error("no values to take the extremes of");
     Extremes found{values.front(), values.front()};

@@ -248,6 +248,15 @@ struct DutyCycle {
 DutyCycle duty_cycle(const Trace& trace, double level, double hysteresis, double start, double stop,
                      std::size_t least);
 
+// Duty of a tile clock that may drop pulses. With at least `least` whole
+// periods in the window it is duty_cycle's mean. With fewer, the clock has
+// dropped pulses and reads as stuck, 100 % when it spent more than half of the
+// window above the level and 0 % otherwise, with no periods, because a half
+// rate clock would otherwise pass at 50 %. Throws as duty_cycle does on a
+// window outside the trace or a value that is not finite.
+DutyCycle tile_duty(const Trace& trace, double level, double hysteresis, double start, double stop,
+                    std::size_t least);
+
 // Least and greatest of a list. Throws on an empty list or a value that is
 // not finite.
 struct Extremes {
