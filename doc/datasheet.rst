@@ -1490,7 +1490,11 @@ time over period at vdd/2 on the tile node, averaged over the last 4 ns, and
 ``settle_change_max_pct`` is the largest difference from the 4 ns before it,
 which shows how far the loop still moved. Every run starts from a power-up
 with the loop's nodes set, because some seeds left the gates without a DC
-operating point.
+operating point. A tile clock with fewer whole periods in a span than its
+rate gives has dropped pulses, and reads as stuck, 0 or 100 % by the side it
+spent more of the span on. Once a path lies outside 40 to 60 %, the corrector
+does not correct and no later seed can bring the extremes back inside the
+rows, so the bench stops there and prints the extremes so far.
 
 The bench's figures are from ``signoff sim signoff/pll.toml duty --corner C
 --at wire_scale=1.0`` on the committed circuits (schematic). The first two

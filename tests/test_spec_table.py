@@ -60,12 +60,21 @@ other = spec_table.table_lines(rows, spec_table.read_values([("run-b", CASES / "
                                                              ("run-a", CASES / "spec_table_first.csv")]))
 check(cells_of(other, "overlap")[2:6] == ["12", "8 (missed)", "35.5", "run-a"], "in the other order the first run's")
 
+# Take a value only where its settings are the row's own
+corners = spec_table.read_corners(CASES / "spec_table_limits.toml")
+settings = spec_table.table_lines(rows, spec_table.read_values([("run-c", CASES / "spec_table_settings.csv")]), corners)
+check(cells_of(settings, "overlap")[2:4] == ["20", "no figure"],
+      "a plain row takes the corner's own wire scale and refuses doubled wires")
+check(cells_of(settings, "margin (stretch), wire_scale 2.0")[2] == "no figure",
+      "a doubled-wire row refuses a run at the corner's own wire scale")
+
 # Refuse what cannot be read
 fails("a value that is no number", spec_table.read_values, [("bad", CASES / "spec_table_garbled.csv")])
 fails("an unknown corner", spec_table.read_values, [("bad", CASES / "spec_table_place.csv")])
 fails("a missing values file", spec_table.read_values, [("none", CASES / "spec_table_none.csv")])
 fails("missing limits", spec_table.read_rows, CASES / "spec_table_none.toml", CASES / "spec_table_config.toml")
 fails("a run without a name", spec_table.parse_run, "values.csv")
+fails("a setting that is no number", spec_table.read_values, [("bad", CASES / "spec_table_setting_garbled.csv")])
 fails("a datasheet without markers", spec_table.replace_between_markers, "no table here\n", ["x"])
 
 # Replace only what lies between the markers

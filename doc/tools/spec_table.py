@@ -20,6 +20,21 @@ class TableError(Exception):
     pass
 
 
+def read_corners(limits_path):
+    """Each corner's own settings, the ones a run may name without changing the corner."""
+    try:
+        with open(limits_path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"cannot read {limits_path}: {error}")
+    corners = {}
+    for corner in data.get("corner", []):
+        own = {"vdd": corner.get("vdd"), "temp": corner.get("temp")}
+        own.update(corner.get("params", {}))
+        corners[corner["name"]] = own
+    return corners
+
+
 def read_rows(limits_path, config_path):
     rows = []
     for path in (limits_path, config_path):
@@ -59,7 +74,16 @@ def read_values(runs):
                         raise TableError(f"{path}: value '{text}' of {line['row']} is not a number")
                     if math.isnan(value):
                         raise TableError(f"{path}: value of {line['row']} is not a number")
-                    values[(line["row"], where[0])] = (value, name)
+                    settings = {}
+                    for item in where[1:]:
+                        key, separator, number = item.partition("=")
+                        try:
+                            settings[key] = float(number)
+                        except ValueError:
+                            separator = ""
+                        if not separator:
+                            raise TableError(f"{path}: setting '{item}' of {line['row']} is not NAME=NUMBER")
+                    values.setdefault((line["row"], where[0]), []).append((value, name, settings))
         except OSError as error:
             raise TableError(f"cannot read {path}: {error}")
     return values
@@ -83,16 +107,29 @@ def value_text(row, value):
     return text if meets(row, value) else f"{text} (missed)"
 
 
-def table_lines(rows, values):
+def matching(row, corner, found, corners):
+    """The last value whose settings are the row's own at that corner, or None."""
+    own = dict(corners.get(corner, {}))
+    own.update(row.get("at", {}))
+    chosen = None
+    for value, name, settings in found or []:
+        if all(key in own and own[key] is not None and abs(own[key] - number) < 1e-9
+               for key, number in settings.items()) and all(key in settings for key in row.get("at", {})):
+            chosen = (value, name)
+    return chosen
+
+
+def table_lines(rows, values, corners=None):
+    corners = corners if corners is not None else {}
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
     lines += [f"     - {corner}" for corner in CORNERS]
     lines += ["     - Run", "     - From"]
     for row in rows:
-        corners = row.get("corners", list(CORNERS))
+        held = row.get("corners", list(CORNERS))
         cells, runs = [], []
         for corner in CORNERS:
-            found = values.get((row["name"], corner))
-            if corner not in corners:
+            found = matching(row, corner, values.get((row["name"], corner)), corners)
+            if corner not in held:
                 cells.append("")
             elif found is None:
                 cells.append("no figure")
@@ -139,7 +176,7 @@ def main():
         print(f"spec_table: {len(rows)} rows from {len(runs)} runs", flush=True)
         values = read_values(runs)
         path = Path(arguments.datasheet)
-        text = replace_between_markers(path.read_text(), table_lines(rows, values))
+        text = replace_between_markers(path.read_text(), table_lines(rows, values, read_corners(arguments.limits)))
         path.write_text(text)
         print(f"spec_table: wrote {path}", flush=True)
     except (TableError, OSError) as error:

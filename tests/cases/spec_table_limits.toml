@@ -19,3 +19,10 @@ max = 0
 unit = "count"
 corners = ["tt"]
 reason = "one flow"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 0.70
+temp = 25
+params = {wire_scale = 1.0}
