@@ -1804,10 +1804,10 @@ passes a synchroniser of its own into the reference domain.
      - 0
      - 0
    * - Setup, hold slack at the slow corner (ns)
-     - 0.047, 0.040
+     - 0.123, 0.034
      - at least 0
    * - Setup, hold slack at the fast corner (ns)
-     - 0.278, 0.010
+     - 0.287, 0.005
      - at least 0
    * - Instances without fillers, flip-flops
      - 20,651, 1,873
@@ -1815,14 +1815,18 @@ passes a synchroniser of its own into the reference domain.
    * - Cell area in the core (um2), utilisation
      - 2,444 in 5,736, 43 %
      -
-   * - Wall time, CPU time on two cores (min)
-     - 59, 90
+   * - Wall time, CPU time on four cores (min)
+     - 33, 85
      -
 
-These are from run flow-1 (``signoff sim signoff/pll.toml flow``, routed
-layout of ``pll_ctrl``), made before slip_fb had its own synchroniser. The
-detailed router takes 38 of its 59 minutes, so the bench is far over the
-plan's 15 minutes (``flow_bench_time`` in ``signoff/pending``). The flow
+The slack and violation figures are from run flow-sync (``FLOW_CORES=4
+signoff sim signoff/pll.toml flow``, routed layout of ``pll_ctrl`` with
+slip_fb's synchroniser). The instance count and area are from the earlier run
+flow-1, before that synchroniser, which gave 0 violations and slacks of 0.047
+and 0.040 ns at the slow corner and 0.278 and 0.010 ns at the fast one in
+59 minutes on two cores. The hold slack at the fast corner is the thinnest
+figure. The detailed router takes most of the time, so the bench is far over
+the plan's 15 minutes (``flow_bench_time`` in ``signoff/pending``). The flow
 also placed 1,873 tie cells, one for each flip-flop, which the script has not
 looked into.
 
