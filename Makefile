@@ -39,9 +39,9 @@ $(BUILD)/pllbench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_LIBS)
 MEASURE_TESTS := tests/test_measure.cpp tests/test_variation.cpp tests/test_bound_codes.cpp tests/test_period.cpp tests/test_duty.cpp \
                  tests/test_ngspice_log.cpp tests/test_pulse.cpp
 
-$(BUILD)/test_measure: $(MEASURE_TESTS) $(MEASURE_SOURCES) $(BENCH_HEADERS)
+$(BUILD)/test_measure: $(MEASURE_TESTS) $(MEASURE_SOURCES) $(BENCH_HEADERS) tests/piecewise.hpp
 	@mkdir -p $(BUILD)
-	$(CXX) $(CXXFLAGS) -Ibenches/src -Imodel/src -DCASES_DIR='"tests/cases"' -o $@ $(MEASURE_TESTS) $(MEASURE_SOURCES) \
+	$(CXX) $(CXXFLAGS) -Ibenches/src -Imodel/src -Itests -DCASES_DIR='"tests/cases"' -o $@ $(MEASURE_TESTS) $(MEASURE_SOURCES) \
 		$(GTEST_LIBS)
 
 # Unit tests of the measurements, the model and the logic

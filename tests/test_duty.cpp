@@ -7,6 +7,7 @@
 
 #include <gtest/gtest.h>
 #include "measure.hpp"
+#include "piecewise.hpp"
 #include "trace.hpp"
 
 using namespace pll;
@@ -30,18 +31,7 @@ Trace clock(double period, const std::vector<double>& high, double step, double 
         corners.push_back({fall + edge / 2, 0});
     }
     corners.push_back({stop, 0});
-    Trace trace{"v(tile)", {}, {}};
-    std::size_t segment = 0;
-    const long samples = std::lround(stop / step);
-    for (long i = 0; i <= samples; ++i) {
-        const double time = stop * static_cast<double>(i) / static_cast<double>(samples);
-        while (segment + 2 < corners.size() && corners[segment + 1].first <= time) ++segment;
-        const auto& [t0, v0] = corners[segment];
-        const auto& [t1, v1] = corners[segment + 1];
-        trace.time.push_back(time);
-        trace.value.push_back(t1 > t0 ? v0 + (v1 - v0) * std::min(1.0, std::max(0.0, (time - t0) / (t1 - t0))) : v1);
-    }
-    return trace;
+    return pll::testing::piecewise_trace("v(tile)", corners, step, stop);
 }
 
 DutyCycle measure(const Trace& trace, double start, double stop) {

@@ -7,6 +7,7 @@
 
 #include <gtest/gtest.h>
 #include "measure.hpp"
+#include "piecewise.hpp"
 #include "trace.hpp"
 
 using namespace pll;
@@ -20,19 +21,8 @@ const std::string cases_dir = CASES_DIR;
 
 // Sample straight lines between corners every `step`, as a simulator writes them
 Trace sampled(const std::vector<std::pair<double, double>>& corners) {
-    Trace trace{"v(tile0)", {}, {}};
-    std::size_t segment = 0;
     const double stop = corners.back().first;
-    const long samples = std::lround(stop / step);
-    for (long i = 0; i <= samples; ++i) {
-        const double time = stop * static_cast<double>(i) / static_cast<double>(samples);
-        while (segment + 2 < corners.size() && corners[segment + 1].first <= time) ++segment;
-        const auto& [t0, v0] = corners[segment];
-        const auto& [t1, v1] = corners[segment + 1];
-        trace.time.push_back(time);
-        trace.value.push_back(t1 > t0 ? v0 + (v1 - v0) * std::min(1.0, (time - t0) / (t1 - t0)) : v1);
-    }
-    return trace;
+    return pll::testing::piecewise_trace("v(tile0)", corners, step, stop);
 }
 
 // A clock held low until `open`, then high for each of `highs` and low for
