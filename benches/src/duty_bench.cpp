@@ -199,17 +199,21 @@ int duty_bench(const Setting& setting) {
         for (const auto& duty : result.paths) nominal_duties.push_back(duty.last_pct);
     }
 
-    // Print the extremes so far and stop when a path is far off 50 %
+    // Print the extremes, and stop early when a path is far off 50 %
+    auto print = [&](const std::vector<double>& duties) {
+        const Extremes range = extremes(duties);
+        figure("duty_min_pct", range.least);
+        figure("duty_max_pct", range.greatest);
+        figure("settle_change_max_pct", change_max);
+        figure("cpu_s", cpu_seconds());
+    };
     auto broken = [&](const std::vector<double>& duties, const std::string& where) {
         const Extremes range = extremes(duties);
         if (range.least >= broken_low_pct && range.greatest <= broken_high_pct) return false;
         progress(where + " left a path at " + std::to_string(range.least) + " to " + std::to_string(range.greatest) +
                  " %, outside " + std::to_string(broken_low_pct) + " to " + std::to_string(broken_high_pct) +
                  " %, so the corrector does not correct and the bench stops here");
-        figure("duty_min_pct", range.least);
-        figure("duty_max_pct", range.greatest);
-        figure("settle_change_max_pct", change_max);
-        figure("cpu_s", cpu_seconds());
+        print(duties);
         return true;
     };
     if (broken(nominal_duties, "the run without mismatch")) return 0;
@@ -240,11 +244,7 @@ int duty_bench(const Setting& setting) {
         if (broken(duties, std::string(name))) return 0;
     }
 
-    const Extremes range = extremes(duties);
-    figure("duty_min_pct", range.least);
-    figure("duty_max_pct", range.greatest);
-    figure("settle_change_max_pct", change_max);
-    figure("cpu_s", cpu_seconds());
+    print(duties);
     return 0;
 }
 
