@@ -1531,22 +1531,23 @@ are over 20 seeds, both rates and both inputs.
    * - ff
      - 49.89, 49.90
      - 49.61, 49.62
-     - 49.04
+     - 48.90
      - 50.67
-     - 0.07
-     - not finished
-     - duty-ff
+     - 0.06
+     - 43.1
+     - duty2-ff
 
 The loop is slowest at ss and 2 GHz. There, in several seeds the duty still
 moved by 0.35 to 0.55 % between the last two spans (seed 9 at 2 GHz read
 48.90 then 49.45 % from 45 % in), so the ss extremes carry that much
-uncertainty. The ff run was stopped after 12 of its 20 seeds, and
-its columns are over those seeds. The corner crossings, the doubled wire
-loads and a complete run of the planted fault have not been run. The fault
-(reversed averaging networks) read 0 % from the 45 % input and 100 % from
-55 % in the nominal runs and seed 1 at tt, before that run was stopped
-(run duty-fault-tt, on the bench before its power-up start), and again in
-the nominal 4 GHz run at ss (run duty-fault-ss).
+uncertainty. The ff figures are from run duty2-ff, all 20 seeds, after an
+earlier run (duty-ff) was stopped after 12. CROSSING-RESULT The planted fault (reversed averaging networks) was run through the
+committed bench on a patched copy at every corner (runs dutyfault-tt,
+dutyfault2-ss and dutyfault-ff). Its runs without mismatch read 0 % from the
+45 % input and 100 % from 55 %, so the bench stopped there and both duty rows
+failed, in 3.0 to 3.8 CPU minutes a corner. At ss the tile first dropped
+pulses rather than stopping, which the bench then refused as a failed run,
+and since reads such a clock as stuck.
 
 You can rerun one seed by hand from the ``deck.sp`` that the bench leaves in
 its run folder. Seed 1 at tt and 4 GHz rerun at a 2.5 ps step read 50.76 and
@@ -1747,6 +1748,14 @@ counted from a rising edge, at the gate whose first high time was shortest.
      - 46.8
      - 1.60 to 2.59
      - 1292
+   * - gate2-ff
+     - ff
+     - 49.54
+     - 51.33, 49.54
+     - 50.40
+     - 23.3
+     - up to 2.55
+     - 2206
 
 (1) The output buffer drove the gates directly, before the duty corrector
 was merged, and the gates ran from vdd. Lock rose from 3 ns and N stepped
@@ -1766,16 +1775,13 @@ one whose en crossed just after it, as the synchroniser should, and every
 first high pulse was whole. The shortest times of every run came right after
 the N step.
 
-The bench in its final form has run to its end at ss only (run gate-ss,
-21.5 CPU minutes, 22 minutes of wall time). ``gate_pulse`` has no figure
-from it at ff, and none at tt with the duty corrector at wire_scale 1. Runs at ss and ff with lock from 11 ns stopped
-on the corrector check (run gate-ss-lock11, where vc still moved 4.4 mV in
-the 5 ns before lock). With lock from 30 ns the check passed at ss (vc 0.3876 V, a move of
-0.10 mV) and at ff (0.3966 V, 0.03 mV), and the ff run (gate-ff) had not
-reached its end when this page was written. At ss the ring's mean period
-over the last 5 ns moved 0.005 % from the 5 ns before and ran 0.23 % below
-3.5 GHz. The crossings were run on the block deck
-only (``doc/crossings.rst``).
+The bench in its final form has run to its end at ss (run gate-ss, 21.5 CPU
+minutes, 22 minutes of wall time) and at ff (run gate2-ff, 36.8 CPU minutes),
+each with lock from 30 ns, after which the corrector had moved 0.10 and
+0.02 mV over the 5 ns before lock. At ss the ring's mean period over the last
+5 ns moved 0.005 % from the 5 ns before and ran 0.23 % below 3.5 GHz, at ff
+0.042 %. GATE-TT-RESULT The crossings were run on the block deck only
+(``doc/crossings.rst``).
 
 Logic flow
 ----------
