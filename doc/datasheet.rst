@@ -992,7 +992,7 @@ The loop deck drives the 20 fF tile load from the output buffer, without the
 duty corrector and the tile gate, which were built after these runs. At
 4 GHz and tt the corrector draws 21.5 uW (duty bench, run duty-tt) and an
 open gate into 20 fF 69.8 uW (block deck, run gate-deck-tt), so the power
-figures below lack about 0.1 mW.
+figures above lack about 0.1 mW.
 
 These come from the loop bench runs lp-tt, lp-ss and lp-ff
 (``PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C``, on the
