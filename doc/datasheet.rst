@@ -1754,6 +1754,14 @@ counted from a rising edge, at the gate whose first high time was shortest.
      - 46.8
      - 1.60 to 2.59
      - 1292
+   * - gate3-tt
+     - tt
+     - 48.51
+     - 50.59, 48.51
+     - 50.49
+     - 43.0
+     - up to 2.56
+     - 2443
    * - gate2-ff
      - ff
      - 49.54
@@ -1781,12 +1789,16 @@ one whose en crossed just after it, as the synchroniser should, and every
 first high pulse was whole. The shortest times of every run came right after
 the N step.
 
-The bench in its final form has run to its end at ss (run gate-ss, 21.5 CPU
-minutes, 22 minutes of wall time) and at ff (run gate2-ff, 36.8 CPU minutes),
-each with lock from 30 ns, after which the corrector had moved 0.10 and
+The bench in its final form has run to its end at tt (run gate3-tt, 40.7 CPU
+minutes), ss (run gate-ss, 21.5 CPU minutes, 22 minutes of wall time) and ff
+(run gate2-ff, 36.8 CPU minutes), each with lock from 30 ns, after which the corrector had moved 0.10 and
 0.02 mV over the 5 ns before lock. At ss the ring's mean period over the last
 5 ns moved 0.005 % from the 5 ns before and ran 0.23 % below 3.5 GHz, at ff
-0.042 %. GATE-TT-RESULT The crossings were run on the block deck only
+0.042 %. At tt the long run stalled twice, on the code bits icp0 and
+vc_preset0, and ran at the third attempt with 1 GOhm node shunts, a charge
+tolerance of 1e-16 and a 1.43 ps step (``doc/failures/gate-bench-stalls.md``),
+which took most of its CPU time. The gate bench was not run with doubled wire
+loads or at the crossings in its final form. The crossings were run on the block deck only
 (``doc/crossings.rst``).
 
 Logic flow

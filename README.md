@@ -73,7 +73,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | flow_violations: routing violations after the logic's stock OpenROAD flow | 0 | 0 | | | flow bench (no corners), run flow-sync | layout of pll_ctrl |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: worst slack with a 5 % derate (ns) | at least 0 | | 0.123, 0.034 (slow Liberty) | 0.287, 0.005 (fast Liberty) | flow bench (no corners), run flow-sync | layout of pll_ctrl |
 | duty_low, duty_high: least and greatest tile duty over 20 seeds, 4 and 2 GHz, 45 % and 55 % in (%) | 48 to 52 | 48.96, 50.93 | 48.76, 51.15 | 48.90, 50.67 | duty bench, runs duty-tt, duty-ss, duty2-ff | schematic |
-| gate_pulse: shortest high or low time at the tile through gate opening and an N step from 12 to 14 (% of the new period) | at least 40 | GATE-TT | 48.45 | 49.54 | gate bench, runs gate-ss, gate2-ff | schematic, open loop |
+| gate_pulse: shortest high or low time at the tile through gate opening and an N step from 12 to 14 (% of the new period) | at least 40 | 48.51 | 48.45 | 49.54 | gate bench, runs gate3-tt, gate-ss, gate2-ff | schematic, open loop |
 
 Where the runs came from:
 
@@ -84,7 +84,7 @@ Where the runs came from:
 - Duty bench: `signoff sim signoff/pll.toml duty --corner C --at wire_scale=1.0` (runs duty-tt, duty-ss and duty2-ff). DUTY-EXTRA
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs mk-tt, mk-ss, mk-ff and mk-ss-rc08, the last at ss with R and C at 0.8, and mk-ss-reltol3 for the guard band), from which `pll_bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 0.93 to 1.00 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
 - Ripple bench: `signoff sim signoff/pll.toml ripple --corner C` on the committed circuits and bound table (runs rp-tt, rp-ss and rp-ff, each also at wire_scale 2, where the worst figure moved by under 0.02 ps). The loop is open in this bench, and the datasheet gives the reason.
-- Gate bench: `signoff sim signoff/pll.toml gate --corner C --at wire_scale=1.0` (run gate-ss; at tt, runs gate-tt2, with the output buffer driving the gates before the duty corrector was merged, and gate-tt at wire_scale 2, with the corrector but an earlier start of it). The final bench has not been run to its end at tt or ff. The loop is open, and the datasheet's tile gate section gives the bench and its runs.
+- Gate bench: `signoff sim signoff/pll.toml gate --corner C --at wire_scale=1.0` (runs gate3-tt, gate-ss and gate2-ff). The loop is open, and the datasheet's tile gate section gives the bench and its runs.
 - PFD: the pfd deck's runs pfd2-tt, pfd2-ss and pfd2-ff named in the datasheet's block table. Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`. These blocks did not change.
 - Flow bench: `signoff sim signoff/pll.toml flow` (run flow-sync, with `FLOW_CORES=4`; flow-1 before slip_fb's synchroniser), which runs `flow/run.sh`. The slack comes from the routed database with the flow's extracted parasitics, timed in OpenROAD at the kit's slow and fast Liberty corners one at a time.
 
