@@ -857,12 +857,12 @@ is claimed out of reach.
      - The weak-inversion mirrors of the band chain under mismatch, the
        supply tracking share, and the drift over temperature
        (``doc/failures/vi_converter-*.md``).
-   * - gate_pulse
-     - GATE-PULSE-FIGURES
-     - GATE-PULSE-REASON
+   * - Duty corrector at ss, 0.665 V and -40 C (crossing, no row)
+     - 38.0 to 55.7 % at seed 8 and 4 GHz (run dutyx-ss-cold)
+     - Not found yet (``doc/failures/duty_corrector-cold-crossing.md``).
    * - Bench and CI times
-     - Model bench 25 to 36 CPU minutes a corner, flow bench 59 minutes,
-       the last clean-clone sign-off 3870 s
+     - Model bench 25 to 36 CPU minutes a corner, flow bench 33 minutes on
+       four cores, the last clean-clone sign-off 3870 s
      - Against the plan's 10, 15 and 60 minutes. The duty and gate benches
        add about 35 and 25 CPU minutes a corner.
    * - Not built
