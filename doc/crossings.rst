@@ -502,3 +502,35 @@ ff-rc12: fast, R and C at 1.2
      -
 
 Run folders: the ``xing-*-ff-rc12`` folders of the same benches.
+
+Duty bench at the crossings
+---------------------------
+
+The duty corrector's shortest bench is the duty bench itself (20 seeds at 4
+and 2 GHz), so it ran at the crossings through ``signoff sim signoff/pll.toml
+duty --corner C --at ... --at wire_scale=1.0`` rather than through ``make
+crossings``. The rows are duty_low (at least 48 %) and duty_high (at most
+52 %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least, greatest tile duty (%)
+     - Run
+   * - ss-cold
+     - 38.04, 55.73 (missed, stopped at seed 8)
+     - dutyx-ss-cold
+   * - ff-hot
+     - 48.95, 50.89
+     - dutyx-ff-hot
+   * - ss-rc08
+     - 48.84, 51.19
+     - dutyx-ss-rc08
+   * - ff-rc12
+     - 48.41, 50.85
+     - dutyx-ff-rc12
+
+At ss-cold seed 8 at 4 GHz read 59.1 and then 38.0 % from the 45 % input
+over its last two 4 ns spans, while seeds 1 to 7 held 49.3 to 51.1 %. The
+cause is not found yet (``doc/failures/duty_corrector-cold-crossing.md``).

@@ -1547,7 +1547,13 @@ The loop is slowest at ss and 2 GHz. There, in several seeds the duty still
 moved by 0.35 to 0.55 % between the last two spans (seed 9 at 2 GHz read
 48.90 then 49.45 % from 45 % in), so the ss extremes carry that much
 uncertainty. The ff figures are from run duty2-ff, all 20 seeds, after an
-earlier run (duty-ff) was stopped after 12. CROSSING-RESULT The planted fault (reversed averaging networks) was run through the
+earlier run (duty-ff) was stopped after 12. With doubled wire loads at tt the
+bench gives 49.02 and 50.83 % (run dutyw2-tt). At the crossings it gives
+48.95 and 50.89 % at ff, 0.665 V and 125 C (dutyx-ff-hot), 48.84 and 51.19 %
+at ss with R and C at 0.8 (dutyx-ss-rc08) and 48.41 and 50.85 % at ff with R
+and C at 1.2 (dutyx-ff-rc12). At ss, 0.665 V and -40 C seed 8 at 4 GHz read
+59.1 and then 38.0 % from the 45 % input, and the bench stopped there
+(dutyx-ss-cold, ``doc/failures/duty_corrector-cold-crossing.md``). The planted fault (reversed averaging networks) was run through the
 committed bench on a patched copy at every corner (runs dutyfault-tt,
 dutyfault2-ss and dutyfault-ff). Its runs without mismatch read 0 % from the
 45 % input and 100 % from 55 %, so the bench stopped there and both duty rows
