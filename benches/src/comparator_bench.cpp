@@ -116,14 +116,6 @@ private:
     int runs_ = 0;
 };
 
-std::string read_file(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("cannot read " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 // Comparator bench: offset before and after the start-up trim search, over fixed seeds
 int comparator_bench(const Setting& setting) {
     const double sigma = corner_parameter("vth_sigma");

@@ -56,14 +56,6 @@ const std::vector<Path> paths = {{"low", 45, "v(tile_low)", "xcorrect_low"},
                                  {"high", 55, "v(tile_high)", "xcorrect_high"}};
 const std::vector<std::string> loop_nodes = {"vc", "avg_out", "avg_out1", "avg_c", "avg_c1"};
 
-std::string read_file(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("cannot read " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 void make_folder(const std::string& path) {
     if (mkdir(path.c_str(), 0755) != 0 && errno != EEXIST) throw std::runtime_error("cannot make folder " + path);
 }

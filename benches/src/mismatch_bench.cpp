@@ -56,14 +56,6 @@ double largest_step_at(int code) { return code < 64 ? largest_step / 2 : largest
 double phase_tolerance_at(int code) { return phase_tolerance * std::max(1.0, 64.0 / std::max(code, 1)); }
 constexpr double slope_per_code = 2e-6;  // C/s a code, the net charge's slope at tt for a first guess
 
-std::string read_text(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("cannot read " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 std::string first_word(const std::string& line) {
     std::string word;
     std::istringstream(line) >> word;
@@ -84,7 +76,7 @@ struct DeckText {
 };
 
 DeckText deck_text(double vdd) {
-    std::istringstream deck(read_text(deck_path));
+    std::istringstream deck(read_file(deck_path));
     std::string line;
     DeckText text;
     std::getline(deck, line);
@@ -266,12 +258,12 @@ private:
 // the bound table's edges
 int mismatch_bench(const Setting& setting) {
     const double sigma = corner_parameter("vth_sigma");
-    const std::string netlist = read_text(setting.netlist);
+    const std::string netlist = read_file(setting.netlist);
     const DeckText deck = deck_text(setting.vdd);
     const std::vector<double> controls = {0.15, setting.vdd / 2, setting.vdd - 0.15};
 
     // Codes the loop reaches
-    const std::vector<int> codes = bound_pump_codes(model::parse_bounds_include(read_text(bounds_path)));
+    const std::vector<int> codes = bound_pump_codes(model::parse_bounds_include(read_file(bounds_path)));
     std::string listed;
     for (const int code : codes) listed += " " + std::to_string(code);
     progress("pump codes at the bounds of " + std::string(bounds_path) + ":" + listed);

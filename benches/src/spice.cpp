@@ -223,6 +223,14 @@ std::map<std::string, double> run_operating_point(const Setting& setting, const 
     return voltages;
 }
 
+std::string read_file(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
 std::string deck_circuit(const std::string& path) {
     std::ifstream file(path);
     if (!file) throw std::runtime_error("cannot read deck " + path);

@@ -43,6 +43,9 @@ std::vector<Trace> run_job(const Setting& setting, const std::string& name, cons
 // The circuit of a plain deck file: every line after the title, without its
 // control block and .end, for run_job and the runs below. Throws when the
 // file cannot be read or holds no circuit.
+// Whole text of a file; throws when it cannot be read
+std::string read_file(const std::string& path);
+
 std::string deck_circuit(const std::string& path);
 
 // One transient: its end, its largest step, whether it skips the operating

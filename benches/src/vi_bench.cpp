@@ -34,12 +34,6 @@ const int offset_bits = 8;
 // into moderate inversion), so the bench simulates each code it judges.
 const std::vector<int> sweep_codes = {0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 127, 128, 254, 255};
 
-std::string read_text(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("cannot read " + path);
-    return std::string(std::istreambuf_iterator<char>(file), std::istreambuf_iterator<char>());
-}
-
 // Drivers of the offset word, one a bit, that set sweep_codes[index] while
 // Vword sits at index
 std::string offset_drivers() {
@@ -65,7 +59,7 @@ std::vector<std::vector<double>> offset_sweep(const Setting& setting, unsigned s
     if (seed > 0) {
         drawn.netlist = setting.dir + "/" + name + "_netlist.spice";
         std::ofstream file(drawn.netlist);
-        file << with_mismatch(read_text(setting.netlist), {"vi_converter"}, seed, corner_parameter("vth_sigma"));
+        file << with_mismatch(read_file(setting.netlist), {"vi_converter"}, seed, corner_parameter("vth_sigma"));
         if (!file) throw std::runtime_error("cannot write " + drawn.netlist);
     }
 
