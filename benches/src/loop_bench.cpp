@@ -368,6 +368,9 @@ int loop_bench(const Setting& setting) {
                            {"fit_first_feedback", fit_first_edge}};
     settling.initial_conditions = loop_start(start_point, final_pass.control, false);
     progress("settling run, 400 ns with the fitted oscillator");
+    // Keep the 2.5 ps largest step: at 5 ps the static error moved by 0.9 ps
+    // at tt (runs ll-base and ll-after-tt), and at 7.5 ps and over the run
+    // stalled at the first feedback edge
     const std::vector<std::string> settle_vectors = {"v(ref)", "v(fb)", "v(vctrl)"};
     const auto settle_traces =
         run_transient(setting, "loop_settling", deck("loop_settling"), loop_run(settling_time, 2.5e-12, settle_vectors),
