@@ -82,6 +82,18 @@ TEST(Duty, ExtremesInBothOrders) {
     EXPECT_THROW(extremes({50.0, std::stod("nan")}), std::runtime_error);
 }
 
+TEST(Duty, SeedsAlternateBetweenTheTwoInputs) {
+    // Odd seeds below 50 %, even seeds above, ten of each over seeds 1 to 20
+    EXPECT_EQ(seed_input(1), 0u);
+    EXPECT_EQ(seed_input(2), 1u);
+    EXPECT_EQ(seed_input(19), 0u);
+    EXPECT_EQ(seed_input(20), 1u);
+    std::size_t low = 0;
+    for (unsigned seed = 1; seed <= 20; ++seed) low += seed_input(seed) == 0;
+    EXPECT_EQ(low, 10u);
+    EXPECT_THROW(seed_input(0), std::runtime_error);
+}
+
 TEST(Duty, AHeldClockReadsZeroOrHundred) {
     // Low and high in both orders, so neither end is a default
     const Trace low{"v(tile)", {0, 1e-9, 5e-9}, {0.01, 0.02, 0.01}};

@@ -602,4 +602,9 @@ Extremes extremes(const std::vector<double>& values) {
     return found;
 }
 
+std::size_t seed_input(unsigned seed) {
+    if (seed == 0) throw std::runtime_error("mismatch seeds start at 1");
+    return seed % 2 == 1 ? 0 : 1;
+}
+
 }  // namespace pll

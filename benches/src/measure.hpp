@@ -265,4 +265,9 @@ struct Extremes {
 };
 Extremes extremes(const std::vector<double>& values);
 
+// Which of the duty bench's two inputs feeds a mismatch seed: 0 (below 50 %)
+// for odd seeds and 1 (above) for even ones, so any run of consecutive seeds
+// tests both directions of the loop. Throws on seed 0.
+std::size_t seed_input(unsigned seed);
+
 }  // namespace pll
