@@ -28,6 +28,7 @@ constexpr unsigned last_seed = 20;
 // only the shift that its mismatch asks for is left to settle.
 constexpr double start_control_share = 0.4 / 0.7;
 constexpr double nominal_stop = 32e-9;
+constexpr double seed_stop = 20e-9;
 
 // A path outside this band is a corrector that does not correct, and no
 // later seed can bring the extremes back inside the rows, so the bench stops
@@ -39,26 +40,19 @@ constexpr double span = 4e-9;
 constexpr std::size_t least_periods = 6;
 
 // Both rates take a largest step of 5 ps. At 2 GHz, 8 ps read 0.2 to 0.3 %
-// above 5 ps and 10 ps stalled in about half of the runs.
-//
-// A seed runs at 2 GHz first and in full. Its 4 GHz run then starts with vc
-// moved by as much as the seed moved it at 2 GHz, because a seed's mismatch
-// moved vc alike at both rates (within 3 mV for most seeds at tt), so that
-// run starts close to its end and can be shorter.
+// above 5 ps, and 10 ps stalled in about half of the runs.
 struct Rate {
     std::string tag;
     double frequency;
     double max_step;
-    double seed_stop;
 };
-const std::vector<Rate> rates = {{"2g", 2e9, 5e-12, 20e-9}, {"4g", 4e9, 5e-12, 12e-9}};
+const std::vector<Rate> rates = {{"4g", 4e9, 5e-12}, {"2g", 2e9, 5e-12}};
 
 struct Input {
     std::string tag;
     double share_pct;
 };
 const std::vector<Input> inputs = {{"low", 45}, {"high", 55}};
-// vc first, so that it leads every loop state
 const std::vector<std::string> loop_nodes = {"vc", "avg_out", "avg_out1", "avg_c", "avg_c1"};
 
 void make_folder(const std::string& path) {
@@ -146,8 +140,6 @@ int duty_bench(const Setting& setting) {
     progress("output buffer, duty corrector and tile gate into 20 fF, fed through 1 kOhm with 40 ps edges; duty at "
              "vdd/2 on the tile node");
     progress("runs without mismatch are fed 45 % and 55 %, odd seeds 45 % and even seeds 55 %");
-    progress("each seed runs " + std::to_string(rates[0].seed_stop * 1e9) + " ns at 2 GHz, then " +
-             std::to_string(rates[1].seed_stop * 1e9) + " ns at 4 GHz from vc moved by its shift at 2 GHz");
     progress("each run's duty is the mean over its last " + std::to_string(span * 1e9) +
              " ns, and the span before it shows how far the loop still moves");
 
@@ -219,17 +211,12 @@ int duty_bench(const Setting& setting) {
             if (!file) throw std::runtime_error("cannot write " + drawn.netlist);
         }
         const std::size_t k = seed_input(seed);
-        double control_shift = 0;
         for (std::size_t r = 0; r < rates.size(); ++r) {
-            LoopState start = nominal_end[r][k];
-            start.front().second += control_shift;
-            const RunResult result = run_path(drawn, rates[r].tag, rates[r], inputs[k], start, rates[r].seed_stop);
-            progress(std::string(name) + " " + rates[r].tag + (r ? " from vc moved " + std::to_string(control_shift * 1e3) + " mV" : "") +
-                     ": " + describe(inputs[k], result));
+            const RunResult result = run_path(drawn, rates[r].tag, rates[r], inputs[k], nominal_end[r][k], seed_stop);
+            progress(std::string(name) + " " + rates[r].tag + ": " + describe(inputs[k], result));
             record(std::to_string(seed), rates[r], inputs[k], result);
             duties.push_back(result.last_pct);
             change_max = std::max(change_max, result.change());
-            if (r == 0) control_shift = result.control - nominal_end[r][k].front().second;
         }
         if (broken(duties, std::string(name))) return 0;
     }
