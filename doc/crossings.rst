@@ -519,6 +519,9 @@ crossings``. The rows are duty_low (at least 48 %) and duty_high (at most
      - Least, greatest tile duty (%)
      - Run
    * - ss-cold
+     - 48.62, 53.39 (missed)
+     - dd2x-ss-cold
+   * - ss-cold, earlier form of the bench
      - 38.04, 55.73 (missed, stopped at seed 8)
      - dutyx-ss-cold
    * - ff-hot
@@ -531,6 +534,11 @@ crossings``. The rows are duty_low (at least 48 %) and duty_high (at most
      - 48.41, 50.85
      - dutyx-ff-rc12
 
-At ss-cold seed 8 at 4 GHz read 59.1 and then 38.0 % from the 45 % input
-over its last two 4 ns spans, while seeds 1 to 7 held 49.3 to 51.1 %. The
-cause is not found yet (``doc/failures/duty_corrector-cold-crossing.md``).
+The ff-hot, ss-rc08 and ff-rc12 runs and the first ss-cold run are from the
+earlier form of the bench, which ran both inputs on every seed. At ss-cold
+the corrector loop is unstable for seed 8 at 4 GHz. The tile duty keeps a
+limit cycle of about 7.5 ns between 31 and 65 %, and the bench's 4 ns spans
+read 45.0 and then 53.4 % (run dd2x-ss-cold). The skew stage's gain there is
+three to five times that at the corners, so the loop's crossover moves up
+against the poles of the averaging networks (failure note "Duty corrector at
+slow transistors, 0.665 V and -40 C").

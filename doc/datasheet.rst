@@ -862,13 +862,16 @@ is claimed out of reach.
        supply tracking share, and the drift over temperature
        (``doc/failures/vi_converter-*.md``).
    * - Duty corrector at ss, 0.665 V and -40 C (crossing, no row)
-     - 38.0 to 55.7 % at seed 8 and 4 GHz (run dutyx-ss-cold)
-     - Not found yet (``doc/failures/duty_corrector-cold-crossing.md``).
+     - 48.62 to 53.39 % over 20 seeds, seed 8 at 4 GHz in a limit cycle
+       (run dd2x-ss-cold)
+     - The skew stage's gain is three to five times that at the corners, so
+       the loop is unstable there (failure note "Duty corrector at slow
+       transistors, 0.665 V and -40 C").
    * - Bench and CI times
      - Model bench 25 to 36 CPU minutes a corner, flow bench 33 minutes on
        four cores, the last clean-clone sign-off 3870 s
      - Against the plan's 10, 15 and 60 minutes. The duty and gate benches
-       add about 35 and 25 CPU minutes a corner.
+       add about 13 and 25 CPU minutes a corner.
    * - Not built
      - The V-to-I's DC path filter, and moving the V-to-I's keep resistors
        into the benches (design review E11)
@@ -994,7 +997,7 @@ oscillator and dividers of the settling run behavioural and fitted).
 
 The loop deck drives the 20 fF tile load from the output buffer, without the
 duty corrector and the tile gate, which were built after these runs. At
-4 GHz and tt the corrector draws 21.5 uW (duty bench, run duty-tt) and an
+4 GHz and tt the corrector draws 21.6 uW (duty bench, run dd2-tt) and an
 open gate into 20 fF 69.8 uW (block deck, run gate-deck-tt), so the power
 figures above lack about 0.1 mW.
 
@@ -1481,35 +1484,38 @@ closed does not wind the loop up. It also leaves the gate's own rise-fall
 skew (about 1 ps) outside the loop, so 2.2 MOhm from the average of c to vss
 sets the loop about 0.45 % below 50 % at out to centre the tile at 4 GHz.
 
-The corrector has 90 devices. It draws 21.5 uW at 4 GHz and 18.5 uW at
-2 GHz at tt (nominal runs of duty-tt). This leaves out the tile gate and its
+The corrector has 90 devices. It draws 21.6 uW at 4 GHz and 18.6 uW at
+2 GHz at tt (mean of the nominal runs of dd2-tt). This leaves out the tile gate and its
 20 fF load.
 
 Duty bench
 ~~~~~~~~~~
 
 ``pllbench duty`` runs the output buffer, the corrector and the tile gate
-(en held high by a bench inverter) into 20 fF. Two such paths share each run,
-one fed 45 % and one 55 % from a pulse source with 40 ps edges through
-1 kOhm and 10 fF, so the loop is tested in both directions. It runs at 4 GHz
-(5 ps largest step) and at 2 GHz (10 ps). A run without mismatch first
-settles each rate for 48 ns from vc = 0.4 V of 0.7. Each of 20 seeds then
-draws every device of the three blocks from a normal of sigma vth_sigma
-(15 mV) and runs 20 ns from the nominal run's last loop state. Duty is high
-time over period at vdd/2 on the tile node, averaged over the last 4 ns, and
-``settle_change_max_pct`` is the largest difference from the 4 ns before it,
-which shows how far the loop still moved. Every run starts from a power-up
-with the loop's nodes set, because some seeds left the gates without a DC
-operating point. A tile clock with fewer whole periods in a span than its
-rate gives has dropped pulses, and reads as stuck, 0 or 100 % by the side it
-spent more of the span on. Once a path lies outside 40 to 60 %, the corrector
-does not correct and no later seed can bring the extremes back inside the
-rows, so the bench stops there and prints the extremes so far.
+(en held high by a bench inverter) into 20 fF. The path is fed from a pulse
+source with 40 ps edges through 1 kOhm and 10 fF, at 4 GHz and at 2 GHz, both
+with a largest step of 5 ps. Runs without mismatch first settle each rate
+for 32 ns from vc = 0.4 V of 0.7, once fed 45 % and once 55 %, so the loop is
+tested in both directions. Each of 20 seeds then draws every device of the
+three blocks from a normal of sigma vth_sigma (15 mV) and runs 20 ns at each
+rate from the last loop state of the nominal run with the same input. Odd
+seeds are fed 45 % and even seeds 55 %, so each seed is one path and each
+input gets ten seeds a rate. Duty is high time over period at vdd/2 on the
+tile node, averaged over the last 4 ns, and ``settle_change_max_pct`` is the
+largest difference from the 4 ns before it, which shows how far the loop
+still moved. Every run starts from a power-up with the loop's nodes set,
+because some seeds left the gates without a DC operating point. A tile clock
+with fewer whole periods in a span than its rate gives has dropped pulses,
+and reads as stuck, 0 or 100 % by the side it spent more of the span on. Once
+a path lies outside 40 to 60 %, the corrector does not correct and no later
+seed can bring the extremes back inside the rows, so the bench stops there
+and prints the extremes so far.
 
 The bench's figures are from ``signoff sim signoff/pll.toml duty --corner C
 --at wire_scale=1.0`` on the committed circuits (schematic). The first two
 columns are the runs without mismatch (45 % and 55 % in), and the extremes
-are over 20 seeds, both rates and both inputs.
+are over 20 seeds and both rates. CPU is the bench's own ``cpu_s``, with one
+ngspice run at a time and the machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -1523,53 +1529,76 @@ are over 20 seeds, both rates and both inputs.
      - CPU (min)
      - Run
    * - tt
-     - 49.90, 50.00
-     - 49.68, 49.74
-     - 48.96
-     - 50.93
-     - 0.35
-     - 38.7
-     - duty-tt
+     - 50.03, 49.88
+     - 49.83, 49.73
+     - 49.06
+     - 50.79
+     - 0.30
+     - 12.8
+     - dd2-tt
    * - ss
-     - 50.27, 50.20
-     - 49.67, 49.78
-     - 48.76
-     - 51.15
+     - 50.29, 50.22
+     - 49.99, 49.83
+     - 48.99
+     - 51.02
      - 0.55
-     - 31.3
-     - duty-ss
+     - 11.1
+     - dd2-ss
    * - ff
-     - 49.89, 49.90
-     - 49.61, 49.62
-     - 48.90
-     - 50.67
+     - 50.08, 49.82
+     - 49.68, 49.55
+     - 48.95
+     - 50.66
      - 0.06
-     - 43.1
-     - duty2-ff
+     - 14.8
+     - dd2-ff
 
-The loop is slowest at ss and 2 GHz. There, in several seeds the duty still
-moved by 0.35 to 0.55 % between the last two spans (seed 9 at 2 GHz read
-48.90 then 49.45 % from 45 % in), so the ss extremes carry that much
-uncertainty. The ff figures are from run duty2-ff, all 20 seeds, after an
-earlier run (duty-ff) was stopped after 12. With doubled wire loads at tt the
-bench gives 49.02 and 50.83 % (run dutyw2-tt). At the crossings it gives
-48.95 and 50.89 % at ff, 0.665 V and 125 C (dutyx-ff-hot), 48.84 and 51.19 %
-at ss with R and C at 0.8 (dutyx-ss-rc08) and 48.41 and 50.85 % at ff with R
-and C at 1.2 (dutyx-ff-rc12). At ss, 0.665 V and -40 C seed 8 at 4 GHz read
-59.1 and then 38.0 % from the 45 % input, and the bench stopped there
-(dutyx-ss-cold, ``doc/failures/duty_corrector-cold-crossing.md``). The planted fault (reversed averaging networks) was run through the
-committed bench on a patched copy at every corner (runs dutyfault-tt,
-dutyfault2-ss and dutyfault-ff). Its runs without mismatch read 0 % from the
-45 % input and 100 % from 55 %, so the bench stopped there and both duty rows
-failed, in 3.0 to 3.8 CPU minutes a corner. At ss the tile first dropped
+The loop is slowest at ss and 2 GHz. There, seed 9 at 2 GHz still moved
+from 49.02 to 49.57 % between the last two spans (run dd2-ss), so the ss
+extremes carry about 0.5 % of uncertainty. With doubled wire loads at tt the
+bench gives 48.87 and 50.78 %, with a settling change of 0.38 %, in 13.2 CPU
+minutes (run dd2w2-tt). At ss it gives 49.01 and 51.26 %, with 0.63 %, in
+12.1 CPU minutes (run dd2w2-ss).
+
+The earlier form of the bench ran both inputs side by side in one deck, so
+every seed ran both, with the 2 GHz runs at a 10 ps step and the runs
+without mismatch 48 ns long. It took 39, 31 and 43 CPU minutes at tt, ss and
+ff and gave 48.96 and 50.93 % at tt, 48.76 and 51.15 % at ss and 48.90 and
+50.67 % at ff (runs duty-tt, duty-ss and duty2-ff). The extremes above lie
+up to 0.2 % further inside. They have half the samples, and the runs read
+differently by a few tenths of a percent. Seed 1 at tt and 4 GHz, fed 45 %,
+reads 50.69 % alone in its deck (run dd2-tt), 50.54 % beside the 55 % path at
+the same 5 ps step (run dd-base-tt) and 50.76 % beside it at 2.5 ps (run
+duty-finer). At 2 GHz a step of 8 ps read 0.2 to 0.3 % above 5 ps (failure
+note "Duty bench stalls and step error at 2 GHz with one path a run"). A
+shorter 4 GHz run started from the seed's shift at 2 GHz was tried and left
+seed 8 moving by 1.1 % (failure note "Duty bench 4 GHz runs started from the
+seed's 2 GHz shift"). The seeds' 20 ns is what the loop's ringing needs, so
+the bench cannot be much shorter without a better damped corrector.
+
+At the crossings the earlier form of the bench gave 48.95 and 50.89 % at ff,
+0.665 V and 125 C (run dutyx-ff-hot), 48.84 and 51.19 % at ss with R and C at
+0.8 (dutyx-ss-rc08) and 48.41 and 50.85 % at ff with R and C at 1.2
+(dutyx-ff-rc12). At ss, 0.665 V and -40 C the bench gives 48.62 and 53.39 %,
+so duty_high is missed there, with a settling change of 8.4 % in 13.9 CPU
+minutes (run dd2x-ss-cold). Seed 8 at 4 GHz keeps a limit cycle between 31
+and 65 % because the skew stage's gain at that crossing is three to five
+times that at the corners (failure note "Duty corrector at slow transistors,
+0.665 V and -40 C").
+
+The planted fault (reversed averaging networks) was run through the
+committed bench on a patched copy at tt (run dd2fault-tt). Its runs without
+mismatch read 0 % from the 45 % input and 100 % from 55 % at both rates, so
+the bench stopped there with duty_min_pct 0 and duty_max_pct 100, and both
+rows failed, in 1.7 CPU minutes. The earlier form of the bench failed both
+rows on it at every corner (runs dutyfault-tt, dutyfault2-ss and
+dutyfault-ff). At ss the tile first dropped
 pulses rather than stopping, which the bench then refused as a failed run,
 and since reads such a clock as stuck.
 
-You can rerun one seed by hand from the ``deck.sp`` that the bench leaves in
-its run folder. Seed 1 at tt and 4 GHz rerun at a 2.5 ps step read 50.76 and
-50.69 % against the bench's 50.54 and 50.61 % (run duty-finer), so the step
-is worth about 0.2 % of duty. The corrector alone without the gate was
-0.05 % apart between 5 ps and 0.5 ps (development runs).
+You can rerun one run by hand from the ``deck.sp`` that the bench leaves in
+its folder. The corrector alone without the gate was 0.05 % apart between
+5 ps and 0.5 ps (development runs).
 
 Tile gate
 ---------

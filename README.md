@@ -72,7 +72,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | period_jitter_ripple (stretch): period peak to peak with 10 mV at 20 MHz on vdd, worse of 4 and 2 GHz, loop open (ps) | at most 15 | 3.00 | 3.24 | 4.85 | ripple bench | schematic, open loop |
 | flow_violations: routing violations after the logic's stock OpenROAD flow | 0 | 0 | | | flow bench (no corners), run flow-sync | layout of pll_ctrl |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: worst slack with a 5 % derate (ns) | at least 0 | | 0.123, 0.034 (slow Liberty) | 0.287, 0.005 (fast Liberty) | flow bench (no corners), run flow-sync | layout of pll_ctrl |
-| duty_low, duty_high: least and greatest tile duty over 20 seeds, 4 and 2 GHz, 45 % and 55 % in (%) | 48 to 52 | 48.96, 50.93 | 48.76, 51.15 | 48.90, 50.67 | duty bench, runs duty-tt, duty-ss, duty2-ff | schematic |
+| duty_low, duty_high: least and greatest tile duty over 20 seeds, 4 and 2 GHz, odd seeds 45 % and even seeds 55 % in (%) | 48 to 52 | 49.06, 50.79 | 48.99, 51.02 | 48.95, 50.66 | duty bench, runs dd2-tt, dd2-ss, dd2-ff | schematic |
 | gate_pulse: shortest high or low time at the tile through gate opening and an N step from 12 to 14 (% of the new period) | at least 40 | 48.51 | 48.45 | 49.54 | gate bench, runs gate3-tt, gate-ss, gate2-ff | schematic, open loop |
 
 Where the runs came from:
@@ -81,7 +81,7 @@ Where the runs came from:
 - Loop bench: `PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C` on the committed circuits and bound table (runs lp-tt, lp-ss and lp-ff, with the wire_scale 2 twins). The model agreement is the bench's own `step_error_pct`, and the spur its `spur_dbc` (vctrl ripple 10.8, 5.3 and 30.3 uV).
 - Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C` on the committed circuits and bound table (runs mm4-tt, mm4-ss and mm4-ff; with doubled wire loads 12.85, 19.80 and 17.41 ps).
 - V-to-I bench: `signoff sim signoff/pll.toml vi --corner C` (runs vi-tt, vi-ss and vi-ff). One seed's sweeps fail at tt and at ff, so the bench fails there as a whole.
-- Duty bench: `signoff sim signoff/pll.toml duty --corner C --at wire_scale=1.0` (runs duty-tt, duty-ss and duty2-ff; dutyw2-tt at wire_scale 2 and dutyx-* at the crossings, where ss at 0.665 V and -40 C misses at seed 8).
+- Duty bench: `signoff sim signoff/pll.toml duty --corner C --at wire_scale=1.0` (runs dd2-tt, dd2-ss and dd2-ff; dd2w2-tt at wire_scale 2). The crossings are from the earlier form of the bench (runs dutyx-*), where ss at 0.665 V and -40 C misses at seed 8.
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs mk-tt, mk-ss, mk-ff and mk-ss-rc08, the last at ss with R and C at 0.8, and mk-ss-reltol3 for the guard band), from which `pll_bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 0.93 to 1.00 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
 - Ripple bench: `signoff sim signoff/pll.toml ripple --corner C` on the committed circuits and bound table (runs rp-tt, rp-ss and rp-ff, each also at wire_scale 2, where the worst figure moved by under 0.02 ps). The loop is open in this bench, and the datasheet gives the reason.
 - Gate bench: `signoff sim signoff/pll.toml gate --corner C --at wire_scale=1.0` (runs gate3-tt, gate-ss and gate2-ff). The loop is open, and the datasheet's tile gate section gives the bench and its runs.
