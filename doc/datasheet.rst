@@ -1558,7 +1558,8 @@ from 49.02 to 49.57 % between the last two spans (run dd2-ss), so the ss
 extremes carry about 0.5 % of uncertainty. With doubled wire loads at tt the
 bench gives 48.87 and 50.78 %, with a settling change of 0.38 %, in 13.2 CPU
 minutes (run dd2w2-tt). At ss it gives 49.01 and 51.26 %, with 0.63 %, in
-12.1 CPU minutes (run dd2w2-ss).
+12.1 CPU minutes (run dd2w2-ss), and at ff 48.99 and 50.70 %, with 0.07 %, in
+15.0 CPU minutes (run dd2w2-ff).
 
 The earlier form of the bench ran both inputs side by side in one deck, so
 every seed ran both, with the 2 GHz runs at a 10 ps step and the runs

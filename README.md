@@ -81,7 +81,7 @@ Where the runs came from:
 - Loop bench: `PLLBENCH_JOBS=2 signoff sim signoff/pll.toml loop --corner C` on the committed circuits and bound table (runs lp-tt, lp-ss and lp-ff, with the wire_scale 2 twins). The model agreement is the bench's own `step_error_pct`, and the spur its `spur_dbc` (vctrl ripple 10.8, 5.3 and 30.3 uV).
 - Mismatch bench: `signoff sim signoff/pll.toml mismatch --corner C` on the committed circuits and bound table (runs mm4-tt, mm4-ss and mm4-ff; with doubled wire loads 12.85, 19.80 and 17.41 ps).
 - V-to-I bench: `signoff sim signoff/pll.toml vi --corner C` (runs vi-tt, vi-ss and vi-ff). One seed's sweeps fail at tt and at ff, so the bench fails there as a whole.
-- Duty bench: `signoff sim signoff/pll.toml duty --corner C --at wire_scale=1.0` (runs dd2-tt, dd2-ss and dd2-ff; dd2w2-tt at wire_scale 2). The crossings are from the earlier form of the bench (runs dutyx-*), where ss at 0.665 V and -40 C misses at seed 8.
+- Duty bench: `signoff sim signoff/pll.toml duty --corner C --at wire_scale=1.0` (runs dd2-tt, dd2-ss and dd2-ff; dd2w2-tt, dd2w2-ss and dd2w2-ff at wire_scale 2). The crossings are from the earlier form of the bench (runs dutyx-*), where ss at 0.665 V and -40 C misses at seed 8.
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs mk-tt, mk-ss, mk-ff and mk-ss-rc08, the last at ss with R and C at 0.8, and mk-ss-reltol3 for the guard band), from which `pll_bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 0.93 to 1.00 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
 - Ripple bench: `signoff sim signoff/pll.toml ripple --corner C` on the committed circuits and bound table (runs rp-tt, rp-ss and rp-ff, each also at wire_scale 2, where the worst figure moved by under 0.02 ps). The loop is open in this bench, and the datasheet gives the reason.
 - Gate bench: `signoff sim signoff/pll.toml gate --corner C --at wire_scale=1.0` (runs gate3-tt, gate-ss and gate2-ff). The loop is open, and the datasheet's tile gate section gives the bench and its runs.
