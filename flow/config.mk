@@ -13,6 +13,8 @@ export VERILOG_FILES = $(sort $(wildcard $(PLL_ROOT)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PLL_ROOT)/rtl
 export SDC_FILE = $(PLL_FLOW_DIR)/pll_ctrl.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 1250
+export SYNTH_ARGS = -noabc
+export ABC_AREA = 1
 
 # The flow unsets SDC_FILE before clock tree synthesis, so the hook reads the SDC under this name
 export PLL_SDC_FILE = $(SDC_FILE)
@@ -24,17 +26,18 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # Floorplan
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.45
 
 # Timing repair
 export SETUP_SLACK_MARGIN = 20
-export HOLD_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN = 30
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PLL_FLOW_DIR)/post_cts.tcl
 
 # Runs
+export SKIP_REPORT_METRICS = 1
 export OR_SEED = 17
 export NUM_CORES ?= 2
