@@ -865,8 +865,8 @@ is claimed out of reach.
      - 38.0 to 55.7 % at seed 8 and 4 GHz (run dutyx-ss-cold)
      - Not found yet (``doc/failures/duty_corrector-cold-crossing.md``).
    * - Bench and CI times
-     - Model bench 25 to 36 CPU minutes a corner, flow bench 33 minutes on
-       four cores, the last clean-clone sign-off 3870 s
+     - Model bench 25 to 36 CPU minutes a corner, flow bench 31 minutes and
+       57 CPU minutes on two cores, the last clean-clone sign-off 3870 s
      - Against the plan's 10, 15 and 60 minutes. The duty and gate benches
        add about 35 and 25 CPU minutes a corner.
    * - Not built
@@ -1838,31 +1838,31 @@ passes a synchroniser of its own into the reference domain.
      - 0
      - 0
    * - Setup, hold slack at the slow corner (ns)
-     - 0.123, 0.034
+     - 0.019, 0.055
      - at least 0
    * - Setup, hold slack at the fast corner (ns)
-     - 0.287, 0.005
+     - 0.242, 0.019
      - at least 0
-   * - Instances without fillers, flip-flops
-     - 20,651, 1,873
+   * - Instances without fillers and tap cells, flip-flops
+     - 22,892, 1,884
      -
    * - Cell area in the core (um2), utilisation
-     - 2,444 in 5,736, 43 %
+     - 2,682 in 7,177, 37 %
      -
-   * - Wall time, CPU time on four cores (min)
-     - 33, 85
+   * - Wall time, CPU time on two cores (min)
+     - 31, 57
      -
 
-The slack and violation figures are from run flow-sync (``FLOW_CORES=4
-signoff sim signoff/pll.toml flow``, routed layout of ``pll_ctrl`` with
-slip_fb's synchroniser). The instance count and area are from the earlier run
-flow-1, before that synchroniser, which gave 0 violations and slacks of 0.047
-and 0.040 ns at the slow corner and 0.278 and 0.010 ns at the fast one in
-59 minutes on two cores. The hold slack at the fast corner is the thinnest
-figure. The detailed router takes most of the time, so the bench is far over
-the plan's 15 minutes (``flow_bench_time`` in ``signoff/pending``). The flow
-also placed 1,873 tie cells, one for each flip-flop, which the script has not
-looked into.
+Every figure is from run ff-e1 (``FLOW_CORES=2 flow/run.sh``, routed layout of
+``pll_ctrl``). Synthesis maps with ABC's area script and skips Yosys's generic
+ABC pass, and the placement is spread evenly over a core of 35 % utilisation,
+so the detailed router has less to repair after its first passes. The worst
+setup path at the slow corner runs from loss_of_ref (fb_clk) to the output
+reg_rdata[2], inside the 1250 ps bound of the crossing. The detailed router
+takes 47 of the 57 CPU minutes, and its first two passes alone take 33, so the
+bench is still over the plan's 15 minutes (``flow_bench_time`` in
+``signoff/pending``). The flow also placed 1,888 tie cells, about one for each
+flip-flop, which the script has not looked into.
 
 Loop model
 ----------

@@ -8,6 +8,6 @@ TEST_TARGETS += test-flow
 test-flow:
 	python3 tests/test_flow_figures.py
 
-# The whole flow, as the sign-off's flow bench runs it (about an hour on two cores)
+# The whole flow, as the sign-off's flow bench runs it (about half an hour on two cores)
 flow:
 	flow/run.sh
