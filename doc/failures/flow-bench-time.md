@@ -12,6 +12,8 @@ Synthesis now skips the generic ABC pass (`SYNTH_ARGS = -noabc`) and maps with t
 
 The bench then took 30.7 minutes and 56.6 CPU minutes on two cores (run ff-e1), with 0 violations and every slack positive. Synthesis fell from 4.6 to 0.5 CPU minutes, although the netlist grew from 18,830 to 21,123 cells, and the stages up to global routing fell to 8.2 CPU minutes. The router took 46.6 CPU minutes in all. Its first two passes cost 16.3 and 17.2 CPU minutes and left 4,199 and 394 violations, and the third and fourth took 6.6 and 2.1. The worst setup slack at the slow corner fell from 0.123 to 0.019 ns, on the path from loss_of_ref (fb_clk) to the output reg_rdata[2].
 
+The planted fault `flow_router_one_pass` in a patched clone of these settings stopped the router after its first two passes and printed 394 violations, with every slack positive, in 50.2 CPU minutes and 28 minutes on two cores (run ff-fault), against about 70 CPU minutes before. Because the later passes are now short, the fault saves only 6 CPU minutes on the clean run.
+
 ## What is open
 
 The router's first two passes cost about the same on the denser and the sparser placement, so the spread placement saves only the later passes. Those two passes alone take about 33 CPU minutes, so the goal of 40 CPU minutes for the whole bench is not met. Fewer cells (the generic ABC pass with the speed script gave 18,830 against 21,123, for 4 CPU minutes of synthesis), fewer routing layers (M6 and M7 carry under 0.5 % of the wire) and the speed script with the spread placement were not tried.
