@@ -16,4 +16,4 @@ The planted fault `flow_router_one_pass` in a patched clone of these settings st
 
 ## What is open
 
-The router's first two passes cost about the same on the denser and the sparser placement, so the spread placement saves only the later passes. Those two passes alone take about 33 CPU minutes, so the goal of 40 CPU minutes for the whole bench is not met. Fewer cells (the generic ABC pass with the speed script gave 18,830 against 21,123, for 4 CPU minutes of synthesis), fewer routing layers (M6 and M7 carry under 0.5 % of the wire) and the speed script with the spread placement were not tried.
+The router's first two passes cost about the same on the denser and the sparser placement, so the spread placement saves only the later passes. Those two passes alone take about 33 CPU minutes, so the goal of 40 CPU minutes for the whole bench is not met. Fewer routing layers do not help. With `MAX_ROUTING_LAYER = M5` on the settings of attempt 1 (M6 and M7 carry under 0.4 % of the wire in run ff-e1), the router's first pass took 16.8 CPU minutes and left 4,282 violations (run ff-e2, stopped in the second pass). Fewer cells (the generic ABC pass with the speed script gave 18,830 against 21,123, for 4 CPU minutes of synthesis) and the speed script with the spread placement were not tried.
