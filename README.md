@@ -70,8 +70,8 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | sample_delay_range, sample_delay_step (project): range and least step (ps) | at least 83 and 2.7 | 139.9, 4.23 | 206.7, 6.47 | 94.6, 2.80 | sample delay deck | schematic |
 | range at the passive crossings (project): ss with R and C at 0.8, ff with R and C at 1.2 (GHz, GHz, %) | 2.0, 4.0, 10 | | 1.557, 5.158, 37.5 | 0.940, 4.203, 40.1 | ring bench | schematic |
 | period_jitter_ripple (stretch): period peak to peak with 10 mV at 20 MHz on vdd, worse of 4 and 2 GHz, loop open (ps) | at most 15 | 3.00 | 3.24 | 4.85 | ripple bench | schematic, open loop |
-| flow_violations: routing violations after the logic's stock OpenROAD flow | 0 | 0 | | | flow bench (no corners), run flow-sync | layout of pll_ctrl |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: worst slack with a 5 % derate (ns) | at least 0 | | 0.123, 0.034 (slow Liberty) | 0.287, 0.005 (fast Liberty) | flow bench (no corners), run flow-sync | layout of pll_ctrl |
+| flow_violations: routing violations after the logic's stock OpenROAD flow | 0 | 0 | | | flow bench (no corners), run ff-e1 | layout of pll_ctrl |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: worst slack with a 5 % derate (ns) | at least 0 | | 0.019, 0.055 (slow Liberty) | 0.242, 0.019 (fast Liberty) | flow bench (no corners), run ff-e1 | layout of pll_ctrl |
 | duty_low, duty_high: least and greatest tile duty over 20 seeds, 4 and 2 GHz, odd seeds 45 % and even seeds 55 % in (%) | 48 to 52 | 49.06, 50.79 | 48.99, 51.02 | 48.95, 50.66 | duty bench, runs dd2-tt, dd2-ss, dd2-ff | schematic |
 | gate_pulse: shortest high or low time at the tile through gate opening and an N step from 12 to 14 (% of the new period) | at least 40 | 48.51 | 48.45 | 49.54 | gate bench, runs gate3-tt, gate-ss, gate2-ff | schematic, open loop |
 
@@ -86,7 +86,7 @@ Where the runs came from:
 - Ripple bench: `signoff sim signoff/pll.toml ripple --corner C` on the committed circuits and bound table (runs rp-tt, rp-ss and rp-ff, each also at wire_scale 2, where the worst figure moved by under 0.02 ps). The loop is open in this bench, and the datasheet gives the reason.
 - Gate bench: `signoff sim signoff/pll.toml gate --corner C --at wire_scale=1.0` (runs gate3-tt, gate-ss and gate2-ff). The loop is open, and the datasheet's tile gate section gives the bench and its runs.
 - PFD: the pfd deck's runs pfd2-tt, pfd2-ss and pfd2-ff named in the datasheet's block table. Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`. These blocks did not change.
-- Flow bench: `signoff sim signoff/pll.toml flow` (run flow-sync, with `FLOW_CORES=4`; flow-1 before slip_fb's synchroniser), which runs `flow/run.sh`. The slack comes from the routed database with the flow's extracted parasitics, timed in OpenROAD at the kit's slow and fast Liberty corners one at a time.
+- Flow bench: `signoff sim signoff/pll.toml flow` (run ff-e1, with `FLOW_CORES=2`), which runs `flow/run.sh`. The slack comes from the routed database with the flow's extracted parasitics, timed in OpenROAD at the kit's slow and fast Liberty corners one at a time.
 
 The lock transient at tt is in `doc/lock_tt.png`, the tuning curves at tt in
 `doc/tuning_tt.png`, and the estimated phase noise by source at tt in
