@@ -194,18 +194,19 @@ int vi_bench(const Setting& setting) {
     std::vector<double> largest_step(std::size(chains), 0), worst_dnl(std::size(chains), 0);
     std::vector<double> lowest_current(std::size(chains), INFINITY), highest_current(std::size(chains), 0);
     double smallest_step = INFINITY;
-    int failed_seeds = 0;
     for (unsigned seed = 1; seed <= seeds; ++seed) {
         progress("offset sweep, seed " + std::to_string(seed));
 
-        // Count a seed whose operating points fail, finish the others, and fail the bench at its end
+        // Stop at a seed whose operating points fail. The bench then fails as
+        // a whole and no row gets a value, so the seeds, ripple and
+        // temperature runs after it would only spend the sign-off's time.
         std::vector<std::vector<double>> currents;
         try {
             currents = offset_sweep(setting, seed);
         } catch (const std::runtime_error& error) {
             progress(std::string("seed ") + std::to_string(seed) + " failed: " + error.what());
-            ++failed_seeds;
-            continue;
+            progress("a mismatch seed failed, so the bench fails and stops here");
+            return 1;
         }
         for (std::size_t index = 0; index < std::size(chains); ++index) {
             const auto steps = sampled_steps(sweep_codes, currents[index]);
@@ -231,7 +232,6 @@ int vi_bench(const Setting& setting) {
     figure("current_high_share", shares.high);
     figure("offset_dnl_max_lsb", *std::max_element(worst_dnl.begin(), worst_dnl.end()));
     figure("offset_step_min_lsb", smallest_step);
-    figure("offset_seeds_failed", failed_seeds);
 
     // Supply ripple of 10 mV amplitude at 10 MHz over one whole period, middle band
     Codes middle;
@@ -264,10 +264,6 @@ int vi_bench(const Setting& setting) {
     figure("temp_drift_pct", 100 * (*highest - *lowest) / *lowest);
 
     figure("cpu_s", cpu_seconds());
-    if (failed_seeds > 0) {
-        progress(std::to_string(failed_seeds) + " mismatch seeds failed, so the bench fails");
-        return 1;
-    }
     return 0;
 }
 
