@@ -252,10 +252,9 @@ the stretch rows are printed but gate nothing. A value marked missed stands in
 ``make spec-table SPEC_RUNS="NAME=values.csv ..."`` (``doc/tools/spec_table.py``)
 from the ``spec/values.csv`` of each named run, a later run replacing an
 earlier one's values, so do not edit it by hand. The table below comes from
-the clean-clone sign-off at ea258ce, overlaid with the duty, gate and flow
-bench runs named in its Run column. The sign-off at ea258ce predates the
-duty corrector, the tile gate, the flow, the comparator's late decision and
-slip_fb's synchroniser, and no whole sign-off has run since.
+the clean-clone sign-off at 5119596 alone. Its sign-off step finished in
+6794 s with every row as shown, and its CI then ran past 7200 s in the fault
+check, so the faults of that run are not reported here.
 
 .. spec-table begin
 
@@ -274,266 +273,266 @@ slip_fb's synchroniser, and no whole sign-off has run since.
      - 1.27
      - 1.173
      - 1.443
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - range_high
      - at least 4 GHz
      - 5.016
      - 4.32
      - 5.957
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - band_overlap
      - at least 10 %
      - 35.01
      - 33.23
      - 37.24
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - phase_margin
      - at least 45 deg
      - 52.54
      - 49.86
      - 46.01
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - bandwidth_low
      - at least 5 MHz
      - 6.724
      - 5.468
      - 6.192
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - bandwidth_high
      - at most 12 MHz
      - 10.07
      - 8.35
      - 10.1
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - jitter
      - at most 5 ps
      - 8.15 (missed)
      - 7.798 (missed)
      - 10.59 (missed)
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - nstep_settle
      - at most 40 ps
      - 37.03
      - 32.09
      - 41.01 (missed)
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - nstep_pulse
      - at least 40 %
      - 48.71
      - 49.54
      - 48.88
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - calibration_jitter
      - at most 1.1 x
      - 0.9954
      - 0.9975
      - 0.9952
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - calibration_step
      - at most 40 ps
      - 43.38 (missed)
      - 47.25 (missed)
      - 79.15 (missed)
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - lock_typical
      - at least 1 0/1
      - 1
      - 
      - 
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - lock_corners
      - at least 1 0/1
      - 1
      - 1
      - 1
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - static_phase_error
      - at most 20 ps
      - 0.9185
      - 1.089
      - 0.3508
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - static_phase_error_mismatch
      - at most 20 ps
      - 12.86
      - 17.76
      - 18.24
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - power
      - at most 13 mW
      - 1.772
      - 
      - 
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - model_agreement
      - at most 20 %
      - 6.799
      - 7.521
      - 1.626
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - duty_low
      - at least 48 %
-     - 48.96
-     - 48.76
-     - 48.9
-     - duty-tt, duty-ss, duty2-ff
+     - 49.06
+     - 48.99
+     - 48.95
+     - clean-clone sign-off at 5119596
      - schematic
    * - duty_high
      - at most 52 %
-     - 50.93
-     - 51.15
-     - 50.67
-     - duty-tt, duty-ss, duty2-ff
+     - 50.79
+     - 51.02
+     - 50.66
+     - clean-clone sign-off at 5119596
      - schematic
    * - gate_pulse
      - at least 40 %
      - 48.51
-     - 48.45
+     - 48.96
      - 49.54
-     - gate3-tt, gate-ss, gate2-ff
+     - clean-clone sign-off at 5119596
      - schematic
    * - logic_bench
      - at most 0 count
      - 0
      - 
      - 
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - RTL
    * - logic_reset
      - at most 0 count
      - 0
      - 
      - 
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - RTL
    * - flow_violations
      - at most 0 count
      - 0
      - 
      - 
-     - flow-sync
+     - clean-clone sign-off at 5119596
      - routed logic
    * - flow_setup_slow
      - at least 0 ns
-     - 0.1231
+     - 0.0186
      - 
      - 
-     - flow-sync
+     - clean-clone sign-off at 5119596
      - routed logic
    * - flow_hold_slow
      - at least 0 ns
-     - 0.0344
+     - 0.05486
      - 
      - 
-     - flow-sync
+     - clean-clone sign-off at 5119596
      - routed logic
    * - flow_setup_fast
      - at least 0 ns
-     - 0.2872
+     - 0.2421
      - 
      - 
-     - flow-sync
+     - clean-clone sign-off at 5119596
      - routed logic
    * - flow_hold_fast
      - at least 0 ns
-     - 0.005399
+     - 0.01889
      - 
      - 
-     - flow-sync
+     - clean-clone sign-off at 5119596
      - routed logic
    * - period_jitter_ripple (stretch)
      - at most 15 ps
      - 3.002
      - 3.242
      - 4.853
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - reference_spur (stretch)
      - at most -35 dBc
      - -86.03
      - -94.7
      - -75.53
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - range_low_wires2x (stretch), wire_scale 2.0
      - at most 2 GHz
      - 1.27
      - 1.172
      - 1.443
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - range_high_wires2x (stretch), wire_scale 2.0
      - at least 4 GHz
      - 5.013
      - 4.316
      - 5.954
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - band_overlap_wires2x (stretch), wire_scale 2.0
      - at least 10 %
      - 35.01
      - 33.23
      - 37.25
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - lock_corners_wires2x (stretch), wire_scale 2.0
      - at least 1 0/1
      - 1
      - 1
      - 1
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - static_phase_error_wires2x (stretch), wire_scale 2.0
      - at most 20 ps
      - 0.8546
      - 1.254
      - 0.5263
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - static_phase_error_mismatch_wires2x (stretch), wire_scale 2.0
      - at most 20 ps
      - 12.85
      - 19.8
      - 17.41
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - power_wires2x (stretch), wire_scale 2.0
      - at most 13 mW
      - 1.782
      - 
      - 
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - duty_low_wires2x (stretch), wire_scale 2.0
      - at least 48 %
-     - 49.02
-     - no figure
-     - no figure
-     - dutyw2-tt
+     - 48.87
+     - 49.01
+     - 48.99
+     - clean-clone sign-off at 5119596
      - schematic
    * - duty_high_wires2x (stretch), wire_scale 2.0
      - at most 52 %
-     - 50.83
-     - no figure
-     - no figure
-     - dutyw2-tt
+     - 50.78
+     - 51.26
+     - 50.7
+     - clean-clone sign-off at 5119596
      - schematic
    * - gate_pulse_wires2x (stretch), wire_scale 2.0
      - at least 40 %
@@ -547,56 +546,56 @@ slip_fb's synchroniser, and no whole sign-off has run since.
      - 3.013
      - 3.252
      - 4.869
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - reference_spur_wires2x (stretch), wire_scale 2.0
      - at most -35 dBc
      - -90.17
      - -91.32
      - -76.71
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - range_low_passive_low, cap_scale 0.8, res_scale 0.8
      - at most 2 GHz
      - 
      - 1.557
      - 
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - range_high_passive_low, cap_scale 0.8, res_scale 0.8
      - at least 4 GHz
      - 
      - 5.158
      - 
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - band_overlap_passive_low, cap_scale 0.8, res_scale 0.8
      - at least 10 %
      - 
      - 37.46
      - 
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - range_low_passive_high, cap_scale 1.2, res_scale 1.2
      - at most 2 GHz
      - 
      - 
      - 0.9402
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - range_high_passive_high, cap_scale 1.2, res_scale 1.2
      - at least 4 GHz
      - 
      - 
      - 4.203
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - band_overlap_passive_high, cap_scale 1.2, res_scale 1.2
      - at least 10 %
      - 
      - 
      - 40.05
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - vi_offset_step
      - at most 0.1 %
@@ -645,175 +644,175 @@ slip_fb's synchroniser, and no whole sign-off has run since.
      - 39.62
      - 53.53 (missed)
      - 31.02
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - filter_pole_zero_ratio
      - 11.4 to 12.6 x
      - 12
      - 12
      - 12
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - filter_leakage
      - at most 4 nA
      - 0.8351
      - 0.7248
      - 1.144
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - sample_delay_range
      - at least 83 ps
      - 139.9
      - 206.7
      - 94.56
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - sample_delay_step
      - at least 2.7 ps
      - 4.225
      - 6.477
      - 2.797
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - comparator_search_step
      - at most 0.05 %
      - 0.02886
      - 0.03009
      - 0.03255
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - schematic
    * - case_low_start_jitter
      - at most 1.1 x
      - 1.013
      - 1.027
      - 1
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_low_start_step
      - at most 40 ps
      - 52.96 (missed)
      - 48.28 (missed)
      - 90.73 (missed)
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_detector_order
      - at most 0 pairs
      - 0
      - 0
      - 0
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_detector_order_ripple
      - at most 0 pairs
      - 0
      - 0
      - 0
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_detector_step
      - at least 1 x
      - 8.286
      - 2.923
      - 11.24
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_detector_step_ripple
      - at least 1 x
      - 6.426
      - 0.6896 (missed)
      - 6.576
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_rc_low_pm
      - at least 45 deg
      - 45.58
      - 45.98
      - 46.01
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_rc_low_bw_low
      - at least 5 MHz
      - 5.453
      - 5.557
      - 6.192
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_rc_low_bw_high
      - at most 12 MHz
      - 11.39
      - 11.76
      - 10.1
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_rc_high_pm
      - at least 45 deg
      - 50.45
      - 49.86
      - 50.66
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_rc_high_bw_low
      - at least 5 MHz
      - 5.457
      - 5.468
      - 5.108
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_rc_high_bw_high
      - at most 12 MHz
      - 8.148
      - 8.35
      - 8.007
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_r_low_c_high_pm
      - at least 45 deg
      - 51.56
      - 51.53
      - 51.92
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_r_low_c_high_bw_low
      - at least 5 MHz
      - 5.115
      - 5.211
      - 5.835
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_r_low_c_high_bw_high
      - at most 12 MHz
      - 10.74
      - 11.08
      - 9.505
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_r_high_c_low_pm
      - at least 45 deg
      - 54.96
      - 54.55
      - 54.86
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_r_high_c_low_bw_low
      - at least 5 MHz
      - 5.789
      - 5.8
      - 5.407
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_r_high_c_low_bw_high
      - at most 12 MHz
      - 8.645
      - 8.872
      - 8.512
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
    * - case_warm_lock
      - at most 0 flag
      - 0
      - 
      - 
-     - clean-clone sign-off at ea258ce
+     - clean-clone sign-off at 5119596
      - model
 
 .. spec-table end

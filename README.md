@@ -73,7 +73,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | flow_violations: routing violations after the logic's stock OpenROAD flow | 0 | 0 | | | flow bench (no corners), run ff-e1 | layout of pll_ctrl |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast: worst slack with a 5 % derate (ns) | at least 0 | | 0.019, 0.055 (slow Liberty) | 0.242, 0.019 (fast Liberty) | flow bench (no corners), run ff-e1 | layout of pll_ctrl |
 | duty_low, duty_high: least and greatest tile duty over 20 seeds, 4 and 2 GHz, odd seeds 45 % and even seeds 55 % in (%) | 48 to 52 | 49.06, 50.79 | 48.99, 51.02 | 48.95, 50.66 | duty bench, runs dd2-tt, dd2-ss, dd2-ff | schematic |
-| gate_pulse: shortest high or low time at the tile through gate opening and an N step from 12 to 14 (% of the new period) | at least 40 | 48.51 | 48.45 | 49.54 | gate bench, runs gate3-tt, gate-ss, gate2-ff | schematic, open loop |
+| gate_pulse: shortest high or low time at the tile through gate opening and an N step from 12 to 14 (% of the new period) | at least 40 | 48.51 | 48.96 | 49.54 | gate bench, clean-clone sign-off at 5119596 | schematic, open loop |
 
 Where the runs came from:
 

@@ -19,3 +19,9 @@ The loop bench's CPU time has to fall, for example a shorter settling run. A set
 A clean-clone sign-off of 24d7fce took 6592 s and failed, with the model bench at tt out of its 45 minutes, the mismatch bench at ff out of its 30 and the V-to-I bench at tt out of its 25, while about 20 ngspice runs shared 8 cores. Under the sign-off each bench now runs its ngspice jobs one at a time (`.ci/run` unsets `PLLBENCH_JOBS`; `make lock` and `make ring` set it for side-by-side runs alone). Each bench's minutes are now at least twice its CPU time measured alone on this machine: model 120 (about 24 to 35 CPU minutes), loop 150 (about 36 to 39), mismatch 120 (13 to 26 for the three pump codes of the shared pump range), V-to-I 90 (10 to 24), ring 30 (about 5). The planted circuit fault reruns only the filter deck. The doubled-wire loop rerun skips the model characterisation, the comparison and the leakage, and the doubled-wire mismatch rerun skips the leakage. The benches still need about 640 CPU minutes in one sign-off, so the sign-off cannot fall under about 80 minutes on 8 cores; `.ci/run` prints each bench's CPU and wall time, and the row stays listed.
 
 The clean-clone sign-off at 66eb538 ended in SIGNOFF OPEN after 4942 s (82 minutes) with every bench inside its minutes. Its command benches printed 538 CPU minutes: the six loop runs 37 to 43 each (243 in all), the three model runs 25 to 36, the six mismatch runs 9 to 28, the three V-to-I runs 12 to 27, the eight ring runs 5 to 7 and the three comparator runs 5. The longest bench wall time was 43.5 minutes (loop at ff), under a third of its 150. The plan's 60 minutes would need the loop's settling and transistor runs shorter, or fewer of them; this stays open.
+
+## Attempt 3
+
+A clean-clone CI with the duty corrector, the tile gate and the flow ran out of its 7200 s during the fault check, after a sign-off step of 6623 s. Three benches were then cut: the duty bench runs one output path a seed (12.8 CPU minutes at tt alone in place of 39, run dd2-tt), the flow bench spreads its placement and maps with ABC's area script (57 CPU minutes on two cores in place of 85, run ff-e1), and the V-to-I bench stops at its first failed mismatch seed, since the bench then fails as a whole (seed 2 at tt and ff, seed 18 at ss in the clean-clone run below). The loop bench was measured alone at 22 to 25 CPU minutes a corner (runs ll-base, ll-base-ss and ll-base-ff), against 26 to 28 under the sign-off, and coarser settling steps moved its static phase error (doc/failures/loop-run-time.md). A gate bench that carries the N step through one gate took 11 to 18 CPU minutes at tt and ss, with and without doubled wires, but stalled at ff at every solver setting but the last (runs gg4-ff to gg6-ff and gx-ff), so it was not taken.
+
+A clean-clone `.ci/run` at 5119596 (before the V-to-I cut) passed its 7200 s during the fault check: its sign-off step took 6794 s, against 6623 s in the CI before the cuts. Why the cuts did not show in the sign-off step was not measured. Under load the gate bench took 46 CPU minutes at tt and 42 at ff, the loop bench 26 to 28 a run, the duty bench 13 to 19, the model bench 16 to 33, and the flow 71 minutes of wall time beside seven ngspice runs. The gate bench's six runs are now the largest share, so the next cut is the gate bench at ff.
