@@ -64,7 +64,30 @@ Cbench_sampler_load0 sampler_load0 0 {0.15f*wire_scale}
 Cbench_sampler_load1 sampler_load1 0 {0.15f*wire_scale}
 Cbench_sampler_load2 sampler_load2 0 {0.15f*wire_scale}
 
+* Clock load of tile gates held closed
+* The step run keeps one tile gate and puts this load in place of the others,
+* so that clk carries the same load as in the opening run. Each device stands
+* for the same device of `count` closed gates in parallel, and the NAND's
+* enable is held low.
+.subckt closed_gate_load clk vdd count=1
+Nbench_clock_bar_n clock_bar clk 0 0 nmos_lvt l=20n nfin={2*count}
+Nbench_clock_bar_p clock_bar clk vdd vdd pmos_lvt l=20n nfin={3*count}
+Nbench_clock_n clock clock_bar 0 0 nmos_lvt l=20n nfin={4*count}
+Nbench_clock_p clock clock_bar vdd vdd pmos_lvt l=20n nfin={6*count}
+Nbench_and_clock_n and_bar clk and_stack 0 nmos_lvt l=20n nfin={4*count}
+Nbench_and_open_n and_stack 0 0 0 nmos_lvt l=20n nfin={4*count}
+Nbench_and_clock_p and_bar clk vdd vdd pmos_lvt l=20n nfin={3*count}
+Nbench_and_open_p and_bar 0 vdd vdd pmos_lvt l=20n nfin={3*count}
+Cbench_clock_bar clock_bar 0 {0.15f*wire_scale*count}
+Cbench_clock clock 0 {0.15f*wire_scale*count}
+Cbench_and_bar and_bar 0 {0.15f*wire_scale*count}
+Cbench_and_stack and_stack 0 {0.15f*wire_scale*count}
+.ends closed_gate_load
+
 * Solver
-* 10 GOhm from every node to ground and gmin stepping first, as on the oscillator deck
-.option rshunt=1e10 noopiter
+* 10 GOhm from every node to ground and gmin stepping first, as on the
+* oscillator deck. KLU found the operating point at ss with doubled wires,
+* where the default solver failed at 10 and 1 GOhm, and it ran a 3 ns trial
+* in 21 s against 39 s (folder gg-op-ssw2).
+.option rshunt=1e10 noopiter klu
 .end

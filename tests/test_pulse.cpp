@@ -140,3 +140,20 @@ TEST(Pulse, FlatMissingOrGarbledTracesFail) {
     ASSERT_THROW(read_table(cases_dir + "/table_garbled.txt"), std::exception) << "garbled table";
     ASSERT_THROW(read_table(cases_dir + "/gate_table_absent.txt"), std::exception) << "missing table";
 }
+
+TEST(Pulse, OffsetFromNearestEdgeKeepsItsSign) {
+    const std::vector<double> edges = {1e-9, 1.3e-9, 1.6e-9};
+    ASSERT_NEAR(offset_from_nearest_edge(edges, 1.302e-9), 2e-12, 1e-16) << "just after an edge";
+    ASSERT_NEAR(offset_from_nearest_edge(edges, 1.298e-9), -2e-12, 1e-16) << "just before an edge";
+    ASSERT_NEAR(offset_from_nearest_edge(edges, 1.59e-9), -10e-12, 1e-16) << "nearer the later edge";
+    ASSERT_EQ(offset_from_nearest_edge({0.25, 0.75}, 0.5), 0.25) << "halfway counts from the earlier";
+    ASSERT_NEAR(offset_from_nearest_edge(edges, 0.9e-9), -100e-12, 1e-16) << "before the first edge";
+    ASSERT_NEAR(offset_from_nearest_edge(edges, 1.7e-9), 100e-12, 1e-16) << "after the last edge";
+    ASSERT_NEAR(offset_from_nearest_edge({1e-9}, 1e-9), 0, 1e-16) << "on the edge";
+}
+
+TEST(Pulse, OffsetWithoutEdgesOrTimeFails) {
+    ASSERT_THROW(offset_from_nearest_edge({}, 1e-9), std::exception) << "no edges";
+    ASSERT_THROW(offset_from_nearest_edge({1e-9}, std::numeric_limits<double>::quiet_NaN()), std::exception)
+        << "a time that is not a number";
+}

@@ -25,13 +25,13 @@ const int ratio_after = 14;
 // Lock rises at four phases over one period from here, once the ring runs steadily
 const double phase_start = 30e-9;
 const int phases = 4;
-// The edge gates wait a period after the last phase gate, and the phase run ends after them
-const double phase_run_stop = 32e-9;
 // Offsets of the edge gates' lock from a falling and a rising clk edge. The
 // first synchroniser stage samples at the falling edge through two clock
 // inverters, so the falling side gets a third point after the edge.
 const std::vector<double> falling_offsets = {-2e-12, 2e-12, 8e-12};
 const std::vector<double> rising_offsets = {-2e-12, 2e-12};
+// The opening run ends this many N = 12 periods after the last lock
+const double opening_periods = 5;
 
 // The duty corrector's integrator starts near its settled value (0.39 to
 // 0.42 V at tt, 0.387 V at ss), and must have settled to within 2 mV over
@@ -61,6 +61,8 @@ const double held_low_limit = 0.2;
 struct Gate {
     std::string name;
     double source_time = 0;  // s, middle of the lock source's edge; 0 holds lock low
+    double edge_offset = 0;  // s, wanted offset of lock from its clk edge (edge gates)
+    bool falling = false;    // placed on a falling clk edge
 };
 
 // One code bit through a bench inverter, stepping from `before` to `after` at the N step
@@ -83,11 +85,13 @@ std::string stepped_word(const std::string& name, int bits, int before, int afte
     return text;
 }
 
-// Codes before and after the step, and the duty corrector's start
+// Codes before and after the step, the duty corrector's start, and how many
+// closed gates the clk load stands for
 struct RunSettings {
     const Preset* before = nullptr;
     const Preset* after = nullptr;
     double corrector_start = 0;  // V
+    int closed_loads = 0;
 };
 
 // Codes, filter start, and every gate with its lock driver and tile load
@@ -137,6 +141,8 @@ std::string settings_text(const RunSettings& settings, const std::vector<Gate>& 
             << "xgate_" << name << " vdd_tile 0 clk en_" << name << " tile_" << name << " tile_gate\n"
             << "Ctile_" << name << " tile_" << name << " 0 20f\n";
     }
+    if (settings.closed_loads > 0)
+        out << "xclosed_loads clk vdd_tile closed_gate_load count=" << settings.closed_loads << "\n";
     return out.str();
 }
 
@@ -149,45 +155,58 @@ std::vector<std::string> saved_vectors(const std::vector<Gate>& gates) {
     return vectors;
 }
 
-// Runs the deck, and runs a failed run again up to twice: first with 1 GOhm
-// node shunts and a charge tolerance of 1e-16, then also at half the largest
-// step. At tt the first run found no operating point with the gates' supply
-// at 0 V, and with the stronger shunts it stalled on a code bit until the
-// charge tolerance was tightened (folder gate-optest). Unlike run_transient
-// it keeps node shunts, because this deck finds no operating point at ss and
-// ff with weaker ones.
+// Bench aids of each attempt at a run
+struct Attempt {
+    const char* shunt;
+    bool tight_charge;
+    double step_scale;
+};
+
+// At ss with doubled wires the default solver found no operating point at 10
+// or 1 GOhm, and did at 30 GOhm (folder gg-op-ssw2). At tt an earlier deck
+// found none at 10 GOhm, and with 1 GOhm it stalled on the code bit icp0
+// until the charge tolerance was tightened (folder gate-optest).
+const Attempt attempts[] = {{"rshunt=1e10", false, 1},
+                            {"rshunt=3e10", false, 1},
+                            {"rshunt=1e9", true, 1},
+                            {"rshunt=1e9", true, 0.5}};
+
+// Runs the deck, and runs a failed run again with each set of aids in turn.
+// Unlike run_transient it keeps node shunts, because this deck finds no
+// operating point at ss and ff without them.
 std::vector<Trace> run_gates(const Setting& setting, const std::string& name, const RunSettings& settings,
-                             const std::vector<Gate>& gates, double stop, double max_step, std::string* folder) {
+                             const std::vector<Gate>& gates, double stop, double max_step) {
     const auto vectors = saved_vectors(gates);
     std::string saves = "set num_threads=1\nsave";
     for (const auto& vector : vectors) saves += " " + vector;
     const RunFiles files = {{"settings.inc", settings_text(settings, gates)}};
     const std::string circuit = deck_circuit("benches/gate.sp");
-    const std::string shunt = "rshunt=1e10", stronger_shunt = "rshunt=1e9";
+    const std::string shunt = attempts[0].shunt;
     const auto shunt_at = circuit.find(shunt);
     if (shunt_at == std::string::npos) throw std::runtime_error("benches/gate.sp sets no " + shunt);
-    std::string retry_circuit = circuit;
-    retry_circuit.replace(shunt_at, shunt.size(), stronger_shunt);
+    const int count = static_cast<int>(std::size(attempts));
     for (int attempt = 0;; ++attempt) {
+        const Attempt& aids = attempts[attempt];
+        std::string attempt_circuit = circuit;
+        attempt_circuit.replace(shunt_at, shunt.size(), aids.shunt);
         std::ostringstream analysis;
         analysis.precision(10);
-        analysis << saves << (attempt > 0 ? "\noption chgtol=1e-16" : "") << "\ntran 1p " << stop << " 0 " << max_step
-                 << "\nrusage all";
+        analysis << saves << (aids.tight_charge ? "\noption chgtol=1e-16" : "") << "\ntran 1p " << stop << " 0 "
+                 << max_step * aids.step_scale << "\nrusage all";
         const std::string run_name = attempt == 0 ? name : name + "_retry" + std::to_string(attempt);
+        const double started = cpu_seconds();
         try {
-            auto traces = run_job(setting, run_name, attempt > 0 ? retry_circuit : circuit, analysis.str(), vectors, stop,
-                                  files);
+            auto traces = run_job(setting, run_name, attempt_circuit, analysis.str(), vectors, stop, files);
             const std::string path = setting.dir + "/" + run_name;
             if (started_from_transient_operating_point(path + "/run.log")) throw OperatingPointFallback(path);
-            if (folder) *folder = path;
+            progress(run_name + " took " + std::to_string(cpu_seconds() - started) + " CPU s");
             return traces;
-        } catch (const OperatingPointFallback&) {
-            throw;
         } catch (const std::runtime_error& error) {
-            if (attempt == 2) throw;
-            if (attempt == 1) max_step /= 2;
-            progress(std::string(error.what()) + "; running it again with 1 GOhm node shunts, chgtol 1e-16 and a " +
-                     "largest step of " + std::to_string(max_step * 1e12) + " ps");
+            if (attempt == count - 1) throw;
+            const Attempt& next = attempts[attempt + 1];
+            progress(std::string(error.what()) + " after " + std::to_string(cpu_seconds() - started) +
+                     " CPU s; running it again with " + next.shunt + (next.tight_charge ? ", chgtol 1e-16" : "") +
+                     " and a largest step of " + std::to_string(max_step * next.step_scale * 1e12) + " ps");
         }
     }
 }
@@ -205,16 +224,97 @@ double last_before(const std::vector<double>& edges, double time, const std::str
 }
 
 // Mean clk period over [start, stop], refused unless within tolerance of the target
-double checked_period(const Trace& clock, double vdd, double start, double stop, double target, const char* tag) {
+double checked_period(const Trace& clock, double vdd, double start, double stop, double target, const std::string& tag) {
     const auto least = static_cast<std::size_t>(0.8 * (stop - start) * target);
     const double period = period_spread(clock, vdd / 2, 0.1 * vdd, start, stop, least).mean;
     const double error = 1 / (period * target) - 1;
-    progress(std::string(tag) + ": clk period " + std::to_string(period * 1e12) + " ps, " +
-             std::to_string(error * 100) + " % from " + std::to_string(target * 1e-9) + " GHz");
+    progress(tag + ": clk period " + std::to_string(period * 1e12) + " ps, " + std::to_string(error * 100) +
+             " % from " + std::to_string(target * 1e-9) + " GHz");
     if (std::fabs(error) > frequency_tolerance)
-        throw std::runtime_error(std::string(tag) + ": the ring is " + std::to_string(error * 100) +
-                                 " % off its target");
+        throw std::runtime_error(tag + ": the ring is " + std::to_string(error * 100) + " % off its target");
     return period;
+}
+
+// Move of the duty corrector's integrator over the window before the first lock
+double corrector_move(const std::vector<Trace>& traces, const std::string& tag) {
+    const Trace& integrator = find_trace(traces, "v(xduty.vc)");
+    const double settled = mean_over(integrator, phase_start - 1e-9, phase_start);
+    const double move =
+        settled - mean_over(integrator, phase_start - corrector_window - 1e-9, phase_start - corrector_window);
+    progress(tag + ": duty corrector vc " + std::to_string(settled) + " V before the first lock, moved " +
+             std::to_string(move * 1e3) + " mV in 5 ns");
+    if (std::fabs(move) > corrector_tolerance)
+        throw std::runtime_error(tag + ": the duty corrector has not settled before the first lock");
+    return move;
+}
+
+double lock_time(const std::vector<Trace>& traces, const Gate& gate, double vdd) {
+    const auto edges = crossings(find_trace(traces, "v(en_" + gate.name + ")"), vdd / 2, 0.1 * vdd, Edge::rising);
+    return first_after(edges, 0, "lock edge of " + gate.name);
+}
+
+// What one run gives for every gate in it
+struct Tally {
+    double least = 1e9, least_high = 1e9, least_low = 1e9, least_first = 1e9;
+    double held_peak = 0, worst_phase = 0, slowest_opening = 0;
+    bool early = false;
+};
+
+// Measure each tile from its lock to the end of the run
+void measure_tiles(const std::vector<Trace>& traces, const std::vector<Gate>& gates, const std::string& run,
+                   double vdd, double before_period, double stop, std::ofstream& table, Tally& tally) {
+    const Trace& clock = find_trace(traces, "v(clk)");
+    const auto clock_rising = crossings(clock, vdd / 2, 0.1 * vdd, Edge::rising);
+    const auto clock_falling = crossings(clock, vdd / 2, 0.1 * vdd, Edge::falling);
+    for (const Gate& gate : gates) {
+        const Trace& tile = find_trace(traces, "v(tile_" + gate.name + ")");
+        const double lock = lock_time(traces, gate, vdd);
+        const double clock_edge = last_before(clock_rising, lock, "rising clk edge");
+        const double phase = (lock - clock_edge) / before_period * 100;
+
+        // Check where an edge gate's lock landed
+        double offset = 0;
+        if (gate.edge_offset != 0) {
+            offset = offset_from_nearest_edge(gate.falling ? clock_falling : clock_rising, lock);
+            progress(gate.name + ": lock " + std::to_string(offset * 1e12) + " ps from its clk edge, placed at " +
+                     std::to_string(gate.edge_offset * 1e12) + " ps");
+            if ((offset > 0) != (gate.edge_offset > 0))
+                throw std::runtime_error(gate.name + ": lock landed on the other side of its clk edge");
+        }
+
+        // The tile must stay low before its lock
+        double peak = 0;
+        for (std::size_t i = 0; i < tile.time.size() && tile.time[i] <= lock; ++i) peak = std::max(peak, tile.value[i]);
+        peak = peak / vdd * 100;
+        tally.held_peak = std::max(tally.held_peak, peak);
+        if (peak > held_low_limit * 100) {
+            tally.early = true;
+            progress(gate.name + ": the tile reached " + std::to_string(peak) + " % of vdd before lock");
+        }
+
+        // Take the first high time alone, then every time to the end
+        const auto widths = pulse_widths(tile, vdd / 2, lock, stop);
+        const double first_high =
+            pulse_widths(tile, vdd / 2, lock, widths.opening + 1.5 * before_period).shortest_high;
+        const double cycles = (widths.opening - lock) / before_period;
+        tally.slowest_opening = std::max(tally.slowest_opening, cycles);
+        table << run << "," << gate.name << "," << lock * 1e9 << "," << phase << "," << offset * 1e12 << "," << peak
+              << "," << widths.opening * 1e9 << "," << cycles << "," << first_high * 1e12 << ","
+              << widths.shortest_high * 1e12 << "," << widths.shortest_low * 1e12 << "," << widths.shortest_at * 1e9
+              << "\n";
+        progress(run + " " + gate.name + ": lock at " + std::to_string(phase) +
+                 " % of the clk period after a rising edge, open " + std::to_string(cycles) +
+                 " periods later, first high " + std::to_string(first_high * 1e12) + " ps, shortest high " +
+                 std::to_string(widths.shortest_high * 1e12) + " ps, low " +
+                 std::to_string(widths.shortest_low * 1e12) + " ps");
+        tally.least_high = std::min(tally.least_high, widths.shortest_high);
+        tally.least_low = std::min(tally.least_low, widths.shortest_low);
+        tally.least = std::min(tally.least, widths.shortest);
+        if (first_high < tally.least_first) {
+            tally.least_first = first_high;
+            tally.worst_phase = phase;
+        }
+    }
 }
 
 // Gate bench: lock at every phase of clk, then an N step from 12 to 14
@@ -244,75 +344,35 @@ int gate_bench(const Setting& setting) {
     figure("gain", bound.gain);
     figure("vctrl_v", before.control);
 
-    // Place the phase gates and hold the edge gates low
+    // Place the phase gates, the edge gates to follow
     std::vector<Gate> gates;
     for (int k = 0; k < phases; ++k)
         gates.push_back({"phase" + std::to_string(k), phase_start + before_period * k / phases});
-    for (std::size_t k = 0; k < falling_offsets.size(); ++k) gates.push_back({"fall" + std::to_string(k), 0});
-    for (std::size_t k = 0; k < rising_offsets.size(); ++k) gates.push_back({"rise" + std::to_string(k), 0});
+    for (std::size_t k = 0; k < falling_offsets.size(); ++k)
+        gates.push_back({"fall" + std::to_string(k), 0, falling_offsets[k], true});
+    for (std::size_t k = 0; k < rising_offsets.size(); ++k)
+        gates.push_back({"rise" + std::to_string(k), 0, rising_offsets[k], false});
 
     const double vdd = setting.vdd;
-    double max_step = 1 / (after_target * steps_per_cycle);
+    const double max_step = 1 / (after_target * steps_per_cycle);
     const double corrector_start = corrector_guess * vdd;
-
-    // Find clk's edges and the lock driver's delay in a short run
-    progress("phase run: " + std::to_string(gates.size()) + " gates to " + std::to_string(phase_run_stop * 1e9) +
-             " ns");
-    std::string phase_folder;
-    const RunSettings lock_only{&before, &before, corrector_start};
-    const auto first = run_gates(setting, "gate_phase", lock_only, gates, phase_run_stop, max_step, &phase_folder);
-
-    // Start the long run at the step that the phase run needed. Both decks
-    // are the same up to the edge gates, so a stall in the one recurs in the other.
-    const auto retried = [&phase_folder](const std::string& suffix) {
-        return phase_folder.size() > suffix.size() &&
-               phase_folder.compare(phase_folder.size() - suffix.size(), suffix.size(), suffix) == 0;
-    };
-    if (retried("_retry2")) max_step /= 2;
     progress("largest step " + std::to_string(max_step * 1e12) + " ps");
-    const Trace& first_clock = find_trace(first, "v(clk)");
-    checked_period(first_clock, vdd, 1e-9, phase_start, before_target, "phase run");
+    std::ofstream table(setting.dir + "/gates.csv");
+    table << "run,gate,lock_ns,lock_phase_pct,edge_offset_ps,held_peak_pct,opening_ns,cycles_to_open,first_high_ps,"
+             "shortest_high_ps,shortest_low_ps,shortest_at_ns\n";
+    Tally tally;
 
-    // Check that the duty corrector has settled before the first lock
-    const Trace& integrator = find_trace(first, "v(xduty.vc)");
-    const double corrector_move = mean_over(integrator, phase_start - 1e-9, phase_start) -
-                                  mean_over(integrator, phase_start - corrector_window - 1e-9,
-                                            phase_start - corrector_window);
-    progress("duty corrector: vc " + std::to_string(mean_over(integrator, phase_start - 1e-9, phase_start)) +
-             " V before the first lock, moved " + std::to_string(corrector_move * 1e3) + " mV in 5 ns");
-    figure("corrector_move_mv", corrector_move * 1e3);
-    if (std::fabs(corrector_move) > corrector_tolerance)
-        throw std::runtime_error("the duty corrector has not settled before the first lock");
-    double driver_delay = 0;
-    for (int k = 0; k < phases; ++k) {
-        const auto lock = crossings(find_trace(first, "v(en_phase" + std::to_string(k) + ")"), vdd / 2, 0.1 * vdd,
-                                    Edge::rising);
-        driver_delay = std::max(driver_delay, first_after(lock, 0, "lock edge") - gates[k].source_time);
-    }
-    progress("lock driver delay " + std::to_string(driver_delay * 1e12) + " ps");
-
-    // Put the edge gates' lock beside a falling and the next rising clk edge
-    const auto falling = crossings(first_clock, vdd / 2, 0.1 * vdd, Edge::falling);
-    const auto rising = crossings(first_clock, vdd / 2, 0.1 * vdd, Edge::rising);
-    const double fall = first_after(falling, gates[phases - 1].source_time + before_period, "falling clk edge");
-    const double rise = first_after(rising, fall, "rising clk edge");
-    if (rise + rising_offsets.back() + before_period > phase_run_stop)
-        throw std::runtime_error("the phase run ends too soon after the edge gates");
-    std::size_t index = phases;
-    for (const double offset : falling_offsets) gates[index++].source_time = fall + offset - driver_delay;
-    for (const double offset : rising_offsets) gates[index++].source_time = rise + offset - driver_delay;
-
-    // Run lock and the N step
-    progress("gate run: " + std::to_string(gates.size()) + " gates, N step at " + std::to_string(step_time * 1e9) +
-             " ns with fast_settle for " + std::to_string(fast_settle_length * 1e9) + " ns, to " +
-             std::to_string(run_stop * 1e9) + " ns");
-    const double started = cpu_seconds();
-    const RunSettings with_step{&before, &after, corrector_start};
-    const auto traces = run_gates(setting, "gate_step", with_step, gates, run_stop, max_step, nullptr);
-    progress("gate run took " + std::to_string(cpu_seconds() - started) + " CPU s");
+    // Carry the N step through the first phase gate, the others standing in as clk load
+    const std::vector<Gate> step_gates = {gates.front()};
+    const int closed_loads = static_cast<int>(gates.size() - step_gates.size());
+    progress("step run: gate " + step_gates.front().name + " with the clk load of " + std::to_string(closed_loads) +
+             " closed gates, N step at " + std::to_string(step_time * 1e9) + " ns with fast_settle for " +
+             std::to_string(fast_settle_length * 1e9) + " ns, to " + std::to_string(run_stop * 1e9) + " ns");
+    const RunSettings with_step{&before, &after, corrector_start, closed_loads};
+    const auto stepped = run_gates(setting, "gate_step", with_step, step_gates, run_stop, max_step);
 
     // Check both frequencies
-    const Trace& clock = find_trace(traces, "v(clk)");
+    const Trace& clock = find_trace(stepped, "v(clk)");
     checked_period(clock, vdd, 1e-9, step_time, before_target, "before the step");
     const double end_period = checked_period(clock, vdd, run_stop - period_window, run_stop, after_target, "end");
     const double earlier_period =
@@ -322,62 +382,43 @@ int gate_bench(const Setting& setting) {
     figure("period_drift_pct", drift * 100);
     if (std::fabs(drift) > drift_tolerance)
         throw std::runtime_error("the ring is still moving " + std::to_string(drift * 100) + " % a 10 ns window at the end");
+    double largest_move = corrector_move(stepped, "step run");
+    measure_tiles(stepped, step_gates, "step", vdd, before_period, run_stop, table, tally);
 
-    // Measure every tile
-    const auto clock_rising = crossings(clock, vdd / 2, 0.1 * vdd, Edge::rising);
-    std::ofstream table(setting.dir + "/gates.csv");
-    table << "gate,lock_ns,lock_phase_pct,held_peak_pct,opening_ns,cycles_to_open,first_high_ps,shortest_high_ps,"
-             "shortest_low_ps,shortest_at_ns\n";
-    double least = 1e9, least_high = 1e9, least_low = 1e9, least_first = 1e9, held_peak = 0, worst_phase = 0;
-    double slowest_opening = 0;
-    bool early = false;
-    for (const Gate& gate : gates) {
-        const Trace& tile = find_trace(traces, "v(tile_" + gate.name + ")");
-        const double lock = first_after(
-            crossings(find_trace(traces, "v(en_" + gate.name + ")"), vdd / 2, 0.1 * vdd, Edge::rising), 0, "lock edge");
-        const double clock_edge = last_before(clock_rising, lock, "rising clk edge");
-        const double phase = (lock - clock_edge) / before_period * 100;
-
-        // The tile must stay low before its lock
-        double peak = 0;
-        for (std::size_t i = 0; i < tile.time.size() && tile.time[i] <= lock; ++i) peak = std::max(peak, tile.value[i]);
-        peak = peak / vdd * 100;
-        held_peak = std::max(held_peak, peak);
-        if (peak > held_low_limit * 100) {
-            early = true;
-            progress(gate.name + ": the tile reached " + std::to_string(peak) + " % of vdd before lock");
-        }
-
-        // Take the first high time alone, then every time to the end
-        const auto widths = pulse_widths(tile, vdd / 2, lock, run_stop);
-        const double first_high =
-            pulse_widths(tile, vdd / 2, lock, widths.opening + 1.5 * before_period).shortest_high;
-        const double cycles = (widths.opening - lock) / before_period;
-        slowest_opening = std::max(slowest_opening, cycles);
-        table << gate.name << "," << lock * 1e9 << "," << phase << "," << peak << "," << widths.opening * 1e9 << ","
-              << cycles << "," << first_high * 1e12 << "," << widths.shortest_high * 1e12 << ","
-              << widths.shortest_low * 1e12 << "," << widths.shortest_at * 1e9 << "\n";
-        progress(gate.name + ": lock at " + std::to_string(phase) + " % of the clk period after a rising edge, open " +
-                 std::to_string(cycles) + " periods later, first high " + std::to_string(first_high * 1e12) +
-                 " ps, shortest high " + std::to_string(widths.shortest_high * 1e12) + " ps, low " +
-                 std::to_string(widths.shortest_low * 1e12) + " ps");
-        least_high = std::min(least_high, widths.shortest_high);
-        least_low = std::min(least_low, widths.shortest_low);
-        least = std::min(least, widths.shortest);
-        if (first_high < least_first) {
-            least_first = first_high;
-            worst_phase = phase;
-        }
+    // Put the edge gates' lock beside a falling and the next rising clk edge
+    const double driver_delay = lock_time(stepped, gates.front(), vdd) - gates.front().source_time;
+    progress("lock driver delay " + std::to_string(driver_delay * 1e12) + " ps");
+    const auto falling = crossings(clock, vdd / 2, 0.1 * vdd, Edge::falling);
+    const auto rising = crossings(clock, vdd / 2, 0.1 * vdd, Edge::rising);
+    const double fall = first_after(falling, gates[phases - 1].source_time + before_period, "falling clk edge");
+    const double rise = first_after(rising, fall, "rising clk edge");
+    for (Gate& gate : gates) {
+        if (gate.edge_offset == 0) continue;
+        gate.source_time = (gate.falling ? fall : rise) + gate.edge_offset - driver_delay;
     }
 
+    // Open all nine gates on the same deck without the step
+    double last_lock = 0;
+    for (const Gate& gate : gates) last_lock = std::max(last_lock, gate.source_time);
+    const double opening_stop = last_lock + opening_periods * before_period;
+    progress("opening run: " + std::to_string(gates.size()) + " gates to " + std::to_string(opening_stop * 1e9) +
+             " ns");
+    const RunSettings lock_only{&before, &before, corrector_start, 0};
+    const auto opened = run_gates(setting, "gate_opening", lock_only, gates, opening_stop, max_step);
+    checked_period(find_trace(opened, "v(clk)"), vdd, 1e-9, phase_start, before_target, "opening run");
+    const double opening_move = corrector_move(opened, "opening run");
+    if (std::fabs(opening_move) > std::fabs(largest_move)) largest_move = opening_move;
+    measure_tiles(opened, gates, "opening", vdd, before_period, opening_stop, table, tally);
+
     // A pulse before lock fails the row through a figure of zero
-    figure("held_peak_pct", held_peak);
-    figure("min_high_pct", least_high / new_period * 100);
-    figure("min_low_pct", least_low / new_period * 100);
-    figure("first_high_min_pct", least_first / before_period * 100);
-    figure("worst_phase_pct", worst_phase);
-    figure("open_periods_max", slowest_opening);
-    figure("min_pulse_pct", early ? 0 : least / new_period * 100);
+    figure("corrector_move_mv", largest_move * 1e3);
+    figure("held_peak_pct", tally.held_peak);
+    figure("min_high_pct", tally.least_high / new_period * 100);
+    figure("min_low_pct", tally.least_low / new_period * 100);
+    figure("first_high_min_pct", tally.least_first / before_period * 100);
+    figure("worst_phase_pct", tally.worst_phase);
+    figure("open_periods_max", tally.slowest_opening);
+    figure("min_pulse_pct", tally.early ? 0 : tally.least / new_period * 100);
     figure("cpu_s", cpu_seconds());
     return 0;
 }

@@ -494,6 +494,17 @@ PulseWidths pulse_widths(const Trace& trace, double level, double start, double 
     return widths;
 }
 
+double offset_from_nearest_edge(const std::vector<double>& edges, double time) {
+    if (edges.empty()) throw std::runtime_error("no edges to take an offset from");
+    if (!std::isfinite(time)) throw std::runtime_error("an offset from an edge needs a finite time");
+    const auto later = std::lower_bound(edges.begin(), edges.end(), time);
+    if (later == edges.begin()) return time - *later;
+    if (later == edges.end()) return time - edges.back();
+    const double after = time - *(later - 1);
+    const double before = time - *later;
+    return after <= -before ? after : before;
+}
+
 }  // namespace pll
 
 namespace pll {

@@ -224,6 +224,11 @@ struct PulseWidths {
 // high and one whole low time.
 PulseWidths pulse_widths(const Trace& trace, double level, double start, double stop);
 
+// Signed time from the edge nearest `time` to `time`, positive when `time`
+// comes after it. A time halfway between two edges counts from the earlier.
+// Throws on no edges or a time that is not finite.
+double offset_from_nearest_edge(const std::vector<double>& edges, double time);
+
 }  // namespace pll
 
 namespace pll {
