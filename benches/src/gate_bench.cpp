@@ -155,21 +155,18 @@ std::vector<std::string> saved_vectors(const std::vector<Gate>& gates) {
     return vectors;
 }
 
-// Bench aids of each attempt at a run
+// Node shunts and largest step of each attempt at a run
 struct Attempt {
     const char* shunt;
-    bool tight_charge;
     double step_scale;
 };
 
 // At ss with doubled wires the default solver found no operating point at 10
-// or 1 GOhm, and did at 30 GOhm (folder gg-op-ssw2). At tt an earlier deck
-// found none at 10 GOhm, and with 1 GOhm it stalled on the code bit icp0
-// until the charge tolerance was tightened (folder gate-optest).
-const Attempt attempts[] = {{"rshunt=1e10", false, 1},
-                            {"rshunt=3e10", false, 1},
-                            {"rshunt=1e9", true, 1},
-                            {"rshunt=1e9", true, 0.5}};
+// or 1 GOhm, and did at 30 GOhm (folder gg-op-ssw2). At tt the step run found
+// none at 10 GOhm, and at 30 GOhm it stalled on the code bit icp0, as an
+// earlier deck did until the charge tolerance was tightened (run gg-tt,
+// folder gate-optest). Every attempt therefore runs with chgtol 1e-16.
+const Attempt attempts[] = {{"rshunt=1e10", 1}, {"rshunt=3e10", 1}, {"rshunt=1e9", 1}, {"rshunt=1e9", 0.5}};
 
 // Runs the deck, and runs a failed run again with each set of aids in turn.
 // Unlike run_transient it keeps node shunts, because this deck finds no
@@ -191,7 +188,7 @@ std::vector<Trace> run_gates(const Setting& setting, const std::string& name, co
         attempt_circuit.replace(shunt_at, shunt.size(), aids.shunt);
         std::ostringstream analysis;
         analysis.precision(10);
-        analysis << saves << (aids.tight_charge ? "\noption chgtol=1e-16" : "") << "\ntran 1p " << stop << " 0 "
+        analysis << saves << "\noption chgtol=1e-16\ntran 1p " << stop << " 0 "
                  << max_step * aids.step_scale << "\nrusage all";
         const std::string run_name = attempt == 0 ? name : name + "_retry" + std::to_string(attempt);
         const double started = cpu_seconds();
@@ -205,8 +202,7 @@ std::vector<Trace> run_gates(const Setting& setting, const std::string& name, co
             if (attempt == count - 1) throw;
             const Attempt& next = attempts[attempt + 1];
             progress(std::string(error.what()) + " after " + std::to_string(cpu_seconds() - started) +
-                     " CPU s; running it again with " + next.shunt + (next.tight_charge ? ", chgtol 1e-16" : "") +
-                     " and a largest step of " + std::to_string(max_step * next.step_scale * 1e12) + " ps");
+                     " CPU s; running it again with " + next.shunt + " and a largest step of " + std::to_string(max_step * next.step_scale * 1e12) + " ps");
         }
     }
 }
@@ -292,8 +288,9 @@ void measure_tiles(const std::vector<Trace>& traces, const std::vector<Gate>& ga
             progress(gate.name + ": the tile reached " + std::to_string(peak) + " % of vdd before lock");
         }
 
-        // Take the first high time alone, then every time to the end
-        const auto widths = pulse_widths(tile, vdd / 2, lock, stop);
+        // Take the first high time alone, then every time to the end, which
+        // the table may miss by a rounding of the stop time
+        const auto widths = pulse_widths(tile, vdd / 2, lock, std::min(stop, tile.time.back()));
         const double first_high =
             pulse_widths(tile, vdd / 2, lock, widths.opening + 1.5 * before_period).shortest_high;
         const double cycles = (widths.opening - lock) / before_period;
@@ -400,7 +397,7 @@ int gate_bench(const Setting& setting) {
     // Open all nine gates on the same deck without the step
     double last_lock = 0;
     for (const Gate& gate : gates) last_lock = std::max(last_lock, gate.source_time);
-    const double opening_stop = last_lock + opening_periods * before_period;
+    const double opening_stop = std::ceil((last_lock + opening_periods * before_period) / 0.1e-9) * 0.1e-9;
     progress("opening run: " + std::to_string(gates.size()) + " gates to " + std::to_string(opening_stop * 1e9) +
              " ns");
     const RunSettings lock_only{&before, &before, corrector_start, 0};
