@@ -324,7 +324,7 @@ int gate_bench(const Setting& setting) {
     progress("high and low times between vdd/2 crossings of every tile, from its first rise to the end");
 
     // Take the bound code of the 4 GHz band's speed class, as pll_ctrl keeps it
-    const Codes highest = band_and_offset(setting, 4e9);
+    const Codes highest = band_holding(setting, 4e9);
     const BoundCode bound = weakest_bound_code(read_bound_table(), highest.band);
     progress("bound table: class " + std::to_string(bound.speed_class) + ", gain " + std::to_string(bound.gain));
 

@@ -24,6 +24,10 @@ model::BoundTable read_bound_table();
 // reaches the target.
 Codes band_and_offset(const Setting& setting, double target);
 
+// The band of band_and_offset without its offset search, for a bench that
+// needs only the band
+Codes band_holding(const Setting& setting, double target);
+
 // The codes with the pump, gain and damping codes of `bound`, and the
 // control voltage for `target` from the oscillator gain measured 20 mV
 // above vref.
