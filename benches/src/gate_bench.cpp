@@ -168,11 +168,17 @@ struct Attempt {
 // folder gate-optest). Every attempt therefore runs with chgtol 1e-16.
 const Attempt attempts[] = {{"rshunt=1e10", 1}, {"rshunt=3e10", 1}, {"rshunt=1e9", 1}, {"rshunt=1e9", 0.5}};
 
-// Runs the deck, and runs a failed run again with each set of aids in turn.
-// Unlike run_transient it keeps node shunts, because this deck finds no
-// operating point at ss and ff without them.
-std::vector<Trace> run_gates(const Setting& setting, const std::string& name, const RunSettings& settings,
-                             const std::vector<Gate>& gates, double stop, double max_step) {
+// Traces of a run and the attempt that ran it
+struct GateRun {
+    std::vector<Trace> traces;
+    int attempt = 0;
+};
+
+// Runs the deck from attempt `first`, and runs a failed run again with each
+// later set of aids in turn. Unlike run_transient it keeps node shunts,
+// because this deck finds no operating point at ss and ff without them.
+GateRun run_gates(const Setting& setting, const std::string& name, const RunSettings& settings,
+                  const std::vector<Gate>& gates, double stop, double max_step, int first) {
     const auto vectors = saved_vectors(gates);
     std::string saves = "set num_threads=1\nsave";
     for (const auto& vector : vectors) saves += " " + vector;
@@ -182,7 +188,7 @@ std::vector<Trace> run_gates(const Setting& setting, const std::string& name, co
     const auto shunt_at = circuit.find(shunt);
     if (shunt_at == std::string::npos) throw std::runtime_error("benches/gate.sp sets no " + shunt);
     const int count = static_cast<int>(std::size(attempts));
-    for (int attempt = 0;; ++attempt) {
+    for (int attempt = first;; ++attempt) {
         const Attempt& aids = attempts[attempt];
         std::string attempt_circuit = circuit;
         attempt_circuit.replace(shunt_at, shunt.size(), aids.shunt);
@@ -197,7 +203,7 @@ std::vector<Trace> run_gates(const Setting& setting, const std::string& name, co
             const std::string path = setting.dir + "/" + run_name;
             if (started_from_transient_operating_point(path + "/run.log")) throw OperatingPointFallback(path);
             progress(run_name + " took " + std::to_string(cpu_seconds() - started) + " CPU s");
-            return traces;
+            return {std::move(traces), attempt};
         } catch (const std::runtime_error& error) {
             if (attempt == count - 1) throw;
             const Attempt& next = attempts[attempt + 1];
@@ -314,6 +320,20 @@ void measure_tiles(const std::vector<Trace>& traces, const std::vector<Gate>& ga
     }
 }
 
+// Put the edge gates' lock beside a falling and the next rising clk edge
+void place_edge_gates(const std::vector<Trace>& traces, double vdd, double before_period, double driver_delay,
+                      std::vector<Gate>& gates) {
+    const Trace& clock = find_trace(traces, "v(clk)");
+    const auto falling = crossings(clock, vdd / 2, 0.1 * vdd, Edge::falling);
+    const auto rising = crossings(clock, vdd / 2, 0.1 * vdd, Edge::rising);
+    const double fall = first_after(falling, gates[phases - 1].source_time + before_period, "falling clk edge");
+    const double rise = first_after(rising, fall, "rising clk edge");
+    for (Gate& gate : gates) {
+        if (gate.edge_offset == 0) continue;
+        gate.source_time = (gate.falling ? fall : rise) + gate.edge_offset - driver_delay;
+    }
+}
+
 // Gate bench: lock at every phase of clk, then an N step from 12 to 14
 int gate_bench(const Setting& setting) {
     const double before_target = ratio_before * reference_frequency;
@@ -366,7 +386,8 @@ int gate_bench(const Setting& setting) {
              " closed gates, N step at " + std::to_string(step_time * 1e9) + " ns with fast_settle for " +
              std::to_string(fast_settle_length * 1e9) + " ns, to " + std::to_string(run_stop * 1e9) + " ns");
     const RunSettings with_step{&before, &after, corrector_start, closed_loads};
-    const auto stepped = run_gates(setting, "gate_step", with_step, step_gates, run_stop, max_step);
+    const GateRun step_run = run_gates(setting, "gate_step", with_step, step_gates, run_stop, max_step, 0);
+    const auto& stepped = step_run.traces;
 
     // Check both frequencies
     const Trace& clock = find_trace(stepped, "v(clk)");
@@ -382,30 +403,38 @@ int gate_bench(const Setting& setting) {
     double largest_move = corrector_move(stepped, "step run");
     measure_tiles(stepped, step_gates, "step", vdd, before_period, run_stop, table, tally);
 
-    // Put the edge gates' lock beside a falling and the next rising clk edge
+    // Place the edge gates on the step run's clk
     const double driver_delay = lock_time(stepped, gates.front(), vdd) - gates.front().source_time;
     progress("lock driver delay " + std::to_string(driver_delay * 1e12) + " ps");
-    const auto falling = crossings(clock, vdd / 2, 0.1 * vdd, Edge::falling);
-    const auto rising = crossings(clock, vdd / 2, 0.1 * vdd, Edge::rising);
-    const double fall = first_after(falling, gates[phases - 1].source_time + before_period, "falling clk edge");
-    const double rise = first_after(rising, fall, "rising clk edge");
-    for (Gate& gate : gates) {
-        if (gate.edge_offset == 0) continue;
-        gate.source_time = (gate.falling ? fall : rise) + gate.edge_offset - driver_delay;
-    }
+    place_edge_gates(stepped, vdd, before_period, driver_delay, gates);
 
-    // Open all nine gates on the same deck without the step
-    double last_lock = 0;
-    for (const Gate& gate : gates) last_lock = std::max(last_lock, gate.source_time);
-    const double opening_stop = std::ceil((last_lock + opening_periods * before_period) / 0.1e-9) * 0.1e-9;
-    progress("opening run: " + std::to_string(gates.size()) + " gates to " + std::to_string(opening_stop * 1e9) +
-             " ns");
+    // Open all nine gates on the same deck without the step. The ring's phase
+    // at the first lock depends on the operating point, so the opening run
+    // starts with the step run's aids. If it needs others, its clk edges
+    // differ from the step run's (21 ps at tt with doubled wires, run
+    // gg2-tt), and it runs again with the edge gates placed on its own clk.
+    const auto opening_stop = [&gates, before_period] {
+        double last_lock = 0;
+        for (const Gate& gate : gates) last_lock = std::max(last_lock, gate.source_time);
+        return std::ceil((last_lock + opening_periods * before_period) / 0.1e-9) * 0.1e-9;
+    };
     const RunSettings lock_only{&before, &before, corrector_start, 0};
-    const auto opened = run_gates(setting, "gate_opening", lock_only, gates, opening_stop, max_step);
+    progress("opening run: " + std::to_string(gates.size()) + " gates to " + std::to_string(opening_stop() * 1e9) +
+             " ns");
+    GateRun opening = run_gates(setting, "gate_opening", lock_only, gates, opening_stop(), max_step, step_run.attempt);
+    if (opening.attempt != step_run.attempt) {
+        progress("the opening run needed other aids than the step run; placing the edge gates on its own clk");
+        place_edge_gates(opening.traces, vdd, before_period, driver_delay, gates);
+        const int needed = opening.attempt;
+        opening = run_gates(setting, "gate_reopening", lock_only, gates, opening_stop(), max_step, needed);
+        if (opening.attempt != needed)
+            throw std::runtime_error("the opening run needed other aids again; its edge gates are not placed");
+    }
+    const auto& opened = opening.traces;
     checked_period(find_trace(opened, "v(clk)"), vdd, 1e-9, phase_start, before_target, "opening run");
     const double opening_move = corrector_move(opened, "opening run");
     if (std::fabs(opening_move) > std::fabs(largest_move)) largest_move = opening_move;
-    measure_tiles(opened, gates, "opening", vdd, before_period, opening_stop, table, tally);
+    measure_tiles(opened, gates, "opening", vdd, before_period, opening_stop(), table, tally);
 
     // A pulse before lock fails the row through a figure of zero
     figure("corrector_move_mv", largest_move * 1e3);
