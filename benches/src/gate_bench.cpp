@@ -155,18 +155,22 @@ std::vector<std::string> saved_vectors(const std::vector<Gate>& gates) {
     return vectors;
 }
 
-// Node shunts and largest step of each attempt at a run
+// Solver options and largest step of each attempt at a run
 struct Attempt {
-    const char* shunt;
+    const char* options;
     double step_scale;
 };
 
 // At ss with doubled wires the default solver found no operating point at 10
-// or 1 GOhm, and did at 30 GOhm (folder gg-op-ssw2). At tt the step run found
-// none at 10 GOhm, and at 30 GOhm it stalled on the code bit icp0, as an
-// earlier deck did until the charge tolerance was tightened (run gg-tt,
-// folder gate-optest). Every attempt therefore runs with chgtol 1e-16.
-const Attempt attempts[] = {{"rshunt=1e10", 1}, {"rshunt=3e10", 1}, {"rshunt=1e9", 1}, {"rshunt=1e9", 0.5}};
+// or 1 GOhm, and did at 30 GOhm, and KLU did at 10 GOhm (folder gg-op-ssw2).
+// At tt KLU found none at 10 GOhm, and at 30 GOhm it stalled on the code bit
+// icp0, as an earlier deck did until the charge tolerance was tightened (runs
+// gg-tt and gg4-tt, folder gate-optest), so every attempt runs with chgtol
+// 1e-16. At ff every KLU attempt stalled on a code bit of the pump (run
+// gg4-ff), where the default solver had run the earlier deck.
+const Attempt attempts[] = {{"rshunt=1e10 noopiter klu", 1}, {"rshunt=1e9 noopiter klu", 1},
+                            {"rshunt=1e10 noopiter", 1},     {"rshunt=3e10 noopiter", 1},
+                            {"rshunt=1e9 noopiter", 1},      {"rshunt=1e9 noopiter", 0.5}};
 
 // Traces of a run and the attempt that ran it
 struct GateRun {
@@ -184,14 +188,14 @@ GateRun run_gates(const Setting& setting, const std::string& name, const RunSett
     for (const auto& vector : vectors) saves += " " + vector;
     const RunFiles files = {{"settings.inc", settings_text(settings, gates)}};
     const std::string circuit = deck_circuit("benches/gate.sp");
-    const std::string shunt = attempts[0].shunt;
-    const auto shunt_at = circuit.find(shunt);
-    if (shunt_at == std::string::npos) throw std::runtime_error("benches/gate.sp sets no " + shunt);
+    const std::string options = attempts[0].options;
+    const auto options_at = circuit.find(options);
+    if (options_at == std::string::npos) throw std::runtime_error("benches/gate.sp sets no " + options);
     const int count = static_cast<int>(std::size(attempts));
     for (int attempt = first;; ++attempt) {
         const Attempt& aids = attempts[attempt];
         std::string attempt_circuit = circuit;
-        attempt_circuit.replace(shunt_at, shunt.size(), aids.shunt);
+        attempt_circuit.replace(options_at, options.size(), aids.options);
         std::ostringstream analysis;
         analysis.precision(10);
         analysis << saves << "\noption chgtol=1e-16\ntran 1p " << stop << " 0 "
@@ -208,7 +212,7 @@ GateRun run_gates(const Setting& setting, const std::string& name, const RunSett
             if (attempt == count - 1) throw;
             const Attempt& next = attempts[attempt + 1];
             progress(std::string(error.what()) + " after " + std::to_string(cpu_seconds() - started) +
-                     " CPU s; running it again with " + next.shunt + " and a largest step of " + std::to_string(max_step * next.step_scale * 1e12) + " ps");
+                     " CPU s; running it again with " + next.options + " and a largest step of " + std::to_string(max_step * next.step_scale * 1e12) + " ps");
         }
     }
 }
