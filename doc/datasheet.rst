@@ -868,7 +868,8 @@ is claimed out of reach.
      - Model bench 25 to 36 CPU minutes a corner, flow bench 33 minutes on
        four cores, the last clean-clone sign-off 3870 s
      - Against the plan's 10, 15 and 60 minutes. The duty and gate benches
-       add about 35 and 25 CPU minutes a corner.
+       add about 35 and 10 to 12 CPU minutes a run (runs duty-tt, gg5-ss,
+       gg2-ss-w2, gg4-tt).
    * - Not built
      - The V-to-I's DC path filter, and moving the V-to-I's keep resistors
        into the benches (design review E11)
@@ -1699,20 +1700,35 @@ code of the bound table's weakest set for the 4 GHz band's speed class.
 Every code bit, fast_settle and each gate's en are driven by bench
 inverters from their own sources. The gates run from a bench supply that
 rises from 0 to vdd with a time constant of 0.2 ns, with en held low,
-because no operating point was found at ss with the gates powered. The bench
-makes two runs:
+because no operating point was found at ss with the gates powered. Every
+gate opens at the same clk, and an open gate passes clk unchanged, so the N
+step needs only one of them. The bench makes two runs:
 
-#. A 32 ns phase run finds the edges of clk and the delay of the en
-   driver. The duty corrector's integrator starts at 0.57 of vdd, near its
-   settled value, and must move less than 2 mV over the 5 ns before the
-   first en. en then rises from 30 ns at four phases a quarter of the
-   3.0 GHz period apart.
-#. The long run repeats the phase run and adds five edge gates, whose en
-   crosses vdd/2 2 ps before, 2 ps after and 8 ps after a falling clk edge,
-   and 2 ps before and after the next rising one. The falling edge is where
-   the first flop samples en, and the rising edge is where the latch
-   closes. At 32.5 ns, with every gate open, the N = 14 codes load and
-   fast_settle rises for 52 ns. The run ends at 96.5 ns.
+#. The step run holds one tile gate, phase0, whose en rises at 30 ns. A
+   bench load stands in for the clk inputs of the other eight gates held
+   closed (their clock buffer and the clk side of their NAND, lumped into
+   eight devices). At 32.5 ns the N = 14 codes load and fast_settle rises
+   for 52 ns. The run ends at 96.5 ns. The duty corrector's integrator
+   starts at 0.57 of vdd, near its settled value, and must move less than
+   2 mV over the 5 ns before the first en.
+#. The opening run holds all nine gates without the step. en rises from
+   30 ns at four phases a quarter of the 3.0 GHz period apart (phase0 to
+   phase3). Five edge gates are placed on the step run's clk, so that their
+   en crosses vdd/2 2 ps before, 2 ps after and 8 ps after a falling clk
+   edge, and 2 ps before and after the next rising one. The falling edge is
+   where the first flop samples en, and the rising edge is where the latch
+   closes. The run ends five N = 12 periods after the last en, rounded up to
+   0.1 ns.
+
+Both runs start from a DC operating point on KLU with 10 GOhm node shunts
+and a charge tolerance of 1e-16, and a failed run is tried again with 1
+GOhm shunts, then on the default solver at 10, 30 and 1 GOhm, and last at
+half the largest step (2.86 ps, 100 steps of the 3.5 GHz period). The ring's
+phase at 30 ns follows from the operating point, so the opening run starts
+with the aids that the step run needed. If it needs others, its edge gates
+are placed again on its own clk and it runs once more. The bench fails
+unless each edge gate's en lands on the intended side of its clk edge in
+the opening run.
 
 The ring must run within 2 % of 3.0 GHz before the step and of 3.5 GHz over
 the last 5 ns. Its mean period over the last 5 ns must also lie within
@@ -1720,8 +1736,9 @@ the last 5 ns. Its mean period over the last 5 ns must also lie within
 shortest high or low time of any tile, between vdd/2 crossings from its first
 rise to the end, as a share of the N = 14 period (285.7 ps). A tile that
 rises above 20 % of vdd before its en prints ``min_pulse_pct = 0``, so the
-row fails. ``gates.csv`` in the run folder gives each gate's en phase,
-opening, first high time and shortest times.
+row fails. The figure takes the shortest time of both runs. ``gates.csv``
+in the run folder gives, for each run and gate, the en phase, the en offset
+from its clk edge, the opening, and the first high and shortest times.
 
 The table gives the gate bench runs that reached their end. The first two
 were made with earlier versions of the bench, as their notes say. Shares of the new period use
@@ -1780,6 +1797,30 @@ counted from a rising edge, at the gate whose first high time was shortest.
      - 23.3
      - up to 2.55
      - 2206
+   * - gg5-ss, ss_wire_scale_1.0
+     - ss (3)
+     - 49.58
+     - 50.52, 49.58
+     - 50.23
+     - 46.7
+     - 1.61 to 2.59
+     - 705
+   * - gg2-ss-w2, ss_wire_scale_2.0
+     - ss, wire_scale 2 (3)
+     - 49.56
+     - 50.54, 49.56
+     - 50.34
+     - 44.0
+     - 1.61 to 2.60
+     - 626
+   * - gg4-tt, tt_wire_scale_2.0
+     - tt, wire_scale 2 (3)
+     - 49.31
+     - 49.81, 49.31
+     - 50.23
+     - 64.5
+     - 1.58 to 2.57
+     - 689
 
 (1) The output buffer drove the gates directly, before the duty corrector
 was merged, and the gates ran from vdd. Lock rose from 3 ns and N stepped
@@ -1792,6 +1833,10 @@ at 3.5 GHz were 124 ps. Once the corrector had settled, the tile ran at 147.7
 ps high and 138.0 ps low (51.7 %). The figure is therefore lower than the
 current bench would give.
 
+(3) The bench with the step run and the opening run. gg2-ss-w2 walked the
+bands for the 4 GHz bound class with an offset search as well, four more
+oscillator runs than the bench now makes.
+
 Before its en the tile stayed under 0.004 % of vdd in the first two runs.
 At ss it reached 5.0 % of vdd, while the gates' supply rose. A gate whose
 en crossed just before the falling clk edge opened one period earlier than
@@ -1799,16 +1844,31 @@ one whose en crossed just after it, as the synchroniser should, and every
 first high pulse was whole. The shortest times of every run came right after
 the N step.
 
-The bench in its final form has run to its end at tt (run gate3-tt, 40.7 CPU
-minutes), ss (run gate-ss, 21.5 CPU minutes, 22 minutes of wall time) and ff
-(run gate2-ff, 36.8 CPU minutes), each with lock from 30 ns, after which the corrector had moved 0.10 and
-0.02 mV over the 5 ns before lock. At ss the ring's mean period over the last
-5 ns moved 0.005 % from the 5 ns before and ran 0.23 % below 3.5 GHz, at ff
-0.042 %. At tt the long run stalled twice, on the code bits icp0 and
-vc_preset0, and ran at the third attempt with 1 GOhm node shunts, a charge
-tolerance of 1e-16 and a 1.43 ps step (``doc/failures/gate-bench-stalls.md``),
-which took most of its CPU time. The gate bench was not run with doubled wire
-loads or at the crossings in its final form. The crossings were run on the block deck only
+The earlier nine-gate bench (runs gate3-tt, gate-ss and gate2-ff) took 40.7,
+21.5 and 36.8 CPU minutes, most of it in its 96.5 ns run of nine gates, and
+at ss with doubled wires it found no operating point
+(``doc/failures/gate-bench-ss-wires2x-operating-point.md``).
+
+The bench with the step run and the opening run reached its end at ss (run
+gg5-ss), at ss with doubled wires (run gg2-ss-w2) and at tt with doubled
+wires (run gg4-tt), in 626 to 705 CPU s. Of these, the oscillator runs of
+the band and offset searches took about 170 s, the step run 259 to 310 s
+and the opening run 195 to 248 s. A failed attempt that stops in the
+operating point costs 3 to 10 s. At ss KLU found no operating point, so
+both runs ran on the default solver. In every run the corrector had moved
+less than 0.5 mV over the 5 ns before the first en, and each edge gate's en
+crossed within 0.35 ps of its place on the step run's clk. The ring's mean
+period over the last 5 ns moved less than 0.004 % from the 5 ns before. The
+shortest time was always a low time of the step run, at 84.4 ns at ss, 93.6
+ns at ss with doubled wires and 39.2 ns at tt with doubled wires. The en 2
+ps before and 2 ps after the falling edge opened their gates at the same
+edge, and the en 8 ps after it one period later, because the first flop
+samples through two clock inverters.
+
+At ff the step run stalls on the pump's code bits with either solver, so
+the bench has no figure at ff or at ff with doubled wires
+(``doc/failures/gate-bench-ff-code-bit-stall.md``). The gate bench was not
+run at the crossings. The crossings were run on the block deck only
 (``doc/crossings.rst``).
 
 Logic flow

@@ -5,4 +5,4 @@ The first gate bench ran 13 gates (eight phases and five edge gates) to 200 ns a
 At tt every first attempt with a largest step of 5.7 ps stalled at 1.579 ns with "Timestep too small" (trouble reported at icp0), whatever the number of gates, and the retry at 2.9 ps ran. The long run is the same deck up to the edge gates, so it stalled at the same point, and its retry stalled again at 3.59 ns at an edge gate's lock source. Only the third attempt, at 1.4 ps, ran, and it took 1121 CPU s of the bench's 1437. The bench now starts every run at a largest step of 2.9 ps (100 steps of the 3.5 GHz period), and the long run at the step that the phase run needed.
 
 ## At tt after the bench was settled
-With the duty corrector in the path, the phase run at tt found no operating point, singular at the drain nodes of the tile gates' drivers while their supply starts at 0 V, and halving the step changed nothing (run gate2-tt). By hand (folder gate-optest), 1 GOhm node shunts found the operating point by source stepping, and the run then stalled on the code bit icp0 until `chgtol=1e-16` was added, as on the duty bench. A failed run is now run again first with both, and then also at half the step.
+With the duty corrector in the path, the phase run at tt found no operating point, singular at the drain nodes of the tile gates' drivers while their supply starts at 0 V, and halving the step changed nothing (run gate2-tt). By hand (folder gate-optest), 1 GOhm node shunts found the operating point by source stepping, and the run then stalled on the code bit icp0 until `chgtol=1e-16` was added, as on the duty bench. A failed run is now run again first with both, and then also at half the step. The bench's later retries are given in `doc/failures/gate-bench-ss-wires2x-operating-point.md`.

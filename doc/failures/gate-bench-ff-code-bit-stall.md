@@ -1,0 +1,7 @@
+# Gate bench stalls on the pump's code bits at ff
+
+With the N step carried by one gate, the step run at ff stalled with "Timestep too small" and the trouble at a code bit of the held-off pump (icp0, now and then icp1 or icp3). At ff (run gg4-ff) every KLU attempt stalled at 0.11 ns or found no operating point. At ff with doubled wires (runs gg4-ff and gg5-ff) every attempt stalled between 4.2 and 10.2 ns, on KLU and on the default solver, at 10, 30 and 1 GOhm node shunts, each with chgtol 1e-16. The earlier nine-gate bench, on the default solver, had run to its end at ff (run gate2-ff), and at tt it had stalled on the same bit.
+
+Two bench aids were tried by hand on the ff deck with doubled wires, each for 9 ns on KLU at 10 GOhm. Driving the static code words (icp, zeta, vc_preset, pump_en) from ideal sources in place of the bench inverters left the deck without an operating point, with the trouble at the gain bit gain6 (folder gg-icp-ffw2). A 2 fF capacitor on every code and en node moved the stall from 5.56 to 7.56 ns, still at icp0 (folder gg-cap-ffw2).
+
+The code bit drives only the pump bit's inverter and the gate of its NMOS switch. A switch that is off leaves the node between it and its current source on a wire load alone. The stall is therefore thought to start in the pump rather than at the bit, but this was not shown. The gate bench has no figure at ff yet.
