@@ -163,6 +163,7 @@ struct Attempt {
 
 // At ss with doubled wires the default solver found no operating point at 10
 // or 1 GOhm, and did at 30 GOhm, and KLU did at 10 GOhm (folder gg-op-ssw2).
+// At ss KLU found none, and the default solver did at 10 GOhm (run gg5-ss).
 // At tt KLU found none at 10 GOhm, and at 30 GOhm it stalled on the code bit
 // icp0, as an earlier deck did until the charge tolerance was tightened (runs
 // gg-tt and gg4-tt, folder gate-optest), so every attempt runs with chgtol
@@ -212,7 +213,8 @@ GateRun run_gates(const Setting& setting, const std::string& name, const RunSett
             if (attempt == count - 1) throw;
             const Attempt& next = attempts[attempt + 1];
             progress(std::string(error.what()) + " after " + std::to_string(cpu_seconds() - started) +
-                     " CPU s; running it again with " + next.options + " and a largest step of " + std::to_string(max_step * next.step_scale * 1e12) + " ps");
+                     " CPU s; running it again with " + next.options + " and a largest step of " +
+                     std::to_string(max_step * next.step_scale * 1e12) + " ps");
         }
     }
 }
