@@ -4,6 +4,6 @@ With the N step carried by one gate, the step run at ff stalled with "Timestep t
 
 Two bench aids were tried by hand on the ff deck with doubled wires, each for 9 ns on KLU at 10 GOhm. Driving the static code words (icp, zeta, vc_preset, pump_en) from ideal sources in place of the bench inverters left the deck without an operating point, with the trouble at the gain bit gain6 (folder gg-icp-ffw2). A 2 fF capacitor on every code and en node moved the stall from 5.56 to 7.56 ns, still at icp0 (folder gg-cap-ffw2).
 
-At ff with wire_scale 1 the final attempt list (run gg6-ff) stalled at 0.111 ns on icp0 on KLU at 10 GOhm and on the default solver at 10, 30 and 1 GOhm, found no operating point on KLU at 1 GOhm, and stalled at 0.95 ns at half the step. By hand on that deck for 2 ns (folder gg-load-ff), the closed-gate load on the bench supply in place of the gates' supply left it without an operating point, and with no closed-gate load at all it stalled at 1.56 ns on gain6.
+At ff with wire_scale 1 the final attempt list (run gg6-ff) stalled on icp0 at 0.111 ns on KLU at 10 GOhm and on the default solver at 10 and 30 GOhm, and at 0.95 ns at 1 GOhm. KLU at 1 GOhm found no operating point. The last attempt, at half the step, was stopped by hand to free its core. By hand on that deck for 2 ns (folder gg-load-ff), the closed-gate load on the bench supply in place of the gates' supply left it without an operating point, and with no closed-gate load at all it stalled at 1.56 ns on gain6.
 
 The code bit drives only the pump bit's inverter and the gate of its NMOS switch. A switch that is off leaves the node between it and its current source on a wire load alone. The stall is therefore thought to start in the pump rather than at the bit, but this was not shown. The gate bench has no figure at ff yet.
