@@ -868,8 +868,8 @@ is claimed out of reach.
      - Model bench 25 to 36 CPU minutes a corner, flow bench 33 minutes on
        four cores, the last clean-clone sign-off 3870 s
      - Against the plan's 10, 15 and 60 minutes. The duty and gate benches
-       add about 35 and 10 to 12 CPU minutes a run (runs duty-tt, gg5-ss,
-       gg2-ss-w2, gg4-tt).
+       add about 35 and 10 to 18 CPU minutes a run (runs duty-tt, gg5-ss,
+       gg2-ss-w2, gg4-tt, gg5-tt).
    * - Not built
      - The V-to-I's DC path filter, and moving the V-to-I's keep resistors
        into the benches (design review E11)
@@ -1797,6 +1797,14 @@ counted from a rising edge, at the gate whose first high time was shortest.
      - 23.3
      - up to 2.55
      - 2206
+   * - gg5-tt, tt_wire_scale_1.0
+     - tt (3)
+     - 49.37
+     - 49.82, 49.37
+     - 50.25
+     - 66.4
+     - 1.58 to 2.57
+     - 1082
    * - gg5-ss, ss_wire_scale_1.0
      - ss (3)
      - 49.58
@@ -1849,21 +1857,25 @@ The earlier nine-gate bench (runs gate3-tt, gate-ss and gate2-ff) took 40.7,
 at ss with doubled wires it found no operating point
 (``doc/failures/gate-bench-ss-wires2x-operating-point.md``).
 
-The bench with the step run and the opening run reached its end at ss (run
-gg5-ss), at ss with doubled wires (run gg2-ss-w2) and at tt with doubled
-wires (run gg4-tt), in 626 to 705 CPU s. Of these, the oscillator runs of
-the band and offset searches took about 170 s, the step run 259 to 310 s
-and the opening run 195 to 248 s. A failed attempt that stops in the
-operating point costs 3 to 10 s. At ss KLU found no operating point, so
-both runs ran on the default solver. In every run the corrector had moved
-less than 0.5 mV over the 5 ns before the first en, and each edge gate's en
-crossed within 0.35 ps of its place on the step run's clk. The ring's mean
-period over the last 5 ns moved less than 0.004 % from the 5 ns before. The
-shortest time was always a low time of the step run, at 84.4 ns at ss, 93.6
-ns at ss with doubled wires and 39.2 ns at tt with doubled wires. The en 2
-ps before and 2 ps after the falling edge opened their gates at the same
-edge, and the en 8 ps after it one period later, because the first flop
-samples through two clock inverters.
+The bench with the step run and the opening run reached its end at tt (run
+gg5-tt), ss (run gg5-ss), ss with doubled wires (run gg2-ss-w2) and tt with
+doubled wires (run gg4-tt). Three of these took 626 to 705 CPU s, of which
+the oscillator runs of the band and offset searches took about 170 s, the
+step run 259 to 310 s and the opening run 195 to 248 s. A failed attempt
+that stops in the operating point costs 3 to 30 s. At ss KLU found no
+operating point, so both runs ran on the default solver. At tt the step run
+ran on KLU at 1 GOhm (347 s), but the opening run found its operating point
+only on the default solver at 30 GOhm. Its first run there (283 s) gave
+clk edges of its own, so it ran again with the edge gates placed on them
+(248 s), and the whole run took 1082 CPU s. In every run the corrector had
+moved less than 0.5 mV over the 5 ns before the first en, and each edge
+gate's en crossed within 0.35 ps of its place. The ring's mean period over
+the last 5 ns moved less than 0.004 % from the 5 ns before. The shortest
+time was always a low time of the step run, at 48.9 ns at tt, 84.4 ns at
+ss, 93.6 ns at ss with doubled wires and 39.2 ns at tt with doubled wires.
+The en 2 ps before and 2 ps after the falling edge opened their gates at
+the same edge, and the en 8 ps after it one period later, because the first
+flop samples through two clock inverters.
 
 At ff the step run stalls on the pump's code bits with either solver, so
 the bench has no figure at ff or at ff with doubled wires
