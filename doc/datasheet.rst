@@ -1740,8 +1740,9 @@ row fails. The figure takes the shortest time of both runs. ``gates.csv``
 in the run folder gives, for each run and gate, the en phase, the en offset
 from its clk edge, the opening, and the first high and shortest times.
 
-The table gives the gate bench runs that reached their end. The first two
-were made with earlier versions of the bench, as their notes say. Shares of the new period use
+The table gives the gate bench runs that reached their end. The first five
+were made with earlier versions of the bench, as their notes and the text
+below say. Shares of the new period use
 285.7 ps, and the first high time is a share of the N = 12 period
 (333.3 ps). The worst phase is where en crossed vdd/2 in the clk period,
 counted from a rising edge, at the gate whose first high time was shortest.
