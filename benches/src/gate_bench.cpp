@@ -392,7 +392,19 @@ int gate_bench(const Setting& setting) {
              " closed gates, N step at " + std::to_string(step_time * 1e9) + " ns with fast_settle for " +
              std::to_string(fast_settle_length * 1e9) + " ns, to " + std::to_string(run_stop * 1e9) + " ns");
     const RunSettings with_step{&before, &after, corrector_start, closed_loads};
-    const GateRun step_run = run_gates(setting, "gate_step", with_step, step_gates, run_stop, max_step, 0);
+    GateRun step_run;
+    try {
+        step_run = run_gates(setting, "gate_step", with_step, step_gates, run_stop, max_step, 0);
+    } catch (const std::runtime_error& error) {
+        // Run the whole tile instead: the other eight gates held closed in
+        // place of their stand-in load. At ff every attempt with the stand-in
+        // stalled within 0.11 ns (run gx-ff), where the nine-gate deck had run.
+        progress(std::string(error.what()) + "; running the step again with the eight other gates held closed");
+        std::vector<Gate> whole_tile = {gates.front()};
+        for (std::size_t k = 1; k < gates.size(); ++k) whole_tile.push_back({gates[k].name, 0});
+        const RunSettings held_closed{&before, &after, corrector_start, 0};
+        step_run = run_gates(setting, "gate_step_whole", held_closed, whole_tile, run_stop, max_step, 0);
+    }
     const auto& stepped = step_run.traces;
 
     // Check both frequencies
