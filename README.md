@@ -84,7 +84,7 @@ Where the runs came from:
 - Duty bench: `signoff sim signoff/pll.toml duty --corner C --at wire_scale=1.0` (runs dd2-tt, dd2-ss and dd2-ff; dd2w2-tt, dd2w2-ss and dd2w2-ff at wire_scale 2). The crossings are from the earlier form of the bench (runs dutyx-*), where ss at 0.665 V and -40 C misses at seed 8.
 - Model: the characterisations of `signoff sim signoff/pll.toml model --corner C` on the committed circuits (runs mk-tt, mk-ss, mk-ff and mk-ss-rc08, the last at ss with R and C at 0.8, and mk-ss-reltol3 for the guard band), from which `pll_bounds` generated `rtl/pll_bounds.svh`. The rows were then evaluated with `build/bin/pll_model` on the generated table and each corner's parameters, as the model bench does after its characterisation; the warming case runs in the sign-off. The model's oscillator gain at the loop's code is 0.93 to 1.00 times the transistor deck's (`doc/failures/model-kvco-against-deck.md`).
 - Ripple bench: `signoff sim signoff/pll.toml ripple --corner C` on the committed circuits and bound table (runs rp-tt, rp-ss and rp-ff, each also at wire_scale 2, where the worst figure moved by under 0.02 ps). The loop is open in this bench, and the datasheet gives the reason.
-- Gate bench: `signoff sim signoff/pll.toml gate --corner C --at wire_scale=1.0` (runs gate3-tt, gate-ss and gate2-ff). The loop is open, and the datasheet's tile gate section gives the bench and its runs.
+- Gate bench: `signoff sim signoff/pll.toml gate --corner C --at wire_scale=1.0` (runs gate3-tt, gate-ss and gate2-ff of the earlier nine-gate bench, which the sign-off at 5119596 ran; the bench with one gate in its step run gave 49.37, 49.58 and 50.19 in runs gg5-tt, gg5-ss and gz-ff). The loop is open, and the datasheet's tile gate section gives the bench and its runs.
 - PFD: the pfd deck's runs pfd2-tt, pfd2-ss and pfd2-ff named in the datasheet's block table. Logic bench: `tb/run_logic.sh`. Comparator bench: `signoff sim signoff/pll.toml comparator --corner C`. Sample delay: `benches/dev/run_deck.sh benches/sample_delay.sp C`. These blocks did not change.
 - Flow bench: `signoff sim signoff/pll.toml flow` (run ff-e1, with `FLOW_CORES=2`), which runs `flow/run.sh`. The slack comes from the routed database with the flow's extracted parasitics, timed in OpenROAD at the kit's slow and fast Liberty corners one at a time.
 
