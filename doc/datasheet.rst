@@ -1371,8 +1371,8 @@ The bench finds the band and offset for 4.0 GHz (N = 16) and for 2.0 GHz
 (N = 8) with vctrl at vref, as the loop bench does. Both runs take the damping
 and gain codes of the bound table's weakest set for the 4 GHz band's speed
 class, because the logic keeps that class at every N, and vctrl comes from the
-oscillator gain measured at those codes. Each run lasts 100 ns (two ripple
-periods) with the trapezoidal method and a largest step of 1/200 of the ring
+oscillator gain measured at those codes. Each run lasts 60 ns (one whole
+ripple period after the first 10 ns) with the trapezoidal method and a largest step of 1/200 of the ring
 period. A period runs from one rising edge of the tile output (20 fF) to the
 next, at crossings of a fixed vdd/2 interpolated between time points, over
 every whole period after the first 10 ns. A threshold that followed the supply
@@ -1382,7 +1382,12 @@ in one period. The bench writes each run's periods to ``periods_4g.csv`` and
 
 Every figure below is from ``signoff sim signoff/pll.toml ripple --corner C``
 (schematic, open loop, runs rp-tt, rp-ss and rp-ff), which runs
-the corner at wire_scale 1 and 2. A pair of values gives wire_scale 1, then 2.
+the corner at wire_scale 1 and 2. Those runs lasted 100 ns (two ripple
+periods). The bench now stops at 60 ns, which takes about 40 % off each
+transient. The worse of the two frequencies then came to 3.00 and 3.01 ps at
+tt, 3.24 and 3.25 ps at ss and 4.83 and 4.86 ps at ff, each within 0.02 ps of
+the 100 ns runs, in 453 to 675 CPU s a run alone (runs rp60-tt, rp60-ss and
+rp60-ff). A pair of values gives wire_scale 1, then 2.
 The stretch rows period_jitter_ripple and period_jitter_ripple_wires2x take
 the worse of the two frequencies.
 

@@ -17,7 +17,8 @@ namespace {
 
 const double ripple_amplitude = 10e-3;
 const double ripple_frequency = 20e6;
-const double run_stop = 100e-9;
+// One whole 20 MHz ripple period after the settling interval
+const double run_stop = 60e-9;
 const double settle_time = 10e-9;
 const int steps_per_cycle = 200;
 // A run more than 2 % off its target is not at the loop's operating point
@@ -58,13 +59,13 @@ PeriodSpread ripple_run(const Setting& setting, const Target& target, const Boun
     figure(("gain_" + target.tag).c_str(), preset.codes.gain);
     figure(("vctrl_" + target.tag + "_v").c_str(), preset.control);
 
-    // Run two ripple periods at 200 steps a ring cycle
+    // Run one ripple period past the settling interval at 200 steps a ring cycle
     Transient run;
     run.stop = run_stop;
     run.max_step = 1 / (target.frequency * steps_per_cycle);
     run.before = "set num_threads=1\nsave v(tile) v(vctrl) v(vdd)";
     run.after = "rusage all";
-    progress(target.tag + ": 100 ns with 10 mV at 20 MHz on vdd, largest step " + std::to_string(run.max_step * 1e12) +
+    progress(target.tag + ": 60 ns with 10 mV at 20 MHz on vdd, largest step " + std::to_string(run.max_step * 1e12) +
              " ps");
     const double started = cpu_seconds();
     const auto traces = run_transient(setting, "ripple_" + target.tag, deck_circuit("benches/ripple.sp"), run,

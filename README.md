@@ -231,7 +231,7 @@ then runs its independent runs side by side, one thread each.
 | `comparator` | 20 fixed seeds on the comparator; the untrimmed offset, the trim code that the logic's search takes and the residual | `offset_sigma_mv`, `residual_max_mv`, `search_step_move_pct` |
 | `vi` | the V-to-I's offset steps and DNL over 20 seeds, the ring's move for 10 mV on vdd at 10 MHz, and the drift at fixed codes from -40 to 125 C | `offset_step_pct`, `supply_move_pct`, `temp_drift_pct` |
 | `sample_delay` | the block deck `benches/sample_delay.sp` over all 32 codes | `range_ps`, `step_min_ps` |
-| `ripple` | 100 ns of the open ring (`benches/ripple.sp`) with 10 mV at 20 MHz on vdd, the pump off and vctrl held on the loop filter, at the codes for 4 GHz and for 2 GHz | `period_pp_ps` (the worse of `period_pp_4g_ps` and `period_pp_2g_ps`), `period_mean_*_ps`, `cpu_s` |
+| `ripple` | 60 ns of the open ring (`benches/ripple.sp`) with 10 mV at 20 MHz on vdd, the pump off and vctrl held on the loop filter, at the codes for 4 GHz and for 2 GHz | `period_pp_ps` (the worse of `period_pp_4g_ps` and `period_pp_2g_ps`), `period_mean_*_ps`, `cpu_s` |
 | `logic` | the Icarus reset test and the self-checking logic bench around the model (no corners) | `reset_unknowns`, `failures` |
 
 Mismatch draws use a Box-Muller transform on `std::mt19937`, with every
