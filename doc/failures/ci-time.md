@@ -25,3 +25,8 @@ The clean-clone sign-off at 66eb538 ended in SIGNOFF OPEN after 4942 s (82 minut
 A clean-clone CI with the duty corrector, the tile gate and the flow ran out of its 7200 s during the fault check, after a sign-off step of 6623 s. Three benches were then cut: the duty bench runs one output path a seed (12.8 CPU minutes at tt alone in place of 39, run dd2-tt), the flow bench spreads its placement and maps with ABC's area script (57 CPU minutes on two cores in place of 85, run ff-e1), and the V-to-I bench stops at its first failed mismatch seed, since the bench then fails as a whole (seed 2 at tt and ff, seed 18 at ss in the clean-clone run below). The loop bench was measured alone at 22 to 25 CPU minutes a corner (runs ll-base, ll-base-ss and ll-base-ff), against 26 to 28 under the sign-off, and coarser settling steps moved its static phase error (doc/failures/loop-run-time.md). A gate bench that carries the N step through one gate took 11 to 18 CPU minutes at tt and ss, with and without doubled wires, but stalled at ff at every solver setting but the last (runs gg4-ff to gg6-ff and gx-ff), so it was not taken.
 
 A clean-clone `.ci/run` at 5119596 (before the V-to-I cut) passed its 7200 s during the fault check: its sign-off step took 6794 s, against 6623 s in the CI before the cuts. Why the cuts did not show in the sign-off step was not measured. Under load the gate bench took 46 CPU minutes at tt and 42 at ff, the loop bench 26 to 28 a run, the duty bench 13 to 19, the model bench 16 to 33, and the flow 71 minutes of wall time beside seven ngspice runs. The gate bench's six runs are now the largest share, so the next cut is the gate bench at ff.
+
+## Attempt 4
+
+The CI of the attempt 3 commits on record gave a sign-off step of 5892 s and then ran past its 7200 s in the fault check. In that check the planted flow fault reran the flow to the router's second pass, which took 27 minutes in the route step alone in the clean-clone run of attempt 3. Three cuts followed. The flow's fault is now a floorplan too small for the cells, which stops the flow at global placement (74 s, folder fq-faults; doc/failures/flow-bench-time.md). The gate bench carries the N step through one gate beside a stand-in load for the other eight, with a separate opening run of all nine, and took 626 to 1329 CPU s a run alone at tt, ss and ff, with and without doubled wires (runs gg5-tt, gg5-ss, gz-ff, gg4-tt, gg2-ss-w2, gz-ffw2), against 22 to 46 CPU minutes a run of the nine-gate bench under the sign-off. The ripple bench stops after one whole ripple period past its settling interval (60 ns in place of 100), 453 to 675 CPU s a run alone (runs rp60-tt, rp60-ss, rp60-ff). The loop's settling run was not shortened: at 300 ns its last 25 errors would have spread over 4.75 ps at ss against the judge's 5 ps (read from the phase_error.csv tables of the clean-clone run of attempt 3).
+
