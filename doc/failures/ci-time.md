@@ -30,3 +30,5 @@ A clean-clone `.ci/run` at 5119596 (before the V-to-I cut) passed its 7200 s dur
 
 The CI of the attempt 3 commits on record gave a sign-off step of 5892 s and then ran past its 7200 s in the fault check. In that check the planted flow fault reran the flow to the router's second pass, which took 27 minutes in the route step alone in the clean-clone run of attempt 3. Three cuts followed. The flow's fault is now a floorplan too small for the cells, which stops the flow at global placement (74 s, folder fq-faults; doc/failures/flow-bench-time.md). The gate bench carries the N step through one gate beside a stand-in load for the other eight, with a separate opening run of all nine, and took 626 to 1329 CPU s a run alone at tt, ss and ff, with and without doubled wires (runs gg5-tt, gg5-ss, gz-ff, gg4-tt, gg2-ss-w2, gz-ffw2), against 22 to 46 CPU minutes a run of the nine-gate bench under the sign-off. The ripple bench stops after one whole ripple period past its settling interval (60 ns in place of 100), 453 to 675 CPU s a run alone (runs rp60-tt, rp60-ss, rp60-ff). The loop's settling run was not shortened: at 300 ns its last 25 errors would have spread over 4.75 ps at ss against the judge's 5 ps (read from the phase_error.csv tables of the clean-clone run of attempt 3).
 
+A clean-clone `.ci/run` at 6e2ab7c with these cuts took 5895 s in all: a sign-off step of 5542 s and a fault check of 221 s. Its command benches printed 636 CPU minutes, against 815 at 5119596: the gate bench 11.7 to 24.5 a run, the ripple bench 7.4 to 11.4, and the flow 63.7 on one thread (the sign-off sets OMP_NUM_THREADS=1, which `nproc` follows, so the flow runs on one core), which started 31 minutes in and was the last run to end. That CI failed the fault check, because a flow row with no value does not count as a caught fault; the flow fault is now caught by the flow's own run to placement (doc/failures/flow-bench-time.md).
+

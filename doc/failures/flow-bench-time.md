@@ -14,7 +14,7 @@ The bench then took 30.7 minutes and 56.6 CPU minutes on two cores (run ff-e1), 
 
 The planted fault `flow_router_one_pass` in a patched clone of these settings stopped the router after its first two passes and printed 394 violations, with every slack positive, in 50.2 CPU minutes and 28 minutes on two cores (run ff-fault), against about 70 CPU minutes before. Because the later passes are now short, the fault saves only 6 CPU minutes on the clean run.
 
-That fault then ran in the fault check after every bench, on its own, and in a clean-clone CI its router was still in its passes 36 minutes into the check (27 minutes in the route step), past the CI's 7200 s. It was replaced by `flow_floorplan_too_small`, a floorplan sized for 90 % utilization with the placement density raised to match. The global placer counts the cells at 101.8 % of the room in the core and stops, so the flow bench prints no figure and its flow_violations row fails, 74 s into its run (folder fq-faults, a fault check of the four planted faults on a patched copy, stopped before its clean reference run). Two faults that would have stopped in the global router were tried first and both routed: `MAX_ROUTING_LAYER = M4` with the clock on M3 and M4 passed global routing and reached the detailed router (run fq-m4c3, stopped there), and so did 80 % utilization at a density of 0.88 (run fq-u80, stopped there). `MAX_ROUTING_LAYER = M3` alone, or M4 alone, stops the floorplan at once, because the clock's lowest layer is M4 (runs fq-m3 and fq-m4).
+That fault then ran in the fault check after every bench, on its own, and in a clean-clone CI its router was still in its passes 36 minutes into the check (27 minutes in the route step), past the CI's 7200 s. It was replaced by `flow_floorplan_too_small`, a floorplan sized for 90 % utilization with the placement density raised to match. The global placer counts the cells at 101.8 % of the room in the core and stops, so the flow bench prints no figure, 74 s into its run (folder fq-faults, a fault check of the four planted faults on a patched copy, stopped before its clean reference run). The fault check, however, counts a fault as caught only when a row goes from pass to fail, not when it gets no value, so the clean-clone CI at 6e2ab7c failed that fault. The fault is now caught by `flow/place_check.sh`, which runs the flow to the end of placement and fails when the flow stops before it. A fault that the route rows catch by a figure needs the detailed router, about 50 CPU minutes on one thread after every bench. Two faults that would have stopped in the global router were tried first and both routed: `MAX_ROUTING_LAYER = M4` with the clock on M3 and M4 passed global routing and reached the detailed router (run fq-m4c3, stopped there), and so did 80 % utilization at a density of 0.88 (run fq-u80, stopped there). `MAX_ROUTING_LAYER = M3` alone, or M4 alone, stops the floorplan at once, because the clock's lowest layer is M4 (runs fq-m3 and fq-m4).
 
 ## What is open
 
