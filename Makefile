@@ -11,7 +11,7 @@ JOBS ?= 3
 BENCH_SOURCES := $(wildcard benches/src/*.cpp)
 BENCH_HEADERS := $(wildcard benches/src/*.hpp)
 MEASURE_SOURCES := benches/src/trace.cpp benches/src/measure.cpp benches/src/variation.cpp benches/src/bound_codes.cpp \
-	benches/src/ngspice_log.cpp
+	benches/src/ngspice_log.cpp benches/src/range_measure.cpp
 BLOCKS := $(basename $(notdir $(wildcard circuits/*.sp)))
 
 # The unit tests run on GoogleTest (Debian's libgtest-dev), whose main runs every case;
@@ -37,7 +37,7 @@ $(BUILD)/pllbench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(MODEL_LIBS)
 	$(CXX) $(CXXFLAGS) -Ibenches/src $(MODEL_INCLUDES) -o $@ $(BENCH_SOURCES) $(MODEL_LIBS) $(MODEL_LDFLAGS)
 
 MEASURE_TESTS := tests/test_measure.cpp tests/test_variation.cpp tests/test_bound_codes.cpp tests/test_period.cpp tests/test_duty.cpp \
-                 tests/test_ngspice_log.cpp tests/test_pulse.cpp
+                 tests/test_ngspice_log.cpp tests/test_pulse.cpp tests/test_range_measure.cpp
 
 $(BUILD)/test_measure: $(MEASURE_TESTS) $(MEASURE_SOURCES) $(BENCH_HEADERS) tests/piecewise.hpp
 	@mkdir -p $(BUILD)

@@ -60,3 +60,22 @@ TEST(BoundCodes, AnEmptyClassOrABandOutOfRangeFails) {
     ASSERT_THROW(weakest_bound_code(table, 16), std::exception) << "band 16";
     ASSERT_THROW(weakest_bound_code(table, -1), std::exception) << "band -1";
 }
+
+TEST(BoundCodes, TheLargestGainComesFromAnyNonEmptySet) {
+    auto table = empty_table();
+    set_bound(table, 0, 0, 80, 90, 140, 250);
+    set_bound(table, 2, 3, 80, 90, 60, 120);
+    ASSERT_TRUE(largest_bound_gain(table) == 250) << "250 from zeta 0, class 0";
+
+    // The same sets in the other order, with an empty set holding a larger gain
+    auto swapped = empty_table();
+    set_bound(swapped, 0, 0, 80, 90, 60, 120);
+    set_bound(swapped, 2, 3, 80, 90, 140, 250);
+    set_bound(swapped, 1, 1, 255, 0, 255, 0);
+    set_bound(swapped, 3, 2, 90, 80, 10, 255);
+    ASSERT_TRUE(largest_bound_gain(swapped) == 250) << "250 from zeta 2, class 3, empty sets left out";
+}
+
+TEST(BoundCodes, ATableWithEveryBoundEmptyHasNoLargestGain) {
+    ASSERT_THROW(largest_bound_gain(empty_table()), std::exception) << "every set empty";
+}

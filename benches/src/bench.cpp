@@ -53,29 +53,26 @@ std::vector<Trace> run_oscillator(const Setting& setting, const std::string& nam
 
 namespace {
 
-// Oscillator runs that found their DC operating point, by codes, with the
-// log of each
-using CodeKey = std::tuple<int, int, int, double>;
+// Oscillator runs that found their DC operating point, by netlist and
+// codes, with the log of each. A drawn mismatch seed has a netlist of its
+// own, so it never takes a result or a node set from another seed.
+using CodeKey = std::tuple<std::string, int, int, int, double>;
 std::map<CodeKey, std::string> converged_logs;
 std::mutex converged_lock;
 
-// Thrown when every retry of a run started from the transient operating point
-class NoOperatingPoint : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-// Logs of up to `count` converged runs nearest the codes, the band counting
-// most, then the offset and gain, then the control voltage
+// Logs of up to `count` converged runs of the same netlist nearest the
+// codes, the band counting most, then the offset and gain, then the control
+// voltage
 std::vector<std::string> nearest_converged(const CodeKey& key, std::size_t count) {
     std::vector<std::pair<double, std::string>> ranked;
     {
         const std::lock_guard<std::mutex> hold(converged_lock);
         for (const auto& [codes, log] : converged_logs) {
-            const double distance = std::abs(std::get<0>(codes) - std::get<0>(key)) +
-                                    std::abs(std::get<1>(codes) - std::get<1>(key)) / 256.0 +
+            if (std::get<0>(codes) != std::get<0>(key)) continue;
+            const double distance = std::abs(std::get<1>(codes) - std::get<1>(key)) +
                                     std::abs(std::get<2>(codes) - std::get<2>(key)) / 256.0 +
-                                    (std::get<3>(codes) == std::get<3>(key) ? 0 : 1);
+                                    std::abs(std::get<3>(codes) - std::get<3>(key)) / 256.0 +
+                                    (std::get<4>(codes) == std::get<4>(key) ? 0 : 1);
             ranked.emplace_back(distance, log);
         }
     }
@@ -160,12 +157,12 @@ std::vector<Trace> run_from_operating_point(const Setting& setting, const std::s
 }  // namespace
 
 Oscillation oscillate(const Setting& setting, const Codes& codes, double control_offset, const std::string& tag,
-                      double expected_frequency) {
+                      double expected_frequency, bool aid_failed_operating_point) {
     // Reuse a run already made at the same codes. Runs go side by side, so
     // the table is locked while it is read or written.
-    static std::map<std::tuple<int, int, int, double>, Oscillation> made;
+    static std::map<CodeKey, Oscillation> made;
     static std::mutex made_lock;
-    const auto key = std::make_tuple(codes.band, codes.offset, codes.gain, control_offset);
+    const CodeKey key{setting.netlist, codes.band, codes.offset, codes.gain, control_offset};
     {
         const std::lock_guard<std::mutex> hold(made_lock);
         if (const auto found = made.find(key); found != made.end()) return found->second;
@@ -182,6 +179,7 @@ Oscillation oscillate(const Setting& setting, const Codes& codes, double control
     if (expected_frequency > 0) stops.insert(stops.begin(), std::clamp(settle + 6 / expected_frequency, 3e-9, longest));
     Transient run;
     run.max_step = 2e-12;
+    run.refuse_failed_operating_point = aid_failed_operating_point;
     std::vector<double> edges;
     std::vector<Trace> traces;
     for (std::size_t attempt = 0; attempt < stops.size(); ++attempt) {
@@ -201,13 +199,15 @@ Oscillation oscillate(const Setting& setting, const Codes& codes, double control
         edges.erase(edges.begin(), std::lower_bound(edges.begin(), edges.end(), settle));
         if (edges.size() >= 4) break;
     }
+    const auto& reference = find_trace(traces, "v(vref)");
+    const double vref = mean_over(reference, settle, reference.time.back());
     if (edges.size() < 4)
-        throw std::runtime_error("no steady oscillation in " + name + " (" + std::to_string(edges.size()) +
-                                 " edges after 1.5 ns)");
+        throw NoOscillation("no steady oscillation in " + name + " (" + std::to_string(edges.size()) +
+                                " edges after 1.5 ns)",
+                            vref);
     Oscillation result;
     result.frequency = mean_frequency(edges);
-    const auto& reference = find_trace(traces, "v(vref)");
-    result.vref = mean_over(reference, settle, reference.time.back());
+    result.vref = vref;
     progress(name + ": " + std::to_string(result.frequency * 1e-9) + " GHz");
     {
         const std::lock_guard<std::mutex> hold(made_lock);

@@ -3,6 +3,7 @@
 
 #include <functional>
 #include <map>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -42,13 +43,34 @@ std::vector<Trace> run_oscillator(const Setting& setting, const std::string& nam
                                   const Transient& transient, const std::vector<std::string>& vectors,
                                   std::string* run_folder = nullptr);
 
+// Thrown when a run's ring holds fewer than four rising edges after
+// settling. It carries the vref that the run measured.
+class NoOscillation : public std::runtime_error {
+public:
+    NoOscillation(const std::string& what, double vref) : std::runtime_error(what), vref_(vref) {}
+    double vref() const { return vref_; }
+
+private:
+    double vref_;
+};
+
+// Thrown when a run found no DC operating point, even with the bench aids
+class NoOperatingPoint : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
 // Runs the oscillator at the codes with vctrl `control_offset` volts above
-// vref, and reuses a run already made at the same codes. A run lasts 6 ns,
-// or about six periods past settling when `expected_frequency` (Hz) is given.
-// A run that starts from ngspice's transient operating point is refused and
-// run again with bench aids (node sets from the nearest converged codes,
-// then other node shunts). Throws when every retry falls back too.
+// vref, and reuses a run already made at the same codes and netlist. A run
+// lasts 6 ns, or about six periods past settling when `expected_frequency`
+// (Hz) is given. A run that starts from ngspice's transient operating point
+// is refused and run again with bench aids (node sets from the nearest
+// converged codes of the same netlist, then other node shunts). With
+// `aid_failed_operating_point`, a run whose transient operating point failed
+// as well takes the same aids, where it would otherwise be run again with a
+// shorter step. Throws NoOperatingPoint when every retry falls back too,
+// and NoOscillation when the ring stands still.
 Oscillation oscillate(const Setting& setting, const Codes& codes, double control_offset, const std::string& tag,
-                      double expected_frequency = 0);
+                      double expected_frequency = 0, bool aid_failed_operating_point = false);
 
 }  // namespace pll

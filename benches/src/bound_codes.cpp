@@ -1,6 +1,7 @@
 // Codes of the bound table that a bench runs at
 #include "bound_codes.hpp"
 
+#include <algorithm>
 #include <stdexcept>
 #include <string>
 
@@ -26,6 +27,15 @@ BoundCode weakest_bound_code(const model::BoundTable& table, int band) {
     if (!found)
         throw std::runtime_error("every bound set of speed class " + std::to_string(code.speed_class) + " is empty");
     return code;
+}
+
+int largest_bound_gain(const model::BoundTable& table) {
+    int largest = -1;
+    for (const auto& row : table.sets)
+        for (const auto& bound : row)
+            if (!bound.empty()) largest = std::max(largest, bound.gain_max);
+    if (largest < 0) throw std::runtime_error("every bound set is empty");
+    return largest;
 }
 
 }  // namespace pll

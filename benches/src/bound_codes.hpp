@@ -19,4 +19,8 @@ struct BoundCode {
 };
 BoundCode weakest_bound_code(const model::BoundTable& table, int band);
 
+// The largest gain code of any non-empty set, the most control current the
+// loop can reach. Throws when every set is empty.
+int largest_bound_gain(const model::BoundTable& table);
+
 }  // namespace pll

@@ -179,6 +179,18 @@ std::vector<Trace> run_transient(const Setting& setting, const std::string& name
         } catch (const OperatingPointFallback&) {
             throw;
         } catch (const std::runtime_error& error) {
+            // Refuse a run whose DC and transient operating points both failed, which a shorter step
+            // does not cure either. A log that cannot be read leaves the run to the retries below.
+            const std::string path = setting.dir + "/" + folder;
+            bool failed_operating_point = false;
+            if (transient.refuse_failed_operating_point) {
+                try {
+                    failed_operating_point = started_from_transient_operating_point(path + "/run.log");
+                } catch (const std::runtime_error&) {
+                    failed_operating_point = false;
+                }
+            }
+            if (failed_operating_point) throw OperatingPointFallback(path);
             if (attempt == 2) throw;
             max_step /= 2;
             std::fprintf(stderr, "pllbench: %s; running it again with a largest step of %g s\n", error.what(),

@@ -49,8 +49,10 @@ std::string read_file(const std::string& path);
 std::string deck_circuit(const std::string& path);
 
 // One transient: its end, its largest step, whether it skips the operating
-// point, lines to run before it (save) and after it (rusage), and whether a
-// run that started from ngspice's transient operating point is refused.
+// point, lines to run before it (save) and after it (rusage), whether a
+// run that started from ngspice's transient operating point is refused, and
+// whether one whose transient operating point failed as well is refused
+// the same way rather than run again with a shorter step.
 struct Transient {
     double stop = 0;
     double max_step = 0;
@@ -58,6 +60,7 @@ struct Transient {
     std::string before;
     std::string after;
     bool refuse_transient_operating_point = false;
+    bool refuse_failed_operating_point = false;
 };
 
 // Thrown for a run that found no DC operating point and started from
@@ -80,7 +83,9 @@ private:
 // twice, each attempt in a folder of its own; the third stall throws. Only
 // the attempts made leave a cpu.txt in their folders. With
 // refuse_transient_operating_point, an attempt that started from the
-// transient operating point throws OperatingPointFallback at once. The folder
+// transient operating point throws OperatingPointFallback at once, and with
+// refuse_failed_operating_point so does an attempt that failed after
+// starting one. The folder
 // of the attempt that succeeded goes to `run_folder` when it is given.
 std::vector<Trace> run_transient(const Setting& setting, const std::string& name, const std::string& circuit,
                                  const Transient& transient, const std::vector<std::string>& vectors,
