@@ -1173,6 +1173,10 @@ with the crossing's ``--at`` settings (schematic, runs ring-tt,
 ring-ss, ring-ff, ring-x-ss-rc08, ring-x-ff-rc12, ring-x-ss-cold and
 ring-x-ff-hot). The corners carry their own passives (R and C at 1.2 at ss
 and 0.8 at ff), and so do the supply and temperature crossings.
+These figures are without mismatch. Under the specification's 15 mV mismatch
+the ring's highest frequency falls below 4.0 GHz on some samples (failing with
+fast transistors at 0.665 V, -40 C and R and C at 1.2), so the range is not
+held under mismatch.
 
 .. list-table::
    :header-rows: 1

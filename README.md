@@ -38,7 +38,7 @@ such runs made before the last sign-off, on the circuits as committed; CI's
 | Row | Limit | tt | ss | ff | Run | From |
 |---|---|---|---|---|---|---|
 | range_low: lowest frequency, band 0 at offset 0 (GHz) | at most 2.0 | 1.270 | 1.173 | 1.443 | ring bench | schematic |
-| range_high: highest frequency, band 15 at offset 255 (GHz) | at least 4.0 | 5.016 | 4.320 | 5.957 | ring bench | schematic |
+| range_high: highest frequency, band 15 at offset 255 (GHz) | at least 4.0 | 5.016 | 4.320 | 5.957 | ring bench, without mismatch; fails under mismatch | schematic |
 | band_overlap: least overlap of adjacent bands (%) | at least 10 | 35.0 | 33.2 | 37.2 | ring bench | schematic |
 | lock_typical, lock_corners: settling run locked, transistor run in lock, phase step closed | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 | loop bench | schematic |
 | static_phase_error: settling run's static phase error (ps) | at most 20 | 0.92 | 1.09 | 0.35 | loop bench, settling run | schematic (fitted oscillator) |
@@ -226,6 +226,7 @@ then runs its independent runs side by side, one thread each.
 | Bench | What it runs | Figures |
 |---|---|---|
 | `ring` | both ends of all 16 bands with vctrl at vref (`benches/oscillator.sp`), and the control window at the middle band | `f_low_ghz`, `f_high_ghz`, `overlap_min_pct`, `window_*` |
+| `range_mismatch` | the ring on its real bias, V-to-I and buffers (`benches/oscillator.sp`) with a 15 mV threshold offset drawn on every device, at 20 fixed seeds and without mismatch: band 0 at offset 0 and band 15 at offset 255 with gain 128 and vctrl at vref (the band search's ends), and the same codes at the bound table's largest gain with vctrl 0.15 V from a rail (the loop's slowest and fastest states) | `f_low_max_ghz`, `f_high_min_ghz`, `slowest_max_ghz`, `fastest_min_ghz`, `stopped_runs`, `failed_seeds` |
 | `model` | the characterisation decks in `benches/characterise/` (the groups that do not depend on each other side by side, one thread each ngspice run), then the linearised loop and the event-driven model around the Verilated `pll_ctrl` at N = 8 to 16 | `pm_min_deg`, `bw_min_mhz`, `bw_max_mhz`, `jitter_rms_ps`, `nstep_*`, `cal_*`, `case_*` |
 | `mismatch` | 20 fixed seeds of delvtrand on the bias, PFD, pump and filter; the phase at which the pump's net charge a cycle is zero, at three control voltages and at every pump code at the edges of `rtl/pll_bounds.svh` (the lowest and highest of each set at N = 16, the lowest at N = 8); a search that does not settle to 0.25 ps fails | `spe_max_ps` with the code, seed and vctrl that gave it, `leak_max_na` (not at wire_scale 2), `cpu_s` |
 | `comparator` | 20 fixed seeds on the comparator; the untrimmed offset, the trim code that the logic's search takes and the residual | `offset_sigma_mv`, `residual_max_mv`, `search_step_move_pct` |
